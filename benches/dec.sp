@@ -1,0 +1,127 @@
+* Decision pair, PRBS7 against clock phase
+
+.param vppd=0.8
+.param phase=0
+
+* supply and tail bias
+vvdd vdd 0 {vdd}
+ibias 0 vbn 50u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* PRBS7 (x^7 + x^6 + 1, seed all ones) at 1.25 Gb/s, 100 ps edges
+vpattern pattern 0 pwl(
++ 0 -1 4800p -1 4900p 1 5600p 1 5700p -1 9600p -1 9700p 1 11200p 1 11300p -1 14400p -1 14500p 1
++ 15200p 1 15300p -1 16000p -1 16100p 1 16800p 1 16900p -1 19200p -1 19300p 1 22400p 1 22500p -1
++ 24000p -1 24100p 1 24800p 1 24900p -1 27200p -1 27300p 1 28000p 1 28100p -1 28800p -1 28900p 1
++ 30400p 1 30500p -1 32000p -1 32100p 1 34400p 1 34500p -1 35200p -1 35300p 1 36000p 1 36100p -1
++ 36800p -1 36900p 1 37600p 1 37700p -1 39200p -1 39300p 1 43200p 1 43300p -1 44000p -1 44100p 1
++ 44800p 1 44900p -1 48000p -1 48100p 1 50400p 1 50500p -1 52800p -1 52900p 1 53600p 1 53700p -1
++ 55200p -1 55300p 1 56000p 1 56100p -1 57600p -1 57700p 1 59200p 1 59300p -1 60000p -1 60100p 1
++ 61600p 1 61700p -1 62400p -1 62500p 1 63200p 1 63300p -1 64000p -1 64100p 1 65600p 1 65700p -1
++ 66400p -1 66500p 1 69600p 1 69700p -1 70400p -1 70500p 1 72000p 1 72100p -1 74400p -1 74500p 1
++ 76000p 1 76100p -1 76800p -1 76900p 1 77600p 1 77700p -1 79200p -1 79300p 1 80000p 1 80100p -1
++ 80800p -1 80900p 1 83200p 1 83300p -1 84000p -1 84100p 1 86400p 1 86500p -1 88000p -1 88100p 1
++ 89600p 1 89700p -1 91200p -1 91300p 1 92000p 1 92100p -1 92800p -1 92900p 1 93600p 1 93700p -1
++ 94400p -1 94500p 1 95200p 1 95300p -1 96000p -1 96100p 1 101600p 1 101700p -1 106400p -1 106500p 1
++ 107200p 1 107300p -1 111200p -1 111300p 1 112800p 1 112900p -1 116000p -1 116100p 1
++ 116800p 1 116900p -1 117600p -1 117700p 1 118400p 1 118500p -1 120800p -1 120900p 1
++ 124000p 1 124100p -1 125600p -1 125700p 1 126400p 1 126500p -1 128800p -1 128900p 1
++ 129600p 1 129700p -1 130400p -1 130500p 1 132000p 1 132100p -1 133600p -1 133700p 1
++ 136000p 1 136100p -1 136800p -1 136900p 1 137600p 1 137700p -1 138400p -1 138500p 1
++ 139200p 1 139300p -1 140800p -1 140900p 1 144800p 1 144900p -1 145600p -1 145700p 1
++ 146400p 1 146500p -1 149600p -1 149700p 1 152000p 1 152100p -1 154400p -1 154500p 1
++ 155200p 1 155300p -1 156800p -1 156900p 1 157600p 1 157700p -1 159200p -1 159300p 1
++ 160800p 1 160900p -1 161600p -1 161700p 1 163200p 1 163300p -1 164000p -1 164100p 1
++ 164800p 1 164900p -1 165600p -1 165700p 1 167200p 1 167300p -1 168000p -1 168100p 1
++ 171200p 1 171300p -1 172000p -1 172100p 1 173600p 1 173700p -1 176000p -1 176100p 1
++ 177600p 1 177700p -1 178400p -1 178500p 1 179200p 1 179300p -1 180800p -1 180900p 1
++ 181600p 1 181700p -1 182400p -1 182500p 1 184800p 1 184900p -1 185600p -1 185700p 1
++ 188000p 1 188100p -1 189600p -1 189700p 1 191200p 1 191300p -1 192800p -1 192900p 1
++ 193600p 1 193700p -1 194400p -1 194500p 1 195200p 1 195300p -1 196000p -1 196100p 1
++ 196800p 1 196900p -1 197600p -1 197700p 1 203200p 1 203300p -1 208000p -1 208100p 1
++ 208800p 1 208900p -1 212800p -1 212900p 1 214400p 1 214500p -1 217600p -1 217700p 1
++ 218400p 1 218500p -1 219200p -1 219300p 1 220000p 1 220100p -1 222400p -1 222500p 1)
+
+* data from 400 ohm per side around vdd - 0.2 V
+vdatacm datacm 0 {vdd-0.2}
+edatap datasp datacm pattern 0 {vppd/4}
+edatan datasn datacm pattern 0 {-vppd/4}
+rdatap datasp dp 400
+rdatan datasn dn 400
+
+* 625 MHz clock, 0.7 Vppd from 400 ohm per side, rising crossing at 450 ps + phase
+vclockcm clockcm 0 {vdd-0.2}
+vclockp clocksp clockcm pulse(-0.175 0.175 {400p+phase} 100p 100p 700p 1600p)
+vclockn clocksn clockcm pulse(0.175 -0.175 {400p+phase} 100p 100p 700p 1600p)
+rclockp clocksp ckp 400
+rclockn clocksn ckn 400
+
+* device under test
+x1 dp dn ckp ckn d0p d0n d1p d1n vbn vdd 0 dec_pair
+
+* cml2cmos inputs and their wires
+cd0p d0p 0 25f
+cd0n d0n 0 25f
+cd1p d1p 0 25f
+cd1n d1n 0 25f
+
+.control
+set num_threads=1
+set prbs = ( 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 )
+let ui = 800e-12
+let tstep = 5e-12
+let first = 20
+let compared = 254
+let latency = 3*ui + 100e-12
+
+* sweep the clock phase over one UI, then repeat the centre at 0.1 Vppd
+let step = 25e-12
+let small_step = 100e-12
+let phases = 1 + floor(ui/step + 0.5)
+let small_phases = 1 + floor(ui/small_step + 0.5)
+let total = phases + small_phases
+let errors = vector(total)
+let run = 0
+while run < total
+  if run < phases
+    let ph = -ui/2 + run*step
+    alterparam vppd = 0.8
+  else
+    let ph = -ui/2 + (run - phases)*small_step
+    alterparam vppd = 0.1
+  end
+  alterparam phase = $&ph
+  reset
+  tran 5p 225600p
+  let t_last = (first + compared)*ui
+  if abs(ph) < 1e-13
+    meas tran idd_avg avg i(vvdd) from=$&first*ui to=$&t_last
+    meas tran d0max max v(d0p,d0n) from=$&first*ui to=$&t_last
+    meas tran d0min min v(d0p,d0n) from=$&first*ui to=$&t_last
+  end
+  linearize v(d0p) v(d0n) v(d1p) v(d1n)
+
+* compare each decided bit with the bit sent
+  let count = 0
+  let k = first
+  while k < first + compared
+    let index = floor((450e-12 + ph + k*ui + latency)/tstep + 0.5)
+    if k % 2 = 0
+      let decided = v(d0p)[index] - v(d0n)[index]
+    else
+      let decided = v(d1p)[index] - v(d1n)[index]
+    end
+    let position = 1 + k % 127
+    let sent = $prbs[$&position]
+    if (decided > 0) ne (sent > 0)
+      let count = count + 1
+    end
+    let k = k + 1
+  end
+  echo "phase $&ph vppd run $&run errors $&count"
+  let errors[run] = count
+  let run = run + 1
+end
+.endc
+
+.end

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Transistor lane bench"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from hilock import compare, eye, freq, prbs, source, spicedata  # noqa: E402
+
+UI = 800e-12
+F_TARGET = 625e6
+SEED = 0x5A
+SETTLE_BITS = 300
+COMPARE_BITS = 280
+TAIL_BITS = 60
+LAUNCH_DELAY = 2e-9
+CLOCK_RUN = 70e-9
+CLOCK_PERIODS = 32
+BANDS = (0, 1, 2, 3)
+VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
+
+# Probes of the cells' inner nets
+PROBE_RING = "xlane.xvco"
+PROBE_CK_DEC = ("xlane.ckdp", "xlane.ckdn")
+PROBE_CK_PD = ("xlane.ckpd", "xlane.ckpdb")
+PROBE_DATA = ("xlane.dp", "xlane.dn")
+PROBE_VCTRL = "xlane.vctrl"
+PROBE_C1 = "xlane.xlpf.vc1"
+
+
+def log(message):
+    print(f"lane: {message}", flush=True)
+
+
+def corner():
+    """Corner name and supply from signoff's environment"""
+    name = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    return name, vdd
+
+
+def subckt_names(text):
+    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def drop_subckts(text, names):
+    """Remove the listed subcircuits from a netlist"""
+    out, skip = [], False
+    for line in text.splitlines():
+        head = line.strip().lower().split()
+        if head[:1] == [".subckt"] and len(head) > 1 and head[1] in names:
+            skip = True
+        if not skip:
+            out.append(line)
+        if skip and head[:1] == [".ends"]:
+            skip = False
+    return "\n".join(out) + "\n"
+
+
+def cells_netlist(netlist_path, behavioural, workdir):
+    """Cells of the lane: the signed-off netlist, or behavioural stand-ins for some cells"""
+    text = Path(netlist_path).read_text()
+    if behavioural:
+        stand_in = (ROOT / "tests/cases/behavioural/blocks.spice").read_text()
+        names = subckt_names(stand_in) if behavioural == ["all"] else set(behavioural)
+        missing = names - subckt_names(stand_in)
+        if missing:
+            raise SystemExit(f"lane: no behavioural stand-in for {sorted(missing)}")
+        text = drop_subckts(text, names) + drop_subckts(stand_in, subckt_names(stand_in) - names)
+    needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser", "bias"}
+    absent = needed - subckt_names(text)
+    if absent:
+        raise SystemExit(f"lane: the netlist has no subcircuit for {sorted(absent)}")
+    path = workdir / "cells_lane.spice"
+    path.write_text(text)
+    return path
+
+
+def lane_instance(band, code, vdd):
+    """The lane and the drivers of its static controls"""
+    th = " ".join(f"th{i}" for i in range(31))
+    byte = " ".join(f"byte{i}" for i in range(8))
+    lines = [
+        f"xlane padp padn vbg band1 band0 {th} preset data_en {byte} byte_clk vdd 0 rx_lane",
+        "* supply and reference",
+        "vsupply vdd_src 0 {vdd}",
+        "rsupply vdd_src vdd 0.05",
+        "vbgsrc vbg_src 0 1.2",
+        "rbg vbg_src vbg 1k",
+        "cbg vbg 0 10p",
+        "* static controls through the logic's output resistance",
+    ]
+    levels = {"band1": (band >> 1) & 1, "band0": band & 1, "preset": 0, "data_en": 1}
+    levels.update({f"th{i}": int(i < code) for i in range(31)})
+    for net, level in levels.items():
+        lines.append(f"v{net} {net}_src 0 {vdd if level else 0}")
+        lines.append(f"r{net} {net}_src {net} 200")
+    lines.append("* logic load on the byte outputs")
+    for net in [f"byte{i}" for i in range(8)] + ["byte_clk"]:
+        lines.append(f"cl{net} {net} 0 5f")
+    return "\n".join(lines)
+
+
+def far_end(bits, workdir, tstart, amplitude=0.8):
+    """Far-end source: 50 ohm a leg, coupled AC, into the channel"""
+    pwl_p, pwl_n = source.pwl_legs(bits, ui=UI, edge=150e-12, vcm=0.0, vppd_open=amplitude, t0=tstart)
+    (workdir / "src_p.pwl").write_text(pwl_p)
+    (workdir / "src_n.pwl").write_text(pwl_n)
+    return "\n".join([
+        "* far end, PRBS7 from a seeded PWL",
+        "vsrcp farp 0 pwl file=\"src_p.pwl\"",
+        "vsrcn farn 0 pwl file=\"src_n.pwl\"",
+        "rsrcp farp tx_p 50",
+        "rsrcn farn tx_n 50",
+        "* AC coupling off the die",
+        "ccplp tx_p chp 10n",
+        "ccpln tx_n chn 10n",
+        "xchannel chp chn padp padn channel",
+    ])
+
+
+def deck_head(header, cells):
+    return "\n".join([
+        "* hilock lane",
+        f".include {header}",
+        f".include {cells}",
+        f".include {ROOT / 'spice/la.spice'}",
+        f".include {ROOT / 'spice/rx_lane.spice'}",
+        f".include {ROOT / 'channel/channel.spice'}",
+    ])
+
+
+def run_ngspice(deck_text, workdir, name):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log_path = workdir / f"{name}.log"
+    log(f"running {name}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", result.stdout + result.stderr, re.M):
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
+        raise SystemExit(f"lane: ngspice failed in {name} (exit {result.returncode})\n{tail}")
+    return log_path
+
+
+def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
+    """Clock path of the whole lane with the pump off and C1 held at vctrl"""
+    bits = prbs.prbs7(64, SEED)
+    vectors = [f"v({PROBE_RING}.ip)", f"v({PROBE_RING}.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD)]
+    vectors = [f"v(xlane.ip)", f"v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD)]
+    text = "\n".join([
+        deck_head(header, cells),
+        lane_instance(band, code, vdd).replace("vdata_en data_en_src 0 " + str(vdd), "vdata_en data_en_src 0 0"),
+        far_end(bits, workdir, LAUNCH_DELAY),
+        f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {CLOCK_RUN} 0 10p",
+        f"wrdata {name}.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ])
+    run_ngspice(text, workdir, name)
+    data = spicedata.read_wrdata(workdir / f"{name}.dat")
+    t = data["time"]
+    ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
+    keep = t > CLOCK_RUN - (CLOCK_PERIODS + 2) / F_TARGET
+    f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=CLOCK_PERIODS)
+    ck_dec = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
+    ck_pd = data[f"v({PROBE_CK_PD[0]})"] - data[f"v({PROBE_CK_PD[1]})"]
+    skew = clock_skew(t[keep], ck_dec[keep], ck_pd[keep])
+    log(f"{name}: band {band}, vctrl {vctrl:.4f} V, code {code}: {f / 1e6:.3f} MHz, decision clock {skew * 1e12:.1f} ps after detector clock")
+    return f, skew
+
+
+def clock_skew(t, ck_dec, ck_pd):
+    """Mean delay of the decision clock's rising crossings after the detector clock's, modulo one period"""
+    rise_dec = eye.crossings(t, ck_dec, direction=1)
+    rise_pd = eye.crossings(t, ck_pd, direction=1)
+    if len(rise_dec) < 4 or len(rise_pd) < 4:
+        raise SystemExit("lane: too few clock edges to time the clock paths")
+    period = np.mean(np.diff(rise_pd))
+    offsets = [((d - rise_pd[np.searchsorted(rise_pd, d) - 1]) % period) for d in rise_dec if d > rise_pd[0]]
+    return float(np.mean(offsets))
+
+
+def find_start(header, cells, workdir, vdd, code):
+    """Band and vctrl for 625 MHz, from runs of the lane's own clock path"""
+    vmid = vdd / 2
+    freqs = {}
+    for band in (1, 2, 0, 3):
+        freqs[band], _ = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}")
+        if abs(freqs[band] / F_TARGET - 1) < 0.04:
+            break
+    band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
+    v0, f0 = vmid, freqs[band]
+    v1 = vmid + (0.1 if f0 < F_TARGET else -0.1)
+    f1, _ = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_a")
+    for attempt in range(3):
+        if f1 == f0:
+            raise SystemExit("lane: the ring does not follow vctrl")
+        v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.2), vdd - 0.2)
+        f2, skew = clock_run(header, cells, workdir, band, v2, code, vdd, f"clock_b{band}_{'bcd'[attempt]}")
+        v0, f0, v1, f1 = v1, f1, v2, f2
+        if abs(f2 / F_TARGET - 1) < 2e-4:
+            break
+    return band, v1, f1, skew
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Transistor lane bench")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--behavioural", nargs="*", default=[], help="cells replaced by behavioural stand-ins, or all")
+    parser.add_argument("--code", type=int, default=None, help="delay code (default: from the clock-path runs)")
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--vctrl", type=float, default=None)
+    parser.add_argument("--compare-bits", type=int, default=COMPARE_BITS)
+    args = parser.parse_args()
+    for key in ("header", "netlist", "workdir"):
+        if not getattr(args, key):
+            raise SystemExit(f"lane: no {key} given (run it from signoff, or pass --{key})")
+
+    name, vdd = corner()
+    workdir = Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(args.header).resolve()
+    cells = cells_netlist(args.netlist, args.behavioural, workdir)
+    log(f"corner {name}, vdd {vdd} V, work in {workdir}")
+
+    # Find the start
+    code = 16 if args.code is None else args.code
+    if args.band is None or args.vctrl is None:
+        band, vctrl, f_start, skew = find_start(header, cells, workdir, vdd, code)
+    else:
+        band, vctrl = args.band, args.vctrl
+        f_start, skew = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_given")
+    log(f"start: band {band}, vctrl {vctrl:.4f} V ({f_start / 1e6:.3f} MHz), code {code}")
+    print(f"start_vctrl_v = {vctrl:.4f}")
+    print(f"start_band = {band}")
+    print(f"start_code = {code}")
+    print(f"start_freq_mhz = {f_start / 1e6:.3f}")
+
+    # Run the lane
+    total_bits = SETTLE_BITS + args.compare_bits + TAIL_BITS
+    bits = prbs.prbs7(total_bits, SEED)
+    (workdir / "sent_bits.txt").write_text("".join(str(b) for b in bits) + "\n")
+    tstop = LAUNCH_DELAY + total_bits * UI
+    vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
+               *(f"v({n})" for n in PROBE_DATA + PROBE_CK_DEC), f"v({PROBE_VCTRL})", "i(vsupply)"]
+    text = "\n".join([
+        deck_head(header, cells),
+        lane_instance(band, code, vdd),
+        far_end(bits, workdir, LAUNCH_DELAY),
+        f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {tstop} 0 10p",
+        "wrdata lane.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ])
+    run_ngspice(text, workdir, "lane")
+    analyse(workdir / "lane.dat", bits, vdd, args.compare_bits)
+
+
+def analyse(path, bits, vdd, compare_bits):
+    data = spicedata.read_wrdata(path)
+    t = data["time"]
+
+    # Sample the bytes on byte_clk's falling edge, as the logic does
+    falls = eye.crossings(t, data["v(byte_clk)"] - vdd / 2, direction=-1)
+    t_settled = LAUNCH_DELAY + SETTLE_BITS * UI
+    samples = falls[falls > t_settled]
+    received = []
+    for instant in samples:
+        for i in range(8):
+            level = np.interp(instant, t, data[f"v(byte{i})"])
+            received.append(1 if level > vdd / 2 else 0)
+    received = np.array(received[: compare_bits + 7 - (compare_bits + 7) % 8])
+    result = compare.compare_bits(received, bits)
+    log(f"compared {result.bits} bits at lag {result.lag}: {result.errors} errors")
+
+    # Sampling margin over the compared bits
+    window = (samples[0] - len(received) * UI, samples[0]) if len(samples) else None
+    data_diff = data[f"v({PROBE_DATA[0]})"] - data[f"v({PROBE_DATA[1]})"]
+    clock_diff = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
+    margin = eye.sampling_margin(t, data_diff, t, clock_diff, UI, window=(t_settled, t[-1] - 4 * UI))
+
+    # Energy per bit over the compared time
+    keep = t > t_settled
+    power = -np.trapz(data["i(vsupply)"][keep], t[keep]) * vdd / (t[keep][-1] - t[keep][0])
+    energy = power * UI
+
+    print(f"errors = {result.errors}")
+    print(f"bits = {result.bits}")
+    print(f"margin_early_ui = {margin.early / UI:.3f}")
+    print(f"margin_late_ui = {margin.late / UI:.3f}")
+    print(f"sampling_margin_ui = {margin.margin_ui:.3f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    main()

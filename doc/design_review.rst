@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of hilock was reviewed before any design work, by reviewers who had only the specification and the plan, and it was fixed where they showed a failing case. A second reading of the plan later added four cases (S1 to S4). The table keeps each failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the part is named and the item stands in the pending list (signoff/pending) under the key given.
+
+Severity is one of: blocks (a row cannot be met), costs (margin or time is lost, and no row would see it), hangs (the lane or the logic can stop for good).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the fast corner (R 0.849, C 0.889 of typical) a filter of about 160 pF and a zero near 150 kHz peaks by about 0.6 dB, with no Kvco that meets both jitter-transfer rows.
+     - blocks
+     - C1 about 200 pF, R about 8.2 kohm, C2 about 0.5 pF. The zero is 97 kHz typical and 129 kHz fast, and a lock-point Kvco of 130 to 190 MHz/V meets both rows at every corner.
+     - lpf bench (R, C1, C2 at the corner), vco bench (kvco at 625 MHz). The rows jtf_bandwidth and jtf_peaking wait for the model (pending: model).
+   * - R2
+     - The half-rate Hogge detector's Reference pulse is twice the Error pulse at lock, so a symmetric pump slews vctrl down and never locks.
+     - blocks
+     - The data pump sources 10 uA on Error and sinks 5 uA on Reference.
+     - pd bench, which prints the clock phase at which the data pump's net charge crosses zero (zero_phase_ps), and the lane rows prbs_errors_typical and prbs_bits_typical, where the closed data loop carries the data.
+   * - R3
+     - A binary code steps from 15 to 16 through 0 or 31, so a clock edge in flight jumps by up to 16 steps and the window search splits.
+     - costs
+     - The logic drives a registered 31-bit thermometer code, one wire a step. The delay line takes th0 to th30 directly.
+     - The logic bench's assertion on code changes (pending: logic). The delay bench steps every thermometer code.
+   * - R4
+     - Same-edge hand-offs after FF2 race by -20 to +30 ps at the fast corner, and the flow's default input delay hides the RTL side.
+     - costs
+     - The deserialiser captures each phase on the clock edge opposite its launch, the gearbox captures on byte_clk's falling edge, and the flow's constraints carry the real output delays.
+     - Opposite-edge capture: deser bench, and the lane's compared bits at the typical corner (prbs_errors_typical). The fast corner (prbs_errors) and the flow (pending: lane_corners, flow).
+   * - R5
+     - With no reference the PFD pulls vctrl to 0 V. If the ring stops there, word_clk stops and no time-out can fire.
+     - hangs
+     - Reset asserts preset, which holds vctrl at vmid with both pumps off, and the ring oscillates at every vctrl from 0 V to vdd in every band.
+     - vco bench, which sweeps vctrl from 0 V to vdd in every band and prints osc_all. The logic bench case with no reference edges (pending: logic).
+   * - R6
+     - Trying bands in order accepts a band whose lock point lies outside the pumps' range and costs about 230 us of lock time.
+     - costs
+     - The sequencer measures each band at vmid under preset and keeps the band nearest 625 MHz.
+     - The lane bench chooses its band the same way from its clock-path runs. The model's lock_us and the logic's band cases (pending: model, logic).
+   * - R7
+     - The lane runs one trained code, so it gives no phase window to compare with the model, and bisecting the lane would cost about 240 CPU minutes.
+     - blocks
+     - The sampling margin is the eye at FF1's input folded on the decision clock's sampling edge, the smaller of the early and late distances, from one run.
+     - The lane bench prints sampling_margin_ui from its one run. The eye measurement has its own tests with waveforms of known crossings. The comparison with the model waits for the model (pending: model).
+   * - R8
+     - 0.2 UIpp at 10 MHz passes the loop with a gain of 1.08, and a code one step off centre costs another 0.08 UI, so tolerance needs 0.48 UI of margin, above the 0.45 UI row.
+     - blocks
+     - The slow-corner clock phase margin is designed to 0.6 UI, and the jitter budget carries the loop's error transfer and a full step.
+     - Margin bench and jitter budget (pending: margin_bench, jitter_budget).
+   * - R9
+     - Faults that rerun lanes or mismatch samples at every corner add about 110 CPU minutes.
+     - costs
+     - Faults aim at one-corner rows, the model bench, the logic bench and LVS. A sense sample is short, and every bench has a CPU budget.
+     - The time of each CI run. The faults themselves are pending (fault_*).
+   * - S1
+     - The band search measures every band at vmid, and the top band at the fast corner gives a word clock of about 122 MHz (8.2 ns), while the logic is timed at 9.5 ns.
+     - hangs
+     - Either search upward and stop at the first band above 625 MHz, or time word_clk at 7.5 ns and byte_clk at 3.75 ns.
+     - Not built yet (pending: band_search_clock). The vco bench's fast-corner frequencies give the real figure.
+   * - S2
+     - A dead input that reads as all zeros passes a self-synchronising PRBS7 checker at every code, so training reports success.
+     - blocks
+     - A word with seven consecutive zeros counts as errored and unsynchronised, since PRBS7 never has them, and the logic bench gets a constant-zero case.
+     - Not built yet (pending: dead_input_check).
+   * - S3
+     - The order of bits between the deserialiser, the gearbox and the user is undefined, and each side could pass its own bench with the other order.
+     - blocks
+     - byte0 is the earliest bit of a byte, and word[7:0] holds the earlier byte. The lane bench decodes byte0 as the earliest bit, so a reversed deserialiser shows as errors.
+     - deser bench and the lane's compared bits for the transistor side. The replay of the lane's bytes through the RTL (pending: bit_order_replay).
+   * - S4
+     - A half-rate sampler sees only half the pattern positions of one PRBS7 period in each phase, so a one-period sense sample can miss a phase's worst bit.
+     - costs
+     - Every sense sample and every margin-bench phase compares two periods (254 bits).
+     - Not built yet (pending: sense_bench, margin_bench).
+
+Lesser findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The detector locks early by its latches' clock-to-output delay, so with the replica at code 16 the trained code runs to 31 at the fast corner.
+     - The fixed count of the detector's delay line is chosen from the pd bench, so that the trained code sits near 16 at typical.
+     - pd bench (zero_phase_ps) and the lane's start code.
+   * - NMOS switches cannot switch loads on CML nodes at 1.3 to 1.7 V.
+     - PMOS switches or MOS capacitors switched from the far plate.
+     - Delay bench.
+   * - The bias needs a PMOS pass device at 1.71 V and a way out of its zero-current state.
+     - PMOS pass device and a start-up path.
+     - Bias bench, which ramps vdd and prints the unit current at the end.
+   * - The code resets to 16, the first words of a dwell are discarded, and the checker resynchronises at each code.
+     - Sequencer rules.
+     - Not built yet (pending: logic).
+   * - The ring moves by about -22 % and +31 % over the corners.
+     - Bands of +-12.5 % at 15 % steps.
+     - vco bench at every corner (cover_pct).
+   * - Detector clocks from single-ended converters skew the two phases apart.
+     - The converter has matched true and complement outputs.
+     - Converter bench (skew_ps).
+   * - C2's pole was 18.5 MHz at the slow corner with 1 pF.
+     - C2 about 0.5 pF, pole near 30 MHz.
+     - lpf bench.
+   * - byte_clk must never stop, and the logic's reset must release cleanly.
+     - The deserialiser's divider runs free. Reset is asserted asynchronously and released synchronously.
+     - deser bench for the divider. The reset test (pending: logic).
+   * - A symmetric ring stays at its balanced point in a noiseless transient.
+     - The benches kick one ring node with an initial condition.
+     - vco bench and the lane bench.
+   * - At 1.71 V the stacked CML latch's clock pair has no drain-source voltage when clock and data share a common mode.
+     - The decision pair's clock buffer sits about 0.3 V lower.
+     - dec bench at the slow corner.
+   * - During bring-up word_clk can run fast, so the logic is timed for the fastest clock it can see.
+     - See S1.
+     - Not built yet (pending: band_search_clock, flow).
+   * - A retry must disable the data pump before the reference pump and walk the code back one step at a time.
+     - Sequencer rule.
+     - Not built yet (pending: logic).
+   * - C1 is about 0.1 mm2, and its metal-3 plate's capacitance to substrate loads the vss side.
+     - Bottom plate on vss.
+     - lpf schematic.
+   * - freq_det needs about 2,000 reference cycles for 0.1 % resolution.
+     - Counted in the lock-time budget.
+     - Not built yet (pending: logic, model).
