@@ -69,37 +69,63 @@ cd1n d1n 0 25f
 set num_threads=1
 set prbs = ( 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 )
 let ui = 800e-12
-let tstep = 5e-12
+let tstep = 10e-12
+let stop = 225600e-12
 let first = 20
 let compared = 254
+let t_first = first*ui
+let t_last = (first + compared)*ui
+let i_first = floor(t_first/tstep)
+let i_last = floor(t_last/tstep)
+
+* FF2 holds each bit from two UI after its edge, read it one UI later
 let latency = 3*ui + 100e-12
 
-* sweep the clock phase over one UI, then repeat the centre at 0.1 Vppd
-let step = 25e-12
-let small_step = 100e-12
-let phases = 1 + floor(ui/step + 0.5)
-let small_phases = 1 + floor(ui/small_step + 0.5)
-let total = phases + small_phases
-let errors = vector(total)
-let run = 0
-while run < total
-  if run < phases
-    let ph = -ui/2 + run*step
+* sweep 1.25 UI coarsely, bisect both edges, then repeat the centre and edges at 0.1 Vppd
+let coarse = 50e-12
+let sweep_start = -600e-12
+let coarse_count = 21
+let bisections = 2
+let small_bisections = 4
+let coarse_errors = vector(coarse_count)
+let good = vector(4)
+let bad = vector(4)
+let mode = 0
+let j = 0
+let side = 0
+let centre = 0
+let errors_center = -1
+let errors_small = -1
+let idd_ma = 0
+let swing_mv = 0
+let run_idd = 0
+let run_swing = 0
+let window_open = 0
+while mode < 7
+
+* pick the next clock phase and data swing
+  if mode = 0
+    let ph = sweep_start + j*coarse
+  end
+  if (mode = 1) or (mode = 2) or (mode = 5) or (mode = 6)
+    let ph = (good[side] + bad[side])/2
+  end
+  if (mode = 3) or (mode = 4)
+    let ph = centre
+  end
+  if mode < 4
     alterparam vppd = 0.8
   else
-    let ph = -ui/2 + (run - phases)*small_step
     alterparam vppd = 0.1
   end
   alterparam phase = $&ph
   reset
-  tran 5p 225600p
-  let t_last = (first + compared)*ui
-  if abs(ph) < 1e-13
-    meas tran idd_avg avg i(vvdd) from=$&first*ui to=$&t_last
-    meas tran d0max max v(d0p,d0n) from=$&first*ui to=$&t_last
-    meas tran d0min min v(d0p,d0n) from=$&first*ui to=$&t_last
-  end
+  tran $&tstep $&stop
+  meas tran idd_run avg i(vvdd) from=$&t_first to=$&t_last
+  let run_idd = -idd_run*1e3
   linearize v(d0p) v(d0n) v(d1p) v(d1n)
+  let diff = v(d0p)[i_first,i_last] - v(d0n)[i_first,i_last]
+  let run_swing = (vecmax(diff) - vecmin(diff))*1e3
 
 * compare each decided bit with the bit sent
   let count = 0
@@ -118,10 +144,111 @@ while run < total
     end
     let k = k + 1
   end
-  echo "phase $&ph vppd run $&run errors $&count"
-  let errors[run] = count
-  let run = run + 1
+  let ph_ps = ph*1e12
+  echo "step $&mode: phase $&ph_ps ps, $&count errors in $&compared bits"
+
+* coarse sweep, then take the widest error-free run
+  if mode = 0
+    let coarse_errors[j] = count
+    let j = j + 1
+    if j = coarse_count
+      let best = 0
+      let length = 0
+      let n = 0
+      while n < coarse_count
+        if coarse_errors[n] = 0
+          let length = length + 1
+          if length > best
+            let best = length
+            let best_end = n
+          end
+        else
+          let length = 0
+        end
+        let n = n + 1
+      end
+      let j = 0
+      let mode = 1
+      let side = 0
+      if best = 0
+        let mode = 7
+      else
+        if (best_end = coarse_count - 1) or (best_end = best - 1)
+          let window_open = 1
+        end
+        let good[0] = sweep_start + (best_end - best + 1)*coarse
+        let bad[0] = good[0] - coarse
+        let good[1] = sweep_start + best_end*coarse
+        let bad[1] = good[1] + coarse
+      end
+    end
+    continue
+  end
+
+* bisect an edge
+  if (mode = 1) or (mode = 2) or (mode = 5) or (mode = 6)
+    if count = 0
+      let good[side] = ph
+    else
+      let bad[side] = ph
+    end
+    let j = j + 1
+    if ((mode < 3) and (j = bisections)) or ((mode > 4) and (j = small_bisections))
+      let j = 0
+      let mode = mode + 1
+      let side = side + 1
+    end
+    if mode = 3
+      let centre = tstep*floor((good[0] + good[1])/(2*tstep) + 0.5)
+    end
+    continue
+  end
+
+* centre at full swing
+  if mode = 3
+    let errors_center = count
+    let idd_ma = run_idd
+    let swing_mv = run_swing
+    let mode = 4
+    continue
+  end
+
+* centre at 0.1 Vppd, whose edges lie inside the full-swing edges
+  if mode = 4
+    let errors_small = count
+    let good[2] = centre
+    let bad[2] = bad[0]
+    let good[3] = centre
+    let bad[3] = bad[1]
+    let side = 2
+    let mode = 5
+    if count > 0
+      let mode = 7
+    end
+  end
 end
+
+* report
+let window_ps = (good[1] - good[0])*1e12
+let window_ui = window_ps*1e-12/ui
+let window_center_ps = centre*1e12
+let window_small_ps = (good[3] - good[2])*1e12
+if errors_small > 0
+  let window_small_ps = 0
+end
+let bits = compared
+if window_open > 0
+  echo "warning: the error-free window reaches an end of the sweep"
+end
+echo "bits = $&bits"
+echo "errors_center = $&errors_center"
+echo "window_ps = $&window_ps"
+echo "window_ui = $&window_ui"
+echo "window_center_ps = $&window_center_ps"
+echo "errors_small = $&errors_small"
+echo "window_small_ps = $&window_small_ps"
+echo "idd_ma = $&idd_ma"
+echo "swing_mv = $&swing_mv"
 .endc
 
 .end

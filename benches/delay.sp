@@ -3,18 +3,21 @@
 .param code=0
 .param thi={vdd}
 
-* supply and tail bias
+* set the supplies
 vvdd vdd 0 {vdd}
+vline vddline 0 {vdd}
+
+* bias the tails from one unit device
 ibias vdd vbn 50u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
 
-* vco buffer: 625 MHz CML clock from 400 ohm per side, 100 ps edges
+* drive the 625 MHz clock from 400 ohm a side with 100 ps edges
 vclkp srcp 0 pulse({vdd-0.4} {vdd} 0 100p 100p 700p 1600p)
 vclkn srcn 0 pulse({vdd} {vdd-0.4} 0 100p 100p 700p 1600p)
 rsrcp srcp ckp 400
 rsrcn srcn ckn 400
 
-* thermometer code
+* set the thermometer code
 vth0 th0 0 {code>0 ? thi : 0}
 vth1 th1 0 {code>1 ? thi : 0}
 vth2 th2 0 {code>2 ? thi : 0}
@@ -47,12 +50,12 @@ vth28 th28 0 {code>28 ? thi : 0}
 vth29 th29 0 {code>29 ? thi : 0}
 vth30 th30 0 {code>30 ? thi : 0}
 
-* line under test
+* place the line on its own supply
 x1 ckp ckn outp outn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10
 + th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25
-+ th26 th27 th28 th29 th30 vbn vdd 0 dly_line
++ th26 th27 th28 th29 th30 vbn vddline 0 dly_line
 
-* dec_pair clock buffer inputs, two 4/0.15 gates a side
+* load with the dec_pair clock buffer, two 4/0.15 gates a side
 xloada1 loada1n outp loadtaila 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 xloada2 loada1p outn loadtaila 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 xloadat loadtaila vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=6
@@ -64,7 +67,7 @@ xloadbt loadtailb vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=6
 rloadb1 vdd loadb1n 1.3k
 rloadb2 vdd loadb1p 1.3k
 
-* cml2cmos input and wire
+* add the cml2cmos input and the wire
 cconvp outp 0 15f
 cconvn outn 0 15f
 cwirep outp 0 20f
@@ -75,27 +78,32 @@ set num_threads=1
 let ncode = 32
 let delay = vector(ncode)
 let swing = vector(ncode)
+let current = vector(ncode)
 let code = 0
 
 * sweep every code
 while code < ncode
   alterparam code = $&code
   reset
-  tran 2p 9.6n
+  tran 10p 6.4n
   let vin = v(ckp) - v(ckn)
   let vout = v(outp) - v(outn)
-  meas tran tin when vin=0 rise=4
+  meas tran tin when vin=0 rise=3
   meas tran tout when vout=0 rise=1 td=$&tin
-  meas tran vmax max vout from=8n to=9.6n
-  meas tran vmin min vout from=8n to=9.6n
-  let delay[code] = (tout - tin) * 1e12
-  let swing[code] = (vmax - vmin) * 1e3
-  echo "code $&code delay $&delay[$&code] ps swing $&swing[$&code] mVppd"
+  meas tran vmax max vout from=4.8n to=6.4n
+  meas tran vmin min vout from=4.8n to=6.4n
+  meas tran iline avg i(vline) from=4.8n to=6.4n
+  let now_delay = (tout - tin) * 1e12
+  let now_swing = (vmax - vmin) * 1e3
+  let delay[code] = now_delay
+  let swing[code] = now_swing
+  let current[code] = -iline * 1e3
+  echo "code $&code delay $&now_delay ps swing $&now_swing mVppd"
   destroy all
   let code = code + 1
 end
 
-* step and range
+* find the largest step and the monotonic range
 let step = delay[1] - delay[0]
 let maxstep = step
 let minstep = step
@@ -122,8 +130,12 @@ end
 echo "step_ps = $&maxstep"
 echo "min_step_ps = $&minstep"
 echo "monotonic_range_ps = $&range"
-echo "delay_code0_ps = $&delay[0]"
-echo "swing31_mvppd = $&swing[31]"
+let first_delay = delay[0]
+let last_swing = swing[ncode - 1]
+let first_current = current[0]
+echo "delay_code0_ps = $&first_delay"
+echo "swing31_mvppd = $&last_swing"
+echo "line_current_ma = $&first_current"
 .endc
 
 .end

@@ -4,13 +4,14 @@ deser 1:8 deserialiser testbench
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* clock pair, as from the converter's matched outputs
+* drive the clock pair as the converter's matched outputs would
 vck ck_source 0 pulse(0 {vdd} 0.4n 60p 60p 740p 1.6n)
 rck ck_source ck 100
 vckb ckb_source 0 pulse({vdd} 0 0.4n 60p 60p 740p 1.6n)
 rckb ckb_source ckb 100
 
-* PRBS7 data, even bits on d0 launched 150 ps after ck rising, odd bits on d1 after ck falling
+* launch PRBS7 split into even bits (d0) and odd bits (d1)
+* The x^7 + x^6 + 1 stream starts from all ones, and each bit leaves 150 ps after its launching ck edge.
 vd0 d0unit 0 pwl(
 + 0 0 0.58n 0 0.64n 0 2.18n 0 2.24n 0 3.78n 0 3.84n 0 5.38n 0 5.44n 1 6.98n 1 7.04n 0
 + 8.58n 0 8.64n 0 10.18n 0 10.24n 1 11.78n 1 11.84n 0 13.38n 0 13.44n 0 14.98n 0 15.04n 1 16.58n 1 16.64n 1
@@ -51,7 +52,7 @@ rd1 d1_source d1 100
 * device under test
 x1 d0 d1 ck ckb byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss deser
 
-* logic input and wire on every output
+* load every output with a logic input and its wire
 cbyte0 byte0 0 15f
 cbyte1 byte1 0 15f
 cbyte2 byte2 0 15f
@@ -62,18 +63,18 @@ cbyte6 byte6 0 15f
 cbyte7 byte7 0 15f
 cbyte_clk byte_clk 0 15f
 
-* defined divider start; any other state is also in the count cycle
+* start the divider in a known state, although every state lies in its count cycle
 .ic v(x1.div0)=0 v(x1.div1)=0
 
 .control
 set num_threads=1
 tran 2p 134n 0 10p
 
-* thresholds
+* find the threshold
 meas tran vsupply_avg avg v(vdd) from=1n to=2n
 let vhalf = vsupply_avg/2
 
-* byte clock edges and frequency
+* measure the byte clock
 meas tran tfirst when v(byte_clk)=$&vhalf fall=1
 meas tran tlast when v(byte_clk)=$&vhalf fall=last
 meas tran trise4 when v(byte_clk)=$&vhalf rise=4
@@ -83,19 +84,19 @@ let byte_clk_mhz = 1e-6/period
 let nedges = floor((tlast - tfirst)/period + 0.5) + 1
 echo byte clock edges: $&nedges
 
-* supply current over ten byte clock periods
+* average the supply current over ten byte clock periods
 meas tran isupply avg i(vsupply) from=$&trise4 to=$&trise14
 let idd_ua = -isupply*1e6
 
-* sent stream: x^7 + x^6 + 1 from all ones
+* rebuild the sent stream
 let nsent = 200
 let sent = vector(nsent)*0
 let reg = vector(7)*0 + 1
 let n = 0
-while n < nsent
+while n lt nsent
   let new = reg[6] ne reg[5]
   let i = 6
-  while i > 0
+  while i gt 0
     let reg[$&i] = reg[i-1]
     let i = i - 1
   end
@@ -104,23 +105,23 @@ while n < nsent
   let n = n + 1
 end
 
-* sample bytes at byte clock falling edges, skipping the first two
+* sample the bytes at byte_clk falling, skipping the first two
 let first = 3
 let nbytes = nedges - first + 1
 let rx = vector(8*nbytes)*0
 let trise_byte = vector(nbytes)*0
 let b = 0
-while b < nbytes
+while b lt nbytes
   let k = first + b
   meas tran tsample when v(byte_clk)=$&vhalf fall=$&k
   let tlook = tsample - 0.75*period
   meas tran tedge when v(byte_clk)=$&vhalf rise=1 td=$&tlook
   let trise_byte[$&b] = tedge
   let i = 0
-  while i < 8
+  while i lt 8
     meas tran level find v(byte$&i) at=$&tsample
     let j = 8*b + i
-    let rx[$&j] = level > vhalf
+    let rx[$&j] = level gt vhalf
     let i = i + 1
   end
   let b = b + 1
@@ -132,12 +133,12 @@ let nrx = 8*nbytes
 let errors = nrx
 let offset = 0
 let o = 0
-while o < nsent - nrx
+while o lt nsent - nrx
   let last = o + nrx - 1
   let expected = sent[$&o,$&last]
   let mismatch = rx ne expected
   let count = mean(mismatch)*nrx
-  if count < errors
+  if count lt errors
     let errors = count
     let offset = o
   end
@@ -145,18 +146,22 @@ while o < nsent - nrx
 end
 echo best alignment at bit $&offset
 
-* clock to output over every toggling bit
+* time clock to output over every toggling bit
 let tcq = 0
+let tcq_min = 1
 let b = 1
-while b < nbytes
+while b lt nbytes
   let tedge = trise_byte[b]
   let i = 0
-  while i < 8
+  while i lt 8
     let j = 8*b + i
     if rx[j] ne rx[j-8]
       meas tran tout when v(byte$&i)=$&vhalf cross=1 td=$&tedge
-      if tout - tedge > tcq
+      if tout - tedge gt tcq
         let tcq = tout - tedge
+      end
+      if tout - tedge lt tcq_min
+        let tcq_min = tout - tedge
       end
     end
     let i = i + 1
@@ -164,8 +169,10 @@ while b < nbytes
   let b = b + 1
 end
 let tcq_ps = tcq*1e12
+let tcq_min_ps = tcq_min*1e12
 
-* latency of byte0, the earliest bit, launched at its source edge midpoint
+* find the latency of byte0, the earliest bit
+* The source edge of stream bit n is centred at 0.61 ns + n UI.
 let launch = 0.61e-9 + 0.8e-9*offset
 let latency_ui = (trise_byte[0] + tcq - launch)/0.8e-9
 
@@ -173,6 +180,7 @@ echo errors = $&errors
 echo bytes_checked = $&nbytes
 echo byte_clk_mhz = $&byte_clk_mhz
 echo tcq_ps = $&tcq_ps
+echo tcq_min_ps = $&tcq_min_ps
 echo latency_ui = $&latency_ui
 echo idd_ua = $&idd_ua
 .endc

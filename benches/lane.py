@@ -109,15 +109,11 @@ def lane_instance(band, code, vdd):
     return "\n".join(lines)
 
 
-def far_end(bits, workdir, tstart, amplitude=0.8):
+def far_end(bits, amplitude=0.8):
     """Far-end source: 50 ohm a leg, coupled AC, into the channel"""
-    pwl_p, pwl_n = source.pwl_legs(bits, ui=UI, edge=150e-12, vcm=0.0, vppd_open=amplitude, t0=tstart)
-    (workdir / "src_p.pwl").write_text(pwl_p)
-    (workdir / "src_n.pwl").write_text(pwl_n)
     return "\n".join([
-        "* far end, PRBS7 from a seeded PWL",
-        "vsrcp farp 0 pwl file=\"src_p.pwl\"",
-        "vsrcn farn 0 pwl file=\"src_n.pwl\"",
+        source.source_deck(bits, 0.0, positive_node="farp", negative_node="farn",
+                           amplitude=amplitude, ui=UI, start=LAUNCH_DELAY, name="src", idle=True),
         "rsrcp farp tx_p 50",
         "rsrcn farn tx_n 50",
         "* AC coupling off the die",
@@ -127,15 +123,34 @@ def far_end(bits, workdir, tstart, amplitude=0.8):
     ])
 
 
+def read_run(path, names):
+    """Waveforms of one run on a common time scale"""
+    data = spicedata.read_wrdata(path, names)
+    time = data[names[0]][0]
+    return time, {name: values for name, (scale, values) in data.items()}
+
+
 def deck_head(header, cells):
+    levels = [] if "la" in subckt_names(cells.read_text()) else [f".include {ROOT / 'spice/la.spice'}"]
     return "\n".join([
         "* hilock lane",
         f".include {header}",
         f".include {cells}",
-        f".include {ROOT / 'spice/la.spice'}",
+        *levels,
         f".include {ROOT / 'spice/rx_lane.spice'}",
         f".include {ROOT / 'channel/channel.spice'}",
     ])
+
+
+def spice_environment(workdir):
+    """signoff's start-up file, or the same settings outside signoff"""
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        folder = workdir / "spiceinit"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
 
 
 def run_ngspice(deck_text, workdir, name):
@@ -143,7 +158,8 @@ def run_ngspice(deck_text, workdir, name):
     deck.write_text(deck_text)
     log_path = workdir / f"{name}.log"
     log(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                            env=spice_environment(workdir))
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*(Error|error):", result.stdout + result.stderr, re.M):
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
@@ -154,16 +170,14 @@ def run_ngspice(deck_text, workdir, name):
 def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
     """Clock path of the whole lane with the pump off and C1 held at vctrl"""
     bits = prbs.prbs7(64, SEED)
-    vectors = [f"v({PROBE_RING}.ip)", f"v({PROBE_RING}.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD)]
-    vectors = [f"v(xlane.ip)", f"v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD)]
+    vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD)]
     text = "\n".join([
         deck_head(header, cells),
         lane_instance(band, code, vdd).replace("vdata_en data_en_src 0 " + str(vdd), "vdata_en data_en_src 0 0"),
-        far_end(bits, workdir, LAUNCH_DELAY),
+        far_end(bits),
         f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
         "set wr_vecnames",
         f"tran 2p {CLOCK_RUN} 0 10p",
         f"wrdata {name}.dat " + " ".join(vectors),
@@ -171,8 +185,7 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
         ".end",
     ])
     run_ngspice(text, workdir, name)
-    data = spicedata.read_wrdata(workdir / f"{name}.dat")
-    t = data["time"]
+    t, data = read_run(workdir / f"{name}.dat", vectors)
     ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
     keep = t > CLOCK_RUN - (CLOCK_PERIODS + 2) / F_TARGET
     f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=CLOCK_PERIODS)
@@ -185,8 +198,8 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
 
 def clock_skew(t, ck_dec, ck_pd):
     """Mean delay of the decision clock's rising crossings after the detector clock's, modulo one period"""
-    rise_dec = eye.crossings(t, ck_dec, direction=1)
-    rise_pd = eye.crossings(t, ck_pd, direction=1)
+    rise_dec = eye.crossings(t, ck_dec, direction="rising")
+    rise_pd = eye.crossings(t, ck_pd, direction="rising")
     if len(rise_dec) < 4 or len(rise_pd) < 4:
         raise SystemExit("lane: too few clock edges to time the clock paths")
     period = np.mean(np.diff(rise_pd))
@@ -228,6 +241,7 @@ def main():
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None)
     parser.add_argument("--compare-bits", type=int, default=COMPARE_BITS)
+    parser.add_argument("--probe", nargs="*", default=[], help="more vectors to write, for debugging")
     args = parser.parse_args()
     for key in ("header", "netlist", "workdir"):
         if not getattr(args, key):
@@ -259,15 +273,14 @@ def main():
     (workdir / "sent_bits.txt").write_text("".join(str(b) for b in bits) + "\n")
     tstop = LAUNCH_DELAY + total_bits * UI
     vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
-               *(f"v({n})" for n in PROBE_DATA + PROBE_CK_DEC), f"v({PROBE_VCTRL})", "i(vsupply)"]
+               *(f"v({n})" for n in PROBE_DATA + PROBE_CK_DEC), f"v({PROBE_VCTRL})", "i(vsupply)", *args.probe]
     text = "\n".join([
         deck_head(header, cells),
         lane_instance(band, code, vdd),
-        far_end(bits, workdir, LAUNCH_DELAY),
+        far_end(bits),
         f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
         "set wr_vecnames",
         f"tran 2p {tstop} 0 10p",
         "wrdata lane.dat " + " ".join(vectors),
@@ -275,15 +288,14 @@ def main():
         ".end",
     ])
     run_ngspice(text, workdir, "lane")
-    analyse(workdir / "lane.dat", bits, vdd, args.compare_bits)
+    analyse(workdir / "lane.dat", vectors, bits, vdd, args.compare_bits)
 
 
-def analyse(path, bits, vdd, compare_bits):
-    data = spicedata.read_wrdata(path)
-    t = data["time"]
+def analyse(path, vectors, bits, vdd, compare_bits):
+    t, data = read_run(path, vectors)
 
     # Sample the bytes on byte_clk's falling edge, as the logic does
-    falls = eye.crossings(t, data["v(byte_clk)"] - vdd / 2, direction=-1)
+    falls = eye.crossings(t, data["v(byte_clk)"], level=vdd / 2, direction="falling")
     t_settled = LAUNCH_DELAY + SETTLE_BITS * UI
     samples = falls[falls > t_settled]
     received = []
@@ -296,14 +308,13 @@ def analyse(path, bits, vdd, compare_bits):
     log(f"compared {result.bits} bits at lag {result.lag}: {result.errors} errors")
 
     # Sampling margin over the compared bits
-    window = (samples[0] - len(received) * UI, samples[0]) if len(samples) else None
     data_diff = data[f"v({PROBE_DATA[0]})"] - data[f"v({PROBE_DATA[1]})"]
     clock_diff = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
     margin = eye.sampling_margin(t, data_diff, t, clock_diff, UI, window=(t_settled, t[-1] - 4 * UI))
 
     # Energy per bit over the compared time
     keep = t > t_settled
-    power = -np.trapz(data["i(vsupply)"][keep], t[keep]) * vdd / (t[keep][-1] - t[keep][0])
+    power = -np.trapezoid(data["i(vsupply)"][keep], t[keep]) * vdd / (t[keep][-1] - t[keep][0])
     energy = power * UI
 
     print(f"errors = {result.errors}")

@@ -17,17 +17,17 @@ C {ipin.sym} -800 320 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -800 360 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -800 400 0 0 {name=p10 lab=vss}
 T {clock buffer} -400 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -300 -400 0 0 {name=R1 L=2.7 model=res_high_po_1p41 spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po_2p85.sym} -300 -400 0 0 {name=R1 L=1.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -430 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 -370 0 0 {name=l14 sig_type=std_logic lab=clktop}
 C {lab_pin.sym} -320 -400 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {common drop, clock 0.3 V below data} -280 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -400 -250 0 0 {name=R2 L=0.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -400 -250 0 0 {name=R2 L=1.8 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -280 0 0 {name=l18 sig_type=std_logic lab=clktop}
 C {lab_pin.sym} -400 -220 0 0 {name=l19 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} -420 -250 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {0.4 V clock swing} -380 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -200 -250 0 0 {name=R3 L=0.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -200 -250 0 0 {name=R3 L=1.8 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -280 0 0 {name=l23 sig_type=std_logic lab=clktop}
 C {lab_pin.sym} -200 -220 0 0 {name=l24 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} -220 -250 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -80,24 +80,24 @@ C {lab_pin.sym} 340 190 0 0 {name=l71 sig_type=std_logic lab=master0p}
 C {lab_pin.sym} 300 220 0 0 {name=l72 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 340 250 0 0 {name=l73 sig_type=std_logic lab=track_master0}
 C {lab_pin.sym} 340 220 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 220 0 0 {name=M6 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 220 0 0 {name=M6 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 190 0 0 {name=l76 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 420 220 0 0 {name=l77 sig_type=std_logic lab=master0p}
 C {lab_pin.sym} 460 250 0 0 {name=l78 sig_type=std_logic lab=hold_master0}
 C {lab_pin.sym} 460 220 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {cross pair} 480 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M7 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M7 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 190 0 0 {name=l82 sig_type=std_logic lab=master0p}
 C {lab_pin.sym} 540 220 0 0 {name=l83 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 580 250 0 0 {name=l84 sig_type=std_logic lab=hold_master0}
 C {lab_pin.sym} 580 220 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=M8 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=M8 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 310 0 0 {name=l87 sig_type=std_logic lab=track_master0}
 C {lab_pin.sym} 240 340 0 0 {name=l88 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 280 370 0 0 {name=l89 sig_type=std_logic lab=tail_master0}
 C {lab_pin.sym} 280 340 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {clock pair} 300 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 340 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 340 0 0 {name=M9 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 310 0 0 {name=l93 sig_type=std_logic lab=hold_master0}
 C {lab_pin.sym} 480 340 0 0 {name=l94 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 520 370 0 0 {name=l95 sig_type=std_logic lab=tail_master0}
@@ -127,22 +127,22 @@ C {lab_pin.sym} 940 190 0 0 {name=l118 sig_type=std_logic lab=decide0p}
 C {lab_pin.sym} 900 220 0 0 {name=l119 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 940 250 0 0 {name=l120 sig_type=std_logic lab=track_decide0}
 C {lab_pin.sym} 940 220 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M13 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l123 sig_type=std_logic lab=decide0n}
 C {lab_pin.sym} 1020 220 0 0 {name=l124 sig_type=std_logic lab=decide0p}
 C {lab_pin.sym} 1060 250 0 0 {name=l125 sig_type=std_logic lab=hold_decide0}
 C {lab_pin.sym} 1060 220 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 220 0 0 {name=M14 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 220 0 0 {name=M14 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 190 0 0 {name=l128 sig_type=std_logic lab=decide0p}
 C {lab_pin.sym} 1140 220 0 0 {name=l129 sig_type=std_logic lab=decide0n}
 C {lab_pin.sym} 1180 250 0 0 {name=l130 sig_type=std_logic lab=hold_decide0}
 C {lab_pin.sym} 1180 220 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 340 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 340 0 0 {name=M15 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 310 0 0 {name=l133 sig_type=std_logic lab=track_decide0}
 C {lab_pin.sym} 840 340 0 0 {name=l134 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 880 370 0 0 {name=l135 sig_type=std_logic lab=tail_decide0}
 C {lab_pin.sym} 880 340 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 340 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 340 0 0 {name=M16 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 310 0 0 {name=l138 sig_type=std_logic lab=hold_decide0}
 C {lab_pin.sym} 1080 340 0 0 {name=l139 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 1120 370 0 0 {name=l140 sig_type=std_logic lab=tail_decide0}
@@ -171,22 +171,22 @@ C {lab_pin.sym} 1540 190 0 0 {name=l162 sig_type=std_logic lab=retime0p}
 C {lab_pin.sym} 1500 220 0 0 {name=l163 sig_type=std_logic lab=decide0n}
 C {lab_pin.sym} 1540 250 0 0 {name=l164 sig_type=std_logic lab=track_retime0}
 C {lab_pin.sym} 1540 220 0 0 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 220 0 0 {name=M20 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 220 0 0 {name=M20 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 190 0 0 {name=l167 sig_type=std_logic lab=retime0n}
 C {lab_pin.sym} 1620 220 0 0 {name=l168 sig_type=std_logic lab=retime0p}
 C {lab_pin.sym} 1660 250 0 0 {name=l169 sig_type=std_logic lab=hold_retime0}
 C {lab_pin.sym} 1660 220 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 220 0 0 {name=M21 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 220 0 0 {name=M21 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 0 {name=l172 sig_type=std_logic lab=retime0p}
 C {lab_pin.sym} 1740 220 0 0 {name=l173 sig_type=std_logic lab=retime0n}
 C {lab_pin.sym} 1780 250 0 0 {name=l174 sig_type=std_logic lab=hold_retime0}
 C {lab_pin.sym} 1780 220 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 340 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 340 0 0 {name=M22 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 310 0 0 {name=l177 sig_type=std_logic lab=track_retime0}
 C {lab_pin.sym} 1440 340 0 0 {name=l178 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 1480 370 0 0 {name=l179 sig_type=std_logic lab=tail_retime0}
 C {lab_pin.sym} 1480 340 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 340 0 0 {name=M23 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 340 0 0 {name=M23 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 310 0 0 {name=l182 sig_type=std_logic lab=hold_retime0}
 C {lab_pin.sym} 1680 340 0 0 {name=l183 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 1720 370 0 0 {name=l184 sig_type=std_logic lab=tail_retime0}
@@ -215,22 +215,22 @@ C {lab_pin.sym} 2140 190 0 0 {name=l206 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 2100 220 0 0 {name=l207 sig_type=std_logic lab=retime0n}
 C {lab_pin.sym} 2140 250 0 0 {name=l208 sig_type=std_logic lab=track_out0}
 C {lab_pin.sym} 2140 220 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 220 0 0 {name=M27 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 220 0 0 {name=M27 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 190 0 0 {name=l211 sig_type=std_logic lab=d0n}
 C {lab_pin.sym} 2220 220 0 0 {name=l212 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 2260 250 0 0 {name=l213 sig_type=std_logic lab=hold_out0}
 C {lab_pin.sym} 2260 220 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 220 0 0 {name=M28 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 220 0 0 {name=M28 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 190 0 0 {name=l216 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 2340 220 0 0 {name=l217 sig_type=std_logic lab=d0n}
 C {lab_pin.sym} 2380 250 0 0 {name=l218 sig_type=std_logic lab=hold_out0}
 C {lab_pin.sym} 2380 220 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 340 0 0 {name=M29 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 340 0 0 {name=M29 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 310 0 0 {name=l221 sig_type=std_logic lab=track_out0}
 C {lab_pin.sym} 2040 340 0 0 {name=l222 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 2080 370 0 0 {name=l223 sig_type=std_logic lab=tail_out0}
 C {lab_pin.sym} 2080 340 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 340 0 0 {name=M30 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 340 0 0 {name=M30 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 310 0 0 {name=l226 sig_type=std_logic lab=hold_out0}
 C {lab_pin.sym} 2280 340 0 0 {name=l227 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 2320 370 0 0 {name=l228 sig_type=std_logic lab=tail_out0}
@@ -259,22 +259,22 @@ C {lab_pin.sym} 340 790 0 0 {name=l250 sig_type=std_logic lab=master1p}
 C {lab_pin.sym} 300 820 0 0 {name=l251 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 340 850 0 0 {name=l252 sig_type=std_logic lab=track_master1}
 C {lab_pin.sym} 340 820 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 820 0 0 {name=M34 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 820 0 0 {name=M34 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 790 0 0 {name=l255 sig_type=std_logic lab=master1n}
 C {lab_pin.sym} 420 820 0 0 {name=l256 sig_type=std_logic lab=master1p}
 C {lab_pin.sym} 460 850 0 0 {name=l257 sig_type=std_logic lab=hold_master1}
 C {lab_pin.sym} 460 820 0 0 {name=l258 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 560 820 0 0 {name=M35 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 820 0 0 {name=M35 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 790 0 0 {name=l260 sig_type=std_logic lab=master1p}
 C {lab_pin.sym} 540 820 0 0 {name=l261 sig_type=std_logic lab=master1n}
 C {lab_pin.sym} 580 850 0 0 {name=l262 sig_type=std_logic lab=hold_master1}
 C {lab_pin.sym} 580 820 0 0 {name=l263 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 940 0 0 {name=M36 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 940 0 0 {name=M36 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 910 0 0 {name=l265 sig_type=std_logic lab=track_master1}
 C {lab_pin.sym} 240 940 0 0 {name=l266 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 280 970 0 0 {name=l267 sig_type=std_logic lab=tail_master1}
 C {lab_pin.sym} 280 940 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 940 0 0 {name=M37 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 940 0 0 {name=M37 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 910 0 0 {name=l270 sig_type=std_logic lab=hold_master1}
 C {lab_pin.sym} 480 940 0 0 {name=l271 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 520 970 0 0 {name=l272 sig_type=std_logic lab=tail_master1}
@@ -303,22 +303,22 @@ C {lab_pin.sym} 940 790 0 0 {name=l294 sig_type=std_logic lab=decide1p}
 C {lab_pin.sym} 900 820 0 0 {name=l295 sig_type=std_logic lab=master1n}
 C {lab_pin.sym} 940 850 0 0 {name=l296 sig_type=std_logic lab=track_decide1}
 C {lab_pin.sym} 940 820 0 0 {name=l297 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M41 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M41 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 790 0 0 {name=l299 sig_type=std_logic lab=decide1n}
 C {lab_pin.sym} 1020 820 0 0 {name=l300 sig_type=std_logic lab=decide1p}
 C {lab_pin.sym} 1060 850 0 0 {name=l301 sig_type=std_logic lab=hold_decide1}
 C {lab_pin.sym} 1060 820 0 0 {name=l302 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 820 0 0 {name=M42 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 820 0 0 {name=M42 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 790 0 0 {name=l304 sig_type=std_logic lab=decide1p}
 C {lab_pin.sym} 1140 820 0 0 {name=l305 sig_type=std_logic lab=decide1n}
 C {lab_pin.sym} 1180 850 0 0 {name=l306 sig_type=std_logic lab=hold_decide1}
 C {lab_pin.sym} 1180 820 0 0 {name=l307 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 940 0 0 {name=M43 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 940 0 0 {name=M43 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 910 0 0 {name=l309 sig_type=std_logic lab=track_decide1}
 C {lab_pin.sym} 840 940 0 0 {name=l310 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 880 970 0 0 {name=l311 sig_type=std_logic lab=tail_decide1}
 C {lab_pin.sym} 880 940 0 0 {name=l312 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 940 0 0 {name=M44 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 940 0 0 {name=M44 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 910 0 0 {name=l314 sig_type=std_logic lab=hold_decide1}
 C {lab_pin.sym} 1080 940 0 0 {name=l315 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 1120 970 0 0 {name=l316 sig_type=std_logic lab=tail_decide1}
@@ -347,22 +347,22 @@ C {lab_pin.sym} 1540 790 0 0 {name=l338 sig_type=std_logic lab=retime1p}
 C {lab_pin.sym} 1500 820 0 0 {name=l339 sig_type=std_logic lab=decide1n}
 C {lab_pin.sym} 1540 850 0 0 {name=l340 sig_type=std_logic lab=track_retime1}
 C {lab_pin.sym} 1540 820 0 0 {name=l341 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 0 {name=M48 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 0 {name=M48 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 790 0 0 {name=l343 sig_type=std_logic lab=retime1n}
 C {lab_pin.sym} 1620 820 0 0 {name=l344 sig_type=std_logic lab=retime1p}
 C {lab_pin.sym} 1660 850 0 0 {name=l345 sig_type=std_logic lab=hold_retime1}
 C {lab_pin.sym} 1660 820 0 0 {name=l346 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 820 0 0 {name=M49 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 820 0 0 {name=M49 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 790 0 0 {name=l348 sig_type=std_logic lab=retime1p}
 C {lab_pin.sym} 1740 820 0 0 {name=l349 sig_type=std_logic lab=retime1n}
 C {lab_pin.sym} 1780 850 0 0 {name=l350 sig_type=std_logic lab=hold_retime1}
 C {lab_pin.sym} 1780 820 0 0 {name=l351 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 940 0 0 {name=M50 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 940 0 0 {name=M50 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 910 0 0 {name=l353 sig_type=std_logic lab=track_retime1}
 C {lab_pin.sym} 1440 940 0 0 {name=l354 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 1480 970 0 0 {name=l355 sig_type=std_logic lab=tail_retime1}
 C {lab_pin.sym} 1480 940 0 0 {name=l356 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 940 0 0 {name=M51 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 940 0 0 {name=M51 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 910 0 0 {name=l358 sig_type=std_logic lab=hold_retime1}
 C {lab_pin.sym} 1680 940 0 0 {name=l359 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 1720 970 0 0 {name=l360 sig_type=std_logic lab=tail_retime1}
@@ -391,22 +391,22 @@ C {lab_pin.sym} 2140 790 0 0 {name=l382 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 2100 820 0 0 {name=l383 sig_type=std_logic lab=retime1n}
 C {lab_pin.sym} 2140 850 0 0 {name=l384 sig_type=std_logic lab=track_out1}
 C {lab_pin.sym} 2140 820 0 0 {name=l385 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 820 0 0 {name=M55 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 820 0 0 {name=M55 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 790 0 0 {name=l387 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 2220 820 0 0 {name=l388 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 2260 850 0 0 {name=l389 sig_type=std_logic lab=hold_out1}
 C {lab_pin.sym} 2260 820 0 0 {name=l390 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 820 0 0 {name=M56 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 820 0 0 {name=M56 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 790 0 0 {name=l392 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 2340 820 0 0 {name=l393 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 2380 850 0 0 {name=l394 sig_type=std_logic lab=hold_out1}
 C {lab_pin.sym} 2380 820 0 0 {name=l395 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 940 0 0 {name=M57 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 940 0 0 {name=M57 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 910 0 0 {name=l397 sig_type=std_logic lab=track_out1}
 C {lab_pin.sym} 2040 940 0 0 {name=l398 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 2080 970 0 0 {name=l399 sig_type=std_logic lab=tail_out1}
 C {lab_pin.sym} 2080 940 0 0 {name=l400 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 940 0 0 {name=M58 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 940 0 0 {name=M58 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 910 0 0 {name=l402 sig_type=std_logic lab=hold_out1}
 C {lab_pin.sym} 2280 940 0 0 {name=l403 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 2320 970 0 0 {name=l404 sig_type=std_logic lab=tail_out1}

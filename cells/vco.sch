@@ -14,7 +14,7 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=qn}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=M1 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=M1 W=16 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vsrc}
@@ -25,12 +25,12 @@ C {lab_pin.sym} 200 -30 0 0 {name=l5 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 200 30 0 0 {name=l6 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {sets Kvco} 140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l8 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 420 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M3 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l12 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 620 30 0 0 {name=l14 sig_type=std_logic lab=vss}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l24 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 W=1 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 W=1 L=1 nf=1 mult=19 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l28 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1420 30 0 0 {name=l30 sig_type=std_logic lab=vss}

@@ -50,21 +50,21 @@ def fit_branches(shape, scale):
     return solution * scale
 
 
-def build(skin_coefficient, delay=DELAY, loss_tangent=LOSS_TANGENT):
+def build(skin_coefficient, delay=DELAY, loss_tangent=LOSS_TANGENT, dc_resistance=DC_RESISTANCE):
     # Split the loss evenly between the series skin branches and their duals in the shunt,
     # so every section is distortionless, matched to Z0 and free of bulk delay.
     skin = fit_branches(lambda f: 0.5 * np.sqrt(f), np.sqrt(CORNERS))
-    dielectric = fit_branches(lambda f: np.pi * f * delay * loss_tangent * IMPEDANCE, CORNERS)
-    resistance = skin_coefficient * skin + dielectric
+    dielectric = fit_branches(lambda f: np.pi * f * IMPEDANCE, CORNERS)
+    resistance = skin_coefficient * skin + delay * loss_tangent * dielectric
 
-    keep = resistance > 1e-9 * resistance.max()
+    keep = resistance > 1e-9 * max(resistance.max(), 1.0)
     corners = CORNERS[keep]
     resistance = resistance[keep]
     inductance = resistance / (2 * np.pi * corners)
     return Channel(
         impedance=IMPEDANCE,
         delay=delay,
-        dc_resistance=DC_RESISTANCE,
+        dc_resistance=dc_resistance,
         skin_coefficient=skin_coefficient,
         loss_tangent=loss_tangent,
         pad_capacitance=PAD_CAPACITANCE,
@@ -77,6 +77,7 @@ def build(skin_coefficient, delay=DELAY, loss_tangent=LOSS_TANGENT):
 
 def section_elements(channel):
     """Per-section element values exactly as written to the netlist."""
+    # The DC resistance gets no shunt dual, so the legs carry the common mode without a leak to ground.
     n = channel.sections
     z0 = channel.impedance
     series_dc = rounded(channel.dc_resistance / n)
@@ -94,15 +95,13 @@ def s21(channel, frequency, pads=True, termination=50.0):
     jw = 1j * omega
     series_dc, series, shunt = section_elements(channel)
 
-    # Section series impedance and shunt admittance
+    # Sum the branches of one section
     z_series = np.full(frequency.shape, series_dc, dtype=complex)
     for resistance, inductance in series:
         z_series += resistance * jw * inductance / (resistance + jw * inductance)
     y_shunt = np.zeros(frequency.shape, dtype=complex)
     for resistance, capacitance in shunt:
-        with np.errstate(divide="ignore", invalid="ignore"):
-            y_branch = jw * capacitance / (1 + jw * resistance * capacitance)
-        y_shunt += np.nan_to_num(y_branch)
+        y_shunt += jw * capacitance / (1 + jw * resistance * capacitance)
 
     # Cascade ABCD matrices
     one = np.ones(frequency.shape, dtype=complex)
@@ -186,7 +185,7 @@ def netlist(channel):
         ".subckt channel_leg in out",
     ]
 
-    # Loss ladder
+    # Write the loss ladder
     node = "in"
     for index in range(1, channel.sections + 1):
         lines.append(f"* section {index}")
@@ -195,14 +194,14 @@ def netlist(channel):
         node = following
         for branch, (resistance, inductance) in enumerate(series, start=1):
             following = f"a{index}_{branch}"
-            lines.append(f"Rskin{index}_{branch} {node} {following} {resistance:.6g}")
-            lines.append(f"Lskin{index}_{branch} {node} {following} {inductance:.6g}")
+            lines.append(f"Rseries{index}_{branch} {node} {following} {resistance:.6g}")
+            lines.append(f"Lseries{index}_{branch} {node} {following} {inductance:.6g}")
             node = following
         for branch, (resistance, capacitance) in enumerate(shunt, start=1):
-            lines.append(f"Rdiel{index}_{branch} {node} d{index}_{branch} {resistance:.6g}")
-            lines.append(f"Cdiel{index}_{branch} d{index}_{branch} 0 {capacitance:.6g}")
+            lines.append(f"Rshunt{index}_{branch} {node} b{index}_{branch} {resistance:.6g}")
+            lines.append(f"Cshunt{index}_{branch} b{index}_{branch} 0 {capacitance:.6g}")
 
-    # Delay
+    # Add the delay and the wrappers
     lines += [
         f"Tline {node} 0 out 0 z0={channel.impedance:g} td={channel.delay:.6g} rel=10",
         ".ends channel_leg",
@@ -235,6 +234,7 @@ def plot_loss(channel, path):
     axes.plot(frequency / 1e9, loss_db(channel, frequency), label="line")
     axes.plot(frequency / 1e9, loss_db(channel, frequency, pads=True), "--", label="line with 200 fF pads")
     marker = loss_db(channel, NYQUIST)[0]
+    axes.axvline(NYQUIST / 1e9, color="gray", linestyle=":", linewidth=1)
     axes.plot([NYQUIST / 1e9], [marker], "o", color="black")
     axes.annotate(f"{marker:.2f} dB at 625 MHz", (NYQUIST / 1e9, marker),
                   xytext=(10, -18), textcoords="offset points")

@@ -1,0 +1,61 @@
+* cp data pump currents over the vctrl range and leakage when disabled
+
+vdd vdd 0 {vdd}
+
+* one pump per state: up alone, down alone, disabled with both inputs high
+rup1 vdd up1 100
+rdn1 0 dn1 100
+ren1 vdd en1 100
+x1 up1 dn1 en1 vc1 ibup1 ibdn1 vdd 0 cp
+
+rup2 0 up2 100
+rdn2 vdd dn2 100
+ren2 vdd en2 100
+x2 up2 dn2 en2 vc2 ibup2 ibdn2 vdd 0 cp
+
+rup3 vdd up3 100
+rdn3 vdd dn3 100
+ren3 0 en3 100
+x3 up3 dn3 en3 vc3 ibup3 ibdn3 vdd 0 cp
+
+* reference currents as the bias block delivers them
+iup1 ibup1 0 10u
+idn1 vdd ibdn1 5u
+iup2 ibup2 0 10u
+idn2 vdd ibdn2 5u
+iup3 ibup3 0 10u
+idn3 vdd ibdn3 5u
+
+* one swept vctrl, an ammeter per pump
+vsweep vc 0 0.9
+vm1 vc vc1 0
+vm2 vc vc2 0
+vm3 vc vc3 0
+
+.control
+set num_threads=1
+dc vsweep 0.3 1.4 0.01
+
+* convert to currents into vctrl
+let iup = -1e6 * i(vm1)
+let idn = 1e6 * i(vm2)
+let leak = 1e9 * abs(i(vm3))
+
+meas dc iup_lo find iup at=0.35
+meas dc iup_mid find iup at=0.9
+meas dc iup_hi find iup at=1.35
+meas dc idn_lo find idn at=0.35
+meas dc idn_mid find idn at=0.9
+meas dc idn_hi find idn at=1.35
+meas dc leak_max max leak from=0.35 to=1.35
+
+echo "iup_0v35_ua = $&iup_lo"
+echo "iup_0v90_ua = $&iup_mid"
+echo "iup_1v35_ua = $&iup_hi"
+echo "idn_0v35_ua = $&idn_lo"
+echo "idn_0v90_ua = $&idn_mid"
+echo "idn_1v35_ua = $&idn_hi"
+echo "leak_na = $&leak_max"
+.endc
+
+.end

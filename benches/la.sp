@@ -1,0 +1,82 @@
+Limiting amplifier gain, bandwidth, swing and offset
+
+.include $ROOT/spice/la.spice
+
+* supplies, the amplifier on its own for its current
+vsupply vdd 0 {vdd}
+vsupplyla vddla 0 {vdd}
+
+* bias from the bandgap voltage
+vbandgap bg 0 1.2
+rbandgap bg vbg 1k
+xbias vbg vbn ibup ibdn vcm vmid vdd 0 bias
+
+* pump references, as in the pump
+xpumpup ibup ibup vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpumpdn ibdn ibdn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* far end, 50 ohm per leg around the input common mode, 100 ps edges
+* The pattern is PRBS4 at 1.25 Gb/s, 800 mVppd open circuit.
+vsignal sig 0 dc 0 ac 1 pwl(0 0.4 100p -0.4 2400p -0.4 2500p 0.4 3200p 0.4 3300p -0.4 4800p -0.4 4900p 0.4 6400p 0.4 6500p -0.4 7200p -0.4 7300p 0.4 8000p 0.4 8100p -0.4 8800p -0.4 8900p 0.4 12000p 0.4) r=0
+esourcep sp 0 poly(2) vcm 0 sig 0 0 1 0.5
+esourcen sn 0 poly(2) vcm 0 sig 0 0 1 -0.5
+rsourcep sp padp 50
+rsourcen sn padn 50
+
+* pad and ESD capacitance
+cpadp padp 0 200f
+cpadn padn 0 200f
+
+* termination and amplifier
+xterm padp padn vcm 0 rx_term
+xla padp padn outp outn vbn vddla 0 la
+
+* decision pair and converter inputs, 20 fF of gates and 10 fF of wire per side
+cloadp outp 0 30f
+cloadn outn 0 30f
+
+.control
+set num_threads=1
+
+* check the operating point
+op
+let ila = -i(vsupplyla) * 1000
+let tail1 = v(xla.x1a.tail)
+let tail3 = v(xla.x3a.tail)
+let vcmop = v(vcm)
+echo "la_ma = $&ila"
+echo "tail1_vds_v = $&tail1"
+echo "tail3_vds_v = $&tail3"
+echo "vcm_v = $&vcmop"
+
+* find the input offset from a slow differential sweep
+dc vsignal -0.04 0.04 0.0005
+let vpad = v(padp) - v(padn)
+let vout = v(outp) - v(outn)
+meas dc vcross find vpad when vout=0
+let offset = vcross * 1000
+echo "offset_mv = $&offset"
+
+* gain and bandwidth from pad to output
+ac dec 50 1meg 20g
+let gain = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+meas ac gainlow find gain at=1meg
+let gaincut = gainlow - 3
+meas ac fcut when gain=gaincut fall=1
+let bw = fcut / 1e9
+echo "gain_db = $&gainlow"
+echo "bw_ghz = $&bw"
+
+* limited swing with a large 1.25 Gb/s input
+tran 5p 26n
+let vodtran = v(outp) - v(outn)
+meas tran vodmax max vodtran from=2n to=26n
+meas tran vodmin min vodtran from=2n to=26n
+meas tran outhigh max v(outp) from=2n to=26n
+meas tran outlow min v(outp) from=2n to=26n
+let swing = (vodmax - vodmin) * 1000
+echo "out_swing_mvppd = $&swing"
+echo "out_high_v = $&outhigh"
+echo "out_low_v = $&outlow"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""hilock measurement and stimulus helpers."""

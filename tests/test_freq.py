@@ -1,0 +1,58 @@
+"""Frequency measurement tests."""
+
+import numpy as np
+import pytest
+
+from hilock.freq import frequency
+
+F_RING = 625e6
+
+
+def sine(cycles, offset=0.0, step=10e-12, phase=0.3):
+    time = np.arange(0, cycles / F_RING, step)
+    return time, offset + 0.4 * np.sin(2 * np.pi * F_RING * time + phase)
+
+
+def test_known_period():
+    print("measuring a 625 MHz sine over 40 periods")
+    time, value = sine(40)
+    assert frequency(time, value, 0.0) == pytest.approx(F_RING, rel=1e-5)
+
+
+def test_offset_threshold():
+    time, value = sine(40, offset=0.9)
+    assert frequency(time, value, 0.9) == pytest.approx(F_RING, rel=1e-5)
+
+
+def test_narrow_pulses_count_once_a_period():
+    time = np.arange(0, 50 / F_RING, 5e-12)
+    value = np.where((time * F_RING) % 1.0 < 0.2, 1.8, 0.0)
+    assert frequency(time, value, 0.9) == pytest.approx(F_RING, rel=1e-3)
+
+
+def test_too_few_periods_fail():
+    time, value = sine(20)
+    with pytest.raises(ValueError):
+        frequency(time, value, 0.0)
+    assert frequency(time, value, 0.0, periods=16) == pytest.approx(F_RING, rel=1e-5)
+
+
+def test_exact_period_count():
+    time, value = sine(34, phase=-0.5)
+    assert frequency(time, value, 0.0, periods=33) == pytest.approx(F_RING, rel=1e-5)
+    with pytest.raises(ValueError):
+        frequency(time, value, 0.0, periods=35)
+
+
+def test_bad_input_fails():
+    time, value = sine(40)
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        frequency(time, broken, 0.0)
+    with pytest.raises(ValueError):
+        frequency(time[:-1], value, 0.0)
+    with pytest.raises(ValueError):
+        frequency(time, value, 0.0, periods=0)
+    with pytest.raises(ValueError):
+        frequency(time, np.zeros_like(value), 0.5)
