@@ -3,12 +3,12 @@
 .param vppd=0.8
 .param phase=0
 
-* supply and tail bias
+* feed the supply and tail bias
 vvdd vdd 0 {vdd}
 ibias 0 vbn 50u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* PRBS7 (x^7 + x^6 + 1, seed all ones) at 1.25 Gb/s, 100 ps edges
+* send PRBS7 (x^7 + x^6 + 1, seed all ones) at 1.25 Gb/s with 100 ps edges
 vpattern pattern 0 pwl(
 + 0 -1 4800p -1 4900p 1 5600p 1 5700p -1 9600p -1 9700p 1 11200p 1 11300p -1 14400p -1 14500p 1
 + 15200p 1 15300p -1 16000p -1 16100p 1 16800p 1 16900p -1 19200p -1 19300p 1 22400p 1 22500p -1
@@ -42,24 +42,24 @@ vpattern pattern 0 pwl(
 + 208800p 1 208900p -1 212800p -1 212900p 1 214400p 1 214500p -1 217600p -1 217700p 1
 + 218400p 1 218500p -1 219200p -1 219300p 1 220000p 1 220100p -1 222400p -1 222500p 1)
 
-* data from 400 ohm per side around vdd - 0.2 V
+* drive the data from 400 ohm per side around vdd - 0.2 V
 vdatacm datacm 0 {vdd-0.2}
 edatap datasp datacm pattern 0 {vppd/4}
 edatan datasn datacm pattern 0 {-vppd/4}
 rdatap datasp dp 400
 rdatan datasn dn 400
 
-* 625 MHz clock, 0.7 Vppd from 400 ohm per side, rising crossing at 450 ps + phase
+* drive the 625 MHz clock at 0.7 Vppd from 400 ohm per side, rising crossing at 450 ps + phase
 vclockcm clockcm 0 {vdd-0.2}
 vclockp clocksp clockcm pulse(-0.175 0.175 {400p+phase} 100p 100p 700p 1600p)
 vclockn clocksn clockcm pulse(0.175 -0.175 {400p+phase} 100p 100p 700p 1600p)
 rclockp clocksp ckp 400
 rclockn clocksn ckn 400
 
-* device under test
+* place the decision pair
 x1 dp dn ckp ckn d0p d0n d1p d1n vbn vdd 0 dec_pair
 
-* cml2cmos inputs and their wires
+* load each output with a cml2cmos input and its wire
 cd0p d0p 0 25f
 cd0n d0n 0 25f
 cd1p d1p 0 25f
@@ -78,7 +78,7 @@ let t_last = (first + compared)*ui
 let i_first = floor(t_first/tstep)
 let i_last = floor(t_last/tstep)
 
-* FF2 holds each bit from two UI after its edge, read it one UI later
+* read FF2 in the middle of its output bit, which starts two UI after the sampling edge
 let latency = 3*ui + 100e-12
 
 * sweep 1.25 UI coarsely, bisect both edges, then repeat the centre and edges at 0.1 Vppd
@@ -121,9 +121,8 @@ while mode < 7
   alterparam phase = $&ph
   reset
   tran $&tstep $&stop
-  meas tran idd_run avg i(vvdd) from=$&t_first to=$&t_last
-  let run_idd = -idd_run*1e3
-  linearize v(d0p) v(d0n) v(d1p) v(d1n)
+  linearize v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
+  let run_idd = -mean(i(vvdd)[i_first,i_last])*1e3
   let diff = v(d0p)[i_first,i_last] - v(d0n)[i_first,i_last]
   let run_swing = (vecmax(diff) - vecmin(diff))*1e3
 
@@ -145,9 +144,9 @@ while mode < 7
     let k = k + 1
   end
   let ph_ps = ph*1e12
-  echo "step $&mode: phase $&ph_ps ps, $&count errors in $&compared bits"
+  echo "pass $&mode: phase $&ph_ps ps, $&count errors in $&compared bits"
 
-* coarse sweep, then take the widest error-free run
+* take the widest error-free run of the coarse sweep
   if mode = 0
     let coarse_errors[j] = count
     let j = j + 1
@@ -204,7 +203,7 @@ while mode < 7
     continue
   end
 
-* centre at full swing
+* keep errors, current and swing at the centre
   if mode = 3
     let errors_center = count
     let idd_ma = run_idd
@@ -213,7 +212,7 @@ while mode < 7
     continue
   end
 
-* centre at 0.1 Vppd, whose edges lie inside the full-swing edges
+* start the 0.1 Vppd edges from the centre, inside the full-swing edges
   if mode = 4
     let errors_small = count
     let good[2] = centre
@@ -228,7 +227,7 @@ while mode < 7
   end
 end
 
-* report
+* report the figures
 let window_ps = (good[1] - good[0])*1e12
 let window_ui = window_ps*1e-12/ui
 let window_center_ps = centre*1e12

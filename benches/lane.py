@@ -18,22 +18,23 @@ from hilock import compare, eye, freq, prbs, source, spicedata  # noqa: E402
 UI = 800e-12
 F_TARGET = 625e6
 SEED = 0x5A
-SETTLE_BITS = 300
-COMPARE_BITS = 280
-TAIL_BITS = 60
+SETTLE_BITS = 200
+COMPARE_BITS = 264
+TAIL_BITS = 32
 LAUNCH_DELAY = 2e-9
-CLOCK_RUN = 70e-9
+CLOCK_RUN = 60e-9
 CLOCK_PERIODS = 32
-BANDS = (0, 1, 2, 3)
-VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
+BAND_ORDER = (1, 2, 0, 3)
+DEFAULT_CODE = 16
+FREQ_TOLERANCE = 2e-4
+MAX_STEP = "50p"
 
 # Probes of the cells' inner nets
-PROBE_RING = "xlane.xvco"
 PROBE_CK_DEC = ("xlane.ckdp", "xlane.ckdn")
 PROBE_CK_PD = ("xlane.ckpd", "xlane.ckpdb")
 PROBE_DATA = ("xlane.dp", "xlane.dn")
 PROBE_VCTRL = "xlane.vctrl"
-PROBE_C1 = "xlane.xlpf.vc1"
+PROBE_C1 = "xlane.xlpf.vz"
 
 
 def log(message):
@@ -109,11 +110,11 @@ def lane_instance(band, code, vdd):
     return "\n".join(lines)
 
 
-def far_end(bits, amplitude=0.8):
+def far_end(bits, launch, amplitude=0.8):
     """Far-end source: 50 ohm a leg, coupled AC, into the channel"""
     return "\n".join([
         source.source_deck(bits, 0.0, positive_node="farp", negative_node="farn",
-                           amplitude=amplitude, ui=UI, start=LAUNCH_DELAY, name="src", idle=True),
+                           amplitude=amplitude, ui=UI, start=launch, name="src", idle=True),
         "rsrcp farp tx_p 50",
         "rsrcn farn tx_n 50",
         "* AC coupling off the die",
@@ -167,24 +168,33 @@ def run_ngspice(deck_text, workdir, name):
     return log_path
 
 
-def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
-    """Clock path of the whole lane with the pump off and C1 held at vctrl"""
-    bits = prbs.prbs7(64, SEED)
-    vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD)]
-    text = "\n".join([
+def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tstop, vectors, name):
+    """The whole lane from the far end, C1 started at vctrl"""
+    instance = lane_instance(band, code, vdd)
+    if not data_en:
+        instance = instance.replace(f"vdata_en data_en_src 0 {vdd}", "vdata_en data_en_src 0 0")
+    return "\n".join([
         deck_head(header, cells),
-        lane_instance(band, code, vdd).replace("vdata_en data_en_src 0 " + str(vdd), "vdata_en data_en_src 0 0"),
-        far_end(bits),
+        instance,
+        far_end(bits, launch),
         f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        f"tran 2p {CLOCK_RUN} 0 10p",
+        f"tran 10p {tstop} 0 {MAX_STEP}",
+        "rusage totiter traniter tranpoints tranaccept",
         f"wrdata {name}.dat " + " ".join(vectors),
         ".endc",
         ".end",
     ])
-    run_ngspice(text, workdir, name)
+
+
+def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
+    """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase"""
+    bits = prbs.prbs7(int(CLOCK_RUN / UI), SEED)
+    vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD + PROBE_DATA)]
+    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, CLOCK_RUN, vectors, name),
+                workdir, name)
     t, data = read_run(workdir / f"{name}.dat", vectors)
     ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
     keep = t > CLOCK_RUN - (CLOCK_PERIODS + 2) / F_TARGET
@@ -192,8 +202,11 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
     ck_dec = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
     ck_pd = data[f"v({PROBE_CK_PD[0]})"] - data[f"v({PROBE_CK_PD[1]})"]
     skew = clock_skew(t[keep], ck_dec[keep], ck_pd[keep])
-    log(f"{name}: band {band}, vctrl {vctrl:.4f} V, code {code}: {f / 1e6:.3f} MHz, decision clock {skew * 1e12:.1f} ps after detector clock")
-    return f, skew
+    data_diff = data[f"v({PROBE_DATA[0]})"] - data[f"v({PROBE_DATA[1]})"]
+    phase = data_phase(t[keep], data_diff[keep], ck_dec[keep])
+    log(f"{name}: band {band}, vctrl {vctrl:.4f} V, code {code}: {f / 1e6:.3f} MHz, "
+        f"decision clock {skew * 1e12:.1f} ps after detector clock, data crossings {phase / UI:.3f} UI after sampling")
+    return f, phase
 
 
 def clock_skew(t, ck_dec, ck_pd):
@@ -207,28 +220,41 @@ def clock_skew(t, ck_dec, ck_pd):
     return float(np.mean(offsets))
 
 
+def data_phase(t, data_diff, ck_dec):
+    """Mean time from a sampling instant to the next data crossing, as a circular mean over one UI"""
+    instants = eye.crossings(t, ck_dec)
+    edges = eye.crossings(t, data_diff)
+    edges = edges[(edges > instants[0]) & (edges < instants[-1])]
+    if len(edges) < 8:
+        raise SystemExit("lane: too few data crossings to time the data against the clock")
+    previous = instants[np.searchsorted(instants, edges) - 1]
+    angle = 2 * np.pi * (edges - previous) / UI
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return float((mean % (2 * np.pi)) / (2 * np.pi) * UI)
+
+
 def find_start(header, cells, workdir, vdd, code):
     """Band and vctrl for 625 MHz, from runs of the lane's own clock path"""
     vmid = vdd / 2
     freqs = {}
-    for band in (1, 2, 0, 3):
-        freqs[band], _ = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}")
+    for band in BAND_ORDER:
+        freqs[band], phase = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}")
         if abs(freqs[band] / F_TARGET - 1) < 0.04:
             break
     band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
     v0, f0 = vmid, freqs[band]
     v1 = vmid + (0.1 if f0 < F_TARGET else -0.1)
-    f1, _ = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_a")
-    for attempt in range(3):
+    f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_1")
+    for attempt in range(2, 5):
+        if abs(f1 / F_TARGET - 1) < FREQ_TOLERANCE:
+            break
         if f1 == f0:
             raise SystemExit("lane: the ring does not follow vctrl")
         v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.2), vdd - 0.2)
-        f2, skew = clock_run(header, cells, workdir, band, v2, code, vdd, f"clock_b{band}_{'bcd'[attempt]}")
+        v2 = min(max(v2, 0.1), vdd - 0.1)
+        f2, phase = clock_run(header, cells, workdir, band, v2, code, vdd, f"clock_b{band}_{attempt}")
         v0, f0, v1, f1 = v1, f1, v2, f2
-        if abs(f2 / F_TARGET - 1) < 2e-4:
-            break
-    return band, v1, f1, skew
+    return band, v1, f1, phase
 
 
 def main():
@@ -255,48 +281,41 @@ def main():
     log(f"corner {name}, vdd {vdd} V, work in {workdir}")
 
     # Find the start
-    code = 16 if args.code is None else args.code
+    code = DEFAULT_CODE if args.code is None else args.code
     if args.band is None or args.vctrl is None:
-        band, vctrl, f_start, skew = find_start(header, cells, workdir, vdd, code)
+        band, vctrl, f_start, phase = find_start(header, cells, workdir, vdd, code)
     else:
         band, vctrl = args.band, args.vctrl
-        f_start, skew = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_given")
+        f_start, phase = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_given")
     log(f"start: band {band}, vctrl {vctrl:.4f} V ({f_start / 1e6:.3f} MHz), code {code}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_band = {band}")
     print(f"start_code = {code}")
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")
 
+    # Align the launch so that data crossings fall midway between sampling instants
+    shift = ((UI / 2 - phase + UI / 2) % UI) - UI / 2
+    launch = LAUNCH_DELAY + shift
+    log(f"launch moved by {shift * 1e12:.1f} ps to centre the data on the decision clock")
+
     # Run the lane
     total_bits = SETTLE_BITS + args.compare_bits + TAIL_BITS
     bits = prbs.prbs7(total_bits, SEED)
     (workdir / "sent_bits.txt").write_text("".join(str(b) for b in bits) + "\n")
-    tstop = LAUNCH_DELAY + total_bits * UI
+    tstop = launch + total_bits * UI
     vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
                *(f"v({n})" for n in PROBE_DATA + PROBE_CK_DEC), f"v({PROBE_VCTRL})", "i(vsupply)", *args.probe]
-    text = "\n".join([
-        deck_head(header, cells),
-        lane_instance(band, code, vdd),
-        far_end(bits),
-        f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        f"tran 2p {tstop} 0 10p",
-        "wrdata lane.dat " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ])
-    run_ngspice(text, workdir, "lane")
-    analyse(workdir / "lane.dat", vectors, bits, vdd, args.compare_bits)
+    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane"),
+                workdir, "lane")
+    analyse(workdir / "lane.dat", vectors, bits, vdd, launch, args.compare_bits)
 
 
-def analyse(path, vectors, bits, vdd, compare_bits):
+def analyse(path, vectors, bits, vdd, launch, compare_bits):
     t, data = read_run(path, vectors)
 
     # Sample the bytes on byte_clk's falling edge, as the logic does
     falls = eye.crossings(t, data["v(byte_clk)"], level=vdd / 2, direction="falling")
-    t_settled = LAUNCH_DELAY + SETTLE_BITS * UI
+    t_settled = launch + SETTLE_BITS * UI
     samples = falls[falls > t_settled]
     received = []
     for instant in samples:

@@ -58,40 +58,43 @@ set num_threads=1
 let tstart = 7.2e-9
 let tstop = 108.8e-9
 
-* sweep the clock phase over one UI
+* sweep the clock phase over one UI, away from the ambiguous edge at 400 ps
 setplot const
-let phases = vector(9) * 100 - 400
-let inet = vector(9)
+let phases = vector(8) * 100 - 350
+let inet = vector(8)
+let ewidth = vector(8)
+let rwidth = vector(8)
 let k = 0
-foreach p -400 -300 -200 -100 0 100 200 300 400
+foreach p -350 -250 -150 -50 50 150 250 350
   alterparam phase = $p
   reset
-  tran 2p 108.8n
+  tran 10p 108.8n
   meas tran iavg avg i(vhold) from=$&const.tstart to=$&const.tstop
   let const.inet[const.k] = 1e6 * iavg
   echo "phase $p ps: net pump current $&iavg A"
-  if const.phases[const.k] = 0
-    meas tran ehigh avg v(errh) from=$&const.tstart to=$&const.tstop
-    meas tran rhigh avg v(refh) from=$&const.tstart to=$&const.tstop
-    let const.err_width = ehigh * 101.6e3 / 64
-    let const.ref_width = rhigh * 101.6e3 / 64
-  end
+  * average each width over the 64 transitions of a period
+  meas tran ehigh avg v(errh) from=$&const.tstart to=$&const.tstop
+  meas tran rhigh avg v(refh) from=$&const.tstart to=$&const.tstop
+  let const.ewidth[const.k] = ehigh * 101.6e3 / 64
+  let const.rwidth[const.k] = rhigh * 101.6e3 / 64
   let const.k = const.k + 1
 end
 setplot const
 
-* find the zero crossing and the slope there
+* find the rising zero crossing, its slope, and the widths at the centre phase
 let zero_phase = 1e9
 let gain = 0
 let i = 0
-while i < 8
-  if inet[i] * inet[i + 1] <= 0
+while i < 7
+  if inet[i] <= 0 & inet[i + 1] > 0
     let slope = (inet[i + 1] - inet[i]) / 100
     let zero_phase = phases[i] - inet[i] / slope
     let gain = slope * 800
   end
   let i = i + 1
 end
+let err_width = 0.5 * (ewidth[3] + ewidth[4])
+let ref_width = 0.5 * (rwidth[3] + rwidth[4])
 
 echo "zero_phase_ps = $&zero_phase"
 echo "gain_ua_per_ui = $&gain"

@@ -87,7 +87,9 @@ foreach band 0 1 2 3
     alter vsweep dc=$&level
 
     * settle four periods, then time 32
-    let stop = 39 * period
+    * Round the stop time to whole nanoseconds, because an odd stop time can end the run on a step
+    * too small for ngspice.
+    let stop = 1e-9 * ceil(39e9 * period)
     tran 20p $&stop
     meas tran tstart when v(ip)=v(in) rise=5
     meas tran tend when v(ip)=v(in) rise=37

@@ -39,7 +39,7 @@ C {lab_pin.sym} 170 -30 0 0 {name=l17 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 130 0 0 0 {name=l18 sig_type=std_logic lab=pga}
 C {lab_pin.sym} 170 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail on the mirror gate, so the bias settles where the balanced output sits at the inverter threshold, about 90 uA} 200 -50 0 0 0.2 0.2 {}
+T {tail on the mirror gate self-biases the balanced output near the inverter trip point, about 65 uA} 200 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MB1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=inn}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 820 -430 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l42 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 820 -370 0 0 {name=l43 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 820 -400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {P/N of 4 puts the trip point near the slow falling edge of the mirror output, which evens rise and fall delays} 850 -450 0 0 0.2 0.2 {}
+T {P/N of 4 evens rise and fall delays against the slow falling mirror output} 850 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MI1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l45 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 780 -200 0 0 {name=l46 sig_type=std_logic lab=a1}
@@ -109,23 +109,23 @@ C {lab_pin.sym} 1480 -200 0 0 {name=l70 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1520 -170 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -200 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {Output drivers} 1800 -700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MO1P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MO1P W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l74 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 1820 -370 0 0 {name=l75 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {drives 30 fF in about 40 ps} 1850 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MO1N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {60 to 85 ps edges into 30 fF} 1850 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MO1N W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l77 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1780 -200 0 0 {name=l78 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 1820 -170 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -200 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MO2P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MO2P W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 300 0 0 {name=l82 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1820 330 0 0 {name=l83 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1820 300 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MO2N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MO2N W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l85 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1780 500 0 0 {name=l86 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1820 530 0 0 {name=l87 sig_type=std_logic lab=vss}

@@ -12,7 +12,7 @@ C {iopin.sym} -400 -440 0 0 {name=p5 lab=ibup}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=ibdn}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vss}
-T {Data charge pump} -400 -1000 0 0 0.5 0.5 {}
+T {Charge pump with enable} -400 -1000 0 0 0.5 0.5 {}
 T {Enable gating} 0 -850 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MGU1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l50 sig_type=std_logic lab=ibup}
 C {lab_pin.sym} 20 330 0 0 {name=l51 sig_type=std_logic lab=ibup}
 C {lab_pin.sym} 20 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {diode for the 10 uA that bias sinks, long L holds the mirror within 1 % to vctrl 1.35 V} 50 250 0 0 0.2 0.2 {}
+T {diode for the 10 uA that bias sinks, long L holds the mirror within 2.5 % up to vctrl 1.35 V} 50 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MU2 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l54 sig_type=std_logic lab=ibup}

@@ -4,32 +4,34 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=vctrl}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=band1}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=band0}
-C {opin.sym} -400 120 0 0 {name=p4 lab=ip}
-C {opin.sym} -400 160 0 0 {name=p5 lab=in}
-C {opin.sym} -400 200 0 0 {name=p6 lab=qp}
-C {opin.sym} -400 240 0 0 {name=p7 lab=qn}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {ipin.sym} -600 0 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} -600 40 0 0 {name=p2 lab=band1}
+C {ipin.sym} -600 80 0 0 {name=p3 lab=band0}
+C {opin.sym} -600 120 0 0 {name=p4 lab=ip}
+C {opin.sym} -600 160 0 0 {name=p5 lab=in}
+C {opin.sym} -600 200 0 0 {name=p6 lab=qp}
+C {opin.sym} -600 240 0 0 {name=p7 lab=qn}
+C {ipin.sym} -600 280 0 0 {name=p8 lab=vbn}
+C {iopin.sym} -600 320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -600 360 0 0 {name=p10 lab=vss}
+T {control current} -300 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=M1 W=16 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {native follower keeps vctrl on a gate and stays linear from 0 V} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 200 30 0 0 {name=l6 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {sets Kvco} 140 45 0 0 0.2 0.2 {}
+T {39 um (about 40 kohm) sets Kvco near 160 MHz/V} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l8 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 420 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=vss}
+T {wide lvt diode in weak inversion keeps the knee below 0.35 V} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M3 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l12 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=vi}
@@ -40,53 +42,60 @@ C {lab_pin.sym} 820 -30 0 0 {name=l16 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {fixed share keeps the ring running at vctrl 0 V} 740 45 0 0 0.2 0.2 {}
+T {one 50 uA unit keeps the ring running at vctrl 0 V} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M5 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l20 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1020 -30 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
+T {sum of fixed and control currents} 940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M6 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l24 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 W=1 L=1 nf=1 mult=19 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 W=1 L=1 nf=1 mult=59 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l28 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1420 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M8 W=1 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+T {59 units against 61 in the base leg place band 1 at 625 MHz near 0.9 V} 1340 45 0 0 0.2 0.2 {}
+T {band legs, starve bias} -300 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M8 W=1 L=1 nf=1 mult=61 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l32 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} -20 200 0 0 {name=l33 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 230 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {base leg} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l36 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 180 200 0 0 {name=l37 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 220 230 0 0 {name=l38 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 220 200 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 W=1 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+T {switch drop under 20 mV} 140 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 W=1 L=1 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l40 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 380 200 0 0 {name=l41 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 420 230 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {band steps near 15 %} 340 245 0 0 0.2 0.2 {}
+T {9 units, band 1 is 15 % above band 0} 340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l44 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 580 200 0 0 {name=l45 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 620 230 0 0 {name=l46 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 620 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M12 W=1 L=1 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M12 W=1 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l48 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 780 200 0 0 {name=l49 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 820 230 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {20 units, band 2 is 16 % above band 1} 740 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M13 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 0 {name=l52 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 980 200 0 0 {name=l53 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1020 170 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l55 sig_type=std_logic lab=vdd}
+T {same device as the PMOS starve, 1:1} 940 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M14 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l56 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1180 200 0 0 {name=l57 sig_type=std_logic lab=vgp}
@@ -97,20 +106,25 @@ C {lab_pin.sym} 1420 170 0 0 {name=l60 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1380 200 0 0 {name=l61 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 230 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {same device as the NMOS starve, 1:1} 1340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l64 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1600 230 0 0 {name=l65 sig_type=std_logic lab=vdd}
+T {0.8 pF holds the starve bias against ring kickback} 1540 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 0 {name=l66 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1800 230 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l68 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2000 230 0 0 {name=l69 sig_type=std_logic lab=vss}
+T {0.8 pF, buffer tails switch at 1.25 GHz} 1940 245 0 0 0.2 0.2 {}
+T {stage 0} -300 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M16 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l70 sig_type=std_logic lab=us0n}
 C {lab_pin.sym} -20 400 0 0 {name=l71 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 370 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l73 sig_type=std_logic lab=vdd}
+T {starve current sets the 200 ps stage delay} -60 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l74 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 180 400 0 0 {name=l75 sig_type=std_logic lab=s3n}
@@ -136,6 +150,7 @@ C {lab_pin.sym} 1020 430 0 0 {name=l90 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 980 400 0 0 {name=l91 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 1020 370 0 0 {name=l92 sig_type=std_logic lab=lus0n}
 C {lab_pin.sym} 1020 400 0 0 {name=l93 sig_type=std_logic lab=vdd}
+T {half-strength latch holds the two sides complementary} 940 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l94 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 1180 400 0 0 {name=l95 sig_type=std_logic lab=s0p}
@@ -186,6 +201,7 @@ C {lab_pin.sym} 420 570 0 0 {name=l130 sig_type=std_logic lab=lds0p}
 C {lab_pin.sym} 380 600 0 0 {name=l131 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 630 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {stage 1} -300 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M32 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l134 sig_type=std_logic lab=us1n}
 C {lab_pin.sym} -20 800 0 0 {name=l135 sig_type=std_logic lab=vgp}
@@ -266,6 +282,7 @@ C {lab_pin.sym} 420 970 0 0 {name=l194 sig_type=std_logic lab=lds1p}
 C {lab_pin.sym} 380 1000 0 0 {name=l195 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 1030 0 0 {name=l196 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1000 0 0 {name=l197 sig_type=std_logic lab=vss}
+T {stage 2} -300 1180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M48 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l198 sig_type=std_logic lab=us2n}
 C {lab_pin.sym} -20 1200 0 0 {name=l199 sig_type=std_logic lab=vgp}
@@ -346,6 +363,7 @@ C {lab_pin.sym} 420 1370 0 0 {name=l258 sig_type=std_logic lab=lds2p}
 C {lab_pin.sym} 380 1400 0 0 {name=l259 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 1430 0 0 {name=l260 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1400 0 0 {name=l261 sig_type=std_logic lab=vss}
+T {stage 3} -300 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M64 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l262 sig_type=std_logic lab=us3n}
 C {lab_pin.sym} -20 1600 0 0 {name=l263 sig_type=std_logic lab=vgp}
@@ -426,11 +444,13 @@ C {lab_pin.sym} 420 1770 0 0 {name=l322 sig_type=std_logic lab=lds3p}
 C {lab_pin.sym} 380 1800 0 0 {name=l323 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 1830 0 0 {name=l324 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1800 0 0 {name=l325 sig_type=std_logic lab=vss}
+T {I buffer} -300 1980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M80 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l326 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 2000 0 0 {name=l327 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 20 2030 0 0 {name=l328 sig_type=std_logic lab=tip}
 C {lab_pin.sym} 20 2000 0 0 {name=l329 sig_type=std_logic lab=vss}
+T {ring levels switch the pair fully} -60 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=M81 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 0 {name=l330 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 180 2000 0 0 {name=l331 sig_type=std_logic lab=s0n}
@@ -441,19 +461,23 @@ C {lab_pin.sym} 420 1970 0 0 {name=l334 sig_type=std_logic lab=tip}
 C {lab_pin.sym} 380 2000 0 0 {name=l335 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 2030 0 0 {name=l336 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2000 0 0 {name=l337 sig_type=std_logic lab=vss}
+T {8 units, 400 uA} 340 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 2000 0 0 {name=R2 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1970 0 0 {name=l338 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 2030 0 0 {name=l339 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 580 2000 0 0 {name=l340 sig_type=std_logic lab=vss}
+T {1 kohm with heads, 0.4 V a side} 540 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 2000 0 0 {name=R3 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l341 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 2030 0 0 {name=l342 sig_type=std_logic lab=in}
 C {lab_pin.sym} 780 2000 0 0 {name=l343 sig_type=std_logic lab=vss}
+T {Q buffer} -300 2180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M83 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 0 {name=l344 sig_type=std_logic lab=qn}
 C {lab_pin.sym} -20 2200 0 0 {name=l345 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 20 2230 0 0 {name=l346 sig_type=std_logic lab=tqp}
 C {lab_pin.sym} 20 2200 0 0 {name=l347 sig_type=std_logic lab=vss}
+T {ring levels switch the pair fully} -60 2245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=M84 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2170 0 0 {name=l348 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 180 2200 0 0 {name=l349 sig_type=std_logic lab=s2n}
@@ -464,10 +488,12 @@ C {lab_pin.sym} 420 2170 0 0 {name=l352 sig_type=std_logic lab=tqp}
 C {lab_pin.sym} 380 2200 0 0 {name=l353 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 2230 0 0 {name=l354 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2200 0 0 {name=l355 sig_type=std_logic lab=vss}
+T {8 units, 400 uA} 340 2245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 2200 0 0 {name=R4 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 2170 0 0 {name=l356 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 2230 0 0 {name=l357 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 580 2200 0 0 {name=l358 sig_type=std_logic lab=vss}
+T {1 kohm with heads, 0.4 V a side} 540 2245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 2200 0 0 {name=R5 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 2170 0 0 {name=l359 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 2230 0 0 {name=l360 sig_type=std_logic lab=qn}

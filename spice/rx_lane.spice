@@ -31,5 +31,5 @@ xconvq qp qn qc qcb vdd vss cml2cmos
 xconvd dp dn dc dcb vdd vss cml2cmos
 xpd dc ckpd ckpdb err ref vdd vss pd
 xcp err ref data_en vctrl ibup ibdn vdd vss cp
-xlpf vctrl preset vmid vss lpf
+xlpf vctrl preset vmid vdd vss lpf
 .ends rx_lane

@@ -73,6 +73,8 @@ cn outn vss 0.2p
 * Phase deviation from 625 MHz integrated on a 1 F capacitor, in cycles
 bdev 0 ph i = 160e6*(v(vctrl) - 0.9)
 cph ph 0 1
+* A 1 Gohm leak gives the operating point a DC path; its time constant is 30 years
+rph ph 0 1g
 bip ip vss v = v(vdd) - 0.2 + 0.2*tanh(5*sin(6.283185307*(625e6*time + v(ph))))
 bin in vss v = v(vdd) - 0.2 - 0.2*tanh(5*sin(6.283185307*(625e6*time + v(ph))))
 bqp qp vss v = v(vdd) - 0.2 + 0.2*tanh(5*cos(6.283185307*(625e6*time + v(ph))))
@@ -100,9 +102,9 @@ ada [e r] [err ref] dac1
 bcp vss vctrl i = (v(en) > 0.9 ? 1 : 0)*(10u*(v(up) > 0.9 ? 1 : 0) - 5u*(v(dn) > 0.9 ? 1 : 0))
 .ends cp
 
-.subckt lpf vctrl preset vmid vss
-r1 vctrl vc1 8.2k
-c1 vc1 vss 200p
+.subckt lpf vctrl preset vmid vdd vss
+r1 vctrl vz 8.2k
+c1 vz vss 200p
 c2 vctrl vss 0.5p
 spre vctrl vmid preset vss swpre
 .model swpre sw(vt=0.9 vh=0.1 ron=100 roff=1e12)
