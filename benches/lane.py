@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from hilock import compare, eye, freq, prbs, source, spicedata  # noqa: E402
+from hilock import compare, eye, eyeplot, freq, power, prbs, source, spicedata, words  # noqa: E402
 
 UI = 800e-12
 F_TARGET = 625e6
@@ -26,12 +26,13 @@ CLOCK_RUN = 60e-9
 CLOCK_PERIODS = 32
 BAND_ORDER = (1, 2, 0, 3)
 DEFAULT_CODE = 16
-FREQ_TOLERANCE = 2e-4
+FREQ_TOLERANCE = 4e-4
 MAX_STEP = "50p"
 
 # Probes of the cells' inner nets
 PROBE_CK_DEC = ("xlane.ckdp", "xlane.ckdn")
 PROBE_CK_PD = ("xlane.ckpd", "xlane.ckpdb")
+PROBE_SAMPLING = ("xlane.xdec.clkp", "xlane.xdec.clkn")
 PROBE_DATA = ("xlane.dp", "xlane.dn")
 PROBE_VCTRL = "xlane.vctrl"
 PROBE_C1 = "xlane.xlpf.vz"
@@ -192,7 +193,7 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
 def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
     """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase"""
     bits = prbs.prbs7(int(CLOCK_RUN / UI), SEED)
-    vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD + PROBE_DATA)]
+    vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD + PROBE_SAMPLING + PROBE_DATA)]
     run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, CLOCK_RUN, vectors, name),
                 workdir, name)
     t, data = read_run(workdir / f"{name}.dat", vectors)
@@ -201,36 +202,13 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
     f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=CLOCK_PERIODS)
     ck_dec = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
     ck_pd = data[f"v({PROBE_CK_PD[0]})"] - data[f"v({PROBE_CK_PD[1]})"]
-    skew = clock_skew(t[keep], ck_dec[keep], ck_pd[keep])
+    skew = eye.edge_offset(t[keep], ck_dec[keep], ck_pd[keep])
     data_diff = data[f"v({PROBE_DATA[0]})"] - data[f"v({PROBE_DATA[1]})"]
-    phase = data_phase(t[keep], data_diff[keep], ck_dec[keep])
+    sampling = data[f"v({PROBE_SAMPLING[0]})"] - data[f"v({PROBE_SAMPLING[1]})"]
+    phase = eye.crossing_phase(t[keep], data_diff[keep], t[keep], sampling[keep], UI)
     log(f"{name}: band {band}, vctrl {vctrl:.4f} V, code {code}: {f / 1e6:.3f} MHz, "
         f"decision clock {skew * 1e12:.1f} ps after detector clock, data crossings {phase / UI:.3f} UI after sampling")
     return f, phase
-
-
-def clock_skew(t, ck_dec, ck_pd):
-    """Mean delay of the decision clock's rising crossings after the detector clock's, modulo one period"""
-    rise_dec = eye.crossings(t, ck_dec, direction="rising")
-    rise_pd = eye.crossings(t, ck_pd, direction="rising")
-    if len(rise_dec) < 4 or len(rise_pd) < 4:
-        raise SystemExit("lane: too few clock edges to time the clock paths")
-    period = np.mean(np.diff(rise_pd))
-    offsets = [((d - rise_pd[np.searchsorted(rise_pd, d) - 1]) % period) for d in rise_dec if d > rise_pd[0]]
-    return float(np.mean(offsets))
-
-
-def data_phase(t, data_diff, ck_dec):
-    """Mean time from a sampling instant to the next data crossing, as a circular mean over one UI"""
-    instants = eye.crossings(t, ck_dec)
-    edges = eye.crossings(t, data_diff)
-    edges = edges[(edges > instants[0]) & (edges < instants[-1])]
-    if len(edges) < 8:
-        raise SystemExit("lane: too few data crossings to time the data against the clock")
-    previous = instants[np.searchsorted(instants, edges) - 1]
-    angle = 2 * np.pi * (edges - previous) / UI
-    mean = np.angle(np.mean(np.exp(1j * angle)))
-    return float((mean % (2 * np.pi)) / (2 * np.pi) * UI)
 
 
 def find_start(header, cells, workdir, vdd, code):
@@ -245,15 +223,17 @@ def find_start(header, cells, workdir, vdd, code):
     v0, f0 = vmid, freqs[band]
     v1 = vmid + (0.1 if f0 < F_TARGET else -0.1)
     f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_1")
-    for attempt in range(2, 5):
+
+    # Keep the first slope: a 32-period count is too coarse for a secant between close points
+    slope = (f1 - f0) / (v1 - v0)
+    if slope <= 0:
+        raise SystemExit(f"lane: the ring does not speed up with vctrl ({slope / 1e6:.1f} MHz/V)")
+    log(f"Kvco about {slope / 1e6:.1f} MHz/V")
+    for attempt in range(2, 4):
         if abs(f1 / F_TARGET - 1) < FREQ_TOLERANCE:
             break
-        if f1 == f0:
-            raise SystemExit("lane: the ring does not follow vctrl")
-        v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.1), vdd - 0.1)
-        f2, phase = clock_run(header, cells, workdir, band, v2, code, vdd, f"clock_b{band}_{attempt}")
-        v0, f0, v1, f1 = v1, f1, v2, f2
+        v1 = min(max(v1 + (F_TARGET - f1) / slope, 0.1), vdd - 0.1)
+        f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_{attempt}")
     return band, v1, f1, phase
 
 
@@ -304,7 +284,7 @@ def main():
     (workdir / "sent_bits.txt").write_text("".join(str(b) for b in bits) + "\n")
     tstop = launch + total_bits * UI
     vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
-               *(f"v({n})" for n in PROBE_DATA + PROBE_CK_DEC), f"v({PROBE_VCTRL})", "i(vsupply)", *args.probe]
+               *(f"v({n})" for n in PROBE_DATA + PROBE_SAMPLING), f"v({PROBE_VCTRL})", "i(vsupply)", *args.probe]
     run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane"),
                 workdir, "lane")
     analyse(workdir / "lane.dat", vectors, bits, vdd, launch, args.compare_bits)
@@ -314,35 +294,36 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
     t, data = read_run(path, vectors)
 
     # Sample the bytes on byte_clk's falling edge, as the logic does
-    falls = eye.crossings(t, data["v(byte_clk)"], level=vdd / 2, direction="falling")
     t_settled = launch + SETTLE_BITS * UI
-    samples = falls[falls > t_settled]
-    received = []
-    for instant in samples:
-        for i in range(8):
-            level = np.interp(instant, t, data[f"v(byte{i})"])
-            received.append(1 if level > vdd / 2 else 0)
-    received = np.array(received[: compare_bits + 7 - (compare_bits + 7) % 8])
+    received = words.decode_bytes(t, [data[f"v(byte{i})"] for i in range(8)], data["v(byte_clk)"], vdd / 2,
+                                  start=t_settled)
+    if len(received) < compare_bits:
+        raise SystemExit(f"lane: only {len(received)} bits decoded after settling, {compare_bits} wanted")
+    received = received[:compare_bits]
     result = compare.compare_bits(received, bits)
     log(f"compared {result.bits} bits at lag {result.lag}: {result.errors} errors")
 
     # Sampling margin over the compared bits
     data_diff = data[f"v({PROBE_DATA[0]})"] - data[f"v({PROBE_DATA[1]})"]
-    clock_diff = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
+    clock_diff = data[f"v({PROBE_SAMPLING[0]})"] - data[f"v({PROBE_SAMPLING[1]})"]
     margin = eye.sampling_margin(t, data_diff, t, clock_diff, UI, window=(t_settled, t[-1] - 4 * UI))
 
+    # Plot the eye at FF1's input over the compared bits
+    instants = eye.crossings(t, clock_diff)
+    name, _ = corner()
+    eyeplot.write_eye(path.parent / f"eye_{name}.png", t, data_diff, instants, UI, window=(t_settled, t[-1] - 4 * UI),
+                      title=f"FF1 input, transistor lane, {name}, folded on the decision clock")
+
     # Energy per bit over the compared time
-    keep = t > t_settled
-    power = -np.trapezoid(data["i(vsupply)"][keep], t[keep]) * vdd / (t[keep][-1] - t[keep][0])
-    energy = power * UI
+    watts, joules = power.energy_per_bit(t, data["i(vsupply)"], vdd, UI, t_settled, t[-1])
 
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
     print(f"margin_early_ui = {margin.early / UI:.3f}")
     print(f"margin_late_ui = {margin.late / UI:.3f}")
     print(f"sampling_margin_ui = {margin.margin_ui:.3f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
+    print(f"power_mw = {watts * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {joules * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -68,7 +68,7 @@ let current = vector(48)
 let phase = vector(48)
 
 * sweep every band from 0 V to vdd
-let period = 2.6e-9
+let period = 3e-9
 let index = 0
 foreach band 0 1 2 3
   if $band = 1

@@ -66,7 +66,7 @@ Findings
      - The band search measures every band at vmid, and the top band at the fast corner gives a word clock of about 122 MHz (8.2 ns), while the logic is timed at 9.5 ns.
      - hangs
      - Either search upward and stop at the first band above 625 MHz, or time word_clk at 7.5 ns and byte_clk at 3.75 ns.
-     - Not built yet (pending: band_search_clock). The vco bench's fast-corner frequencies give the real figure.
+     - Not built yet (pending: band_search_clock). The case holds for the ring as built: the vco bench at ff_n40C_1v89 runs band 3 from 736 MHz at 0 V to 1091 MHz at vdd, so near vmid it gives a word clock of roughly 114 MHz (8.8 ns, interpolated between those two points), faster than the 9.5 ns the logic is timed for.
    * - S2
      - A dead input that reads as all zeros passes a self-synchronising PRBS7 checker at every code, so training reports success.
      - blocks

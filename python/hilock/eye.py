@@ -89,3 +89,41 @@ def sampling_margin(data_time, data_value, clock_time, clock_value, ui, window=N
     early = float(np.min(chosen - edges[following - 1]))
     late = float(np.min(edges[following] - chosen))
     return Margin(early=early, late=late, margin_ui=min(early, late) / ui, instants=len(chosen))
+
+
+def crossing_phase(data_time, data_value, clock_time, clock_value, ui):
+    """Circular mean of the time from each sampling instant to the next data crossing, in [0, ui).
+
+    Half a UI means the data crossings lie midway between sampling instants.
+    """
+    data_time, data_value = waveform(data_time, data_value, "data")
+    clock_time, clock_value = waveform(clock_time, clock_value, "clock")
+    if not ui > 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    instants = crossings(clock_time, clock_value)
+    edges = crossings(data_time, data_value)
+    if len(instants) < 2:
+        raise ValueError(f"{len(instants)} sampling instants, need at least 2")
+    edges = edges[(edges > instants[0]) & (edges < instants[-1])]
+    if len(edges) < 8:
+        raise ValueError(f"{len(edges)} data crossings between the sampling instants, need at least 8")
+
+    # Average on the circle, so that crossings near 0 and near one UI do not cancel
+    previous = instants[np.searchsorted(instants, edges) - 1]
+    angle = 2 * np.pi * (edges - previous) / ui
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return float((mean % (2 * np.pi)) / (2 * np.pi) * ui)
+
+
+def edge_offset(time, late_value, early_value):
+    """Mean delay of late_value's rising crossings after early_value's, modulo early_value's period."""
+    time, late_value = waveform(time, late_value, "late clock")
+    _, early_value = waveform(time, early_value, "early clock")
+    late = crossings(time, late_value, direction="rising")
+    early = crossings(time, early_value, direction="rising")
+    if len(late) < 4 or len(early) < 4:
+        raise ValueError("too few rising crossings to time one clock against the other")
+    period = float(np.mean(np.diff(early)))
+    late = late[late > early[0]]
+    previous = early[np.searchsorted(early, late) - 1]
+    return float(np.mean((late - previous) % period))
