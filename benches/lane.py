@@ -22,9 +22,10 @@ SETTLE_BITS = 200
 COMPARE_BITS = 264
 TAIL_BITS = 32
 LAUNCH_DELAY = 2e-9
-CLOCK_RUN = 60e-9
+CLOCK_RUN = 75e-9
+CLOCK_SETTLE = 8e-9
 CLOCK_PERIODS = 32
-BAND_ORDER = (1, 2, 0, 3)
+FIRST_BAND = 1
 DEFAULT_CODE = 16
 FREQ_TOLERANCE = 4e-4
 MAX_STEP = "50p"
@@ -198,7 +199,7 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
                 workdir, name)
     t, data = read_run(workdir / f"{name}.dat", vectors)
     ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
-    keep = t > CLOCK_RUN - (CLOCK_PERIODS + 2) / F_TARGET
+    keep = t > CLOCK_SETTLE
     f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=CLOCK_PERIODS)
     ck_dec = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
     ck_pd = data[f"v({PROBE_CK_PD[0]})"] - data[f"v({PROBE_CK_PD[1]})"]
@@ -215,10 +216,13 @@ def find_start(header, cells, workdir, vdd, code):
     """Band and vctrl for 625 MHz, from runs of the lane's own clock path"""
     vmid = vdd / 2
     freqs = {}
-    for band in BAND_ORDER:
+    band = FIRST_BAND
+    while 0 <= band <= 3 and band not in freqs:
         freqs[band], phase = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}")
         if abs(freqs[band] / F_TARGET - 1) < 0.04:
             break
+        # Step toward 625 MHz, and stop once the target is bracketed
+        band += 1 if freqs[band] < F_TARGET else -1
     band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
     v0, f0 = vmid, freqs[band]
     v1 = vmid + (0.1 if f0 < F_TARGET else -0.1)
