@@ -23,7 +23,9 @@ COMPARE_BITS = 264
 TAIL_BITS = 32
 LAUNCH_DELAY = 2e-9
 CLOCK_RUN = 75e-9
+CLOCK_RUN_SHORT = 30e-9
 CLOCK_SETTLE = 8e-9
+CLOCK_PERIODS_SHORT = 12
 CLOCK_PERIODS = 32
 FIRST_BAND = 1
 DEFAULT_CODE = 16
@@ -191,16 +193,20 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
     ])
 
 
-def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
-    """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase"""
-    bits = prbs.prbs7(int(CLOCK_RUN / UI), SEED)
+def clock_run(header, cells, workdir, band, vctrl, code, vdd, name, short=False):
+    """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase
+
+    A short run times fewer periods, which is enough to choose a band or take a slope.
+    """
+    length, periods = (CLOCK_RUN_SHORT, CLOCK_PERIODS_SHORT) if short else (CLOCK_RUN, CLOCK_PERIODS)
+    bits = prbs.prbs7(int(length / UI), SEED)
     vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD + PROBE_SAMPLING + PROBE_DATA)]
-    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, CLOCK_RUN, vectors, name),
+    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, length, vectors, name),
                 workdir, name)
     t, data = read_run(workdir / f"{name}.dat", vectors)
     ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
     keep = t > CLOCK_SETTLE
-    f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=CLOCK_PERIODS)
+    f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=periods)
     ck_dec = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
     ck_pd = data[f"v({PROBE_CK_PD[0]})"] - data[f"v({PROBE_CK_PD[1]})"]
     skew = eye.edge_offset(t[keep], ck_dec[keep], ck_pd[keep])
@@ -218,7 +224,7 @@ def find_start(header, cells, workdir, vdd, code):
     freqs = {}
     band = FIRST_BAND
     while 0 <= band <= 3 and band not in freqs:
-        freqs[band], phase = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}")
+        freqs[band], phase = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}", short=True)
         if abs(freqs[band] / F_TARGET - 1) < 0.04:
             break
         # Step toward 625 MHz, and stop once the target is bracketed
@@ -226,18 +232,20 @@ def find_start(header, cells, workdir, vdd, code):
     band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
     v0, f0 = vmid, freqs[band]
     v1 = vmid + (0.1 if f0 < F_TARGET else -0.1)
-    f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_1")
+    f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_1", short=True)
 
     # Keep the first slope: a 32-period count is too coarse for a secant between close points
     slope = (f1 - f0) / (v1 - v0)
     if slope <= 0:
         raise SystemExit(f"lane: the ring does not speed up with vctrl ({slope / 1e6:.1f} MHz/V)")
     log(f"Kvco about {slope / 1e6:.1f} MHz/V")
-    for attempt in range(2, 4):
-        if abs(f1 / F_TARGET - 1) < FREQ_TOLERANCE:
-            break
+
+    # Time 32 periods from here on, and stop within the tolerance
+    for attempt in range(2, 5):
         v1 = min(max(v1 + (F_TARGET - f1) / slope, 0.1), vdd - 0.1)
         f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_{attempt}")
+        if abs(f1 / F_TARGET - 1) < FREQ_TOLERANCE:
+            break
     return band, v1, f1, phase
 
 
