@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
@@ -18,11 +16,11 @@ from hilock import compare, eye, eyeplot, freq, power, prbs, source, spicedata, 
 UI = 800e-12
 F_TARGET = 625e6
 SEED = 0x5A
-SETTLE_BITS = 200
+SETTLE_BITS = 160
 COMPARE_BITS = 264
-TAIL_BITS = 32
+TAIL_BITS = 24
 LAUNCH_DELAY = 2e-9
-CLOCK_RUN = 75e-9
+CLOCK_RUN = 64e-9
 CLOCK_RUN_SHORT = 30e-9
 CLOCK_SETTLE = 8e-9
 CLOCK_PERIODS_SHORT = 12
@@ -39,6 +37,7 @@ PROBE_SAMPLING = ("xlane.xdec.clkp", "xlane.xdec.clkn")
 PROBE_DATA = ("xlane.dp", "xlane.dn")
 PROBE_VCTRL = "xlane.vctrl"
 PROBE_C1 = "xlane.xlpf.vz"
+PROBE_RING = ("xlane.xvco.s0p", "xlane.xvco.s0n")
 
 
 def log(message):
@@ -182,6 +181,8 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
         instance,
         far_end(bits, launch),
         f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
+        "* A symmetric ring rests at its balanced point in a noiseless transient, so kick one stage",
+        f".ic v({PROBE_RING[0]})={vdd} v({PROBE_RING[1]})=0",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",

@@ -85,13 +85,13 @@ Blocks
      - 28.7 dB, 1.32 GHz, 773 mVppd limited swing, 3.55 mA
    * - dec_pair
      - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches
-     - DEC_FIGURES
+     - 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 761.7 ps at 0.1 Vppd, 4.17 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
    * - dly_line
      - input buffer, six loaded CML stages and an output buffer, 31 NMOS capacitors switched from the far plate by th0 to th30
      - steps 18.5 to 25.1 ps, range 706 ps, 377 ps at code 0, 1.64 mA
    * - vco
-     - VCO_CIRCUIT
-     - VCO_FIGURES
+     - four current-starved pseudo-differential stages with half-strength starved latches, I from stage 0 and Q from stage 2, a native follower from vctrl into res_high_po and a low-Vt diode, one fixed 50 uA unit so that the ring runs at 0 V, band legs switched by band0 and band1, CML output buffers
+     - 625 MHz in band 1 at vctrl 0.866 V, Kvco 164.5 MHz/V there, band 1 spans 545 to 703 MHz over 0.35 to 1.35 V (cover_pct 12.5), every band runs from 0 V to vdd, I and Q 90.2 degrees apart, 1.12 mA
    * - cml2cmos
      - self-biased NMOS-pair mirror amplifiers with matched true and complement outputs
      - 252 ps, duty 50.2 %, skew 2.4 ps, 271 uA

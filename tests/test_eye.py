@@ -6,23 +6,10 @@ import pytest
 from hilock.eye import crossings, sampling_margin
 from hilock.prbs import prbs7
 
+from waves import wave_through
+
 UI = 800e-12
 BITS = prbs7(60, 0x5A)
-RAMP = 10e-12
-
-
-def wave_through(times, first_level=-1.0):
-    """Piecewise-linear wave that crosses zero exactly at the given times."""
-    time = [0.0]
-    value = [first_level]
-    level = first_level
-    for crossing in times:
-        time += [crossing - RAMP, crossing + RAMP]
-        value += [level, -level]
-        level = -level
-    time.append(times[-1] + 10 * UI)
-    value.append(level)
-    return np.array(time), np.array(value)
 
 
 def data_crossings(shifts=None):

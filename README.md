@@ -55,6 +55,6 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 
 ## How the lane bench works
 
-The lane bench (`benches/lane.py`) runs at each corner. It first runs the lane's own clock path with the data pump off and C1 held at a trial vctrl, and times the ring over 32 periods. It measures band 1 at vmid and steps one band at a time toward 625 MHz until a band is within 4 % or the target is bracketed, and keeps the band nearest 625 MHz among those measured, as the sequencer does. It then finds the vctrl for 625 MHz by Newton steps on the first measured slope, to within 0.04 %. The last clock-path run also times the data's crossings at FF1's input against the decision clock, and the launch of the data is moved so that the crossings fall midway between sampling instants. The bench then starts C1 at that vctrl, sets the delay code, and runs the whole transistor lane with PRBS7 from the far end through the channel, from the same start as the clock-path run. The first 200 bits settle the phase, and 264 bits after them are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent. byte0 is the earliest bit of a byte. It prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision clock's sampling edge), and the energy per bit from the supply current over the compared bits.
+The lane bench (`benches/lane.py`) runs at each corner. It first runs the lane's own clock path with the data pump off and C1 held at a trial vctrl, and times the ring over 32 periods. It measures band 1 at vmid and steps one band at a time toward 625 MHz until a band is within 4 % or the target is bracketed, and keeps the band nearest 625 MHz among those measured, as the sequencer does. It then finds the vctrl for 625 MHz by Newton steps on the first measured slope, to within 0.04 %. The last clock-path run also times the data's crossings at FF1's input against the decision clock, and the launch of the data is moved so that the crossings fall midway between sampling instants. The bench then starts C1 at that vctrl, sets the delay code, and runs the whole transistor lane with PRBS7 from the far end through the channel, from the same start as the clock-path run. The first 160 bits settle the phase, and 264 bits after them are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent. byte0 is the earliest bit of a byte. It prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision clock's sampling edge), and the energy per bit from the supply current over the compared bits.
 
 Until the real-number model exists, the starting vctrl and band come from these clock-path runs and the code is fixed, instead of coming from the logic's training on the model. This is listed as pending (`model_codes`).
