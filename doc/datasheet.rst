@@ -68,6 +68,8 @@ The reference loop (ref_clk, ref_en, the PFD, the divide-by-4 and its pump) is n
 Blocks
 ------
 
+The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80` on the schematics as committed. CI does not run these benches, because no row of the specification uses them, except the delay and vco benches, whose rows it runs at their corners (see the README's results).
+
 .. list-table::
    :header-rows: 1
 
@@ -111,7 +113,45 @@ Blocks
 Lane results
 ------------
 
-LANE_RESULTS
+The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane bench in the clean-clone CI run of commit e75d333 (2026-12-19), on the schematics. At each corner the bench finds the band and vctrl for 625 MHz from clock-path runs of the lane itself, aligns the data to the decision clock, lets the loop settle for 160 bits and compares the next 264 bits. The delay code is 16 at every corner, because the training is not built yet. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_95C_1v71
+     - ff_n40C_1v89
+   * - Band, start vctrl
+     - 1, 0.806 V
+     - 2, 0.752 V
+     - 0, 0.853 V
+   * - Bit errors in 264 bits
+     - 0
+     - 0
+     - 0
+   * - Early and late distance (UI)
+     - 0.483, 0.441
+     - 0.403, 0.535
+     - 0.416, 0.508
+   * - Sampling margin (UI)
+     - 0.441
+     - 0.403
+     - 0.416
+   * - Power (mW)
+     - 25.06
+     - 20.31
+     - 31.56
+   * - Energy per bit (pJ)
+     - 20.05
+     - 16.25
+     - 25.25
+
+The power covers the whole lane from vdd. The reference loop and the logic are not built, so they are not in it.
+
+.. image:: img/eye_tt.png
+
+The eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the bits after settling.
 
 Channel
 -------

@@ -94,8 +94,8 @@ Lesser findings
      - Fix
      - Covered by
    * - The detector locks early by its latches' clock-to-output delay, so with the replica at code 16 the trained code runs to 31 at the fast corner.
-     - The fixed count of the detector's delay line is chosen from the pd bench, so that the trained code sits near 16 at typical.
-     - pd bench (zero_phase_ps) and the lane's start code.
+     - The fixed count of the detector's delay line is chosen so that the trained code sits near 16 at typical. The pd bench alone gives too small an offset (18 ps), so the count (19) was chosen from the lane's own lock point at the typical corner.
+     - Lane bench at the typical corner (the eye folded on the decision latches' clock). The training that would confirm code 16 is pending (model, logic).
    * - NMOS switches cannot switch loads on CML nodes at 1.3 to 1.7 V.
      - PMOS switches or MOS capacitors switched from the far plate.
      - Delay bench.
