@@ -163,4 +163,4 @@ The channel is the project's own RLGC model, two uncoupled 50 ohm legs, each an 
 Open items
 ----------
 
-Every row and part that is not met or not built stands in the pending list, which CI prints. The main ones are the reference loop, the logic, the real-number model with the C training, the margin and sense benches, the lane at the slow and fast corners, and the drawn decision pair.
+Every row and part that is not met or not built stands in the pending list, which CI prints. The main ones are the reference loop, the logic, the real-number model with the C training (so the lane runs with the typical corner's code everywhere), the margin and sense benches, and the drawn and extracted decision pair.

@@ -36,7 +36,7 @@ Findings
      - Same-edge hand-offs after FF2 race by -20 to +30 ps at the fast corner, and the flow's default input delay hides the RTL side.
      - costs
      - The deserialiser captures each phase on the clock edge opposite its launch, the gearbox captures on byte_clk's falling edge, and the flow's constraints carry the real output delays.
-     - Opposite-edge capture: deser bench, and the lane's compared bits at the typical corner (prbs_errors_typical). The fast corner (prbs_errors) and the flow (pending: lane_corners, flow).
+     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner on the schematic (prbs_errors_typical, prbs_errors). The flow's constraints with the real output delays (pending: flow).
    * - R5
      - With no reference the PFD pulls vctrl to 0 V. If the ring stops there, word_clk stops and no time-out can fire.
      - hangs
