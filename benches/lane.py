@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,14 +12,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from hilock import compare, eye, eyeplot, freq, power, prbs, source, spicedata, words  # noqa: E402
+import numpy as np  # noqa: E402
+
+from hilock import compare, drift, eye, eyeplot, freq, latency, power, prbs, source, spicedata, words  # noqa: E402
 
 UI = 800e-12
 F_TARGET = 625e6
 SEED = 0x5A
-SETTLE_BITS = 160
+SETTLE_BITS = 300
 COMPARE_BITS = 264
 TAIL_BITS = 24
+DRIFT_BLOCK_BITS = 64
 LAUNCH_DELAY = 2e-9
 CLOCK_RUN = 64e-9
 CLOCK_RUN_SHORT = 30e-9
@@ -38,6 +42,7 @@ PROBE_DATA = ("xlane.dp", "xlane.dn")
 PROBE_VCTRL = "xlane.vctrl"
 PROBE_C1 = "xlane.xlpf.vz"
 PROBE_RING = ("xlane.xvco.s0p", "xlane.xvco.s0n")
+PROBE_PADS = ("padp", "padn")
 
 
 def log(message):
@@ -286,10 +291,9 @@ def main():
     print(f"start_code = {code}")
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")
 
-    # Align the launch so that data crossings fall midway between sampling instants
-    shift = ((UI / 2 - phase + UI / 2) % UI) - UI / 2
-    launch = LAUNCH_DELAY + shift
-    log(f"launch moved by {shift * 1e12:.1f} ps to centre the data on the decision clock")
+    # Launch at a phase fixed by the bench, never aligned to the lane's clock
+    launch = LAUNCH_DELAY
+    log(f"data launched at {launch * 1e9:.3f} ns; the loop pulls in over {SETTLE_BITS} bits")
 
     # Run the lane
     total_bits = SETTLE_BITS + args.compare_bits + TAIL_BITS
@@ -297,10 +301,17 @@ def main():
     (workdir / "sent_bits.txt").write_text("".join(str(b) for b in bits) + "\n")
     tstop = launch + total_bits * UI
     vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
-               *(f"v({n})" for n in PROBE_DATA + PROBE_SAMPLING), f"v({PROBE_VCTRL})", "i(vsupply)", *args.probe]
+               *(f"v({n})" for n in PROBE_DATA + PROBE_SAMPLING + PROBE_PADS), f"v({PROBE_VCTRL})", "i(vsupply)",
+               *args.probe]
     run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane"),
                 workdir, "lane")
     analyse(workdir / "lane.dat", vectors, bits, vdd, launch, args.compare_bits)
+
+    # Own CPU time, the simulations included
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_minutes = {cpu / 60:.1f}")
 
 
 def analyse(path, vectors, bits, vdd, launch, compare_bits):
@@ -308,6 +319,7 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
 
     # Sample the bytes on byte_clk's falling edge, as the logic does
     t_settled = launch + SETTLE_BITS * UI
+    captures = words.capture_instants(t, data["v(byte_clk)"], vdd / 2, start=t_settled)
     received = words.decode_bytes(t, [data[f"v(byte{i})"] for i in range(8)], data["v(byte_clk)"], vdd / 2,
                                   start=t_settled)
     if len(received) < compare_bits:
@@ -316,27 +328,43 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
     result = compare.compare_bits(received, bits)
     log(f"compared {result.bits} bits at lag {result.lag}: {result.errors} errors")
 
-    # Sampling margin over the compared bits
+    # Sampling margin and drift over the compared bits
     data_diff = data[f"v({PROBE_DATA[0]})"] - data[f"v({PROBE_DATA[1]})"]
     clock_diff = data[f"v({PROBE_SAMPLING[0]})"] - data[f"v({PROBE_SAMPLING[1]})"]
-    margin = eye.sampling_margin(t, data_diff, t, clock_diff, UI, window=(t_settled, t[-1] - 4 * UI))
+    window = (t_settled, captures[compare_bits // 8 - 1])
+    margin = eye.sampling_margin(t, data_diff, t, clock_diff, UI, window=window)
+    moved = drift.sampling_drift(t, data_diff, t, clock_diff, UI, window, DRIFT_BLOCK_BITS)
+    log(f"data crossings {moved.first:.3f} UI after sampling at the start of the compared bits, "
+        f"{moved.last:.3f} UI at the end")
 
     # Plot the eye at FF1's input over the compared bits
     instants = eye.crossings(t, clock_diff)
     name, _ = corner()
-    eyeplot.write_eye(path.parent / f"eye_{name}.png", t, data_diff, instants, UI, window=(t_settled, t[-1] - 4 * UI),
+    eyeplot.write_eye(path.parent / f"eye_{name}.png", t, data_diff, instants, UI, window=window,
                       title=f"FF1 input, transistor lane, {name}, folded on the decision clock")
 
+    # Pad to byte capture, worst byte
+    pads = data[f"v({PROBE_PADS[0]})"] - data[f"v({PROBE_PADS[1]})"]
+    delay = latency.pad_delay(t, pads, bits, launch, UI, SETTLE_BITS, compare_bits)
+    lag = latency.causal_lag(result.lag, prbs.PERIOD, captures[:compare_bits // 8], launch, delay, UI, len(bits))
+    capture_wait = latency.pad_to_capture(captures[:compare_bits // 8], lag, launch, delay, UI)
+    byte_period = float(np.median(np.diff(captures)))
+    log(f"bits reach the pads {delay * 1e12:.1f} ps after launch; pad to byte capture {capture_wait / UI:.2f} UI")
+
     # Energy per bit over the compared time
-    watts, joules = power.energy_per_bit(t, data["i(vsupply)"], vdd, UI, t_settled, t[-1])
+    watts, joules = power.energy_per_bit(t, data["i(vsupply)"], vdd, UI, window[0], window[1])
 
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
     print(f"margin_early_ui = {margin.early / UI:.3f}")
     print(f"margin_late_ui = {margin.late / UI:.3f}")
     print(f"sampling_margin_ui = {margin.margin_ui:.3f}")
+    print(f"drift_ui = {moved.drift_ui:.4f}")
+    print(f"pad_to_capture_ui = {capture_wait / UI:.2f}")
+    print(f"byte_clock_ui = {byte_period / UI:.3f}")
     print(f"power_mw = {watts * 1e3:.2f}")
     print(f"energy_pj_per_bit = {joules * 1e12:.2f}")
+    return received, captures, result, margin, capture_wait, byte_period
 
 
 if __name__ == "__main__":

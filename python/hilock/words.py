@@ -5,6 +5,17 @@ import numpy as np
 from .eye import crossings, waveform
 
 
+def capture_instants(time, clock_value, level, start=None):
+    """The clock's falling crossings after start, where the logic captures each byte."""
+    time, clock_value = waveform(time, clock_value, "byte clock")
+    instants = crossings(time, clock_value, level=level, direction="falling")
+    if start is not None:
+        instants = instants[instants > start]
+    if len(instants) == 0:
+        raise ValueError("the byte clock never falls in the record")
+    return instants
+
+
 def decode_bytes(time, bytes_values, clock_value, level, start=None):
     """Sample byte0..byte7 on the clock's falling crossings after start and return the bits.
 
@@ -17,11 +28,7 @@ def decode_bytes(time, bytes_values, clock_value, level, start=None):
     values = [waveform(time, value, f"byte{index}")[1] for index, value in enumerate(bytes_values)]
 
     # Sample where the logic does
-    instants = crossings(time, clock_value, level=level, direction="falling")
-    if start is not None:
-        instants = instants[instants > start]
-    if len(instants) == 0:
-        raise ValueError("the byte clock never falls in the record")
+    instants = capture_instants(time, clock_value, level, start)
     bits = []
     for instant in instants:
         for value in values:
