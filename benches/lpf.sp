@@ -6,13 +6,29 @@ vpre1 pre1 0 0
 vmid1 mid1 0 {vdd/2}
 x1 vac pre1 mid1 vdd 0 lpf
 
-* preset from power-up, C1 empty, vmid through 200 ohm of bias output
-vpre2 spre2 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
-rpre2 spre2 pre2 100
-vmid2 smid2 0 {vdd/2}
-rmid2 smid2 mid2 200
+* preset from an empty C1, vmid from the bias block, preset through the logic's 200 ohm
+vpre2 spre2 0 pwl(0 0 0.2u 0 0.2001u {vdd})
+rpre2 spre2 pre2 200
+vbandgap bg 0 1.2
+rbg bg vbg 1k
+xbias vbg vbn ibup ibdn ibref vcm mid2 vdd 0 bias
 x2 vc2 pre2 mid2 vdd 0 lpf
 .ic v(vc2)=0 v(x2.vz)=0
+
+* the pumps' diodes on the bias block, pumps disabled
+xdata 0 0 0 vc2 ibup ibdn vdd 0 cp
+xref 0 0 0 vc2 ibref vdd 0 cp_ref
+
+* the ring's control input on vctrl, copied from the vco: native follower, resistor, diode and mirror
+xm1 vdd vc2 vsrc 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 m=1
+xr1 vi vsrc 0 sky130_fd_pr__res_high_po W=0.35 L=39 mult=1 m=1
+xm2 vi vi 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 m=1
+xm3 pref vi 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 m=1
+xm5 pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
+
+* estimated wire load on vctrl and vmid
+cwvc vc2 0 100f
+cwmid mid2 0 100f
 
 vdd vdd 0 {vdd}
 
@@ -35,12 +51,22 @@ echo "r_kohm = $&r_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
 
-* preset held for 200 ns
-tran 100p 201n
-meas tran verr find v(vc2) at=201n
-meas tran vmid find v(mid2) at=201n
-let preset_mv = 1e3 * abs(verr - vmid)
-
+* preset asserted at 0.2 us, held 12 us
+tran 10n 12.2u 0 10n
+meas tran vfinal find v(mid2) at=12.2u
+let error = abs(v(x2.vz) - vfinal)
+let errorvc = abs(v(vc2) - vfinal)
+meas tran settle_z when error=5m fall=last
+meas tran settle_vc when errorvc=5m fall=last
+meas tran error8 find error at=8.2u
+let settle = settle_z
+if settle_vc > settle_z
+  let settle = settle_vc
+end
+let preset_us = 1e6 * (settle - 0.2e-6)
+let preset_mv = 1e3 * error8
+echo "vmid_v = $&vfinal"
+echo "preset_us = $&preset_us"
 echo "preset_mv = $&preset_mv"
 .endc
 

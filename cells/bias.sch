@@ -9,10 +9,11 @@ C {ipin.sym} -200 -680 0 0 {name=p1 lab=vbg}
 C {opin.sym} -200 -640 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -200 -600 0 0 {name=p3 lab=ibup}
 C {iopin.sym} -200 -560 0 0 {name=p4 lab=ibdn}
-C {opin.sym} -200 -520 0 0 {name=p5 lab=vcm}
-C {opin.sym} -200 -480 0 0 {name=p6 lab=vmid}
-C {iopin.sym} -200 -440 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 -400 0 0 {name=p8 lab=vss}
+C {iopin.sym} -200 -520 0 0 {name=p5 lab=ibref}
+C {opin.sym} -200 -480 0 0 {name=p6 lab=vcm}
+C {opin.sym} -200 -440 0 0 {name=p7 lab=vmid}
+C {iopin.sym} -200 -400 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -200 -360 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 -600 0 0 {name=R1 W=0.69 L=105.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -630 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -570 0 0 {name=l10 sig_type=std_logic lab=nb}
@@ -118,13 +119,52 @@ C {lab_pin.sym} 2500 370 0 0 {name=l78 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2500 430 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2900 200 0 0 {name=R4 W=0.69 L=126.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 170 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2900 230 0 0 {name=l81 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2900 230 0 0 {name=l81 sig_type=std_logic lab=vmidr}
 C {lab_pin.sym} 2880 200 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {60 kohm each} 2940 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2900 400 0 0 {name=R5 W=0.69 L=126.1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2900 370 0 0 {name=l83 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2900 370 0 0 {name=l83 sig_type=std_logic lab=vmidr}
 C {lab_pin.sym} 2900 430 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 400 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 370 0 0 {name=l86 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3300 370 0 0 {name=l86 sig_type=std_logic lab=vmidr}
 C {lab_pin.sym} 3300 430 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=M15 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 670 0 1 {name=l88 sig_type=std_logic lab=ibref}
+C {lab_pin.sym} 1680 700 0 0 {name=l89 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1720 730 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 700 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {sinks 10 uA for the reference pump, same device as M12} 1740 680 0 0 0.2 0.2 {}
+T {vmid buffer} 2900 560 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 800 0 0 {name=M16 W=4 L=1 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 770 0 1 {name=l92 sig_type=std_logic lab=va}
+C {lab_pin.sym} 2880 800 0 0 {name=l93 sig_type=std_logic lab=vmidr}
+C {lab_pin.sym} 2920 830 0 1 {name=l94 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 2920 800 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {low-Vt pair keeps the tail in saturation with the output at 0 V} 2940 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 800 0 0 {name=M17 W=4 L=1 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 770 0 1 {name=l96 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3280 800 0 0 {name=l97 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3320 830 0 1 {name=l98 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 3320 800 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 600 0 0 {name=M18 W=4 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 570 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 600 0 0 {name=l101 sig_type=std_logic lab=va}
+C {lab_pin.sym} 2920 630 0 1 {name=l102 sig_type=std_logic lab=va}
+C {lab_pin.sym} 2920 600 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 600 0 0 {name=M19 W=4 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 570 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 600 0 0 {name=l105 sig_type=std_logic lab=va}
+C {lab_pin.sym} 3320 630 0 1 {name=l106 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3320 600 0 1 {name=l107 sig_type=std_logic lab=vdd}
+T {low-Vt mirror load, a standard PMOS would need most of the supply at 50 uA} 3340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1000 0 0 {name=M20 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 970 0 1 {name=l108 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 3080 1000 0 0 {name=l109 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3120 1030 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 1000 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {two unit tails, 100 uA, slews C1 at 0.5 V/us during a preset} 3140 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 800 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 770 0 0 {name=l112 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3700 830 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {load-compensated, 0.8 pF holds the phase margin with the preset switches off} 3740 780 0 0 0.2 0.2 {}

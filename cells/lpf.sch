@@ -30,7 +30,7 @@ C {lab_pin.sym} 920 -130 0 0 {name=l8 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 880 -100 0 0 {name=l9 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 920 -70 0 0 {name=l10 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 920 -100 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {about 0.4 kohm on, so vctrl stays within 60 mV of vmid while C1 charges through R1} 950 -150 0 0 0.2 0.2 {}
+T {about 0.4 kohm on, holds vctrl at vmid} 950 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MS2 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l12 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 880 -400 0 0 {name=l13 sig_type=std_logic lab=presetb}
@@ -46,3 +46,14 @@ C {lab_pin.sym} 1320 -130 0 0 {name=l20 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 1280 -100 0 0 {name=l21 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 1320 -70 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MS5 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -130 0 0 {name=l24 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1680 -100 0 0 {name=l25 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1720 -70 0 0 {name=l26 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1720 -100 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {charges C1 directly, because R1 C1 alone is 1.6 us and would need 8 us to settle within 5 mV} 1750 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MS6 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -430 0 0 {name=l28 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1680 -400 0 0 {name=l29 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1720 -370 0 0 {name=l30 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1720 -400 0 0 {name=l31 sig_type=std_logic lab=vdd}
