@@ -79,7 +79,8 @@ def cells_netlist(netlist_path, behavioural, workdir):
         if missing:
             raise SystemExit(f"lane: no behavioural stand-in for {sorted(missing)}")
         text = drop_subckts(text, names) + drop_subckts(stand_in, subckt_names(stand_in) - names)
-    needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser", "bias"}
+    needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser", "bias",
+              "pfd", "cp_ref", "div4"}
     absent = needed - subckt_names(text)
     if absent:
         raise SystemExit(f"lane: the netlist has no subcircuit for {sorted(absent)}")
@@ -93,16 +94,19 @@ def lane_instance(band, code, vdd):
     th = " ".join(f"th{i}" for i in range(31))
     byte = " ".join(f"byte{i}" for i in range(8))
     lines = [
-        f"xlane padp padn vbg band1 band0 {th} preset data_en {byte} byte_clk vdd 0 rx_lane",
+        f"xlane padp padn vbg ref_clk band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 rx_lane",
         "* supply and reference",
         "vsupply vdd_src 0 {vdd}",
         "rsupply vdd_src vdd 0.05",
         "vbgsrc vbg_src 0 1.2",
         "rbg vbg_src vbg 1k",
         "cbg vbg 0 10p",
+        "* reference clock, 156.25 MHz through the logic's output resistance",
+        f"vref_clk ref_clk_src 0 pulse(0 {vdd} 0 100p 100p 3.1n 6.4n)",
+        "rref_clk ref_clk_src ref_clk 200",
         "* static controls through the logic's output resistance",
     ]
-    levels = {"band1": (band >> 1) & 1, "band0": band & 1, "preset": 0, "data_en": 1}
+    levels = {"band1": (band >> 1) & 1, "band0": band & 1, "preset": 0, "ref_en": 0, "data_en": 1}
     levels.update({f"th{i}": int(i < code) for i in range(31)})
     for net, level in levels.items():
         lines.append(f"v{net} {net}_src 0 {vdd if level else 0}")

@@ -1,10 +1,10 @@
 * hilock receive lane
 
-.subckt rx_lane padp padn vbg band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ preset data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
+.subckt rx_lane padp padn vbg ref_clk band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ preset ref_en data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
 
 * bias and termination
-xbias vbg vbn ibup ibdn vcm vmid vdd vss bias
+xbias vbg vbn ibup ibdn ibref vcm vmid vdd vss bias
 xterm padp padn vcm vss rx_term
 
 * data path
@@ -26,12 +26,23 @@ xdlypd ip in ckfp ckfn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 + vbn vdd vss dly_line
 xconvpd ckfp ckfn ckpd ckpdb vdd vss cml2cmos
 
-* Q load: the converter that will feed div4
+* Q through its converter to div4
 xconvq qp qn qc qcb vdd vss cml2cmos
+xdiv4 qc qcb fbclk vdd vss div4
 
 * data loop
 xconvd dp dn dc dcb vdd vss cml2cmos
 xpd dc ckpd ckpdb err ref vdd vss pd
 xcp err ref data_en vctrl ibup ibdn vdd vss cp
 xlpf vctrl preset vmid vdd vss lpf
+
+* reference loop
+xpfd ref_clk fbclk refup refdn vdd vss pfd
+xcpref refup refdn ref_en vctrl ibref vdd vss cp_ref
+* estimated wire load: ref_clk from the logic and fbclk from the ring to the detector, 40 fF each
+cwref_clk ref_clk vss 40f
+cwfbclk fbclk vss 40f
+* estimated wire load: detector to reference pump, 10 fF each
+cwrefup refup vss 10f
+cwrefdn refdn vss 10f
 .ends rx_lane

@@ -1,12 +1,14 @@
 * hilock behavioural blocks
 * Stand-ins with the ports of the transistor cells, used only to test the lane bench machinery.
 
-.subckt bias vbg vbn ibup ibdn vcm vmid vdd vss
+.subckt bias vbg vbn ibup ibdn ibref vcm vmid vdd vss
 vvbn vbn vss 0.7
 iup ibup vss 10u
 idn vdd ibdn 5u
+iref ibref vss 10u
 rup vdd ibup 100k
 rdn ibdn vss 100k
+rref vdd ibref 100k
 vvcm vcm vss 1.3
 vvmid vmid vss 0.9
 .ends bias
