@@ -3,8 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
-CELLS := rx_term la_stage dec_pair dly_line vco cml2cmos pd cp lpf deser bias
-NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(CELLS),$(basename $(notdir $(wildcard cells/*.sch)))))
+CELLS := rx_term la_stage dec_pair ck_replica dly_line vco cml2cmos pd cp lpf deser bias
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
@@ -19,6 +19,10 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# stop on a cell without its schematic, rather than leave it to signoff
+cells/%.sch:
+	$(error no schematic $@ for the cell $* in CELLS)
 
 # channel netlist from its RLGC description
 channel: channel/channel.spice

@@ -79,7 +79,7 @@ def cells_netlist(netlist_path, behavioural, workdir):
         if missing:
             raise SystemExit(f"lane: no behavioural stand-in for {sorted(missing)}")
         text = drop_subckts(text, names) + drop_subckts(stand_in, subckt_names(stand_in) - names)
-    needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser", "bias"}
+    needed = {"rx_term", "la_stage", "dec_pair", "ck_replica", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser", "bias"}
     absent = needed - subckt_names(text)
     if absent:
         raise SystemExit(f"lane: the netlist has no subcircuit for {sorted(absent)}")

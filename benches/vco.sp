@@ -22,35 +22,18 @@ vband1 band1 0 0
 
 x1 vctrl band1 band0 ip in qp qn vbn vdd 0 vco
 
-* two dly_line input pairs on I
-xdi1p di1n ip ti1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xdi1n di1p in ti1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xti1 ti1 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=8
-xri1p vddl di1p 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-xri1n vddl di1n 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-xdi2p di2n ip ti2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xdi2n di2p in ti2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xti2 ti2 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=8
-xri2p vddl di2p 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-xri2n vddl di2n 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
+* the lane's next stages: both delay lines on I, the Q converter on Q
+xdlydec ip in ckdp ckdn vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vbn vddl 0 dly_line
+xdlypd ip in ckfp ckfn vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 0 0 0 0
++ vbn vddl 0 dly_line
+xconvq qp qn qc qcb vddl 0 cml2cmos
 
-* equal dummy pairs on Q
-xdq1p dq1n qp tq1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xdq1n dq1p qn tq1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xtq1 tq1 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=8
-xrq1p vddl dq1p 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-xrq1n vddl dq1n 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-xdq2p dq2n qp tq2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xdq2n dq2p qn tq2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2
-xtq2 tq2 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=8
-xrq2p vddl dq2p 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-xrq2n vddl dq2n 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-
-* estimated wire load, 30 fF a side
-cwip ip 0 30f
-cwin in 0 30f
-cwqp qp 0 30f
-cwqn qn 0 30f
+* estimated wire loads of the lane, 115 um of met2 on I and 155 um on Q
+cwip ip 0 21f
+cwin in 0 21f
+cwqp qp 0 28f
+cwqn qn 0 28f
 
 * A symmetric ring rests at its balanced point in a noiseless transient, so kick one stage.
 .ic v(x1.s0p)={vdd} v(x1.s0n)=0

@@ -491,3 +491,29 @@ C {sky130_fd_pr/res_high_po.sym} 800 2200 0 0 {name=R5 W=1.41 L=3.2 model=res_hi
 C {lab_pin.sym} 800 2170 0 0 {name=l355 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 2230 0 0 {name=l356 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 780 2200 0 0 {name=l357 sig_type=std_logic lab=vss}
+T {ring nodes} -300 2380 0 0 0.3 0.3 {}
+C {capa.sym} 0 2500 0 0 {name=CW0 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 2470 0 0 {name=lw0 sig_type=std_logic lab=s0p}
+C {lab_pin.sym} 0 2530 0 0 {name=lw1 sig_type=std_logic lab=vss}
+C {capa.sym} 100 2500 0 0 {name=CW1 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 100 2470 0 0 {name=lw2 sig_type=std_logic lab=s0n}
+C {lab_pin.sym} 100 2530 0 0 {name=lw3 sig_type=std_logic lab=vss}
+C {capa.sym} 200 2500 0 0 {name=CW2 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 2470 0 0 {name=lw4 sig_type=std_logic lab=s1p}
+C {lab_pin.sym} 200 2530 0 0 {name=lw5 sig_type=std_logic lab=vss}
+C {capa.sym} 300 2500 0 0 {name=CW3 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 2470 0 0 {name=lw6 sig_type=std_logic lab=s1n}
+C {lab_pin.sym} 300 2530 0 0 {name=lw7 sig_type=std_logic lab=vss}
+C {capa.sym} 400 2500 0 0 {name=CW4 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 2470 0 0 {name=lw8 sig_type=std_logic lab=s2p}
+C {lab_pin.sym} 400 2530 0 0 {name=lw9 sig_type=std_logic lab=vss}
+C {capa.sym} 500 2500 0 0 {name=CW5 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 2470 0 0 {name=lw10 sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 500 2530 0 0 {name=lw11 sig_type=std_logic lab=vss}
+C {capa.sym} 600 2500 0 0 {name=CW6 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 2470 0 0 {name=lw12 sig_type=std_logic lab=s3p}
+C {lab_pin.sym} 600 2530 0 0 {name=lw13 sig_type=std_logic lab=vss}
+C {capa.sym} 700 2500 0 0 {name=CW7 m=1 value=3.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 2470 0 0 {name=lw14 sig_type=std_logic lab=s3n}
+C {lab_pin.sym} 700 2530 0 0 {name=lw15 sig_type=std_logic lab=vss}
+T {estimated wire load, 20 um of met1 on every ring node (0.17 fF/um)} -60 2445 0 0 0.2 0.2 {}

@@ -24,7 +24,8 @@ xdlydec ip in ckdp ckdn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 t
 * the decision line at code 16 (lane bench, schematic).
 xdlypd ip in ckfp ckfn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss
 + vbn vdd vss dly_line
-xconvpd ckfp ckfn ckpd ckpdb vdd vss cml2cmos
+xreplica ckfp ckfn ckrp ckrn vbn vdd vss ck_replica
+xconvpd ckrp ckrn ckpd ckpdb vdd vss cml2cmos
 
 * Q load: the converter that will feed div4
 xconvq qp qn qc qcb vdd vss cml2cmos
@@ -34,4 +35,40 @@ xconvd dp dn dc dcb vdd vss cml2cmos
 xpd dc ckpd ckpdb err ref vdd vss pd
 xcp err ref data_en vctrl ibup ibdn vdd vss cp
 xlpf vctrl preset vmid vdd vss lpf
+
+* Wires between the blocks, on met2 at 0.18 fF/um with lengths from the floorplan sketch
+* la to dec_pair and xconvd, estimated wire load, 165 um of met2
+cwdp dp vss 30f
+cwdn dn vss 30f
+* ring to both delay lines, estimated wire load, 115 um of met2
+cwip ip vss 21f
+cwin in vss 21f
+* ring to xconvq, estimated wire load, 155 um of met2
+cwqp qp vss 28f
+cwqn qn vss 28f
+* decision line to dec_pair, estimated wire load, 35 um of met2
+cwckdp ckdp vss 6.3f
+cwckdn ckdn vss 6.3f
+* detector line to xreplica, estimated wire load, 15 um of met2
+cwckfp ckfp vss 2.7f
+cwckfn ckfn vss 2.7f
+* xreplica to xconvpd, estimated wire load, 15 um of met2
+cwckrp ckrp vss 2.7f
+cwckrn ckrn vss 2.7f
+* xconvpd to pd, estimated wire load, 40 um of met2
+cwckpd ckpd vss 7.2f
+cwckpdb ckpdb vss 7.2f
+* xconvd to pd, estimated wire load, 110 um of met2 (dcb runs beside dc as a matched dummy)
+cwdc dc vss 20f
+cwdcb dcb vss 20f
+* pd to cp, estimated wire load, 55 um of met2
+cwerr err vss 9.9f
+cwref ref vss 9.9f
+* cp and filter to the ring, estimated wire load, 120 um of met2
+cwvctrl vctrl vss 22f
+* converters to the deserialiser, estimated wire load, 15 um of met2 each
+cwd0 d0 vss 2.7f
+cwd1 d1 vss 2.7f
+cwckc ckc vss 2.7f
+cwckcb ckcb vss 2.7f
 .ends rx_lane

@@ -89,9 +89,31 @@ def test_window_without_data_crossing_fails():
 
 def test_instant_without_bracketing_edge_fails():
     edges = [index for index in range(1, len(BITS)) if BITS[index] != BITS[index - 1]]
-    window = (0.0, edges[3] * UI)
+    window = (0.0, (edges[0] + 0.5) * UI)
     with pytest.raises(ValueError):
         sampling_margin(*wave_through(data_crossings()), *clock_at(0.5 * UI), UI, window=window)
+
+
+def test_run_at_window_end_is_trimmed():
+    print("window ending 6 UI into the final run of the record")
+    edges = [index for index in range(1, len(BITS)) if BITS[index] != BITS[index - 1]]
+    data = wave_through(data_crossings({edges[-1]: -100e-12}), end=(edges[-1] + 10) * UI)
+    window = (edges[0] * UI, (edges[-1] + 6) * UI)
+    result = sampling_margin(*data, *clock_at(0.3 * UI), UI, window=window)
+    assert result.early == pytest.approx(0.3 * UI, abs=1e-16)
+    assert result.late == pytest.approx(0.7 * UI - 100e-12, abs=1e-16)
+    assert result.instants == edges[-1] - edges[0]
+
+
+def test_run_at_window_start_is_trimmed():
+    print("window starting 13 UI before the first crossing of the record")
+    edges = [index for index in range(1, len(BITS)) if BITS[index] != BITS[index - 1]]
+    first = edges[5]
+    data = wave_through(data_crossings({first: 60e-12})[5:])
+    result = sampling_margin(*data, *clock_at(0.3 * UI), UI, window=(0.0, 40 * UI))
+    assert result.early == pytest.approx(0.3 * UI - 60e-12, abs=1e-16)
+    assert result.late == pytest.approx(0.7 * UI, abs=1e-16)
+    assert result.instants == 40 - first
 
 
 def test_garbled_waveforms_fail():

@@ -51,7 +51,9 @@ def sampling_margin(data_time, data_value, clock_time, clock_value, ui, window=N
     """Smallest early and late distances from the clock's zero crossings to the data's.
 
     Every clock crossing is a sampling instant. window (start, stop) limits the
-    instants, and by default spans the first to the last data crossing.
+    instants, and by default spans the whole record. The window is trimmed to the
+    first and last data crossing inside it, so that a run of identical bits at
+    either end leaves no instant without a crossing before and after it.
     """
     data_time, data_value = waveform(data_time, data_value, "data")
     clock_time, clock_value = waveform(clock_time, clock_value, "clock")
@@ -63,29 +65,28 @@ def sampling_margin(data_time, data_value, clock_time, clock_value, ui, window=N
     if len(edges) == 0:
         raise ValueError("data never crosses zero")
 
-    # Select instants in the window
-    if window is None:
-        start, stop = edges[0], edges[-1]
-    else:
+    # Trim the window to its first and last data crossing
+    if window is not None:
         start, stop = window
         if not start < stop:
             raise ValueError(f"empty window {window}")
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if len(inside) == 0:
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) == 0:
             raise ValueError(f"no data crossing in the window {window}")
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} data crossing in the window, need at least 2 to bracket an instant")
+    start, stop = edges[0], edges[-1]
     chosen = instants[(instants >= start) & (instants <= stop)]
     if len(chosen) < 2:
-        raise ValueError(f"{len(chosen)} sampling instants in the window, need at least 2")
+        raise ValueError(f"{len(chosen)} sampling instants between the data crossings, need at least 2")
 
     # Reject a clock that is not at one instant a UI
     spacing = np.median(np.diff(chosen))
     if abs(spacing / ui - 1) > 0.2:
         raise ValueError(f"sampling instants are {spacing:.4g} s apart, not one UI of {ui:.4g} s")
 
-    # Bracket each instant by data crossings
-    following = np.searchsorted(edges, chosen, side="right")
-    if following[0] == 0 or following[-1] == len(edges):
-        raise ValueError("a sampling instant in the window has no data crossing before or after it")
+    # Bracket each instant by data crossings; an instant on the last crossing is late by zero
+    following = np.minimum(np.searchsorted(edges, chosen, side="right"), len(edges) - 1)
     early = float(np.min(chosen - edges[following - 1]))
     late = float(np.min(edges[following] - chosen))
     return Margin(early=early, late=late, margin_ui=min(early, late) / ui, instants=len(chosen))
