@@ -95,7 +95,7 @@ C {lab_pin.sym} 1020 230 0 0 {name=l52 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 980 200 0 0 {name=l53 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1020 170 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l55 sig_type=std_logic lab=vdd}
-T {same device as the PMOS starve, 1:1} 940 245 0 0 0.2 0.2 {}
+T {the PMOS starve is 1.35 times this unit} 940 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M14 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l56 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1180 200 0 0 {name=l57 sig_type=std_logic lab=vgp}
@@ -106,18 +106,18 @@ C {lab_pin.sym} 1420 170 0 0 {name=l60 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1380 200 0 0 {name=l61 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 230 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {same device as the NMOS starve, 1:1} 1340 245 0 0 0.2 0.2 {}
+T {the NMOS starve is 1.35 times this unit} 1340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1600 230 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {0.8 pF, buffer tails switch at 1.25 GHz} 1540 245 0 0 0.2 0.2 {}
 T {stage 0} -300 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M16 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M16 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l66 sig_type=std_logic lab=us0n}
 C {lab_pin.sym} -20 400 0 0 {name=l67 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 370 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {starve current sets the 200 ps stage delay} -60 445 0 0 0.2 0.2 {}
+T {starve current sets the 200 ps stage delay. Starves of 5.4 and 2.7 um (1.35 times the bias unit) carry the ring's wire loads at the same frequency.} -60 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l70 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 180 400 0 0 {name=l71 sig_type=std_logic lab=s3n}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 420 370 0 0 {name=l74 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 380 400 0 0 {name=l75 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 420 430 0 0 {name=l76 sig_type=std_logic lab=ds0n}
 C {lab_pin.sym} 420 400 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M19 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M19 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l78 sig_type=std_logic lab=ds0n}
 C {lab_pin.sym} 580 400 0 0 {name=l79 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 430 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M20 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M20 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 430 0 0 {name=l82 sig_type=std_logic lab=lus0n}
 C {lab_pin.sym} 780 400 0 0 {name=l83 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 820 370 0 0 {name=l84 sig_type=std_logic lab=vdd}
@@ -149,12 +149,12 @@ C {lab_pin.sym} 1220 370 0 0 {name=l90 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 1180 400 0 0 {name=l91 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 1220 430 0 0 {name=l92 sig_type=std_logic lab=lds0n}
 C {lab_pin.sym} 1220 400 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M23 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M23 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l94 sig_type=std_logic lab=lds0n}
 C {lab_pin.sym} 1380 400 0 0 {name=l95 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 430 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M24 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M24 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 0 {name=l98 sig_type=std_logic lab=us0p}
 C {lab_pin.sym} 1580 400 0 0 {name=l99 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1620 370 0 0 {name=l100 sig_type=std_logic lab=vdd}
@@ -169,12 +169,12 @@ C {lab_pin.sym} 2020 370 0 0 {name=l106 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 1980 400 0 0 {name=l107 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 2020 430 0 0 {name=l108 sig_type=std_logic lab=ds0p}
 C {lab_pin.sym} 2020 400 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M27 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M27 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 0 {name=l110 sig_type=std_logic lab=ds0p}
 C {lab_pin.sym} 2180 400 0 0 {name=l111 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 2220 430 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 400 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M28 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M28 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 430 0 0 {name=l114 sig_type=std_logic lab=lus0p}
 C {lab_pin.sym} 2380 400 0 0 {name=l115 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2420 370 0 0 {name=l116 sig_type=std_logic lab=vdd}
@@ -189,13 +189,13 @@ C {lab_pin.sym} 220 570 0 0 {name=l122 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 180 600 0 0 {name=l123 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 220 630 0 0 {name=l124 sig_type=std_logic lab=lds0p}
 C {lab_pin.sym} 220 600 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M31 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M31 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l126 sig_type=std_logic lab=lds0p}
 C {lab_pin.sym} 380 600 0 0 {name=l127 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 630 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l129 sig_type=std_logic lab=vss}
 T {stage 1} -300 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M32 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M32 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l130 sig_type=std_logic lab=us1n}
 C {lab_pin.sym} -20 800 0 0 {name=l131 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 770 0 0 {name=l132 sig_type=std_logic lab=vdd}
@@ -210,12 +210,12 @@ C {lab_pin.sym} 420 770 0 0 {name=l138 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 380 800 0 0 {name=l139 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 420 830 0 0 {name=l140 sig_type=std_logic lab=ds1n}
 C {lab_pin.sym} 420 800 0 0 {name=l141 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M35 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M35 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l142 sig_type=std_logic lab=ds1n}
 C {lab_pin.sym} 580 800 0 0 {name=l143 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 830 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M36 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M36 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 830 0 0 {name=l146 sig_type=std_logic lab=lus1n}
 C {lab_pin.sym} 780 800 0 0 {name=l147 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 820 770 0 0 {name=l148 sig_type=std_logic lab=vdd}
@@ -230,12 +230,12 @@ C {lab_pin.sym} 1220 770 0 0 {name=l154 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 1180 800 0 0 {name=l155 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1220 830 0 0 {name=l156 sig_type=std_logic lab=lds1n}
 C {lab_pin.sym} 1220 800 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M39 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M39 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l158 sig_type=std_logic lab=lds1n}
 C {lab_pin.sym} 1380 800 0 0 {name=l159 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 830 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 800 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M40 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M40 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 830 0 0 {name=l162 sig_type=std_logic lab=us1p}
 C {lab_pin.sym} 1580 800 0 0 {name=l163 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1620 770 0 0 {name=l164 sig_type=std_logic lab=vdd}
@@ -250,12 +250,12 @@ C {lab_pin.sym} 2020 770 0 0 {name=l170 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1980 800 0 0 {name=l171 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 2020 830 0 0 {name=l172 sig_type=std_logic lab=ds1p}
 C {lab_pin.sym} 2020 800 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=M43 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=M43 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 0 {name=l174 sig_type=std_logic lab=ds1p}
 C {lab_pin.sym} 2180 800 0 0 {name=l175 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 2220 830 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 800 0 0 {name=l177 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M44 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M44 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 830 0 0 {name=l178 sig_type=std_logic lab=lus1p}
 C {lab_pin.sym} 2380 800 0 0 {name=l179 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2420 770 0 0 {name=l180 sig_type=std_logic lab=vdd}
@@ -270,13 +270,13 @@ C {lab_pin.sym} 220 970 0 0 {name=l186 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 180 1000 0 0 {name=l187 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 220 1030 0 0 {name=l188 sig_type=std_logic lab=lds1p}
 C {lab_pin.sym} 220 1000 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M47 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M47 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l190 sig_type=std_logic lab=lds1p}
 C {lab_pin.sym} 380 1000 0 0 {name=l191 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 1030 0 0 {name=l192 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1000 0 0 {name=l193 sig_type=std_logic lab=vss}
 T {stage 2} -300 1180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M48 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M48 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l194 sig_type=std_logic lab=us2n}
 C {lab_pin.sym} -20 1200 0 0 {name=l195 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1170 0 0 {name=l196 sig_type=std_logic lab=vdd}
@@ -291,12 +291,12 @@ C {lab_pin.sym} 420 1170 0 0 {name=l202 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 380 1200 0 0 {name=l203 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 420 1230 0 0 {name=l204 sig_type=std_logic lab=ds2n}
 C {lab_pin.sym} 420 1200 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M51 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M51 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l206 sig_type=std_logic lab=ds2n}
 C {lab_pin.sym} 580 1200 0 0 {name=l207 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 1230 0 0 {name=l208 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M52 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M52 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l210 sig_type=std_logic lab=lus2n}
 C {lab_pin.sym} 780 1200 0 0 {name=l211 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 820 1170 0 0 {name=l212 sig_type=std_logic lab=vdd}
@@ -311,12 +311,12 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l218 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 1180 1200 0 0 {name=l219 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 1220 1230 0 0 {name=l220 sig_type=std_logic lab=lds2n}
 C {lab_pin.sym} 1220 1200 0 0 {name=l221 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M55 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M55 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l222 sig_type=std_logic lab=lds2n}
 C {lab_pin.sym} 1380 1200 0 0 {name=l223 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 1230 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1200 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=M56 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=M56 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1230 0 0 {name=l226 sig_type=std_logic lab=us2p}
 C {lab_pin.sym} 1580 1200 0 0 {name=l227 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1620 1170 0 0 {name=l228 sig_type=std_logic lab=vdd}
@@ -331,12 +331,12 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l234 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 1980 1200 0 0 {name=l235 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 2020 1230 0 0 {name=l236 sig_type=std_logic lab=ds2p}
 C {lab_pin.sym} 2020 1200 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=M59 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=M59 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1170 0 0 {name=l238 sig_type=std_logic lab=ds2p}
 C {lab_pin.sym} 2180 1200 0 0 {name=l239 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 2220 1230 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 1200 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M60 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M60 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1230 0 0 {name=l242 sig_type=std_logic lab=lus2p}
 C {lab_pin.sym} 2380 1200 0 0 {name=l243 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2420 1170 0 0 {name=l244 sig_type=std_logic lab=vdd}
@@ -351,13 +351,13 @@ C {lab_pin.sym} 220 1370 0 0 {name=l250 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 180 1400 0 0 {name=l251 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 220 1430 0 0 {name=l252 sig_type=std_logic lab=lds2p}
 C {lab_pin.sym} 220 1400 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=M63 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=M63 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l254 sig_type=std_logic lab=lds2p}
 C {lab_pin.sym} 380 1400 0 0 {name=l255 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 1430 0 0 {name=l256 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1400 0 0 {name=l257 sig_type=std_logic lab=vss}
 T {stage 3} -300 1580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M64 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M64 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l258 sig_type=std_logic lab=us3n}
 C {lab_pin.sym} -20 1600 0 0 {name=l259 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1570 0 0 {name=l260 sig_type=std_logic lab=vdd}
@@ -372,12 +372,12 @@ C {lab_pin.sym} 420 1570 0 0 {name=l266 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 380 1600 0 0 {name=l267 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 420 1630 0 0 {name=l268 sig_type=std_logic lab=ds3n}
 C {lab_pin.sym} 420 1600 0 0 {name=l269 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M67 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M67 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 0 {name=l270 sig_type=std_logic lab=ds3n}
 C {lab_pin.sym} 580 1600 0 0 {name=l271 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 1630 0 0 {name=l272 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=l273 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=M68 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=M68 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1630 0 0 {name=l274 sig_type=std_logic lab=lus3n}
 C {lab_pin.sym} 780 1600 0 0 {name=l275 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 820 1570 0 0 {name=l276 sig_type=std_logic lab=vdd}
@@ -392,12 +392,12 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l282 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 1180 1600 0 0 {name=l283 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 1220 1630 0 0 {name=l284 sig_type=std_logic lab=lds3n}
 C {lab_pin.sym} 1220 1600 0 0 {name=l285 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M71 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M71 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l286 sig_type=std_logic lab=lds3n}
 C {lab_pin.sym} 1380 1600 0 0 {name=l287 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 1630 0 0 {name=l288 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1600 0 0 {name=l289 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=M72 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=M72 W=5.4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1630 0 0 {name=l290 sig_type=std_logic lab=us3p}
 C {lab_pin.sym} 1580 1600 0 0 {name=l291 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1620 1570 0 0 {name=l292 sig_type=std_logic lab=vdd}
@@ -412,12 +412,12 @@ C {lab_pin.sym} 2020 1570 0 0 {name=l298 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 1980 1600 0 0 {name=l299 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 2020 1630 0 0 {name=l300 sig_type=std_logic lab=ds3p}
 C {lab_pin.sym} 2020 1600 0 0 {name=l301 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=M75 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=M75 W=2.7 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1570 0 0 {name=l302 sig_type=std_logic lab=ds3p}
 C {lab_pin.sym} 2180 1600 0 0 {name=l303 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 2220 1630 0 0 {name=l304 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 1600 0 0 {name=l305 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=M76 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=M76 W=5.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1630 0 0 {name=l306 sig_type=std_logic lab=lus3p}
 C {lab_pin.sym} 2380 1600 0 0 {name=l307 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2420 1570 0 0 {name=l308 sig_type=std_logic lab=vdd}
@@ -432,7 +432,7 @@ C {lab_pin.sym} 220 1770 0 0 {name=l314 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 180 1800 0 0 {name=l315 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 220 1830 0 0 {name=l316 sig_type=std_logic lab=lds3p}
 C {lab_pin.sym} 220 1800 0 0 {name=l317 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M79 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M79 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 0 {name=l318 sig_type=std_logic lab=lds3p}
 C {lab_pin.sym} 380 1800 0 0 {name=l319 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 420 1830 0 0 {name=l320 sig_type=std_logic lab=vss}
