@@ -55,23 +55,17 @@ x1 ckp ckn outp outn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10
 + th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25
 + th26 th27 th28 th29 th30 vbn vddline 0 dly_line
 
-* load with the dec_pair clock buffer, two 4/0.15 gates a side
-xloada1 loada1n outp loadtaila 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-xloada2 loada1p outn loadtaila 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-xloadat loadtaila vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=6
-rloada1 vdd loada1n 1.3k
-rloada2 vdd loada1p 1.3k
-xloadb1 loadb1n outp loadtailb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-xloadb2 loadb1p outn loadtailb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-xloadbt loadtailb vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=6
-rloadb1 vdd loadb1n 1.3k
-rloadb2 vdd loadb1p 1.3k
+* load with the lane's next stages, dec_pair and the deserialiser's clock converter
+vdatap datasp 0 {vdd-0.1}
+vdatan datasn 0 {vdd-0.3}
+rdatap datasp dp 400
+rdatan datasn dn 400
+xdec dp dn outp outn d0p d0n d1p d1n vbn vdd 0 dec_pair
+xconvck outp outn ckc ckcb vdd 0 cml2cmos
 
-* add the cml2cmos input and the wire
-cconvp outp 0 15f
-cconvn outn 0 15f
-cwirep outp 0 20f
-cwiren outn 0 20f
+* estimated wire load, 65 um of met2 to dec_pair and xconvck, as in the lane
+cwirep outp 0 11.7f
+cwiren outn 0 11.7f
 
 .control
 set num_threads=1

@@ -46,9 +46,14 @@ cwin in vss 21f
 * ring to xconvq, estimated wire load, 155 um of met2
 cwqp qp vss 28f
 cwqn qn vss 28f
-* decision line to dec_pair, estimated wire load, 35 um of met2
-cwckdp ckdp vss 6.3f
-cwckdn ckdn vss 6.3f
+* decision line to dec_pair and xconvck, estimated wire load, 65 um of met2
+cwckdp ckdp vss 11.7f
+cwckdn ckdn vss 11.7f
+* dec_pair to xconv0 and xconv1, estimated wire load, 15 um of met2
+cwd0p d0p vss 2.7f
+cwd0n d0n vss 2.7f
+cwd1p d1p vss 2.7f
+cwd1n d1n vss 2.7f
 * detector line to xreplica, estimated wire load, 15 um of met2
 cwckfp ckfp vss 2.7f
 cwckfn ckfn vss 2.7f
@@ -66,9 +71,10 @@ cwerr err vss 9.9f
 cwref ref vss 9.9f
 * cp and filter to the ring, estimated wire load, 120 um of met2
 cwvctrl vctrl vss 22f
-* converters to the deserialiser, estimated wire load, 15 um of met2 each
+* xconv0 and xconv1 to the deserialiser, estimated wire load, 15 um of met2
 cwd0 d0 vss 2.7f
 cwd1 d1 vss 2.7f
-cwckc ckc vss 2.7f
-cwckcb ckcb vss 2.7f
+* xconvck to the deserialiser, estimated wire load, 90 um of met2
+cwckc ckc vss 16.2f
+cwckcb ckcb vss 16.2f
 .ends rx_lane

@@ -16,13 +16,14 @@ No block of the lane is drawn yet. This sketch places the blocks so that the wir
 | cml2cmos, detector clock (xconvpd) | 265 | 360 | 20 | 40 |
 | dly_line, decision (xdlydec) | 65 | 405 | 160 | 40 |
 | cml2cmos, detector data (xconvd) | 230 | 405 | 20 | 40 |
+| cml2cmos, deserialiser clock (xconvck) | 255 | 405 | 20 | 40 |
 | rx_term | 0 | 450 | 45 | 90 |
 | la | 50 | 450 | 100 | 90 |
 | dec_pair | 160 | 450 | 130 | 90 |
-| cml2cmos, data and clock (xconv0, xconv1, xconvck) | 295 | 450 | 25 | 90 |
+| cml2cmos, data (xconv0, xconv1) | 295 | 450 | 25 | 90 |
 | deser | 325 | 450 | 105 | 90 |
 
-The block sizes are estimates from the device counts and the MIM decoupling inside each block. The vco sits next to the filter so that vctrl stays short, and both delay lines start beside the ring's I buffer. The detector's data converter sits under the amplifier's output, so that the long run to the detector is a CMOS signal rather than a CML one.
+The block sizes are estimates from the device counts and the MIM decoupling inside each block. The vco sits next to the filter so that vctrl stays short, and both delay lines start beside the ring's I buffer. The detector's data converter sits under the amplifier's output and the deserialiser's clock converter at the decision line's output, so that the long runs are CMOS signals rather than CML ones.
 
 ## Wire loads
 
@@ -33,14 +34,16 @@ Every net between the blocks is routed on met2, 0.3 um wide at 0.3 um spacing. F
 | dp, dn | la | dec_pair and xconvd | 165 | 30 |
 | ip, in | vco | both dly_line | 115 | 21 |
 | qp, qn | vco | xconvq | 155 | 28 |
-| ckdp, ckdn | xdlydec | dec_pair | 35 | 6.3 |
+| ckdp, ckdn | xdlydec | dec_pair and xconvck | 65 | 11.7 |
+| d0p, d0n, d1p, d1n | dec_pair | xconv0, xconv1 | 15 | 2.7 |
 | ckfp, ckfn | xdlypd | ck_replica | 15 | 2.7 |
 | ckrp, ckrn | ck_replica | xconvpd | 15 | 2.7 |
 | ckpd, ckpdb | xconvpd | pd | 40 | 7.2 |
 | dc, dcb | xconvd | pd | 110 | 20 |
 | err, ref | pd | cp | 55 | 9.9 |
 | vctrl | cp and filter | vco | 120 | 22 |
-| d0, d1, ckc, ckcb | xconv0, xconv1, xconvck | deser | 15 | 2.7 |
+| d0, d1 | xconv0, xconv1 | deser | 15 | 2.7 |
+| ckc, ckcb | xconvck | deser | 90 | 16.2 |
 
 The complement dcb is not used by the detector, but it is routed beside dc as a dummy so that the converter's two outputs stay equally loaded. The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the enables) carry no wire load, because their wire capacitance only slows their settling.
 
