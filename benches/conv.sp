@@ -18,15 +18,17 @@ rp2 sp2 inp2 400
 rn2 sn2 inn2 400
 x2 inp2 inn2 out2 outb2 vdd2 0 cml2cmos
 
-* next-stage gate load and wire on every output
-cg1 out1 0 20f
-cw1 out1 0 10f
-cg2 outb1 0 20f
-cw2 outb1 0 10f
-cg3 out2 0 20f
-cw3 out2 0 10f
-cg4 outb2 0 20f
-cw4 outb2 0 10f
+* the lane's next stages on their own supply, the deserialiser's clock inputs on the nominal
+* converter and the detector's clock inputs on the small-swing one, data inputs held low
+vload vddload 0 {vdd}
+xdeser 0 0 out1 outb1 byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vddload 0 deser
+xpd 0 out2 outb2 err ref vddload 0 pd
+
+* estimated wire loads as in the lane, 90 um of met2 to the deserialiser and 40 um to the detector
+cw1 out1 0 16.2f
+cw2 outb1 0 16.2f
+cw3 out2 0 7.2f
+cw4 outb2 0 7.2f
 
 .control
 set num_threads=1

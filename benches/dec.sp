@@ -59,11 +59,16 @@ rclockn clocksn ckn 400
 * place the decision pair
 x1 dp dn ckp ckn d0p d0n d1p d1n vbn vdd 0 dec_pair
 
-* load each output with a cml2cmos input and its wire
-cd0p d0p 0 25f
-cd0n d0n 0 25f
-cd1p d1p 0 25f
-cd1n d1n 0 25f
+* the lane's next stages, one converter on each phase, on their own supply
+vconv vddconv 0 {vdd}
+xconv0 d0p d0n d0 d0b vddconv 0 cml2cmos
+xconv1 d1p d1n d1 d1b vddconv 0 cml2cmos
+
+* estimated wire load, 15 um of met2 to the converters, as in the lane
+cd0p d0p 0 2.7f
+cd0n d0n 0 2.7f
+cd1p d1p 0 2.7f
+cd1n d1n 0 2.7f
 
 .control
 set num_threads=1

@@ -31,9 +31,17 @@ cpadn padn 0 200f
 xterm padp padn vcm 0 rx_term
 xla padp padn outp outn vbn vddla 0 la
 
-* decision pair and converter inputs, 20 fF of gates and 10 fF of wire per side
-cloadp outp 0 30f
-cloadn outn 0 30f
+* the lane's next stages, dec_pair clocked at 625 MHz from 400 ohm a side and the detector's data converter
+vclockp clocksp 0 pulse({vdd-0.375} {vdd-0.025} 400p 100p 100p 700p 1600p)
+vclockn clocksn 0 pulse({vdd-0.025} {vdd-0.375} 400p 100p 100p 700p 1600p)
+rclockp clocksp ckp 400
+rclockn clocksn ckn 400
+xdec outp outn ckp ckn d0p d0n d1p d1n vbn vdd 0 dec_pair
+xconvd outp outn dc dcb vdd 0 cml2cmos
+
+* estimated wire load, 165 um of met2 to dec_pair and xconvd, as in the lane
+cwirep outp 0 30f
+cwiren outn 0 30f
 
 .control
 set num_threads=1
