@@ -25,7 +25,7 @@ TAIL_BITS = 24
 DRIFT_BLOCK_BITS = 64
 LAUNCH_DELAY = 2e-9
 CLOCK_RUN = 64e-9
-CLOCK_RUN_SHORT = 30e-9
+CLOCK_RUN_SHORT = 40e-9
 CLOCK_SETTLE = 8e-9
 CLOCK_PERIODS_SHORT = 12
 CLOCK_PERIODS = 32
@@ -84,8 +84,8 @@ def cells_netlist(netlist_path, behavioural, workdir):
         if missing:
             raise SystemExit(f"lane: no behavioural stand-in for {sorted(missing)}")
         text = drop_subckts(text, names) + drop_subckts(stand_in, subckt_names(stand_in) - names)
-    needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser", "bias",
-              "pfd", "cp_ref", "div4"}
+    needed = {"rx_term", "la_stage", "dec_pair", "ck_replica", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser",
+              "bias", "pfd", "cp_ref", "div4"}
     absent = needed - subckt_names(text)
     if absent:
         raise SystemExit(f"lane: the netlist has no subcircuit for {sorted(absent)}")
