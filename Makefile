@@ -8,9 +8,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(CELLS),$(basename $(not
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% clean
+.PHONY: all netlists channel venv test signoff lane bench-% clean rtl train logic-test reset-test replay
 
-all: netlists channel
+all: netlists channel rtl train
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -33,7 +33,7 @@ venv: .venv/bin/python
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-test: all
+test: all logic-test reset-test
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
@@ -47,3 +47,60 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Logic: lint, Icarus compile and synthesis
+RTL := $(sort $(wildcard rtl/*.sv))
+TRAIN_C := train/train.c train/train_dpi.c
+TRAIN_H := train/train.h train/hilock_regs.h
+
+rtl: build/rtl/lint.ok build/rtl/synth.log
+
+build/rtl/lint.ok: $(RTL) rtl/hilock_regs.svh
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall -Irtl --top-module hilock_ctrl $(RTL)
+	iverilog -g2012 -Irtl -o build/rtl/hilock_ctrl.vvp $(RTL)
+	touch $@
+
+SYNTH_SCRIPT := read_slang --single-unit -DSYNTHESIS -I rtl $(RTL) --top hilock_ctrl; synth -top hilock_ctrl; \
+	check -assert; stat; write_verilog -noattr build/rtl/hilock_ctrl_synth.v
+
+build/rtl/synth.log: $(RTL) rtl/hilock_regs.svh
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l $@.tmp -p '$(SYNTH_SCRIPT)'
+	mv $@.tmp $@
+	@grep -E '^ +[0-9]+ +cells$$' $@ | tail -1
+
+# Training: C and C++ compiles, and the register header against the RTL's
+train: build/train/train.o build/train/train_dpi.o build/train/regs.ok
+
+build/train/%.o: train/%.c $(TRAIN_H)
+	@mkdir -p build/train
+	gcc -std=gnu11 -O2 -Wall -Wextra -Werror -c $< -o $@
+	g++ -x c++ -O2 -Wall -Wextra -Werror -fsyntax-only $<
+
+build/train/regs.ok: rtl/hilock_regs.svh train/hilock_regs.h train/gen_regs.py
+	@mkdir -p build/train
+	python3 train/gen_regs.py rtl/hilock_regs.svh -o build/train/hilock_regs.h
+	cmp build/train/hilock_regs.h train/hilock_regs.h
+	touch $@
+
+# Logic testbench on a behavioural lane
+build/logic_tb/tb_hilock: $(RTL) rtl/hilock_regs.svh train/hilock_bus.sv $(TRAIN_C) $(TRAIN_H) tests/logic/tb_hilock.sv
+	@mkdir -p build/logic_tb
+	verilator --binary --timing -j 1 -Wno-fatal -Wno-TIMESCALEMOD -Irtl --top-module tb_hilock \
+		-Mdir build/logic_tb -o tb_hilock $(RTL) train/hilock_bus.sv tests/logic/tb_hilock.sv \
+		$(TRAIN_C) -CFLAGS -I$(CURDIR)/train > build/logic_tb/build.log 2>&1 \
+		|| (tail -30 build/logic_tb/build.log; exit 1)
+
+logic-test: build/logic_tb/tb_hilock
+	sh tests/logic/run_cases.sh build/logic_tb/tb_hilock
+
+# Reset test in Icarus, and the same test on a copy with a reset bug
+reset-test: rtl
+	sh tests/logic/reset_test.sh
+	sh tests/logic/reset_bug_test.sh
+
+# Replay of recorded lane bytes: make replay BYTES=file
+replay:
+	@test -n "$(BYTES)" || (echo "replay: give BYTES=file" >&2; exit 1)
+	PYTHONPATH=python python3 -m hilock.replay $(BYTES)

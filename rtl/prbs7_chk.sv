@@ -1,0 +1,91 @@
+// PRBS7 checker
+`default_nettype none
+
+`include "hilock_regs.svh"
+
+module prbs7_chk (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] word,
+  input  logic        resync,
+  output logic        synced,
+  output logic [15:0] errors
+);
+
+  import hilock_regs::*;
+
+  logic [15:0] previous;
+  logic [6:0]  seed;
+  logic [15:0] expected;
+  logic [15:0] mismatch;
+  logic [21:0] ones;
+  logic        zero_run;
+  logic        clean;
+  logic [4:0]  mismatch_count;
+  logic [16:0] errors_sum;
+  logic [2:0]  good_words;
+
+  // Predict from the received bits until synchronised, then run free
+  always_comb for (int k = 0; k < 7; k++) seed[k] = previous[15 - k];
+
+  prbs7_gen reference (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .load  (!synced),
+    .seed  (seed),
+    .bits  (expected)
+  );
+
+  assign mismatch = word ^ expected;
+
+  // Flag seven zeros in a row ending in this word
+  // PRBS7 never holds more than six, so a dead input reading all zeros can never pass.
+  assign ones = ~{word, previous[15:10]};
+
+  always_comb begin
+    zero_run = 1'b0;
+    for (int i = 0; i < 16; i++) zero_run = zero_run | (&ones[i +: 7]);
+  end
+
+  assign clean = (mismatch == 16'd0) && !zero_run;
+
+  // Count the mismatched bits
+  always_comb begin
+    mismatch_count = 5'd0;
+    for (int i = 0; i < 16; i++) mismatch_count = mismatch_count + {4'd0, mismatch[i]};
+  end
+
+  assign errors_sum = {1'b0, errors} + (zero_run ? 17'd16 : {12'd0, mismatch_count});
+
+  // Synchronise, count and saturate
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      previous   <= 16'd0;
+      synced     <= 1'b0;
+      errors     <= 16'd0;
+      good_words <= 3'd0;
+    end else begin
+      previous   <= word;
+      if (resync) begin
+        synced     <= 1'b0;
+        errors     <= 16'd0;
+        good_words <= 3'd0;
+      end else if (!synced) begin
+        if (!clean) begin
+          good_words <= 3'd0;
+        end else if (good_words == 3'(SYNC_WORDS - 1)) begin
+          synced     <= 1'b1;
+          good_words <= 3'd0;
+        end else begin
+          good_words <= good_words + 3'd1;
+        end
+      end else begin
+        errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+        if (zero_run) synced <= 1'b0;
+      end
+    end
+  end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,367 @@
+// Bring-up sequencer
+`default_nettype none
+
+`include "hilock_regs.svh"
+
+module seq (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // Settings
+  input  logic        start,
+  input  logic [15:0] dwell,
+  input  logic [15:0] discard,
+  input  logic [15:0] settle,
+  input  logic [15:0] preset_words,
+  input  logic [15:0] timeout_edges,
+  input  logic [15:0] timeout_band,
+  input  logic [15:0] timeout_lock,
+  input  logic [15:0] band_window,
+  input  logic [15:0] band_target,
+  input  logic [15:0] lock_window,
+  input  logic [15:0] lock_target,
+  input  logic [15:0] lock_tolerance,
+
+  // Frequency detector
+  input  logic        tick,
+  input  logic        measured,
+  input  logic [15:0] measured_count,
+  output logic        measure,
+  output logic [15:0] measure_window,
+
+  // Checker
+  input  logic        synced,
+  input  logic [15:0] errors,
+  output logic        resync,
+
+  // Analog controls
+  output logic [1:0]  band,
+  output logic [30:0] th,
+  output logic        preset,
+  output logic        ref_en,
+  output logic        data_en,
+
+  // Results
+  output logic [3:0]  state,
+  output logic [2:0]  result,
+  output logic        edge_flag,
+  output logic [4:0]  code,
+  output logic [4:0]  window_first,
+  output logic [4:0]  window_last,
+  output logic [31:0] clean_map,
+  output logic [15:0] freq_count
+);
+
+  import hilock_regs::*;
+
+  logic [15:0] wait_count;
+  logic [15:0] edge_watch;
+  logic [15:0] phase_timer;
+  logic [15:0] previous_count;
+  logic        band_final;
+  logic        lock_good;
+  logic [4:0]  target_code;
+  logic [4:0]  run_first;
+  logic [5:0]  run_length;
+  logic [4:0]  best_first;
+  logic [5:0]  best_length;
+  logic        sync_in_time;
+
+  logic        stepping;
+  logic        step_up;
+  logic        step_down;
+  logic        dwell_done;
+  logic        code_clean;
+  logic [4:0]  next_run_first;
+  logic [5:0]  next_run_length;
+  logic        next_is_best;
+  logic [4:0]  final_first;
+  logic [5:0]  final_length;
+  logic [4:0]  final_last;
+  logic        above;
+  logic [15:0] lock_error;
+  logic        measuring;
+
+  // Check the code at the end of each dwell
+  assign dwell_done = (wait_count + 16'd1) >= dwell;
+  assign code_clean = sync_in_time && synced && (errors == 16'd0);
+
+  // Extend the error-free run
+  always_comb begin
+    next_run_first  = (run_length == 6'd0) ? code : run_first;
+    next_run_length = code_clean ? run_length + 6'd1 : 6'd0;
+    next_is_best    = code_clean && (next_run_length > best_length);
+    final_first     = next_is_best ? next_run_first : best_first;
+    final_length    = next_is_best ? next_run_length : best_length;
+    final_last      = 5'(6'(final_first) + final_length - 6'd1);
+  end
+
+  // Compare the frequency counts
+  assign above      = measured_count > band_target;
+  assign lock_error = (measured_count > lock_target) ? measured_count - lock_target
+                                                     : lock_target - measured_count;
+  assign measuring  = (state == STATE_BAND) || (state == STATE_REF_LOCK);
+  assign measure_window = (state == STATE_REF_LOCK) ? lock_window : band_window;
+
+  // Hold the checker until the discarded words have passed
+  assign resync = !((state == STATE_LOCKED) || (state == STATE_SCAN && wait_count >= discard));
+
+  // Sequence
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= STATE_IDLE;
+      result         <= RESULT_IDLE;
+      edge_flag      <= 1'b0;
+      band           <= 2'd0;
+      th             <= 31'(16'hFFFF);
+      code           <= 5'(CODE_RESET);
+      preset         <= 1'b1;
+      ref_en         <= 1'b0;
+      data_en        <= 1'b0;
+      measure        <= 1'b0;
+      wait_count     <= 16'd0;
+      edge_watch     <= 16'd0;
+      phase_timer    <= 16'd0;
+      previous_count <= 16'd0;
+      band_final     <= 1'b0;
+      lock_good      <= 1'b0;
+      target_code    <= 5'(CODE_RESET);
+      run_first      <= 5'd0;
+      run_length     <= 6'd0;
+      best_first     <= 5'd0;
+      best_length    <= 6'd0;
+      sync_in_time   <= 1'b0;
+      window_first   <= 5'd0;
+      window_last    <= 5'd0;
+      clean_map      <= 32'd0;
+      freq_count     <= 16'd0;
+    end else begin
+      measure <= 1'b0;
+
+      // Watch the reference edges and the phase time-out while measuring
+      if (measuring) begin
+        edge_watch  <= tick ? 16'd0 : (edge_watch == 16'hFFFF ? edge_watch : edge_watch + 16'd1);
+        phase_timer <= (phase_timer == 16'hFFFF) ? phase_timer : phase_timer + 16'd1;
+      end else begin
+        edge_watch  <= 16'd0;
+        phase_timer <= 16'd0;
+      end
+
+      wait_count <= (wait_count == 16'hFFFF) ? wait_count : wait_count + 16'd1;
+
+      case (state)
+        STATE_IDLE, STATE_LOCKED, STATE_FAILED: begin
+          if (start) begin
+            state       <= STATE_RETRY;
+            result      <= RESULT_BUSY;
+            target_code <= 5'(CODE_RESET);
+          end
+        end
+
+        // Stop the pumps, then walk the code back to its reset value
+        STATE_RETRY: begin
+          if (data_en || ref_en) begin
+            data_en <= 1'b0;
+            ref_en  <= 1'b0;
+          end else if (code == 5'(CODE_RESET)) begin
+            state      <= STATE_PRESET;
+            preset     <= 1'b1;
+            wait_count <= 16'd0;
+            edge_flag  <= 1'b0;
+          end
+        end
+
+        // Hold vctrl at vmid from the lowest band
+        STATE_PRESET: begin
+          if (preset) band <= 2'd0;
+          if (preset && wait_count + 16'd1 >= preset_words) begin
+            state      <= STATE_BAND;
+            band_final <= 1'b0;
+            measure    <= 1'b1;
+          end
+        end
+
+        // Measure bands upward and stop at the first above 625 MHz
+        STATE_BAND: begin
+          if (edge_watch >= timeout_edges || phase_timer >= timeout_band) begin
+            state  <= STATE_FAILED;
+            result <= RESULT_NO_REF_EDGES;
+          end else if (measured) begin
+            freq_count     <= measured_count;
+            previous_count <= measured_count;
+            state          <= STATE_BAND_STEP;
+            wait_count     <= 16'd0;
+            if (above) begin
+              band_final <= 1'b1;
+              if (band != 2'd0 && (measured_count - band_target) >= (band_target - previous_count)) begin
+                band <= band - 2'd1;
+              end
+            end else if (band == 2'd3) begin
+              band_final <= 1'b1;
+            end else begin
+              band <= band + 2'd1;
+            end
+          end
+        end
+
+        // Let the ring settle in its new band
+        STATE_BAND_STEP: begin
+          if (wait_count + 16'd1 >= 16'(BAND_STEP_WORDS)) begin
+            measure <= 1'b1;
+            if (band_final) begin
+              state     <= STATE_REF_LOCK;
+              preset    <= 1'b0;
+              ref_en    <= 1'b1;
+              lock_good <= 1'b0;
+            end else begin
+              state <= STATE_BAND;
+            end
+          end
+        end
+
+        // Lock to the reference within the tolerance for two windows
+        STATE_REF_LOCK: begin
+          if (edge_watch >= timeout_edges) begin
+            state  <= STATE_FAILED;
+            result <= RESULT_NO_REF_EDGES;
+            ref_en <= 1'b0;
+            preset <= 1'b1;
+          end else if (phase_timer >= timeout_lock) begin
+            state  <= STATE_FAILED;
+            result <= RESULT_NO_REF_LOCK;
+            ref_en <= 1'b0;
+            preset <= 1'b1;
+          end else if (measured) begin
+            freq_count <= measured_count;
+            if (lock_error <= lock_tolerance) begin
+              lock_good <= 1'b1;
+              if (lock_good) begin
+                state  <= STATE_HANDOVER;
+                ref_en <= 1'b0;
+              end else begin
+                measure <= 1'b1;
+              end
+            end else begin
+              lock_good <= 1'b0;
+              measure   <= 1'b1;
+            end
+          end
+        end
+
+        // Enable the data pump one word after the reference pump stops
+        STATE_HANDOVER: begin
+          data_en     <= 1'b1;
+          state       <= STATE_SETTLE;
+          wait_count  <= 16'd0;
+          target_code <= 5'd0;
+        end
+
+        // Let the data loop settle while the code walks to 0
+        STATE_SETTLE: begin
+          if (code == 5'd0 && wait_count + 16'd1 >= settle) begin
+            state       <= STATE_SCAN;
+            wait_count  <= 16'd0;
+            clean_map   <= 32'd0;
+            run_first   <= 5'd0;
+            run_length  <= 6'd0;
+            best_first  <= 5'd0;
+            best_length <= 6'd0;
+          end
+        end
+
+        // Dwell at every code and keep the longest error-free run
+        // A code counts as errored unless the checker has synchronised within SYNC_ALLOWANCE words
+        // of the discarded ones, so that a sync near the end of the dwell cannot pass it unchecked.
+        STATE_SCAN: begin
+          if (wait_count == discard + 16'(SYNC_ALLOWANCE)) sync_in_time <= synced;
+          if (dwell_done) begin
+            sync_in_time    <= 1'b0;
+            clean_map[code] <= code_clean;
+            run_first       <= next_run_first;
+            run_length      <= next_run_length;
+            best_first      <= final_first;
+            best_length     <= final_length;
+            wait_count      <= 16'd0;
+            if (code != 5'd31) begin
+              target_code <= code + 5'd1;
+            end else if (final_length == 6'd0) begin
+              state  <= STATE_FAILED;
+              result <= RESULT_NO_ERROR_FREE;
+            end else begin
+              state        <= STATE_CENTRE;
+              window_first <= final_first;
+              window_last  <= final_last;
+              edge_flag    <= (final_first == 5'd0) || (final_last == 5'd31);
+              target_code  <= 5'(final_first + 5'((final_length - 6'd1) >> 1));
+            end
+          end
+        end
+
+        // Walk back to the centre of the run
+        STATE_CENTRE: begin
+          if (code == target_code) begin
+            state  <= STATE_LOCKED;
+            result <= RESULT_LOCKED;
+          end
+        end
+
+        default: begin
+          state  <= STATE_FAILED;
+          result <= RESULT_NO_ERROR_FREE;
+        end
+      endcase
+
+      // Move the code one step a word toward its target
+      if (step_up) begin
+        code <= code + 5'd1;
+        th   <= {th[29:0], 1'b1};
+      end else if (step_down) begin
+        code <= code - 5'd1;
+        th   <= {1'b0, th[30:1]};
+      end
+    end
+  end
+
+  // Step only with the pumps settled for the state
+  assign stepping  = (state == STATE_RETRY && !data_en && !ref_en) || state == STATE_SETTLE
+                     || state == STATE_SCAN || state == STATE_CENTRE;
+  assign step_up   = stepping && code < target_code;
+  assign step_down = stepping && code > target_code;
+
+`ifndef SYNTHESIS
+  logic [30:0] th_last;
+  logic [1:0]  band_last;
+  logic        preset_last;
+  logic        checking;
+
+  // Check every change of the code and the band
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      checking    <= 1'b0;
+      th_last     <= 31'd0;
+      band_last   <= 2'd0;
+      preset_last <= 1'b0;
+    end else begin
+      checking    <= 1'b1;
+      th_last     <= th;
+      band_last   <= band;
+      preset_last <= preset;
+      if ({1'b0, th} != (32'd1 << code) - 32'd1) begin
+        $fatal(1, "th %h is not the thermometer of code %0d", th, code);
+      end
+      if (checking && $countones(th ^ th_last) > 1) begin
+        $fatal(1, "th moved from %h to %h, more than one step", th_last, th);
+      end
+      if (checking && band != band_last && !(preset && preset_last)) begin
+        $fatal(1, "band moved from %0d to %0d without preset", band_last, band);
+      end
+      if (ref_en && data_en) begin
+        $fatal(1, "both pumps enabled");
+      end
+    end
+  end
+`endif
+
+endmodule
+
+`default_nettype wire

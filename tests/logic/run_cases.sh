@@ -1,0 +1,17 @@
+#!/bin/sh
+# Logic testbench cases on the behavioural lane
+set -u
+program=${1:-build/logic_tb/tb_hilock}
+failed=0
+for name in lock edge top_band bottom_band no_ref no_error_free dead_zeros dead_ones reset_in_search bus; do
+    if "$program" +case=$name > "build/logic_tb/$name.log" 2>&1 \
+        && grep -q "^failures = 0$" "build/logic_tb/$name.log"; then
+        echo "logic-test: $name pass ($(grep '^tb: result' "build/logic_tb/$name.log" | cut -c5-))"
+    else
+        echo "logic-test: $name FAIL"
+        grep -E "FAIL|Error|fatal" "build/logic_tb/$name.log" | head -5
+        failed=$((failed + 1))
+    fi
+done
+echo "logic-test: $failed cases failed"
+[ "$failed" -eq 0 ]

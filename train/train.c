@@ -1,0 +1,118 @@
+/* hilock training */
+#include <stdio.h>
+
+#include "hilock_regs.h"
+#include "train.h"
+
+#define ATTEMPTS 3
+#define POLL_WORDS 256
+#define DWELL 128
+#define DISCARD 8
+
+static const char *result_name(int result)
+{
+    switch (result) {
+    case HILOCK_RESULT_IDLE: return "idle";
+    case HILOCK_RESULT_BUSY: return "busy";
+    case HILOCK_RESULT_LOCKED: return "locked";
+    case HILOCK_RESULT_NO_REF_EDGES: return "no_ref_edges";
+    case HILOCK_RESULT_NO_REF_LOCK: return "no_ref_lock";
+    case HILOCK_RESULT_NO_ERROR_FREE: return "no_error_free_code";
+    case TRAIN_HUNG: return "hung";
+    default: return "unknown";
+    }
+}
+
+static void log_line(const char *text)
+{
+    train_log(text);
+}
+
+static int field(int value, int lsb, int width)
+{
+    return (value >> lsb) & ((1 << width) - 1);
+}
+
+/* Words that one attempt can take at most, from the sequencer's own time-outs */
+static long attempt_words(void)
+{
+    long words = 64;
+
+    words += 2 + 32;
+    words += bus_read(HILOCK_REG_PRESET_WORDS);
+    words += 4L * (bus_read(HILOCK_REG_TIMEOUT_BAND) + HILOCK_BAND_STEP_WORDS + 2);
+    words += bus_read(HILOCK_REG_TIMEOUT_LOCK) + 2;
+    words += bus_read(HILOCK_REG_SETTLE) + 32;
+    words += 32L * (bus_read(HILOCK_REG_DWELL) + 2) + 32;
+    return words;
+}
+
+static void configure(void)
+{
+    bus_write(HILOCK_REG_DWELL, DWELL);
+    bus_write(HILOCK_REG_DISCARD, DISCARD);
+    bus_write(HILOCK_REG_SETTLE, HILOCK_RESET_SETTLE);
+    bus_write(HILOCK_REG_PRESET_WORDS, HILOCK_RESET_PRESET_WORDS);
+    bus_write(HILOCK_REG_TIMEOUT_EDGES, HILOCK_RESET_TIMEOUT_EDGES);
+    bus_write(HILOCK_REG_TIMEOUT_BAND, HILOCK_RESET_TIMEOUT_BAND);
+    bus_write(HILOCK_REG_TIMEOUT_LOCK, HILOCK_RESET_TIMEOUT_LOCK);
+    bus_write(HILOCK_REG_CONTROL, 1 << HILOCK_CONTROL_CLEAR_ERROR);
+}
+
+static void report(void)
+{
+    char text[160];
+    int window = bus_read(HILOCK_REG_WINDOW);
+    int status = bus_read(HILOCK_REG_STATUS);
+
+    snprintf(text, sizeof text, "band %d, code %d, window %d to %d%s, clean map %04x%04x",
+             bus_read(HILOCK_REG_BAND), bus_read(HILOCK_REG_CODE), field(window, 0, 5),
+             field(window, 8, 5), field(status, HILOCK_STATUS_EDGE, 1) ? " (touches an end)" : "",
+             bus_read(HILOCK_REG_CLEAN_HIGH), bus_read(HILOCK_REG_CLEAN_LOW));
+    log_line(text);
+}
+
+int hilock_train(void)
+{
+    char text[160];
+    int result = HILOCK_RESULT_IDLE;
+
+    for (int attempt = 1; attempt <= ATTEMPTS; attempt++) {
+        long limit;
+        long waited = 0;
+
+        /* Set the dwell and the time-outs again, since a reset clears them */
+        snprintf(text, sizeof text, "training attempt %d", attempt);
+        log_line(text);
+        configure();
+        limit = attempt_words();
+
+        /* Start the sequencer and poll its status */
+        bus_write(HILOCK_REG_CONTROL, 1 << HILOCK_CONTROL_START);
+        do {
+            wait_words(POLL_WORDS);
+            waited += POLL_WORDS;
+            result = field(bus_read(HILOCK_REG_STATUS), HILOCK_STATUS_RESULT_LSB, 3);
+        } while (result == HILOCK_RESULT_BUSY && waited <= limit);
+        if (result == HILOCK_RESULT_BUSY)
+            result = TRAIN_HUNG;
+
+        snprintf(text, sizeof text, "attempt %d ended %s after %ld words", attempt,
+                 result_name(result), waited);
+        log_line(text);
+        if (result == HILOCK_RESULT_LOCKED) {
+            report();
+            return result;
+        }
+
+        /* Stop where the sequencer cannot end by itself; a reset on the way reads as idle */
+        if (result == TRAIN_HUNG)
+            return result;
+        if (result == HILOCK_RESULT_NO_ERROR_FREE)
+            report();
+    }
+
+    snprintf(text, sizeof text, "training failed: %s", result_name(result));
+    log_line(text);
+    return result;
+}
