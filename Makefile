@@ -55,9 +55,10 @@ TRAIN_H := train/train.h train/hilock_regs.h
 
 rtl: build/rtl/lint.ok build/rtl/synth.log
 
-build/rtl/lint.ok: $(RTL) rtl/hilock_regs.svh
+build/rtl/lint.ok: $(RTL) rtl/hilock_regs.svh train/hilock_bus.sv
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall -Irtl --top-module hilock_ctrl $(RTL)
+	verilator --lint-only -Wall --timing train/hilock_bus.sv
 	iverilog -g2012 -Irtl -o build/rtl/hilock_ctrl.vvp $(RTL)
 	touch $@
 

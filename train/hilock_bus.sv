@@ -35,6 +35,7 @@ module hilock_bus (
   // Drive one write, sampled on the next rising edge
   // The bus moves on falling edges, so that no rising edge sees it change.
   task bus_write_word(input int addr, input int data);
+    if (addr < 0 || addr > 31 || data < 0 || data > 65535) $fatal(1, "bus: write of %0d to %0d is out of range", data, addr);
     @(negedge word_clk);
     bus_addr  = 5'(addr);
     bus_wdata = 16'(data);
@@ -45,6 +46,7 @@ module hilock_bus (
 
   // Drive one read and take the data once the rising edge has answered it
   task bus_read_word(input int addr, output int data);
+    if (addr < 0 || addr > 31) $fatal(1, "bus: read of %0d is out of range", addr);
     @(negedge word_clk);
     bus_addr = 5'(addr);
     bus_read = 1'b1;

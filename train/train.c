@@ -77,6 +77,9 @@ int hilock_train(void)
     char text[160];
     int result = HILOCK_RESULT_IDLE;
 
+    /* Give the word clock domain time to leave reset */
+    wait_words(16);
+
     for (int attempt = 1; attempt <= ATTEMPTS; attempt++) {
         long limit;
         long waited = 0;
