@@ -14,6 +14,7 @@ module tb_hilock;
   bit          ref_running;
   bit          force_zeros;
   bit          force_ones;
+  bit          pump_dead;
 
   logic        rst_n;
   logic        byte_clk;
@@ -78,7 +79,7 @@ module tb_hilock;
   always @(posedge byte_clk) begin
     byte_clocks <= byte_clocks + 1;
     if (preset) vctrl <= vctrl + 0.01 * (VMID - vctrl);
-    else if (ref_en) vctrl <= vctrl + 2.0e-4 * (625.0 - ring_mhz) / KVCO_MHZ * 10.0;
+    else if (ref_en && !pump_dead) vctrl <= vctrl + 2.0e-4 * (625.0 - ring_mhz) / KVCO_MHZ * 10.0;
   end
 
   // PRBS7 bytes, with bit errors outside the clean codes
@@ -192,6 +193,7 @@ module tb_hilock;
     ref_running   = 1'b1;
     force_zeros   = 1'b0;
     force_ones    = 1'b0;
+    pump_dead     = 1'b0;
     prbs_state    = 7'h7F;
     byte_clocks   = 0;
     failures      = 0;
@@ -228,6 +230,10 @@ module tb_hilock;
       "dead_ones": begin
         force_ones    = 1'b1;
         expect_result = 5;
+      end
+      "no_ref_lock": begin
+        pump_dead     = 1'b1;
+        expect_result = 4;
       end
       "reset_in_search", "bus": ;
       default: $fatal(1, "unknown case %s", case_name);
@@ -269,6 +275,7 @@ module tb_hilock;
       check(data_en && !ref_en && !preset, "data pump alone");
     end else begin
       check(!(ref_en && data_en), "never both pumps");
+      check(result == 5 ? data_en : (preset && !ref_en && !data_en), "pumps after the failure");
     end
     if (case_name == "reset_in_search") check(resets == 1, "reset pulsed once");
     $display("tb: byte clocks %0d", byte_clocks);
