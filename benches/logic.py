@@ -20,7 +20,7 @@ NO_REF_EDGES = 3
 NO_ERROR_FREE = 5
 
 # Longest training of one attempt in words, from the sequencer's default time-outs, and in bits
-ATTEMPT_WORDS = 1024 + 4 * (1024 + 64) + 20000 + 256 + 32 * 128 + 1024
+ATTEMPT_WORDS = 1024 + 4 * (1024 + 64) + 2 * (10000 + 1024) + 256 + 32 * 128 + 1024
 WORD_BITS = 16
 ATTEMPTS = 3
 

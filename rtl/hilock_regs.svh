@@ -34,7 +34,7 @@ package hilock_regs;
   localparam logic [15:0] RESET_PRESET_WORDS   = 16'd1024;
   localparam logic [15:0] RESET_TIMEOUT_EDGES  = 16'd256;
   localparam logic [15:0] RESET_TIMEOUT_BAND   = 16'd1024;
-  localparam logic [15:0] RESET_TIMEOUT_LOCK   = 16'd20000;
+  localparam logic [15:0] RESET_TIMEOUT_LOCK   = 16'd10000;
   localparam logic [15:0] RESET_BAND_WINDOW    = 16'd13;
   localparam logic [15:0] RESET_BAND_TARGET    = 16'd104;
   localparam logic [15:0] RESET_LOCK_WINDOW    = 16'd125;
@@ -73,6 +73,7 @@ package hilock_regs;
   localparam logic [3:0] STATE_CENTRE    = 4'd9;
   localparam logic [3:0] STATE_LOCKED    = 4'd10;
   localparam logic [3:0] STATE_FAILED    = 4'd11;
+  localparam logic [3:0] STATE_REPRESET  = 4'd12;
 
   // Fixed counts
   localparam int CODE_RESET       = 16;

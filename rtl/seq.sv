@@ -59,6 +59,8 @@ module seq (
   logic [15:0] phase_timer;
   logic [15:0] previous_count;
   logic        band_final;
+  logic [1:0]  band_other;
+  logic        have_other;
   logic        lock_good;
   logic [4:0]  target_code;
   logic [4:0]  run_first;
@@ -124,6 +126,8 @@ module seq (
       phase_timer    <= 16'd0;
       previous_count <= 16'd0;
       band_final     <= 1'b0;
+      band_other     <= 2'd0;
+      have_other     <= 1'b0;
       lock_good      <= 1'b0;
       target_code    <= 5'(CODE_RESET);
       run_first      <= 5'd0;
@@ -191,10 +195,17 @@ module seq (
             previous_count <= measured_count;
             state          <= STATE_BAND_STEP;
             wait_count     <= 16'd0;
+            have_other     <= 1'b0;
             if (above) begin
               band_final <= 1'b1;
-              if (band != 2'd0 && (measured_count - band_target) >= (band_target - previous_count)) begin
-                band <= band - 2'd1;
+              if (band != 2'd0) begin
+                have_other <= 1'b1;
+                if ((measured_count - band_target) >= (band_target - previous_count)) begin
+                  band       <= band - 2'd1;
+                  band_other <= band;
+                end else begin
+                  band_other <= band - 2'd1;
+                end
               end
             end else if (band == 2'd3) begin
               band_final <= 1'b1;
@@ -227,10 +238,12 @@ module seq (
             ref_en <= 1'b0;
             preset <= 1'b1;
           end else if (phase_timer >= timeout_lock) begin
-            state  <= STATE_FAILED;
-            result <= RESULT_NO_REF_LOCK;
-            ref_en <= 1'b0;
-            preset <= 1'b1;
+            state      <= have_other ? STATE_REPRESET : STATE_FAILED;
+            result     <= have_other ? RESULT_BUSY : RESULT_NO_REF_LOCK;
+            have_other <= 1'b0;
+            ref_en     <= 1'b0;
+            preset     <= 1'b1;
+            wait_count <= 16'd0;
           end else if (measured) begin
             freq_count <= measured_count;
             if (lock_error <= lock_tolerance) begin
@@ -245,6 +258,20 @@ module seq (
               lock_good <= 1'b0;
               measure   <= 1'b1;
             end
+          end
+        end
+
+        // Try the other band of the two, from vmid again
+        // The nearer band at vmid can still miss 625 MHz within the control range, so the other one
+        // is tried before the lock is given up.
+        STATE_REPRESET: begin
+          if (preset) band <= band_other;
+          if (preset && wait_count + 16'd1 >= preset_words) begin
+            state     <= STATE_REF_LOCK;
+            preset    <= 1'b0;
+            ref_en    <= 1'b1;
+            lock_good <= 1'b0;
+            measure   <= 1'b1;
           end
         end
 

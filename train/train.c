@@ -41,7 +41,7 @@ static long attempt_words(void)
     words += 2 + 32;
     words += bus_read(HILOCK_REG_PRESET_WORDS);
     words += 4L * (bus_read(HILOCK_REG_TIMEOUT_BAND) + HILOCK_BAND_STEP_WORDS + 2);
-    words += bus_read(HILOCK_REG_TIMEOUT_LOCK) + 2;
+    words += 2L * (bus_read(HILOCK_REG_TIMEOUT_LOCK) + bus_read(HILOCK_REG_PRESET_WORDS) + 2);
     words += bus_read(HILOCK_REG_SETTLE) + 32;
     words += 32L * (bus_read(HILOCK_REG_DWELL) + 2) + 32;
     return words;

@@ -15,6 +15,8 @@ module tb_hilock;
   bit          force_zeros;
   bit          force_ones;
   bit          pump_dead;
+  real         vctrl_low;
+  real         vctrl_high;
 
   logic        rst_n;
   logic        byte_clk;
@@ -79,7 +81,11 @@ module tb_hilock;
   always @(posedge byte_clk) begin
     byte_clocks <= byte_clocks + 1;
     if (preset) vctrl <= vctrl + 0.01 * (VMID - vctrl);
-    else if (ref_en && !pump_dead) vctrl <= vctrl + 2.0e-4 * (625.0 - ring_mhz) / KVCO_MHZ * 10.0;
+    else if (ref_en && !pump_dead) begin
+      vctrl <= vctrl + 2.0e-4 * (625.0 - ring_mhz) / KVCO_MHZ * 10.0;
+      if (vctrl > vctrl_high) vctrl <= vctrl_high;
+      if (vctrl < vctrl_low) vctrl <= vctrl_low;
+    end
   end
 
   // PRBS7 bytes, with bit errors outside the clean codes
@@ -194,6 +200,8 @@ module tb_hilock;
     force_zeros   = 1'b0;
     force_ones    = 1'b0;
     pump_dead     = 1'b0;
+    vctrl_low     = 0.0;
+    vctrl_high    = 1.8;
     prbs_state    = 7'h7F;
     byte_clocks   = 0;
     failures      = 0;
@@ -208,6 +216,11 @@ module tb_hilock;
       end
       "top_band": begin
         band_mhz    = '{400.0, 460.0, 530.0, 640.0};
+        expect_band = 3;
+      end
+      "other_band": begin
+        band_mhz    = '{400.0, 460.0, 540.0, 715.0};
+        vctrl_high  = 1.3;
         expect_band = 3;
       end
       "bottom_band": begin
