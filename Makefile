@@ -88,7 +88,7 @@ build/train/regs.ok: rtl/hilock_regs.svh train/hilock_regs.h train/gen_regs.py
 # Logic testbench on a behavioural lane
 build/logic_tb/tb_hilock: $(RTL) rtl/hilock_regs.svh train/hilock_bus.sv $(TRAIN_C) $(TRAIN_H) tests/logic/tb_hilock.sv
 	@mkdir -p build/logic_tb
-	verilator --binary --timing -j 1 -Wno-fatal -Wno-TIMESCALEMOD -Irtl --top-module tb_hilock \
+	verilator --binary --timing --x-initial-edge -j 1 -Wno-fatal -Wno-TIMESCALEMOD -Irtl --top-module tb_hilock \
 		-Mdir build/logic_tb -o tb_hilock $(RTL) train/hilock_bus.sv tests/logic/tb_hilock.sv \
 		$(TRAIN_C) -CFLAGS -I$(CURDIR)/train > build/logic_tb/build.log 2>&1 \
 		|| (tail -30 build/logic_tb/build.log; exit 1)

@@ -28,13 +28,13 @@ ATTEMPTS = 3
 CASES = [
     ("lock", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
     ("reset_in_search", LOCKED, CORNERS, 2 * ATTEMPT_WORDS * WORD_BITS),
-    ("top_band", LOCKED, ("ff_n40C_1v89",), ATTEMPT_WORDS * WORD_BITS),
+    ("top_band", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
     ("no_ref", NO_REF_EDGES, CORNERS, ATTEMPTS * 4096 * WORD_BITS),
-    ("dead_zeros", NO_ERROR_FREE, ("tt_27C_1v80",), ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
-    ("dead_ones", NO_ERROR_FREE, ("tt_27C_1v80",), ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
-    ("no_error_free", NO_ERROR_FREE, ("ss_95C_1v71",), ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
-    ("bus_unmapped", LOCKED, ("tt_27C_1v80",), ATTEMPT_WORDS * WORD_BITS),
-    ("bus_readonly", LOCKED, ("tt_27C_1v80",), ATTEMPT_WORDS * WORD_BITS),
+    ("dead_zeros", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
+    ("dead_ones", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
+    ("no_error_free", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
+    ("bus_unmapped", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
+    ("bus_readonly", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
 ]
 
 ENDED = re.compile(r"training ended (\w+) at ([0-9.]+) us, (\d+) model bits")

@@ -254,8 +254,11 @@ module tb_hilock;
     $display("tb: case %s", case_name);
 
     // Reset with the clocks running
+    rst_n = 1'b1;
+    #1000;
     rst_n = 1'b0;
-    #100000;
+    #99000;
+    check(th == 31'h0000FFFF && preset && !ref_en && !data_en && band == 2'd0, "outputs in reset");
     rst_n = 1'b1;
 
     if (case_name == "bus") check_bus();
