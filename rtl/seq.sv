@@ -333,8 +333,8 @@ module seq (
         end
 
         default: begin
-          state  <= STATE_FAILED;
-          result <= RESULT_NO_ERROR_FREE;
+          state  <= STATE_IDLE;
+          result <= RESULT_IDLE;
         end
       endcase
 
