@@ -12,7 +12,7 @@ MODEL = ROOT / "build" / "model" / "hilock_model"
 CORNERS = ("tt_27C_1v80", "ss_95C_1v71", "ff_n40C_1v89")
 
 # Development parameters of the model, used where a corner's measured set is missing
-DEVELOPMENT_PARAMS = ROOT / "model" / "params_development.txt"
+DEVELOPMENT_PARAMS = ROOT / "tests" / "cases" / "model_params_valid.txt"
 
 # Result codes of the sequencer
 LOCKED = 2
