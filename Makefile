@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(CELLS),$(basename $(not
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% clean
+.PHONY: all netlists channel venv test signoff lane bench-% clean model
 
 all: netlists channel
 
@@ -33,7 +33,21 @@ venv: .venv/bin/python
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-test: all
+# lane model around the logic and the C training
+MODEL := build/model/hilock_model
+MODEL_SOURCES := model/hilock_model_pkg.sv $(sort $(wildcard rtl/*.sv)) train/hilock_bus.sv model/hilock_model.sv
+MODEL_DEPENDS := $(MODEL_SOURCES) $(wildcard model/*.svh rtl/*.svh train/*.c train/*.h)
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_DEPENDS)
+	@mkdir -p build/model
+	verilator --binary --timing -j 2 -O2 --top-module hilock_model --timescale-override 1ps/1fs \
+	  -Wno-fatal -Wno-lint -Wno-style -Imodel -Irtl -Itrain --Mdir build/model/obj -o hilock_model \
+	  -CFLAGS "-O2 -I$(CURDIR)/train" $(MODEL_SOURCES) $(wildcard train/*.c)
+	cp build/model/obj/hilock_model $@
+
+test: all model
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing

@@ -1,0 +1,476 @@
+// hilock lane model around the logic and the C training
+`timescale 1ps/1fs
+`include "hilock_regs.svh"
+
+module hilock_model;
+  import hilock_model_pkg::*;
+  import hilock_regs::*;
+
+  localparam real UI = 800e-12;
+  localparam real LEAD = 4 * UI;
+  localparam real RESET_TIME = 200e-9;
+  localparam real TRACE_STEP = 50e-9;
+  localparam longint TRAIN_BITS = 1_250_000;
+  localparam longint MARGIN_BITS = 1270;
+  localparam longint SETTLE_BITS = 6250;
+  localparam real JTF_UIPP = 0.1;
+  localparam real RJ_UI_RMS = 0.01;
+  localparam real BER_TARGET = 1e-12;
+  localparam real SJ_FREQ = 10e6;
+  localparam int JTOL_STEPS = 12;
+  localparam real JTOL_MAX_UIPP = 1.5;
+  localparam int FREQS = 17;
+  localparam real JTF_FREQ[FREQS] = '{0.1e6, 0.15e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.7e6, 1e6, 1.4e6, 2e6, 2.5e6,
+                                      3e6, 4e6, 6e6, 10e6, 20e6, 30e6};
+
+  // Logic and training bus
+  logic        rst_n = 1'b1;
+  logic        byte_clk = 1'b0;
+  logic [7:0]  byte_in = 8'd0;
+  logic        ref_clk = 1'b0;
+  logic [4:0]  bus_addr;
+  logic [15:0] bus_wdata;
+  logic        bus_write;
+  logic        bus_read;
+  logic [15:0] bus_rdata;
+  logic        word_clk;
+  logic [15:0] word;
+  logic [1:0]  band;
+  logic [30:0] th;
+  logic        preset;
+  logic        ref_en;
+  logic        data_en;
+
+  hilock_ctrl ctrl (
+    .rst_n     (rst_n),
+    .byte_clk  (byte_clk),
+    .byte_in   (byte_in),
+    .ref_clk   (ref_clk),
+    .bus_addr  (bus_addr),
+    .bus_wdata (bus_wdata),
+    .bus_write (bus_write),
+    .bus_read  (bus_read),
+    .bus_rdata (bus_rdata),
+    .word_clk  (word_clk),
+    .word      (word),
+    .band      (band),
+    .th        (th),
+    .preset    (preset),
+    .ref_en    (ref_en),
+    .data_en   (data_en)
+  );
+
+  hilock_bus bus (
+    .word_clk  (word_clk),
+    .bus_addr  (bus_addr),
+    .bus_wdata (bus_wdata),
+    .bus_write (bus_write),
+    .bus_read  (bus_read),
+    .bus_rdata (bus_rdata)
+  );
+
+  params p;
+  lane l;
+  string params_file;
+  string trace_file;
+  string case_name = "";
+  int seed = 1;
+  bit skip_jitter;
+  bit frozen;
+  bit have_reference = 1;
+  longint steps;
+  longint step_limit;
+  int trace_fd;
+  real next_trace;
+  real release_time;
+  real lock_time;
+  bit started;
+  bit checking;
+
+  // Own check of the word stream: PRBS7 predicted from the last seven bits
+  bit [6:0] recent;
+  int seen;
+  longint word_errors;
+  longint word_bits;
+
+  always @(posedge word_clk) begin
+    for (int i = 0; i < 16; i++) begin
+      bit b = word[i];
+      if (seen >= 7) begin
+        word_bits++;
+        if (b != (recent[6] ^ recent[5])) word_errors++;
+      end
+      recent = {recent[5:0], b};
+      if (seen < 7) seen++;
+    end
+  end
+
+  // Reference clock, 156.25 MHz from 1 ns
+  initial begin
+    ref_clk = 1'b0;
+    #1;
+    if (have_reference) begin
+      #999;
+      forever begin
+        ref_clk = 1'b1;
+        #3200;
+        ref_clk = 1'b0;
+        #3200;
+      end
+    end
+  end
+
+  // Simulated time in seconds; $realtime is taken alone, because the simulator truncates it to the time unit inside an expression
+  function automatic real seconds();
+    real picoseconds = $realtime;
+    return picoseconds * 1e-12;
+  endfunction
+
+  function automatic int code_of(logic [30:0] thermometer);
+    int count = 0;
+    for (int i = 0; i < 31; i++) count += int'(thermometer[i]);
+    return count;
+  endfunction
+
+  // Take the logic's controls into the lane, and check them
+  function automatic void take_controls();
+    int code = code_of(th);
+    // Check the logic only out of reset, since the outputs are unknown until the first reset edge
+    if (checking && rst_n && ((th + 31'd1) & th) != 0) $fatal(1, "model: th %b is not a thermometer code", th);
+    if (checking && rst_n && code != l.code && (code > l.code + 1 || code < l.code - 1))
+      $fatal(1, "model: the code jumped from %0d to %0d", l.code, code);
+    if (checking && rst_n && int'(band) != l.band && !preset && !l.preset)
+      $fatal(1, "model: the band changed from %0d to %0d without preset", l.band, band);
+    l.code = code;
+    l.band = int'(band);
+    l.preset = preset;
+    l.ref_en = ref_en;
+    l.data_en = data_en;
+  endfunction
+
+  // Step the lane ahead of simulated time, and play its byte clock and bytes to the logic
+  task automatic drive();
+    forever begin
+      real now = seconds();
+      real wake;
+      if (frozen) return;
+      take_controls();
+      while (l.now() < now + LEAD) begin
+        l.step();
+        steps++;
+      end
+      if (steps > step_limit) $fatal(1, "model: the training did not end within %0d bits", step_limit);
+
+      while (l.deser.event_time.size() > 0 && l.deser.event_time[0] <= now + 1e-15) begin
+        if (l.deser.event_time[0] < now - 2e-15)
+          $fatal(1, "model: a byte event at %.6f ns fell behind simulated time %.6f ns", l.deser.event_time[0] * 1e9, now * 1e9);
+        if (l.deser.event_kind[0] == 0) byte_clk = l.deser.event_value[0][0];
+        else byte_in = 8'(l.deser.event_value[0]);
+        void'(l.deser.event_time.pop_front());
+        void'(l.deser.event_kind.pop_front());
+        void'(l.deser.event_value.pop_front());
+      end
+
+      if (trace_fd != 0 && now >= next_trace) begin
+        $fdisplay(trace_fd, "%.4f,%.5f,%.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", now * 1e6, l.lpf.vctrl, l.frequency / 1e6,
+                  band, code_of(th), preset, ref_en, data_en, ctrl.errors, ctrl.state);
+        next_trace += TRACE_STEP;
+      end
+
+      wake = now + UI;
+      if (l.deser.event_time.size() > 0 && l.deser.event_time[0] < wake) wake = l.deser.event_time[0];
+      #((wake - now) * 1e12);
+    end
+  endtask
+
+  initial begin
+    wait (started);
+    drive();
+  end
+
+  // Check the logic's outputs from the eighth word after the first release
+  // Every flop starts at 0 in this simulator, so the reset chain sees no falling edge and the outputs take their reset values only on the first clock edges.
+  initial begin
+    wait (started);
+    @(posedge rst_n);
+    repeat (8) @(posedge word_clk);
+    checking = 1;
+  end
+
+  // Pulse the reset once while the code search runs, and leave the training to start again
+  initial begin
+    wait (started);
+    if (case_name == "reset_in_search") begin
+      wait (rst_n && ctrl.state == STATE_SCAN);
+      progress($sformatf("reset pulsed during the code search at %.2f us", seconds() * 1e6));
+      rst_n = 1'b0;
+      #(RESET_TIME * 1e12);
+      rst_n = 1'b1;
+      release_time = seconds();
+    end
+  end
+
+  // Step the lane on its own with the logic's last controls
+  function automatic void run_bits(longint count);
+    for (longint i = 0; i < count; i++) l.step();
+  endfunction
+
+  function automatic string result_name(int result);
+    case (result)
+      int'(RESULT_IDLE): return "idle";
+      int'(RESULT_BUSY): return "busy";
+      int'(RESULT_LOCKED): return "locked";
+      int'(RESULT_NO_REF_EDGES): return "no_ref_edges";
+      int'(RESULT_NO_REF_LOCK): return "no_ref_lock";
+      int'(RESULT_NO_ERROR_FREE): return "no_error_free_code";
+      -1: return "hung";
+      default: return "unknown";
+    endcase
+  endfunction
+
+  // Bands for the top-band case: only band 3 reaches 625 MHz, and it reaches the fast corner's rates
+  function automatic void top_band_tables();
+    real centre = l.vco.frequency(3, p.vmid);
+    real top = 0;
+    for (int band = 0; band < 3; band++) begin
+      real highest = p.vco_freq[band][p.vco_freq[band].size() - 1];
+      foreach (p.vco_freq[band][i]) p.vco_freq[band][i] *= 0.9 * 625e6 / highest;
+    end
+    foreach (p.vco_freq[3][i]) p.vco_freq[3][i] *= 1.3 * 625e6 / centre;
+  endfunction
+
+  function automatic void print_figure(string name, real value);
+    $display("%s = %g", name, value);
+  endfunction
+
+  function automatic void progress(string text);
+    $display("model: %s", text);
+  endfunction
+
+  // Sampling margin at the trained code, from instants over whole pattern periods
+  function automatic void sampling_margin(output real early, output real late, output real vctrl);
+    real sum = 0;
+    l.instants = {};
+    l.record_instants = 1;
+    for (longint i = 0; i < MARGIN_BITS; i++) begin
+      l.step();
+      sum += l.lpf.vctrl;
+    end
+    l.record_instants = 0;
+    measure::margin(l.instants, l, early, late);
+    vctrl = sum / MARGIN_BITS;
+  endfunction
+
+  // Jitter transfer of the recovered clock at one modulation frequency, in dB
+  function automatic real transfer(real freq);
+    real periods_settle = freq * 8e-6 > 2 ? freq * 8e-6 : 2;
+    real periods_measure = $ceil(freq * 4e-6 > 2 ? freq * 4e-6 : 2);
+    real amplitude;
+    l.data_source.sj_uipp = JTF_UIPP;
+    l.data_source.sj_freq = freq;
+    l.data_source.sj_start = l.now();
+    run_bits(longint'($ceil(periods_settle / freq / UI)));
+    l.clock_edges = {};
+    l.record_clock = 1;
+    run_bits(longint'($floor(periods_measure / freq / UI)));
+    l.record_clock = 0;
+    amplitude = measure::amplitude(l.clock_edges, UI, freq, l.data_source.sj_start);
+    l.data_source.sj_uipp = 0;
+    return 20.0 * $log10(amplitude / (0.5 * JTF_UIPP * UI));
+  endfunction
+
+  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz
+  function automatic real error_rate(real uipp);
+    l.data_source.sj_uipp = uipp;
+    l.data_source.sj_freq = SJ_FREQ;
+    l.data_source.sj_start = l.now();
+    run_bits(SETTLE_BITS);
+    l.ber.start(RJ_UI_RMS * UI, p.latch_aperture);
+    l.record_errors = 1;
+    run_bits(longint'(40 / SJ_FREQ / UI));
+    l.record_errors = 0;
+    l.data_source.sj_uipp = 0;
+    return l.ber.rate();
+  endfunction
+
+  task automatic jitter_runs();
+    real gain[FREQS];
+    real peak = -100;
+    real bandwidth = -1;
+    real low = 0, high = JTOL_MAX_UIPP;
+    real rate;
+
+    // Jitter transfer with random jitter on the source
+    l.data_source.rj_ui_rms = RJ_UI_RMS;
+    for (int i = 0; i < FREQS; i++) begin
+      gain[i] = transfer(JTF_FREQ[i]);
+      progress($sformatf("jitter transfer at %.2f MHz: %.3f dB", JTF_FREQ[i] / 1e6, gain[i]));
+      if (gain[i] > peak) peak = gain[i];
+      if (bandwidth < 0 && i > 0 && gain[i] < -3 && gain[i - 1] >= -3)
+        bandwidth = $exp($ln(JTF_FREQ[i - 1]) + ($ln(JTF_FREQ[i]) - $ln(JTF_FREQ[i - 1])) * (-3 - gain[i - 1]) / (gain[i] - gain[i - 1]));
+    end
+    if (bandwidth < 0) $fatal(1, "model: the jitter transfer does not cross -3 dB between 0.1 and 30 MHz");
+    print_figure("jtf_bw_mhz", bandwidth / 1e6);
+    print_figure("jtf_peak_db", peak);
+    print_figure("jtf_sj_uipp", JTF_UIPP);
+
+    // Tolerance by bisection on the estimated error rate
+    rate = error_rate(0);
+    progress($sformatf("estimated error rate %.3g with no sinusoidal jitter", rate));
+    if (rate > BER_TARGET) high = 0;
+    else begin
+      rate = error_rate(high);
+      progress($sformatf("estimated error rate %.3g at %.3f UIpp", rate, high));
+      if (rate <= BER_TARGET) low = high;
+      for (int i = 0; i < JTOL_STEPS && low < high; i++) begin
+        real middle = 0.5 * (low + high);
+        rate = error_rate(middle);
+        progress($sformatf("estimated error rate %.3g at %.4f UIpp", rate, middle));
+        if (rate <= BER_TARGET) low = middle; else high = middle;
+      end
+    end
+    print_figure("jtol_uipp", low);
+    print_figure("rj_ui_rms", RJ_UI_RMS);
+    print_figure("ber_target", BER_TARGET);
+    print_figure("sj_mhz", SJ_FREQ / 1e6);
+    l.data_source.rj_ui_rms = 0;
+  endtask
+
+  // Bus accesses of the register cases, with their own expectations
+  task automatic bus_case(output bit pass, output string reason);
+    int value, status;
+    if (case_name == "bus_unmapped") begin
+      bus.bus_read_word(5'h1F, value);
+      bus.bus_write_word(5'h1E, 16'hA5A5);
+      bus.bus_read_word(int'(REG_STATUS), status);
+      pass = value == 0 && status[STATUS_BUS_ERROR];
+      reason = $sformatf("unmapped read returned %0d, bus error flag %0d", value, status[STATUS_BUS_ERROR]);
+    end else begin
+      int earlier, later;
+      bus.bus_read_word(int'(REG_ERRORS), earlier);
+      bus.bus_write_word(int'(REG_ERRORS), 16'h5A5A);
+      bus.bus_read_word(int'(REG_ERRORS), later);
+      bus.bus_read_word(int'(REG_STATUS), status);
+      pass = later != 16'h5A5A && status[STATUS_BUS_ERROR];
+      reason = $sformatf("error count %0d before and %0d after the write, bus error flag %0d", earlier, later,
+                         status[STATUS_BUS_ERROR]);
+    end
+  endtask
+
+  initial begin
+    string failure;
+    int result;
+    bit pass;
+    string reason;
+    real early, late, vctrl;
+
+    // Read the parameters
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE given");
+    if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
+    if (!$value$plusargs("case=%s", case_name)) case_name = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    skip_jitter = $test$plusargs("skip_jitter");
+    p = new;
+    if (p.read(params_file) != 0) $fatal(1, "model: parameter file %s refused", params_file);
+    progress($sformatf("parameters of corner %s from %s", p.corner, params_file));
+
+    // Build the lane and set up the case's stimulus
+    l = new(p, 'h5A, longint'(seed));
+    case (case_name)
+      "", "lock", "reset_in_search", "bus_unmapped", "bus_readonly": ;
+      "no_ref": begin
+        have_reference = 0;
+        l.have_reference = 0;
+      end
+      "dead_zeros": l.latches.stuck = 0;
+      "dead_ones": l.latches.stuck = 1;
+      "no_error_free": l.latches.flip_rate = 0.02;
+      "top_band": begin
+        top_band_tables();
+        l.vco = new(p);
+      end
+      default: $fatal(1, "model: unknown case %s", case_name);
+    endcase
+    if (p.cp_ref_up == 0) progress("the reference pump is not measured, so the data pump's up current stands in for it");
+    if (!l.build(failure)) $fatal(1, "model: %s", failure);
+    progress($sformatf("FF1 input: %.1f mV peak, %0d transitions a period, %.1f ps from launch to crossing",
+                       l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
+    progress($sformatf("detector gain %.0f A/s from the pumps, %.0f A/s measured",
+                       l.pd.gain(real'(l.data_source.transitions) / l.data_source.PERIOD, UI), p.pd_gain));
+    progress($sformatf("Kvco at 625 MHz: %.1f MHz/V in band 1 from the table, %.1f MHz/V given",
+                       l.vco.kvco(1, l.vco.vctrl_for(1, 625e6)) / 1e6, p.vco_kvco / 1e6));
+
+    if (trace_file != "") begin
+      trace_fd = $fopen(trace_file, "w");
+      if (trace_fd == 0) $fatal(1, "model: cannot write %s", trace_file);
+      $fdisplay(trace_fd, "time_us,vctrl_v,freq_mhz,band,code,preset,ref_en,data_en,errors,state");
+    end
+
+    // Reset, then the C training
+    step_limit = TRAIN_BITS;
+    started = 1;
+    #1;
+    rst_n = 1'b0;
+    #(RESET_TIME * 1e12);
+    rst_n = 1'b1;
+    release_time = seconds();
+    bus.run(result);
+    lock_time = seconds() - release_time;
+    progress($sformatf("training ended %s at %.2f us, %0d model bits", result_name(result), seconds() * 1e6, steps));
+    $display("status = %0d", result);
+    $display("model: status_name = %s", result_name(result));
+
+    // Cases end here
+    if (case_name != "") begin
+      repeat (4) @(posedge word_clk);
+      case (case_name)
+        "lock", "reset_in_search": begin
+          pass = result == int'(RESULT_LOCKED);
+          reason = "training must lock";
+        end
+        "no_ref": begin
+          pass = result == int'(RESULT_NO_REF_EDGES);
+          reason = "no reference edges must be reported";
+        end
+        "dead_zeros", "dead_ones", "no_error_free": begin
+          pass = result == int'(RESULT_NO_ERROR_FREE);
+          reason = "no error-free code must be reported";
+        end
+        "top_band": begin
+          pass = result == int'(RESULT_LOCKED) && band == 2'd3;
+          reason = $sformatf("training must lock in band 3, band %0d", band);
+        end
+        default: bus_case(pass, reason);
+      endcase
+      frozen = 1;
+      if (trace_fd != 0) $fclose(trace_fd);
+      $display("case_pass = %0d", pass);
+      progress($sformatf("case %s: %s", case_name, reason));
+      $finish;
+    end
+
+    // Trained state
+    if (result != int'(RESULT_LOCKED)) begin
+      if (trace_fd != 0) $fclose(trace_fd);
+      $fatal(1, "model: the training did not lock");
+    end
+    repeat (64) @(posedge word_clk);
+    frozen = 1;
+    if (trace_fd != 0) $fclose(trace_fd);
+    print_figure("band", l.band);
+    print_figure("code", l.code);
+    print_figure("lock_us", lock_time * 1e6);
+    progress($sformatf("word check after training: %0d errors in %0d bits", word_errors, word_bits));
+    sampling_margin(early, late, vctrl);
+    print_figure("vctrl_v", vctrl);
+    print_figure("model_margin_early_ui", early / UI);
+    print_figure("model_margin_late_ui", late / UI);
+    print_figure("model_margin_ui", (early < late ? early : late) / UI);
+    if (l.lpf.late_charge > 0)
+      progress($sformatf("%.3f %% of the pump charge arrived after the filter's time and was moved on",
+                         100 * l.lpf.late_charge / l.lpf.total_charge));
+
+    if (!skip_jitter) jitter_runs();
+    $finish;
+  end
+endmodule
