@@ -373,6 +373,10 @@ module hilock_model;
     p = new;
     if (p.read(params_file) != 0) $fatal(1, "model: parameter file %s refused", params_file);
     progress($sformatf("parameters of corner %s from %s", p.corner, params_file));
+    if ($test$plusargs("check_params")) begin
+      $display("params_ok = 1");
+      $finish;
+    end
 
     // Build the lane and set up the case's stimulus
     l = new(p, 'h5A, longint'(seed));
