@@ -188,12 +188,11 @@ module hilock_model;
     drive();
   end
 
-  // Check the logic's outputs from the eighth word after the first release
-  // Every flop starts at 0 in this simulator, so the reset chain sees no falling edge and the outputs take their reset values only on the first clock edges.
+  // Check the logic's outputs from the first reset on
   initial begin
     wait (started);
-    @(posedge rst_n);
-    repeat (8) @(posedge word_clk);
+    @(negedge rst_n);
+    #1;
     checking = 1;
   end
 
