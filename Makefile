@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(CELLS),$(basename $(not
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% clean
+.PHONY: all netlists channel venv test signoff lane bench-% clean model-params
 
 all: netlists channel
 
@@ -47,3 +47,16 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# model parameter sets of the three corners, from the block measurements
+MODEL_CORNERS ?= tt_27C_1v80 ss_95C_1v71 ff_n40C_1v89
+JOBS ?= 2
+
+model-params: all
+	@mkdir -p build/model_params
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "blocks"\ncommand = "$(PYTHON) benches/blocks.py --jobs $(JOBS)"\ncell = [%s]\n' \
+	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/model_params/hilock.toml
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim build/model_params/hilock.toml blocks --corner $$corner --out build/model_params/$$corner || exit 1; \
+	  cp build/model_params/$$corner/spec/blocks/$$corner/params.txt tests/cases/model_params_$$corner.txt || exit 1; \
+	done

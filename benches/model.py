@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Model bench: block measurements, then the real-number model"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from blocks import arguments, check_arguments, print_figures  # noqa: E402
+from hilock import modelrun, spicerun  # noqa: E402
+
+
+def main():
+    parser = arguments("Block measurements, then the real-number model at the same corner")
+    parser.add_argument("--model", default=str(modelrun.MODEL), help="model binary")
+    args = parser.parse_args()
+    check_arguments(args, "model")
+    try:
+        path, figures = modelrun.measure_blocks("benches/model.py", args.corner, args.vdd, args.header, args.netlist,
+                                                args.workdir, args.jobs, args.reuse)
+        print_figures(figures)
+        found = modelrun.run_model(path, args.workdir, args.model)
+    except (spicerun.SimulationError, ValueError) as error:
+        raise SystemExit(f"model: block measurement failed: {error}")
+    except modelrun.ModelError as error:
+        raise SystemExit(f"model: {error}")
+    print_figures(found)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,603 @@
+"""Block measurements for the real-number model."""
+
+import math
+import re
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, params, prbs, source, spicedata, spicerun
+
+ROOT = Path(__file__).resolve().parents[2]
+UI = 800e-12
+F_TARGET = 625e6
+CODES = 32
+COARSE_VCTRL = [0.0, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.35]
+FINE_OFFSETS = [-0.03, 0.0, 0.03]
+SUPPLY_STEP = 0.05
+NEAR = 0.05
+PERIODS_NEAR = 32
+PERIODS_FAR = 8
+SETTLE_PERIODS = 3
+MAX_STEP = "20p"
+PD_OFFSETS = [-120e-12, 0.0, 120e-12]
+PD_SETTLE_BITS = 9
+CODE_STEP = 2.4e-9
+CODE_SETTLE = 0.8e-9
+CLOCK_START = 8e-9
+CHAN_DT = 25e-12
+CHAN_SAMPLES = 721
+CHAN_LAUNCH = 1e-9
+LOGIC_R = 200
+HOLD_R = "100k"
+
+
+def log(message):
+    print(f"blocks: {message}", flush=True)
+
+
+class Bench:
+    """Where and at which corner the decks run."""
+
+    def __init__(self, corner, vdd, header, cells, workdir, parallel=2, reuse=False):
+        self.corner = corner
+        self.vdd = float(vdd)
+        self.header = Path(header).resolve()
+        self.cells = Path(cells).resolve()
+        self.workdir = Path(workdir).resolve()
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.parallel = parallel
+        self.reuse = reuse
+        self.cpu = {}
+        lane_text = (ROOT / "spice/rx_lane.spice").read_text()
+        self.ports, self.elements = netlist.lane_elements(lane_text)
+        cell_names = netlist.subckt_names(self.cells.read_text())
+        needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "bias"}
+        if needed - cell_names:
+            raise ValueError(f"the cells netlist has no subcircuit for {sorted(needed - cell_names)}")
+        self.includes = [f".include {self.header}", f".include {self.cells}"]
+        if "la" not in cell_names:
+            self.includes.append(f".include {ROOT / 'spice/la.spice'}")
+
+    def head(self, title, channel=False):
+        lines = [f"* {title}", *self.includes]
+        if channel:
+            lines.append(f".include {ROOT / 'channel/channel.spice'}")
+        lines += [
+            "* supply, ground and bandgap reference",
+            f"vsupply vdd 0 {self.vdd}",
+            "vground vss 0 0",
+            "vbgsrc vbg_src 0 1.2",
+            "rbg vbg_src vbg 1k",
+            "cbg vbg 0 10p",
+        ]
+        return lines
+
+    def lane_part(self, names):
+        return ["* lane instances and their wire loads",
+                *(element.line for element in netlist.pick(self.elements, names))]
+
+    def run(self, decks):
+        if self.reuse:
+            log("reusing the logs and data of an earlier run")
+            return {name: (self.workdir / f"{name}.log").read_text() for name in decks}
+        logs, cpu = spicerun.run_all(decks, self.workdir, self.parallel, log)
+        self.cpu.update(cpu)
+        return logs
+
+    def data(self, name, vectors):
+        return spicedata.read_wrdata(self.workdir / name, vectors)
+
+
+def static(net, level, vdd, resistance=LOGIC_R):
+    """A logic level through the logic's output resistance."""
+    return [f"v{net} {net}_src 0 {vdd if level else 0}", f"r{net} {net}_src {net} {resistance}"]
+
+
+def thermometer(code, vdd):
+    lines = []
+    for index in range(31):
+        lines += static(f"th{index}", index < code, vdd)
+    return lines
+
+
+def cml_pair(name, positive, negative, level, vdd, swing=0.4, resistance=400):
+    """A static CML level from a bench source, 400 ohm a side."""
+    high, low = vdd - 0.2 + swing / 4, vdd - 0.2 - swing / 4
+    p, n = (high, low) if level else (low, high)
+    return [f"v{name}p {name}p_src 0 {p}", f"r{name}p {name}p_src {positive} {resistance}",
+            f"v{name}n {name}n_src 0 {n}", f"r{name}n {name}n_src {negative} {resistance}"]
+
+
+def control(lines):
+    return [".control", "set num_threads=1", "set wr_vecnames", *lines, ".endc", ".end"]
+
+
+# Ring frequency against vctrl
+
+RING_LOADS = ["xbias", "xvco", "xconvq", "xlpf", "xcp"]
+
+
+def ring_deck(bench, points, title, first_period):
+    """Ring with its control path and Q load as in the lane; the I loads come in the clock deck.
+
+    points: (band, vctrl, supply, name, periods, period guess or None), in an order in which the frequency
+    rises within a band. Without a guess, each run lasts long enough for the settling and the periods at
+    the previous run's period, or at first_period for the first run of a band.
+    """
+    vdd = bench.vdd
+    lines = bench.head(title)
+    lines += bench.lane_part(RING_LOADS)
+    lines += ["* band, preset off, pumps off"]
+    lines += [f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
+              f"vband0 band0_src 0 0", f"rband0 band0_src band0 {LOGIC_R}"]
+    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
+    lines += ["* vctrl held through a large resistance, so C1 keeps the lane's impedance at the ring's rate",
+              "vhold hold 0 0.9", f"rhold hold vctrl {HOLD_R}",
+              f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
+    body = [f"let period = {first_period:.4e}", "let stop = 0"]
+    last_band = None
+    for band, vctrl, supply, name, periods, guess in points:
+        if band != last_band:
+            body += [f"alter vband1 dc={vdd if band >> 1 else 0}", f"alter vband0 dc={vdd if band & 1 else 0}",
+                     f"let period = {first_period:.4e}"]
+            last_band = band
+        if guess:
+            body.append(f"let period = {guess:.4e}")
+        body += [
+            f"alter vhold dc={vctrl:.6f}",
+            f"alter vsupply dc={supply:.6f}",
+            f"let stop = 1e-9 * ceil(1e9 * {SETTLE_PERIODS + periods + 1} * period)",
+            f"tran 10p $&stop 0 {MAX_STEP}",
+            "let ring = v(ip) - v(in)",
+            "meas tran tfirst when ring=0 rise=2",
+            "meas tran tlast when ring=0 rise=4",
+            "let const.period = (tlast - tfirst) / 2",
+            f"wrdata {name}.dat ring",
+            "destroy all",
+            "setplot const",
+        ]
+    return "\n".join(lines + control(body))
+
+
+def ring_frequency(bench, name, periods_needed, settle_periods=SETTLE_PERIODS):
+    """Frequency of one ring run over every whole period after the settling."""
+    data = bench.data(f"{name}.dat", ["ring"])
+    time, value = data["ring"]
+    rising = measure.crossings_rising(time, value)
+    if len(rising) < settle_periods + 2:
+        raise spicerun.SimulationError(f"{name}: the ring did not oscillate")
+    rising = rising[settle_periods:]
+    periods = len(rising) - 1
+    frequency = periods / (rising[-1] - rising[0])
+    if periods < periods_needed:
+        raise spicerun.SimulationError(f"{name}: {frequency / 1e6:.2f} MHz timed over {periods} periods, "
+                                       f"{periods_needed} wanted")
+    return frequency
+
+
+# Clock paths at the lock point
+
+CLOCK_PART = ["xbias", "xvco", "xconvq", "xlpf", "xcp", "xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+
+
+def clock_deck(bench, band, vctrl):
+    """The lane's clock paths at the lock point with the decision line's code stepped up from 0."""
+    vdd = bench.vdd
+    lines = bench.head("clock paths at the lock point, decision code stepped")
+    lines += bench.lane_part(CLOCK_PART)
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
+    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("dc", 0, vdd)
+    lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
+    lines += ["* decision code steps up by one every step, from code 0"]
+    for index in range(31):
+        at = CLOCK_START + (index + 1) * CODE_STEP
+        lines += [f"vth{index} th{index}_src 0 pwl(0 0 {at - 20e-12:.6e} 0 {at + 20e-12:.6e} {vdd})",
+                  f"rth{index} th{index}_src th{index} {LOGIC_R}"]
+    lines += ["vhold hold 0 {:.6f}".format(vctrl), f"rhold hold vctrl {HOLD_R}",
+              f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
+    stop = CLOCK_START + CODES * CODE_STEP + 2e-9
+    body = [f"tran 10p {stop:.6e} 0 {MAX_STEP}",
+            "let ring = v(ip) - v(in)",
+            "let latch = v(xdec.clkp) - v(xdec.clkn)",
+            "let pdclock = v(ckpd)",
+            "wrdata clock.dat ring latch pdclock"]
+    return "\n".join(lines + control(body))
+
+
+def clock_results(bench):
+    data = bench.data("clock.dat", ["ring", "latch", "pdclock"])
+    time, ring = data["ring"]
+    latch = data["latch"][1]
+    pdclock = data["pdclock"][1]
+    steps = CLOCK_START + CODE_STEP * np.arange(CODES + 1)
+    dly_dec = measure.delays_by_step(time, ring, latch, steps, CODE_SETTLE)
+    keep = time > CLOCK_START / 2
+    dly_pd = measure.edge_delay(time[keep], ring[keep], pdclock[keep], 0.0, bench.vdd / 2)
+    rising = measure.crossings_rising(time[keep], ring[keep])
+    frequency = (len(rising) - 1) / (rising[-1] - rising[0])
+    return dly_dec, dly_pd, frequency, len(rising) - 1
+
+
+# Detector and data pump
+
+PD_PART = ["xbias", "xconvd", "xconvpd", "xpd", "xcp"]
+
+
+def pd_deck(bench, offset, vctrl, name):
+    """The detector between its converters, into the data pump, PRBS7 data and a clock offset from
+    the bit centres at the converters' inputs. The pump's net current upward is the hold source's current."""
+    vdd = bench.vdd
+    bits = prbs.prbs7(PD_SETTLE_BITS + prbs.PERIOD + 2, 0x7F)
+    lines = bench.head(f"detector and data pump, clock {offset * 1e12:.0f} ps after the bit centres")
+    lines += bench.lane_part(PD_PART)
+    lines += static("data_en", 1, vdd)
+    lines += ["* CML data, 0.8 Vppd around vdd - 0.2 V, 400 ohm a side, 100 ps edges"]
+    lines.append(source.source_deck(bits, vdd - 0.2, "data_p", "data_n", amplitude=0.8, ui=UI, edge=100e-12,
+                                    start=UI, name="bits"))
+    lines += ["rdatap data_p dp 400", "rdatan data_n dn 400"]
+    first_edge = UI + UI / 2 + offset
+    lines += ["* CML clock at 625 MHz, edges at the bit centres plus the offset",
+              f"vckp ck_p 0 pulse({vdd - 0.4} {vdd} {first_edge - 50e-12:.6e} 100p 100p 700p 1600p)",
+              f"vckn ck_n 0 pulse({vdd} {vdd - 0.4} {first_edge - 50e-12:.6e} 100p 100p 700p 1600p)",
+              "rckp ck_p ckfp 400", "rckn ck_n ckfn 400",
+              "* vctrl held at the lock point, the source is the ammeter",
+              f"vhold vctrl 0 {vctrl:.6f}"]
+    stop = UI * (1 + PD_SETTLE_BITS + prbs.PERIOD) + 0.1e-9
+    body = [f"tran 10p {stop:.6e} 0 10p", "let inet = i(vhold)", "let d = v(dc)", "let ck = v(ckpd)",
+            f"wrdata {name}.dat inet d ck"]
+    return "\n".join(lines + control(body))
+
+
+def pd_results(bench, names):
+    phases, currents = [], []
+    start = UI * (1 + PD_SETTLE_BITS)
+    stop = start + prbs.PERIOD * UI
+    for name in names:
+        data = bench.data(f"{name}.dat", ["inet", "d", "ck"])
+        time, inet = data["inet"]
+        half = bench.vdd / 2
+        window = (time >= start) & (time <= stop)
+        phases.append(measure.clock_after_centre(time[window], data["d"][1][window] - half,
+                                                 time[window], data["ck"][1][window] - half, UI))
+        currents.append(measure.window_mean(time, inet, start, stop))
+    for phase, current in zip(phases, currents):
+        log(f"detector clock {phase * 1e12:.1f} ps after the bit centre: net pump current {current * 1e6:.3f} uA")
+    line = measure.linear_zero(phases, currents)
+    return line.zero, line.slope
+
+
+# Pump currents, control delay, filter and preset
+
+def rename(lines, suffix, keep=("vdd", "vss", "0")):
+    """Copies of element lines with every net and instance renamed."""
+    out = []
+    for line in lines:
+        words = line.split()
+        nets, model = netlist.element_nets(line)
+        count = len(nets)
+        renamed = [words[0] + suffix] + [word if word.lower() in keep else word + suffix for word in words[1:1 + count]]
+        out.append(" ".join(renamed + words[1 + count:]))
+    return out
+
+
+def pump_deck(bench, vctrl):
+    """The data pump with the lane's bias, up alone and down alone, into vctrl held at the lock point."""
+    vdd = bench.vdd
+    lines = bench.head("data pump currents at the lock point")
+    part = [element.line for element in netlist.pick(bench.elements, ["xbias", "xcp"])]
+    for suffix, up, down in (("_up", 1, 0), ("_dn", 0, 1)):
+        lines += [f"* pump {suffix[1:]}"] + rename(part, suffix)
+        lines += [f"rbg{suffix} vbg vbg{suffix} 1", f"vvctrl{suffix} hold vctrl{suffix} 0"]
+        lines += static(f"err{suffix}", up, vdd) + static(f"ref{suffix}", down, vdd) + static(f"data_en{suffix}", 1, vdd)
+    lines += [f"vhold hold 0 {vctrl:.6f}"]
+    body = ["op", "let up = -i(vvctrl_up)", "let down = i(vvctrl_dn)", "print up down",
+            "echo \"pump_up = $&up\"", "echo \"pump_down = $&down\""]
+    return "\n".join(lines + control(body))
+
+
+def delay_deck(bench, band, vctrl):
+    """Ring with a fast 20 mV step on vctrl, to time the control path."""
+    vdd = bench.vdd
+    lines = bench.head("ring frequency after a vctrl step")
+    lines += bench.lane_part(RING_LOADS)
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
+    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
+    step_at = 30e-9
+    lines += ["* vctrl driven hard, so the step reaches the ring's control input at once",
+              f"vstep vctrl 0 pwl(0 {vctrl - 0.01:.6f} {step_at:.6e} {vctrl - 0.01:.6f} {step_at + 10e-12:.6e} {vctrl + 0.01:.6f})",
+              f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
+    body = [f"tran 10p {step_at + 40e-9:.6e} 0 {MAX_STEP}", "let ring = v(ip) - v(in)", "wrdata delay.dat ring"]
+    return "\n".join(lines + control(body)), step_at
+
+
+def filter_deck(bench, band, vctrl):
+    """Admittance at vctrl with the ring and the disabled pump on it, and a preset from an empty C1."""
+    vdd = bench.vdd
+    lines = bench.head("loop filter admittance and preset")
+    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"])
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
+    lines += static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
+    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0",
+              "vpreset preset_src 0 0", f"rpreset preset_src preset {LOGIC_R}"]
+    preset_lines = [element.line for element in netlist.pick(bench.elements, ["xbias", "xlpf"], passive=False)]
+    lines += ["* preset copy: its own bias and filter, C1 empty"] + rename(preset_lines, "_p")
+    lines += ["rbg_p vbg vbg_p 1", f"vpre_p pre_p_src 0 pwl(0 0 10n 0 10.1n {vdd})", f"rpre_p pre_p_src preset_p {LOGIC_R}",
+              ".ic v(xlpf_p.vz)=0 v(vctrl_p)=0"]
+    body = ["op", "let vmid_op = v(vmid)", "echo \"vmid = $&vmid_op\"",
+            "ac lin 1 1k 1k", "let yr = real(i(vacm))", "let yi = imag(i(vacm))",
+            "echo \"low_re = $&yr\"", "echo \"low_im = $&yi\"",
+            "ac lin 1 100meg 100meg", "let yr = real(i(vacm))", "let yi = imag(i(vacm))",
+            "echo \"high_re = $&yr\"", "echo \"high_im = $&yi\"",
+            "tran 20n 60u 0 20n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
+    return "\n".join(lines + control(body))
+
+
+def admittance(text, name):
+    return complex(spicerun.printed(text, f"{name}_re"), spicerun.printed(text, f"{name}_im"))
+
+
+# Amplifier, latch and channel
+
+LA_PART = ["xbias", "xterm", "xla", "xdec", "xconvd", "xpd"]
+
+
+def la_deck(bench):
+    """Termination and amplifier with the decision pair and the detector's converter on its output."""
+    vdd = bench.vdd
+    bits = prbs.prbs7(24, 0x5A)
+    lines = bench.head("amplifier gain, bandwidth, limit and converter delay")
+    lines += bench.lane_part(LA_PART)
+    lines += ["* decision and detector clocks held static"] + cml_pair("ckd", "ckdp", "ckdn", 1, vdd)
+    lines += ["vckpd ckpd_src 0 0", f"rckpd ckpd_src ckpd {LOGIC_R}", f"vckpdb ckpdb_src 0 {vdd}",
+              f"rckpdb ckpdb_src ckpdb {LOGIC_R}"]
+    lines += ["* far end, 50 ohm a leg, coupled AC, with the pads' own capacitance"]
+    far = source.source_deck(bits, 0.0, "far_p", "far_n", amplitude=0.8, ui=UI, start=2e-9, name="src", idle=True)
+    far = far.replace("Vsrcp far_p 0 PWL(", "Vsrcp far_p 0 dc 0 ac 0.5 PWL(")
+    lines.append(far.replace("Vsrcn far_n 0 PWL(", "Vsrcn far_n 0 dc 0 ac -0.5 PWL("))
+    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p padp 10n", "ccpln tx_n padn 10n",
+              "cpadp padp 0 200f", "cpadn padn 0 200f"]
+    stop = 2e-9 + 24 * UI
+    body = ["ac dec 20 1meg 20g", "let gain = (v(dp) - v(dn)) / (v(padp) - v(padn))", "let gr = real(gain)",
+            "let gi = imag(gain)", "wrdata la_ac.dat gr gi",
+            f"tran 5p {stop:.6e} 0 10p", "let out = v(dp) - v(dn)", "let dconv = v(dc)", "wrdata la_tran.dat out dconv"]
+    return "\n".join(lines + control(body))
+
+
+def latch_deck(bench):
+    """Decision pair alone: offset by bisection on a static input after a decided one and after a
+    decided zero, sampling instant by a data step, aperture as the narrowest data pulse still decided."""
+    vdd = bench.vdd
+    common = vdd - 0.2
+    lines = bench.head("decision latch offset and aperture")
+    lines += bench.lane_part(["xbias", "xdec", "xconv0", "xconv1", "xconvck"])
+    lines += [".param vin=0 prior=0 tstep=1n width=3n amp=0",
+              "* FF1's input, 400 ohm a side: a level with a prior bit, in series with a step or pulse",
+              f"vdp1 dp_lvl 0 pwl(0 {{{common} + vin/2 + prior/2}} 2.37n {{{common} + vin/2 + prior/2}}"
+              f" 2.43n {{{common} + vin/2}})",
+              f"vdn1 dn_lvl 0 pwl(0 {{{common} - vin/2 - prior/2}} 2.37n {{{common} - vin/2 - prior/2}}"
+              f" 2.43n {{{common} - vin/2}})",
+              "vdp2 dp_src dp_lvl pwl(0 {-amp/4} {tstep - 30p} {-amp/4} {tstep + 30p} {amp/4}"
+              " {tstep + width - 30p} {amp/4} {tstep + width + 30p} {-amp/4})",
+              "vdn2 dn_src dn_lvl pwl(0 {amp/4} {tstep - 30p} {amp/4} {tstep + 30p} {-amp/4}"
+              " {tstep + width - 30p} {-amp/4} {tstep + width + 30p} {amp/4})",
+              "rdp dp_src dp 400", "rdn dn_src dn 400",
+              "* 625 MHz clock, 0.7 Vppd from 400 ohm a side",
+              f"vckp ck_p 0 pulse({vdd - 0.375} {vdd - 0.025} 1.6n 100p 100p 700p 1600p)",
+              f"vckn ck_n 0 pulse({vdd - 0.025} {vdd - 0.375} 1.6n 100p 100p 700p 1600p)",
+              "rckp ck_p ckdp 400", "rckn ck_n ckdn 400"]
+
+    def bisection(name, setup, vary, low, high, steps, read_at, stop):
+        """Halve [low, high] on `vary`: a decided one moves `high` (vary = 'step': `low`)."""
+        return [
+            f"* bisect {name}",
+            *setup,
+            f"let low = {low}", f"let high = {high}", "let k = 0",
+            f"while k < {steps}",
+            "  let middle = (low + high) / 2",
+            *[f"  {line}" for line in vary],
+            "  reset",
+            f"  tran 5p {stop} 0 10p",
+            "  let out = v(d0p) - v(d0n)",
+            f"  meas tran decided find out at={read_at}",
+            "  if decided > 0",
+            "    let const.high = const.middle",
+            "  else",
+            "    let const.low = const.middle",
+            "  end",
+            "  destroy all",
+            "  setplot const",
+            "  let k = k + 1",
+            "end",
+        ]
+
+    # The first rising edge of the latches' clock is sampled by phase 0's FF1 and shows on d0 three UI
+    # later. The offset runs read the second edge, so that FF1 decides after a known bit.
+    body = ["let clock_edge = 0", "let low = 0", "let high = 0", "let middle = 0", "let k = 0",
+            "let threshold_one = 0", "let threshold_zero = 0", "let instant = 0", "let begin = 0",
+            "tran 5p 2.5n 0 10p",
+            "meas tran tclk when v(xdec.clkp)=v(xdec.clkn) rise=1 td=1n",
+            "let const.clock_edge = tclk",
+            "let const.period = 1.6e-9",
+            "destroy all", "setplot const"]
+    read_second = "5.95n"
+    for prior, name in ((0.4, "threshold_one"), (-0.4, "threshold_zero")):
+        body += bisection(f"the threshold after a {'one' if prior > 0 else 'zero'}",
+                          [f"alterparam prior = {prior}", "alterparam amp = 0"],
+                          ["alterparam vin = $&middle"], -5e-3, 5e-3, 9, read_second, "6.2n")
+        body.append(f"let {name} = (low + high) / 2")
+    body += ["let offset = (threshold_one + threshold_zero) / 2",
+             "let memory = (threshold_zero - threshold_one) / 2",
+             "echo \"latch_offset = $&offset\"", "echo \"latch_memory = $&memory\""]
+
+    # A rising step decided as one came before the sampling instant
+    body += bisection("a rising step's timing", ["alterparam prior = 0", "alterparam vin = 0", "alterparam amp = 0.8",
+                                                 "alterparam width = 3n"],
+                      ["alterparam tstep = $&middle"], "clock_edge + 250e-12", "clock_edge - 250e-12", 7,
+                      "4.6n", "5n")
+    body += ["let instant = (low + high) / 2", "let sampling = instant - clock_edge",
+             "echo \"latch_sampling = $&sampling\""]
+
+    # A pulse centred on the sampling instant is decided once it is wide enough
+    body += bisection("the narrowest pulse decided", ["alterparam amp = 0.8"],
+                      ["let begin = instant - middle / 2", "alterparam tstep = $&begin", "alterparam width = $&middle"],
+                      "0", "400e-12", 7, "4.6n", "5n")
+    body += ["let aperture = (low + high) / 2", "echo \"latch_aperture = $&aperture\""]
+    return "\n".join(lines + control(body))
+
+
+def channel_deck(bench):
+    """A one-UI, 1 V differential pulse from the far end through the channel to the pads."""
+    vdd = bench.vdd
+    lines = bench.head("channel pulse response at the pads", channel=True)
+    lines += bench.lane_part(["xbias", "xterm", "xla"])
+    edge = 150e-12
+    start, end = CHAN_LAUNCH, CHAN_LAUNCH + UI
+    points = [(0, 0), (start - edge / 2, 0), (start + edge / 2, 0.5), (end - edge / 2, 0.5), (end + edge / 2, 0)]
+    pwl = " ".join(f"{t:.6e} {v}" for t, v in points)
+    negative = " ".join(f"{t:.6e} {-v}" for t, v in points)
+    lines += ["* far end: 50 ohm a leg, coupled AC off the die",
+              f"vfarp far_p 0 pwl({pwl})", f"vfarn far_n 0 pwl({negative})",
+              "rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p chp 10n", "ccpln tx_n chn 10n",
+              "xchannel chp chn padp padn channel",
+              "* amplifier outputs carry their share of the next stages' gates",
+              "cdp dp 0 30f", "cdn dn 0 30f"]
+    stop = CHAN_LAUNCH + CHAN_DT * CHAN_SAMPLES + 0.1e-9
+    body = [f"tran 5p {stop:.6e} 0 10p", "let pads = v(padp) - v(padn)", "wrdata channel.dat pads"]
+    return "\n".join(lines + control(body))
+
+
+# Whole set
+
+def measure_all(bench):
+    """Run every deck at the bench's corner; return (parameter values, figures, notes)."""
+    started = clock.time()
+    figures, notes = {}, []
+    vdd = bench.vdd
+
+    # Run the coarse ring tables, and the blocks that need no lock point
+    grid = COARSE_VCTRL + [vdd]
+    decks = {}
+    for group, bands, first_period in (("ring_low", (0, 1), 4e-9), ("ring_high", (2, 3), 2.5e-9)):
+        points = [(band, v, vdd, f"ring_b{band}_{index}", PERIODS_FAR, None) for band in bands for index, v in enumerate(grid)]
+        decks[group] = ring_deck(bench, points, f"ring frequency, bands {bands[0]} and {bands[1]}", first_period)
+    decks["la"] = la_deck(bench)
+    decks["latch"] = latch_deck(bench)
+    decks["channel"] = channel_deck(bench)
+    logs = bench.run(decks)
+    coarse = {band: [ring_frequency(bench, f"ring_b{band}_{index}", PERIODS_FAR) for index in range(len(grid))]
+              for band in range(4)}
+
+    # Choose the band at vmid as the sequencer does, and estimate the lock point
+    vmid_nominal = vdd / 2
+    at_vmid = [measure.value_at(grid, coarse[band], vmid_nominal, f"band {band}") for band in range(4)]
+    band = measure.choose_band(at_vmid, F_TARGET)
+    vlock_coarse, _ = measure.lock_point(grid, coarse[band], F_TARGET)
+    log(f"band {band} at vmid: " + ", ".join(f"{f / 1e6:.1f}" for f in at_vmid) + f" MHz; lock near {vlock_coarse:.4f} V")
+
+    # Time every band near the lock point, and the supply step there
+    fine = [round(vlock_coarse + offset, 4) for offset in FINE_OFFSETS]
+    def guess(b, v):
+        return 1.04 / measure.value_at(grid, coarse[b], v, f"band {b}")
+
+    points = [(b, v, vdd, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR, guess(b, v))
+              for b in range(4) for index, v in enumerate(fine)]
+    points.append((band, fine[1], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[1])))
+    decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
+                                    4e-9),
+             "clock": clock_deck(bench, band, fine[1])}
+    for index, offset in enumerate(PD_OFFSETS):
+        decks[f"pd_{index}"] = pd_deck(bench, offset, fine[1], f"pd_{index}")
+    decks["pump"] = pump_deck(bench, fine[1])
+    delay_text, step_at = delay_deck(bench, band, fine[1])
+    decks["delay"] = delay_text
+    decks["filter"] = filter_deck(bench, band, fine[1])
+    logs.update(bench.run(decks))
+
+    # Merge the fine points into the table
+    fine_freq = {b: [ring_frequency(bench, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR)
+                     for index in range(len(fine))] for b in range(4)}
+    vctrl = sorted(set(v for v in grid if min(abs(v - f) for f in fine) > 0.01) | set(fine))
+    table = {}
+    for b in range(4):
+        merged = dict(zip(grid, coarse[b]))
+        merged = {v: f for v, f in merged.items() if min(abs(v - x) for x in fine) > 0.01}
+        merged.update(zip(fine, fine_freq[b]))
+        table[b] = [merged[v] for v in vctrl]
+    vlock, _ = measure.lock_point(fine, fine_freq[band], F_TARGET)
+    kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[2], fine_freq[band][2])
+    f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
+    supply = measure.secant_slope(vdd, fine_freq[band][1], vdd + SUPPLY_STEP, f_supply)
+
+    # Clock paths at the lock point
+    dly_dec, dly_pd, f_loaded, periods = clock_results(bench)
+    loaded_error = f_loaded / fine_freq[band][1] - 1
+    log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
+        f"{loaded_error * 100:+.3f} % from the ring deck at {fine[1]:.4f} V")
+
+    # Detector, pump, control delay, filter
+    pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
+    cp_up = spicerun.printed(logs["pump"], "pump_up")
+    cp_dn = spicerun.printed(logs["pump"], "pump_down")
+    data = bench.data("delay.dat", ["ring"])
+    loop_delay, f_before, f_after = measure.phase_delay(data["ring"][0], data["ring"][1], step_at, 8e-9, 30e-9)
+    lpf_r, lpf_c1, lpf_c2 = measure.rc_from_admittance(2 * math.pi * 1e3, admittance(logs["filter"], "low"),
+                                                       2 * math.pi * 100e6, admittance(logs["filter"], "high"))
+    vmid = spicerun.printed(logs["filter"], "vmid")
+    data = bench.data("preset.dat", ["c1", "mid"])
+    final = float(data["mid"][1][0])
+    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 1e-6, 8e-6)
+    preset_r = tau / lpf_c1
+
+    # Amplifier and converter
+    data = bench.data("la_ac.dat", ["gr", "gi"])
+    frequency, real = data["gr"]
+    gain = real + 1j * data["gi"][1]
+    la_gain = float(abs(gain[0]))
+    la_bw = measure.corner_frequency(frequency, gain)
+    data = bench.data("la_tran.dat", ["out", "dconv"])
+    time, out = data["out"]
+    settled = time > 2e-9 + 8 * UI
+    la_limit = measure.peak(out[settled])
+    data_pd = measure.edge_delay(time[settled], out[settled], data["dconv"][1][settled], 0.0, vdd / 2)
+
+    # Latch and channel
+    latch_offset = spicerun.printed(logs["latch"], "latch_offset")
+    latch_aperture = spicerun.printed(logs["latch"], "latch_aperture")
+    latch_sampling = spicerun.printed(logs["latch"], "latch_sampling")
+    latch_memory = spicerun.printed(logs["latch"], "latch_memory")
+    data = bench.data("channel.dat", ["pads"])
+    pulse = measure.pulse_samples(data["pads"][0], data["pads"][1], CHAN_LAUNCH, CHAN_DT, CHAN_SAMPLES)
+
+    values = {
+        "corner": [bench.corner], "vdd": [vdd], "vco_vctrl": vctrl,
+        **{f"vco_freq_b{b}": table[b] for b in range(4)},
+        "vco_kvco": [kvco], "vco_supply": [supply],
+        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [cp_up], "cp_ref_dn": [cp_up],
+        "pd_zero": [pd_zero], "pd_gain": [pd_gain],
+        "lpf_r": [lpf_r], "lpf_c1": [lpf_c1], "lpf_c2": [lpf_c2], "vmid": [vmid], "preset_r": [preset_r],
+        "loop_delay": [loop_delay], "dly_dec": dly_dec, "dly_pd": [dly_pd], "data_pd": [data_pd],
+        "la_gain": [la_gain], "la_bw": [la_bw], "la_limit": [la_limit],
+        "latch_offset": [latch_offset], "latch_aperture": [latch_aperture],
+        "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
+    }
+    params.check(values)
+    notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the reference pump is not built yet")
+    figures.update({
+        "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
+        "loaded_ring_error_pct": loaded_error * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
+        "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
+        "preset_r_kohm": preset_r / 1e3, "loop_delay_ns": loop_delay * 1e9,
+        "dly_dec_0_ps": dly_dec[0] * 1e12, "dly_dec_16_ps": dly_dec[16] * 1e12, "dly_dec_31_ps": dly_dec[31] * 1e12,
+        "dly_pd_ps": dly_pd * 1e12, "data_pd_ps": data_pd * 1e12,
+        "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3,
+        "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
+        "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,
+    })
+    for b in range(4):
+        figures[f"f_b{b}_vmid_mhz"] = at_vmid[b] / 1e6
+    figures["blocks_cpu_s"] = sum(bench.cpu.values())
+    figures["blocks_wall_s"] = clock.time() - started
+    return values, figures, notes

@@ -1,0 +1,216 @@
+"""Block figures from simulated waveforms and sweeps."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .eye import crossing_phase, crossings, waveform
+
+
+def table(x, y, what, increasing_x=True):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise ValueError(f"{what}: need two 1-D arrays of equal length, at least 2 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{what}: NaN or infinity")
+    if increasing_x and np.any(np.diff(x) <= 0):
+        raise ValueError(f"{what}: the abscissa is not strictly increasing")
+    return x, y
+
+
+def crossing_at(x, y, target, what):
+    """First x at which y, rising, reaches target, by linear interpolation."""
+    x, y = table(x, y, what)
+    above = np.nonzero(y >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ValueError(f"{what}: {target:.6g} is not bracketed by {y[0]:.6g} .. {y[-1]:.6g}")
+    k = above[0]
+    return float(x[k - 1] + (target - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
+
+
+def value_at(x, y, at, what):
+    """y at x = at, by linear interpolation inside the table."""
+    x, y = table(x, y, what)
+    if not x[0] <= at <= x[-1]:
+        raise ValueError(f"{what}: {at:.6g} lies outside {x[0]:.6g} .. {x[-1]:.6g}")
+    return float(np.interp(at, x, y))
+
+
+def choose_band(freq_at_vmid, target):
+    """The sequencer's band: search upward from band 0 for the first band above target at vmid,
+    and keep the nearer of that band and the one below. With none above, the top band."""
+    freqs = [float(f) for f in freq_at_vmid]
+    if len(freqs) < 2 or not all(np.isfinite(freqs)) or min(freqs) <= 0:
+        raise ValueError(f"band frequencies {freqs} are not usable")
+    for band, f in enumerate(freqs):
+        if f > target:
+            if band > 0 and abs(freqs[band - 1] - target) < abs(f - target):
+                return band - 1
+            return band
+    return len(freqs) - 1
+
+
+def lock_point(vctrl, freq, target):
+    """Control voltage and local slope at which the band's frequency reaches target."""
+    vctrl, freq = table(vctrl, freq, "vco table")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("the ring frequency does not rise with vctrl")
+    v = crossing_at(vctrl, freq, target, "vco table")
+    k = int(np.searchsorted(vctrl, v))
+    k = min(max(k, 1), len(vctrl) - 1)
+    slope = (freq[k] - freq[k - 1]) / (vctrl[k] - vctrl[k - 1])
+    return v, float(slope)
+
+
+def secant_slope(x0, y0, x1, y1):
+    if not (np.isfinite([x0, y0, x1, y1]).all()) or x0 == x1:
+        raise ValueError("a slope needs two finite points at different abscissae")
+    return (y1 - y0) / (x1 - x0)
+
+
+def crossings_rising(time, value, level=0.0):
+    return crossings(time, value, level, "rising")
+
+
+def edge_delay(time, early, late, early_level=0.0, late_level=0.0, start=None, stop=None):
+    """Mean delay from each crossing of `early` in [start, stop] to the next crossing of `late` in the
+    same direction, averaged over the rising and the falling crossings."""
+    time, early = waveform(time, early, "early signal")
+    _, late = waveform(time, late, "late signal")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    delays = []
+    for direction in ("rising", "falling"):
+        first = crossings(time, early, early_level, direction)
+        first = first[(first >= start) & (first <= stop)]
+        second = crossings(time, late, late_level, direction)
+        following = np.searchsorted(second, first, side="right")
+        first = first[following < len(second)]
+        if len(first) == 0:
+            raise ValueError(f"no {direction} crossing of the early signal followed by one of the late signal")
+        delays.append(np.mean(second[following[following < len(second)]] - first))
+    return float(np.mean(delays))
+
+
+def delays_by_step(time, early, late, step_times, settle, early_level=0.0, late_level=0.0):
+    """edge_delay for the early crossings in each interval [step_times[k] + settle, step_times[k + 1])."""
+    step_times = np.asarray(step_times, dtype=float)
+    if len(step_times) < 2 or np.any(np.diff(step_times) <= settle):
+        raise ValueError("steps must be ordered and longer than the settling time")
+    return [edge_delay(time, early, late, early_level, late_level, begin + settle, end)
+            for begin, end in zip(step_times[:-1], step_times[1:])]
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop], the ends interpolated."""
+    time, value = waveform(time, value, "average")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window {start:.4g} .. {stop:.4g} is not inside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
+def clock_after_centre(data_time, data, clock_time, clock, ui):
+    """Where a clock's edges (both directions) lie after the centres of the data's bits, in [-ui/2, ui/2)."""
+    phase = crossing_phase(data_time, data, clock_time, clock, ui)
+    return float((ui / 2 - phase + ui / 2) % ui - ui / 2)
+
+
+@dataclass(frozen=True)
+class Line:
+    zero: float
+    slope: float
+
+
+def linear_zero(x, y):
+    """Least-squares line through the points, its zero and slope."""
+    x, y = table(x, y, "line fit", increasing_x=False)
+    if len(set(x.tolist())) < 2:
+        raise ValueError("line fit: the points share one abscissa")
+    slope, intercept = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise ValueError("line fit: zero slope has no zero")
+    zero = -intercept / slope
+    if not min(x) - (max(x) - min(x)) <= zero <= max(x) + (max(x) - min(x)):
+        raise ValueError(f"line fit: the zero {zero:.4g} lies far outside the points {min(x):.4g} .. {max(x):.4g}")
+    return Line(zero=float(zero), slope=float(slope))
+
+
+def time_constant(time, value, final, start, stop):
+    """Time constant of an exponential approach to `final`, from the error at start and stop."""
+    time, value = waveform(time, value, "settling")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"times {start:.4g} .. {stop:.4g} lie outside the record")
+    first = final - np.interp(start, time, value)
+    last = final - np.interp(stop, time, value)
+    if first == 0 or last == 0 or np.sign(first) != np.sign(last) or abs(last) >= abs(first):
+        raise ValueError("the record does not approach its final value")
+    return float((stop - start) / np.log(first / last))
+
+
+def rc_from_admittance(omega_low, y_low, omega_high, y_high):
+    """R in series with C1, all beside C2, from the admittance at a low and a high frequency."""
+    c2 = y_high.imag / omega_high
+    z_high = 1 / (y_high - 1j * omega_high * c2)
+    z_low = 1 / (y_low - 1j * omega_low * c2)
+    r = z_high.real
+    c1 = -1 / (omega_low * z_low.imag)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise ValueError(f"admittance gives R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}: not a series RC beside a C")
+    return float(r), float(c1), float(c2)
+
+
+def corner_frequency(freq, gain, drop_db=3.0):
+    """Frequency at which the magnitude first falls drop_db below its low-frequency value."""
+    freq, gain = table(freq, np.abs(np.asarray(gain)), "frequency response")
+    if np.any(gain <= 0):
+        raise ValueError("frequency response: zero magnitude")
+    magnitude = 20 * np.log10(gain)
+    below = np.nonzero(magnitude <= magnitude[0] - drop_db)[0]
+    if len(below) == 0:
+        raise ValueError("the response never falls by the given amount")
+    k = below[0]
+    level = magnitude[0] - drop_db
+    fraction = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
+    return float(10 ** (np.log10(freq[k - 1]) + fraction * (np.log10(freq[k]) - np.log10(freq[k - 1]))))
+
+
+def phase_delay(time, value, step_time, settle, window):
+    """Delay of a ring's frequency step after a control step at step_time.
+
+    The ring's cycle count after the step approaches f1 (t - step_time - delay) plus its count at the
+    step. f0 is taken before the step and f1 over `window` after `settle`.
+    """
+    time, value = waveform(time, value, "ring")
+    edges = crossings(time, value, 0.0, "rising")
+    before = edges[edges < step_time]
+    after = edges[(edges >= step_time + settle) & (edges <= step_time + settle + window)]
+    if len(before) < 6 or len(after) < 6:
+        raise ValueError("too few ring periods before or after the step")
+    f0 = (len(before) - 1) / (before[-1] - before[0])
+    count_at_step = (len(before) - 1) + (step_time - before[-1]) * f0
+    counts = np.arange(len(edges))[(edges >= step_time + settle) & (edges <= step_time + settle + window)]
+    f1, intercept = np.polyfit(after, counts, 1)
+    if abs(f1 - f0) < 1e-4 * f0:
+        raise ValueError("the control step does not move the ring's frequency")
+    # Match the line's intercept to a step of f1 - f0 that starts `delay` after the control step
+    delay = (intercept - count_at_step + f1 * step_time) / (f0 - f1)
+    return float(delay), float(f0), float(f1)
+
+
+def pulse_samples(time, value, start, dt, count):
+    """Samples of value every dt from start."""
+    time, value = waveform(time, value, "pulse")
+    instants = start + dt * np.arange(count)
+    if instants[-1] > time[-1] or start < time[0]:
+        raise ValueError("the pulse record is shorter than the samples asked for")
+    return np.interp(instants, time, value)
+
+
+def peak(value):
+    value = np.asarray(value, dtype=float)
+    if len(value) == 0 or not np.all(np.isfinite(value)):
+        raise ValueError("no finite samples")
+    return float((np.max(value) - np.min(value)) / 2)
