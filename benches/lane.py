@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from hilock import compare, drift, eye, eyeplot, freq, latency, power, prbs, source, spicedata, words  # noqa: E402
+from hilock import (compare, drift, eye, eyeplot, freq, latency, modelrun, power, prbs, replay, source, spicedata, spicerun,
+                    words)  # noqa: E402
 
 UI = 800e-12
 F_TARGET = 625e6
@@ -25,13 +26,9 @@ TAIL_BITS = 24
 DRIFT_BLOCK_BITS = 64
 LAUNCH_DELAY = 2e-9
 CLOCK_RUN = 64e-9
-CLOCK_RUN_SHORT = 40e-9
 CLOCK_SETTLE = 8e-9
-CLOCK_PERIODS_SHORT = 12
 CLOCK_PERIODS = 32
-FIRST_BAND = 1
-DEFAULT_CODE = 16
-FREQ_TOLERANCE = 4e-4
+MODEL_LOCKED = 2
 MAX_STEP = "50p"
 
 # Probes of the cells' inner nets
@@ -203,20 +200,16 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
     ])
 
 
-def clock_run(header, cells, workdir, band, vctrl, code, vdd, name, short=False):
-    """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase
-
-    A short run times fewer periods, which is enough to choose a band or take a slope.
-    """
-    length, periods = (CLOCK_RUN_SHORT, CLOCK_PERIODS_SHORT) if short else (CLOCK_RUN, CLOCK_PERIODS)
-    bits = prbs.prbs7(int(length / UI), SEED)
+def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
+    """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase"""
+    bits = prbs.prbs7(int(CLOCK_RUN / UI), SEED)
     vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD + PROBE_SAMPLING + PROBE_DATA)]
-    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, length, vectors, name),
+    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, CLOCK_RUN, vectors, name),
                 workdir, name)
     t, data = read_run(workdir / f"{name}.dat", vectors)
     ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
     keep = t > CLOCK_SETTLE
-    f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=periods)
+    f = freq.frequency(t[keep], ring[keep], threshold=0.0, periods=CLOCK_PERIODS)
     ck_dec = data[f"v({PROBE_CK_DEC[0]})"] - data[f"v({PROBE_CK_DEC[1]})"]
     ck_pd = data[f"v({PROBE_CK_PD[0]})"] - data[f"v({PROBE_CK_PD[1]})"]
     skew = eye.edge_offset(t[keep], ck_dec[keep], ck_pd[keep])
@@ -228,35 +221,13 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name, short=False)
     return f, phase
 
 
-def find_start(header, cells, workdir, vdd, code):
-    """Band and vctrl for 625 MHz, from runs of the lane's own clock path"""
-    vmid = vdd / 2
-    freqs = {}
-    band = FIRST_BAND
-    while 0 <= band <= 3 and band not in freqs:
-        freqs[band], phase = clock_run(header, cells, workdir, band, vmid, code, vdd, f"clock_b{band}", short=True)
-        if abs(freqs[band] / F_TARGET - 1) < 0.04:
-            break
-        # Step toward 625 MHz, and stop once the target is bracketed
-        band += 1 if freqs[band] < F_TARGET else -1
-    band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
-    v0, f0 = vmid, freqs[band]
-    v1 = vmid + (0.1 if f0 < F_TARGET else -0.1)
-    f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_1", short=True)
-
-    # Keep the first slope: a 32-period count is too coarse for a secant between close points
-    slope = (f1 - f0) / (v1 - v0)
-    if slope <= 0:
-        raise SystemExit(f"lane: the ring does not speed up with vctrl ({slope / 1e6:.1f} MHz/V)")
-    log(f"Kvco about {slope / 1e6:.1f} MHz/V")
-
-    # Time 32 periods from here on, and stop within the tolerance
-    for attempt in range(2, 5):
-        v1 = min(max(v1 + (F_TARGET - f1) / slope, 0.1), vdd - 0.1)
-        f1, phase = clock_run(header, cells, workdir, band, v1, code, vdd, f"clock_b{band}_{attempt}")
-        if abs(f1 / F_TARGET - 1) < FREQ_TOLERANCE:
-            break
-    return band, v1, f1, phase
+def model_start(name, vdd, header, netlist, workdir):
+    """Block measurements at this corner, then the logic's training on the model"""
+    params_path, figures = modelrun.measure_blocks("benches/lane.py", name, vdd, header, netlist, workdir)
+    found = modelrun.run_model(params_path, workdir)
+    if int(found["status"]) != MODEL_LOCKED:
+        raise SystemExit(f"lane: the training on the model ended in status {int(found['status'])}, not locked")
+    return int(found["band"]), found["vctrl_v"], int(found["code"]), found
 
 
 def main():
@@ -265,7 +236,7 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", nargs="*", default=[], help="cells replaced by behavioural stand-ins, or all")
-    parser.add_argument("--code", type=int, default=None, help="delay code (default: from the clock-path runs)")
+    parser.add_argument("--code", type=int, default=None, help="with --band and --vctrl, skip the model (debugging)")
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None)
     parser.add_argument("--compare-bits", type=int, default=COMPARE_BITS)
@@ -282,18 +253,25 @@ def main():
     cells = cells_netlist(args.netlist, args.behavioural, workdir)
     log(f"corner {name}, vdd {vdd} V, work in {workdir}")
 
-    # Find the start
-    code = DEFAULT_CODE if args.code is None else args.code
-    if args.band is None or args.vctrl is None:
-        band, vctrl, f_start, phase = find_start(header, cells, workdir, vdd, code)
+    # Start from what the logic's training found on the model at this corner
+    if args.band is None or args.vctrl is None or args.code is None:
+        try:
+            band, vctrl, code, found = model_start(name, vdd, args.header, args.netlist, workdir)
+        except (modelrun.ModelError, spicerun.SimulationError, ValueError) as error:
+            raise SystemExit(f"lane: the model's start failed: {error}")
+        model_margin = found["model_margin_ui"]
+        log(f"model: band {band}, vctrl {vctrl:.4f} V, code {code}, sampling margin {model_margin:.3f} UI")
     else:
-        band, vctrl = args.band, args.vctrl
-        f_start, phase = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_given")
-    log(f"start: band {band}, vctrl {vctrl:.4f} V ({f_start / 1e6:.3f} MHz), code {code}")
+        band, vctrl, code, model_margin = args.band, args.vctrl, args.code, None
+        log("start given on the command line, so no model runs and no margin is compared")
+
+    # Time the ring at the start, with the data pump off
+    f_start, phase = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_start")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_band = {band}")
     print(f"start_code = {code}")
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")
+    print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.3f}")
 
     # Launch at a phase fixed by the bench, never aligned to the lane's clock
     launch = LAUNCH_DELAY
@@ -309,7 +287,28 @@ def main():
                *args.probe]
     run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane"),
                 workdir, "lane")
-    analyse(workdir / "lane.dat", vectors, bits, vdd, launch, args.compare_bits)
+    received, captures, result, margin, capture_wait, byte_period = analyse(
+        workdir / "lane.dat", vectors, bits, vdd, launch, args.compare_bits)
+
+    # Replay the lane's bytes through the logic's gearbox and checker
+    byte_file = workdir / "lane_bytes.txt"
+    byte_file.write_text("".join("".join(str(bit) for bit in received[index:index + 8]) + "\n"
+                                 for index in range(0, len(received) - 7, 8)))
+    try:
+        replayed = replay.replay(byte_file, log=log)
+    except (OSError, ValueError, RuntimeError) as error:
+        raise SystemExit(f"lane: {error}")
+    rtl_cycles = replayed["rtl_latency_byte_clks"]
+    log(f"replay: {int(replayed['replay_words'])} words, {int(replayed['replay_errors'])} errors, "
+        f"{rtl_cycles:g} byte clocks from capture to word")
+    print(f"replay_errors = {int(replayed['replay_errors'])}")
+    print(f"replay_words = {int(replayed['replay_words'])}")
+    print(f"latency_ui = {latency.latency_ui(capture_wait, rtl_cycles, byte_period, UI):.2f}")
+
+    # Sampling margin of the model against the lane's
+    if model_margin is not None:
+        print(f"model_margin_ui = {model_margin:.3f}")
+        print(f"margin_error_pct = {100 * abs(model_margin - margin.margin_ui) / margin.margin_ui:.1f}")
 
     # Own CPU time, the simulations included
     used = resource.getrusage(resource.RUSAGE_SELF)
@@ -324,11 +323,11 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
     # Sample the bytes on byte_clk's falling edge, as the logic does
     t_settled = launch + SETTLE_BITS * UI
     captures = words.capture_instants(t, data["v(byte_clk)"], vdd / 2, start=t_settled)
-    received = words.decode_bytes(t, [data[f"v(byte{i})"] for i in range(8)], data["v(byte_clk)"], vdd / 2,
-                                  start=t_settled)
-    if len(received) < compare_bits:
-        raise SystemExit(f"lane: only {len(received)} bits decoded after settling, {compare_bits} wanted")
-    received = received[:compare_bits]
+    decoded = words.decode_bytes(t, [data[f"v(byte{i})"] for i in range(8)], data["v(byte_clk)"], vdd / 2,
+                                 start=t_settled)
+    if len(decoded) < compare_bits:
+        raise SystemExit(f"lane: only {len(decoded)} bits decoded after settling, {compare_bits} wanted")
+    received = decoded[:compare_bits]
     result = compare.compare_bits(received, bits)
     log(f"compared {result.bits} bits at lag {result.lag}: {result.errors} errors")
 
@@ -368,7 +367,7 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
     print(f"byte_clock_ui = {byte_period / UI:.3f}")
     print(f"power_mw = {watts * 1e3:.2f}")
     print(f"energy_pj_per_bit = {joules * 1e12:.2f}")
-    return received, captures, result, margin, capture_wait, byte_period
+    return decoded, captures, result, margin, capture_wait, byte_period
 
 
 if __name__ == "__main__":

@@ -123,6 +123,7 @@ def test_latency_sum():
     print("16 UI to capture and 3 byte clocks of 8 UI is 40 UI")
     assert latency_ui(16 * UI, 3, 8 * UI, UI) == pytest.approx(40.0)
     assert latency_ui(16 * UI, 0, 8 * UI, UI) == pytest.approx(16.0)
+    assert latency_ui(16 * UI, 1.5, 8 * UI, UI) == pytest.approx(28.0)
 
 
 def test_latency_bad_input():
@@ -131,6 +132,8 @@ def test_latency_bad_input():
         latency_ui(16 * UI, -1, 8 * UI, UI)
     with pytest.raises(ValueError):
         latency_ui(16 * UI, 3, 0.0, UI)
+    with pytest.raises(ValueError):
+        latency_ui(16 * UI, 1.3, 8 * UI, UI)
 
 
 def test_causal_lag_picks_latest():

@@ -87,6 +87,8 @@ def latency_ui(pad_to_capture_s, rtl_byte_clocks, byte_clock_period, ui):
     """Pad to word: the lane's pad-to-capture time plus the logic's byte clock cycles, in UI."""
     if not (ui > 0 and byte_clock_period > 0 and pad_to_capture_s > 0):
         raise ValueError("times must be positive")
-    if isinstance(rtl_byte_clocks, bool) or not isinstance(rtl_byte_clocks, int) or rtl_byte_clocks < 0:
-        raise ValueError(f"rtl_byte_clocks must be a non-negative int, got {rtl_byte_clocks!r}")
+    if isinstance(rtl_byte_clocks, bool) or not isinstance(rtl_byte_clocks, (int, float)) or not rtl_byte_clocks >= 0:
+        raise ValueError(f"rtl_byte_clocks must be a non-negative number, got {rtl_byte_clocks!r}")
+    if rtl_byte_clocks * 2 != int(rtl_byte_clocks * 2):
+        raise ValueError(f"rtl_byte_clocks must be a whole number of half cycles, got {rtl_byte_clocks}")
     return (pad_to_capture_s + rtl_byte_clocks * byte_clock_period) / ui
