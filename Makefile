@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(CELLS),$(basename $(not
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% clean
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run clean
 
 all: netlists channel
 
@@ -41,6 +41,10 @@ bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 lane: bench-lane
+
+# reference loop from preset release, transistor clock path at the typical corner, about 30 CPU minutes
+refloop-run: netlists | venv
+	$(PYTHON) benches/refloop.py --stop-us 15
 
 signoff: all
 	signoff run $(CONFIG)

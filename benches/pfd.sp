@@ -54,9 +54,9 @@ foreach p -20 -10 -5 -2 0 2 5 10 20
   if const.k = 4
     let half = v(vdd)[0] / 2
     meas tran uprise when v(up)=$&half rise=4
-    meas tran upfall when v(up)=$&half fall=4
+    meas tran upfall when v(up)=$&half fall=1 td=$&uprise
     meas tran dnrise when v(dn)=$&half rise=4
-    meas tran dnfall when v(dn)=$&half fall=4
+    meas tran dnfall when v(dn)=$&half fall=1 td=$&dnrise
     let const.upwidth = 1e12 * (upfall - uprise)
     let const.dnwidth = 1e12 * (dnfall - dnrise)
   end

@@ -161,6 +161,34 @@ while step < 9
   let step = step + 1
 end
 
+* supply sensitivity at the lock point, vdd stepped by 50 mV with vctrl held
+let bit1 = floor(best / 2)
+let bit0 = best - 2 * bit1
+let sensitivity = 0
+if lock > 0
+  alter vsweep dc=$&lock
+  let ring = vector(2)
+  let step = 0
+  foreach label nominal stepped
+    let level = supply + 0.05 * step
+    let high0 = bit0 * level
+    let high1 = bit1 * level
+    alter vdd dc=$&level
+    alter vband0 dc=$&high0
+    alter vband1 dc=$&high1
+    tran 20p 63n
+    meas tran tstart when v(ip)=v(in) rise=5
+    meas tran tend when v(ip)=v(in) rise=37
+    let ring[step] = 32e-6 / (tend - tstart)
+    let mhz = ring[step]
+    echo "lock point, $label supply: $&mhz MHz"
+    destroy all
+    let step = step + 1
+  end
+  let sensitivity = (ring[1] - ring[0]) / 0.05
+  alter vdd dc=$&supply
+end
+
 * check start-up at both ends of the range
 let running = 1
 let band = 0
@@ -184,6 +212,7 @@ echo "cover_pct = $&cover"
 echo "band_625 = $&best"
 echo "vctrl_625_v = $&lock"
 echo "kvco_mhz_per_v = $&kvco"
+echo "supply_mhz_per_v = $&sensitivity"
 echo "osc_all = $&running"
 echo "idd_ma = $&idd"
 echo "idd_max_ma = $&iddmax"

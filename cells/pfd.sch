@@ -293,23 +293,23 @@ C {lab_pin.sym} 920 3170 0 0 {name=l213 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 880 3200 0 0 {name=l214 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 920 3230 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 3200 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3200 0 0 {name=MR5P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3200 0 0 {name=MR5P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 3170 0 0 {name=l217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 3200 0 0 {name=l218 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1220 3230 0 0 {name=l219 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 1220 3200 0 0 {name=l220 sig_type=std_logic lab=vdd}
-T {long-channel inverters set the reset width} 1250 3150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MR5N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset delay, about 0.3 ns (fast) to 0.5 ns (slow) of up and dn together} 1250 3150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MR5N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 3170 0 0 {name=l221 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 1480 3200 0 0 {name=l222 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1520 3230 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 3200 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3200 0 0 {name=MR6P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3200 0 0 {name=MR6P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 3170 0 0 {name=l225 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 3200 0 0 {name=l226 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 1820 3230 0 0 {name=l227 sig_type=std_logic lab=rd2}
 C {lab_pin.sym} 1820 3200 0 0 {name=l228 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 3200 0 0 {name=MR6N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3200 0 0 {name=MR6N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 3170 0 0 {name=l229 sig_type=std_logic lab=rd2}
 C {lab_pin.sym} 2080 3200 0 0 {name=l230 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 2120 3230 0 0 {name=l231 sig_type=std_logic lab=vss}
