@@ -39,6 +39,7 @@ C {lab_pin.sym} 1220 -730 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -700 0 0 {name=l18 sig_type=std_logic lab=upl}
 C {lab_pin.sym} 1220 -670 0 0 {name=l19 sig_type=std_logic lab=uph}
 C {lab_pin.sym} 1220 -700 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {dump switch drive, as in the data pump} 1250 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -700 0 0 {name=MGU5N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -730 0 0 {name=l21 sig_type=std_logic lab=uph}
 C {lab_pin.sym} 1480 -700 0 0 {name=l22 sig_type=std_logic lab=upl}
@@ -190,6 +191,7 @@ C {lab_pin.sym} 320 2170 0 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 2200 0 0 {name=l128 sig_type=std_logic lab=ibref}
 C {lab_pin.sym} 320 2230 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 2200 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {gate capacitors hold the mirror gates against the switching} 350 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MC2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 2200 0 0 {name=l132 sig_type=std_logic lab=nb}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=m0}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=outi}
 C {lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {dynamic TG flip-flops as in the deserialiser's divider} 50 150 0 0 0.2 0.2 {}
+T {dynamic TG flip-flops as in the deserialiser's divider, minimum TGs and 0.42/0.84 inverters divide 1.1 GHz at the fast corner} 50 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MF02 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l21 sig_type=std_logic lab=outi}
 C {lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=clkb}

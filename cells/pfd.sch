@@ -28,6 +28,7 @@ C {lab_pin.sym} 620 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 sig_type=std_logic lab=ckbr}
 C {lab_pin.sym} 620 -370 0 0 {name=l11 sig_type=std_logic lab=ckr}
 C {lab_pin.sym} 620 -400 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {drives four TG gates and the master's set device} 650 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MIR2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l13 sig_type=std_logic lab=ckr}
 C {lab_pin.sym} 880 -400 0 0 {name=l14 sig_type=std_logic lab=ckbr}
@@ -76,7 +77,7 @@ C {lab_pin.sym} 920 -130 0 0 {name=l45 sig_type=std_logic lab=mbr}
 C {lab_pin.sym} 880 -100 0 0 {name=l46 sig_type=std_logic lab=ckr}
 C {lab_pin.sym} 920 -70 0 0 {name=l47 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 920 -100 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {slave follows the master while ck is high} 950 -150 0 0 0.2 0.2 {}
+T {slave follows the master while ck is high, minimum TGs into one NOR input} 950 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MSR2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l49 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1180 -100 0 0 {name=l50 sig_type=std_logic lab=ckbr}
@@ -87,7 +88,7 @@ C {lab_pin.sym} 1520 -130 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -100 0 0 {name=l54 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1520 -70 0 0 {name=l55 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1520 -100 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {NOR with reset gives q} 1550 -150 0 0 0.2 0.2 {}
+T {NOR with reset gives q, series PMOS at four times the NMOS for equal edges} 1550 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=MSR4 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l57 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1780 -100 0 0 {name=l58 sig_type=std_logic lab=rst}
@@ -277,7 +278,7 @@ C {lab_pin.sym} 20 3170 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 3200 0 0 {name=l202 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 3230 0 0 {name=l203 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 20 3200 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {taken from the outputs, so both have risen before reset starts} 50 3150 0 0 0.2 0.2 {}
+T {taken from the outputs, so both have risen before reset starts, equal load on up and dn} 50 3150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 3200 0 0 {name=MR2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3170 0 0 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 3200 0 0 {name=l206 sig_type=std_logic lab=dn}
@@ -319,7 +320,7 @@ C {lab_pin.sym} 20 3470 0 0 {name=l233 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 3500 0 0 {name=l234 sig_type=std_logic lab=rd2}
 C {lab_pin.sym} 20 3530 0 0 {name=l235 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 3500 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {drives both flip-flops} 50 3450 0 0 0.2 0.2 {}
+T {drives about 7 um of gate in both flip-flops} 50 3450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 3500 0 0 {name=MR7N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3470 0 0 {name=l237 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 280 3500 0 0 {name=l238 sig_type=std_logic lab=rd2}
