@@ -356,7 +356,9 @@ module hilock_model;
     end
   endtask
 
-  initial begin
+  initial main_run();
+
+  task automatic main_run();
     string failure;
     int result;
     bit pass;
@@ -375,6 +377,7 @@ module hilock_model;
     if ($test$plusargs("check_params")) begin
       $display("params_ok = 1");
       $finish;
+      return;
     end
 
     // Build the lane and set up the case's stimulus
@@ -400,8 +403,6 @@ module hilock_model;
                        l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
     progress($sformatf("detector gain %.0f A/s from the pumps, %.0f A/s measured",
                        l.pd.gain(real'(l.data_source.transitions) / l.data_source.PERIOD, UI), p.pd_gain));
-    progress($sformatf("Kvco at 625 MHz: %.1f MHz/V in band 1 from the table, %.1f MHz/V given",
-                       l.vco.kvco(1, l.vco.vctrl_for(1, 625e6)) / 1e6, p.vco_kvco / 1e6));
 
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");
@@ -450,6 +451,7 @@ module hilock_model;
       $display("case_pass = %0d", pass);
       progress($sformatf("case %s: %s", case_name, reason));
       $finish;
+      return;
     end
 
     // Trained state
@@ -466,6 +468,8 @@ module hilock_model;
     progress($sformatf("word check after training: %0d errors in %0d bits", word_errors, word_bits));
     sampling_margin(early, late, vctrl);
     print_figure("vctrl_v", vctrl);
+    progress($sformatf("Kvco %.1f MHz/V in band %0d at the settled vctrl, %.1f MHz/V given", l.vco.kvco(l.band, vctrl) / 1e6,
+                       l.band, p.vco_kvco / 1e6));
     print_figure("model_margin_early_ui", early / UI);
     print_figure("model_margin_late_ui", late / UI);
     print_figure("model_margin_ui", (early < late ? early : late) / UI);
@@ -475,5 +479,5 @@ module hilock_model;
 
     if (!skip_jitter) jitter_runs();
     $finish;
-  end
+  endtask
 endmodule
