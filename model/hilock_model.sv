@@ -73,6 +73,7 @@ module hilock_model;
   lane l;
   string params_file;
   string trace_file;
+  string eye_file;
   string case_name = "";
   int seed = 1;
   bit skip_jitter;
@@ -258,6 +259,20 @@ module hilock_model;
     l.record_instants = 0;
     measure::margin(l.instants, l, early, late);
     vctrl = sum / MARGIN_BITS;
+    if (eye_file != "") write_eye();
+  endfunction
+
+  // Sampling instants and the data crossings around them, for the eye measurement to read
+  function automatic void write_eye();
+    int fd = $fopen(eye_file, "w");
+    longint first = longint'($floor((l.instants[0] - l.eye.delay) / UI)) - 10;
+    longint last = longint'($floor((l.instants[l.instants.size() - 1] - l.eye.delay) / UI)) + 10;
+    if (fd == 0) $fatal(1, "model: cannot write %s", eye_file);
+    $fdisplay(fd, "kind,time_s");
+    foreach (l.instants[i]) $fdisplay(fd, "instant,%.15e", l.instants[i]);
+    for (longint k = first; k <= last; k++)
+      if (l.data_source.transition(k)) $fdisplay(fd, "crossing,%.15e", l.crossing(k, 0));
+    $fclose(fd);
   endfunction
 
   // Jitter transfer of the recovered clock at one modulation frequency, in dB
@@ -368,6 +383,7 @@ module hilock_model;
     // Read the parameters
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE given");
     if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
+    if (!$value$plusargs("eye=%s", eye_file)) eye_file = "";
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     skip_jitter = $test$plusargs("skip_jitter");
