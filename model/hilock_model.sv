@@ -173,8 +173,8 @@ module hilock_model;
       end
 
       if (trace_fd != 0 && now >= next_trace) begin
-        $fdisplay(trace_fd, "%.4f,%.5f,%.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", now * 1e6, l.lpf.vctrl, l.frequency / 1e6,
-                  band, code_of(th), preset, ref_en, data_en, ctrl.errors, ctrl.state);
+        $fdisplay(trace_fd, "%.4f,%.5f,%.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d", now * 1e6, l.lpf.vctrl, l.frequency / 1e6,
+                  band, code_of(th), preset, ref_en, data_en, ctrl.errors, ctrl.state, ctrl.synced);
         next_trace += TRACE_STEP;
       end
 
@@ -260,6 +260,12 @@ module hilock_model;
     measure::margin(l.instants, l, early, late);
     vctrl = sum / MARGIN_BITS;
     if (eye_file != "") write_eye();
+    begin
+      real expected = p.data_pd + UI / 2 + p.pd_zero + p.dly_dec[l.code] - p.dly_pd;
+      expected -= UI * $floor(expected / UI);
+      progress($sformatf("sampling instants %.1f ps after the data crossings, %.1f ps from the detector's lock point through the paths",
+                         measure::lag(l.instants, l) * 1e12, expected * 1e12));
+    end
   endfunction
 
   // Sampling instants and the data crossings around them, for the eye measurement to read
@@ -423,7 +429,7 @@ module hilock_model;
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");
       if (trace_fd == 0) $fatal(1, "model: cannot write %s", trace_file);
-      $fdisplay(trace_fd, "time_us,vctrl_v,freq_mhz,band,code,preset,ref_en,data_en,errors,state");
+      $fdisplay(trace_fd, "time_us,vctrl_v,freq_mhz,band,code,preset,ref_en,data_en,errors,state,synced");
     end
 
     // Reset, then the C training

@@ -85,6 +85,25 @@ class measure;
     end
   endfunction
 
+  // Mean time from each data crossing to the next sampling instant
+  static function real lag(real instants[$], lane l);
+    real sum = 0;
+    int count = 0;
+    int next = 0;
+    longint first = longint'($floor((instants[0] - l.eye.delay) / l.ui)) + 2;
+    longint last = longint'($floor((instants[instants.size() - 1] - l.eye.delay) / l.ui)) - 2;
+    for (longint k = first; k <= last; k++) begin
+      real t;
+      if (!l.data_source.transition(k)) continue;
+      t = l.crossing(k, 0);
+      while (next < instants.size() && instants[next] <= t) next++;
+      if (next == instants.size()) break;
+      sum += instants[next] - t;
+      count++;
+    end
+    return sum / count;
+  endfunction
+
   // Amplitude of the recovered clock's phase at the modulation frequency, by least squares
   static function real amplitude(real edges[$], real ui, real freq, real start);
     real a[4][5];

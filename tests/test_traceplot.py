@@ -4,7 +4,7 @@ import struct
 
 import pytest
 
-from hilock.traceplot import errors_by_code, main, phases, read_trace, write_trace_plot
+from hilock.traceplot import errors_by_code, main, phases, read_trace, unsynced_codes, write_trace_plot
 
 from conftest import CASES
 
@@ -73,3 +73,18 @@ def test_garbled_trace_fails(tmp_path, change):
     with pytest.raises(ValueError):
         read_trace(path)
     assert main([str(path), "-o", str(tmp_path / "trace.png")]) == 1
+
+
+def test_a_code_that_never_synchronises_is_errored(tmp_path):
+    lines = [line for line in KNOWN.read_text().splitlines() if not line.startswith("#")]
+    rows = [lines[0] + ",synced"]
+    for line in lines[1:]:
+        fields = line.split(",")
+        never = fields[7] == "1" and fields[4] in ("2", "5")
+        rows.append(line + (",0" if never or fields[7] == "0" else ",1"))
+    path = tmp_path / "synced.csv"
+    path.write_text("\n".join(rows) + "\n")
+    trace = read_trace(path)
+    assert unsynced_codes(trace) == [2, 5]
+    assert write_trace_plot(tmp_path / "trace.png", trace) == [0, 1, 2, 5, 6, 7]
+    assert write_trace_plot(tmp_path / "known.png", read_trace(KNOWN)) == [0, 1, 6, 7]

@@ -38,9 +38,11 @@ def read_trace(path):
 
     table = np.array(rows)
     trace = {name: table[:, header.index(name)] for name in COLUMNS}
+    if "synced" in header:
+        trace["synced"] = table[:, header.index("synced")]
     if np.any(np.diff(trace["time_us"]) <= 0):
         raise ValueError(f"{path}: time does not rise")
-    for name in WHOLE:
+    for name in WHOLE + (("synced",) if "synced" in trace else ()):
         if np.any(trace[name] != np.round(trace[name])):
             raise ValueError(f"{path}: {name} holds a value that is not a whole number")
     return trace
@@ -73,8 +75,20 @@ def errors_by_code(trace):
     return counts
 
 
+def unsynced_codes(trace):
+    """Codes at which the checker never synchronised while the data pump ran, which count as errored."""
+    if "synced" not in trace:
+        return []
+    codes = []
+    for code in sorted(set(int(code) for code in trace["code"][trace["data_en"] > 0.5])):
+        rows = (trace["code"] == code) & (trace["data_en"] > 0.5)
+        if not np.any(trace["synced"][rows] > 0.5):
+            codes.append(code)
+    return codes
+
+
 def write_trace_plot(path, trace, title=None):
-    """Write a small PNG: ring frequency, control voltage, and the code with its errors."""
+    """Write a small PNG: ring frequency, control voltage, and the code with its errors; return the errored codes."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -100,7 +114,7 @@ def write_trace_plot(path, trace, title=None):
     # Mark the codes that saw errors
     axes[2].step(time, trace["code"], where="post", color="tab:blue", linewidth=0.8)
     counts = errors_by_code(trace)
-    errored = [code for code, count in counts.items() if count > 0]
+    errored = sorted(set(code for code, count in counts.items() if count > 0) | set(unsynced_codes(trace)))
     for code in errored:
         at = time[(trace["code"] == code) & (trace["data_en"] > 0.5)]
         axes[2].plot(at, np.full(len(at), code), "x", color="tab:red", markersize=3)
@@ -110,12 +124,12 @@ def write_trace_plot(path, trace, title=None):
 
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    clean = sorted(code for code, count in counts.items() if count == 0)
+    clean = sorted(code for code, count in counts.items() if code not in errored)
     axes[0].set_title(title or f"training trace, {len(clean)} error-free codes")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-    return counts
+    return errored
 
 
 def main(argv=None):
@@ -126,11 +140,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         trace = read_trace(args.trace)
-        counts = write_trace_plot(args.output, trace, args.title)
+        errored = write_trace_plot(args.output, trace, args.title)
     except (OSError, ValueError) as error:
         print(f"traceplot: {error}", file=sys.stderr)
         return 1
-    errored = sorted(code for code, count in counts.items() if count > 0)
     print(f"traceplot: {len(trace['time_us'])} rows, codes with errors {errored}, wrote {args.output}")
     return 0
 
