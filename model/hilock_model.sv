@@ -87,6 +87,7 @@ module hilock_model;
   real lock_time;
   bit started;
   bit checking;
+  bit reset_pulsed;
 
   // Own check of the word stream: PRBS7 predicted from the last seven bits
   bit [6:0] recent;
@@ -203,6 +204,7 @@ module hilock_model;
     if (case_name == "reset_in_search") begin
       wait (rst_n && ctrl.state == STATE_SCAN);
       progress($sformatf("reset pulsed during the code search at %.2f us", seconds() * 1e6));
+      reset_pulsed = 1;
       rst_n = 1'b0;
       #(RESET_TIME * 1e12);
       rst_n = 1'b1;
@@ -228,15 +230,14 @@ module hilock_model;
     endcase
   endfunction
 
-  // Bands for the top-band case: only band 3 reaches 625 MHz, and it reaches the fast corner's rates
+  // Bands for the top-band case: bands 0 to 2 top out below 625 MHz, and band 3 runs 640 MHz at vmid
   function automatic void top_band_tables();
     real centre = l.vco.frequency(3, p.vmid);
-    real top = 0;
     for (int band = 0; band < 3; band++) begin
       real highest = p.vco_freq[band][p.vco_freq[band].size() - 1];
       foreach (p.vco_freq[band][i]) p.vco_freq[band][i] *= 0.9 * 625e6 / highest;
     end
-    foreach (p.vco_freq[3][i]) p.vco_freq[3][i] *= 1.3 * 625e6 / centre;
+    foreach (p.vco_freq[3][i]) p.vco_freq[3][i] *= 640e6 / centre;
   endfunction
 
   function automatic void print_figure(string name, real value);
@@ -450,9 +451,13 @@ module hilock_model;
     if (case_name != "") begin
       repeat (4) @(posedge word_clk);
       case (case_name)
-        "lock", "reset_in_search": begin
+        "lock": begin
           pass = result == int'(RESULT_LOCKED);
           reason = "training must lock";
+        end
+        "reset_in_search": begin
+          pass = result == int'(RESULT_LOCKED) && reset_pulsed;
+          reason = reset_pulsed ? "training must lock after the reset in the code search" : "the code search never started, so no reset was pulsed";
         end
         "no_ref": begin
           pass = result == int'(RESULT_NO_REF_EDGES);
@@ -463,6 +468,8 @@ module hilock_model;
           reason = "no error-free code must be reported";
         end
         "top_band": begin
+          progress($sformatf("top-band case: bands at vmid %.1f, %.1f, %.1f and %.1f MHz", l.vco.frequency(0, p.vmid) / 1e6,
+                             l.vco.frequency(1, p.vmid) / 1e6, l.vco.frequency(2, p.vmid) / 1e6, l.vco.frequency(3, p.vmid) / 1e6));
           pass = result == int'(RESULT_LOCKED) && band == 2'd3;
           reason = $sformatf("training must lock in band 3, band %0d", band);
         end

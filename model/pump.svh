@@ -1,8 +1,8 @@
 // Charge pump with enable and output compliance
 
 class charge_pump;
-  // The output devices leave saturation within about this much of either rail
-  localparam real HEADROOM = 0.2;
+  // The pumps hold their current from 0.35 V to vdd - 0.35 V, and fall to zero at the rails
+  localparam real HEADROOM = 0.35;
   real up;
   real down;
   real vdd;
