@@ -71,6 +71,7 @@ module hilock_model;
 
   params p;
   lane l;
+  lane trained;
   string params_file;
   string trace_file;
   string eye_file;
@@ -282,11 +283,13 @@ module hilock_model;
     $fclose(fd);
   endfunction
 
-  // Jitter transfer of the recovered clock at one modulation frequency, in dB
+  // Jitter transfer of the recovered clock at one modulation frequency, in dB, from the trained state
   function automatic real transfer(real freq);
     real periods_settle = freq * 8e-6 > 2 ? freq * 8e-6 : 2;
     real periods_measure = $ceil(freq * 4e-6 > 2 ? freq * 4e-6 : 2);
     real amplitude;
+    l = trained.snapshot();
+    l.data_source.rj_ui_rms = RJ_UI_RMS;
     l.data_source.sj_uipp = JTF_UIPP;
     l.data_source.sj_freq = freq;
     l.data_source.sj_start = l.now();
@@ -300,8 +303,10 @@ module hilock_model;
     return 20.0 * $log10(amplitude / (0.5 * JTF_UIPP * UI));
   endfunction
 
-  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz
+  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz, from the trained state
   function automatic real error_rate(real uipp);
+    l = trained.snapshot();
+    l.data_source.rj_ui_rms = RJ_UI_RMS;
     l.data_source.sj_uipp = uipp;
     l.data_source.sj_freq = SJ_FREQ;
     l.data_source.sj_start = l.now();
@@ -322,7 +327,7 @@ module hilock_model;
     real rate;
 
     // Jitter transfer with random jitter on the source
-    l.data_source.rj_ui_rms = RJ_UI_RMS;
+    trained = l.snapshot();
     for (int i = 0; i < FREQS; i++) begin
       gain[i] = transfer(JTF_FREQ[i]);
       progress($sformatf("jitter transfer at %.2f MHz: %.3f dB", JTF_FREQ[i] / 1e6, gain[i]));
@@ -354,7 +359,6 @@ module hilock_model;
     print_figure("rj_ui_rms", RJ_UI_RMS);
     print_figure("ber_target", BER_TARGET);
     print_figure("sj_mhz", SJ_FREQ / 1e6);
-    l.data_source.rj_ui_rms = 0;
   endtask
 
   // Bus accesses of the register cases, with their own expectations

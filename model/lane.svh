@@ -67,6 +67,21 @@ class lane;
     foreach (vctrl_history[i]) vctrl_history[i] = 0;
   endfunction
 
+  // Copy of the whole state, so that each jitter run can start from the trained lane
+  function lane snapshot();
+    lane copy = new this;
+    copy.data_source = new data_source;
+    copy.latches = new latches;
+    copy.data_pump = new data_pump;
+    copy.ref_pump = new ref_pump;
+    copy.lpf = new lpf;
+    copy.vco = new vco;
+    copy.ref_loop = new ref_loop;
+    copy.deser = new deser;
+    copy.ber = new ber;
+    return copy;
+  endfunction
+
   function bit build(output string failure);
     bit ok = eye.build(p, data_source, line, la);
     failure = eye.failure;
