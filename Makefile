@@ -46,8 +46,8 @@ model: $(MODEL)
 
 $(MODEL): $(MODEL_DEPENDS)
 	@mkdir -p build/model
-	verilator --binary --timing --x-initial-edge -j 2 -O2 --top-module hilock_model --timescale-override 1ps/1fs \
-	  -Wno-fatal -Wno-lint -Wno-style -Imodel -Irtl -Itrain --Mdir build/model/obj -o hilock_model \
+	verilator --binary --timing --no-sched-zero-delay --x-initial-edge -j 2 -O2 --top-module hilock_model --timescale-override 1ps/1fs \
+	  -Wno-lint -Wno-style -Imodel -Irtl -Itrain --Mdir build/model/obj -o hilock_model \
 	  -CFLAGS "-O2 -I$(CURDIR)/train" $(MODEL_SOURCES) $(TRAIN_C) > build/model/build.log 2>&1 \
 	  || (tail -30 build/model/build.log; exit 1)
 	cp build/model/obj/hilock_model $@

@@ -182,6 +182,7 @@ module hilock_model;
 
       wake = now + UI;
       if (l.deser.event_time.size() > 0 && l.deser.event_time[0] < wake) wake = l.deser.event_time[0];
+      if (wake < now + 1e-15) wake = now + 1e-15;
       #((wake - now) * 1e12);
     end
   endtask

@@ -196,7 +196,7 @@ class params;
 
   local function void copy(string key, ref real points[$]);
     points = {};
-    foreach (values[key][i]) points.push_back(values[key][i]);
+    for (int i = 0; i < values[key].size(); i++) points.push_back(values[key][i]);
   endfunction
 
   local function void take();
