@@ -15,8 +15,8 @@ class detector;
   // Error runs from the data transition to the next clock edge, Reference for the clock's next half period
   function void pulses(real data_edge, real clock_edge, real next_edge,
                        output real error_start, output real error_end, output real reference_end);
+    error_start = data_edge - error_extra;
     error_end = clock_edge;
-    error_start = clock_edge - ((clock_edge - data_edge) + error_extra);
     if (error_start > error_end) error_start = error_end;
     reference_end = next_edge;
   endfunction

@@ -37,7 +37,6 @@ class lane;
   real pd_edges[$];
   longint boundary;
   longint ref_count;
-  longint ring_edges;
 
   // Recording of sampling instants and of the recovered clock
   bit record_instants;
@@ -148,7 +147,6 @@ class lane;
       bit value = latches.decide(sample, data_source, eye);
       pd_edges.push_back(t + lines.detector);
       deser.decision(sample, value, kind == 0);
-      ring_edges++;
       if (record_instants) instants.push_back(sample);
       if (record_clock && kind == 0) clock_edges.push_back(t);
       if (record_errors) ber.add(sample, this);
