@@ -38,6 +38,7 @@ CASES = [
 ]
 
 ENDED = re.compile(r"training ended (\w+) at ([0-9.]+) us, (\d+) model bits")
+TRAINED = re.compile(r"^train: band (\d+), code (\d+), window (\d+) to (\d+)", re.MULTILINE)
 
 
 def parameters(corner):
@@ -81,7 +82,18 @@ def run_case(name, expected, corner, bit_limit, folder):
         return False, f"the model's own check failed ({source} parameters)"
     if int(bits) > bit_limit:
         return False, f"ended after {bits} model bits, over the time-out of {bit_limit}"
-    return True, f"status {status} after {float(time_us):.1f} us, {bits} bits ({source} parameters)"
+
+    # Check that a lock ends at the centre of the longest error-free run
+    detail = ""
+    if expected == LOCKED:
+        trained = TRAINED.findall(text)
+        if not trained:
+            return False, "the training reported no band, code and window"
+        band, code, first, last = (int(value) for value in trained[-1])
+        if not first <= last or code != first + (last - first) // 2:
+            return False, f"code {code} is not the centre of the window {first} to {last}"
+        detail = f", band {band}, code {code} in {first} to {last}"
+    return True, f"status {status} after {float(time_us):.1f} us, {bits} bits{detail} ({source} parameters)"
 
 
 def reset_test(folder):
