@@ -23,11 +23,6 @@ static const char *result_name(int result)
     }
 }
 
-static void log_line(const char *text)
-{
-    train_log(text);
-}
-
 static int field(int value, int lsb, int width)
 {
     return (value >> lsb) & ((1 << width) - 1);
@@ -36,9 +31,8 @@ static int field(int value, int lsb, int width)
 /* Words that one attempt can take at most, from the sequencer's own time-outs */
 static long attempt_words(void)
 {
-    long words = 64;
+    long words = 128; /* start, walk back to code 16, and the last poll */
 
-    words += 2 + 32;
     words += bus_read(HILOCK_REG_PRESET_WORDS);
     words += 4L * (bus_read(HILOCK_REG_TIMEOUT_BAND) + HILOCK_BAND_STEP_WORDS + 2);
     words += 2L * (bus_read(HILOCK_REG_TIMEOUT_LOCK) + bus_read(HILOCK_REG_PRESET_WORDS) + 2);
@@ -69,7 +63,7 @@ static void report(void)
              bus_read(HILOCK_REG_BAND), bus_read(HILOCK_REG_CODE), field(window, 0, 5),
              field(window, 8, 5), field(status, HILOCK_STATUS_EDGE, 1) ? " (touches an end)" : "",
              bus_read(HILOCK_REG_CLEAN_HIGH), bus_read(HILOCK_REG_CLEAN_LOW));
-    log_line(text);
+    train_log(text);
 }
 
 int hilock_train(void)
@@ -86,7 +80,7 @@ int hilock_train(void)
 
         /* Set the dwell and the time-outs again, since a reset clears them */
         snprintf(text, sizeof text, "training attempt %d", attempt);
-        log_line(text);
+        train_log(text);
         configure();
         limit = attempt_words();
 
@@ -102,7 +96,7 @@ int hilock_train(void)
 
         snprintf(text, sizeof text, "attempt %d ended %s after %ld words", attempt,
                  result_name(result), waited);
-        log_line(text);
+        train_log(text);
         if (result == HILOCK_RESULT_LOCKED) {
             report();
             return result;
@@ -116,6 +110,6 @@ int hilock_train(void)
     }
 
     snprintf(text, sizeof text, "training failed: %s", result_name(result));
-    log_line(text);
+    train_log(text);
     return result;
 }
