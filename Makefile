@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% clean rtl train logic-test reset-test replay model
+.PHONY: all netlists channel venv test signoff lane bench-% clean rtl train logic-test reset-test replay model model-params
 
 all: netlists channel rtl train
 
@@ -124,3 +124,16 @@ reset-test: rtl
 replay:
 	@test -n "$(BYTES)" || (echo "replay: give BYTES=file" >&2; exit 1)
 	PYTHONPATH=python python3 -m hilock.replay $(BYTES)
+
+# model parameter sets of the three corners, from the block measurements
+MODEL_CORNERS ?= tt_27C_1v80 ss_95C_1v71 ff_n40C_1v89
+JOBS ?= 2
+
+model-params: all
+	@mkdir -p build/model_params
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "blocks"\ncommand = "$(PYTHON) benches/blocks.py --jobs $(JOBS)"\ncell = [%s]\n' \
+	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/model_params/hilock.toml
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim build/model_params/hilock.toml blocks --corner $$corner --out build/model_params/$$corner || exit 1; \
+	  cp build/model_params/$$corner/spec/blocks/$$corner/params.txt tests/cases/model_params_$$corner.txt || exit 1; \
+	done
