@@ -53,7 +53,7 @@ class Bench:
         lane_text = (ROOT / "spice/rx_lane.spice").read_text()
         self.ports, self.elements = netlist.lane_elements(lane_text)
         cell_names = netlist.subckt_names(self.cells.read_text())
-        needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "bias"}
+        needed = {netlist.element_nets(element.line)[1] for element in self.elements.values()} - {None, "la"}
         if needed - cell_names:
             raise ValueError(f"the cells netlist has no subcircuit for {sorted(needed - cell_names)}")
         self.includes = [f".include {self.header}", f".include {self.cells}"]
@@ -74,9 +74,32 @@ class Bench:
         ]
         return lines
 
-    def lane_part(self, names):
-        return ["* lane instances and their wire loads",
-                *(element.line for element in netlist.pick(self.elements, names))]
+    def present(self, names):
+        """The names that the lane holds, for blocks that not every state of the lane has."""
+        return [name for name in names if name in self.elements]
+
+    def lane_part(self, names, optional=()):
+        chosen = list(names) + self.present(optional)
+        lines = ["* lane instances and their wire loads",
+                 *(element.line for element in netlist.pick(self.elements, chosen))]
+        return lines + self.quiet(chosen)
+
+    def quiet(self, chosen):
+        """Hold the controls of the chosen instances that no chosen instance drives: pumps off, preset off."""
+        vdd = self.vdd
+        lines = ["* controls held: pumps and preset off"]
+        for net in ("preset", "data_en", "ref_en"):
+            if any(net in self.elements[name].nets for name in chosen):
+                lines += static(net, 0, vdd)
+        if "xcp" in chosen and "xpd" not in chosen:
+            lines += static("err", 0, vdd) + static("ref", 0, vdd)
+        if "xcpref" in chosen and "xpfd" not in chosen:
+            lines += static("refup", 0, vdd) + static("refdn", 0, vdd)
+        if "xpfd" in chosen:
+            lines += static("ref_clk", 0, vdd)
+            if "xdiv4" not in chosen:
+                lines += static("fbclk", 0, vdd)
+        return lines
 
     def run(self, decks):
         if self.reuse:
@@ -117,6 +140,7 @@ def control(lines):
 # Ring frequency against vctrl
 
 RING_LOADS = ["xbias", "xvco", "xconvq", "xlpf", "xcp"]
+RING_OPTIONAL = ["xdiv4", "xpfd", "xcpref"]
 
 
 def ring_deck(bench, points, title, first_period):
@@ -128,11 +152,9 @@ def ring_deck(bench, points, title, first_period):
     """
     vdd = bench.vdd
     lines = bench.head(title)
-    lines += bench.lane_part(RING_LOADS)
-    lines += ["* band, preset off, pumps off"]
-    lines += [f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
+    lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
+    lines += ["* band", f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
               f"vband0 band0_src 0 0", f"rband0 band0_src band0 {LOGIC_R}"]
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
     lines += ["* vctrl held through a large resistance, so C1 keeps the lane's impedance at the ring's rate",
               "vhold hold 0 0.9", f"rhold hold vctrl {HOLD_R}",
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
@@ -179,16 +201,16 @@ def ring_frequency(bench, name, periods_needed, settle_periods=SETTLE_PERIODS):
 
 # Clock paths at the lock point
 
-CLOCK_PART = ["xbias", "xvco", "xconvq", "xlpf", "xcp", "xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+CLOCK_PART = RING_LOADS + ["xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+CLOCK_OPTIONAL = RING_OPTIONAL + ["xreplica"]
 
 
 def clock_deck(bench, band, vctrl):
     """The lane's clock paths at the lock point with the decision line's code stepped up from 0."""
     vdd = bench.vdd
     lines = bench.head("clock paths at the lock point, decision code stepped")
-    lines += bench.lane_part(CLOCK_PART)
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("dc", 0, vdd)
+    lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd) + static("dc", 0, vdd)
     lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
     lines += ["* decision code steps up by one every step, from code 0"]
     for index in range(31):
@@ -202,22 +224,24 @@ def clock_deck(bench, band, vctrl):
             "let ring = v(ip) - v(in)",
             "let latch = v(xdec.clkp) - v(xdec.clkn)",
             "let pdclock = v(ckpd)",
-            "wrdata clock.dat ring latch pdclock"]
+            "let line = v(ckdp) - v(ckdn)",
+            "wrdata clock.dat ring latch pdclock line"]
     return "\n".join(lines + control(body))
 
 
 def clock_results(bench):
-    data = bench.data("clock.dat", ["ring", "latch", "pdclock"])
+    data = bench.data("clock.dat", ["ring", "latch", "pdclock", "line"])
     time, ring = data["ring"]
     latch = data["latch"][1]
     pdclock = data["pdclock"][1]
     steps = CLOCK_START + CODE_STEP * np.arange(CODES + 1)
     dly_dec = measure.delays_by_step(time, ring, latch, steps, CODE_SETTLE)
+    line = measure.delays_by_step(time, ring, data["line"][1], steps, CODE_SETTLE)
     keep = time > CLOCK_START / 2
     dly_pd = measure.edge_delay(time[keep], ring[keep], pdclock[keep], 0.0, bench.vdd / 2)
     rising = measure.crossings_rising(time[keep], ring[keep])
     frequency = (len(rising) - 1) / (rising[-1] - rising[0])
-    return dly_dec, dly_pd, frequency, len(rising) - 1
+    return dly_dec, dly_pd, frequency, len(rising) - 1, line
 
 
 # Detector and data pump
@@ -231,8 +255,7 @@ def pd_deck(bench, offset, vctrl, name):
     vdd = bench.vdd
     bits = prbs.prbs7(PD_SETTLE_BITS + prbs.PERIOD + 2, 0x7F)
     lines = bench.head(f"detector and data pump, clock {offset * 1e12:.0f} ps after the bit centres")
-    lines += bench.lane_part(PD_PART)
-    lines += static("data_en", 1, vdd)
+    lines += bench.lane_part(PD_PART, ["xreplica"], on=["data_en"])
     lines += ["* CML data, 0.8 Vppd around vdd - 0.2 V, 400 ohm a side, 100 ps edges"]
     lines.append(source.source_deck(bits, vdd - 0.2, "data_p", "data_n", amplitude=0.8, ui=UI, edge=100e-12,
                                     start=UI, name="bits"))
@@ -282,18 +305,23 @@ def rename(lines, suffix, keep=("vdd", "vss", "0")):
     return out
 
 
+PUMP_STATES = {"up": ["data_en", "err"], "down": ["data_en", "ref"], "ref_up": ["ref_en", "refup"],
+               "ref_down": ["ref_en", "refdn"]}
+
+
 def pump_deck(bench, vctrl):
-    """The data pump with the lane's bias, up alone and down alone, into vctrl held at the lock point."""
-    vdd = bench.vdd
-    lines = bench.head("data pump currents at the lock point")
-    part = [element.line for element in netlist.pick(bench.elements, ["xbias", "xcp"])]
-    for suffix, up, down in (("_up", 1, 0), ("_dn", 0, 1)):
-        lines += [f"* pump {suffix[1:]}"] + rename(part, suffix)
-        lines += [f"rbg{suffix} vbg vbg{suffix} 1", f"vvctrl{suffix} hold vctrl{suffix} 0"]
-        lines += static(f"err{suffix}", up, vdd) + static(f"ref{suffix}", down, vdd) + static(f"data_en{suffix}", 1, vdd)
+    """Each pump with its own copy of the lane's bias, one state a copy, into vctrl held at the lock point."""
+    states = {name: on for name, on in PUMP_STATES.items() if name.startswith("ref_") <= ("xcpref" in bench.elements)}
+    lines = bench.head("pump currents at the lock point")
+    body = ["op"]
+    for state, on in states.items():
+        part = [line for line in bench.lane_part(["xbias", "xcp"], ["xcpref"], on=on) if not line.startswith("*")]
+        lines += [f"* {state.replace('_', ' ')} alone"] + rename(part, f"_{state}")
+        lines += [f"rbg_{state} vbg vbg_{state} 1", f"vvctrl_{state} hold vctrl_{state} 0"]
+        # Current out of a pump into vctrl flows backward through its ammeter
+        sign = "-" if state.endswith("up") else ""
+        body += [f"let {state} = {sign}i(vvctrl_{state})", f"echo \"pump_{state} = $&{state}\""]
     lines += [f"vhold hold 0 {vctrl:.6f}"]
-    body = ["op", "let up = -i(vvctrl_up)", "let down = i(vvctrl_dn)", "print up down",
-            "echo \"pump_up = $&up\"", "echo \"pump_down = $&down\""]
     return "\n".join(lines + control(body))
 
 
@@ -301,9 +329,8 @@ def delay_deck(bench, band, vctrl):
     """Ring with a fast 20 mV step on vctrl, to time the control path."""
     vdd = bench.vdd
     lines = bench.head("ring frequency after a vctrl step")
-    lines += bench.lane_part(RING_LOADS)
+    lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
     lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
     step_at = 30e-9
     lines += ["* vctrl driven hard, so the step reaches the ring's control input at once",
               f"vstep vctrl 0 pwl(0 {vctrl - 0.01:.6f} {step_at:.6e} {vctrl - 0.01:.6f} {step_at + 10e-12:.6e} {vctrl + 0.01:.6f})",
@@ -316,11 +343,9 @@ def filter_deck(bench, band, vctrl):
     """Admittance at vctrl with the ring and the disabled pump on it, and a preset from an empty C1."""
     vdd = bench.vdd
     lines = bench.head("loop filter admittance and preset")
-    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"])
+    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"], ["xcpref"])
     lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
-    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0",
-              "vpreset preset_src 0 0", f"rpreset preset_src preset {LOGIC_R}"]
+    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0"]
     preset_lines = [element.line for element in netlist.pick(bench.elements, ["xbias", "xlpf"], passive=False)]
     lines += ["* preset copy: its own bias and filter, C1 empty"] + rename(preset_lines, "_p")
     lines += ["rbg_p vbg vbg_p 1", f"vpre_p pre_p_src 0 pwl(0 0 10n 0 10.1n {vdd})", f"rpre_p pre_p_src preset_p {LOGIC_R}",
@@ -531,7 +556,7 @@ def measure_all(bench):
     supply = measure.secant_slope(vdd, fine_freq[band][1], vdd + SUPPLY_STEP, f_supply)
 
     # Clock paths at the lock point
-    dly_dec, dly_pd, f_loaded, periods = clock_results(bench)
+    dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
     loaded_error = f_loaded / fine_freq[band][1] - 1
     log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
         f"{loaded_error * 100:+.3f} % from the ring deck at {fine[1]:.4f} V")
@@ -540,6 +565,12 @@ def measure_all(bench):
     pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
     cp_up = spicerun.printed(logs["pump"], "pump_up")
     cp_dn = spicerun.printed(logs["pump"], "pump_down")
+    if "xcpref" in bench.elements:
+        ref_up = spicerun.printed(logs["pump"], "pump_ref_up")
+        ref_dn = spicerun.printed(logs["pump"], "pump_ref_down")
+    else:
+        ref_up = ref_dn = cp_up
+        notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the lane has no reference pump")
     data = bench.data("delay.dat", ["ring"])
     loop_delay, f_before, f_after = measure.phase_delay(data["ring"][0], data["ring"][1], step_at, 8e-9, 30e-9)
     lpf_r, lpf_c1, lpf_c2 = measure.rc_from_admittance(2 * math.pi * 1e3, admittance(logs["filter"], "low"),
@@ -574,7 +605,7 @@ def measure_all(bench):
         "corner": [bench.corner], "vdd": [vdd], "vco_vctrl": vctrl,
         **{f"vco_freq_b{b}": table[b] for b in range(4)},
         "vco_kvco": [kvco], "vco_supply": [supply],
-        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [cp_up], "cp_ref_dn": [cp_up],
+        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [ref_up], "cp_ref_dn": [ref_dn],
         "pd_zero": [pd_zero], "pd_gain": [pd_gain],
         "lpf_r": [lpf_r], "lpf_c1": [lpf_c1], "lpf_c2": [lpf_c2], "vmid": [vmid], "preset_r": [preset_r],
         "loop_delay": [loop_delay], "dly_dec": dly_dec, "dly_pd": [dly_pd], "data_pd": [data_pd],
@@ -583,15 +614,17 @@ def measure_all(bench):
         "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
     }
     params.check(values)
-    notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the reference pump is not built yet")
     figures.update({
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
         "loaded_ring_error_pct": loaded_error * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "cp_ref_up_ua": ref_up * 1e6, "cp_ref_dn_ua": ref_dn * 1e6,
         "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
         "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
         "preset_r_kohm": preset_r / 1e3, "loop_delay_ns": loop_delay * 1e9,
         "dly_dec_0_ps": dly_dec[0] * 1e12, "dly_dec_16_ps": dly_dec[16] * 1e12, "dly_dec_31_ps": dly_dec[31] * 1e12,
         "dly_pd_ps": dly_pd * 1e12, "data_pd_ps": data_pd * 1e12,
+        "line_16_after_pd_clock_ps": ((line[16] - dly_pd) % (1 / f_loaded)) * 1e12,
+        "sampling_after_crossing_ui": (data_pd + UI / 2 + pd_zero + dly_dec[16] - dly_pd) / UI,
         "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3,
         "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
         "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,

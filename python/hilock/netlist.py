@@ -86,18 +86,5 @@ def pick(elements, names, passive=True):
     return chosen
 
 
-def fixed_count(elements, name="xdlypd"):
-    """Loads switched in on the detector's line: its th pins tied to the supply."""
-    element = elements[name]
-    th = element.nets[4:35]
-    if len(th) != 31:
-        raise ValueError(f"{name} does not have 31 load pins")
-    supply = element.nets[-2]
-    count = sum(1 for net in th if net == supply)
-    if any(net not in (supply, element.nets[-1]) for net in th):
-        raise ValueError(f"{name} has load pins that are not tied to a rail")
-    return count
-
-
 def subckt_names(text):
     return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
