@@ -186,9 +186,13 @@ def test_window_mean():
 def test_time_constant():
     time = np.linspace(0, 60e-6, 3001)
     value = 0.9 * (1 - np.exp(-time / 7.7e-6))
-    assert measure.time_constant(time, value, 0.9, 1e-6, 8e-6) == pytest.approx(7.7e-6, rel=1e-3)
+    assert measure.time_constant(time, value, 0.9, 0.0) == pytest.approx(7.7e-6, rel=1e-3)
+    delayed = np.where(time < 1e-6, 0.0, 0.9 * (1 - np.exp(-(time - 1e-6) / 0.08e-6)))
+    assert measure.time_constant(time, delayed, 0.9, 1e-6) == pytest.approx(0.08e-6, rel=0.02)
     with pytest.raises(ValueError):
-        measure.time_constant(time, 0.9 - value, 0.9, 1e-6, 8e-6)
+        measure.time_constant(time, 0.9 - value, 0.9, 0.0)
+    with pytest.raises(ValueError):
+        measure.time_constant(time, value, 0.9, 0.0, first=0.1, last=0.5)
 
 
 def test_rc_from_admittance():

@@ -26,6 +26,8 @@ PD_SETTLE_BITS = 9
 CODE_STEP = 2.4e-9
 CODE_SETTLE = 0.8e-9
 CLOCK_START = 8e-9
+LA_BITS = 48
+LA_SETTLE_BITS = 8
 CHAN_DT = 25e-12
 CHAN_SAMPLES = 721
 CHAN_LAUNCH = 1e-9
@@ -140,11 +142,12 @@ def control(lines):
 # Ring frequency against vctrl
 
 RING_LOADS = ["xbias", "xvco", "xconvq", "xlpf", "xcp"]
-RING_OPTIONAL = ["xdiv4", "xpfd", "xcpref"]
+RING_OPTIONAL = ["xcpref"]
 
 
 def ring_deck(bench, points, title, first_period):
-    """Ring with its control path and Q load as in the lane; the I loads come in the clock deck.
+    """Ring with its control path and Q converter as in the lane. The delay lines on I and the divider
+    behind the Q converter come in the clock deck, which times the ring with every load.
 
     points: (band, vctrl, supply, name, periods, period guess or None), in an order in which the frequency
     rises within a band. Without a guess, each run lasts long enough for the settling and the periods at
@@ -202,7 +205,7 @@ def ring_frequency(bench, name, periods_needed, settle_periods=SETTLE_PERIODS):
 # Clock paths at the lock point
 
 CLOCK_PART = RING_LOADS + ["xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
-CLOCK_OPTIONAL = RING_OPTIONAL + ["xreplica"]
+CLOCK_OPTIONAL = RING_OPTIONAL + ["xreplica", "xdiv4", "xpfd"]
 
 
 def clock_deck(bench, band, vctrl):
@@ -355,7 +358,7 @@ def filter_deck(bench, band, vctrl):
             "echo \"low_re = $&yr\"", "echo \"low_im = $&yi\"",
             "ac lin 1 100meg 100meg", "let yr = real(i(vacm))", "let yi = imag(i(vacm))",
             "echo \"high_re = $&yr\"", "echo \"high_im = $&yi\"",
-            "tran 20n 60u 0 20n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
+            "tran 2n 40u 0 200n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
     return "\n".join(lines + control(body))
 
 
@@ -369,21 +372,22 @@ LA_PART = ["xbias", "xterm", "xla", "xdec", "xconvd", "xpd"]
 
 
 def la_deck(bench):
-    """Termination and amplifier with the decision pair and the detector's converter on its output."""
+    """Termination and amplifier with the decision pair and the detector's converter on its output, fed
+    through the channel, so that the converter sees the lane's edges."""
     vdd = bench.vdd
-    bits = prbs.prbs7(24, 0x5A)
-    lines = bench.head("amplifier gain, bandwidth, limit and converter delay")
+    bits = prbs.prbs7(LA_BITS, 0x5A)
+    lines = bench.head("amplifier gain, bandwidth, limit and converter delay", channel=True)
     lines += bench.lane_part(LA_PART)
     lines += ["* decision and detector clocks held static"] + cml_pair("ckd", "ckdp", "ckdn", 1, vdd)
     lines += ["vckpd ckpd_src 0 0", f"rckpd ckpd_src ckpd {LOGIC_R}", f"vckpdb ckpdb_src 0 {vdd}",
               f"rckpdb ckpdb_src ckpdb {LOGIC_R}"]
-    lines += ["* far end, 50 ohm a leg, coupled AC, with the pads' own capacitance"]
+    lines += ["* far end, 50 ohm a leg, coupled AC, through the channel"]
     far = source.source_deck(bits, 0.0, "far_p", "far_n", amplitude=0.8, ui=UI, start=2e-9, name="src", idle=True)
     far = far.replace("Vsrcp far_p 0 PWL(", "Vsrcp far_p 0 dc 0 ac 0.5 PWL(")
     lines.append(far.replace("Vsrcn far_n 0 PWL(", "Vsrcn far_n 0 dc 0 ac -0.5 PWL("))
-    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p padp 10n", "ccpln tx_n padn 10n",
-              "cpadp padp 0 200f", "cpadn padn 0 200f"]
-    stop = 2e-9 + 24 * UI
+    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p chp 10n", "ccpln tx_n chn 10n",
+              "xchannel chp chn padp padn channel"]
+    stop = 2e-9 + LA_BITS * UI
     body = ["ac dec 20 1meg 20g", "let gain = (v(dp) - v(dn)) / (v(padp) - v(padn))", "let gr = real(gain)",
             "let gi = imag(gain)", "wrdata la_ac.dat gr gi",
             f"tran 5p {stop:.6e} 0 10p", "let out = v(dp) - v(dn)", "let dconv = v(dc)", "wrdata la_tran.dat out dconv"]
@@ -578,7 +582,7 @@ def measure_all(bench):
     vmid = spicerun.printed(logs["filter"], "vmid")
     data = bench.data("preset.dat", ["c1", "mid"])
     final = float(data["mid"][1][0])
-    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 1e-6, 8e-6)
+    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 10.1e-9)
     preset_r = tau / lpf_c1
 
     # Amplifier and converter
@@ -589,7 +593,7 @@ def measure_all(bench):
     la_bw = measure.corner_frequency(frequency, gain)
     data = bench.data("la_tran.dat", ["out", "dconv"])
     time, out = data["out"]
-    settled = time > 2e-9 + 8 * UI
+    settled = time > 2e-9 + LA_SETTLE_BITS * UI
     la_limit = measure.peak(out[settled])
     data_pd = measure.edge_delay(time[settled], out[settled], data["dconv"][1][settled], 0.0, vdd / 2)
 

@@ -138,16 +138,26 @@ def linear_zero(x, y):
     return Line(zero=float(zero), slope=float(slope))
 
 
-def time_constant(time, value, final, start, stop):
-    """Time constant of an exponential approach to `final`, from the error at start and stop."""
+def time_constant(time, value, final, start, first=0.5, last=0.1):
+    """Time constant of an exponential approach to `final` after start, from the times at which the
+    error falls to `first` and to `last` of its value at start."""
     time, value = waveform(time, value, "settling")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"times {start:.4g} .. {stop:.4g} lie outside the record")
-    first = final - np.interp(start, time, value)
-    last = final - np.interp(stop, time, value)
-    if first == 0 or last == 0 or np.sign(first) != np.sign(last) or abs(last) >= abs(first):
-        raise ValueError("the record does not approach its final value")
-    return float((stop - start) / np.log(first / last))
+    if not time[0] <= start < time[-1] or not 0 < last < first < 1:
+        raise ValueError("settling: the start lies outside the record, or the fractions are not ordered")
+    keep = time >= start
+    error = final - value[keep]
+    initial = final - np.interp(start, time, value)
+    if initial == 0:
+        raise ValueError("settling: the record starts at its final value")
+    ratio = error / initial
+    instants = []
+    for fraction in (first, last):
+        below = np.nonzero(ratio <= fraction)[0]
+        if len(below) == 0 or below[0] == 0:
+            raise ValueError(f"settling: the error never falls to {fraction} of its start")
+        k = below[0]
+        instants.append(np.interp(fraction, [ratio[k], ratio[k - 1]], [time[keep][k], time[keep][k - 1]]))
+    return float((instants[1] - instants[0]) / np.log(first / last))
 
 
 def rc_from_admittance(omega_low, y_low, omega_high, y_high):
