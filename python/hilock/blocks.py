@@ -26,6 +26,8 @@ PD_SETTLE_BITS = 9
 CODE_STEP = 2.4e-9
 CODE_SETTLE = 0.8e-9
 CLOCK_START = 8e-9
+LA_BITS = 48
+LA_SETTLE_BITS = 8
 CHAN_DT = 25e-12
 CHAN_SAMPLES = 721
 CHAN_LAUNCH = 1e-9
@@ -53,7 +55,7 @@ class Bench:
         lane_text = (ROOT / "spice/rx_lane.spice").read_text()
         self.ports, self.elements = netlist.lane_elements(lane_text)
         cell_names = netlist.subckt_names(self.cells.read_text())
-        needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "bias"}
+        needed = {netlist.element_nets(element.line)[1] for element in self.elements.values()} - {None, "la"}
         if needed - cell_names:
             raise ValueError(f"the cells netlist has no subcircuit for {sorted(needed - cell_names)}")
         self.includes = [f".include {self.header}", f".include {self.cells}"]
@@ -74,9 +76,32 @@ class Bench:
         ]
         return lines
 
-    def lane_part(self, names):
-        return ["* lane instances and their wire loads",
-                *(element.line for element in netlist.pick(self.elements, names))]
+    def present(self, names):
+        """The names that the lane holds, for blocks that not every state of the lane has."""
+        return [name for name in names if name in self.elements]
+
+    def lane_part(self, names, optional=()):
+        chosen = list(names) + self.present(optional)
+        lines = ["* lane instances and their wire loads",
+                 *(element.line for element in netlist.pick(self.elements, chosen))]
+        return lines + self.quiet(chosen)
+
+    def quiet(self, chosen):
+        """Hold the controls of the chosen instances that no chosen instance drives: pumps off, preset off."""
+        vdd = self.vdd
+        lines = ["* controls held: pumps and preset off"]
+        for net in ("preset", "data_en", "ref_en"):
+            if any(net in self.elements[name].nets for name in chosen):
+                lines += static(net, 0, vdd)
+        if "xcp" in chosen and "xpd" not in chosen:
+            lines += static("err", 0, vdd) + static("ref", 0, vdd)
+        if "xcpref" in chosen and "xpfd" not in chosen:
+            lines += static("refup", 0, vdd) + static("refdn", 0, vdd)
+        if "xpfd" in chosen:
+            lines += static("ref_clk", 0, vdd)
+            if "xdiv4" not in chosen:
+                lines += static("fbclk", 0, vdd)
+        return lines
 
     def run(self, decks):
         if self.reuse:
@@ -117,10 +142,12 @@ def control(lines):
 # Ring frequency against vctrl
 
 RING_LOADS = ["xbias", "xvco", "xconvq", "xlpf", "xcp"]
+RING_OPTIONAL = ["xcpref"]
 
 
 def ring_deck(bench, points, title, first_period):
-    """Ring with its control path and Q load as in the lane; the I loads come in the clock deck.
+    """Ring with its control path and Q converter as in the lane. The delay lines on I and the divider
+    behind the Q converter come in the clock deck, which times the ring with every load.
 
     points: (band, vctrl, supply, name, periods, period guess or None), in an order in which the frequency
     rises within a band. Without a guess, each run lasts long enough for the settling and the periods at
@@ -128,11 +155,9 @@ def ring_deck(bench, points, title, first_period):
     """
     vdd = bench.vdd
     lines = bench.head(title)
-    lines += bench.lane_part(RING_LOADS)
-    lines += ["* band, preset off, pumps off"]
-    lines += [f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
+    lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
+    lines += ["* band", f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
               f"vband0 band0_src 0 0", f"rband0 band0_src band0 {LOGIC_R}"]
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
     lines += ["* vctrl held through a large resistance, so C1 keeps the lane's impedance at the ring's rate",
               "vhold hold 0 0.9", f"rhold hold vctrl {HOLD_R}",
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
@@ -179,16 +204,16 @@ def ring_frequency(bench, name, periods_needed, settle_periods=SETTLE_PERIODS):
 
 # Clock paths at the lock point
 
-CLOCK_PART = ["xbias", "xvco", "xconvq", "xlpf", "xcp", "xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+CLOCK_PART = RING_LOADS + ["xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+CLOCK_OPTIONAL = RING_OPTIONAL + ["xreplica", "xdiv4", "xpfd"]
 
 
 def clock_deck(bench, band, vctrl):
     """The lane's clock paths at the lock point with the decision line's code stepped up from 0."""
     vdd = bench.vdd
     lines = bench.head("clock paths at the lock point, decision code stepped")
-    lines += bench.lane_part(CLOCK_PART)
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("dc", 0, vdd)
+    lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd) + static("dc", 0, vdd)
     lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
     lines += ["* decision code steps up by one every step, from code 0"]
     for index in range(31):
@@ -202,22 +227,24 @@ def clock_deck(bench, band, vctrl):
             "let ring = v(ip) - v(in)",
             "let latch = v(xdec.clkp) - v(xdec.clkn)",
             "let pdclock = v(ckpd)",
-            "wrdata clock.dat ring latch pdclock"]
+            "let line = v(ckdp) - v(ckdn)",
+            "wrdata clock.dat ring latch pdclock line"]
     return "\n".join(lines + control(body))
 
 
 def clock_results(bench):
-    data = bench.data("clock.dat", ["ring", "latch", "pdclock"])
+    data = bench.data("clock.dat", ["ring", "latch", "pdclock", "line"])
     time, ring = data["ring"]
     latch = data["latch"][1]
     pdclock = data["pdclock"][1]
     steps = CLOCK_START + CODE_STEP * np.arange(CODES + 1)
     dly_dec = measure.delays_by_step(time, ring, latch, steps, CODE_SETTLE)
+    line = measure.delays_by_step(time, ring, data["line"][1], steps, CODE_SETTLE)
     keep = time > CLOCK_START / 2
     dly_pd = measure.edge_delay(time[keep], ring[keep], pdclock[keep], 0.0, bench.vdd / 2)
     rising = measure.crossings_rising(time[keep], ring[keep])
     frequency = (len(rising) - 1) / (rising[-1] - rising[0])
-    return dly_dec, dly_pd, frequency, len(rising) - 1
+    return dly_dec, dly_pd, frequency, len(rising) - 1, line
 
 
 # Detector and data pump
@@ -231,8 +258,7 @@ def pd_deck(bench, offset, vctrl, name):
     vdd = bench.vdd
     bits = prbs.prbs7(PD_SETTLE_BITS + prbs.PERIOD + 2, 0x7F)
     lines = bench.head(f"detector and data pump, clock {offset * 1e12:.0f} ps after the bit centres")
-    lines += bench.lane_part(PD_PART)
-    lines += static("data_en", 1, vdd)
+    lines += bench.lane_part(PD_PART, ["xreplica"], on=["data_en"])
     lines += ["* CML data, 0.8 Vppd around vdd - 0.2 V, 400 ohm a side, 100 ps edges"]
     lines.append(source.source_deck(bits, vdd - 0.2, "data_p", "data_n", amplitude=0.8, ui=UI, edge=100e-12,
                                     start=UI, name="bits"))
@@ -282,18 +308,23 @@ def rename(lines, suffix, keep=("vdd", "vss", "0")):
     return out
 
 
+PUMP_STATES = {"up": ["data_en", "err"], "down": ["data_en", "ref"], "ref_up": ["ref_en", "refup"],
+               "ref_down": ["ref_en", "refdn"]}
+
+
 def pump_deck(bench, vctrl):
-    """The data pump with the lane's bias, up alone and down alone, into vctrl held at the lock point."""
-    vdd = bench.vdd
-    lines = bench.head("data pump currents at the lock point")
-    part = [element.line for element in netlist.pick(bench.elements, ["xbias", "xcp"])]
-    for suffix, up, down in (("_up", 1, 0), ("_dn", 0, 1)):
-        lines += [f"* pump {suffix[1:]}"] + rename(part, suffix)
-        lines += [f"rbg{suffix} vbg vbg{suffix} 1", f"vvctrl{suffix} hold vctrl{suffix} 0"]
-        lines += static(f"err{suffix}", up, vdd) + static(f"ref{suffix}", down, vdd) + static(f"data_en{suffix}", 1, vdd)
+    """Each pump with its own copy of the lane's bias, one state a copy, into vctrl held at the lock point."""
+    states = {name: on for name, on in PUMP_STATES.items() if name.startswith("ref_") <= ("xcpref" in bench.elements)}
+    lines = bench.head("pump currents at the lock point")
+    body = ["op"]
+    for state, on in states.items():
+        part = [line for line in bench.lane_part(["xbias", "xcp"], ["xcpref"], on=on) if not line.startswith("*")]
+        lines += [f"* {state.replace('_', ' ')} alone"] + rename(part, f"_{state}")
+        lines += [f"rbg_{state} vbg vbg_{state} 1", f"vvctrl_{state} hold vctrl_{state} 0"]
+        # Current out of a pump into vctrl flows backward through its ammeter
+        sign = "-" if state.endswith("up") else ""
+        body += [f"let {state} = {sign}i(vvctrl_{state})", f"echo \"pump_{state} = $&{state}\""]
     lines += [f"vhold hold 0 {vctrl:.6f}"]
-    body = ["op", "let up = -i(vvctrl_up)", "let down = i(vvctrl_dn)", "print up down",
-            "echo \"pump_up = $&up\"", "echo \"pump_down = $&down\""]
     return "\n".join(lines + control(body))
 
 
@@ -301,9 +332,8 @@ def delay_deck(bench, band, vctrl):
     """Ring with a fast 20 mV step on vctrl, to time the control path."""
     vdd = bench.vdd
     lines = bench.head("ring frequency after a vctrl step")
-    lines += bench.lane_part(RING_LOADS)
+    lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
     lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
     step_at = 30e-9
     lines += ["* vctrl driven hard, so the step reaches the ring's control input at once",
               f"vstep vctrl 0 pwl(0 {vctrl - 0.01:.6f} {step_at:.6e} {vctrl - 0.01:.6f} {step_at + 10e-12:.6e} {vctrl + 0.01:.6f})",
@@ -316,11 +346,9 @@ def filter_deck(bench, band, vctrl):
     """Admittance at vctrl with the ring and the disabled pump on it, and a preset from an empty C1."""
     vdd = bench.vdd
     lines = bench.head("loop filter admittance and preset")
-    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"])
+    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"], ["xcpref"])
     lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
-    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0",
-              "vpreset preset_src 0 0", f"rpreset preset_src preset {LOGIC_R}"]
+    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0"]
     preset_lines = [element.line for element in netlist.pick(bench.elements, ["xbias", "xlpf"], passive=False)]
     lines += ["* preset copy: its own bias and filter, C1 empty"] + rename(preset_lines, "_p")
     lines += ["rbg_p vbg vbg_p 1", f"vpre_p pre_p_src 0 pwl(0 0 10n 0 10.1n {vdd})", f"rpre_p pre_p_src preset_p {LOGIC_R}",
@@ -330,7 +358,7 @@ def filter_deck(bench, band, vctrl):
             "echo \"low_re = $&yr\"", "echo \"low_im = $&yi\"",
             "ac lin 1 100meg 100meg", "let yr = real(i(vacm))", "let yi = imag(i(vacm))",
             "echo \"high_re = $&yr\"", "echo \"high_im = $&yi\"",
-            "tran 20n 60u 0 20n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
+            "tran 2n 40u 0 200n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
     return "\n".join(lines + control(body))
 
 
@@ -344,21 +372,22 @@ LA_PART = ["xbias", "xterm", "xla", "xdec", "xconvd", "xpd"]
 
 
 def la_deck(bench):
-    """Termination and amplifier with the decision pair and the detector's converter on its output."""
+    """Termination and amplifier with the decision pair and the detector's converter on its output, fed
+    through the channel, so that the converter sees the lane's edges."""
     vdd = bench.vdd
-    bits = prbs.prbs7(24, 0x5A)
-    lines = bench.head("amplifier gain, bandwidth, limit and converter delay")
+    bits = prbs.prbs7(LA_BITS, 0x5A)
+    lines = bench.head("amplifier gain, bandwidth, limit and converter delay", channel=True)
     lines += bench.lane_part(LA_PART)
     lines += ["* decision and detector clocks held static"] + cml_pair("ckd", "ckdp", "ckdn", 1, vdd)
     lines += ["vckpd ckpd_src 0 0", f"rckpd ckpd_src ckpd {LOGIC_R}", f"vckpdb ckpdb_src 0 {vdd}",
               f"rckpdb ckpdb_src ckpdb {LOGIC_R}"]
-    lines += ["* far end, 50 ohm a leg, coupled AC, with the pads' own capacitance"]
+    lines += ["* far end, 50 ohm a leg, coupled AC, through the channel"]
     far = source.source_deck(bits, 0.0, "far_p", "far_n", amplitude=0.8, ui=UI, start=2e-9, name="src", idle=True)
     far = far.replace("Vsrcp far_p 0 PWL(", "Vsrcp far_p 0 dc 0 ac 0.5 PWL(")
     lines.append(far.replace("Vsrcn far_n 0 PWL(", "Vsrcn far_n 0 dc 0 ac -0.5 PWL("))
-    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p padp 10n", "ccpln tx_n padn 10n",
-              "cpadp padp 0 200f", "cpadn padn 0 200f"]
-    stop = 2e-9 + 24 * UI
+    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p chp 10n", "ccpln tx_n chn 10n",
+              "xchannel chp chn padp padn channel"]
+    stop = 2e-9 + LA_BITS * UI
     body = ["ac dec 20 1meg 20g", "let gain = (v(dp) - v(dn)) / (v(padp) - v(padn))", "let gr = real(gain)",
             "let gi = imag(gain)", "wrdata la_ac.dat gr gi",
             f"tran 5p {stop:.6e} 0 10p", "let out = v(dp) - v(dn)", "let dconv = v(dc)", "wrdata la_tran.dat out dconv"]
@@ -531,7 +560,7 @@ def measure_all(bench):
     supply = measure.secant_slope(vdd, fine_freq[band][1], vdd + SUPPLY_STEP, f_supply)
 
     # Clock paths at the lock point
-    dly_dec, dly_pd, f_loaded, periods = clock_results(bench)
+    dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
     loaded_error = f_loaded / fine_freq[band][1] - 1
     log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
         f"{loaded_error * 100:+.3f} % from the ring deck at {fine[1]:.4f} V")
@@ -540,6 +569,12 @@ def measure_all(bench):
     pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
     cp_up = spicerun.printed(logs["pump"], "pump_up")
     cp_dn = spicerun.printed(logs["pump"], "pump_down")
+    if "xcpref" in bench.elements:
+        ref_up = spicerun.printed(logs["pump"], "pump_ref_up")
+        ref_dn = spicerun.printed(logs["pump"], "pump_ref_down")
+    else:
+        ref_up = ref_dn = cp_up
+        notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the lane has no reference pump")
     data = bench.data("delay.dat", ["ring"])
     loop_delay, f_before, f_after = measure.phase_delay(data["ring"][0], data["ring"][1], step_at, 8e-9, 30e-9)
     lpf_r, lpf_c1, lpf_c2 = measure.rc_from_admittance(2 * math.pi * 1e3, admittance(logs["filter"], "low"),
@@ -547,7 +582,7 @@ def measure_all(bench):
     vmid = spicerun.printed(logs["filter"], "vmid")
     data = bench.data("preset.dat", ["c1", "mid"])
     final = float(data["mid"][1][0])
-    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 1e-6, 8e-6)
+    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 10.1e-9)
     preset_r = tau / lpf_c1
 
     # Amplifier and converter
@@ -558,7 +593,7 @@ def measure_all(bench):
     la_bw = measure.corner_frequency(frequency, gain)
     data = bench.data("la_tran.dat", ["out", "dconv"])
     time, out = data["out"]
-    settled = time > 2e-9 + 8 * UI
+    settled = time > 2e-9 + LA_SETTLE_BITS * UI
     la_limit = measure.peak(out[settled])
     data_pd = measure.edge_delay(time[settled], out[settled], data["dconv"][1][settled], 0.0, vdd / 2)
 
@@ -574,7 +609,7 @@ def measure_all(bench):
         "corner": [bench.corner], "vdd": [vdd], "vco_vctrl": vctrl,
         **{f"vco_freq_b{b}": table[b] for b in range(4)},
         "vco_kvco": [kvco], "vco_supply": [supply],
-        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [cp_up], "cp_ref_dn": [cp_up],
+        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [ref_up], "cp_ref_dn": [ref_dn],
         "pd_zero": [pd_zero], "pd_gain": [pd_gain],
         "lpf_r": [lpf_r], "lpf_c1": [lpf_c1], "lpf_c2": [lpf_c2], "vmid": [vmid], "preset_r": [preset_r],
         "loop_delay": [loop_delay], "dly_dec": dly_dec, "dly_pd": [dly_pd], "data_pd": [data_pd],
@@ -583,15 +618,17 @@ def measure_all(bench):
         "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
     }
     params.check(values)
-    notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the reference pump is not built yet")
     figures.update({
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
         "loaded_ring_error_pct": loaded_error * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "cp_ref_up_ua": ref_up * 1e6, "cp_ref_dn_ua": ref_dn * 1e6,
         "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
         "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
         "preset_r_kohm": preset_r / 1e3, "loop_delay_ns": loop_delay * 1e9,
         "dly_dec_0_ps": dly_dec[0] * 1e12, "dly_dec_16_ps": dly_dec[16] * 1e12, "dly_dec_31_ps": dly_dec[31] * 1e12,
         "dly_pd_ps": dly_pd * 1e12, "data_pd_ps": data_pd * 1e12,
+        "line_16_after_pd_clock_ps": ((line[16] - dly_pd) % (1 / f_loaded)) * 1e12,
+        "sampling_after_crossing_ui": (data_pd + UI / 2 + pd_zero + dly_dec[16] - dly_pd) / UI,
         "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3,
         "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
         "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,
