@@ -12,6 +12,7 @@ module hilock_model;
   localparam real TRACE_STEP = 50e-9;
   localparam longint TRAIN_BITS = 1_250_000;
   localparam longint MARGIN_BITS = 1270;
+  localparam int WORDS_AFTER = 256;
   localparam longint SETTLE_BITS = 6250;
   localparam real JTF_UIPP = 0.1;
   localparam real RJ_UI_RMS = 0.01;
@@ -98,12 +99,11 @@ module hilock_model;
 
   always @(posedge word_clk) begin
     for (int i = 0; i < 16; i++) begin
-      bit b = word[i];
       if (seen >= 7) begin
         word_bits++;
-        if (b != (recent[6] ^ recent[5])) word_errors++;
+        if (word[i] != (recent[6] ^ recent[5])) word_errors++;
       end
-      recent = {recent[5:0], b};
+      recent = {recent[5:0], word[i]};
       if (seen < 7) seen++;
     end
   end
@@ -262,6 +262,7 @@ module hilock_model;
     l.record_instants = 0;
     measure::margin(l.instants, l, early, late);
     vctrl = sum / MARGIN_BITS;
+    progress($sformatf("margin window: %0d decisions, %0d errors", l.decisions, l.decision_errors));
     if (eye_file != "") write_eye();
     begin
       real expected = p.data_pd + UI / 2 + p.pd_zero + p.dly_dec[l.code] - p.dly_pd;
@@ -493,13 +494,18 @@ module hilock_model;
       if (trace_fd != 0) $fclose(trace_fd);
       $fatal(1, "model: the training did not lock");
     end
-    repeat (64) @(posedge word_clk);
+    // Check the words for a while after the training
+    @(posedge word_clk);
+    seen = 0;
+    word_errors = 0;
+    word_bits = 0;
+    repeat (WORDS_AFTER) @(posedge word_clk);
     frozen = 1;
     if (trace_fd != 0) $fclose(trace_fd);
     print_figure("band", l.band);
     print_figure("code", l.code);
     print_figure("lock_us", lock_time * 1e6);
-    progress($sformatf("word check after training: %0d errors in %0d bits", word_errors, word_bits));
+    progress($sformatf("words after training: %0d errors in %0d bits", word_errors, word_bits));
     sampling_margin(early, late, vctrl);
     print_figure("vctrl_v", vctrl);
     progress($sformatf("Kvco %.1f MHz/V in band %0d at the settled vctrl, %.1f MHz/V given", l.vco.kvco(l.band, vctrl) / 1e6,

@@ -41,6 +41,8 @@ class lane;
   // Recording of sampling instants and of the recovered clock
   bit record_instants;
   real instants[$];
+  longint decisions;
+  longint decision_errors;
   bit record_clock;
   real clock_edges[$];
   bit record_errors;
@@ -147,10 +149,20 @@ class lane;
       bit value = latches.decide(sample, data_source, eye);
       pd_edges.push_back(t + lines.detector);
       deser.decision(sample, value, kind == 0);
-      if (record_instants) instants.push_back(sample);
+      if (record_instants) begin
+        instants.push_back(sample);
+        count_decision(sample, value);
+      end
       if (record_clock && kind == 0) clock_edges.push_back(t);
       if (record_errors) ber.add(sample, this);
     end
+  endfunction
+
+  // Compare a decision with the bit whose centre lies nearest the instant
+  local function void count_decision(real sample, bit value);
+    longint k = longint'($floor((sample - eye.delay) / ui));
+    decisions++;
+    if (value != data_source.value(k)) decision_errors++;
   endfunction
 
   // Zero-level crossing of boundary k at FF1's input, or at the latch's threshold

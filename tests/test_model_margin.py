@@ -24,6 +24,8 @@ def test_model_margin_is_the_eye_measurement(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     figures = dict(re.findall(r"^(model_margin_\w+) = (\S+)$", result.stdout, re.M))
     early, late = float(figures["model_margin_early_ui"]), float(figures["model_margin_late_ui"])
+    decisions, errors = map(int, re.search(r"margin window: (\d+) decisions, (\d+) errors", result.stdout).groups())
+    assert (decisions, errors) == (1270, 0)
 
     # Rebuild both waveforms through the model's own crossings and measure them
     rows = [line.split(",") for line in eye_file.read_text().splitlines()[1:]]
