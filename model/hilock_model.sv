@@ -144,6 +144,9 @@ module hilock_model;
       $fatal(1, "model: the code jumped from %0d to %0d", l.code, code);
     if (checking && rst_n && int'(band) != l.band && !preset && !l.preset)
       $fatal(1, "model: the band changed from %0d to %0d without preset", l.band, band);
+    if (checking && l.preset && !preset)
+      progress($sformatf("preset released at %.2f us with vctrl %.3f V against vmid %.3f V, band %0d", seconds() * 1e6,
+                         l.lpf.vctrl, p.vmid, band));
     l.code = code;
     l.band = int'(band);
     l.preset = preset;
