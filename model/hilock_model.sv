@@ -87,6 +87,8 @@ module hilock_model;
   real next_trace;
   real release_time;
   real lock_time;
+  real locked_at = -1;
+  bit was_locked;
   bit started;
   bit checking;
   bit reset_pulsed;
@@ -106,6 +108,12 @@ module hilock_model;
       recent = {recent[5:0], word[i]};
       if (seen < 7) seen++;
     end
+  end
+
+  // Time at which the sequencer last entered its locked state
+  always @(posedge word_clk) begin
+    if (ctrl.state == STATE_LOCKED && !was_locked) locked_at = seconds();
+    was_locked = ctrl.state == STATE_LOCKED;
   end
 
   // Reference clock, 156.25 MHz from 1 ns
@@ -451,7 +459,7 @@ module hilock_model;
     rst_n = 1'b1;
     release_time = seconds();
     bus.run(result);
-    lock_time = seconds() - release_time;
+    lock_time = (locked_at > release_time ? locked_at : seconds()) - release_time;
     progress($sformatf("training ended %s at %.2f us, %0d model bits", result_name(result), seconds() * 1e6, steps));
     $display("status = %0d", result);
     $display("model: status_name = %s", result_name(result));
