@@ -146,7 +146,7 @@ module hilock_model;
   // Take the logic's controls into the lane, and check them
   function automatic void take_controls();
     int code = code_of(th);
-    // Check the logic only out of reset, since the outputs are unknown until the first reset edge
+    // Check the logic from its first reset on, and never while reset is held
     if (checking && rst_n && ((th + 31'd1) & th) != 0) $fatal(1, "model: th %b is not a thermometer code", th);
     if (checking && rst_n && code != l.code && (code > l.code + 1 || code < l.code - 1))
       $fatal(1, "model: the code jumped from %0d to %0d", l.code, code);
