@@ -519,6 +519,9 @@ module hilock_model;
     progress($sformatf("words after training: %0d errors in %0d bits", word_errors, word_bits));
     sampling_margin(early, late, vctrl);
     print_figure("vctrl_v", vctrl);
+    if (vctrl < charge_pump::HEADROOM || vctrl > p.vdd - charge_pump::HEADROOM)
+      progress($sformatf("the settled vctrl lies within %.2f V of a rail, where the pumps' current is taken to fall linearly to zero",
+                         charge_pump::HEADROOM));
     progress($sformatf("Kvco %.1f MHz/V in band %0d at the settled vctrl, %.1f MHz/V given", l.vco.kvco(l.band, vctrl) / 1e6,
                        l.band, p.vco_kvco / 1e6));
     print_figure("model_margin_early_ui", early / UI);
