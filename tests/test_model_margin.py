@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from hilock.eye import sampling_margin
+from hilock.prbs import prbs7
 
 from conftest import CASES, ROOT
 from waves import wave_through
@@ -34,6 +35,13 @@ def test_model_margin_is_the_eye_measurement(tmp_path):
     print(f"{len(instants)} instants, {len(data)} data crossings")
     assert len(instants) > 1000
     measured = sampling_margin(*wave_through(data), *wave_through(instants), UI)
+
+    # Check that the data is the lane's PRBS7: its run lengths repeat those of the pattern
+    runs = [int(r) for r in np.round(np.diff(data) / UI)]
+    bits = prbs7(254, 0x5A)
+    edges = [k for k in range(1, 254) if bits[k] != bits[k - 1]]
+    pattern = [b - a for a, b in zip(edges, edges[1:])][:64]
+    assert any(runs[start:start + 64] == pattern for start in range(64))
     assert measured.instants == len(instants)
     assert measured.early / UI == pytest.approx(early, abs=1e-5)
     assert measured.late / UI == pytest.approx(late, abs=1e-5)
