@@ -80,27 +80,24 @@ class Bench:
         """The names that the lane holds, for blocks that not every state of the lane has."""
         return [name for name in names if name in self.elements]
 
-    def lane_part(self, names, optional=()):
+    def lane_part(self, names, optional=(), on=()):
         chosen = list(names) + self.present(optional)
         lines = ["* lane instances and their wire loads",
                  *(element.line for element in netlist.pick(self.elements, chosen))]
-        return lines + self.quiet(chosen)
+        return lines + self.controls(chosen, on)
 
-    def quiet(self, chosen):
-        """Hold the controls of the chosen instances that no chosen instance drives: pumps off, preset off."""
-        vdd = self.vdd
-        lines = ["* controls held: pumps and preset off"]
-        for net in ("preset", "data_en", "ref_en"):
-            if any(net in self.elements[name].nets for name in chosen):
-                lines += static(net, 0, vdd)
+    def controls(self, chosen, on):
+        """Hold the controls of the chosen instances that no chosen instance drives: low, or high if in `on`."""
+        held = [net for net in ("preset", "data_en", "ref_en") if any(net in self.elements[name].nets for name in chosen)]
         if "xcp" in chosen and "xpd" not in chosen:
-            lines += static("err", 0, vdd) + static("ref", 0, vdd)
+            held += ["err", "ref"]
         if "xcpref" in chosen and "xpfd" not in chosen:
-            lines += static("refup", 0, vdd) + static("refdn", 0, vdd)
+            held += ["refup", "refdn"]
         if "xpfd" in chosen:
-            lines += static("ref_clk", 0, vdd)
-            if "xdiv4" not in chosen:
-                lines += static("fbclk", 0, vdd)
+            held += ["ref_clk"] + ([] if "xdiv4" in chosen else ["fbclk"])
+        lines = ["* controls held by the logic or the missing stage"]
+        for net in held:
+            lines += static(net, net in on, self.vdd)
         return lines
 
     def run(self, decks):
