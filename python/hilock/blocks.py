@@ -13,12 +13,12 @@ ROOT = Path(__file__).resolve().parents[2]
 UI = 800e-12
 F_TARGET = 625e6
 CODES = 32
-COARSE_VCTRL = [0.0, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.35]
-FINE_OFFSETS = [-0.03, 0.0, 0.03]
+COARSE_VCTRL = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
+FINE_OFFSETS = [-0.025, 0.025]
 SUPPLY_STEP = 0.05
 NEAR = 0.05
 PERIODS_NEAR = 32
-PERIODS_FAR = 8
+PERIODS_FAR = 6
 SETTLE_PERIODS = 3
 MAX_STEP = "20p"
 PD_OFFSETS = [-120e-12, 0.0, 120e-12]
@@ -451,7 +451,7 @@ def latch_deck(bench):
     for prior, name in ((0.4, "threshold_one"), (-0.4, "threshold_zero")):
         body += bisection(f"the threshold after a {'one' if prior > 0 else 'zero'}",
                           [f"alterparam prior = {prior}", "alterparam amp = 0"],
-                          ["alterparam vin = $&middle"], -5e-3, 5e-3, 9, read_second, "6.2n")
+                          ["alterparam vin = $&middle"], -5e-3, 5e-3, 7, read_second, "6.2n")
         body.append(f"let {name} = (low + high) / 2")
     body += ["let offset = (threshold_one + threshold_zero) / 2",
              "let memory = (threshold_zero - threshold_one) / 2",
@@ -460,7 +460,7 @@ def latch_deck(bench):
     # A rising step decided as one came before the sampling instant
     body += bisection("a rising step's timing", ["alterparam prior = 0", "alterparam vin = 0", "alterparam amp = 0.8",
                                                  "alterparam width = 3n"],
-                      ["alterparam tstep = $&middle"], "clock_edge + 250e-12", "clock_edge - 250e-12", 7,
+                      ["alterparam tstep = $&middle"], "clock_edge + 250e-12", "clock_edge - 250e-12", 6,
                       "4.6n", "5n")
     body += ["let instant = (low + high) / 2", "let sampling = instant - clock_edge",
              "echo \"latch_sampling = $&sampling\""]
@@ -468,7 +468,7 @@ def latch_deck(bench):
     # A pulse centred on the sampling instant is decided once it is wide enough
     body += bisection("the narrowest pulse decided", ["alterparam amp = 0.8"],
                       ["let begin = instant - middle / 2", "alterparam tstep = $&begin", "alterparam width = $&middle"],
-                      "0", "400e-12", 7, "4.6n", "5n")
+                      "0", "400e-12", 6, "4.6n", "5n")
     body += ["let aperture = (low + high) / 2", "echo \"latch_aperture = $&aperture\""]
     return "\n".join(lines + control(body))
 
@@ -516,51 +516,55 @@ def measure_all(bench):
               for band in range(4)}
 
     # Choose the band at vmid as the sequencer does, and estimate the lock point
-    vmid_nominal = vdd / 2
-    at_vmid = [measure.value_at(grid, coarse[band], vmid_nominal, f"band {band}") for band in range(4)]
+    at_vmid = [measure.value_at(grid, coarse[band], vdd / 2, f"band {band}") for band in range(4)]
     band = measure.choose_band(at_vmid, F_TARGET)
     vlock_coarse, _ = measure.lock_point(grid, coarse[band], F_TARGET)
     log(f"band {band} at vmid: " + ", ".join(f"{f / 1e6:.1f}" for f in at_vmid) + f" MHz; lock near {vlock_coarse:.4f} V")
 
-    # Time every band near the lock point, and the supply step there
+    # Time every band on both sides of the lock point, and the supply step there
     fine = [round(vlock_coarse + offset, 4) for offset in FINE_OFFSETS]
+    at = round(vlock_coarse, 4)
+
     def guess(b, v):
         return 1.04 / measure.value_at(grid, coarse[b], v, f"band {b}")
 
     points = [(b, v, vdd, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR, guess(b, v))
               for b in range(4) for index, v in enumerate(fine)]
-    points.append((band, fine[1], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[1])))
+    points.append((band, fine[0], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[0])))
     decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
                                     4e-9),
-             "clock": clock_deck(bench, band, fine[1])}
+             "clock": clock_deck(bench, band, at)}
     for index, offset in enumerate(PD_OFFSETS):
-        decks[f"pd_{index}"] = pd_deck(bench, offset, fine[1], f"pd_{index}")
-    decks["pump"] = pump_deck(bench, fine[1])
-    delay_text, step_at = delay_deck(bench, band, fine[1])
+        decks[f"pd_{index}"] = pd_deck(bench, offset, at, f"pd_{index}")
+    decks["pump"] = pump_deck(bench, at)
+    delay_text, step_at = delay_deck(bench, band, at)
     decks["delay"] = delay_text
-    decks["filter"] = filter_deck(bench, band, fine[1])
+    decks["filter"] = filter_deck(bench, band, at)
     logs.update(bench.run(decks))
 
     # Merge the fine points into the table
     fine_freq = {b: [ring_frequency(bench, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR)
                      for index in range(len(fine))] for b in range(4)}
     vctrl = sorted(set(v for v in grid if min(abs(v - f) for f in fine) > 0.01) | set(fine))
-    table = {}
+    measured = {}
     for b in range(4):
-        merged = dict(zip(grid, coarse[b]))
-        merged = {v: f for v, f in merged.items() if min(abs(v - x) for x in fine) > 0.01}
+        merged = {v: f for v, f in zip(grid, coarse[b]) if min(abs(v - x) for x in fine) > 0.01}
         merged.update(zip(fine, fine_freq[b]))
-        table[b] = [merged[v] for v in vctrl]
-    vlock, _ = measure.lock_point(fine, fine_freq[band], F_TARGET)
-    kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[2], fine_freq[band][2])
+        measured[b] = [merged[v] for v in vctrl]
     f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
-    supply = measure.secant_slope(vdd, fine_freq[band][1], vdd + SUPPLY_STEP, f_supply)
+    supply = measure.secant_slope(vdd, fine_freq[band][0], vdd + SUPPLY_STEP, f_supply)
 
-    # Clock paths at the lock point
+    # Scale the tables by the ring's frequency with every lane load, from the clock paths at the lock point
     dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
-    loaded_error = f_loaded / fine_freq[band][1] - 1
+    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
+    scale = f_loaded / f_light
     log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
-        f"{loaded_error * 100:+.3f} % from the ring deck at {fine[1]:.4f} V")
+        f"{(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; tables scaled by that")
+    table = {b: [f * scale for f in measured[b]] for b in range(4)}
+    vlock, _ = measure.lock_point(fine, [f * scale for f in fine_freq[band]], F_TARGET)
+    kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[1], fine_freq[band][1]) * scale
+    notes.append(f"The ring tables are timed with the ring's control path and Q converter, and scaled by "
+                 f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}")
 
     # Detector, pump, control delay, filter
     pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
@@ -577,6 +581,10 @@ def measure_all(bench):
     lpf_r, lpf_c1, lpf_c2 = measure.rc_from_admittance(2 * math.pi * 1e3, admittance(logs["filter"], "low"),
                                                        2 * math.pi * 100e6, admittance(logs["filter"], "high"))
     vmid = spicerun.printed(logs["filter"], "vmid")
+    at_vmid = [measure.value_at(vctrl, table[b], vmid, f"band {b}") for b in range(4)]
+    if measure.choose_band(at_vmid, F_TARGET) != band:
+        raise spicerun.SimulationError(f"the band chosen at the measured vmid {vmid:.4f} V is not band {band}, "
+                                       f"which the lock-point runs used")
     data = bench.data("preset.dat", ["c1", "mid"])
     final = float(data["mid"][1][0])
     tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 10.1e-9)
@@ -617,7 +625,7 @@ def measure_all(bench):
     params.check(values)
     figures.update({
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
-        "loaded_ring_error_pct": loaded_error * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "loaded_ring_error_pct": (scale - 1) * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
         "cp_ref_up_ua": ref_up * 1e6, "cp_ref_dn_ua": ref_dn * 1e6,
         "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
         "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
