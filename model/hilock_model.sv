@@ -12,6 +12,7 @@ module hilock_model;
   localparam real TRACE_STEP = 50e-9;
   localparam longint TRAIN_BITS = 1_250_000;
   localparam longint MARGIN_BITS = 1270;
+  localparam int WORDS_AFTER = 256;
   localparam longint SETTLE_BITS = 6250;
   localparam real JTF_UIPP = 0.1;
   localparam real RJ_UI_RMS = 0.01;
@@ -71,8 +72,10 @@ module hilock_model;
 
   params p;
   lane l;
+  lane trained;
   string params_file;
   string trace_file;
+  string eye_file;
   string case_name = "";
   int seed = 1;
   bit skip_jitter;
@@ -84,8 +87,11 @@ module hilock_model;
   real next_trace;
   real release_time;
   real lock_time;
+  real locked_at = -1;
+  bit was_locked;
   bit started;
   bit checking;
+  bit reset_pulsed;
 
   // Own check of the word stream: PRBS7 predicted from the last seven bits
   bit [6:0] recent;
@@ -95,14 +101,19 @@ module hilock_model;
 
   always @(posedge word_clk) begin
     for (int i = 0; i < 16; i++) begin
-      bit b = word[i];
       if (seen >= 7) begin
         word_bits++;
-        if (b != (recent[6] ^ recent[5])) word_errors++;
+        if (word[i] != (recent[6] ^ recent[5])) word_errors++;
       end
-      recent = {recent[5:0], b};
+      recent = {recent[5:0], word[i]};
       if (seen < 7) seen++;
     end
+  end
+
+  // Time at which the sequencer last entered its locked state
+  always @(posedge word_clk) begin
+    if (ctrl.state == STATE_LOCKED && !was_locked) locked_at = seconds();
+    was_locked = ctrl.state == STATE_LOCKED;
   end
 
   // Reference clock, 156.25 MHz from 1 ns
@@ -135,12 +146,15 @@ module hilock_model;
   // Take the logic's controls into the lane, and check them
   function automatic void take_controls();
     int code = code_of(th);
-    // Check the logic only out of reset, since the outputs are unknown until the first reset edge
+    // Check the logic from its first reset on, and never while reset is held
     if (checking && rst_n && ((th + 31'd1) & th) != 0) $fatal(1, "model: th %b is not a thermometer code", th);
     if (checking && rst_n && code != l.code && (code > l.code + 1 || code < l.code - 1))
       $fatal(1, "model: the code jumped from %0d to %0d", l.code, code);
     if (checking && rst_n && int'(band) != l.band && !preset && !l.preset)
       $fatal(1, "model: the band changed from %0d to %0d without preset", l.band, band);
+    if (checking && l.preset && !preset)
+      progress($sformatf("preset released at %.2f us with vctrl %.3f V against vmid %.3f V, band %0d", seconds() * 1e6,
+                         l.lpf.vctrl, p.vmid, band));
     l.code = code;
     l.band = int'(band);
     l.preset = preset;
@@ -172,13 +186,14 @@ module hilock_model;
       end
 
       if (trace_fd != 0 && now >= next_trace) begin
-        $fdisplay(trace_fd, "%.4f,%.5f,%.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", now * 1e6, l.lpf.vctrl, l.frequency / 1e6,
-                  band, code_of(th), preset, ref_en, data_en, ctrl.errors, ctrl.state);
+        $fdisplay(trace_fd, "%.4f,%.5f,%.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d", now * 1e6, l.lpf.vctrl, l.frequency / 1e6,
+                  band, code_of(th), preset, ref_en, data_en, ctrl.errors, ctrl.state, ctrl.synced);
         next_trace += TRACE_STEP;
       end
 
       wake = now + UI;
       if (l.deser.event_time.size() > 0 && l.deser.event_time[0] < wake) wake = l.deser.event_time[0];
+      if (wake < now + 1e-15) wake = now + 1e-15;
       #((wake - now) * 1e12);
     end
   endtask
@@ -202,6 +217,7 @@ module hilock_model;
     if (case_name == "reset_in_search") begin
       wait (rst_n && ctrl.state == STATE_SCAN);
       progress($sformatf("reset pulsed during the code search at %.2f us", seconds() * 1e6));
+      reset_pulsed = 1;
       rst_n = 1'b0;
       #(RESET_TIME * 1e12);
       rst_n = 1'b1;
@@ -227,15 +243,14 @@ module hilock_model;
     endcase
   endfunction
 
-  // Bands for the top-band case: only band 3 reaches 625 MHz, and it reaches the fast corner's rates
+  // Bands for the top-band case: bands 0 to 2 top out below 625 MHz, and band 3 runs 640 MHz at vmid
   function automatic void top_band_tables();
     real centre = l.vco.frequency(3, p.vmid);
-    real top = 0;
     for (int band = 0; band < 3; band++) begin
       real highest = p.vco_freq[band][p.vco_freq[band].size() - 1];
       foreach (p.vco_freq[band][i]) p.vco_freq[band][i] *= 0.9 * 625e6 / highest;
     end
-    foreach (p.vco_freq[3][i]) p.vco_freq[3][i] *= 1.3 * 625e6 / centre;
+    foreach (p.vco_freq[3][i]) p.vco_freq[3][i] *= 640e6 / centre;
   endfunction
 
   function automatic void print_figure(string name, real value);
@@ -258,13 +273,36 @@ module hilock_model;
     l.record_instants = 0;
     measure::margin(l.instants, l, early, late);
     vctrl = sum / MARGIN_BITS;
+    progress($sformatf("margin window: %0d decisions, %0d errors", l.decisions, l.decision_errors));
+    if (eye_file != "") write_eye();
+    begin
+      real expected = p.data_pd + UI / 2 + p.pd_zero + p.dly_dec[l.code] - p.dly_pd;
+      expected -= UI * $floor(expected / UI);
+      progress($sformatf("sampling instants %.1f ps after the data crossings, %.1f ps from the detector's lock point through the paths",
+                         measure::lag(l.instants, l) * 1e12, expected * 1e12));
+    end
   endfunction
 
-  // Jitter transfer of the recovered clock at one modulation frequency, in dB
+  // Sampling instants and the data crossings around them, for the eye measurement to read
+  function automatic void write_eye();
+    int fd = $fopen(eye_file, "w");
+    longint first = longint'($floor((l.instants[0] - l.eye.delay) / UI)) - 10;
+    longint last = longint'($floor((l.instants[l.instants.size() - 1] - l.eye.delay) / UI)) + 10;
+    if (fd == 0) $fatal(1, "model: cannot write %s", eye_file);
+    $fdisplay(fd, "kind,time_s");
+    foreach (l.instants[i]) $fdisplay(fd, "instant,%.15e", l.instants[i]);
+    for (longint k = first; k <= last; k++)
+      if (l.data_source.transition(k)) $fdisplay(fd, "crossing,%.15e", l.crossing(k, 0));
+    $fclose(fd);
+  endfunction
+
+  // Jitter transfer of the recovered clock at one modulation frequency, in dB, from the trained state
   function automatic real transfer(real freq);
     real periods_settle = freq * 8e-6 > 2 ? freq * 8e-6 : 2;
     real periods_measure = $ceil(freq * 4e-6 > 2 ? freq * 4e-6 : 2);
     real amplitude;
+    l = trained.snapshot();
+    l.data_source.rj_ui_rms = RJ_UI_RMS;
     l.data_source.sj_uipp = JTF_UIPP;
     l.data_source.sj_freq = freq;
     l.data_source.sj_start = l.now();
@@ -278,8 +316,10 @@ module hilock_model;
     return 20.0 * $log10(amplitude / (0.5 * JTF_UIPP * UI));
   endfunction
 
-  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz
+  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz, from the trained state
   function automatic real error_rate(real uipp);
+    l = trained.snapshot();
+    l.data_source.rj_ui_rms = RJ_UI_RMS;
     l.data_source.sj_uipp = uipp;
     l.data_source.sj_freq = SJ_FREQ;
     l.data_source.sj_start = l.now();
@@ -300,7 +340,7 @@ module hilock_model;
     real rate;
 
     // Jitter transfer with random jitter on the source
-    l.data_source.rj_ui_rms = RJ_UI_RMS;
+    trained = l.snapshot();
     for (int i = 0; i < FREQS; i++) begin
       gain[i] = transfer(JTF_FREQ[i]);
       progress($sformatf("jitter transfer at %.2f MHz: %.3f dB", JTF_FREQ[i] / 1e6, gain[i]));
@@ -332,7 +372,6 @@ module hilock_model;
     print_figure("rj_ui_rms", RJ_UI_RMS);
     print_figure("ber_target", BER_TARGET);
     print_figure("sj_mhz", SJ_FREQ / 1e6);
-    l.data_source.rj_ui_rms = 0;
   endtask
 
   // Bus accesses of the register cases, with their own expectations
@@ -356,7 +395,9 @@ module hilock_model;
     end
   endtask
 
-  initial begin
+  initial main_run();
+
+  task automatic main_run();
     string failure;
     int result;
     bit pass;
@@ -366,6 +407,7 @@ module hilock_model;
     // Read the parameters
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE given");
     if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
+    if (!$value$plusargs("eye=%s", eye_file)) eye_file = "";
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     skip_jitter = $test$plusargs("skip_jitter");
@@ -375,6 +417,7 @@ module hilock_model;
     if ($test$plusargs("check_params")) begin
       $display("params_ok = 1");
       $finish;
+      return;
     end
 
     // Build the lane and set up the case's stimulus
@@ -400,13 +443,11 @@ module hilock_model;
                        l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
     progress($sformatf("detector gain %.0f A/s from the pumps, %.0f A/s measured",
                        l.pd.gain(real'(l.data_source.transitions) / l.data_source.PERIOD, UI), p.pd_gain));
-    progress($sformatf("Kvco at 625 MHz: %.1f MHz/V in band 1 from the table, %.1f MHz/V given",
-                       l.vco.kvco(1, l.vco.vctrl_for(1, 625e6)) / 1e6, p.vco_kvco / 1e6));
 
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");
       if (trace_fd == 0) $fatal(1, "model: cannot write %s", trace_file);
-      $fdisplay(trace_fd, "time_us,vctrl_v,freq_mhz,band,code,preset,ref_en,data_en,errors,state");
+      $fdisplay(trace_fd, "time_us,vctrl_v,freq_mhz,band,code,preset,ref_en,data_en,errors,state,synced");
     end
 
     // Reset, then the C training
@@ -418,7 +459,7 @@ module hilock_model;
     rst_n = 1'b1;
     release_time = seconds();
     bus.run(result);
-    lock_time = seconds() - release_time;
+    lock_time = (locked_at > release_time ? locked_at : seconds()) - release_time;
     progress($sformatf("training ended %s at %.2f us, %0d model bits", result_name(result), seconds() * 1e6, steps));
     $display("status = %0d", result);
     $display("model: status_name = %s", result_name(result));
@@ -427,9 +468,13 @@ module hilock_model;
     if (case_name != "") begin
       repeat (4) @(posedge word_clk);
       case (case_name)
-        "lock", "reset_in_search": begin
+        "lock": begin
           pass = result == int'(RESULT_LOCKED);
           reason = "training must lock";
+        end
+        "reset_in_search": begin
+          pass = result == int'(RESULT_LOCKED) && reset_pulsed;
+          reason = reset_pulsed ? "training must lock after the reset in the code search" : "the code search never started, so no reset was pulsed";
         end
         "no_ref": begin
           pass = result == int'(RESULT_NO_REF_EDGES);
@@ -440,6 +485,8 @@ module hilock_model;
           reason = "no error-free code must be reported";
         end
         "top_band": begin
+          progress($sformatf("top-band case: bands at vmid %.1f, %.1f, %.1f and %.1f MHz", l.vco.frequency(0, p.vmid) / 1e6,
+                             l.vco.frequency(1, p.vmid) / 1e6, l.vco.frequency(2, p.vmid) / 1e6, l.vco.frequency(3, p.vmid) / 1e6));
           pass = result == int'(RESULT_LOCKED) && band == 2'd3;
           reason = $sformatf("training must lock in band 3, band %0d", band);
         end
@@ -450,6 +497,7 @@ module hilock_model;
       $display("case_pass = %0d", pass);
       progress($sformatf("case %s: %s", case_name, reason));
       $finish;
+      return;
     end
 
     // Trained state
@@ -457,15 +505,25 @@ module hilock_model;
       if (trace_fd != 0) $fclose(trace_fd);
       $fatal(1, "model: the training did not lock");
     end
-    repeat (64) @(posedge word_clk);
+    // Check the words for a while after the training
+    @(posedge word_clk);
+    seen = 0;
+    word_errors = 0;
+    word_bits = 0;
+    repeat (WORDS_AFTER) @(posedge word_clk);
     frozen = 1;
     if (trace_fd != 0) $fclose(trace_fd);
     print_figure("band", l.band);
     print_figure("code", l.code);
     print_figure("lock_us", lock_time * 1e6);
-    progress($sformatf("word check after training: %0d errors in %0d bits", word_errors, word_bits));
+    progress($sformatf("words after training: %0d errors in %0d bits", word_errors, word_bits));
     sampling_margin(early, late, vctrl);
     print_figure("vctrl_v", vctrl);
+    if (vctrl < charge_pump::HEADROOM || vctrl > p.vdd - charge_pump::HEADROOM)
+      progress($sformatf("the settled vctrl lies within %.2f V of a rail, where the pumps' current is taken to fall linearly to zero",
+                         charge_pump::HEADROOM));
+    progress($sformatf("Kvco %.1f MHz/V in band %0d at the settled vctrl, %.1f MHz/V given", l.vco.kvco(l.band, vctrl) / 1e6,
+                       l.band, p.vco_kvco / 1e6));
     print_figure("model_margin_early_ui", early / UI);
     print_figure("model_margin_late_ui", late / UI);
     print_figure("model_margin_ui", (early < late ? early : late) / UI);
@@ -475,5 +533,5 @@ module hilock_model;
 
     if (!skip_jitter) jitter_runs();
     $finish;
-  end
+  endtask
 endmodule

@@ -37,11 +37,12 @@ class lane;
   real pd_edges[$];
   longint boundary;
   longint ref_count;
-  longint ring_edges;
 
   // Recording of sampling instants and of the recovered clock
   bit record_instants;
   real instants[$];
+  longint decisions;
+  longint decision_errors;
   bit record_clock;
   real clock_edges[$];
   bit record_errors;
@@ -65,6 +66,21 @@ class lane;
     deser = new;
     ber = new;
     foreach (vctrl_history[i]) vctrl_history[i] = 0;
+  endfunction
+
+  // Copy of the whole state, so that each jitter run can start from the trained lane
+  function lane snapshot();
+    lane copy = new this;
+    copy.data_source = new data_source;
+    copy.latches = new latches;
+    copy.data_pump = new data_pump;
+    copy.ref_pump = new ref_pump;
+    copy.lpf = new lpf;
+    copy.vco = new vco;
+    copy.ref_loop = new ref_loop;
+    copy.deser = new deser;
+    copy.ber = new ber;
+    return copy;
   endfunction
 
   function bit build(output string failure);
@@ -133,11 +149,20 @@ class lane;
       bit value = latches.decide(sample, data_source, eye);
       pd_edges.push_back(t + lines.detector);
       deser.decision(sample, value, kind == 0);
-      ring_edges++;
-      if (record_instants) instants.push_back(sample);
+      if (record_instants) begin
+        instants.push_back(sample);
+        count_decision(sample, value);
+      end
       if (record_clock && kind == 0) clock_edges.push_back(t);
       if (record_errors) ber.add(sample, this);
     end
+  endfunction
+
+  // Compare a decision with the bit whose centre lies nearest the instant
+  local function void count_decision(real sample, bit value);
+    longint k = longint'($floor((sample - eye.delay) / ui));
+    decisions++;
+    if (value != data_source.value(k)) decision_errors++;
   endfunction
 
   // Zero-level crossing of boundary k at FF1's input, or at the latch's threshold

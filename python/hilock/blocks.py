@@ -13,12 +13,12 @@ ROOT = Path(__file__).resolve().parents[2]
 UI = 800e-12
 F_TARGET = 625e6
 CODES = 32
-COARSE_VCTRL = [0.0, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.35]
-FINE_OFFSETS = [-0.03, 0.0, 0.03]
+COARSE_VCTRL = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
+FINE_OFFSETS = [-0.025, 0.025]
 SUPPLY_STEP = 0.05
 NEAR = 0.05
 PERIODS_NEAR = 32
-PERIODS_FAR = 8
+PERIODS_FAR = 6
 SETTLE_PERIODS = 3
 MAX_STEP = "20p"
 PD_OFFSETS = [-120e-12, 0.0, 120e-12]
@@ -26,6 +26,8 @@ PD_SETTLE_BITS = 9
 CODE_STEP = 2.4e-9
 CODE_SETTLE = 0.8e-9
 CLOCK_START = 8e-9
+LA_BITS = 48
+LA_SETTLE_BITS = 8
 CHAN_DT = 25e-12
 CHAN_SAMPLES = 721
 CHAN_LAUNCH = 1e-9
@@ -53,7 +55,7 @@ class Bench:
         lane_text = (ROOT / "spice/rx_lane.spice").read_text()
         self.ports, self.elements = netlist.lane_elements(lane_text)
         cell_names = netlist.subckt_names(self.cells.read_text())
-        needed = {"rx_term", "la_stage", "dec_pair", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "bias"}
+        needed = {netlist.element_nets(element.line)[1] for element in self.elements.values()} - {None, "la"}
         if needed - cell_names:
             raise ValueError(f"the cells netlist has no subcircuit for {sorted(needed - cell_names)}")
         self.includes = [f".include {self.header}", f".include {self.cells}"]
@@ -74,9 +76,29 @@ class Bench:
         ]
         return lines
 
-    def lane_part(self, names):
-        return ["* lane instances and their wire loads",
-                *(element.line for element in netlist.pick(self.elements, names))]
+    def present(self, names):
+        """The names that the lane holds, for blocks that not every state of the lane has."""
+        return [name for name in names if name in self.elements]
+
+    def lane_part(self, names, optional=(), on=()):
+        chosen = list(names) + self.present(optional)
+        lines = ["* lane instances and their wire loads",
+                 *(element.line for element in netlist.pick(self.elements, chosen))]
+        return lines + self.controls(chosen, on)
+
+    def controls(self, chosen, on):
+        """Hold the controls of the chosen instances that no chosen instance drives: low, or high if in `on`."""
+        held = [net for net in ("preset", "data_en", "ref_en") if any(net in self.elements[name].nets for name in chosen)]
+        if "xcp" in chosen and "xpd" not in chosen:
+            held += ["err", "ref"]
+        if "xcpref" in chosen and "xpfd" not in chosen:
+            held += ["refup", "refdn"]
+        if "xpfd" in chosen:
+            held += ["ref_clk"] + ([] if "xdiv4" in chosen else ["fbclk"])
+        lines = ["* controls held by the logic or the missing stage"]
+        for net in held:
+            lines += static(net, net in on, self.vdd)
+        return lines
 
     def run(self, decks):
         if self.reuse:
@@ -117,10 +139,12 @@ def control(lines):
 # Ring frequency against vctrl
 
 RING_LOADS = ["xbias", "xvco", "xconvq", "xlpf", "xcp"]
+RING_OPTIONAL = ["xcpref"]
 
 
 def ring_deck(bench, points, title, first_period):
-    """Ring with its control path and Q load as in the lane; the I loads come in the clock deck.
+    """Ring with its control path and Q converter as in the lane. The delay lines on I and the divider
+    behind the Q converter come in the clock deck, which times the ring with every load.
 
     points: (band, vctrl, supply, name, periods, period guess or None), in an order in which the frequency
     rises within a band. Without a guess, each run lasts long enough for the settling and the periods at
@@ -128,11 +152,9 @@ def ring_deck(bench, points, title, first_period):
     """
     vdd = bench.vdd
     lines = bench.head(title)
-    lines += bench.lane_part(RING_LOADS)
-    lines += ["* band, preset off, pumps off"]
-    lines += [f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
+    lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
+    lines += ["* band", f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
               f"vband0 band0_src 0 0", f"rband0 band0_src band0 {LOGIC_R}"]
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
     lines += ["* vctrl held through a large resistance, so C1 keeps the lane's impedance at the ring's rate",
               "vhold hold 0 0.9", f"rhold hold vctrl {HOLD_R}",
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
@@ -179,16 +201,16 @@ def ring_frequency(bench, name, periods_needed, settle_periods=SETTLE_PERIODS):
 
 # Clock paths at the lock point
 
-CLOCK_PART = ["xbias", "xvco", "xconvq", "xlpf", "xcp", "xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+CLOCK_PART = RING_LOADS + ["xdlydec", "xdlypd", "xconvpd", "xconvck", "xdec", "xpd"]
+CLOCK_OPTIONAL = RING_OPTIONAL + ["xreplica", "xdiv4", "xpfd"]
 
 
 def clock_deck(bench, band, vctrl):
     """The lane's clock paths at the lock point with the decision line's code stepped up from 0."""
     vdd = bench.vdd
     lines = bench.head("clock paths at the lock point, decision code stepped")
-    lines += bench.lane_part(CLOCK_PART)
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("dc", 0, vdd)
+    lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd) + static("dc", 0, vdd)
     lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
     lines += ["* decision code steps up by one every step, from code 0"]
     for index in range(31):
@@ -202,22 +224,24 @@ def clock_deck(bench, band, vctrl):
             "let ring = v(ip) - v(in)",
             "let latch = v(xdec.clkp) - v(xdec.clkn)",
             "let pdclock = v(ckpd)",
-            "wrdata clock.dat ring latch pdclock"]
+            "let line = v(ckdp) - v(ckdn)",
+            "wrdata clock.dat ring latch pdclock line"]
     return "\n".join(lines + control(body))
 
 
 def clock_results(bench):
-    data = bench.data("clock.dat", ["ring", "latch", "pdclock"])
+    data = bench.data("clock.dat", ["ring", "latch", "pdclock", "line"])
     time, ring = data["ring"]
     latch = data["latch"][1]
     pdclock = data["pdclock"][1]
     steps = CLOCK_START + CODE_STEP * np.arange(CODES + 1)
     dly_dec = measure.delays_by_step(time, ring, latch, steps, CODE_SETTLE)
+    line = measure.delays_by_step(time, ring, data["line"][1], steps, CODE_SETTLE)
     keep = time > CLOCK_START / 2
     dly_pd = measure.edge_delay(time[keep], ring[keep], pdclock[keep], 0.0, bench.vdd / 2)
     rising = measure.crossings_rising(time[keep], ring[keep])
     frequency = (len(rising) - 1) / (rising[-1] - rising[0])
-    return dly_dec, dly_pd, frequency, len(rising) - 1
+    return dly_dec, dly_pd, frequency, len(rising) - 1, line
 
 
 # Detector and data pump
@@ -231,8 +255,7 @@ def pd_deck(bench, offset, vctrl, name):
     vdd = bench.vdd
     bits = prbs.prbs7(PD_SETTLE_BITS + prbs.PERIOD + 2, 0x7F)
     lines = bench.head(f"detector and data pump, clock {offset * 1e12:.0f} ps after the bit centres")
-    lines += bench.lane_part(PD_PART)
-    lines += static("data_en", 1, vdd)
+    lines += bench.lane_part(PD_PART, ["xreplica"], on=["data_en"])
     lines += ["* CML data, 0.8 Vppd around vdd - 0.2 V, 400 ohm a side, 100 ps edges"]
     lines.append(source.source_deck(bits, vdd - 0.2, "data_p", "data_n", amplitude=0.8, ui=UI, edge=100e-12,
                                     start=UI, name="bits"))
@@ -282,18 +305,23 @@ def rename(lines, suffix, keep=("vdd", "vss", "0")):
     return out
 
 
+PUMP_STATES = {"up": ["data_en", "err"], "down": ["data_en", "ref"], "ref_up": ["ref_en", "refup"],
+               "ref_down": ["ref_en", "refdn"]}
+
+
 def pump_deck(bench, vctrl):
-    """The data pump with the lane's bias, up alone and down alone, into vctrl held at the lock point."""
-    vdd = bench.vdd
-    lines = bench.head("data pump currents at the lock point")
-    part = [element.line for element in netlist.pick(bench.elements, ["xbias", "xcp"])]
-    for suffix, up, down in (("_up", 1, 0), ("_dn", 0, 1)):
-        lines += [f"* pump {suffix[1:]}"] + rename(part, suffix)
-        lines += [f"rbg{suffix} vbg vbg{suffix} 1", f"vvctrl{suffix} hold vctrl{suffix} 0"]
-        lines += static(f"err{suffix}", up, vdd) + static(f"ref{suffix}", down, vdd) + static(f"data_en{suffix}", 1, vdd)
+    """Each pump with its own copy of the lane's bias, one state a copy, into vctrl held at the lock point."""
+    states = {name: on for name, on in PUMP_STATES.items() if name.startswith("ref_") <= ("xcpref" in bench.elements)}
+    lines = bench.head("pump currents at the lock point")
+    body = ["op"]
+    for state, on in states.items():
+        part = [line for line in bench.lane_part(["xbias", "xcp"], ["xcpref"], on=on) if not line.startswith("*")]
+        lines += [f"* {state.replace('_', ' ')} alone"] + rename(part, f"_{state}")
+        lines += [f"rbg_{state} vbg vbg_{state} 1", f"vvctrl_{state} hold vctrl_{state} 0"]
+        # Current out of a pump into vctrl flows backward through its ammeter
+        sign = "-" if state.endswith("up") else ""
+        body += [f"let {state} = {sign}i(vvctrl_{state})", f"echo \"pump_{state} = $&{state}\""]
     lines += [f"vhold hold 0 {vctrl:.6f}"]
-    body = ["op", "let up = -i(vvctrl_up)", "let down = i(vvctrl_dn)", "print up down",
-            "echo \"pump_up = $&up\"", "echo \"pump_down = $&down\""]
     return "\n".join(lines + control(body))
 
 
@@ -301,9 +329,8 @@ def delay_deck(bench, band, vctrl):
     """Ring with a fast 20 mV step on vctrl, to time the control path."""
     vdd = bench.vdd
     lines = bench.head("ring frequency after a vctrl step")
-    lines += bench.lane_part(RING_LOADS)
+    lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
     lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("preset", 0, vdd) + static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
     step_at = 30e-9
     lines += ["* vctrl driven hard, so the step reaches the ring's control input at once",
               f"vstep vctrl 0 pwl(0 {vctrl - 0.01:.6f} {step_at:.6e} {vctrl - 0.01:.6f} {step_at + 10e-12:.6e} {vctrl + 0.01:.6f})",
@@ -316,11 +343,9 @@ def filter_deck(bench, band, vctrl):
     """Admittance at vctrl with the ring and the disabled pump on it, and a preset from an empty C1."""
     vdd = bench.vdd
     lines = bench.head("loop filter admittance and preset")
-    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"])
+    lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"], ["xcpref"])
     lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
-    lines += static("data_en", 0, vdd) + static("err", 0, vdd) + static("ref", 0, vdd)
-    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0",
-              "vpreset preset_src 0 0", f"rpreset preset_src preset {LOGIC_R}"]
+    lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0"]
     preset_lines = [element.line for element in netlist.pick(bench.elements, ["xbias", "xlpf"], passive=False)]
     lines += ["* preset copy: its own bias and filter, C1 empty"] + rename(preset_lines, "_p")
     lines += ["rbg_p vbg vbg_p 1", f"vpre_p pre_p_src 0 pwl(0 0 10n 0 10.1n {vdd})", f"rpre_p pre_p_src preset_p {LOGIC_R}",
@@ -330,7 +355,7 @@ def filter_deck(bench, band, vctrl):
             "echo \"low_re = $&yr\"", "echo \"low_im = $&yi\"",
             "ac lin 1 100meg 100meg", "let yr = real(i(vacm))", "let yi = imag(i(vacm))",
             "echo \"high_re = $&yr\"", "echo \"high_im = $&yi\"",
-            "tran 20n 60u 0 20n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
+            "tran 2n 40u 0 200n", "let c1 = v(xlpf_p.vz)", "let mid = v(vmid_p)", "wrdata preset.dat c1 mid"]
     return "\n".join(lines + control(body))
 
 
@@ -344,21 +369,22 @@ LA_PART = ["xbias", "xterm", "xla", "xdec", "xconvd", "xpd"]
 
 
 def la_deck(bench):
-    """Termination and amplifier with the decision pair and the detector's converter on its output."""
+    """Termination and amplifier with the decision pair and the detector's converter on its output, fed
+    through the channel, so that the converter sees the lane's edges."""
     vdd = bench.vdd
-    bits = prbs.prbs7(24, 0x5A)
-    lines = bench.head("amplifier gain, bandwidth, limit and converter delay")
+    bits = prbs.prbs7(LA_BITS, 0x5A)
+    lines = bench.head("amplifier gain, bandwidth, limit and converter delay", channel=True)
     lines += bench.lane_part(LA_PART)
     lines += ["* decision and detector clocks held static"] + cml_pair("ckd", "ckdp", "ckdn", 1, vdd)
     lines += ["vckpd ckpd_src 0 0", f"rckpd ckpd_src ckpd {LOGIC_R}", f"vckpdb ckpdb_src 0 {vdd}",
               f"rckpdb ckpdb_src ckpdb {LOGIC_R}"]
-    lines += ["* far end, 50 ohm a leg, coupled AC, with the pads' own capacitance"]
+    lines += ["* far end, 50 ohm a leg, coupled AC, through the channel"]
     far = source.source_deck(bits, 0.0, "far_p", "far_n", amplitude=0.8, ui=UI, start=2e-9, name="src", idle=True)
     far = far.replace("Vsrcp far_p 0 PWL(", "Vsrcp far_p 0 dc 0 ac 0.5 PWL(")
     lines.append(far.replace("Vsrcn far_n 0 PWL(", "Vsrcn far_n 0 dc 0 ac -0.5 PWL("))
-    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p padp 10n", "ccpln tx_n padn 10n",
-              "cpadp padp 0 200f", "cpadn padn 0 200f"]
-    stop = 2e-9 + 24 * UI
+    lines += ["rsrcp far_p tx_p 50", "rsrcn far_n tx_n 50", "ccplp tx_p chp 10n", "ccpln tx_n chn 10n",
+              "xchannel chp chn padp padn channel"]
+    stop = 2e-9 + LA_BITS * UI
     body = ["ac dec 20 1meg 20g", "let gain = (v(dp) - v(dn)) / (v(padp) - v(padn))", "let gr = real(gain)",
             "let gi = imag(gain)", "wrdata la_ac.dat gr gi",
             f"tran 5p {stop:.6e} 0 10p", "let out = v(dp) - v(dn)", "let dconv = v(dc)", "wrdata la_tran.dat out dconv"]
@@ -425,7 +451,7 @@ def latch_deck(bench):
     for prior, name in ((0.4, "threshold_one"), (-0.4, "threshold_zero")):
         body += bisection(f"the threshold after a {'one' if prior > 0 else 'zero'}",
                           [f"alterparam prior = {prior}", "alterparam amp = 0"],
-                          ["alterparam vin = $&middle"], -5e-3, 5e-3, 9, read_second, "6.2n")
+                          ["alterparam vin = $&middle"], -5e-3, 5e-3, 7, read_second, "6.2n")
         body.append(f"let {name} = (low + high) / 2")
     body += ["let offset = (threshold_one + threshold_zero) / 2",
              "let memory = (threshold_zero - threshold_one) / 2",
@@ -434,7 +460,7 @@ def latch_deck(bench):
     # A rising step decided as one came before the sampling instant
     body += bisection("a rising step's timing", ["alterparam prior = 0", "alterparam vin = 0", "alterparam amp = 0.8",
                                                  "alterparam width = 3n"],
-                      ["alterparam tstep = $&middle"], "clock_edge + 250e-12", "clock_edge - 250e-12", 7,
+                      ["alterparam tstep = $&middle"], "clock_edge + 250e-12", "clock_edge - 250e-12", 6,
                       "4.6n", "5n")
     body += ["let instant = (low + high) / 2", "let sampling = instant - clock_edge",
              "echo \"latch_sampling = $&sampling\""]
@@ -442,7 +468,7 @@ def latch_deck(bench):
     # A pulse centred on the sampling instant is decided once it is wide enough
     body += bisection("the narrowest pulse decided", ["alterparam amp = 0.8"],
                       ["let begin = instant - middle / 2", "alterparam tstep = $&begin", "alterparam width = $&middle"],
-                      "0", "400e-12", 7, "4.6n", "5n")
+                      "0", "400e-12", 6, "4.6n", "5n")
     body += ["let aperture = (low + high) / 2", "echo \"latch_aperture = $&aperture\""]
     return "\n".join(lines + control(body))
 
@@ -490,64 +516,78 @@ def measure_all(bench):
               for band in range(4)}
 
     # Choose the band at vmid as the sequencer does, and estimate the lock point
-    vmid_nominal = vdd / 2
-    at_vmid = [measure.value_at(grid, coarse[band], vmid_nominal, f"band {band}") for band in range(4)]
+    at_vmid = [measure.value_at(grid, coarse[band], vdd / 2, f"band {band}") for band in range(4)]
     band = measure.choose_band(at_vmid, F_TARGET)
     vlock_coarse, _ = measure.lock_point(grid, coarse[band], F_TARGET)
     log(f"band {band} at vmid: " + ", ".join(f"{f / 1e6:.1f}" for f in at_vmid) + f" MHz; lock near {vlock_coarse:.4f} V")
 
-    # Time every band near the lock point, and the supply step there
+    # Time every band on both sides of the lock point, and the supply step there
     fine = [round(vlock_coarse + offset, 4) for offset in FINE_OFFSETS]
+    at = round(vlock_coarse, 4)
+
     def guess(b, v):
         return 1.04 / measure.value_at(grid, coarse[b], v, f"band {b}")
 
     points = [(b, v, vdd, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR, guess(b, v))
               for b in range(4) for index, v in enumerate(fine)]
-    points.append((band, fine[1], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[1])))
+    points.append((band, fine[0], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[0])))
     decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
                                     4e-9),
-             "clock": clock_deck(bench, band, fine[1])}
+             "clock": clock_deck(bench, band, at)}
     for index, offset in enumerate(PD_OFFSETS):
-        decks[f"pd_{index}"] = pd_deck(bench, offset, fine[1], f"pd_{index}")
-    decks["pump"] = pump_deck(bench, fine[1])
-    delay_text, step_at = delay_deck(bench, band, fine[1])
+        decks[f"pd_{index}"] = pd_deck(bench, offset, at, f"pd_{index}")
+    decks["pump"] = pump_deck(bench, at)
+    delay_text, step_at = delay_deck(bench, band, at)
     decks["delay"] = delay_text
-    decks["filter"] = filter_deck(bench, band, fine[1])
+    decks["filter"] = filter_deck(bench, band, at)
     logs.update(bench.run(decks))
 
     # Merge the fine points into the table
     fine_freq = {b: [ring_frequency(bench, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR)
                      for index in range(len(fine))] for b in range(4)}
     vctrl = sorted(set(v for v in grid if min(abs(v - f) for f in fine) > 0.01) | set(fine))
-    table = {}
+    measured = {}
     for b in range(4):
-        merged = dict(zip(grid, coarse[b]))
-        merged = {v: f for v, f in merged.items() if min(abs(v - x) for x in fine) > 0.01}
+        merged = {v: f for v, f in zip(grid, coarse[b]) if min(abs(v - x) for x in fine) > 0.01}
         merged.update(zip(fine, fine_freq[b]))
-        table[b] = [merged[v] for v in vctrl]
-    vlock, _ = measure.lock_point(fine, fine_freq[band], F_TARGET)
-    kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[2], fine_freq[band][2])
+        measured[b] = [merged[v] for v in vctrl]
     f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
-    supply = measure.secant_slope(vdd, fine_freq[band][1], vdd + SUPPLY_STEP, f_supply)
+    supply = measure.secant_slope(vdd, fine_freq[band][0], vdd + SUPPLY_STEP, f_supply)
 
-    # Clock paths at the lock point
-    dly_dec, dly_pd, f_loaded, periods = clock_results(bench)
-    loaded_error = f_loaded / fine_freq[band][1] - 1
+    # Scale the tables by the ring's frequency with every lane load, from the clock paths at the lock point
+    dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
+    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
+    scale = f_loaded / f_light
     log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
-        f"{loaded_error * 100:+.3f} % from the ring deck at {fine[1]:.4f} V")
+        f"{(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; tables scaled by that")
+    table = {b: [f * scale for f in measured[b]] for b in range(4)}
+    vlock, _ = measure.lock_point(fine, [f * scale for f in fine_freq[band]], F_TARGET)
+    kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[1], fine_freq[band][1]) * scale
+    notes.append(f"The ring tables are timed with the ring's control path and Q converter, and scaled by "
+                 f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}")
 
     # Detector, pump, control delay, filter
     pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
     cp_up = spicerun.printed(logs["pump"], "pump_up")
     cp_dn = spicerun.printed(logs["pump"], "pump_down")
+    if "xcpref" in bench.elements:
+        ref_up = spicerun.printed(logs["pump"], "pump_ref_up")
+        ref_dn = spicerun.printed(logs["pump"], "pump_ref_down")
+    else:
+        ref_up = ref_dn = cp_up
+        notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the lane has no reference pump")
     data = bench.data("delay.dat", ["ring"])
     loop_delay, f_before, f_after = measure.phase_delay(data["ring"][0], data["ring"][1], step_at, 8e-9, 30e-9)
     lpf_r, lpf_c1, lpf_c2 = measure.rc_from_admittance(2 * math.pi * 1e3, admittance(logs["filter"], "low"),
                                                        2 * math.pi * 100e6, admittance(logs["filter"], "high"))
     vmid = spicerun.printed(logs["filter"], "vmid")
+    at_vmid = [measure.value_at(vctrl, table[b], vmid, f"band {b}") for b in range(4)]
+    if measure.choose_band(at_vmid, F_TARGET) != band:
+        raise spicerun.SimulationError(f"the band chosen at the measured vmid {vmid:.4f} V is not band {band}, "
+                                       f"which the lock-point runs used")
     data = bench.data("preset.dat", ["c1", "mid"])
     final = float(data["mid"][1][0])
-    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 1e-6, 8e-6)
+    tau = measure.time_constant(data["c1"][0], data["c1"][1], final, 10.1e-9)
     preset_r = tau / lpf_c1
 
     # Amplifier and converter
@@ -558,7 +598,7 @@ def measure_all(bench):
     la_bw = measure.corner_frequency(frequency, gain)
     data = bench.data("la_tran.dat", ["out", "dconv"])
     time, out = data["out"]
-    settled = time > 2e-9 + 8 * UI
+    settled = time > 2e-9 + LA_SETTLE_BITS * UI
     la_limit = measure.peak(out[settled])
     data_pd = measure.edge_delay(time[settled], out[settled], data["dconv"][1][settled], 0.0, vdd / 2)
 
@@ -574,7 +614,7 @@ def measure_all(bench):
         "corner": [bench.corner], "vdd": [vdd], "vco_vctrl": vctrl,
         **{f"vco_freq_b{b}": table[b] for b in range(4)},
         "vco_kvco": [kvco], "vco_supply": [supply],
-        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [cp_up], "cp_ref_dn": [cp_up],
+        "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [ref_up], "cp_ref_dn": [ref_dn],
         "pd_zero": [pd_zero], "pd_gain": [pd_gain],
         "lpf_r": [lpf_r], "lpf_c1": [lpf_c1], "lpf_c2": [lpf_c2], "vmid": [vmid], "preset_r": [preset_r],
         "loop_delay": [loop_delay], "dly_dec": dly_dec, "dly_pd": [dly_pd], "data_pd": [data_pd],
@@ -583,15 +623,17 @@ def measure_all(bench):
         "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
     }
     params.check(values)
-    notes.append("cp_ref_up and cp_ref_dn are the data pump's up current: the reference pump is not built yet")
     figures.update({
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
-        "loaded_ring_error_pct": loaded_error * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "loaded_ring_error_pct": (scale - 1) * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "cp_ref_up_ua": ref_up * 1e6, "cp_ref_dn_ua": ref_dn * 1e6,
         "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
         "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
         "preset_r_kohm": preset_r / 1e3, "loop_delay_ns": loop_delay * 1e9,
         "dly_dec_0_ps": dly_dec[0] * 1e12, "dly_dec_16_ps": dly_dec[16] * 1e12, "dly_dec_31_ps": dly_dec[31] * 1e12,
         "dly_pd_ps": dly_pd * 1e12, "data_pd_ps": data_pd * 1e12,
+        "line_16_after_pd_clock_ps": ((line[16] - dly_pd) % (1 / f_loaded)) * 1e12,
+        "sampling_after_crossing_ui": (data_pd + UI / 2 + pd_zero + dly_dec[16] - dly_pd) / UI,
         "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3,
         "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
         "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,
