@@ -1,7 +1,6 @@
 """Block measurements for the real-number model."""
 
 import math
-import re
 import time as clock
 from pathlib import Path
 
