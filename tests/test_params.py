@@ -133,3 +133,47 @@ def test_model_figures_and_trace(tmp_path):
 def test_missing_model_fails(tmp_path):
     with pytest.raises(modelrun.ModelError, match="no model"):
         modelrun.run_model(tmp_path / "params.txt", tmp_path, model=tmp_path / "hilock_model")
+
+
+def fake_model(tmp_path, body):
+    """A stand-in for the model binary: a shell script with the given body."""
+    path = tmp_path / "fake_model"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(0o755)
+    return path
+
+
+FIGURES = "".join(f"echo '{name} = 1'\n" for name in modelrun.REQUIRED)
+TRACE = ("for arg; do case $arg in +trace=*) f=${arg#+trace=}; echo '" + ",".join(modelrun.TRACE_COLUMNS)
+         + "' > $f; echo 0,0,0,0,0,0,0,0,0,0 >> $f; echo 1,0,0,0,0,0,0,0,0,0 >> $f;; esac; done\n")
+
+
+def test_model_run_passes(tmp_path):
+    model = fake_model(tmp_path, TRACE + FIGURES + "echo 'model: progress line'\n")
+    found = modelrun.run_model(tmp_path / "params.txt", tmp_path, model=model)
+    assert set(modelrun.REQUIRED) <= set(found)
+
+
+def test_model_exit_fails(tmp_path):
+    model = fake_model(tmp_path, TRACE + FIGURES + "exit 3\n")
+    with pytest.raises(modelrun.ModelError, match="exited with 3"):
+        modelrun.run_model(tmp_path / "params.txt", tmp_path, model=model)
+
+
+def test_model_missing_figure_fails(tmp_path):
+    model = fake_model(tmp_path, TRACE + FIGURES.replace("echo 'jtol_uipp = 1'\n", ""))
+    with pytest.raises(modelrun.ModelError, match="jtol_uipp"):
+        modelrun.run_model(tmp_path / "params.txt", tmp_path, model=model)
+
+
+def test_model_without_trace_fails(tmp_path):
+    model = fake_model(tmp_path, FIGURES)
+    with pytest.raises(modelrun.ModelError, match="no trace"):
+        modelrun.run_model(tmp_path / "params.txt", tmp_path, model=model)
+
+
+def test_stale_trace_fails(tmp_path):
+    (tmp_path / "model_trace.csv").write_text(",".join(modelrun.TRACE_COLUMNS) + "\n0,0,0,0,0,0,0,0,0,0\n" * 3)
+    model = fake_model(tmp_path, FIGURES)
+    with pytest.raises(modelrun.ModelError, match="no trace"):
+        modelrun.run_model(tmp_path / "params.txt", tmp_path, model=model)

@@ -64,6 +64,7 @@ def run_model(params_path, workdir, model=MODEL, extra=()):
     if not model.is_file():
         raise ModelError(f"no model at {model}: build it with make model")
     trace = Path(workdir) / "model_trace.csv"
+    trace.unlink(missing_ok=True)
     command = [str(model), f"+params={Path(params_path).resolve()}", f"+trace={trace.resolve()}", *extra]
     print(f"model: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
