@@ -70,7 +70,7 @@ foreach setting fast slow
     reset
   end
   if const.case = 0
-    tran 2p 60n
+    tran 2p 80n
   else
     tran 5p 240n
   end
