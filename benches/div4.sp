@@ -98,7 +98,7 @@ foreach setting fast slow
     end
     let k = k + 1
   end
-  meas tran thigh when v(fb)=$&half fall=5
+  meas tran thigh when v(fb)=$&half fall=1 td=$&tout0
   let duty = 100 * (thigh - tout0) / period_out
   let mhz_in = const.freq_in[const.case]
   let mhz_out = const.freq_out[const.case]
