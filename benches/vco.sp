@@ -164,7 +164,6 @@ end
 * supply sensitivity at the lock point, vdd stepped by 50 mV with vctrl held
 let bit1 = floor(best / 2)
 let bit0 = best - 2 * bit1
-let sensitivity = 0
 if lock > 0
   alter vsweep dc=$&lock
   let ring = vector(2)
@@ -212,7 +211,11 @@ echo "cover_pct = $&cover"
 echo "band_625 = $&best"
 echo "vctrl_625_v = $&lock"
 echo "kvco_mhz_per_v = $&kvco"
-echo "supply_mhz_per_v = $&sensitivity"
+if lock > 0
+  echo "supply_mhz_per_v = $&sensitivity"
+else
+  echo "no lock point between 0.35 V and 1.35 V, so no supply sensitivity"
+end
 echo "osc_all = $&running"
 echo "idd_ma = $&idd"
 echo "idd_max_ma = $&iddmax"
