@@ -59,15 +59,21 @@ let errorvc = abs(v(vc2) - vfinal)
 meas tran settle_z when error=5m fall=last
 meas tran settle_vc when errorvc=5m fall=last
 meas tran error8 find error at=8.2u
+meas tran tail20 when error=20m fall=last
 let settle = settle_z
 if settle_vc > settle_z
   let settle = settle_vc
 end
 let preset_us = 1e6 * (settle - 0.2e-6)
 let preset_mv = 1e3 * error8
+
+* resistance of the preset path from the exponential tail on C1, after the buffer has stopped slewing
+let tau = (settle_z - tail20) / ln(4)
+let preset_r_kohm = 1e-3 * tau / ac1.c1
 echo "vmid_v = $&vfinal"
 echo "preset_us = $&preset_us"
 echo "preset_mv = $&preset_mv"
+echo "preset_r_kohm = $&preset_r_kohm"
 .endc
 
 .end
