@@ -19,10 +19,11 @@ xdeser d0 d1 ckc ckcb byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk v
 xvco vctrl band1 band0 ip in qp qn vbn vdd vss vco
 xdlydec ip in ckdp ckdn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
 + vbn vdd vss dly_line
-* Fixed count of the detector's line: 19 of 31 loads switched in. At the typical corner
-* the detector then holds the decision latches' clock at the eye centre of FF1's input with
-* the decision line at code 16 (lane bench, schematic).
-xdlypd ip in ckfp ckfn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss
+* Fixed count of the detector's line: 18 of 31 loads switched in, then the replica of
+* dec_pair's clock buffer. At the typical corner the detector's zero net pump current then
+* puts the decision latches' clock at the eye centre of FF1's input with the decision line
+* at code 16 (lane clock-path runs, schematic).
+xdlypd ip in ckfp ckfn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vbn vdd vss dly_line
 xreplica ckfp ckfn ckrp ckrn vbn vdd vss ck_replica
 xconvpd ckrp ckrn ckpd ckpdb vdd vss cml2cmos

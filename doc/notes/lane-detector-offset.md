@@ -4,4 +4,4 @@ With both delay lines at 16 loads, the first transistor lane run at the typical 
 
 The first correction went too far. It was read at the delay line's output, and the detector's line was given 27 loads. Timed at the decision latches' own clock (clkp and clkn inside dec_pair), the lane then sampled 0.22 UI early of the eye centre at the typical corner and 0.36 UI early at the slow corner, still without errors. The eye is now always folded on the latches' clock, and the detector's line carries 19 loads, which puts the lock point near the centre at the typical corner with the decision line at code 16.
 
-The copy of the decision pair's clock buffer in the detector's path, which would keep this offset small at every corner, is not built yet, and the delay code is not trained yet, so the slow and fast corners run with the typical corner's code.
+The detector's clock now passes through ck_replica, a copy of the decision pair's clock buffer with the latches' clock gates as its load, and the count was chosen again with the replica and the wire loads in place (see the note on the detector's count).
