@@ -44,8 +44,12 @@ idn vdd ibdn 5u
 * vctrl held at mid range, its source is the ammeter
 vhold vctrl 0 0.9
 
-* the unused data complement sees an equal load
-cdb db 0 5f
+* estimated wire loads as in the lane, 110 um of met2 from the data converter (its complement
+* routed beside it as a dummy) and 40 um from the clock converter
+cwd d 0 20f
+cwdb db 0 20f
+cwck ck 0 7.2f
+cwckb ckb 0 7.2f
 
 * pulse widths above half supply
 berr errh 0 v = 0.5 + 0.5 * tanh(50 * (v(err) - {vdd} / 2))
