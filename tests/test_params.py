@@ -177,3 +177,29 @@ def test_stale_trace_fails(tmp_path):
     model = fake_model(tmp_path, FIGURES)
     with pytest.raises(modelrun.ModelError, match="no trace"):
         modelrun.run_model(tmp_path / "params.txt", tmp_path, model=model)
+
+
+# ngspice logs
+
+def test_printed_values():
+    from hilock import spicerun
+    text = "vmid = 0.9\nnoise\nvmid = 0.91\n"
+    assert spicerun.printed(text, "vmid") == pytest.approx(0.91)
+    with pytest.raises(spicerun.SimulationError, match="printed no"):
+        spicerun.printed(text, "lpf_r")
+    with pytest.raises(spicerun.SimulationError, match="not a number"):
+        spicerun.printed("vmid = nan(ind)x\n", "vmid")
+    with pytest.raises(spicerun.SimulationError, match="not a number"):
+        spicerun.printed("vmid = nan\n", "vmid")
+
+
+@pytest.mark.parametrize("line, failed", [
+    (" meas tran ta when ring=0 rise=3 failed!", True),
+    ("Error: no such vector ring", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9", True),
+    ("decided             =  3.868155e-01", False),
+    ("latch_offset = 0", False),
+])
+def test_log_failures(line, failed):
+    from hilock import spicerun
+    assert bool(spicerun.FAILURE.search(line)) == failed

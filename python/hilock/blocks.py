@@ -116,13 +116,6 @@ def static(net, level, vdd, resistance=LOGIC_R):
     return [f"v{net} {net}_src 0 {vdd if level else 0}", f"r{net} {net}_src {net} {resistance}"]
 
 
-def thermometer(code, vdd):
-    lines = []
-    for index in range(31):
-        lines += static(f"th{index}", index < code, vdd)
-    return lines
-
-
 def cml_pair(name, positive, negative, level, vdd, swing=0.4, resistance=400):
     """A static CML level from a bench source, 400 ohm a side."""
     high, low = vdd - 0.2 + swing / 4, vdd - 0.2 - swing / 4

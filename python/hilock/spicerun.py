@@ -1,13 +1,15 @@
 """ngspice batch runs for the block measurements."""
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+# A failed meas keeps its old value, which later lines would use, so it fails the run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|doAnalyses: TRAN:  Timestep too small|simulation\(s\) aborted|"
-                     r"measure .* failed|no such vector|is not a vector", re.I | re.M)
+                     r"^\s*meas\b.*\bfailed|no such vector|is not a vector", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -71,6 +73,9 @@ def printed(text, name):
     if not found:
         raise SimulationError(f"the run printed no {name}")
     try:
-        return float(found[-1])
+        value = float(found[-1])
     except ValueError:
         raise SimulationError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} = {found[-1]} is not a number")
+    return value
