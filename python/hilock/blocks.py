@@ -522,7 +522,7 @@ def measure_all(bench):
 
     points = [(b, v, vdd, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR, guess(b, v))
               for b in range(4) for index, v in enumerate(fine)]
-    points.append((band, fine[0], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[0])))
+    points.append((band, at, vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, at)))
     decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
                                     4e-9),
              "clock": clock_deck(bench, band, at)}
@@ -544,11 +544,11 @@ def measure_all(bench):
         merged.update(zip(fine, fine_freq[b]))
         measured[b] = [merged[v] for v in vctrl]
     f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
-    supply = measure.secant_slope(vdd, fine_freq[band][0], vdd + SUPPLY_STEP, f_supply)
+    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
+    supply = measure.secant_slope(vdd, f_light, vdd + SUPPLY_STEP, f_supply)
 
     # Scale the tables by the ring's frequency with every lane load, from the clock paths at the lock point
     dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
-    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
     scale = f_loaded / f_light
     log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
         f"{(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; tables scaled by that")
