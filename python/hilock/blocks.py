@@ -22,6 +22,8 @@ SETTLE_PERIODS = 3
 MAX_STEP = "20p"
 PD_OFFSETS = [-120e-12, 0.0, 120e-12]
 PD_SETTLE_BITS = 9
+# A 20 ps step moves the detector's zero by about 2 ps against 10 ps, at two thirds of the CPU
+PD_MAX_STEP = "20p"
 CODE_STEP = 2.4e-9
 CODE_SETTLE = 0.8e-9
 CLOCK_START = 8e-9
@@ -260,7 +262,7 @@ def pd_deck(bench, offset, vctrl, name):
               "* vctrl held at the lock point, the source is the ammeter",
               f"vhold vctrl 0 {vctrl:.6f}"]
     stop = UI * (1 + PD_SETTLE_BITS + prbs.PERIOD) + 0.1e-9
-    body = [f"tran 10p {stop:.6e} 0 10p", "let inet = i(vhold)", "let d = v(dc)", "let ck = v(ckpd)",
+    body = [f"tran 10p {stop:.6e} 0 {PD_MAX_STEP}", "let inet = i(vhold)", "let d = v(dc)", "let ck = v(ckpd)",
             f"wrdata {name}.dat inet d ck"]
     return "\n".join(lines + control(body))
 
