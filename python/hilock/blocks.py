@@ -22,6 +22,8 @@ SETTLE_PERIODS = 3
 MAX_STEP = "20p"
 PD_OFFSETS = [-120e-12, 0.0, 120e-12]
 PD_SETTLE_BITS = 9
+# A 20 ps step moves the detector's zero by about 2 ps against 10 ps, at two thirds of the CPU
+PD_MAX_STEP = "20p"
 CODE_STEP = 2.4e-9
 CODE_SETTLE = 0.8e-9
 CLOCK_START = 8e-9
@@ -114,13 +116,6 @@ class Bench:
 def static(net, level, vdd, resistance=LOGIC_R):
     """A logic level through the logic's output resistance."""
     return [f"v{net} {net}_src 0 {vdd if level else 0}", f"r{net} {net}_src {net} {resistance}"]
-
-
-def thermometer(code, vdd):
-    lines = []
-    for index in range(31):
-        lines += static(f"th{index}", index < code, vdd)
-    return lines
 
 
 def cml_pair(name, positive, negative, level, vdd, swing=0.4, resistance=400):
@@ -267,7 +262,7 @@ def pd_deck(bench, offset, vctrl, name):
               "* vctrl held at the lock point, the source is the ammeter",
               f"vhold vctrl 0 {vctrl:.6f}"]
     stop = UI * (1 + PD_SETTLE_BITS + prbs.PERIOD) + 0.1e-9
-    body = [f"tran 10p {stop:.6e} 0 10p", "let inet = i(vhold)", "let d = v(dc)", "let ck = v(ckpd)",
+    body = [f"tran 10p {stop:.6e} 0 {PD_MAX_STEP}", "let inet = i(vhold)", "let d = v(dc)", "let ck = v(ckpd)",
             f"wrdata {name}.dat inet d ck"]
     return "\n".join(lines + control(body))
 
@@ -529,7 +524,7 @@ def measure_all(bench):
 
     points = [(b, v, vdd, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR, guess(b, v))
               for b in range(4) for index, v in enumerate(fine)]
-    points.append((band, fine[0], vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, fine[0])))
+    points.append((band, at, vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, at)))
     decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
                                     4e-9),
              "clock": clock_deck(bench, band, at)}
@@ -551,11 +546,11 @@ def measure_all(bench):
         merged.update(zip(fine, fine_freq[b]))
         measured[b] = [merged[v] for v in vctrl]
     f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
-    supply = measure.secant_slope(vdd, fine_freq[band][0], vdd + SUPPLY_STEP, f_supply)
+    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
+    supply = measure.secant_slope(vdd, f_light, vdd + SUPPLY_STEP, f_supply)
 
     # Scale the tables by the ring's frequency with every lane load, from the clock paths at the lock point
     dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
-    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
     scale = f_loaded / f_light
     log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
         f"{(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; tables scaled by that")
