@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(CELLS),$(basename $(not
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% clean
+.PHONY: all netlists channel venv test signoff lane bench-% crossed clean
 
 all: netlists channel
 
@@ -44,6 +44,22 @@ lane: bench-lane
 
 signoff: all
 	signoff run $(CONFIG)
+
+# every block bench at the crossed corners, outside CI
+CROSSED_BENCHES := term cp lpf bias la conv deser delay vco pd dec
+CROSSED_CORNERS := ss_n40C_1v71 ff_95C_1v71 ss_95C_1v71_rclow ff_n40C_1v89_rchigh
+
+crossed: all
+	@mkdir -p build/crossed
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    echo "crossed: $$bench at $$corner"; \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep '^row ' build/crossed/$$bench.$$corner.log || { echo "crossed: $$bench at $$corner printed no row"; status=1; }; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
