@@ -170,6 +170,11 @@ while mode < 7
       let mode = 1
       let side = 0
       if best = 0
+        echo "warning: no clock phase of the sweep is error-free"
+        let errors_center = vecmin(coarse_errors)
+        let errors_small = errors_center
+        let good[0] = 0
+        let good[1] = 0
         let mode = 7
       else
         if (best_end = coarse_count - 1) or (best_end = best - 1)

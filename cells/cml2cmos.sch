@@ -23,17 +23,17 @@ C {lab_pin.sym} 280 -200 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 -170 0 0 {name=l7 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 320 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair sized to switch on 0.2 V per side} 350 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MA3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA3 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=pga}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 sig_type=std_logic lab=pga}
 C {lab_pin.sym} 20 -400 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MA4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=MA4 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l14 sig_type=std_logic lab=pga}
 C {lab_pin.sym} 320 -370 0 0 {name=l15 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 320 -400 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {mirror load} 350 -450 0 0 0.2 0.2 {}
+T {Low-Vt mirror load, so that the diode and the tail gate fit in 1.71 V at the slow cold corner} 350 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=MA5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 0 {name=l17 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 130 0 0 0 {name=l18 sig_type=std_logic lab=pga}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 320 470 0 0 {name=l25 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 280 500 0 0 {name=l26 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 530 0 0 {name=l27 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 320 500 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MB3 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l30 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MB4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=MB4 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l34 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 320 330 0 0 {name=l35 sig_type=std_logic lab=b1}
@@ -71,8 +71,8 @@ C {lab_pin.sym} 820 -430 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l42 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 820 -370 0 0 {name=l43 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 820 -400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {P/N of 4 evens rise and fall delays against the slow falling mirror output} 850 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MI1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {P/N of 4.4 evens rise and fall delays against the slow falling mirror output} 850 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MI1N W=0.9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l45 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 780 -200 0 0 {name=l46 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 820 -170 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l50 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 820 330 0 0 {name=l51 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 820 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MI2N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MI2N W=0.9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l53 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 780 500 0 0 {name=l54 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 820 530 0 0 {name=l55 sig_type=std_logic lab=vss}

@@ -82,13 +82,13 @@ C {lab_pin.sym} 340 190 0 0 {name=l73 sig_type=std_logic lab=master0p}
 C {lab_pin.sym} 300 220 0 0 {name=l74 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 340 250 0 0 {name=l75 sig_type=std_logic lab=track_master0}
 C {lab_pin.sym} 340 220 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 220 0 0 {name=M6 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 220 0 0 {name=M6 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 190 0 0 {name=l78 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 420 220 0 0 {name=l79 sig_type=std_logic lab=master0p}
 C {lab_pin.sym} 460 250 0 0 {name=l80 sig_type=std_logic lab=hold_master0}
 C {lab_pin.sym} 460 220 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {6 um, held states 0.36 V apart} 480 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M7 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {14 um, so that the hold loop gain stays above one when hot with low poly resistance} 480 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M7 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 190 0 0 {name=l84 sig_type=std_logic lab=master0p}
 C {lab_pin.sym} 540 220 0 0 {name=l85 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 580 250 0 0 {name=l86 sig_type=std_logic lab=hold_master0}
@@ -129,12 +129,12 @@ C {lab_pin.sym} 940 190 0 0 {name=l120 sig_type=std_logic lab=decide0p}
 C {lab_pin.sym} 900 220 0 0 {name=l121 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 940 250 0 0 {name=l122 sig_type=std_logic lab=track_decide0}
 C {lab_pin.sym} 940 220 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M13 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M13 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l125 sig_type=std_logic lab=decide0n}
 C {lab_pin.sym} 1020 220 0 0 {name=l126 sig_type=std_logic lab=decide0p}
 C {lab_pin.sym} 1060 250 0 0 {name=l127 sig_type=std_logic lab=hold_decide0}
 C {lab_pin.sym} 1060 220 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 220 0 0 {name=M14 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 220 0 0 {name=M14 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 190 0 0 {name=l130 sig_type=std_logic lab=decide0p}
 C {lab_pin.sym} 1140 220 0 0 {name=l131 sig_type=std_logic lab=decide0n}
 C {lab_pin.sym} 1180 250 0 0 {name=l132 sig_type=std_logic lab=hold_decide0}
@@ -173,12 +173,12 @@ C {lab_pin.sym} 1540 190 0 0 {name=l164 sig_type=std_logic lab=retime0p}
 C {lab_pin.sym} 1500 220 0 0 {name=l165 sig_type=std_logic lab=decide0n}
 C {lab_pin.sym} 1540 250 0 0 {name=l166 sig_type=std_logic lab=track_retime0}
 C {lab_pin.sym} 1540 220 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 220 0 0 {name=M20 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 220 0 0 {name=M20 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 190 0 0 {name=l169 sig_type=std_logic lab=retime0n}
 C {lab_pin.sym} 1620 220 0 0 {name=l170 sig_type=std_logic lab=retime0p}
 C {lab_pin.sym} 1660 250 0 0 {name=l171 sig_type=std_logic lab=hold_retime0}
 C {lab_pin.sym} 1660 220 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 220 0 0 {name=M21 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 220 0 0 {name=M21 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 0 {name=l174 sig_type=std_logic lab=retime0p}
 C {lab_pin.sym} 1740 220 0 0 {name=l175 sig_type=std_logic lab=retime0n}
 C {lab_pin.sym} 1780 250 0 0 {name=l176 sig_type=std_logic lab=hold_retime0}
@@ -217,12 +217,12 @@ C {lab_pin.sym} 2140 190 0 0 {name=l208 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 2100 220 0 0 {name=l209 sig_type=std_logic lab=retime0n}
 C {lab_pin.sym} 2140 250 0 0 {name=l210 sig_type=std_logic lab=track_out0}
 C {lab_pin.sym} 2140 220 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 220 0 0 {name=M27 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 220 0 0 {name=M27 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 190 0 0 {name=l213 sig_type=std_logic lab=d0n}
 C {lab_pin.sym} 2220 220 0 0 {name=l214 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 2260 250 0 0 {name=l215 sig_type=std_logic lab=hold_out0}
 C {lab_pin.sym} 2260 220 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 220 0 0 {name=M28 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 220 0 0 {name=M28 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 190 0 0 {name=l218 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 2340 220 0 0 {name=l219 sig_type=std_logic lab=d0n}
 C {lab_pin.sym} 2380 250 0 0 {name=l220 sig_type=std_logic lab=hold_out0}
@@ -261,12 +261,12 @@ C {lab_pin.sym} 340 790 0 0 {name=l252 sig_type=std_logic lab=master1p}
 C {lab_pin.sym} 300 820 0 0 {name=l253 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 340 850 0 0 {name=l254 sig_type=std_logic lab=track_master1}
 C {lab_pin.sym} 340 820 0 0 {name=l255 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 820 0 0 {name=M34 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 820 0 0 {name=M34 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 790 0 0 {name=l257 sig_type=std_logic lab=master1n}
 C {lab_pin.sym} 420 820 0 0 {name=l258 sig_type=std_logic lab=master1p}
 C {lab_pin.sym} 460 850 0 0 {name=l259 sig_type=std_logic lab=hold_master1}
 C {lab_pin.sym} 460 820 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 560 820 0 0 {name=M35 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 820 0 0 {name=M35 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 790 0 0 {name=l262 sig_type=std_logic lab=master1p}
 C {lab_pin.sym} 540 820 0 0 {name=l263 sig_type=std_logic lab=master1n}
 C {lab_pin.sym} 580 850 0 0 {name=l264 sig_type=std_logic lab=hold_master1}
@@ -305,12 +305,12 @@ C {lab_pin.sym} 940 790 0 0 {name=l296 sig_type=std_logic lab=decide1p}
 C {lab_pin.sym} 900 820 0 0 {name=l297 sig_type=std_logic lab=master1n}
 C {lab_pin.sym} 940 850 0 0 {name=l298 sig_type=std_logic lab=track_decide1}
 C {lab_pin.sym} 940 820 0 0 {name=l299 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M41 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M41 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 790 0 0 {name=l301 sig_type=std_logic lab=decide1n}
 C {lab_pin.sym} 1020 820 0 0 {name=l302 sig_type=std_logic lab=decide1p}
 C {lab_pin.sym} 1060 850 0 0 {name=l303 sig_type=std_logic lab=hold_decide1}
 C {lab_pin.sym} 1060 820 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 820 0 0 {name=M42 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 820 0 0 {name=M42 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 790 0 0 {name=l306 sig_type=std_logic lab=decide1p}
 C {lab_pin.sym} 1140 820 0 0 {name=l307 sig_type=std_logic lab=decide1n}
 C {lab_pin.sym} 1180 850 0 0 {name=l308 sig_type=std_logic lab=hold_decide1}
@@ -349,12 +349,12 @@ C {lab_pin.sym} 1540 790 0 0 {name=l340 sig_type=std_logic lab=retime1p}
 C {lab_pin.sym} 1500 820 0 0 {name=l341 sig_type=std_logic lab=decide1n}
 C {lab_pin.sym} 1540 850 0 0 {name=l342 sig_type=std_logic lab=track_retime1}
 C {lab_pin.sym} 1540 820 0 0 {name=l343 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 0 {name=M48 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 0 {name=M48 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 790 0 0 {name=l345 sig_type=std_logic lab=retime1n}
 C {lab_pin.sym} 1620 820 0 0 {name=l346 sig_type=std_logic lab=retime1p}
 C {lab_pin.sym} 1660 850 0 0 {name=l347 sig_type=std_logic lab=hold_retime1}
 C {lab_pin.sym} 1660 820 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 820 0 0 {name=M49 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 820 0 0 {name=M49 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 790 0 0 {name=l350 sig_type=std_logic lab=retime1p}
 C {lab_pin.sym} 1740 820 0 0 {name=l351 sig_type=std_logic lab=retime1n}
 C {lab_pin.sym} 1780 850 0 0 {name=l352 sig_type=std_logic lab=hold_retime1}
@@ -393,12 +393,12 @@ C {lab_pin.sym} 2140 790 0 0 {name=l384 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 2100 820 0 0 {name=l385 sig_type=std_logic lab=retime1n}
 C {lab_pin.sym} 2140 850 0 0 {name=l386 sig_type=std_logic lab=track_out1}
 C {lab_pin.sym} 2140 820 0 0 {name=l387 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 820 0 0 {name=M55 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 820 0 0 {name=M55 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 790 0 0 {name=l389 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 2220 820 0 0 {name=l390 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 2260 850 0 0 {name=l391 sig_type=std_logic lab=hold_out1}
 C {lab_pin.sym} 2260 820 0 0 {name=l392 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 820 0 0 {name=M56 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 820 0 0 {name=M56 W=14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 790 0 0 {name=l394 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 2340 820 0 0 {name=l395 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 2380 850 0 0 {name=l396 sig_type=std_logic lab=hold_out1}
