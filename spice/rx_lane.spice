@@ -1,10 +1,10 @@
 * hilock receive lane
 
-.subckt rx_lane padp padn vbg band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ preset data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
+.subckt rx_lane padp padn vbg ref_clk band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ preset ref_en data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
 
 * bias and termination
-xbias vbg vbn ibup ibdn vcm vmid vdd vss bias
+xbias vbg vbn ibup ibdn ibref vcm vmid vdd vss bias
 xterm padp padn vcm vss rx_term
 
 * data path
@@ -24,14 +24,68 @@ xdlydec ip in ckdp ckdn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 t
 * the decision line at code 16 (lane bench, schematic).
 xdlypd ip in ckfp ckfn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss
 + vbn vdd vss dly_line
-xconvpd ckfp ckfn ckpd ckpdb vdd vss cml2cmos
+xreplica ckfp ckfn ckrp ckrn vbn vdd vss ck_replica
+xconvpd ckrp ckrn ckpd ckpdb vdd vss cml2cmos
 
-* Q load: the converter that will feed div4
+* Q through its converter to div4
 xconvq qp qn qc qcb vdd vss cml2cmos
+xdiv4 qc qcb fbclk vdd vss div4
 
 * data loop
 xconvd dp dn dc dcb vdd vss cml2cmos
 xpd dc ckpd ckpdb err ref vdd vss pd
 xcp err ref data_en vctrl ibup ibdn vdd vss cp
 xlpf vctrl preset vmid vdd vss lpf
+
+* reference loop
+xpfd ref_clk fbclk refup refdn vdd vss pfd
+xcpref refup refdn ref_en vctrl ibref vdd vss cp_ref
+* estimated wire load: ref_clk from the logic and fbclk from the ring to the detector, 40 fF each
+cwref_clk ref_clk vss 40f
+cwfbclk fbclk vss 40f
+* estimated wire load: detector to reference pump, 10 fF each
+cwrefup refup vss 10f
+cwrefdn refdn vss 10f
+
+* Wires between the blocks, on met2 at 0.18 fF/um with lengths from the floorplan sketch
+* la to dec_pair and xconvd, estimated wire load, 165 um of met2
+cwdp dp vss 30f
+cwdn dn vss 30f
+* ring to both delay lines, estimated wire load, 115 um of met2
+cwip ip vss 21f
+cwin in vss 21f
+* ring to xconvq, estimated wire load, 155 um of met2
+cwqp qp vss 28f
+cwqn qn vss 28f
+* decision line to dec_pair and xconvck, estimated wire load, 65 um of met2
+cwckdp ckdp vss 11.7f
+cwckdn ckdn vss 11.7f
+* dec_pair to xconv0 and xconv1, estimated wire load, 15 um of met2
+cwd0p d0p vss 2.7f
+cwd0n d0n vss 2.7f
+cwd1p d1p vss 2.7f
+cwd1n d1n vss 2.7f
+* detector line to xreplica, estimated wire load, 15 um of met2
+cwckfp ckfp vss 2.7f
+cwckfn ckfn vss 2.7f
+* xreplica to xconvpd, estimated wire load, 15 um of met2
+cwckrp ckrp vss 2.7f
+cwckrn ckrn vss 2.7f
+* xconvpd to pd, estimated wire load, 40 um of met2
+cwckpd ckpd vss 7.2f
+cwckpdb ckpdb vss 7.2f
+* xconvd to pd, estimated wire load, 110 um of met2 (dcb runs beside dc as a matched dummy)
+cwdc dc vss 20f
+cwdcb dcb vss 20f
+* pd to cp, estimated wire load, 55 um of met2
+cwerr err vss 9.9f
+cwref ref vss 9.9f
+* cp and filter to the ring, estimated wire load, 120 um of met2
+cwvctrl vctrl vss 22f
+* xconv0 and xconv1 to the deserialiser, estimated wire load, 15 um of met2
+cwd0 d0 vss 2.7f
+cwd1 d1 vss 2.7f
+* xconvck to the deserialiser, estimated wire load, 90 um of met2
+cwckc ckc vss 16.2f
+cwckcb ckcb vss 16.2f
 .ends rx_lane
