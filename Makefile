@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run clean rtl train logic-test reset-test replay model model-params
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed clean rtl train logic-test reset-test replay model model-params
 
 all: netlists channel rtl train
 
@@ -67,6 +67,22 @@ refloop-run: netlists | venv
 
 signoff: all
 	signoff run $(CONFIG)
+
+# every block bench at the crossed corners, outside CI
+CROSSED_BENCHES := term cp cpref lpf bias la conv deser pfd div4 delay vco pd dec
+CROSSED_CORNERS := ss_n40C_1v71 ff_95C_1v71 ss_95C_1v71_rclow ff_n40C_1v89_rchigh
+
+crossed: netlists channel
+	@mkdir -p build/crossed
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    echo "crossed: $$bench at $$corner"; \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep '^row ' build/crossed/$$bench.$$corner.log || { echo "crossed: $$bench at $$corner printed no row"; status=1; }; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
