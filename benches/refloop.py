@@ -167,7 +167,24 @@ def write_csv(path, time, vctrl, c1, window_time, freq, command):
             handle.write(f"{t * 1e6:.4f},{v:.5f},{c:.5f},{'' if np.isnan(f) else f'{f / 1e6:.4f}'}\n")
 
 
-def write_png(path, time, vctrl, c1, window_time, freq, lock_at):
+def model_trajectory(params, workdir):
+    """The model's vctrl and ring frequency from its own reference-pump enable, on the run's time axis"""
+    trace = workdir / "model_trace.csv"
+    result = subprocess.run([str(ROOT / "build/model/hilock_model"), f"+params={params}", f"+trace={trace}",
+                             "+skip_jitter"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"refloop: the model failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    rows = np.genfromtxt(trace, delimiter=",", names=True)
+    enabled = np.nonzero(rows["ref_en"] > 0.5)[0]
+    if len(enabled) == 0:
+        raise SystemExit("refloop: the model's trace never enables the reference pump")
+    span = enabled[0] + np.arange(len(rows) - enabled[0])
+    span = span[rows["ref_en"][span] > 0.5]
+    start = rows["time_us"][enabled[0]]
+    return (rows["time_us"][span] - start) * 1e-6 + RELEASE, rows["vctrl_v"][span], rows["freq_mhz"][span] * 1e6
+
+
+def write_png(path, time, vctrl, c1, window_time, freq, lock_at, model=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -176,6 +193,13 @@ def write_png(path, time, vctrl, c1, window_time, freq, lock_at):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
     top.plot(time * 1e6, vctrl, linewidth=0.4, color="tab:blue", alpha=0.5, label="vctrl")
     top.plot(time * 1e6, c1, linewidth=1.0, color="tab:orange", label="C1")
+    if model is not None:
+        keep = model[0] <= time[-1]
+        top.plot(model[0][keep] * 1e6, model[1][keep], linewidth=1.0, color="black", linestyle="--",
+                 label="vctrl, model")
+        bottom.plot(model[0][keep] * 1e6, model[2][keep] / 1e6, linewidth=1.0, color="black", linestyle="--",
+                    label="model")
+        bottom.legend(fontsize=8, loc="upper right")
     top.set_ylabel("voltage (V)")
     top.legend(fontsize=8, loc="upper right")
     bottom.plot(window_time * 1e6, freq / 1e6, linewidth=0.8, color="tab:green")
@@ -186,7 +210,7 @@ def write_png(path, time, vctrl, c1, window_time, freq, lock_at):
         axes.axvline(RELEASE * 1e6, color="black", linestyle="--", linewidth=0.6)
         axes.axvline(lock_at * 1e6, color="tab:red", linestyle=":", linewidth=0.8)
         axes.grid(linewidth=0.3)
-    top.set_title("Reference loop from preset release, transistor clock path, tt_27C_1v80", fontsize=9)
+    top.set_title("Reference loop from preset release, tt_27C_1v80, schematic and model", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -197,7 +221,9 @@ def main():
     parser.add_argument("--band", type=int, default=1, help="band the sequencer keeps at vmid (1 at tt)")
     parser.add_argument("--stop-us", type=float, default=10.0)
     parser.add_argument("--workdir", default=str(ROOT / "build/refloop"))
-    parser.add_argument("--csv", default=str(ROOT / "doc/img/refloop_tt.csv"))
+    parser.add_argument("--csv", default=None, help="trajectory CSV (default: in the work folder)")
+    parser.add_argument("--params", default=str(ROOT / "tests/cases/model_params_tt_27C_1v80.txt"),
+                        help="model parameters for the model's trajectory beside the transistors'")
     parser.add_argument("--png", default=str(ROOT / "doc/img/refloop_tt.png"))
     parser.add_argument("--analyse-only", action="store_true", help="reread the last run in the work folder")
     args = parser.parse_args()
@@ -226,9 +252,13 @@ def main():
 
     # Write the trajectory and its plot
     command = "make refloop-run (benches/refloop.py)"
-    write_csv(args.csv, time, vctrl, c1, window_time, freq, command)
-    write_png(args.png, time, vctrl, c1, window_time, freq, lock_at)
-    log(f"wrote {args.csv} and {args.png}")
+    csv_path = args.csv or workdir / "refloop_tt.csv"
+    model = model_trajectory(Path(args.params).resolve(), workdir)
+    write_csv(csv_path, time, vctrl, c1, window_time, freq, command)
+    write_png(args.png, time, vctrl, c1, window_time, freq, lock_at, model)
+    log(f"wrote {csv_path} and {args.png}")
+    model_locked = lock.lock_time(model[0], model[2], F_TARGET, TOLERANCE, RELEASE)
+    print(f"model_lock_us = {model_locked * 1e6:.3f}")
 
     print(f"lock_us = {locked * 1e6:.3f}")
     print(f"vctrl_start_v = {vctrl[np.searchsorted(time, RELEASE)]:.4f}")

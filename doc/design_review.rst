@@ -26,57 +26,57 @@ Findings
      - The half-rate Hogge detector's Reference pulse is twice the Error pulse at lock, so a symmetric pump slews vctrl down and never locks.
      - blocks
      - The data pump sources 10 uA on Error and sinks 5 uA on Reference.
-     - pd bench, which prints the clock phase at which the data pump's net charge crosses zero (zero_phase_ps), and the lane rows prbs_errors_typical and prbs_bits_typical, where the closed data loop carries the data.
+     - pd bench, which prints the clock phase at which the data pump's net charge crosses zero (zero_phase_ps). The model bench measures the same zero and gain at each corner (pd_zero, pd_gain) and the model locks on them. The lane rows prbs_errors_typical and prbs_errors, where the closed data loop carries the data after 300 bits of pull-in.
    * - R3
      - A binary code steps from 15 to 16 through 0 or 31, so a clock edge in flight jumps by up to 16 steps and the window search splits.
      - costs
      - The logic drives a registered 31-bit thermometer code, one wire a step. The delay line takes th0 to th30 directly.
-     - The logic bench's assertion on code changes (pending: logic). The delay bench steps every thermometer code.
+     - An assertion in the sequencer (th is a thermometer code equal to the code, and moves one step at a time), which ends the model's run with a failure, and the model's own check of the same rule. Both run in the logic bench and the model bench. The delay bench steps every thermometer code.
    * - R4
      - Same-edge hand-offs after FF2 race by -20 to +30 ps at the fast corner, and the flow's default input delay hides the RTL side.
      - costs
      - The deserialiser captures each phase on the clock edge opposite its launch, the gearbox captures on byte_clk's falling edge, and the flow's constraints carry the real output delays.
-     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner on the schematic (prbs_errors_typical, prbs_errors). The flow's constraints with the real output delays (pending: flow).
+     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner on the schematic (prbs_errors_typical, prbs_errors). The gearbox's falling-edge capture: the replay of the lane's bytes through the RTL (replay_errors) and the latency row. The flow's constraints with the real output delays (pending: flow).
    * - R5
      - With no reference the PFD pulls vctrl to 0 V. If the ring stops there, word_clk stops and no time-out can fire.
      - hangs
      - Reset asserts preset, which holds vctrl at vmid with both pumps off, and the ring oscillates at every vctrl from 0 V to vdd in every band.
-     - vco bench, which sweeps vctrl from 0 V to vdd in every band and prints osc_all. The logic bench case with no reference edges (pending: logic).
+     - vco bench, which sweeps vctrl from 0 V to vdd in every band and prints osc_all. The logic bench case no_ref, which ends in no_ref_edges within its time-out at each corner's parameters.
    * - R6
      - Trying bands in order accepts a band whose lock point lies outside the pumps' range and costs about 230 us of lock time.
      - costs
      - The sequencer measures each band at vmid under preset and keeps the band nearest 625 MHz.
-     - The lane bench chooses its band the same way from its clock-path runs. The model's lock_us and the logic's band cases (pending: model, logic).
+     - The model bench's band and lock_us at three corners (lock_time, stretch). The logic bench's lock cases at each corner's parameters and its top_band case.
    * - R7
      - The lane runs one trained code, so it gives no phase window to compare with the model, and bisecting the lane would cost about 240 CPU minutes.
      - blocks
      - The sampling margin is the eye at FF1's input folded on the decision clock's sampling edge, the smaller of the early and late distances, from one run.
-     - The lane bench prints sampling_margin_ui from its one run. The eye measurement has its own tests with waveforms of known crossings. The comparison with the model waits for the model (pending: model).
+     - The lane bench prints sampling_margin_ui from its one run and margin_error_pct against the model's model_margin_ui at the same corner (row margin_agreement). The eye measurement has its own tests with waveforms of known crossings, and a test of the model checks its margin against the same measurement.
    * - R8
      - 0.2 UIpp at 10 MHz passes the loop with a gain of 1.08, and a code one step off centre costs another 0.08 UI, so tolerance needs 0.48 UI of margin, above the 0.45 UI row.
      - blocks
      - The slow-corner clock phase margin is designed to 0.6 UI, and the jitter budget carries the loop's error transfer and a full step.
-     - Margin bench and jitter budget (pending: margin_bench, jitter_budget).
+     - Margin bench and jitter budget (pending: margin_bench, jitter_budget). The model's jtol_uipp gives the tolerance with the model's own margin in the meantime.
    * - R9
      - Faults that rerun lanes or mismatch samples at every corner add about 110 CPU minutes.
      - costs
      - Faults aim at one-corner rows, the model bench, the logic bench and LVS. A sense sample is short, and every bench has a CPU budget.
-     - The time of each CI run. The faults themselves are pending (fault_*).
+     - The time of each CI run. The faults aim at delay_range at the fast corner, the model bench (jtf_peaking) and the logic bench. The layout fault is pending (fault_layout).
    * - S1
      - The band search measures every band at vmid, and the top band at the fast corner gives a word clock of about 122 MHz (8.2 ns), while the logic is timed at 9.5 ns.
      - hangs
      - Either search upward and stop at the first band above 625 MHz, or time word_clk at 7.5 ns and byte_clk at 3.75 ns.
-     - Not built yet (pending: band_search_clock). The case holds for the ring as built: the vco bench at ff_n40C_1v89 runs band 3 from 736 MHz at 0 V to 1091 MHz at vdd, so near vmid it gives a word clock of roughly 114 MHz (8.8 ns, interpolated between those two points), faster than the 9.5 ns the logic is timed for.
+     - The sequencer searches upward from band 0 and stops at the first band above 625 MHz, keeping the nearer of the last two, so the fastest band it measures at vmid is the first one above 625 MHz. The logic bench's top_band case, and the model bench's chosen band at every corner. The flow's timing of the word clock is pending (flow).
    * - S2
      - A dead input that reads as all zeros passes a self-synchronising PRBS7 checker at every code, so training reports success.
      - blocks
      - A word with seven consecutive zeros counts as errored and unsynchronised, since PRBS7 never has them, and the logic bench gets a constant-zero case.
-     - Not built yet (pending: dead_input_check).
+     - The checker's rule, and the logic bench's cases dead_zeros and dead_ones, which end in no_error_free_code at each corner's parameters. The planted logic slip (the checker counting six zeros) is caught by the logic bench.
    * - S3
      - The order of bits between the deserialiser, the gearbox and the user is undefined, and each side could pass its own bench with the other order.
      - blocks
      - byte0 is the earliest bit of a byte, and word[7:0] holds the earlier byte. The lane bench decodes byte0 as the earliest bit, so a reversed deserialiser shows as errors.
-     - deser bench and the lane's compared bits for the transistor side. The replay of the lane's bytes through the RTL (pending: bit_order_replay).
+     - deser bench and the lane's compared bits for the transistor side. The lane bench replays its decoded bytes through the RTL gearbox and checker (replay_errors), and a test shows that bytes with their bits reversed give errors.
    * - S4
      - A half-rate sampler sees only half the pattern positions of one PRBS7 period in each phase, so a one-period sense sample can miss a phase's worst bit.
      - costs
@@ -94,8 +94,8 @@ Lesser findings
      - Fix
      - Covered by
    * - The detector locks early by its latches' clock-to-output delay, so with the replica at code 16 the trained code runs to 31 at the fast corner.
-     - The fixed count of the detector's delay line is chosen so that the trained code sits near 16 at typical. The pd bench alone gives too small an offset (18 ps), so the count (19) was chosen from the lane's own lock point at the typical corner.
-     - Lane bench at the typical corner (the eye folded on the decision latches' clock). The training that would confirm code 16 is pending (model, logic).
+     - The detector's clock passes through a copy of the decision pair's clock buffer (ck_replica), and the fixed count of the detector's delay line is chosen so that the trained code sits near 16 at typical.
+     - The model bench's trained code at three corners (16, 17 and 15), and the lane bench, which starts from that code.
    * - NMOS switches cannot switch loads on CML nodes at 1.3 to 1.7 V.
      - PMOS switches or MOS capacitors switched from the far plate.
      - Delay bench.
@@ -104,7 +104,7 @@ Lesser findings
      - Bias bench, which ramps vdd and prints the unit current at the end.
    * - The code resets to 16, the first words of a dwell are discarded, and the checker resynchronises at each code.
      - Sequencer rules.
-     - Not built yet (pending: logic).
+     - The logic's own testbench (make logic-test) and the logic bench's reset_in_search case.
    * - The ring moves by about -22 % and +31 % over the corners.
      - Bands of +-12.5 % at 15 % steps.
      - vco bench at every corner (cover_pct).
@@ -116,7 +116,7 @@ Lesser findings
      - lpf bench.
    * - byte_clk must never stop, and the logic's reset must release cleanly.
      - The deserialiser's divider runs free. Reset is asserted asynchronously and released synchronously.
-     - deser bench for the divider. The reset test (pending: logic).
+     - deser bench for the divider. The reset test in Icarus (row reset_unknowns), which holds the clock still during reset.
    * - A symmetric ring stays at its balanced point in a noiseless transient.
      - The benches kick one ring node with an initial condition.
      - vco bench and the lane bench.
@@ -125,13 +125,58 @@ Lesser findings
      - dec bench at the slow corner.
    * - During bring-up word_clk can run fast, so the logic is timed for the fastest clock it can see.
      - See S1.
-     - Not built yet (pending: band_search_clock, flow).
+     - The upward band search. The flow's timing is pending (flow).
    * - A retry must disable the data pump before the reference pump and walk the code back one step at a time.
      - Sequencer rule.
-     - Not built yet (pending: logic).
+     - The sequencer's assertion that both pumps are never on together and that the code moves one step at a time, in the logic bench and the model bench.
    * - C1 is about 0.1 mm2, and its metal-3 plate's capacitance to substrate loads the vss side.
      - Bottom plate on vss.
      - lpf schematic.
    * - freq_det needs about 2,000 reference cycles for 0.1 % resolution.
      - Counted in the lock-time budget.
-     - Not built yet (pending: logic, model).
+     - The model bench's lock_us at three corners.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists and waveforms, and these cases came out of it. Each now has its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane bench moved the data's launch so that the crossings sat midway between the decision clock's sampling instants. A run then started at the eye centre, and its margin mixed the bench's placement with the loop's. At the slow corner the crossings sat 0.51 UI after the sampling instants at the launch and moved to about 0.565 UI within 40 bits.
+     - costs
+     - The data is launched 2 ns after the start at every corner, whatever the lane's clock does. The loop pulls in for 300 bits, 264 bits are compared, and the bench prints drift_ui, the move of the sampling point between the first and the last 64 compared bits (settled means under 0.02 UI).
+     - Lane bench at every corner (drift_ui), and the drift measurement's tests (a known slope of either sign, a drift across the wrap, a short or garbled record).
+   * - L2
+     - Only the decision pair's clock, the delay line's taps, the deserialiser's clocks and la_stage's outputs carried wire loads. The inter-block nets and the ring's own nodes carried none, though C1 alone makes the lane several hundred um across.
+     - costs
+     - A floorplan sketch in the datasheet (the lane is about 430 um by 540 um with C1), lengths from it, and marked estimated wire loads at 0.18 fF/um of met2 on every inter-block net, and 3.4 fF on each ring node.
+     - vco bench (vco_band at every corner) and the lane bench at every corner, both with the loads. The ring's starve devices were widened to keep band 1 near 625 MHz at vmid.
+   * - L3
+     - The delay bench loaded the line with an imitation of the clock buffer built from ideal resistors.
+     - costs
+     - Every block bench is loaded by its real next stage. The delay line drives dec_pair and the deserialiser's clock converter, as in the lane.
+     - delay bench, rows delay_step (slow corner) and delay_range (fast corner).
+   * - L4
+     - The sampling-margin measure raised an error when the compared window ended inside a run of identical bits longer than the 4 UI that the bench left at the end, though the bits compared without error.
+     - costs
+     - The window is trimmed to its first and last data crossing, and only the sampling instants between them count.
+     - The eye measurement's tests, with a run of identical bits at each end of the window.
+   * - L5
+     - The Makefile netlisted only the cells whose schematic existed, so a missing schematic was caught only by signoff's missing-netlist error.
+     - costs
+     - make lists every cell, and fails on a cell without a schematic.
+     - tests/test_build.py, which runs make on a copy with one schematic taken away.
+   * - L6
+     - ``make lane``, the README's first command, ended in a make error on a clean clone. The lane ran with 0 errors in 264 bits, and then signoff sim returned 1 because latency_ui and margin_error_pct were not printed.
+     - hangs
+     - The lane bench runs the model at its corner and prints every figure of its rows (errors, bits, latency_ui, margin_error_pct, energy_pj_per_bit).
+     - ``make lane`` on a clean clone, and the lane bench in CI at every corner.
