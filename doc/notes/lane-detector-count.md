@@ -14,3 +14,5 @@ The lock point is therefore taken where the detector's net pump current is zero,
 One count moves the lock point by 0.026 UI (21 ps) at the typical corner, and 18 loads put the decision latches' clock 4 ps early of the eye centre with the decision line at code 16. With the replica, code 16 stays within 29 ps of the centre at the slow corner (early) and 10 ps at the fast corner (late).
 
 Note that the ring's frequency depends on the data's phase. With the pump off and vctrl held, launching the data 0.1 UI later raised the ring's frequency by 0.1 to 0.6 MHz at the typical and slow corners. The path was not located. The short closed-loop runs are sensitive to it, while the zero of the net drive is not.
+
+With 18 loads, the lane bench (`signoff sim signoff/hilock.toml lane`) carried 264 bits of PRBS7 without error at every corner, with sampling margins of 0.463 UI at the typical corner, 0.465 UI at the slow corner and 0.415 UI at the fast corner. Its runs start with the data centred on the decision clock, and over the compared bits the crossings sat 0.49 UI (typical), 0.50 UI (slow) and 0.54 UI (fast) after the sampling instants, which includes the static offset of C1's start.
