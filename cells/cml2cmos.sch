@@ -39,7 +39,7 @@ C {lab_pin.sym} 170 -30 0 0 {name=l17 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 130 0 0 0 {name=l18 sig_type=std_logic lab=pga}
 C {lab_pin.sym} 170 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail on the mirror gate self-biases the balanced output near the inverter trip point, about 65 uA} 200 -50 0 0 0.2 0.2 {}
+T {tail on the mirror gate self-biases the balanced output near the inverter trip point} 200 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MB1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=inn}
