@@ -101,3 +101,18 @@ def test_first_line_must_name_the_generator(tmp_path):
     path = tmp_path / "no_header.txt"
     path.write_text(VALID.split("\n", 1)[1])
     refused(path, "line 1 is not a comment")
+
+
+def test_no_parameter_file_given():
+    assert MODEL.exists(), "build/model/hilock_model is missing (run make model), so this check cannot run"
+    result = subprocess.run([str(MODEL), "+check_params"], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no +params=FILE given" in result.stdout + result.stderr
+
+
+def test_unknown_case_is_refused():
+    assert MODEL.exists(), "build/model/hilock_model is missing (run make model), so this check cannot run"
+    result = subprocess.run([str(MODEL), f"+params={CASES / 'model_params_valid.txt'}", "+case=nocase"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "unknown case nocase" in result.stdout + result.stderr
