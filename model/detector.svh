@@ -3,26 +3,26 @@
 class detector;
   real up;
   real down;
-  real error_extra;
+  real centre;
+  real zero_width;
+  real slope;
 
-  // Widen the Error pulse so that the net charge is zero exactly pd_zero after the bit centre
-  function new(params p, real ui);
+  // Error width for zero net charge, reached exactly pd_zero after the bit centre
+  // The width moves pd_gain / (density * up / ui) times as fast as the clock, so the average current follows the measured gain.
+  function new(params p, real ui, real density);
     up = p.cp_data_up;
     down = p.cp_data_dn;
-    error_extra = down * ui / up - (ui / 2 + p.pd_zero);
+    centre = ui / 2 + p.pd_zero;
+    zero_width = down * ui / up;
+    slope = p.pd_gain * ui / (density * up);
   endfunction
 
-  // Error runs from the data transition to the next clock edge, Reference for the clock's next half period
+  // Error runs up to the next clock edge, Reference for the clock's next half period
   function void pulses(real data_edge, real clock_edge, real next_edge,
                        output real error_start, output real error_end, output real reference_end);
-    error_start = data_edge - error_extra;
+    real width = zero_width + slope * ((clock_edge - data_edge) - centre);
+    error_start = clock_edge - (width > 0 ? width : 0);
     error_end = clock_edge;
-    if (error_start > error_end) error_start = error_end;
     reference_end = next_edge;
-  endfunction
-
-  // Average pump current per second of clock lead, with the given transition density
-  function real gain(real density, real ui);
-    return density * up / ui;
   endfunction
 endclass

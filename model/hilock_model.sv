@@ -441,8 +441,8 @@ module hilock_model;
     if (!l.build(failure)) $fatal(1, "model: %s", failure);
     progress($sformatf("FF1 input: %.1f mV peak, %0d transitions a period, %.1f ps from launch to crossing",
                        l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
-    progress($sformatf("detector gain %.0f A/s from the pumps, %.0f A/s measured",
-                       l.pd.gain(real'(l.data_source.transitions) / l.data_source.PERIOD, UI), p.pd_gain));
+    progress($sformatf("detector gain %.0f A/s measured, so the Error pulse widens %.3f times as fast as the clock moves",
+                       p.pd_gain, l.pd.slope));
 
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");

@@ -55,7 +55,7 @@ class lane;
     la = new(p);
     eye = new;
     latches = new(p, noise_seed);
-    pd = new(p, ui);
+    pd = new(p, ui, real'(data_source.transitions) / data_source.PERIOD);
     data_pump = new(p.cp_data_up, p.cp_data_dn, p.vdd);
     if (p.cp_ref_up > 0) ref_pump = new(p.cp_ref_up, p.cp_ref_dn, p.vdd);
     else ref_pump = new(p.cp_data_up, p.cp_data_up, p.vdd);

@@ -12,7 +12,6 @@ MODEL = ROOT / "build" / "model" / "hilock_model"
 PARAMS = CASES / "model_params_valid.txt"
 UI = 800e-12
 F_LOCK = 625e6
-DENSITY = 64 / 127
 Q_1E12 = 7.034
 
 
@@ -33,10 +32,10 @@ def value(key):
 
 
 def closed_loop(frequency, kvco):
-    """Data-to-clock transfer of the linear loop: detector, pump, filter, ring and delay."""
+    """Data-to-clock transfer of the linear loop: detector and pump (pd_gain), filter, ring and delay."""
     s = 2j * np.pi * frequency
     impedance = 1 / (1 / (value("lpf_r") + 1 / (s * value("lpf_c1"))) + s * value("lpf_c2"))
-    gain = DENSITY * value("cp_data_up") / UI * impedance * kvco * np.exp(-s * value("loop_delay")) / (F_LOCK * s)
+    gain = value("pd_gain") * impedance * kvco * np.exp(-s * value("loop_delay")) / (F_LOCK * s)
     return gain / (1 + gain)
 
 
