@@ -14,7 +14,7 @@ module hilock_model;
   localparam longint MARGIN_BITS = 1270;
   localparam int WORDS_AFTER = 256;
   localparam longint SETTLE_BITS = 6250;
-  localparam real JTF_UIPP = 0.1;
+  localparam real JTF_UIPP = 0.2;
   localparam real RJ_UI_RMS = 0.01;
   localparam real BER_TARGET = 1e-12;
   localparam real SJ_FREQ = 10e6;
@@ -299,7 +299,7 @@ module hilock_model;
   // Jitter transfer of the recovered clock at one modulation frequency, in dB, from the trained state
   function automatic real transfer(real freq);
     real periods_settle = freq * 8e-6 > 2 ? freq * 8e-6 : 2;
-    real periods_measure = $ceil(freq * 4e-6 > 2 ? freq * 4e-6 : 2);
+    real periods_measure = $ceil(freq * 8e-6 > 4 ? freq * 8e-6 : 4);
     real amplitude;
     l = trained.snapshot();
     l.data_source.rj_ui_rms = RJ_UI_RMS;
