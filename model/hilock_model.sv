@@ -14,7 +14,7 @@ module hilock_model;
   localparam longint MARGIN_BITS = 1270;
   localparam int WORDS_AFTER = 256;
   localparam longint SETTLE_BITS = 6250;
-  localparam real JTF_UIPP = 0.1;
+  localparam real JTF_UIPP = 0.2;
   localparam real RJ_UI_RMS = 0.01;
   localparam real BER_TARGET = 1e-12;
   localparam real SJ_FREQ = 10e6;
@@ -299,7 +299,7 @@ module hilock_model;
   // Jitter transfer of the recovered clock at one modulation frequency, in dB, from the trained state
   function automatic real transfer(real freq);
     real periods_settle = freq * 8e-6 > 2 ? freq * 8e-6 : 2;
-    real periods_measure = $ceil(freq * 4e-6 > 2 ? freq * 4e-6 : 2);
+    real periods_measure = $ceil(freq * 8e-6 > 4 ? freq * 8e-6 : 4);
     real amplitude;
     l = trained.snapshot();
     l.data_source.rj_ui_rms = RJ_UI_RMS;
@@ -441,8 +441,8 @@ module hilock_model;
     if (!l.build(failure)) $fatal(1, "model: %s", failure);
     progress($sformatf("FF1 input: %.1f mV peak, %0d transitions a period, %.1f ps from launch to crossing",
                        l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
-    progress($sformatf("detector gain %.0f A/s from the pumps, %.0f A/s measured",
-                       l.pd.gain(real'(l.data_source.transitions) / l.data_source.PERIOD, UI), p.pd_gain));
+    progress($sformatf("detector gain %.0f A/s measured, so the Error pulse widens %.3f times as fast as the clock moves",
+                       p.pd_gain, l.pd.slope));
 
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");
