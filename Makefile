@@ -10,7 +10,7 @@ CORNER ?= tt_27C_1v80
 
 .PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed clean rtl train logic-test reset-test replay model model-params
 
-all: netlists channel rtl train
+all: netlists channel rtl train model
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -52,7 +52,7 @@ $(MODEL): $(MODEL_DEPENDS)
 	  || (tail -30 build/model/build.log; exit 1)
 	cp build/model/obj/hilock_model $@
 
-test: all model logic-test reset-test
+test: all logic-test reset-test
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
@@ -62,7 +62,7 @@ bench-%: all
 lane: bench-lane
 
 # reference loop from preset release, transistor clock path at the typical corner, about 30 CPU minutes
-refloop-run: netlists | venv
+refloop-run: netlists model | venv
 	$(PYTHON) benches/refloop.py --stop-us 15
 
 signoff: all

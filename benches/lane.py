@@ -29,7 +29,9 @@ CLOCK_RUN = 64e-9
 CLOCK_SETTLE = 8e-9
 CLOCK_PERIODS = 32
 MODEL_LOCKED = 2
-MAX_STEP = "50p"
+# A 50 ps step ran the ring up to 0.4 % off the block measurements' 20 ps figure, more than the loop pulls in
+# over the settling bits, so the lane takes the same 20 ps step
+MAX_STEP = "20p"
 
 # Probes of the cells' inner nets
 PROBE_CK_DEC = ("xlane.ckdp", "xlane.ckdn")

@@ -3,7 +3,9 @@ hilock datasheet
 
 hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane for the retimer die of an optical module, built on the SKY130 kit at 1.8 V. It terminates the line in 100 ohm, amplifies the data in a three-stage CML limiting amplifier, and decides it at half rate in two phases of cascaded CML flip-flops. A four-stage ring oscillator at 625 MHz is held on the data by a half-rate Hogge detector, a charge pump and a passive loop filter. A switched-load delay line sets the decision clock's phase against the detector's clock, and the trained code centres it in the eye. A 1:8 static CMOS deserialiser delivers bytes at 156.25 MHz, which the logic pairs into 16-bit words at 78.125 MHz.
 
-Every figure on this sheet names its source: the schematic (transistors with estimated wire loads), the model, or an extracted layout. No block is drawn and the model is not built yet, so every figure today comes from the schematic. A figure marked *lane* comes from the lane bench, and *block* from the block's own bench. The run that made each figure is named in the results table.
+The lane trains itself. A reference loop (three-state PFD, balanced pump and a divide-by-4 of the Q phase) pulls the ring onto four times the 156.25 MHz reference, the data loop then holds it on the data, and the word-clock logic searches the delay code for the centre of the error-free window. The logic is synthesisable SystemVerilog, and its training is written in C. A real-number SystemVerilog model of every block, with parameters measured on the transistors at the same corner, runs the real logic and the real training, and the transistor lane starts from the band, control voltage and code that they find on the model.
+
+Every figure on this sheet names its source: the schematic (transistors with estimated wire loads), the model, or an extracted layout. No block is drawn yet, so no figure comes from an extracted layout. A figure marked *lane* comes from the lane bench, *model* from the model bench, and *block* from the block's own bench. The run that made each figure is named beside it.
 
 Operating conditions
 --------------------
@@ -41,6 +43,9 @@ Pins of rx_lane
    * - vbg
      - in
      - 1.2 V bandgap reference
+   * - ref_clk
+     - in
+     - 156.25 MHz reference, CMOS, into the PFD
    * - band1, band0
      - in
      - ring band, CMOS (0 lowest)
@@ -50,6 +55,9 @@ Pins of rx_lane
    * - preset
      - in
      - holds vctrl at vmid while high
+   * - ref_en
+     - in
+     - enables the reference pump
    * - data_en
      - in
      - enables the data pump
@@ -63,7 +71,157 @@ Pins of rx_lane
      - supply
      -
 
-The reference loop (ref_clk, ref_en, the PFD, the divide-by-4 and its pump) is not built yet.
+Training and logic
+------------------
+
+The word-clock logic (hilock_ctrl) drives the lane's band, code, preset and pump enables, and carries a register block on a simple bus. Its clock is the lane's own recovered clock: the gearbox takes byte0 to byte7 on byte_clk's falling edge, pairs two bytes into a word (word[7:0] is the earlier byte) and runs word_clk at byte_clk / 2. Reset is asserted asynchronously and released synchronously. In reset, preset holds vctrl at vmid and both pumps are off.
+
+The training in C sets the dwell and the time-outs, starts the sequencer, polls its status every 256 words and retries up to three times. The sequencer then runs these steps:
+
+1. Preset for 1024 words, then measure each band at vmid with freq_det (208 reference cycles a window), searching upward from band 0 and stopping at the first band above 625 MHz, and keep the nearer of the last two. The band changes only while preset holds vctrl.
+2. Release preset and enable the reference pump, and wait until freq_det reads within 0.1 % of 625 MHz for two windows of 2,000 reference cycles. If that times out, preset again and try the other of the two bands once.
+3. Disable the reference pump, then enable the data pump, settle for 256 words, and step the thermometer code over all 32 values, one wire a step, with a dwell of 128 words and the first 8 discarded. The PRBS7 checker resynchronises at each code. A code counts as error-free only if the checker synchronised within 32 words and counted no error, and a word with seven consecutive zeros counts as errored and unsynchronised.
+4. Walk the code back one step at a time to the centre of the longest error-free run, and flag a run that touches code 0 or 31.
+
+Every wait has a time-out and ends in its own result: no reference edges, no reference lock, or no error-free code. A retry disables the data pump and walks the code back to 16 one step at a time. An assertion in the sequencer stops a simulation if the code ever moves by more than one step, the band changes without preset, or both pumps are on together.
+
+.. list-table:: Registers (16 bits, bus on word_clk)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - W (reads 0)
+     - 0
+     - bit 0 start (writing 1 starts or retries), bit 1 clears the bus error
+   * - 0x01
+     - STATUS
+     - R
+     - 0x000
+     - [3:0] state, [6:4] result, [7] error-free run touches code 0 or 31, [8] sticky bus error, [9] checker synchronised
+   * - 0x02
+     - DWELL
+     - RW
+     - 128
+     - words at each code, discarded words included
+   * - 0x03
+     - DISCARD
+     - RW
+     - 8
+     - words discarded at the start of each dwell
+   * - 0x04
+     - SETTLE
+     - RW
+     - 256
+     - words after hand-over before the code search
+   * - 0x05
+     - PRESET_WORDS
+     - RW
+     - 1024
+     - preset time in words
+   * - 0x06
+     - TIMEOUT_EDGES
+     - RW
+     - 256
+     - longest gap between reference ticks while measuring, in words
+   * - 0x07
+     - TIMEOUT_BAND
+     - RW
+     - 1024
+     - longest band measurement, in words
+   * - 0x08
+     - TIMEOUT_LOCK
+     - RW
+     - 10000
+     - reference lock time-out for each band tried, in words
+   * - 0x09
+     - BAND_WINDOW
+     - RW
+     - 13
+     - band window in units of 16 reference cycles (208 cycles)
+   * - 0x0A
+     - BAND_TARGET
+     - RW
+     - 104
+     - word count at 625 MHz in the band window
+   * - 0x0B
+     - LOCK_WINDOW
+     - RW
+     - 125
+     - lock window in units of 16 reference cycles (2,000 cycles)
+   * - 0x0C
+     - LOCK_TARGET
+     - RW
+     - 1000
+     - word count at 625 MHz in the lock window
+   * - 0x0D
+     - LOCK_TOLERANCE
+     - RW
+     - 1
+     - largest count error accepted, for two windows in a row
+   * - 0x0E
+     - BAND
+     - R
+     - 0
+     - [1:0] chosen band
+   * - 0x0F
+     - CODE
+     - R
+     - 16
+     - [4:0] current code
+   * - 0x10
+     - WINDOW
+     - R
+     - 0
+     - [4:0] first and [12:8] last code of the longest error-free run
+   * - 0x11
+     - ERRORS
+     - R
+     - 0
+     - checker bit errors since its last resynchronisation, saturating
+   * - 0x12
+     - CLEAN_LOW
+     - R
+     - 0
+     - error-free map, codes 15 to 0
+   * - 0x13
+     - CLEAN_HIGH
+     - R
+     - 0
+     - error-free map, codes 31 to 16
+   * - 0x14
+     - FREQ_COUNT
+     - R
+     - 0
+     - last freq_det count
+
+Addresses 0x15 to 0x1F are unmapped. A read of one returns 0 and sets the bus error, and a write to one, or to a read-only register, is ignored and sets it too.
+
+.. list-table:: Results (STATUS[6:4])
+   :header-rows: 1
+
+   * - Code
+     - Result
+   * - 0
+     - idle
+   * - 1
+     - busy
+   * - 2
+     - locked
+   * - 3
+     - no reference edges
+   * - 4
+     - no reference lock
+   * - 5
+     - no error-free code
+
+The states (STATUS[3:0]) are 0 idle, 1 retry, 2 preset, 3 band measure, 4 band step, 5 reference lock, 6 hand-over, 7 settle, 8 code search, 9 centre, 10 locked, 11 failed and 12 preset again for the other band. The logic takes 1.5 byte clocks (12 UI) from a byte's capture to the word register, for the earlier byte.
+
+Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 flip-flops, and Verilator lints it clean with -Wall (make rtl). The stock-flow run on the kit's cells, with slack at the slow and fast corners, is not done yet.
 
 Blocks
 ------
@@ -109,6 +267,290 @@ The block figures come from each block's own bench, run with `signoff sim signof
    * - deser
      - 19 dynamic transmission-gate flip-flops, divide-by-4 Johnson counter with no reset
      - 0 errors over 19 bytes, byte_clk 156.26 MHz, byte outputs 104 to 145 ps after byte_clk rises, 138 uA
+
+Reference loop
+--------------
+
+The ring's Q phase passes through a converter to div4, a two-stage Johnson counter, and the PFD compares its output with ref_clk. The PFD is three-state with static flip-flops, and its reset is taken from both outputs, so both are high before it starts, which leaves no dead zone. cp_ref is a balanced pump with its own enable, with its down current copied from its up current's reference. vmid comes from a buffer in the bias block, and preset connects it both to vctrl and straight to C1, so that a preset from an empty C1 settles within the sequencer's preset time.
+
+.. list-table:: Reference loop blocks (block benches, schematic, `signoff sim signoff/hilock.toml BENCH --corner C` on the reference-loop cells as committed)
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_95C_1v71
+     - ff_n40C_1v89
+   * - pfd into cp_ref: slope at +-2 ps over slope at +-20 ps (1 means no dead zone)
+     - 0.990
+     - 0.994
+     - 0.980
+   * - cp_ref: up and down mismatch, worst over vctrl 0.35 to 1.35 V (limit 5 %)
+     - 1.79 %
+     - 2.04 %
+     - 1.89 %
+   * - div4: divides by 4 at band 3 with vctrl at vdd, and at band 0 with vctrl at 0 V
+     - 935 and 467 MHz in
+     - 785 and 426 MHz in
+     - 1113 and 529 MHz in
+   * - lpf: preset from an empty C1 within 5 mV of vmid (the sequencer presets for 1024 words, 9.75 us at the fastest word clock)
+     - 3.47 us
+     - 5.02 us
+     - 2.31 us
+
+The transistor clock path with the reference loop closed (ring in band 1, converter, div4, PFD, cp_ref, the disabled data pump, filter and bias) was run from preset release at vmid at the typical corner with `make refloop-run` (29.4 CPU minutes, schematic). The ring starts at 647.4 MHz and stays within 0.1 % of 625 MHz from 8.12 us after release, with vctrl settling at 0.698 V. The model, started from the same point (band 1, vctrl at vmid, the reference pump enabled), stays within 0.1 % from 7.60 us and settles at 0.704 V. The plot shows both.
+
+.. image:: img/refloop_tt.png
+
+Floorplan and wire loads
+------------------------
+
+No block is drawn yet, so the lane's nets carry estimated wire loads from this floorplan sketch. The lane is 430 um by 540 um (0.23 mm2). C1 (110 plates of cap_mim_m3_1, 30 um by 30 um, 200 pF) fills the bottom 290 um, and the circuit blocks sit in four rows above it.
+
+.. list-table:: Floorplan sketch
+   :header-rows: 1
+
+   * - Block
+     - x (um)
+     - y (um)
+     - Width (um)
+     - Height (um)
+   * - lpf C1
+     - 0
+     - 0
+     - 430
+     - 290
+   * - bias
+     - 0
+     - 295
+     - 60
+     - 60
+   * - vco
+     - 65
+     - 295
+     - 90
+     - 60
+   * - lpf R, C2 and preset switches
+     - 160
+     - 295
+     - 40
+     - 60
+   * - cp
+     - 205
+     - 295
+     - 50
+     - 60
+   * - pd
+     - 260
+     - 295
+     - 40
+     - 60
+   * - reference loop (Q converter, div4, pfd, cp_ref)
+     - 305
+     - 295
+     - 125
+     - 60
+   * - dly_line, detector
+     - 65
+     - 360
+     - 160
+     - 40
+   * - ck_replica
+     - 230
+     - 360
+     - 30
+     - 40
+   * - cml2cmos, detector clock
+     - 265
+     - 360
+     - 20
+     - 40
+   * - dly_line, decision
+     - 65
+     - 405
+     - 160
+     - 40
+   * - cml2cmos, detector data
+     - 230
+     - 405
+     - 20
+     - 40
+   * - cml2cmos, deserialiser clock
+     - 255
+     - 405
+     - 20
+     - 40
+   * - rx_term
+     - 0
+     - 450
+     - 45
+     - 90
+   * - la
+     - 50
+     - 450
+     - 100
+     - 90
+   * - dec_pair
+     - 160
+     - 450
+     - 130
+     - 90
+   * - cml2cmos, data
+     - 295
+     - 450
+     - 25
+     - 90
+   * - deser
+     - 325
+     - 450
+     - 105
+     - 90
+
+Every net between the blocks is taken as met2, 0.3 um wide at 0.3 um spacing. From the kit's capacitance values in its Magic technology file, that is 0.18 fF/um (area, fringe on both edges, and the coupling to a neighbour on each side taken to ground). The ring's own nodes are taken as 20 um of met1 at 0.17 fF/um. Each length is the Manhattan distance between the pins in the sketch plus about 10 um inside the blocks, and each load is a capacitor marked "estimated wire load" in spice/rx_lane.spice or the cell.
+
+.. list-table:: Estimated wire loads
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Length (um)
+     - Load a side (fF)
+   * - dp, dn
+     - la to dec_pair and the detector's data converter
+     - 165
+     - 30
+   * - ip, in
+     - vco to both delay lines
+     - 115
+     - 21
+   * - qp, qn
+     - vco to the Q converter
+     - 155
+     - 28
+   * - ckdp, ckdn
+     - decision line to dec_pair and the deserialiser's clock converter
+     - 65
+     - 11.7
+   * - d0p, d0n, d1p, d1n
+     - dec_pair to the data converters
+     - 15
+     - 2.7
+   * - ckfp, ckfn and ckrp, ckrn
+     - detector line to ck_replica, and on to its converter
+     - 15 each
+     - 2.7
+   * - ckpd, ckpdb
+     - detector clock converter to pd
+     - 40
+     - 7.2
+   * - dc, dcb
+     - detector data converter to pd (dcb a matched dummy)
+     - 110
+     - 20
+   * - err, ref
+     - pd to cp
+     - 55
+     - 9.9
+   * - vctrl
+     - cp and filter to vco
+     - 120
+     - 22
+   * - d0, d1
+     - data converters to deser
+     - 15
+     - 2.7
+   * - ckc, ckcb
+     - deserialiser clock converter to deser
+     - 90
+     - 16.2
+   * - ref_clk, fbclk
+     - logic and div4 to pfd
+     - about 220
+     - 40
+   * - refup, refdn
+     - pfd to cp_ref
+     - about 55
+     - 10
+   * - s0p to s3n
+     - ring nodes inside the vco
+     - 20 (met1)
+     - 3.4
+
+The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the enables) carry no wire load, because their capacitance only slows their settling. The ring's loads slowed it by about 27 %, so its starve devices were widened 1.35 times to keep 625 MHz inside a band at every corner.
+
+Model
+-----
+
+The model is real-number SystemVerilog, compiled with the RTL and the C training by Verilator (make model). It steps the loop once a UI and keeps the ring's phase as a real number, and it produces byte_clk's edges at real-valued times, so that the logic runs on the model's own recovered clock. The data's crossings at FF1's input are worked out once for each position of the PRBS7 period from the channel's pulse response and a three-pole amplifier with its limit. The half-rate Hogge detector makes Error and Reference pulses from those crossings and the detector's clock edges, and the data pump's current is spread into the filter (R, C1, C2 and the preset to vmid). The ring follows vctrl from its table after the loop delay. The reference loop (three-state PFD, divide by 4 of the Q phase, balanced pump) and the deserialiser are event based. The sampling instant at FF1 is the detector's lock point carried through the paths: the data converter's delay, half a UI, the detector's zero, and the difference of the two clock paths at the code.
+
+Its parameters are measured on the transistors at the same corner by the block measurements (python/hilock/blocks.py) and read at run time from a parameter file. The reader refuses a missing, unknown, repeated, miscounted or garbled key, and the model stops on a broken invariant: vctrl outside 0 V to vdd or not a number, a frequency table that does not rise with vctrl, a code that is not a thermometer or moves by more than one step, a band change without preset, or a closed eye.
+
+.. list-table:: Model parameters (block measurements, schematic, `make model-params`, the files tests/cases/model_params_CORNER.txt)
+   :header-rows: 1
+
+   * - Parameter
+     - tt_27C_1v80
+     - ss_95C_1v71
+     - ff_n40C_1v89
+   * - band at vmid, vctrl at 625 MHz (V)
+     - 1, 0.7039
+     - 2, 0.7373
+     - 0, 0.7847
+   * - Kvco at the lock point (MHz/V)
+     - 152.6
+     - 109.1
+     - 174.3
+   * - ring supply sensitivity at the lock point (MHz/V)
+     - 67.9
+     - 217.7
+     - 13.2
+   * - data pump up, down (uA)
+     - 10.20, 4.99
+     - 8.87, 4.34
+     - 12.02, 5.92
+   * - reference pump up, down (uA)
+     - 10.20, 10.23
+     - 8.87, 8.90
+     - 12.02, 12.09
+   * - detector zero after the bit centre (ps), gain (uA/UI)
+     - 50.7, 5.73
+     - 62.3, 6.05
+     - 39.4, 6.29
+   * - R (kohm), C1 (pF), C2 (pF)
+     - 8.27, 200.0, 0.586
+     - 9.72, 224.4, 0.652
+     - 6.89, 176.9, 0.524
+   * - vmid (V), preset path (kohm)
+     - 0.903, 3.18
+     - 0.858, 4.08
+     - 0.948, 2.52
+   * - loop delay, vctrl to ring (ns)
+     - 3.99
+     - 4.58
+     - 3.04
+   * - decision clock path at code 0, 16, 31 (ps)
+     - 396, 782, 1094
+     - 470, 912, 1239
+     - 326, 649, 933
+   * - detector clock path, data converter (ps)
+     - 1038, 218
+     - 1251, 288
+     - 839, 161
+   * - amplifier gain, bandwidth (GHz), limit (mV)
+     - 27.2, 1.28, 380
+     - 21.4, 1.06, 381
+     - 31.8, 1.63, 380
+   * - latch offset (mV), aperture (ps)
+     - 0, 59
+     - 0, 72
+     - 0, 47
+   * - channel pulse peak (mV)
+     - 391
+     - 421
+     - 358
+
+The latch offset is zero because the schematic has no mismatch. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
+
+The bench `model` runs the block measurements and then the model at each corner. Jitter transfer comes from sinusoidal phase modulation of the source at 17 frequencies from 0.1 to 30 MHz, from the trained state. Jitter tolerance at 10 MHz is a statistical estimate: each trial runs 40 periods of the sinusoidal jitter from the trained state, the error rate is estimated from the sampling instants' distance to the data crossings with 0.01 UI rms of random jitter (Gaussian tails), and the printed figure is the largest amplitude whose estimate stays at or below 1e-12. It is an estimate from the model, not a count of errors, and the devices are noiseless.
 
 Lane results
 ------------

@@ -1,18 +1,20 @@
 # hilock
 
-hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP for the retimer die on the electrical side of an optical module. It takes the data from the module's transimpedance amplifier over a short flex and trace, recovers a 625 MHz half-rate clock from it, and hands 16-bit words to the logic at 78.125 MHz. The data path and the clock loops are transistors on the SKY130 kit (1.8 V). The logic is synthesisable SystemVerilog, the model is real-number SystemVerilog, and the training is written in C.
+hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP for the retimer die on the electrical side of an optical module. It takes the data from the module's transimpedance amplifier over a short flex and trace, recovers a 625 MHz half-rate clock from it, and hands 16-bit words to the logic at 78.125 MHz. The data path and both clock loops are transistors on the SKY130 kit (1.8 V). The word-clock logic is synthesisable SystemVerilog, the training that drives it is C, and a real-number SystemVerilog model of every block runs both. The lane trains itself: the logic chooses the ring's band, locks it to the reference, hands over to the data loop and centres the decision clock's delay code, and the transistor lane starts from what the logic found on the model at the same corner.
 
 ```
  far end                 | hilock
  PRBS7, 50 ohm a leg     |
- --> channel (4 dB) ---> rx_term --> la --+--> dec_pair (FF1 -> FF2, two phases) --> cml2cmos x2 --> deser 1:8 --> byte0..7, byte_clk
-                         |                |        ^ decision clock                                     ^
-                         |                +--> cml2cmos --> pd --> cp (up 10 uA, down 5 uA) --> lpf --> vctrl
-                         |                                  ^ detector clock                              |
-                         |   vco I --> dly_line (th0..th30) --+--> dec_pair, cml2cmos --> deser           |
-                         |   vco I --> dly_line (19 of 31) --> cml2cmos --> pd                           |
-                         |   vco <--------------------------------------------------------------- vctrl, band
-                         |   vbg --> bias --> vbn, pump currents, vcm, vmid
+ --> channel (4 dB) ---> rx_term --> la --+--> dec_pair (FF1 -> FF2, two phases) --> cml2cmos x2 --> deser 1:8 --> byte0..7, byte_clk --> logic --> word[15:0]
+                         |                |        ^ decision clock                                     ^                                      78.125 MHz
+                         |                +--> cml2cmos --> pd --> cp (up 10 uA, down 5 uA) --> lpf (preset to vmid) --> vctrl
+                         |                                  ^ detector clock                                            ^   |
+                         |   vco I --> dly_line (th0..th30) --+--> dec_pair, cml2cmos --> deser                          |   |
+                         |   vco I --> dly_line (18 of 31) --> ck_replica --> cml2cmos --> pd                          |   |
+                         |   vco Q --> cml2cmos --> div4 --> pfd <-- ref_clk 156.25 MHz   --> cp_ref (ref_en) ----------+   |
+                         |   vco <---------------------------------------------------------------------------- vctrl, band
+                         |   vbg --> bias --> vbn, pump currents, vcm, vmid (buffered)
+                         |   logic: band, th0..th30, preset, ref_en, data_en; C training on the register bus
 ```
 
 ## Results
@@ -63,14 +65,16 @@ The project is judged by `signoff`, a sign-off command installed on the design m
 
 ## Running it
 
-On a fresh machine with the kit under `$PDK_ROOT`, xschem, ngspice and `signoff` installed, these two commands work from the repository's root:
+On a fresh machine with the kit under `$PDK_ROOT` and xschem, ngspice, Verilator, Icarus Verilog, Yosys, gcc and `signoff` installed, these two commands work from the repository's root:
 
 | What | Command |
 |---|---|
-| Run the transistor lane at the typical corner | `make lane` |
+| Run the transistor lane at the typical corner, started from the model's training | `make lane` |
 | Build everything and pass the tests | `make test` |
 
-The whole `.ci/run` took 39 minutes on 8 cores (90 CPU minutes), most of it the lane at the fast corner. `make lane` netlists the cells, builds the channel and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. It takes about 25 CPU minutes at the typical corner and longer at the fast corner. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
+`make lane` netlists the cells, builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. It takes about 25 CPU minutes at the typical corner and about 40 at the fast corner. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
+
+Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases).
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into `.venv` by `make venv`.
 
@@ -81,16 +85,19 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 | cells | one xschem schematic for each leaf cell |
 | spice | the SPICE levels above the cells: `la` (three amplifier stages) and `rx_lane` (the lane, pads to byte) |
 | channel | the channel's RLGC model and its generator |
-| benches | the ngspice decks of the block benches and the lane bench script |
-| python/hilock | PRBS7, the far-end source, and the measurements (bit compare, eye and sampling margin, frequency) |
-| tests | tests of the measurements and the channel; tests/cases holds inputs written by the project |
-| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| rtl | the word-clock logic: gearbox, regs, prbs7_gen, prbs7_chk, freq_det, seq and hilock_ctrl |
+| train | the C training, its register header and the DPI bus module |
+| model | the real-number model of every block and of the channel, with its top level |
+| benches | the ngspice decks of the block benches, and the scripts of the lane, model, logic and reference-loop benches |
+| python/hilock | PRBS7, the far-end source, the block measurements for the model, and the measurements (bit compare, eye and sampling margin, drift, latency, frequency, lock time) |
+| tests | tests of the measurements, the model's parameter reader, the logic and the build; tests/cases holds inputs written by the project, tests/faults the planted faults |
+| signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
 | doc | the datasheet, the design review table, design notes and plots |
 
 ## How the lane bench works
 
-The lane bench (`benches/lane.py`) runs at each corner. It first runs the lane's own clock path with the data pump off and C1 held at a trial vctrl, and times the ring (over 12 periods while it chooses the band and the slope, over 32 periods for the final vctrl). It measures band 1 at vmid and steps one band at a time toward 625 MHz until a band is within 4 % or the target is bracketed, and keeps the band nearest 625 MHz among those measured, as the sequencer does. It then finds the vctrl for 625 MHz by Newton steps on the first measured slope, to within 0.04 %. The last clock-path run also times the data's crossings at FF1's input against the decision clock, and the launch of the data is moved so that the crossings fall midway between the decision latches' sampling instants. The bench then starts C1 at that vctrl, sets the delay code, and runs the whole transistor lane with PRBS7 from the far end through the channel, from the same start as the clock-path run. The first 160 bits settle the phase, and 264 bits after them are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent. byte0 is the earliest bit of a byte. It prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision clock's sampling edge), and the energy per bit from the supply current over the compared bits.
+The lane bench (`benches/lane.py`) runs at each corner. It first measures the blocks at that corner (the ring against vctrl in every band with the lane's loads, the pumps, the detector, the filter, the delay lines and the paths between the detector's and the decision clocks, the amplifier, the latch and the channel's pulse response) and writes the model's parameter file. It then runs the model with the real logic and the C training, and takes the band, vctrl and code that the training ended with. One short clock-path run of the lane at that start, with the data pump off, times the ring (start_freq_error_pct).
 
-Behavioural stand-ins for most cells (tests/cases/behavioural) can replace transistor cells with `--behavioural` while you debug the bench. They were used to bring the bench up, and no test or sign-off run uses them.
+The whole transistor lane then starts with C1 at the model's vctrl, the band and the code set by the logic's drivers, and the data launched 2 ns after the start, a phase fixed by the bench and never aligned to the lane's clock. The loop pulls in for 300 bits, and the next 264 bits are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent (byte0 is the earliest bit). The bench prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision latches' clock, the smaller of the early and late distances), the drift of the sampling point between the first and the last 64 compared bits, the model's sampling margin and the difference in percent of the lane's, and the energy per bit from the supply current over the compared bits. The decoded bytes are replayed through the RTL gearbox and PRBS7 checker in Icarus, which must count no error, and the latency is the lane's pad-to-capture time of the worst byte plus the logic's byte clocks from capture to word.
 
-Until the real-number model exists, the starting vctrl and band come from these clock-path runs and the code is fixed, instead of coming from the logic's training on the model. This is listed as pending (`model_codes`).
+Behavioural stand-ins for most cells (tests/cases/behavioural) can replace transistor cells with `--behavioural` while you debug the bench. No test or sign-off run uses them.
