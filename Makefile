@@ -80,6 +80,7 @@ crossed: netlists channel
 	    echo "crossed: $$bench at $$corner"; \
 	    signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep '^row ' build/crossed/$$bench.$$corner.log || { echo "crossed: $$bench at $$corner printed no row"; status=1; }; \
+	    ! grep -q '^row .*, \(missed\|not measured\)' build/crossed/$$bench.$$corner.log || status=1; \
 	  done; \
 	done; \
 	exit $$status
