@@ -61,7 +61,7 @@ A row shown as unmet stands in `signoff/pending` with its reason. CI prints that
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners and holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project today.
+The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, and a checker slip caught by the logic bench). `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project today.
 
 ## Running it
 
