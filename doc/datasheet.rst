@@ -226,7 +226,7 @@ Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 fl
 Blocks
 ------
 
-The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80` on the schematics as committed. CI does not run these benches, because no row of the specification uses them, except the delay and vco benches, whose rows it runs at their corners (see the README's results).
+The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80` on the schematics as committed, each block loaded by its real next stage. CI runs only the benches that carry a row of the specification (delay and vco) and the crossed cases; the others are run while designing.
 
 .. list-table::
    :header-rows: 1
@@ -235,38 +235,50 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - Circuit
      - Figures at tt (block bench, schematic)
    * - bias
-     - NMOS-input OTA and low-Vt PMOS pass device force vbg across 24 kohm of res_high_po, with a start-up path. Mirrors give vbn, the pump currents, vcm (10 uA into 130 kohm) and vmid.
-     - unit tail 49.8 uA at Vds 0.6 V, ibup 10.0 uA, ibdn 5.0 uA, vcm 1.296 V, vmid 0.900 V, 178 uA own current, starts from 0 V
+     - NMOS-input OTA and low-Vt PMOS pass device force vbg across 24 kohm of res_high_po, with a start-up path. Mirrors give vbn, the pump currents (ibup, ibdn, ibref), vcm (10 uA into 130 kohm) and vmid, which a single-stage buffer with a 100 uA tail drives.
+     - unit tail 49.8 uA, ibup 10.04 uA, ibdn 5.01 uA, ibref 10.04 uA, vcm 1.296 V, vmid 0.903 V (divider 0.900 V), 265 uA own current, starts from 0 V
    * - rx_term
      - 2 x 50 ohm of res_high_po (heads included) to vcm, 3.7 pF MIM on the tap
      - 100.1 ohm differential at 625 MHz
    * - la
      - three stages of la_stage in parallel groups of 2, 2 and 3, low-Vt NMOS pairs, res_high_po loads, weak cross-coupled pairs
-     - 28.7 dB, 1.32 GHz, 773 mVppd limited swing, 3.55 mA
+     - 28.7 dB, 1.28 GHz, 763 mVppd limited swing, 3.55 mA, loaded by dec_pair and the detector's data converter
    * - dec_pair
-     - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches
+     - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches with 14 um hold pairs
      - 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 761.7 ps at 0.1 Vppd, 4.17 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
+   * - ck_replica
+     - a copy of dec_pair's clock buffer with its wire loads and decoupling, loaded by dummy gates equal to the latches' sixteen clock gates, in the detector's clock path
+     - its clock edge lies within 1 ps of dec_pair's own at every corner, driven by the same delay line
    * - dly_line
      - input buffer, six loaded CML stages and an output buffer, 31 NMOS capacitors switched from the far plate by th0 to th30
-     - steps 18.5 to 25.1 ps, range 706 ps, 377 ps at code 0, 1.64 mA
+     - steps 25.1 ps at most, range 703 ps, 358 ps at code 0, loaded by dec_pair and the deserialiser's clock converter
    * - vco
-     - four current-starved pseudo-differential stages with half-strength starved latches, I from stage 0 and Q from stage 2, a native follower from vctrl into res_high_po and a low-Vt diode, one fixed 50 uA unit so that the ring runs at 0 V, band legs switched by band0 and band1, CML output buffers
-     - 625 MHz in band 1 at vctrl 0.866 V, Kvco 164.5 MHz/V there, band 1 spans 545 to 703 MHz over 0.35 to 1.35 V (cover_pct 12.5), every band runs from 0 V to vdd, I and Q 90.2 degrees apart, 1.12 mA
+     - four current-starved pseudo-differential stages with half-strength starved latches and 3.4 fF of wire on each node, I from stage 0 and Q from stage 2, a native follower from vctrl into res_high_po and a low-Vt diode, one fixed unit so that the ring runs at 0 V, band legs switched by band0 and band1, CML output buffers
+     - loaded by both delay lines and the Q converter: 625 MHz in band 1 at 0.777 V, Kvco 155 MHz/V there, cover_pct 10.1, every band runs from 0 V to vdd, 1.16 mA
    * - cml2cmos
-     - self-biased NMOS-pair mirror amplifiers with matched true and complement outputs
-     - 252 ps, duty 50.2 %, skew 2.4 ps, 271 uA
+     - self-biased NMOS-pair amplifiers with low-Vt PMOS mirror loads, matched true and complement outputs
+     - 206 ps, duty 50.5 %, skew 7.6 ps, 309 uA, loaded by the deserialiser's and the detector's clock inputs (the crossed-corner run at the locked corner)
    * - pd
      - half-rate Hogge detector: four transmission-gate latches and two XORs
-     - zero net pump charge 18.3 ps from the bit centre, 5.08 uA/UI, Error 399 ps, Reference 795 ps
+     - zero net pump charge 41.8 ps after the bit centre, 5.09 uA/UI, Error 382 ps, Reference 796 ps
    * - cp
      - steered 1:1 mirrors with dump followers, enable gate
-     - 9.93 uA up and 5.01 uA down at vctrl 0.9 V
+     - 9.93 uA up and 5.01 uA down at vctrl 0.9 V, 1.2 pA leakage when disabled
    * - lpf
-     - 8.2 kohm res_high_po, 200 pF MIM (C1), 0.5 pF MIM (C2), transmission-gate preset
-     - R 8.20 kohm, C1 200.0 pF, C2 0.53 pF
+     - 8.2 kohm res_high_po, 200 pF MIM (C1), 0.5 pF MIM (C2), transmission-gate preset switches to vctrl and to C1
+     - R 8.20 kohm, C1 200.0 pF, C2 0.52 pF, preset from an empty C1 within 5 mV of vmid in 3.47 us
    * - deser
      - 19 dynamic transmission-gate flip-flops, divide-by-4 Johnson counter with no reset
      - 0 errors over 19 bytes, byte_clk 156.26 MHz, byte outputs 104 to 145 ps after byte_clk rises, 138 uA
+   * - pfd
+     - three-state detector with static flip-flops, reset from both outputs
+     - into cp_ref: 10.1 uA of average pump current a UI of phase at +-2 ps, 0.99 of that at +-20 ps, so no dead zone
+   * - cp_ref
+     - balanced pump like cp, down current copied from the up current's reference, own enable
+     - 10.20 uA up, 10.28 uA down at vctrl 0.9 V, 1.79 % worst mismatch over 0.35 to 1.35 V
+   * - div4
+     - two-stage Johnson counter of the deserialiser's flip-flop, on both outputs of the Q converter
+     - divides by 4 from 467 to 935 MHz in (band 0 at 0 V to band 3 at vdd), duty 49.7 to 49.9 %
 
 Reference loop
 --------------
@@ -594,6 +606,94 @@ The power covers the whole lane from vdd. The reference loop and the logic are n
 .. image:: img/eye_tt.png
 
 The eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the bits after settling.
+
+Crossed corners
+---------------
+
+Beyond the three locked corners, each block's shortest bench was run once, outside CI, at four crossings that the specification's ranges allow: slow and cold (ss, -40 C, 1.71 V, high R and C), fast and hot at low supply (ff, 95 C, 1.71 V, low R and C), and the passives against the transistors (ss, 95 C, 1.71 V with low R and C, and ff, -40 C, 1.89 V with high R and C). The configuration is benches/crossed.toml with the project's own rows, and `make crossed` runs it. The figures are from the schematics, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each.
+
+Two blocks stopped working there and were mended. The converter starved at the slow cold corner (782 ps of delay and 65 ps of skew), because its standard PMOS mirror loads and the NMOS tail nearly filled 1.71 V at -40 C. Its mirror loads are now low-Vt PMOS, and it gives 313 ps and 4.7 ps there. The decision latches held nothing when hot with low poly resistance (no error-free clock phase at ff_95C_1v71 and ss_95C_1v71_rclow), because the 6 um hold pairs had a loop gain below one. The hold pairs are now 14 um, and both corners give a 0.98 UI window at 0.8 Vppd and 736 ps at 0.1 Vppd. Both cases are held in CI as rows of signoff/hilock_crossed.toml at their own corners. One block still misses a row: at ff_95C_1v71 the ring's band 0 starts at 608.8 MHz at 0.35 V, so the band that holds 625 MHz covers only 2.6 % below it, against 5 %. It is listed as open.
+
+.. list-table:: Crossed corners (schematic, final circuits where marked, else before the last merges)
+   :header-rows: 1
+
+   * - Bench
+     - ss_n40C_1v71
+     - ff_95C_1v71
+     - ss_95C_1v71_rclow
+     - ff_n40C_1v89_rchigh
+   * - term (ohm)
+     - 111.1
+     - 88.6
+     - 88.2
+     - 111.5
+   * - la (dB, GHz, mVppd)
+     - 34.4, 1.04, 789
+     - 22.8, 1.70, 755
+     - 24.4, 1.52, 769
+     - 32.2, 1.23, 773
+   * - dec (errors, window at 0.8 Vppd)
+     - 0, 0.98 UI
+     - 0, 0.98 UI (final)
+     - 0, 0.98 UI (mended latches)
+     - 0, 0.97 UI
+   * - delay (largest step, monotonic range, ps)
+     - 26.4, 741
+     - 23.0, 648
+     - 23.2, 646
+     - 26.6, 743
+   * - vco (cover_pct)
+     - 9.2
+     - 2.6 (final), missed
+     - 8.6
+     - 13.2
+   * - cml2cmos (delay ps, duty %, skew ps), final
+     - 313, 50.3, 4.7
+     - 192, 50.3, 4.4
+     - 273, 49.8, 3.9
+     - 152, 50.8, 12.5
+   * - pd (zero after the bit centre, ps)
+     - 99.2
+     - -4.5
+     - 17.0
+     - 18.8
+   * - cp (up, down at 0.35 V, uA)
+     - 9.89, 4.88
+     - 9.97, 4.90
+     - 9.95, 4.88
+     - 9.95, 4.89
+   * - lpf (preset from an empty C1, us), final
+     - 5.25
+     - 2.98
+     - 3.53
+     - 3.56
+   * - deser (errors in 19 bytes)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias (unit tail, uA), final
+     - 45.9
+     - 56.0
+     - 56.9
+     - 44.5
+   * - pfd (small-phase gain ratio), final
+     - 0.979
+     - 0.982
+     - 0.998
+     - 0.968
+   * - cp_ref (worst mismatch), final
+     - 1.62 %
+     - 2.37 %
+     - 2.20 %
+     - 2.12 %
+   * - div4 (divides by 4 at both ends), final
+     - not measured
+     - yes
+     - not measured
+     - yes
+
+The la, delay, pd and deser rows, and vco except at ff_95C_1v71, come from the circuits before the last merges (converter and latch mends, wire loads, replica). The crossed runs of la, delay, pd, vco and div4 on the final circuits are open (listed as crossed_rerun), and so is the pd's zero after the converter mend.
 
 Channel
 -------
