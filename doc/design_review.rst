@@ -163,7 +163,7 @@ The first transistor lane was read as netlists and waveforms, and these cases ca
    * - L3
      - The delay bench loaded the line with an imitation of the clock buffer built from ideal resistors.
      - costs
-     - Every block bench is loaded by its real next stage. The delay line drives dec_pair and the deserialiser's clock converter, as in the lane.
+     - The block benches are loaded by their real next stages: the delay line by dec_pair and the deserialiser's clock converter, the amplifier by dec_pair and the detector's data converter, the ring by both delay lines and the Q converter, the converters by the deserialiser's and the detector's clock inputs, and the reference loop's blocks by each other. The deserialiser's bench still loads its outputs with 15 fF for the logic, which has no transistor netlist, and the bias bench uses unit devices in place of the tails.
      - delay bench, rows delay_step (slow corner) and delay_range (fast corner).
    * - L4
      - The sampling-margin measure raised an error when the compared window ended inside a run of identical bits longer than the 4 UI that the bench left at the end, though the bits compared without error.
