@@ -567,45 +567,174 @@ The bench `model` runs the block measurements and then the model at each corner.
 Lane results
 ------------
 
-The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane bench in the clean-clone CI run of commit e75d333 (2026-12-19), on the schematics. At each corner the bench finds the band and vctrl for 625 MHz from clock-path runs of the lane itself, aligns the data to the decision clock, lets the loop settle for 160 bits and compares the next 264 bits. The delay code is 16 at every corner, because the training is not built yet. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
+The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 3a9433a (2026-12-20), the lane on the schematics and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt_27C_1v80
-     - ss_95C_1v71
-     - ff_n40C_1v89
-   * - Band, start vctrl
-     - 1, 0.806 V
-     - 2, 0.752 V
-     - 0, 0.853 V
-   * - Bit errors in 264 bits
-     - 0
-     - 0
-     - 0
-   * - Early and late distance (UI)
-     - 0.483, 0.441
-     - 0.403, 0.535
-     - 0.416, 0.508
-   * - Sampling margin (UI)
-     - 0.441
-     - 0.403
-     - 0.416
-   * - Power (mW)
-     - 25.06
-     - 20.31
-     - 31.56
-   * - Energy per bit (pJ)
-     - 20.05
-     - 16.25
-     - 25.25
+   * - Corner
+     - Band, vctrl (V), code from the model
+     - Start frequency error
+     - Errors in bits
+     - Early / late (UI)
+     - Sampling margin, lane / model (UI)
+     - Drift (UI)
+     - Latency (UI)
+     - Power (mW)
+     - Energy (pJ/bit)
+     - CPU (min)
+   * - tt_27C_1v80
+     - 1, 0.7037, 16
+     - +0.016 %
+     - 0 in 264
+     - 0.458 / 0.488
+     - 0.458 / 0.456
+     - +0.0061
+     - 28.4
+     - 28.49
+     - 22.79
+     - 28.0
+   * - ss_95C_1v71
+     - 2, 0.7368, 17
+     - -0.011 %
+     - 0 in 264
+     - 0.494 / 0.442
+     - 0.442 / 0.424
+     - -0.0003
+     - 28.7
+     - 22.93
+     - 18.35
+     - 25.6
+   * - ff_n40C_1v89
+     - 0, 0.7882, 15
+     - +0.127 %
+     - 0 in 264
+     - 0.375 / 0.566
+     - 0.375 / 0.458
+     - +0.0163
+     - 28.1
+     - 36.12
+     - 28.90
+     - 30.7
 
-The power covers the whole lane from vdd. The reference loop and the logic are not built, so they are not in it.
+The power covers the whole lane from vdd, with the reference loop running and its pump disabled, and not the logic. The latency is the lane's time from a byte's earliest bit at the pads to the byte_clk edge that captures the byte, for the worst byte, plus 1.5 byte clocks of the logic to the word register. The drift is the move of the sampling point between the first and the last 64 compared bits. The lane's decoded bytes replay through the RTL gearbox and checker with no error at every corner.
+
+The model at each corner, with the training's result (model bench, the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, code, vctrl (V)
+     - Window of error-free codes
+     - jtf bandwidth (MHz)
+     - jtf peaking (dB)
+     - jtol (UIpp)
+     - Lock (us)
+     - Sampling margin (UI)
+     - Block measurements (CPU min)
+   * - tt_27C_1v80
+     - 1, 16, 0.7037
+     - 2 to 31
+     - 2.84
+     - 0.29
+     - 0.636
+     - 113.9
+     - 0.456
+     - 6.5
+   * - ss_95C_1v71
+     - 2, 17, 0.7368
+     - 4 to 31
+     - 2.59
+     - 0.26
+     - 0.514
+     - 104.9
+     - 0.424
+     - 6.3
+   * - ff_n40C_1v89
+     - 0, 15, 0.7882
+     - 0 to 31
+     - 2.61
+     - 0.39
+     - 0.627
+     - 110.0
+     - 0.458
+     - 7.0
+
+The error-free window of codes touches code 31 at every corner, because the delay line's range (about 0.75 to 0.95 UI) is shorter than the model's eye at FF1's input. The trained code is then the middle of the clean part of the range, not the centre of the eye, and the status register flags the run.
+
+.. image:: img/training_tt.png
+
+The training trace shows the band search under preset, the reference lock, the code sweep with the errors at each code, and the centring (model bench at tt_27C_1v80, the same run).
 
 .. image:: img/eye_tt.png
 
-The eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the bits after settling.
+.. image:: img/eye_ss.png
+
+.. image:: img/eye_ff.png
+
+Each eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the compared bits (lane bench, schematic, the same run).
+
+CPU time
+--------
+
+Each bench's time at each corner in the clean-clone CI run of commit 3a9433a (2026-12-20). Every ngspice run uses one thread, and the benches share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane and the model print their own CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Wall time in the CI run (min)
+     - Own CPU time (min)
+   * - delay
+     - ff_n40C_1v89
+     - 2.2
+     - not printed
+   * - delay
+     - ss_95C_1v71
+     - 1.8
+     - not printed
+   * - lane
+     - ff_n40C_1v89
+     - 31.2
+     - 30.7
+   * - lane
+     - ss_95C_1v71
+     - 26.9
+     - 25.6
+   * - lane
+     - tt_27C_1v80
+     - 29.8
+     - 28.0
+   * - logic
+     - tt_27C_1v80
+     - 0.2
+     - not printed
+   * - model
+     - ff_n40C_1v89
+     - 5.2
+     - 7.0 (block measurements; the model itself about 1 s)
+   * - model
+     - ss_95C_1v71
+     - 6.0
+     - 6.3 (block measurements; the model itself about 1 s)
+   * - model
+     - tt_27C_1v80
+     - 6.2
+     - 6.5 (block measurements; the model itself about 1 s)
+   * - vco
+     - ff_n40C_1v89
+     - 29.4
+     - not printed
+   * - vco
+     - ss_95C_1v71
+     - 21.5
+     - not printed
+   * - vco
+     - tt_27C_1v80
+     - 22.5
+     - not printed
 
 Crossed corners
 ---------------
@@ -705,4 +834,4 @@ The channel is the project's own RLGC model, two uncoupled 50 ohm legs, each an 
 Open items
 ----------
 
-Every row and part that is not met or not built stands in the pending list, which CI prints. The main ones are the reference loop, the logic, the real-number model with the C training (so the lane runs with the typical corner's code everywhere), the margin and sense benches, and the drawn and extracted decision pair.
+Every row and part that is not met or not built stands in the pending list, which CI prints. The rows are sensitivity, clock_phase_margin and the flow's three rows, which wait for their benches, the drawn decision pair and the flow script, and margin_agreement at the fast corner, where the lane samples about 0.1 UI early of the centre that the model predicts. The parts are the margin and sense benches, the drawn and extracted decision pair with its layout fault, the flow and the jitter budget. Two crossed-corner items stay open: the ring's band coverage at the fast, hot, low-supply corner with low R and C, and the crossed runs of some blocks on the final circuits.

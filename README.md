@@ -19,45 +19,51 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e75d333 (2026-12-19), which ran `signoff run signoff/hilock.toml` after the tests. They are simulations of the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. The lane compares 264 bits at each corner after 160 bits of settling. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
+The figures below come from the clean-clone CI run of commit 3a9433a (2026-12-20), which ran the tests and then `signoff run signoff/hilock.toml` and `signoff run signoff/hilock_crossed.toml`. The lane figures are simulations of the schematics with estimated wire loads, and the model figures come from the real-number model with parameters measured on those schematics at the same corner. No block is drawn yet, so no figure comes from an extracted layout. At each corner the lane starts from the band, vctrl and code that the C training found on the model, pulls in for 300 bits and compares the next 264. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
 
-| Row | Limit | Measured | Corner | Source | Status |
-|---|---|---|---|---|---|
-| prbs_errors_typical | 0 errors | 0 errors in 264 bits | tt_27C_1v80 | schematic, lane | met |
-| prbs_bits_typical | at least 254 bits | 264 bits | tt_27C_1v80 | schematic, lane | met |
-| prbs_errors | 0 errors at every corner, extracted decision pair | 0 / 0 / 0 errors in 264 bits each (tt / ss / ff) | every corner | schematic, lane | met on the schematic; the extracted decision pair is not drawn yet |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 (tt / ss / ff) | every corner | schematic, lane | met |
-| latency | at most 64 UI, pad to word | not measured | | | unmet: the logic is not built |
-| margin_agreement | model within 20 % of transistors | transistors only: sampling margin 0.441 UI | tt_27C_1v80 | schematic, lane | unmet: the model is not built |
-| energy_per_bit (stretch) | at most 90 pJ/bit | 20.05 pJ/bit (25.06 mW) | tt_27C_1v80 | schematic, lane | met |
-| sensitivity | 0 errors at 60 mVppd, 8 mismatch samples | not measured | | | unmet: the sense bench is not built |
-| clock_phase_margin | at least 0.45 UI | not measured | ss_95C_1v71 | | unmet: the margin bench is not built |
-| delay_step | at most 40 ps | 28.7 ps | ss_95C_1v71 | schematic, delay bench | met |
-| delay_range | at least 480 ps | 623.7 ps | ff_n40C_1v89 | schematic, delay bench | met |
-| vco_band | at least 5 % | 12.5 / 8.8 / 11.0 % | tt / ss / ff | schematic, vco bench | met |
-| jtf_bandwidth | 1 to 3 MHz | not measured | | | unmet: the model is not built |
-| jtf_peaking | at most 0.5 dB | not measured | | | unmet: the model is not built |
-| jitter_tolerance | at least 0.2 UIpp | not measured | | | unmet: the model is not built |
-| lock_time (stretch) | at most 200 us | not measured | | | unmet: the model is not built |
-| logic_failures | 0 | not measured | | | unmet: the logic is not built |
-| reset_unknowns | 0 bits | not measured | | | unmet: the logic is not built |
-| route_violations | 0 | not measured | | | unmet: the flow script is not written |
-| setup_slack | at least 0 ns | not measured | | | unmet: the flow script is not written |
-| hold_slack | at least 0 ns | not measured | | | unmet: the flow script is not written |
-
-The lane at every corner starts from its own clock-path runs and the delay code 16, not from codes that training found on the model. The sampling margin is the transistor lane's own figure (the smaller of the early and late distances from the decision latches' clock to the data crossings at FF1's input, over the bits after settling), not a comparison with the model.
+| Row | Limit | Measured (tt / ss / ff unless one corner) | Source | Status |
+|---|---|---|---|---|
+| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | schematic, lane | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | schematic, lane | met |
+| prbs_errors | 0 errors at every corner, extracted decision pair | 0 / 0 / 0 errors in 264 bits each | schematic, lane | met on the schematic; the decision pair is not drawn yet |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | schematic, lane | met |
+| latency | at most 64 UI, pad to word | 28.4 / 28.7 / 28.1 UI | schematic lane plus RTL cycles | met |
+| margin_agreement | model within 20 % of transistors | 0.4 / 4.0 / 22.2 % (model 0.456 / 0.424 / 0.458 UI, lane 0.458 / 0.442 / 0.375 UI) | model against schematic lane | unmet at the fast corner, pending with its best figure |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 22.79 pJ/bit (28.49 mW) at tt_27C_1v80 | schematic, lane | met |
+| sensitivity | 0 errors at 60 mVppd, 8 mismatch samples | not measured | | unmet: the sense bench is not built |
+| clock_phase_margin | at least 0.45 UI at ss | not measured | | unmet: the margin bench and the drawn decision pair are not built |
+| delay_step | at most 40 ps at ss | 28.7 ps at ss_95C_1v71 | schematic, delay bench | met |
+| delay_range | at least 480 ps at ff | 622.0 ps at ff_n40C_1v89 | schematic, delay bench | met |
+| vco_band | at least 5 % | 10.1 / 7.8 / 13.0 % | schematic, vco bench | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.84 / 2.59 / 2.61 MHz | model | met |
+| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.39 dB | model | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.64 / 0.51 / 0.63 UIpp (estimate at 1e-12 with 0.01 UI rms random jitter) | model | met |
+| lock_time (stretch) | at most 200 us | 113.9 / 104.9 / 110.0 us | model with the C training | met |
+| logic_failures | 0 | 0 failed cases (9 cases at each of three corners' parameters) | logic bench on the model | met |
+| reset_unknowns | 0 bits | 0 bits | Icarus reset test | met |
+| route_violations | 0 | not measured | | unmet: the flow script is not written |
+| setup_slack | at least 0 ns | not measured | | unmet: the flow script is not written |
+| hold_slack | at least 0 ns | not measured | | unmet: the flow script is not written |
 
 The lane bench at each corner (schematic, the same run):
 
-| Corner | Band | Start vctrl (V) | Start frequency (MHz) | Errors | Bits | Early (UI) | Late (UI) | Sampling margin (UI) | Power (mW) | Energy (pJ/bit) |
+| Corner | Band, vctrl (V), code from the model | Start frequency error | Errors in bits | Early / late (UI) | Sampling margin, lane / model (UI) | Drift (UI) | Latency (UI) | Power (mW) | Energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1 | 0.8062 | 624.805 | 0 | 264 | 0.483 | 0.441 | 0.441 | 25.06 | 20.05 |
-| ss_95C_1v71 | 2 | 0.7516 | 624.950 | 0 | 264 | 0.403 | 0.535 | 0.403 | 20.31 | 16.25 |
-| ff_n40C_1v89 | 0 | 0.8531 | 624.807 | 0 | 264 | 0.416 | 0.508 | 0.416 | 31.56 | 25.25 |
+| tt_27C_1v80 | 1, 0.7037, 16 | +0.016 % | 0 in 264 | 0.458 / 0.488 | 0.458 / 0.456 | +0.0061 | 28.4 | 28.49 | 22.79 | 28.0 |
+| ss_95C_1v71 | 2, 0.7368, 17 | -0.011 % | 0 in 264 | 0.494 / 0.442 | 0.442 / 0.424 | -0.0003 | 28.7 | 22.93 | 18.35 | 25.6 |
+| ff_n40C_1v89 | 0, 0.7882, 15 | +0.127 % | 0 in 264 | 0.375 / 0.566 | 0.375 / 0.458 | +0.0163 | 28.1 | 36.12 | 28.90 | 30.7 |
+
+The model bench at each corner (model, the same run):
+
+| Corner | Band, code, vctrl (V) | Window of error-free codes | jtf bandwidth (MHz) | jtf peaking (dB) | jtol (UIpp) | Lock (us) | Sampling margin (UI) | Block measurements (CPU min) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 1, 16, 0.7037 | 2 to 31 | 2.84 | 0.29 | 0.636 | 113.9 | 0.456 | 6.5 |
+| ss_95C_1v71 | 2, 17, 0.7368 | 4 to 31 | 2.59 | 0.26 | 0.514 | 104.9 | 0.424 | 6.3 |
+| ff_n40C_1v89 | 0, 15, 0.7882 | 0 to 31 | 2.61 | 0.39 | 0.627 | 110.0 | 0.458 | 7.0 |
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
-A row shown as unmet stands in `signoff/pending` with its reason. CI prints that list before it signs off.
+A row shown as unmet stands in `signoff/pending` with its reason, and so does every part not built yet. CI prints that list before it signs off. The whole `.ci/run` took MINUTES minutes on 8 cores, against an aim of 30.
 
 ## Sign-off
 
