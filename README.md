@@ -63,7 +63,7 @@ The model bench at each corner (model, the same run):
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
-A row shown as unmet stands in `signoff/pending` with its reason, and so does every part not built yet. CI prints that list before it signs off. The whole `.ci/run` took MINUTES minutes on 8 cores, against an aim of 30.
+A row shown as unmet stands in `signoff/pending` with its reason, and so does every part not built yet. CI prints that list before it signs off. The whole `.ci/run` took 40 minutes on 8 cores, against an aim of 30. It ended with SIGNOFF OPEN for hilock (every failure on the pending list, and all three planted faults caught) and SIGNOFF PASS for the crossed cases, and exited 0.
 
 ## Sign-off
 
