@@ -8,9 +8,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed clean rtl train logic-test reset-test replay model model-params
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed clean rtl train logic-test reset-test replay model model-params layout layout-png
 
-all: netlists channel rtl train model
+all: netlists channel rtl train model layout
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -23,6 +23,18 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # stop on a cell without its schematic, rather than leave it to signoff
 cells/%.sch:
 	$(error no schematic $@ for the cell $* in CELLS)
+
+# decision pair layout, drawn by a Magic script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dec_pair.gds
+
+build/layout/dec_pair.gds: layout/dec_pair.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dec_pair.tcl < /dev/null > build/layout/dec_pair.log 2>&1 \
+	  || (tail -20 build/layout/dec_pair.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/dec_pair.log; exit 1)
 
 # channel netlist from its RLGC description
 channel: channel/channel.spice

@@ -49,14 +49,6 @@ C {lab_pin.sym} -320 50 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -280 80 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 50 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {24 unit tails, 1200 uA for 16 clock gates} -260 30 0 0 0.2 0.2 {}
-C {capa.sym} -400 250 0 0 {name=C1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 220 0 0 {name=l45 sig_type=std_logic lab=clkp}
-C {lab_pin.sym} -400 280 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {estimated wire load, 20 fF} -380 230 0 0 0.2 0.2 {}
-C {capa.sym} -200 250 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 220 0 0 {name=l49 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} -200 280 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {estimated wire load, 20 fF} -180 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 450 0 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 420 0 0 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -300 480 0 0 {name=l54 sig_type=std_logic lab=vss}
@@ -66,7 +58,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 200 100 0 0 {name=R4 L=3.2 model=res_high_
 C {lab_pin.sym} 200 70 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 130 0 0 {name=l59 sig_type=std_logic lab=master0n}
 C {lab_pin.sym} 180 100 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {1 kohm, 0.4 V swing at 400 uA} 220 80 0 0 0.2 0.2 {}
+T {1 kohm with 0.22 kohm of heads, 0.4 V swing at 400 uA} 220 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 320 100 0 0 {name=R5 L=3.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 70 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 130 0 0 {name=l64 sig_type=std_logic lab=master0p}
