@@ -36,6 +36,15 @@ build/layout/dec_pair.gds: layout/dec_pair.tcl
 	  || (tail -20 build/layout/dec_pair.log; exit 1)
 	@test -s $@ || (tail -20 build/layout/dec_pair.log; exit 1)
 
+# picture of the layout, with the klayout module of PYTHON_EXE
+PYTHON_EXE ?= python3
+
+layout-png: doc/img/dec_pair_layout.png
+
+doc/img/dec_pair_layout.png: build/layout/dec_pair.gds python/hilock/layout_png.py
+	@mkdir -p doc/img
+	$(PYTHON_EXE) python/hilock/layout_png.py $< $@
+
 # channel netlist from its RLGC description
 channel: channel/channel.spice
 
