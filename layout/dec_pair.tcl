@@ -4,7 +4,10 @@ set gds_path build/layout/dec_pair.gds
 set pitch 0.48
 set tail_pitch 0.79
 
-# Paint and contact helpers, in um
+# Coordinates are in um on the 5 nm internal grid that the kit's magicrc sets up
+if {abs([cif scale out] - 0.005) > 1e-6} { error "the internal grid is not 5 nm" }
+
+# Paint and contact helpers
 proc um {value} { return [expr {int(round($value * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
