@@ -53,7 +53,18 @@ You check the drawn block with signoff/hilock_dec.toml. `signoff extract signoff
 | pex | capacitance only |
 | faults | tests/faults/dec_pair_missing_via.patch caught by lvs |
 
-signoff/hilock.toml gives dec_pair its layout with `parasitics = "c"`, so every bench that uses the decision pair simulates the extracted netlist. The estimated clock wire loads C1 and C2 are gone from the schematic.
+signoff/hilock.toml gives dec_pair its layout with `parasitics = "c"`, so every bench that uses the decision pair simulates the extracted netlist. The estimated clock wire loads C1 and C2 are gone from the schematic. The dec bench at the typical corner gives nearly the schematic's figures:
+
+| Figure (tt_27C_1v80) | Schematic with 20 fF loads | Extracted layout |
+|---|---|---|
+| errors_center | 0 | 0 |
+| window_ps | 787.5 (0.984 UI) | 775 (0.969 UI) |
+| window_center_ps | -30 | -40 |
+| window_small_ps | 761.7 | 750 |
+| idd_ma | 4.17 | 4.20 |
+| swing_mv | 795 | 813 |
+
+Note that the extracted netlist is slow to simulate. It holds every finger as its own device (376 transistors, 70 of them shorted dummies, against 75 in the schematic) and 379 capacitors, and the dec bench at the typical corner ran for about 45 minutes against about 12 on the schematic. That overruns the bench's default 30 minute time-out, so the run above was made with `patience = 4`.
 
 ## Failures met
 
