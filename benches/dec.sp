@@ -91,7 +91,7 @@ let coarse = 50e-12
 let sweep_start = -600e-12
 let coarse_count = 21
 let bisections = 2
-let small_bisections = 4
+let small_bisections = 6
 let coarse_errors = vector(coarse_count)
 let good = vector(4)
 let bad = vector(4)
@@ -245,6 +245,7 @@ let window_small_ps = (good[3] - good[2])*1e12
 if errors_small > 0
   let window_small_ps = 0
 end
+let decision_window_ui = window_small_ps*1e-12/ui
 let bits = compared
 if window_open > 0
   echo "warning: the error-free window reaches an end of the sweep"
@@ -256,6 +257,7 @@ echo "window_ui = $&window_ui"
 echo "window_center_ps = $&window_center_ps"
 echo "errors_small = $&errors_small"
 echo "window_small_ps = $&window_small_ps"
+echo "decision_window_ui = $&decision_window_ui"
 echo "idd_ma = $&idd_ma"
 echo "swing_mv = $&swing_mv"
 .endc
