@@ -12,7 +12,7 @@ C {opin.sym} -800 120 0 0 {name=p3 lab=clkn}
 C {ipin.sym} -800 160 0 0 {name=p4 lab=vbn}
 C {iopin.sym} -800 200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -800 240 0 0 {name=p6 lab=vss}
-T {devices, sizes and wire loads of the decision pair's clock buffer} -400 -540 0 0 0.2 0.2 {}
+T {devices and sizes of the decision pair's clock buffer, with its extracted clock wiring as estimated loads} -400 -540 0 0 0.2 0.2 {}
 T {clock buffer} -400 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} -300 -400 0 0 {name=R1 L=1.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -430 0 0 {name=l14 sig_type=std_logic lab=vdd}
@@ -45,14 +45,18 @@ C {lab_pin.sym} -320 50 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -280 80 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 50 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {24 unit tails, 1200 uA for 16 clock gates} -260 30 0 0 0.2 0.2 {}
-C {capa.sym} -400 250 0 0 {name=C1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -400 250 0 0 {name=C1 m=1 value=25f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -400 220 0 0 {name=l45 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} -400 280 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {estimated wire load, 20 fF} -380 230 0 0 0.2 0.2 {}
-C {capa.sym} -200 250 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+T {estimated wire load, 25 fF: the drawn pair's clock line to vss, tails and vbn} -380 230 0 0 0.2 0.2 {}
+C {capa.sym} -200 250 0 0 {name=C2 m=1 value=25f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -200 220 0 0 {name=l49 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} -200 280 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {estimated wire load, 20 fF} -180 230 0 0 0.2 0.2 {}
+T {estimated wire load, 25 fF} -180 230 0 0 0.2 0.2 {}
+C {capa.sym} -300 330 1 0 {name=C4 m=1 value=9.6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -330 330 0 0 {name=l51 sig_type=std_logic lab=clkp}
+C {lab_pin.sym} -270 330 2 0 {name=l52 sig_type=std_logic lab=clkn}
+T {estimated wire load, 9.6 fF between the drawn pair's clock lines} -280 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 450 0 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 420 0 0 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -300 480 0 0 {name=l54 sig_type=std_logic lab=vss}
