@@ -87,10 +87,10 @@ let i_last = floor(t_last/tstep)
 let latency = 3*ui + 100e-12
 
 * sweep 1.25 UI coarsely, bisect both edges, then repeat the centre and edges at 0.1 Vppd
-let coarse = 50e-12
+let coarse = 100e-12
 let sweep_start = -600e-12
-let coarse_count = 21
-let bisections = 2
+let coarse_count = 11
+let bisections = 3
 let small_bisections = 6
 let coarse_errors = vector(coarse_count)
 let good = vector(4)
