@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed clean rtl train logic-test reset-test replay model model-params
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params
 
 all: netlists channel rtl train model
 
@@ -84,6 +84,18 @@ crossed: netlists channel
 	  done; \
 	done; \
 	exit $$status
+
+# clock phase scans of the margin bench at three corners and their plot, outside CI
+MARGIN_CORNERS := tt_27C_1v80 ss_95C_1v71 ff_n40C_1v89
+
+margin-scan: netlists channel | venv
+	@mkdir -p build/margin_scan doc/img
+	for corner in $(MARGIN_CORNERS); do \
+	  signoff sim $(CONFIG) margin --corner $$corner --out build/margin_scan/$$corner || exit 1; \
+	done
+	PYTHONPATH=python $(PYTHON) -m hilock.marginplot -o doc/img/margin_scan.png \
+	  --title "Errors against bench clock phase, la and dec_pair from the schematic, 254 bits a phase" \
+	  $(foreach corner,$(MARGIN_CORNERS),build/margin_scan/$(corner)/spec/margin/$(corner)/margin_scan_$(corner).csv)
 
 clean:
 	rm -rf build

@@ -1,0 +1,252 @@
+"""Clock phase margin from a swept clock."""
+
+import csv
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import compare, prbs
+from .eye import crossings, waveform
+
+
+class MarginError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    phase: float
+    errors: int
+    bits: int
+    lag: int
+
+
+@dataclass(frozen=True)
+class Window:
+    early: float
+    late: float
+    early_bad: float
+    late_bad: float
+
+    @property
+    def width(self):
+        return self.late - self.early
+
+    @property
+    def centre(self):
+        return (self.early + self.late) / 2
+
+    @property
+    def resolution(self):
+        return max(self.early - self.early_bad, self.late_bad - self.late)
+
+
+def check_window(window):
+    if not window.early_bad < window.early <= window.late < window.late_bad:
+        raise MarginError(f"edges out of order: bad {window.early_bad:.4g}, good {window.early:.4g} to "
+                          f"{window.late:.4g}, bad {window.late_bad:.4g}")
+    return window
+
+
+def sampling_offset(time, value, threshold, first_edge, period, start, stop):
+    """Point of the clock period farthest from the output's own crossings.
+
+    Crossings between start and stop are folded on the period from first_edge. An
+    output that never crosses there is sampled half a period after the edge.
+    """
+    time, value = waveform(time, value, "output")
+    if not period > 0:
+        raise MarginError(f"period must be positive, got {period}")
+    found = crossings(time, value, threshold)
+    found = found[(found >= start) & (found <= stop)]
+    if len(found) == 0:
+        return period / 2
+    folded = np.sort(np.mod(found - first_edge, period))
+    gaps = np.diff(np.concatenate((folded, [folded[0] + period])))
+    widest = int(np.argmax(gaps))
+    return float(np.mod(folded[widest] + gaps[widest] / 2, period))
+
+
+def received_bits(time, outputs, threshold, first_edge, period, first_cycle, cycles):
+    """Bits of the half-rate outputs, merged in the order of their sampling instants.
+
+    Each output is read once a clock cycle at its own offset (sampling_offset), over the
+    cycles first_cycle to first_cycle + cycles - 1 counted from first_edge. Bits of one
+    cycle follow the order of the offsets, which is the order of decision when every
+    output has the same pipeline.
+    """
+    if not outputs:
+        raise MarginError("no outputs given")
+    if cycles < 1 or first_cycle < 0:
+        raise MarginError(f"cycles {cycles} from cycle {first_cycle} is no range")
+    start = first_edge + first_cycle * period
+    stop = start + cycles * period
+    sampled = []
+    for index, value in enumerate(outputs):
+        output_time, value = waveform(time, value, f"output {index}")
+        offset = sampling_offset(output_time, value, threshold, first_edge, period, start, stop)
+        instants = start + offset + period * np.arange(cycles)
+        if instants[0] < output_time[0] or instants[-1] > output_time[-1]:
+            raise MarginError(f"output {index} ends at {output_time[-1]:.4g} s, before its last sampling instant "
+                              f"{instants[-1]:.4g} s")
+        levels = np.interp(instants, output_time, value) > threshold
+        sampled.append((offset, levels.astype(int)))
+    sampled.sort(key=lambda pair: pair[0])
+    merged = np.column_stack([levels for _, levels in sampled]).reshape(-1)
+    return [int(bit) for bit in merged], [offset for offset, _ in sampled]
+
+
+def compare_phase(received, sent, phase):
+    """Errors of one clock phase at the best bit lag.
+
+    sent must be PRBS7 from its first bit and reach one pattern period past the received
+    bits, so that every lag of the pattern is searched.
+    """
+    if len(sent) < len(received) + prbs.PERIOD - 1:
+        raise MarginError(f"{len(sent)} sent bits cannot hold every lag of {len(received)} received bits")
+    result = compare.compare_bits(received, sent)
+    return Point(phase=phase, errors=result.errors, bits=result.bits, lag=result.lag)
+
+
+def coarse_window(points, period):
+    """Brackets of the longest error-free run of a uniform scan over one period.
+
+    The scan is taken as circular, so a run may wrap past its last phase into the first
+    one; phases then continue past the end of the scan.
+    """
+    points = sorted(points, key=lambda point: point.phase)
+    count = len(points)
+    if count < 3:
+        raise MarginError(f"{count} phases in the scan, need at least 3")
+    phases = np.array([point.phase for point in points])
+    step = phases[1] - phases[0]
+    if not step > 0 or not np.allclose(np.diff(phases), step, rtol=0, atol=step * 1e-6):
+        raise MarginError("the scan's phases are not evenly spaced")
+    if not math.isclose(count * step, period, rel_tol=1e-6):
+        raise MarginError(f"the scan covers {count * step:.4g} s, not one period of {period:.4g} s")
+    clean = [point.errors == 0 for point in points]
+    if not any(clean):
+        raise MarginError(f"no error-free phase in the scan (fewest errors {min(p.errors for p in points)})")
+    if all(clean):
+        raise MarginError(f"every phase of the scan is error-free, so the window is wider than "
+                          f"{(count - 1) * step:.4g} s and has no edge to bisect")
+
+    # Walk the circle from an errored phase and keep the longest clean run
+    first_bad = clean.index(False)
+    best_start, best_length, start, length = 0, 0, 0, 0
+    for index in range(first_bad + 1, first_bad + count + 1):
+        if clean[index % count]:
+            if length == 0:
+                start = index
+            length += 1
+            if length > best_length:
+                best_start, best_length = start, length
+        else:
+            length = 0
+
+    # Unwrap the run's phases past the end of the scan
+    early = phases[0] + best_start * step
+    if best_start >= count:
+        early -= period
+    late = early + (best_length - 1) * step
+    return check_window(Window(early=early, late=late, early_bad=early - step, late_bad=late + step))
+
+
+def bisect_edges(measure, window, resolution, max_rounds):
+    """Bisect both edges of an error-free window until each bracket is at most resolution wide.
+
+    measure(phases) returns a Point for each phase. Both edges move in the same round while
+    both are open. Returns the final window and every point measured.
+    """
+    check_window(window)
+    if not resolution > 0:
+        raise MarginError(f"resolution must be positive, got {resolution}")
+    early_bad, early, late, late_bad = window.early_bad, window.early, window.late, window.late_bad
+    limit = resolution * (1 + 1e-9)
+    measured = []
+    for round in range(max_rounds + 1):
+        open_early = early - early_bad > limit
+        open_late = late_bad - late > limit
+        if not (open_early or open_late):
+            return check_window(Window(early=early, late=late, early_bad=early_bad, late_bad=late_bad)), measured
+        if round == max_rounds:
+            break
+
+        # Measure the middle of every open bracket
+        phases = []
+        if open_early:
+            phases.append(("early", (early + early_bad) / 2))
+        if open_late:
+            phases.append(("late", (late + late_bad) / 2))
+        results = list(measure([phase for _, phase in phases]))
+        if len(results) != len(phases):
+            raise MarginError(f"{len(results)} results for {len(phases)} phases")
+        for (edge, phase), point in zip(phases, results):
+            measured.append(point)
+            count = point.errors
+            if edge == "early":
+                early, early_bad = (phase, early_bad) if count == 0 else (early, phase)
+            else:
+                late, late_bad = (phase, late_bad) if count == 0 else (late, phase)
+    raise MarginError(f"the edges are still more than {resolution:.3g} s apart after {max_rounds} rounds")
+
+
+def window_from_points(points):
+    """The error-free run of measured phases that spans the most phase, with its errored neighbours."""
+    ordered = sorted(points, key=lambda point: point.phase)
+    best, start = None, None
+    for index, point in enumerate(ordered + [None]):
+        if point is not None and point.errors == 0:
+            if start is None:
+                start = index
+            continue
+        if start is not None:
+            span = ordered[index - 1].phase - ordered[start].phase
+            if best is None or span > best[2]:
+                best = (start, index - 1, span)
+            start = None
+    if best is None:
+        raise MarginError("no error-free phase among the points")
+    first, last, _ = best
+    if first == 0 or last == len(ordered) - 1:
+        raise MarginError("the error-free run reaches an end of the measured phases, so it has no edge")
+    return check_window(Window(early=ordered[first].phase, late=ordered[last].phase,
+                               early_bad=ordered[first - 1].phase, late_bad=ordered[last + 1].phase))
+
+
+def rounds_needed(step, resolution):
+    """Bisection rounds that shrink a bracket of one scan step to the resolution."""
+    if not (step > 0 and resolution > 0):
+        raise MarginError("step and resolution must be positive")
+    return max(0, math.ceil(math.log2(step / resolution) - 1e-9))
+
+
+def write_scan(path, points):
+    """CSV of every measured phase, in phase order."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_ps", "errors", "bits", "lag"])
+        for point in sorted(points, key=lambda point: point.phase):
+            writer.writerow([f"{point.phase * 1e12:.2f}", point.errors, point.bits, point.lag])
+
+
+def read_scan(path):
+    """Points of a scan CSV, which must hold every column on every row."""
+    points = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["phase_ps", "errors", "bits", "lag"]:
+            raise MarginError(f"{path}: header {reader.fieldnames} is not phase_ps, errors, bits, lag")
+        for line, row in enumerate(reader, start=2):
+            try:
+                point = Point(phase=float(row["phase_ps"]) * 1e-12, errors=int(row["errors"]), bits=int(row["bits"]),
+                              lag=int(row["lag"]))
+            except (TypeError, ValueError):
+                raise MarginError(f"{path}:{line}: unreadable row {row}") from None
+            if not math.isfinite(point.phase) or point.errors < 0 or point.bits <= 0 or point.errors > point.bits:
+                raise MarginError(f"{path}:{line}: impossible row {row}")
+            points.append(point)
+    if not points:
+        raise MarginError(f"{path}: no rows")
+    return points

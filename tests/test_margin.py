@@ -1,0 +1,204 @@
+"""Clock phase margin tests."""
+
+import numpy as np
+import pytest
+
+from hilock import margin
+from hilock.margin import MarginError, Point, Window
+from hilock.prbs import prbs7
+
+UI = 800e-12
+STEP = UI / 10
+RESOLUTION = 5e-12
+SENT = prbs7(600, 0x5A)
+
+
+def errors_outside(early, late, early_errors=40, late_errors=3):
+    """Errors against phase with an error-free window from early to late, repeating every UI."""
+    def count(phase):
+        folded = early + np.mod(phase - early, UI)
+        if folded <= late:
+            return 0
+        return early_errors if folded - late > (early + UI - folded) else late_errors
+    return count
+
+
+def measurer(function):
+    calls = []
+
+    def measure(phases):
+        calls.append(list(phases))
+        return [Point(phase=phase, errors=function(phase), bits=254, lag=0) for phase in phases]
+    measure.calls = calls
+    return measure
+
+
+def scan(function, start=0.0, steps=10):
+    return [Point(phase=start + index * UI / steps, errors=function(start + index * UI / steps), bits=254, lag=0)
+            for index in range(steps)]
+
+
+def measure_window(early, late, **options):
+    function = errors_outside(early, late, **options)
+    coarse = margin.coarse_window(scan(function), UI)
+    measure = measurer(function)
+    window, _ = margin.bisect_edges(measure, coarse, RESOLUTION, margin.rounds_needed(STEP, RESOLUTION))
+    return window, measure.calls
+
+
+@pytest.mark.parametrize("early, late", [(137.3e-12, 611.9e-12), (52.1e-12, 404.4e-12), (395.6e-12, 747.2e-12)])
+def test_bisection_finds_both_edges(early, late):
+    print(f"window {early * 1e12:.1f} to {late * 1e12:.1f} ps")
+    window, calls = measure_window(early, late)
+    assert window.early_bad < early <= window.early <= early + RESOLUTION
+    assert late - RESOLUTION <= window.late <= late < window.late_bad
+    assert window.width == pytest.approx(late - early, abs=2 * RESOLUTION)
+    assert window.resolution <= RESOLUTION * (1 + 1e-9)
+    assert len(calls) == 4 and all(len(phases) == 2 for phases in calls)
+
+
+def test_window_wrapping_past_the_scan():
+    print("window from 520 ps to 1090 ps, past the end of a scan over 0 to 800 ps")
+    window, _ = measure_window(520.4e-12, 1090.7e-12)
+    assert window.early == pytest.approx(520.4e-12, abs=RESOLUTION)
+    assert window.late == pytest.approx(1090.7e-12, abs=RESOLUTION)
+    assert window.width / UI == pytest.approx(570.3 / 800, abs=0.0125)
+
+
+@pytest.mark.parametrize("early_errors, late_errors", [(60, 1), (1, 60)])
+def test_unequal_edges_in_both_orders(early_errors, late_errors):
+    print(f"{early_errors} errors before the window, {late_errors} after it")
+    window, _ = measure_window(201.7e-12, 488.8e-12, early_errors=early_errors, late_errors=late_errors)
+    assert window.early == pytest.approx(201.7e-12, abs=RESOLUTION)
+    assert window.late == pytest.approx(488.8e-12, abs=RESOLUTION)
+
+
+def test_narrow_and_wide_windows_differ_by_their_width():
+    narrow, _ = measure_window(300.2e-12, 500.3e-12)
+    wide, _ = measure_window(100.1e-12, 700.5e-12)
+    print(f"narrow {narrow.width / UI:.3f} UI, wide {wide.width / UI:.3f} UI")
+    assert narrow.width / UI == pytest.approx(0.25, abs=0.0125)
+    assert wide.width / UI == pytest.approx(0.75, abs=0.0125)
+
+
+def test_swapped_edges_fail():
+    with pytest.raises(MarginError):
+        margin.check_window(Window(early=500e-12, late=200e-12, early_bad=420e-12, late_bad=280e-12))
+    with pytest.raises(MarginError):
+        margin.bisect_edges(measurer(lambda phase: 0), Window(early=100e-12, late=500e-12, early_bad=180e-12,
+                                                             late_bad=580e-12), RESOLUTION, 5)
+
+
+def test_too_few_rounds_fail():
+    function = errors_outside(137.3e-12, 611.9e-12)
+    coarse = margin.coarse_window(scan(function), UI)
+    with pytest.raises(MarginError):
+        margin.bisect_edges(measurer(function), coarse, RESOLUTION, 2)
+
+
+def test_scan_without_clean_or_errored_phase_fails():
+    with pytest.raises(MarginError, match="no error-free"):
+        margin.coarse_window(scan(lambda phase: 5), UI)
+    with pytest.raises(MarginError, match="every phase"):
+        margin.coarse_window(scan(lambda phase: 0), UI)
+
+
+def test_uneven_or_short_scan_fails():
+    points = scan(errors_outside(100e-12, 500e-12))
+    with pytest.raises(MarginError):
+        margin.coarse_window(points[:-1], UI)
+    moved = points[:3] + [Point(phase=points[3].phase + 7e-12, errors=0, bits=254, lag=0)] + points[4:]
+    with pytest.raises(MarginError):
+        margin.coarse_window(moved, UI)
+
+
+def half_rate_outputs(bits, first_edge, delay, end, high=1.8):
+    """CMOS outputs of a half-rate pair: bit 2k on d0 and 2k + 1 on d1, each held for one clock period,
+    d0 updated delay after each rising clock edge and d1 one UI later."""
+    time = np.arange(0.0, end, 5e-12)
+    outputs = []
+    for phase in (0, 1):
+        value = np.zeros_like(time)
+        for cycle in range(len(bits) // 2):
+            start = first_edge + cycle * 2 * UI + phase * UI + delay
+            value[(time >= start) & (time < start + 2 * UI)] = high * bits[2 * cycle + phase]
+        outputs.append(value)
+    return time, outputs
+
+
+def test_lag_search_finds_known_lag():
+    # The first bit read is d1 of cycle 4, sent bit 40 + 9
+    first_edge = 1.3e-9
+    time, outputs = half_rate_outputs(SENT[40:], first_edge, 310e-12, 230e-9)
+    received, offsets = margin.received_bits(time, outputs, 0.9, first_edge, 2 * UI, 5, 127)
+    point = margin.compare_phase(received, SENT, 250e-12)
+    print(f"lag {point.lag}, sampling offsets {[round(o * 1e12) for o in offsets]} ps")
+    assert (point.errors, point.bits, point.lag) == (0, 254, 49)
+    assert offsets == pytest.approx([310e-12, 310e-12 + UI], abs=10e-12)
+
+
+def test_flipped_bit_counted():
+    first_edge = 1.3e-9
+    bits = list(SENT[40:])
+    bits[31] ^= 1
+    time, outputs = half_rate_outputs(bits, first_edge, 310e-12, 230e-9)
+    received, _ = margin.received_bits(time, outputs, 0.9, first_edge, 2 * UI, 5, 127)
+    assert margin.compare_phase(received, SENT, 0.0).errors == 1
+
+
+def test_garbled_or_short_outputs_fail():
+    first_edge = 1.3e-9
+    time, outputs = half_rate_outputs(SENT[40:], first_edge, 310e-12, 230e-9)
+    broken = outputs[0].copy()
+    broken[1000] = np.nan
+    with pytest.raises(ValueError):
+        margin.received_bits(time, [broken, outputs[1]], 0.9, first_edge, 2 * UI, 5, 127)
+    with pytest.raises(MarginError):
+        margin.received_bits(time[:20000], [outputs[0][:20000], outputs[1][:20000]], 0.9, first_edge, 2 * UI, 5,
+                             127)
+    with pytest.raises(MarginError):
+        margin.received_bits(time, [], 0.9, first_edge, 2 * UI, 5, 127)
+
+
+def test_scan_file_round_trip_and_garbled_rows(tmp_path):
+    path = tmp_path / "scan.csv"
+    points = scan(errors_outside(100e-12, 500e-12))
+    margin.write_scan(path, points)
+    back = margin.read_scan(path)
+    assert [(p.errors, round(p.phase * 1e12, 2)) for p in back] == [(p.errors, round(p.phase * 1e12, 2))
+                                                                    for p in points]
+    path.write_text(path.read_text().replace("254", "x", 1))
+    with pytest.raises(MarginError):
+        margin.read_scan(path)
+    path.write_text("phase_ps,errors,bits,lag\n")
+    with pytest.raises(MarginError):
+        margin.read_scan(path)
+
+
+def test_window_from_points_matches_the_bisection():
+    function = errors_outside(520.4e-12, 1090.7e-12)
+    coarse = margin.coarse_window(scan(function), UI)
+    measure = measurer(function)
+    window, measured = margin.bisect_edges(measure, coarse, RESOLUTION, 4)
+    assert margin.window_from_points(scan(function) + measured) == window
+
+
+def test_window_from_points_sees_an_errored_phase_inside():
+    points = [Point(phase=phase * 1e-12, errors=errors, bits=254, lag=0)
+              for phase, errors in ((0, 9), (100, 0), (200, 0), (300, 2), (400, 0), (500, 0), (600, 0), (700, 4))]
+    window = margin.window_from_points(points)
+    print(f"window {window.early * 1e12:.0f} to {window.late * 1e12:.0f} ps")
+    assert (window.early, window.late) == pytest.approx((400e-12, 600e-12))
+    with pytest.raises(MarginError):
+        margin.window_from_points(points[1:3])
+    with pytest.raises(MarginError):
+        margin.window_from_points([Point(phase=0.0, errors=3, bits=254, lag=0)] * 3)
+
+
+def test_reference_too_short_for_every_lag_fails():
+    with pytest.raises(MarginError):
+        margin.compare_phase(SENT[100:354], SENT[:300], 0.0)
+
+
+def test_rounds_for_the_scan_steps():
+    assert [margin.rounds_needed(UI / steps, RESOLUTION) for steps in (5, 10, 20, 40)] == [5, 4, 3, 2]
