@@ -292,10 +292,10 @@ def main():
     # Hold the window to every phase measured
     width = window.width
     try:
-        measured = margin.window_from_points(bench.points)
+        measured = margin.window_from_points(bench.points, UI)
     except margin.MarginError as error:
         raise SystemExit(f"margin: {error}")
-    if measured != window:
+    if not margin.same_window(measured, window, UI):
         log(f"the measured phases give a window of {measured.early * 1e12:.1f} to {measured.late * 1e12:.1f} ps, "
             f"not the bisected one, so the window does not count")
         width = 0.0

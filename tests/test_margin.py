@@ -180,19 +180,19 @@ def test_window_from_points_matches_the_bisection():
     coarse = margin.coarse_window(scan(function), UI)
     measure = measurer(function)
     window, measured = margin.bisect_edges(measure, coarse, RESOLUTION, 4)
-    assert margin.window_from_points(scan(function) + measured) == window
+    assert margin.same_window(margin.window_from_points(scan(function) + measured, UI), window, UI)
 
 
 def test_window_from_points_sees_an_errored_phase_inside():
     points = [Point(phase=phase * 1e-12, errors=errors, bits=254, lag=0)
               for phase, errors in ((0, 9), (100, 0), (200, 0), (300, 2), (400, 0), (500, 0), (600, 0), (700, 4))]
-    window = margin.window_from_points(points)
+    window = margin.window_from_points(points, UI)
     print(f"window {window.early * 1e12:.0f} to {window.late * 1e12:.0f} ps")
     assert (window.early, window.late) == pytest.approx((400e-12, 600e-12))
     with pytest.raises(MarginError):
-        margin.window_from_points(points[1:3])
+        margin.window_from_points(points[1:3], UI)
     with pytest.raises(MarginError):
-        margin.window_from_points([Point(phase=0.0, errors=3, bits=254, lag=0)] * 3)
+        margin.window_from_points([Point(phase=0.0, errors=3, bits=254, lag=0)] * 3, UI)
 
 
 def test_reference_too_short_for_every_lag_fails():
@@ -202,3 +202,18 @@ def test_reference_too_short_for_every_lag_fails():
 
 def test_rounds_for_the_scan_steps():
     assert [margin.rounds_needed(UI / steps, RESOLUTION) for steps in (5, 10, 20, 40)] == [5, 4, 3, 2]
+
+
+def test_window_edge_one_period_past_its_measured_phase():
+    # The late edge's good side is the scan's 160 ps phase, one UI on
+    errored = {200: 20, 980: 50, 970: 18, 205: 12, 965: 2}
+    phases = [index * 40 for index in range(20)] + [220, 980, 210, 970, 205, 965]
+    points = [Point(phase=phase * 1e-12, errors=errored.get(phase, 0), bits=254, lag=16) for phase in phases]
+    window = margin.window_from_points(points, UI)
+    print(f"window {window.early * 1e12:.0f} to {window.late * 1e12:.0f} ps")
+    assert (window.early, window.late, window.early_bad, window.late_bad) == pytest.approx(
+        (210e-12, 960e-12, 205e-12, 965e-12), abs=1e-16)
+    bisected = Window(early=210e-12, late=160e-12 + UI, early_bad=205e-12, late_bad=965e-12)
+    assert margin.same_window(window, bisected, UI)
+    assert not margin.same_window(window, Window(early=215e-12, late=960e-12, early_bad=205e-12,
+                                                 late_bad=965e-12), UI)

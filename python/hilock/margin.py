@@ -192,27 +192,42 @@ def bisect_edges(measure, window, resolution, max_rounds):
     raise MarginError(f"the edges are still more than {resolution:.3g} s apart after {max_rounds} rounds")
 
 
-def window_from_points(points):
-    """The error-free run of measured phases that spans the most phase, with its errored neighbours."""
-    ordered = sorted(points, key=lambda point: point.phase)
+def window_from_points(points, period):
+    """The error-free run of measured phases that spans the most phase, with its errored neighbours.
+
+    A phase one period away gives the same clock-to-data timing on the other half-rate output, so
+    every point also stands one period earlier and later. Of runs that span equally, the one
+    holding the most points as measured wins.
+    """
+    if not points:
+        raise MarginError("no points")
+    extended = sorted(((point.phase + shift * period, point.errors, shift == 0) for point in points
+                       for shift in (-1, 0, 1)), key=lambda entry: (entry[0], entry[1] == 0))
     best, start = None, None
-    for index, point in enumerate(ordered + [None]):
-        if point is not None and point.errors == 0:
+    for index, entry in enumerate(extended + [None]):
+        if entry is not None and entry[1] == 0:
             if start is None:
                 start = index
             continue
-        if start is not None:
-            span = ordered[index - 1].phase - ordered[start].phase
-            if best is None or span > best[2]:
-                best = (start, index - 1, span)
-            start = None
+        if start is not None and start > 0 and entry is not None:
+            run = extended[start:index]
+            key = (round((run[-1][0] - run[0][0]) / 1e-15), sum(1 for phase, _, own in run if own))
+            if best is None or key > best[0]:
+                best = (key, start, index - 1)
+        start = None
     if best is None:
-        raise MarginError("no error-free phase among the points")
-    first, last, _ = best
-    if first == 0 or last == len(ordered) - 1:
-        raise MarginError("the error-free run reaches an end of the measured phases, so it has no edge")
-    return check_window(Window(early=ordered[first].phase, late=ordered[last].phase,
-                               early_bad=ordered[first - 1].phase, late_bad=ordered[last + 1].phase))
+        raise MarginError("no error-free run with an errored phase on each side")
+    _, first, last = best
+    return check_window(Window(early=extended[first][0], late=extended[last][0],
+                               early_bad=extended[first - 1][0], late_bad=extended[last + 1][0]))
+
+
+def same_window(one, other, period, tolerance=1e-15):
+    """Whether two windows have the same edges, one whole number of periods apart at most."""
+    shift = round((other.early - one.early) / period) * period
+    pairs = ((one.early, other.early), (one.late, other.late), (one.early_bad, other.early_bad),
+             (one.late_bad, other.late_bad))
+    return all(abs(first + shift - second) <= tolerance for first, second in pairs)
 
 
 def rounds_needed(step, resolution):

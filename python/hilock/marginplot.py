@@ -22,6 +22,8 @@ def corner_of(path):
 def write_scan_plot(path, scans, title):
     """Write a small PNG of errors against clock phase, one curve a corner with its window edges marked.
 
+    The window runs from its early edge to its late edge, across the end of the axis if it wraps.
+
     scans maps a corner to its points. Returns {corner: window}.
     """
     import matplotlib
@@ -33,19 +35,22 @@ def write_scan_plot(path, scans, title):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for index, (corner, points) in enumerate(scans.items()):
         colour = COLOURS[index % len(COLOURS)]
-        window = window_from_points(points)
+        window = window_from_points(points, UI)
         windows[corner] = window
-        ordered = sorted(points, key=lambda point: point.phase)
-        axis.plot([point.phase * 1e12 for point in ordered], [point.errors for point in ordered], "o-", color=colour,
-                  markersize=3, linewidth=0.9, label=f"{corner}: {window.width / UI:.3f} UI")
-        for edge in (window.early, window.late):
-            axis.axvline(edge * 1e12, color=colour, linestyle="--", linewidth=0.8)
 
-    axis.set_xlabel("bench clock phase after the data bit boundary (ps)")
+        # Fold every phase into one UI, where both half-rate outputs meet the same data timing
+        folded = sorted(((point.phase % UI) * 1e12, point.errors) for point in points)
+        axis.plot([phase for phase, _ in folded], [errors for _, errors in folded], "o-", color=colour, markersize=3,
+                  linewidth=0.9, label=f"{corner}: {window.width / UI:.3f} UI")
+        for edge in (window.early, window.late):
+            axis.axvline((edge % UI) * 1e12, color=colour, linestyle="--", linewidth=0.8)
+
+    axis.set_xlabel("bench clock phase after a data bit boundary, modulo 1 UI (ps)")
+    axis.set_xlim(0, UI * 1e12)
     axis.set_ylabel("errors in the compared bits")
     axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="upper center")
+    axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
