@@ -109,13 +109,13 @@ crossed: netlists channel
 # clock phase scans of the margin bench at three corners and their plot, outside CI
 MARGIN_CORNERS := tt_27C_1v80 ss_95C_1v71 ff_n40C_1v89
 
-margin-scan: netlists channel | venv
+margin-scan: netlists channel layout | venv
 	@mkdir -p build/margin_scan doc/img
 	for corner in $(MARGIN_CORNERS); do \
 	  signoff sim $(CONFIG) margin --corner $$corner --out build/margin_scan/$$corner || exit 1; \
 	done
 	PYTHONPATH=python $(PYTHON) -m hilock.marginplot -o doc/img/margin_scan.png \
-	  --title "Errors against bench clock phase, la and dec_pair from the schematic, 254 bits a phase" \
+	  --title "Errors against bench clock phase, la (schematic) and dec_pair (extracted layout), 254 bits a phase" \
 	  $(foreach corner,$(MARGIN_CORNERS),build/margin_scan/$(corner)/spec/margin/$(corner)/margin_scan_$(corner).csv)
 
 clean:
