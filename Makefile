@@ -115,7 +115,7 @@ margin-scan: netlists channel layout | venv
 	  signoff sim $(CONFIG) margin --corner $$corner --out build/margin_scan/$$corner || exit 1; \
 	done
 	PYTHONPATH=python $(PYTHON) -m hilock.marginplot -o doc/img/margin_scan.png \
-	  --title "Errors against bench clock phase, la (schematic) and dec_pair (extracted layout), 254 bits a phase" \
+	  --title "Errors against clock phase: la (schematic), dec_pair (extracted), 254 bits a phase" \
 	  $(foreach corner,$(MARGIN_CORNERS),build/margin_scan/$(corner)/spec/margin/$(corner)/margin_scan_$(corner).csv)
 
 clean:
