@@ -280,6 +280,33 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - two-stage Johnson counter of the deserialiser's flip-flop, on both outputs of the Q converter
      - divides by 4 from 467 to 935 MHz in (band 0 at 0 V to band 3 at vdd), duty 49.7 to 49.9 %
 
+Decision pair layout
+--------------------
+
+The decision pair with its clock buffer is the one drawn block. One Magic script (layout/dec_pair.tcl, run by ``make layout``) places the kit's own device generators and draws every wire by hand-computed boxes, and ``make layout-png`` draws the picture below from the GDS. Every bench that uses dec_pair, the lane, the margin bench and the block benches of the amplifier and the delay line included, simulates the extracted netlist (capacitance only), and the schematic has lost its estimated clock wire loads. The other blocks are still schematics with estimated wire loads.
+
+.. image:: img/dec_pair_layout.png
+
+The block is 114.0 um by 35.6 um (4058 um2). It is one row of nine columns: the clock buffer with its tails and the vbn MIM in the middle, the four latches of phase 1 to its right, and the same latch mirrored for phase 0 to its left. Each differential pair is drawn as two fingers a device in A B B A order with dummy poly at both ends, the tails as fingers of W = 4 um with dummy poly, and the two loads of each latch side by side in one array between two dummy resistors. The schematic's L of each load is the body between the heads, and the heads add about 220 ohm, so each load is 1.0 kohm as drawn. The buffer's output drops onto two met4 lines in each half, which cross at the buffer, so both phases see the same length of clock wire.
+
+.. list-table:: Drawn decision pair, signoff run of signoff/hilock_dec.toml in CI
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, Magic's full rules and the kit's KLayout deck
+     - @DRC@
+   * - LVS, Magic extraction against the schematic in netgen
+     - @LVS@
+   * - Extraction
+     - @PEX@
+   * - decision_window, 100 mVppd PRBS7 from 400 ohm a side, 254 bits at each phase (at least 0.8 UI)
+     - @DW@
+   * - Planted layout slip (a drain via of a hold pair left out)
+     - @FAULT@
+
+The extracted clock lines carry @CLK@ of wiring each, of which @CLKVSS@ is to vss and @CLKX@ lies between clkp and clkn. ck_replica, the copy of the buffer in the detector's clock path, carries the same wiring as estimated loads (25 fF a side and 9.6 fF between the lines), so that the detector's clock keeps the decision clock's delay.
+
 Reference loop
 --------------
 
@@ -675,6 +702,27 @@ The training trace shows the band search under preset, the reference lock, the c
 
 Each eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the compared bits (lane bench, schematic, the same run).
 
+Clock phase margin
+------------------
+
+The margin bench (benches/margin.py) measures the clock phase margin of the amplifier and the extracted decision pair. The far-end source sends PRBS7 (400 mVppd from 50 ohm a side, 150 ps edges) through the channel and the termination into the three-stage amplifier, which drives the decision pair and the detector's data converter through the lane's wire loads. The bench clock reaches the decision pair through its real previous stage, the decision delay line at code 16, driven by a copy of the ring's I buffer, so its swing, common mode and edges are those of the lane. The bench sweeps the clock's phase against the data. At each phase it compares two PRBS7 periods (254 bits) on both half-rate outputs, after their converters, with the bit lag searched. A coarse scan finds the errored band, and both edges of the error-free window are bisected to 5 ps. cpm_ui is the width of that window in UI.
+
+.. list-table:: Clock phase margin, la (schematic) and dec_pair (extracted layout)
+   :header-rows: 1
+
+   * - Corner
+     - cpm_ui
+     - Early / late edge (ps after the data bit boundary)
+     - Errors at the centre
+     - Runs
+     - CPU (min)
+     - Run
+@MARGINROWS@
+
+The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. The errors fall in a band about 50 ps wide at every corner, about the spread of the data crossings at the latch input, so the latch's aperture adds little. The simulated devices are noiseless and carry no mismatch, so the window is wider than the 0.6 UI that the plan designs for against noise, mismatch and jitter. The jitter budget that spends this margin is not written yet.
+
+.. image:: img/margin_scan.png
+
 CPU time
 --------
 
@@ -739,11 +787,11 @@ Each bench's time at each corner in the clean-clone CI run of commit 3a9433a (20
 Crossed corners
 ---------------
 
-Beyond the three locked corners, each block's shortest bench was run once, outside CI, at four crossings that the specification's ranges allow: slow and cold (ss, -40 C, 1.71 V, high R and C), fast and hot at low supply (ff, 95 C, 1.71 V, low R and C), and the passives against the transistors (ss, 95 C, 1.71 V with low R and C, and ff, -40 C, 1.89 V with high R and C). The configuration is benches/crossed.toml with the project's own rows, and `make crossed` runs it. The figures are from the schematics, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each.
+Beyond the three locked corners, each block's shortest bench was run once, outside CI, at four crossings that the specification's ranges allow: slow and cold (ss, -40 C, 1.71 V, high R and C), fast and hot at low supply (ff, 95 C, 1.71 V, low R and C), and the passives against the transistors (ss, 95 C, 1.71 V with low R and C, and ff, -40 C, 1.89 V with high R and C). The configuration is benches/crossed.toml with the project's own rows, and `make crossed` runs it. Each figure is from one `signoff sim benches/crossed.toml BENCH --corner CORNER` run, and the table names its circuits.
 
 Two blocks stopped working there and were mended. The converter starved at the slow cold corner (782 ps of delay and 65 ps of skew), because its standard PMOS mirror loads and the NMOS tail nearly filled 1.71 V at -40 C. Its mirror loads are now low-Vt PMOS, and it gives 313 ps and 4.7 ps there. The decision latches held nothing when hot with low poly resistance (no error-free clock phase at ff_95C_1v71 and ss_95C_1v71_rclow), because the 6 um hold pairs had a loop gain below one. The hold pairs are now 14 um, and both corners give a 0.98 UI window at 0.8 Vppd and 736 ps at 0.1 Vppd. Both cases are held in CI as rows of signoff/hilock_crossed.toml at their own corners. One block still misses a row: at ff_95C_1v71 the ring's band 0 starts at 608.8 MHz at 0.35 V, so the band that holds 625 MHz covers only 2.6 % below it, against 5 %. It is listed as open.
 
-.. list-table:: Crossed corners (schematic, final circuits where marked, else before the last merges)
+.. list-table:: Crossed corners (one run each; the source is given in each row)
    :header-rows: 1
 
    * - Bench
@@ -751,78 +799,78 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - ff_95C_1v71
      - ss_95C_1v71_rclow
      - ff_n40C_1v89_rchigh
-   * - term (ohm)
+   * - term (ohm), before the last merges
      - 111.1
      - 88.6
      - 88.2
      - 111.5
-   * - la (dB, GHz, mVppd)
-     - 34.4, 1.04, 789
-     - 22.8, 1.70, 755
-     - 24.4, 1.52, 769
-     - 32.2, 1.23, 773
+   * - la (dB, GHz, mVppd), loaded by the extracted decision pair
+     - 34.4, 1.00, 775
+     - 22.8, 1.63, 754
+     - 24.4, 1.46, 758
+     - 32.2, 1.19, 768
    * - dec (errors, window at 0.8 Vppd)
-     - 0, 0.98 UI
-     - 0, 0.98 UI (final)
-     - 0, 0.98 UI (mended latches)
-     - 0, 0.97 UI
-   * - delay (largest step, monotonic range, ps)
-     - 26.4, 741
+     - 0, 0.98 UI (schematic pair)
+     - @DECFF95@
+     - @DECSS95@
+     - 0, 0.97 UI (schematic pair)
+   * - delay (largest step, monotonic range, ps), loaded by the extracted decision pair
+     - 26.2, 738
      - 23.0, 648
-     - 23.2, 646
-     - 26.6, 743
-   * - vco (cover_pct)
-     - 9.2
-     - 2.6 (final), missed
-     - 8.6
-     - 13.2
-   * - cml2cmos (delay ps, duty %, skew ps), final
+     - 23.1, 646
+     - 26.4, 741
+   * - vco (cover_pct), final circuits
+     - 5.9
+     - 2.6, missed
+     - 6.7
+     - 12.9
+   * - cml2cmos (delay ps, duty %, skew ps), final circuits
      - 313, 50.3, 4.7
      - 192, 50.3, 4.4
      - 273, 49.8, 3.9
      - 152, 50.8, 12.5
-   * - pd (zero after the bit centre, ps)
-     - 99.2
-     - -4.5
-     - 17.0
-     - 18.8
-   * - cp (up, down at 0.35 V, uA)
+   * - pd (zero after the bit centre, ps), final circuits
+     - 84.5
+     - 20.8
+     - 48.8
+     - 35.4
+   * - cp (up, down at 0.35 V, uA), before the last merges
      - 9.89, 4.88
      - 9.97, 4.90
      - 9.95, 4.88
      - 9.95, 4.89
-   * - lpf (preset from an empty C1, us), final
+   * - lpf (preset from an empty C1, us), final circuits
      - 5.25
      - 2.98
      - 3.53
      - 3.56
-   * - deser (errors in 19 bytes)
+   * - deser (errors in 19 bytes), before the last merges
      - 0
      - 0
      - 0
      - 0
-   * - bias (unit tail, uA), final
+   * - bias (unit tail, uA), final circuits
      - 45.9
      - 56.0
      - 56.9
      - 44.5
-   * - pfd (small-phase gain ratio), final
+   * - pfd (small-phase gain ratio), final circuits
      - 0.979
      - 0.982
      - 0.998
      - 0.968
-   * - cp_ref (worst mismatch), final
+   * - cp_ref (worst mismatch), final circuits
      - 1.62 %
      - 2.37 %
      - 2.20 %
      - 2.12 %
-   * - div4 (divides by 4 at both ends), final
-     - not measured
+   * - div4 (divides by 4 from band 0 at 0 V to band 3 at vdd), final circuits
      - yes
-     - not measured
+     - yes
+     - yes
      - yes
 
-The la, delay, pd and deser rows, and vco except at ff_95C_1v71, come from the circuits before the last merges (converter and latch mends, wire loads, replica). The crossed runs of la, delay, pd, vco and div4 on the final circuits are open (listed as crossed_rerun), and so is the pd's zero after the converter mend.
+The la and delay rows were rerun with the extracted decision pair as their load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (@CIRUN@). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
 
 Channel
 -------

@@ -21,7 +21,7 @@ Findings
      - At the fast corner (R 0.849, C 0.889 of typical) a filter of about 160 pF and a zero near 150 kHz peaks by about 0.6 dB, with no Kvco that meets both jitter-transfer rows.
      - blocks
      - C1 about 200 pF, R about 8.2 kohm, C2 about 0.5 pF. The zero is 97 kHz typical and 129 kHz fast, and a lock-point Kvco of 130 to 190 MHz/V meets both rows at every corner.
-     - lpf bench (R, C1, C2 at the corner), vco bench (kvco at 625 MHz). The rows jtf_bandwidth and jtf_peaking wait for the model (pending: model).
+     - lpf bench (R, C1, C2 at the corner), vco bench (kvco at 625 MHz). The model bench holds the rows jtf_bandwidth and jtf_peaking at every corner.
    * - R2
      - The half-rate Hogge detector's Reference pulse is twice the Error pulse at lock, so a symmetric pump slews vctrl down and never locks.
      - blocks
@@ -36,7 +36,7 @@ Findings
      - Same-edge hand-offs after FF2 race by -20 to +30 ps at the fast corner, and the flow's default input delay hides the RTL side.
      - costs
      - The deserialiser captures each phase on the clock edge opposite its launch, the gearbox captures on byte_clk's falling edge, and the flow's constraints carry the real output delays.
-     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner on the schematic (prbs_errors_typical, prbs_errors). The gearbox's falling-edge capture: the replay of the lane's bytes through the RTL (replay_errors) and the latency row. The flow's constraints with the real output delays (pending: flow).
+     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner with the extracted decision pair (prbs_errors_typical, prbs_errors). The gearbox's falling-edge capture: the replay of the lane's bytes through the RTL (replay_errors) and the latency row. The flow's constraints with the real output delays (pending: flow).
    * - R5
      - With no reference the PFD pulls vctrl to 0 V. If the ring stops there, word_clk stops and no time-out can fire.
      - hangs
@@ -56,12 +56,12 @@ Findings
      - 0.2 UIpp at 10 MHz passes the loop with a gain of 1.08, and a code one step off centre costs another 0.08 UI, so tolerance needs 0.48 UI of margin, above the 0.45 UI row.
      - blocks
      - The slow-corner clock phase margin is designed to 0.6 UI, and the jitter budget carries the loop's error transfer and a full step.
-     - Margin bench and jitter budget (pending: margin_bench, jitter_budget). The model's jtol_uipp gives the tolerance with the model's own margin in the meantime.
+     - The margin bench on the extracted decision pair, row clock_phase_margin at the slow corner, and its scan at three corners. The jitter budget that spends the margin is not written yet (pending: jitter_budget), and the model's jtol_uipp gives the tolerance with the model's own margin in the meantime.
    * - R9
      - Faults that rerun lanes or mismatch samples at every corner add about 110 CPU minutes.
      - costs
      - Faults aim at one-corner rows, the model bench, the logic bench and LVS. A sense sample is short, and every bench has a CPU budget.
-     - The time of each CI run. The faults aim at delay_range at the fast corner, the model bench (jtf_peaking) and the logic bench. The layout fault is pending (fault_layout).
+     - The time of each CI run. The faults aim at delay_range at the fast corner, the model bench (jtf_peaking) and the logic bench. The layout fault (a via left out) is caught by LVS in signoff/hilock_dec.toml, which costs seconds.
    * - S1
      - The band search measures every band at vmid, and the top band at the fast corner gives a word clock of about 122 MHz (8.2 ns), while the logic is timed at 9.5 ns.
      - hangs
@@ -81,7 +81,7 @@ Findings
      - A half-rate sampler sees only half the pattern positions of one PRBS7 period in each phase, so a one-period sense sample can miss a phase's worst bit.
      - costs
      - Every sense sample and every margin-bench phase compares two periods (254 bits).
-     - Not built yet (pending: sense_bench, margin_bench).
+     - The margin bench compares 254 bits at every clock phase. The sense bench is not built yet (pending: sense_bench).
 
 Lesser findings
 ---------------
@@ -180,3 +180,43 @@ The first transistor lane was read as netlists and waveforms, and these cases ca
      - hangs
      - The lane bench runs the model at its corner and prints every figure of its rows (errors, bits, latency_ui, margin_error_pct, energy_pj_per_bit).
      - ``make lane`` on a clean clone, and the lane bench in CI at every corner.
+
+Review of the drawn decision pair
+---------------------------------
+
+The decision pair was drawn, extracted and put back into every bench that uses it. Its extracted netlist was read beside the schematic, and these cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ck_replica, the copy of the buffer in the detector's clock path, kept the schematic's estimate of 20 fF to vss on each clock line. The drawn lines carry about 13 fF to vss, 9.6 fF between clkp and clkn and about 11 fF to the tails and vbn, so the detector's clock would no longer see the decision clock's delay, and the trained code would move off the centre that the detector's lock point sets.
+     - costs
+     - ck_replica carries the extracted wiring as estimated loads, 25 fF a side to vss and 9.6 fF between the lines.
+     - The model bench's clock-path deck, which measures the decision clock against the detector's clock at every code with the extracted pair and the replica, and the lane at every corner (prbs_errors, margin_agreement).
+   * - D2
+     - The first drawing split each device into fingers of W/4 with dummy transistors at both ends. Magic extracts every finger, so the netlist held 376 transistors (70 of them shorted dummies) against 75 instances in the schematic. The decision bench took about 45 minutes at the typical corner instead of 12, past the bench's 30-minute bound, and every lane run slowed with it.
+     - costs
+     - Two fingers a device in A B B A order with dummy poly in place of dummy transistors, and tails of W = 4 um fingers. The extraction holds 144 transistors and no dummy.
+     - The CPU time of the dec, margin and lane benches in CI (datasheet, CPU time).
+   * - D3
+     - dp and dn cross the buffer column at different heights, so their wiring differs (6.8 fF against 6.0 fF).
+     - costs
+     - None. The 0.8 fF lies beside about 60 fF on each leg (the amplifier's output, 165 um of wire and the detector's converter), which moves the data's crossing by well under 1 ps.
+     - The margin bench (clock_phase_margin at the slow corner) and the scan at three corners.
+   * - D4
+     - A slip in the layout script, such as a via left out, gives a GDS that passes DRC and simulates with a floating node only if the extraction is not matched.
+     - costs
+     - LVS against the schematic gates the drawn pair in CI, and the extraction is taken only after a match.
+     - The planted layout slip (tests/faults/dec_pair_missing_via.patch), caught by LVS in signoff/hilock_dec.toml.
+   * - D5
+     - The tails are drawn as fingers of W = 4 um, while the bias block's reference diode and the schematic's unit tails are W = 2 um. By the narrow-width effect each tail then carries 6.1 to 7.5 % more than eight or twenty-four units (398 uA against 373 uA for a latch at tt, from an operating point of the two drawings).
+     - costs
+     - Accepted. The latches' swing and the pair's current rise by the same share, and the extracted netlist carries the drawn widths, so every bench sees the real current. Unit fingers would restore the ratio for 44 more transistors in every simulation.
+     - The dec bench's idd_ma and swing_mv, and the lane's power at every corner, all on the extraction.
