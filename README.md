@@ -19,19 +19,20 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 3a9433a (2026-12-20), which ran the tests and then `signoff run signoff/hilock.toml` and `signoff run signoff/hilock_crossed.toml`. The lane figures are simulations of the schematics with estimated wire loads, and the model figures come from the real-number model with parameters measured on those schematics at the same corner. No block is drawn yet, so no figure comes from an extracted layout. At each corner the lane starts from the band, vctrl and code that the C training found on the model, pulls in for 300 bits and compares the next 264. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
+The figures below come from the clean-clone CI run of commit @CICOMMIT@ (2026-12-20), which ran the tests and then `signoff run` on signoff/hilock.toml, signoff/hilock_dec.toml and signoff/hilock_crossed.toml. The decision pair is drawn, and every bench that uses it (the lane, the margin bench, the model's block measurements and the decision bench) simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads, and the model figures come from the real-number model with parameters measured on those circuits at the same corner. At each corner the lane starts from the band, vctrl and code that the C training found on the model, pulls in for 300 bits and compares the next 264. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source | Status |
 |---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | schematic, lane | met |
 | prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | schematic, lane | met |
-| prbs_errors | 0 errors at every corner, extracted decision pair | 0 / 0 / 0 errors in 264 bits each | schematic, lane | met on the schematic; the decision pair is not drawn yet |
+| prbs_errors | 0 errors at every corner, extracted decision pair | @PRBS@ | lane with the extracted decision pair | @PRBSST@ |
 | prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | schematic, lane | met |
 | latency | at most 64 UI, pad to word | 28.4 / 28.7 / 28.1 UI | schematic lane plus RTL cycles | met |
 | margin_agreement | model within 20 % of transistors | 0.4 / 4.0 / 22.2 % (model 0.456 / 0.424 / 0.458 UI, lane 0.458 / 0.442 / 0.375 UI) | model against schematic lane | unmet at the fast corner, pending with its best figure |
 | energy_per_bit (stretch) | at most 90 pJ/bit at tt | 22.79 pJ/bit (28.49 mW) at tt_27C_1v80 | schematic, lane | met |
 | sensitivity | 0 errors at 60 mVppd, 8 mismatch samples | not measured | | unmet: the sense bench is not built |
-| clock_phase_margin | at least 0.45 UI at ss | not measured | | unmet: the margin bench and the drawn decision pair are not built |
+| clock_phase_margin | at least 0.45 UI at ss | @CPM@ | margin bench: la schematic, dec_pair extracted layout | @CPMST@ |
+| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | @DW@ | decision bench on the extracted layout, 100 mVppd from 400 ohm a side | @DWST@ |
 | delay_step | at most 40 ps at ss | 28.7 ps at ss_95C_1v71 | schematic, delay bench | met |
 | delay_range | at least 480 ps at ff | 622.0 ps at ff_n40C_1v89 | schematic, delay bench | met |
 | vco_band | at least 5 % | 10.1 / 7.8 / 13.0 % | schematic, vco bench | met |
@@ -63,24 +64,32 @@ The model bench at each corner (model, the same run):
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
+The drawn decision pair (114.0 um by 35.6 um, Magic script layout/dec_pair.tcl, picture from its GDS):
+
+![Decision pair layout](doc/img/dec_pair_layout.png)
+
+Errors against the bench clock's phase at the three corners, amplifier (schematic) and decision pair (extracted layout) through the channel, 254 bits at each phase. The slow corner's scan is the margin bench's run that is held as clock_phase_margin; the plot comes from `make margin-scan` runs outside CI, one a corner:
+
+![Clock phase margin scan](doc/img/margin_scan.png)
+
 A row shown as unmet stands in `signoff/pending` with its reason, and so does every part not built yet. CI prints that list before it signs off. The whole `.ci/run` took 40 minutes on 8 cores, against an aim of 30. It ended with SIGNOFF OPEN for hilock (every failure on the pending list, and all three planted faults caught) and SIGNOFF PASS for the crossed cases, and exited 0.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, and a checker slip caught by the logic bench). `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project today.
+The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, and a checker slip caught by the logic bench). `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project today.
 
 ## Running it
 
-On a fresh machine with the kit under `$PDK_ROOT` and xschem, ngspice, Verilator, Icarus Verilog, Yosys, gcc and `signoff` installed, these two commands work from the repository's root:
+On a fresh machine with the kit under `$PDK_ROOT` and xschem, ngspice, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, gcc and `signoff` installed, these two commands work from the repository's root:
 
 | What | Command |
 |---|---|
 | Run the transistor lane at the typical corner, started from the model's training | `make lane` |
 | Build everything and pass the tests | `make test` |
 
-`make lane` netlists the cells, builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. The results table gives its CPU time at each corner, block measurements and model included. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
+`make lane` netlists the cells, draws the decision pair (`build/layout/dec_pair.gds`), builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. The results table gives its CPU time at each corner, block measurements and model included. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
 
-Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases).
+Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make layout-png` draws doc/img/dec_pair_layout.png from the GDS with the klayout module of `$PYTHON_EXE`.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into `.venv` by `make venv`.
 
@@ -90,12 +99,13 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 |---|---|
 | cells | one xschem schematic for each leaf cell |
 | spice | the SPICE levels above the cells: `la` (three amplifier stages) and `rx_lane` (the lane, pads to byte) |
+| layout | the Magic script that draws the decision pair |
 | channel | the channel's RLGC model and its generator |
 | rtl | the word-clock logic: gearbox, regs, prbs7_gen, prbs7_chk, freq_det, seq and hilock_ctrl |
 | train | the C training, its register header and the DPI bus module |
 | model | the real-number model of every block and of the channel, with its top level |
-| benches | the ngspice decks of the block benches, and the scripts of the lane, model, logic and reference-loop benches |
-| python/hilock | PRBS7, the far-end source, the block measurements for the model, and the measurements (bit compare, eye and sampling margin, drift, latency, frequency, lock time) |
+| benches | the ngspice decks of the block benches, and the scripts of the lane, model, margin, logic and reference-loop benches |
+| python/hilock | PRBS7, the far-end source, the block measurements for the model, the measurements (bit compare, eye and sampling margin, clock phase margin, drift, latency, frequency, lock time), and the plots |
 | tests | tests of the measurements, the model's parameter reader, the logic and the build; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
 | doc | the datasheet, the design review table, design notes and plots |
