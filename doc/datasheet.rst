@@ -5,7 +5,7 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane for the retimer d
 
 The lane trains itself. A reference loop (three-state PFD, balanced pump and a divide-by-4 of the Q phase) pulls the ring onto four times the 156.25 MHz reference, the data loop then holds it on the data, and the word-clock logic searches the delay code for the centre of the error-free window. The logic is synthesisable SystemVerilog, and its training is written in C. A real-number SystemVerilog model of every block, with parameters measured on the transistors at the same corner, runs the real logic and the real training, and the transistor lane starts from the band, control voltage and code that they find on the model.
 
-Every figure on this sheet names its source: the schematic (transistors with estimated wire loads), the model, or an extracted layout. No block is drawn yet, so no figure comes from an extracted layout. A figure marked *lane* comes from the lane bench, *model* from the model bench, and *block* from the block's own bench. The run that made each figure is named beside it.
+Every figure on this sheet names its source: the schematic (transistors with estimated wire loads), the model, or an extracted layout. The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only), so a figure of the lane, the margin bench, the amplifier or the delay line includes it. A figure marked *lane* comes from the lane bench, *model* from the model bench, and *block* from the block's own bench. The run that made each figure is named beside it.
 
 Operating conditions
 --------------------
@@ -226,7 +226,7 @@ Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 fl
 Blocks
 ------
 
-The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80` on the schematics as committed, each block loaded by its real next stage. CI runs only the benches that carry a row of the specification (delay and vco) and the crossed cases; the others are run while designing.
+The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80`, each block loaded by its real next stage. They were run on the schematics before the decision pair was drawn, except dec_pair's own figures, which come from its extracted layout in the CI run of signoff/hilock_dec.toml. CI runs only the benches that carry a row of the specification (delay and vco) and the crossed cases; the others are run while designing.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +247,8 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches with 14 um hold pairs
      - 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 761.7 ps at 0.1 Vppd, 4.17 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
    * - ck_replica
-     - a copy of dec_pair's clock buffer with its wire loads and decoupling, loaded by dummy gates equal to the latches' sixteen clock gates, in the detector's clock path
-     - its clock edge lies within 1 ps of dec_pair's own at every corner, driven by the same delay line
+     - a copy of dec_pair's clock buffer with its decoupling, loaded by dummy gates equal to the latches' sixteen clock gates and by the drawn pair's extracted clock wiring as estimated loads (25 fF a side, 9.6 fF between the lines), in the detector's clock path
+     - its clock edge lay within 1 ps of the schematic pair's at every corner, driven by the same delay line. It has not been compared edge for edge with the extracted pair.
    * - dly_line
      - input buffer, six loaded CML stages and an output buffer, 31 NMOS capacitors switched from the far plate by th0 to th30
      - steps 25.1 ps at most, range 703 ps, 358 ps at code 0, loaded by dec_pair and the deserialiser's clock converter
@@ -343,7 +343,7 @@ The transistor clock path with the reference loop closed (ring in band 1, conver
 Floorplan and wire loads
 ------------------------
 
-No block is drawn yet, so the lane's nets carry estimated wire loads from this floorplan sketch. The lane is 430 um by 540 um (0.23 mm2). C1 (110 plates of cap_mim_m3_1, 30 um by 30 um, 200 pF) fills the bottom 290 um, and the circuit blocks sit in four rows above it.
+Apart from the decision pair, which is drawn at 114.0 um by 35.6 um inside its slot below, no block is drawn, so the lane's nets carry estimated wire loads from this floorplan sketch. The lane is 430 um by 540 um (0.23 mm2). C1 (110 plates of cap_mim_m3_1, 30 um by 30 um, 200 pF) fills the bottom 290 um, and the circuit blocks sit in four rows above it.
 
 .. list-table:: Floorplan sketch
    :header-rows: 1
