@@ -13,12 +13,16 @@ CORNER ?= tt_27C_1v80
 all: netlists channel rtl train model layout
 
 # xschem netlists of the leaf cells
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/cml2cmos.sub.spice
 
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# converters as a plain subcircuit for the decision pair's own bench, with the lines that xschem comments out restored
+build/xschem/cml2cmos.sub.spice: build/xschem/cml2cmos.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # stop on a cell without its schematic, rather than leave it to signoff
 cells/%.sch:

@@ -125,6 +125,10 @@ while mode < 7
   end
   alterparam phase = $&ph
   reset
+
+* keep only the decided outputs and the supply current, since a pass that holds every node grows the run by
+* about 140 MB and the slow corner's 31 passes ran out of memory
+  save v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
   tran $&tstep $&stop
   linearize v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
   let run_idd = -mean(i(vvdd)[i_first,i_last])*1e3
