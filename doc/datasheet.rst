@@ -594,7 +594,7 @@ The bench `model` runs the block measurements and then the model at each corner.
 Lane results
 ------------
 
-The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 3a9433a (2026-12-20), the lane on the schematics and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
+The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 3a9433a (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +700,7 @@ The training trace shows the band search under preset, the reference lock, the c
 
 .. image:: img/eye_ff.png
 
-Each eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the compared bits (lane bench, schematic, the same run).
+Each eye is taken at FF1's input (the la's output) and folded on the crossings of the decision latches' own clock, over the compared bits (lane bench with the extracted decision pair, the same run).
 
 Clock phase margin
 ------------------
@@ -882,4 +882,4 @@ The channel is the project's own RLGC model, two uncoupled 50 ohm legs, each an 
 Open items
 ----------
 
-Every row and part that is not met or not built stands in the pending list, which CI prints. The rows are sensitivity, clock_phase_margin and the flow's three rows, which wait for their benches, the drawn decision pair and the flow script, and margin_agreement at the fast corner, where the lane samples about 0.1 UI early of the centre that the model predicts. The parts are the margin and sense benches, the drawn and extracted decision pair with its layout fault, the flow and the jitter budget. Two crossed-corner items stay open: the ring's band coverage at the fast, hot, low-supply corner with low R and C, and the crossed runs of some blocks on the final circuits.
+Every row and part that is not met or not built stands in the pending list, which CI prints. The rows are sensitivity and the flow's three rows, which wait for the sense bench and the flow script, and margin_agreement at the fast corner, where the lane samples about 0.1 UI early of the centre that the model predicts. The parts are the sense bench, the flow and the jitter budget. One crossed-corner item stays open: the ring's band coverage at the fast, hot, low-supply corner with low R and C.
