@@ -587,7 +587,7 @@ Its parameters are measured on the transistors at the same corner by the block m
      - 421
      - 358
 
-The latch offset is zero because the schematic has no mismatch. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
+These parameters were measured with the schematic decision pair, before it was drawn, and the logic bench reads them from tests/cases. The model bench in CI measures every parameter again at each corner with the extracted pair, and the model and lane tables below come from that run. The latch offset is zero because the circuits carry no mismatch. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
 
 The bench `model` runs the block measurements and then the model at each corner. Jitter transfer comes from sinusoidal phase modulation of the source at 17 frequencies from 0.1 to 30 MHz, from the trained state. Jitter tolerance at 10 MHz is a statistical estimate: each trial runs 40 periods of the sinusoidal jitter from the trained state, the error rate is estimated from the sampling instants' distance to the data crossings with 0.01 UI rms of random jitter (Gaussian tails), and the printed figure is the largest amplitude whose estimate stays at or below 1e-12. It is an estimate from the model, not a count of errors, and the devices are noiseless.
 
