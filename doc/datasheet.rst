@@ -244,8 +244,8 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - three stages of la_stage in parallel groups of 2, 2 and 3, low-Vt NMOS pairs, res_high_po loads, weak cross-coupled pairs
      - 28.7 dB, 1.28 GHz, 763 mVppd limited swing, 3.55 mA, loaded by dec_pair and the detector's data converter
    * - dec_pair
-     - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches with 14 um hold pairs
-     - 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 761.7 ps at 0.1 Vppd, 4.17 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
+     - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches with 14 um hold pairs, drawn (see Decision pair layout)
+     - extracted layout: 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 780.7 ps (0.976 UI) at 0.1 Vppd, 4.47 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
    * - ck_replica
      - a copy of dec_pair's clock buffer with its decoupling, loaded by dummy gates equal to the latches' sixteen clock gates and by the drawn pair's extracted clock wiring as estimated loads (25 fF a side, 9.6 fF between the lines), in the detector's clock path
      - its clock edge lay within 1 ps of the schematic pair's at every corner, driven by the same delay line. It has not been compared edge for edge with the extracted pair.
