@@ -295,17 +295,17 @@ The block is 114.0 um by 35.6 um (4058 um2). It is one row of nine columns: the 
    * - Check
      - Result
    * - DRC, Magic's full rules and the kit's KLayout deck
-     - @DRC@
+     - no violation in either deck
    * - LVS, Magic extraction against the schematic in netgen
-     - @LVS@
+     - 79 devices and 11 ports match (144 transistors extracted, parallel fingers merged)
    * - Extraction
-     - @PEX@
+     - 421.9 fF of wiring, capacitance only
    * - decision_window, 100 mVppd PRBS7 from 400 ohm a side, 254 bits at each phase (at least 0.8 UI)
-     - @DW@
+     - 0.976 / 0.968 / 0.976 UI at tt / ss / ff (780.7 / 774.4 / 780.8 ps), met
    * - Planted layout slip (a drain via of a hold pair left out)
-     - @FAULT@
+     - caught by LVS (75 nfet_01v8 in the layout against 59 in the schematic, with parallel devices as one)
 
-The extracted clock lines carry @CLK@ of wiring each, of which @CLKVSS@ is to vss and @CLKX@ lies between clkp and clkn. ck_replica, the copy of the buffer in the detector's clock path, carries the same wiring as estimated loads (25 fF a side and 9.6 fF between the lines), so that the detector's clock keeps the decision clock's delay.
+The extracted clock lines carry 33.6 fF (clkp) and 33.9 fF (clkn) of wiring each, of which 12.7 and 13.2 fF is to vss and 9.6 fF lies between clkp and clkn. ck_replica, the copy of the buffer in the detector's clock path, carries the same wiring as estimated loads (25 fF a side and 9.6 fF between the lines), so that the detector's clock keeps the decision clock's delay.
 
 Reference loop
 --------------
@@ -594,7 +594,7 @@ The bench `model` runs the block measurements and then the model at each corner.
 Lane results
 ------------
 
-The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 3a9433a (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
+The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 6f49e3b (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -611,38 +611,38 @@ The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd 
      - Energy (pJ/bit)
      - CPU (min)
    * - tt_27C_1v80
-     - 1, 0.7037, 16
-     - +0.016 %
+     - 1, 0.7040, 16
+     - +0.020 %
      - 0 in 264
-     - 0.458 / 0.488
-     - 0.458 / 0.456
-     - +0.0061
+     - 0.456 / 0.490
+     - 0.456 / 0.452
+     - +0.0076
      - 28.4
-     - 28.49
-     - 22.79
+     - 29.03
+     - 23.22
      - 28.0
    * - ss_95C_1v71
-     - 2, 0.7368, 17
-     - -0.011 %
+     - 2, 0.7372, 17
+     - -0.012 %
      - 0 in 264
-     - 0.494 / 0.442
-     - 0.442 / 0.424
-     - -0.0003
+     - 0.492 / 0.445
+     - 0.445 / 0.421
+     - +0.0012
      - 28.7
-     - 22.93
-     - 18.35
-     - 25.6
+     - 23.29
+     - 18.63
+     - 26.8
    * - ff_n40C_1v89
-     - 0, 0.7882, 15
-     - +0.127 %
+     - 0, 0.7886, 15
+     - +0.138 %
      - 0 in 264
-     - 0.375 / 0.566
-     - 0.375 / 0.458
-     - +0.0163
+     - 0.370 / 0.569
+     - 0.370 / 0.460
+     - +0.0179
      - 28.1
-     - 36.12
-     - 28.90
-     - 30.7
+     - 36.84
+     - 29.48
+     - 33.7
 
 The power covers the whole lane from vdd, with the reference loop running and its pump disabled, and not the logic. The latency is the lane's time from a byte's earliest bit at the pads to the byte_clk edge that captures the byte, for the worst byte, plus 1.5 byte clocks of the logic to the word register. The drift is the move of the sampling point between the first and the last 64 compared bits. The lane's decoded bytes replay through the RTL gearbox and checker with no error at every corner.
 
@@ -661,34 +661,34 @@ The model at each corner, with the training's result (model bench, the same run)
      - Sampling margin (UI)
      - Block measurements (CPU min)
    * - tt_27C_1v80
-     - 1, 16, 0.7037
+     - 1, 16, 0.7040
      - 2 to 31
-     - 2.84
+     - 2.82
      - 0.29
-     - 0.636
-     - 113.9
-     - 0.456
-     - 6.5
+     - 0.601
+     - 113.7
+     - 0.452
+     - 6.8
    * - ss_95C_1v71
-     - 2, 17, 0.7368
-     - 4 to 31
+     - 2, 17, 0.7372
+     - 4 to 30
      - 2.59
      - 0.26
-     - 0.514
+     - 0.498
      - 104.9
-     - 0.424
-     - 6.3
+     - 0.421
+     - 6.8
    * - ff_n40C_1v89
-     - 0, 15, 0.7882
+     - 0, 15, 0.7886
      - 0 to 31
-     - 2.61
+     - 2.62
      - 0.39
-     - 0.627
+     - 0.616
      - 110.0
-     - 0.458
-     - 7.0
+     - 0.460
+     - 8.5
 
-The error-free window of codes touches code 31 at every corner, because the delay line's range (about 0.75 to 0.95 UI) is shorter than the model's eye at FF1's input. The trained code is then the middle of the clean part of the range, not the centre of the eye, and the status register flags the run.
+The error-free window of codes touches code 31 at the typical and fast corners (and ends at code 30 at the slow corner), because the delay line's range (about 0.75 to 0.95 UI) is shorter than the model's eye at FF1's input. The trained code is then the middle of the clean part of the range, not the centre of the eye, and the status register flags the run.
 
 .. image:: img/training_tt.png
 
@@ -717,7 +717,27 @@ The margin bench (benches/margin.py) measures the clock phase margin of the ampl
      - Runs
      - CPU (min)
      - Run
-@MARGINROWS@
+   * - tt_27C_1v80
+     - 0.9313
+     - 210 / 955
+     - 0
+     - 16
+     - 20.1
+     - signoff sim, outside CI
+   * - ss_95C_1v71
+     - 0.9313
+     - 100 / 845
+     - 0
+     - 19
+     - 26.4
+     - CI run of 6f49e3b (row clock_phase_margin)
+   * - ff_n40C_1v89
+     - 0.9375
+     - 325 / 1075
+     - 0
+     - 16
+     - 26.2
+     - signoff sim, outside CI
 
 The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. The errors fall in a band about 50 ps wide at every corner, about the spread of the data crossings at the latch input, so the latch's aperture adds little. The simulated devices are noiseless and carry no mismatch, so the window is wider than the 0.6 UI that the plan designs for against noise, mismatch and jitter. The jitter budget that spends this margin is not written yet.
 
@@ -726,7 +746,7 @@ The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. 
 CPU time
 --------
 
-Each bench's time at each corner in the clean-clone CI run of commit 3a9433a (2026-12-20). Every ngspice run uses one thread, and the benches share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane and the model print their own CPU time.
+Each bench's time at each corner in the clean-clone CI run of commit 6f49e3b (2026-12-20). Every ngspice run uses one thread, and the benches of the three sign-off runs (hilock, the drawn decision pair and the crossed cases) share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane and the model print their own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -737,51 +757,67 @@ Each bench's time at each corner in the clean-clone CI run of commit 3a9433a (20
      - Own CPU time (min)
    * - delay
      - ff_n40C_1v89
-     - 2.2
+     - 3.0
      - not printed
    * - delay
      - ss_95C_1v71
-     - 1.8
+     - 3.5
      - not printed
    * - lane
-     - ff_n40C_1v89
-     - 31.2
-     - 30.7
+     - tt_27C_1v80
+     - 40.9
+     - 28.0
    * - lane
      - ss_95C_1v71
-     - 26.9
-     - 25.6
+     - 39.5
+     - 26.8
    * - lane
-     - tt_27C_1v80
-     - 29.8
-     - 28.0
+     - ff_n40C_1v89
+     - 45.7
+     - 33.7
    * - logic
      - tt_27C_1v80
      - 0.2
      - not printed
-   * - model
-     - ff_n40C_1v89
-     - 5.2
-     - 7.0 (block measurements; the model itself about 1 s)
-   * - model
+   * - margin
      - ss_95C_1v71
-     - 6.0
-     - 6.3 (block measurements; the model itself about 1 s)
+     - 28.5
+     - 26.40
    * - model
      - tt_27C_1v80
-     - 6.2
-     - 6.5 (block measurements; the model itself about 1 s)
-   * - vco
+     - 8.6
+     - 6.8 (block measurements; the model itself about 1 s)
+   * - model
+     - ss_95C_1v71
+     - 7.6
+     - 6.8 (block measurements; the model itself about 1 s)
+   * - model
      - ff_n40C_1v89
-     - 29.4
+     - 9.1
+     - 8.5 (block measurements; the model itself about 1 s)
+   * - vco
+     - tt_27C_1v80
+     - 33.5
      - not printed
    * - vco
      - ss_95C_1v71
-     - 21.5
+     - 33.1
      - not printed
    * - vco
+     - ff_n40C_1v89
+     - 36.7
+     - not printed
+   * - dec (signoff/hilock_dec.toml)
      - tt_27C_1v80
-     - 22.5
+     - 35.5
+     - not printed
+   * - dec (signoff/hilock_dec.toml)
+     - ss_95C_1v71
+     - 35.3
+     - not printed
+   * - dec (signoff/hilock_dec.toml)
+     - ff_n40C_1v89
+     - 35.8
      - not printed
 
 Crossed corners
@@ -811,8 +847,8 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - 32.2, 1.19, 768
    * - dec (errors, window at 0.8 Vppd)
      - 0, 0.98 UI (schematic pair)
-     - @DECFF95@
-     - @DECSS95@
+     - 0, 0.98 UI (extracted pair)
+     - 0, 0.97 UI (extracted pair)
      - 0, 0.97 UI (schematic pair)
    * - delay (largest step, monotonic range, ps), loaded by the extracted decision pair
      - 26.2, 738
@@ -870,7 +906,7 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - yes
      - yes
 
-The la and delay rows were rerun with the extracted decision pair as their load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (@CIRUN@). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
+The la and delay rows were rerun with the extracted decision pair as their load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (the CI run of 6f49e3b). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
 
 Channel
 -------
