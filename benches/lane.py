@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from hilock import (compare, drift, eye, eyeplot, freq, latency, modelrun, power, prbs, replay, source, spicedata, spicerun,
-                    words)  # noqa: E402
+from hilock import (compare, drift, eye, eyeplot, freq, latency, modelrun, netlist, power, prbs, replay, source, spicedata,
+                    spicerun, words)  # noqa: E402
 
 UI = 800e-12
 F_TARGET = 625e6
@@ -55,10 +55,6 @@ def corner():
     return name, vdd
 
 
-def subckt_names(text):
-    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
 def drop_subckts(text, names):
     """Remove the listed subcircuits from a netlist"""
     out, skip = [], False
@@ -78,14 +74,14 @@ def cells_netlist(netlist_path, behavioural, workdir):
     text = Path(netlist_path).read_text()
     if behavioural:
         stand_in = (ROOT / "tests/cases/behavioural/blocks.spice").read_text()
-        names = subckt_names(stand_in) if behavioural == ["all"] else set(behavioural)
-        missing = names - subckt_names(stand_in)
+        names = netlist.subckt_names(stand_in) if behavioural == ["all"] else set(behavioural)
+        missing = names - netlist.subckt_names(stand_in)
         if missing:
             raise SystemExit(f"lane: no behavioural stand-in for {sorted(missing)}")
-        text = drop_subckts(text, names) + drop_subckts(stand_in, subckt_names(stand_in) - names)
+        text = drop_subckts(text, names) + drop_subckts(stand_in, netlist.subckt_names(stand_in) - names)
     needed = {"rx_term", "la_stage", "dec_pair", "ck_replica", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser",
               "bias", "pfd", "cp_ref", "div4"}
-    absent = needed - subckt_names(text)
+    absent = needed - netlist.subckt_names(text)
     if absent:
         raise SystemExit(f"lane: the netlist has no subcircuit for {sorted(absent)}")
     path = workdir / "cells_lane.spice"
@@ -121,20 +117,6 @@ def lane_instance(band, code, vdd):
     return "\n".join(lines)
 
 
-def far_end(bits, launch, amplitude=0.8):
-    """Far-end source: 50 ohm a leg, coupled AC, into the channel"""
-    return "\n".join([
-        source.source_deck(bits, 0.0, positive_node="farp", negative_node="farn",
-                           amplitude=amplitude, ui=UI, start=launch, name="src", idle=True),
-        "rsrcp farp tx_p 50",
-        "rsrcn farn tx_n 50",
-        "* AC coupling off the die",
-        "ccplp tx_p chp 10n",
-        "ccpln tx_n chn 10n",
-        "xchannel chp chn padp padn channel",
-    ])
-
-
 def read_run(path, names):
     """Waveforms of one run on a common time scale"""
     data = spicedata.read_wrdata(path, names)
@@ -143,7 +125,7 @@ def read_run(path, names):
 
 
 def deck_head(header, cells):
-    levels = [] if "la" in subckt_names(cells.read_text()) else [f".include {ROOT / 'spice/la.spice'}"]
+    levels = [] if "la" in netlist.subckt_names(cells.read_text()) else [f".include {ROOT / 'spice/la.spice'}"]
     return "\n".join([
         "* hilock lane",
         f".include {header}",
@@ -187,7 +169,7 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
     return "\n".join([
         deck_head(header, cells),
         instance,
-        far_end(bits, launch),
+        source.far_end_deck(bits, launch, amplitude=0.8, ui=UI),
         f".ic v({PROBE_VCTRL})={vctrl} v({PROBE_C1})={vctrl}",
         "* A symmetric ring rests at its balanced point in a noiseless transient, so kick one stage",
         f".ic v({PROBE_RING[0]})={vdd} v({PROBE_RING[1]})=0",

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from hilock import eye, margin, prbs, source, spicedata, spicerun  # noqa: E402
+from hilock import eye, margin, netlist, prbs, source, spicedata, spicerun  # noqa: E402
 
 UI = 800e-12
 PERIOD = 2 * UI
@@ -42,10 +42,6 @@ RES = "sky130_fd_pr__res_high_po"
 
 def log(message):
     print(f"margin: {message}", flush=True)
-
-
-def subckt_names(text):
-    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
 def nfet(name, drain, gate, source_node, width, length, multiplier=1):
@@ -124,19 +120,6 @@ def circuit(vdd):
     ])
 
 
-def far_end(bits):
-    """Far-end source: 50 ohm a leg, coupled AC, into the channel"""
-    return "\n".join([
-        source.source_deck(bits, 0.0, positive_node="farp", negative_node="farn", amplitude=0.8, ui=UI,
-                           start=LAUNCH, name="src", idle=True),
-        "rsrcp farp tx_p 50",
-        "rsrcn farn tx_n 50",
-        "ccplp tx_p chp 10n",
-        "ccpln tx_n chn 10n",
-        "xchannel chp chn padp padn channel",
-    ])
-
-
 def deck(header, cells, with_la, bits, phase, vdd, tstop, name):
     return "\n".join([
         "* hilock clock phase margin",
@@ -146,7 +129,7 @@ def deck(header, cells, with_la, bits, phase, vdd, tstop, name):
         f".include {ROOT / 'channel/channel.spice'}",
         circuit(vdd),
         clock_source(phase, vdd),
-        far_end(bits),
+        source.far_end_deck(bits, LAUNCH, amplitude=0.8, ui=UI),
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -161,7 +144,7 @@ def deck(header, cells, with_la, bits, phase, vdd, tstop, name):
 class Bench:
     def __init__(self, header, cells, workdir, vdd, parallel):
         self.header, self.cells, self.workdir, self.vdd, self.parallel = header, cells, workdir, vdd, parallel
-        self.with_la = "la" not in subckt_names(cells.read_text())
+        self.with_la = "la" not in netlist.subckt_names(cells.read_text())
         self.bits = prbs.prbs7(SETTLE_BITS + 2 * COMPARE_CYCLES + TAIL_BITS, SEED)
         self.pattern = prbs.prbs7(max(len(self.bits), 2 * COMPARE_CYCLES + prbs.PERIOD - 1), SEED)
         self.tstop = LAUNCH + len(self.bits) * UI
@@ -257,7 +240,7 @@ def main():
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     cells = Path(args.netlist).resolve()
-    absent = NEEDED - subckt_names(cells.read_text())
+    absent = NEEDED - netlist.subckt_names(cells.read_text())
     if absent:
         raise SystemExit(f"margin: the netlist has no subcircuit for {sorted(absent)}")
     bench = Bench(Path(args.header).resolve(), cells, workdir, vdd, max(1, min(args.parallel, PARALLEL)))

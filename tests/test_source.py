@@ -6,7 +6,7 @@ import pytest
 from hilock.compare import read_bits
 from hilock.eye import crossings
 from hilock.prbs import prbs7
-from hilock.source import leg_points, source_deck, write_bits
+from hilock.source import far_end_deck, leg_points, source_deck, write_bits
 from hilock.spicedata import read_wrdata
 
 UI = 800e-12
@@ -121,3 +121,11 @@ def test_command_line(tmp_path):
     assert read_bits(sent) == prbs7(40, 0x5A)
     text = deck.read_text()
     assert "Vdatap srcp 0 PWL(" in text and "Vdatan srcn 0 PWL(" in text
+
+
+def test_far_end_deck_feeds_the_channel_from_50_ohm_a_leg():
+    text = far_end_deck([0, 1, 1, 0], 2e-9)
+    lines = text.splitlines()
+    assert "rsrcp farp tx_p 50" in lines and "rsrcn farn tx_n 50" in lines
+    assert "xchannel chp chn padp padn channel" in lines
+    assert text.count("10n") == 2

@@ -83,6 +83,20 @@ def source_deck(bits, common_mode, positive_node="srcp", negative_node="srcn",
     ])
 
 
+def far_end_deck(bits, launch, amplitude=AMPLITUDE, ui=UI):
+    """Far-end source: 50 ohm a leg, coupled AC, into the channel"""
+    return "\n".join([
+        source_deck(bits, 0.0, positive_node="farp", negative_node="farn",
+                    amplitude=amplitude, ui=ui, start=launch, name="src", idle=True),
+        "rsrcp farp tx_p 50",
+        "rsrcn farn tx_n 50",
+        "* AC coupling off the die",
+        "ccplp tx_p chp 10n",
+        "ccpln tx_n chn 10n",
+        "xchannel chp chn padp padn channel",
+    ])
+
+
 def write_source(path, bits, common_mode, **options):
     with open(path, "w") as handle:
         handle.write(source_deck(bits, common_mode, **options))
