@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget
 
 all: netlists channel rtl train model layout
 
@@ -121,6 +121,13 @@ margin-scan: netlists channel layout | venv
 	PYTHONPATH=python $(PYTHON) -m hilock.marginplot -o doc/img/margin_scan.png \
 	  --title "Errors against clock phase: la (schematic), dec_pair (extracted), 254 bits a phase" \
 	  $(foreach corner,$(MARGIN_CORNERS),build/margin_scan/$(corner)/spec/margin/$(corner)/margin_scan_$(corner).csv)
+
+# jitter budget from the model and margin runs of the last signoff run, or of the folders in JITTER_RUNS
+JITTER_RUNS ?= build/signoff/hilock
+JITTER_CORNERS ?= ss_95C_1v71
+
+jitter-budget: | venv
+	PYTHONPATH=python $(PYTHON) -m hilock.jitter_budget $(JITTER_RUNS) $(foreach corner,$(JITTER_CORNERS),--corner $(corner))
 
 clean:
 	rm -rf build

@@ -21,7 +21,9 @@ def main():
         path, figures = modelrun.measure_blocks("benches/model.py", args.corner, args.vdd, args.header, args.netlist,
                                                 args.workdir, args.jobs, args.reuse)
         print_figures(figures)
-        found = modelrun.run_model(path, args.workdir, args.model)
+        # Keep the sampling instants at lock, for the jitter budget's ripple line
+        eye = Path(args.workdir) / "model_eye.csv"
+        found = modelrun.run_model(path, args.workdir, args.model, extra=(f"+eye={eye.resolve()}",))
     except (spicerun.SimulationError, ValueError) as error:
         raise SystemExit(f"model: block measurement failed: {error}")
     except modelrun.ModelError as error:
