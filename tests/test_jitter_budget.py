@@ -25,11 +25,13 @@ def write_instants(path, count=1270, ripple_s=16e-12, period_error=0.0):
 
 @pytest.fixture
 def runs(tmp_path):
-    """A run folder as signoff leaves it: the model's log, parameters and instants, and the margin's log."""
+    """A run folder as signoff leaves it: the model's log, parameters and instants, the margin's and the lane's logs."""
     model = tmp_path / "spec" / "model" / CORNER
     margin = tmp_path / "spec" / "margin" / CORNER
-    model.mkdir(parents=True)
-    margin.mkdir(parents=True)
+    lane = tmp_path / "spec" / "lane" / CORNER
+    for folder in (model, margin, lane):
+        folder.mkdir(parents=True)
+    shutil.copy(CASES / "jitter" / "lane.log", lane / "command.log")
     shutil.copy(CASES / "jitter" / "model.log", model / "command.log")
     shutil.copy(CASES / f"model_params_{CORNER}.txt", model / "params.txt")
     write_instants(model / "model_eye.csv")
@@ -207,3 +209,41 @@ def test_two_runs_of_one_corner(runs, tmp_path):
     other = tmp_path / "other"
     shutil.copytree(runs / "spec", other / "spec")
     assert budget.main([str(runs), str(other)]) != 0
+
+
+# Lane run
+
+def test_lane_smaller_than_the_model(runs):
+    print("the lane 18.8 ps off centre and drifting 0.0012 UI: the model's 37.7 ps and ripple stand")
+    result = budget.corner_budget([runs], CORNER, with_lane=True)
+    assert result.loop["lane_offset"] == pytest.approx(18.8e-12, rel=1e-6)
+    assert result.offset_s == pytest.approx(37.734e-12, rel=1e-4)
+    assert result.ripple_ui == pytest.approx(0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [(0.370, 0.569), (0.569, 0.370)])
+def test_lane_larger_than_the_model(runs, early, late):
+    print(f"the lane at {early} early and {late} late, 79.6 ps off centre either way, drifting 0.0279 UI")
+    path = runs / "spec" / "lane" / CORNER / "command.log"
+    replace_line(path, "margin_early_ui", f"margin_early_ui = {early}")
+    replace_line(path, "margin_late_ui", f"margin_late_ui = {late}")
+    replace_line(path, "drift_ui", "drift_ui = -0.0279")
+    result = budget.corner_budget([runs], CORNER, with_lane=True)
+    assert result.code_ui == pytest.approx(0.199, rel=1e-6)
+    assert result.ripple_ui == pytest.approx(0.0279, rel=1e-6)
+    assert budget.corner_budget([runs], CORNER).code_ui == pytest.approx(0.094335, rel=1e-4)
+
+
+@pytest.mark.parametrize("start, text", [("start_code", "start_code = 16"), ("errors", "errors = 3"),
+                                         ("drift_ui", "drift_ui = ?")])
+def test_lane_that_must_fail(runs, start, text):
+    print(f"lane log with {text!r} must fail")
+    replace_line(runs / "spec" / "lane" / CORNER / "command.log", start, text)
+    assert budget.main([str(runs), "--lane"]) != 0
+    assert budget.main([str(runs)]) == 0
+
+
+def test_lane_asked_for_and_missing(runs):
+    print("--lane without a lane run must fail")
+    (runs / "spec" / "lane" / CORNER / "command.log").unlink()
+    assert budget.main([str(runs), "--lane"]) != 0

@@ -33,6 +33,7 @@ WINDOW_LINE = re.compile(r"train: band (\d+), code (\d+), window (\d+) to (\d+)"
 MODEL_FIGURES = ["status", "band", "code", "jtf_bw_mhz", "jtf_peak_db", "jtol_uipp", "rj_ui_rms", "ber_target",
                  "sj_mhz", "model_margin_ui", "model_margin_early_ui", "model_margin_late_ui"]
 MARGIN_FIGURES = ["cpm_ui", "errors_centre"]
+LANE_FIGURES = ["start_code", "errors", "bits", "margin_early_ui", "margin_late_ui", "drift_ui"]
 
 
 class BudgetError(RuntimeError):
@@ -220,12 +221,15 @@ def close(corner, cpm_ui, q, loop_gain, offset_s, ripple_s, loop_rms=LOOP_RJ_UI_
                   tolerated_uipp=(cpm_ui - fixed) / loop_gain, model={}, loop={})
 
 
-def corner_budget(folders, corner):
-    """Budget of one corner from the model run and the margin run."""
+def corner_budget(folders, corner, with_lane=False):
+    """Budget of one corner from the model run and the margin run, and the lane run if asked for."""
     model_log = find_log(folders, "model", corner)
     margin_log = find_log(folders, "margin", corner)
     log(f"{corner}: model figures from {model_log}")
     log(f"{corner}: margin figures from {margin_log}")
+    lane_log = find_log(folders, "lane", corner) if with_lane else None
+    if lane_log:
+        log(f"{corner}: lane figures from {lane_log}")
     model = read_figures(model_log, MODEL_FIGURES)
     margin = read_figures(margin_log, MARGIN_FIGURES)
     kvco, kvco_band, measured, window = read_progress(model_log)
@@ -252,6 +256,11 @@ def corner_budget(folders, corner):
             raise BudgetError(f"the model ran with {name} = {model[name]:g}, the budget is at {wanted:g}")
     if margin["errors_centre"] != 0:
         raise BudgetError(f"the margin bench saw {margin['errors_centre']:g} errors at the window's centre")
+    lane = read_figures(lane_log, LANE_FIGURES) if lane_log else None
+    if lane and lane["start_code"] != model["code"]:
+        raise BudgetError(f"the lane started at code {lane['start_code']:g}, the model trained code {model['code']:g}")
+    if lane and lane["errors"] != 0:
+        raise BudgetError(f"the lane saw {lane['errors']:g} errors in {lane['bits']:g} bits")
 
     # Build the loop from the parameters that the model used
     arguments = dict(pd_gain=values["pd_gain"][0], r=values["lpf_r"][0], c1=values["lpf_c1"][0],
@@ -266,17 +275,26 @@ def corner_budget(folders, corner):
     if abs(nearest - SJ_FREQ / 1e6) > 1e-6:
         raise BudgetError(f"the model measured no jitter transfer at {SJ_FREQ / 1e6:g} MHz")
 
-    # Take the code's offset from the model's own sampling margins, which hold where the training left it
+    # Take the code's offset from the sampling margins at the trained code, the lane's where it is larger
     offset = 0.5 * (model["model_margin_early_ui"] - model["model_margin_late_ui"]) * UI
+    lane_offset = 0.5 * (lane["margin_early_ui"] - lane["margin_late_ui"]) * UI if lane else None
+    charged = lane_offset if lane and abs(lane_offset) > abs(offset) else offset
+
+    # Take the larger of the model's ripple and the lane's drift
+    ripple = ripple_pp(instants)
+    lane_drift = abs(lane["drift_ui"]) * UI if lane else None
     code = int(model["code"])
-    budget = close(corner, margin["cpm_ui"], q_factor(BER), loop_gain, offset, ripple_pp(instants))
+    budget = close(corner, margin["cpm_ui"], q_factor(BER), loop_gain, charged, max(ripple, lane_drift or 0.0))
     budget.model = model
     budget.loop = dict(band=kvco_band, bandwidth=bandwidth, peak=peak, closed_db=closed_db,
                        measured_db=measured[nearest], largest_step=max(np.diff(values["dly_dec"])),
                        step=code_step(values["dly_dec"], code), window=window[2:],
                        window_offset=window_offset(values["dly_dec"], code, *window[2:]),
-                       aperture=values["latch_aperture"][0], **arguments)
+                       aperture=values["latch_aperture"][0], model_offset=offset, lane_offset=lane_offset,
+                       model_ripple=ripple, lane_drift=lane_drift, **arguments)
     budget.sources = {"model": model_log, "margin": margin_log, "params": parameters_path, "instants": instants_path}
+    if lane_log:
+        budget.sources["lane"] = lane_log
     return budget
 
 
@@ -287,9 +305,14 @@ def model_terms(budget):
     the input's random jitter alone, with the ripple inside the eye."""
     eye = budget.model["model_margin_early_ui"] + budget.model["model_margin_late_ui"]
     aperture = budget.loop["aperture"] / UI
+    code_ui = 2 * abs(budget.loop["model_offset"]) / UI
     random_ui = 2 * budget.q * budget.model["rj_ui_rms"]
-    return dict(eye=eye, aperture=aperture, random=random_ui,
-                tolerated=(eye - aperture - budget.code_ui - random_ui) / budget.loop_gain)
+    return dict(eye=eye, aperture=aperture, code=code_ui, random=random_ui,
+                tolerated=(eye - aperture - code_ui - random_ui) / budget.loop_gain)
+
+
+def optional(value, scale, style):
+    return "not run" if value is None else format(value * scale, style)
 
 
 def window_text(budget):
@@ -312,12 +335,17 @@ def table(budgets):
     row(f"sinusoidal, {SJ_UIPP} UIpp at {SJ_FREQ / 1e6:g} MHz times |1 - H|", [f"{b.sj_ui:.3f}" for b in budgets], "UIpp")
     row("  |1 - H| at 10 MHz", [f"{b.loop_gain:.3f}" for b in budgets])
     row("code off the eye's centre, twice the offset", [f"{b.code_ui:.3f}" for b in budgets], "UIpp")
-    row("  offset, (model_margin_early_ui - late) / 2", [f"{b.offset_s * 1e12:+.1f}" for b in budgets], "ps")
+    row("  model's offset, (model_margin_early_ui - late) / 2", [f"{b.loop['model_offset'] * 1e12:+.1f}" for b in budgets],
+        "ps")
+    row("  lane's offset, (margin_early_ui - late) / 2", [optional(b.loop["lane_offset"], 1e12, "+.1f") for b in budgets],
+        "ps")
     row("  offset from the window's centre in delay", [window_text(b) for b in budgets], "ps")
     row("  window of error-free codes, trained code",
         [f"{b.loop['window'][0]}-{b.loop['window'][1]}, {int(b.model['code'])}" for b in budgets])
     row("  step beside the trained code", [f"{b.loop['step'] * 1e12:.1f}" for b in budgets], "ps")
-    row("loop ripple at lock, model's sampling instants", [f"{b.ripple_ui:.3f}" for b in budgets], "UIpp")
+    row("loop ripple at lock, the larger of", [f"{b.ripple_ui:.3f}" for b in budgets], "UIpp")
+    row("  model's sampling instants, peak to peak", [f"{b.loop['model_ripple'] / UI:.4f}" for b in budgets], "UI")
+    row("  lane's drift_ui", [optional(b.loop["lane_drift"], 1 / UI, ".4f") for b in budgets], "UI")
     row("total", [f"{b.total_ui:.3f}" for b in budgets], "UIpp")
     row("clock phase margin (margin bench, extracted pair)", [f"{b.margin_ui:.4f}" for b in budgets], "UI")
     row("slack", [f"{b.slack_ui:+.3f}" for b in budgets], "UI")
@@ -328,7 +356,7 @@ def table(budgets):
     terms = [model_terms(b) for b in budgets]
     row("model: eye at the trained code, early + late margin", [f"{t['eye']:.3f}" for t in terms], "UI")
     row("model: latch aperture, taken as a dead band", [f"{t['aperture']:.3f}" for t in terms], "UI")
-    row("model: code off the eye's centre, as above", [f"{b.code_ui:.3f}" for b in budgets], "UIpp")
+    row("model: code off the eye's centre, twice the model's offset", [f"{t['code']:.3f}" for t in terms], "UIpp")
     row(f"model: random, 2 Q x {RJ_INPUT_UI_RMS} UI rms of the input alone", [f"{t['random']:.3f}" for t in terms],
         "UIpp")
     row("model: sinusoidal jitter the rest takes at 10 MHz", [f"{t['tolerated']:.3f}" for t in terms], "UIpp")
@@ -353,13 +381,14 @@ ASSUMPTIONS = [
     "bandwidth.",
     "H is the linear loop of the model's parameters (pd_gain, lpf_r, lpf_c1, lpf_c2, loop_delay) with the model's "
     "Kvco at the settled vctrl; its bandwidth and peaking are printed beside the model's measured ones.",
-    "The code line is the model's own offset of its sampling instants from the eye's centre at the trained code. "
-    "The sequencer centres the window in codes, not in delay, so with unequal steps the code can end more than a "
-    "step off; the offset from the window's centre in the delay table is printed as a check. An offset d costs 2 d "
-    "against the whole window.",
+    "The code line is the offset of the sampling instants from the eye's centre at the trained code, the model's or, "
+    "where the lane was run from that code, the lane's if larger. The sequencer centres the window in codes, not in "
+    "delay, so with unequal steps the code can end more than a step off; the offset from the window's centre in the "
+    "delay table is printed as a check. An offset d costs 2 d against the whole window.",
     "The ripple is the peak-to-peak deviation of the model's sampling instants at lock from the data's clock, one "
     "UI apart, over ten pattern periods with no jitter applied. It holds the detector's ripple, the loop's response "
-    "to the pattern, and any drift left after training.",
+    "to the pattern, and any drift left after training. The lane's drift between its first and last 64 compared bits "
+    "stands in where it is larger.",
     "The clock phase margin already holds ISI, latch offset and aperture, so these get no line.",
     "Lines add linearly, which is conservative against the model's estimate, where the sinusoid and the offset meet "
     "the random tails only at the worst instants.",
@@ -389,9 +418,10 @@ def main(argv=None):
     parser.add_argument("runs", nargs="*", default=[DEFAULT_RUNS],
                         help=f"run folders of signoff (the --out of signoff sim or run), default {DEFAULT_RUNS}")
     parser.add_argument("--corner", action="append", help=f"corner (repeat for a column each), default {DEFAULT_CORNERS}")
+    parser.add_argument("--lane", action="store_true", help="take the lane run's offset and drift where larger")
     args = parser.parse_args(argv)
     try:
-        budgets = [corner_budget(args.runs, corner) for corner in args.corner or DEFAULT_CORNERS]
+        budgets = [corner_budget(args.runs, corner, args.lane) for corner in args.corner or DEFAULT_CORNERS]
     except BudgetError as error:
         print(f"jitter_budget: {error}", file=sys.stderr)
         return 2
