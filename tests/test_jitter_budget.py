@@ -151,13 +151,13 @@ def test_budget_of_a_run_folder(runs, capsys):
     assert result.margin_ui == 0.9313
     assert result.offset_s == pytest.approx(37.734e-12, rel=1e-4)
     assert result.code_ui == pytest.approx(0.094335, rel=1e-4)
-    assert result.loop["step"] == pytest.approx(9.380925e-10 - 9.1202822e-10, rel=1e-6)
-    assert result.loop["window_offset"][0] == pytest.approx(39.24e-12, abs=0.1e-12)
+    assert result.details["step"] == pytest.approx(9.380925e-10 - 9.1202822e-10, rel=1e-6)
+    assert result.details["window_offset"][0] == pytest.approx(39.24e-12, abs=0.1e-12)
     assert result.ripple_ui == pytest.approx(0.02, rel=1e-3)
     assert result.total_ui == pytest.approx(result.random_ui + result.sj_ui + result.code_ui + result.ripple_ui)
     assert result.slack_ui == pytest.approx(0.9313 - result.total_ui)
     assert 1.0 < result.loop_gain < 1.3
-    assert result.loop["bandwidth"] / 1e6 == pytest.approx(result.model["jtf_bw_mhz"], rel=0.15)
+    assert result.details["bandwidth"] / 1e6 == pytest.approx(result.model["jtf_bw_mhz"], rel=0.15)
     assert str(runs / "spec" / "model" / CORNER / "command.log") in out
     assert str(runs / "spec" / "margin" / CORNER / "command.log") in out
     assert "budget_total_ui_ss_95C_1v71 = " in out
@@ -216,7 +216,7 @@ def test_two_runs_of_one_corner(runs, tmp_path):
 def test_lane_smaller_than_the_model(runs):
     print("the lane 18.8 ps off centre and drifting 0.0012 UI: the model's 37.7 ps and ripple stand")
     result = budget.corner_budget([runs], CORNER, with_lane=True)
-    assert result.loop["lane_offset"] == pytest.approx(18.8e-12, rel=1e-6)
+    assert result.details["lane_offset"] == pytest.approx(18.8e-12, rel=1e-6)
     assert result.offset_s == pytest.approx(37.734e-12, rel=1e-4)
     assert result.ripple_ui == pytest.approx(0.02, rel=1e-3)
 

@@ -110,12 +110,12 @@ def read_instants(path):
     lines = path.read_text(errors="replace").splitlines()
     if not lines or lines[0].strip() != "kind,time_s":
         raise BudgetError(f"{path} does not start with the header kind,time_s")
-    for number_, line in enumerate(lines[1:], 2):
+    for line_number, line in enumerate(lines[1:], 2):
         kind, _, value = line.partition(",")
         if kind not in ("instant", "crossing"):
-            raise BudgetError(f"{path}:{number_}: unknown kind {kind!r}")
+            raise BudgetError(f"{path}:{line_number}: unknown kind {kind!r}")
         if kind == "instant":
-            instants.append(number(value, f"{path}:{number_}"))
+            instants.append(number(value, f"{path}:{line_number}"))
     if len(instants) < 2 * 127:
         raise BudgetError(f"{path} holds {len(instants)} sampling instants, fewer than two pattern periods")
     return np.array(instants)
@@ -202,7 +202,7 @@ class Budget:
     slack_ui: float
     tolerated_uipp: float
     model: dict
-    loop: dict
+    details: dict
     sources: dict = field(default_factory=dict)
 
 
@@ -218,7 +218,7 @@ def close(corner, cpm_ui, q, loop_gain, offset_s, ripple_s, loop_rms=LOOP_RJ_UI_
     total = fixed + sj_ui
     return Budget(corner=corner, q=q, random_ui=random_ui, loop_gain=loop_gain, sj_ui=sj_ui, offset_s=offset_s,
                   code_ui=code_ui, ripple_ui=ripple_ui, total_ui=total, margin_ui=cpm_ui, slack_ui=cpm_ui - total,
-                  tolerated_uipp=(cpm_ui - fixed) / loop_gain, model={}, loop={})
+                  tolerated_uipp=(cpm_ui - fixed) / loop_gain, model={}, details={})
 
 
 def corner_budget(folders, corner, with_lane=False):
@@ -286,12 +286,12 @@ def corner_budget(folders, corner, with_lane=False):
     code = int(model["code"])
     budget = close(corner, margin["cpm_ui"], q_factor(BER), loop_gain, charged, max(ripple, lane_drift or 0.0))
     budget.model = model
-    budget.loop = dict(band=kvco_band, bandwidth=bandwidth, peak=peak, closed_db=closed_db,
-                       measured_db=measured[nearest], largest_step=max(np.diff(values["dly_dec"])),
-                       step=code_step(values["dly_dec"], code), window=window[2:],
-                       window_offset=window_offset(values["dly_dec"], code, *window[2:]),
-                       aperture=values["latch_aperture"][0], model_offset=offset, lane_offset=lane_offset,
-                       model_ripple=ripple, lane_drift=lane_drift, **arguments)
+    budget.details = dict(band=kvco_band, bandwidth=bandwidth, peak=peak, closed_db=closed_db,
+                           measured_db=measured[nearest], largest_step=max(np.diff(values["dly_dec"])),
+                           step=code_step(values["dly_dec"], code), window=window[2:],
+                           window_offset=window_offset(values["dly_dec"], code, *window[2:]),
+                           aperture=values["latch_aperture"][0], model_offset=offset, lane_offset=lane_offset,
+                           model_ripple=ripple, lane_drift=lane_drift, **arguments)
     budget.sources = {"model": model_log, "margin": margin_log, "params": parameters_path, "instants": instants_path}
     if lane_log:
         budget.sources["lane"] = lane_log
@@ -304,8 +304,8 @@ def model_terms(budget):
     """The model's estimate as lines: its eye at the trained code less the latch's aperture, its code offset and
     the input's random jitter alone, with the ripple inside the eye."""
     eye = budget.model["model_margin_early_ui"] + budget.model["model_margin_late_ui"]
-    aperture = budget.loop["aperture"] / UI
-    code_ui = 2 * abs(budget.loop["model_offset"]) / UI
+    aperture = budget.details["aperture"] / UI
+    code_ui = 2 * abs(budget.details["model_offset"]) / UI
     random_ui = 2 * budget.q * budget.model["rj_ui_rms"]
     return dict(eye=eye, aperture=aperture, code=code_ui, random=random_ui,
                 tolerated=(eye - aperture - code_ui - random_ui) / budget.loop_gain)
@@ -316,9 +316,9 @@ def optional(value, scale, style):
 
 
 def window_text(budget):
-    if budget.loop["window_offset"] is None:
+    if budget.details["window_offset"] is None:
         return "at an end"
-    offset, spread = budget.loop["window_offset"]
+    offset, spread = budget.details["window_offset"]
     return f"{offset * 1e12:+.0f}+-{spread * 1e12:.0f}"
 
 
@@ -335,17 +335,17 @@ def table(budgets):
     row(f"sinusoidal, {SJ_UIPP} UIpp at {SJ_FREQ / 1e6:g} MHz times |1 - H|", [f"{b.sj_ui:.3f}" for b in budgets], "UIpp")
     row("  |1 - H| at 10 MHz", [f"{b.loop_gain:.3f}" for b in budgets])
     row("code off the eye's centre, twice the offset", [f"{b.code_ui:.3f}" for b in budgets], "UIpp")
-    row("  model's offset, (model_margin_early_ui - late) / 2", [f"{b.loop['model_offset'] * 1e12:+.1f}" for b in budgets],
+    row("  model's offset, (model_margin_early_ui - late) / 2", [f"{b.details['model_offset'] * 1e12:+.1f}" for b in budgets],
         "ps")
-    row("  lane's offset, (margin_early_ui - late) / 2", [optional(b.loop["lane_offset"], 1e12, "+.1f") for b in budgets],
+    row("  lane's offset, (margin_early_ui - late) / 2", [optional(b.details["lane_offset"], 1e12, "+.1f") for b in budgets],
         "ps")
     row("  offset from the window's centre in delay", [window_text(b) for b in budgets], "ps")
     row("  window of error-free codes, trained code",
-        [f"{b.loop['window'][0]}-{b.loop['window'][1]}, {int(b.model['code'])}" for b in budgets])
-    row("  step beside the trained code", [f"{b.loop['step'] * 1e12:.1f}" for b in budgets], "ps")
+        [f"{b.details['window'][0]}-{b.details['window'][1]}, {int(b.model['code'])}" for b in budgets])
+    row("  step beside the trained code", [f"{b.details['step'] * 1e12:.1f}" for b in budgets], "ps")
     row("loop ripple at lock, the larger of", [f"{b.ripple_ui:.3f}" for b in budgets], "UIpp")
-    row("  model's sampling instants, peak to peak", [f"{b.loop['model_ripple'] / UI:.4f}" for b in budgets], "UI")
-    row("  lane's drift_ui", [optional(b.loop["lane_drift"], 1 / UI, ".4f") for b in budgets], "UI")
+    row("  model's sampling instants, peak to peak", [f"{b.details['model_ripple'] / UI:.4f}" for b in budgets], "UI")
+    row("  lane's drift_ui", [optional(b.details["lane_drift"], 1 / UI, ".4f") for b in budgets], "UI")
     row("total", [f"{b.total_ui:.3f}" for b in budgets], "UIpp")
     row("clock phase margin (margin bench, extracted pair)", [f"{b.margin_ui:.4f}" for b in budgets], "UI")
     row("slack", [f"{b.slack_ui:+.3f}" for b in budgets], "UI")
@@ -362,14 +362,14 @@ def table(budgets):
     row("model: sinusoidal jitter the rest takes at 10 MHz", [f"{t['tolerated']:.3f}" for t in terms], "UIpp")
     row("model: jtol_uipp from its error-rate trials", [f"{b.model['jtol_uipp']:.3f}" for b in budgets], "UIpp")
     rows.append("")
-    row("loop: Kvco at the settled vctrl", [f"{b.loop['kvco'] / 1e6:.1f}" for b in budgets], "MHz/V")
+    row("loop: Kvco at the settled vctrl", [f"{b.details['kvco'] / 1e6:.1f}" for b in budgets], "MHz/V")
     row("loop: -3 dB bandwidth, linear / model jtf_bw_mhz",
-        [f"{b.loop['bandwidth'] / 1e6:.2f}/{b.model['jtf_bw_mhz']:.2f}" for b in budgets], "MHz")
+        [f"{b.details['bandwidth'] / 1e6:.2f}/{b.model['jtf_bw_mhz']:.2f}" for b in budgets], "MHz")
     row("loop: peaking, linear / model jtf_peak_db",
-        [f"{b.loop['peak']:.2f}/{b.model['jtf_peak_db']:.2f}" for b in budgets], "dB")
-    row("loop: |H| at 10 MHz, linear / model", [f"{b.loop['closed_db']:.2f}/{b.loop['measured_db']:.2f}" for b in budgets],
+        [f"{b.details['peak']:.2f}/{b.model['jtf_peak_db']:.2f}" for b in budgets], "dB")
+    row("loop: |H| at 10 MHz, linear / model", [f"{b.details['closed_db']:.2f}/{b.details['measured_db']:.2f}" for b in budgets],
         "dB")
-    row("largest step of the line", [f"{b.loop['largest_step'] * 1e12:.1f}" for b in budgets], "ps")
+    row("largest step of the line", [f"{b.details['largest_step'] * 1e12:.1f}" for b in budgets], "ps")
     return "\n".join(rows)
 
 
