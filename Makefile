@@ -122,12 +122,14 @@ margin-scan: netlists channel layout | venv
 	  --title "Errors against clock phase: la (schematic), dec_pair (extracted), 254 bits a phase" \
 	  $(foreach corner,$(MARGIN_CORNERS),build/margin_scan/$(corner)/spec/margin/$(corner)/margin_scan_$(corner).csv)
 
-# jitter budget from the model and margin runs of the last signoff run, or of the folders in JITTER_RUNS
+# jitter budget from the model, margin and lane runs of the last signoff run, or of the folders in JITTER_RUNS
 JITTER_RUNS ?= build/signoff/hilock
 JITTER_CORNERS ?= ss_95C_1v71
+JITTER_OPTIONS ?= --lane
 
 jitter-budget: | venv
-	PYTHONPATH=python $(PYTHON) -m hilock.jitter_budget $(JITTER_RUNS) $(foreach corner,$(JITTER_CORNERS),--corner $(corner))
+	PYTHONPATH=python $(PYTHON) -m hilock.jitter_budget $(JITTER_RUNS) $(JITTER_OPTIONS) \
+	  $(foreach corner,$(JITTER_CORNERS),--corner $(corner))
 
 clean:
 	rm -rf build
