@@ -739,9 +739,77 @@ The margin bench (benches/margin.py) measures the clock phase margin of the ampl
      - 26.2
      - signoff sim, outside CI
 
-The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. The errors fall in a band about 50 ps wide at every corner, about the spread of the data crossings at the latch input, so the latch's aperture adds little. The simulated devices are noiseless and carry no mismatch, so the window is wider than the 0.6 UI that the plan designs for against noise, mismatch and jitter. The jitter budget that spends this margin is not written yet.
+The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. The errors fall in a band about 50 ps wide at every corner, about the spread of the data crossings at the latch input, so the latch's aperture adds little. The simulated devices are noiseless and carry no mismatch, so the window is wider than the 0.6 UI that the plan designs for against noise, mismatch and jitter. The jitter budget below spends it.
 
 .. image:: img/margin_scan.png
+
+Jitter budget
+-------------
+
+The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends the clock phase margin at a bit error ratio of 1e-12, where Q is 7.03 and a Gaussian's peak-to-peak is 2 Q sigma. It reads its inputs from the run folders of the model, margin and lane benches, names each log it read, and fails on a missing or garbled figure. CI runs it at the slow corner on the sign-off run's own folders, and it exits non-zero if the budget does not close.
+
+.. list-table:: Jitter budget at 1e-12, UIpp
+   :header-rows: 1
+
+   * - Line
+     - How it is found
+     - tt_27C_1v80
+     - ss_95C_1v71
+     - ff_n40C_1v89
+   * - Random jitter
+     - 2 Q times the root sum square of 0.01 UI rms at the input and 0.005 UI rms of the loop
+     - 0.157
+     - 0.157
+     - 0.157
+   * - Sinusoidal jitter, 0.2 UIpp at 10 MHz
+     - times the loop's error transfer at 10 MHz, from the model's loop parameters at the corner
+     - 0.221 (x1.106)
+     - 0.224 (x1.121)
+     - 0.215 (x1.073)
+   * - Code off centre
+     - twice the trained code's offset from the eye's centre (model; the lane's where larger)
+     - 0.034
+     - 0.094
+     - 0.199 (lane)
+   * - Detector ripple
+     - the sampling instant's peak-to-peak at lock (model; the lane's drift where larger)
+     - 0.005
+     - 0.003
+     - 0.018 (lane)
+   * - Total
+     -
+     - 0.418
+     - 0.479
+     - 0.589
+   * - Clock phase margin
+     - margin bench, extracted decision pair
+     - 0.931
+     - 0.931
+     - 0.938
+   * - Slack (UI)
+     -
+     - +0.514
+     - +0.453
+     - +0.349
+   * - Sinusoidal jitter that the margin takes at 10 MHz
+     - the slack spent on sinusoidal jitter through the error transfer, plus the 0.2 UIpp
+     - 0.664
+     - 0.604
+     - 0.525
+   * - Model's jtol_uipp
+     - model bench
+     - 0.601
+     - 0.498
+     - 0.616
+
+The table comes from `python -m hilock.jitter_budget` on model bench runs made with `signoff sim` at each corner outside CI (20 December 2026), the margin bench's runs of the margin scan, and the lane bench runs at the slow and fast corners before the last merges. The lane's figures enter the tt column nowhere, because no lane run at tt was given. CI prints the slow corner's column on its own runs.
+
+The budget assumes that the loop's own random jitter is 0.005 UI rms, because the ring's model and ngspice's devices are noiseless and nothing here measures it. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.52 MHz of bandwidth and 0.25 dB of peaking at the slow corner, against the model's measured 2.59 MHz and 0.26 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
+
+The budget tolerates more sinusoidal jitter than the model estimates (0.604 against 0.498 UIpp at the slow corner). Most of the difference is the window. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's 0.005 UI rms, which the model leaves out, and the model's trials sum to about 0.03 UIpp less than its own lines, which was not traced.
+
+The code line is larger than the plan's one step. The sequencer takes the middle code of the clean run, but the delay line's steps are not equal (at the slow corner 27.5 ps on average below code 17 and 21.7 ps above it), so the middle code sits about 40 ps late of the middle of the window in delay. At the fast corner the transistor lane samples 80 ps early at the model's code, which the model does not show; this is the same offset that keeps margin_agreement open there.
+
 
 CPU time
 --------
