@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png flow
 
 all: netlists channel rtl train model layout
 
@@ -195,3 +195,8 @@ model-params: all
 	  signoff sim build/model_params/hilock.toml blocks --corner $$corner --out build/model_params/$$corner || exit 1; \
 	  cp build/model_params/$$corner/spec/blocks/$$corner/params.txt tests/cases/model_params_$$corner.txt || exit 1; \
 	done
+
+# Logic through the kit's stock OpenROAD flow, timed at the slow and fast corners; NUM_CORES defaults to 2
+flow: flow/run.sh flow/config.mk flow/constraint.sdc flow/report.tcl $(RTL) rtl/hilock_regs.svh
+	rm -rf build/flow
+	flow/run.sh build/flow

@@ -12,11 +12,18 @@ module gearbox (
 
   logic [7:0] early_byte;
   logic [7:0] late_byte;
+  logic       early_half;
 
-  // Divide the byte clock by two
+  // Divide the byte clock by two, and keep a copy of the divider to select the capture register
+  // The select must not come from word_clk itself, because the word clock's tree delays it past the falling edge.
   always_ff @(posedge byte_clk or negedge byte_rst_n) begin
-    if (!byte_rst_n) word_clk <= 1'b0;
-    else             word_clk <= ~word_clk;
+    if (!byte_rst_n) begin
+      word_clk   <= 1'b0;
+      early_half <= 1'b0;
+    end else begin
+      word_clk   <= ~word_clk;
+      early_half <= ~early_half;
+    end
   end
 
   // Capture on the falling edge, alternating between the two halves
@@ -26,7 +33,7 @@ module gearbox (
     if (!byte_rst_n) begin
       early_byte <= 8'd0;
       late_byte  <= 8'd0;
-    end else if (word_clk) begin
+    end else if (early_half) begin
       early_byte <= byte_in;
     end else begin
       late_byte <= byte_in;

@@ -21,6 +21,9 @@ module prbs7_chk (
   logic [21:0] ones;
   logic        zero_run;
   logic        clean;
+  logic [1:0]  pair_count [8];
+  logic [2:0]  quad_count [4];
+  logic [3:0]  octet_count [2];
   logic [4:0]  mismatch_count;
   logic [16:0] errors_sum;
   logic [2:0]  good_words;
@@ -49,10 +52,13 @@ module prbs7_chk (
 
   assign clean = (mismatch == 16'd0) && !zero_run;
 
-  // Count the mismatched bits
+  // Count the mismatched bits in a tree of adders
+  // A running sum over the sixteen bits is a chain of sixteen adders, which misses the word clock at the slow corner.
   always_comb begin
-    mismatch_count = 5'd0;
-    for (int i = 0; i < 16; i++) mismatch_count = mismatch_count + {4'd0, mismatch[i]};
+    for (int i = 0; i < 8; i++) pair_count[i] = {1'b0, mismatch[2 * i]} + {1'b0, mismatch[2 * i + 1]};
+    for (int i = 0; i < 4; i++) quad_count[i] = {1'b0, pair_count[2 * i]} + {1'b0, pair_count[2 * i + 1]};
+    for (int i = 0; i < 2; i++) octet_count[i] = {1'b0, quad_count[2 * i]} + {1'b0, quad_count[2 * i + 1]};
+    mismatch_count = {1'b0, octet_count[0]} + {1'b0, octet_count[1]};
   end
 
   assign errors_sum = {1'b0, errors} + (zero_run ? 17'd16 : {12'd0, mismatch_count});

@@ -1,0 +1,33 @@
+# hilock logic on sky130hd
+
+export DESIGN_NAME = hilock_ctrl
+export DESIGN_NICKNAME = hilock
+export PLATFORM = sky130hd
+
+# sources, read with slang
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(HILOCK_ROOT)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(HILOCK_ROOT)/rtl
+export SYNTH_SLANG_ARGS = --single-unit
+export SDC_FILE = $(HILOCK_ROOT)/flow/constraint.sdc
+
+# Keep Yosys's fast adders, and leave full adders to ABC, because the kit's fa cells are slow at the slow corner
+export SYNTH_ARGS = -noabc
+export ADDER_MAP_FILE :=
+
+# slow and fast corners of the kit
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.45
+
+# repeatable runs
+export OR_SEED = 1
