@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png flow
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png flow flow-png
 
 all: netlists channel rtl train model layout
 
@@ -197,6 +197,14 @@ model-params: all
 	done
 
 # Logic through the kit's stock OpenROAD flow, timed at the slow and fast corners; NUM_CORES defaults to 2
-flow: flow/run.sh flow/config.mk flow/constraint.sdc flow/report.tcl $(RTL) rtl/hilock_regs.svh
+flow:
 	rm -rf build/flow
 	flow/run.sh build/flow
+
+# picture of the routed logic, from the GDS that make flow left
+FLOW_GDS := build/flow/results/sky130hd/hilock/base/6_final.gds
+
+flow-png:
+	@test -s $(FLOW_GDS) || (echo "flow-png: no $(FLOW_GDS), run make flow first" >&2; exit 1)
+	@mkdir -p doc/img
+	$(PYTHON_EXE) python/hilock/layout_png.py $(FLOW_GDS) doc/img/hilock_ctrl_layout.png 800

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Flow bench: the logic through the stock OpenROAD flow, with its violations and slack at the slow and fast corners."""
+"""Stock flow bench of the logic."""
 
 import os
 import subprocess
@@ -24,7 +24,10 @@ def read(path):
 
 def main():
     # Work in the bench's own folder, so that every run starts from nothing
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")) / "flow"
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    else:
+        folder = ROOT / "build" / "flow"
     start = time.monotonic()
     print(f"flow: running flow/run.sh in {folder}", flush=True)
     result = subprocess.run([str(ROOT / "flow" / "run.sh"), str(folder)], cwd=ROOT)

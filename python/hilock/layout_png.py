@@ -21,10 +21,11 @@ WIDTH = 1800
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: layout_png.py LAYOUT.gds PICTURE.png", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: layout_png.py LAYOUT.gds PICTURE.png [WIDTH_PX]", file=sys.stderr)
         return 2
     source, picture = argv[1], argv[2]
+    width = int(argv[3]) if len(argv) == 4 else WIDTH
 
     # Read the layout
     print(f"layout_png: reading {source}")
@@ -40,7 +41,7 @@ def main(argv):
     # Add the caption below the block, in the view's vector font
     caption = f"{top.name}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2"
     caption_layer = layout.layer(1000, 0)
-    size = box.height() * 0.09
+    size = min(box.height() * 0.09, box.width() / (0.8 * len(caption)))
     text = db.DText(caption, db.DTrans(db.DVector(box.left, box.bottom - 1.6 * size)))
     text.size = size
     top.shapes(caption_layer).insert(text)
@@ -65,10 +66,10 @@ def main(argv):
     # Render
     margin = box.height() * 0.05
     frame = db.DBox(box.left - margin, box.bottom - 2.2 * size, box.right + margin, box.top + margin)
-    height = int(WIDTH * frame.height() / frame.width())
+    height = int(width * frame.height() / frame.width())
     view.zoom_box(frame)
-    view.save_image(picture, WIDTH, height)
-    print(f"layout_png: wrote {picture} ({WIDTH} x {height} px), {caption}")
+    view.save_image(picture, width, height)
+    print(f"layout_png: wrote {picture} ({width} x {height} px), {caption}")
     return 0
 
 

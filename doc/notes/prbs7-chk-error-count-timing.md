@@ -2,4 +2,4 @@
 
 The first routed run of the logic missed setup by 2.6 to 2.9 ns at the slow corner on the checker's error counter (prbs_checker.errors), against the 9.5 ns word clock. The mismatch count was written as a running sum over the sixteen bits, which synthesis kept as a chain of adders, and the flow mapped the adders onto the kit's full-adder cells, each about 1.2 ns from input to sum at the slow corner. After the reference bits, the mismatch, the count, the 17-bit sum and the saturation, the path was about 10.6 ns long.
 
-The count is now an adder tree (pairs, fours, eights, sixteen), which gives the same result, and the flow leaves full adders to ABC's gate mapping (an empty ADDER_MAP_FILE) instead of the fa cells. The path then fits the word clock before any repair.
+The count is now an adder tree (pairs, fours, eights, sixteen), which gives the same result, and the flow leaves full adders to ABC's gate mapping (an empty ADDER_MAP_FILE) instead of the fa cells. The path, still the longest of the word clock, then meets setup at the slow corner after routing with 0.13 ns to spare, derate included.
