@@ -16,6 +16,7 @@ export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE :=
 
 # slow and fast corners of the kit
+# The kit has no views at the lane's 1.71 V and 1.89 V, so the standard 1.60 V slow and 1.95 V fast views bound them.
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
