@@ -223,6 +223,63 @@ The states (STATUS[3:0]) are 0 idle, 1 retry, 2 preset, 3 band measure, 4 band s
 
 Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 flip-flops, and Verilator lints it clean with -Wall (make rtl). The stock-flow run on the kit's cells, with slack at the slow and fast corners, is not done yet.
 
+Logic implementation
+--------------------
+
+The logic (hilock_ctrl and its modules) goes through the kit's stock OpenROAD flow on sky130hd by one script, flow/run.sh, with flow/config.mk and the constraints in flow/constraint.sdc (`make flow`). The flow repairs and times both of the kit's library corners, ss_100C_1v60 and ff_n40C_1v95, which are wider than the lane's supply range and so stand for its slow and fast corners. Cell and net delays carry a 5 % derate, early and late, and the flow keeps 0.1 ns of setup and hold margin. The flow bench (benches/flow.py) then loads the routed block (6_final.odb with its extracted SPEF) once at each corner, prints the worst setup and hold slack with the clocks propagated, and counts the router's violations, a DRC check of the final layout and the antenna check.
+
+.. list-table:: Clocks and port delays of the logic
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+     - Reason
+   * - byte_clk
+     - 4.75 ns
+     - the fastest byte clock the logic can see, the typical band at vmid at the fast corner, during the band search
+   * - word_clk
+     - generated, byte_clk divided by 2 (9.5 ns), on the divider's register
+     - the word clock is made inside the logic
+   * - ref_clk
+     - 6.4 ns, asynchronous to byte_clk; the crossing into freq_det's synchroniser is bounded to one word clock with no hold check
+     - the reference comes from the module
+   * - byte_in[7:0]
+     - 0.191 ns late (deser bench, ss_95C_1v71, tcq_ps) and 0.068 ns early (deser bench, ff_n40C_1v89, tcq_min_ps) after byte_clk's rise
+     - the deserialiser's measured clock-to-output delays; the gearbox captures on the falling edge
+   * - register bus inputs
+     - 0.95 ns after word_clk's fall
+     - the training moves the bus on the falling edge, and the block samples it on the next rising edge
+   * - band, th, preset, ref_en, data_en, word
+     - 1.9 ns before word_clk's rise
+     - an allowance for the wires to the analog blocks and the word's user
+   * - rst_n
+     - false path
+     - reset is asserted asynchronously and released through its synchroniser
+
+.. list-table:: Routed logic (flow bench at 4294ea7's inputs, outside CI, repeated by make flow)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, without fill, taps, decaps and antenna diodes
+     - 4,256
+   * - Cell area
+     - 41,694 um2
+   * - Die
+     - 316.1 um by 316.1 um, core utilisation about 45 %
+   * - Setup slack, slow / fast corner
+     - 0.131 / 1.670 ns
+   * - Hold slack, slow / fast corner
+     - 0.340 / 0.165 ns
+   * - Violations (router, final DRC, antenna)
+     - 0
+   * - Wall time, two cores
+     - 17 to 20 minutes
+
+.. image:: img/hilock_ctrl_layout.png
+
+The worst setup path ends in the checker's error count at the slow corner, and the worst hold path is at the fast corner. One RC extraction serves both corners, since the flow gives no minimum and maximum RC. The bus master's 0.95 ns is an assumption of the logic's user, not a measurement. The word_clk port has no output delay, because it is the clock of the bus master and the word's user and carries no data. The figures that CI measures are in the results of the README.
+
 Blocks
 ------
 
