@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan sense-scan clean rtl train logic-test reset-test replay model model-params layout layout-png
 
 all: netlists channel rtl train model layout
 
@@ -121,6 +121,14 @@ margin-scan: netlists channel layout | venv
 	PYTHONPATH=python $(PYTHON) -m hilock.marginplot -o doc/img/margin_scan.png \
 	  --title "Errors against clock phase: la (schematic), dec_pair (extracted), 254 bits a phase" \
 	  $(foreach corner,$(MARGIN_CORNERS),build/margin_scan/$(corner)/spec/margin/$(corner)/margin_scan_$(corner).csv)
+
+# lowest launched swing with every mismatch sample of the sense bench error-free, outside CI
+SENSE_LOW ?= 5
+SENSE_STEPS ?= 5
+
+sense-scan: netlists channel layout | venv
+	PYTHONPATH=python $(PYTHON) -m hilock.sensescan --config $(CONFIG) --out build/sense_scan --cores $(JOBS) \
+	  --low $(SENSE_LOW) --high 60 --steps $(SENSE_STEPS)
 
 clean:
 	rm -rf build

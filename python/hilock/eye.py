@@ -128,3 +128,74 @@ def edge_offset(time, late_value, early_value):
     late = late[late > early[0]]
     previous = early[np.searchsorted(early, late) - 1]
     return float(np.mean((late - previous) % period))
+
+
+@dataclass(frozen=True)
+class Opening:
+    height: float
+    centre: float
+    lowest_one: float
+    highest_zero: float
+    bits: int
+
+
+def best_lag(levels, sent):
+    """Lag of sent whose bits, taken as +1 and -1, correlate best with levels; the smallest wins a tie."""
+    levels = np.asarray(levels, dtype=float)
+    signs = 2.0 * np.asarray(sent, dtype=float) - 1.0
+    lags = len(signs) - len(levels) + 1
+    if lags < 1:
+        raise ValueError(f"{len(sent)} sent bits cannot cover {len(levels)} sampled levels")
+    score = np.correlate(signs, levels - levels.mean(), mode="valid")
+    return int(np.argmax(score[:lags]))
+
+
+def eye_openings(time, value, instants, sent, phases=2):
+    """Inner eye of each decision phase at its sampling instants.
+
+    value is read at every instant by linear interpolation. Instant i carries sent[lag + i],
+    at the lag that correlates best, and belongs to phase i % phases. A phase's height is the
+    lowest value of a sent one less the highest value of a sent zero, negative where the eye
+    is closed, and its centre is the mean of those two. Returns the lag and an Opening a phase.
+    """
+    time, value = waveform(time, value, "eye")
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
+        raise ValueError("sampling instants must be a 1-D array of finite times")
+    if phases < 1 or len(instants) < 2 * phases:
+        raise ValueError(f"{len(instants)} sampling instants for {phases} phases, need at least {2 * phases}")
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("sampling instants are not in increasing order")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError(f"sampling instants {instants[0]:.4g} to {instants[-1]:.4g} s lie outside the record "
+                         f"{time[0]:.4g} to {time[-1]:.4g} s")
+    sent = np.array([int(bit) for bit in sent])
+    if not np.all((sent == 0) | (sent == 1)):
+        raise ValueError("sent bits must be 0 or 1")
+
+    # Align the sampled levels with the sent bits
+    levels = np.interp(instants, time, value)
+    lag = best_lag(levels, sent)
+    bits = sent[lag:lag + len(levels)]
+
+    # Split the instants by phase
+    openings = []
+    for phase in range(phases):
+        own = levels[phase::phases]
+        ones = own[bits[phase::phases] == 1]
+        zeros = own[bits[phase::phases] == 0]
+        if len(ones) == 0 or len(zeros) == 0:
+            raise ValueError(f"phase {phase} sees only {'ones' if len(ones) else 'zeros'}, so it has no eye")
+        lowest, highest = float(ones.min()), float(zeros.max())
+        openings.append(Opening(height=lowest - highest, centre=(lowest + highest) / 2, lowest_one=lowest,
+                                highest_zero=highest, bits=len(own)))
+    return lag, openings
+
+
+def worst_opening(openings):
+    """Index and Opening of the smallest height; the first wins a tie."""
+    openings = list(openings)
+    if not openings:
+        raise ValueError("no eye openings")
+    index = min(range(len(openings)), key=lambda number: openings[number].height)
+    return index, openings[index]
