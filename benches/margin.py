@@ -2,7 +2,6 @@
 """Clock phase margin bench"""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -59,23 +58,10 @@ def rise_time(time, value):
 
 def main():
     parser = argparse.ArgumentParser(description="Clock phase margin bench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    datapath.add_arguments(parser)
     parser.add_argument("--parallel", type=int, default=PARALLEL)
     args = parser.parse_args()
-    for key in ("header", "netlist", "workdir"):
-        if not getattr(args, key):
-            raise SystemExit(f"margin: no {key} given (run it from signoff, or pass --{key})")
-
-    corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    workdir = Path(args.workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    cells = Path(args.netlist).resolve()
-    absent = datapath.missing_cells(cells.read_text())
-    if absent:
-        raise SystemExit(f"margin: the netlist has no subcircuit for {sorted(absent)}")
+    corner, vdd, workdir, cells = datapath.setting_up(args, "margin")
     bench = datapath.Bench(Path(args.header).resolve(), cells, workdir, vdd, max(1, min(args.parallel, PARALLEL)))
     log(f"corner {corner}, vdd {vdd} V, {2 * COMPARE_CYCLES} bits a phase after {SETTLE_BITS}, work in {workdir}")
 

@@ -46,27 +46,14 @@ def sampling_instants(time, clock, start, stop):
 
 def main():
     parser = argparse.ArgumentParser(description="Sensitivity bench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    datapath.add_arguments(parser)
     parser.add_argument("--launch-mvppd", type=float, default=LAUNCH_MVPPD,
                         help="swing launched into a matched 100 ohm line")
     args = parser.parse_args()
-    for key in ("header", "netlist", "workdir"):
-        if not getattr(args, key):
-            raise SystemExit(f"sense: no {key} given (run it from signoff, or pass --{key})")
+    corner, vdd, workdir, cells = datapath.setting_up(args, "sense")
     if not args.launch_mvppd > 0:
         raise SystemExit(f"sense: launched swing {args.launch_mvppd} mVppd is not positive")
-
-    corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     seed = os.environ.get("SIGNOFF_SEED") or "none"
-    workdir = Path(args.workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    cells = Path(args.netlist).resolve()
-    absent = datapath.missing_cells(cells.read_text())
-    if absent:
-        raise SystemExit(f"sense: the netlist has no subcircuit for {sorted(absent)}")
 
     # Launch into a matched line, so the source's open-circuit swing is twice the launched one
     amplitude = 2 * args.launch_mvppd * 1e-3
@@ -95,6 +82,7 @@ def main():
         log(f"eye on the {edge} clock edge: {opening.height * 1e3:.2f} mV, ones from {opening.lowest_one * 1e3:.2f} mV, "
             f"zeros up to {opening.highest_zero * 1e3:.2f} mV, {opening.bits} bits")
     log(f"worst eye on the {edges[worst_index]} edge, pattern lag {lag} at the latch input")
+    zero_margin = min(opening.zero_margin for opening in openings)
     settled = time >= start
     swing = latch[settled].max() - latch[settled].min()
 
@@ -106,6 +94,7 @@ def main():
     print(f"eye_rising_mv = {openings[0].height * 1e3:.3f}")
     print(f"eye_falling_mv = {openings[1].height * 1e3:.3f}")
     print(f"offset_mv = {worst.centre * 1e3:.3f}")
+    print(f"zero_margin_mv = {zero_margin * 1e3:.3f}")
     print(f"latch_input_swing_mvppd = {swing * 1e3:.1f}")
     print(f"launch_mvppd = {args.launch_mvppd:g}")
     print(f"phase_ps = {PHASE * 1e12:.2f}")

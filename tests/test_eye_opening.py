@@ -29,6 +29,8 @@ def test_known_eye_in_each_phase():
     assert openings[0].centre == pytest.approx(0.008, abs=1e-9)
     assert openings[1].height == pytest.approx(0.060, abs=1e-9)
     assert openings[1].centre == pytest.approx(-0.005, abs=1e-9)
+    assert openings[0].zero_margin == pytest.approx(0.015, abs=1e-9)
+    assert openings[1].zero_margin == pytest.approx(0.025, abs=1e-9)
 
 
 def test_shifted_offset_moves_the_centre_only():
@@ -36,6 +38,8 @@ def test_shifted_offset_moves_the_centre_only():
     _, openings = eye_openings(time, value + 0.012, instants, SENT)
     assert openings[0].height == pytest.approx(0.046, abs=1e-9)
     assert openings[0].centre == pytest.approx(0.020, abs=1e-9)
+    assert openings[0].zero_margin == pytest.approx(0.003, abs=1e-9)
+    assert openings[1].zero_margin == pytest.approx(0.023, abs=1e-9)
 
 
 def test_swapped_sign_closes_the_eye():
@@ -43,6 +47,7 @@ def test_swapped_sign_closes_the_eye():
     _, openings = eye_openings(time, -value, instants, SENT)
     print(f"inverted: {openings[0].height * 1e3:.1f} and {openings[1].height * 1e3:.1f} mV")
     assert all(opening.height < 0 for opening in openings)
+    assert all(opening.zero_margin < 0 for opening in openings)
 
 
 @pytest.mark.parametrize("first, worst_phase", [(0, 0), (1, 1)])

@@ -28,7 +28,8 @@ def test_bisection_brackets_the_threshold(threshold):
     passing, failing, trials = sensescan.bisect_launch(threshold_trial(threshold, calls), 10.0, 60.0, 5)
     print(f"threshold {threshold} mVppd: passes at {passing:.3f}, fails at {failing:.3f}")
     assert failing < threshold <= passing
-    assert passing - failing == pytest.approx(50.0 / 32)
+    assert passing - failing == pytest.approx(50.0 / 32, abs=2e-3)
+    assert all(round(value, 3) == value for value in calls)
     assert calls[:2] == [60.0, 10.0] and len(calls) == 7
 
 

@@ -1,5 +1,6 @@
 """Amplifier and decision pair bench."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -125,8 +126,26 @@ def deck(header, cells, with_la, bits, phase, vdd, tstop, name, amplitude=source
     ])
 
 
-def missing_cells(cells_text):
-    return NEEDED - netlist.subckt_names(cells_text)
+def add_arguments(parser):
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+
+
+def setting_up(args, label):
+    """Corner, supply, work folder and cells of a run, from signoff's settings or the arguments"""
+    for key in ("header", "netlist", "workdir"):
+        if not getattr(args, key):
+            raise SystemExit(f"{label}: no {key} given (run it from signoff, or pass --{key})")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    workdir = Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    cells = Path(args.netlist).resolve()
+    absent = NEEDED - netlist.subckt_names(cells.read_text())
+    if absent:
+        raise SystemExit(f"{label}: the netlist has no subcircuit for {sorted(absent)}")
+    return corner, vdd, workdir, cells
 
 
 class Bench:

@@ -138,6 +138,11 @@ class Opening:
     highest_zero: float
     bits: int
 
+    @property
+    def zero_margin(self):
+        """Distance of the inner eye from 0 V, where a decision with no offset is made"""
+        return min(self.lowest_one, -self.highest_zero)
+
 
 def best_lag(levels, sent):
     """Lag of sent whose bits, taken as +1 and -1, correlate best with levels; the smallest wins a tie."""

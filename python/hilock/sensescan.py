@@ -75,7 +75,7 @@ def bisect_launch(trial, low, high, steps):
     """Lowest launched swing, within [low, high], at which trial(swing).passed holds.
 
     high must pass. A low that passes ends the search there. Otherwise each of at most
-    steps trials halves the bracket. Returns (passing, failing, trials) with failing None
+    steps trials halves the bracket, each middle rounded to 1 uV. Returns (passing, failing, trials) with failing None
     when low passed.
     """
     if not 0 < low < high:
@@ -92,7 +92,8 @@ def bisect_launch(trial, low, high, steps):
     # Halve the bracket
     passing, failing = high, low
     for _ in range(steps):
-        middle = (passing + failing) / 2
+        # Round to what the bench is told and prints back
+        middle = round((passing + failing) / 2, 3)
         trials.append(trial(middle))
         if trials[-1].passed:
             passing = middle
