@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget flow flow-png
+.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget flow flow-png sense-scan
 
 all: netlists channel rtl train model layout
 
@@ -130,6 +130,14 @@ JITTER_OPTIONS ?= --lane
 jitter-budget: | venv
 	PYTHONPATH=python $(PYTHON) -m hilock.jitter_budget $(JITTER_RUNS) $(JITTER_OPTIONS) \
 	  $(foreach corner,$(JITTER_CORNERS),--corner $(corner))
+
+# lowest launched swing with every mismatch sample of the sense bench error-free, outside CI
+SENSE_LOW ?= 5
+SENSE_STEPS ?= 5
+
+sense-scan: netlists channel layout | venv
+	PYTHONPATH=python $(PYTHON) -m hilock.sensescan --config $(CONFIG) --out build/sense_scan --cores $(JOBS) \
+	  --low $(SENSE_LOW) --high 60 --steps $(SENSE_STEPS)
 
 clean:
 	rm -rf build
