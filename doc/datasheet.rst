@@ -800,6 +800,66 @@ The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. 
 
 .. image:: img/margin_scan.png
 
+Sensitivity
+-----------
+
+The sense bench (benches/sense.py) uses the margin bench's circuit: the far-end source through the channel and the termination into the three-stage amplifier, the extracted decision pair with its converters and the lane's wire loads, the real bias block, and the bench clock through the decision delay line at code 16. It launches 60 mVppd (120 mVppd open circuit from 50 ohm a side) and holds the bench clock at 582.5 ps, the centre of the error-free window that the margin bench found at 400 mVppd and the typical corner (210 to 955 ps), because the lane trains its code at its operating swing and the row allows no trim. Each sample settles for 20 bits and then compares 254 bits, two PRBS7 periods, so that each decision phase sees every pattern position. The kit's mismatch (its tt_mm section) is drawn with a fixed seed for every sample, on every transistor of the deck, the extracted pair's included.
+
+eye_mv is the vertical opening at FF1's input (the amplifier's output), read at every crossing of the latches' own clock over the compared bits: the lowest reading of a sent one less the highest reading of a sent zero, the worse of the two clock edges. offset_mv is the centre of that eye, and zero_margin_mv its distance from 0 V.
+
+.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (signoff sim outside CI)
+   :header-rows: 1
+
+   * - Sample (seed)
+     - Errors
+     - eye_mv
+     - offset_mv
+     - zero_margin_mv
+   * - 1
+     - 0
+     - 618.3
+     - +18.3
+     - 290.9
+   * - 2
+     - 0
+     - 585.5
+     - -2.4
+     - 290.4
+   * - 3
+     - 0
+     - 602.6
+     - +2.1
+     - 299.2
+   * - 4
+     - 0
+     - 518.7
+     - -89.9
+     - 169.5
+   * - 5
+     - 0
+     - 579.5
+     - +5.1
+     - 284.7
+   * - 6
+     - 0
+     - 633.7
+     - +1.7
+     - 315.2
+   * - 7
+     - 0
+     - 589.1
+     - -18.3
+     - 276.2
+   * - 8
+     - 0
+     - 598.1
+     - -23.1
+     - 275.9
+
+Without mismatch the eye is 603.2 mV tall with its centre at -0.2 mV. A sample takes about 1 CPU minute. CI runs the eight samples as the row sensitivity.
+
+The lowest launched swing at which none of the eight samples errs is 35.9 mVppd (`make sense-scan`, 254 bits a sample, bisected between 5 and 60 mVppd in 5 steps, outside CI); at 34.2 mVppd sample 4 makes one error. The floor is set by the amplifier's offset: it is DC-coupled to the latches with no offset correction, so its input pair's mismatch moves the whole eye at the latch input, by up to -90 mV in sample 4 at 60 mVppd and -142 mV at 35.9 mVppd, until the eye's lower edge meets the latches' threshold. Eight samples say nothing about the tail of the offset's distribution. An offset loop around the amplifier would lower the floor.
+
 Jitter budget
 -------------
 
