@@ -36,7 +36,7 @@ Findings
      - Same-edge hand-offs after FF2 race by -20 to +30 ps at the fast corner, and the flow's default input delay hides the RTL side.
      - costs
      - The deserialiser captures each phase on the clock edge opposite its launch, the gearbox captures on byte_clk's falling edge, and the flow's constraints carry the real output delays.
-     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner with the extracted decision pair (prbs_errors_typical, prbs_errors). The gearbox's falling-edge capture: the replay of the lane's bytes through the RTL (replay_errors) and the latency row. The flow's constraints with the real output delays (pending: flow).
+     - Opposite-edge capture: deser bench at every corner, and the lane's compared bits at every corner with the extracted decision pair (prbs_errors_typical, prbs_errors). The gearbox's falling-edge capture: the replay of the lane's bytes through the RTL (replay_errors) and the latency row. The flow's constraints carry the deserialiser's measured delays (0.191 ns at the slow corner, 0.068 ns at the fast one) on byte[7:0], and the flow bench's hold_slack row times them with the gearbox's falling-edge capture at both library corners.
    * - R5
      - With no reference the PFD pulls vctrl to 0 V. If the ring stops there, word_clk stops and no time-out can fire.
      - hangs
@@ -66,7 +66,7 @@ Findings
      - The band search measures every band at vmid, and the top band at the fast corner gives a word clock of about 122 MHz (8.2 ns), while the logic is timed at 9.5 ns.
      - hangs
      - Either search upward and stop at the first band above 625 MHz, or time word_clk at 7.5 ns and byte_clk at 3.75 ns.
-     - The sequencer searches upward from band 0 and stops at the first band above 625 MHz, keeping the nearer of the last two, so the fastest band it measures at vmid is the first one above 625 MHz. The logic bench's top_band case, and the model bench's chosen band at every corner. The flow's timing of the word clock is pending (flow).
+     - The sequencer searches upward from band 0 and stops at the first band above 625 MHz, keeping the nearer of the last two, so the fastest band it measures at vmid is the first one above 625 MHz. The logic bench's top_band case, and the model bench's chosen band at every corner. The flow bench times word_clk at 9.5 ns and byte_clk at 4.75 ns at both library corners (rows setup_slack and hold_slack).
    * - S2
      - A dead input that reads as all zeros passes a self-synchronising PRBS7 checker at every code, so training reports success.
      - blocks
@@ -81,7 +81,7 @@ Findings
      - A half-rate sampler sees only half the pattern positions of one PRBS7 period in each phase, so a one-period sense sample can miss a phase's worst bit.
      - costs
      - Every sense sample and every margin-bench phase compares two periods (254 bits).
-     - The margin bench compares 254 bits at every clock phase. The sense bench is not built yet (pending: sense_bench).
+     - The margin bench compares 254 bits at every clock phase. Every sense sample compares 254 bits after 20 settling bits (row sensitivity, 8 samples).
 
 Lesser findings
 ---------------
@@ -125,7 +125,7 @@ Lesser findings
      - dec bench at the slow corner.
    * - During bring-up word_clk can run fast, so the logic is timed for the fastest clock it can see.
      - See S1.
-     - The upward band search. The flow's timing is pending (flow).
+     - The upward band search, and the flow bench's rows setup_slack and hold_slack at 9.5 and 4.75 ns.
    * - A retry must disable the data pump before the reference pump and walk the code back one step at a time.
      - Sequencer rule.
      - The sequencer's assertion that both pumps are never on together and that the code moves one step at a time, in the logic bench and the model bench.
