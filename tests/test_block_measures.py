@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from hilock import measure
+from hilock import blocks, measure, spicerun
 
 from waves import wave_through
 
@@ -261,3 +261,42 @@ def test_phase_delay_without_step_fails():
     time, value = ring_with_step(2e-9, f1=625e6)
     with pytest.raises(ValueError, match="does not move"):
         measure.phase_delay(time, value, 30e-9, 8e-9, 30e-9)
+
+
+# Loaded ring after the bias settles, and the merged table
+
+def test_settled_frequency_skips_the_start():
+    print("ring at 620 MHz for 50 ns, then at 625 MHz")
+    time, value = ring_with_step(0.0, f0=620e6, f1=625e6, step_at=50e-9, stop=110e-9)
+    frequency, periods = blocks.settled_frequency(time, value, 50e-9, 32, "ring")
+    assert frequency == pytest.approx(625e6, rel=2e-5)
+    assert periods >= 32
+    whole, _ = blocks.settled_frequency(time, value, 0.0, 32, "ring")
+    assert whole < 624e6
+
+
+def test_settled_frequency_too_few_periods_fails():
+    time, value = ring_with_step(0.0, f0=620e6, f1=625e6, step_at=50e-9, stop=110e-9)
+    with pytest.raises(spicerun.SimulationError, match="32 wanted"):
+        blocks.settled_frequency(time, value, 100e-9, 32, "ring")
+
+
+def test_settled_frequency_garbled_fails():
+    time, value = ring_with_step(0.0, step_at=50e-9, stop=110e-9)
+    with pytest.raises(ValueError):
+        blocks.settled_frequency(time, value[:-10], 50e-9, 32, "ring")
+
+
+def test_merged_table_drops_coarse_points_in_the_fine_span():
+    print("coarse points at 0.755 and 0.8 V lie in the fine span 0.7613 to 0.8113 V, with its 10 mV edges")
+    grid = [0.6, 0.755, 0.8, 0.83, 1.0]
+    coarse = [590e6, 619e6, 627e6, 632e6, 660e6]
+    vctrl, freq = blocks.merged_table(grid, coarse, [0.7613, 0.8113], [621e6, 630e6])
+    assert vctrl == [0.6, 0.7613, 0.8113, 0.83, 1.0]
+    assert freq == [590e6, 621e6, 630e6, 632e6, 660e6]
+
+
+def test_merged_table_fine_point_wins():
+    vctrl, freq = blocks.merged_table([0.6, 0.8, 1.0], [590e6, 627e6, 660e6], [0.8, 0.6], [628e6, 591e6])
+    assert vctrl == [0.6, 0.8, 1.0]
+    assert freq == [591e6, 628e6, 660e6]

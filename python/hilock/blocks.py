@@ -27,6 +27,11 @@ PD_MAX_STEP = "20p"
 CODE_STEP = 2.4e-9
 CODE_SETTLE = 0.8e-9
 CLOCK_START = 8e-9
+LOADED_CODE = 16
+LOADED_PERIODS = 32
+# The ring speeds up by about 0.1 % over the first 50 ns while vbn settles with the clock paths switching
+# (fast corner), which is more than the data loop pulls in over the lane's settling bits
+LOADED_SETTLE = 50e-9
 LA_BITS = 48
 LA_SETTLE_BITS = 8
 CHAN_DT = 25e-12
@@ -233,9 +238,45 @@ def clock_results(bench):
     line = measure.delays_by_step(time, ring, data["line"][1], steps, CODE_SETTLE)
     keep = time > CLOCK_START / 2
     dly_pd = measure.edge_delay(time[keep], ring[keep], pdclock[keep], 0.0, bench.vdd / 2)
-    rising = measure.crossings_rising(time[keep], ring[keep])
-    frequency = (len(rising) - 1) / (rising[-1] - rising[0])
-    return dly_dec, dly_pd, frequency, len(rising) - 1, line
+    return dly_dec, dly_pd, line
+
+
+def loaded_ring_deck(bench, band, vctrl):
+    """The clock deck's lane part with the decision code held, run until the bias has settled and then
+    for the timed periods."""
+    vdd = bench.vdd
+    lines = bench.head(f"ring with every clock load, decision code held at {LOADED_CODE}")
+    lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
+    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd) + static("dc", 0, vdd)
+    lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
+    for index in range(31):
+        lines += static(f"th{index}", index < LOADED_CODE, vdd)
+    lines += ["vhold hold 0 {:.6f}".format(vctrl), f"rhold hold vctrl {HOLD_R}",
+              f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
+    stop = LOADED_SETTLE + 1.05 * (LOADED_PERIODS + 2) / F_TARGET
+    body = [f"tran 10p {stop:.6e} 0 {MAX_STEP}", "let ring = v(ip) - v(in)", "wrdata ring_loaded.dat ring"]
+    return "\n".join(lines + control(body))
+
+
+def settled_frequency(time, ring, settle, periods_needed, what):
+    """Frequency over every whole period that starts after `settle`."""
+    rising = measure.crossings_rising(time, ring)
+    rising = rising[rising >= settle]
+    periods = len(rising) - 1
+    if periods < periods_needed:
+        raise spicerun.SimulationError(f"{what}: {max(periods, 0)} periods after {settle * 1e9:.0f} ns, "
+                                       f"{periods_needed} wanted")
+    return periods / (rising[-1] - rising[0]), periods
+
+
+def merged_table(grid, coarse, fine, fine_freq):
+    """One band's table: the fine points, and the coarse points outside the fine span. A coarse point
+    inside it is timed over fewer periods and bends the curve between the fine points."""
+    low, high = min(fine) - 0.01, max(fine) + 0.01
+    merged = {v: f for v, f in zip(grid, coarse) if not low <= v <= high}
+    merged.update(zip(fine, fine_freq))
+    vctrl = sorted(merged)
+    return vctrl, [merged[v] for v in vctrl]
 
 
 # Detector and data pump
@@ -527,7 +568,8 @@ def measure_all(bench):
     points.append((band, at, vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, at)))
     decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
                                     4e-9),
-             "clock": clock_deck(bench, band, at)}
+             "clock": clock_deck(bench, band, at),
+             "ring_loaded": loaded_ring_deck(bench, band, at)}
     for index, offset in enumerate(PD_OFFSETS):
         decks[f"pd_{index}"] = pd_deck(bench, offset, at, f"pd_{index}")
     decks["pump"] = pump_deck(bench, at)
@@ -539,26 +581,28 @@ def measure_all(bench):
     # Merge the fine points into the table
     fine_freq = {b: [ring_frequency(bench, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR)
                      for index in range(len(fine))] for b in range(4)}
-    vctrl = sorted(set(v for v in grid if min(abs(v - f) for f in fine) > 0.01) | set(fine))
     measured = {}
     for b in range(4):
-        merged = {v: f for v, f in zip(grid, coarse[b]) if min(abs(v - x) for x in fine) > 0.01}
-        merged.update(zip(fine, fine_freq[b]))
-        measured[b] = [merged[v] for v in vctrl]
+        vctrl, measured[b] = merged_table(grid, coarse[b], fine, fine_freq[b])
     f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
     f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
     supply = measure.secant_slope(vdd, f_light, vdd + SUPPLY_STEP, f_supply)
 
     # Scale the tables by the ring's frequency with every lane load, from the clock paths at the lock point
-    dly_dec, dly_pd, f_loaded, periods, line = clock_results(bench)
+    dly_dec, dly_pd, line = clock_results(bench)
+    data = bench.data("ring_loaded.dat", ["ring"])
+    f_loaded, periods = settled_frequency(data["ring"][0], data["ring"][1], LOADED_SETTLE, LOADED_PERIODS,
+                                          "ring_loaded")
     scale = f_loaded / f_light
-    log(f"ring with every clock load: {f_loaded / 1e6:.3f} MHz over {periods} periods, "
-        f"{(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; tables scaled by that")
+    log(f"ring with every clock load at code {LOADED_CODE}: {f_loaded / 1e6:.3f} MHz over {periods} periods after "
+        f"{LOADED_SETTLE * 1e9:.0f} ns, {(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; "
+        "tables scaled by that")
     table = {b: [f * scale for f in measured[b]] for b in range(4)}
     vlock, _ = measure.lock_point(fine, [f * scale for f in fine_freq[band]], F_TARGET)
     kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[1], fine_freq[band][1]) * scale
     notes.append(f"The ring tables are timed with the ring's control path and Q converter, and scaled by "
-                 f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}")
+                 f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}, "
+                 f"settled at code {LOADED_CODE}")
 
     # Detector, pump, control delay, filter
     pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
