@@ -17,4 +17,6 @@ The cause of the fast corner's offset was the ring table, not the detector. The 
 
 The model's table put 625 MHz at 0.7886 V for two reasons. The loaded ring was timed in the clock-path deck from 4 ns on while the decision code stepped every 2.4 ns, which gave 625.22 MHz at 0.7863 V. A deck of the same lane part with the code held runs at 625.53 MHz once vbn has settled after about 50 ns (code 15, 300 ns run), and the settled part of the lane's clock-path run at 0.7886 V agrees with that figure within 0.01 % once the 2.3 mV between them is taken at Kvco. A coarse table point at 0.8 V, timed over 6 periods, also lay 11 mV outside the fine point at 0.8113 V and bent the monotone cubic of the model down between the fine points. Of the 5.3 mV, the stepped-code timing accounts for 1.8 mV and the bent table for 3.4 mV (the table rebuilt from the same runs with one cause removed at a time). With the scale taken from a held-code deck (code 16, 32 periods after 50 ns) and without coarse points in the fine span, the table reaches 625 MHz at 0.7832 V, the lane's own lock point. The lane's clock-path run then timed the ring at 624.93 MHz (-0.011 %) at the start, and the lane sampled 0.473 to 0.489 UI after the data crossings.
 
-The new tables move the model's vctrl at the other corners too, with the same codes and margins: 0.7016 V against 0.7040 V at the typical corner (code 16, 0.452 UI) and 0.7353 V against 0.7372 V at the slow corner (code 17, 0.421 UI), model bench at each corner. From the settled part of the earlier lanes' clock-path runs and Kvco, the ring then starts about 0.025 % slow at both corners, against 0.035 % fast (typical) and 0.005 % fast (slow) before, which should move the lanes' sampling about 0.04 and 0.02 UI later and leave both within a few percent of the model's margin. That is an estimate. The lanes at the typical and slow corners must be rerun with the new tables to confirm the row there, and the row stays open until they are.
+The new tables move the model's vctrl at the other corners too, with the same codes and margins: 0.7016 V against 0.7040 V at the typical corner (code 16, 0.452 UI) and 0.7353 V against 0.7372 V at the slow corner (code 17, 0.421 UI), model bench at each corner. The ring then starts slightly slow instead of slightly fast, so the lanes sample a little later than before. The lane at the typical corner with the new tables gave 0.446 UI (early 0.497, late 0.446) against the model's 0.452 UI, 1.4 %, code 16, drift 0.003 UI, 0 errors in 264 bits, with the ring at 624.75 MHz (-0.039 %) at the start (lane bench, tt_27C_1v80, extracted pair, run folder build/lane_tt_a4). The lane at the slow corner gave 0.411 UI (early 0.524, late 0.411) against the model's 0.421 UI, 2.3 %, code 17, drift -0.001 UI, 0 errors in 264 bits, with the ring at 624.70 MHz (-0.048 %) at the start (lane bench, ss_95C_1v71, extracted pair, run folder build/lane_ss_a4).
+
+The row is met at every corner with these runs, the worst being 2.5 % at the fast corner. It stays in the open items until the lanes of a CI run agree.
