@@ -80,7 +80,7 @@ The project is judged by `signoff`, a sign-off command installed on the design m
 
 ## Running it
 
-On a fresh machine with the kit under `$PDK_ROOT` and xschem, ngspice, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, gcc and `signoff` installed, these two commands work from the repository's root:
+On a fresh machine with the kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and xschem, ngspice, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD, gcc and `signoff` installed, these two commands work from the repository's root:
 
 | What | Command |
 |---|---|
@@ -89,7 +89,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and xschem, ngspice, Magic, Ne
 
 `make lane` netlists the cells, draws the decision pair (`build/layout/dec_pair.gds`), builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. The results table gives its CPU time at each corner, block measurements and model included. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
 
-Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make layout-png` draws doc/img/dec_pair_layout.png from the GDS with the klayout module of `$PYTHON_EXE`.
+Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into `.venv` by `make venv`.
 
@@ -100,12 +100,13 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 | cells | one xschem schematic for each leaf cell |
 | spice | the SPICE levels above the cells: `la` (three amplifier stages) and `rx_lane` (the lane, pads to byte) |
 | layout | the Magic script that draws the decision pair |
+| flow | the script, configuration and constraints that take the logic through the kit's stock OpenROAD flow |
 | channel | the channel's RLGC model and its generator |
 | rtl | the word-clock logic: gearbox, regs, prbs7_gen, prbs7_chk, freq_det, seq and hilock_ctrl |
 | train | the C training, its register header and the DPI bus module |
 | model | the real-number model of every block and of the channel, with its top level |
-| benches | the ngspice decks of the block benches, and the scripts of the lane, model, margin, logic and reference-loop benches |
-| python/hilock | PRBS7, the far-end source, the block measurements for the model, the measurements (bit compare, eye and sampling margin, clock phase margin, drift, latency, frequency, lock time), and the plots |
+| benches | the ngspice decks of the block benches, and the scripts of the lane, model, margin, sense, logic, flow and reference-loop benches |
+| python/hilock | PRBS7, the far-end source, the block measurements for the model, the measurements (bit compare, eye, sampling margin and eye opening, clock phase margin, drift, latency, frequency, lock time, the flow's reports), the jitter budget, and the plots |
 | tests | tests of the measurements, the model's parameter reader, the logic and the build; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
 | doc | the datasheet, the design review table, design notes and plots |
