@@ -83,21 +83,51 @@ let t_last = (first + compared)*ui
 let i_first = floor(t_first/tstep)
 let i_last = floor(t_last/tstep)
 
+* let the step grow to 20 ps between edges, since the forced 10 ps step made two thirds of the time points and
+* a 50 ps step moved the window's edges by up to 3 ps
+let max_step = 20e-12
+
 * read FF2 in the middle of its output bit, which starts two UI after the sampling edge
 let latency = 3*ui + 100e-12
 
-* sweep 1.25 UI coarsely, bisect both edges, then repeat the centre and edges at 0.1 Vppd
+* start at the typical corner's window centre
+let start = -30e-12
+let resolution = 12.5e-12
+let resolution_small = 6.25e-12
+let pass_limit = 40
+
+* scan 1.25 UI in 100 ps steps only when the start phase has errors
 let coarse = 100e-12
 let sweep_start = -600e-12
 let coarse_count = 11
-let bisections = 3
-let small_bisections = 6
 let coarse_errors = vector(coarse_count)
+
+* bracket four edges, 0 and 1 at 0.8 Vppd and 2 and 3 at 0.1 Vppd, each from an error-free phase to a failing one
 let good = vector(4)
 let bad = vector(4)
+let limit = vector(4)
+let limit[0] = resolution
+let limit[1] = resolution
+let limit[2] = resolution_small
+let limit[3] = resolution_small
+let first_stride = vector(4)
+let first_stride[0] = 2*resolution
+let first_stride[1] = resolution
+let first_stride[2] = 2*resolution_small
+let first_stride[3] = 2*resolution_small
 let mode = 0
+let passes = 0
 let j = 0
 let side = 0
+let origin = 0
+let stride = 0
+let direction = 1
+let origin_good = 0
+let galloping = 0
+let anchor = start
+let start_good = 0
+let start_idd = 0
+let start_swing = 0
 let centre = 0
 let errors_center = -1
 let errors_small = -1
@@ -105,32 +135,43 @@ let idd_ma = 0
 let swing_mv = 0
 let run_idd = 0
 let run_swing = 0
-let window_open = 0
-while mode < 7
+while (mode < 8) and (passes < pass_limit)
 
 * pick the next clock phase and data swing
   if mode = 0
+    let ph = start
+  end
+  if mode = 1
     let ph = sweep_start + j*coarse
   end
-  if (mode = 1) or (mode = 2) or (mode = 5) or (mode = 6)
-    let ph = (good[side] + bad[side])/2
+  if (mode = 2) or (mode = 3) or (mode = 6) or (mode = 7)
+    let middle = (good[side] + bad[side])/2
+    let ph = middle
+    if galloping > 0
+      let ph = origin + direction*stride
+      if (stride > 0) and (direction*(ph - middle) > 0)
+        let ph = middle
+      end
+    end
   end
-  if (mode = 3) or (mode = 4)
+  if (mode = 4) or (mode = 5)
     let ph = centre
   end
-  if mode < 4
-    alterparam vppd = 0.8
+  if mode < 5
+    let swing = 0.8
   else
-    alterparam vppd = 0.1
+    let swing = 0.1
   end
+  alterparam vppd = $&swing
   alterparam phase = $&ph
   reset
 
 * keep only the decided outputs and the supply current, since a pass that holds every node grows the run by
 * about 140 MB and the slow corner's 31 passes ran out of memory
   save v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
-  tran $&tstep $&stop
+  tran $&tstep $&stop 0 $&max_step
   linearize v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
+  let passes = passes + 1
   let run_idd = -mean(i(vvdd)[i_first,i_last])*1e3
   let diff = v(d0p)[i_first,i_last] - v(d0n)[i_first,i_last]
   let run_swing = (vecmax(diff) - vecmin(diff))*1e3
@@ -153,10 +194,31 @@ while mode < 7
     let k = k + 1
   end
   let ph_ps = ph*1e12
-  echo "pass $&mode: phase $&ph_ps ps, $&count errors in $&compared bits"
+  let swing_mvpp = swing*1e3
+  echo "pass $&passes: phase $&ph_ps ps, $&swing_mvpp mVppd, $&count errors in $&compared bits"
 
-* take the widest error-free run of the coarse sweep
+* look for the left edge half a UI before the start phase, since the window is shorter than a UI
   if mode = 0
+    if count = 0
+      let start_good = 1
+      let start_idd = run_idd
+      let start_swing = run_swing
+      let mode = 2
+      let side = 0
+      let good[0] = ph
+      let bad[0] = ph - ui
+      let origin = ph - ui/2
+      let stride = 0
+      let galloping = 1
+    else
+      echo "note: the start phase has errors, so the bench scans for the window"
+      let mode = 1
+    end
+    continue
+  end
+
+* restart from the middle of the widest error-free run of the scan
+  if mode = 1
     let coarse_errors[j] = count
     let j = j + 1
     if j = coarse_count
@@ -175,95 +237,149 @@ while mode < 7
         end
         let n = n + 1
       end
-      let j = 0
-      let mode = 1
-      let side = 0
       if best = 0
         echo "warning: no clock phase of the sweep is error-free"
         let errors_center = vecmin(coarse_errors)
         let errors_small = errors_center
         let good[0] = 0
         let good[1] = 0
-        let mode = 7
+        let bad[0] = 0
+        let bad[1] = 0
+        let mode = 8
       else
-        if (best_end = coarse_count - 1) or (best_end = best - 1)
-          let window_open = 1
-        end
-        let good[0] = sweep_start + (best_end - best + 1)*coarse
-        let bad[0] = good[0] - coarse
-        let good[1] = sweep_start + best_end*coarse
-        let bad[1] = good[1] + coarse
+        let anchor = sweep_start + (best_end - floor((best - 1)/2))*coarse
+        let mode = 2
+        let side = 0
+        let good[0] = anchor
+        let bad[0] = anchor - ui
+        let origin = anchor - ui/2
+        let stride = 0
+        let galloping = 1
       end
     end
     continue
   end
 
-* bisect an edge
-  if (mode = 1) or (mode = 2) or (mode = 5) or (mode = 6)
+* step from a guessed phase towards the edge by doubling strides, then bisect once the edge is passed
+  if (mode = 2) or (mode = 3) or (mode = 6) or (mode = 7)
     if count = 0
       let good[side] = ph
     else
       let bad[side] = ph
     end
-    let j = j + 1
-    if ((mode < 3) and (j = bisections)) or ((mode > 4) and (j = small_bisections))
-      let j = 0
-      let mode = mode + 1
-      let side = side + 1
+    if galloping > 0
+      if stride = 0
+        let origin_good = (count eq 0)
+        if origin_good > 0
+          let direction = 1 - 2*(bad[side] lt good[side])
+        else
+          let direction = 1 - 2*(good[side] lt bad[side])
+        end
+        let stride = first_stride[side]
+      else
+        if (count eq 0) eq origin_good
+          let stride = 2*stride
+        else
+          let galloping = 0
+        end
+      end
     end
-    if mode = 3
+    if abs(good[side] - bad[side]) > 1.001*limit[side]
+      continue
+    end
+    let finished = mode
+    let mode = mode + 1
+
+* guess the right edge one UI after the left one less a step, since the phase one UI after an error-free phase
+* decides the next bit and fails
+    if finished = 2
+      let side = 1
+      let good[1] = anchor
+      let bad[1] = good[0] + ui
+      let origin = bad[1] - resolution
+      let stride = 0
+      let galloping = 1
+    end
+
+* reuse the start pass when the centre falls on it
+    if finished = 3
       let centre = tstep*floor((good[0] + good[1])/(2*tstep) + 0.5)
+      if (start_good > 0) and (abs(centre - start) < 0.1*tstep)
+        echo "note: the window centre is the start phase, so its pass is reused"
+        let errors_center = 0
+        let idd_ma = start_idd
+        let swing_mv = start_swing
+        let mode = 5
+      end
+    end
+
+* guess the 0.1 Vppd edges a step inside the full-swing ones
+    if finished = 6
+      let side = 3
+      let good[3] = centre
+      let bad[3] = bad[1]
+      let origin = good[1] - resolution_small
+      let stride = 0
+      let galloping = 1
     end
     continue
   end
 
 * keep errors, current and swing at the centre
-  if mode = 3
+  if mode = 4
     let errors_center = count
     let idd_ma = run_idd
     let swing_mv = run_swing
-    let mode = 4
+    let mode = 5
     continue
   end
 
-* start the 0.1 Vppd edges from the centre, inside the full-swing edges
-  if mode = 4
+* bound the 0.1 Vppd edges by the failing ends of the full-swing ones
+  if mode = 5
     let errors_small = count
-    let good[2] = centre
-    let bad[2] = bad[0]
-    let good[3] = centre
-    let bad[3] = bad[1]
-    let side = 2
-    let mode = 5
-    if count > 0
-      let mode = 7
+    let mode = 8
+    if count = 0
+      let mode = 6
+      let side = 2
+      let good[2] = centre
+      let bad[2] = bad[0]
+      let origin = good[0] + resolution_small
+      let stride = 0
+      let galloping = 1
     end
   end
 end
 
-* report the figures
-let window_ps = (good[1] - good[0])*1e12
-let window_ui = window_ps*1e-12/ui
-let window_center_ps = centre*1e12
-let window_small_ps = (good[3] - good[2])*1e12
-if errors_small > 0
-  let window_small_ps = 0
+* report the figures, with each window's resolution, the sum of its two edges' brackets
+if mode < 8
+  echo "warning: the search stopped at its limit of $&pass_limit passes, so the bench reports no window"
+else
+  let window_ps = (good[1] - good[0])*1e12
+  let window_resolution_ps = (good[0] - bad[0] + bad[1] - good[1])*1e12
+  let window_ui = window_ps*1e-12/ui
+  let window_center_ps = centre*1e12
+  let window_small_ps = (good[3] - good[2])*1e12
+  let window_small_resolution_ps = (good[2] - bad[2] + bad[3] - good[3])*1e12
+  if errors_small ne 0
+    let window_small_ps = 0
+    let window_small_resolution_ps = 0
+  end
+  let decision_window_ui = window_small_ps*1e-12/ui
+  let bits = compared
+  echo "passes = $&passes"
+  echo "bits = $&bits"
+  echo "errors_center = $&errors_center"
+  echo "window_ps = $&window_ps"
+  echo "window_resolution_ps = $&window_resolution_ps"
+  echo "window_ui = $&window_ui"
+  echo "window_center_ps = $&window_center_ps"
+  echo "errors_small = $&errors_small"
+  echo "window_small_ps = $&window_small_ps"
+  echo "window_small_resolution_ps = $&window_small_resolution_ps"
+  echo "decision_window_ui = $&decision_window_ui"
+  echo "idd_ma = $&idd_ma"
+  echo "swing_mv = $&swing_mv"
 end
-let decision_window_ui = window_small_ps*1e-12/ui
-let bits = compared
-if window_open > 0
-  echo "warning: the error-free window reaches an end of the sweep"
-end
-echo "bits = $&bits"
-echo "errors_center = $&errors_center"
-echo "window_ps = $&window_ps"
-echo "window_ui = $&window_ui"
-echo "window_center_ps = $&window_center_ps"
-echo "errors_small = $&errors_small"
-echo "window_small_ps = $&window_small_ps"
-echo "decision_window_ui = $&decision_window_ui"
-echo "idd_ma = $&idd_ma"
-echo "swing_mv = $&swing_mv"
 .endc
 
 .end

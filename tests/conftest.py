@@ -1,5 +1,6 @@
 """Test setup."""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -28,7 +29,8 @@ def ngspice(tmp_path):
         (tmp_path / f"{name}.log").write_text(result.stdout + result.stderr)
         assert result.returncode == 0, f"ngspice failed:\n{result.stderr[-2000:]}"
         for line in (result.stdout + result.stderr).splitlines():
-            assert not line.lower().startswith("error"), f"ngspice reported: {line}"
+            # a figure may be named errors_...
+            assert not re.match(r"error\b", line.lower()), f"ngspice reported: {line}"
         return tmp_path
 
     return run
