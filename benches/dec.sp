@@ -83,8 +83,8 @@ let t_last = (first + compared)*ui
 let i_first = floor(t_first/tstep)
 let i_last = floor(t_last/tstep)
 
-* let the step grow to 20 ps between edges, since the forced 10 ps step made two thirds of the time points and
-* a 50 ps step moved the window's edges by up to 3 ps
+* let the step grow to 20 ps between edges, since a step held to the 10 ps print step made nine tenths of the time
+* points, and a 50 ps step moved the window's edges by up to 3 ps
 let max_step = 20e-12
 
 * read FF2 in the middle of its output bit, which starts two UI after the sampling edge
