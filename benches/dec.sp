@@ -148,6 +148,11 @@ while (mode < 8) and (passes < pass_limit)
     let middle = (good[side] + bad[side])/2
     let ph = middle
     if galloping > 0
+
+* bisect instead when a guess falls outside a narrow window's bracket
+      if (stride = 0) and ((origin - good[side])*(origin - bad[side]) >= 0)
+        let origin = middle
+      end
       let ph = origin + direction*stride
       if (stride > 0) and (direction*(ph - middle) > 0)
         let ph = middle
