@@ -111,10 +111,10 @@ let limit[1] = resolution
 let limit[2] = resolution_small
 let limit[3] = resolution_small
 let first_stride = vector(4)
-let first_stride[0] = 2*resolution
+let first_stride[0] = resolution
 let first_stride[1] = resolution
-let first_stride[2] = 2*resolution_small
-let first_stride[3] = 2*resolution_small
+let first_stride[2] = resolution_small
+let first_stride[3] = resolution_small
 let mode = 0
 let passes = 0
 let j = 0
@@ -318,12 +318,12 @@ while (mode < 8) and (passes < pass_limit)
       end
     end
 
-* guess the 0.1 Vppd edges a step inside the full-swing ones
+* guess the 0.1 Vppd right edge inside the full-swing one's bracket, where it lay at every corner
     if finished = 6
       let side = 3
       let good[3] = centre
       let bad[3] = bad[1]
-      let origin = good[1] - resolution_small
+      let origin = (good[1] + bad[1])/2
       let stride = 0
       let galloping = 1
     end
@@ -339,7 +339,8 @@ while (mode < 8) and (passes < pass_limit)
     continue
   end
 
-* bound the 0.1 Vppd edges by the failing ends of the full-swing ones
+* bound the 0.1 Vppd edges by the failing ends of the full-swing ones, and guess the left one a step inside,
+* since a smaller swing needs more setup time
   if mode = 5
     let errors_small = count
     let mode = 8
