@@ -110,11 +110,6 @@ let limit[0] = resolution
 let limit[1] = resolution
 let limit[2] = resolution_small
 let limit[3] = resolution_small
-let first_stride = vector(4)
-let first_stride[0] = resolution
-let first_stride[1] = resolution
-let first_stride[2] = resolution_small
-let first_stride[3] = resolution_small
 let mode = 0
 let passes = 0
 let j = 0
@@ -172,7 +167,7 @@ while (mode < 8) and (passes < pass_limit)
   reset
 
 * keep only the decided outputs and the supply current, since a pass that holds every node grows the run by
-* about 140 MB and the slow corner's 31 passes ran out of memory
+* about 140 MB, and a 31-pass search at the slow corner once ran out of memory
   save v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
   tran $&tstep $&stop 0 $&max_step
   linearize v(d0p) v(d0n) v(d1p) v(d1n) i(vvdd)
@@ -265,7 +260,8 @@ while (mode < 8) and (passes < pass_limit)
     continue
   end
 
-* step from a guessed phase towards the edge by doubling strides, then bisect once the edge is passed
+* step from a guessed phase towards the edge by strides that start at the final bracket and double, then bisect
+* once the edge is passed
   if (mode = 2) or (mode = 3) or (mode = 6) or (mode = 7)
     if count = 0
       let good[side] = ph
@@ -280,7 +276,7 @@ while (mode < 8) and (passes < pass_limit)
         else
           let direction = 1 - 2*(good[side] lt bad[side])
         end
-        let stride = first_stride[side]
+        let stride = limit[side]
       else
         if (count eq 0) eq origin_good
           let stride = 2*stride

@@ -95,3 +95,12 @@ def test_no_window_reports_zero(ngspice):
     assert "warning: no clock phase of the sweep is error-free" in text
     assert values["window_ps"] == 0 and values["decision_window_ui"] == 0
     assert values["errors_center"] > 0 and values["errors_small"] > 0
+
+
+def test_search_cut_by_pass_limit_prints_no_window(ngspice):
+    print("pass limit of 3, so the search cannot finish and must print no window")
+    deck = bench_deck(SAMPLER)
+    assert "let pass_limit = 40" in deck
+    values, text = figures(ngspice(deck.replace("let pass_limit = 40", "let pass_limit = 3")))
+    assert "warning: the search stopped at its limit of 3 passes" in text
+    assert "decision_window_ui" not in values and "window_ps" not in values
