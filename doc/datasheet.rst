@@ -256,7 +256,7 @@ The logic (hilock_ctrl and its modules) goes through the kit's stock OpenROAD fl
      - false path
      - reset is asserted asynchronously and released through its synchroniser
 
-.. list-table:: Routed logic (flow bench at 4294ea7's inputs, outside CI, repeated by make flow)
+.. list-table:: Routed logic (flow bench in the clean-clone CI run of 18cec37; runs outside CI and make flow gave the same figures)
    :header-rows: 1
 
    * - Figure
@@ -274,11 +274,11 @@ The logic (hilock_ctrl and its modules) goes through the kit's stock OpenROAD fl
    * - Violations (router, final DRC, antenna)
      - 0
    * - Wall time, two cores
-     - 17 to 20 minutes
+     - 19.4 minutes in the CI run, 17.0 minutes alone
 
 .. image:: img/hilock_ctrl_layout.png
 
-The worst setup path ends in the checker's error count at the slow corner, and the worst hold path is at the fast corner. One RC extraction serves both corners, since the flow gives no minimum and maximum RC. The bus master's 0.95 ns is an assumption of the logic's user, not a measurement. The word_clk port has no output delay, because it is the clock of the bus master and the word's user and carries no data. The figures that CI measures are in the results of the README.
+The worst setup path ends in the checker's error count at the slow corner, and the worst hold path is at the fast corner. One RC extraction serves both corners, since the flow gives no minimum and maximum RC. The bus master's 0.95 ns is an assumption of the logic's user, not a measurement. The word_clk port has no output delay, because it is the clock of the bus master and the word's user and carries no data. The rows route_violations, setup_slack and hold_slack hold these figures in every CI run.
 
 Blocks
 ------
@@ -644,14 +644,14 @@ Its parameters are measured on the transistors at the same corner by the block m
      - 421
      - 358
 
-These parameters were measured with the schematic decision pair, before it was drawn, and the logic bench reads them from tests/cases. The model bench in CI measures every parameter again at each corner with the extracted pair, and the model and lane tables below come from that run. The latch offset is zero because the circuits carry no mismatch. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
+These parameters were measured with the schematic decision pair, before it was drawn, and the logic bench reads them from tests/cases. The model bench in CI measures every parameter again at each corner with the extracted pair, and the model and lane tables below come from that run. The ring's table is scaled by a run of the ring with the lane's loads, timed over 32 periods after 50 ns with the decision code held, and coarse points within 10 mV of the fine points are left out; the snapshot above predates that change, which moved vctrl at 625 MHz to 0.7018 / 0.7357 / 0.7832 V. A table 5 mV off had started the fast corner's lane 0.138 % fast, and its proportional path then held the sampling point about 0.1 UI early (design note on the model's margin against the lane). The latch offset is zero because the circuits carry no mismatch. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
 
 The bench `model` runs the block measurements and then the model at each corner. Jitter transfer comes from sinusoidal phase modulation of the source at 17 frequencies from 0.1 to 30 MHz, from the trained state. Jitter tolerance at 10 MHz is a statistical estimate: each trial runs 40 periods of the sinusoidal jitter from the trained state, the error rate is estimated from the sampling instants' distance to the data crossings with 0.01 UI rms of random jitter (Gaussian tails), and the printed figure is the largest amplitude whose estimate stays at or below 1e-12. It is an estimate from the model, not a count of errors, and the devices are noiseless.
 
 Lane results
 ------------
 
-The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 6f49e3b (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
+The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 18cec37 (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -668,38 +668,38 @@ The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd 
      - Energy (pJ/bit)
      - CPU (min)
    * - tt_27C_1v80
-     - 1, 0.7040, 16
-     - +0.020 %
+     - 1, 0.7016, 16
+     - -0.039 %
      - 0 in 264
-     - 0.456 / 0.490
-     - 0.456 / 0.452
-     - +0.0076
+     - 0.497 / 0.446
+     - 0.446 / 0.452
+     - +0.0025
      - 28.4
      - 29.03
      - 23.22
-     - 28.0
+     - 31.2
    * - ss_95C_1v71
-     - 2, 0.7372, 17
-     - -0.012 %
+     - 2, 0.7353, 17
+     - -0.048 %
      - 0 in 264
-     - 0.492 / 0.445
-     - 0.445 / 0.421
-     - +0.0012
+     - 0.524 / 0.411
+     - 0.411 / 0.421
+     - -0.0012
      - 28.7
      - 23.29
      - 18.63
-     - 26.8
+     - 29.7
    * - ff_n40C_1v89
-     - 0, 0.7886, 15
-     - +0.138 %
+     - 0, 0.7832, 15
+     - -0.011 %
      - 0 in 264
-     - 0.370 / 0.569
-     - 0.370 / 0.460
-     - +0.0179
-     - 28.1
+     - 0.448 / 0.491
+     - 0.448 / 0.459
+     - +0.0166
+     - 28.2
      - 36.84
      - 29.48
-     - 33.7
+     - 35.8
 
 The power covers the whole lane from vdd, with the reference loop running and its pump disabled, and not the logic. The latency is the lane's time from a byte's earliest bit at the pads to the byte_clk edge that captures the byte, for the worst byte, plus 1.5 byte clocks of the logic to the word register. The drift is the move of the sampling point between the first and the last 64 compared bits. The lane's decoded bytes replay through the RTL gearbox and checker with no error at every corner.
 
@@ -710,7 +710,6 @@ The model at each corner, with the training's result (model bench, the same run)
 
    * - Corner
      - Band, code, vctrl (V)
-     - Window of error-free codes
      - jtf bandwidth (MHz)
      - jtf peaking (dB)
      - jtol (UIpp)
@@ -718,32 +717,29 @@ The model at each corner, with the training's result (model bench, the same run)
      - Sampling margin (UI)
      - Block measurements (CPU min)
    * - tt_27C_1v80
-     - 1, 16, 0.7040
-     - 2 to 31
+     - 1, 16, 0.7016
      - 2.82
      - 0.29
-     - 0.601
+     - 0.621
      - 113.7
      - 0.452
-     - 6.8
+     - 9.4
    * - ss_95C_1v71
-     - 2, 17, 0.7372
-     - 4 to 30
-     - 2.59
+     - 2, 17, 0.7353
+     - 2.60
      - 0.26
      - 0.498
-     - 104.9
+     - 105.0
      - 0.421
-     - 6.8
+     - 9.0
    * - ff_n40C_1v89
-     - 0, 15, 0.7886
-     - 0 to 31
-     - 2.62
-     - 0.39
-     - 0.616
+     - 0, 15, 0.7832
+     - 2.86
+     - 0.36
+     - 0.609
      - 110.0
-     - 0.460
-     - 8.5
+     - 0.459
+     - 10.5
 
 The error-free window of codes touches code 31 at the typical and fast corners (and ends at code 30 at the slow corner), because the delay line's range (about 0.75 to 0.95 UI) is shorter than the model's eye at FF1's input. The trained code is then the middle of the clean part of the range, not the centre of the eye, and the status register flags the run.
 
@@ -807,7 +803,7 @@ The sense bench (benches/sense.py) uses the margin bench's circuit: the far-end 
 
 eye_mv is the vertical opening at FF1's input (the amplifier's output), read at every crossing of the latches' own clock over the compared bits: the lowest reading of a sent one less the highest reading of a sent zero, the worse of the two clock edges. offset_mv is the centre of that eye, and zero_margin_mv its distance from 0 V.
 
-.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (signoff sim outside CI)
+.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (clean-clone CI run of 18cec37; a signoff sim run outside CI gave the same figures)
    :header-rows: 1
 
    * - Sample (seed)
@@ -856,7 +852,7 @@ eye_mv is the vertical opening at FF1's input (the amplifier's output), read at 
      - -23.1
      - 275.9
 
-Without mismatch the eye is 603.2 mV tall with its centre at -0.2 mV. A sample takes about 1 CPU minute. CI runs the eight samples as the row sensitivity.
+Without mismatch the eye is 603.2 mV tall with its centre at -0.2 mV (signoff sim outside CI). A sample takes 1.5 to 1.8 CPU minutes in CI and about 1 minute alone. CI runs the eight samples as the row sensitivity.
 
 The lowest launched swing at which none of the eight samples errs is 35.9 mVppd (`make sense-scan`, 254 bits a sample, bisected between 5 and 60 mVppd in 5 steps, outside CI); at 34.2 mVppd sample 4 makes one error. The floor is set by the amplifier's offset: it is DC-coupled to the latches with no offset correction, so its input pair's mismatch moves the whole eye at the latch input, by up to -90 mV in sample 4 at 60 mVppd and -142 mV at 35.9 mVppd, until the eye's lower edge meets the latches' threshold. Eight samples say nothing about the tail of the offset's distribution. An offset loop around the amplifier would lower the floor.
 
@@ -1103,4 +1099,6 @@ The channel is the project's own RLGC model, two uncoupled 50 ohm legs, each an 
 Open items
 ----------
 
-Every row and part that is not met or not built stands in the pending list, which CI prints. The rows are sensitivity and the flow's three rows, which wait for the sense bench and the flow script, and margin_agreement at the fast corner, where the lane samples about 0.1 UI early of the centre that the model predicts. The parts are the sense bench, the flow and the jitter budget. One crossed-corner item stays open: the ring's band coverage at the fast, hot, low-supply corner with low R and C.
+Every row of the specification is met in the clean-clone CI run of 18cec37, and every part and planted fault that it asks for is built. The pending list, which CI prints, holds one item of the project's own: at ff, 95 C, 1.71 V with low R and C, a crossed corner outside the three that the specification's check uses, the ring's band 0 starts at 608.8 MHz at 0.35 V, so the band that holds 625 MHz covers only 2.6 % below it against the 5 % of vco_band. One band 0 cannot serve that corner and ss, 95 C, 1.71 V with low R and C together, and a re-split of the band legs that met 5 % at all seven corners moved the fast cold corner's lock to 1.234 V, so it was not kept (design note on band 0 at the fast hot corner).
+
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense bench. The sensitivity floor (35.9 mVppd over eight samples) is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.131 ns.

@@ -19,7 +19,7 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 6f49e3b (2026-12-20), which ran the tests and then `signoff run` on signoff/hilock.toml, signoff/hilock_dec.toml and signoff/hilock_crossed.toml. The decision pair is drawn, and every bench that uses it (the lane, the margin bench, the model's block measurements and the decision bench) simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads, and the model figures come from the real-number model with parameters measured on those circuits at the same corner. At each corner the lane starts from the band, vctrl and code that the C training found on the model, pulls in for 300 bits and compares the next 264. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
+The figures below come from the clean-clone CI run of commit 18cec37 (2026-12-20), which ran the tests and then `signoff run` on signoff/hilock.toml, signoff/hilock_dec.toml and signoff/hilock_crossed.toml, and the jitter budget on the sign-off run's folders. The decision pair is drawn, and every bench that uses it (the lane, the margin and sense benches, the model's block measurements and the decision bench) simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads, and the model figures come from the real-number model with parameters measured on those circuits at the same corner. At each corner the lane starts from the band, vctrl and code that the C training found on the model, pulls in for 300 bits and compares the next 264. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source | Status |
 |---|---|---|---|---|
@@ -27,40 +27,40 @@ The figures below come from the clean-clone CI run of commit 6f49e3b (2026-12-20
 | prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, extracted decision pair | met |
 | prbs_errors | 0 errors at every corner, extracted decision pair | 0 / 0 / 0 errors in 264 / 264 / 264 bits | lane, extracted decision pair | met |
 | prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane, extracted decision pair | met |
-| latency | at most 64 UI, pad to word | 28.4 / 28.7 / 28.1 UI | lane plus RTL cycles | met |
-| margin_agreement | model within 20 % of transistors | 0.9 / 5.5 / 24.2 % (model 0.452 / 0.421 / 0.460 UI, lane 0.456 / 0.445 / 0.370 UI) | model against the lane | unmet at the fast corner, pending (24.2 %; the best figure, 22.2 %, came from the schematic pair) |
+| latency | at most 64 UI, pad to word | 28.4 / 28.7 / 28.2 UI | lane plus RTL cycles | met |
+| margin_agreement | model within 20 % of transistors | 1.4 / 2.3 / 2.5 % (model 0.452 / 0.421 / 0.459 UI, lane 0.446 / 0.411 / 0.448 UI) | model against the lane | met |
 | energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.22 pJ/bit (29.03 mW) at tt_27C_1v80 | lane, extracted decision pair | met |
-| sensitivity | 0 errors at 60 mVppd, 8 mismatch samples | not measured | | unmet: the sense bench is not built |
+| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80; eye at the latch input 519 to 634 mV | sense bench: la schematic, dec_pair extracted layout, kit mismatch | met |
 | clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 (window 100 to 845 ps, 5 ps bisection, 254 bits a phase) | margin bench: la schematic, dec_pair extracted layout | met |
-| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.976 / 0.968 / 0.976 UI (780.7 / 774.4 / 780.8 ps) | decision bench on the extracted layout, 100 mVppd from 400 ohm a side | met |
+| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI (775.0 / 775.0 / 781.3 ps, 12.5 ps resolution) | decision bench on the extracted layout, 100 mVppd from 400 ohm a side | met |
 | delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, loaded by the extracted decision pair | met |
 | delay_range | at least 480 ps at ff | 622.8 ps at ff_n40C_1v89 | delay bench, loaded by the extracted decision pair | met |
 | vco_band | at least 5 % | 10.1 / 7.8 / 13.0 % | schematic, vco bench | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.82 / 2.59 / 2.62 MHz | model | met |
-| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.39 dB | model | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.60 / 0.50 / 0.62 UIpp (estimate at 1e-12 with 0.01 UI rms random jitter) | model | met |
-| lock_time (stretch) | at most 200 us | 113.7 / 104.9 / 110.0 us | model with the C training | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.82 / 2.60 / 2.86 MHz | model | met |
+| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.36 dB | model | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.62 / 0.50 / 0.61 UIpp (estimate at 1e-12 with 0.01 UI rms random jitter) | model | met |
+| lock_time (stretch) | at most 200 us | 113.7 / 105.0 / 110.0 us | model with the C training | met |
 | logic_failures | 0 | 0 failed cases (9 cases at each of three corners' parameters) | logic bench on the model | met |
 | reset_unknowns | 0 bits | 0 bits | Icarus reset test | met |
-| route_violations | 0 | not measured | | unmet: the flow script is not written |
-| setup_slack | at least 0 ns | not measured | | unmet: the flow script is not written |
-| hold_slack | at least 0 ns | not measured | | unmet: the flow script is not written |
+| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench, routed logic | met |
+| setup_slack | at least 0 ns | 0.131 ns (slow library corner; 1.670 ns fast) | flow bench, routed logic, 5 % derate | met |
+| hold_slack | at least 0 ns | 0.165 ns (fast library corner; 0.340 ns slow) | flow bench, routed logic, 5 % derate | met |
 
 The lane bench at each corner (extracted decision pair, every other block a schematic, the same run):
 
 | Corner | Band, vctrl (V), code from the model | Start frequency error | Errors in bits | Early / late (UI) | Sampling margin, lane / model (UI) | Drift (UI) | Latency (UI) | Power (mW) | Energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1, 0.7040, 16 | +0.020 % | 0 in 264 | 0.456 / 0.490 | 0.456 / 0.452 | +0.0076 | 28.4 | 29.03 | 23.22 | 28.0 |
-| ss_95C_1v71 | 2, 0.7372, 17 | -0.012 % | 0 in 264 | 0.492 / 0.445 | 0.445 / 0.421 | +0.0012 | 28.7 | 23.29 | 18.63 | 26.8 |
-| ff_n40C_1v89 | 0, 0.7886, 15 | +0.138 % | 0 in 264 | 0.370 / 0.569 | 0.370 / 0.460 | +0.0179 | 28.1 | 36.84 | 29.48 | 33.7 |
+| tt_27C_1v80 | 1, 0.7016, 16 | -0.039 % | 0 in 264 | 0.497 / 0.446 | 0.446 / 0.452 | +0.0025 | 28.4 | 29.03 | 23.22 | 31.2 |
+| ss_95C_1v71 | 2, 0.7353, 17 | -0.048 % | 0 in 264 | 0.524 / 0.411 | 0.411 / 0.421 | -0.0012 | 28.7 | 23.29 | 18.63 | 29.7 |
+| ff_n40C_1v89 | 0, 0.7832, 15 | -0.011 % | 0 in 264 | 0.448 / 0.491 | 0.448 / 0.459 | +0.0166 | 28.2 | 36.84 | 29.48 | 35.8 |
 
 The model bench at each corner (model, the same run):
 
-| Corner | Band, code, vctrl (V) | Window of error-free codes | jtf bandwidth (MHz) | jtf peaking (dB) | jtol (UIpp) | Lock (us) | Sampling margin (UI) | Block measurements (CPU min) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1, 16, 0.7040 | 2 to 31 | 2.82 | 0.29 | 0.601 | 113.7 | 0.452 | 6.8 |
-| ss_95C_1v71 | 2, 17, 0.7372 | 4 to 30 | 2.59 | 0.26 | 0.498 | 104.9 | 0.421 | 6.8 |
-| ff_n40C_1v89 | 0, 15, 0.7886 | 0 to 31 | 2.62 | 0.39 | 0.616 | 110.0 | 0.460 | 8.5 |
+| Corner | Band, code, vctrl (V) | jtf bandwidth (MHz) | jtf peaking (dB) | jtol (UIpp) | Lock (us) | Sampling margin (UI) | Block measurements (CPU min) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 1, 16, 0.7016 | 2.82 | 0.29 | 0.621 | 113.7 | 0.452 | 9.4 |
+| ss_95C_1v71 | 2, 17, 0.7353 | 2.60 | 0.26 | 0.498 | 105.0 | 0.421 | 9.0 |
+| ff_n40C_1v89 | 0, 15, 0.7832 | 2.86 | 0.36 | 0.609 | 110.0 | 0.459 | 10.5 |
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
