@@ -782,8 +782,8 @@ The margin bench (benches/margin.py) measures the clock phase margin of the ampl
      - 100 / 845
      - 0
      - 19
-     - 26.4
-     - CI run of 6f49e3b (row clock_phase_margin)
+     - 24.3
+     - CI run of 18cec37 (row clock_phase_margin)
    * - ff_n40C_1v89
      - 0.9375
      - 325 / 1075
@@ -927,7 +927,7 @@ The code line is larger than the plan's one step. The sequencer takes the middle
 CPU time
 --------
 
-Each bench's time at each corner in the clean-clone CI run of commit 6f49e3b (2026-12-20). Every ngspice run uses one thread, and the benches of the three sign-off runs (hilock, the drawn decision pair and the crossed cases) share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane and the model print their own CPU time.
+Each bench's time at each corner in the clean-clone CI run of commit 18cec37 (2026-12-20). Every ngspice run uses one thread, and the benches of the three sign-off runs (hilock, the drawn decision pair and the crossed cases) share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane, margin and sense benches print their own CPU time, and the model prints its block measurements' time.
 
 .. list-table::
    :header-rows: 1
@@ -938,75 +938,125 @@ Each bench's time at each corner in the clean-clone CI run of commit 6f49e3b (20
      - Own CPU time (min)
    * - delay
      - ff_n40C_1v89
-     - 3.0
+     - 4.4
      - not printed
    * - delay
      - ss_95C_1v71
-     - 3.5
+     - 4.6
      - not printed
-   * - lane
+   * - flow
      - tt_27C_1v80
-     - 40.9
-     - 28.0
-   * - lane
-     - ss_95C_1v71
-     - 39.5
-     - 26.8
+     - 19.4
+     - not printed (two cores)
    * - lane
      - ff_n40C_1v89
-     - 45.7
-     - 33.7
+     - 48.8
+     - 35.8
+   * - lane
+     - ss_95C_1v71
+     - 43.2
+     - 29.7
+   * - lane
+     - tt_27C_1v80
+     - 44.9
+     - 31.2
    * - logic
      - tt_27C_1v80
-     - 0.2
+     - 0.3
      - not printed
    * - margin
      - ss_95C_1v71
-     - 28.5
-     - 26.40
-   * - model
-     - tt_27C_1v80
-     - 8.6
-     - 6.8 (block measurements; the model itself about 1 s)
-   * - model
-     - ss_95C_1v71
-     - 7.6
-     - 6.8 (block measurements; the model itself about 1 s)
+     - 26.6
+     - 24.33
    * - model
      - ff_n40C_1v89
-     - 9.1
-     - 8.5 (block measurements; the model itself about 1 s)
-   * - vco
+     - 8.1
+     - 10.5 (block measurements; the model itself about 1 s)
+   * - model
+     - ss_95C_1v71
+     - 8.0
+     - 9.0 (block measurements; the model itself about 1 s)
+   * - model
      - tt_27C_1v80
-     - 33.5
+     - 9.2
+     - 9.4 (block measurements; the model itself about 1 s)
+   * - sense
+     - tt_27C_1v80, sample 1
+     - 6.2
+     - 1.80
+   * - sense
+     - tt_27C_1v80, sample 2
+     - 6.1
+     - 1.75
+   * - sense
+     - tt_27C_1v80, sample 3
+     - 6.2
+     - 1.73
+   * - sense
+     - tt_27C_1v80, sample 4
+     - 6.1
+     - 1.75
+   * - sense
+     - tt_27C_1v80, sample 5
+     - 6.2
+     - 1.81
+   * - sense
+     - tt_27C_1v80, sample 6
+     - 4.6
+     - 1.50
+   * - sense
+     - tt_27C_1v80, sample 7
+     - 4.5
+     - 1.46
+   * - sense
+     - tt_27C_1v80, sample 8
+     - 4.5
+     - 1.47
+   * - vco
+     - ff_n40C_1v89
+     - 34.0
      - not printed
    * - vco
      - ss_95C_1v71
-     - 33.1
+     - 27.9
      - not printed
    * - vco
+     - tt_27C_1v80
+     - 26.0
+     - not printed
+   * - conv (signoff/hilock_crossed.toml)
+     - ss_n40C_1v71
+     - 5.3
+     - not printed
+   * - dec (signoff/hilock_crossed.toml)
+     - ff_95C_1v71
+     - 14.3
+     - not printed
+   * - dec (signoff/hilock_crossed.toml)
+     - ss_95C_1v71_rclow
+     - 14.1
+     - not printed
+   * - dec (signoff/hilock_dec.toml)
      - ff_n40C_1v89
-     - 36.7
+     - 14.4
+     - not printed
+   * - dec (signoff/hilock_dec.toml)
+     - ss_95C_1v71
+     - 14.1
      - not printed
    * - dec (signoff/hilock_dec.toml)
      - tt_27C_1v80
-     - 35.5
+     - 12.8
      - not printed
-   * - dec (signoff/hilock_dec.toml)
-     - ss_95C_1v71
-     - 35.3
-     - not printed
-   * - dec (signoff/hilock_dec.toml)
-     - ff_n40C_1v89
-     - 35.8
-     - not printed
+
+The planted faults rerun their rows after these: the filter slip reruns the model bench at three corners, the delay-line slip the delay bench at the fast corner, and the checker slip the logic bench.
 
 Crossed corners
 ---------------
 
 Beyond the three locked corners, each block's shortest bench was run once, outside CI, at four crossings that the specification's ranges allow: slow and cold (ss, -40 C, 1.71 V, high R and C), fast and hot at low supply (ff, 95 C, 1.71 V, low R and C), and the passives against the transistors (ss, 95 C, 1.71 V with low R and C, and ff, -40 C, 1.89 V with high R and C). The configuration is benches/crossed.toml with the project's own rows, and `make crossed` runs it. Each figure is from one `signoff sim benches/crossed.toml BENCH --corner CORNER` run, and the table names its circuits.
 
-Two blocks stopped working there and were mended. The converter starved at the slow cold corner (782 ps of delay and 65 ps of skew), because its standard PMOS mirror loads and the NMOS tail nearly filled 1.71 V at -40 C. Its mirror loads are now low-Vt PMOS, and it gives 313 ps and 4.7 ps there. The decision latches held nothing when hot with low poly resistance (no error-free clock phase at ff_95C_1v71 and ss_95C_1v71_rclow), because the 6 um hold pairs had a loop gain below one. The hold pairs are now 14 um, and both corners give a 0.98 UI window at 0.8 Vppd and 736 ps at 0.1 Vppd. Both cases are held in CI as rows of signoff/hilock_crossed.toml at their own corners. One block still misses a row: at ff_95C_1v71 the ring's band 0 starts at 608.8 MHz at 0.35 V, so the band that holds 625 MHz covers only 2.6 % below it, against 5 %. It is listed as open.
+Two blocks stopped working there and were mended. The converter starved at the slow cold corner (782 ps of delay and 65 ps of skew), because its standard PMOS mirror loads and the NMOS tail nearly filled 1.71 V at -40 C. Its mirror loads are now low-Vt PMOS, and it gives 313 ps and 4.7 ps there. The decision latches held nothing when hot with low poly resistance (no error-free clock phase at ff_95C_1v71 and ss_95C_1v71_rclow), because the 6 um hold pairs had a loop gain below one. The hold pairs are now 14 um, and on the extracted pair both corners give a 0.98 UI window at 0.8 Vppd and 775 ps at 0.1 Vppd (12.5 ps resolution, CI run of 18cec37). Both cases are held in CI as rows of signoff/hilock_crossed.toml at their own corners. One block still misses a row: at ff_95C_1v71 the ring's band 0 starts at 608.8 MHz at 0.35 V, so the band that holds 625 MHz covers only 2.6 % below it, against 5 %. It is listed as open.
 
 .. list-table:: Crossed corners (one run each; the source is given in each row)
    :header-rows: 1
@@ -1029,7 +1079,7 @@ Two blocks stopped working there and were mended. The converter starved at the s
    * - dec (errors, window at 0.8 Vppd)
      - 0, 0.98 UI (schematic pair)
      - 0, 0.98 UI (extracted pair)
-     - 0, 0.97 UI (extracted pair)
+     - 0, 0.98 UI (extracted pair)
      - 0, 0.97 UI (schematic pair)
    * - delay (largest step, monotonic range, ps), loaded by the extracted decision pair
      - 26.2, 738
@@ -1087,7 +1137,7 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - yes
      - yes
 
-The la and delay rows were rerun with the extracted decision pair as their load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (the CI run of 6f49e3b). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
+The la and delay rows were rerun with the extracted decision pair as their load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (the CI run of 18cec37). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
 
 Channel
 -------
