@@ -51,7 +51,7 @@ Findings
      - The lane runs one trained code, so it gives no phase window to compare with the model, and bisecting the lane would cost about 240 CPU minutes.
      - blocks
      - The sampling margin is the eye at FF1's input folded on the decision clock's sampling edge, the smaller of the early and late distances, from one run.
-     - The lane bench prints sampling_margin_ui from its one run and margin_error_pct against the model's model_margin_ui at the same corner (row margin_agreement). The eye measurement has its own tests with waveforms of known crossings, and a test of the model checks its margin against the same measurement.
+     - The lane bench prints sampling_margin_ui from its one run and margin_error_pct against the model's model_margin_ui at the same corner (row margin_agreement). The eye measurement has its own tests with waveforms of known crossings, and a test of the model checks its margin against the same measurement. In the clean-clone CI run of 18cec37 the row holds at 1.4 / 2.3 / 2.5 % (tt / ss / ff), once the ring's table is scaled by the settled loaded ring; a table 5 mV off had left the fast corner at 24.2 %.
    * - R8
      - 0.2 UIpp at 10 MHz passes the loop with a gain of 1.08, and a code one step off centre costs another 0.08 UI, so tolerance needs 0.48 UI of margin, above the 0.45 UI row.
      - blocks
