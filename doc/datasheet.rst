@@ -876,24 +876,24 @@ The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends 
      - 0.157
    * - Sinusoidal jitter, 0.2 UIpp at 10 MHz
      - times the loop's error transfer at 10 MHz, from the model's loop parameters at the corner
-     - 0.221 (x1.106)
+     - 0.221 (x1.107)
      - 0.224 (x1.121)
-     - 0.215 (x1.073)
+     - 0.216 (x1.078)
    * - Code off centre
-     - twice the trained code's offset from the eye's centre (model; the lane's where larger)
-     - 0.034
-     - 0.094
-     - 0.199 (lane)
+     - twice the larger of the model's and the lane's offset of the sampling point from the eye's centre
+     - 0.051 (lane, 20.4 ps)
+     - 0.113 (lane, 45.2 ps)
+     - 0.043 (lane, 17.2 ps)
    * - Detector ripple
-     - the sampling instant's peak-to-peak at lock (model; the lane's drift where larger)
+     - the larger of the model's sampling instants' peak-to-peak at lock and the lane's drift
      - 0.005
      - 0.003
-     - 0.018 (lane)
+     - 0.017 (lane)
    * - Total
      -
-     - 0.418
-     - 0.479
-     - 0.589
+     - 0.435
+     - 0.497
+     - 0.432
    * - Clock phase margin
      - margin bench, extracted decision pair
      - 0.931
@@ -901,27 +901,27 @@ The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends 
      - 0.938
    * - Slack (UI)
      -
-     - +0.514
-     - +0.453
-     - +0.349
+     - +0.497
+     - +0.434
+     - +0.505
    * - Sinusoidal jitter that the margin takes at 10 MHz
      - the slack spent on sinusoidal jitter through the error transfer, plus the 0.2 UIpp
-     - 0.664
-     - 0.604
-     - 0.525
+     - 0.649
+     - 0.587
+     - 0.669
    * - Model's jtol_uipp
      - model bench
-     - 0.601
+     - 0.621
      - 0.498
-     - 0.616
+     - 0.609
 
-The table comes from `python -m hilock.jitter_budget` on model bench runs made with `signoff sim` at each corner outside CI (20 December 2026), the margin bench's runs of the margin scan, and the lane bench runs at the slow and fast corners before the last merges. The lane's figures enter the tt column nowhere, because no lane run at tt was given. CI prints the slow corner's column on its own runs.
+The slow corner's column is what CI printed after the sign-off run of 18cec37, from that run's model, margin and lane benches. The other two columns come from `make jitter-budget` on the same run's model and lane benches and on the margin bench's runs at tt_27C_1v80 and ff_n40C_1v89 from the margin scan outside CI, since CI runs the margin bench at the slow corner only.
 
-The budget assumes that the loop's own random jitter is 0.005 UI rms, because the ring's model and ngspice's devices are noiseless and nothing here measures it. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.52 MHz of bandwidth and 0.25 dB of peaking at the slow corner, against the model's measured 2.59 MHz and 0.26 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
+The budget assumes that the loop's own random jitter is 0.005 UI rms, because the ring's model and ngspice's devices are noiseless and nothing here measures it. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.53 MHz of bandwidth and 0.25 dB of peaking at the slow corner, against the model's measured 2.60 MHz and 0.26 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
 
-The budget tolerates more sinusoidal jitter than the model estimates (0.604 against 0.498 UIpp at the slow corner). Most of the difference is the window. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's 0.005 UI rms, which the model leaves out, and the model's trials sum to about 0.03 UIpp less than its own lines, which was not traced.
+The budget tolerates more sinusoidal jitter than the model estimates (0.587 against 0.498 UIpp at the slow corner). Most of the difference is the window. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's 0.005 UI rms, which the model leaves out, and the model's trials come to about 0.03 UIpp less than its own lines, which was not traced.
 
-The code line is larger than the plan's one step. The sequencer takes the middle code of the clean run, but the delay line's steps are not equal (at the slow corner 27.5 ps on average below code 17 and 21.7 ps above it), so the middle code sits about 40 ps late of the middle of the window in delay. At the fast corner the transistor lane samples 80 ps early at the model's code, which the model does not show; this is the same offset that keeps margin_agreement open there.
+The code line at the slow corner is larger than the plan's one step. The sequencer takes the middle code of the clean run, but the delay line's steps are not equal (at the slow corner 27.5 ps on average below code 17 and 21.7 ps above it), so the middle code sits about 40 ps late of the middle of the window in delay, and the lane samples 45 ps late there. At the typical and fast corners the clean run touches an end of the range, and the offset stays under 21 ps.
 
 
 CPU time

@@ -56,7 +56,7 @@ Findings
      - 0.2 UIpp at 10 MHz passes the loop with a gain of 1.08, and a code one step off centre costs another 0.08 UI, so tolerance needs 0.48 UI of margin, above the 0.45 UI row.
      - blocks
      - The slow-corner clock phase margin is designed to 0.6 UI, and the jitter budget carries the loop's error transfer and a full step.
-     - The margin bench on the extracted decision pair, row clock_phase_margin at the slow corner, and its scan at three corners. The jitter budget (`make jitter-budget`, run by CI at the slow corner on the sign-off run's folders) spends the margin: 0.479 UIpp of 0.931 UI at the slow corner outside CI, taking 0.604 UIpp of sinusoidal jitter at 10 MHz against the model's 0.498. It found the trained code 1.4 steps off centre at the slow corner (unequal steps), more than the full step that the fix allowed, and charges the measured offset.
+     - The margin bench on the extracted decision pair, row clock_phase_margin at the slow corner, and its scan at three corners. The jitter budget (`make jitter-budget`, run by CI at the slow corner on the sign-off run's folders) spends the margin: 0.497 UIpp of 0.931 UI at the slow corner in the CI run of 18cec37, taking 0.587 UIpp of sinusoidal jitter at 10 MHz against the model's 0.498. It found the trained code 1.4 steps off centre at the slow corner (unequal steps), more than the full step that the fix allowed, and charges the measured offset.
    * - R9
      - Faults that rerun lanes or mismatch samples at every corner add about 110 CPU minutes.
      - costs
