@@ -72,11 +72,11 @@ Errors against the bench clock's phase at the three corners, amplifier (schemati
 
 ![Clock phase margin scan](doc/img/margin_scan.png)
 
-A row shown as unmet stands in `signoff/pending` with its reason, and so does every part not built yet. CI prints that list before it signs off. The whole `.ci/run` of 6f49e3b took 55 minutes on 8 cores, against an aim of 30, with the three sign-off runs sharing the cores. It passed 272 tests, and ended with SIGNOFF OPEN for hilock (every failure on the pending list, and all three planted faults caught), SIGNOFF PASS for the drawn decision pair (DRC, LVS, extraction, decision_window at three corners, and the layout slip caught by LVS) and SIGNOFF PASS for the crossed cases, and exited 0.
+Every row of the specification is met. `signoff/pending`, which CI prints before it signs off, holds one item of the project's own: the ring's band coverage at a crossed corner outside the specification's three (ff, 95 C, 1.71 V with low R and C, 2.6 % against 5 %), with its analysis and the attempt in the design notes. The whole `.ci/run` of 18cec37 took 67 minutes on 8 cores, against an aim of 30, with the three sign-off runs sharing the cores and, for its first 40 minutes, another CI run and two lane runs outside it on the same machine. It passed 348 tests, ended with SIGNOFF PASS for hilock (19 of 19 rows, all three planted faults caught), SIGNOFF PASS for the drawn decision pair (DRC, LVS, extraction, decision_window at three corners, and the layout slip caught by LVS) and SIGNOFF PASS for the crossed cases, printed a jitter budget that closes at the slow corner, and exited 0.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, and a checker slip caught by the logic bench). `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project today.
+The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, and a checker slip caught by the logic bench). It also runs the sense bench's eight mismatch samples and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run ended with SIGNOFF PASS on all three configurations.
 
 ## Running it
 
