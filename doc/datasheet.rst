@@ -1151,4 +1151,6 @@ Open items
 
 Every row of the specification is met in the clean-clone CI run of 18cec37, and every part and planted fault that it asks for is built. The pending list, which CI prints, holds one item of the project's own: at ff, 95 C, 1.71 V with low R and C, a crossed corner outside the three that the specification's check uses, the ring's band 0 starts at 608.8 MHz at 0.35 V, so the band that holds 625 MHz covers only 2.6 % below it against the 5 % of vco_band. One band 0 cannot serve that corner and ss, 95 C, 1.71 V with low R and C together, and a re-split of the band legs that met 5 % at all seven corners moved the fast cold corner's lock to 1.234 V, so it was not kept (design note on band 0 at the fast hot corner).
 
+`signoff run signoff/hilock.toml --release` was tried once, in the clean clone of the CI run of 18cec37 after that run ended, and ended with SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults), with every figure equal to the CI run's. It took 50 minutes with the machine to itself.
+
 Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense bench. The sensitivity floor (35.9 mVppd over eight samples) is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.131 ns.
