@@ -17,10 +17,12 @@ rcontrol scontrol vctrl 10k
 ccontrol vctrl 0 1p
 vband1 sband1 0 {band > 1.5 ? vdd : 0}
 vband0 sband0 0 {band == 1 || band == 3 ? vdd : 0}
+vband2 band2 0 0
+vrate rate 0 0
 rband1 sband1 band1 200
 rband0 sband0 band0 200
 
-x1 vctrl band1 band0 ip in qp qn vbn vdd 0 vco
+x1 vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd 0 vco
 
 * I loaded with two dly_line input pairs, as in the vco bench
 xdi1p di1n ip ti1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=2

@@ -94,7 +94,7 @@ def lane_instance(band, code, vdd):
     th = " ".join(f"th{i}" for i in range(31))
     byte = " ".join(f"byte{i}" for i in range(8))
     lines = [
-        f"xlane padp padn vbg ref_clk band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 rx_lane",
+        f"xlane padp padn vbg ref_clk rate band2 band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 rx_lane",
         "* supply and reference",
         "vsupply vdd_src 0 {vdd}",
         "rsupply vdd_src vdd 0.05",
@@ -106,7 +106,7 @@ def lane_instance(band, code, vdd):
         "rref_clk ref_clk_src ref_clk 200",
         "* static controls through the logic's output resistance",
     ]
-    levels = {"band1": (band >> 1) & 1, "band0": band & 1, "preset": 0, "ref_en": 0, "data_en": 1}
+    levels = {"rate": 0, "band2": (band >> 2) & 1, "band1": (band >> 1) & 1, "band0": band & 1, "preset": 0, "ref_en": 0, "data_en": 1}
     levels.update({f"th{i}": int(i < code) for i in range(31)})
     for net, level in levels.items():
         lines.append(f"v{net} {net}_src 0 {vdd if level else 0}")

@@ -51,7 +51,7 @@ def cells_netlist(names):
 def deck(band, vdd, stop):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     vmid = vdd / 2
-    band1, band0 = (vdd if band & 2 else 0), (vdd if band & 1 else 0)
+    band2, band1, band0 = (vdd if band & 4 else 0), (vdd if band & 2 else 0), (vdd if band & 1 else 0)
     return f"""* hilock reference loop, typical corner
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -66,6 +66,10 @@ rbg vbg_src vbg 1k
 cbg vbg 0 10p
 
 * controls through the logic's 200 ohm: preset released and reference pump enabled together
+vrate rate_src 0 0
+rrate rate_src rate 200
+vband2 band2_src 0 {band2}
+rband2 band2_src band2 200
 vband1 band1_src 0 {band1}
 rband1 band1_src band1 200
 vband0 band0_src 0 {band0}
@@ -83,7 +87,7 @@ rref_clk ref_clk_src ref_clk 200
 
 * clock path of the lane
 xbias vbg vbn ibup ibdn ibref vcm vmid vdd 0 bias
-xvco vctrl band1 band0 ip in qp qn vbn vdd 0 vco
+xvco vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd 0 vco
 xconvq qp qn qc qcb vdd 0 cml2cmos
 xdiv4 qc qcb fbclk vdd 0 div4
 xpfd ref_clk fbclk refup refdn vdd 0 pfd

@@ -19,8 +19,11 @@ cfilter vctrl 0 1p
 * band select
 vband0 band0 0 0
 vband1 band1 0 0
+vband2 band2 0 0
+vrate rate 0 0
+vbandgap vbg 0 1.2
 
-x1 vctrl band1 band0 ip in qp qn vbn vdd 0 vco
+x1 vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd 0 vco
 
 * the lane's next stages: both delay lines on I, the Q converter on Q
 xdlydec ip in ckdp ckdn vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -5,15 +5,18 @@ V {}
 S {}
 E {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=vctrl}
-C {ipin.sym} -600 40 0 0 {name=p2 lab=band1}
-C {ipin.sym} -600 80 0 0 {name=p3 lab=band0}
-C {opin.sym} -600 120 0 0 {name=p4 lab=ip}
-C {opin.sym} -600 160 0 0 {name=p5 lab=in}
-C {opin.sym} -600 200 0 0 {name=p6 lab=qp}
-C {opin.sym} -600 240 0 0 {name=p7 lab=qn}
-C {ipin.sym} -600 280 0 0 {name=p8 lab=vbn}
-C {iopin.sym} -600 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -600 360 0 0 {name=p10 lab=vss}
+C {ipin.sym} -600 40 0 0 {name=p2 lab=band2}
+C {ipin.sym} -600 80 0 0 {name=p3 lab=band1}
+C {ipin.sym} -600 120 0 0 {name=p4 lab=band0}
+C {ipin.sym} -600 160 0 0 {name=p5 lab=rate}
+C {opin.sym} -600 200 0 0 {name=p6 lab=ip}
+C {opin.sym} -600 240 0 0 {name=p7 lab=in}
+C {opin.sym} -600 280 0 0 {name=p8 lab=qp}
+C {opin.sym} -600 320 0 0 {name=p9 lab=qn}
+C {ipin.sym} -600 360 0 0 {name=p10 lab=vbn}
+C {ipin.sym} -600 400 0 0 {name=p11 lab=vbg}
+C {iopin.sym} -600 440 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -600 480 0 0 {name=p13 lab=vss}
 T {control current} -300 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=M1 W=16 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}

@@ -1,6 +1,6 @@
 * hilock receive lane
 
-.subckt rx_lane padp padn vbg ref_clk band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
+.subckt rx_lane padp padn vbg ref_clk rate band2 band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
 + preset ref_en data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
 
 * bias and termination
@@ -16,7 +16,7 @@ xconvck ckdp ckdn ckc ckcb vdd vss cml2cmos
 xdeser d0 d1 ckc ckcb byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss deser
 
 * oscillator and clock paths
-xvco vctrl band1 band0 ip in qp qn vbn vdd vss vco
+xvco vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd vss vco
 xdlydec ip in ckdp ckdn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
 + vbn vdd vss dly_line
 * Fixed count of the detector's line: 18 of 31 loads switched in, then the replica of

@@ -123,6 +123,12 @@ def static(net, level, vdd, resistance=LOGIC_R):
     return [f"v{net} {net}_src 0 {vdd if level else 0}", f"r{net} {net}_src {net} {resistance}"]
 
 
+def band_select(band, vdd):
+    """The ring's band bits and the 1.25 GBd rate, through the logic's output resistance."""
+    return (static("rate", 0, vdd) + static("band2", band >> 2, vdd) + static("band1", (band >> 1) & 1, vdd)
+            + static("band0", band & 1, vdd))
+
+
 def cml_pair(name, positive, negative, level, vdd, swing=0.4, resistance=400):
     """A static CML level from a bench source, 400 ohm a side."""
     high, low = vdd - 0.2 + swing / 4, vdd - 0.2 - swing / 4
@@ -152,7 +158,8 @@ def ring_deck(bench, points, title, first_period):
     vdd = bench.vdd
     lines = bench.head(title)
     lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
-    lines += ["* band", f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
+    lines += ["* band and rate", *static("rate", 0, vdd), f"vband2 band2_src 0 0", f"rband2 band2_src band2 {LOGIC_R}",
+              f"vband1 band1_src 0 0", f"rband1 band1_src band1 {LOGIC_R}",
               f"vband0 band0_src 0 0", f"rband0 band0_src band0 {LOGIC_R}"]
     lines += ["* vctrl held through a large resistance, so C1 keeps the lane's impedance at the ring's rate",
               "vhold hold 0 0.9", f"rhold hold vctrl {HOLD_R}",
@@ -161,7 +168,8 @@ def ring_deck(bench, points, title, first_period):
     last_band = None
     for band, vctrl, supply, name, periods, guess in points:
         if band != last_band:
-            body += [f"alter vband1 dc={vdd if band >> 1 else 0}", f"alter vband0 dc={vdd if band & 1 else 0}",
+            body += [f"alter vband2 dc={vdd if band >> 2 else 0}", f"alter vband1 dc={vdd if (band >> 1) & 1 else 0}",
+                     f"alter vband0 dc={vdd if band & 1 else 0}",
                      f"let period = {first_period:.4e}"]
             last_band = band
         if guess:
@@ -209,7 +217,7 @@ def clock_deck(bench, band, vctrl):
     vdd = bench.vdd
     lines = bench.head("clock paths at the lock point, decision code stepped")
     lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd) + static("dc", 0, vdd)
+    lines += band_select(band, vdd) + static("dc", 0, vdd)
     lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
     lines += ["* decision code steps up by one every step, from code 0"]
     for index in range(31):
@@ -247,7 +255,7 @@ def loaded_ring_deck(bench, band, vctrl):
     vdd = bench.vdd
     lines = bench.head(f"ring with every clock load, decision code held at {LOADED_CODE}")
     lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd) + static("dc", 0, vdd)
+    lines += band_select(band, vdd) + static("dc", 0, vdd)
     lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
     for index in range(31):
         lines += static(f"th{index}", index < LOADED_CODE, vdd)
@@ -365,7 +373,7 @@ def delay_deck(bench, band, vctrl):
     vdd = bench.vdd
     lines = bench.head("ring frequency after a vctrl step")
     lines += bench.lane_part(RING_LOADS, RING_OPTIONAL)
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
+    lines += band_select(band, vdd)
     step_at = 30e-9
     lines += ["* vctrl driven hard, so the step reaches the ring's control input at once",
               f"vstep vctrl 0 pwl(0 {vctrl - 0.01:.6f} {step_at:.6e} {vctrl - 0.01:.6f} {step_at + 10e-12:.6e} {vctrl + 0.01:.6f})",
@@ -379,7 +387,7 @@ def filter_deck(bench, band, vctrl):
     vdd = bench.vdd
     lines = bench.head("loop filter admittance and preset")
     lines += bench.lane_part(["xbias", "xvco", "xlpf", "xcp"], ["xcpref"])
-    lines += static("band1", band >> 1, vdd) + static("band0", band & 1, vdd)
+    lines += band_select(band, vdd)
     lines += [f"vac vctrl_ac 0 dc {vctrl:.6f} ac 1", "vacm vctrl_ac vctrl 0"]
     preset_lines = [element.line for element in netlist.pick(bench.elements, ["xbias", "xlpf"], passive=False)]
     lines += ["* preset copy: its own bias and filter, C1 empty"] + rename(preset_lines, "_p")

@@ -71,7 +71,7 @@ cp outp vss 0.2p
 cn outn vss 0.2p
 .ends dly_line
 
-.subckt vco vctrl band1 band0 ip in qp qn vbn vdd vss
+.subckt vco vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd vss
 * Phase deviation from 625 MHz integrated on a 1 F capacitor, in cycles
 bdev 0 ph i = 160e6*(v(vctrl) - 0.9)
 cph ph 0 1
