@@ -2,7 +2,7 @@ Lane bias currents, voltages and start-up
 
 * bias under test, supply ramps from zero in the transient
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-x1 vbg vbn ibup ibdn ibref vcm vmid vdd 0 bias
+x1 vbg vbn ibup ibref vcm vmid vdd 0 bias
 
 * bandgap output with its source resistance
 vbandgap bg 0 1.2
@@ -20,8 +20,6 @@ xedge dedge vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 vload vddload 0 {vdd}
 vup vddload upsense 0
 xpumpup ibup ibup upsense upsense sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-vdn ibdn dnsense 0
-xpumpdn dnsense dnsense 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 vref vddload refsense 0
 xpumpref ibref ibref refsense refsense sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -36,7 +34,6 @@ op
 let iunit = -i(vunit) * 1e6
 let iedge = -i(vedge) * 1e6
 let iup = i(vup) * 1e6
-let idn = i(vdn) * 1e6
 let iref = i(vref) * 1e6
 let ibias = -i(vsupply) * 1e6
 let vcmop = v(vcm)
@@ -46,7 +43,6 @@ let vbnop = v(vbn)
 echo "iunit_ua = $&iunit"
 echo "iedge_ua = $&iedge"
 echo "ibup_ua = $&iup"
-echo "ibdn_ua = $&idn"
 echo "ibref_ua = $&iref"
 echo "vcm_v = $&vcmop"
 echo "vmid_v = $&vmidop"

@@ -6,27 +6,24 @@ vdd vdd 0 {vdd}
 rup1 vdd up1 100
 rdn1 0 dn1 100
 ren1 vdd en1 100
-x1 up1 dn1 en1 vc1 ibup1 ibdn1 vdd 0 cp
+x1 up1 dn1 en1 vc1 ibup1 vdd 0 cp
 
 rup2 0 up2 100
 rdn2 vdd dn2 100
 ren2 vdd en2 100
-x2 up2 dn2 en2 vc2 ibup2 ibdn2 vdd 0 cp
+x2 up2 dn2 en2 vc2 ibup2 vdd 0 cp
 
 rup3 vdd up3 100
 rdn3 vdd dn3 100
 ren3 0 en3 100
-x3 up3 dn3 en3 vc3 ibup3 ibdn3 vdd 0 cp
+x3 up3 dn3 en3 vc3 ibup3 vdd 0 cp
 
 * 10 uA reference of the current rows
 * The bias block's output follows the poly (8.7 uA at ss, 11.9 uA at ff), so these rows
 * take the nominal reference and the lane-biased pump below gives the ratio.
 iup1 ibup1 0 10u
-idn1 vdd ibdn1 5u
 iup2 ibup2 0 10u
-idn2 vdd ibdn2 5u
 iup3 ibup3 0 10u
-idn3 vdd ibdn3 5u
 
 * one swept vctrl, an ammeter per pump
 vsweep vc 0 0.9
@@ -37,7 +34,7 @@ vm3 vc vc3 0
 * pump biased as in the lane, bandgap through its source resistance
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibdn ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
 
 * up asserted first, the control block swaps it for down
 vupsel upsel 0 {vdd}
@@ -45,7 +42,7 @@ rup4 upsel up4 100
 vdnsel dnsel 0 0
 rdn4 dnsel dn4 100
 ren4 vdd en4 100
-x4 up4 dn4 en4 vc4 ibup ibdn vdd 0 cp
+x4 up4 dn4 en4 vc4 ibup vdd 0 cp
 vm4 vc4 vctrl 0
 
 * filter on vctrl, its preset switch holding vctrl at vmid

@@ -11,12 +11,12 @@ vpre2 spre2 0 pwl(0 0 0.2u 0 0.2001u {vdd})
 rpre2 spre2 pre2 200
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibdn ibref vcm mid2 vdd 0 bias
+xbias vbg vbn ibup ibref vcm mid2 vdd 0 bias
 x2 vc2 pre2 mid2 vdd 0 lpf
 .ic v(vc2)=0 v(x2.vz)=0
 
 * the pumps' diodes on the bias block, pumps disabled
-xdata 0 0 0 vc2 ibup ibdn vdd 0 cp
+xdata 0 0 0 vc2 ibup vdd 0 cp
 xref 0 0 0 vc2 ibref vdd 0 cp_ref
 
 * the ring's control input on vctrl, copied from the vco: native follower, resistor, diode and mirror

@@ -37,9 +37,8 @@ xclock ckinp ckinn ck ckb vdd 0 cml2cmos
 
 * device under test into an enabled data pump
 x1 d ck ckb err ref vdd 0 pd
-xpump err ref vdd vctrl ibup ibdn vdd 0 cp
+xpump err ref vdd vctrl ibup vdd 0 cp
 iup ibup 0 10u
-idn vdd ibdn 5u
 
 * vctrl held at mid range, its source is the ammeter
 vhold vctrl 0 0.9

@@ -21,8 +21,8 @@ cwdn dn 0 10f
 * pump bias from the bias block, with the data pump's diodes on it
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibdn ibref vcm vmid vdd 0 bias
-xdata 0 0 0 vdata ibup ibdn vdd 0 cp
+xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
+xdata 0 0 0 vdata ibup vdd 0 cp
 vdata vdata 0 0.9
 
 * vctrl held at mid range, its source is the ammeter

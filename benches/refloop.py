@@ -86,13 +86,13 @@ vref_clk ref_clk_src 0 pulse(0 {vdd} 0 100p 100p 3.1n 6.4n)
 rref_clk ref_clk_src ref_clk 200
 
 * clock path of the lane
-xbias vbg vbn ibup ibdn ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
 xvco vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd 0 vco
 xconvq qp qn qc qcb vdd 0 cml2cmos
 xdiv4 qc qcb fbclk vdd 0 div4
 xpfd ref_clk fbclk refup refdn vdd 0 pfd
 xcpref refup refdn ref_en vctrl ibref vdd 0 cp_ref
-xcp 0 0 data_en vctrl ibup ibdn vdd 0 cp
+xcp 0 0 data_en vctrl ibup vdd 0 cp
 xlpf vctrl preset vmid vdd 0 lpf
 
 * I loaded with the two dly_line input pairs, as in the vco bench

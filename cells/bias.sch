@@ -8,7 +8,6 @@ T {Lane bias} -200 -760 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -680 0 0 {name=p1 lab=vbg}
 C {opin.sym} -200 -640 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -200 -600 0 0 {name=p3 lab=ibup}
-C {iopin.sym} -200 -560 0 0 {name=p4 lab=ibdn}
 C {iopin.sym} -200 -520 0 0 {name=p5 lab=ibref}
 C {opin.sym} -200 -480 0 0 {name=p6 lab=vcm}
 C {opin.sym} -200 -440 0 0 {name=p7 lab=vmid}
@@ -97,12 +96,6 @@ C {lab_pin.sym} 1680 400 0 0 {name=l64 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1720 430 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 400 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {sinks 10 uA} 1740 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 200 0 0 {name=M13 W=1.9 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 200 0 0 {name=l68 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1720 230 0 1 {name=l69 sig_type=std_logic lab=ibdn}
-C {lab_pin.sym} 1720 200 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {sources 5 uA, narrowed for its higher Vds} 1740 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=M14 W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 200 0 0 {name=l72 sig_type=std_logic lab=gate}

@@ -9,9 +9,8 @@ C {ipin.sym} -400 -560 0 0 {name=p2 lab=dn}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=en}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=vctrl}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=ibup}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=ibdn}
-C {iopin.sym} -400 -360 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -320 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 -400 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
 T {Charge pump with enable} -400 -1000 0 0 0.5 0.5 {}
 T {Enable gating} 0 -850 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MGU1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -75,18 +74,24 @@ C {lab_pin.sym} 1520 -430 0 0 {name=l45 sig_type=std_logic lab=dnh}
 C {lab_pin.sym} 1480 -400 0 0 {name=l46 sig_type=std_logic lab=dnl}
 C {lab_pin.sym} 1520 -370 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -400 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {Up pump, 10 uA} 0 50 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MU1 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Up pump, 10 uA, and the 5 uA branch for the down pump} 0 50 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MU1 W=20 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l50 sig_type=std_logic lab=ibup}
 C {lab_pin.sym} 20 330 0 0 {name=l51 sig_type=std_logic lab=ibup}
 C {lab_pin.sym} 20 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {diode for the 10 uA that bias sinks, long L holds the mirror within 2.5 % up to vctrl 1.35 V} 50 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MU2 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode for the 10 uA that bias sinks, two units of W=20 L=4, the W/L that holds the up source up to vctrl 1.35 V at 1.71 V} 50 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MU2 W=20 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l54 sig_type=std_logic lab=ibup}
 C {lab_pin.sym} 320 330 0 0 {name=l55 sig_type=std_logic lab=su}
 C {lab_pin.sym} 320 300 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MU5 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 300 0 0 {name=l132 sig_type=std_logic lab=ibup}
+C {lab_pin.sym} 620 330 0 0 {name=l133 sig_type=std_logic lab=dnbias}
+C {lab_pin.sym} 620 300 0 0 {name=l134 sig_type=std_logic lab=vdd}
+T {one unit, 5 uA into the down diode. MU2, MU1 and MU5 are drawn as one common-centroid row (MU2 MU1 MU5 MU1 MU2, a dummy at each end), so the ratio rests on MU2 against MU5 and MD2 against MD1 only.} 650 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MU3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l57 sig_type=std_logic lab=su}
 C {lab_pin.sym} 280 600 0 0 {name=l58 sig_type=std_logic lab=upl}
@@ -99,15 +104,15 @@ C {lab_pin.sym} 580 600 0 0 {name=l62 sig_type=std_logic lab=uph}
 C {lab_pin.sym} 620 630 0 0 {name=l63 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 620 600 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {Down pump, 5 uA} 0 950 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MD1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l65 sig_type=std_logic lab=ibdn}
-C {lab_pin.sym} -20 1500 0 0 {name=l66 sig_type=std_logic lab=ibdn}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MD1 W=4 L=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l65 sig_type=std_logic lab=dnbias}
+C {lab_pin.sym} -20 1500 0 0 {name=l66 sig_type=std_logic lab=dnbias}
 C {lab_pin.sym} 20 1530 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {diode for the 5 uA that bias sources} 50 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MD2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {diode for the 5 uA from MU5, two units of W=4 L=8. A W/L of 1 keeps MD2 saturated at vctrl 0.35 V and the long units match it, drawn MD2 MD1 MD1 MD2 with dummies.} 50 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MD2 W=4 L=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l69 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 280 1500 0 0 {name=l70 sig_type=std_logic lab=ibdn}
+C {lab_pin.sym} 280 1500 0 0 {name=l70 sig_type=std_logic lab=dnbias}
 C {lab_pin.sym} 320 1530 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1500 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MD3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -141,14 +146,14 @@ C {lab_pin.sym} 1520 270 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 300 0 0 {name=l94 sig_type=std_logic lab=bnd}
 C {lab_pin.sym} 1520 330 0 0 {name=l95 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1520 300 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 700 0 0 {name=MBN5 W=4 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 700 0 0 {name=MBN5 W=4 L=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 670 0 0 {name=l97 sig_type=std_logic lab=bnt}
-C {lab_pin.sym} 1330 700 0 0 {name=l98 sig_type=std_logic lab=ibdn}
+C {lab_pin.sym} 1330 700 0 0 {name=l98 sig_type=std_logic lab=dnbias}
 C {lab_pin.sym} 1370 730 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1370 700 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {20 uA, enough for the steered 10 uA} 1400 650 0 0 0.2 0.2 {}
+T {20 uA, enough for the steered 10 uA, outside the matched rows} 1400 650 0 0 0.2 0.2 {}
 T {Dump follower, PMOS input for vctrl below 0.9 V} 2100 50 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 300 0 0 {name=MBP5 W=20 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 300 0 0 {name=MBP5 W=20 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 270 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2230 300 0 0 {name=l102 sig_type=std_logic lab=ibup}
 C {lab_pin.sym} 2270 330 0 0 {name=l103 sig_type=std_logic lab=bpt}
@@ -186,6 +191,6 @@ C {lab_pin.sym} 1620 1230 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 1200 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MC2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1170 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1880 1200 0 0 {name=l128 sig_type=std_logic lab=ibdn}
+C {lab_pin.sym} 1880 1200 0 0 {name=l128 sig_type=std_logic lab=dnbias}
 C {lab_pin.sym} 1920 1230 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1200 0 0 {name=l130 sig_type=std_logic lab=vss}

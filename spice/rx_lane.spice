@@ -4,7 +4,7 @@
 + preset ref_en data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
 
 * bias and termination
-xbias vbg vbn ibup ibdn ibref vcm vmid vdd vss bias
+xbias vbg vbn ibup ibref vcm vmid vdd vss bias
 xterm padp padn vcm vss rx_term
 
 * data path
@@ -35,7 +35,7 @@ xdiv4 qc qcb fbclk vdd vss div4
 * data loop
 xconvd dp dn dc dcb vdd vss cml2cmos
 xpd dc ckpd ckpdb err ref vdd vss pd
-xcp err ref data_en vctrl ibup ibdn vdd vss cp
+xcp err ref data_en vctrl ibup vdd vss cp
 xlpf vctrl preset vmid vdd vss lpf
 
 * reference loop

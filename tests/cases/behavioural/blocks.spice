@@ -1,13 +1,11 @@
 * hilock behavioural blocks
 * Stand-ins with the ports of the transistor cells, used only to test the lane bench machinery.
 
-.subckt bias vbg vbn ibup ibdn ibref vcm vmid vdd vss
+.subckt bias vbg vbn ibup ibref vcm vmid vdd vss
 vvbn vbn vss 0.7
 iup ibup vss 10u
-idn vdd ibdn 5u
 iref ibref vss 10u
 rup vdd ibup 100k
-rdn ibdn vss 100k
 rref vdd ibref 100k
 vvcm vcm vss 1.3
 vvmid vmid vss 0.9
@@ -100,7 +98,7 @@ ada [e r] [err ref] dac1
 .model dac1 dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
 .ends pd
 
-.subckt cp up dn en vctrl ibup ibdn vdd vss
+.subckt cp up dn en vctrl ibup vdd vss
 bcp vss vctrl i = (v(en) > 0.9 ? 1 : 0)*(10u*(v(up) > 0.9 ? 1 : 0) - 5u*(v(dn) > 0.9 ? 1 : 0))
 .ends cp
 
