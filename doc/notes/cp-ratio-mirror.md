@@ -23,6 +23,8 @@ The ratio is measured by the cp bench on a fourth pump, biased by a real bias bl
 
     signoff sim signoff/hilock.toml cp --corner tt_27C_1v80 --samples 30 --out build/cp_mc
 
+Note that with the row in place a run of the cp bench at tt_27C_1v80 is the 30 samples (about 3.5 CPU minutes), and `--samples 0` gives one nominal run while you design.
+
 Both runs below used this bench, 30 kit mismatch samples at tt_27C_1v80 with signoff's fixed seeds, schematic. The old pump was run with its own ports.
 
 | Figure | Two references | One reference, 2:1 |
@@ -33,6 +35,8 @@ Both runs below used this bench, 30 kit mismatch samples at tt_27C_1v80 with sig
 | ratio, lowest and highest | 1.711, 2.330 | 1.944, 2.028 |
 | up current at the lock point, mean and sigma (uA) | 10.18, 0.57 | 10.26, 0.59 |
 | down current at the lock point, mean and sigma (uA) | 5.05, 0.23 | 5.17, 0.29 |
+
+The lock point moves with the ratio by the same fraction of the Error pulse, which is 382 ps wide at lock (pd bench). The ratio's sigma therefore moves the lock point by about 4.2 ps sigma, against 28 ps with two references.
 
 The currents of the block rows, with the 10 uA bench reference and no mismatch, stay inside their limits at every corner (schematic):
 
