@@ -36,7 +36,8 @@ module hilock_model;
   logic [15:0] bus_rdata;
   logic        word_clk;
   logic [15:0] word;
-  logic [1:0]  band;
+  logic [2:0]  band;
+  logic        rate;
   logic [30:0] th;
   logic        preset;
   logic        ref_en;
@@ -55,6 +56,7 @@ module hilock_model;
     .word_clk  (word_clk),
     .word      (word),
     .band      (band),
+    .rate      (rate),
     .th        (th),
     .preset    (preset),
     .ref_en    (ref_en),

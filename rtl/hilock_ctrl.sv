@@ -13,7 +13,8 @@ module hilock_ctrl (
   output logic [15:0] bus_rdata,
   output logic        word_clk,
   output logic [15:0] word,
-  output logic [1:0]  band,
+  output logic [2:0]  band,
+  output logic        rate,
   output logic [30:0] th,
   output logic        preset,
   output logic        ref_en,
@@ -37,6 +38,7 @@ module hilock_ctrl (
   logic [15:0] lock_window;
   logic [15:0] lock_target;
   logic [15:0] lock_tolerance;
+  logic        rate_select;
 
   logic        tick;
   logic        measure;
@@ -117,6 +119,7 @@ module hilock_ctrl (
     .lock_window    (lock_window),
     .lock_target    (lock_target),
     .lock_tolerance (lock_tolerance),
+    .rate_select    (rate_select),
     .state          (state),
     .result         (result),
     .edge_flag      (edge_flag),
@@ -146,6 +149,7 @@ module hilock_ctrl (
     .lock_window    (lock_window),
     .lock_target    (lock_target),
     .lock_tolerance (lock_tolerance),
+    .rate_select    (rate_select),
     .tick           (tick),
     .measured       (measured),
     .measured_count (measured_count),
@@ -155,6 +159,7 @@ module hilock_ctrl (
     .errors         (errors),
     .resync         (resync),
     .band           (band),
+    .rate           (rate),
     .th             (th),
     .preset         (preset),
     .ref_en         (ref_en),

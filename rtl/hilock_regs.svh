@@ -26,6 +26,7 @@ package hilock_regs;
   localparam logic [4:0] REG_CLEAN_LOW      = 5'h12;
   localparam logic [4:0] REG_CLEAN_HIGH     = 5'h13;
   localparam logic [4:0] REG_FREQ_COUNT     = 5'h14;
+  localparam logic [4:0] REG_RATE           = 5'h15;
 
   // Reset values
   localparam logic [15:0] RESET_DWELL          = 16'd128;
@@ -40,10 +41,14 @@ package hilock_regs;
   localparam logic [15:0] RESET_LOCK_WINDOW    = 16'd125;
   localparam logic [15:0] RESET_LOCK_TARGET    = 16'd1000;
   localparam logic [15:0] RESET_LOCK_TOLERANCE = 16'd1;
+  localparam logic [15:0] RESET_RATE           = 16'd0;
 
   // Control bits
   localparam int CONTROL_START       = 0;
   localparam int CONTROL_CLEAR_ERROR = 1;
+
+  // Rate bits
+  localparam int RATE_SELECT = 0;
 
   // Status fields
   localparam int STATUS_STATE_LSB  = 0;
@@ -81,6 +86,7 @@ package hilock_regs;
   localparam int SYNC_ALLOWANCE   = 32;
   localparam int BAND_STEP_WORDS  = 64;
   localparam int REF_TICK_CYCLES  = 16;
+  localparam int BANDS            = 8;
 
 endpackage
 

@@ -28,13 +28,14 @@ module regs (
   output logic [15:0] lock_window,
   output logic [15:0] lock_target,
   output logic [15:0] lock_tolerance,
+  output logic        rate_select,
 
   // Results
   input  logic [3:0]  state,
   input  logic [2:0]  result,
   input  logic        edge_flag,
   input  logic        synced,
-  input  logic [1:0]  band,
+  input  logic [2:0]  band,
   input  logic [4:0]  code,
   input  logic [4:0]  window_first,
   input  logic [4:0]  window_last,
@@ -74,6 +75,7 @@ module regs (
       REG_LOCK_WINDOW:    read_value = lock_window;
       REG_LOCK_TARGET:    read_value = lock_target;
       REG_LOCK_TOLERANCE: read_value = lock_tolerance;
+      REG_RATE:           read_value[RATE_SELECT] = rate_select;
       REG_STATUS: begin
         writable   = 1'b0;
         read_value[STATUS_STATE_LSB +: 4]  = state;
@@ -84,7 +86,7 @@ module regs (
       end
       REG_BAND: begin
         writable   = 1'b0;
-        read_value = {14'd0, band};
+        read_value = {13'd0, band};
       end
       REG_CODE: begin
         writable   = 1'b0;
@@ -133,6 +135,7 @@ module regs (
       lock_window    <= RESET_LOCK_WINDOW;
       lock_target    <= RESET_LOCK_TARGET;
       lock_tolerance <= RESET_LOCK_TOLERANCE;
+      rate_select    <= RESET_RATE[RATE_SELECT];
     end else begin
       start <= 1'b0;
       if (bus_write && writable) begin
@@ -150,6 +153,7 @@ module regs (
           REG_LOCK_WINDOW:    lock_window    <= bus_wdata;
           REG_LOCK_TARGET:    lock_target    <= bus_wdata;
           REG_LOCK_TOLERANCE: lock_tolerance <= bus_wdata;
+          REG_RATE:           rate_select    <= bus_wdata[RATE_SELECT];
           default: ;
         endcase
       end

@@ -21,6 +21,7 @@ module seq (
   input  logic [15:0] lock_window,
   input  logic [15:0] lock_target,
   input  logic [15:0] lock_tolerance,
+  input  logic        rate_select,
 
   // Frequency detector
   input  logic        tick,
@@ -35,7 +36,8 @@ module seq (
   output logic        resync,
 
   // Analog controls
-  output logic [1:0]  band,
+  output logic [2:0]  band,
+  output logic        rate,
   output logic [30:0] th,
   output logic        preset,
   output logic        ref_en,
@@ -59,7 +61,7 @@ module seq (
   logic [15:0] phase_timer;
   logic [15:0] previous_count;
   logic        band_final;
-  logic [1:0]  band_other;
+  logic [2:0]  band_other;
   logic        have_other;
   logic        lock_good;
   logic [4:0]  target_code;
@@ -114,7 +116,8 @@ module seq (
       state          <= STATE_IDLE;
       result         <= RESULT_IDLE;
       edge_flag      <= 1'b0;
-      band           <= 2'd0;
+      band           <= 3'd0;
+      rate           <= 1'b0;
       th             <= 31'(16'hFFFF);
       code           <= 5'(CODE_RESET);
       preset         <= 1'b1;
@@ -126,7 +129,7 @@ module seq (
       phase_timer    <= 16'd0;
       previous_count <= 16'd0;
       band_final     <= 1'b0;
-      band_other     <= 2'd0;
+      band_other     <= 3'd0;
       have_other     <= 1'b0;
       lock_good      <= 1'b0;
       target_code    <= 5'(CODE_RESET);
@@ -175,9 +178,12 @@ module seq (
           end
         end
 
-        // Hold vctrl at vmid from the lowest band
+        // Hold vctrl at vmid from the lowest band, and take the rate
         STATE_PRESET: begin
-          if (preset) band <= 2'd0;
+          if (preset) begin
+            band <= 3'd0;
+            rate <= rate_select;
+          end
           if (preset && wait_count + 16'd1 >= preset_words) begin
             state      <= STATE_BAND;
             band_final <= 1'b0;
@@ -198,19 +204,19 @@ module seq (
             have_other     <= 1'b0;
             if (above) begin
               band_final <= 1'b1;
-              if (band != 2'd0) begin
+              if (band != 3'd0) begin
                 have_other <= 1'b1;
                 if ((measured_count - band_target) >= (band_target - previous_count)) begin
-                  band       <= band - 2'd1;
+                  band       <= band - 3'd1;
                   band_other <= band;
                 end else begin
-                  band_other <= band - 2'd1;
+                  band_other <= band - 3'd1;
                 end
               end
-            end else if (band == 2'd3) begin
+            end else if (band == 3'(BANDS - 1)) begin
               band_final <= 1'b1;
             end else begin
-              band <= band + 2'd1;
+              band <= band + 3'd1;
             end
           end
         end
@@ -357,21 +363,24 @@ module seq (
 
 `ifndef SYNTHESIS
   logic [30:0] th_last;
-  logic [1:0]  band_last;
+  logic [2:0]  band_last;
+  logic        rate_last;
   logic        preset_last;
   logic        checking;
 
-  // Check every change of the code and the band
+  // Check every change of the code, the band and the rate
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       checking    <= 1'b0;
       th_last     <= 31'd0;
-      band_last   <= 2'd0;
+      band_last   <= 3'd0;
+      rate_last   <= 1'b0;
       preset_last <= 1'b0;
     end else begin
       checking    <= 1'b1;
       th_last     <= th;
       band_last   <= band;
+      rate_last   <= rate;
       preset_last <= preset;
       if ({1'b0, th} != (32'd1 << code) - 32'd1) begin
         $fatal(1, "th %h is not the thermometer of code %0d", th, code);
@@ -381,6 +390,9 @@ module seq (
       end
       if (checking && band != band_last && !(preset && preset_last)) begin
         $fatal(1, "band moved from %0d to %0d without preset", band_last, band);
+      end
+      if (checking && rate != rate_last && !(preset && preset_last)) begin
+        $fatal(1, "rate moved to %0d without preset", rate);
       end
       if (ref_en && data_en) begin
         $fatal(1, "both pumps enabled");

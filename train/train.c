@@ -34,13 +34,14 @@ static long attempt_words(void)
     long words = 128; /* start, walk back to code 16, and the last poll */
 
     words += bus_read(HILOCK_REG_PRESET_WORDS);
-    words += 4L * (bus_read(HILOCK_REG_TIMEOUT_BAND) + HILOCK_BAND_STEP_WORDS + 2);
+    words += (long)HILOCK_BANDS * (bus_read(HILOCK_REG_TIMEOUT_BAND) + HILOCK_BAND_STEP_WORDS + 2);
     words += 2L * (bus_read(HILOCK_REG_TIMEOUT_LOCK) + bus_read(HILOCK_REG_PRESET_WORDS) + 2);
     words += bus_read(HILOCK_REG_SETTLE) + 32;
     words += 32L * (bus_read(HILOCK_REG_DWELL) + 2) + 32;
     return words;
 }
 
+/* RATE keeps its reset value of 1.25 GBd, because the reset band and lock targets are counts at 625 MHz */
 static void configure(void)
 {
     bus_write(HILOCK_REG_DWELL, DWELL);

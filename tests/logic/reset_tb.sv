@@ -15,7 +15,8 @@ module reset_tb;
   logic [15:0] bus_rdata;
   logic        word_clk;
   logic [15:0] word;
-  logic [1:0]  band;
+  logic [2:0]  band;
+  logic        rate;
   logic [30:0] th;
   logic        preset;
   logic        ref_en;
@@ -23,27 +24,27 @@ module reset_tb;
 
   hilock_ctrl dut (.*);
 
-  wire [101:0] outputs = {bus_rdata, word_clk, word, band, th, preset, ref_en, data_en};
+  wire [103:0] outputs = {bus_rdata, word_clk, word, band, rate, th, preset, ref_en, data_en};
 
-  logic [101:0] unknown;
+  logic [103:0] unknown;
   bit           clocks_on;
 
-  function automatic int count_unknown(input logic [101:0] value);
+  function automatic int count_unknown(input logic [103:0] value);
     int count;
     count = 0;
-    for (int i = 0; i < 102; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+    for (int i = 0; i < 104; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
   endfunction
 
-  function automatic int count_flagged(input logic [101:0] value);
+  function automatic int count_flagged(input logic [103:0] value);
     int count;
     count = 0;
-    for (int i = 0; i < 102; i++) if (value[i] === 1'b1) count++;
+    for (int i = 0; i < 104; i++) if (value[i] === 1'b1) count++;
     return count;
   endfunction
 
   task automatic note(input string when);
-    for (int i = 0; i < 102; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
+    for (int i = 0; i < 104; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     $display("reset: %s, %0d output bits unknown", when, count_unknown(outputs));
   endtask
 

@@ -6,7 +6,7 @@ module tb_hilock;
 
   // Lane under test, set by +case
   string       case_name;
-  real         band_mhz [4];
+  real         band_mhz [8];
   int          clean_first;
   int          clean_last;
   int          expect_result;
@@ -29,7 +29,8 @@ module tb_hilock;
   logic [15:0] bus_rdata;
   logic        word_clk;
   logic [15:0] word;
-  logic [1:0]  band;
+  logic [2:0]  band;
+  logic        rate;
   logic [30:0] th;
   logic        preset;
   logic        ref_en;
@@ -182,6 +183,12 @@ module tb_hilock;
     bus.bus_write_word(32'h02, 16'h0123);
     read_reg(32'h02, value);
     check(value == 16'h0123, "dwell reads back");
+    read_reg(32'h15, value);
+    check(value == 0, "rate resets to 0");
+    bus.bus_write_word(32'h15, 1);
+    read_reg(32'h15, value);
+    repeat (8) @(posedge word_clk);
+    check(value == 1 && rate == 1'b0, "rate reads back and waits for the preset state");
   endtask
 
   initial begin
@@ -191,11 +198,11 @@ module tb_hilock;
     int window;
 
     if (!$value$plusargs("case=%s", case_name)) case_name = "lock";
-    band_mhz = '{520.0, 600.0, 690.0, 790.0};
+    band_mhz = '{470.0, 512.0, 558.0, 608.0, 663.0, 723.0, 788.0, 859.0};
     clean_first   = 9;
     clean_last    = 22;
     expect_result = 2;
-    expect_band   = 1;
+    expect_band   = 3;
     ref_running   = 1'b1;
     force_zeros   = 1'b0;
     force_ones    = 1'b0;
@@ -215,16 +222,21 @@ module tb_hilock;
         clean_last  = 11;
       end
       "top_band": begin
-        band_mhz    = '{400.0, 460.0, 530.0, 640.0};
-        expect_band = 3;
+        band_mhz    = '{330.0, 360.0, 392.0, 427.0, 466.0, 508.0, 554.0, 640.0};
+        expect_band = 7;
       end
       "other_band": begin
-        band_mhz    = '{400.0, 460.0, 540.0, 715.0};
+        band_mhz    = '{400.0, 460.0, 540.0, 715.0, 780.0, 850.0, 926.0, 1010.0};
         vctrl_high  = 1.3;
         expect_band = 3;
       end
+      "other_band_top": begin
+        band_mhz    = '{280.0, 305.0, 333.0, 363.0, 396.0, 460.0, 540.0, 715.0};
+        vctrl_high  = 1.3;
+        expect_band = 7;
+      end
       "bottom_band": begin
-        band_mhz    = '{700.0, 800.0, 900.0, 1000.0};
+        band_mhz    = '{700.0, 763.0, 832.0, 907.0, 988.0, 1077.0, 1174.0, 1280.0};
         expect_band = 0;
       end
       "no_ref": begin
@@ -258,7 +270,7 @@ module tb_hilock;
     #1000;
     rst_n = 1'b0;
     #99000;
-    check(th == 31'h0000FFFF && preset && !ref_en && !data_en && band == 2'd0, "outputs in reset");
+    check(th == 31'h0000FFFF && preset && !ref_en && !data_en && band == 3'd0 && !rate, "outputs in reset");
     rst_n = 1'b1;
 
     if (case_name == "bus") check_bus();
@@ -294,6 +306,7 @@ module tb_hilock;
       check(result == 5 ? data_en : (preset && !ref_en && !data_en), "pumps after the failure");
     end
     if (case_name == "reset_in_search") check(resets == 1, "reset pulsed once");
+    if (case_name == "bus") check(rate == 1'b1, "rate taken in the preset state");
     $display("tb: byte clocks %0d", byte_clocks);
     $display("failures = %0d", failures);
     $finish;
