@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the RTL and the C training closed around the lane model, and the reset test."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -10,45 +11,103 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "hilock_model"
 CORNERS = ("tt_27C_1v80", "ss_95C_1v71", "ff_n40C_1v89")
-
-# Development parameters of the model, used where a corner's measured set is missing
-DEVELOPMENT_PARAMS = ROOT / "tests" / "cases" / "model_params_valid.txt"
+MEASURED = ROOT / "tests" / "cases"
 
 # Result codes of the sequencer
 LOCKED = 2
 NO_REF_EDGES = 3
 NO_ERROR_FREE = 5
 
+# Ring bands and the rate-0 ring frequency
+BANDS = 8
+TARGET_HZ = 625e6
+
 # Longest training of one attempt in words, from the sequencer's default time-outs, and in bits
-ATTEMPT_WORDS = 1024 + 4 * (1024 + 64) + 2 * (10000 + 1024) + 256 + 32 * 128 + 1024
+ATTEMPT_WORDS = 1024 + BANDS * (1024 + 64) + 2 * (10000 + 1024) + 256 + 32 * 128 + 1024
 WORD_BITS = 16
 ATTEMPTS = 3
 
-# Cases: expected result, corners, and the most model bits the training may take
+# Ring tables moved so that the band search ends at one end of the range
+# The lowest band already runs above 625 MHz at vmid, or the highest still runs below it.
+END_BANDS = {
+    "band_lowest": (0, 1.04 * TARGET_HZ),
+    "band_highest": (BANDS - 1, 0.97 * TARGET_HZ),
+}
+
+# Cases: name, the model's case, expected result, corners, most model bits, expected band
 CASES = [
-    ("lock", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
-    ("reset_in_search", LOCKED, CORNERS, 2 * ATTEMPT_WORDS * WORD_BITS),
-    ("top_band", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
-    ("no_ref", NO_REF_EDGES, CORNERS, ATTEMPTS * 4096 * WORD_BITS),
-    ("dead_zeros", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
-    ("dead_ones", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
-    ("no_error_free", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS),
-    ("bus_unmapped", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
-    ("bus_readonly", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS),
+    ("lock", "lock", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
+    ("reset_in_search", "reset_in_search", LOCKED, CORNERS, 2 * ATTEMPT_WORDS * WORD_BITS, None),
+    ("top_band", "top_band", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
+    ("band_lowest", "lock", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, 0),
+    ("band_highest", "lock", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, BANDS - 1),
+    ("no_ref", "no_ref", NO_REF_EDGES, CORNERS, ATTEMPTS * 4096 * WORD_BITS, None),
+    ("dead_zeros", "dead_zeros", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS, None),
+    ("dead_ones", "dead_ones", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS, None),
+    ("no_error_free", "no_error_free", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS, None),
+    ("bus_unmapped", "bus_unmapped", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
+    ("bus_readonly", "bus_readonly", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
 ]
 
 ENDED = re.compile(r"training ended (\w+) at ([0-9.]+) us, (\d+) model bits")
 TRAINED = re.compile(r"^train: band (\d+), code (\d+), window (\d+) to (\d+)", re.MULTILINE)
+READ_CORNER = re.compile(r"^model: parameters of corner (\S+) from ", re.MULTILINE)
 
 
-def parameters(corner):
-    """Return the parameter file for a corner and where it came from."""
-    measured = ROOT / "tests" / "cases" / f"model_params_{corner}.txt"
-    if measured.is_file():
-        return measured, "measured"
-    if DEVELOPMENT_PARAMS.is_file():
-        return DEVELOPMENT_PARAMS, "development set"
-    return None, "missing"
+class ParameterError(Exception):
+    pass
+
+
+def check_parameters(path, corner):
+    """Have the model read a corner's measured set, and raise ParameterError unless it takes it."""
+    if not path.is_file():
+        raise ParameterError(f"{corner}: no measured parameter set, {path} is missing")
+    result = subprocess.run([str(MODEL), f"+params={path}", "+check_params"], cwd=ROOT, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or not re.search(r"^params_ok = 1$", text, re.MULTILINE):
+        reasons = [line.split(": ", 2)[-1].strip() for line in text.splitlines() if line.startswith("params: ")]
+        detail = "; ".join(reasons[:4]) or (text.strip().splitlines() or ["no output"])[-1]
+        raise ParameterError(f"{corner}: the model refused {path} ({detail})")
+    named = READ_CORNER.findall(text)
+    if named != [corner]:
+        raise ParameterError(f"{corner}: {path} names corner {named[0] if named else 'none'}")
+
+
+def table_at(points, values, x):
+    """Interpolate a ring table linearly at x."""
+    for index in range(len(points) - 1):
+        if points[index] <= x <= points[index + 1]:
+            share = (x - points[index]) / (points[index + 1] - points[index])
+            return values[index] + share * (values[index + 1] - values[index])
+    raise ParameterError(f"vmid {x} V lies outside the ring table")
+
+
+def end_band_set(source, corner, case, band, frequency, folder):
+    """Write a copy of a set with every ring table scaled so that one band runs at frequency at vmid."""
+    lines = source.read_text().splitlines()
+    values = {}
+    for line in lines:
+        words = line.split("#")[0].split()
+        if words:
+            values[words[0]] = words[1:]
+    name = f"vco_freq_b{band}"
+    if name not in values or "vco_vctrl" not in values or "vmid" not in values:
+        raise ParameterError(f"{source} has no {name}, vco_vctrl or vmid to move")
+    points = [float(value) for value in values["vco_vctrl"]]
+    at_vmid = table_at(points, [float(value) for value in values[name]], float(values["vmid"][0]))
+    scale = frequency / at_vmid
+
+    written = [f"# Written by benches/logic.py for the case {case}: every ring table of {source.name} scaled by "
+               f"{scale:.6f}, so band {band} runs at {frequency / 1e6:.1f} MHz at vmid"]
+    for line in lines:
+        words = line.split()
+        if words and re.fullmatch(r"vco_freq_b\d+", words[0]):
+            line = " ".join([words[0]] + [f"{float(value) * scale:.8g}" for value in words[1:]])
+        written.append(line)
+    path = folder / f"model_params_{case}_{corner}.txt"
+    path.write_text("\n".join(written) + "\n")
+    return path
 
 
 def figure(text, name):
@@ -56,19 +115,20 @@ def figure(text, name):
     return int(values[-1]) if len(values) == 1 else None
 
 
-def run_case(name, expected, corner, bit_limit, folder):
+def run_case(case, params, corner, folder):
     """Run one case of the model and return (passed, reason)."""
-    params, source = parameters(corner)
-    if params is None:
-        return False, f"no parameter file for {corner}"
+    name, model_case, expected, _, bit_limit, expected_band = case
+    if name in END_BANDS:
+        band, frequency = END_BANDS[name]
+        params = end_band_set(params, corner, name, band, frequency, folder)
     log = folder / f"logic_{name}_{corner}.log"
-    command = [str(MODEL), f"+params={params}", f"+case={name}", "+seed=1"]
+    command = [str(MODEL), f"+params={params}", f"+case={model_case}", "+seed=1"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(" ".join(command) + "\n" + text)
     if result.returncode != 0:
         tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        return False, f"the model exited {result.returncode} ({source} parameters): {tail[0]}"
+        return False, f"the model exited {result.returncode}: {tail[0]}"
 
     status = figure(text, "status")
     case_pass = figure(text, "case_pass")
@@ -77,13 +137,13 @@ def run_case(name, expected, corner, bit_limit, folder):
         return False, "the model printed no single status, case_pass or training end"
     _, time_us, bits = ended[0]
     if status != expected:
-        return False, f"status {status}, expected {expected} ({source} parameters)"
+        return False, f"status {status}, expected {expected}"
     if case_pass != 1:
-        return False, f"the model's own check failed ({source} parameters)"
+        return False, "the model's own check failed"
     if int(bits) > bit_limit:
         return False, f"ended after {bits} model bits, over the time-out of {bit_limit}"
 
-    # Check that a lock ends at the centre of the longest error-free run
+    # Check that a lock ends at the centre of the longest error-free run, in the expected band
     detail = ""
     if expected == LOCKED:
         trained = TRAINED.findall(text)
@@ -92,8 +152,10 @@ def run_case(name, expected, corner, bit_limit, folder):
         band, code, first, last = (int(value) for value in trained[-1])
         if not first <= last or code != first + (last - first) // 2:
             return False, f"code {code} is not the centre of the window {first} to {last}"
+        if expected_band is not None and band != expected_band:
+            return False, f"locked in band {band}, expected band {expected_band}"
         detail = f", band {band}, code {code} in {first} to {last}"
-    return True, f"status {status} after {float(time_us):.1f} us, {bits} bits{detail} ({source} parameters)"
+    return True, f"status {status} after {float(time_us):.1f} us, {bits} bits{detail}"
 
 
 def reset_test(folder):
@@ -108,27 +170,45 @@ def reset_test(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path, default=MEASURED,
+                        help="folder of the measured sets model_params_CORNER.txt (default tests/cases)")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     failures = 0
 
-    # Refuse to run without the model or a parameter set
+    # Refuse to run without the model or every corner's measured set
     # A case that runs and ends in the wrong state is a counted failure, but a bench that cannot run
     # at all must not read as a count.
     if not MODEL.is_file():
         print(f"logic: {MODEL.relative_to(ROOT)} is missing; build it with make model", file=sys.stderr)
         return 1
+    sets = {}
+    problems = []
     for corner in CORNERS:
-        params, source = parameters(corner)
-        if params is None:
-            print(f"logic: no parameter file for {corner}", file=sys.stderr)
-            return 1
-        print(f"logic: {corner} parameters from {params.relative_to(ROOT)} ({source})", flush=True)
+        path = (args.params / f"model_params_{corner}.txt").resolve()
+        try:
+            check_parameters(path, corner)
+        except ParameterError as error:
+            problems.append(str(error))
+            continue
+        sets[corner] = path
+        print(f"logic: {corner} parameters from {path}", flush=True)
+    if problems:
+        for problem in problems:
+            print(f"logic: {problem}", file=sys.stderr)
+        print("logic: stopped, every corner needs its own measured set (make model-params)", file=sys.stderr)
+        return 1
 
     # Run every case at its corners
-    for name, expected, corners, bit_limit in CASES:
+    for case in CASES:
+        name, _, _, corners, _, _ = case
         for corner in corners:
-            passed, reason = run_case(name, expected, corner, bit_limit, folder)
+            try:
+                passed, reason = run_case(case, sets[corner], corner, folder)
+            except ParameterError as error:
+                passed, reason = False, str(error)
             failures += 0 if passed else 1
             print(f"logic: {name} at {corner}: {'pass' if passed else 'FAIL'}, {reason}", flush=True)
 

@@ -78,7 +78,7 @@ The word-clock logic (hilock_ctrl) drives the lane's band, code, preset and pump
 
 The training in C sets the dwell and the time-outs, starts the sequencer, polls its status every 256 words and retries up to three times. The sequencer then runs these steps:
 
-1. Preset for 1024 words, then measure each band at vmid with freq_det (208 reference cycles a window), searching upward from band 0 and stopping at the first band above 625 MHz, and keep the nearer of the last two. The band changes only while preset holds vctrl.
+1. Preset for 1024 words and take the rate from RATE, then measure the bands at vmid with freq_det (208 reference cycles a window). The search runs upward from band 0, the slowest of eight, stops at the first band above 625 MHz and keeps the nearer of the last two. Band 0 is kept if it already runs above 625 MHz, and band 7 if none does. The band and the rate change only while preset holds vctrl.
 2. Release preset and enable the reference pump, and wait until freq_det reads within 0.1 % of 625 MHz for two windows of 2,000 reference cycles. If that times out, preset again and try the other of the two bands once.
 3. Disable the reference pump, then enable the data pump, settle for 256 words, and step the thermometer code over all 32 values, one wire a step, with a dwell of 128 words and the first 8 discarded. The PRBS7 checker resynchronises at each code. A code counts as error-free only if the checker synchronised within 32 words and counted no error, and a word with seven consecutive zeros counts as errored and unsynchronised.
 4. Walk the code back one step at a time to the centre of the longest error-free run, and flag a run that touches code 0 or 31.
@@ -132,7 +132,7 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - TIMEOUT_BAND
      - RW
      - 1024
-     - longest band measurement, in words
+     - longest measurement of one band, in words
    * - 0x08
      - TIMEOUT_LOCK
      - RW
@@ -167,7 +167,7 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - BAND
      - R
      - 0
-     - [1:0] chosen band
+     - [2:0] chosen band (0 slowest, 7 fastest)
    * - 0x0F
      - CODE
      - R
@@ -198,8 +198,13 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - R
      - 0
      - last freq_det count
+   * - 0x15
+     - RATE
+     - RW
+     - 0
+     - bit 0 line rate (0 for 1.25 GBd, 1 for 1.0625 GBd), driven to the lane in the preset state
 
-Addresses 0x15 to 0x1F are unmapped. A read of one returns 0 and sets the bus error, and a write to one, or to a read-only register, is ignored and sets it too.
+Addresses 0x16 to 0x1F are unmapped. A read of one returns 0 and sets the bus error, and a write to one, or to a read-only register, is ignored and sets it too.
 
 .. list-table:: Results (STATUS[6:4])
    :header-rows: 1
