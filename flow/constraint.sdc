@@ -25,7 +25,7 @@ set_input_delay -clock word_clk -clock_fall -min 0 $bus_inputs
 
 # Outputs to the bus, the lane and the analog controls
 # The word_clk port is the bus master's clock and has no data check of its own.
-set word_outputs [get_ports {bus_rdata[*] word[*] band[*] th[*] preset ref_en data_en}]
+set word_outputs [get_ports {bus_rdata[*] word[*] band[*] rate th[*] preset ref_en data_en}]
 set_output_delay -clock word_clk -max [expr {0.2 * $word_period}] $word_outputs
 set_output_delay -clock word_clk -min 0 $word_outputs
 
