@@ -75,12 +75,12 @@ def check_parameters(path, corner):
 
 
 def table_at(points, values, x):
-    """Interpolate a ring table linearly at x."""
-    for index in range(len(points) - 1):
-        if points[index] <= x <= points[index + 1]:
-            share = (x - points[index]) / (points[index + 1] - points[index])
-            return values[index] + share * (values[index + 1] - values[index])
-    raise ParameterError(f"vmid {x} V lies outside the ring table")
+    """Interpolate a ring table linearly at x between its timed points (a dash marks one not timed)."""
+    timed = [(point, float(value)) for point, value in zip(points, values) if value != "-"]
+    for (low, low_value), (high, high_value) in zip(timed, timed[1:]):
+        if low <= x <= high:
+            return low_value + (x - low) / (high - low) * (high_value - low_value)
+    raise ParameterError(f"vmid {x} V lies outside the timed points of the ring table")
 
 
 def end_band_set(source, corner, case, band, frequency, folder):
@@ -95,7 +95,7 @@ def end_band_set(source, corner, case, band, frequency, folder):
     if name not in values or "vco_vctrl" not in values or "vmid" not in values:
         raise ParameterError(f"{source} has no {name}, vco_vctrl or vmid to move")
     points = [float(value) for value in values["vco_vctrl"]]
-    at_vmid = table_at(points, [float(value) for value in values[name]], float(values["vmid"][0]))
+    at_vmid = table_at(points, values[name], float(values["vmid"][0]))
     scale = frequency / at_vmid
 
     written = [f"# Written by benches/logic.py for the case {case}: every ring table of {source.name} scaled by "
@@ -103,7 +103,8 @@ def end_band_set(source, corner, case, band, frequency, folder):
     for line in lines:
         words = line.split()
         if words and re.fullmatch(r"vco_freq_b\d+", words[0]):
-            line = " ".join([words[0]] + [f"{float(value) * scale:.8g}" for value in words[1:]])
+            line = " ".join([words[0]] + [value if value == "-" else f"{float(value) * scale:.8g}"
+                                          for value in words[1:]])
         written.append(line)
     path = folder / f"model_params_{case}_{corner}.txt"
     path.write_text("\n".join(written) + "\n")

@@ -62,6 +62,7 @@ corner tt_27C_1v80
 vco_vctrl 0 1 2
 vco_freq_b0 4e8 5e8 7e8
 vco_freq_b7 6e8 8e8 9e8
+vco_freq_b5 - 6e8 7e8
 vmid 0.5
 """
 
@@ -75,10 +76,18 @@ def test_end_band_set_moves_every_table(tmp_path, band, frequency, scale):
     print(lines[0])
     assert lines[0].startswith("# Written by benches/logic.py")
     tables = {line.split()[0]: [float(value) for value in line.split()[1:]]
-              for line in lines if line.startswith("vco_freq_b")}
+              for line in lines if line.startswith("vco_freq_b") and "-" not in line.split()}
     assert tables["vco_freq_b0"] == pytest.approx([4e8 * scale, 5e8 * scale, 7e8 * scale])
     assert tables["vco_freq_b7"] == pytest.approx([6e8 * scale, 8e8 * scale, 9e8 * scale])
+    assert [line for line in lines if line.startswith("vco_freq_b5 - ")], "an untimed point must stay a dash"
     assert "vmid 0.5" in lines and "corner tt_27C_1v80" in lines
+
+
+def test_end_band_set_with_vmid_between_untimed_points_fails(tmp_path):
+    source = tmp_path / "model_params_tt_27C_1v80.txt"
+    source.write_text(SMALL_SET.replace("vmid 0.5", "vmid 0.2"))
+    with pytest.raises(bench.ParameterError):
+        bench.end_band_set(source, "tt_27C_1v80", "case", 5, 606.25e6, tmp_path)
 
 
 def test_end_band_set_without_the_band_fails(tmp_path):
