@@ -24,6 +24,7 @@ def main():
         # Keep the sampling instants at lock, for the jitter budget's ripple line
         eye = Path(args.workdir) / "model_eye.csv"
         found = modelrun.run_model(path, args.workdir, args.model, extra=(f"+eye={eye.resolve()}",))
+        found.update(modelrun.run_tracks(path, args.workdir, args.model))
     except (spicerun.SimulationError, ValueError) as error:
         raise SystemExit(f"model: block measurement failed: {error}")
     except modelrun.ModelError as error:

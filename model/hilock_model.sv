@@ -20,6 +20,13 @@ module hilock_model;
   localparam real SJ_FREQ = 10e6;
   localparam int JTOL_STEPS = 12;
   localparam real JTOL_MAX_UIPP = 1.5;
+  localparam int JTOL_PHASES = 4;
+  localparam real SJ_RAMP = 1e-6;
+  localparam real SUPPLY_STEP = 0.05;
+  localparam real SUPPLY_RAMP = 2e-9;
+  localparam longint SUPPLY_BITS = 25_000;
+  localparam real TRACK_RAMP = 100e-6;
+  localparam real TRACK_HOLD = 20e-6;
   localparam int FREQS = 17;
   localparam real JTF_FREQ[FREQS] = '{0.1e6, 0.15e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.7e6, 1e6, 1.4e6, 2e6, 2.5e6,
                                       3e6, 4e6, 6e6, 10e6, 20e6, 30e6};
@@ -36,7 +43,8 @@ module hilock_model;
   logic [15:0] bus_rdata;
   logic        word_clk;
   logic [15:0] word;
-  logic [1:0]  band;
+  logic [2:0]  band;
+  logic        rate;
   logic [30:0] th;
   logic        preset;
   logic        ref_en;
@@ -77,6 +85,7 @@ module hilock_model;
   string trace_file;
   string eye_file;
   string case_name = "";
+  string track = "";
   int seed = 1;
   bit skip_jitter;
   bit frozen;
@@ -152,6 +161,8 @@ module hilock_model;
       $fatal(1, "model: the code jumped from %0d to %0d", l.code, code);
     if (checking && rst_n && int'(band) != l.band && !preset && !l.preset)
       $fatal(1, "model: the band changed from %0d to %0d without preset", l.band, band);
+    if (checking && rst_n && rate != 1'b0)
+      $fatal(1, "model: the logic selects rate %0d, and the parameter file holds only the 1.25 GBd ring tables", rate);
     if (checking && l.preset && !preset)
       progress($sformatf("preset released at %.2f us with vctrl %.3f V against vmid %.3f V, band %0d", seconds() * 1e6,
                          l.lpf.vctrl, p.vmid, band));
@@ -243,14 +254,13 @@ module hilock_model;
     endcase
   endfunction
 
-  // Bands for the top-band case: bands 0 to 2 top out below 625 MHz, and band 3 runs 640 MHz at vmid
+  // Bands for the top-band case: every band below the top one tops out below 625 MHz, and the top band
+  // runs 640 MHz at vmid
   function automatic void top_band_tables();
-    real centre = l.vco.frequency(3, p.vmid);
-    for (int band = 0; band < 3; band++) begin
-      real highest = p.vco_freq[band][p.vco_freq[band].size() - 1];
-      foreach (p.vco_freq[band][i]) p.vco_freq[band][i] *= 0.9 * 625e6 / highest;
-    end
-    foreach (p.vco_freq[3][i]) p.vco_freq[3][i] *= 640e6 / centre;
+    int top = params::BANDS - 1;
+    for (int band = 0; band < top; band++)
+      l.vco.scale(band, 0.9 * 625e6 / l.vco.frequency(band, l.vco.highest(band)));
+    l.vco.scale(top, 640e6 / l.vco.frequency(top, p.vmid));
   endfunction
 
   function automatic void print_figure(string name, real value);
@@ -316,13 +326,15 @@ module hilock_model;
     return 20.0 * $log10(amplitude / (0.5 * JTF_UIPP * UI));
   endfunction
 
-  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz, from the trained state
-  function automatic real error_rate(real uipp);
+  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz and start phase, from the trained state
+  function automatic real error_rate(real uipp, real phase_degrees);
     l = trained.snapshot();
     l.data_source.rj_ui_rms = RJ_UI_RMS;
     l.data_source.sj_uipp = uipp;
     l.data_source.sj_freq = SJ_FREQ;
     l.data_source.sj_start = l.now();
+    l.data_source.sj_phase = phase_degrees * 3.14159265358979 / 180;
+    l.data_source.sj_ramp = SJ_RAMP;
     run_bits(SETTLE_BITS);
     l.ber.start(RJ_UI_RMS * UI, p.latch_aperture);
     l.record_errors = 1;
@@ -332,12 +344,29 @@ module hilock_model;
     return l.ber.rate();
   endfunction
 
+  // Tolerance at one start phase by bisection on the estimated error rate
+  function automatic real tolerance(real phase_degrees);
+    real low = 0, high = JTOL_MAX_UIPP;
+    real rate = error_rate(0, phase_degrees);
+    progress($sformatf("start phase %.0f deg: estimated error rate %.3g with no sinusoidal jitter", phase_degrees, rate));
+    if (rate > BER_TARGET) return 0;
+    rate = error_rate(high, phase_degrees);
+    progress($sformatf("start phase %.0f deg: estimated error rate %.3g at %.3f UIpp", phase_degrees, rate, high));
+    if (rate <= BER_TARGET) low = high;
+    for (int i = 0; i < JTOL_STEPS && low < high; i++) begin
+      real middle = 0.5 * (low + high);
+      rate = error_rate(middle, phase_degrees);
+      progress($sformatf("start phase %.0f deg: estimated error rate %.3g at %.4f UIpp", phase_degrees, rate, middle));
+      if (rate <= BER_TARGET) low = middle; else high = middle;
+    end
+    return low;
+  endfunction
+
   task automatic jitter_runs();
     real gain[FREQS];
     real peak = -100;
     real bandwidth = -1;
-    real low = 0, high = JTOL_MAX_UIPP;
-    real rate;
+    real worst = JTOL_MAX_UIPP;
 
     // Jitter transfer with random jitter on the source
     trained = l.snapshot();
@@ -353,26 +382,79 @@ module hilock_model;
     print_figure("jtf_peak_db", peak);
     print_figure("jtf_sj_uipp", JTF_UIPP);
 
-    // Tolerance by bisection on the estimated error rate
-    rate = error_rate(0);
-    progress($sformatf("estimated error rate %.3g with no sinusoidal jitter", rate));
-    if (rate > BER_TARGET) high = 0;
-    else begin
-      rate = error_rate(high);
-      progress($sformatf("estimated error rate %.3g at %.3f UIpp", rate, high));
-      if (rate <= BER_TARGET) low = high;
-      for (int i = 0; i < JTOL_STEPS && low < high; i++) begin
-        real middle = 0.5 * (low + high);
-        rate = error_rate(middle);
-        progress($sformatf("estimated error rate %.3g at %.4f UIpp", rate, middle));
-        if (rate <= BER_TARGET) low = middle; else high = middle;
-      end
+    // Tolerance at every start phase, the worst kept
+    for (int k = 0; k < JTOL_PHASES; k++) begin
+      real phase_degrees = 360.0 * k / JTOL_PHASES;
+      real found = tolerance(phase_degrees);
+      print_figure($sformatf("jtol_uipp_phase%0d", int'(phase_degrees)), found);
+      if (found < worst) worst = found;
     end
-    print_figure("jtol_uipp", low);
+    print_figure("jtol_uipp", worst);
     print_figure("rj_ui_rms", RJ_UI_RMS);
     print_figure("ber_target", BER_TARGET);
     print_figure("sj_mhz", SJ_FREQ / 1e6);
   endtask
+
+  // Largest move of the sampling instants against the data after a vdd step from the trained state, in UI.
+  // Instant i is compared with the instant of the same place in the pattern and the half-rate cycle in the
+  // first recorded cycle, so the detector's ripple, which repeats with them, drops out.
+  function automatic real supply_step(real change);
+    int cycle = 2 * source::PERIOD;
+    real largest = 0;
+    real largest_at = 0;
+    real drift = 0;
+    real move = 0;
+    real estimate;
+    l = trained.snapshot();
+    l.instants = {};
+    l.record_instants = 1;
+    run_bits(2 * cycle);
+    l.supply_start = l.ring_time + 10e-9;
+    l.supply_step = change;
+    l.supply_ramp = SUPPLY_RAMP;
+    run_bits(SUPPLY_BITS);
+    l.record_instants = 0;
+    for (int i = cycle; i < l.instants.size(); i++) begin
+      move = l.instants[i] - l.instants[i % cycle] - (i - i % cycle) * UI;
+      if (l.instants[i] < l.supply_start) begin
+        if (absolute(move) > drift) drift = absolute(move);
+      end else if (absolute(move) > largest) begin
+        largest = absolute(move);
+        largest_at = l.instants[i] - l.supply_start;
+      end
+    end
+
+    // The proportional path holds a ring step dF at dF / (Kvco K R), with K the detector and pump's gain
+    estimate = p.vco_supply * change / (l.vco.kvco(l.band, l.lpf.vctrl) * p.pd_gain * UI * p.lpf_r);
+    progress($sformatf("vdd step %.0f mV: the sampling point moves %.4f UI at most, %.2f us after the step, and %.4f UI at the end; %.4f UI before it",
+                       change * 1e3, largest / UI, largest_at * 1e6, move / UI, drift / UI));
+    progress($sformatf("vdd step %.0f mV: the ring moves %.3f MHz, which the proportional path holds at %.4f UI, and the clock paths move the sampling point %.4f UI",
+                       change * 1e3, p.vco_supply * change / 1e6, estimate, p.clk_supply * change / UI));
+    return largest / UI;
+  endfunction
+
+  // Temperature ramp from the training's end of the range to the other, then a hold there
+  function automatic void temperature_track();
+    real from = track == "cold" ? params::TEMP_COLD : params::TEMP_HOT;
+    real to = track == "cold" ? params::TEMP_HOT : params::TEMP_COLD;
+    longint ramp_bits = longint'(TRACK_RAMP / UI);
+    longint hold_bits = longint'(TRACK_HOLD / UI);
+    real lowest = l.lpf.vctrl;
+    real highest = l.lpf.vctrl;
+    progress($sformatf("trained at %g C, ring ratio %.5f, vctrl %.4f V in band %0d; ramp to %g C over %.0f us, then %.0f us there",
+                       from, l.vco.ratio, l.lpf.vctrl, l.band, to, TRACK_RAMP * 1e6, TRACK_HOLD * 1e6));
+    for (longint i = 0; i < ramp_bits + hold_bits; i++) begin
+      real fraction = i < ramp_bits ? real'(i) / ramp_bits : 1;
+      l.vco.ratio = l.vco.ratio_at(from + (to - from) * fraction);
+      l.step();
+      if (l.lpf.vctrl < lowest) lowest = l.lpf.vctrl;
+      if (l.lpf.vctrl > highest) highest = l.lpf.vctrl;
+    end
+    progress($sformatf("at %g C: ring ratio %.5f, vctrl %.4f V, ring %.3f MHz", to, l.vco.ratio, l.lpf.vctrl, l.frequency / 1e6));
+    print_figure("track_vctrl_min_v", lowest);
+    print_figure("track_vctrl_max_v", highest);
+    print_figure("track_vctrl_end_v", l.lpf.vctrl);
+  endfunction
 
   // Bus accesses of the register cases, with their own expectations
   task automatic bus_case(output bit pass, output string reason);
@@ -410,6 +492,8 @@ module hilock_model;
     if (!$value$plusargs("eye=%s", eye_file)) eye_file = "";
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("track=%s", track)) track = "";
+    if (track != "" && track != "cold" && track != "hot") $fatal(1, "model: +track takes cold or hot, not %s", track);
     skip_jitter = $test$plusargs("skip_jitter");
     p = new;
     if (p.read(params_file) != 0) $fatal(1, "model: parameter file %s refused", params_file);
@@ -431,18 +515,18 @@ module hilock_model;
       "dead_zeros": l.latches.stuck = 0;
       "dead_ones": l.latches.stuck = 1;
       "no_error_free": l.latches.flip_rate = 0.02;
-      "top_band": begin
-        top_band_tables();
-        l.vco = new(p);
-      end
+      "top_band": top_band_tables();
       default: $fatal(1, "model: unknown case %s", case_name);
     endcase
     if (p.cp_ref_up == 0) progress("the reference pump is not measured, so the data pump's up current stands in for it");
+    if (track != "") l.vco.ratio = l.vco.ratio_at(track == "cold" ? params::TEMP_COLD : params::TEMP_HOT);
     if (!l.build(failure)) $fatal(1, "model: %s", failure);
     progress($sformatf("FF1 input: %.1f mV peak, %0d transitions a period, %.1f ps from launch to crossing",
                        l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
     progress($sformatf("detector gain %.0f A/s measured, so the Error pulse widens %.3f times as fast as the clock moves",
                        p.pd_gain, l.pd.slope));
+    progress($sformatf("data pump up/down %.4f measured: the Error pulse balances at %.1f ps, and %.1f ps of the detector's measured zero is the ratio's departure from 2",
+                       p.cp_data_up / p.cp_data_dn, l.pd.zero_width * 1e12, (l.pd.zero_width - UI / 2) / l.pd.slope * 1e12));
 
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");
@@ -485,10 +569,12 @@ module hilock_model;
           reason = "no error-free code must be reported";
         end
         "top_band": begin
-          progress($sformatf("top-band case: bands at vmid %.1f, %.1f, %.1f and %.1f MHz", l.vco.frequency(0, p.vmid) / 1e6,
-                             l.vco.frequency(1, p.vmid) / 1e6, l.vco.frequency(2, p.vmid) / 1e6, l.vco.frequency(3, p.vmid) / 1e6));
-          pass = result == int'(RESULT_LOCKED) && band == 2'd3;
-          reason = $sformatf("training must lock in band 3, band %0d", band);
+          string listed = "";
+          for (int b = 0; b < params::BANDS; b++)
+            listed = {listed, $sformatf(" %.1f", l.vco.frequency(b, l.vco.lowest(b) > p.vmid ? l.vco.lowest(b) : p.vmid) / 1e6)};
+          progress($sformatf("top-band case: bands at vmid%s MHz", listed));
+          pass = result == int'(RESULT_LOCKED) && int'(band) == params::BANDS - 1;
+          reason = $sformatf("training must lock in band %0d, band %0d", params::BANDS - 1, band);
         end
         default: bus_case(pass, reason);
       endcase
@@ -517,6 +603,11 @@ module hilock_model;
     print_figure("code", l.code);
     print_figure("lock_us", lock_time * 1e6);
     progress($sformatf("words after training: %0d errors in %0d bits", word_errors, word_bits));
+    if (track != "") begin
+      temperature_track();
+      $finish;
+      return;
+    end
     sampling_margin(early, late, vctrl);
     print_figure("vctrl_v", vctrl);
     if (vctrl < charge_pump::HEADROOM || vctrl > p.vdd - charge_pump::HEADROOM)
@@ -530,6 +621,17 @@ module hilock_model;
     if (l.lpf.late_charge > 0)
       progress($sformatf("%.3f %% of the pump charge arrived after the filter's time and was moved on",
                          100 * l.lpf.late_charge / l.lpf.total_charge));
+
+    // Supply steps from the trained state
+    trained = l.snapshot();
+    begin
+      real down = supply_step(-SUPPLY_STEP);
+      real up = supply_step(SUPPLY_STEP);
+      print_figure("supply_step_down_ui", down);
+      print_figure("supply_step_up_ui", up);
+      print_figure("supply_step_ui", down > up ? down : up);
+    end
+    l = trained.snapshot();
 
     if (!skip_jitter) jitter_runs();
     $finish;

@@ -38,6 +38,11 @@ class lane;
   longint boundary;
   longint ref_count;
 
+  // Supply step from nominal vdd, linear over its ramp
+  real supply_start = -1;
+  real supply_step = 0;
+  real supply_ramp = 2e-9;
+
   // Recording of sampling instants and of the recovered clock
   bit record_instants;
   real instants[$];
@@ -104,6 +109,13 @@ class lane;
     return vctrl_history[j % HISTORY] + fraction * (vctrl_history[(j + 1) % HISTORY] - vctrl_history[j % HISTORY]);
   endfunction
 
+  // vdd's departure from nominal at time t
+  function real supply_at(real t);
+    if (supply_step == 0 || t <= supply_start) return 0;
+    if (t >= supply_start + supply_ramp) return supply_step;
+    return supply_step * (t - supply_start) / supply_ramp;
+  endfunction
+
   // One UI of the whole loop
   function void step();
     lpf.step(preset);
@@ -126,7 +138,7 @@ class lane;
   local function void ring_step();
     real v = vctrl_at(ring_time + ui / 2 - p.loop_delay);
     real start_phase = vco.phase;
-    frequency = vco.frequency(band, v);
+    frequency = vco.ratio * vco.frequency(band, v) + p.vco_supply * supply_at(ring_time + ui / 2);
     if (!(frequency > 0)) $fatal(1, "model: ring frequency %g Hz at vctrl %.4f V in band %0d", frequency, v, band);
     vco.phase += frequency * ui;
     while (quarter / 4.0 <= vco.phase) begin
@@ -145,7 +157,7 @@ class lane;
     end
     if (kind == 3) return;
     begin
-      real sample = t + lines.decision[code];
+      real sample = t + lines.decision[code] + p.clk_supply * supply_at(t);
       bit value = latches.decide(sample, data_source, eye);
       pd_edges.push_back(t + lines.detector);
       deser.decision(sample, value, kind == 0);

@@ -1,13 +1,21 @@
 // Block parameters of one corner
 
 class params;
+  localparam int BANDS = 8;
+  localparam real TEMP_COLD = -40;
+  localparam real TEMP_HOT = 95;
   string file;
   string corner;
   real vdd;
+  real temp;
   real vco_vctrl[$];
-  real vco_freq[4][$];
+  real vco_freq[BANDS][$];
+  bit vco_timed[BANDS][$];
   real vco_kvco;
   real vco_supply;
+  real vco_temp_cold;
+  real vco_temp_hot;
+  real clk_supply;
   real cp_data_up;
   real cp_data_dn;
   real cp_ref_up;
@@ -32,6 +40,7 @@ class params;
   real chan_pulse[$];
 
   local real values[string][$];
+  local bit timed[string][$];
   local int lines[string];
   local string problems[$];
 
@@ -41,13 +50,14 @@ class params;
   function new();
     counts["corner"] = 0;
     counts["vdd"] = 1;
+    counts["temp"] = 1;
     counts["vco_vctrl"] = -1;
-    counts["vco_freq_b0"] = -1;
-    counts["vco_freq_b1"] = -1;
-    counts["vco_freq_b2"] = -1;
-    counts["vco_freq_b3"] = -1;
+    for (int band = 0; band < BANDS; band++) counts[$sformatf("vco_freq_b%0d", band)] = -1;
     counts["vco_kvco"] = 1;
     counts["vco_supply"] = 1;
+    counts["vco_temp_cold"] = 1;
+    counts["vco_temp_hot"] = 1;
+    counts["clk_supply"] = 1;
     counts["cp_data_up"] = 1;
     counts["cp_data_dn"] = 1;
     counts["cp_ref_up"] = 1;
@@ -169,9 +179,17 @@ class params;
         continue;
       end
       values[key] = {};
+      timed[key] = {};
       foreach (words[i]) begin
-        if (!is_number(words[i])) refuse($sformatf("line %0d: %s value %0d is not a number: %s", line_number, key, i + 1, words[i]));
-        else values[key].push_back(number(words[i]));
+        // A ring table marks a point that was not timed with a dash
+        if (words[i] == "-" && key.len() > 8 && key.substr(0, 8) == "vco_freq_") begin
+          values[key].push_back(0);
+          timed[key].push_back(0);
+        end else if (!is_number(words[i])) refuse($sformatf("line %0d: %s value %0d is not a number: %s", line_number, key, i + 1, words[i]));
+        else begin
+          values[key].push_back(number(words[i]));
+          timed[key].push_back(1);
+        end
       end
       if (counts[key] > 0 && words.size() != counts[key])
         refuse($sformatf("line %0d: %s takes %0d values, got %0d", line_number, key, counts[key], words.size()));
@@ -179,6 +197,11 @@ class params;
     $fclose(fd);
     if (line_number == 0) refuse($sformatf("%s is empty", path));
 
+    begin
+      int bands = 0;
+      for (int band = 0; band < BANDS; band++) if (lines.exists($sformatf("vco_freq_b%0d", band))) bands++;
+      if (bands < BANDS) refuse($sformatf("the file holds %0d ring tables, %0d are needed (vco_freq_b0 to vco_freq_b%0d)", bands, BANDS, BANDS - 1));
+    end
     foreach (counts[key]) if (!lines.exists(key)) refuse($sformatf("key %s is missing", key));
     if (problems.size() == 0) take();
     if (problems.size() == 0) check();
@@ -201,10 +224,18 @@ class params;
 
   local function void take();
     vdd = one("vdd");
+    temp = one("temp");
     copy("vco_vctrl", vco_vctrl);
-    for (int band = 0; band < 4; band++) copy($sformatf("vco_freq_b%0d", band), vco_freq[band]);
+    for (int band = 0; band < BANDS; band++) begin
+      string key = $sformatf("vco_freq_b%0d", band);
+      copy(key, vco_freq[band]);
+      vco_timed[band] = timed[key];
+    end
     vco_kvco = one("vco_kvco");
     vco_supply = one("vco_supply");
+    vco_temp_cold = one("vco_temp_cold");
+    vco_temp_hot = one("vco_temp_hot");
+    clk_supply = one("clk_supply");
     cp_data_up = one("cp_data_up");
     cp_data_dn = one("cp_data_dn");
     cp_ref_up = one("cp_ref_up");
@@ -241,6 +272,9 @@ class params;
     // Scalars with a sign
     positive("vdd", vdd);
     positive("vco_kvco", vco_kvco);
+    positive("vco_temp_cold", vco_temp_cold);
+    positive("vco_temp_hot", vco_temp_hot);
+    if (!(temp >= TEMP_COLD && temp <= TEMP_HOT)) refuse($sformatf("temp %g C lies outside %g to %g C", temp, TEMP_COLD, TEMP_HOT));
     positive("cp_data_up", cp_data_up);
     positive("cp_data_dn", cp_data_dn);
     not_negative("cp_ref_up", cp_ref_up);
@@ -271,14 +305,21 @@ class params;
         if (!(vco_vctrl[i] > vco_vctrl[i - 1])) refuse($sformatf("vco_vctrl does not rise at point %0d", i));
     end
 
-    // Frequency tables rising with vctrl
-    for (int band = 0; band < 4; band++) begin
+    // Frequency tables rising with vctrl over their timed points
+    for (int band = 0; band < BANDS; band++) begin
       if (vco_freq[band].size() != vco_vctrl.size())
         refuse($sformatf("vco_freq_b%0d has %0d values for %0d control points", band, vco_freq[band].size(), vco_vctrl.size()));
       else begin
-        if (!(vco_freq[band][0] > 0)) refuse($sformatf("vco_freq_b%0d does not run at 0 V", band));
-        for (int i = 1; i < vco_freq[band].size(); i++)
-          if (!(vco_freq[band][i] > vco_freq[band][i - 1])) refuse($sformatf("vco_freq_b%0d does not rise at point %0d", band, i));
+        int count = 0;
+        int last = -1;
+        foreach (vco_freq[band][i]) begin
+          if (!vco_timed[band][i]) continue;
+          if (!(vco_freq[band][i] > 0)) refuse($sformatf("vco_freq_b%0d is not positive at point %0d", band, i));
+          if (last >= 0 && !(vco_freq[band][i] > vco_freq[band][last])) refuse($sformatf("vco_freq_b%0d does not rise at point %0d", band, i));
+          last = i;
+          count++;
+        end
+        if (count < 2) refuse($sformatf("vco_freq_b%0d has %0d timed points, at least 2 are needed", band, count));
       end
     end
 

@@ -11,6 +11,8 @@ class source;
   real sj_uipp;
   real sj_freq;
   real sj_start;
+  real sj_phase;
+  real sj_ramp;
   real rj_ui_rms;
   longint unsigned seed;
 
@@ -51,9 +53,13 @@ class source;
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
   endfunction
 
+  // Sinusoid from sj_start at its start phase, its amplitude ramped up over sj_ramp so that a start
+  // away from a zero crossing is no step
   function real sinusoidal(real t);
+    real envelope = 1;
     if (sj_uipp == 0 || t < sj_start) return 0;
-    return 0.5 * sj_uipp * ui * $sin(2.0 * 3.14159265358979 * sj_freq * (t - sj_start));
+    if (sj_ramp > 0 && t - sj_start < sj_ramp) envelope = (t - sj_start) / sj_ramp;
+    return envelope * 0.5 * sj_uipp * ui * $sin(2.0 * 3.14159265358979 * sj_freq * (t - sj_start) + sj_phase);
   endfunction
 
   // Time shift of boundary k as launched

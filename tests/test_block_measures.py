@@ -300,3 +300,168 @@ def test_merged_table_fine_point_wins():
     vctrl, freq = blocks.merged_table([0.6, 0.8, 1.0], [590e6, 627e6, 660e6], [0.8, 0.6], [628e6, 591e6])
     assert vctrl == [0.6, 0.8, 1.0]
     assert freq == [591e6, 628e6, 660e6]
+
+
+# Ring after a supply step
+
+def ring_with_kick(f0, f1, step_at, ramp, stop):
+    """A ring at f0 whose frequency ramps to f1 over the supply ramp."""
+    time = np.arange(0, stop, 2e-12)
+    rate = np.interp(time, [0, step_at, step_at + ramp, stop], [f0, f0, f1, f1])
+    count = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
+    return time, np.sin(2 * np.pi * count + 0.3)
+
+
+@pytest.mark.parametrize("f1", [620e6, 630e6])
+def test_step_frequency_both_directions(f1):
+    print(f"ring at 625 MHz stepped to {f1 / 1e6:.0f} MHz over 2 ns at 60 ns")
+    time, value = ring_with_kick(625e6, f1, 60e-9, 2e-9, 100e-9)
+    before, after = blocks.step_frequency(time, value, 60e-9, 62e-9, 25.6e-9, 8)
+    assert before == pytest.approx(625e6, rel=2e-5)
+    assert after == pytest.approx(f1, rel=2e-5)
+    assert (after - before) / -0.05 == pytest.approx((f1 - 625e6) / -0.05, rel=1e-3)
+
+
+def test_step_frequency_first_periods_only():
+    print("ring kicked to 630 MHz for 10 ns, then back at 626 MHz: the first 4 periods read the kick")
+    time = np.arange(0, 120e-9, 2e-12)
+    rate = np.interp(time, [0, 60e-9, 62e-9, 72e-9, 74e-9, 120e-9], [625e6, 625e6, 630e6, 630e6, 626e6, 626e6])
+    count = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
+    value = np.sin(2 * np.pi * count + 0.3)
+    _, early = blocks.step_frequency(time, value, 60e-9, 62e-9, 25.6e-9, 4)
+    _, late = blocks.step_frequency(time, value, 60e-9, 80e-9, 25.6e-9, 8)
+    assert early == pytest.approx(630e6, rel=2e-4)
+    assert late == pytest.approx(626e6, rel=2e-5)
+
+
+def test_step_frequency_short_record_fails():
+    time, value = ring_with_kick(625e6, 620e6, 60e-9, 2e-9, 70e-9)
+    with pytest.raises(ValueError, match="8 wanted"):
+        blocks.step_frequency(time, value, 60e-9, 62e-9, 25.6e-9, 8)
+    with pytest.raises(ValueError, match="before the step"):
+        blocks.step_frequency(time, value, 1e-9, 3e-9, 1e-9, 2)
+
+
+def test_step_frequency_garbled_fails():
+    time, value = ring_with_kick(625e6, 620e6, 60e-9, 2e-9, 100e-9)
+    with pytest.raises(ValueError):
+        blocks.step_frequency(time, value[:-5], 60e-9, 62e-9, 25.6e-9, 8)
+    with pytest.raises(ValueError):
+        blocks.step_frequency(time, value, 62e-9, 60e-9, 25.6e-9, 8)
+
+
+@pytest.mark.parametrize("moves, slope", [
+    ([(-0.05, -0.3e6), (0.05, 0.5e6)], 10e6),
+    ([(0.05, 0.5e6), (-0.05, -0.3e6)], 10e6),
+    ([(-0.05, 0.6e6), (0.05, 0.2e6)], -12e6),
+    ([(0.05, 0.2e6), (-0.05, 0.6e6)], -12e6),
+])
+def test_worst_slope_either_order(moves, slope):
+    print(f"steps and moves {moves}: the larger slope is {slope / 1e6:+.0f} MHz/V")
+    assert blocks.worst_slope(moves) == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("moves", [[], [(0.0, 1e6)], [(0.05, float("nan"))]])
+def test_worst_slope_garbled_fails(moves):
+    with pytest.raises(ValueError):
+        blocks.worst_slope(moves)
+
+
+# Clock paths after a supply step
+
+def clock_waves(dec, pd, data_delay, stop=60e-9):
+    """Ring at 625 MHz, the latch clock dec after it, the detector clock pd after it, and data
+    toggling every UI with its converter data_delay behind."""
+    ring_edges = np.arange(1e-9, stop - 2e-9, UI)
+    data_edges = np.arange(1.3e-9, stop - 2e-9, UI)
+    time = np.arange(0, stop, 1e-12)
+
+    def through(edges, shift, first=-1.0):
+        wave_time, wave = wave_through(edges + shift, first, stop)
+        return np.interp(time, wave_time, wave)
+
+    return time, {"ring": through(ring_edges, 0), "latch": through(ring_edges, dec),
+                  "pdclock": through(ring_edges, pd), "data": through(data_edges, 0),
+                  "dconv": through(data_edges, data_delay)}
+
+
+def test_clock_path_delays_known():
+    time, waves = clock_waves(790e-12, 1.1e-9, 250e-12)
+    delays = blocks.clock_path_delays(time, waves, 10e-9, 50e-9)
+    print(f"delays {delays}")
+    assert delays["dly_dec"] == pytest.approx(790e-12, abs=1e-12)
+    assert delays["dly_pd"] == pytest.approx(1.1e-9, abs=1e-12)
+    assert delays["data_pd"] == pytest.approx(250e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("dec, pd, data_delay, move", [
+    (795e-12, 1.1e-9, 250e-12, 5e-12),
+    (790e-12, 1.104e-9, 250e-12, -4e-12),
+    (790e-12, 1.1e-9, 247e-12, -3e-12),
+    (793e-12, 1.102e-9, 252e-12, 3e-12),
+])
+def test_sampling_move_signs(dec, pd, data_delay, move):
+    print(f"after the step: decision clock {dec * 1e12:.0f} ps, detector clock {pd * 1e12:.0f} ps, "
+          f"data {data_delay * 1e12:.0f} ps; the sampling point moves {move * 1e12:+.0f} ps")
+    time, waves = clock_waves(790e-12, 1.1e-9, 250e-12)
+    before = blocks.clock_path_delays(time, waves, 10e-9, 50e-9)
+    time, waves = clock_waves(dec, pd, data_delay)
+    after = blocks.clock_path_delays(time, waves, 10e-9, 50e-9)
+    assert blocks.sampling_move(before, after) == pytest.approx(move, abs=0.2e-12)
+    assert blocks.sampling_move(after, before) == pytest.approx(-move, abs=0.2e-12)
+
+
+def test_clock_path_delays_missing_fails():
+    time, waves = clock_waves(790e-12, 1.1e-9, 250e-12)
+    waves["latch"] = np.full_like(time, -1.0)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        blocks.clock_path_delays(time, waves, 10e-9, 50e-9)
+
+
+def test_sampling_move_garbled_fails():
+    delays = {"dly_dec": 790e-12, "dly_pd": 1.1e-9, "data_pd": 250e-12}
+    with pytest.raises(ValueError, match="not a delay"):
+        blocks.sampling_move(delays, {**delays, "dly_pd": float("nan")})
+    with pytest.raises(KeyError):
+        blocks.sampling_move(delays, {"dly_dec": 790e-12, "dly_pd": 1.1e-9})
+
+
+# Ring over temperature
+
+@pytest.mark.parametrize("corner, other, ratio", [(625e6, 600e6, 0.96), (600e6, 625e6, 625 / 600)])
+def test_temperature_ratio_known(corner, other, ratio):
+    print(f"ring at {corner / 1e6:.0f} MHz at the corner and {other / 1e6:.0f} MHz at the other temperature")
+    assert blocks.temperature_ratio(corner, other) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("corner, other", [(0.0, 600e6), (625e6, float("nan")), (625e6, None), (-625e6, 600e6)])
+def test_temperature_ratio_garbled_fails(corner, other):
+    with pytest.raises(ValueError, match="not a frequency"):
+        blocks.temperature_ratio(corner, other)
+
+
+def test_ends_bands():
+    at_vmid = [520e6, 567e6, 618e6, 674e6, 735e6, 801e6, 873e6, 951e6]
+    print(f"bands at vmid {[f / 1e6 for f in at_vmid]} MHz, ratios 0.94 cold and 1.06 hot")
+    assert blocks.ends_bands(at_vmid, 0.94, 1.06) == [3, 1]
+    assert blocks.ends_bands(at_vmid, 1.0, 1.0) == [2, 2]
+
+
+@pytest.mark.parametrize("corner, temp", [("tt_27C_1v80", 27.0), ("ss_95C_1v71", 95.0), ("ff_n40C_1v89", -40.0),
+                                          ("ss_95C_1v71_rclow", 95.0)])
+def test_corner_temperature_from_name(monkeypatch, corner, temp):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert blocks.corner_temperature(corner) == temp
+
+
+def test_corner_temperature_given_or_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert blocks.corner_temperature("tt_27C_1v80") == -40.0
+    assert blocks.corner_temperature("tt_27C_1v80", 95) == 95.0
+
+
+@pytest.mark.parametrize("corner, temp", [("typical", None), ("tt_27C_1v80", "warm"), ("tt_27C_1v80", "nan")])
+def test_corner_temperature_garbled_fails(monkeypatch, corner, temp):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(ValueError):
+        blocks.corner_temperature(corner, temp)

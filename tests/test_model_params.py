@@ -116,3 +116,53 @@ def test_unknown_case_is_refused():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "unknown case nocase" in result.stdout + result.stderr
+
+
+def band_line(band):
+    return next(text for text in VALID.splitlines() if text.startswith(f"vco_freq_b{band} "))
+
+
+def test_four_band_file_is_refused(tmp_path):
+    path = tmp_path / "four_bands.txt"
+    path.write_text("".join(line for line in VALID.splitlines(True)
+                            if not line.startswith(("vco_freq_b4", "vco_freq_b5", "vco_freq_b6", "vco_freq_b7"))))
+    refused(path, "the file holds 4 ring tables, 8 are needed")
+
+
+def test_missing_band_is_refused(tmp_path):
+    refused(edited(tmp_path, band_line(6) + "\n", ""), "the file holds 7 ring tables")
+
+
+def test_garbled_band_is_refused(tmp_path):
+    words = band_line(5).split()
+    words[4] = "x"
+    refused(edited(tmp_path, band_line(5), " ".join(words)), "vco_freq_b5 value 4 is not a number: x")
+
+
+def test_untimed_mark_only_in_ring_tables(tmp_path):
+    refused(edited(tmp_path, "latch_offset 5e-3", "latch_offset -"), "latch_offset value 1 is not a number: -")
+
+
+def test_band_with_one_timed_point_is_refused(tmp_path):
+    words = band_line(7).split()
+    words[4:7] = ["-", "-", "-"]
+    refused(edited(tmp_path, band_line(7), " ".join(words)), "vco_freq_b7 has 1 timed points")
+
+
+def test_ring_driven_outside_its_timed_span_stops(tmp_path):
+    print("band 0 timed only from 0.6 to 1.2 V, while the preset starts it from an empty C1 at 0 V")
+    words = band_line(0).split()
+    words[1:4] = ["-", "-", "-"]
+    path = edited(tmp_path, band_line(0), " ".join(words))
+    result = subprocess.run([str(MODEL), f"+params={path}", "+skip_jitter"], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode != 0
+    assert "in band 0, which the block measurements timed only from 0.600 to 1.800 V" in result.stdout + result.stderr
+
+
+def test_unknown_track_end_is_refused():
+    assert MODEL.exists(), "build/model/hilock_model is missing (run make model), so this check cannot run"
+    result = subprocess.run([str(MODEL), f"+params={CASES / 'model_params_valid.txt'}", "+track=warm"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "+track takes cold or hot, not warm" in result.stdout + result.stderr

@@ -10,8 +10,9 @@ from conftest import CASES
 def good_values():
     vctrl = [0.0, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.35, 1.8]
     values = {
-        "corner": ["tt_27C_1v80"], "vdd": [1.8], "vco_vctrl": vctrl,
-        "vco_kvco": [161e6], "vco_supply": [13e6], "cp_data_up": [10e-6], "cp_data_dn": [5e-6],
+        "corner": ["tt_27C_1v80"], "vdd": [1.8], "temp": [27.0], "vco_vctrl": vctrl,
+        "vco_kvco": [161e6], "vco_supply": [13e6], "vco_temp_cold": [0.975], "vco_temp_hot": [1.02],
+        "clk_supply": [-21e-12], "cp_data_up": [10e-6], "cp_data_dn": [5e-6],
         "cp_ref_up": [10e-6], "cp_ref_dn": [10e-6], "pd_zero": [12e-12], "pd_gain": [6.6e3],
         "lpf_r": [8.2e3], "lpf_c1": [200e-12], "lpf_c2": [0.55e-12], "vmid": [0.9], "preset_r": [38e3],
         "loop_delay": [3e-9], "dly_dec": [380e-12 + 22e-12 * k for k in range(32)], "dly_pd": [1.0e-9],
@@ -19,8 +20,11 @@ def good_values():
         "latch_offset": [-0.8e-3], "latch_aperture": [45e-12], "chan_dt": [25e-12],
         "chan_pulse": [0.0] * 40 + [0.1, 0.3, 0.39, 0.3, 0.1] + [0.01] * 20,
     }
-    for band in range(4):
-        values[f"vco_freq_b{band}"] = [(465e6 + 70e6 * band) * (1 + 0.27 * v) for v in vctrl]
+    for band in range(8):
+        values[f"vco_freq_b{band}"] = [(465e6 * 1.09 ** band) * (1 + 0.27 * v) for v in vctrl]
+    # Bands timed only about vmid
+    for band in (4, 5, 6, 7):
+        values[f"vco_freq_b{band}"] = [f if 0.5 < v < 1.3 else None for v, f in zip(vctrl, values[f"vco_freq_b{band}"])]
     return values
 
 
@@ -34,6 +38,45 @@ def test_round_trip(tmp_path):
     assert values["corner"] == ["tt_27C_1v80"]
     assert values["dly_dec"][31] == pytest.approx(380e-12 + 22e-12 * 31)
     assert values["vco_freq_b2"] == pytest.approx(good_values()["vco_freq_b2"])
+    assert values["vco_freq_b5"][:3] == [None, None, None]
+    assert values["vco_freq_b5"][3:8] == pytest.approx(good_values()["vco_freq_b5"][3:8])
+    assert values["clk_supply"] == [-21e-12]
+    assert values["temp"] == [27.0]
+    band_line = next(line for line in path.read_text().splitlines() if line.startswith("vco_freq_b5 "))
+    print(band_line)
+    assert band_line.split()[1:4] == ["-", "-", "-"]
+
+
+def test_four_bands_fail(tmp_path):
+    values = good_values()
+    for band in range(4, 8):
+        values.pop(f"vco_freq_b{band}")
+    with pytest.raises(ValueError, match="holds 4 ring tables, 8 wanted: vco_freq_b4 vco_freq_b5 vco_freq_b6 vco_freq_b7 missing"):
+        params.write(tmp_path / "bad.txt", values, "test")
+
+
+def test_four_band_file_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    params.write(path, good_values(), "test")
+    text = "".join(line for line in path.read_text().splitlines(True) if not line.startswith(("vco_freq_b6", "vco_freq_b7",
+                                                                                              "vco_freq_b4", "vco_freq_b5")))
+    path.write_text(text)
+    with pytest.raises(ValueError, match="holds 4 ring tables"):
+        params.read(path)
+
+
+@pytest.mark.parametrize("word", ["x", "--", "nan", "6.1e8MHz"])
+def test_garbled_band_fails(tmp_path, word):
+    path = tmp_path / "params.txt"
+    params.write(path, good_values(), "test")
+    lines = path.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("vco_freq_b6 "))
+    words = lines[index].split()
+    words[5] = word
+    lines[index] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="vco_freq_b6"):
+        params.read(path)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -46,6 +89,15 @@ def test_round_trip(tmp_path):
     (lambda v: v["vco_freq_b1"].reverse(), "does not rise"),
     (lambda v: v.update(vco_vctrl=[x + 0.01 for x in v["vco_vctrl"]]), "from 0 V to vdd"),
     (lambda v: v.update(vco_freq_b3=v["vco_freq_b3"] + [2e9]), "control voltages"),
+    (lambda v: v.pop("vco_freq_b7"), "holds 7 ring tables, 8 wanted: vco_freq_b7 missing"),
+    (lambda v: v.update(vco_freq_b5=[None] * 5 + [7e8] + [None] * 4), "1 timed points, at least 2"),
+    (lambda v: v.update(vco_freq_b5=[None] * 10), "0 timed points"),
+    (lambda v: v["vco_freq_b6"].__setitem__(4, v["vco_freq_b6"][5]), "vco_freq_b6 does not rise"),
+    (lambda v: v.update(vco_vctrl=[None] + v["vco_vctrl"][1:]), "not a finite number"),
+    (lambda v: v.update(clk_supply=[float("inf")]), "clk_supply holds"),
+    (lambda v: v.pop("vco_temp_cold"), "missing keys"),
+    (lambda v: v.update(vco_temp_hot=[0.0]), "vco_temp_hot must be positive"),
+    (lambda v: v.update(temp=[125.0]), "outside -40 to 95 C"),
 ])
 def test_bad_sets_fail(tmp_path, change, message):
     values = good_values()

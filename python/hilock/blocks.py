@@ -1,6 +1,8 @@
 """Block measurements for the real-number model."""
 
 import math
+import os
+import re
 import time as clock
 from pathlib import Path
 
@@ -14,7 +16,17 @@ F_TARGET = 625e6
 CODES = 32
 COARSE_VCTRL = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 FINE_OFFSETS = [-0.025, 0.025]
+BANDS = params.BANDS
+# Every band is timed this close to vdd / 2, for the band search at vmid
+VMID_SPAN = 0.35
 SUPPLY_STEP = 0.05
+SUPPLY_RAMP = 2e-9
+STEP_PERIODS_AFTER = 8
+STEP_DELAY_PERIODS = 16
+STEP_HOLD = 40e-9
+TEMP_PERIODS = 32
+# Period guess for the ring away from its corner's temperature, to leave room for a ring 12 % slower
+TEMP_GUESS = 1.12
 NEAR = 0.05
 PERIODS_NEAR = 32
 PERIODS_FAR = 6
@@ -48,9 +60,10 @@ def log(message):
 class Bench:
     """Where and at which corner the decks run."""
 
-    def __init__(self, corner, vdd, header, cells, workdir, parallel=2, reuse=False):
+    def __init__(self, corner, vdd, header, cells, workdir, parallel=2, reuse=False, temp=None):
         self.corner = corner
         self.vdd = float(vdd)
+        self.temp = corner_temperature(corner, temp)
         self.header = Path(header).resolve()
         self.cells = Path(cells).resolve()
         self.workdir = Path(workdir).resolve()
@@ -118,6 +131,24 @@ class Bench:
         return spicedata.read_wrdata(self.workdir / name, vectors)
 
 
+def corner_temperature(corner, temp=None):
+    """The corner's temperature in C: given, from signoff's environment, or from the corner's name."""
+    if temp is None:
+        temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        match = re.search(r"_(n?)(\d+(?:p\d+)?)C(_|$)", corner)
+        if not match:
+            raise ValueError(f"no temperature given, and the corner name {corner} holds none")
+        temp = float(match.group(2).replace("p", ".")) * (-1 if match.group(1) else 1)
+    try:
+        temp = float(temp)
+    except ValueError:
+        raise ValueError(f"the corner temperature {temp!r} is not a number") from None
+    if not math.isfinite(temp):
+        raise ValueError(f"the corner temperature {temp!r} is not a number")
+    return temp
+
+
 def static(net, level, vdd, resistance=LOGIC_R):
     """A logic level through the logic's output resistance."""
     return [f"v{net} {net}_src 0 {vdd if level else 0}", f"r{net} {net}_src {net} {resistance}"]
@@ -151,9 +182,10 @@ def ring_deck(bench, points, title, first_period):
     """Ring with its control path and Q converter as in the lane. The delay lines on I and the divider
     behind the Q converter come in the clock deck, which times the ring with every load.
 
-    points: (band, vctrl, supply, name, periods, period guess or None), in an order in which the frequency
-    rises within a band. Without a guess, each run lasts long enough for the settling and the periods at
-    the previous run's period, or at first_period for the first run of a band.
+    points: (band, vctrl, supply, name, periods, period guess or None[, temperature]), in an order in which
+    the frequency rises within a band. Without a guess, each run lasts long enough for the settling and the
+    periods at the previous run's period, or at first_period for the first run of a band. A point with a
+    temperature runs there, and so does every later point.
     """
     vdd = bench.vdd
     lines = bench.head(title)
@@ -166,7 +198,9 @@ def ring_deck(bench, points, title, first_period):
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
     body = [f"let period = {first_period:.4e}", "let stop = 0"]
     last_band = None
-    for band, vctrl, supply, name, periods, guess in points:
+    for band, vctrl, supply, name, periods, guess, *temperature in points:
+        if temperature:
+            body.append(f"option temp={temperature[0]:g}")
         if band != last_band:
             body += [f"alter vband2 dc={vdd if band >> 2 else 0}", f"alter vband1 dc={vdd if (band >> 1) & 1 else 0}",
                      f"alter vband0 dc={vdd if band & 1 else 0}",
@@ -249,21 +283,112 @@ def clock_results(bench):
     return dly_dec, dly_pd, line
 
 
-def loaded_ring_deck(bench, band, vctrl):
-    """The clock deck's lane part with the decision code held, run until the bias has settled and then
-    for the timed periods."""
+SUPPLY_PART = CLOCK_PART + ["xconvd"]
+
+
+def supply_times(vdd_period=1 / F_TARGET):
+    """Start of the step down, start of the step back up, and the end of the run."""
+    down = LOADED_SETTLE + 1.05 * (LOADED_PERIODS + 2) * vdd_period
+    up = down + SUPPLY_RAMP + STEP_HOLD
+    return down, up, up + SUPPLY_RAMP + STEP_HOLD
+
+
+def supply_deck(bench, band, vctrl):
+    """The clock paths and the detector's data converter with the decision code held, run until the bias
+    has settled, then vdd stepped down by 50 mV in 2 ns and back up. Both data sources hang from vdd, so
+    that their common mode follows it as a resistor-loaded stage's does."""
     vdd = bench.vdd
-    lines = bench.head(f"ring with every clock load, decision code held at {LOADED_CODE}")
-    lines += bench.lane_part(CLOCK_PART, CLOCK_OPTIONAL)
-    lines += band_select(band, vdd) + static("dc", 0, vdd)
-    lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
+    down, up, stop = supply_times()
+    lines = bench.head(f"ring and clock paths with every clock load, decision code held at {LOADED_CODE}, vdd stepped")
+    points = [(0, vdd), (down, vdd), (down + SUPPLY_RAMP, vdd - SUPPLY_STEP), (up, vdd - SUPPLY_STEP),
+              (up + SUPPLY_RAMP, vdd)]
+    lines = [line for line in lines if not line.startswith("vsupply ")]
+    lines.append("vsupply vdd 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")")
+    lines += bench.lane_part(SUPPLY_PART, CLOCK_OPTIONAL)
+    lines += band_select(band, vdd)
+    lines += ["* data toggling every UI, 0.8 Vppd below vdd from 400 ohm a side, 100 ps edges",
+              "vdatap dp_src vdd pulse(-0.4 0 1.3n 100p 100p 700p 1600p)",
+              "vdatan dn_src vdd pulse(0 -0.4 1.3n 100p 100p 700p 1600p)",
+              "rdatap dp_src dp 400", "rdatan dn_src dn 400"]
     for index in range(31):
         lines += static(f"th{index}", index < LOADED_CODE, vdd)
     lines += ["vhold hold 0 {:.6f}".format(vctrl), f"rhold hold vctrl {HOLD_R}",
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
-    stop = LOADED_SETTLE + 1.05 * (LOADED_PERIODS + 2) / F_TARGET
-    body = [f"tran 10p {stop:.6e} 0 {MAX_STEP}", "let ring = v(ip) - v(in)", "wrdata ring_loaded.dat ring"]
+    body = [f"tran 10p {stop:.6e} 0 {MAX_STEP}",
+            "let ring = v(ip) - v(in)",
+            "let latch = v(xdec.clkp) - v(xdec.clkn)",
+            "let pdclock = v(ckpd) - v(vdd) / 2",
+            "let data = v(dp) - v(dn)",
+            "let dconv = v(dc) - v(vdd) / 2",
+            "wrdata supply.dat ring latch pdclock data dconv"]
     return "\n".join(lines + control(body))
+
+
+def step_frequency(time, ring, step_start, step_end, before, periods_after):
+    """The ring's frequency over `before` seconds up to step_start, and over the first periods_after whole
+    periods that start at or after step_end."""
+    if not (step_end >= step_start and before > 0 and periods_after >= 1):
+        raise ValueError("a step needs its start before its end, a window before it and a period after it")
+    rising = measure.crossings_rising(time, ring)
+    earlier = rising[(rising >= step_start - before) & (rising <= step_start)]
+    later = rising[rising >= step_end][:periods_after + 1]
+    if len(earlier) < 3:
+        raise ValueError(f"{max(len(earlier) - 1, 0)} ring periods before the step at {step_start * 1e9:.1f} ns")
+    if len(later) < periods_after + 1:
+        raise ValueError(f"{max(len(later) - 1, 0)} ring periods after the step, {periods_after} wanted")
+    return (len(earlier) - 1) / (earlier[-1] - earlier[0]), periods_after / (later[-1] - later[0])
+
+
+def worst_slope(moves):
+    """The (step, move) pair's slope move / step of largest size, with its sign."""
+    slopes = []
+    for step, move in moves:
+        if not (math.isfinite(step) and math.isfinite(move)) or step == 0:
+            raise ValueError(f"a supply step of {step} V with a move of {move} gives no slope")
+        slopes.append(move / step)
+    if not slopes:
+        raise ValueError("no supply step to take a slope from")
+    return max(slopes, key=abs)
+
+
+def clock_path_delays(time, waves, start, stop):
+    """Delays from the ring to the decision latch's clock and to the detector's clock, and from the data
+    to the detector's data input, over the ring's crossings in [start, stop]."""
+    ring = waves["ring"]
+    return {"dly_dec": measure.edge_delay(time, ring, waves["latch"], start=start, stop=stop),
+            "dly_pd": measure.edge_delay(time, ring, waves["pdclock"], start=start, stop=stop),
+            "data_pd": measure.edge_delay(time, waves["data"], waves["dconv"], start=start, stop=stop)}
+
+
+def sampling_move(before, after):
+    """How far a supply step moves the sampling instant against the data, with the detector's lock held:
+    the decision clock's own change, less the detector clock's, plus the data converter's."""
+    for delays in (before, after):
+        for name in ("dly_dec", "dly_pd", "data_pd"):
+            if not math.isfinite(delays[name]):
+                raise ValueError(f"{name} of {delays[name]} is not a delay")
+    return ((after["dly_dec"] - before["dly_dec"]) - (after["dly_pd"] - before["dly_pd"])
+            + (after["data_pd"] - before["data_pd"]))
+
+
+def supply_results(bench):
+    """Loaded ring frequency before the steps, and for each step its vdd change, the ring's frequency move
+    and the sampling instant's move."""
+    names = ["ring", "latch", "pdclock", "data", "dconv"]
+    data = bench.data("supply.dat", names)
+    time = data["ring"][0]
+    waves = {name: data[name][1] for name in names}
+    down, up, _ = supply_times()
+    f_loaded, periods = settled_frequency(time, waves["ring"], LOADED_SETTLE, LOADED_PERIODS, "supply")
+    steps = []
+    for start, step in ((down, -SUPPLY_STEP), (up, SUPPLY_STEP)):
+        window = STEP_DELAY_PERIODS / f_loaded
+        f_before, f_after = step_frequency(time, waves["ring"], start, start + SUPPLY_RAMP, window, STEP_PERIODS_AFTER)
+        before = clock_path_delays(time, waves, start - window, start)
+        after = clock_path_delays(time, waves, start + SUPPLY_RAMP, start + SUPPLY_RAMP + window)
+        steps.append({"step": step, "f_before": f_before, "f_after": f_after, "before": before, "after": after,
+                      "ring_move": f_after - f_before, "sampling_move": sampling_move(before, after)})
+    return f_loaded, periods, steps
 
 
 def settled_frequency(time, ring, settle, periods_needed, what):
@@ -539,45 +664,105 @@ def channel_deck(bench):
 
 # Whole set
 
+def band_points(bench, band, voltages, prefix, periods=PERIODS_FAR):
+    return [(band, v, bench.vdd, f"{prefix}_b{band}_{index}", periods, None) for index, v in enumerate(voltages)]
+
+
+def ring_decks(bench, points, title, first_period, parts=2):
+    """Split ring points into decks of whole bands, about equal in count."""
+    bands = sorted({point[0] for point in points})
+    groups = [bands[index::parts] for index in range(parts)]
+    decks = {}
+    for index, group in enumerate(groups):
+        chosen = [point for point in points if point[0] in group]
+        if chosen:
+            decks[f"{title}_{index}"] = ring_deck(bench, chosen, f"ring frequency, bands {' '.join(map(str, group))}",
+                                                  first_period)
+    return decks
+
+
+def estimate_lock(vctrl, freq, target):
+    """Lock point in a band's table, or by the nearest secant where the table does not reach the target."""
+    try:
+        return measure.lock_point(vctrl, freq, target)[0], True
+    except ValueError:
+        low = 0 if target < freq[0] else len(vctrl) - 2
+        slope = measure.secant_slope(vctrl[low], freq[low], vctrl[low + 1], freq[low + 1])
+        return vctrl[low] + (target - freq[low]) / slope, False
+
+
+def timed_table(points):
+    """Control voltages and frequencies of a band's timed points {vctrl: frequency}, in order."""
+    vctrl = sorted(points)
+    return vctrl, [points[v] for v in vctrl]
+
+
+def band_at(tables, band, v):
+    vctrl, freq = timed_table(tables[band])
+    return measure.value_at(vctrl, freq, v, f"band {band}")
+
+
+def temperature_ratio(f_corner, f_other):
+    """The ring's frequency at another temperature over its frequency at the corner's own."""
+    for value in (f_corner, f_other):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"ring frequency {value!r} is not a frequency")
+    return f_other / f_corner
+
+
+def ends_bands(at_vmid, ratio_cold, ratio_hot):
+    """The bands that the search at vmid picks with the ring scaled by each end's ratio."""
+    return [measure.choose_band([f * ratio for f in at_vmid], F_TARGET) for ratio in (ratio_cold, ratio_hot)]
+
+
 def measure_all(bench):
     """Run every deck at the bench's corner; return (parameter values, figures, notes)."""
     started = clock.time()
     figures, notes = {}, []
     vdd = bench.vdd
-
-    # Run the coarse ring tables, and the blocks that need no lock point
     grid = COARSE_VCTRL + [vdd]
-    decks = {}
-    for group, bands, first_period in (("ring_low", (0, 1), 4e-9), ("ring_high", (2, 3), 2.5e-9)):
-        points = [(band, v, vdd, f"ring_b{band}_{index}", PERIODS_FAR, None) for band in bands for index, v in enumerate(grid)]
-        decks[group] = ring_deck(bench, points, f"ring frequency, bands {bands[0]} and {bands[1]}", first_period)
+    near = [v for v in grid if abs(v - vdd / 2) <= VMID_SPAN]
+    timed = {band: {} for band in range(BANDS)}
+
+    def take(points, periods):
+        for band, v, _, name, *rest in points:
+            timed[band][v] = ring_frequency(bench, name, periods)
+
+    # Time every band about vmid, and run the blocks that need no lock point
+    points = [point for band in range(BANDS) for point in band_points(bench, band, near, "near")]
+    decks = ring_decks(bench, points, "ring_near", 2.5e-9)
     decks["la"] = la_deck(bench)
     decks["latch"] = latch_deck(bench)
     decks["channel"] = channel_deck(bench)
     logs = bench.run(decks)
-    coarse = {band: [ring_frequency(bench, f"ring_b{band}_{index}", PERIODS_FAR) for index in range(len(grid))]
-              for band in range(4)}
+    take(points, PERIODS_FAR)
 
     # Choose the band at vmid as the sequencer does, and estimate the lock point
-    at_vmid = [measure.value_at(grid, coarse[band], vdd / 2, f"band {band}") for band in range(4)]
+    at_vmid = [band_at(timed, band, vdd / 2) for band in range(BANDS)]
     band = measure.choose_band(at_vmid, F_TARGET)
-    vlock_coarse, _ = measure.lock_point(grid, coarse[band], F_TARGET)
-    log(f"band {band} at vmid: " + ", ".join(f"{f / 1e6:.1f}" for f in at_vmid) + f" MHz; lock near {vlock_coarse:.4f} V")
+    vlock_coarse, bracketed = estimate_lock(*timed_table(timed[band]), F_TARGET)
+    vlock_coarse = min(max(vlock_coarse, 0.1), vdd - 0.1)
+    log(f"band {band} at vmid: " + ", ".join(f"{f / 1e6:.1f}" for f in at_vmid) + f" MHz; lock near {vlock_coarse:.4f} V"
+        + ("" if bracketed else ", beyond the points about vmid"))
 
-    # Time every band on both sides of the lock point, and the supply step there
+    # Time the chosen band over the whole range, band 0 from 0 V for the preset, the lock point and the loads
+    full = band_points(bench, band, [v for v in grid if v not in near], "full")
+    if band != 0:
+        full += band_points(bench, 0, [v for v in grid if v < near[0]], "full")
     fine = [round(vlock_coarse + offset, 4) for offset in FINE_OFFSETS]
     at = round(vlock_coarse, 4)
-
-    def guess(b, v):
-        return 1.04 / measure.value_at(grid, coarse[b], v, f"band {b}")
-
-    points = [(b, v, vdd, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR, guess(b, v))
-              for b in range(4) for index, v in enumerate(fine)]
-    points.append((band, at, vdd + SUPPLY_STEP, "supply", PERIODS_NEAR, guess(band, at)))
-    decks = {"ring_fine": ring_deck(bench, points, "ring frequency near the lock point and with the supply stepped",
+    guess = 1.04 / band_at(timed, band, min(max(at, near[0]), near[-1]))
+    fine_points = [(band, v, vdd, f"fine_{index}", PERIODS_NEAR, guess) for index, v in enumerate(fine)]
+    temperatures = [("temp_corner", bench.temp, 1.0)]
+    temperatures += [(name, t, TEMP_GUESS) for name, t in (("temp_cold", params.TEMP_COLD), ("temp_hot", params.TEMP_HOT))
+                     if abs(t - bench.temp) > 0.01]
+    temp_points = [(band, at, vdd, name, TEMP_PERIODS, guess * factor, t) for name, t, factor in temperatures]
+    decks = {"ring_full": ring_deck(bench, full, "ring frequency over the whole control range", 4e-9),
+             "ring_fine": ring_deck(bench, fine_points + temp_points,
+                                    "ring frequency near the lock point, and there at the ends of the temperature range",
                                     4e-9),
              "clock": clock_deck(bench, band, at),
-             "ring_loaded": loaded_ring_deck(bench, band, at)}
+             "supply": supply_deck(bench, band, at)}
     for index, offset in enumerate(PD_OFFSETS):
         decks[f"pd_{index}"] = pd_deck(bench, offset, at, f"pd_{index}")
     decks["pump"] = pump_deck(bench, at)
@@ -585,32 +770,58 @@ def measure_all(bench):
     decks["delay"] = delay_text
     decks["filter"] = filter_deck(bench, band, at)
     logs.update(bench.run(decks))
+    take(full, PERIODS_FAR)
 
-    # Merge the fine points into the table
-    fine_freq = {b: [ring_frequency(bench, f"fine_b{b}_{index}", PERIODS_NEAR if b == band else PERIODS_FAR)
-                     for index in range(len(fine))] for b in range(4)}
-    measured = {}
-    for b in range(4):
-        vctrl, measured[b] = merged_table(grid, coarse[b], fine, fine_freq[b])
-    f_supply = ring_frequency(bench, "supply", PERIODS_NEAR)
-    f_light = measure.value_at(fine, fine_freq[band], at, "lock point")
-    supply = measure.secant_slope(vdd, f_light, vdd + SUPPLY_STEP, f_supply)
+    # Take the fine points in place of the coarse ones near them
+    fine_freq = [ring_frequency(bench, f"fine_{index}", PERIODS_NEAR) for index in range(len(fine))]
+    vctrl_band, freq_band = merged_table(*timed_table(timed[band]), fine, fine_freq)
+    timed[band] = dict(zip(vctrl_band, freq_band))
+    f_light = measure.value_at(fine, fine_freq, at, "lock point")
 
-    # Scale the tables by the ring's frequency with every lane load, from the clock paths at the lock point
+    # Ring over temperature at the lock point
+    f_temp = {name: ring_frequency(bench, name, TEMP_PERIODS) for name, _, _ in temperatures}
+    ratio_cold = temperature_ratio(f_temp["temp_corner"], f_temp.get("temp_cold", f_temp["temp_corner"]))
+    ratio_hot = temperature_ratio(f_temp["temp_corner"], f_temp.get("temp_hot", f_temp["temp_corner"]))
+    log(f"ring at {at:.4f} V: {f_temp['temp_corner'] / 1e6:.3f} MHz at {bench.temp:g} C, ratio {ratio_cold:.5f} at "
+        f"{params.TEMP_COLD:g} C and {ratio_hot:.5f} at {params.TEMP_HOT:g} C")
+
+    # Scale the tables by the ring's frequency with every lane load, from the supply deck before its steps
     dly_dec, dly_pd, line = clock_results(bench)
-    data = bench.data("ring_loaded.dat", ["ring"])
-    f_loaded, periods = settled_frequency(data["ring"][0], data["ring"][1], LOADED_SETTLE, LOADED_PERIODS,
-                                          "ring_loaded")
+    f_loaded, periods, steps = supply_results(bench)
     scale = f_loaded / f_light
     log(f"ring with every clock load at code {LOADED_CODE}: {f_loaded / 1e6:.3f} MHz over {periods} periods after "
         f"{LOADED_SETTLE * 1e9:.0f} ns, {(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; "
         "tables scaled by that")
-    table = {b: [f * scale for f in measured[b]] for b in range(4)}
-    vlock, _ = measure.lock_point(fine, [f * scale for f in fine_freq[band]], F_TARGET)
-    kvco = measure.secant_slope(fine[0], fine_freq[band][0], fine[1], fine_freq[band][1]) * scale
+    vlock, _ = measure.lock_point(fine, [f * scale for f in fine_freq], F_TARGET)
+    kvco = measure.secant_slope(fine[0], fine_freq[0], fine[1], fine_freq[1]) * scale
     notes.append(f"The ring tables are timed with the ring's control path and Q converter, and scaled by "
                  f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}, "
                  f"settled at code {LOADED_CODE}")
+
+    # Supply steps: the ring's move over its first periods, and the sampling instant's through the CMOS paths
+    for step in steps:
+        direction = "down" if step["step"] < 0 else "up"
+        log(f"vdd {direction} {abs(step['step']) * 1e3:.0f} mV: ring {step['f_before'] / 1e6:.3f} to "
+            f"{step['f_after'] / 1e6:.3f} MHz over the first {STEP_PERIODS_AFTER} periods; decision clock "
+            f"{(step['after']['dly_dec'] - step['before']['dly_dec']) * 1e12:+.2f} ps, detector clock "
+            f"{(step['after']['dly_pd'] - step['before']['dly_pd']) * 1e12:+.2f} ps, detector data "
+            f"{(step['after']['data_pd'] - step['before']['data_pd']) * 1e12:+.2f} ps")
+    supply = worst_slope([(step["step"], step["ring_move"]) for step in steps])
+    clk_supply = worst_slope([(step["step"], step["sampling_move"]) for step in steps])
+
+    # Time the bands that a part trained at either end of the temperature range would choose
+    vmid = spicerun.printed(logs["filter"], "vmid")
+    ends = ends_bands([band_at(timed, b, vmid) for b in range(BANDS)], ratio_cold, ratio_hot)
+    extra = [b for b in sorted(set(ends)) if b != band]
+    extra_points = [point for b in extra
+                    for point in band_points(bench, b, [v for v in grid if v not in timed[b]], "ends")]
+    if extra_points:
+        log(f"bands {' '.join(map(str, extra))} are chosen at an end of the temperature range: timing their whole range")
+        logs.update(bench.run({"ring_ends": ring_deck(bench, extra_points, "ring frequency of the bands chosen at the "
+                                                      "ends of the temperature range", 4e-9)}))
+        take(extra_points, PERIODS_FAR)
+    vctrl = sorted(set(grid) | set(timed[band]))
+    table = {b: [timed[b][v] * scale if v in timed[b] else None for v in vctrl] for b in range(BANDS)}
 
     # Detector, pump, control delay, filter
     pd_zero, pd_gain = pd_results(bench, [f"pd_{index}" for index in range(len(PD_OFFSETS))])
@@ -626,8 +837,7 @@ def measure_all(bench):
     loop_delay, f_before, f_after = measure.phase_delay(data["ring"][0], data["ring"][1], step_at, 8e-9, 30e-9)
     lpf_r, lpf_c1, lpf_c2 = measure.rc_from_admittance(2 * math.pi * 1e3, admittance(logs["filter"], "low"),
                                                        2 * math.pi * 100e6, admittance(logs["filter"], "high"))
-    vmid = spicerun.printed(logs["filter"], "vmid")
-    at_vmid = [measure.value_at(vctrl, table[b], vmid, f"band {b}") for b in range(4)]
+    at_vmid = [band_at(timed, b, vmid) * scale for b in range(BANDS)]
     if measure.choose_band(at_vmid, F_TARGET) != band:
         raise spicerun.SimulationError(f"the band chosen at the measured vmid {vmid:.4f} V is not band {band}, "
                                        f"which the lock-point runs used")
@@ -657,9 +867,10 @@ def measure_all(bench):
     pulse = measure.pulse_samples(data["pads"][0], data["pads"][1], CHAN_LAUNCH, CHAN_DT, CHAN_SAMPLES)
 
     values = {
-        "corner": [bench.corner], "vdd": [vdd], "vco_vctrl": vctrl,
-        **{f"vco_freq_b{b}": table[b] for b in range(4)},
-        "vco_kvco": [kvco], "vco_supply": [supply],
+        "corner": [bench.corner], "vdd": [vdd], "temp": [bench.temp], "vco_vctrl": vctrl,
+        **{f"vco_freq_b{b}": table[b] for b in range(BANDS)},
+        "vco_kvco": [kvco], "vco_supply": [supply], "vco_temp_cold": [ratio_cold], "vco_temp_hot": [ratio_hot],
+        "clk_supply": [clk_supply],
         "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [ref_up], "cp_ref_dn": [ref_dn],
         "pd_zero": [pd_zero], "pd_gain": [pd_gain],
         "lpf_r": [lpf_r], "lpf_c1": [lpf_c1], "lpf_c2": [lpf_c2], "vmid": [vmid], "preset_r": [preset_r],
@@ -669,9 +880,16 @@ def measure_all(bench):
         "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
     }
     params.check(values)
+    notes.append(f"Bands {' '.join(str(b) for b in range(BANDS) if None in table[b]) or 'none'} are timed only "
+                 f"where the band search and the lock use them, and '{params.UNMEASURED}' marks a point not timed")
     figures.update({
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
+        "supply_kvco_ratio": abs(supply) / kvco,
+        "clk_supply_ps_per_v": clk_supply * 1e12,
+        "temp_cold_ratio": ratio_cold, "temp_hot_ratio": ratio_hot,
+        "band_trained_cold": ends[0], "band_trained_hot": ends[1],
         "loaded_ring_error_pct": (scale - 1) * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
+        "cp_data_ratio": cp_up / cp_dn,
         "cp_ref_up_ua": ref_up * 1e6, "cp_ref_dn_ua": ref_dn * 1e6,
         "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
         "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
@@ -684,7 +902,7 @@ def measure_all(bench):
         "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
         "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,
     })
-    for b in range(4):
+    for b in range(BANDS):
         figures[f"f_b{b}_vmid_mhz"] = at_vmid[b] / 1e6
     figures["blocks_cpu_s"] = sum(bench.cpu.values())
     figures["blocks_wall_s"] = clock.time() - started

@@ -8,8 +8,10 @@ from . import blocks, params
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build/model/hilock_model"
-REQUIRED = ["status", "band", "vctrl_v", "code", "lock_us", "model_margin_ui", "jtf_bw_mhz", "jtf_peak_db",
-            "jtol_uipp"]
+REQUIRED = ["status", "band", "vctrl_v", "code", "lock_us", "model_margin_ui", "supply_step_ui", "jtf_bw_mhz",
+            "jtf_peak_db", "jtol_uipp"]
+TRACK_REQUIRED = ["status", "band", "code", "track_vctrl_min_v", "track_vctrl_max_v", "track_vctrl_end_v"]
+TRACK_SIDES = ("cold", "hot")
 TRACE_COLUMNS = ["time_us", "vctrl_v", "freq_mhz", "band", "code", "preset", "ref_en", "data_en", "errors", "state"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -58,7 +60,7 @@ def check_trace(path):
         raise ModelError(f"the model's trace holds {rows} rows")
 
 
-def run_model(params_path, workdir, model=MODEL, extra=()):
+def run_model(params_path, workdir, model=MODEL, extra=(), required=REQUIRED):
     """Run the model on a parameter file; return its figures. Any failure raises ModelError."""
     model = Path(model)
     if not model.is_file():
@@ -76,8 +78,26 @@ def run_model(params_path, workdir, model=MODEL, extra=()):
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
         raise ModelError(f"the model exited with {result.returncode}\n{tail}")
     found = figures_from(result.stdout)
-    missing = [name for name in REQUIRED if name not in found]
+    missing = [name for name in required if name not in found]
     if missing:
         raise ModelError(f"the model printed no {missing}")
     check_trace(trace)
+    return found
+
+
+def run_tracks(params_path, workdir, model=MODEL):
+    """Train at each end of the temperature range and ramp to the other, each run in its own folder; return
+    each run's figures and the lowest and highest vctrl over both."""
+    found = {}
+    for side in TRACK_SIDES:
+        folder = Path(workdir) / f"track_{side}"
+        folder.mkdir(parents=True, exist_ok=True)
+        print(f"model: trained {side}, then the temperature ramp to the other end", flush=True)
+        figures = run_model(params_path, folder, model, extra=(f"+track={side}",), required=TRACK_REQUIRED)
+        found[f"track_{side}_band"] = figures["band"]
+        found[f"track_{side}_code"] = figures["code"]
+        for name in ("min", "max", "end"):
+            found[f"track_{side}_vctrl_{name}_v"] = figures[f"track_vctrl_{name}_v"]
+    found["track_vctrl_min_v"] = min(found[f"track_{side}_vctrl_min_v"] for side in TRACK_SIDES)
+    found["track_vctrl_max_v"] = max(found[f"track_{side}_vctrl_max_v"] for side in TRACK_SIDES)
     return found

@@ -2,20 +2,23 @@
 
 import math
 
-BANDS = 4
+BANDS = 8
 CODES = 32
+# A ring point that the block measurements did not time
+UNMEASURED = "-"
 
-# Keys in file order, with their count of values (None: a table of at least the given length)
+# Keys in file order, with their count of values (a tuple: a table of at least the given length)
 KEYS = {
     "corner": 1,
     "vdd": 1,
+    "temp": 1,
     "vco_vctrl": (10,),
-    "vco_freq_b0": (10,),
-    "vco_freq_b1": (10,),
-    "vco_freq_b2": (10,),
-    "vco_freq_b3": (10,),
+    **{f"vco_freq_b{band}": (10,) for band in range(BANDS)},
     "vco_kvco": 1,
     "vco_supply": 1,
+    "vco_temp_cold": 1,
+    "vco_temp_hot": 1,
+    "clk_supply": 1,
     "cp_data_up": 1,
     "cp_data_dn": 1,
     "cp_ref_up": 1,
@@ -39,8 +42,28 @@ KEYS = {
     "chan_dt": 1,
     "chan_pulse": (8,),
 }
-POSITIVE = {"vdd", "vco_kvco", "cp_data_up", "cp_data_dn", "lpf_r", "lpf_c1", "lpf_c2", "vmid", "preset_r",
-            "loop_delay", "dly_pd", "data_pd", "la_gain", "la_bw", "la_limit", "latch_aperture", "chan_dt"}
+TABLES = {f"vco_freq_b{band}" for band in range(BANDS)}
+POSITIVE = {"vdd", "vco_kvco", "vco_temp_cold", "vco_temp_hot", "cp_data_up", "cp_data_dn", "lpf_r", "lpf_c1",
+            "lpf_c2", "vmid", "preset_r", "loop_delay", "dly_pd", "data_pd", "la_gain", "la_bw", "la_limit",
+            "latch_aperture", "chan_dt"}
+# Temperatures of the ring's two ratios, C
+TEMP_COLD = -40.0
+TEMP_HOT = 95.0
+
+
+def is_number(item):
+    return not isinstance(item, bool) and isinstance(item, (int, float)) and math.isfinite(item)
+
+
+def measured_span(values, band):
+    """First and last index of the band's timed points; raise ValueError unless they form one run."""
+    freq = values[f"vco_freq_b{band}"]
+    timed = [index for index, item in enumerate(freq) if item is not None]
+    if len(timed) < 2:
+        raise ValueError(f"vco_freq_b{band} has {len(timed)} timed points, at least 2 wanted")
+    if timed[-1] - timed[0] + 1 != len(timed):
+        raise ValueError(f"vco_freq_b{band} has an untimed point between timed ones")
+    return timed[0], timed[-1]
 
 
 def check(values):
@@ -49,6 +72,10 @@ def check(values):
     if unknown:
         raise ValueError(f"unknown keys {sorted(unknown)}")
     missing = [key for key in KEYS if key not in values]
+    bands_missing = [key for key in missing if key in TABLES]
+    if bands_missing:
+        held = BANDS - len(bands_missing)
+        raise ValueError(f"the file holds {held} ring tables, {BANDS} wanted: {' '.join(bands_missing)} missing")
     if missing:
         raise ValueError(f"missing keys {missing}")
     for key, count in KEYS.items():
@@ -63,7 +90,9 @@ def check(values):
         elif len(items) != count:
             raise ValueError(f"{key} has {len(items)} values, {count} wanted")
         for item in items:
-            if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+            if item is None and key in TABLES:
+                continue
+            if not is_number(item):
                 raise ValueError(f"{key} holds {item!r}, not a finite number")
         if key in POSITIVE and not all(item > 0 for item in items):
             raise ValueError(f"{key} must be positive, got {items}")
@@ -74,8 +103,16 @@ def check(values):
         freq = values[f"vco_freq_b{band}"]
         if len(freq) != len(vctrl):
             raise ValueError(f"vco_freq_b{band} has {len(freq)} values for {len(vctrl)} control voltages")
-        if any(b <= a for a, b in zip(freq, freq[1:])) or freq[0] <= 0:
+        first, last = measured_span(values, band)
+        timed = freq[first:last + 1]
+        if any(b <= a for a, b in zip(timed, timed[1:])) or timed[0] <= 0:
             raise ValueError(f"vco_freq_b{band} does not rise with vctrl")
+    if not TEMP_COLD <= values["temp"][0] <= TEMP_HOT:
+        raise ValueError(f"temp {values['temp'][0]} C lies outside {TEMP_COLD:g} to {TEMP_HOT:g} C")
+
+
+def text_of(item):
+    return UNMEASURED if item is None else f"{item:.8g}"
 
 
 def write(path, values, generator, comments=()):
@@ -88,13 +125,13 @@ def write(path, values, generator, comments=()):
         if key == "corner":
             lines.append(f"corner {corner}")
         else:
-            lines.append(key + " " + " ".join(f"{item:.8g}" for item in values[key]))
+            lines.append(key + " " + " ".join(text_of(item) for item in values[key]))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def read(path):
-    """Read and check a parameter file; return {key: list}."""
+    """Read and check a parameter file; return {key: list}, with None for an untimed ring point."""
     values = {}
     with open(path) as handle:
         for number, raw in enumerate(handle, 1):
@@ -108,7 +145,7 @@ def read(path):
                 values[key] = items
                 continue
             try:
-                values[key] = [float(item) for item in items]
+                values[key] = [None if key in TABLES and item == UNMEASURED else float(item) for item in items]
             except ValueError:
                 raise ValueError(f"{path}:{number}: {key} holds a value that is not a number") from None
     try:
