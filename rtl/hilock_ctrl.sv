@@ -49,6 +49,7 @@ module hilock_ctrl (
   logic        resync;
   logic        synced;
   logic [15:0] errors;
+  logic        error_free;
 
   logic [3:0]  state;
   logic [2:0]  result;
@@ -81,7 +82,8 @@ module hilock_ctrl (
     .word       (word),
     .resync     (resync),
     .synced     (synced),
-    .errors     (errors)
+    .errors     (errors),
+    .error_free (error_free)
   );
 
   // Frequency against the reference
@@ -156,7 +158,7 @@ module hilock_ctrl (
     .measure        (measure),
     .measure_window (measure_window),
     .synced         (synced),
-    .errors         (errors),
+    .error_free     (error_free),
     .resync         (resync),
     .band           (band),
     .rate           (rate),

@@ -9,7 +9,8 @@ module prbs7_chk (
   input  logic [15:0] word,
   input  logic        resync,
   output logic        synced,
-  output logic [15:0] errors
+  output logic [15:0] errors,
+  output logic        error_free
 );
 
   import hilock_regs::*;
@@ -25,6 +26,8 @@ module prbs7_chk (
   logic [2:0]  quad_count [4];
   logic [3:0]  octet_count [2];
   logic [4:0]  mismatch_count;
+  logic [4:0]  word_errors;
+  logic [15:0] earlier_errors;
   logic [16:0] errors_sum;
   logic [2:0]  good_words;
 
@@ -61,20 +64,27 @@ module prbs7_chk (
     mismatch_count = {1'b0, octet_count[0]} + {1'b0, octet_count[1]};
   end
 
-  assign errors_sum = {1'b0, errors} + (zero_run ? 17'd16 : {12'd0, mismatch_count});
+  // Add the last word's count a word later
+  // Counting and summing in one word clock misses it at the slow corner, so the count is registered first.
+  // errors and error_free still cover every word up to the last one.
+  assign errors_sum = {1'b0, earlier_errors} + {12'd0, word_errors};
+  assign errors     = errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+  assign error_free = (earlier_errors == 16'd0) && (word_errors == 5'd0);
 
   // Synchronise, count and saturate
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      previous   <= 16'd0;
-      synced     <= 1'b0;
-      errors     <= 16'd0;
-      good_words <= 3'd0;
+      previous       <= 16'd0;
+      synced         <= 1'b0;
+      earlier_errors <= 16'd0;
+      word_errors    <= 5'd0;
+      good_words     <= 3'd0;
     end else begin
-      previous   <= word;
+      previous       <= word;
+      earlier_errors <= resync ? 16'd0 : errors;
+      word_errors    <= (resync || !synced) ? 5'd0 : (zero_run ? 5'd16 : mismatch_count);
       if (resync) begin
         synced     <= 1'b0;
-        errors     <= 16'd0;
         good_words <= 3'd0;
       end else if (!synced) begin
         if (!clean) begin
@@ -85,9 +95,8 @@ module prbs7_chk (
         end else begin
           good_words <= good_words + 3'd1;
         end
-      end else begin
-        errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
-        if (zero_run) synced <= 1'b0;
+      end else if (zero_run) begin
+        synced <= 1'b0;
       end
     end
   end

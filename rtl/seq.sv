@@ -32,7 +32,7 @@ module seq (
 
   // Checker
   input  logic        synced,
-  input  logic [15:0] errors,
+  input  logic        error_free,
   output logic        resync,
 
   // Analog controls
@@ -88,7 +88,7 @@ module seq (
 
   // Check the code at the end of each dwell
   assign dwell_done = (wait_count + 16'd1) >= dwell;
-  assign code_clean = sync_in_time && synced && (errors == 16'd0);
+  assign code_clean = sync_in_time && synced && error_free;
 
   // Extend the error-free run
   always_comb begin
