@@ -13,7 +13,8 @@ module hilock_ctrl (
   output logic [15:0] bus_rdata,
   output logic        word_clk,
   output logic [15:0] word,
-  output logic [1:0]  band,
+  output logic [2:0]  band,
+  output logic        rate,
   output logic [30:0] th,
   output logic        preset,
   output logic        ref_en,
@@ -37,6 +38,7 @@ module hilock_ctrl (
   logic [15:0] lock_window;
   logic [15:0] lock_target;
   logic [15:0] lock_tolerance;
+  logic        rate_select;
 
   logic        tick;
   logic        measure;
@@ -47,6 +49,7 @@ module hilock_ctrl (
   logic        resync;
   logic        synced;
   logic [15:0] errors;
+  logic        error_free;
 
   logic [3:0]  state;
   logic [2:0]  result;
@@ -79,7 +82,8 @@ module hilock_ctrl (
     .word       (word),
     .resync     (resync),
     .synced     (synced),
-    .errors     (errors)
+    .errors     (errors),
+    .error_free (error_free)
   );
 
   // Frequency against the reference
@@ -117,6 +121,7 @@ module hilock_ctrl (
     .lock_window    (lock_window),
     .lock_target    (lock_target),
     .lock_tolerance (lock_tolerance),
+    .rate_select    (rate_select),
     .state          (state),
     .result         (result),
     .edge_flag      (edge_flag),
@@ -146,15 +151,17 @@ module hilock_ctrl (
     .lock_window    (lock_window),
     .lock_target    (lock_target),
     .lock_tolerance (lock_tolerance),
+    .rate_select    (rate_select),
     .tick           (tick),
     .measured       (measured),
     .measured_count (measured_count),
     .measure        (measure),
     .measure_window (measure_window),
     .synced         (synced),
-    .errors         (errors),
+    .error_free     (error_free),
     .resync         (resync),
     .band           (band),
+    .rate           (rate),
     .th             (th),
     .preset         (preset),
     .ref_en         (ref_en),
