@@ -350,21 +350,17 @@ def test_step_frequency_garbled_fails():
         blocks.step_frequency(time, value, 62e-9, 60e-9, 25.6e-9, 8)
 
 
-@pytest.mark.parametrize("moves, slope", [
-    ([(-0.05, -0.3e6), (0.05, 0.5e6)], 10e6),
-    ([(0.05, 0.5e6), (-0.05, -0.3e6)], 10e6),
-    ([(-0.05, 0.6e6), (0.05, 0.2e6)], -12e6),
-    ([(0.05, 0.2e6), (-0.05, 0.6e6)], -12e6),
-])
-def test_worst_slope_either_order(moves, slope):
-    print(f"steps and moves {moves}: the larger slope is {slope / 1e6:+.0f} MHz/V")
-    assert blocks.worst_slope(moves) == pytest.approx(slope)
+@pytest.mark.parametrize("move, step, slope", [(-0.5e6, -0.05, 10e6), (0.5e6, 0.05, 10e6), (0.6e6, -0.05, -12e6),
+                                              (-2.5e-12, -0.05, 50e-12)])
+def test_per_volt_keeps_the_sign(move, step, slope):
+    print(f"a move of {move:g} on a step of {step * 1e3:+.0f} mV")
+    assert blocks.per_volt(move, step) == pytest.approx(slope)
 
 
-@pytest.mark.parametrize("moves", [[], [(0.0, 1e6)], [(0.05, float("nan"))]])
-def test_worst_slope_garbled_fails(moves):
-    with pytest.raises(ValueError):
-        blocks.worst_slope(moves)
+@pytest.mark.parametrize("move, step", [(1e6, 0.0), (float("nan"), 0.05), (1e6, float("inf"))])
+def test_per_volt_garbled_fails(move, step):
+    with pytest.raises(ValueError, match="no slope"):
+        blocks.per_volt(move, step)
 
 
 # Clock paths after a supply step

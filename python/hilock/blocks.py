@@ -23,7 +23,6 @@ SUPPLY_STEP = 0.05
 SUPPLY_RAMP = 2e-9
 STEP_PERIODS_AFTER = 8
 STEP_DELAY_PERIODS = 16
-STEP_HOLD = 40e-9
 TEMP_PERIODS = 32
 # Period guess for the ring away from its corner's temperature, to leave room for a ring 12 % slower
 TEMP_GUESS = 1.12
@@ -286,22 +285,20 @@ def clock_results(bench):
 SUPPLY_PART = CLOCK_PART + ["xconvd"]
 
 
-def supply_times(vdd_period=1 / F_TARGET):
-    """Start of the step down, start of the step back up, and the end of the run."""
-    down = LOADED_SETTLE + 1.05 * (LOADED_PERIODS + 2) * vdd_period
-    up = down + SUPPLY_RAMP + STEP_HOLD
-    return down, up, up + SUPPLY_RAMP + STEP_HOLD
+def supply_times(period=1 / F_TARGET):
+    """Start of the step down and the end of the run."""
+    down = LOADED_SETTLE + 1.05 * (LOADED_PERIODS + 2) * period
+    return down, down + SUPPLY_RAMP + 1.05 * STEP_DELAY_PERIODS * period + 3e-9
 
 
 def supply_deck(bench, band, vctrl):
     """The clock paths and the detector's data converter with the decision code held, run until the bias
-    has settled, then vdd stepped down by 50 mV in 2 ns and back up. Both data sources hang from vdd, so
-    that their common mode follows it as a resistor-loaded stage's does."""
+    has settled, then vdd stepped down by 50 mV in 2 ns. Both data sources hang from vdd, so that their
+    common mode follows it as a resistor-loaded stage's does."""
     vdd = bench.vdd
-    down, up, stop = supply_times()
+    down, stop = supply_times()
     lines = bench.head(f"ring and clock paths with every clock load, decision code held at {LOADED_CODE}, vdd stepped")
-    points = [(0, vdd), (down, vdd), (down + SUPPLY_RAMP, vdd - SUPPLY_STEP), (up, vdd - SUPPLY_STEP),
-              (up + SUPPLY_RAMP, vdd)]
+    points = [(0, vdd), (down, vdd), (down + SUPPLY_RAMP, vdd - SUPPLY_STEP)]
     lines = [line for line in lines if not line.startswith("vsupply ")]
     lines.append("vsupply vdd 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")")
     lines += bench.lane_part(SUPPLY_PART, CLOCK_OPTIONAL)
@@ -339,16 +336,11 @@ def step_frequency(time, ring, step_start, step_end, before, periods_after):
     return (len(earlier) - 1) / (earlier[-1] - earlier[0]), periods_after / (later[-1] - later[0])
 
 
-def worst_slope(moves):
-    """The (step, move) pair's slope move / step of largest size, with its sign."""
-    slopes = []
-    for step, move in moves:
-        if not (math.isfinite(step) and math.isfinite(move)) or step == 0:
-            raise ValueError(f"a supply step of {step} V with a move of {move} gives no slope")
-        slopes.append(move / step)
-    if not slopes:
-        raise ValueError("no supply step to take a slope from")
-    return max(slopes, key=abs)
+def per_volt(move, step):
+    """A move over the supply step that caused it."""
+    if not (math.isfinite(step) and math.isfinite(move)) or step == 0:
+        raise ValueError(f"a supply step of {step} V with a move of {move} gives no slope")
+    return move / step
 
 
 def clock_path_delays(time, waves, start, stop):
@@ -372,23 +364,24 @@ def sampling_move(before, after):
 
 
 def supply_results(bench):
-    """Loaded ring frequency before the steps, and for each step its vdd change, the ring's frequency move
-    and the sampling instant's move."""
+    """Loaded ring frequency before the step, and the ring's frequencies and the clock paths' delays on
+    either side of it."""
     names = ["ring", "latch", "pdclock", "data", "dconv"]
     data = bench.data("supply.dat", names)
     time = data["ring"][0]
     waves = {name: data[name][1] for name in names}
-    down, up, _ = supply_times()
-    f_loaded, periods = settled_frequency(time, waves["ring"], LOADED_SETTLE, LOADED_PERIODS, "supply")
-    steps = []
-    for start, step in ((down, -SUPPLY_STEP), (up, SUPPLY_STEP)):
-        window = STEP_DELAY_PERIODS / f_loaded
-        f_before, f_after = step_frequency(time, waves["ring"], start, start + SUPPLY_RAMP, window, STEP_PERIODS_AFTER)
-        before = clock_path_delays(time, waves, start - window, start)
-        after = clock_path_delays(time, waves, start + SUPPLY_RAMP, start + SUPPLY_RAMP + window)
-        steps.append({"step": step, "f_before": f_before, "f_after": f_after, "before": before, "after": after,
-                      "ring_move": f_after - f_before, "sampling_move": sampling_move(before, after)})
-    return f_loaded, periods, steps
+    down, _ = supply_times()
+    before_step = time < down
+    f_loaded, periods = settled_frequency(time[before_step], waves["ring"][before_step], LOADED_SETTLE, LOADED_PERIODS,
+                                          "supply")
+    window = STEP_DELAY_PERIODS / f_loaded
+    f_before, f_after = step_frequency(time, waves["ring"], down, down + SUPPLY_RAMP, window, STEP_PERIODS_AFTER)
+    _, f_later = step_frequency(time, waves["ring"], down, down + SUPPLY_RAMP + STEP_PERIODS_AFTER / f_after, window,
+                                STEP_DELAY_PERIODS - STEP_PERIODS_AFTER)
+    step = {"f_before": f_before, "f_after": f_after, "f_later": f_later,
+            "before": clock_path_delays(time, waves, down - window, down),
+            "after": clock_path_delays(time, waves, down + SUPPLY_RAMP, down + SUPPLY_RAMP + window)}
+    return f_loaded, periods, step
 
 
 def settled_frequency(time, ring, settle, periods_needed, what):
@@ -757,12 +750,13 @@ def measure_all(bench):
     temperatures += [(name, t, TEMP_GUESS) for name, t in (("temp_cold", params.TEMP_COLD), ("temp_hot", params.TEMP_HOT))
                      if abs(t - bench.temp) > 0.01]
     temp_points = [(band, at, vdd, name, TEMP_PERIODS, guess * factor, t) for name, t, factor in temperatures]
-    decks = {"ring_full": ring_deck(bench, full, "ring frequency over the whole control range", 4e-9),
+    # The runner waits for the decks in order, so the two longest go first, side by side
+    decks = {"clock": clock_deck(bench, band, at),
+             "supply": supply_deck(bench, band, at),
+             "ring_full": ring_deck(bench, full, "ring frequency over the whole control range", 4e-9),
              "ring_fine": ring_deck(bench, fine_points + temp_points,
                                     "ring frequency near the lock point, and there at the ends of the temperature range",
-                                    4e-9),
-             "clock": clock_deck(bench, band, at),
-             "supply": supply_deck(bench, band, at)}
+                                    4e-9)}
     for index, offset in enumerate(PD_OFFSETS):
         decks[f"pd_{index}"] = pd_deck(bench, offset, at, f"pd_{index}")
     decks["pump"] = pump_deck(bench, at)
@@ -785,9 +779,9 @@ def measure_all(bench):
     log(f"ring at {at:.4f} V: {f_temp['temp_corner'] / 1e6:.3f} MHz at {bench.temp:g} C, ratio {ratio_cold:.5f} at "
         f"{params.TEMP_COLD:g} C and {ratio_hot:.5f} at {params.TEMP_HOT:g} C")
 
-    # Scale the tables by the ring's frequency with every lane load, from the supply deck before its steps
+    # Scale the tables by the ring's frequency with every lane load, from the supply deck before its step
     dly_dec, dly_pd, line = clock_results(bench)
-    f_loaded, periods, steps = supply_results(bench)
+    f_loaded, periods, step = supply_results(bench)
     scale = f_loaded / f_light
     log(f"ring with every clock load at code {LOADED_CODE}: {f_loaded / 1e6:.3f} MHz over {periods} periods after "
         f"{LOADED_SETTLE * 1e9:.0f} ns, {(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; "
@@ -798,16 +792,15 @@ def measure_all(bench):
                  f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}, "
                  f"settled at code {LOADED_CODE}")
 
-    # Supply steps: the ring's move over its first periods, and the sampling instant's through the CMOS paths
-    for step in steps:
-        direction = "down" if step["step"] < 0 else "up"
-        log(f"vdd {direction} {abs(step['step']) * 1e3:.0f} mV: ring {step['f_before'] / 1e6:.3f} to "
-            f"{step['f_after'] / 1e6:.3f} MHz over the first {STEP_PERIODS_AFTER} periods; decision clock "
-            f"{(step['after']['dly_dec'] - step['before']['dly_dec']) * 1e12:+.2f} ps, detector clock "
-            f"{(step['after']['dly_pd'] - step['before']['dly_pd']) * 1e12:+.2f} ps, detector data "
-            f"{(step['after']['data_pd'] - step['before']['data_pd']) * 1e12:+.2f} ps")
-    supply = worst_slope([(step["step"], step["ring_move"]) for step in steps])
-    clk_supply = worst_slope([(step["step"], step["sampling_move"]) for step in steps])
+    # Supply step: the ring's move over its first periods, and the sampling instant's through the CMOS paths
+    change = {name: step["after"][name] - step["before"][name] for name in step["before"]}
+    log(f"vdd down {SUPPLY_STEP * 1e3:.0f} mV in {SUPPLY_RAMP * 1e9:.0f} ns: ring {step['f_before'] / 1e6:.3f} to "
+        f"{step['f_after'] / 1e6:.3f} MHz over the first {STEP_PERIODS_AFTER} periods and {step['f_later'] / 1e6:.3f} MHz "
+        f"over the next {STEP_DELAY_PERIODS - STEP_PERIODS_AFTER}; decision clock "
+        f"{change['dly_dec'] * 1e12:+.2f} ps, detector clock {change['dly_pd'] * 1e12:+.2f} ps, detector data "
+        f"{change['data_pd'] * 1e12:+.2f} ps")
+    supply = per_volt(step["f_after"] - step["f_before"], -SUPPLY_STEP)
+    clk_supply = per_volt(sampling_move(step["before"], step["after"]), -SUPPLY_STEP)
 
     # Time the bands that a part trained at either end of the temperature range would choose
     vmid = spicerun.printed(logs["filter"], "vmid")

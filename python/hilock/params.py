@@ -55,15 +55,12 @@ def is_number(item):
     return not isinstance(item, bool) and isinstance(item, (int, float)) and math.isfinite(item)
 
 
-def measured_span(values, band):
-    """First and last index of the band's timed points; raise ValueError unless they form one run."""
-    freq = values[f"vco_freq_b{band}"]
-    timed = [index for index, item in enumerate(freq) if item is not None]
+def timed_points(values, band):
+    """Indices of the band's timed points; raise ValueError unless there are two or more."""
+    timed = [index for index, item in enumerate(values[f"vco_freq_b{band}"]) if item is not None]
     if len(timed) < 2:
         raise ValueError(f"vco_freq_b{band} has {len(timed)} timed points, at least 2 wanted")
-    if timed[-1] - timed[0] + 1 != len(timed):
-        raise ValueError(f"vco_freq_b{band} has an untimed point between timed ones")
-    return timed[0], timed[-1]
+    return timed
 
 
 def check(values):
@@ -103,8 +100,7 @@ def check(values):
         freq = values[f"vco_freq_b{band}"]
         if len(freq) != len(vctrl):
             raise ValueError(f"vco_freq_b{band} has {len(freq)} values for {len(vctrl)} control voltages")
-        first, last = measured_span(values, band)
-        timed = freq[first:last + 1]
+        timed = [freq[index] for index in timed_points(values, band)]
         if any(b <= a for a, b in zip(timed, timed[1:])) or timed[0] <= 0:
             raise ValueError(f"vco_freq_b{band} does not rise with vctrl")
     if not TEMP_COLD <= values["temp"][0] <= TEMP_HOT:
