@@ -406,6 +406,9 @@ module hilock_model;
     real move = 0;
     real estimate;
     l = trained.snapshot();
+
+    // The proportional path holds a ring step dF at dF / (Kvco K R), with K the detector and pump's gain
+    estimate = p.vco_supply * change / (l.vco.kvco(l.band, l.lpf.vctrl) * p.pd_gain * UI * p.lpf_r);
     l.instants = {};
     l.record_instants = 1;
     run_bits(2 * cycle);
@@ -424,12 +427,13 @@ module hilock_model;
       end
     end
 
-    // The proportional path holds a ring step dF at dF / (Kvco K R), with K the detector and pump's gain
-    estimate = p.vco_supply * change / (l.vco.kvco(l.band, l.lpf.vctrl) * p.pd_gain * UI * p.lpf_r);
     progress($sformatf("vdd step %.0f mV: the sampling point moves %.4f UI at most, %.2f us after the step, and %.4f UI at the end; %.4f UI before it",
                        change * 1e3, largest / UI, largest_at * 1e6, move / UI, drift / UI));
     progress($sformatf("vdd step %.0f mV: the ring moves %.3f MHz, which the proportional path holds at %.4f UI, and the clock paths move the sampling point %.4f UI",
                        change * 1e3, p.vco_supply * change / 1e6, estimate, p.clk_supply * change / UI));
+    if (absolute(move) > UI / 2)
+      progress($sformatf("vdd step %.0f mV: the loop slipped %0d UI and had not pulled back in after %.0f us", change * 1e3,
+                         longint'(move / UI), SUPPLY_BITS * UI * 1e6));
     return largest / UI;
   endfunction
 

@@ -5,3 +5,5 @@ The first ring decks of the block measurements carried every lane load on the ri
 The table is now timed with the ring, its control path (bias, filter, both pumps disabled) and the Q converter, over 6 periods away from 625 MHz and 32 periods at the two points on either side of the lock point. A deck of the lane's clock paths with the decision code held at 16 then times the ring with every lane load at the lock point, over 32 periods after the first 50 ns, and the whole table is scaled by the ratio of the two. At the typical corner the loads slow the ring by 0.035 %, which would otherwise move the lane's start by about 0.03 UI.
 
 The scale first came from the clock-path deck that steps the decision code, timed from 4 ns. At the fast corner the ring speeds up by about 0.1 % over its first 50 ns while vbn settles (624.2 MHz over the first periods against 625.53 MHz from 50 ns on, at 0.7863 V and code 15), and the stepped code disturbs it further, so that deck put the loaded ring at 625.22 MHz. A coarse point timed over 6 periods also lay 11 mV outside the 32-period point above the lock point and bent the table between the two. The table then reached 625 MHz 5.3 mV above the lane's own lock point, so coarse points inside the span of the two 32-period points, and 10 mV either side of it, are now left out of the table.
+
+With eight bands, timing every band from 0 V to vdd would double the ring's share of the measurements. Every band is now timed at the grid points within 0.35 V of vdd / 2 (0.6 to 1.2 V at the three corners), which the band search at vmid needs. The chosen band is timed over the whole range, band 0 from 0 V up, because the preset charges an empty C1 in band 0, and so is every band that the search would choose with the ring scaled to either end of the temperature range. A point that was not timed is written as `-` in the band's table. The model interpolates each band over its own timed points and stops with an error if the loop drives a band outside its timed span.
