@@ -8,6 +8,8 @@ class detector;
   real slope;
 
   // Error width for zero net charge, reached exactly pd_zero after the bit centre
+  // pd_zero is measured with the lane's own data pump at the lock point, so it already holds the shift from
+  // the pump's up/down ratio. The ratio only sets the width here, and must not move the zero a second time.
   // The width moves pd_gain / (density * up / ui) times as fast as the clock, so the average current follows the measured gain.
   function new(params p, real ui, real density);
     up = p.cp_data_up;

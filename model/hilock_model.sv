@@ -25,7 +25,8 @@ module hilock_model;
   localparam real SUPPLY_STEP = 0.05;
   localparam real SUPPLY_RAMP = 2e-9;
   localparam longint SUPPLY_BITS = 25_000;
-  localparam real TRACK_RAMP = 100e-6;
+  // The ramp's default of 1 ms is slow enough that the loop needs well under a microampere of net pump current to follow a ring that moves 13 % across the range
+  localparam real TRACK_RAMP = 1e-3;
   localparam real TRACK_HOLD = 20e-6;
   localparam int FREQS = 17;
   localparam real JTF_FREQ[FREQS] = '{0.1e6, 0.15e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.7e6, 1e6, 1.4e6, 2e6, 2.5e6,
@@ -86,6 +87,7 @@ module hilock_model;
   string eye_file;
   string case_name = "";
   string track = "";
+  real track_ramp = TRACK_RAMP;
   int seed = 1;
   bit skip_jitter;
   bit frozen;
@@ -441,12 +443,12 @@ module hilock_model;
   function automatic void temperature_track();
     real from = track == "cold" ? params::TEMP_COLD : params::TEMP_HOT;
     real to = track == "cold" ? params::TEMP_HOT : params::TEMP_COLD;
-    longint ramp_bits = longint'(TRACK_RAMP / UI);
+    longint ramp_bits = longint'(track_ramp / UI);
     longint hold_bits = longint'(TRACK_HOLD / UI);
     real lowest = l.lpf.vctrl;
     real highest = l.lpf.vctrl;
     progress($sformatf("trained at %g C, ring ratio %.5f, vctrl %.4f V in band %0d; ramp to %g C over %.0f us, then %.0f us there",
-                       from, l.vco.ratio, l.lpf.vctrl, l.band, to, TRACK_RAMP * 1e6, TRACK_HOLD * 1e6));
+                       from, l.vco.ratio, l.lpf.vctrl, l.band, to, track_ramp * 1e6, TRACK_HOLD * 1e6));
     for (longint i = 0; i < ramp_bits + hold_bits; i++) begin
       real fraction = i < ramp_bits ? real'(i) / ramp_bits : 1;
       l.vco.ratio = l.vco.ratio_at(from + (to - from) * fraction);
@@ -498,6 +500,13 @@ module hilock_model;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("track=%s", track)) track = "";
     if (track != "" && track != "cold" && track != "hot") $fatal(1, "model: +track takes cold or hot, not %s", track);
+    begin
+      real microseconds;
+      if ($value$plusargs("track_ramp_us=%f", microseconds)) begin
+        if (!(microseconds > 0)) $fatal(1, "model: +track_ramp_us must be positive");
+        track_ramp = microseconds * 1e-6;
+      end
+    end
     skip_jitter = $test$plusargs("skip_jitter");
     p = new;
     if (p.read(params_file) != 0) $fatal(1, "model: parameter file %s refused", params_file);

@@ -50,7 +50,7 @@ def test_ring_step_held_by_the_proportional_path(tmp_path):
 @pytest.mark.parametrize("side, start, end", [("cold", 0.975, 1.025), ("hot", 1.025, 0.975)])
 def test_temperature_ramp_moves_vctrl_to_the_other_end(tmp_path, side, start, end):
     # Band 0 of the test set runs 470 MHz + 165 MHz/V
-    figures = run(tmp_path, {}, f"+track={side}")
+    figures = run(tmp_path, {}, f"+track={side}", "+track_ramp_us=200")
     trained, final = [(625e6 / ratio - 470e6) / 165e6 for ratio in (start, end)]
     print(f"trained {side}: vctrl {figures['track_vctrl_min_v']:.4f} to {figures['track_vctrl_max_v']:.4f} V, "
           f"{figures['track_vctrl_end_v']:.4f} V at the end; {trained:.4f} V trained and {final:.4f} V at the end expected")
@@ -61,6 +61,14 @@ def test_temperature_ramp_moves_vctrl_to_the_other_end(tmp_path, side, start, en
 
 
 def test_temperature_ratio_of_one_keeps_vctrl(tmp_path):
-    figures = run(tmp_path, {"vco_temp_cold": 1, "vco_temp_hot": 1}, "+track=cold")
+    figures = run(tmp_path, {"vco_temp_cold": 1, "vco_temp_hot": 1}, "+track=cold", "+track_ramp_us=200")
     assert figures["track_vctrl_max_v"] - figures["track_vctrl_min_v"] < 0.015
     assert figures["track_vctrl_end_v"] == pytest.approx((625e6 - 470e6) / 165e6, abs=0.01)
+
+
+def test_ramp_time_must_be_positive(tmp_path):
+    assert MODEL.exists(), "build/model/hilock_model is missing (run make model), so this check cannot run"
+    result = subprocess.run([str(MODEL), f"+params={CASES / 'model_params_valid.txt'}", "+track=hot", "+track_ramp_us=-5"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "+track_ramp_us must be positive" in result.stdout + result.stderr
