@@ -11,8 +11,9 @@ The start phase matters because the sinusoid's period (125 bits) and the pattern
 | Corner | Phase 0 | Phase 90 | Phase 180 | Phase 270 | jtol_uipp |
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 0.621 | 0.560 | 0.558 | 0.559 | 0.558 |
+| ss_95C_1v71 | 0.496 | 0.524 | 0.518 | 0.495 | 0.495 |
 
-Phase 0 is the single start that the model used before (0.621 UIpp at tt in the last CI run). The worst phase is 10 % lower at tt, and the row (at least 0.2 UIpp) is still met.
+Phase 0 is the single start that the model used before (0.621 and 0.498 UIpp at tt and ss in the last CI run). The worst phase is 10 % below it at tt and 0.6 % below it at ss, and the row (at least 0.2 UIpp) is still met.
 
 ## What the model leaves out
 

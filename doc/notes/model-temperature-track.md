@@ -10,7 +10,7 @@ The block measurements time the ring at the lock point's vctrl in the chosen ban
 | vco_temp_cold | Ring frequency at -40 C over its frequency at the corner's temperature |
 | vco_temp_hot | Ring frequency at 95 C over its frequency at the corner's temperature |
 
-At a corner that sits at one end of the range, that end's ratio is 1 and the ring is not timed there again. The model scales every band's table by the ratio, taken linearly between the three temperatures. A run trains with the table already scaled for its end, so the band search and the lock happen at that temperature. The ramp is linear over 100 us of model time and is followed by 20 us at the far end. The loop's bandwidth is near 3 MHz and the filter's zero near 100 kHz, so the ramp is slow against both. A real die changes temperature far more slowly, which only brings vctrl closer to its settled value. The logic stays in its locked state, with its band and code, for the whole ramp.
+At a corner that sits at one end of the range, that end's ratio is 1 and the ring is not timed there again. The model scales every band's table by the ratio, taken linearly between the three temperatures. A run trains with the table already scaled for its end, so the band search and the lock happen at that temperature. The ramp is linear over 1 ms of model time and is followed by 20 us at the far end. You can set another ramp time with `+track_ramp_us=N`. The ramp must be slow against the loop's integrating path, not only against its bandwidth (near 3 MHz). C1 must follow the ring's whole move, and the detector gives at most about 1 uA of net pump current before it slips. Over 100 us, the first lane's ring at ss (13 % from -40 to 95 C, Kvco 109 MHz/V) needs 1.7 uA into C1, and the model lost lock halfway through the ramp. Over 1 ms it needs 0.17 uA. At tt, where the loop holds lock at both ends, ramps of 0.3, 1 and 3 ms give the same lowest and highest vctrl within 1 mV. A real die changes temperature far more slowly still. The logic stays in its locked state, with its band and code, for the whole ramp.
 
 The figure is vctrl as the filter holds it once per UI, so it includes the pump's ripple across R. That is the voltage that the pumps' headroom sees.
 
@@ -22,9 +22,12 @@ The ring is the first lane's ring, with no temperature compensation (ring branch
 
 | Corner | vco_temp_cold | vco_temp_hot | Trained cold: band, vctrl trained, lowest (V) | Trained hot: band, vctrl trained, highest (V) | track_vctrl_min_v / max_v (V) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 0.9296 | 1.0514 | 1, 1.019, 0.495 | 0, 0.976, 1.509 | 0.495 / 1.509 |
+| tt_27C_1v80 | 0.9296 | 1.0514 | 1, 1.019, 0.498 | 0, 0.976, 1.561 | 0.498 / 1.561 |
+| ss_95C_1v71 | 0.8843 | 1 | 7, 1.173, 0.355 | 2, 0.734, 1.523 | 0.355 / 1.523 |
 
-Trained hot at tt, the lane cools until vctrl passes 1.45 V, where the pumps run out of headroom. The ring ends at 611.6 MHz at -40 C, so the lane has lost lock. This is the case that the 9 % bands and the ring's compensation to within 3 % are meant to remove.
+Trained hot, the lane cools until vctrl passes vdd - 0.35 V, where the pumps run out of headroom. At tt the loop still holds 625 MHz at -40 C with vctrl at 1.559 V. At ss the ring ends at 601.4 MHz, so the lane has lost lock. Trained cold at ss, the band search finds no band above 625 MHz and keeps the top band, and at 95 C vctrl ends at 0.360 V, at the sinking pump's edge. These are the cases that the 9 % bands and the ring's compensation to within 3 % are meant to remove.
+
+The ss figures need the logic's three band bits. With the sequencer's two band bits, the cold run keeps band 3, which is timed only about vmid, and the model stops when the ramp takes it below 0.6 V.
 
 ## What the model leaves out
 
