@@ -425,14 +425,15 @@ via3 $node_n [expr {$y_hi - $jog}]
 hwire m2 $y_ip $left $right 0.32
 hwire m2 $y_in $left $right 0.32
 
-# Supply straps in metal2 over both rails, stitched every 0.5 um
-# The met1 rails alone carried up to 3.6 mA/um at ff against the kit's 2.8 mA/um. With a 1.7 um strap on each
-# and pins at both ends and the middle, a rail fed from any one pin stays within the limit, and so does each via.
+# Supply straps
+# The met1 rails alone reached 3.6 mA/um at ff, over the kit's 2.8 mA/um. A 1.7 um metal2 strap on each rail,
+# stitched every 0.5 um, keeps a rail fed from any one of its pins within that limit and each via1 within 0.29 mA.
 rect m2 0 0 $width 1.7
 rect m2 0 33.9 $width 35.6
 set mim_drop [expr {$left + $xc + 8.1}]
 for {set x 0.25} {$x < $width} {set x [expr {$x + 0.5}]} {
     via1 $x $y_vdd
+    # The MIM's vss drop has its own via1 here, and a second one beside it would merge into an oversized cut
     if {abs($x - $mim_drop) > 0.4} { via1 $x 0.405 }
 }
 
@@ -453,6 +454,7 @@ port d0n 0.3 $y_in m2 0.3 0.16
 port d1p [expr {$width - 0.3}] $y_ip m2 0.3 0.16
 port d1n [expr {$width - 0.3}] $y_in m2 0.3 0.16
 port vbn $middle $y_vbn m2 0.3 0.16
+# Supply pins at both ends and the middle
 foreach x [list 0.3 $middle [expr {$width - 0.3}]] {
     port vdd $x 34.75 m2 0.3 0.3
     port vss $x 0.85 m2 0.3 0.3

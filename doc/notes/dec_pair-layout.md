@@ -25,8 +25,8 @@ A latch column holds, from the bottom up: the vss rail on the substrate ring, th
 | d0p, d0n | met2 | left edge at y = 16.175 and 13.285 um |
 | d1p, d1n | met2 | right edge at y = 16.175 and 13.285 um |
 | vbn | met2 | line along the tail row, y = 5.675 um |
-| vdd | met1 | top rail |
-| vss | met1 | bottom rail; the only net that taps the substrate |
+| vdd | met2 | strap over the top rail, pins at x = 0.3, 57.0 and 113.7 um |
+| vss | met2 | strap over the bottom rail, pins at x = 0.3, 57.0 and 113.7 um; the only net that taps the substrate |
 
 ## Matching
 
