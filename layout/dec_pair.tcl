@@ -425,6 +425,18 @@ via3 $node_n [expr {$y_hi - $jog}]
 hwire m2 $y_ip $left $right 0.32
 hwire m2 $y_in $left $right 0.32
 
+# Supply straps
+# The met1 rails alone reached 3.6 mA/um at ff, over the kit's 2.8 mA/um. A 1.7 um metal2 strap on each rail,
+# stitched every 0.5 um, keeps a rail fed from any one of its pins within that limit and each via1 within 0.29 mA.
+rect m2 0 0 $width 1.7
+rect m2 0 33.9 $width 35.6
+set mim_drop [expr {$left + $xc + 8.1}]
+for {set x 0.25} {$x < $width} {set x [expr {$x + 0.5}]} {
+    via1 $x $y_vdd
+    # The MIM's vss drop has its own via1 here, and a second one beside it would merge into an oversized cut
+    if {abs($x - $mim_drop) > 0.4} { via1 $x 0.405 }
+}
+
 # Ports
 # A label must sit on a shape of the top cell, so each port gets a short piece of its own wire here
 proc port {name x y layer half_width half_height} {
@@ -442,8 +454,11 @@ port d0n 0.3 $y_in m2 0.3 0.16
 port d1p [expr {$width - 0.3}] $y_ip m2 0.3 0.16
 port d1n [expr {$width - 0.3}] $y_in m2 0.3 0.16
 port vbn $middle $y_vbn m2 0.3 0.16
-port vdd $middle $y_vdd m1 0.3 0.3
-port vss $middle 0.405 m1 0.3 0.3
+# Supply pins at both ends and the middle
+foreach x [list 0.3 $middle [expr {$width - 0.3}]] {
+    port vdd $x 34.75 m2 0.3 0.3
+    port vss $x 0.85 m2 0.3 0.3
+}
 
 file mkdir [file dirname $gds_path]
 select top cell
