@@ -4,7 +4,7 @@ The decision pair's vdd and vss rails were single met1 lines, 0.6 um (vdd) and 0
 
 ## Fix
 
-Each rail now has a met2 strap 1.7 um wide along the whole block, from y = 0 to 1.7 um for vss and from 33.9 to 35.6 um for vdd. A row of via1 at a pitch of 0.5 um joins each strap to its met1 rail (228 vias on vdd and 226 on vss, where the MIM's vss drop already has its own). Nothing else in the block uses met2 at those heights, so the block keeps its size of 114.0 by 35.6 um. Each rail has three pins on met2:
+Each rail now has a met2 strap 1.7 um wide along the whole block, from y = 0 to 1.7 um for vss and from 33.9 to 35.6 um for vdd. A row of via1 at a pitch of 0.5 um joins each strap to its met1 rail (228 vias on vdd and 226 on vss). Nothing else in the block uses met2 at those heights, so the block keeps its size of 114.0 by 35.6 um. The first row of vss vias put a via1 against the via1 of the MIM's vss drop, and KLayout read the two cuts as one 0.30 um long (via.1a_b), so the row leaves out the two vias within 0.4 um of that drop. Each rail has three pins on met2:
 
 | Pin | Layer | x (um) | y (um) |
 |---|---|---|---|
