@@ -84,6 +84,10 @@ module seq (
   logic [4:0]  final_last;
   logic        above;
   logic [15:0] lock_error;
+  logic        counted;
+  logic        count_above;
+  logic        lower_nearer;
+  logic        lock_near;
   logic        measuring;
 
   // Check the code at the end of each dwell
@@ -142,8 +146,20 @@ module seq (
       window_last    <= 5'd0;
       clean_map      <= 32'd0;
       freq_count     <= 16'd0;
+      counted        <= 1'b0;
+      count_above    <= 1'b0;
+      lower_nearer   <= 1'b0;
+      lock_near      <= 1'b0;
     end else begin
       measure <= 1'b0;
+
+      // Compare a new count a word after it arrives
+      // The count holds until the next measurement, and comparing it in the same word clock as the state
+      // update misses setup at the slow corner.
+      counted      <= measured;
+      count_above  <= above;
+      lower_nearer <= (measured_count - band_target) >= (band_target - previous_count);
+      lock_near    <= lock_error <= lock_tolerance;
 
       // Watch the reference edges and the phase time-out while measuring
       if (measuring) begin
@@ -196,17 +212,17 @@ module seq (
           if (edge_watch >= timeout_edges || phase_timer >= timeout_band) begin
             state  <= STATE_FAILED;
             result <= RESULT_NO_REF_EDGES;
-          end else if (measured) begin
+          end else if (counted) begin
             freq_count     <= measured_count;
             previous_count <= measured_count;
             state          <= STATE_BAND_STEP;
             wait_count     <= 16'd0;
             have_other     <= 1'b0;
-            if (above) begin
+            if (count_above) begin
               band_final <= 1'b1;
               if (band != 3'd0) begin
                 have_other <= 1'b1;
-                if ((measured_count - band_target) >= (band_target - previous_count)) begin
+                if (lower_nearer) begin
                   band       <= band - 3'd1;
                   band_other <= band;
                 end else begin
@@ -250,9 +266,9 @@ module seq (
             ref_en     <= 1'b0;
             preset     <= 1'b1;
             wait_count <= 16'd0;
-          end else if (measured) begin
+          end else if (counted) begin
             freq_count <= measured_count;
-            if (lock_error <= lock_tolerance) begin
+            if (lock_near) begin
               lock_good <= 1'b1;
               if (lock_good) begin
                 state  <= STATE_HANDOVER;
