@@ -25,7 +25,7 @@ module hilock_model;
   localparam real SUPPLY_STEP = 0.05;
   localparam real SUPPLY_RAMP = 2e-9;
   localparam longint SUPPLY_BITS = 25_000;
-  // The ramp's default of 1 ms is slow enough that the loop needs well under a microampere of net pump current to follow a ring that moves 13 % across the range
+  // Ramp over 1 ms, so that C1 follows a ring that moves 13 % across the range on well under 1 uA of net pump current
   localparam real TRACK_RAMP = 1e-3;
   localparam real TRACK_HOLD = 20e-6;
   localparam int FREQS = 17;

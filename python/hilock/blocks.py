@@ -873,8 +873,10 @@ def measure_all(bench):
         "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
     }
     params.check(values)
-    notes.append(f"Bands {' '.join(str(b) for b in range(BANDS) if None in table[b]) or 'none'} are timed only "
-                 f"where the band search and the lock use them, and '{params.UNMEASURED}' marks a point not timed")
+    whole = [b for b in range(BANDS) if table[b][0] is not None and table[b][-1] is not None]
+    notes.append(f"Bands {' '.join(map(str, whole))} are timed from 0 V to vdd, "
+                 + ("" if 0 in whole else "band 0 from 0 V for the preset, ")
+                 + f"the others only about vmid, and '{params.UNMEASURED}' marks a point not timed")
     figures.update({
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
         "supply_kvco_ratio": abs(supply) / kvco,

@@ -12,8 +12,9 @@ The start phase matters because the sinusoid's period (125 bits) and the pattern
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 0.621 | 0.560 | 0.558 | 0.559 | 0.558 |
 | ss_95C_1v71 | 0.496 | 0.524 | 0.518 | 0.495 | 0.495 |
+| ff_n40C_1v89 | 0.610 | 0.629 | 0.615 | 0.611 | 0.610 |
 
-Phase 0 is the single start that the model used before (0.621 and 0.498 UIpp at tt and ss in the last CI run). The worst phase is 10 % below it at tt and 0.6 % below it at ss, and the row (at least 0.2 UIpp) is still met.
+Phase 0 is the single start that the model used before (0.621, 0.498 and 0.609 UIpp at tt, ss and ff in the last CI run). The worst phase is 10 % below phase 0 at tt and within 0.2 % of it at ss and ff, and the row (at least 0.2 UIpp) is still met.
 
 ## What the model leaves out
 

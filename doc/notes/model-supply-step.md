@@ -21,14 +21,15 @@ The ring is the first lane's ring, with no regulator (ring branch not merged yet
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 175.6 | 152.5 | +49.8 | 1.21 | 391 / 118 (cycle slips) |
 | ss_95C_1v71 | 337.0 | 109.2 | +66.2 | 2.56 | 755 / 600 (cycle slips) |
+| ff_n40C_1v89 | 103.7 | 174.4 | -11.9 | 0.69 | 29 / 6.5 (cycle slips) |
 
 At tt the ring falls from 625.56 MHz to 616.78 MHz over the first 8 periods after a 50 mV drop and recovers to 619.08 MHz over the next 8, against 621.4 MHz from the static figure of 84 MHz/V. A step of 1.21 UI through the proportional path is more than the loop can hold, so the model slips cycles and does not pull back in within 20 us, because the detector has no frequency acquisition. The figure then only says that the row is missed. The transistor lane slipped one cycle in the 264 bits it ran after the same step.
 
 With the same tt parameters and vco_supply set to 12.2 MHz/V (0.08 of Kvco, which the ring's own row allows), the model gives 0.078 UI down and up, against 0.084 UI from the proportional path alone.
 
-At ss the ring falls from 625.64 MHz to 608.79 MHz over the first 8 periods and recovers to 610.72 MHz over the next 8.
+At ss the ring falls from 625.64 MHz to 608.79 MHz over the first 8 periods and recovers to 610.72 MHz over the next 8, and at ff from 625.59 MHz to 620.41 MHz and then 622.84 MHz.
 
-The clock paths nearly cancel. For the 50 mV drop at tt the decision clock moves +1.2 ps, the detector's clock +13.8 ps and the detector's data +10.1 ps, so the sampling instant moves -2.5 ps against the data. At ss the three move +2.9, +23.7 and +17.6 ps, which gives -3.3 ps.
+The clock paths nearly cancel. For the 50 mV drop at tt the decision clock moves +1.2 ps, the detector's clock +13.8 ps and the detector's data +10.1 ps, so the sampling instant moves -2.5 ps against the data. At ss the three move +2.9, +23.7 and +17.6 ps, which gives -3.3 ps, and at ff +1.0, +8.8 and +8.4 ps, which gives +0.6 ps.
 
 ## What the model leaves out
 
