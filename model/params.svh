@@ -315,7 +315,9 @@ class params;
         foreach (vco_freq[band][i]) begin
           if (!vco_timed[band][i]) continue;
           if (!(vco_freq[band][i] > 0)) refuse($sformatf("vco_freq_b%0d is not positive at point %0d", band, i));
-          if (last >= 0 && !(vco_freq[band][i] > vco_freq[band][last])) refuse($sformatf("vco_freq_b%0d does not rise at point %0d", band, i));
+          // A dip of up to 0.1 % is the ring's frequency floor, timed over a few periods
+          if (last >= 0 && !(vco_freq[band][i] >= vco_freq[band][last] * (1 - 1e-3)))
+            refuse($sformatf("vco_freq_b%0d does not rise at point %0d", band, i));
           last = i;
           count++;
         end

@@ -26,7 +26,8 @@ class ring;
     phase = 0;
   endfunction
 
-  // Slopes at the points for a monotone cubic (Fritsch and Carlson), so that Kvco is continuous
+  // Slopes at the points for a monotone cubic (Fritsch and Carlson), so that Kvco is continuous. A point
+  // between secants of opposite sign or a flat secant gets no slope, which keeps a frequency floor flat.
   local function void shape(int band);
     int n = points[band].size();
     real secant[$];
@@ -38,7 +39,8 @@ class ring;
       real h0 = points[band][i] - points[band][i - 1];
       real h1 = points[band][i + 1] - points[band][i];
       real w0 = 2 * h1 + h0, w1 = h1 + 2 * h0;
-      slope[band].push_back((w0 + w1) / (w0 / secant[i - 1] + w1 / secant[i]));
+      if (secant[i - 1] * secant[i] <= 0) slope[band].push_back(0);
+      else slope[band].push_back((w0 + w1) / (w0 / secant[i - 1] + w1 / secant[i]));
     end
     slope[band].push_back(secant[n - 2]);
   endfunction

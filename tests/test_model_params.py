@@ -166,3 +166,13 @@ def test_unknown_track_end_is_refused():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "+track takes cold or hot, not warm" in result.stdout + result.stderr
+
+
+def test_ring_floor_is_read(tmp_path):
+    print("band 0 flat from 0 to 0.2 V, the second point 0.04 % below the first; 0.2 % below is refused")
+    words = band_line(0).split()
+    words[2] = f"{float(words[1]) * 0.9996:.5e}"
+    result = run_model(edited(tmp_path, band_line(0), " ".join(words)))
+    assert result.returncode == 0, result.stdout
+    words[2] = f"{float(words[1]) * 0.998:.5e}"
+    refused(edited(tmp_path, band_line(0), " ".join(words)), "vco_freq_b0 does not rise at point 1")

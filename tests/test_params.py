@@ -92,7 +92,8 @@ def test_garbled_band_fails(tmp_path, word):
     (lambda v: v.pop("vco_freq_b7"), "holds 7 ring tables, 8 wanted: vco_freq_b7 missing"),
     (lambda v: v.update(vco_freq_b5=[None] * 5 + [7e8] + [None] * 4), "1 timed points, at least 2"),
     (lambda v: v.update(vco_freq_b5=[None] * 10), "0 timed points"),
-    (lambda v: v["vco_freq_b6"].__setitem__(4, v["vco_freq_b6"][5]), "vco_freq_b6 does not rise"),
+    (lambda v: v["vco_freq_b6"].__setitem__(4, v["vco_freq_b6"][6]), "vco_freq_b6 does not rise"),
+    (lambda v: v["vco_freq_b1"].__setitem__(1, v["vco_freq_b1"][0] * 0.998), "vco_freq_b1 does not rise"),
     (lambda v: v.update(vco_vctrl=[None] + v["vco_vctrl"][1:]), "not a finite number"),
     (lambda v: v.update(clk_supply=[float("inf")]), "clk_supply holds"),
     (lambda v: v.pop("vco_temp_cold"), "missing keys"),
@@ -255,3 +256,11 @@ def test_printed_values():
 def test_log_failures(line, failed):
     from hilock import spicerun
     assert bool(spicerun.FAILURE.search(line)) == failed
+
+
+def test_ring_floor_within_its_timing_passes(tmp_path):
+    values = good_values()
+    print("band 0 flat from 0 to 0.2 V, the second point 0.05 % below the first")
+    values["vco_freq_b0"][1] = values["vco_freq_b0"][0] * 0.9995
+    params.write(tmp_path / "floor.txt", values, "test")
+    assert params.read(tmp_path / "floor.txt")["vco_freq_b0"][1] == pytest.approx(values["vco_freq_b0"][1])

@@ -46,6 +46,9 @@ TABLES = {f"vco_freq_b{band}" for band in range(BANDS)}
 POSITIVE = {"vdd", "vco_kvco", "vco_temp_cold", "vco_temp_hot", "cp_data_up", "cp_data_dn", "lpf_r", "lpf_c1",
             "lpf_c2", "vmid", "preset_r", "loop_delay", "dly_pd", "data_pd", "la_gain", "la_bw", "la_limit",
             "latch_aperture", "chan_dt"}
+# A ring table may dip by this fraction from one point to the next, where the ring sits on its frequency floor
+# and the short timing of a point resolves no better
+FLAT = 1e-3
 # Temperatures of the ring's two ratios, C
 TEMP_COLD = -40.0
 TEMP_HOT = 95.0
@@ -101,7 +104,7 @@ def check(values):
         if len(freq) != len(vctrl):
             raise ValueError(f"vco_freq_b{band} has {len(freq)} values for {len(vctrl)} control voltages")
         timed = [freq[index] for index in timed_points(values, band)]
-        if any(b <= a for a, b in zip(timed, timed[1:])) or timed[0] <= 0:
+        if any(b < a * (1 - FLAT) for a, b in zip(timed, timed[1:])) or timed[0] <= 0 or timed[-1] <= timed[0]:
             raise ValueError(f"vco_freq_b{band} does not rise with vctrl")
     if not TEMP_COLD <= values["temp"][0] <= TEMP_HOT:
         raise ValueError(f"temp {values['temp'][0]} C lies outside {TEMP_COLD:g} to {TEMP_HOT:g} C")

@@ -13,8 +13,9 @@ The start phase matters because the sinusoid's period (125 bits) and the pattern
 | tt_27C_1v80 | 0.621 | 0.560 | 0.558 | 0.559 | 0.558 |
 | ss_95C_1v71 | 0.496 | 0.524 | 0.518 | 0.495 | 0.495 |
 | ff_n40C_1v89 | 0.610 | 0.629 | 0.615 | 0.611 | 0.610 |
+| tt_27C_1v80, regulated ring | 0.558 | 0.560 | 0.623 | 0.557 | 0.557 |
 
-Phase 0 is the single start that the model used before (0.621, 0.498 and 0.609 UIpp at tt, ss and ff in the last CI run). The worst phase is 10 % below phase 0 at tt and within 0.2 % of it at ss and ff, and the row (at least 0.2 UIpp) is still met.
+The last row is the ring on its regulated rail (ring branch at 9e661ad, merged). Phase 0 is the single start that the model used before (0.621, 0.498 and 0.609 UIpp at tt, ss and ff in the last CI run). The worst phase is 10 % below phase 0 at tt and within 0.2 % of it at ss and ff, and the row (at least 0.2 UIpp) is still met.
 
 ## What the model leaves out
 

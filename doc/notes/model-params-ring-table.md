@@ -7,3 +7,5 @@ The table is now timed with the ring, its control path (bias, filter, both pumps
 The scale first came from the clock-path deck that steps the decision code, timed from 4 ns. At the fast corner the ring speeds up by about 0.1 % over its first 50 ns while vbn settles (624.2 MHz over the first periods against 625.53 MHz from 50 ns on, at 0.7863 V and code 15), and the stepped code disturbs it further, so that deck put the loaded ring at 625.22 MHz. A coarse point timed over 6 periods also lay 11 mV outside the 32-period point above the lock point and bent the table between the two. The table then reached 625 MHz 5.3 mV above the lane's own lock point, so coarse points inside the span of the two 32-period points, and 10 mV either side of it, are now left out of the table.
 
 With eight bands, timing every band from 0 V to vdd would double the ring's share of the measurements. Every band is now timed at the grid points within 0.35 V of vdd / 2 (0.6 to 1.2 V at the three corners), which the band search at vmid needs. The chosen band is timed over the whole range, band 0 from 0 V up, because the preset charges an empty C1 in band 0, and so is every band that the search would choose with the ring scaled to either end of the temperature range. A point that was not timed is written as `-` in the band's table. The model interpolates each band over its own timed points and stops with an error if the loop drives a band outside its timed span.
+
+The first run on the regulated ring stopped with "vco_freq_b0 does not rise with vctrl". The ring sits on a frequency floor below about 0.4 V (521.67 MHz at 0 V, 521.47 MHz at 0.2 V, 527.45 MHz at 0.4 V at tt), and a point timed over 6 periods does not resolve 0.04 %. A table may now dip by up to 0.1 % from one point to the next, in the block measurements' check and in the model's reader, and the model's cubic gives a point between secants of opposite sign no slope, so the floor stays flat.

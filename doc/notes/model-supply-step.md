@@ -15,17 +15,20 @@ supply_step_ui is the largest distance of a decision instant from where the same
 
 ## Results
 
-The ring is the first lane's ring, with no regulator (ring branch not merged yet).
+The first three rows are the first lane's ring, with no regulator. The last row is the ring on its regulated rail (ring branch at 9e661ad, merged), at tt only.
 
 | Corner | vco_supply (MHz/V) | Kvco (MHz/V) | clk_supply (ps/V) | Proportional path estimate (UI) | supply_step_ui down / up (UI) |
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 175.6 | 152.5 | +49.8 | 1.21 | 391 / 118 (cycle slips) |
 | ss_95C_1v71 | 337.0 | 109.2 | +66.2 | 2.56 | 755 / 600 (cycle slips) |
 | ff_n40C_1v89 | 103.7 | 174.4 | -11.9 | 0.69 | 29 / 6.5 (cycle slips) |
+| tt_27C_1v80, regulated ring | 50.6 | 207.5 | -8.4 | 0.26 | 0.262 / 0.259 |
 
 At tt the ring falls from 625.56 MHz to 616.78 MHz over the first 8 periods after a 50 mV drop and recovers to 619.08 MHz over the next 8, against 621.4 MHz from the static figure of 84 MHz/V. A step of 1.21 UI through the proportional path is more than the loop can hold, so the model slips cycles and does not pull back in within 20 us, because the detector has no frequency acquisition. The figure then only says that the row is missed. The transistor lane slipped one cycle in the 264 bits it ran after the same step.
 
-With the same tt parameters and vco_supply set to 12.2 MHz/V (0.08 of Kvco, which the ring's own row allows), the model gives 0.078 UI down and up, against 0.084 UI from the proportional path alone.
+On the regulated rail the ring falls from 626.14 MHz to 623.61 MHz over the first 8 periods and recovers to 624.62 MHz over the next 8. That is 0.24 of Kvco, against the 0.08 that the ring's row allows, and the loop now holds the step without a slip but misses 0.1 UI.
+
+With the first lane's tt parameters and vco_supply set to 12.2 MHz/V (0.08 of Kvco, which the ring's own row allows), the model gives 0.078 UI down and up, against 0.084 UI from the proportional path alone.
 
 At ss the ring falls from 625.64 MHz to 608.79 MHz over the first 8 periods and recovers to 610.72 MHz over the next 8, and at ff from 625.59 MHz to 620.41 MHz and then 622.84 MHz.
 

@@ -18,13 +18,14 @@ Because a part trained at an end of the range can choose a different band, the b
 
 ## Results
 
-The ring is the first lane's ring, with no temperature compensation (ring branch not merged yet).
+The first three rows are the first lane's ring. The last row is the ring on its regulated rail (ring branch at 9e661ad, merged), which has no temperature compensation yet, at tt only. Trained cold, it keeps band 2 and loses lock on the way to 95 C (668.9 MHz at the end, vctrl at 0.31 V).
 
 | Corner | vco_temp_cold | vco_temp_hot | Trained cold: band, vctrl trained, lowest (V) | Trained hot: band, vctrl trained, highest (V) | track_vctrl_min_v / max_v (V) |
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 0.9296 | 1.0514 | 1, 1.019, 0.498 | 0, 0.976, 1.561 | 0.498 / 1.561 |
 | ss_95C_1v71 | 0.8843 | 1 | 7, 1.173, 0.355 | 2, 0.734, 1.523 | 0.355 / 1.523 |
 | ff_n40C_1v89 | 1 | 1.1235 | 0, 0.788, 0.333 | 0, 0.345, 0.790 | 0.333 / 0.790 |
+| tt_27C_1v80, regulated ring | 0.9023 | 1.0573 | 2, 0.788, 0.212 | 0, 0.788, 1.322 | 0.212 / 1.322 |
 
 Trained hot, the lane cools until vctrl passes vdd - 0.35 V, where the pumps run out of headroom. At tt the loop still holds 625 MHz at -40 C with vctrl at 1.559 V. At ss the ring ends at 601.4 MHz, so the lane has lost lock. Trained cold at ss, the band search finds no band above 625 MHz and keeps the top band, and at 95 C vctrl ends at 0.360 V, at the sinking pump's edge. At ff the ring runs 12 % faster at 95 C, band 0 is the lowest band in either case, and at 95 C vctrl sits near 0.345 V with 0.333 V at its lowest. These are the cases that the 9 % bands and the ring's compensation to within 3 % are meant to remove.
 
