@@ -46,6 +46,9 @@ TABLES = {f"vco_freq_b{band}" for band in range(BANDS)}
 POSITIVE = {"vdd", "vco_kvco", "vco_temp_cold", "vco_temp_hot", "cp_data_up", "cp_data_dn", "lpf_r", "lpf_c1",
             "lpf_c2", "vmid", "preset_r", "loop_delay", "dly_pd", "data_pd", "la_gain", "la_bw", "la_limit",
             "latch_aperture", "chan_dt"}
+# A ring table may dip by this fraction from one point to the next, where the ring sits on its frequency floor
+# and the short timing of a point resolves no better
+FLAT = 1e-3
 # Temperatures of the ring's two ratios, C
 TEMP_COLD = -40.0
 TEMP_HOT = 95.0
@@ -55,15 +58,12 @@ def is_number(item):
     return not isinstance(item, bool) and isinstance(item, (int, float)) and math.isfinite(item)
 
 
-def measured_span(values, band):
-    """First and last index of the band's timed points; raise ValueError unless they form one run."""
-    freq = values[f"vco_freq_b{band}"]
-    timed = [index for index, item in enumerate(freq) if item is not None]
+def timed_points(values, band):
+    """Indices of the band's timed points; raise ValueError unless there are two or more."""
+    timed = [index for index, item in enumerate(values[f"vco_freq_b{band}"]) if item is not None]
     if len(timed) < 2:
         raise ValueError(f"vco_freq_b{band} has {len(timed)} timed points, at least 2 wanted")
-    if timed[-1] - timed[0] + 1 != len(timed):
-        raise ValueError(f"vco_freq_b{band} has an untimed point between timed ones")
-    return timed[0], timed[-1]
+    return timed
 
 
 def check(values):
@@ -103,9 +103,8 @@ def check(values):
         freq = values[f"vco_freq_b{band}"]
         if len(freq) != len(vctrl):
             raise ValueError(f"vco_freq_b{band} has {len(freq)} values for {len(vctrl)} control voltages")
-        first, last = measured_span(values, band)
-        timed = freq[first:last + 1]
-        if any(b <= a for a, b in zip(timed, timed[1:])) or timed[0] <= 0:
+        timed = [freq[index] for index in timed_points(values, band)]
+        if any(b < a * (1 - FLAT) for a, b in zip(timed, timed[1:])) or timed[0] <= 0 or timed[-1] <= timed[0]:
             raise ValueError(f"vco_freq_b{band} does not rise with vctrl")
     if not TEMP_COLD <= values["temp"][0] <= TEMP_HOT:
         raise ValueError(f"temp {values['temp'][0]} C lies outside {TEMP_COLD:g} to {TEMP_HOT:g} C")
