@@ -28,10 +28,12 @@ WORD_BITS = 16
 ATTEMPTS = 3
 
 # Ring tables moved so that the band search ends at one end of the range
-# The lowest band already runs above 625 MHz at vmid, or the highest still runs below it.
+# The lowest band already runs above 625 MHz at vmid, or the highest still runs below it. Each reaches
+# 625 MHz halfway between vmid and the end of its timed points, because a band timed only about vmid
+# must not be driven beyond them.
 END_BANDS = {
-    "band_lowest": (0, 1.04 * TARGET_HZ),
-    "band_highest": (BANDS - 1, 0.97 * TARGET_HZ),
+    "band_lowest": 0,
+    "band_highest": BANDS - 1,
 }
 
 # Cases: name, the model's case, expected result, corners, most model bits, expected band
@@ -83,8 +85,9 @@ def table_at(points, values, x):
     raise ParameterError(f"vmid {x} V lies outside the timed points of the ring table")
 
 
-def end_band_set(source, corner, case, band, frequency, folder):
-    """Write a copy of a set with every ring table scaled so that one band runs at frequency at vmid."""
+def end_band_set(source, corner, case, band, folder):
+    """Write a copy of a set with every ring table scaled so that one band runs at 625 MHz halfway between
+    vmid and its lowest timed point (band 0) or its highest (any other band)."""
     lines = source.read_text().splitlines()
     values = {}
     for line in lines:
@@ -95,11 +98,16 @@ def end_band_set(source, corner, case, band, frequency, folder):
     if name not in values or "vco_vctrl" not in values or "vmid" not in values:
         raise ParameterError(f"{source} has no {name}, vco_vctrl or vmid to move")
     points = [float(value) for value in values["vco_vctrl"]]
-    at_vmid = table_at(points, values[name], float(values["vmid"][0]))
-    scale = frequency / at_vmid
+    timed = [point for point, value in zip(points, values[name]) if value != "-"]
+    vmid = float(values["vmid"][0])
+    if not timed or not timed[0] < vmid < timed[-1]:
+        raise ParameterError(f"{source}: {name} is not timed on both sides of vmid")
+    at = (timed[0] + vmid) / 2 if band == 0 else (vmid + timed[-1]) / 2
+    scale = TARGET_HZ / table_at(points, values[name], at)
+    frequency = scale * table_at(points, values[name], vmid)
 
     written = [f"# Written by benches/logic.py for the case {case}: every ring table of {source.name} scaled by "
-               f"{scale:.6f}, so band {band} runs at {frequency / 1e6:.1f} MHz at vmid"]
+               f"{scale:.6f}, so band {band} runs at 625 MHz at {at:.4f} V and {frequency / 1e6:.1f} MHz at vmid"]
     for line in lines:
         words = line.split()
         if words and re.fullmatch(r"vco_freq_b\d+", words[0]):
@@ -120,8 +128,7 @@ def run_case(case, params, corner, folder):
     """Run one case of the model and return (passed, reason)."""
     name, model_case, expected, _, bit_limit, expected_band = case
     if name in END_BANDS:
-        band, frequency = END_BANDS[name]
-        params = end_band_set(params, corner, name, band, frequency, folder)
+        params = end_band_set(params, corner, name, END_BANDS[name], folder)
     log = folder / f"logic_{name}_{corner}.log"
     command = [str(MODEL), f"+params={params}", f"+case={model_case}", "+seed=1"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

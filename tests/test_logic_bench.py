@@ -67,11 +67,12 @@ vmid 0.5
 """
 
 
-@pytest.mark.parametrize("band, frequency, scale", [(0, 650e6, 650 / 450), (7, 606.25e6, 606.25 / 700)])
-def test_end_band_set_moves_every_table(tmp_path, band, frequency, scale):
+# Band 0 reaches 625 MHz at 0.25 V (425 MHz before), band 7 at 1.25 V (825 MHz before)
+@pytest.mark.parametrize("band, scale", [(0, 625 / 425), (7, 625 / 825)])
+def test_end_band_set_moves_every_table(tmp_path, band, scale):
     source = tmp_path / "model_params_tt_27C_1v80.txt"
     source.write_text(SMALL_SET)
-    path = bench.end_band_set(source, "tt_27C_1v80", "case", band, frequency, tmp_path)
+    path = bench.end_band_set(source, "tt_27C_1v80", "case", band, tmp_path)
     lines = path.read_text().splitlines()
     print(lines[0])
     assert lines[0].startswith("# Written by benches/logic.py")
@@ -87,11 +88,11 @@ def test_end_band_set_with_vmid_between_untimed_points_fails(tmp_path):
     source = tmp_path / "model_params_tt_27C_1v80.txt"
     source.write_text(SMALL_SET.replace("vmid 0.5", "vmid 0.2"))
     with pytest.raises(bench.ParameterError):
-        bench.end_band_set(source, "tt_27C_1v80", "case", 5, 606.25e6, tmp_path)
+        bench.end_band_set(source, "tt_27C_1v80", "case", 5, tmp_path)
 
 
 def test_end_band_set_without_the_band_fails(tmp_path):
     source = tmp_path / "model_params_tt_27C_1v80.txt"
     source.write_text(SMALL_SET.replace("vco_freq_b7", "vco_freq_b3"))
     with pytest.raises(bench.ParameterError):
-        bench.end_band_set(source, "tt_27C_1v80", "case", 7, 606.25e6, tmp_path)
+        bench.end_band_set(source, "tt_27C_1v80", "case", 7, tmp_path)
