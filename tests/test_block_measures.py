@@ -461,3 +461,22 @@ def test_corner_temperature_garbled_fails(monkeypatch, corner, temp):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(ValueError):
         blocks.corner_temperature(corner, temp)
+
+
+# Lock point from the points about it
+
+@pytest.mark.parametrize("freq, lock, bracketed", [
+    ([610e6, 620e6, 630e6], 0.75, True),
+    ([600e6, 610e6, 620e6], 0.85, False),
+    ([630e6, 640e6, 650e6], 0.55, False),
+])
+def test_estimate_lock(freq, lock, bracketed):
+    print(f"ring at {[f / 1e6 for f in freq]} MHz at 0.6, 0.7 and 0.8 V: 625 MHz at {lock} V")
+    found, inside = blocks.estimate_lock([0.6, 0.7, 0.8], freq, 625e6)
+    assert found == pytest.approx(lock)
+    assert inside == bracketed
+
+
+def test_estimate_lock_garbled_fails():
+    with pytest.raises(ValueError):
+        blocks.estimate_lock([0.6, 0.6], [610e6, 620e6], 625e6)

@@ -786,7 +786,12 @@ def measure_all(bench):
     log(f"ring with every clock load at code {LOADED_CODE}: {f_loaded / 1e6:.3f} MHz over {periods} periods after "
         f"{LOADED_SETTLE * 1e9:.0f} ns, {(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; "
         "tables scaled by that")
-    vlock, _ = measure.lock_point(fine, [f * scale for f in fine_freq], F_TARGET)
+    vlock, bracketed = estimate_lock(fine, [f * scale for f in fine_freq], F_TARGET)
+    if not bracketed:
+        log(f"the points {fine[0]:.4f} and {fine[1]:.4f} V do not bracket {F_TARGET / 1e6:.0f} MHz, so the lock point "
+            f"{vlock:.4f} V is extrapolated, and the lock-point decks ran {(at - vlock) * 1e3:+.1f} mV from it")
+        notes.append(f"The lock point {vlock:.4f} V lies outside the points timed about it, and the lock-point decks ran "
+                     f"at {at:.4f} V")
     kvco = measure.secant_slope(fine[0], fine_freq[0], fine[1], fine_freq[1]) * scale
     notes.append(f"The ring tables are timed with the ring's control path and Q converter, and scaled by "
                  f"{scale:.6f}, the ratio that the ring shows with every lane load at {at:.4f} V in band {band}, "
