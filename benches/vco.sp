@@ -1,36 +1,64 @@
-vco bench: frequency against vctrl in every band, lane loads
+vco bench: bands, start-up, supply step and temperature of the ring on the lane's bias
 
-* supply and bias
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-* The bias block forces vbg across a res_high_po, so the reference follows the poly corner.
-* Copy that current into the unit diode to give the ring the lane's bias at every corner.
-vref refp 0 1.2
-xref refp refm 0 sky130_fd_pr__res_high_po W=0.35 L=23.15 mult=1 m=1
-vrefsense refm 0 0
-fref vddl vbn vrefsense 1
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
+* supply through the lane's supply resistance, stepped or ramped by the control block
+vsupply vdd_src 0 pwl(0 {vdd} 1 {vdd})
+rsupply vdd_src vdd 0.05
 
-* control voltage on a filter node
-vsweep sweep 0 0.9
-rfilter sweep vctrl 10k
-cfilter vctrl 0 1p
+* bandgap output with its source impedance, as in the lane
+vbandgap bg 0 pwl(0 1.2 1 1.2 2 1.2 3 1.2)
+rbandgap bg vbg 1k
+cbandgap vbg 0 10p
 
-* band select
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vrate rate 0 0
-vbandgap vbg 0 1.2
+* bias block, with the pumps' reference diodes on its current outputs
+xbias vbg vbn ibup ibdn ibref vcm vmid vdd 0 bias
+xpumpup ibup ibup vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpumpdn ibdn ibdn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpumpref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-x1 vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd 0 vco
+* control voltage
+* rfilter is 8.2 kohm with the loop filter's ripple capacitor while the supply steps, because C1 holds vctrl
+* through R1 at the ring's rate. The frequency points drive vctrl through 100 ohm to settle faster.
+vcontrol control 0 pwl(0 0.9 1 0.9)
+rfilter control vctrl 100
+cfilter vctrl 0 0.5p
+* estimated wire load, 120 um of met2 from the filter to the ring
+cwvctrl vctrl 0 22f
+
+* band and rate bits through the logic's output resistance
+vband2 band2_src 0 pwl(0 0 1 0)
+vband1 band1_src 0 pwl(0 0 1 0)
+vband0 band0_src 0 pwl(0 0 1 0)
+vrate rate_src 0 pwl(0 0 1 0)
+rband2 band2_src band2 200
+rband1 band1_src band1 200
+rband0 band0_src band0 200
+rrate rate_src rate 200
+
+* ring under test, its supply current through vring
+vring vdd vdd_ring 0
+x1 vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd_ring 0 vco
+
+* Input stages of the lane's two delay lines, copied from dly_line with the second stage as their load.
+* The whole line costs about eight times the ring's CPU and moves the ring by 0.04 %.
+.subckt dly_input ckp ckn vbn vdd vss
+xr1 tap0n vdd vss sky130_fd_pr__res_high_po W=0.69 L=3.2 mult=1 m=1
+xr2 tap0p vdd vss sky130_fd_pr__res_high_po W=0.69 L=3.2 mult=1 m=1
+xm1 tap0n ckp tail0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xm2 tap0p ckn tail0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xm3 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=4 m=4
+c1 tap0p vss 5f
+c2 tap0n vss 5f
+xr3 tap1n vdd vss sky130_fd_pr__res_high_po W=0.69 L=3.2 mult=1 m=1
+xr4 tap1p vdd vss sky130_fd_pr__res_high_po W=0.69 L=3.2 mult=1 m=1
+xm4 tap1n tap0p tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+xm5 tap1p tap0n tail1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+xm6 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=4 m=4
+.ends
 
 * the lane's next stages: both delay lines on I, the Q converter on Q
-xdlydec ip in ckdp ckdn vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbn vddl 0 dly_line
-xdlypd ip in ckfp ckfn vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbn vddl 0 dly_line
-xconvq qp qn qc qcb vddl 0 cml2cmos
+xdlydec ip in vbn vdd 0 dly_input
+xdlypd ip in vbn vdd 0 dly_input
+xconvq qp qn qc qcb vdd 0 cml2cmos
 
 * estimated wire loads of the lane, 115 um of met2 on I and 155 um on Q
 cwip ip 0 21f
@@ -38,174 +66,737 @@ cwin in 0 21f
 cwqp qp 0 28f
 cwqn qn 0 28f
 
-* A symmetric ring rests at its balanced point in a noiseless transient, so kick one stage.
-.ic v(x1.s0p)={vdd} v(x1.s0n)=0
+* Latched state for the start-up test: every stage with p = n, high and low in turn around the ring.
+* The switches are closed only through that test's operating point and open 50 ps into it.
+shold0p x1.s0p high hold 0 release
+shold0n x1.s0n high hold 0 release
+shold1p x1.s1p 0 hold 0 release
+shold1n x1.s1n 0 hold 0 release
+shold2p x1.s2p high hold 0 release
+shold2n x1.s2n 0 hold 0 release
+shold3p x1.s3p 0 hold 0 release
+shold3n x1.s3n 0 hold 0 release
+vhigh high 0 {vdd}
+vhold hold 0 pwl(0 0 1 0 2 0 3 0)
+.model release sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
 set num_threads=1
-let supply = @vdd[dc]
-let target = 625
-let points = 12
-compose volts values 0 0.2 0.35 0.5 0.65 0.8 0.95 1.1 1.25 1.35 1.5 1.8
-let volts[11] = supply
-let freq = vector(48)
-let swing = vector(48)
-let current = vector(48)
-let phase = vector(48)
+setplot const
+let supply = @vhigh[dc]
+let corner_temp = $temp
+let target = vector(2)
+let target[0] = 625
+let target[1] = 531.25
+let pairs = 72
+let bands = 8
+let edge = 100e-12
+let step = 0.05
 
-* sweep every band from 0 V to vdd
-let period = 3e-9
-let index = 0
-foreach band 0 1 2 3
-  if $band = 1
-    alter vband0 dc=$&supply
-  end
-  if $band = 2
-    alter vband0 dc=0
-    alter vband1 dc=$&supply
-  end
-  if $band = 3
-    alter vband0 dc=$&supply
-  end
-  let step = 0
-  foreach label 0 200 350 500 650 800 950 1100 1250 1350 1500 vdd
-    let level = volts[step]
-    alter vsweep dc=$&level
+* segment table of one run: start, edge, vctrl, band, rate, supply, window start, periods timed
+let seg_t = vector(40) * 0
+let seg_e = vector(40) * 0
+let seg_c = vector(40) * 0
+let seg_b = vector(40) * 0
+let seg_r = vector(40) * 0
+let seg_s = vector(40) * 0
+let seg_w = vector(40) * 0
+let seg_n = vector(40) * 0
+let res_f = vector(40) * 0
+let res_sw = vector(40) * 0
+let wave = vector(2 * pairs) * 0
 
-    * settle four periods, then time 32
-    * Round the stop time to whole nanoseconds, because an odd stop time can end the run on a step
-    * too small for ngspice.
-    let stop = 1e-9 * ceil(39e9 * period)
-    tran 20p $&stop
-    meas tran tstart when v(ip)=v(in) rise=5
-    meas tran tend when v(ip)=v(in) rise=37
-    meas tran tquad when v(qp)=v(qn) rise=1 td=$&tstart
-    let diffi = v(ip) - v(in)
-    let diffq = v(qp) - v(qn)
-    meas tran swingi pp diffi from=$&tstart to=$&tend
-    meas tran swingq pp diffq from=$&tstart to=$&tend
-    meas tran supplyavg avg i(vdd) from=$&tstart to=$&tend
-    let period = (tend - tstart) / 32
-    let freq[index] = 1e-6 / period
-    let swing[index] = 1000 * swingi
-    if swingq < swingi
-      let swing[index] = 1000 * swingq
+* results kept between runs
+let scan_low = vector(16) * 0
+let scan_high = vector(16) * 0
+let pick = vector(4) * 0
+let lock_band = vector(2) * 0
+let lock_est = vector(2) * 0
+let lock_v = vector(2) * 0
+let kvco = vector(2) * 0
+let cover = vector(2) - 100
+let swing_min = 2000
+let running = 1
+let start_wait = 40e-9
+let slope = vector(2) * 0
+let stepped = vector(2) * 0
+let idd = 0
+let supply_ref = 0
+let quadrature = 0
+let temp_v = 0
+let temp_ref = 0
+let temp_f = vector(2) * 0
+let start_latched = -1
+let start_ramp = -1
+let volts = vector(3)
+let volts[0] = 0.35
+let volts[1] = 0.85
+let volts[2] = 1.35
+
+echo "vco bench at $&supply V and $&corner_temp C"
+
+let run = 0
+while run < 9
+  let nseg = 0
+  let stop = 0
+  let tstep = 20e-12
+  let filter = 100
+  let temperature = corner_temp
+  let hold = 0
+  let ramp = 0
+
+  * Scan every band at both rates, vctrl at 0 V and at vdd
+  * The first segment waits for the ring to start from its operating point.
+  if run = 0
+    let time = 0
+    let rate = 0
+    while rate < 2
+      let band = 0
+      while band < bands
+        let level = 0
+        while level < 2
+          let seg_t[nseg] = time
+          let seg_e[nseg] = edge
+          let seg_c[nseg] = level * supply
+          let seg_b[nseg] = band
+          let seg_r[nseg] = rate
+          let seg_s[nseg] = supply
+          let seg_n[nseg] = 1
+          if level = 0
+            let seg_w[nseg] = time + 4e-9
+            let time = time + 10e-9
+          else
+            let seg_w[nseg] = time + 3e-9
+            let time = time + 7e-9
+          end
+          if nseg = 0
+            let seg_w[0] = start_wait - 8e-9
+            let time = start_wait
+          end
+          let nseg = nseg + 1
+          let level = level + 1
+        end
+        let band = band + 1
+      end
+      let rate = rate + 1
     end
-    let current[index] = -1000 * supplyavg
-    let phase[index] = 360 * (tquad - tstart) / period
-    let mhz = freq[index]
-    set name = f_b{$band}_v{$label}_mhz
-    echo "$name = $&mhz"
-    destroy all
-
-    let index = index + 1
-    let step = step + 1
+    let stop = time
   end
 
-  * start the next band from this band's slowest period
-  let period = 1e-6 / freq[index - points]
-end
-
-* pick the band with the widest coverage about 625 MHz
-let best = 0
-let cover = -100
-let band = 0
-while band < 4
-  let low = freq[band * points + 2]
-  let high = freq[band * points + 9]
-  let margin = 100 * (high / target - 1)
-  if 1 - low / target < high / target - 1
-    let margin = 100 * (1 - low / target)
+  * Time the two bands nearest each rate's target at 0.35, 0.85 and 1.35 V
+  * The second band runs down from 1.35 V, so that vctrl never steps by more than 0.5 V.
+  * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
+  if run = 1
+    let time = start_wait
+    let rate = 0
+    while rate < 2
+      let choice = 0
+      while choice < 2
+        let band = pick[2 * rate + choice]
+        let low = scan_low[8 * rate + band]
+        let high = scan_high[8 * rate + band]
+        let point = 0
+        while point < 3
+          let which = point
+          if choice = 1
+            let which = 2 - point
+          end
+          let guess = 0.85 * (low + (high - low) * volts[which] / supply)
+          if guess < 200
+            let guess = 200
+          end
+          let seg_t[nseg] = time
+          let seg_e[nseg] = edge
+          let seg_c[nseg] = volts[which]
+          let seg_b[nseg] = band
+          let seg_r[nseg] = rate
+          let seg_s[nseg] = supply
+          let seg_w[nseg] = time + 10.5e-9
+          let seg_n[nseg] = 3
+          let time = time + 10.5e-9 + 4.5e-6 / guess
+          if nseg = 0
+            let seg_t[0] = 0
+          end
+          let nseg = nseg + 1
+          let point = point + 1
+        end
+        let choice = choice + 1
+      end
+      let rate = rate + 1
+    end
+    let stop = time
   end
-  echo "band $&band: $&low MHz at 0.35 V, $&high MHz at 1.35 V, coverage $&margin %"
-  if margin > cover
-    let cover = margin
-    let best = band
-  end
-  let band = band + 1
-end
 
-* interpolate the lock point inside 0.35 to 1.35 V
-let kvco = 0
-let lock = -1
-let nearest = best * points + 2
-let step = 2
-while step < 9
-  let here = best * points + step
-  let lower = freq[here]
-  let upper = freq[here + 1]
-  if lower <= target
-    if upper > target
-      let kvco = (upper - lower) / (volts[step + 1] - volts[step])
-      let lock = volts[step] + (target - lower) / kvco
-      let nearest = here
-      if upper - target < target - lower
-        let nearest = here + 1
+  * Time each rate's band 30 mV either side of its estimated lock point
+  if run = 2
+    let time = start_wait
+    let rate = 0
+    while rate < 2
+      let side = 0
+      while side < 2
+        let seg_t[nseg] = time
+        let seg_e[nseg] = edge
+        let seg_c[nseg] = lock_est[rate] + 0.06 * side - 0.03
+        let seg_b[nseg] = lock_band[rate]
+        let seg_r[nseg] = rate
+        let seg_s[nseg] = supply
+        let settle = 6e-9
+        if side = 0
+          if nseg > 0
+            let settle = 10.5e-9
+          end
+        end
+        let seg_w[nseg] = time + settle
+        let seg_n[nseg] = 6
+        let time = time + settle + 7.5e-6 / target[rate] / 0.9
+        if nseg = 0
+          let seg_t[0] = 0
+        end
+        let nseg = nseg + 1
+        let side = side + 1
+      end
+      let rate = rate + 1
+    end
+    let stop = time
+  end
+
+  * Step the supply down by 50 mV in 2 ns at the lock point, then back up
+  if run = 3
+    let filter = 8200
+    let tstep = 10e-12
+    let period = 1e-6 / target[0]
+    let step_down = start_wait + 20e-9
+    let step_up = step_down + 40e-9
+    let time = 0
+    let level = 0
+    while level < 3
+      let seg_t[nseg] = time
+      let seg_e[nseg] = 2e-9
+      let seg_c[nseg] = lock_v[0]
+      let seg_b[nseg] = lock_band[0]
+      let seg_r[nseg] = 0
+      let seg_s[nseg] = supply
+      let seg_n[nseg] = 0
+      if level = 1
+        let seg_s[nseg] = supply - step
+      end
+      let nseg = nseg + 1
+      let level = level + 1
+    end
+    let seg_t[1] = step_down
+    let seg_t[2] = step_up
+    let stop = step_up + 14 * period
+  end
+
+  * Find the lock point at 27 C, when the corner is at another temperature
+  if run = 4
+    let temp_v = lock_v[0]
+    if corner_temp = 27
+      let temp_ref = supply_ref
+    else
+      let temperature = 27
+      let time = start_wait
+      let side = 0
+      while side < 3
+        let seg_t[nseg] = time
+        let seg_e[nseg] = edge
+        let seg_c[nseg] = lock_v[0] + 0.15 * side - 0.15
+        let seg_b[nseg] = lock_band[0]
+        let seg_r[nseg] = 0
+        let seg_s[nseg] = supply
+        let seg_w[nseg] = time + 6e-9
+        let seg_n[nseg] = 6
+        let time = time + 6e-9 + 8.5e-6 / target[0] / 0.85
+        if nseg = 0
+          let seg_t[0] = 0
+        end
+        let nseg = nseg + 1
+        let side = side + 1
+      end
+      let stop = time
+    end
+  end
+
+  * Time the ring at the 27 C lock point at -40 C and at 95 C
+  if run > 4
+    if run < 7
+      let temperature = 95
+      if run = 5
+        let temperature = -40
+      end
+      let seg_t[0] = 0
+      let seg_e[0] = edge
+      let seg_c[0] = temp_v
+      let seg_b[0] = lock_band[0]
+      let seg_r[0] = 0
+      let seg_s[0] = supply
+      let seg_w[0] = start_wait + 6e-9
+      let seg_n[0] = 8
+      let nseg = 1
+      let stop = start_wait + 6e-9 + 10.5e-6 / target[0] / 0.85
+    end
+  end
+
+  * Start from the latched state, released 50 ps into the run
+  if run = 7
+    let hold = 1
+    let seg_t[0] = 0
+    let seg_e[0] = edge
+    let seg_c[0] = lock_v[0]
+    let seg_b[0] = lock_band[0]
+    let seg_r[0] = 0
+    let seg_s[0] = supply
+    let seg_n[0] = 0
+    let nseg = 1
+    let stop = 110e-9
+  end
+
+  * Start from a 1 us supply ramp, vctrl at 0 V as from an empty filter, band and rate at reset
+  if run = 8
+    let ramp = 1
+    let tstep = 50e-12
+    let level = 0
+    while level < 2
+      let seg_t[level] = level * 1e-12
+      let seg_e[level] = level * 1e-6
+      let seg_c[level] = 0
+      let seg_b[level] = 0
+      let seg_r[level] = 0
+      let seg_s[level] = level * supply
+      let seg_n[level] = 0
+      let level = level + 1
+    end
+    let nseg = 2
+    let stop = 1.12e-6
+  end
+
+  if nseg > 0
+    * Write the segments into the sources
+    foreach source 0 1 2 3 4 5
+      let k = 0
+      let i = 0
+      while i < nseg
+        let band = seg_b[i]
+        let value = seg_c[i]
+        if $source = 1
+          let value = seg_s[i] * (floor(band / 4) - 2 * floor(band / 8))
+        end
+        if $source = 2
+          let value = seg_s[i] * (floor(band / 2) - 2 * floor(band / 4))
+        end
+        if $source = 3
+          let value = seg_s[i] * (band - 2 * floor(band / 2))
+        end
+        if $source = 4
+          let value = seg_s[i] * seg_r[i]
+        end
+        if $source = 5
+          let value = seg_s[i]
+        end
+        let begin = 0
+        if i > 0
+          let begin = seg_t[i] + seg_e[i]
+        end
+        let finish = stop + 1e-9
+        if i < nseg - 1
+          let finish = seg_t[i + 1]
+        end
+        let wave[k] = begin
+        let wave[k + 1] = value
+        let wave[k + 2] = finish
+        let wave[k + 3] = value
+        let k = k + 4
+        let i = i + 1
+      end
+      while k < 2 * pairs
+        let wave[k] = stop + k * 1e-9
+        let wave[k + 1] = value
+        let k = k + 2
+      end
+      if $source = 0
+        alter @vcontrol[pwl] = wave
+      end
+      if $source = 1
+        alter @vband2[pwl] = wave
+      end
+      if $source = 2
+        alter @vband1[pwl] = wave
+      end
+      if $source = 3
+        alter @vband0[pwl] = wave
+      end
+      if $source = 4
+        alter @vrate[pwl] = wave
+      end
+      if $source = 5
+        alter @vsupply[pwl] = wave
       end
     end
-  end
-  let step = step + 1
-end
 
-* supply sensitivity at the lock point, vdd stepped by 50 mV with vctrl held
-let bit1 = floor(best / 2)
-let bit0 = best - 2 * bit1
-if lock > 0
-  alter vsweep dc=$&lock
-  let ring = vector(2)
-  let step = 0
-  foreach label nominal stepped
-    let level = supply + 0.05 * step
-    let high0 = bit0 * level
-    let high1 = bit1 * level
-    alter vdd dc=$&level
-    alter vband0 dc=$&high0
-    alter vband1 dc=$&high1
-    tran 20p 63n
-    meas tran tstart when v(ip)=v(in) rise=5
-    meas tran tend when v(ip)=v(in) rise=37
-    let ring[step] = 32e-6 / (tend - tstart)
-    let mhz = ring[step]
-    echo "lock point, $label supply: $&mhz MHz"
+    * The bandgap follows the supply up to 1.2 V in the ramp
+    let reference = 1.2 + vector(8) * 0
+    let reference[0] = 0
+    let reference[2] = 1
+    let reference[4] = 2
+    let reference[6] = 3
+    let hold_wave = vector(8) * 0
+    let hold_wave[2] = 1
+    let hold_wave[4] = 2
+    let hold_wave[6] = 3
+    if ramp = 1
+      let reference[1] = 0
+      let reference[2] = 1e-6 * 1.2 / supply
+    end
+    if hold = 1
+      let hold_wave[1] = 1
+      let hold_wave[2] = 50e-12
+      let hold_wave[3] = 1
+      let hold_wave[4] = 60e-12
+    end
+    alter @vbandgap[pwl] = reference
+    alter @vhold[pwl] = hold_wave
+    alter rfilter = $&filter
+    option temp=$&temperature
+
+    echo "run $&run: $&nseg segments, $&stop s at $&temperature C"
+    tran $&tstep $&stop
+    let diffi = v(ip) - v(in)
+    let diffq = v(qp) - v(qn)
+
+    * Time and measure the swing of every segment's window
+    let i = 0
+    while i < nseg
+      if seg_n[i] > 0
+        let from = seg_w[i]
+        let to = stop
+        if i < nseg - 1
+          let to = seg_t[i + 1]
+        end
+        let rises = seg_n[i] + 1
+        let ta = -1
+        let tb = -1
+        meas tran ta when diffi=0 rise=1 td=$&from
+        meas tran tb when diffi=0 rise=$&rises td=$&from
+        let const.res_f[i] = 0
+        if ta > 0
+          if tb > ta
+            if tb < to
+              let const.res_f[i] = 1e-6 * seg_n[i] / (tb - ta)
+            end
+          end
+        end
+        meas tran swingi pp diffi from=$&from to=$&to
+        meas tran swingq pp diffq from=$&from to=$&to
+        let const.res_sw[i] = 1000 * swingi
+        if swingq < swingi
+          let const.res_sw[i] = 1000 * swingq
+        end
+      end
+      let i = i + 1
+    end
+
+    * Use the start time from the operating point to size the later runs
+    if run = 0
+      let tgo = -1
+      meas tran tgo when diffi=0.25 rise=3
+      if tgo > 0
+        let const.start_wait = 10e-9
+        if 2 * tgo + 4e-9 > 10e-9
+          let const.start_wait = 2 * tgo + 4e-9
+        end
+      end
+    end
+
+    * Periods either side of each supply step
+    if run = 3
+      let edges = vector(44) * 0
+      let direction = 0
+      while direction < 2
+        let at = step_down
+        if direction = 1
+          let at = step_up
+        end
+        let from = at - 12 * period
+        let first = -1
+        let count = 1
+        while count < 23
+          let tr = -1
+          meas tran tr when diffi=0 rise=$&count td=$&from
+          let edges[22 * direction + count - 1] = tr
+          if first < 0
+            if tr > at
+              let first = 22 * direction + count - 1
+            end
+          end
+          let count = count + 1
+        end
+        let before = 0
+        let after = 0
+        if first >= 22 * direction + 9
+          if edges[first + 8] > edges[first]
+            let before = 8e-6 / (edges[first - 1] - edges[first - 9])
+            let after = 8e-6 / (edges[first + 8] - edges[first])
+            let const.stepped[direction] = 1
+          end
+        end
+        let const.slope[direction] = (after - before) / (step * (2 * direction - 1))
+        if direction = 0
+          let const.supply_ref = before
+          let ta = 0
+          let tb = 0
+          if before > 0
+            let ta = edges[first - 9]
+            let tb = edges[first - 1]
+          end
+        end
+        echo "supply step $&direction: $&before MHz before, $&after MHz over the 8 periods after"
+        let direction = direction + 1
+      end
+      if tb > ta
+        meas tran current avg i(vring) from=$&ta to=$&tb
+        meas tran tquad when diffq=0 rise=1 td=$&ta
+        let const.idd = 1000 * current
+        let const.quadrature = 360 * 8 * (tquad - ta) / (tb - ta)
+      end
+    end
+
+    * Five full swings after the release or after the ramp
+    if run > 6
+      let from = 60e-12
+      if run = 8
+        let from = 1e-6
+      end
+      let tup = -1
+      let tdown = -1
+      meas tran tup when diffi=0.25 rise=5 td=$&from
+      meas tran tdown when diffi=-0.25 fall=5 td=$&from
+      let started = -1
+      if tup > 0
+        if tdown > 0
+          let started = tup - from
+          if tdown > tup
+            let started = tdown - from
+          end
+        end
+      end
+      if run = 7
+        let const.start_latched = 1e9 * started
+      else
+        let const.start_ramp = 1e9 * started
+      end
+    end
+
+    setplot const
     destroy all
-    let step = step + 1
   end
-  let sensitivity = (ring[1] - ring[0]) / 0.05
-  alter vdd dc=$&supply
+
+  * Check every band at both rates, and choose the two bands nearest each target
+  if run = 0
+    let i = 0
+    while i < nseg
+      let index = 8 * seg_r[i] + seg_b[i]
+      if seg_c[i] = 0
+        let scan_low[index] = res_f[i]
+      else
+        let scan_high[index] = res_f[i]
+      end
+      if res_sw[i] < 600
+        let running = 0
+      end
+      if res_sw[i] < swing_min
+        let swing_min = res_sw[i]
+      end
+      let i = i + 1
+    end
+    let rate = 0
+    while rate < 2
+      let best = 1e9
+      let second = 1e9
+      let band = 0
+      while band < bands
+        let low = scan_low[8 * rate + band]
+        let high = scan_high[8 * rate + band]
+        let distance = 1e9
+        if low > 0
+          if high > 0
+            let centre = sqrt(low * high)
+            let distance = centre / target[rate]
+            if distance < 1
+              let distance = 1 / distance
+            end
+          end
+        end
+        echo "rate $&rate band $&band: $&low MHz at 0 V, $&high MHz at vdd"
+        if distance < best
+          let second = best
+          let pick[2 * rate + 1] = pick[2 * rate]
+          let best = distance
+          let pick[2 * rate] = band
+        else
+          if distance < second
+            let second = distance
+            let pick[2 * rate + 1] = band
+          end
+        end
+        let band = band + 1
+      end
+      let rate = rate + 1
+    end
+  end
+
+  * Coverage of the two bands, and a lock point estimate in the better one
+  if run = 1
+    let i = 0
+    while i < nseg
+      if res_sw[i] < swing_min
+        let swing_min = res_sw[i]
+      end
+      let i = i + 1
+    end
+    let rate = 0
+    while rate < 2
+      let choice = 0
+      while choice < 2
+        let first = 6 * rate + 3 * choice
+        let low = res_f[first]
+        let middle = res_f[first + 1]
+        let high = res_f[first + 2]
+        if choice = 1
+          let low = res_f[first + 2]
+          let high = res_f[first]
+        end
+        let margin = 100 * (high / target[rate] - 1)
+        if 1 - low / target[rate] < high / target[rate] - 1
+          let margin = 100 * (1 - low / target[rate])
+        end
+        if low * middle * high = 0
+          let margin = -100
+        end
+        let band = pick[2 * rate + choice]
+        echo "rate $&rate band $&band: $&low, $&middle, $&high MHz at 0.35, 0.85, 1.35 V, coverage $&margin %"
+        if margin > cover[rate]
+          let cover[rate] = margin
+          let lock_band[rate] = band
+          let lock_est[rate] = 0.85 + (target[rate] - middle) * 0.5 / (high - middle)
+          if middle > target[rate]
+            let lock_est[rate] = 0.35 + (target[rate] - low) * 0.5 / (middle - low)
+          end
+        end
+        let choice = choice + 1
+      end
+      let rate = rate + 1
+    end
+  end
+
+  * Lock point and Kvco from the two points about it
+  if run = 2
+    let rate = 0
+    while rate < 2
+      let below = res_f[2 * rate]
+      let above = res_f[2 * rate + 1]
+      let kvco[rate] = (above - below) / 0.06
+      let lock_v[rate] = lock_est[rate]
+      if kvco[rate] > 0
+        let lock_v[rate] = seg_c[2 * rate] + (target[rate] - below) / kvco[rate]
+      end
+      let rate = rate + 1
+    end
+  end
+
+  * Lock point at 27 C between the nearest two points
+  if run = 4
+    if nseg > 0
+      let low = 0
+      if res_f[1] < target[0]
+        let low = 1
+      end
+      if res_f[low + 1] > res_f[low]
+        let temp_v = seg_c[low] + (target[0] - res_f[low]) * (seg_c[low + 1] - seg_c[low]) / (res_f[low + 1] - res_f[low])
+        let temp_ref = target[0]
+      end
+    end
+    echo "27 C lock point $&temp_v V, $&temp_ref MHz"
+  end
+
+  if run > 4
+    if run < 7
+      let temp_f[run - 5] = res_f[0]
+    end
+  end
+
+  let run = run + 1
 end
 
-* check start-up at both ends of the range
-let running = 1
-let band = 0
-while band < 4
-  let first = band * points
-  let last = first + points - 1
-  if swing[first] < 600
-    let running = 0
-  end
-  if swing[last] < 600
-    let running = 0
-  end
-  let band = band + 1
+* Print the figures
+let cover_pct = cover[0]
+let band_625 = lock_band[0]
+let vctrl_625_v = lock_v[0]
+let kvco_mhz_per_v = kvco[0]
+let cover_1g0625_pct = cover[1]
+let band_531 = lock_band[1]
+let vctrl_531_v = lock_v[1]
+let kvco_531_mhz_per_v = kvco[1]
+let osc_all = running
+let idd_ma = idd
+let swing_min_mvppd = swing_min
+let iq_phase_deg = quadrature
+foreach name cover_pct band_625 vctrl_625_v kvco_mhz_per_v cover_1g0625_pct band_531 vctrl_531_v kvco_531_mhz_per_v osc_all idd_ma swing_min_mvppd iq_phase_deg
+  let value = $name
+  echo "$name = $&value"
 end
 
-let idd = current[nearest]
-let iddmax = vecmax(current)
-let swingmin = vecmin(swing)
-let quadrature = phase[nearest]
-echo "cover_pct = $&cover"
-echo "band_625 = $&best"
-echo "vctrl_625_v = $&lock"
-echo "kvco_mhz_per_v = $&kvco"
-if lock > 0
-  echo "supply_mhz_per_v = $&sensitivity"
+if stepped[0] * stepped[1] * kvco[0] > 0
+  let supply_down_mhz_per_v = slope[0]
+  let supply_up_mhz_per_v = slope[1]
+  let supply_mhz_per_v = slope[0]
+  if abs(slope[1]) > abs(slope[0])
+    let supply_mhz_per_v = slope[1]
+  end
+  let supply_kvco_ratio = abs(supply_mhz_per_v) / kvco[0]
+  foreach name supply_down_mhz_per_v supply_up_mhz_per_v supply_mhz_per_v supply_kvco_ratio
+    let value = $name
+    echo "$name = $&value"
+  end
 else
-  echo "no lock point between 0.35 V and 1.35 V, so no supply sensitivity"
+  echo "the supply steps were not timed"
 end
-echo "osc_all = $&running"
-echo "idd_ma = $&idd"
-echo "idd_max_ma = $&iddmax"
-echo "swing_min_mvppd = $&swingmin"
-echo "iq_phase_deg = $&quadrature"
+
+if temp_ref * temp_f[0] * temp_f[1] > 0
+  let temp_cold_mhz = temp_f[0]
+  let temp_hot_mhz = temp_f[1]
+  let temp_dev_pct = 100 * abs(temp_f[0] / temp_ref - 1)
+  if abs(temp_f[1] / temp_ref - 1) > abs(temp_f[0] / temp_ref - 1)
+    let temp_dev_pct = 100 * abs(temp_f[1] / temp_ref - 1)
+  end
+  foreach name temp_cold_mhz temp_hot_mhz temp_dev_pct
+    let value = $name
+    echo "$name = $&value"
+  end
+else
+  echo "the ring was not timed at -40 C and 95 C"
+end
+
+if start_latched < 0
+  echo "the ring did not start within 110 ns of the latched state"
+else
+  echo "start_latched_ns = $&start_latched"
+end
+if start_ramp < 0
+  echo "the ring did not start within 120 ns of the end of the supply ramp"
+else
+  echo "start_ramp_ns = $&start_ramp"
+end
+if start_latched >= 0
+  if start_ramp >= 0
+    let start_ns = start_latched
+    if start_ramp > start_latched
+      let start_ns = start_ramp
+    end
+    echo "start_ns = $&start_ns"
+  end
+end
+
+* Print the bench's own CPU time, read from /proc because ngspice keeps it to itself
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().split(); pid = os.getppid(); pid = pid if stat(pid)[1] == '(ngspice)' else int(stat(pid)[3]); fields = stat(pid); print(); print('cpu_s', chr(61), '%.1f' % ((int(fields[13]) + int(fields[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end
