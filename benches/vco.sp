@@ -38,8 +38,8 @@ rrate rate_src rate 200
 vring vdd vdd_ring 0
 x1 vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd_ring 0 vco
 
-* Input stages of the lane's two delay lines, copied from dly_line with the second stage as their load.
-* The whole line costs about eight times the ring's CPU and moves the ring by 0.04 %.
+* Input stages of the lane's delay lines, copied from dly_line with its second stage as their load.
+* They time the ring within 0.04 % of the whole lines at an eighth of the CPU time.
 .subckt dly_input ckp ckn vbn vdd vss
 xr1 tap0n vdd vss sky130_fd_pr__res_high_po W=0.69 L=3.2 mult=1 m=1
 xr2 tap0p vdd vss sky130_fd_pr__res_high_po W=0.69 L=3.2 mult=1 m=1
@@ -73,7 +73,7 @@ shold0n x1.s0n high hold 0 release
 shold1p x1.s1p 0 hold 0 release
 shold1n x1.s1n 0 hold 0 release
 shold2p x1.s2p high hold 0 release
-shold2n x1.s2n 0 hold 0 release
+shold2n x1.s2n high hold 0 release
 shold3p x1.s3p 0 hold 0 release
 shold3n x1.s3n 0 hold 0 release
 vhigh high 0 {vdd}
@@ -110,11 +110,12 @@ let wave = vector(2 * pairs) * 0
 let scan_low = vector(16) * 0
 let scan_high = vector(16) * 0
 let pick = vector(4) * 0
+let choices = vector(2) * 0 + 2
 let lock_band = vector(2) * 0
 let lock_est = vector(2) * 0
 let lock_v = vector(2) * 0
 let kvco = vector(2) * 0
-let cover = vector(2) - 100
+let cover = vector(2) * 0 - 100
 let swing_min = 2000
 let running = 1
 let start_wait = 40e-9
@@ -128,6 +129,7 @@ let temp_ref = 0
 let temp_f = vector(2) * 0
 let start_latched = -1
 let start_ramp = -1
+let retry = 0
 let volts = vector(3)
 let volts[0] = 0.35
 let volts[1] = 0.85
@@ -146,8 +148,10 @@ while run < 9
   let ramp = 0
 
   * Scan every band at both rates, vctrl at 0 V and at vdd
-  * The first segment waits for the ring to start from its operating point.
+  * The first segment waits for the ring to start from its operating point. The scan and the start tests
+  * only rank bands and count swings, so they take a 50 ps step, which halves their CPU time.
   if run = 0
+    let tstep = 50e-12
     let time = 0
     let rate = 0
     while rate < 2
@@ -183,7 +187,7 @@ while run < 9
     let stop = time
   end
 
-  * Time the two bands nearest each rate's target at 0.35, 0.85 and 1.35 V
+  * Time the bands nearest each rate's target at 0.35, 0.85 and 1.35 V
   * The second band runs down from 1.35 V, so that vctrl never steps by more than 0.5 V.
   * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
   if run = 1
@@ -191,7 +195,7 @@ while run < 9
     let rate = 0
     while rate < 2
       let choice = 0
-      while choice < 2
+      while choice < choices[rate]
         let band = pick[2 * rate + choice]
         let low = scan_low[8 * rate + band]
         let high = scan_high[8 * rate + band]
@@ -266,7 +270,7 @@ while run < 9
     let tstep = 10e-12
     let period = 1e-6 / target[0]
     let step_down = start_wait + 20e-9
-    let step_up = step_down + 40e-9
+    let step_up = step_down + 32e-9
     let time = 0
     let level = 0
     while level < 3
@@ -338,8 +342,10 @@ while run < 9
   end
 
   * Start from the latched state, released 50 ps into the run
+  * A start test first runs 40 ns past its origin, and again for 110 ns if the ring has not started by then.
   if run = 7
     let hold = 1
+    let tstep = 50e-12
     let seg_t[0] = 0
     let seg_e[0] = edge
     let seg_c[0] = lock_v[0]
@@ -348,7 +354,7 @@ while run < 9
     let seg_s[0] = supply
     let seg_n[0] = 0
     let nseg = 1
-    let stop = 110e-9
+    let stop = 40e-9 + 70e-9 * retry
   end
 
   * Start from a 1 us supply ramp, vctrl at 0 V as from an empty filter, band and rate at reset
@@ -367,7 +373,7 @@ while run < 9
       let level = level + 1
     end
     let nseg = 2
-    let stop = 1.12e-6
+    let stop = 1.04e-6 + 80e-9 * retry
   end
 
   if nseg > 0
@@ -584,6 +590,10 @@ while run < 9
       else
         let const.start_ramp = 1e9 * started
       end
+      let const.retry = 1 - const.retry
+      if started > 0
+        let const.retry = 0
+      end
     end
 
     setplot const
@@ -640,11 +650,17 @@ while run < 9
         end
         let band = band + 1
       end
+
+      * Skip the second band when the first is clearly nearer, because the bands lie 9 % apart
+      let choices[rate] = 1
+      if second < 1.04 * best
+        let choices[rate] = 2
+      end
       let rate = rate + 1
     end
   end
 
-  * Coverage of the two bands, and a lock point estimate in the better one
+  * Coverage of the bands timed, and a lock point estimate in the best one
   if run = 1
     let i = 0
     while i < nseg
@@ -653,11 +669,11 @@ while run < 9
       end
       let i = i + 1
     end
+    let first = 0
     let rate = 0
     while rate < 2
       let choice = 0
-      while choice < 2
-        let first = 6 * rate + 3 * choice
+      while choice < choices[rate]
         let low = res_f[first]
         let middle = res_f[first + 1]
         let high = res_f[first + 2]
@@ -681,7 +697,14 @@ while run < 9
           if middle > target[rate]
             let lock_est[rate] = 0.35 + (target[rate] - low) * 0.5 / (middle - low)
           end
+          if lock_est[rate] < 0.05
+            let lock_est[rate] = 0.05
+          end
+          if lock_est[rate] > supply - 0.05
+            let lock_est[rate] = supply - 0.05
+          end
         end
+        let first = first + 3
         let choice = choice + 1
       end
       let rate = rate + 1
@@ -724,7 +747,9 @@ while run < 9
     end
   end
 
-  let run = run + 1
+  if retry = 0
+    let run = run + 1
+  end
 end
 
 * Print the figures
