@@ -80,12 +80,15 @@ vhigh high 0 {vdd}
 vhold hold 0 pwl(0 0 1 0 2 0 3 0)
 .model release sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* supply level for the control block
+.csparam supply_level = {vdd}
+
 .control
 set num_threads=1
 setplot const
-let supply = @vhigh[dc]
+let supply = supply_level
 let corner_temp = $temp
-let target = vector(2)
+let target = vector(2) * 0
 let target[0] = 625
 let target[1] = 531.25
 let pairs = 72
@@ -105,6 +108,8 @@ let seg_n = vector(40) * 0
 let res_f = vector(40) * 0
 let res_sw = vector(40) * 0
 let wave = vector(2 * pairs) * 0
+let reference = vector(8) * 0
+let hold_wave = vector(8) * 0
 
 * results kept between runs
 let scan_low = vector(16) * 0
@@ -118,7 +123,6 @@ let kvco = vector(2) * 0
 let cover = vector(2) * 0 - 100
 let swing_min = 2000
 let running = 1
-let start_wait = 40e-9
 let slope = vector(2) * 0
 let stepped = vector(2) * 0
 let idd = 0
@@ -129,254 +133,297 @@ let temp_ref = 0
 let temp_f = vector(2) * 0
 let start_latched = -1
 let start_ramp = -1
-let retry = 0
-let volts = vector(3)
+let volts = vector(3) * 0
 let volts[0] = 0.35
 let volts[1] = 0.85
 let volts[2] = 1.35
 
 echo "vco bench at $&supply V and $&corner_temp C"
 
+* Every run starts the ring from its operating point, pauses to read what it has timed, appends the next
+* segments to the sources and resumes, so the ring starts only once a run.
 let run = 0
-while run < 9
-  let nseg = 0
-  let stop = 0
+while run < 7
+  let phases = 0
   let tstep = 20e-12
-  let filter = 100
+  let span = 2e-6
   let temperature = corner_temp
   let hold = 0
   let ramp = 0
+  let alive = 1
 
-  * Scan every band at both rates, vctrl at 0 V and at vdd
-  * The first segment waits for the ring to start from its operating point. The scan and the start tests
-  * only rank bands and count swings, so they take a 50 ps step, which halves their CPU time.
+  * Start segment of the run
+  let seg_t[0] = 0
+  let seg_e[0] = edge
+  let seg_c[0] = lock_v[0]
+  let seg_b[0] = lock_band[0]
+  let seg_r[0] = 0
+  let seg_s[0] = supply
+  let seg_n[0] = 0
+
+  * Scan every band at both rates at vctrl 0 V and vdd
   if run = 0
+    let phases = 2
     let tstep = 50e-12
-    let time = 0
-    let rate = 0
-    while rate < 2
-      let band = 0
-      while band < bands
-        let level = 0
-        while level < 2
-          let seg_t[nseg] = time
-          let seg_e[nseg] = edge
-          let seg_c[nseg] = level * supply
-          let seg_b[nseg] = band
-          let seg_r[nseg] = rate
-          let seg_s[nseg] = supply
-          let seg_n[nseg] = 1
-          if level = 0
-            let seg_w[nseg] = time + 4e-9
-            let time = time + 10e-9
-          else
-            let seg_w[nseg] = time + 3e-9
-            let time = time + 7e-9
-          end
-          if nseg = 0
-            let seg_w[0] = start_wait - 8e-9
-            let time = start_wait
-          end
-          let nseg = nseg + 1
-          let level = level + 1
-        end
-        let band = band + 1
-      end
-      let rate = rate + 1
-    end
-    let stop = time
+    let seg_c[0] = 0
+    let seg_b[0] = 0
   end
 
-  * Time the bands nearest each rate's target at 0.35, 0.85 and 1.35 V
-  * The second band runs down from 1.35 V, so that vctrl never steps by more than 0.5 V.
-  * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
+  * Time the bands, find both lock points and step the supply at the 625 MHz one
   if run = 1
-    let time = start_wait
-    let rate = 0
-    while rate < 2
-      let choice = 0
-      while choice < choices[rate]
-        let band = pick[2 * rate + choice]
-        let low = scan_low[8 * rate + band]
-        let high = scan_high[8 * rate + band]
-        let point = 0
-        while point < 3
-          let which = point
-          if choice = 1
-            let which = 2 - point
-          end
-          let guess = 0.85 * (low + (high - low) * volts[which] / supply)
-          if guess < 200
-            let guess = 200
-          end
-          let seg_t[nseg] = time
-          let seg_e[nseg] = edge
-          let seg_c[nseg] = volts[which]
-          let seg_b[nseg] = band
-          let seg_r[nseg] = rate
-          let seg_s[nseg] = supply
-          let seg_w[nseg] = time + 10.5e-9
-          let seg_n[nseg] = 3
-          let time = time + 10.5e-9 + 4.5e-6 / guess
-          if nseg = 0
-            let seg_t[0] = 0
-          end
-          let nseg = nseg + 1
-          let point = point + 1
-        end
-        let choice = choice + 1
-      end
-      let rate = rate + 1
-    end
-    let stop = time
-  end
-
-  * Time each rate's band 30 mV either side of its estimated lock point
-  if run = 2
-    let time = start_wait
-    let rate = 0
-    while rate < 2
-      let side = 0
-      while side < 2
-        let seg_t[nseg] = time
-        let seg_e[nseg] = edge
-        let seg_c[nseg] = lock_est[rate] + 0.06 * side - 0.03
-        let seg_b[nseg] = lock_band[rate]
-        let seg_r[nseg] = rate
-        let seg_s[nseg] = supply
-        let settle = 6e-9
-        if side = 0
-          if nseg > 0
-            let settle = 10.5e-9
-          end
-        end
-        let seg_w[nseg] = time + settle
-        let seg_n[nseg] = 6
-        let time = time + settle + 7.5e-6 / target[rate] / 0.9
-        if nseg = 0
-          let seg_t[0] = 0
-        end
-        let nseg = nseg + 1
-        let side = side + 1
-      end
-      let rate = rate + 1
-    end
-    let stop = time
-  end
-
-  * Step the supply down by 50 mV in 2 ns at the lock point, then back up
-  if run = 3
-    let filter = 8200
-    let tstep = 10e-12
-    let period = 1e-6 / target[0]
-    let step_down = start_wait + 20e-9
-    let step_up = step_down + 32e-9
-    let time = 0
-    let level = 0
-    while level < 3
-      let seg_t[nseg] = time
-      let seg_e[nseg] = 2e-9
-      let seg_c[nseg] = lock_v[0]
-      let seg_b[nseg] = lock_band[0]
-      let seg_r[nseg] = 0
-      let seg_s[nseg] = supply
-      let seg_n[nseg] = 0
-      if level = 1
-        let seg_s[nseg] = supply - step
-      end
-      let nseg = nseg + 1
-      let level = level + 1
-    end
-    let seg_t[1] = step_down
-    let seg_t[2] = step_up
-    let stop = step_up + 14 * period
+    let phases = 5
+    let seg_c[0] = volts[0]
+    let seg_b[0] = pick[0]
   end
 
   * Find the lock point at 27 C, when the corner is at another temperature
-  if run = 4
+  if run = 2
     let temp_v = lock_v[0]
-    if corner_temp = 27
-      let temp_ref = supply_ref
-    else
+    let temp_ref = supply_ref
+    if corner_temp <> 27
+      let phases = 2
       let temperature = 27
-      let time = start_wait
-      let side = 0
-      while side < 3
-        let seg_t[nseg] = time
-        let seg_e[nseg] = edge
-        let seg_c[nseg] = lock_v[0] + 0.15 * side - 0.15
-        let seg_b[nseg] = lock_band[0]
-        let seg_r[nseg] = 0
-        let seg_s[nseg] = supply
-        let seg_w[nseg] = time + 6e-9
-        let seg_n[nseg] = 6
-        let time = time + 6e-9 + 8.5e-6 / target[0] / 0.85
-        if nseg = 0
-          let seg_t[0] = 0
-        end
-        let nseg = nseg + 1
-        let side = side + 1
-      end
-      let stop = time
     end
   end
 
   * Time the ring at the 27 C lock point at -40 C and at 95 C
-  if run > 4
-    if run < 7
+  if run > 2
+    if run < 5
+      let phases = 2
       let temperature = 95
-      if run = 5
+      if run = 3
         let temperature = -40
       end
-      let seg_t[0] = 0
-      let seg_e[0] = edge
       let seg_c[0] = temp_v
-      let seg_b[0] = lock_band[0]
-      let seg_r[0] = 0
-      let seg_s[0] = supply
-      let seg_w[0] = start_wait + 6e-9
-      let seg_n[0] = 8
-      let nseg = 1
-      let stop = start_wait + 6e-9 + 10.5e-6 / target[0] / 0.85
     end
   end
 
   * Start from the latched state, released 50 ps into the run
-  * A start test first runs 40 ns past its origin, and again for 110 ns if the ring has not started by then.
-  if run = 7
+  if run = 5
+    let phases = 1
     let hold = 1
     let tstep = 50e-12
-    let seg_t[0] = 0
-    let seg_e[0] = edge
-    let seg_c[0] = lock_v[0]
-    let seg_b[0] = lock_band[0]
-    let seg_r[0] = 0
-    let seg_s[0] = supply
-    let seg_n[0] = 0
-    let nseg = 1
-    let stop = 40e-9 + 70e-9 * retry
+    let span = 110e-9
   end
 
   * Start from a 1 us supply ramp, vctrl at 0 V as from an empty filter, band and rate at reset
-  if run = 8
+  if run = 6
+    let phases = 1
     let ramp = 1
     let tstep = 50e-12
-    let level = 0
-    while level < 2
-      let seg_t[level] = level * 1e-12
-      let seg_e[level] = level * 1e-6
-      let seg_c[level] = 0
-      let seg_b[level] = 0
-      let seg_r[level] = 0
-      let seg_s[level] = level * supply
-      let seg_n[level] = 0
-      let level = level + 1
-    end
-    let nseg = 2
-    let stop = 1.04e-6 + 80e-9 * retry
+    let span = 1.12e-6
+    let seg_c[0] = 0
+    let seg_b[0] = 0
+    let seg_s[0] = 0
+    let seg_t[1] = 1e-12
+    let seg_e[1] = 1e-6
+    let seg_c[1] = 0
+    let seg_b[1] = 0
+    let seg_r[1] = 0
+    let seg_s[1] = supply
+    let seg_n[1] = 0
   end
 
-  if nseg > 0
+  let nseg = 1 + ramp
+  let first = nseg
+  let begun = 0
+  let pause = 10e-9 + 30e-9 * hold + 1.03e-6 * ramp
+  let phase = 0
+  while phase < phases
+    let first = nseg
+    let time = pause + 1e-9
+
+    * Append the bands nearest each rate's target at 0.35, 0.85 and 1.35 V
+    * The second band runs down from 1.35 V, so that vctrl never steps by more than 0.5 V.
+    * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
+    if run = 1
+      if phase = 1
+        let rate = 0
+        while rate < 2
+          let choice = 0
+          while choice < choices[rate]
+            let band = pick[2 * rate + choice]
+            let low = scan_low[8 * rate + band]
+            let high = scan_high[8 * rate + band]
+            let point = 0
+            while point < 3
+              let which = point
+              if choice = 1
+                let which = 2 - point
+              end
+              let guess = 0.85 * (low + (high - low) * volts[which] / supply)
+              if guess < 200
+                let guess = 200
+              end
+              let seg_t[nseg] = time
+              let seg_e[nseg] = edge
+              let seg_c[nseg] = volts[which]
+              let seg_b[nseg] = band
+              let seg_r[nseg] = rate
+              let seg_s[nseg] = supply
+              let seg_w[nseg] = time + 10.5e-9
+              let seg_n[nseg] = 3
+              let time = time + 10.5e-9 + 4.5e-6 / guess
+              let nseg = nseg + 1
+              let point = point + 1
+            end
+            let choice = choice + 1
+          end
+          let rate = rate + 1
+        end
+      end
+    end
+
+    * Append each rate's band 30 mV either side of its estimated lock point, 531.25 MHz first
+    if run = 1
+      if phase = 2
+        let rate = 1
+        while rate >= 0
+          let side = 0
+          while side < 2
+            let settle = 6e-9
+            if side = 0
+              let settle = 10.5e-9
+            end
+            let seg_t[nseg] = time
+            let seg_e[nseg] = edge
+            let seg_c[nseg] = lock_est[rate] + 0.06 * side - 0.03
+            let seg_b[nseg] = lock_band[rate]
+            let seg_r[nseg] = rate
+            let seg_s[nseg] = supply
+            let seg_w[nseg] = time + settle
+            let seg_n[nseg] = 6
+            let time = time + settle + 7.5e-6 / target[rate] / 0.9
+            let nseg = nseg + 1
+            let side = side + 1
+          end
+          let rate = rate - 1
+        end
+      end
+    end
+
+    * Move to the 625 MHz lock point
+    if run = 1
+      if phase = 3
+        let seg_t[nseg] = time
+        let seg_e[nseg] = edge
+        let seg_c[nseg] = lock_v[0]
+        let seg_b[nseg] = lock_band[0]
+        let seg_r[nseg] = 0
+        let seg_s[nseg] = supply
+        let seg_n[nseg] = 0
+        let nseg = nseg + 1
+        let time = time + 10e-9
+      end
+    end
+
+    * Step the supply down by 50 mV in 2 ns, then back up, with vctrl held through the filter's resistance
+    if run = 1
+      if phase = 4
+        let period = 1e-6 / target[0]
+        let step_down = time + 20e-9
+        let step_up = step_down + 32e-9
+        let level = 0
+        while level < 3
+          let seg_t[nseg] = time
+          let seg_e[nseg] = 2e-9
+          let seg_c[nseg] = lock_v[0]
+          let seg_b[nseg] = lock_band[0]
+          let seg_r[nseg] = 0
+          let seg_s[nseg] = supply
+          let seg_n[nseg] = 0
+          if level = 1
+            let seg_s[nseg] = supply - step
+            let seg_t[nseg] = step_down
+          end
+          if level = 2
+            let seg_t[nseg] = step_up
+          end
+          let nseg = nseg + 1
+          let level = level + 1
+        end
+        let time = step_up + 14 * period
+      end
+    end
+
+    * Append three points 0.15 V apart about the corner's lock point, at 27 C
+    if run = 2
+      if phase = 1
+        let side = 0
+        while side < 3
+          let seg_t[nseg] = time
+          let seg_e[nseg] = edge
+          let seg_c[nseg] = lock_v[0] + 0.15 * side - 0.15
+          let seg_b[nseg] = lock_band[0]
+          let seg_r[nseg] = 0
+          let seg_s[nseg] = supply
+          let seg_w[nseg] = time + 8e-9
+          let seg_n[nseg] = 6
+          let time = time + 8e-9 + 8.5e-6 / target[0] / 0.85
+          let nseg = nseg + 1
+          let side = side + 1
+        end
+      end
+    end
+
+    * Time 8 periods once the ring has settled
+    if run > 2
+      if run < 5
+        if phase = 1
+          let seg_t[nseg] = time
+          let seg_e[nseg] = edge
+          let seg_c[nseg] = temp_v
+          let seg_b[nseg] = lock_band[0]
+          let seg_r[nseg] = 0
+          let seg_s[nseg] = supply
+          let seg_w[nseg] = time + 6e-9
+          let seg_n[nseg] = 8
+          let time = time + 6e-9 + 10.5e-6 / target[0] / 0.85
+          let nseg = nseg + 1
+        end
+      end
+    end
+
+    * Append the scan, vctrl at 0 V and at vdd in every band at both rates
+    * The scan runs up the bands at 1.25 GBd and down them at 1.0625 GBd, and turns vctrl round at each band,
+    * so that every point follows either a band step or a vctrl step and the bands rank alike.
+    if run = 0
+      if phase = 1
+        let order = 0
+        while order < 16
+          let rate = floor(order / 8)
+          let band = order - 8 * rate
+          if rate = 1
+            let band = 15 - order
+          end
+          let level = 0
+          while level < 2
+            let high = level
+            if order - 2 * floor(order / 2) = 1
+              let high = 1 - level
+            end
+            let seg_t[nseg] = time
+            let seg_e[nseg] = edge
+            let seg_c[nseg] = high * supply
+            let seg_b[nseg] = band
+            let seg_r[nseg] = rate
+            let seg_s[nseg] = supply
+            let seg_n[nseg] = 1
+            let settle = 5e-9 + 3e-9 * level
+            let seg_w[nseg] = time + settle
+            let time = time + settle + 4e-9 + 2e-9 * (1 - high)
+            let nseg = nseg + 1
+            let level = level + 1
+          end
+          let order = order + 1
+        end
+      end
+    end
+
+    if phase > 0
+      let pause = time
+    end
+
     * Write the segments into the sources
     foreach source 0 1 2 3 4 5
       let k = 0
@@ -403,7 +450,7 @@ while run < 9
         if i > 0
           let begin = seg_t[i] + seg_e[i]
         end
-        let finish = stop + 1e-9
+        let finish = span + 1e-9
         if i < nseg - 1
           let finish = seg_t[i + 1]
         end
@@ -415,7 +462,7 @@ while run < 9
         let i = i + 1
       end
       while k < 2 * pairs
-        let wave[k] = stop + k * 1e-9
+        let wave[k] = span + k * 1e-9
         let wave[k + 1] = value
         let k = k + 2
       end
@@ -439,42 +486,58 @@ while run < 9
       end
     end
 
-    * The bandgap follows the supply up to 1.2 V in the ramp
-    let reference = 1.2 + vector(8) * 0
-    let reference[0] = 0
-    let reference[2] = 1
-    let reference[4] = 2
-    let reference[6] = 3
-    let hold_wave = vector(8) * 0
-    let hold_wave[2] = 1
-    let hold_wave[4] = 2
-    let hold_wave[6] = 3
-    if ramp = 1
-      let reference[1] = 0
-      let reference[2] = 1e-6 * 1.2 / supply
+    * Start the run, or resume it up to the end of the new segments
+    if begun = 0
+      let reference = 1.2 + vector(8) * 0
+      let reference[0] = 0
+      let reference[2] = 1
+      let reference[4] = 2
+      let reference[6] = 3
+      let hold_wave = vector(8) * 0
+      let hold_wave[2] = 1
+      let hold_wave[4] = 2
+      let hold_wave[6] = 3
+      if ramp = 1
+        * The bandgap follows the supply up to 1.2 V
+        let reference[1] = 0
+        let reference[2] = 1e-6 * 1.2 / supply
+      end
+      if hold = 1
+        let hold_wave[1] = 1
+        let hold_wave[2] = 50e-12
+        let hold_wave[3] = 1
+        let hold_wave[4] = 60e-12
+      end
+      alter @vbandgap[pwl] = reference
+      alter @vhold[pwl] = hold_wave
+      alter rfilter = 100
+      option temp=$&temperature
+      echo "run $&run at $&temperature C"
+      stop when time > $&pause
+      tran $&tstep $&span
+      let begun = 1
+      set tranplot = $curplot
+    else
+      if run = 1
+        if phase = 4
+          alter rfilter = 8200
+        end
+      end
+      delete all
+      stop when time > $&pause
+      resume
     end
-    if hold = 1
-      let hold_wave[1] = 1
-      let hold_wave[2] = 50e-12
-      let hold_wave[3] = 1
-      let hold_wave[4] = 60e-12
-    end
-    alter @vbandgap[pwl] = reference
-    alter @vhold[pwl] = hold_wave
-    alter rfilter = $&filter
-    option temp=$&temperature
-
-    echo "run $&run: $&nseg segments, $&stop s at $&temperature C"
-    tran $&tstep $&stop
+    setplot $tranplot
     let diffi = v(ip) - v(in)
     let diffq = v(qp) - v(qn)
+    let now = time[length(time) - 1]
 
-    * Time and measure the swing of every segment's window
-    let i = 0
+    * Time and measure the swing of every new segment's window
+    let i = first
     while i < nseg
       if seg_n[i] > 0
         let from = seg_w[i]
-        let to = stop
+        let to = now
         if i < nseg - 1
           let to = seg_t[i + 1]
         end
@@ -501,75 +564,85 @@ while run < 9
       let i = i + 1
     end
 
-    * Use the start time from the operating point to size the later runs
-    if run = 0
-      let tgo = -1
-      meas tran tgo when diffi=0.25 rise=3
-      if tgo > 0
-        let const.start_wait = 10e-9
-        if 2 * tgo + 4e-9 > 10e-9
-          let const.start_wait = 2 * tgo + 4e-9
+    * Wait in 10 ns steps up to 120 ns for three swings beyond +0.25 V
+    if phase = 0
+      if run < 5
+        let tgo = -1
+        meas tran tgo when diffi=0.25 rise=3
+        if tgo < 0
+          if now < 120e-9
+            let const.phase = -1
+            let const.pause = now + 10e-9
+          else
+            let const.alive = 0
+            let const.phases = 0
+            echo "the ring did not start from its operating point within 120 ns"
+          end
+        else
+          let const.pause = now
         end
       end
     end
 
     * Periods either side of each supply step
-    if run = 3
-      let edges = vector(44) * 0
-      let direction = 0
-      while direction < 2
-        let at = step_down
-        if direction = 1
-          let at = step_up
-        end
-        let from = at - 12 * period
-        let first = -1
-        let count = 1
-        while count < 23
-          let tr = -1
-          meas tran tr when diffi=0 rise=$&count td=$&from
-          let edges[22 * direction + count - 1] = tr
-          if first < 0
-            if tr > at
-              let first = 22 * direction + count - 1
+    if run = 1
+      if phase = 4
+        let edges = vector(44) * 0
+        let direction = 0
+        while direction < 2
+          let at = step_down
+          if direction = 1
+            let at = step_up
+          end
+          let from = at - 12 * period
+          let last = -1
+          let count = 1
+          while count < 23
+            let tr = -1
+            meas tran tr when diffi=0 rise=$&count td=$&from
+            let edges[22 * direction + count - 1] = tr
+            if last < 0
+              if tr > at
+                let last = 22 * direction + count - 1
+              end
+            end
+            let count = count + 1
+          end
+          let before = 0
+          let after = 0
+          if last >= 22 * direction + 9
+            if edges[last + 8] > edges[last]
+              let before = 8e-6 / (edges[last - 1] - edges[last - 9])
+              let after = 8e-6 / (edges[last + 8] - edges[last])
+              let const.stepped[direction] = 1
             end
           end
-          let count = count + 1
-        end
-        let before = 0
-        let after = 0
-        if first >= 22 * direction + 9
-          if edges[first + 8] > edges[first]
-            let before = 8e-6 / (edges[first - 1] - edges[first - 9])
-            let after = 8e-6 / (edges[first + 8] - edges[first])
-            let const.stepped[direction] = 1
+          let const.slope[direction] = (after - before) / (step * (2 * direction - 1))
+          if direction = 0
+            let const.supply_ref = before
+            let ta = 0
+            let tb = 0
+            if before > 0
+              let ta = edges[last - 9]
+              let tb = edges[last - 1]
+            end
           end
+          echo "supply step $&direction: $&before MHz before, $&after MHz over the 8 periods after"
+          let direction = direction + 1
         end
-        let const.slope[direction] = (after - before) / (step * (2 * direction - 1))
-        if direction = 0
-          let const.supply_ref = before
-          let ta = 0
-          let tb = 0
-          if before > 0
-            let ta = edges[first - 9]
-            let tb = edges[first - 1]
-          end
+        if tb > ta
+          meas tran current avg i(vring) from=$&ta to=$&tb
+          meas tran tquad when diffq=0 rise=1 td=$&ta
+          let const.idd = 1000 * current
+          let const.quadrature = 360 * 8 * (tquad - ta) / (tb - ta)
         end
-        echo "supply step $&direction: $&before MHz before, $&after MHz over the 8 periods after"
-        let direction = direction + 1
-      end
-      if tb > ta
-        meas tran current avg i(vring) from=$&ta to=$&tb
-        meas tran tquad when diffq=0 rise=1 td=$&ta
-        let const.idd = 1000 * current
-        let const.quadrature = 360 * 8 * (tquad - ta) / (tb - ta)
       end
     end
 
-    * Five full swings after the release or after the ramp
-    if run > 6
+    * Count five full swings after the release or after the ramp, and go on to 110 ns or 120 ns if needed
+    if run > 4
       let from = 60e-12
-      if run = 8
+      if run = 6
         let from = 1e-6
       end
       let tup = -1
@@ -585,171 +658,181 @@ while run < 9
           end
         end
       end
-      if run = 7
+      if started < 0
+        if now < span - 1e-9
+          let const.phase = -1
+          let const.pause = span - 0.5e-9
+        end
+      end
+      if run = 5
         let const.start_latched = 1e9 * started
       else
         let const.start_ramp = 1e9 * started
       end
-      let const.retry = 1 - const.retry
-      if started > 0
-        let const.retry = 0
-      end
     end
 
     setplot const
-    destroy all
-  end
 
-  * Check every band at both rates, and choose the two bands nearest each target
-  if run = 0
-    let i = 0
-    while i < nseg
-      let index = 8 * seg_r[i] + seg_b[i]
-      if seg_c[i] = 0
-        let scan_low[index] = res_f[i]
-      else
-        let scan_high[index] = res_f[i]
-      end
-      if res_sw[i] < 600
-        let running = 0
-      end
-      if res_sw[i] < swing_min
-        let swing_min = res_sw[i]
-      end
-      let i = i + 1
-    end
-    let rate = 0
-    while rate < 2
-      let best = 1e9
-      let second = 1e9
-      let band = 0
-      while band < bands
-        let low = scan_low[8 * rate + band]
-        let high = scan_high[8 * rate + band]
-        let distance = 1e9
-        if low > 0
-          if high > 0
-            let centre = sqrt(low * high)
-            let distance = centre / target[rate]
-            if distance < 1
-              let distance = 1 / distance
+    * Check every band at both rates, and choose the bands nearest each target
+    if run = 0
+      if phase = 1
+        let i = first
+        while i < nseg
+          let index = 8 * seg_r[i] + seg_b[i]
+          if seg_c[i] = 0
+            let scan_low[index] = res_f[i]
+          else
+            let scan_high[index] = res_f[i]
+          end
+          if res_sw[i] < 600
+            let running = 0
+          end
+          if res_sw[i] < swing_min
+            let swing_min = res_sw[i]
+          end
+          let i = i + 1
+        end
+        let rate = 0
+        while rate < 2
+          let best = 1e9
+          let second = 1e9
+          let band = 0
+          while band < bands
+            let low = scan_low[8 * rate + band]
+            let high = scan_high[8 * rate + band]
+            let distance = 1e9
+            if low * high > 0
+              let distance = sqrt(low * high) / target[rate]
+              if distance < 1
+                let distance = 1 / distance
+              end
             end
+            echo "rate $&rate band $&band: $&low MHz at 0 V, $&high MHz at vdd"
+            if distance < best
+              let second = best
+              let pick[2 * rate + 1] = pick[2 * rate]
+              let best = distance
+              let pick[2 * rate] = band
+            else
+              if distance < second
+                let second = distance
+                let pick[2 * rate + 1] = band
+              end
+            end
+            let band = band + 1
           end
-        end
-        echo "rate $&rate band $&band: $&low MHz at 0 V, $&high MHz at vdd"
-        if distance < best
-          let second = best
-          let pick[2 * rate + 1] = pick[2 * rate]
-          let best = distance
-          let pick[2 * rate] = band
-        else
-          if distance < second
-            let second = distance
-            let pick[2 * rate + 1] = band
+
+          * Skip the second band when the first is clearly nearer, because the bands lie 9 % apart
+          let choices[rate] = 1
+          if second < 1.04 * best
+            let choices[rate] = 2
           end
+          let rate = rate + 1
         end
-        let band = band + 1
       end
-
-      * Skip the second band when the first is clearly nearer, because the bands lie 9 % apart
-      let choices[rate] = 1
-      if second < 1.04 * best
-        let choices[rate] = 2
-      end
-      let rate = rate + 1
     end
-  end
 
-  * Coverage of the bands timed, and a lock point estimate in the best one
-  if run = 1
-    let i = 0
-    while i < nseg
-      if res_sw[i] < swing_min
-        let swing_min = res_sw[i]
-      end
-      let i = i + 1
-    end
-    let first = 0
-    let rate = 0
-    while rate < 2
-      let choice = 0
-      while choice < choices[rate]
-        let low = res_f[first]
-        let middle = res_f[first + 1]
-        let high = res_f[first + 2]
-        if choice = 1
-          let low = res_f[first + 2]
-          let high = res_f[first]
-        end
-        let margin = 100 * (high / target[rate] - 1)
-        if 1 - low / target[rate] < high / target[rate] - 1
-          let margin = 100 * (1 - low / target[rate])
-        end
-        if low * middle * high = 0
-          let margin = -100
-        end
-        let band = pick[2 * rate + choice]
-        echo "rate $&rate band $&band: $&low, $&middle, $&high MHz at 0.35, 0.85, 1.35 V, coverage $&margin %"
-        if margin > cover[rate]
-          let cover[rate] = margin
-          let lock_band[rate] = band
-          let lock_est[rate] = 0.85 + (target[rate] - middle) * 0.5 / (high - middle)
-          if middle > target[rate]
-            let lock_est[rate] = 0.35 + (target[rate] - low) * 0.5 / (middle - low)
+    * Coverage of the bands timed, and a lock point estimate in the best one
+    if run = 1
+      if phase = 1
+        let i = first
+        let rate = 0
+        while rate < 2
+          let choice = 0
+          while choice < choices[rate]
+            let low = res_f[i]
+            let middle = res_f[i + 1]
+            let high = res_f[i + 2]
+            if choice = 1
+              let low = res_f[i + 2]
+              let high = res_f[i]
+            end
+            let margin = 100 * (high / target[rate] - 1)
+            if 1 - low / target[rate] < high / target[rate] - 1
+              let margin = 100 * (1 - low / target[rate])
+            end
+            if low * middle * high = 0
+              let margin = -100
+            end
+            let band = pick[2 * rate + choice]
+            echo "rate $&rate band $&band: $&low, $&middle, $&high MHz at 0.35, 0.85, 1.35 V, coverage $&margin %"
+            if margin > cover[rate]
+              let cover[rate] = margin
+              let lock_band[rate] = band
+              let lock_est[rate] = 0.85 + (target[rate] - middle) * 0.5 / (high - middle)
+              if middle > target[rate]
+                let lock_est[rate] = 0.35 + (target[rate] - low) * 0.5 / (middle - low)
+              end
+              if lock_est[rate] < 0.05
+                let lock_est[rate] = 0.05
+              end
+              if lock_est[rate] > supply - 0.05
+                let lock_est[rate] = supply - 0.05
+              end
+            end
+            let j = i
+            while j < i + 3
+              if res_sw[j] < swing_min
+                let swing_min = res_sw[j]
+              end
+              let j = j + 1
+            end
+            let i = i + 3
+            let choice = choice + 1
           end
-          if lock_est[rate] < 0.05
-            let lock_est[rate] = 0.05
-          end
-          if lock_est[rate] > supply - 0.05
-            let lock_est[rate] = supply - 0.05
-          end
+          let rate = rate + 1
         end
-        let first = first + 3
-        let choice = choice + 1
-      end
-      let rate = rate + 1
-    end
-  end
-
-  * Lock point and Kvco from the two points about it
-  if run = 2
-    let rate = 0
-    while rate < 2
-      let below = res_f[2 * rate]
-      let above = res_f[2 * rate + 1]
-      let kvco[rate] = (above - below) / 0.06
-      let lock_v[rate] = lock_est[rate]
-      if kvco[rate] > 0
-        let lock_v[rate] = seg_c[2 * rate] + (target[rate] - below) / kvco[rate]
-      end
-      let rate = rate + 1
-    end
-  end
-
-  * Lock point at 27 C between the nearest two points
-  if run = 4
-    if nseg > 0
-      let low = 0
-      if res_f[1] < target[0]
-        let low = 1
-      end
-      if res_f[low + 1] > res_f[low]
-        let temp_v = seg_c[low] + (target[0] - res_f[low]) * (seg_c[low + 1] - seg_c[low]) / (res_f[low + 1] - res_f[low])
-        let temp_ref = target[0]
       end
     end
-    echo "27 C lock point $&temp_v V, $&temp_ref MHz"
-  end
 
-  if run > 4
-    if run < 7
-      let temp_f[run - 5] = res_f[0]
+    * Lock point and Kvco from the two points about it
+    if run = 1
+      if phase = 2
+        let rate = 0
+        while rate < 2
+          let below = res_f[first + 2 * (1 - rate)]
+          let above = res_f[first + 2 * (1 - rate) + 1]
+          let kvco[rate] = (above - below) / 0.06
+          let lock_v[rate] = lock_est[rate]
+          if kvco[rate] > 0
+            let lock_v[rate] = lock_est[rate] - 0.03 + (target[rate] - below) / kvco[rate]
+          end
+          let rate = rate + 1
+        end
+      end
     end
+
+    * Lock point at 27 C between the nearest two points
+    if run = 2
+      if phase = 1
+        let low = first
+        if res_f[first + 1] < target[0]
+          let low = first + 1
+        end
+        let temp_ref = 0
+        if res_f[low + 1] > res_f[low]
+          let temp_v = seg_c[low] + (target[0] - res_f[low]) * (seg_c[low + 1] - seg_c[low]) / (res_f[low + 1] - res_f[low])
+          let temp_ref = target[0]
+        end
+        echo "27 C lock point $&temp_v V"
+      end
+    end
+
+    if run > 2
+      if run < 5
+        if phase = 1
+          let temp_f[run - 3] = res_f[first]
+        end
+      end
+    end
+
+    let phase = phase + 1
   end
 
-  if retry = 0
-    let run = run + 1
-  end
+  * Drop the paused analysis, so that the next run starts clean
+  destroy all
+  reset
+  let run = run + 1
 end
 
 * Print the figures
