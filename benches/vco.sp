@@ -140,8 +140,8 @@ let volts[2] = 1.35
 
 echo "vco bench at $&supply V and $&corner_temp C"
 
-* Every run starts the ring from its operating point, pauses to read what it has timed, appends the next
-* segments to the sources and resumes, so the ring starts only once a run.
+* Each run starts the ring once. It pauses to read what it has timed, appends the next segments to the
+* sources and resumes.
 let run = 0
 while run < 7
   let phases = 0
@@ -150,7 +150,6 @@ while run < 7
   let temperature = corner_temp
   let hold = 0
   let ramp = 0
-  let alive = 1
 
   * Start segment of the run
   let seg_t[0] = 0
@@ -162,6 +161,7 @@ while run < 7
   let seg_n[0] = 0
 
   * Scan every band at both rates at vctrl 0 V and vdd
+  * The scan and the start tests only rank bands and count swings, so they take a 50 ps step at half the CPU time.
   if run = 0
     let phases = 2
     let tstep = 50e-12
@@ -574,7 +574,6 @@ while run < 7
             let const.phase = -1
             let const.pause = now + 10e-9
           else
-            let const.alive = 0
             let const.phases = 0
             echo "the ring did not start from its operating point within 120 ns"
           end
