@@ -151,10 +151,10 @@ while run < 7
   let hold = 0
   let ramp = 0
 
-  * Start segment of the run
+  * Start segment of the run, at vdd where the ring starts soonest
   let seg_t[0] = 0
   let seg_e[0] = edge
-  let seg_c[0] = lock_v[0]
+  let seg_c[0] = supply
   let seg_b[0] = lock_band[0]
   let seg_r[0] = 0
   let seg_s[0] = supply
@@ -165,14 +165,12 @@ while run < 7
   if run = 0
     let phases = 2
     let tstep = 50e-12
-    let seg_c[0] = 0
     let seg_b[0] = 0
   end
 
   * Time the bands, find both lock points and step the supply at the 625 MHz one
   if run = 1
     let phases = 5
-    let seg_c[0] = volts[0]
     let seg_b[0] = pick[0]
   end
 
@@ -194,7 +192,6 @@ while run < 7
       if run = 3
         let temperature = -40
       end
-      let seg_c[0] = temp_v
     end
   end
 
@@ -204,6 +201,7 @@ while run < 7
     let hold = 1
     let tstep = 50e-12
     let span = 110e-9
+    let seg_c[0] = lock_v[0]
   end
 
   * Start from a 1 us supply ramp, vctrl at 0 V as from an empty filter, band and rate at reset
@@ -227,17 +225,40 @@ while run < 7
   let nseg = 1 + ramp
   let first = nseg
   let begun = 0
+  let rise_time = 1e-6 * ramp
+  let restart = 0
   let pause = 10e-9 + 30e-9 * hold + 1.03e-6 * ramp
   let phase = 0
   while phase < phases
+
+    * Start again from a 100 ns supply ramp where the ring has stayed at its operating point
+    if restart = 1
+      let restart = 0
+      let rise_time = 100e-9
+      let seg_t[1] = 1e-12
+      let seg_e[1] = rise_time
+      let seg_c[1] = seg_c[0]
+      let seg_b[1] = seg_b[0]
+      let seg_r[1] = seg_r[0]
+      let seg_s[1] = supply
+      let seg_n[1] = 0
+      let seg_s[0] = 0
+      let nseg = 2
+      let pause = rise_time + 10e-9
+      let begun = 0
+      destroy all
+      reset
+    end
+
     let first = nseg
     let time = pause + 1e-9
 
     * Append the bands nearest each rate's target at 0.35, 0.85 and 1.35 V
-    * The second band runs down from 1.35 V, so that vctrl never steps by more than 0.5 V.
+    * The bands run down and up in turn from 1.35 V, so that vctrl never steps by more than 0.5 V.
     * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
     if run = 1
       if phase = 1
+        let turn = 0
         let rate = 0
         while rate < 2
           let choice = 0
@@ -247,9 +268,9 @@ while run < 7
             let high = scan_high[8 * rate + band]
             let point = 0
             while point < 3
-              let which = point
-              if choice = 1
-                let which = 2 - point
+              let which = 2 - point
+              if turn = 1
+                let which = point
               end
               let guess = 0.85 * (low + (high - low) * volts[which] / supply)
               if guess < 200
@@ -267,6 +288,7 @@ while run < 7
               let nseg = nseg + 1
               let point = point + 1
             end
+            let turn = 1 - turn
             let choice = choice + 1
           end
           let rate = rate + 1
@@ -346,27 +368,31 @@ while run < 7
       end
     end
 
-    * Append three points 0.15 V apart about the corner's lock point, at 27 C
+    * Append three points 0.15 V apart about the corner's lock point, at 27 C, from the top
     if run = 2
       if phase = 1
         let side = 0
         while side < 3
           let seg_t[nseg] = time
           let seg_e[nseg] = edge
-          let seg_c[nseg] = lock_v[0] + 0.15 * side - 0.15
+          let seg_c[nseg] = lock_v[0] + 0.15 - 0.15 * side
           let seg_b[nseg] = lock_band[0]
           let seg_r[nseg] = 0
           let seg_s[nseg] = supply
-          let seg_w[nseg] = time + 8e-9
+          let settle = 8e-9
+          if side = 0
+            let settle = 10.5e-9
+          end
+          let seg_w[nseg] = time + settle
           let seg_n[nseg] = 6
-          let time = time + 8e-9 + 8.5e-6 / target[0] / 0.85
+          let time = time + settle + 8.5e-6 / target[0] / 0.85
           let nseg = nseg + 1
           let side = side + 1
         end
       end
     end
 
-    * Time 8 periods once the ring has settled
+    * Move to the 27 C lock point's vctrl and time 8 periods
     if run > 2
       if run < 5
         if phase = 1
@@ -376,9 +402,9 @@ while run < 7
           let seg_b[nseg] = lock_band[0]
           let seg_r[nseg] = 0
           let seg_s[nseg] = supply
-          let seg_w[nseg] = time + 6e-9
+          let seg_w[nseg] = time + 12e-9
           let seg_n[nseg] = 8
-          let time = time + 6e-9 + 10.5e-6 / target[0] / 0.85
+          let time = time + 12e-9 + 10.5e-6 / target[0] / 0.85
           let nseg = nseg + 1
         end
       end
@@ -398,9 +424,9 @@ while run < 7
           end
           let level = 0
           while level < 2
-            let high = level
+            let high = 1 - level
             if order - 2 * floor(order / 2) = 1
-              let high = 1 - level
+              let high = level
             end
             let seg_t[nseg] = time
             let seg_e[nseg] = edge
@@ -497,10 +523,10 @@ while run < 7
       let hold_wave[2] = 1
       let hold_wave[4] = 2
       let hold_wave[6] = 3
-      if ramp = 1
+      if rise_time > 0
         * The bandgap follows the supply up to 1.2 V
         let reference[1] = 0
-        let reference[2] = 1e-6 * 1.2 / supply
+        let reference[2] = rise_time * 1.2 / supply
       end
       if hold = 1
         let hold_wave[1] = 1
@@ -515,7 +541,7 @@ while run < 7
       echo "run $&run at $&temperature C"
       stop when time > $&pause
       tran $&tstep $&span
-      let begun = 1
+      let const.begun = 1
       set tranplot = $curplot
     else
       if run = 1
@@ -564,18 +590,28 @@ while run < 7
       let i = i + 1
     end
 
-    * Wait in 10 ns steps up to 120 ns for three swings beyond +0.25 V
+    * Wait in 10 ns steps for three swings beyond +0.25 V, 30 ns from the operating point, 120 ns after a ramp
     if phase = 0
       if run < 5
         let tgo = -1
         meas tran tgo when diffi=0.25 rise=3
+        let limit = 30e-9
+        if rise_time > 0
+          let limit = rise_time + 120e-9
+        end
         if tgo < 0
-          if now < 120e-9
+          if now < limit
             let const.phase = -1
             let const.pause = now + 10e-9
           else
-            let const.phases = 0
-            echo "the ring did not start from its operating point within 120 ns"
+            if rise_time = 0
+              echo "the ring stayed at its operating point for 30 ns, so the run starts again from a 100 ns supply ramp"
+              let const.phase = -1
+              let const.restart = 1
+            else
+              let const.phases = 0
+              echo "the ring did not start within 120 ns of a 100 ns supply ramp"
+            end
           end
         else
           let const.pause = now
@@ -735,17 +771,19 @@ while run < 7
     if run = 1
       if phase = 1
         let i = first
+        let turn = 0
         let rate = 0
         while rate < 2
           let choice = 0
           while choice < choices[rate]
-            let low = res_f[i]
+            let low = res_f[i + 2]
             let middle = res_f[i + 1]
-            let high = res_f[i + 2]
-            if choice = 1
-              let low = res_f[i + 2]
-              let high = res_f[i]
+            let high = res_f[i]
+            if turn = 1
+              let low = res_f[i]
+              let high = res_f[i + 2]
             end
+            let turn = 1 - turn
             let margin = 100 * (high / target[rate] - 1)
             if 1 - low / target[rate] < high / target[rate] - 1
               let margin = 100 * (1 - low / target[rate])
@@ -804,13 +842,13 @@ while run < 7
     * Lock point at 27 C between the nearest two points
     if run = 2
       if phase = 1
-        let low = first
-        if res_f[first + 1] < target[0]
-          let low = first + 1
+        let upper = first
+        if res_f[first + 1] > target[0]
+          let upper = first + 1
         end
         let temp_ref = 0
-        if res_f[low + 1] > res_f[low]
-          let temp_v = seg_c[low] + (target[0] - res_f[low]) * (seg_c[low + 1] - seg_c[low]) / (res_f[low + 1] - res_f[low])
+        if res_f[upper] > res_f[upper + 1]
+          let temp_v = seg_c[upper + 1] + (target[0] - res_f[upper + 1]) * (seg_c[upper] - seg_c[upper + 1]) / (res_f[upper] - res_f[upper + 1])
           let temp_ref = target[0]
         end
         echo "27 C lock point $&temp_v V"
