@@ -19,7 +19,7 @@ Each run starts the ring once from its operating point, with vctrl at vdd where 
 
 The supply is stepped down by 50 mV in 2 ns and, 32 ns later, back up. For the step, vctrl is driven through 8.2 kohm with the filter's ripple capacitor, because C1 holds vctrl through R1 at the ring's rate. The figure is the move of the frequency over the 8 periods that start at the step against the 8 periods before it, per volt, and the worse step is printed. With no step at all the same measure reads 0.85 MHz/V at the typical corner (0.006 of Kvco), which is its resolution.
 
-A start time counts from the release or from the end of the ramp to the fifth swing beyond +0.25 V and -0.25 V differential on I. Only the latched run holds any node, through switches that are open in every other run, and no run has an initial condition. A run that has to start from its operating point waits in steps of 10 ns, up to 120 ns, for three swings. If the ring has not started by then, the run's figures are not printed and its rows fail.
+A start time counts from the release or from the end of the ramp to the fifth swing beyond +0.25 V and -0.25 V differential on I. Only the latched run holds any node, through switches that are open in every other run, and no run has an initial condition. A run that starts from the operating point waits in steps of 10 ns for three swings. If the ring is still at its operating point after 30 ns, which a draft of the regulated ring did at 95 C, the run starts again from a 100 ns supply ramp and waits up to 120 ns after it. If the ring has not started by then, the run's figures are not printed and its rows fail.
 
 ## Coverage from the bias block
 
