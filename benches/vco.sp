@@ -160,10 +160,10 @@ while run < 7
   let seg_n[0] = 0
 
   * Scan every band at both rates at vctrl 0 V and vdd
-  * The scan and the start tests only rank bands and count swings, so they take a 50 ps step at half the CPU time.
+  * The scan and the start tests only rank bands and count swings, so they take a coarser step at less CPU time.
   if run = 0
     let phases = 2
-    let tstep = 50e-12
+    let tstep = 100e-12
     let seg_b[0] = 0
   end
 
@@ -207,7 +207,7 @@ while run < 7
   if run = 6
     let phases = 1
     let ramp = 1
-    let tstep = 50e-12
+    let tstep = 100e-12
     let span = 1.12e-6
     let seg_c[0] = 0
     let seg_b[0] = 0
@@ -226,6 +226,7 @@ while run < 7
   let begun = 0
   let rise_time = 1e-6 * ramp
   let restart = 0
+  let lock_tries = 0
   let pause = 10e-9 + 30e-9 * hold + 1.03e-6 * ramp
   let phase = 0
   while phase < phases
@@ -822,8 +823,11 @@ while run < 7
     end
 
     * Lock point and Kvco from the two points about it
+    * Below the control knee the ring bends sharply, so a lock point that falls more than 10 mV outside the two
+    * points is timed again about the new estimate, up to three times.
     if run = 1
       if phase = 2
+        let again = 0
         let rate = 0
         while rate < 2
           let below = res_f[first + 2 * (1 - rate)]
@@ -833,7 +837,23 @@ while run < 7
           if kvco[rate] > 0
             let lock_v[rate] = lock_est[rate] - 0.03 + (target[rate] - below) / kvco[rate]
           end
+          if abs(lock_v[rate] - lock_est[rate]) > 0.04
+            let again = 1
+          end
+          let lock_est[rate] = lock_v[rate]
+          if lock_est[rate] < 0.05
+            let lock_est[rate] = 0.05
+          end
+          if lock_est[rate] > supply - 0.05
+            let lock_est[rate] = supply - 0.05
+          end
           let rate = rate + 1
+        end
+        let lock_tries = lock_tries + 1
+        if again = 1
+          if lock_tries < 3
+            let phase = 1
+          end
         end
       end
     end
