@@ -180,6 +180,7 @@ while run < 7
     if corner_temp <> 27
       let phases = 2
       let temperature = 27
+      let temp_ref = 0
     end
   end
 
