@@ -187,7 +187,10 @@ while run < 7
   * Time the ring at the 27 C lock point at -40 C and at 95 C
   if run > 2
     if run < 5
-      let phases = 2
+      let phases = 0
+      if temp_ref > 0
+        let phases = 2
+      end
       let temperature = 95
       if run = 3
         let temperature = -40
