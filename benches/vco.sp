@@ -174,7 +174,9 @@ while run < 7
   end
 
   * Find the lock point at 27 C, when the corner is at another temperature
+  * The temperature runs take a 50 ps step, which reads the ring about 0.2 % slow, far inside their 3 %.
   if run = 2
+    let tstep = 50e-12
     let temp_v = lock_v[0]
     let temp_ref = supply_ref
     if corner_temp <> 27
@@ -191,6 +193,7 @@ while run < 7
       if temp_ref > 0
         let phases = 2
       end
+      let tstep = 50e-12
       let temperature = 95
       if run = 3
         let temperature = -40
@@ -594,12 +597,12 @@ while run < 7
       let i = i + 1
     end
 
-    * Wait in 10 ns steps for three swings beyond +0.25 V, 30 ns from the operating point, 120 ns after a ramp
+    * Wait in 10 ns steps for three swings beyond +0.25 V, 20 ns from the operating point, 120 ns after a ramp
     if phase = 0
       if run < 5
         let tgo = -1
         meas tran tgo when diffi=0.25 rise=3
-        let limit = 30e-9
+        let limit = 20e-9
         if rise_time > 0
           let limit = rise_time + 120e-9
         end
@@ -609,7 +612,7 @@ while run < 7
             let const.pause = now + 10e-9
           else
             if rise_time = 0
-              echo "the ring stayed at its operating point for 30 ns, so the run starts again from a 100 ns supply ramp"
+              echo "the ring stayed at its operating point for 20 ns, so the run starts again from a 100 ns supply ramp"
               let const.phase = -1
               let const.restart = 1
             else
