@@ -174,7 +174,7 @@ while run < 7
   end
 
   * Find the lock point at 27 C, when the corner is at another temperature
-  * The temperature runs take a 50 ps step, which reads the ring about 0.2 % slow, far inside their 3 %.
+  * Away from 27 C the temperature runs take a 50 ps step, which reads the ring about 0.2 % slow in all three.
   if run = 2
     let tstep = 50e-12
     let temp_v = lock_v[0]
@@ -193,7 +193,9 @@ while run < 7
       if temp_ref > 0
         let phases = 2
       end
-      let tstep = 50e-12
+      if corner_temp <> 27
+        let tstep = 50e-12
+      end
       let temperature = 95
       if run = 3
         let temperature = -40
