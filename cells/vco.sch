@@ -54,13 +54,13 @@ C {lab_pin.sym} 1220 30 0 0 {name=l21 sig_type=std_logic lab=rpass}
 C {lab_pin.sym} 1220 -30 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l23 sig_type=std_logic lab=rgate}
 C {lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {low current density keeps the pass saturated with 0.1 V across it at 1.71 V} 1140 45 0 0 0.2 0.2 {}
+T {120 units at low current density for about 0.1 V of drain-source voltage} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MR7 W=8 L=0.5 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 0 {name=l25 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 1460 -30 0 0 {name=l26 sig_type=std_logic lab=rpass}
 C {lab_pin.sym} 1420 0 0 0 {name=l27 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 1460 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {cascode holds the pass drain when vdd steps} 1380 45 0 0 0.2 0.2 {}
+T {cascode, to hold the pass drain when vdd steps} 1380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=MR8 W=8 L=0.5 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 0 {name=l29 sig_type=std_logic lab=rcasd}
 C {lab_pin.sym} 1700 -30 0 0 {name=l30 sig_type=std_logic lab=vdd}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1940 630 0 0 {name=l76 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1940 570 0 0 {name=l77 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 1900 600 0 0 {name=l78 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1940 600 0 0 {name=l79 sig_type=std_logic lab=vreg}
-T {6 of 8 units when rate is 1, so the ring runs 0.85 times slower} 1860 645 0 0 0.2 0.2 {}
+T {6 of 8 units when rate is 1, so the ring runs at about 0.83 of its rate-0 frequency} 1860 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 600 0 0 {name=M6S W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 630 0 0 {name=l80 sig_type=std_logic lab=rsw}
 C {lab_pin.sym} 2180 570 0 0 {name=l81 sig_type=std_logic lab=vreg}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 260 1430 0 0 {name=l138 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 260 1370 0 0 {name=l139 sig_type=std_logic lab=us0n}
 C {lab_pin.sym} 220 1400 0 0 {name=l140 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 260 1400 0 0 {name=l141 sig_type=std_logic lab=vreg}
-T {4 um keeps the pull-up off the starve's current at 1.5 V} 180 1445 0 0 0.2 0.2 {}
+T {4 um, so the switch does not limit the starve current at 1.5 V} 180 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1400 0 0 {name=MS0n3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 0 {name=l142 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 500 1430 0 0 {name=l143 sig_type=std_logic lab=ds0n}
@@ -551,24 +551,24 @@ C {lab_pin.sym} 740 3430 0 0 {name=l387 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 3400 0 0 {name=l388 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 740 3400 0 0 {name=l389 sig_type=std_logic lab=vss}
 T {start-up} -300 3780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MU1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MU1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 0 {name=l390 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 20 3830 0 0 {name=l391 sig_type=std_logic lab=su1}
 C {lab_pin.sym} -20 3800 0 0 {name=l392 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 20 3800 0 0 {name=l393 sig_type=std_logic lab=vss}
-T {pulls s0n down only while both sides are high} -60 3845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 3800 0 0 {name=MU2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pulls s0n down only while both sides are high. 1 by 0.5 um lifts s0n off the latched state at ss, 95 C and stays small at the crossing} -60 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 3800 0 0 {name=MU2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 3770 0 0 {name=l394 sig_type=std_logic lab=su1}
 C {lab_pin.sym} 260 3830 0 0 {name=l395 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 3800 0 0 {name=l396 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 260 3800 0 0 {name=l397 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3800 0 0 {name=MU3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3800 0 0 {name=MU3 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 3830 0 0 {name=l398 sig_type=std_logic lab=s0n}
 C {lab_pin.sym} 500 3770 0 0 {name=l399 sig_type=std_logic lab=su2}
 C {lab_pin.sym} 460 3800 0 0 {name=l400 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 500 3800 0 0 {name=l401 sig_type=std_logic lab=vreg}
-T {pulls s0n up only while both sides are low} 420 3845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3800 0 0 {name=MU4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {pulls s0n up only while both sides are low. At 0.42 by 1 um it could not move s0n against the stage at ss, 95 C} 420 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3800 0 0 {name=MU4 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 3830 0 0 {name=l402 sig_type=std_logic lab=su2}
 C {lab_pin.sym} 740 3770 0 0 {name=l403 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 700 3800 0 0 {name=l404 sig_type=std_logic lab=s0n}

@@ -1,0 +1,27 @@
+# Ring frequency over temperature
+
+The ring's frequency at a fixed vctrl must stay within +-3 % of its 27 C value from -40 to 95 C at each process corner. It does not yet: the regulated ring runs about 15 % faster at 95 C than at -40 C, a little more than the first lane's ring (580 to 657 MHz, 12.5 %).
+
+## Measured
+
+Schematic of the cell, lumped loads on the I and Q outputs, vctrl held at the 27 C lock point of the corner's band, temperature set in the run and the corner's process, R and C and supply kept.
+
+| Corner | Band, vctrl | -40 C | 0 C | 27 C | 60 C | 95 C |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0, 0.98 V | -9.8 % | -3.4 % | 623.7 MHz | +3.2 % | +5.8 % |
+| ss_95C_1v71 | 3, 0.96 V | -8.6 % | -2.7 % | 612.2 MHz | +2.3 % | +3.7 % |
+| ff_n40C_1v89 | 0, 0.51 V | -9.1 % | -3.5 % | 660.4 MHz | +4.0 % | +7.9 % |
+
+vreg moved by at most 14 mV over the range, so the regulator is not the cause.
+
+## Cause
+
+Both parts of the starve current rise with temperature or hold still. The control current is the voltage between the native follower's source and the lvt diode across R1, and both the follower's gate-source voltage and the diode's voltage fall when hot, so at the lock point that current rises by roughly 0.4 %/C. The fixed unit follows vbg across the bias block's res_high_po, whose temperature coefficient is small. At 1.5 V the stages are partly limited by headroom, and their thresholds also fall when hot.
+
+## Attempts
+
+| Change | Result at tt |
+|---|---|
+| R1 as res_generic_nd (0.5 um by 50 and 70 um, about +0.14 %/C) in place of res_high_po | -9.3 and -9.2 % at -40 C, +5.2 and +5.3 % at 95 C, almost no change |
+
+A resistor cannot cancel 0.4 %/C. The next step is a current that falls when hot (a threshold across a resistor) in place of part of the fixed unit, sized so that the sum falls by about 0.1 %/C. It was not built.
