@@ -113,8 +113,7 @@ let hold_wave = vector(8) * 0
 * results kept between runs
 let scan_low = vector(16) * 0
 let scan_high = vector(16) * 0
-let pick = vector(4) * 0
-let choices = vector(2) * 0 + 2
+let pick = vector(6) * 0
 let lock_band = vector(2) * 0
 let lock_est = vector(2) * 0
 let lock_v = vector(2) * 0
@@ -262,8 +261,8 @@ while run < 7
     let first = nseg
     let time = pause + 1e-9
 
-    * Append the bands nearest each rate's target at 0.35, 0.85 and 1.35 V
-    * The bands run down and up in turn from 1.35 V, so that vctrl never steps by more than 0.5 V.
+    * Append the three bands nearest each rate's target at 0.35 V and 1.35 V
+    * The bands run down and up in turn, so that every point follows either a band step or a vctrl step.
     * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
     if run = 1
       if phase = 1
@@ -271,15 +270,15 @@ while run < 7
         let rate = 0
         while rate < 2
           let choice = 0
-          while choice < choices[rate]
-            let band = pick[2 * rate + choice]
+          while choice < 3
+            let band = pick[3 * rate + choice]
             let low = scan_low[8 * rate + band]
             let high = scan_high[8 * rate + band]
             let point = 0
-            while point < 3
-              let which = 2 - point
+            while point < 2
+              let which = 2 - 2 * point
               if turn = 1
-                let which = point
+                let which = 2 * point
               end
               let guess = 0.85 * (low + (high - low) * volts[which] / supply)
               if guess < 200
@@ -740,6 +739,7 @@ while run < 7
         while rate < 2
           let best = 1e9
           let second = 1e9
+          let third = 1e9
           let band = 0
           while band < bands
             let low = scan_low[8 * rate + band]
@@ -752,24 +752,23 @@ while run < 7
               end
             end
             echo "rate $&rate band $&band: $&low MHz at 0 V, $&high MHz at vdd"
+            if distance < third
+              let third = distance
+              let pick[3 * rate + 2] = band
+            end
+            if distance < second
+              let third = second
+              let pick[3 * rate + 2] = pick[3 * rate + 1]
+              let second = distance
+              let pick[3 * rate + 1] = band
+            end
             if distance < best
               let second = best
-              let pick[2 * rate + 1] = pick[2 * rate]
+              let pick[3 * rate + 1] = pick[3 * rate]
               let best = distance
-              let pick[2 * rate] = band
-            else
-              if distance < second
-                let second = distance
-                let pick[2 * rate + 1] = band
-              end
+              let pick[3 * rate] = band
             end
             let band = band + 1
-          end
-
-          * Skip the second band when the first is clearly nearer, because the bands lie 9 % apart
-          let choices[rate] = 1
-          if second < 1.04 * best
-            let choices[rate] = 2
           end
           let rate = rate + 1
         end
@@ -784,30 +783,29 @@ while run < 7
         let rate = 0
         while rate < 2
           let choice = 0
-          while choice < choices[rate]
-            let low = res_f[i + 2]
-            let middle = res_f[i + 1]
+          while choice < 3
+            let low = res_f[i + 1]
             let high = res_f[i]
             if turn = 1
               let low = res_f[i]
-              let high = res_f[i + 2]
+              let high = res_f[i + 1]
             end
             let turn = 1 - turn
             let margin = 100 * (high / target[rate] - 1)
             if 1 - low / target[rate] < high / target[rate] - 1
               let margin = 100 * (1 - low / target[rate])
             end
-            if low * middle * high = 0
+            if low * high = 0
               let margin = -100
             end
-            let band = pick[2 * rate + choice]
-            echo "rate $&rate band $&band: $&low, $&middle, $&high MHz at 0.35, 0.85, 1.35 V, coverage $&margin %"
+            let band = pick[3 * rate + choice]
+            echo "rate $&rate band $&band: $&low MHz at 0.35 V, $&high MHz at 1.35 V, coverage $&margin %"
             if margin > cover[rate]
               let cover[rate] = margin
               let lock_band[rate] = band
-              let lock_est[rate] = 0.85 + (target[rate] - middle) * 0.5 / (high - middle)
-              if middle > target[rate]
-                let lock_est[rate] = 0.35 + (target[rate] - low) * 0.5 / (middle - low)
+              let lock_est[rate] = 0.85
+              if high > low
+                let lock_est[rate] = 0.35 + (target[rate] - low) / (high - low)
               end
               if lock_est[rate] < 0.05
                 let lock_est[rate] = 0.05
@@ -817,13 +815,13 @@ while run < 7
               end
             end
             let j = i
-            while j < i + 3
+            while j < i + 2
               if res_sw[j] < swing_min
                 let swing_min = res_sw[j]
               end
               let j = j + 1
             end
-            let i = i + 3
+            let i = i + 2
             let choice = choice + 1
           end
           let rate = rate + 1
@@ -832,8 +830,8 @@ while run < 7
     end
 
     * Lock point and Kvco from the two points about it
-    * Below the control knee the ring bends sharply, so a lock point that falls more than 10 mV outside the two
-    * points is timed again about the new estimate, up to three times.
+    * The estimate is a straight line from 0.35 V to 1.35 V, and the ring bends below its control knee, so a lock
+    * point that falls more than 10 mV outside the two points is timed again about the new estimate, up to four times.
     if run = 1
       if phase = 2
         let again = 0
@@ -860,7 +858,7 @@ while run < 7
         end
         let lock_tries = lock_tries + 1
         if again = 1
-          if lock_tries < 3
+          if lock_tries < 4
             let phase = 1
           end
         end
