@@ -716,7 +716,9 @@ while run < 7
 
     setplot const
 
-    * Check every band at both rates, and choose the bands nearest each target
+    * Check every band at both rates, and choose the three bands that may cover each target best
+    * The 0 V and vdd points bound each band's coverage from above, unless the ring sags at the top of its range,
+    * so the bands are ranked by that bound.
     if run = 0
       if phase = 1
         let i = first
@@ -746,9 +748,9 @@ while run < 7
             let high = scan_high[8 * rate + band]
             let distance = 1e9
             if low * high > 0
-              let distance = sqrt(low * high) / target[rate]
-              if distance < 1
-                let distance = 1 / distance
+              let distance = low / target[rate] - 1
+              if 1 - high / target[rate] > distance
+                let distance = 1 - high / target[rate]
               end
             end
             echo "rate $&rate band $&band: $&low MHz at 0 V, $&high MHz at vdd"

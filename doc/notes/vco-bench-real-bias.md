@@ -11,7 +11,7 @@ Each run starts the ring once from its operating point, with vctrl at vdd where 
 | Run | Segments | Figures |
 |---|---|---|
 | scan | every band at both rates, vctrl at 0 V and at vdd, turned round at each band | osc_all |
-| bands and supply | the two bands nearest each target at 0.35, 0.85 and 1.35 V (one where the scan leaves no doubt), then 30 mV either side of each lock point, then the supply step at the 625 MHz lock point | cover_pct, band_625, vctrl_625_v, kvco_mhz_per_v, cover_1g0625_pct, band_531, vctrl_531_v, supply_mhz_per_v, supply_kvco_ratio, idd_ma, iq_phase_deg |
+| bands and supply | the three bands nearest each target at 0.35 V and 1.35 V, then 30 mV either side of each lock point (again about the new estimate, up to four times, where the lock point falls outside), then the supply step at the 625 MHz lock point | cover_pct, band_625, vctrl_625_v, kvco_mhz_per_v, cover_1g0625_pct, band_531, vctrl_531_v, supply_mhz_per_v, supply_kvco_ratio, idd_ma, iq_phase_deg |
 | 27 C | three points 0.15 V apart about the corner's lock point, at a corner away from 27 C | |
 | -40 C and 95 C | the 27 C lock point's vctrl, held | temp_dev_pct |
 | latched | every stage held with p = n, high and low in turn, released 50 ps into the run | start_latched_ns |
