@@ -263,7 +263,7 @@ while run < 7
 
     * Append the three bands nearest each rate's target at 0.35 V and 1.35 V
     * The bands run down and up in turn, so that every point follows either a band step or a vctrl step.
-    * The ring's control path settles with about 2.2 ns, so each point waits 10.5 ns for 0.1 %.
+    * Each point waits 20 ns, because the regulated ring moved by 1.2 % with the point before it after 10.5 ns (ss).
     if run = 1
       if phase = 1
         let turn = 0
@@ -290,9 +290,9 @@ while run < 7
               let seg_b[nseg] = band
               let seg_r[nseg] = rate
               let seg_s[nseg] = supply
-              let seg_w[nseg] = time + 10.5e-9
+              let seg_w[nseg] = time + 20e-9
               let seg_n[nseg] = 3
-              let time = time + 10.5e-9 + 4.5e-6 / guess
+              let time = time + 20e-9 + 4.5e-6 / guess
               let nseg = nseg + 1
               let point = point + 1
             end
@@ -311,9 +311,9 @@ while run < 7
         while rate >= 0
           let side = 0
           while side < 2
-            let settle = 6e-9
+            let settle = 10e-9
             if side = 0
-              let settle = 10.5e-9
+              let settle = 16e-9
             end
             let seg_t[nseg] = time
             let seg_e[nseg] = edge

@@ -6,7 +6,7 @@ The vco bench used to bias the ring from an ideal current source, a 1.2 V refere
 
 The ring is now biased from the bias block, with vbg driven from a 1.2 V source through 1 kohm and 10 pF as in the lane benches, and the pumps' reference diodes on the block's current outputs. The band and rate bits come through the logic's 200 ohm. The outputs carry the lane's loads: the input stage of each delay line with its second stage behind it on I, the Q converter on Q, and the estimated wire loads of the lane. The two input stages time the ring within 0.04 % of the two whole delay lines at the typical corner, at an eighth of their CPU time.
 
-Each run starts the ring once from its operating point, with vctrl at vdd where a ring starts soonest, and then walks vctrl, the band and the rate through a list of segments. The run pauses wherever the next segments depend on what it has timed, and resumes with them appended to the sources. A frequency is timed over a few whole periods after a settling wait. The control path settles with a time constant of about 2.2 ns (1.35 V to 0.35 V at the typical corner), so a point that follows a step of 0.5 V or a band change waits 10.5 ns, which keeps it within 0.1 % of its settled value.
+Each run starts the ring once from its operating point, with vctrl at vdd where a ring starts soonest, and then walks vctrl, the band and the rate through a list of segments. The run pauses wherever the next segments depend on what it has timed, and resumes with them appended to the sources. A frequency is timed over a few whole periods after a settling wait. The first lane's control path settled with a time constant of about 2.2 ns (1.35 V to 0.35 V at the typical corner), but the regulated ring still read one point 1.2 % apart after 10.5 ns, depending on the point before it (band 5 at 0.35 V, ss_95C_1v71). Each band point therefore waits 20 ns, and the points about the lock point wait 16 ns after a band or rate change and 10 ns after a 60 mV step.
 
 | Run | Segments | Figures |
 |---|---|---|
