@@ -131,10 +131,9 @@ let temp_ref = 0
 let temp_f = vector(2) * 0
 let start_latched = -1
 let start_ramp = -1
-let volts = vector(3) * 0
+let volts = vector(2) * 0
 let volts[0] = 0.35
-let volts[1] = 0.85
-let volts[2] = 1.35
+let volts[1] = 1.35
 
 echo "vco bench at $&supply V and $&corner_temp C"
 
@@ -276,9 +275,9 @@ while run < 7
             let high = scan_high[8 * rate + band]
             let point = 0
             while point < 2
-              let which = 2 - 2 * point
+              let which = 1 - point
               if turn = 1
-                let which = 2 * point
+                let which = point
               end
               let guess = 0.85 * (low + (high - low) * volts[which] / supply)
               if guess < 200
