@@ -8,14 +8,15 @@ The I and Q buffers stay on vdd. Their 1 kohm loads set the output common mode a
 
 ## Measured
 
-Schematic of the cell, lumped 40 fF and 20 fF loads on the I and Q outputs instead of the lane's delay lines and converter, vdd stepped by 50 mV in 2 ns at 60 ns with vctrl held. The move is the frequency over the eight periods after the step against the same periods of a run without the step.
+Schematic of the cell, lumped 40 fF and 20 fF loads on the I and Q outputs instead of the lane's delay lines and converter, vdd stepped by 50 mV in 2 ns at 60 ns with vctrl held near the corner's lock point. The move is the frequency over the eight periods after the step against the same periods of a run without the step. Kvco is the band's mean slope from vctrl 0.35 to 1.35 V.
 
-| Corner | Band, vctrl | Ring | Move up | Move down | vreg move |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 1, 0.8 V | 641.6 MHz | 21.3 MHz/V | 27.5 MHz/V | +1.6 / -2.2 mV |
-| ss_95C_1v71 | 3, 0.9 V | 626.0 MHz | 45.7 MHz/V | 65.7 MHz/V | +3.3 / -4.8 mV |
+| Corner | Band, vctrl | Ring | Move up | Move down | Kvco | Worst move / Kvco | vreg move |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0, 0.99 V | 622.8 MHz | 20.9 MHz/V | 26.7 MHz/V | 183 MHz/V | 0.15 | +1.6 / -2.3 mV |
+| ss_95C_1v71 | 3, 0.90 V | 631.9 MHz | 43.6 MHz/V | 63.8 MHz/V | 100 MHz/V | 0.64 | +3.2 / -4.8 mV |
+| ff_n40C_1v89 | 0, 0.53 V | 597.1 MHz | 8.3 MHz/V | 9.3 MHz/V | 228 MHz/V | 0.04 | +0.7 / -0.8 mV |
 
-Against Kvco near 160 MHz/V (tt) and 80 MHz/V (ss) these are 0.13 to 0.17 and 0.57 to 0.82 of Kvco, well above the 0.08 that the ring must meet. The first lane's ring moved 84 and 238 MHz/V at the same corners.
+The first lane's ring moved 84, 238 and 25 MHz/V at the same corners. Only the fast cold corner meets the 0.08 of Kvco that the ring must meet. vreg runs 1.37 to 1.49 V over the bands and vctrl at these corners, so at ss, 95 C and 1.71 V the regulator has 0.22 to 0.34 V of headroom. With the regulator's reference taken from vdd instead of vbg (the planted fault), the ring at tt moved 115 and 134 MHz/V.
 
 ## Why it misses
 

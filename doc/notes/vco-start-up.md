@@ -4,14 +4,33 @@ The ring's four pseudo-differential stages invert the common mode four times, so
 
 ## Detector on stage 0
 
-Two series stacks on s0n break the symmetry. An NMOS pair (MU1, MU2, gates on s0p and s0n) pulls s0n down only while both sides of stage 0 are high, and a PMOS pair (MU3, MU4, lvt) pulls it up only while both are low. Either common-mode state therefore drives stage 0 apart, the latch regenerates and the differential mode takes over. Note that the detector acts on s0n alone on purpose, because a symmetric circuit would hold p = n forever in a noiseless transient.
+Two series stacks on s0n break the symmetry. An NMOS pair (MU1, MU2) pulls s0n down while both sides of stage 0 are high, and an lvt PMOS pair (MU3, MU4) pulls it up while both are low. Either common-mode state therefore drives stage 0 apart, the latch regenerates and the differential mode takes over. Note that the stacks act on s0n alone on purpose, because a symmetric circuit holds p = n forever in a noiseless transient.
 
-In normal operation the two sides of stage 0 are complementary, and both stacks conduct only near the crossing. The devices are W=0.42 um and L=1 um, so their current there is a small fraction of the stage's 5.4 um starve current. Their gates add about 1 fF to s0p and s0n alike, and their drains add about 0.5 fF to s0n only, against 3.4 fF of wire and the buffer's gate on each node.
+The stacks' gates see s0p and s0n through 100 kohm and 50 fF (RU1, CU1 and RU2, CU2), a 5 ns filter. While the ring runs, both gates sit near the middle of vreg and the stacks stay nearly off. In the latched state the filter only delays the detector by a few nanoseconds.
 
 ## Measured
 
-The figures are from the cell's schematic with lumped loads on the buffer outputs, no .ic beyond the stated state, and band 1 at vctrl 0.8 V.
+Schematic of the cell, lumped loads on the I and Q outputs, no .ic beyond the stated start state.
 
-| Corner | Start state | Third crossing of ip - in | Twentieth crossing |
+| Corner | Band, vctrl | Start state | Third crossing of ip - in | Swing at 110 to 150 ns |
+|---|---|---|---|---|
+| ss_95C_1v71 | 3, 0.9 V | stages 0 and 2 high | 3.3 ns | 739 mVppd |
+| ss_95C_1v71 | 3, 0.9 V | stages 0 and 2 low | 3.9 ns | 739 mVppd |
+
+The cost in normal operation, band 0 at vctrl 0.98 V at tt_27C_1v80:
+
+| Ring | Frequency | Duty cycle of ip - in | I to Q |
 |---|---|---|---|
-| tt_27C_1v80 | stages 0 and 2 high, 1 and 3 low | 4.6 ns | 31.1 ns |
+| without detector | 683.2 MHz | 50.07 % | 87.9 deg |
+| detector with filter | 666.0 MHz | 49.80 % | 88.8 deg |
+| detector without filter | 595.6 MHz | not measured | 82.2 deg |
+
+The filtered detector still takes 2.5 % of frequency, which the band plan absorbs, and moves the duty cycle by 0.3 % and I to Q by 0.9 deg.
+
+## Attempts
+
+| Change | Result |
+|---|---|
+| Stacks of 0.42 by 1 um, gates on s0p and s0n | Started from stage 0 high at tt (4.6 ns), stayed latched from stage 0 low at tt and from both states at ss_95C_1v71 |
+| NMOS 1 by 0.5 um, PMOS lvt 2 by 0.35 um, gates on s0p and s0n | Started from both states at ss_95C_1v71 and ss_n40C_1v71 within 4.1 ns, but both stacks conduct at every crossing and the ring lost 13 % of frequency and 6 deg of I to Q |
+| Filtered gates with a standard PMOS stack | Stayed latched from stage 0 low at ss_95C_1v71 |
