@@ -16,6 +16,8 @@ Schematic of the cell, lumped loads on the I and Q outputs, no .ic beyond the st
 |---|---|---|---|---|
 | ss_95C_1v71 | 3, 0.9 V | stages 0 and 2 high | 3.3 ns | 739 mVppd |
 | ss_95C_1v71 | 3, 0.9 V | stages 0 and 2 low | 3.9 ns | 739 mVppd |
+| tt_27C_1v80 | 0, 0.99 V | stages 0 and 2 high | 3.4 ns | 758 mVppd |
+| ff_n40C_1v89 | 0, 0.53 V | stages 0 and 2 low | 4.0 ns | 766 mVppd |
 
 The cost in normal operation, band 0 at vctrl 0.98 V at tt_27C_1v80:
 

@@ -1,6 +1,6 @@
 # Ring frequency over temperature
 
-The ring's frequency at a fixed vctrl must stay within +-3 % of its 27 C value from -40 to 95 C at each process corner. It does not yet: the regulated ring runs about 15 % faster at 95 C than at -40 C, a little more than the first lane's ring (580 to 657 MHz, 12.5 %).
+The ring's frequency at a fixed vctrl must stay within +-3 % of its 27 C value from -40 to 95 C at each process corner. It does not yet: the regulated ring runs 16 to 19 % faster at 95 C than at -40 C, more than the first lane's ring (580 to 657 MHz, 12.5 %).
 
 ## Measured
 
@@ -8,11 +8,11 @@ Schematic of the cell, lumped loads on the I and Q outputs, vctrl held at the 27
 
 | Corner | Band, vctrl | -40 C | 0 C | 27 C | 60 C | 95 C |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 0, 0.98 V | -9.8 % | -3.4 % | 623.7 MHz | +3.2 % | +5.8 % |
-| ss_95C_1v71 | 3, 0.96 V | -8.6 % | -2.7 % | 612.2 MHz | +2.3 % | +3.7 % |
-| ff_n40C_1v89 | 0, 0.51 V | -9.1 % | -3.5 % | 660.4 MHz | +4.0 % | +7.9 % |
+| tt_27C_1v80 | 0, 0.99 V | -10.9 % | -3.8 % | 619.8 MHz | +3.7 % | +6.9 % |
+| ss_95C_1v71 | 3, 0.90 V | -10.1 % | -3.3 % | 601.7 MHz | +3.0 % | +5.2 % |
+| ff_n40C_1v89 | 0, 0.53 V | -10.2 % | -3.9 % | 661.9 MHz | +4.5 % | +9.0 % |
 
-vreg moved by at most 14 mV over the range, so the regulator is not the cause.
+vreg moved by at most 8 mV over the range, so the regulator is not the cause. With the earlier, unfiltered start-up detector the spread at tt was about 1.5 % narrower (-9.8 to +5.8 %).
 
 ## Cause
 
@@ -20,7 +20,7 @@ Both parts of the starve current rise with temperature or hold still. The contro
 
 ## Attempts
 
-| Change | Result at tt |
+| Change | Result at tt (unfiltered detector, -9.8 and +5.8 % before) |
 |---|---|
 | R1 as res_generic_nd (0.5 um by 50 and 70 um, about +0.14 %/C) in place of res_high_po | -9.3 and -9.2 % at -40 C, +5.2 and +5.3 % at 95 C, almost no change |
 
