@@ -16,7 +16,7 @@ Schematic of the cell, lumped 40 fF and 20 fF loads on the I and Q outputs inste
 | ss_95C_1v71 | 3, 0.90 V | 631.9 MHz | 43.6 MHz/V | 63.8 MHz/V | 100 MHz/V | 0.64 | +3.2 / -4.8 mV |
 | ff_n40C_1v89 | 0, 0.53 V | 597.1 MHz | 8.3 MHz/V | 9.3 MHz/V | 228 MHz/V | 0.04 | +0.7 / -0.8 mV |
 
-The first lane's ring moved 84, 238 and 25 MHz/V at the same corners. Only the fast cold corner meets the 0.08 of Kvco that the ring must meet. vreg runs 1.37 to 1.49 V over the bands and vctrl at these corners, so at ss, 95 C and 1.71 V the regulator has 0.22 to 0.34 V of headroom. With the regulator's reference taken from vdd instead of vbg (the planted fault), the ring at tt moved 115 and 134 MHz/V.
+The first lane's ring moved 84, 238 and 25 MHz/V at the same corners. Only the fast cold corner meets the 0.08 of Kvco that the ring must meet. vreg runs 1.37 to 1.49 V over the bands and vctrl at these corners, so at ss, 95 C and 1.71 V the regulator has 0.22 to 0.34 V of headroom. With the regulator's reference taken from vdd instead of vbg (the planted fault), vreg follows the step by 29 to 31 mV and the ring at tt moves 126 and 145 MHz/V, 0.79 of Kvco.
 
 ## Why it misses
 

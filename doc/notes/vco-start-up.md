@@ -19,6 +19,13 @@ Schematic of the cell, lumped loads on the I and Q outputs, no .ic beyond the st
 | tt_27C_1v80 | 0, 0.99 V | stages 0 and 2 high | 3.4 ns | 758 mVppd |
 | ff_n40C_1v89 | 0, 0.53 V | stages 0 and 2 low | 4.0 ns | 766 mVppd |
 
+After vdd, vbg, the bias reference, the band inputs and vctrl ramp together from 0 V in 1 us, with no initial condition, the ring already runs before the ramp ends.
+
+| Corner | Band, vctrl | Third crossing of ip - in | Swing at 1.10 to 1.15 us |
+|---|---|---|---|
+| ss_95C_1v71 | 3, 0.9 V | 188 ns into the ramp | 743 mVppd |
+| ff_n40C_1v89 | 0, 0.53 V | 181 ns into the ramp | 754 mVppd |
+
 The cost in normal operation, band 0 at vctrl 0.98 V at tt_27C_1v80:
 
 | Ring | Frequency | Duty cycle of ip - in | I to Q |
