@@ -13,7 +13,7 @@ The legs scale with the control mirror's reference diode (M7, 17 units), which p
 
 ## Measured
 
-Schematic of the cell, lumped loads on the I and Q outputs, each band at vctrl 0.35 and 1.35 V. The coverage is the smaller of the two margins of the best band about 625 MHz (rate 0) or 531.25 MHz (rate 1).
+Schematic of the cell, lumped loads on the I and Q outputs, each band at vctrl 0.35 and 1.35 V. With the lane's two delay lines on I and the Q converter in place of the lumped loads, band 0 at vctrl 0.99 V at tt ran 619.2 MHz against 620.1 MHz. The coverage is the smaller of the two margins of the best band about 625 MHz (rate 0) or 531.25 MHz (rate 1).
 
 | Corner | Band at 625 MHz | 0.35 V | 1.35 V | Coverage |
 |---|---|---|---|---|

@@ -18,6 +18,8 @@ Schematic of the cell, lumped 40 fF and 20 fF loads on the I and Q outputs inste
 
 The first lane's ring moved 84, 238 and 25 MHz/V at the same corners. Only the fast cold corner meets the 0.08 of Kvco that the ring must meet. vreg runs 1.37 to 1.49 V over the bands and vctrl at these corners, so at ss, 95 C and 1.71 V the regulator has 0.22 to 0.34 V of headroom. With the regulator's reference taken from vdd instead of vbg (the planted fault), vreg follows the step by 29 to 31 mV and the ring at tt moves 126 and 145 MHz/V, 0.79 of Kvco.
 
+The loop does not ring. At ss_95C_1v71 in band 3, vreg rose from 1.4566 to 1.4613 V after the +50 mV step and peaked 0.6 mV above its settled value. When vctrl was stepped from 0.35 to 1.35 V in 1 ns, the ring's current rose and vreg fell to 1.3896 V without undershoot.
+
 ## Why it misses
 
 At ss, 95 C and 1.71 V a step of +50 mV raised the pass current by 8.8 uA (1.2 %) while the diode current fell by 1.3 uA, so the cascode does not hold the pass drain: with vreg at 1.41 V only 0.3 V is left for two devices, and one of them leaves saturation. vreg then moves by 4 mV, and the ring moves by about 700 MHz/V of vreg, because at 1.5 V its stages are partly limited by headroom rather than by their starve current.
