@@ -2,7 +2,7 @@
 
 The ring, its bias mirrors, the band diodes and the start-up detector run from vreg, a rail made inside the cell from vbg. A differential pair (MR2, MR3) compares vbg with 6/7 of vreg and steers a 150 uA tail from vbn into a PMOS diode (MR4). The pass device (MR6) mirrors that diode twenty times and feeds vreg through a cascode (MR7), whose gate sits 0.1 V below a diode (MR8) at the cascode's own current density, so the pass device keeps about 0.1 V across it. 36 pF of MIM on vreg is the loop's only low-frequency pole, so the loop needs no other compensation, and it carries the ring through the first nanoseconds of a supply step. Because the pass gate hangs on a diode from vdd, the pass device's gate-source voltage holds when vdd steps.
 
-The pair sees unequal currents at the ring's load, so vreg settles about 60 to 90 mV above 7/6 of vbg, at 1.41 to 1.52 V depending on corner and band. The regulator and its reference draw 150 uA (tail), 50 uA (cascode bias) and 10 uA (divider) from vdd, 0.21 mA in all.
+The pair sees unequal currents at the ring's load, so vreg settles above 7/6 of vbg (1.40 V), at 1.37 to 1.49 V over the bands and vctrl at the locked corners, and falls as the ring's current rises. The regulator and its reference draw 150 uA (tail), 50 uA (cascode bias) and 10 uA (divider) from vdd, 0.21 mA in all.
 
 The I and Q buffers stay on vdd. Their 1 kohm loads set the output common mode against vdd as the delay lines and the Q converter expect it, their 0.8 mA would more than double the pass device, and the ring's frequency does not depend on their supply. The native follower on vctrl also keeps its drain on vdd, because its source reaches about 1.5 V at vctrl 1.35 V, which is above vreg. A 3 kohm and 3.6 pF filter on its drain delays a supply step there by about 10 ns.
 
@@ -16,13 +16,13 @@ Schematic of the cell, lumped 40 fF and 20 fF loads on the I and Q outputs inste
 | ss_95C_1v71 | 3, 0.90 V | 631.9 MHz | 43.6 MHz/V | 63.8 MHz/V | 100 MHz/V | 0.64 | +3.2 / -4.8 mV |
 | ff_n40C_1v89 | 0, 0.53 V | 597.1 MHz | 8.3 MHz/V | 9.3 MHz/V | 228 MHz/V | 0.04 | +0.7 / -0.8 mV |
 
-The first lane's ring moved 84, 238 and 25 MHz/V at the same corners. Only the fast cold corner meets the 0.08 of Kvco that the ring must meet. vreg runs 1.37 to 1.49 V over the bands and vctrl at these corners, so at ss, 95 C and 1.71 V the regulator has 0.22 to 0.34 V of headroom. With the regulator's reference taken from vdd instead of vbg (the planted fault), vreg follows the step by 29 to 31 mV and the ring at tt moves 126 and 145 MHz/V, 0.79 of Kvco.
+The first lane's ring moved 84, 238 and 25 MHz/V at the same corners. Only the fast cold corner meets the 0.08 of Kvco that the ring must meet. At ss, 95 C and 1.71 V the regulator has 0.22 to 0.34 V of headroom. With the regulator's reference taken from vdd instead of vbg (the planted fault), vreg follows the step by 29 to 31 mV and the ring at tt moves 126 and 145 MHz/V, 0.79 of Kvco.
 
 The loop does not ring. At ss_95C_1v71 in band 3, vreg rose from 1.4566 to 1.4613 V after the +50 mV step and peaked 0.6 mV above its settled value. When vctrl was stepped from 0.35 to 1.35 V in 1 ns, the ring's current rose and vreg fell to 1.3896 V without undershoot.
 
 ## Why it misses
 
-At ss, 95 C and 1.71 V a step of +50 mV raised the pass current by 8.8 uA (1.2 %) while the diode current fell by 1.3 uA, so the cascode does not hold the pass drain: with vreg at 1.41 V only 0.3 V is left for two devices, and one of them leaves saturation. vreg then moves by 4 mV, and the ring moves by about 700 MHz/V of vreg, because at 1.5 V its stages are partly limited by headroom rather than by their starve current.
+At ss, 95 C and 1.71 V (band 3 at vctrl 0.9 V, with the earlier start-up stacks and the same regulator) a step of +50 mV raised the pass current by 8.8 uA (1.2 %) while the diode current fell by 1.3 uA, so the cascode does not hold the pass drain: with vreg at 1.41 V only 0.3 V is left for two devices, and one of them leaves saturation. vreg then moves by 4 mV, and the ring moves by about 700 MHz/V of vreg, because at 1.5 V its stages are partly limited by headroom rather than by their starve current.
 
 ## Attempts
 
