@@ -33,7 +33,14 @@ The table compares the same bench with the bias block and with the former ideal 
 
 ## CPU time
 
+The bench prints its own CPU time (cpu_s), read from /proc at its end. The figures below were taken on a machine loaded to about 8 to 11 runnable jobs on 8 cores, with two runs of the bench at a time, so an idle machine will read less.
+
 | Corner | Ring | CPU time |
 |---|---|---|
+| tt_27C_1v80 | regulated ring | 236 s |
+| ss_95C_1v71 | regulated ring, band points after 10.5 ns | 209 s |
+| ff_n40C_1v89 | regulated ring, band points after 10.5 ns | 372 s |
+
+The fast cold corner is above the 5 CPU minutes that the bench may take, and the 20 ns band points add about 40 s there. The scan and the supply ramp take most of the time, and both grow with the ring's frequency. The old bench took about 17.5 CPU minutes a corner on an idle machine.
 
 With `option klu` the bench gave the same figures on the first lane's kicked ring at the typical corner to the printed digits, and took 229 s against 255 s on the same loaded machine. On a draft of the regulated ring, the ring left its operating point within 43 ns in band 0 at 0 V under the default solver but not within 120 ns under KLU, and every figure changed. The start from a balanced operating point rests on rounding, so the bench keeps the default solver.
