@@ -14,12 +14,12 @@ Each run starts the ring once from its operating point, with vctrl at vdd where 
 | bands and supply | the three bands nearest each target at 0.35 V and 1.35 V, then 30 mV either side of each lock point (again about the new estimate, up to four times, where the lock point falls outside), then the supply step at the 625 MHz lock point | cover_pct, band_625, vctrl_625_v, kvco_mhz_per_v, cover_1g0625_pct, band_531, vctrl_531_v, supply_mhz_per_v, supply_kvco_ratio, idd_ma, iq_phase_deg |
 | 27 C | three points 0.15 V apart about the corner's lock point, at a corner away from 27 C | |
 | -40 C and 95 C | the 27 C lock point's vctrl, held | temp_dev_pct |
-| latched | every stage held with p = n, high and low in turn, released 50 ps into the run | start_latched_ns |
+| latched | every stage held with p = n, at vreg and at ground in turn, released 50 ps into the run | start_latched_ns |
 | ramp | vdd from 0 V in 1 us, the bandgap following it up to 1.2 V, vctrl at 0 V, band and rate at reset | start_ramp_ns |
 
 The supply is stepped down by 50 mV in 2 ns and, 32 ns later, back up. For the step, vctrl is driven through 8.2 kohm with the filter's ripple capacitor, because C1 holds vctrl through R1 at the ring's rate. The figure is the move of the frequency over the 8 periods that start at the step against the 8 periods before it, per volt, and the worse step is printed. With no step at all the same measure reads 0.85 MHz/V at the typical corner (0.006 of Kvco), which is its resolution.
 
-A start time counts from the release or from the end of the ramp to the fifth swing beyond +0.25 V and -0.25 V differential on I. Only the latched run holds any node, through switches that are open in every other run, and no run has an initial condition. A run that starts from the operating point waits in steps of 10 ns for three swings. If the ring is still at its operating point after 30 ns, which a draft of the regulated ring did at 95 C, the run starts again from a 100 ns supply ramp and waits up to 120 ns after it. If the ring has not started by then, the run's figures are not printed and its rows fail.
+A start time counts from the release or from the end of the ramp to the fifth swing beyond +0.25 V and -0.25 V differential on I. Only the latched run holds any node, through switches that are open in every other run, and no run has an initial condition. A run that starts from the operating point waits in steps of 10 ns for three swings. If the ring is still at its operating point after 20 ns, which a draft of the regulated ring did at 95 C, the run starts again from a 100 ns supply ramp and waits up to 120 ns after it. If the ring has not started by then, the run's figures are not printed and its rows fail.
 
 ## Coverage from the bias block
 
@@ -41,6 +41,6 @@ The bench prints its own CPU time (cpu_s), read from /proc at its end. The figur
 | ss_95C_1v71 | regulated ring, band points after 10.5 ns | 209 s |
 | ff_n40C_1v89 | regulated ring, band points after 10.5 ns | 372 s |
 
-The fast cold corner is above the 5 CPU minutes that the bench may take, and the 20 ns band points add about 40 s there. The scan and the supply ramp take most of the time, and both grow with the ring's frequency. The old bench took about 17.5 CPU minutes a corner on an idle machine.
+The fast cold corner is above the 5 CPU minutes that the bench may take, and the 20 ns band points should add about 40 s there. The scan and the supply ramp are the longest runs, and both cost more as the ring runs faster. The old bench took about 17.5 CPU minutes a corner on an idle machine.
 
 With `option klu` the bench gave the same figures on the first lane's kicked ring at the typical corner to the printed digits, and took 229 s against 255 s on the same loaded machine. On a draft of the regulated ring, the ring left its operating point within 43 ns in band 0 at 0 V under the default solver but not within 120 ns under KLU, and every figure changed. The start from a balanced operating point rests on rounding, so the bench keeps the default solver.
