@@ -37,10 +37,10 @@ The bench prints its own CPU time (cpu_s), read from /proc at its end. The figur
 
 | Corner | Ring | CPU time |
 |---|---|---|
-| tt_27C_1v80 | regulated ring | 236 s |
+| tt_27C_1v80 | regulated ring | 236 s, and 287 s alone on its latest schematic |
 | ss_95C_1v71 | regulated ring, band points after 10.5 ns | 209 s |
 | ff_n40C_1v89 | regulated ring, band points after 10.5 ns | 372 s |
 
-The fast cold corner is above the 5 CPU minutes that the bench may take, and the 20 ns band points should add about 40 s there. The scan and the supply ramp are the longest runs, and both cost more as the ring runs faster. The old bench took about 17.5 CPU minutes a corner on an idle machine.
+The fast cold corner is above the 5 CPU minutes that the bench may take, and the typical corner is close to them on the ring's latest schematic. The 20 ns band points should add about 40 s at the fast cold corner. The scan and the supply ramp are the longest runs, and both cost more as the ring runs faster. The old bench took about 17.5 CPU minutes a corner on an idle machine.
 
 With `option klu` the bench gave the same figures on the first lane's kicked ring at the typical corner to the printed digits, and took 229 s against 255 s on the same loaded machine. On a draft of the regulated ring, the ring left its operating point within 43 ns in band 0 at 0 V under the default solver but not within 120 ns under KLU, and every figure changed. The start from a balanced operating point rests on rounding, so the bench keeps the default solver.
