@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget flow flow-png sense-scan
+.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget flow flow-png sense-scan
 
 all: netlists channel rtl train model layout
 
@@ -85,6 +85,15 @@ bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 lane: bench-lane
+
+# transistor lane at the slow corner with vdd stepped down by 50 mV after it has settled, about 30 CPU minutes, outside CI
+STEP_CORNER ?= ss_95C_1v71
+
+lane-supply-step: all
+	@mkdir -p build/lane_supply_step
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "lane_step"\ncommand = "$(PYTHON) benches/lane.py --supply-step"\ncell = [%s]\nminutes = 150\n' \
+	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/lane_supply_step/hilock.toml
+	signoff sim build/lane_supply_step/hilock.toml lane_step --corner $(STEP_CORNER) --out build/lane_supply_step/$(STEP_CORNER)
 
 # reference loop from preset release, transistor clock path at the typical corner, about 30 CPU minutes
 refloop-run: netlists model | venv

@@ -64,5 +64,6 @@ let startup = -iend * 1e6
 echo "startup_begin_ua = $&startbegin"
 echo "startup_ua = $&startup"
 echo "vbn_peak_v = $&vbnpeak"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

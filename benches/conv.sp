@@ -73,6 +73,7 @@ echo "skew_ps = $&skew"
 echo "idd_ua = $&idd"
 echo "delay_small_ps = $&delay_small"
 echo "duty_small_pct = $&duty_small"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

@@ -56,6 +56,7 @@ echo "idn_0v35_ua = $&idn_lo"
 echo "idn_0v90_ua = $&idn_mid"
 echo "idn_1v35_ua = $&idn_hi"
 echo "leak_na = $&leak_max"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

@@ -382,6 +382,7 @@ else
   echo "idd_ma = $&idd_ma"
   echo "swing_mv = $&swing_mv"
 end
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

@@ -130,6 +130,7 @@ let first_current = current[0]
 echo "delay_code0_ps = $&first_delay"
 echo "swing31_mvppd = $&last_swing"
 echo "line_current_ma = $&first_current"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

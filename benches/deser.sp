@@ -183,6 +183,7 @@ echo tcq_ps = $&tcq_ps
 echo tcq_min_ps = $&tcq_min_ps
 echo latency_ui = $&latency_ui
 echo idd_ua = $&idd_ua
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

@@ -121,6 +121,7 @@ echo "fast_ratio = $&ratio_fast"
 echo "slow_in_mhz = $&fin_slow"
 echo "slow_ratio = $&ratio_slow"
 echo "period_error_max = $&ratio_worst"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

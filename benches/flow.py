@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from hilock import flowreport  # noqa: E402
+from hilock import flowreport, spicerun  # noqa: E402
 
 CORNERS = ("slow", "fast")
 COUNTS = ("cells", "area_um2", "die_width_um", "die_height_um")
@@ -73,6 +73,7 @@ def main():
     print(f"die_width_um = {counts['die_width_um']:.2f}")
     print(f"die_height_um = {counts['die_height_um']:.2f}")
     print(f"flow_minutes = {minutes:.1f}")
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.1f}")
     return 0
 
 

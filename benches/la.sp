@@ -87,5 +87,6 @@ let swing = (vodmax - vodmin) * 1000
 echo "out_swing_mvppd = $&swing"
 echo "out_high_v = $&outhigh"
 echo "out_low_v = $&outlow"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +31,14 @@ MODEL_LOCKED = 2
 # A 50 ps step ran the ring up to 0.4 % off the block measurements' 20 ps figure, more than the loop pulls in
 # over the settling bits, so the lane takes the same 20 ps step
 MAX_STEP = "20p"
+# KLU matched Sparse on the lane's errors, margins and drift at a lower CPU time (design note on KLU in CI)
+SOLVER = "klu"
+SUPPLY_STEP = 0.05
+SUPPLY_STEP_RISE = 2e-9
+STEP_AFTER_BITS = 64
+STEP_COMPARE_BITS = STEP_AFTER_BITS + COMPARE_BITS
+TRACK_BLOCK_BITS = 32
+TRACK_HOP_BITS = 16
 
 # Probes of the cells' inner nets
 PROBE_CK_DEC = ("xlane.ckdp", "xlane.ckdn")
@@ -89,14 +96,14 @@ def cells_netlist(netlist_path, behavioural, workdir):
     return path
 
 
-def lane_instance(band, code, vdd):
-    """The lane and the drivers of its static controls"""
+def lane_instance(band, code, vdd, step_at=None):
+    """The lane and the drivers of its static controls, with vdd stepped down at step_at if given"""
     th = " ".join(f"th{i}" for i in range(31))
     byte = " ".join(f"byte{i}" for i in range(8))
     lines = [
         f"xlane padp padn vbg ref_clk rate band2 band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 rx_lane",
         "* supply and reference",
-        "vsupply vdd_src 0 {vdd}",
+        f"vsupply vdd_src 0 {supply(vdd, step_at)}",
         "rsupply vdd_src vdd 0.05",
         "vbgsrc vbg_src 0 1.2",
         "rbg vbg_src vbg 1k",
@@ -115,6 +122,13 @@ def lane_instance(band, code, vdd):
     for net in [f"byte{i}" for i in range(8)] + ["byte_clk"]:
         lines.append(f"cl{net} {net} 0 5f")
     return "\n".join(lines)
+
+
+def supply(vdd, step_at):
+    if step_at is None:
+        return f"{vdd}"
+    low = vdd - SUPPLY_STEP
+    return f"pwl(0 {vdd} {step_at:.4e} {vdd} {step_at + SUPPLY_STEP_RISE:.4e} {low:.4f})"
 
 
 def read_run(path, names):
@@ -161,9 +175,10 @@ def run_ngspice(deck_text, workdir, name):
     return log_path
 
 
-def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tstop, vectors, name):
+def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tstop, vectors, name, solver=SOLVER,
+              step_at=None):
     """The whole lane from the far end, C1 started at vctrl"""
-    instance = lane_instance(band, code, vdd)
+    instance = lane_instance(band, code, vdd, step_at)
     if not data_en:
         instance = instance.replace(f"vdata_en data_en_src 0 {vdd}", "vdata_en data_en_src 0 0")
     return "\n".join([
@@ -176,6 +191,7 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
+        f"option {solver}",
         f"tran 10p {tstop} 0 {MAX_STEP}",
         "rusage totiter traniter tranpoints tranaccept",
         f"wrdata {name}.dat " + " ".join(vectors),
@@ -184,12 +200,12 @@ def lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, data_en, tsto
     ])
 
 
-def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
+def clock_run(header, cells, workdir, band, vctrl, code, vdd, name, solver=SOLVER):
     """The lane with the data pump off and C1 held at vctrl: ring frequency and data phase"""
     bits = prbs.prbs7(int(CLOCK_RUN / UI), SEED)
     vectors = ["v(xlane.ip)", "v(xlane.in)", *(f"v({n})" for n in PROBE_CK_DEC + PROBE_CK_PD + PROBE_SAMPLING + PROBE_DATA)]
-    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, CLOCK_RUN, vectors, name),
-                workdir, name)
+    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, LAUNCH_DELAY, False, CLOCK_RUN, vectors, name,
+                          solver), workdir, name)
     t, data = read_run(workdir / f"{name}.dat", vectors)
     ring = data["v(xlane.ip)"] - data["v(xlane.in)"]
     keep = t > CLOCK_SETTLE
@@ -205,9 +221,9 @@ def clock_run(header, cells, workdir, band, vctrl, code, vdd, name):
     return f, phase
 
 
-def model_start(name, vdd, header, netlist, workdir):
+def model_start(name, vdd, header, netlist, workdir, jobs):
     """Block measurements at this corner, then the logic's training on the model"""
-    params_path, figures = modelrun.measure_blocks("benches/lane.py", name, vdd, header, netlist, workdir)
+    params_path, figures = modelrun.measure_blocks("benches/lane.py", name, vdd, header, netlist, workdir, jobs)
     found = modelrun.run_model(params_path, workdir)
     if int(found["status"]) != MODEL_LOCKED:
         raise SystemExit(f"lane: the training on the model ended in status {int(found['status'])}, not locked")
@@ -223,24 +239,35 @@ def main():
     parser.add_argument("--code", type=int, default=None, help="with --band and --vctrl, skip the model (debugging)")
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None)
-    parser.add_argument("--compare-bits", type=int, default=COMPARE_BITS)
+    parser.add_argument("--compare-bits", type=int, default=None,
+                        help=f"bits compared after settling, default {COMPARE_BITS} ({STEP_COMPARE_BITS} with --supply-step)")
+    parser.add_argument("--settle-bits", type=int, default=SETTLE_BITS, help="bits of pull-in before the compared bits")
+    parser.add_argument("--solver", choices=["klu", "sparse"], default=SOLVER)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in the block measurements")
+    parser.add_argument("--supply-step", action="store_true",
+                        help=f"step vdd down by {SUPPLY_STEP * 1e3:g} mV in {SUPPLY_STEP_RISE * 1e9:g} ns, "
+                             f"{STEP_AFTER_BITS} bits into the compared bits")
     parser.add_argument("--probe", nargs="*", default=[], help="more vectors to write, for debugging")
     args = parser.parse_args()
     for key in ("header", "netlist", "workdir"):
         if not getattr(args, key):
             raise SystemExit(f"lane: no {key} given (run it from signoff, or pass --{key})")
+    if args.compare_bits is None:
+        args.compare_bits = STEP_COMPARE_BITS if args.supply_step else COMPARE_BITS
+    if args.supply_step and args.compare_bits < STEP_AFTER_BITS + 2 * TRACK_BLOCK_BITS:
+        raise SystemExit(f"lane: {args.compare_bits} compared bits leave too few after the supply step")
 
     name, vdd = corner()
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(args.header).resolve()
     cells = cells_netlist(args.netlist, args.behavioural, workdir)
-    log(f"corner {name}, vdd {vdd} V, work in {workdir}")
+    log(f"corner {name}, vdd {vdd} V, {args.solver} solver, work in {workdir}")
 
     # Start from what the logic's training found on the model at this corner
     if args.band is None or args.vctrl is None or args.code is None:
         try:
-            band, vctrl, code, found = model_start(name, vdd, args.header, args.netlist, workdir)
+            band, vctrl, code, found = model_start(name, vdd, args.header, args.netlist, workdir, args.jobs)
         except (modelrun.ModelError, spicerun.SimulationError, ValueError) as error:
             raise SystemExit(f"lane: the model's start failed: {error}")
         model_margin = found["model_margin_ui"]
@@ -250,7 +277,7 @@ def main():
         log("start given on the command line, so no model runs and no margin is compared")
 
     # Time the ring at the start, with the data pump off
-    f_start, phase = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_start")
+    f_start, phase = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_start", args.solver)
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_band = {band}")
     print(f"start_code = {code}")
@@ -259,20 +286,25 @@ def main():
 
     # Launch at a phase fixed by the bench, never aligned to the lane's clock
     launch = LAUNCH_DELAY
-    log(f"data launched at {launch * 1e9:.3f} ns; the loop pulls in over {SETTLE_BITS} bits")
+    log(f"data launched at {launch * 1e9:.3f} ns; the loop pulls in over {args.settle_bits} bits")
 
     # Run the lane
-    total_bits = SETTLE_BITS + args.compare_bits + TAIL_BITS
+    total_bits = args.settle_bits + args.compare_bits + TAIL_BITS
+    step_at = None
+    if args.supply_step:
+        step_at = launch + (args.settle_bits + STEP_AFTER_BITS) * UI
+        log(f"vdd steps down by {SUPPLY_STEP * 1e3:g} mV in {SUPPLY_STEP_RISE * 1e9:g} ns at {step_at * 1e9:.1f} ns, "
+            f"bit {args.settle_bits + STEP_AFTER_BITS}")
     bits = prbs.prbs7(total_bits, SEED)
     (workdir / "sent_bits.txt").write_text("".join(str(b) for b in bits) + "\n")
     tstop = launch + total_bits * UI
     vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
                *(f"v({n})" for n in PROBE_DATA + PROBE_SAMPLING + PROBE_PADS), f"v({PROBE_VCTRL})", "i(vsupply)",
                *args.probe]
-    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane"),
-                workdir, "lane")
+    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane",
+                          args.solver, step_at), workdir, "lane")
     received, captures, result, margin, capture_wait, byte_period = analyse(
-        workdir / "lane.dat", vectors, bits, vdd, launch, args.compare_bits)
+        workdir / "lane.dat", vectors, bits, vdd, launch, args.settle_bits, args.compare_bits, step_at)
 
     # Replay the lane's bytes through the logic's gearbox and checker
     byte_file = workdir / "lane_bytes.txt"
@@ -295,17 +327,14 @@ def main():
         print(f"margin_error_pct = {100 * abs(model_margin - margin.margin_ui) / margin.margin_ui:.1f}")
 
     # Own CPU time, the simulations included
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_minutes = {cpu / 60:.1f}")
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.1f}")
 
 
-def analyse(path, vectors, bits, vdd, launch, compare_bits):
+def analyse(path, vectors, bits, vdd, launch, settle_bits, compare_bits, step_at=None):
     t, data = read_run(path, vectors)
 
     # Sample the bytes on byte_clk's falling edge, as the logic does
-    t_settled = launch + SETTLE_BITS * UI
+    t_settled = launch + settle_bits * UI
     captures = words.capture_instants(t, data["v(byte_clk)"], vdd / 2, start=t_settled)
     decoded = words.decode_bytes(t, [data[f"v(byte{i})"] for i in range(8)], data["v(byte_clk)"], vdd / 2,
                                  start=t_settled)
@@ -324,6 +353,24 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
     log(f"data crossings {moved.first:.3f} UI after sampling at the start of the compared bits, "
         f"{moved.last:.3f} UI at the end")
 
+    # Trace the sampling point over the whole run
+    track = drift.phase_track(t, data_diff, t, clock_diff, UI, launch, t[-1], TRACK_BLOCK_BITS, TRACK_HOP_BITS)
+    with open(path.parent / "sampling_track.csv", "w") as handle:
+        handle.write("bit,crossings_after_sampling_ui\n")
+        for time, phase in zip(track.times, track.phases):
+            handle.write(f"{(time - launch) / UI:.0f},{phase:.4f}\n")
+    for time, phase in zip(track.times[::2], track.phases[::2]):
+        log(f"sampling point at bit {(time - launch) / UI:.0f}: data crossings {phase:.3f} UI after sampling")
+
+    # Largest move of the sampling point after the supply step
+    if step_at is not None:
+        stepped = drift.step_move(t, data_diff, t, clock_diff, UI, step_at, window[1], STEP_AFTER_BITS,
+                                  TRACK_BLOCK_BITS, TRACK_HOP_BITS // 2)
+        log(f"supply step: sampling point moved {stepped.largest_ui:+.3f} UI at bit {(stepped.at - launch) / UI:.0f}, "
+            f"{stepped.last_ui:+.3f} UI at the end of the compared bits")
+        print(f"lane_step_ui = {abs(stepped.largest_ui):.3f}")
+        print(f"lane_step_last_ui = {stepped.last_ui:.3f}")
+
     # Plot the eye at FF1's input over the compared bits
     instants = eye.crossings(t, clock_diff)
     name, _ = corner()
@@ -332,7 +379,7 @@ def analyse(path, vectors, bits, vdd, launch, compare_bits):
 
     # Pad to byte capture, worst byte
     pads = data[f"v({PROBE_PADS[0]})"] - data[f"v({PROBE_PADS[1]})"]
-    delay = latency.pad_delay(t, pads, bits, launch, UI, SETTLE_BITS, compare_bits)
+    delay = latency.pad_delay(t, pads, bits, launch, UI, settle_bits, compare_bits)
     lag = latency.causal_lag(result.lag, prbs.PERIOD, captures[:compare_bits // 8], launch, delay, UI, len(bits))
     capture_wait = latency.pad_to_capture(captures[:compare_bits // 8], lag, launch, delay, UI)
     byte_period = float(np.median(np.diff(captures)))

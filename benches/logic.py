@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -138,6 +139,9 @@ def main():
         print("logic: the reset test printed no count", file=sys.stderr)
         return 1
     print(f"reset_unknown_bits = {unknown}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60:.2f}")
     return 0
 
 

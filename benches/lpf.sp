@@ -74,6 +74,7 @@ echo "vmid_v = $&vfinal"
 echo "preset_us = $&preset_us"
 echo "preset_mv = $&preset_mv"
 echo "preset_r_kohm = $&preset_r_kohm"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

@@ -29,6 +29,7 @@ def main():
     except modelrun.ModelError as error:
         raise SystemExit(f"model: {error}")
     print_figures(found)
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -104,6 +104,7 @@ echo "zero_phase_ps = $&zero_phase"
 echo "gain_ua_per_ui = $&gain"
 echo "err_width_ps = $&err_width"
 echo "ref_width_ps = $&ref_width"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

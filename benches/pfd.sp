@@ -89,6 +89,7 @@ echo "monotonic = $&monotonic"
 echo "zero_offset_ps = $&offset"
 echo "up_width_ps = $&upwidth"
 echo "dn_width_ps = $&dnwidth"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

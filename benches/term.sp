@@ -25,5 +25,6 @@ let rdiff = real(zdiff)
 let xdiff = imag(zdiff)
 echo "rdiff_ohm = $&rdiff"
 echo "xdiff_ohm = $&xdiff"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

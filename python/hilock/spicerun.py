@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -79,3 +80,10 @@ def printed(text, name):
     if not math.isfinite(value):
         raise SimulationError(f"{name} = {found[-1]} is not a number")
     return value
+
+
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
