@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget flow flow-png sense-scan
+.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan
 
 all: netlists channel rtl train model layout
 
@@ -147,6 +147,12 @@ SENSE_STEPS ?= 5
 sense-scan: netlists channel layout | venv
 	PYTHONPATH=python $(PYTHON) -m hilock.sensescan --config $(CONFIG) --out build/sense_scan --cores $(JOBS) \
 	  --low $(SENSE_LOW) --high 60 --steps $(SENSE_STEPS)
+
+# CPU time of every bench run of the last signoff runs, or of the folders in CPU_RUNS
+CPU_RUNS ?= build/signoff/hilock build/signoff/hilock_crossed build/signoff/hilock_dec
+
+cpu-table:
+	PYTHONPATH=python python3 -m hilock.cputable $(CPU_RUNS)
 
 clean:
 	rm -rf build
