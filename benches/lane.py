@@ -19,7 +19,9 @@ from hilock import (compare, drift, eye, eyeplot, freq, latency, modelrun, netli
 UI = 800e-12
 F_TARGET = 625e6
 SEED = 0x5A
-SETTLE_BITS = 300
+# A start 0.45 UI off the lock point pulled in with a time constant of about 70 bits, and 240 bits leave
+# under 0.01 UI of drift over the compared bits
+SETTLE_BITS = 240
 COMPARE_BITS = 264
 TAIL_BITS = 24
 DRIFT_BLOCK_BITS = 64
@@ -31,14 +33,15 @@ MODEL_LOCKED = 2
 # A 50 ps step ran the ring up to 0.4 % off the block measurements' 20 ps figure, more than the loop pulls in
 # over the settling bits, so the lane takes the same 20 ps step
 MAX_STEP = "20p"
-# KLU matched Sparse on the lane's errors, margins and drift at a lower CPU time (design note on KLU in CI)
+# KLU gave the same errors, margins and drift as Sparse in about 0.55 to 0.76 of its CPU time
 SOLVER = "klu"
 SUPPLY_STEP = 0.05
 SUPPLY_STEP_RISE = 2e-9
 STEP_AFTER_BITS = 64
 STEP_COMPARE_BITS = STEP_AFTER_BITS + COMPARE_BITS
 TRACK_BLOCK_BITS = 32
-TRACK_HOP_BITS = 16
+TRACK_HOP_BITS = 8
+TRACK_LOG_BITS = 32
 
 # Probes of the cells' inner nets
 PROBE_CK_DEC = ("xlane.ckdp", "xlane.ckdn")
@@ -166,9 +169,11 @@ def run_ngspice(deck_text, workdir, name):
     deck.write_text(deck_text)
     log_path = workdir / f"{name}.log"
     log(f"running {name}")
+    before = spicerun.cpu_minutes()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
                             env=spice_environment(workdir))
     log_path.write_text(result.stdout + result.stderr)
+    log(f"ran {name} in {(spicerun.cpu_minutes() - before) * 60:.1f} CPU s")
     if result.returncode != 0 or re.search(r"^\s*(Error|error):", result.stdout + result.stderr, re.M):
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
         raise SystemExit(f"lane: ngspice failed in {name} (exit {result.returncode})\n{tail}")
@@ -244,6 +249,8 @@ def main():
     parser.add_argument("--settle-bits", type=int, default=SETTLE_BITS, help="bits of pull-in before the compared bits")
     parser.add_argument("--solver", choices=["klu", "sparse"], default=SOLVER)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in the block measurements")
+    parser.add_argument("--launch-delay", type=float, default=LAUNCH_DELAY,
+                        help="far end's first bit in s, to move the start phase (debugging)")
     parser.add_argument("--supply-step", action="store_true",
                         help=f"step vdd down by {SUPPLY_STEP * 1e3:g} mV in {SUPPLY_STEP_RISE * 1e9:g} ns, "
                              f"{STEP_AFTER_BITS} bits into the compared bits")
@@ -285,7 +292,7 @@ def main():
     print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.3f}")
 
     # Launch at a phase fixed by the bench, never aligned to the lane's clock
-    launch = LAUNCH_DELAY
+    launch = args.launch_delay
     log(f"data launched at {launch * 1e9:.3f} ns; the loop pulls in over {args.settle_bits} bits")
 
     # Run the lane
@@ -359,13 +366,14 @@ def analyse(path, vectors, bits, vdd, launch, settle_bits, compare_bits, step_at
         handle.write("bit,crossings_after_sampling_ui\n")
         for time, phase in zip(track.times, track.phases):
             handle.write(f"{(time - launch) / UI:.0f},{phase:.4f}\n")
-    for time, phase in zip(track.times[::2], track.phases[::2]):
+    every = TRACK_LOG_BITS // TRACK_HOP_BITS
+    for time, phase in zip(track.times[::every], track.phases[::every]):
         log(f"sampling point at bit {(time - launch) / UI:.0f}: data crossings {phase:.3f} UI after sampling")
 
     # Largest move of the sampling point after the supply step
     if step_at is not None:
         stepped = drift.step_move(t, data_diff, t, clock_diff, UI, step_at, window[1], STEP_AFTER_BITS,
-                                  TRACK_BLOCK_BITS, TRACK_HOP_BITS // 2)
+                                  TRACK_BLOCK_BITS, TRACK_HOP_BITS)
         log(f"supply step: sampling point moved {stepped.largest_ui:+.3f} UI at bit {(stepped.at - launch) / UI:.0f}, "
             f"{stepped.last_ui:+.3f} UI at the end of the compared bits")
         print(f"lane_step_ui = {abs(stepped.largest_ui):.3f}")

@@ -1,7 +1,48 @@
-# CI time above its aim
+# CI time
 
-The clean-clone CI run of 18cec37 took 67 minutes on 8 cores against an aim of 30. For its first 40 minutes another CI run and two lane runs shared the machine, so the figure is high, but the run alone would still take about 50 minutes.
+CI builds and tests the project (`make test`), then runs three sign-offs: signoff/hilock.toml in the foreground, and signoff/hilock_crossed.toml and signoff/hilock_dec.toml in the background at low priority (`nice -n 10`), so that they take only the cores that the main run leaves idle. The jitter budget and the CPU table follow. signoff runs one bench at a time on each of its 8 workers, in the order of the rows, and each [[fault]] reruns its row at every corner after the rows.
 
-The lane bench sets the floor. Each corner is one process of 30 to 36 CPU minutes (about 9 of block measurements, then the transistor lane), and the three corners cannot be split further, so the sign-off of hilock.toml cannot end before about 40 minutes of wall time after the build. The flow bench (about 17 minutes on two cores) started about 36 minutes after the CI run began, once signoff had a free slot, and so ended near the lanes. The planted filter slip reruns the model bench at three corners after the rows, about 11 more minutes.
+The aim is a whole CI run of at most 40 minutes of wall time and 250 CPU minutes on 8 cores. The clean-clone CI run of 18cec37 took 67 minutes while another CI run and two lane runs shared the machine, about 50 minutes alone, and about 350 CPU minutes.
 
-The decision bench was cut from about 35 to about 4 CPU minutes a corner (design note on the decision bench's run time), which took the drawn pair's and the crossed sign-off runs off the critical path. What is left to try is a shorter lane: the block measurements repeat those of the model bench at the same corner, and the 300 bits of pull-in could shrink if the start from the model's vctrl is close enough. Neither was changed.
+## CPU time of each bench
+
+Every bench now prints its own CPU time as `cpu_minutes`: the command benches from their own and their children's usage, and the plain decks through benches/ngspice_cpu.py, which a `shell` line at the end of each deck calls. `make cpu-table` lists the figure of every run of the last sign-off runs and the totals, and CI prints it at its end, so the datasheet's CPU table can be taken from the CI log. The vco bench does not print it yet (see below).
+
+The table gives where CI's CPU went in the run of 18cec37. Figures that the benches printed are marked as such. The others are from the design notes or from the wall time of a run alone.
+
+| Part | Runs | CPU minutes | Source |
+|---|---|---|---|
+| lane bench | 3 corners | 96.7 (31.2, 29.7, 35.8) | printed |
+| of which block measurements | 3 | 28.9 | printed |
+| model bench | 3 corners | 28.9 | printed |
+| filter slip (model bench again) | 3 corners | about 29 | as the model bench |
+| vco bench | 3 corners | about 53 | 17.5 alone (design note on the vco bench's time bound) |
+| margin bench | ss_95C_1v71 | 24.3 | printed |
+| sense bench | 8 samples | 13.3 | printed |
+| decision bench | 3 + 3 (drawn pair) + 2 (crossed) | about 30 | design note on the decision bench's run time |
+| flow bench | 1 | up to about 35 | 17 to 19 minutes on two cores |
+| delay bench and delay slip, other decks | about 40 runs | about 40 | not printed |
+| build and tests | | not measured | |
+
+The lane bench and its repeats of the block measurements, the model bench and the filter slip together take about 155 CPU minutes, nearly half of CI.
+
+## Changes made
+
+| Change | CPU saved | Wall time |
+|---|---|---|
+| KLU in the lane's clock-path and lane decks (design note on KLU in CI) | about 20 minutes over three corners, at 0.7 of Sparse | about 5 minutes off each lane |
+| Settling of 240 bits instead of 300 (design note on lane settling) | about 5 | about 1.5 minutes off each lane |
+| Background sign-offs at low priority | none | the lanes keep their cores |
+
+Each lane corner then needs about 23 to 27 CPU minutes instead of 30 to 36, and the lane at the fast corner remains the longest single run.
+
+## Proposed for the integrator
+
+| Change | Owner | CPU saved |
+|---|---|---|
+| Catch the filter slip with a short bench (an own row on the loop filter's resistance in the lpf bench, at one corner) instead of the model bench at three corners | integrator | about 27, and about 11 minutes of wall time at the end of the run |
+| Trim the vco bench to the points that its rows and the model's ring table use | vco | about 30 of 53 |
+| KLU in the block measurements, through one solver line in the control block of python/hilock/blocks.py, once a run of each solver agrees | model | about 25 over the nine runs (lane, model and filter slip) |
+| Add `shell python3 $ROOT/benches/ngspice_cpu.py` before `.endc` in benches/vco.sp | vco | none, it prints the bench's CPU time |
+
+With all of these, CI comes to about 240 CPU minutes. The wall time is then set by the build and tests, a lane corner of about 25 minutes on a loaded machine, and the jitter budget, which together fit in 40 minutes once the filter slip no longer reruns the model bench at the end. Note that the flow bench's rows are the last of the locked limits, so the flow starts only once signoff's queue has reached it. With shorter lanes the queue reaches it sooner, but you should check its start time in the first CI run after these changes.

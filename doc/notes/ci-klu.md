@@ -1,0 +1,29 @@
+# KLU in CI
+
+The lane bench solves its clock-path deck and its lane deck with KLU instead of ngspice's default Sparse solver. The solver is set by `option klu` in the .control block of each deck that the bench writes (constant SOLVER in benches/lane.py). You can run the bench on Sparse with `--solver sparse`, for example to compare a change of circuit on both solvers. Every other deck of CI still runs on Sparse, for the reasons given below.
+
+## Lane at the typical corner
+
+Both runs used the same circuits, header and netlists, and started from the model's training at tt_27C_1v80 (band 1, vctrl 0.701427 V, code 16, model sampling margin 0.452 UI). The Sparse run is `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80` at commit 4e6b47d. The KLU run is `benches/lane.py --band 1 --vctrl 0.701427 --code 16 --solver klu` with the Sparse run's header and netlist, so it skips the block measurements and the model. All figures are schematic, with the extracted decision pair.
+
+| Figure | Sparse | KLU |
+|---|---|---|
+| Ring at the start (clock-path deck) | 624.737 MHz | 624.737 MHz |
+| Data crossings after sampling at the start | 0.469 UI | 0.469 UI |
+| Errors in bits | 0 in 264 | 0 in 264 |
+| Early / late margin | 0.498 / 0.444 UI | 0.498 / 0.444 UI |
+| Sampling margin, lane against model | 0.444 against 0.452 UI (1.7 %) | 0.444 UI (same model) |
+| Drift | +0.0028 UI | +0.0028 UI |
+| Latency | 28.44 UI | 28.44 UI |
+| Energy | 23.22 pJ/bit | 23.22 pJ/bit |
+| Time points of the lane deck | 27,622 | 27,622 |
+| Newton iterations of the lane deck | 123,618 | 124,168 |
+| CPU of the clock-path and lane decks | 45.2 min | 24.8 min |
+
+The two solvers gave the same figures to the printed digit and the same time points. The CPU ratio of 0.55 was measured while other work held the machine at a load of 10 to 14 on 8 cores. Both runs were slowed by about a factor of two (the Sparse run's block measurements took 20.6 CPU minutes, against 9.4 in the CI run of 18cec37), and the Sparse run ran alone for its last 25 minutes, so the ratio is uncertain. The tool notes give 0.67 to 0.76 for the clock-path deck alone. Plan with 0.7.
+
+## Other decks
+
+## Where KLU is not used
+
+KLU gives wrong results in a .noise analysis, and ngspice can fail to find an operating point with it. No deck of CI runs .noise today, but the phase-noise measurement of the model's ring (a .noise run of one stage) must stay on Sparse. Decks that begin with an explicit operating point (la, bias, and the pump and filter decks of the block measurements) gain little from KLU, because they are short.
