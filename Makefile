@@ -86,7 +86,7 @@ bench-%: all
 
 lane: bench-lane
 
-# transistor lane at the slow corner with vdd stepped down by 50 mV after it has settled, about 30 CPU minutes, outside CI
+# transistor lane at the slow corner with vdd stepped down by 50 mV after it has settled, 30 to 40 CPU minutes, outside CI
 STEP_CORNER ?= ss_95C_1v71
 
 lane-supply-step: all

@@ -89,7 +89,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 
 `make lane` netlists the cells, draws the decision pair (`build/layout/dec_pair.gds`), builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. The results table gives its CPU time at each corner, block measurements and model included. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
 
-Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make cpu-table` prints the CPU time that every bench run of the last sign-off runs printed (`cpu_minutes`), with the totals, as CI does at its end. `make lane-supply-step` runs the transistor lane at ss_95C_1v71 with vdd stepped down by 50 mV in 2 ns after the lane has settled, and prints `errors`, `bits` and `lane_step_ui`, the sampling point's largest move after the step (about 30 CPU minutes, outside CI). `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`.
+Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make cpu-table` prints the CPU time that every bench run of the last sign-off runs printed (`cpu_minutes`), with the totals, as CI does at its end. `make lane-supply-step` runs the transistor lane at ss_95C_1v71 with vdd stepped down by 50 mV in 2 ns after the lane has settled, and prints `errors`, `bits` and `lane_step_ui`, the sampling point's largest move after the step (30 to 40 CPU minutes, outside CI). `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into `.venv` by `make venv`.
 
@@ -115,6 +115,6 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 
 The lane bench (`benches/lane.py`) runs at each corner. It first measures the blocks at that corner (the ring against vctrl in every band with the lane's loads, the pumps, the detector, the filter, the delay lines and the paths between the detector's and the decision clocks, the amplifier, the latch and the channel's pulse response) and writes the model's parameter file. It then runs the model with the real logic and the C training, and takes the band, vctrl and code that the training ended with. One short clock-path run of the lane at that start, with the data pump off, times the ring (start_freq_error_pct).
 
-The whole transistor lane then starts with C1 at the model's vctrl, the band and the code set by the logic's drivers, and the data launched 2 ns after the start, a phase fixed by the bench and never aligned to the lane's clock. The loop pulls in for 300 bits, and the next 264 bits are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent (byte0 is the earliest bit). The bench prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision latches' clock, the smaller of the early and late distances), the drift of the sampling point between the first and the last 64 compared bits, the model's sampling margin and the difference in percent of the lane's, and the energy per bit from the supply current over the compared bits. The decoded bytes are replayed through the RTL gearbox and PRBS7 checker in Icarus, which must count no error, and the latency is the lane's pad-to-capture time of the worst byte plus the logic's byte clocks from capture to word.
+The whole transistor lane then starts with C1 at the model's vctrl, the band and the code set by the logic's drivers, and the data launched 2 ns after the start, a phase fixed by the bench and never aligned to the lane's clock. The loop pulls in for 240 bits (design note on lane settling), and the next 264 bits are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent (byte0 is the earliest bit). The bench prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision latches' clock, the smaller of the early and late distances), the drift of the sampling point between the first and the last 64 compared bits, the model's sampling margin and the difference in percent of the lane's, and the energy per bit from the supply current over the compared bits. The decoded bytes are replayed through the RTL gearbox and PRBS7 checker in Icarus, which must count no error, and the latency is the lane's pad-to-capture time of the worst byte plus the logic's byte clocks from capture to word.
 
 Behavioural stand-ins for most cells (tests/cases/behavioural) can replace transistor cells with `--behavioural` while you debug the bench. No test or sign-off run uses them.

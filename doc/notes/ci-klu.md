@@ -24,6 +24,15 @@ The two solvers gave the same figures to the printed digit and the same time poi
 
 ## Other decks
 
+Each deck below was run once with each solver at tt_27C_1v80 on the same circuits, with `options = "klu"` in the [spice] table of a copy of signoff/hilock.toml for the KLU run (`signoff sim CONFIG BENCH --corner tt_27C_1v80`).
+
+| Deck | Figures, Sparse | Figures, KLU | CPU, Sparse / KLU (min) | Kept |
+|---|---|---|---|---|
+| dec (extracted pair) | 9 passes, 0 errors in 254 bits, window 775 ps (0.969 UI) at 0.8 Vppd and at 0.1 Vppd, 4.470 mA, 850.32 mV | the same, every printed digit | 8.27 / 8.02 | Sparse |
+| delay | step 25.143 ps, least step 18.413 ps, monotonic range 704.103 ps, code 0 at 360.935 ps, 762.055 mVppd, 1.64177 mA | the same, every printed digit | 3.55 / 3.82 | Sparse |
+
+The decision bench gains only 3 % and the delay bench loses 8 %, because these small decks spend most of their time evaluating the kit's transistor models rather than solving the matrix (design note on the decision bench's run time). KLU pays only on decks as large as the lane's, so both stay on Sparse. The other plain decks are smaller still and were not run with KLU.
+
 ## Where KLU is not used
 
-KLU gives wrong results in a .noise analysis, and ngspice can fail to find an operating point with it. No deck of CI runs .noise today, but the phase-noise measurement of the model's ring (a .noise run of one stage) must stay on Sparse. Decks that begin with an explicit operating point (la, bias, and the pump and filter decks of the block measurements) gain little from KLU, because they are short.
+KLU gives wrong results in a .noise analysis, and ngspice can fail to find an operating point with it. No deck of CI runs .noise today, but the phase-noise measurement of the model's ring (a .noise run of one stage) must stay on Sparse. The plain decks (term, la, dec, delay, conv, pd, cp, lpf, deser, bias, pfd, cpref, div4) stay on Sparse, because the two that were timed gained nothing and the rest are shorter. The vco bench belongs to the ring's redesign and was not tried. The margin and sense benches simulate the amplifier, the decision pair and the delay line from the far end (about half the lane's devices) and might gain, but one margin run costs about 24 CPU minutes at the slow corner, so neither was tried.

@@ -15,6 +15,7 @@ The bench now prints where the sampling point sits over the whole run (`sampling
 | tt_27C_1v80, bench's launch (2.0 ns) | 0.486 UI at bit 16 | 0.470 UI | none seen |
 | tt_27C_1v80, launch moved by 0.45 UI (2.36 ns) | 0.909 UI at bit 16 | 0.460 UI | 70 bits |
 | ss_95C_1v71, bench's launch, before the supply step | 0.335 UI at bit 16 | about 0.45 UI | about 120 bits |
+| ff_n40C_1v89, bench's launch | 0.640 UI at bit 16 | 0.53 UI, then moving slowly to 0.505 UI at bit 560 | about 70 bits, then a slow tail |
 
 At the typical corner with the launch moved by 0.45 UI (KLU, schematic with the extracted decision pair, `benches/lane.py --band 1 --vctrl 0.701427 --code 16 --settle-bits 240 --launch-delay 2.36e-9`):
 
@@ -30,3 +31,19 @@ At the typical corner with the launch moved by 0.45 UI (KLU, schematic with the 
 | 240 | 0 in 264 | 0.507 / 0.433 | 4.3 % | +0.006 |
 
 With the bench's own launch at the typical corner the lane started within 0.02 UI of its lock point, and every settling from 16 to 300 bits gave 0 errors in 264, margins of 0.495 to 0.499 early and 0.444 late, 1.7 % against the model and a drift under 0.009 UI (the KLU run of the design note on KLU in CI).
+
+At the fast corner with the bench's launch (KLU, started from the training's figures of the CI run of 18cec37, band 0, vctrl 0.7832 V, code 15, so the margin is compared with that run's model margin of 0.459 UI, `benches/lane.py --settle-bits 300 --band 0 --vctrl 0.7832 --code 15`):
+
+| Settling (bits) | Errors | Early / late (UI) | Margin against model | Drift (UI) |
+|---|---|---|---|---|
+| 64 | 0 in 264 | 0.409 / 0.498 | 12.1 % | +0.029 |
+| 128 | 0 in 264 | 0.437 / 0.498 | 5.2 % | +0.015 |
+| 192 | 0 in 264 | 0.444 / 0.492 | 3.3 % | +0.011 |
+| 240 | 0 in 264 | 0.450 / 0.491 | 2.0 % | +0.010 |
+| 300 | 0 in 264 | 0.450 / 0.488 | 2.0 % | +0.017 |
+
+The fast corner's drift is mostly a slow move late in the run, while C1 takes up the ring's small start error, so it grows with a longer settling (0.0173 UI at 300 bits, as in CI). The slow corner's run carried the supply step after bit 264, so its compared windows could not be scanned. Its sampling point moved by 0.094 UI from bit 16 to bit 240 and by only 0.006 UI over the last 32 of them, which puts its drift at 240 bits near 0.011 UI by extrapolation of that decay.
+
+## Choice
+
+The bench now settles for 240 bits (SETTLE_BITS in benches/lane.py) and compares 264, which cuts the lane deck from 588 to 528 bits. A start 0.45 UI off the lock point then leaves 0.006 UI of drift at the typical corner, the fast corner's drift falls from 0.017 to 0.010 UI, and the margins agree with the model within 4.3 %. Settling for 192 bits would still meet 0.02 UI at both scanned corners, but it leaves no margin for a bad start at the slow corner, whose tail is the slowest seen (about 120 bits). If a change of circuits moves the start phase far from the lock point and drift_ui comes near 0.02 UI, lengthen the settling with `--settle-bits` to find the new length, because one long run shows every shorter one in sampling_track.csv.
