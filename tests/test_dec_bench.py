@@ -37,7 +37,7 @@ STUCK = SAMPLER.replace("aff0 dig ckr", "aff0 zero ckr").replace("aff1 dig ckf",
 
 def bench_deck(sampler, clock_delay="400p"):
     """The bench with the stand-ins in place of the kit's cells and the supply that signoff gives"""
-    lines = (ROOT / "benches" / "dec.sp").read_text().splitlines()
+    lines = (ROOT / "benches" / "dec.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     out = [lines[0], ".param vdd=1.8", sampler]
     for line in lines[1:]:
         # the bias diode is a kit device
