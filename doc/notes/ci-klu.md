@@ -20,7 +20,7 @@ Both runs used the same circuits, header and netlists, and started from the mode
 | Newton iterations of the lane deck | 123,618 | 124,168 |
 | CPU of the clock-path and lane decks | 45.2 min | 24.8 min |
 
-The two solvers gave the same figures to the printed digit and the same time points. The CPU ratio of 0.55 was measured while other work held the machine at a load of 10 to 14 on 8 cores. Both runs were slowed by about a factor of two (the Sparse run's block measurements took 20.6 CPU minutes, against 9.4 in the CI run of 18cec37), and the Sparse run ran alone for its last 25 minutes, so the ratio is uncertain. The tool notes give 0.67 to 0.76 for the clock-path deck alone. Plan with 0.7.
+The two solvers gave the same figures to the printed digit and the same time points. The CPU ratio of 0.55 was measured while other work held the machine at a load of 10 to 14 on 8 cores. Both runs were slowed by about a factor of two (the Sparse run's block measurements took 20.6 CPU minutes, against 9.4 in the CI run of 18cec37), and the Sparse run went on for 25 minutes after the KLU run had ended, so the ratio is uncertain. The tool notes give 0.67 to 0.76 for the clock-path deck alone. Plan with 0.7.
 
 ## Other decks
 
@@ -32,6 +32,19 @@ Each deck below was run once with each solver at tt_27C_1v80 on the same circuit
 | delay | step 25.143 ps, least step 18.413 ps, monotonic range 704.103 ps, code 0 at 360.935 ps, 762.055 mVppd, 1.64177 mA | the same, every printed digit | 3.55 / 3.82 | Sparse |
 
 The decision bench gains only 3 % and the delay bench loses 8 %, because these small decks spend most of their time evaluating the kit's transistor models rather than solving the matrix (design note on the decision bench's run time). KLU pays only on decks as large as the lane's, so both stay on Sparse. The other plain decks are smaller still and were not run with KLU.
+
+The block measurements (python/hilock/blocks.py) were run once with `option klu` added to every deck's control block, from a wrapper outside the project, at tt_27C_1v80 with the Sparse lane run's header and netlist (one ngspice at a time). The parameter files agree closely. The ring tables differ by at most 0.002 %, Kvco is 152.652 against 152.654 MHz/V, the delay tables by at most 0.2 ps, the loaded ring by 0.002 % (625.651 against 625.662 MHz). The model trained on the KLU file gives the same band, code, lock time (113.742 us) and jitter peaking (0.290 dB), vctrl 0.701493 against 0.701427 V, sampling margin 0.4518 UI on both, jitter bandwidth 2.8239 against 2.8241 MHz and jitter tolerance 0.6207 against 0.6211 UIpp (one step of its search).
+
+| Block deck | Sparse (CPU s, load 11 to 13) | KLU (CPU s, load about 8) |
+|---|---|---|
+| clock | 343.9 | 175.1 |
+| ring_loaded | 367.5 | 205.0 |
+| ring_fine | 93.9 | 80.8 |
+| ring_low, ring_high | 91.2, 85.5 | 119.4, 91.0 |
+| la, latch | 51.5, 88.7 | 49.1, 122.2 |
+| all | 1233 | 950 |
+
+The machine was more loaded during the Sparse run, so only the pattern counts. The two large decks (the lane's clock path with its loads) ran in about half the CPU time, while the small ring and latch decks ran slower. The block measurements are not changed here, because python/hilock/blocks.py belongs to the model. KLU in the clock and ring_loaded decks alone is proposed in the design note on CI time.
 
 ## Where KLU is not used
 

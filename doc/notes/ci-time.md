@@ -42,7 +42,7 @@ Each lane corner then needs about 23 to 27 CPU minutes instead of 30 to 36, and 
 |---|---|---|
 | Catch the filter slip with a short bench (an own row on the loop filter's resistance in the lpf bench, at one corner) instead of the model bench at three corners | integrator | about 27, and about 11 minutes of wall time at the end of the run |
 | Trim the vco bench to the points that its rows and the model's ring table use | vco | about 30 of 53 |
-| KLU in the block measurements, through one solver line in the control block of python/hilock/blocks.py, once a run of each solver agrees | model | about 25 over the nine runs (lane, model and filter slip) |
+| KLU in the two largest decks of the block measurements (clock and ring_loaded, about two thirds of their CPU), through one solver line in python/hilock/blocks.py, once a run of each solver agrees on the figures | model | about 15 over the nine runs (lane, model and filter slip) |
 | Add `shell python3 $ROOT/benches/ngspice_cpu.py` before `.endc` in benches/vco.sp | vco | none, it prints the bench's CPU time |
 
-With all of these, CI comes to about 240 CPU minutes. The wall time is then set by the build and tests, a lane corner of about 25 minutes on a loaded machine, and the jitter budget, which together fit in 40 minutes once the filter slip no longer reruns the model bench at the end. Note that the flow bench's rows are the last of the locked limits, so the flow starts only once signoff's queue has reached it. With shorter lanes the queue reaches it sooner, but you should check its start time in the first CI run after these changes.
+With all of these, CI comes to about 250 CPU minutes. The wall time is then set by the build and tests, a lane corner of about 25 minutes on a loaded machine, and the jitter budget, which together fit in 40 minutes once the filter slip no longer reruns the model bench at the end. Note that the flow bench's rows are the last of the locked limits, so the flow starts only once signoff's queue has reached it. With shorter lanes the queue reaches it sooner, but you should check its start time in the first CI run after these changes.
