@@ -91,6 +91,7 @@ let idn_lock = -1e6 * i(vm4)
 let ratio = $iup_held / idn_lock
 echo "idn_lock_ua = $&idn_lock"
 echo "ratio = $&ratio"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end
