@@ -66,14 +66,14 @@ cwin in 0 21f
 cwqp qp 0 28f
 cwqn qn 0 28f
 
-* Latched state for the start-up test: every stage with p = n, at the ring's rail (vreg) and at ground in turn.
+* Latched state for the start-up test: every stage with p = n, at the ring's supply and at ground in turn.
 * The switches are closed only through that test's operating point and open 50 ps into it.
-shold0p x1.s0p x1.vreg hold 0 release
-shold0n x1.s0n x1.vreg hold 0 release
+shold0p x1.s0p vdd_ring hold 0 release
+shold0n x1.s0n vdd_ring hold 0 release
 shold1p x1.s1p 0 hold 0 release
 shold1n x1.s1n 0 hold 0 release
-shold2p x1.s2p x1.vreg hold 0 release
-shold2n x1.s2n x1.vreg hold 0 release
+shold2p x1.s2p vdd_ring hold 0 release
+shold2n x1.s2n vdd_ring hold 0 release
 shold3p x1.s3p 0 hold 0 release
 shold3n x1.s3n 0 hold 0 release
 vhold hold 0 pwl(0 0 1 0 2 0 3 0)
