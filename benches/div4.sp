@@ -1,6 +1,6 @@
 * div4 from the ring's Q phase through its converter, fastest and slowest ring
 
-.param band=3
+.param band=7
 .param control={vdd}
 
 vdd vdd 0 {vdd}
@@ -15,10 +15,11 @@ xbias vbg vbn ibup ibdn ibref vcm vmid vddl 0 bias
 vcontrol scontrol 0 {control}
 rcontrol scontrol vctrl 10k
 ccontrol vctrl 0 1p
-vband1 sband1 0 {band > 1.5 ? vdd : 0}
-vband0 sband0 0 {band == 1 || band == 3 ? vdd : 0}
-vband2 band2 0 0
+vband2 sband2 0 {band > 3.5 ? vdd : 0}
+vband1 sband1 0 {band == 2 || band == 3 || band == 6 || band == 7 ? vdd : 0}
+vband0 sband0 0 {band == 1 || band == 3 || band == 5 || band == 7 ? vdd : 0}
 vrate rate 0 0
+rband2 sband2 band2 200
 rband1 sband1 band1 200
 rband0 sband0 band0 200
 
@@ -63,7 +64,7 @@ let ratio_worst = 0
 let freq_in = vector(2)
 let freq_out = vector(2)
 
-* fastest ring (band 3 at vdd), then slowest (band 0 at 0 V)
+* fastest ring (band 7 at vdd), then slowest (band 0 at 0 V)
 let case = 0
 foreach setting fast slow
   if const.case = 1

@@ -1,0 +1,39 @@
+# Start-up detector on the ring
+
+The ring's four stages invert the common mode four times, so the state with p = n at every stage (stages 0 and 2 high, 1 and 3 low, or the reverse) is a DC solution that the first lane's ring never left. The detector of the regulated ring is kept, with its PMOS stack on vdd. An NMOS stack (MU1, MU2) pulls s0n down while s0p and s0n are both high, and an lvt PMOS stack (MU3, MU4) pulls it up while both are low. The gates see s0p and s0n through RU1, CU1 and RU2, CU2 (100 um of res_high_po and 50 fF, about 5 ns). The stacks act on s0n alone, because a symmetric detector pulls both sides alike and holds the latched state.
+
+## Start-up
+
+You can measure start-up as the time to five rising crossings of ip - in through 0.25 V. The vco bench starts the ring from the latched state with stages 0 and 2 high (released 50 ps into the run) and from a 1 us supply ramp from 0 V with no initial condition.
+
+| Corner | Latched, stages 0 and 2 high | Supply ramp, after its end |
+|---|---|---|
+| tt_27C_1v80 | 7.41 ns | 12.21 ns |
+| ss_95C_1v71 | 7.41 ns | 13.01 ns |
+| ff_n40C_1v89 | 7.37 ns | 10.07 ns |
+| ss_n40C_1v71 | 7.51 ns | 13.26 ns |
+
+A separate deck (band 2, vctrl 0.9 V, 50 fF on every output, bias from the bias cell) released the ring from both latched states at tt_27C_1v80: 7.18 ns with stages 0 and 2 high and 8.26 ns with them low.
+
+## Cost in normal operation
+
+Measured with that deck at tt_27C_1v80, against the same ring without RU1, RU2, CU1, CU2 and MU1 to MU4:
+
+| Ring | Frequency | Duty cycle of ip - in | I to Q |
+|---|---|---|---|
+| without detector | 619.9 MHz | 50.00 % | 90.0 deg |
+| with detector | 578.2 MHz | 48.38 % | 88.7 deg |
+
+The detector costs 6.7 % of frequency, more than the 2.5 % it cost on the regulated ring's lower supply. The band plan absorbs it. The stacks' own conduction is not the cause, since an NMOS stack of half the strength (1 by 1 um) gave 577.2 MHz.
+
+## Attempts
+
+| Change | Result |
+|---|---|
+| Standard PMOS stack (pfet_01v8, 2 by 0.35 um) | Same frequency cost (579.0 MHz), stayed latched from stages 0 and 2 low at ss_95C_1v71 |
+| NMOS stack 1 by 1 um, lvt PMOS | Same frequency cost (577.2 MHz at tt_27C_1v80) |
+| Filter of 20 um of res_high_po and 250 fF | Started from both states at ss_95C_1v71, but ran 4.4 % fast with I to Q at 99.7 deg at tt_27C_1v80 |
+
+## Planted fault
+
+tests/faults/vco_startup_symmetric.patch adds the same two stacks on s0p, so the detector is symmetric and the latched state is held. The vco bench must then miss ring_start at tt_27C_1v80.
