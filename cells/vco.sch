@@ -57,42 +57,42 @@ C {lab_pin.sym} 1220 30 0 0 {name=l24 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 W=1 L=1 nf=1 mult=59 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 W=1 L=1 nf=1 mult=118 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l28 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1420 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {59 units against 61 in the base leg place band 1 at 625 MHz near 0.9 V} 1340 45 0 0 0.2 0.2 {}
+T {118 units, half-size units so that every band leg is whole} 1340 45 0 0 0.2 0.2 {}
 T {band legs, starve bias} -300 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M8 W=1 L=1 nf=1 mult=61 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M8 W=1 L=1 nf=1 mult=104 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l32 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} -20 200 0 0 {name=l33 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 230 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {base leg} -60 245 0 0 0.2 0.2 {}
+T {104 units, band 0 at 0.88 of the reference} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l36 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 180 200 0 0 {name=l37 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 220 230 0 0 {name=l38 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 220 200 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {switch drop under 20 mV} 140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 W=1 L=1 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 W=1 L=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l40 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 380 200 0 0 {name=l41 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 420 230 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {9 units, band 1 is 15 % above band 0} 340 245 0 0 0.2 0.2 {}
+T {13 units, one band step (12.5 % above band 0)} 340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l44 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 580 200 0 0 {name=l45 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 620 230 0 0 {name=l46 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 620 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M12 W=1 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M12 W=1 L=1 nf=1 mult=26 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l48 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 780 200 0 0 {name=l49 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 820 230 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {20 units, band 2 is 16 % above band 1} 740 245 0 0 0.2 0.2 {}
+T {26 units, two band steps} 740 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M13 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 0 {name=l52 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 980 200 0 0 {name=l53 sig_type=std_logic lab=vgp}
@@ -520,3 +520,67 @@ C {capa.sym} 700 2500 0 0 {name=CW7 m=1 value=3.4f footprint=1206 device="cerami
 C {lab_pin.sym} 700 2470 0 0 {name=lw14 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 700 2530 0 0 {name=lw15 sig_type=std_logic lab=vss}
 T {estimated wire load, 20 um of met1 on every ring node (0.17 fF/um)} -60 2445 0 0 0.2 0.2 {}
+T {band2 leg, rate} -300 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M86 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l358 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 -200 0 0 {name=l359 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 20 -170 0 0 {name=l360 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 20 -200 0 0 {name=l361 sig_type=std_logic lab=vss}
+T {twice the other switches for twice their current, drop under 20 mV} -60 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M87 W=1 L=1 nf=1 mult=52 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l362 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 180 -200 0 0 {name=l363 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 220 -170 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -200 0 0 {name=l365 sig_type=std_logic lab=vss}
+T {52 units, four band steps} 140 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M88 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l366 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 380 -200 0 0 {name=l367 sig_type=std_logic lab=rate}
+C {lab_pin.sym} 420 -170 0 0 {name=l368 sig_type=std_logic lab=rleg}
+C {lab_pin.sym} 420 -200 0 0 {name=l369 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M89 W=1 L=1 nf=1 mult=21 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=l370 sig_type=std_logic lab=rleg}
+C {lab_pin.sym} 580 -200 0 0 {name=l371 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 620 -170 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -200 0 0 {name=l373 sig_type=std_logic lab=vss}
+T {21 more reference units, every leg at 0.849 of its current for 531.25 MHz} 540 -155 0 0 0.2 0.2 {}
+T {vbg is not used in this cell. The regulated ring that would take its reference from it is not adopted.} -600 530 0 0 0.2 0.2 {}
+T {start-up detector} -300 2680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RU1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -20 2800 0 0 {name=l374 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 2770 0 0 {name=l375 sig_type=std_logic lab=s0p}
+C {lab_pin.sym} 0 2830 0 0 {name=l376 sig_type=std_logic lab=fs0p}
+T {100 um, with CU1 a 5 ns filter, so the stacks see the mean of s0p and s0n and stay nearly off while the ring runs} -60 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 2800 0 0 {name=RU2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 2800 0 0 {name=l377 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2770 0 0 {name=l378 sig_type=std_logic lab=s0n}
+C {lab_pin.sym} 240 2830 0 0 {name=l379 sig_type=std_logic lab=fs0n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2800 0 0 {name=CU1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 2770 0 0 {name=l380 sig_type=std_logic lab=fs0p}
+C {lab_pin.sym} 480 2830 0 0 {name=l381 sig_type=std_logic lab=vss}
+T {50 fF} 420 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2800 0 0 {name=CU2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 2770 0 0 {name=l382 sig_type=std_logic lab=fs0n}
+C {lab_pin.sym} 720 2830 0 0 {name=l383 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2800 0 0 {name=MU1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2770 0 0 {name=l384 sig_type=std_logic lab=s0n}
+C {lab_pin.sym} 980 2830 0 0 {name=l385 sig_type=std_logic lab=su1}
+C {lab_pin.sym} 940 2800 0 0 {name=l386 sig_type=std_logic lab=fs0p}
+C {lab_pin.sym} 980 2800 0 0 {name=l387 sig_type=std_logic lab=vss}
+T {pulls s0n down only while both sides are high} 900 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MU2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 0 {name=l388 sig_type=std_logic lab=su1}
+C {lab_pin.sym} 1220 2830 0 0 {name=l389 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 2800 0 0 {name=l390 sig_type=std_logic lab=fs0n}
+C {lab_pin.sym} 1220 2800 0 0 {name=l391 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2800 0 0 {name=MU3 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 2830 0 0 {name=l392 sig_type=std_logic lab=s0n}
+C {lab_pin.sym} 1460 2770 0 0 {name=l393 sig_type=std_logic lab=su2}
+C {lab_pin.sym} 1420 2800 0 0 {name=l394 sig_type=std_logic lab=fs0p}
+C {lab_pin.sym} 1460 2800 0 0 {name=l395 sig_type=std_logic lab=vdd}
+T {pulls s0n up only while both sides are low. Only s0n gets the stacks, because a symmetric pair holds p = n.} 1380 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 2800 0 0 {name=MU4 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 2830 0 0 {name=l396 sig_type=std_logic lab=su2}
+C {lab_pin.sym} 1700 2770 0 0 {name=l397 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 2800 0 0 {name=l398 sig_type=std_logic lab=fs0n}
+C {lab_pin.sym} 1700 2800 0 0 {name=l399 sig_type=std_logic lab=vdd}
