@@ -106,7 +106,7 @@ Lesser findings
      - Sequencer rules.
      - The logic's own testbench (make logic-test) and the logic bench's reset_in_search case.
    * - The ring moves by about -22 % and +31 % over the corners.
-     - Bands of +-12.5 % at 15 % steps.
+     - Bands of +-12.5 % at 15 % steps, now eight bands at 12.5 % to 6.7 % steps (N1 below).
      - vco bench at every corner (cover_pct).
    * - Detector clocks from single-ended converters skew the two phases apart.
      - The converter has matched true and complement outputs.
@@ -118,8 +118,8 @@ Lesser findings
      - The deserialiser's divider runs free. Reset is asserted asynchronously and released synchronously.
      - deser bench for the divider. The reset test in Icarus (row reset_unknowns), which holds the clock still during reset.
    * - A symmetric ring stays at its balanced point in a noiseless transient.
-     - The benches kick one ring node with an initial condition.
-     - vco bench and the lane bench.
+     - The ring carries a start-up detector on stage 0 (E2 below). The vco bench sets no initial condition except the latched state that it tests. The lane and the model's block decks still kick one ring node, which only shortens their start.
+     - vco bench (ring_start at every locked and crossed corner), and the planted slip in the detector.
    * - At 1.71 V the stacked CML latch's clock pair has no drain-source voltage when clock and data share a common mode.
      - The decision pair's clock buffer sits about 0.3 V lower.
      - dec bench at the slow corner.
@@ -220,3 +220,88 @@ The decision pair was drawn, extracted and put back into every bench that uses i
      - costs
      - Accepted. The latches' swing and the pair's current rise by the same share, and the extracted netlist carries the drawn widths, so every bench sees the real current. Unit fingers would restore the ratio for 44 more transistors in every simulation.
      - The dec bench's idd_ma and swing_mv, and the lane's power at every corner, all on the extraction.
+
+Review of the second lane's plan
+--------------------------------
+
+The plan for a lane that holds on a real die was reviewed by reading and arithmetic, from the specification, its limits and the plan, before any design work on it. The three cases below concern the ring and the loop. The specification asks for four bands, and the lane now has eight, for the reason given under N1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Four bands 15 % apart with +-12.5 % each cover a process spread of 1.163 x 1.15^3 = 1.77, where 1.163 is the span of one band less 5 % each way. The locked corners pair slow with hot and fast with cold, and the ring's own temperature coefficient hides about 6 % of the spread at each end. Once that coefficient is cancelled the locked corners need about 1.90 and the crossed corners about 2.06, and a regulated rail below vdd adds up to 8 % at ss.
+     - blocks
+     - Eight bands and a rate bit, a departure from the specification's four bands. The ring keeps its control path and Kvco, and the band legs step by 13 units against a 118-unit reference, from 0.881 to 1.653 of the reference current. That is 1.88 between the outer bands and about 2.18 of capacity with the span of one band, against the 2.06 that the crossed corners need. The steps fall from 12.5 % to 6.7 %. The rate bit adds 21 units to the reference, so every band runs at about 0.85 for 531.25 MHz.
+     - vco bench: vco_band 9.10 / 7.48 / 9.16 % at tt / ss / ff and 6.24 / 7.57 / 7.25 / 10.25 % at the four crossed corners (ss_n40C_1v71, ff_95C_1v71, ss_95C_1v71_rclow, ff_n40C_1v89_rchigh), vco_band_1g0625 8.70 / 8.80 / 10.83 % and 8.66 / 10.89 / 8.70 / 12.11 % (schematic, ring2 branch runs of the vco bench, repeated in CI). The band search in the logic bench's band_lowest and band_highest cases.
+   * - N2
+     - With 15 % bands the kept band can sit 7.5 % off its rate, leaving 4.65 % of span on one side, while +-4 % over temperature moves the ring 7.7 % between the ends. A part trained hot in a slow band reaches 1.35 V on cooling and loses lock.
+     - hangs
+     - The eight bands leave more headroom. The ring's temperature coefficient is not cancelled yet: at the 27 C lock point's vctrl it moves 7.13 / 6.48 / 6.91 % over -40 to 95 C at tt / ss / ff, against the 3 % of ring_temperature. The item stands in the pending list (vco_temperature_compensation, and the rows ring_temperature, temperature_track_min and temperature_track_max where they are missed).
+     - vco bench, ring_temperature at the locked corners. The model bench, temperature_track_min and temperature_track_max, which train at either end of the range and ramp to the other over 1 ms.
+   * - N5
+     - The proportional path holds a ring step at about dF / (Kvco K R), about 0.1 UI for 50 mV at a supply row of 0.1 of Kvco, and the first lane's ring moved 1.34 times more on a step than its static figure. The CMOS converters and detector on vdd add their own move.
+     - blocks
+     - The ring's move is measured over the first 8 periods after a 50 mV step in 2 ns and held to 0.08 of Kvco. The model takes it and the clock paths' supply sensitivity (clk_supply) and prints the sampling point's move. The regulated ring that was built for the row moved 0.15 / 0.64 / 0.04 of Kvco but put Kvco at 183 / 100 / 228 MHz/V, outside the loop's range, and was not adopted. The ring on vdd moves 1.43 / 3.93 / 0.75 of Kvco, so both rows stand in the pending list.
+     - vco bench, ring_supply_sensitivity at every locked and crossed corner. Model bench, supply_step_ui. ``make lane-supply-step`` on the transistor lane at ss, outside CI.
+
+Cases of a real die
+-------------------
+
+The lane was run as a user would run it on a real die: with a supply step, from a latched ring, across a temperature ramp and with mismatch in the pump. Each case has its fix, or the reason for none, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - vdd stepped down by 50 mV in 2 ns, 180 ns into the lane at tt: the ring slowed by about 0.9 %, the sampling point slipped through whole UIs for the rest of the run (66 errors in 264 bits), and nothing flagged it.
+     - hangs
+     - Not fixed. The regulated ring (N5) was not adopted. The supply step at ss on the transistor lane (first lane's ring, ``make lane-supply-step``) gave 0 errors in the 64 bits before the step and 117 in the 264 after it, with the sampling point 4.38 UI away at the end.
+     - ring_supply_sensitivity and supply_step_ui, both in the pending list. ``make lane-supply-step``.
+   * - E2
+     - The ring started with p = n at every stage never oscillates, at any corner, and every bench needed an initial kick.
+     - hangs
+     - A start-up detector on stage 0: an NMOS stack pulls s0n down while s0p and s0n are both high, an lvt PMOS stack pulls it up while both are low, and both read stage 0 through a 5 ns RC filter. The stacks act on s0n alone, because a symmetric detector holds the latched state.
+     - vco bench, ring_start: 7.4 / 7.4 / 7.4 ns from the latched state and 12.2 / 13.0 / 10.1 ns after a 1 us ramp at tt / ss / ff, at most 16.8 ns at the crossed corners. The planted slip tests/faults/vco_startup_stack_on_vdd.patch (the NMOS stack's source on vdd), caught by ring_start.
+   * - E3
+     - At fixed vctrl the ring runs from 580 to 657 MHz over -40 to 95 C at tt, so a part trained hot at ss needs vctrl above 1.35 V when cold.
+     - hangs
+     - Not fixed (N2).
+     - ring_temperature, temperature_track_min and temperature_track_max.
+   * - E4
+     - The data pump's 2:1 ratio came from two bias outputs through separate mirrors, 6 % sigma of the ratio over 60 mismatch samples and 24 ps sigma of the lock point.
+     - costs
+     - Both currents come from the one reference that the bias block sinks, through a 2:1 mirror drawn as common-centroid rows. The bias block's ibdn output is gone. Over 30 fixed-seed mismatch samples at tt the ratio's sigma over its mean fell from 0.0744 to 0.0110 on the same bench.
+     - cp bench, pump_ratio_sigma (30 samples at tt), and the pump's locked current rows at every corner.
+   * - E5
+     - The vco bench biased the ring from an ideal current source through a narrow resistor, which read 2 to 2.5 points more cover than the bias block gives.
+     - costs
+     - The vco bench biases the ring from the bias block and loads it as the lane does. On the first lane's ring the cover read 10.03 / 7.75 / 13.05 % with the ideal source and 8.04 / 6.73 / 10.74 % from the bias block at tt / ss / ff.
+     - vco bench, vco_band at every locked and crossed corner.
+   * - E6
+     - The decision pair's vdd and vss rails were met1 0.6 um wide with one pin each. At ff, fed from the middle pin, vss carried 3.6 mA/um and vdd 2.8 mA/um, against the kit's 2.8 mA/um at 90 C.
+     - costs
+     - A 1.7 um metal2 strap over each rail, via1 every 0.5 um, and three pins on each rail (both ends and the middle). From both ends the straps carry at most 1.30 mA/um, and from one end alone 2.61 mA/um.
+     - signoff/hilock_dec.toml: DRC, LVS and decision_window 0.969 / 0.969 / 0.977 UI on the extracted pair.
+   * - E7
+     - At ss_95C_1v71 the decision pair's latch tails sit at 0.262 V on average (0.214 V at the lowest) and carry 353 uA, 82 % of their current at Vds = Vgs and 12 % below the 403 uA of tt, because the clock buffer's load sets the clock level and with it the tails' voltage.
+     - costs
+     - None. The loss costs about 7 % of small-signal gain at the master latch and no row: the window at ss equals tt's edge for edge, and the swing is higher (877 against 850 mVppd) because the high-resistance loads make up for the current. Halving the buffer's load resistor raised the tails to 0.314 V and 378 uA but left decision_window at 0.969 UI at ss and 0.977 UI at ff, and it would have to be copied into ck_replica.
+     - decision_window at ss on the extracted pair, and the note on the latch tails' headroom.
+   * - E8
+     - The logic bench fell back to a hand-written development parameter set when a corner's measured set was missing, and then passed both rows.
+     - costs
+     - A missing, garbled or misnamed set stops the logic bench with an error, and no figure is printed.
+     - tests/test_logic_bench.py (a missing, a garbled and a misnamed set).

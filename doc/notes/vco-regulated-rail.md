@@ -1,5 +1,7 @@
 # Ring regulator
 
+This note records the regulated ring that was tried and not adopted (design note "Regulated ring not adopted"). Its figures come from that ring's schematic, which the lane does not use. The lane's ring is described in the notes on its eight bands and its start-up detector.
+
 The ring, its bias mirrors, the band diodes and the start-up detector run from vreg, a rail made inside the cell from vbg. A differential pair (MR2, MR3) compares vbg with 6/7 of vreg and steers a 150 uA tail from vbn into a PMOS diode (MR4). The pass device (MR6) mirrors that diode twenty times and feeds vreg through a cascode (MR7), whose gate sits 0.1 V below a diode (MR8) at the cascode's own current density, so the pass device keeps about 0.1 V across it. 36 pF of MIM on vreg is the loop's only low-frequency pole, so the loop needs no other compensation, and it carries the ring through the first nanoseconds of a supply step. Because the pass gate hangs on a diode from vdd, the pass device's gate-source voltage holds when vdd steps.
 
 The pair sees unequal currents at the ring's load, so vreg settles above 7/6 of vbg (1.40 V), at 1.37 to 1.49 V over the bands and vctrl at the locked corners, and falls as the ring's current rises. The regulator and its reference draw 150 uA (tail), 50 uA (cascode bias) and 10 uA (divider) from vdd, 0.21 mA in all.

@@ -1,5 +1,7 @@
 # Ring frequency over temperature
 
+This note records the regulated ring that was tried and not adopted (design note "Regulated ring not adopted"). Its figures come from that ring's schematic, which the lane does not use. The lane's ring is described in the notes on its eight bands and its start-up detector.
+
 The ring's frequency at a fixed vctrl must stay within +-3 % of its 27 C value from -40 to 95 C at each process corner. It does not yet: the regulated ring runs 16 to 19 % faster at 95 C than at -40 C, more than the first lane's ring (580 to 657 MHz, 12.5 %).
 
 ## Measured

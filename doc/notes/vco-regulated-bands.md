@@ -1,5 +1,7 @@
 # Ring bands and rate
 
+This note records the regulated ring that was tried and not adopted (design note "Regulated ring not adopted"). Its figures come from that ring's schematic, which the lane does not use. The lane's ring is described in the notes on its eight bands and its start-up detector.
+
 The ring's starve current is the control current times three switched ratios. Band0 and band1 add legs of 8 and 16 units to a base leg of 50 units (M8, MB0, MB1), so the four codes of band1..band0 step the leg current by about 16, 14 and 12 %. Band2 changes the starve bias diode instead: while band2 is 0, five more units of the starve width (M13B) share the leg current with the five units of M13, which moves the ring down by about four band steps. The rate bit takes two of the eight units of the control mirror (M6R) out of circuit, so every band runs at 0.83 to 0.88 of its rate-0 frequency at rate 1. You select the band with band2..band0 (band 0 is the slowest code, band 7 the fastest) and the line rate with rate.
 
 | Input | Device | Effect on the starve current |

@@ -1,5 +1,7 @@
 # Ring start-up from the common-mode latched state
 
+This note records the regulated ring that was tried and not adopted (design note "Regulated ring not adopted"). Its figures come from that ring's schematic, which the lane does not use. The lane's ring is described in the notes on its eight bands and its start-up detector.
+
 The ring's four pseudo-differential stages invert the common mode four times, so a state with p = n at every stage (stages 0 and 2 high, 1 and 3 low, or the reverse) is a DC solution. On the first lane the half-strength latches could not leave it, and the benches needed an .ic kick to start the ring.
 
 ## Detector on stage 0
