@@ -22,6 +22,7 @@ A separate deck (band 2, vctrl 0.9 V, 50 fF on every output, bias from the bias 
 |---|---|---|
 | tt_27C_1v80 | 7.18 ns | 8.26 ns |
 | ss_95C_1v71 | 7.33 ns | 8.29 ns |
+| ff_n40C_1v89 | 13.48 ns | 15.54 ns |
 
 ## Cost in normal operation
 
@@ -32,7 +33,7 @@ Measured with that deck at tt_27C_1v80, against the same ring without RU1, RU2, 
 | without detector | 619.9 MHz | 50.00 % | 90.0 deg |
 | with detector | 578.2 MHz | 48.38 % | 88.7 deg |
 
-At ss_95C_1v71 the same deck gave 564.9 MHz against 605.8 MHz, a duty cycle of 49.02 % and I to Q of 89.7 deg.
+At ss_95C_1v71 the same deck gave 564.9 MHz against 605.8 MHz, a duty cycle of 49.02 % and I to Q of 89.7 deg. At ff_n40C_1v89 it gave 565.7 MHz against 603.9 MHz, 47.48 % and 87.8 deg.
 
 The detector costs 6.7 % of frequency, more than the 2.5 % it cost on the regulated ring's lower supply. The band plan absorbs it. The stacks' own conduction is not the cause, since an NMOS stack of half the strength (1 by 1 um) gave 577.2 MHz.
 
@@ -46,6 +47,6 @@ The detector costs 6.7 % of frequency, more than the 2.5 % it cost on the regula
 
 ## Planted fault
 
-tests/faults/vco_startup_stack_on_vdd.patch labels the source of MU2 vdd, as on the PMOS stack, so the detector cannot pull s0n down and the latched state with stages 0 and 2 high is held. The vco bench must then miss ring_start at tt_27C_1v80.
+tests/faults/vco_startup_stack_on_vdd.patch labels the source of MU2 vdd, as on the PMOS stack, so the detector cannot pull s0n down and the latched state with stages 0 and 2 high is held. At tt_27C_1v80 the vco bench then printed no start_ns, because the ring stayed latched, and ring_start was missed.
 
 A symmetric detector (the same stacks on s0p as well) is not a usable fault. It pulls both sides of stage 0 towards the middle, where the small asymmetry of the Q converter's load is enough, and the ring started from the latched state in 37.8 ns at tt_27C_1v80.
