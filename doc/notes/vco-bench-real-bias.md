@@ -14,7 +14,7 @@ Each run starts the ring once from its operating point, with vctrl at vdd where 
 | bands and supply | the three bands nearest each target at 0.35 V and 1.35 V, then 30 mV either side of each lock point (again about the new estimate, up to four times, where the lock point falls outside), then the supply step at the 625 MHz lock point | cover_pct, band_625, vctrl_625_v, kvco_mhz_per_v, cover_1g0625_pct, band_531, vctrl_531_v, supply_mhz_per_v, supply_kvco_ratio, idd_ma, iq_phase_deg |
 | 27 C | three points 0.15 V apart about the corner's lock point, at a corner away from 27 C | |
 | -40 C and 95 C | the 27 C lock point's vctrl, held | temp_dev_pct |
-| latched | every stage held with p = n, at vreg and at ground in turn, released 50 ps into the run | start_latched_ns |
+| latched | every stage held with p = n, at the ring's supply and at ground in turn, released 50 ps into the run | start_latched_ns |
 | ramp | vdd from 0 V in 1 us, the bandgap following it up to 1.2 V, vctrl at 0 V, band and rate at reset | start_ramp_ns |
 
 The supply is stepped down by 50 mV in 2 ns and, 32 ns later, back up. For the step, vctrl is driven through 8.2 kohm with the filter's ripple capacitor, because C1 holds vctrl through R1 at the ring's rate. The figure is the move of the frequency over the 8 periods that start at the step against the 8 periods before it, per volt, and the worse step is printed. With no step at all the same measure reads 0.85 MHz/V at the typical corner (0.006 of Kvco), which is its resolution.
