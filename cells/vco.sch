@@ -62,7 +62,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l28 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1420 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {118 units, half-size units so that every band leg is whole} 1340 45 0 0 0.2 0.2 {}
+T {118 units, twice the first count so that every band leg is a whole number of units} 1340 45 0 0 0.2 0.2 {}
 T {band legs, starve bias} -300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M8 W=1 L=1 nf=1 mult=104 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l32 sig_type=std_logic lab=vgp}

@@ -1,6 +1,6 @@
 # Eight bands and the rate bit
 
-The ring stays on vdd with the first lane's control path (R1, the native follower, the fixed unit M4 and the starve devices unchanged). The band and the rate reach the ring only through the starve bias. The reference diode M7 sets the unit current, and the band legs behind their own NMOS switches add to the base leg M8 in the starve bias diode M13. Every device is drawn in half-size units of nfet_01v8 (W = 1 um, L = 1 um), so every leg stays a whole number of units.
+The ring stays on vdd with the first lane's control path (R1, the native follower, the fixed unit M4 and the starve devices unchanged). The band and the rate reach the ring only through the starve bias. The reference diode M7 sets the unit current, and the band legs behind their own NMOS switches add to the base leg M8 in the starve bias diode M13. Every device is a count of the same nfet_01v8 unit (W = 1 um, L = 1 um), and the counts are twice those of the first plan so that every leg is a whole number of units.
 
 | Device | Units | Switched by |
 |---|---|---|
