@@ -16,13 +16,15 @@ You can measure start-up as the time to five rising crossings of ip - in through
 | ss_95C_1v71_rclow | 7.37 ns | 10.17 ns |
 | ff_n40C_1v89_rchigh | 16.84 ns | 13.89 ns |
 
-A separate deck (band 2, vctrl 0.9 V, 50 fF on every output, bias from the bias cell) releases the ring from both latched states.
+A separate deck (band 2, vctrl 0.9 V, 50 fF on every output, bias from the bias cell) releases the ring from both latched states. The corners with low or high R and C were not run on it.
 
 | Corner | Stages 0 and 2 high | Stages 0 and 2 low |
 |---|---|---|
 | tt_27C_1v80 | 7.18 ns | 8.26 ns |
 | ss_95C_1v71 | 7.33 ns | 8.29 ns |
 | ff_n40C_1v89 | 13.48 ns | 15.54 ns |
+| ss_n40C_1v71 | 8.51 ns | 9.63 ns |
+| ff_95C_1v71 | 6.45 ns | 7.41 ns |
 
 ## Cost in normal operation
 
