@@ -46,9 +46,12 @@ Pins of rx_lane
    * - ref_clk
      - in
      - 156.25 MHz reference, CMOS, into the PFD
-   * - band1, band0
+   * - rate
      - in
-     - ring band, CMOS (0 lowest)
+     - ring rate, CMOS: 0 for 1.25 GBd (625 MHz), 1 for 1.0625 GBd (the ring at 0.85, 531.25 MHz)
+   * - band2, band1, band0
+     - in
+     - ring band, CMOS, eight bands (0 lowest)
    * - th0 to th30
      - in
      - decision-clock delay code, thermometer (code k sets th0 to th(k-1))
@@ -226,7 +229,7 @@ Addresses 0x16 to 0x1F are unmapped. A read of one returns 0 and sets the bus er
 
 The states (STATUS[3:0]) are 0 idle, 1 retry, 2 preset, 3 band measure, 4 band step, 5 reference lock, 6 hand-over, 7 settle, 8 code search, 9 centre, 10 locked, 11 failed and 12 preset again for the other band. The logic takes 1.5 byte clocks (12 UI) from a byte's capture to the word register, for the earlier byte.
 
-Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 flip-flops, and Verilator lints it clean with -Wall (make rtl). The stock-flow run on the kit's cells, with slack at the slow and fast corners, is not done yet.
+Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 flip-flops, and Verilator lints it clean with -Wall (make rtl). The stock-flow run on the kit's cells, with its slack at the slow and fast corners, is given under Logic implementation.
 
 Logic implementation
 --------------------
@@ -297,8 +300,8 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - Circuit
      - Figures at tt (block bench, schematic)
    * - bias
-     - NMOS-input OTA and low-Vt PMOS pass device force vbg across 24 kohm of res_high_po, with a start-up path. Mirrors give vbn, the pump currents (ibup, ibdn, ibref), vcm (10 uA into 130 kohm) and vmid, which a single-stage buffer with a 100 uA tail drives.
-     - unit tail 49.8 uA, ibup 10.04 uA, ibdn 5.01 uA, ibref 10.04 uA, vcm 1.296 V, vmid 0.903 V (divider 0.900 V), 265 uA own current, starts from 0 V
+     - NMOS-input OTA and low-Vt PMOS pass device force vbg across 24 kohm of res_high_po, with a start-up path. Mirrors give vbn, the pump currents (ibup, ibref), vcm (10 uA into 130 kohm) and vmid, which a single-stage buffer with a 100 uA tail drives.
+     - unit tail 49.8 uA, ibup 10.04 uA, ibref 10.04 uA (before ibdn was removed), vcm 1.296 V, vmid 0.903 V (divider 0.900 V), 265 uA own current, starts from 0 V
    * - rx_term
      - 2 x 50 ohm of res_high_po (heads included) to vcm, 3.7 pF MIM on the tap
      - 100.1 ohm differential at 625 MHz
@@ -315,8 +318,8 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - input buffer, six loaded CML stages and an output buffer, 31 NMOS capacitors switched from the far plate by th0 to th30
      - steps 25.1 ps at most, range 703 ps, 358 ps at code 0, loaded by dec_pair and the deserialiser's clock converter
    * - vco
-     - four current-starved pseudo-differential stages with half-strength starved latches and 3.4 fF of wire on each node, I from stage 0 and Q from stage 2, a native follower from vctrl into res_high_po and a low-Vt diode, one fixed unit so that the ring runs at 0 V, band legs switched by band0 and band1, CML output buffers
-     - loaded by both delay lines and the Q converter: 625 MHz in band 1 at 0.777 V, Kvco 155 MHz/V there, cover_pct 10.1, every band runs from 0 V to vdd, 1.16 mA
+     - four current-starved pseudo-differential stages with half-strength starved latches and 3.4 fF of wire on each node, I from stage 0 and Q from stage 2, a native follower from vctrl into res_high_po and a low-Vt diode, one fixed unit so that the ring runs at 0 V, band legs of 104 + 13, 26 and 52 units against a 118-unit reference switched by band0 to band2, 21 more reference units switched by rate, a start-up detector on stage 0, CML output buffers
+     - vco bench, biased by the bias block and loaded by both delay lines and the Q converter (see Oscillator): 625 MHz in band 3 at 0.761 V, Kvco 146 MHz/V there, cover_pct 9.10, cover_1g0625_pct 8.70, every band runs from 0 V to vdd at both rates
    * - cml2cmos
      - self-biased NMOS-pair amplifiers with low-Vt PMOS mirror loads, matched true and complement outputs
      - 206 ps, duty 50.5 %, skew 7.6 ps, 309 uA, loaded by the deserialiser's and the detector's clock inputs (the crossed-corner run at the locked corner)
@@ -324,8 +327,8 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - half-rate Hogge detector: four transmission-gate latches and two XORs
      - zero net pump charge 41.8 ps after the bit centre, 5.09 uA/UI, Error 382 ps, Reference 796 ps
    * - cp
-     - steered 1:1 mirrors with dump followers, enable gate
-     - 9.93 uA up and 5.01 uA down at vctrl 0.9 V, 1.2 pA leakage when disabled
+     - steered mirrors with dump followers, enable gate, up and down currents from the one ibup reference through a 2:1 mirror in common-centroid rows
+     - 9.86 to 9.97 uA up and 4.92 to 5.03 uA down over vctrl 0.35 to 1.35 V on a 10 uA bench reference, under 0.002 nA leakage when disabled, up/down ratio 1.984 mean with 0.0110 sigma over mean in 30 mismatch samples (row pump_ratio_sigma)
    * - lpf
      - 8.2 kohm res_high_po, 200 pF MIM (C1), 0.5 pF MIM (C2), transmission-gate preset switches to vctrl and to C1
      - R 8.20 kohm, C1 200.0 pF, C2 0.52 pF, preset from an empty C1 within 5 mV of vmid in 3.47 us

@@ -787,6 +787,21 @@ def measure_all(bench):
         f"{LOADED_SETTLE * 1e9:.0f} ns, {(scale - 1) * 100:+.3f} % from the ring deck at {at:.4f} V; "
         "tables scaled by that")
     vlock, bracketed = estimate_lock(fine, [f * scale for f in fine_freq], F_TARGET)
+
+    # Time the lock point again where the coarse estimate missed it
+    if not bracketed:
+        log(f"the points {fine[0]:.4f} and {fine[1]:.4f} V do not bracket {F_TARGET / 1e6:.0f} MHz: timing the band "
+            f"again about {vlock:.4f} V")
+        refine = [round(vlock + offset, 4) for offset in FINE_OFFSETS]
+        refine_points = [(band, v, vdd, f"refine_{index}", PERIODS_NEAR, 1.04 / F_TARGET) for index, v in enumerate(refine)]
+        logs.update(bench.run({"ring_refine": ring_deck(bench, refine_points, "ring frequency about the lock point", 4e-9)}))
+        refine_freq = [ring_frequency(bench, f"refine_{index}", PERIODS_NEAR) for index in range(len(refine))]
+        vctrl_band, freq_band = merged_table(*timed_table(timed[band]), refine, refine_freq)
+        timed[band] = dict(zip(vctrl_band, freq_band))
+        fine, fine_freq = refine, refine_freq
+        vlock, bracketed = estimate_lock(fine, [f * scale for f in fine_freq], F_TARGET)
+        notes.append(f"The lock point was timed again about {vlock:.4f} V, and the other lock-point decks ran at "
+                     f"{at:.4f} V, {(at - vlock) * 1e3:+.1f} mV from it")
     if not bracketed:
         log(f"the points {fine[0]:.4f} and {fine[1]:.4f} V do not bracket {F_TARGET / 1e6:.0f} MHz, so the lock point "
             f"{vlock:.4f} V is extrapolated, and the lock-point decks ran {(at - vlock) * 1e3:+.1f} mV from it")

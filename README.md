@@ -76,7 +76,7 @@ Every row of the specification is met. `signoff/pending`, which CI prints before
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, and a checker slip caught by the logic bench). It also runs the sense bench's eight mismatch samples and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run ended with SIGNOFF PASS on all three configurations. `signoff run signoff/hilock.toml --release`, which adds the release bars (nothing may be open), was tried once, in the clean clone of that CI run after it ended: SIGNOFF PASS, 19 of 19 rows and 3 of 3 faults, every figure equal to the CI run's, in 50 minutes with the machine to itself.
+The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, a checker slip caught by the logic bench, and a slip in the ring's start-up detector caught by ring_start at the vco bench). Beside the locked limits it holds the project's own rows for the ring (the 531.25 MHz band, start-up, supply sensitivity and temperature), the pump's ratio over mismatch, and the model's supply step and temperature ramp. It also runs the sense bench's eight mismatch samples, the pump's thirty and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits, and the ring's rows at the four crossed corners. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run ended with SIGNOFF PASS on all three configurations. `signoff run signoff/hilock.toml --release`, which adds the release bars (nothing may be open), was tried once, in the clean clone of that CI run after it ended: SIGNOFF PASS, 19 of 19 rows and 3 of 3 faults, every figure equal to the CI run's, in 50 minutes with the machine to itself.
 
 ## Running it
 
