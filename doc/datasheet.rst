@@ -372,6 +372,108 @@ The block is 114.0 um by 35.6 um (4058 um2). It is one row of nine columns: the 
 
 The extracted clock lines carry 33.6 fF (clkp) and 33.9 fF (clkn) of wiring each, of which 12.7 and 13.2 fF is to vss and 9.6 fF lies between clkp and clkn. ck_replica, the copy of the buffer in the detector's clock path, carries the same wiring as estimated loads (25 fF a side and 9.6 fF between the lines), so that the detector's clock keeps the decision clock's delay.
 
+Oscillator
+----------
+
+The ring is the first lane's four-stage current-starved ring on vdd, with eight bands, a rate bit and a start-up detector. The band reaches the ring only through the starve bias: legs of 104 units (base), 13 (band0), 26 (band1) and 52 (band2) against a 118-unit reference diode, so the starve current rises in equal steps of 13 units from 0.881 to 1.653 of the reference, and the bands step by 12.5 % at the bottom and 6.7 % at the top. The rate bit switches 21 more units into the reference, so every band runs at about 0.85 of its frequency and the ring holds 531.25 MHz for 1.0625 GBd. The logic drives band2..band0 and rate (the RATE register, reset to 1.25 GBd), and changes them only under preset. The specification asks for four bands. Eight are used, because four bands of 15 % cover a process spread of about 1.77 and the crossed corners need about 2.06 (design review, N1).
+
+The vco bench biases the ring from the bias block, loads it as the lane does (both delay lines' input stages, the Q converter and the wire loads) and sets no initial condition except the latched state that it tests. It finds the band with the widest cover about each rate's centre over vctrl 0.35 to 1.35 V, the lock point and Kvco there, the frequency move after a supply step, the start-up time and the frequency over temperature.
+
+.. list-table:: vco bench, schematic, runs of `signoff sim` on the ring as committed (signoff/hilock.toml at the locked corners, signoff/hilock_crossed.toml at the crossed ones), one a corner; CI runs the same bench at every corner
+   :header-rows: 1
+
+   * - Corner
+     - Band at 625 MHz, vctrl (V)
+     - Kvco (MHz/V)
+     - cover_pct (vco_band, at least 5 %)
+     - cover_1g0625_pct (at least 5 %)
+     - start_ns (ring_start, at most 100)
+     - supply_kvco_ratio (ring_supply_sensitivity, at most 0.08)
+     - temp_dev_pct (ring_temperature, at most 3 %)
+     - CPU (s)
+   * - tt_27C_1v80
+     - 3, 0.761
+     - 146.1
+     - 9.10
+     - 8.70
+     - 12.21
+     - 1.43
+     - 7.13
+     - 213
+   * - ss_95C_1v71
+     - 5, 0.830
+     - 99.3
+     - 7.48
+     - 8.80
+     - 13.01
+     - 3.93
+     - 6.48
+     - 199
+   * - ff_n40C_1v89
+     - 1, 1.001
+     - 165.1
+     - 9.16
+     - 10.83
+     - 10.07
+     - 0.75
+     - 6.91
+     - 360
+   * - ss_n40C_1v71
+     - 7, 0.976
+     - 109.8
+     - 6.24
+     - 8.66
+     - 13.26
+     - 5.19
+     - 6.49
+     - 180
+   * - ff_95C_1v71
+     - 0, 0.960
+     - 127.7
+     - 7.57
+     - 10.89
+     - 9.65
+     - 1.18
+     - 7.61
+     - 118
+   * - ss_95C_1v71_rclow
+     - 2, 0.802
+     - 98.7
+     - 7.25
+     - 8.70
+     - 10.17
+     - 3.86
+     - 6.41
+     - 119
+   * - ff_n40C_1v89_rchigh
+     - 4, 0.963
+     - 165.3
+     - 10.25
+     - 12.11
+     - 16.84
+     - 0.91
+     - 7.24
+     - 208
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The ring's frequency move is measured as it acts in the lane: vdd steps down by 50 mV in 2 ns at the lock point with vctrl held by the loop filter, and the bench compares the first 8 periods after the step with the periods before it. The ring runs on vdd, so it moves by about 1.4 / 3.9 / 0.75 of Kvco at tt / ss / ff, against the 0.08 of the row, and the row stands in the pending list. A regulated ring on a rail from vbg was built and measured on its schematic (0.15 / 0.64 / 0.04 of Kvco), but it put the lock-point Kvco at 183 / 100 / 228 MHz/V and the model's jitter-transfer bandwidth at 3.82 MHz at tt, so it was not adopted (design note on the regulator not adopted).
+
+The model takes the ring's move and the clock paths' supply sensitivity from its block measurements at each corner and prints supply_step_ui, the sampling point's largest move after a 50 mV step in 2 ns, down or up. MODEL_SUPPLY
+
+LANE_STEP
+
+Start-up
+~~~~~~~~
+
+A ring of four pseudo-differential stages has a latched state with p = n at every stage, and a noiseless transient of a symmetric ring stays in it. A detector on stage 0 breaks the symmetry: an NMOS stack pulls s0n down while s0p and s0n are both high, and a low-Vt PMOS stack pulls it up while both are low. Both read stage 0 through a 5 ns filter of res_high_po and MIM, so they stay nearly off while the ring runs. The detector costs about 6.7 % of frequency at tt, which the bands absorb, and moves the ring's duty cycle from 50.0 to 48.4 % and I to Q from 90.0 to 88.7 degrees (design note on the start-up detector). The vco bench releases the ring from the latched state with stages 0 and 2 high, and ramps the supply from 0 V in 1 us with no initial condition, and start_ns is the later of the two times to five full swings.
+
+Temperature
+~~~~~~~~~~~
+
+The ring's current carries no temperature coefficient of its own yet, so at the 27 C lock point's vctrl the ring moves by about 6.5 to 7.6 % over -40 to 95 C at every corner, against the 3 % of ring_temperature, and the row stands in the pending list. The model trains at one end of the range, ramps the temperature to the other end over 1 ms and prints the lowest and highest vctrl reached, which must stay inside 0.35 to 1.35 V (temperature_track_min and temperature_track_max). MODEL_TRACK
+
 Reference loop
 --------------
 

@@ -151,8 +151,8 @@ def test_budget_of_a_run_folder(runs, capsys):
     assert result.margin_ui == 0.9313
     assert result.offset_s == pytest.approx(37.734e-12, rel=1e-4)
     assert result.code_ui == pytest.approx(0.094335, rel=1e-4)
-    assert result.details["step"] == pytest.approx(9.380925e-10 - 9.1202822e-10, rel=1e-6)
-    assert result.details["window_offset"][0] == pytest.approx(40.21e-12, abs=0.1e-12)
+    assert result.details["step"] == pytest.approx(9.5120882e-10 - 9.2690279e-10, rel=1e-6)
+    assert result.details["window_offset"][0] == pytest.approx(38.05e-12, abs=0.1e-12)
     assert result.ripple_ui == pytest.approx(0.02, rel=1e-3)
     assert result.total_ui == pytest.approx(result.random_ui + result.sj_ui + result.code_ui + result.ripple_ui)
     assert result.slack_ui == pytest.approx(0.9313 - result.total_ui)
