@@ -47,3 +47,63 @@ def test_make_fails_on_a_missing_schematic(tmp_path, cell):
     result = subprocess.run(["make", "-n", "netlists"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
     assert f"no schematic cells/{cell}.sch" in result.stderr
+
+
+# Instances of the project's cells in the benches and the levels above
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def subckt_ports(text):
+    # xschem comments out the top cell's header, continuation lines included
+    text = re.sub(r"^\*\+", "+", text, flags=re.M)
+    ports = {}
+    for line in logical_lines(text):
+        match = re.match(r"^\*{0,2}\.subckt\s+(\S+)\s*(.*)$", line, re.I)
+        if match:
+            ports[match.group(1)] = [net for net in match.group(2).split() if "=" not in net]
+    return ports
+
+
+def port_mismatches(deck, ports):
+    """Instances in a deck whose net count differs from their subcircuit's ports"""
+    found = []
+    for line in logical_lines(deck):
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        plain = [token for token in tokens[1:] if "=" not in token]
+        if plain and plain[-1] in ports and len(plain) - 1 != len(ports[plain[-1]]):
+            found.append(f"{tokens[0]} has {len(plain) - 1} nets, {plain[-1]} has {len(ports[plain[-1]])} ports")
+    return found
+
+
+def test_port_check_flags_a_wrong_count():
+    print("an instance with one net too many and one with the right count")
+    ports = subckt_ports("**.subckt bias vbg vbn ibup ibref\n*+ vdd vss\n.ends\n")
+    assert port_mismatches("xbias vbg vbn ibup ibdn ibref vdd 0 bias\n", ports) == \
+        ["xbias has 7 nets, bias has 6 ports"]
+    assert port_mismatches("xbias vbg vbn ibup\n+ ibref vdd 0 bias\n", ports) == []
+    assert port_mismatches("xother a b c other_cell\n", ports) == []
+
+
+def test_every_instance_matches_its_cell():
+    ports = {}
+    for cell in makefile_cells():
+        netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
+        assert netlist.is_file(), f"no netlist {netlist}: run make netlists first"
+        ports.update(subckt_ports(netlist.read_text()))
+    for level in sorted((ROOT / "spice").glob("*.spice")):
+        ports.update(subckt_ports(level.read_text()))
+    decks = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "spice").glob("*.spice"))
+    print(f"{len(decks)} decks against {len(ports)} subcircuits")
+    mismatches = [f"{deck.relative_to(ROOT)}: {text}" for deck in decks
+                  for text in port_mismatches(deck.read_text(), ports)]
+    assert mismatches == []
