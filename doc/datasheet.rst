@@ -462,7 +462,7 @@ The ring's frequency move is measured as it acts in the lane: vdd steps down by 
 
 The model takes the ring's move and the clock paths' supply sensitivity from its block measurements at each corner and prints supply_step_ui, the sampling point's largest move after a 50 mV step in 2 ns, down or up. With the ring on vdd the proportional path cannot hold the step (the estimate dF / (Kvco K R) is well above 1 UI at every corner), so the model's loop slips cycles after it: 538 / 852 / 250 UI at tt / ss / ff (model on the parameter sets in tests/cases, measured by `make model-params` on the final circuits). The row supply_step_ui (at most 0.1 UI) stands in the pending list. With the first lane's typical parameters and the ring held to 0.08 of Kvco, which its own row allows, the model gave 0.078 UI (design note on the model's supply step).
 
-LANE_STEP
+The transistor lane with the same step (`make lane-supply-step`, ss_95C_1v71, vdd down by 50 mV in 2 ns after the lane has settled) was run once on the first lane's ring: 0 errors in the 64 bits before the step and 117 in the 264 after it, with the sampling point 4.38 UI from its place at the end, so the lane lost lock, as the model predicts. Its run on the eight-band ring was started in this session and had not finished when the session ended.
 
 Start-up
 ~~~~~~~~
@@ -815,7 +815,7 @@ The bench `model` runs the block measurements and then the model at each corner.
 Lane results
 ------------
 
-LANE_NEW
+The transistor lane on the eight-band ring ran in the clean-clone CI run of 3d9c9db, which had not finished when this release was written. The tables below are from the CI run of 18cec37, on the first lane's ring with four bands and the two-reference pump, and they stand until a CI run of this release gives its own.
 
 The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 18cec37 (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 
@@ -1339,6 +1339,6 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - not built
      - As above.
 
-Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane, the margin bench and the jitter budget on the eight-band ring are LANE_OPEN. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
+Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane, the margin bench and the jitter budget on the eight-band ring were started in the clean-clone CI run of 3d9c9db and had not finished when this release was written, so their figures here are those of the release before. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
 
 Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense and pump benches. The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench takes up to 6 CPU minutes a corner (360 s at ff_n40C_1v89), above its aim of 5.

@@ -19,60 +19,67 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 18cec37 (2026-12-20), which ran the tests and then `signoff run` on signoff/hilock.toml, signoff/hilock_dec.toml and signoff/hilock_crossed.toml, and the jitter budget on the sign-off run's folders. The decision pair is drawn, and every bench that uses it (the lane, the margin and sense benches, the model's block measurements and the decision bench) simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads, and the model figures come from the real-number model with parameters measured on those circuits at the same corner. At each corner the lane starts from the band, vctrl and code that the C training found on the model, pulls in for 300 bits and compares the next 264. That short run proves no low error rate, and ngspice's devices are noiseless in transient.
+This release changes the ring (eight bands, a rate bit and a start-up detector), the data pump (a 2:1 mirror from one reference), the model (supply step, temperature ramp, jitter tolerance over four start phases), the logic (eight bands and a RATE register) and the decision pair's supply rails. No single clean-clone CI run of the final commit finished within the session that made it, so each figure below names the run it comes from:
 
-| Row | Limit | Measured (tt / ss / ff unless one corner) | Source | Status |
+- *CI 3d9c9db*: the clean-clone `.ci/run` of commit 3d9c9db (tests, then `signoff run` of the three configurations). Its vco bench stopped at every corner on a stale bias instance (fixed in 18f2833, design note on the vco bench and the bias block's ports), so its hilock sign-off cannot pass, and its other benches are quoted where they finished.
+- *vco 18f2833*: `signoff sim` of the vco bench at each corner on a clean clone of 18f2833 (signoff/hilock.toml at the locked corners, signoff/hilock_crossed.toml at the crossed ones), and of the same bench with the planted start-up slip.
+- *model sets*: the real-number model (`make model`) on the parameter sets that `make model-params` measured on the final circuits (tests/cases/model_params_*.txt).
+- *logic*: `python3 benches/logic.py` on those sets, at 3d9c9db.
+- *flow*: the stock flow on the final logic (`flow/run.sh`), and *dec*: `signoff run signoff/hilock_dec.toml` on the strapped decision pair, both run while building.
+
+The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads. ngspice's devices are noiseless in transient, and a short run proves no low error rate.
+
+| Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
-| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane, extracted decision pair | met |
-| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, extracted decision pair | met |
-| prbs_errors | 0 errors at every corner, extracted decision pair | 0 / 0 / 0 errors in 264 / 264 / 264 bits | lane, extracted decision pair | met |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane, extracted decision pair | met |
-| latency | at most 64 UI, pad to word | 28.4 / 28.7 / 28.2 UI | lane plus RTL cycles | met |
-| margin_agreement | model within 20 % of transistors | 1.4 / 2.3 / 2.5 % (model 0.452 / 0.421 / 0.459 UI, lane 0.446 / 0.411 / 0.448 UI) | model against the lane | met |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.22 pJ/bit (29.03 mW) at tt_27C_1v80 | lane, extracted decision pair | met |
-| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80; eye at the latch input 519 to 634 mV | sense bench: la schematic, dec_pair extracted layout, kit mismatch | met |
-| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 (window 100 to 845 ps, 5 ps bisection, 254 bits a phase) | margin bench: la schematic, dec_pair extracted layout | met |
-| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI (775.0 / 775.0 / 781.3 ps, 12.5 ps resolution) | decision bench on the extracted layout, 100 mVppd from 400 ohm a side | met |
-| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, loaded by the extracted decision pair | met |
-| delay_range | at least 480 ps at ff | 622.8 ps at ff_n40C_1v89 | delay bench, loaded by the extracted decision pair | met |
-| vco_band | at least 5 % | 10.1 / 7.8 / 13.0 % | schematic, vco bench | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.82 / 2.60 / 2.86 MHz | model | met |
-| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.36 dB | model | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.62 / 0.50 / 0.61 UIpp (estimate at 1e-12 with 0.01 UI rms random jitter) | model | met |
-| lock_time (stretch) | at most 200 us | 113.7 / 105.0 / 110.0 us | model with the C training | met |
-| logic_failures | 0 | 0 failed cases (9 cases at each of three corners' parameters) | logic bench on the model | met |
-| reset_unknowns | 0 bits | 0 bits | Icarus reset test | met |
-| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench, routed logic | met |
-| setup_slack | at least 0 ns | 0.131 ns (slow library corner; 1.670 ns fast) | flow bench, routed logic, 5 % derate | met |
-| hold_slack | at least 0 ns | 0.165 ns (fast library corner; 0.340 ns slow) | flow bench, routed logic, 5 % derate | met |
+| prbs_errors_typical | 0 errors | not finished in this session: the lanes of CI 3d9c9db were still running at its end (the CI run of 18cec37 gave 0 / 0 / 0 errors in 264 bits on the first lane's ring) | lane, extracted decision pair, CI 3d9c9db | not measured here |
+| prbs_bits_typical | at least 254 bits | as above | lane, CI 3d9c9db | not measured here |
+| prbs_errors | 0 errors at every corner | as above | lane, CI 3d9c9db | not measured here |
+| prbs_bits | at least 254 bits at every corner | as above | lane, CI 3d9c9db | not measured here |
+| latency | at most 64 UI, pad to word | as above (28.4 / 28.7 / 28.2 UI on the first lane's ring) | lane plus RTL cycles, CI 3d9c9db | not measured here |
+| margin_agreement | model within 20 % of transistors | as above (the model's margins on this release are 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | not measured here |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | as above (23.22 pJ/bit on the first lane's ring) | lane, CI 3d9c9db | not measured here |
+| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI 3d9c9db | met |
+| clock_phase_margin | at least 0.45 UI at ss | not finished in this session (0.931 UI at ss_95C_1v71 in the CI run of 18cec37; the ring does not enter this bench, and its circuits changed only by the decision pair's supply straps and the bias block's removed ibdn output) | margin bench (la schematic, dec_pair extracted), CI 3d9c9db | not measured here |
+| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI (775 / 775 / 781 ps) | decision bench on the extracted, strapped pair, dec | met |
+| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, CI 3d9c9db | met |
+| delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, CI 3d9c9db | met |
+| vco_band | at least 5 % | 9.10 / 7.49 / 9.16 % | vco bench, schematic, vco 18f2833 | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.73 / 2.20 / 2.74 MHz | model sets | met |
+| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.37 dB | model sets | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.558 / 0.516 / 0.620 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model sets | met |
+| lock_time (stretch) | at most 200 us | 108.3 / 115.2 / 103.9 us (bands 3 / 5 / 1) | model sets, with the C training | met |
+| logic_failures | 0 | 0 failed cases (11 cases at each of three corners' sets) | logic | met |
+| reset_unknowns | 0 bits | 0 bits | Icarus reset test, logic | met |
+| route_violations | 0 | 0 (router, final DRC, antenna) | flow | met |
+| setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow, 5 % derate | met |
+| hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow, 5 % derate | met |
 
-The lane bench at each corner (extracted decision pair, every other block a schematic, the same run):
+The project's own rows of a real die, each held in signoff/hilock.toml at the locked corners, and in signoff/hilock_crossed.toml at the crossed corners (ss_n40C_1v71, ff_95C_1v71, ss_95C_1v71_rclow, ff_n40C_1v89_rchigh) where named:
 
-| Corner | Band, vctrl (V), code from the model | Start frequency error | Errors in bits | Early / late (UI) | Sampling margin, lane / model (UI) | Drift (UI) | Latency (UI) | Power (mW) | Energy (pJ/bit) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1, 0.7016, 16 | -0.039 % | 0 in 264 | 0.497 / 0.446 | 0.446 / 0.452 | +0.0025 | 28.4 | 29.03 | 23.22 | 31.2 |
-| ss_95C_1v71 | 2, 0.7353, 17 | -0.048 % | 0 in 264 | 0.524 / 0.411 | 0.411 / 0.421 | -0.0012 | 28.7 | 23.29 | 18.63 | 29.7 |
-| ff_n40C_1v89 | 0, 0.7832, 15 | -0.011 % | 0 in 264 | 0.448 / 0.491 | 0.448 / 0.459 | +0.0166 | 28.2 | 36.84 | 29.48 | 35.8 |
-
-The model bench at each corner (model, the same run):
-
-| Corner | Band, code, vctrl (V) | jtf bandwidth (MHz) | jtf peaking (dB) | jtol (UIpp) | Lock (us) | Sampling margin (UI) | Block measurements (CPU min) |
-|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1, 16, 0.7016 | 2.82 | 0.29 | 0.621 | 113.7 | 0.452 | 9.4 |
-| ss_95C_1v71 | 2, 17, 0.7353 | 2.60 | 0.26 | 0.498 | 105.0 | 0.421 | 9.0 |
-| ff_n40C_1v89 | 0, 15, 0.7832 | 2.86 | 0.36 | 0.609 | 110.0 | 0.459 | 10.5 |
+| Row | Limit | Measured | Source, run | Status |
+|---|---|---|---|---|
+| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked and crossed corner | vco bench, vco 18f2833 | met |
+| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 8.70 / 8.80 / 10.82 % (8.66 / 10.89 / 8.71 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 12.11 % at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, vco 18f2833 | met |
+| vco_band at the crossed corners | at least 5 % | 6.24 / 7.58 / 7.23 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 10.25 % at ff_n40C_1v89_rchigh on the ring2 branch's run | vco bench, vco 18f2833 | met |
+| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 12.1 / 12.7 / 10.0 ns (14.7 / 9.6 / 10.1 ns at the same three crossed corners, 16.8 ns at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, vco 18f2833 | met |
+| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.42 / 3.94 / 0.75 of Kvco (Kvco 146 / 99 / 164 MHz/V) | vco bench, vco 18f2833 | missed, pending |
+| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 7.13 / 6.48 / 6.88 % | vco bench, vco 18f2833 | missed, pending |
+| pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, run while building | met |
+| supply_step_ui | at most 0.1 UI | the loop slips cycles at every corner (538 / 852 / 250 UI) | model sets | missed, pending |
+| temperature_track_min | vctrl at least 0.35 V | 0.210 / 0.339 / 0.563 V | model sets, 1 ms ramp | missed, pending |
+| temperature_track_max | vctrl at most 1.35 V | 1.488 / 1.523 / 1.436 V | model sets, 1 ms ramp | missed, pending |
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
-The drawn decision pair (114.0 um by 35.6 um, Magic script layout/dec_pair.tcl, picture from its GDS):
+The eye above is from the CI run of 18cec37, on the first lane's ring with four bands. The drawn decision pair with its supply straps (114.0 um by 35.6 um, Magic script layout/dec_pair.tcl, picture from its GDS):
 
 ![Decision pair layout](doc/img/dec_pair_layout.png)
 
-Errors against the bench clock's phase at the three corners, amplifier (schematic) and decision pair (extracted layout) through the channel, 254 bits at each phase. The slow corner's scan is the margin bench's run that is held as clock_phase_margin; the plot comes from `make margin-scan` runs outside CI, one a corner:
+Errors against the bench clock's phase at the three corners, amplifier (schematic) and decision pair (extracted layout) through the channel, 254 bits at each phase, from `make margin-scan` runs of an earlier release (the ring does not enter this bench):
 
 ![Clock phase margin scan](doc/img/margin_scan.png)
 
-Every row of the specification is met. `signoff/pending`, which CI prints before it signs off, holds one item of the project's own: the ring's band coverage at a crossed corner outside the specification's three (ff, 95 C, 1.71 V with low R and C, 2.6 % against 5 %), with its analysis and the attempt in the design notes. The whole `.ci/run` of 18cec37 took 67 minutes on 8 cores, against an aim of 30, with the three sign-off runs sharing the cores and, for its first 40 minutes, another CI run and two lane runs outside it on the same machine. It passed 348 tests, ended with SIGNOFF PASS for hilock (19 of 19 rows, all three planted faults caught), SIGNOFF PASS for the drawn decision pair (DRC, LVS, extraction, decision_window at three corners, and the layout slip caught by LVS) and SIGNOFF PASS for the crossed cases, printed a jitter budget that closes at the slow corner, and exited 0.
+`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners and ring_temperature (the ring runs on vdd with no temperature coefficient; a regulated ring was built and measured but not adopted, because it moved Kvco out of the loop's range), supply_step_ui, temperature_track_min and temperature_track_max (which follow from them), and the two parts not built, the ring's regulator and its temperature compensation. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed. The clean-clone `.ci/run` of 3d9c9db passed its build and 448 tests (logic cases 0 failed, reset test 0 unknown bits); its sign-off of hilock.toml was still running when the session ended, and it could not have passed, because its vco bench stopped on the stale bias instance that 18f2833 mends. The whole `.ci/run` of the final commit has not been run here, so its time against the aim of 40 minutes and 250 CPU minutes is not known; the design note on CI time gives the estimate.
 
 ## Sign-off
 
