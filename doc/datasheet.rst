@@ -1093,6 +1093,38 @@ The code line at the slow corner is larger than the plan's one step. The sequenc
 CPU time
 --------
 
+The whole CI of this release was not timed: its clean-clone run of 3d9c9db shared the machine with other runs (a load of 20 to 30 on 8 cores) and had not finished when this release was written. The aim is at most 40 minutes of wall time and 250 CPU minutes. The figures of this release that were measured, each bench printing its own CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Own CPU time
+     - Run
+   * - vco
+     - tt_27C_1v80 / ss_95C_1v71 / ff_n40C_1v89
+     - 213 / 199 / 360 s (aim 300 s)
+     - ring2 branch, schematic, one run a corner with a load of about 10
+   * - model (block measurements and the model)
+     - ss_95C_1v71
+     - 25.7 min, of which 25.5 block measurements
+     - CI 3d9c9db, load 20 to 30
+   * - sense
+     - tt_27C_1v80, each of 8 samples
+     - 3.45 to 3.64 min
+     - CI 3d9c9db
+   * - delay
+     - ss_95C_1v71 / ff_n40C_1v89
+     - 3.62 / 3.42 min
+     - CI 3d9c9db
+   * - cp (30 mismatch samples)
+     - tt_27C_1v80
+     - about 3.5 min
+     - cp branch, while building
+
+The block measurements grew from about 9 to about 25 CPU minutes under that load, mostly from the supply-step deck (the ring with every clock load, settled for 50 ns and timed over 32 periods either side of the step) and the eight bands. The lane now solves its decks with KLU (0.55 of Sparse's CPU time at tt under load, the same figures to the printed digit) and pulls in over 240 bits instead of 300 (design notes on KLU in CI and on the lane's settling). The tables below are from the CI run of 18cec37, the release before.
+
 Each bench's time at each corner in the clean-clone CI run of commit 18cec37 (2026-12-20). Every ngspice run uses one thread, and the benches of the three sign-off runs (hilock, the drawn decision pair and the crossed cases) share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane, margin and sense benches print their own CPU time, and the model prints its block measurements' time.
 
 .. list-table::
