@@ -815,7 +815,43 @@ The bench `model` runs the block measurements and then the model at each corner.
 Lane results
 ------------
 
-The transistor lane on the eight-band ring ran in the clean-clone CI run of 3d9c9db, which had not finished when this release was written. The tables below are from the CI run of 18cec37, on the first lane's ring with four bands and the two-reference pump, and they stand until a CI run of this release gives its own.
+The transistor lane on the eight-band ring, from the clean-clone CI run of 3d9c9db (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in, 264 bits compared):
+
+.. list-table:: Lane on the eight-band ring (CI 3d9c9db)
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V), code
+     - Start frequency error
+     - Errors in bits
+     - Early / late (UI)
+     - Sampling margin, lane / model (UI)
+     - Drift (UI)
+     - Latency (UI)
+     - Energy (pJ/bit)
+     - CPU (min)
+   * - tt_27C_1v80
+     - 3, 0.7626, 16
+     - -0.005 %
+     - 0 in 264
+     - 0.477 / 0.438
+     - 0.438 / 0.446 (2.0 %)
+     - -0.0104
+     - 28.42
+     - 23.28
+     - 51.7
+   * - ss_95C_1v71
+     - 5, 0.8292, 17
+     - -0.074 %
+     - 0 in 264
+     - 0.534 / 0.374
+     - 0.374 / 0.424 (13.2 %)
+     - -0.0320
+     - 28.76
+     - 18.69
+     - 47.2
+FF_LANE_ROW
+At ss the lane started with the data crossings 0.12 UI after the sampling instants and was still pulling in at the end of the 240 settling bits (0.405 UI at bit 240, 0.443 at bit 496), so its drift exceeds the 0.02 UI that counts as settled, and its late margin reads low against the model's. The CPU times were taken with the machine at a load of 20 to 30. The tables below are from the CI run of 18cec37, the release before, on the first lane's ring with four bands and the two-reference pump.
 
 The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 18cec37 (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 

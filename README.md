@@ -21,7 +21,7 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 This release changes the ring (eight bands, a rate bit and a start-up detector), the data pump (a 2:1 mirror from one reference), the model (supply step, temperature ramp, jitter tolerance over four start phases), the logic (eight bands and a RATE register) and the decision pair's supply rails. No single clean-clone CI run of the final commit finished within the session that made it, so each figure below names the run it comes from:
 
-- *CI 3d9c9db*: the clean-clone `.ci/run` of commit 3d9c9db (tests, then `signoff run` of the three configurations). Its vco bench stopped at every corner on a stale bias instance (fixed in 18f2833, design note on the vco bench and the bias block's ports), so its hilock sign-off cannot pass, and its other benches are quoted where they finished.
+- *CI 3d9c9db*: the clean-clone `.ci/run` of commit 3d9c9db (tests, then `signoff run` of the three configurations), on a machine shared with other runs. Its vco bench stopped at every corner on a stale bias instance (fixed in 18f2833, design note on the vco bench and the bias block's ports), so its hilock sign-off cannot pass, and its other benches are quoted where they finished before the session ended. Every bench that it ran uses the same circuits as the final commit, which differs from it only in the vco bench's bias instance, a test and the documents.
 - *vco 18f2833*: `signoff sim` of the vco bench at each corner on a clean clone of 18f2833 (signoff/hilock.toml at the locked corners, signoff/hilock_crossed.toml at the crossed ones), and of the same bench with the planted start-up slip.
 - *model sets*: the real-number model (`make model`) on the parameter sets that `make model-params` measured on the final circuits (tests/cases/model_params_*.txt).
 - *logic*: `python3 benches/logic.py` on those sets, at 3d9c9db.
@@ -31,15 +31,15 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
-| prbs_errors_typical | 0 errors | not finished in this session: the lanes of CI 3d9c9db were still running at its end (the CI run of 18cec37 gave 0 / 0 / 0 errors in 264 bits on the first lane's ring) | lane, extracted decision pair, CI 3d9c9db | not measured here |
-| prbs_bits_typical | at least 254 bits | as above | lane, CI 3d9c9db | not measured here |
-| prbs_errors | 0 errors at every corner | as above | lane, CI 3d9c9db | not measured here |
-| prbs_bits | at least 254 bits at every corner | as above | lane, CI 3d9c9db | not measured here |
-| latency | at most 64 UI, pad to word | as above (28.4 / 28.7 / 28.2 UI on the first lane's ring) | lane plus RTL cycles, CI 3d9c9db | not measured here |
-| margin_agreement | model within 20 % of transistors | as above (the model's margins on this release are 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | not measured here |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | as above (23.22 pJ/bit on the first lane's ring) | lane, CI 3d9c9db | not measured here |
+| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane, extracted decision pair, CI 3d9c9db | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, CI 3d9c9db | met |
+| prbs_errors | 0 errors at every corner | 0 / 0 / FF_ERR errors in 264 bits | lane, CI 3d9c9db | FF_STATUS |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / FF_BITS | lane, CI 3d9c9db | FF_STATUS |
+| latency | at most 64 UI, pad to word | 28.42 / 28.76 / FF_LAT UI | lane plus RTL cycles, CI 3d9c9db | FF_STATUS |
+| margin_agreement | model within 20 % of transistors | 2.0 / 13.2 / FF_MA % (lane 0.438 / 0.374 / FF_LM UI, model 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | FF_STATUS |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.28 pJ/bit (29.10 mW) at tt_27C_1v80 | lane, CI 3d9c9db | met |
 | sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI 3d9c9db | met |
-| clock_phase_margin | at least 0.45 UI at ss | not finished in this session (0.931 UI at ss_95C_1v71 in the CI run of 18cec37; the ring does not enter this bench, and its circuits changed only by the decision pair's supply straps and the bias block's removed ibdn output) | margin bench (la schematic, dec_pair extracted), CI 3d9c9db | not measured here |
+| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI 3d9c9db | met |
 | decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI (775 / 775 / 781 ps) | decision bench on the extracted, strapped pair, dec | met |
 | delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, CI 3d9c9db | met |
 | delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, CI 3d9c9db | met |
@@ -79,7 +79,7 @@ Errors against the bench clock's phase at the three corners, amplifier (schemati
 
 ![Clock phase margin scan](doc/img/margin_scan.png)
 
-`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners and ring_temperature (the ring runs on vdd with no temperature coefficient; a regulated ring was built and measured but not adopted, because it moved Kvco out of the loop's range), supply_step_ui, temperature_track_min and temperature_track_max (which follow from them), and the two parts not built, the ring's regulator and its temperature compensation. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed. The clean-clone `.ci/run` of 3d9c9db passed its build and 448 tests (logic cases 0 failed, reset test 0 unknown bits); its sign-off of hilock.toml was still running when the session ended, and it could not have passed, because its vco bench stopped on the stale bias instance that 18f2833 mends. The whole `.ci/run` of the final commit has not been run here, so its time against the aim of 40 minutes and 250 CPU minutes is not known; the design note on CI time gives the estimate.
+`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners and ring_temperature (the ring runs on vdd with no temperature coefficient; a regulated ring was built and measured but not adopted, because it moved Kvco out of the loop's range), supply_step_ui, temperature_track_min and temperature_track_max (which follow from them), and the two parts not built, the ring's regulator and its temperature compensation. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed. The clean-clone `.ci/run` of 3d9c9db passed its build and 448 tests (logic cases 0 failed, reset test 0 unknown bits); its sign-off of hilock.toml had run the lanes at tt and ss, the margin, sense, delay and model benches when the session ended, and it could not have passed, because its vco bench stopped on the stale bias instance that 18f2833 mends. The whole `.ci/run` of the final commit has not been run here, so its time against the aim of 40 minutes and 250 CPU minutes is not known; the design note on CI time gives the estimate.
 
 ## Sign-off
 
