@@ -850,7 +850,17 @@ The transistor lane on the eight-band ring, from the clean-clone CI run of 3d9c9
      - 28.76
      - 18.69
      - 47.2
-FF_LANE_ROW
+   * - ff_n40C_1v89
+     - 1, 1.0024, 15
+     - +0.059 %
+     - 0 in 264
+     - 0.431 / 0.467
+     - 0.431 / 0.470 (9.1 %)
+     - -0.0039
+     - 28.17
+     - 29.59
+     - 58.3
+
 At ss the lane started with the data crossings 0.12 UI after the sampling instants and was still pulling in at the end of the 240 settling bits (0.405 UI at bit 240, 0.443 at bit 496), so its drift exceeds the 0.02 UI that counts as settled, and its late margin reads low against the model's. The CPU times were taken with the machine at a load of 20 to 30. The tables below are from the CI run of 18cec37, the release before, on the first lane's ring with four bands and the two-reference pump.
 
 The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 18cec37 (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
@@ -1407,6 +1417,6 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - not built
      - As above.
 
-Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane, the margin bench and the jitter budget on the eight-band ring were started in the clean-clone CI run of 3d9c9db and had not finished when this release was written, so their figures here are those of the release before. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
+Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane on the eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 2.0 / 13.2 / 9.1 % at tt / ss / ff, and the margin bench 0.931 UI at ss (CI run of 3d9c9db). The jitter budget of this release was not run. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
 
 Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense and pump benches. The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench takes up to 6 CPU minutes a corner (360 s at ff_n40C_1v89), above its aim of 5.

@@ -33,10 +33,10 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 |---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane, extracted decision pair, CI 3d9c9db | met |
 | prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, CI 3d9c9db | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 / FF_ERR errors in 264 bits | lane, CI 3d9c9db | FF_STATUS |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / FF_BITS | lane, CI 3d9c9db | FF_STATUS |
-| latency | at most 64 UI, pad to word | 28.42 / 28.76 / FF_LAT UI | lane plus RTL cycles, CI 3d9c9db | FF_STATUS |
-| margin_agreement | model within 20 % of transistors | 2.0 / 13.2 / FF_MA % (lane 0.438 / 0.374 / FF_LM UI, model 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | FF_STATUS |
+| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane, CI 3d9c9db | met |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane, CI 3d9c9db | met |
+| latency | at most 64 UI, pad to word | 28.42 / 28.76 / 28.17 UI | lane plus RTL cycles, CI 3d9c9db | met |
+| margin_agreement | model within 20 % of transistors | 2.0 / 13.2 / 9.1 % (lane 0.438 / 0.374 / 0.431 UI, model 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | met |
 | energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.28 pJ/bit (29.10 mW) at tt_27C_1v80 | lane, CI 3d9c9db | met |
 | sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI 3d9c9db | met |
 | clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI 3d9c9db | met |
