@@ -79,7 +79,7 @@ Errors against the bench clock's phase at the three corners, amplifier (schemati
 
 ![Clock phase margin scan](doc/img/margin_scan.png)
 
-`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners and ring_temperature (the ring runs on vdd with no temperature coefficient; a regulated ring was built and measured but not adopted, because it moved Kvco out of the loop's range), supply_step_ui, temperature_track_min and temperature_track_max (which follow from them), and the two parts not built, the ring's regulator and its temperature compensation. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed. The clean-clone `.ci/run` of 3d9c9db passed its build and 448 tests (logic cases 0 failed, reset test 0 unknown bits); its sign-off of hilock.toml had run the lanes at tt and ss, the margin, sense, delay and model benches when the session ended, and it could not have passed, because its vco bench stopped on the stale bias instance that 18f2833 mends. The whole `.ci/run` of the final commit has not been run here, so its time against the aim of 40 minutes and 250 CPU minutes is not known; the design note on CI time gives the estimate.
+`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners and ring_temperature (the ring runs on vdd with no temperature coefficient; a regulated ring was built and measured but not adopted, because it moved Kvco out of the loop's range), supply_step_ui, temperature_track_min and temperature_track_max (which follow from them), and the two parts not built, the ring's regulator and its temperature compensation. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed. The clean-clone `.ci/run` of 3d9c9db passed its build and 448 tests (logic cases 0 failed, reset test 0 unknown bits); its sign-off of hilock.toml had run the lanes at the three corners, the margin, sense, delay and model benches when the session ended, and it could not have passed, because its vco bench stopped on the stale bias instance that 18f2833 mends. The whole `.ci/run` of the final commit has not been run here, so its time against the aim of 40 minutes and 250 CPU minutes is not known; the design note on CI time gives the estimate.
 
 ## Sign-off
 
