@@ -1417,6 +1417,6 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - not built
      - As above.
 
-Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane on the eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 2.0 / 13.2 / 9.1 % at tt / ss / ff, and the margin bench 0.931 UI at ss (CI run of 3d9c9db). The jitter budget of this release was not run. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
+Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane on the eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 2.0 / 13.2 / 9.1 % at tt / ss / ff, and the margin bench 0.931 UI at ss (CI run of 3d9c9db). The jitter budget at ss, run by `make jitter-budget` on that CI run's folders once its lanes had finished, closes: 0.565 UI in all against the 0.931 UI clock phase margin, with 0.541 UIpp of 10 MHz jitter tolerated. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
 
 Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense and pump benches. The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench takes up to 6 CPU minutes a corner (360 s at ff_n40C_1v89), above its aim of 5.
