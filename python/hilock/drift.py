@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .eye import crossing_phase, crossings, waveform
+from .eye import crossing_angles, crossing_phase, waveform
 
 
 @dataclass(frozen=True)
@@ -63,8 +63,6 @@ def phase_track(data_time, data_value, clock_time, clock_value, ui, start, stop,
     times holds each block's centre. The phases are unwrapped from block to block, so a slip
     of a whole UI shows as a change of one. A block with fewer than four data crossings is left out.
     """
-    data_time, data_value = waveform(data_time, data_value, "data")
-    clock_time, clock_value = waveform(clock_time, clock_value, "clock")
     if not ui > 0:
         raise ValueError(f"ui must be positive, got {ui}")
     if not (block_bits > 0 and hop_bits > 0):
@@ -73,12 +71,7 @@ def phase_track(data_time, data_value, clock_time, clock_value, ui, start, stop,
         raise ValueError(f"span of {(stop - start) / ui:.1f} UI is shorter than one block of {block_bits} bits")
 
     # Place every data crossing against the sampling instant before it
-    instants = crossings(clock_time, clock_value)
-    edges = crossings(data_time, data_value)
-    if len(instants) < 2:
-        raise ValueError(f"{len(instants)} sampling instants, need at least 2")
-    edges = edges[(edges > instants[0]) & (edges < instants[-1])]
-    angle = 2 * np.pi * (edges - instants[np.searchsorted(instants, edges) - 1]) / ui
+    edges, angle = crossing_angles(data_time, data_value, clock_time, clock_value, ui)
 
     # Average each block on the circle
     times, angles = [], []

@@ -92,11 +92,9 @@ def sampling_margin(data_time, data_value, clock_time, clock_value, ui, window=N
     return Margin(early=early, late=late, margin_ui=min(early, late) / ui, instants=len(chosen))
 
 
-def crossing_phase(data_time, data_value, clock_time, clock_value, ui):
-    """Circular mean of the time from each sampling instant to the next data crossing, in [0, ui).
-
-    Half a UI means the data crossings lie midway between sampling instants.
-    """
+def crossing_angles(data_time, data_value, clock_time, clock_value, ui):
+    """Data crossings between the first and last sampling instants, and each one's angle after the
+    sampling instant before it (2 pi a UI)."""
     data_time, data_value = waveform(data_time, data_value, "data")
     clock_time, clock_value = waveform(clock_time, clock_value, "clock")
     if not ui > 0:
@@ -106,12 +104,20 @@ def crossing_phase(data_time, data_value, clock_time, clock_value, ui):
     if len(instants) < 2:
         raise ValueError(f"{len(instants)} sampling instants, need at least 2")
     edges = edges[(edges > instants[0]) & (edges < instants[-1])]
+    previous = instants[np.searchsorted(instants, edges) - 1]
+    return edges, 2 * np.pi * (edges - previous) / ui
+
+
+def crossing_phase(data_time, data_value, clock_time, clock_value, ui):
+    """Circular mean of the time from each sampling instant to the next data crossing, in [0, ui).
+
+    Half a UI means the data crossings lie midway between sampling instants.
+    """
+    edges, angle = crossing_angles(data_time, data_value, clock_time, clock_value, ui)
     if len(edges) < 8:
         raise ValueError(f"{len(edges)} data crossings between the sampling instants, need at least 8")
 
     # Average on the circle, so that crossings near 0 and near one UI do not cancel
-    previous = instants[np.searchsorted(instants, edges) - 1]
-    angle = 2 * np.pi * (edges - previous) / ui
     mean = np.angle(np.mean(np.exp(1j * angle)))
     return float((mean % (2 * np.pi)) / (2 * np.pi) * ui)
 
