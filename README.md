@@ -32,22 +32,22 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane, extracted decision pair, CI 3d9c9db | met |
-| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, CI 3d9c9db | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane, CI 3d9c9db | met |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane, CI 3d9c9db | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
+| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
 | latency | at most 64 UI, pad to word | 28.42 / 28.76 / 28.17 UI | lane plus RTL cycles, CI 3d9c9db | met |
 | margin_agreement | model within 20 % of transistors | 2.0 / 13.2 / 9.1 % (lane 0.438 / 0.374 / 0.431 UI, model 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | met |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.28 pJ/bit (29.10 mW) at tt_27C_1v80 | lane, CI 3d9c9db | met |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.28 pJ/bit (29.10 mW) at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
 | sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI 3d9c9db | met |
 | clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI 3d9c9db | met |
 | decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI (775 / 775 / 781 ps) | decision bench on the extracted, strapped pair, dec | met |
 | delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, CI 3d9c9db | met |
 | delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, CI 3d9c9db | met |
 | vco_band | at least 5 % | 9.10 / 7.49 / 9.16 % | vco bench, schematic, vco 18f2833 | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.73 / 2.20 / 2.74 MHz | model sets | met |
-| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.37 dB | model sets | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.558 / 0.516 / 0.620 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model sets | met |
-| lock_time (stretch) | at most 200 us | 108.3 / 115.2 / 103.9 us (bands 3 / 5 / 1) | model sets, with the C training | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.73 / 2.20 / 2.74 MHz | model, model sets | met |
+| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.37 dB | model, model sets | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.558 / 0.516 / 0.620 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model, model sets | met |
+| lock_time (stretch) | at most 200 us | 108.3 / 115.2 / 103.9 us (bands 3 / 5 / 1) | model, model sets, with the C training | met |
 | logic_failures | 0 | 0 failed cases (11 cases at each of three corners' sets) | logic | met |
 | reset_unknowns | 0 bits | 0 bits | Icarus reset test, logic | met |
 | route_violations | 0 | 0 (router, final DRC, antenna) | flow | met |
@@ -58,16 +58,16 @@ The project's own rows of a real die, each held in signoff/hilock.toml at the lo
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked and crossed corner | vco bench, vco 18f2833 | met |
-| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 8.70 / 8.80 / 10.82 % (8.66 / 10.89 / 8.71 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 12.11 % at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, vco 18f2833 | met |
-| vco_band at the crossed corners | at least 5 % | 6.24 / 7.58 / 7.23 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 10.25 % at ff_n40C_1v89_rchigh on the ring2 branch's run | vco bench, vco 18f2833 | met |
-| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 12.1 / 12.7 / 10.0 ns (14.7 / 9.6 / 10.1 ns at the same three crossed corners, 16.8 ns at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, vco 18f2833 | met |
-| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.42 / 3.94 / 0.75 of Kvco (Kvco 146 / 99 / 164 MHz/V) | vco bench, vco 18f2833 | missed, pending |
-| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 7.13 / 6.48 / 6.88 % | vco bench, vco 18f2833 | missed, pending |
+| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked and crossed corner | vco bench, schematic, vco 18f2833 | met |
+| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 8.70 / 8.80 / 10.82 % (8.66 / 10.89 / 8.71 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 12.11 % at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, schematic, vco 18f2833 | met |
+| vco_band at the crossed corners | at least 5 % | 6.24 / 7.58 / 7.23 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 10.25 % at ff_n40C_1v89_rchigh on the ring2 branch's run | vco bench, schematic, vco 18f2833 | met |
+| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 12.1 / 12.7 / 10.0 ns (14.7 / 9.6 / 10.1 ns at the same three crossed corners, 16.8 ns at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, schematic, vco 18f2833 | met |
+| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.42 / 3.94 / 0.75 of Kvco (Kvco 146 / 99 / 164 MHz/V) | vco bench, schematic, vco 18f2833 | missed, pending |
+| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 7.13 / 6.48 / 6.88 % | vco bench, schematic, vco 18f2833 | missed, pending |
 | pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, run while building | met |
-| supply_step_ui | at most 0.1 UI | the loop slips cycles at every corner (538 / 852 / 250 UI) | model sets | missed, pending |
-| temperature_track_min | vctrl at least 0.35 V | 0.210 / 0.339 / 0.563 V | model sets, 1 ms ramp | missed, pending |
-| temperature_track_max | vctrl at most 1.35 V | 1.488 / 1.523 / 1.436 V | model sets, 1 ms ramp | missed, pending |
+| supply_step_ui | at most 0.1 UI | the loop slips cycles at every corner (538 / 852 / 250 UI) | model, model sets | missed, pending |
+| temperature_track_min | vctrl at least 0.35 V | 0.210 / 0.339 / 0.563 V | model, model sets, 1 ms ramp | missed, pending |
+| temperature_track_max | vctrl at most 1.35 V | 1.488 / 1.523 / 1.436 V | model, model sets, 1 ms ramp | missed, pending |
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
