@@ -967,7 +967,7 @@ if start_latched >= 0
   end
 end
 
-* Print the bench's own CPU time, read from /proc because ngspice keeps it to itself
-shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().split(); pid = os.getppid(); pid = pid if stat(pid)[1] == '(ngspice)' else int(stat(pid)[3]); fields = stat(pid); print(); print('cpu_s', chr(61), '%.1f' % ((int(fields[13]) + int(fields[14])) / os.sysconf('SC_CLK_TCK')))"
+* Print the bench's own CPU time
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

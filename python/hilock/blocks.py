@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist, params, prbs, source, spicedata, spicerun
+from . import deckcache, measure, netlist, params, prbs, source, spicedata, spicerun
 
 ROOT = Path(__file__).resolve().parents[2]
 UI = 800e-12
@@ -122,7 +122,9 @@ class Bench:
         if self.reuse:
             log("reusing the logs and data of an earlier run")
             return {name: (self.workdir / f"{name}.log").read_text() for name in decks}
-        logs, cpu = spicerun.run_all(decks, self.workdir, self.parallel, log)
+        # The lane bench measures the same blocks as the model bench at its corner, so the second takes
+        # the first one's runs
+        logs, cpu = deckcache.run_all(decks, self.workdir, self.parallel, log)
         self.cpu.update(cpu)
         return logs
 
@@ -167,8 +169,14 @@ def cml_pair(name, positive, negative, level, vdd, swing=0.4, resistance=400):
             f"v{name}n {name}n_src 0 {n}", f"r{name}n {name}n_src {negative} {resistance}"]
 
 
-def control(lines):
-    return [".control", "set num_threads=1", "set wr_vecnames", *lines, ".endc", ".end"]
+# The two decks of the clock path with every load run on KLU, which gave the same figures in less CPU
+# time; the small decks ran no faster on it (design note on KLU in CI)
+SOLVER = "klu"
+
+
+def control(lines, solver=None):
+    options = [f"option {solver}"] if solver else []
+    return [".control", "set num_threads=1", "set wr_vecnames", *options, *lines, ".endc", ".end"]
 
 
 # Ring frequency against vctrl
@@ -266,7 +274,7 @@ def clock_deck(bench, band, vctrl):
             "let pdclock = v(ckpd)",
             "let line = v(ckdp) - v(ckdn)",
             "wrdata clock.dat ring latch pdclock line"]
-    return "\n".join(lines + control(body))
+    return "\n".join(lines + control(body, SOLVER))
 
 
 def clock_results(bench):
@@ -318,7 +326,7 @@ def supply_deck(bench, band, vctrl):
             "let data = v(dp) - v(dn)",
             "let dconv = v(dc) - v(vdd) / 2",
             "wrdata supply.dat ring latch pdclock data dconv"]
-    return "\n".join(lines + control(body))
+    return "\n".join(lines + control(body, SOLVER))
 
 
 def step_frequency(time, ring, step_start, step_end, before, periods_after):

@@ -4,4 +4,14 @@ In the clean-clone CI run of 3d9c9db the model bench at tt_27C_1v80 and ff_n40C_
 
 The cause is the block measurements' growth with this release: eight bands about vmid, the supply-step deck (the ring with every clock load, 50 ns of settling and 32 periods either side of the step, about 9 CPU minutes alone at tt), and the ring over temperature. In the CI run of 18cec37 they took about 9 CPU minutes a corner and the bench about 8 to 9 minutes of wall time.
 
-No fix is in this release. The bound was not raised. The ways left are KLU on the block measurements' two largest decks (the clock and supply decks, which the lane already solves with KLU with equal figures), a shorter settling of the supply deck, and one run of the block measurements for the model and lane benches at a corner, which signoff's benches cannot share today. A CI run with the machine to itself must show whether 30 minutes holds.
+## Cause found in the next CI run
+
+The CI run of 3d437fe failed on its crossed corners instead: the vco and converter benches at ss_n40C_1v71 had not finished after 30 minutes, where alone they take 2.1 and 1.7 minutes. The two background sign-offs ran under `nice -n 10`, and each sign-off took every core, so up to three runs stood on each core and the niced ones got a few percent of one. The model bench's misses in the run before came from the same crowding.
+
+## Fix
+
+- The background sign-offs run at normal priority with one core each, and the main one takes the other cores (`signoff run -j`), so the machine holds about one run a core.
+- The lane bench measures the same blocks as the model bench at its corner. Both now go through a store of finished decks (python/hilock/deckcache.py), keyed by the deck's text with every included file taken by its content, so that a deck is run once and the other bench copies its log and data, or waits while it runs. Two model benches at tt_27C_1v80 started three minutes apart printed the same figures, and the second spent 0.59 CPU minutes against 17.9. A deck whose circuit, corner or settings differ in any byte runs again, and so does every deck in a planted fault's copy whose netlist the patch changes.
+- The clock and supply decks of the block measurements run on KLU (design note on KLU in CI).
+
+The bound stays at 30 minutes.
