@@ -13,6 +13,8 @@ PERIOD = 2 * UI
 SEED = 0x5A
 LAUNCH = 2e-9
 SETTLE_BITS = 20
+# KLU gave the same bits and window as Sparse in less CPU time (design note on the solver of the data-path decks)
+SOLVER = "klu"
 COMPARE_CYCLES = 127
 TAIL_BITS = 14
 CODE = 16
@@ -117,6 +119,7 @@ def deck(header, cells, with_la, bits, phase, vdd, tstop, name, amplitude=source
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
+        f"option {SOLVER}",
         f"tran 10p {tstop:.6e} 0 {MAX_STEP}",
         "rusage totiter traniter tranpoints",
         f"wrdata {name}.dat " + " ".join(OUTPUTS + PROBES),

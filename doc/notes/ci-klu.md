@@ -1,6 +1,6 @@
 # KLU in CI
 
-The lane bench solves its clock-path deck and its lane deck with KLU instead of ngspice's default Sparse solver. The solver is set by `option klu` in the .control block of each deck that the bench writes (constant SOLVER in benches/lane.py). You can run the bench on Sparse with `--solver sparse`, for example to compare a change of circuit on both solvers. Every other deck of CI still runs on Sparse, for the reasons given below.
+The lane bench solves its clock-path deck and its lane deck with KLU instead of ngspice's default Sparse solver. The solver is set by `option klu` in the .control block of each deck that the bench writes (constant SOLVER in benches/lane.py). You can run the bench on Sparse with `--solver sparse`, for example to compare a change of circuit on both solvers. The clock and supply decks of the block measurements and the margin and sense benches' data-path decks use KLU too. Every other deck of CI still runs on Sparse, for the reasons given below.
 
 ## Lane at the typical corner
 
@@ -44,8 +44,12 @@ The block measurements (python/hilock/blocks.py) were run once with `option klu`
 | la, latch | 51.5, 88.7 | 49.1, 122.2 |
 | all | 1233 | 950 |
 
-The machine was more loaded during the Sparse run, so only the pattern counts. The two large decks (the lane's clock path with its loads) ran in about half the CPU time, while the small ring and latch decks ran slower. The block measurements are not changed here, because python/hilock/blocks.py belongs to the model. KLU in the clock and ring_loaded decks alone is proposed in the design note on CI time.
+The machine was more loaded during the Sparse run, so only the pattern counts. The two large decks (the lane's clock path with its loads) ran in about half the CPU time, while the small ring and latch decks ran slower.
+
+The block measurements now solve their two decks of the clock path with every load (clock and supply) with KLU and keep the others on Sparse. With KLU on these two and on the ring, detector and delay decks, the model bench at tt_27C_1v80 (`signoff sim signoff/hilock.toml model --corner tt_27C_1v80`, schematic, the eight-band ring) gave the same figures as on Sparse to within 0.2 %, except the clock paths' supply sensitivity (0.436 against 0.451 ps/V, 0.015 ps/V apart): Kvco 146.107 MHz/V on both, vctrl at lock 0.762605 against 0.762607 V, model margin 0.4461 against 0.4460 UI, jitter bandwidth 2.72765 MHz and peaking 0.2947 dB on both, jitter tolerance 0.5585 against 0.5581 UIpp, supply_step_ui 539.5 against 538.5 UI (both slip). The clock and supply decks took 152 and 292 CPU s against 185 and 345 on Sparse, under a load that changed between the runs, while the ring decks again gained nothing, so they went back to Sparse.
 
 ## Where KLU is not used
 
-KLU gives wrong results in a .noise analysis, and ngspice can fail to find an operating point with it. No deck of CI runs .noise today, but the phase-noise measurement of the model's ring (a .noise run of one stage) must stay on Sparse. The plain decks (term, la, dec, delay, conv, pd, cp, lpf, deser, bias, pfd, cpref, div4) stay on Sparse, because the two that were timed gained nothing and the rest are shorter. The vco bench belongs to the ring's redesign and was not tried. The margin and sense benches simulate the amplifier, the decision pair and the delay line from the far end (about half the lane's devices) and might gain, but one margin run costs about 24 CPU minutes at the slow corner, so neither was tried.
+KLU gives wrong results in a .noise analysis, and ngspice can fail to find an operating point with it. No deck of CI runs .noise today, but the phase-noise measurement of the model's ring (a .noise run of one stage) must stay on Sparse. The plain decks (term, la, dec, delay, conv, pd, cp, lpf, deser, bias, pfd, cpref, div4) stay on Sparse, because the two that were timed gained nothing and the rest are shorter. The vco bench stays on Sparse. Run side by side at ff_n40C_1v89 on the eight-band ring, with `option klu` in its control block in one copy, it took 5.12 against 5.05 CPU minutes, and its figures moved slightly (temp_dev_pct 7.02 against 6.88 %, Kvco 164.71 against 164.49 MHz/V, supply_kvco_ratio 0.7542 against 0.7537).
+
+The margin and sense benches simulate the amplifier, the decision pair and the delay line from the far end (about half the lane's devices). One phase of the margin bench at ss_95C_1v71 (320 ps), run on both solvers side by side from the same deck, took 146 CPU s with KLU against 190 with Sparse (0.77) and gave the same 254 bits with no error at the same lag. The whole margin bench on KLU at that corner (`signoff sim signoff/hilock.toml margin --corner ss_95C_1v71`, schematic with the extracted pair) gave cpm_ui 0.9313, the window 100.0 to 845.0 ps at 5 ps resolution in 19 runs, the same as the Sparse bench in the CI run of 3d9c9db, in 43.4 CPU minutes on a loaded machine. The sense bench shares the deck, so it runs on KLU too: its first two mismatch samples at tt_27C_1v80 gave 0 errors in 254 bits, eyes of 564 and 624 mV and 2.6 CPU minutes each, as on Sparse in that CI run, so it gains nothing measurable.

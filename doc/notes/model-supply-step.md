@@ -43,3 +43,16 @@ The clock paths nearly cancel. For the 50 mV drop at tt the decision clock moves
 - The settling of the bias and of the CMOS delays beyond 16 periods. The delays change at once in the model.
 
 The amplifier's delay change needs no term, because it moves the data at FF1 and at the detector's converter alike and the loop follows it.
+
+## Attempts on the loop side
+
+The row can be met from the loop only if the proportional path holds the ring's move: at tt_27C_1v80 on the eight-band ring, 50 mV at 218 MHz/V is 10.9 MHz, and 0.1 UI needs Kvco K R of about 109 MHz a UI, against about 7 today. A gain fifteen times higher would put the jitter-transfer bandwidth far above the locked 3 MHz. The model was run on the committed tt parameter set (tests/cases, measured on the eight-band ring) with the loop's gains scaled, from a script outside the project (hilock_model with +params on an edited copy of the set).
+
+| Attempt | supply_step_ui down / up | jtf_bw_mhz | jtf_peak_db | jtol_uipp |
+|---|---|---|---|---|
+| As measured | 538 / 223 UI (slips) | 2.73 | 0.29 | 0.558 |
+| Filter resistor doubled | 567 / 154 UI (slips) | 6.77 | 0.10 | 0.472 |
+| Filter resistor four times | 609 / 108 UI (slips) | 11.89 | 2.87 | 0.320 |
+| Both pump currents doubled | 582 / 206 UI (slips) | 2.76 | 0.30 | 0.554 |
+
+Every attempt still slips cycles after the step, and the two with a larger filter resistor miss the jitter-transfer bandwidth. The pump current alone hardly moves the bandwidth, because the bang-bang detector's gain, not the pump, sets it at this jitter. The fix has to come from the ring's supply rejection (the ring's own row allows 0.08 of Kvco, with which the model gave 0.078 UI above).
