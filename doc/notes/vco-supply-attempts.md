@@ -26,7 +26,7 @@ The stages follow their own rail because at ss, 95 C the standard pfet_01v8 swit
 | 1.55 V | 574 MHz | 640 MHz/V |
 | 1.45 V | 506 MHz | 746 MHz/V |
 
-The control range shrinks with the rail as well. In band 5 at ss_95C_1v71 the ring's mean slope over vctrl 0.35 to 1.35 V is 94 MHz/V on 1.71 V, 76 MHz/V on 1.62 V and 63 MHz/V on 1.55 V. On 1.46 V, band 7 spans only 492 to 534 MHz (42 MHz/V), and at ff_n40C_1v89 band 0 spans 355 to 422 MHz.
+The control range shrinks with the rail as well. In band 5 at ss_95C_1v71 the ring's mean slope over vctrl 0.35 to 1.35 V is 94 MHz/V on 1.71 V, 76 MHz/V on 1.62 V and 63 MHz/V on 1.55 V. On 1.46 V, band 7 spans only 492 to 534 MHz (42 MHz/V), and at ff_n40C_1v89 band 0 spans 355 to 422 MHz. Making the starve devices and their bias diodes lvt did not speed band 7 up on 1.46 V (487 to 532 MHz), and lvt switches as well (pfet_01v8_lvt at its minimum L of 0.35 um) slowed it to 444 to 488 MHz.
 
 A regulator therefore has to hold its rail within about 0.6 mV for 13 ns after the step at ss, with no more than about 0.15 V left across its pass device once vdd has fallen to 1.66 V. In that corner a wide lvt PMOS pass at 0.2 V drain-source voltage, in weak inversion, changes its current by 0.3 to 0.4 of itself per volt (L of 2 and 4 um). At 0.5 mA a 50 mV step changes its current by about 9 uA, which moves 36 pF by 3.2 mV in 13 ns. A cascoded pass needs more headroom than the ring can give up.
 
@@ -48,10 +48,10 @@ Both attempts were measured with the vco bench on the cell's netlist with the ch
 
 | Attempt | Change | Result |
 |---|---|---|
-| 2 | Ring on vdd with more margin in its stages: every switch of the stages and latches twice as wide (PMOS 4 and 2 um, NMOS 2 and 1 um, L=0.15), and the reference diode M7 cut from 118 to 80 units so that the bands keep their frequency | Missed at every corner. The move falls by 14 % (ss) to 40 % (ff), but the stages still follow vdd. At ss_n40C_1v71 no band reaches 625 MHz any more, and the move rose to 6.39 of Kvco. |
-| 3 | Stages, starve bias (M13, M14), control path (M1 drain, M5, M6) and the detector's PMOS stack on vreg. vreg comes from an NMOS pair (W=10 L=1) comparing vbg with 0.83 of vreg (20 and 96 um of res_high_po), with a tail from vbn (two W=2 L=0.5 units). An lvt PMOS diode (W=20 L=1) loads the vbg side and is mirrored 20 times by the pass device. 36 pF of MIM sits on vreg and 9 pF from the pass gate to vdd. M7 at 80 units. vreg settled at 1.49 to 1.56 V. | Missed. At tt and ff the step moves the ring by 11 to 41 MHz/V, but at ss it is still 60 to 75 MHz/V. The bands are nearly flat on the lower rail (band 5 at ss spans 610 to 630 MHz over 0.35 to 1.35 V), so the band rows fail. Because the loop settles more slowly than the bench's 20 ns per point, the bench measured a negative Kvco and printed no supply ratio. |
+| 2 | Ring on vdd with more margin in its stages: every switch of the stages and latches twice as wide (PMOS 4 and 2 um, NMOS 2 and 1 um, L=0.15), and the reference diode M7 cut from 118 to 80 units so that the bands keep their frequency | Missed at every corner. At the locked corners the move falls by 14 % (ss) to 40 % (ff), but the stages still follow vdd. At ss_n40C_1v71 no band reaches 625 MHz any more, and the move rose to 6.39 of Kvco. |
+| 3 | Stages, starve bias (M13, M14), control path (M1 drain, M5, M6) and the detector's PMOS stack on vreg. vreg comes from an NMOS pair (W=10 L=1) comparing vbg with 0.83 of vreg (20 and 96 um of res_high_po), with a tail from vbn (two W=2 L=0.5 units). An lvt PMOS diode (W=20 L=1) loads the vbg side and is mirrored 20 times by the pass device. 36 pF of MIM sits on vreg and 9 pF from the pass gate to vdd. The switches' n-wells are on vreg, and M7 is at 80 units. vreg settled at 1.49 to 1.56 V. | Missed. At tt and ff the step moves the ring by 10 to 49 MHz/V, but at ss it is still 81 to 110 MHz/V. The bands are nearly flat on the lower rail (band 5 at ss spans 615 to 637 MHz over 0.35 to 1.35 V), so the band rows fail. Because the loop settles more slowly than the bench's 20 ns per point, the bench measured a negative Kvco and printed no supply ratio. |
 
-Attempt 2, vco bench, schematic netlist. Today's ring is given for comparison (vco-eight-bands note).
+Attempt 2, vco bench, schematic netlist. Today's ratio is given for comparison (vco-eight-bands note). Today's ring draws 1.211, 1.066 and 1.442 mA at tt, ss and ff, so attempt 2 draws 1.16 to 1.21 times as much.
 
 | Corner | supply_kvco_ratio (today) | kvco_mhz_per_v | cover_pct | cover_1g0625_pct | start_ns | idd_ma | temp_dev_pct |
 |---|---|---|---|---|---|---|---|
@@ -67,11 +67,11 @@ Attempt 3, vco bench at the locked corners, schematic netlist. The supply moves 
 
 | Corner | Band | cover_pct | cover_1g0625_pct | Move down / up | start_ns | idd_ma | temp_dev_pct |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1 | 3.54 | 6.37 | 11.4 / 41.0 MHz/V | 8.91 | 1.212 | 7.43 |
-| ss_95C_1v71 | 5 | 0.75 | 5.10 | 59.5 / 75.1 MHz/V | 9.49 | 1.131 | 5.55 |
-| ff_n40C_1v89 | 0 | -0.58 | 1.30 | -11.0 / 18.0 MHz/V | 8.96 | 1.371 | 8.89 |
+| tt_27C_1v80 | 1 | 3.56 | 6.21 | 22.4 / 49.4 MHz/V | 9.05 | 1.216 | 7.35 |
+| ss_95C_1v71 | 5 | 1.53 | 5.00 | 81.1 / 109.7 MHz/V | 9.20 | 1.116 | 4.20 |
+| ff_n40C_1v89 | 0 | 0.08 | 2.26 | -26.2 / 9.7 MHz/V | 8.97 | 1.381 | 9.07 |
 
-The up step follows the down step by 32 ns, before vreg has settled again, which is why it reads higher than the down step at tt. With the deck above and 400 ns of settling before the step, attempt 3 moved 123 and 57 MHz/V at ss_95C_1v71 (band 7, vctrl 0.83 V) and 57 and 36 MHz/V at tt_27C_1v80 (band 3, vctrl 0.8 V).
+The up step follows the down step by 32 ns, before vreg has settled again, so it reads higher than the down step at ss and tt. A first run with the switches' n-wells left on vdd gave 59.5 / 75.1 MHz/V at ss, 11.4 / 41.0 MHz/V at tt and -11.0 / 18.0 MHz/V at ff, with the same flat bands. With the deck above and 400 ns of settling before the step, that first version moved 123 and 57 MHz/V at ss_95C_1v71 (band 7, vctrl 0.83 V) and 57 and 36 MHz/V at tt_27C_1v80 (band 3, vctrl 0.8 V).
 
 ## Remaining route
 
