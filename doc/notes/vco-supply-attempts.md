@@ -16,9 +16,9 @@ A separate deck holds the ring at one point (band 5, vctrl 0.83 V through the be
 | the whole cell | -0.6 MHz/V | 6.8 MHz/V |
 | the whole cell and the bias cell | 1.2 MHz/V | 1.2 MHz/V |
 
-The stages and their bias carry about 285 MHz/V of the 367, and the control path about 66 MHz/V. The up-step figure with the bias cell on vdd includes a slow move of vbn after the first step, which raised the ring by 1.4 MHz over the following 30 ns. That move alone is about 0.07 of Kvco at ss_95C_1v71, so even a perfect rail for the ring would leave the row near its limit unless M4's gate is filtered from vbn.
+The stages and their bias carry about 285 MHz/V of the 367, and the control path about 67 MHz/V. The up-step figure with the bias cell on vdd includes a slow move of vbn after the first step, which raised the ring by 1.4 MHz over the following 30 ns. That move alone is about 0.07 of Kvco at ss_95C_1v71, so even a perfect rail for the ring would leave the row near its limit unless M4's gate is filtered from vbn.
 
-The stages follow their own rail because at ss, 95 C the standard pfet_01v8 switches have little overdrive, and more so as the rail falls. With the stages and control path on a quiet rail that is itself stepped (band 7, vctrl 0.83 V), the ring moves as follows.
+The move comes from the stages themselves rather than from their bias currents (see the smaller changes below), and it grows as their rail falls. With the stages and control path on a quiet rail that is itself stepped (band 7, vctrl 0.83 V), the ring moves as follows.
 
 | Quiet rail | Ring | Move per volt of that rail |
 |---|---|---|
@@ -28,7 +28,7 @@ The stages follow their own rail because at ss, 95 C the standard pfet_01v8 swit
 
 The control range shrinks with the rail as well. In band 5 at ss_95C_1v71 the ring's mean slope over vctrl 0.35 to 1.35 V is 94 MHz/V on 1.71 V, 76 MHz/V on 1.62 V and 63 MHz/V on 1.55 V. On 1.46 V, band 7 spans only 492 to 534 MHz (42 MHz/V), and at ff_n40C_1v89 band 0 spans 355 to 422 MHz. Making the starve devices and their bias diodes lvt did not speed band 7 up on 1.46 V (487 to 532 MHz), and lvt switches as well (pfet_01v8_lvt at its minimum L of 0.35 um) slowed it to 444 to 488 MHz.
 
-A regulator therefore has to hold its rail within about 0.6 mV for 13 ns after the step at ss, with no more than about 0.15 V left across its pass device once vdd has fallen to 1.66 V. In that corner a wide lvt PMOS pass at 0.2 V drain-source voltage, in weak inversion, changes its current by 0.3 to 0.4 of itself per volt (L of 2 and 4 um). At 0.5 mA a 50 mV step changes its current by about 9 uA, which moves 36 pF by 3.2 mV in 13 ns. A cascoded pass needs more headroom than the ring can give up.
+A regulator therefore has to hold its rail within about 0.6 mV for 13 ns after the step at ss. The ring needs at least about 1.5 V there to reach 625 MHz, which leaves no more than about 0.15 V across a pass device once vdd has fallen to 1.66 V. In that corner a wide lvt PMOS pass at 0.2 V drain-source voltage, in weak inversion, changes its current by 0.3 to 0.4 of itself per volt (L of 2 and 4 um). At 0.5 mA a 50 mV step changes its current by about 9 uA, which moves 36 pF by 3.2 mV in 13 ns. A cascoded pass needs more headroom than the ring can give up.
 
 The same deck tried these smaller changes on the ring on vdd at ss_95C_1v71. The move is the larger of the two steps against the ring's own frequency, because each change moved the frequency as well.
 
