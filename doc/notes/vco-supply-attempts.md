@@ -26,6 +26,8 @@ The move comes from the stages themselves rather than from their bias currents (
 | 1.55 V | 574 MHz | 640 MHz/V |
 | 1.45 V | 506 MHz | 746 MHz/V |
 
+With only the n-wells of the stages' PMOS devices on the quiet rail, so that their sources step and their wells do not, the move rose to 554 MHz/V at both steps. The wells' body effect therefore already takes out about a third of what the stages would otherwise follow.
+
 The control range shrinks with the rail as well. In band 5 at ss_95C_1v71 the ring's mean slope over vctrl 0.35 to 1.35 V is 94 MHz/V on 1.71 V, 76 MHz/V on 1.62 V and 63 MHz/V on 1.55 V. On 1.46 V, band 7 spans only 492 to 534 MHz (42 MHz/V), and at ff_n40C_1v89 band 0 spans 355 to 422 MHz. Making the starve devices and their bias diodes lvt did not speed band 7 up on 1.46 V (487 to 532 MHz), and lvt switches as well (pfet_01v8_lvt at its minimum L of 0.35 um) slowed it to 444 to 488 MHz.
 
 A regulator therefore has to hold its rail within about 0.6 mV for 13 ns after the step at ss. The ring needs at least about 1.5 V there to reach 625 MHz, which leaves no more than about 0.15 V across a pass device once vdd has fallen to 1.66 V. In that corner a wide lvt PMOS pass at 0.2 V drain-source voltage, in weak inversion, changes its current by 0.3 to 0.4 of itself per volt (L of 2 and 4 um). At 0.5 mA a 50 mV step changes its current by about 9 uA, which moves 36 pF by 3.2 mV in 13 ns. A cascoded pass needs more headroom than the ring can give up.
