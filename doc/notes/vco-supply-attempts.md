@@ -8,7 +8,7 @@ A separate deck holds the ring at one point (band 5, vctrl 0.83 V through the be
 
 | Devices on the quiet rail | Down step | Up step |
 |---|---|---|
-| none (the cell as on main) | 349 MHz/V | 367 MHz/V |
+| none (today's cell) | 349 MHz/V | 367 MHz/V |
 | I and Q buffer loads (R2 to R5) | 344 MHz/V | 362 MHz/V |
 | control path (M1 drain, M5, M6) | 284 MHz/V | 300 MHz/V |
 | stages, their starve bias (M13, M14) and the detector's PMOS stack | 76 MHz/V | 81 MHz/V |
@@ -36,7 +36,7 @@ The same deck tried these smaller changes on the ring on vdd at ss_95C_1v71. The
 
 | Change | Move |
 |---|---|
-| The cell as on main | 61 %/V |
+| Today's cell | 61 %/V |
 | Switch replicas (pfet_01v8 and nfet_01v8 at L=0.15) in series with the starve bias diodes M13, M14 and M15 | 68 %/V |
 | lvt cascodes under M14 (gate on vgp) and M6 (gate on pref) | 50 %/V |
 | The native follower's drain through about 10 kohm and 10 pF | 60 %/V |
