@@ -911,9 +911,27 @@ let osc_all = running
 let idd_ma = idd
 let swing_min_mvppd = swing_min
 let iq_phase_deg = quadrature
-foreach name cover_pct band_625 vctrl_625_v kvco_mhz_per_v cover_1g0625_pct band_531 vctrl_531_v kvco_531_mhz_per_v osc_all idd_ma swing_min_mvppd iq_phase_deg
+foreach name cover_pct band_625 cover_1g0625_pct band_531 osc_all idd_ma swing_min_mvppd iq_phase_deg
   let value = $name
   echo "$name = $&value"
+end
+
+* A ring that does not speed up with vctrl at its lock point has neither a lock point nor a Kvco
+if kvco[0] > 0
+  foreach name vctrl_625_v kvco_mhz_per_v
+    let value = $name
+    echo "$name = $&value"
+  end
+else
+  echo "the ring at 625 MHz does not speed up with vctrl about its lock point, so no lock point or Kvco is printed"
+end
+if kvco[1] > 0
+  foreach name vctrl_531_v kvco_531_mhz_per_v
+    let value = $name
+    echo "$name = $&value"
+  end
+else
+  echo "the ring at 531.25 MHz does not speed up with vctrl about its lock point, so no lock point or Kvco is printed"
 end
 
 if stepped[0] * stepped[1] * kvco[0] > 0
