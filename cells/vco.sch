@@ -40,12 +40,12 @@ C {lab_pin.sym} 620 -30 0 0 {name=l12 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 620 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4 W=1.45 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l16 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {one 50 uA unit keeps the ring running at vctrl 0 V} 740 45 0 0 0.2 0.2 {}
+T {0.72 of a 50 uA unit, with the threshold current below it keeps the ring running at vctrl 0 V} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M5 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l20 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=pref}
@@ -520,6 +520,30 @@ C {capa.sym} 700 2500 0 0 {name=CW7 m=1 value=3.4f footprint=1206 device="cerami
 C {lab_pin.sym} 700 2470 0 0 {name=lw14 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 700 2530 0 0 {name=lw15 sig_type=std_logic lab=vss}
 T {estimated wire load, 20 um of met1 on every ring node (0.17 fF/um)} -60 2445 0 0 0.2 0.2 {}
+T {threshold current} -300 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M90 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l400 sig_type=std_logic lab=follow_gate}
+C {lab_pin.sym} -20 -400 0 0 {name=l401 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 -370 0 0 {name=l402 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -400 0 0 {name=l403 sig_type=std_logic lab=vss}
+T {about 4 uA, so M91 sits in weak inversion} -60 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M91 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -370 0 0 {name=l404 sig_type=std_logic lab=follow_gate}
+C {lab_pin.sym} 180 -400 0 0 {name=l405 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 220 -430 0 0 {name=l406 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -400 0 0 {name=l407 sig_type=std_logic lab=vdd}
+T {wide and lightly biased, its Vsg of about 0.5 V falls by about 1.8 mV/C} 140 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 400 -400 0 0 {name=R6 W=0.5 L=158 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -430 0 0 {name=l408 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -370 0 0 {name=l409 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 380 -400 0 0 {name=l410 sig_type=std_logic lab=vss}
+T {n-diffusion rises 0.14 %/C, so the Vsg over it falls about 0.45 %/C, 14 uA at 27 C} 340 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M92 W=20 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -370 0 0 {name=l411 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 580 -400 0 0 {name=l412 sig_type=std_logic lab=follow_gate}
+C {lab_pin.sym} 620 -430 0 0 {name=l413 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 620 -400 0 0 {name=l414 sig_type=std_logic lab=threshold}
+T {holds the Vsg of M91 across R6 and adds its current to the reference. Its well is on its source, to keep its Vsg low at ss.} 540 -355 0 0 0.2 0.2 {}
 T {band2 leg, rate} -300 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M86 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l358 sig_type=std_logic lab=vgp}
