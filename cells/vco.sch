@@ -45,7 +45,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l16 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {0.72 of a 50 uA unit, with the threshold current below it keeps the ring running at vctrl 0 V} 740 45 0 0 0.2 0.2 {}
+T {0.72 of a 50 uA unit, which with the threshold current keeps the ring running at vctrl 0 V} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M5 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l20 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=pref}
@@ -532,12 +532,12 @@ C {lab_pin.sym} 220 -370 0 0 {name=l404 sig_type=std_logic lab=follow_gate}
 C {lab_pin.sym} 180 -400 0 0 {name=l405 sig_type=std_logic lab=threshold}
 C {lab_pin.sym} 220 -430 0 0 {name=l406 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -400 0 0 {name=l407 sig_type=std_logic lab=vdd}
-T {wide and lightly biased, its Vsg of about 0.5 V falls by about 1.8 mV/C} 140 -355 0 0 0.2 0.2 {}
+T {wide and lightly biased, its Vsg of about 0.5 V falls by about 1.7 mV/C} 140 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 400 -400 0 0 {name=R6 W=0.5 L=158 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l408 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 -370 0 0 {name=l409 sig_type=std_logic lab=threshold}
 C {lab_pin.sym} 380 -400 0 0 {name=l410 sig_type=std_logic lab=vss}
-T {n-diffusion rises 0.14 %/C, so the Vsg over it falls about 0.45 %/C, 14 uA at 27 C} 340 -355 0 0 0.2 0.2 {}
+T {n-diffusion rises 0.14 %/C, so the current through it falls about 0.5 %/C, 14 uA at 27 C} 340 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M92 W=20 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 0 {name=l411 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 580 -400 0 0 {name=l412 sig_type=std_logic lab=follow_gate}

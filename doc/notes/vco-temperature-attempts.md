@@ -12,7 +12,7 @@ The operating point of the cell with the bias block, vctrl held at the tt lock p
 | Fixed unit, M4 | 50.0 uA | 49.1 uA | 47.9 uA |
 | Reference, M7 | 55.9 uA | 58.4 uA | 60.2 uA |
 
-At the lock point the reference moves 17 uA/V with vctrl against a Kvco of 146 MHz/V, so the frequency goes roughly as the reference current to the power 0.8. The current alone then accounts for -3.4 % at -40 C and +2.5 % at 95 C of the measured -7.1 % and +5.3 %. The stages add the rest at a fixed current. To hold the frequency, the reference must rise to about 61.3 uA at -40 C and fall to about 56.5 uA at 95 C, a slope of about -0.1 %/C where it had +0.06 %/C.
+At the lock point the reference moves 17 uA/V with vctrl against a Kvco of 146 MHz/V, so the frequency goes roughly as the reference current to the power 0.8. The current alone then accounts for -3.4 % at -40 C and +2.5 % at 95 C of the measured -7.1 % and +5.3 %. The stages add the rest at a fixed current. To hold the frequency, the reference must rise to about 61.3 uA at -40 C and fall to about 56.5 uA at 95 C, a slope of about -0.06 %/C where it had +0.06 %/C.
 
 ## Attempt 2: a threshold current in place of part of the fixed unit (kept)
 
@@ -25,7 +25,7 @@ Four devices were added to cells/vco.sch, and the fixed unit M4 was narrowed fro
 | R6, res_generic_nd | 0.5 by 158 um | from vdd to threshold, carries the Vsg of M91 |
 | M92, pfet_01v8_lvt | 20 by 0.5 um, well on its source | passes the current of R6 into nref |
 
-M91 and M92 form a loop that holds the Vsg of M91 across R6, and the current of R6 flows through M92 into the reference diode M7 beside the current from M6. The Vsg of M91 falls by about 1.7 mV/C and the n-diffusion rises by 0.14 %/C, so the current falls by about 0.35 to 0.5 %/C, from 18.9 uA at -40 C to 14.0 uA at 27 C and 9.8 uA at 95 C (tt). The loop has no zero-current state, because M90 always pulls follow_gate low and that turns M92 on. The current is set by the Vsg across a resistor, so a step in vdd moves the threshold node with it and the current stays put.
+M91 and M92 form a loop that holds the Vsg of M91 across R6, and the current of R6 flows through M92 into the reference diode M7 beside the current from M6. The Vsg of M91 falls by about 1.7 mV/C and the n-diffusion rises by 0.14 %/C, so the current falls by about 0.45 to 0.55 %/C, from 18.9 uA at -40 C to 14.0 uA at 27 C and 9.8 uA at 95 C (tt). The loop has no zero-current state, because M90 always pulls follow_gate low and that turns M92 on. The current is set by the Vsg across a resistor, so a step in vdd moves the threshold node with it and the current stays put.
 
 At the tt lock point the reference is now 60.8, 58.4 and 56.4 uA at -40, 27 and 95 C. The sum at 27 C is unchanged, so the lock point and Kvco stay where they were.
 
