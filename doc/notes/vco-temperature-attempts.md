@@ -1,6 +1,6 @@
 # Ring temperature attempts
 
-The ring's frequency at the 27 C lock point's vctrl must stay within 3 % of its 27 C value at -40 C and at 95 C (row ring_temperature). On the eight-band ring it moved by 7.13, 6.48 and 6.91 % at tt_27C_1v80, ss_95C_1v71 and ff_n40C_1v89, faster hot. Attempt 1, an n-diffusion R1, is recorded in the note on the regulated ring's temperature, so the attempts here are numbered from 2.
+The ring's frequency at the 27 C lock point's vctrl must stay within 3 % of its 27 C value at -40 C and at 95 C (row ring_temperature). On the eight-band ring it moved by 7.13, 6.48 and 6.91 % at tt_27C_1v80, ss_95C_1v71 and ff_n40C_1v89, faster hot. Attempt 1, an n-diffusion R1, is recorded in the note "Ring frequency over temperature", so the attempts here are numbered from 2.
 
 ## Why the ring runs fast when hot
 
@@ -18,7 +18,7 @@ At the lock point the reference moves 17 uA/V with vctrl against a Kvco of 146 M
 
 Four devices were added to cells/vco.sch, and the fixed unit M4 was narrowed from 2 um to 1.45 um (about 35 uA).
 
-| Device | Size | Role |
+| Device | W by L | Role |
 |---|---|---|
 | M90, nfet_01v8 | 1 by 4 um, gate on vbn | sinks about 4 uA from follow_gate |
 | M91, pfet_01v8_lvt | 20 by 1 um | source on vdd, gate on the node threshold, so its Vsg (about 0.5 V) sits in weak inversion |
@@ -29,7 +29,7 @@ M91 and M92 form a loop that holds the Vsg of M91 across R6, and the current of 
 
 At the tt lock point the reference is now 60.8, 58.4 and 56.4 uA at -40, 27 and 95 C. The sum at 27 C is unchanged, so the lock point and Kvco stay where they were.
 
-Measured with the vco bench on the schematic, for example `signoff sim signoff/hilock.toml vco --corner tt_27C_1v80 --out build/sim/a2_tt`, and with signoff/hilock_crossed.toml at the crossed corners. The figures before the change (from the eight-band note) are in parentheses.
+The figures below come from the vco bench on the schematic, run one corner at a time as `signoff sim signoff/hilock.toml vco --corner tt_27C_1v80 --out build/sim/a2_tt`, with signoff/hilock_crossed.toml at the crossed corners. The figures before the change, from the note "Eight bands and the rate bit", are in parentheses.
 
 | Corner | temp_dev_pct | At -40 C, at 95 C | kvco_mhz_per_v | cover_pct | cover_1g0625_pct | supply_kvco_ratio | start_ns |
 |---|---|---|---|---|---|---|---|
