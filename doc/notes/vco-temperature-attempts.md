@@ -47,6 +47,16 @@ Note that the threshold current follows the process. It is 17.6 uA at ss_95C_1v7
 
 The scan at tt read band 1 at vdd as 482 MHz. That point is a scan artifact, not the new current. A separate deck that steps vctrl from 0 V to vdd in band 1 settles to 638 MHz within 10 ns, like the ring before the change (636 MHz), and the reference current at that point is the same on both rings (76 uA). The ring before the change shows the same kind of low point at rate 1, band 7.
 
+### The model's temperature track
+
+The model bench measures the ring at -40 C and 95 C itself and ramps a trained part across the range. With attempt 2 it gives the following (`signoff sim signoff/hilock.toml model --corner tt_27C_1v80 --out build/sim/m2_tt`, block measurements on the schematic).
+
+| Corner | Frequency ratio at -40 C, at 95 C | track_vctrl_min_v | track_vctrl_max_v |
+|---|---|---|---|
+| tt_27C_1v80 | 0.9946, 0.9994 | 0.756 | 0.786 |
+
+Both track rows are met at tt_27C_1v80, where the ring before the change ended at 0.210 V and reached 1.488 V.
+
 ### Moving the compensation onto another ring
 
 The compensation is M90, M91, M92 and R6, with M4 narrowed to carry the rest of the fixed current. It works by the current that it adds to the reference diode, so you can move it unchanged onto a ring whose stages or buffers differ. On a regulated ring the stages' own coefficient and the control current's coefficient differ from this ring's. You must size R6 and M4 again from that ring's reference current at -40, 27 and 95 C, keeping the 27 C sum.
