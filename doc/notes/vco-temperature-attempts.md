@@ -49,13 +49,14 @@ The scan at tt read band 1 at vdd as 482 MHz. That point is a scan artifact, not
 
 ### The model's temperature track
 
-The model bench measures the ring at -40 C and 95 C itself and ramps a trained part across the range. With attempt 2 it gives the following (`signoff sim signoff/hilock.toml model --corner tt_27C_1v80 --out build/sim/m2_tt`, block measurements on the schematic).
+The model bench measures the ring at -40 C and 95 C itself and ramps a trained part across the range. With attempt 2 it gives the following, run one corner at a time as `signoff sim signoff/hilock.toml model --corner tt_27C_1v80 --out build/sim/m2_tt` with the block measurements on the schematic.
 
 | Corner | Frequency ratio at -40 C, at 95 C | track_vctrl_min_v | track_vctrl_max_v |
 |---|---|---|---|
 | tt_27C_1v80 | 0.9946, 0.9994 | 0.756 | 0.786 |
+| ss_95C_1v71 | 0.9915, 1.0000 | 0.894 | 0.951 |
 
-Both track rows are met at tt_27C_1v80, where the ring before the change ended at 0.210 V and reached 1.488 V.
+Both track rows are met. Before the change the ring ended at 0.210 V and reached 1.488 V at tt_27C_1v80, and at ss_95C_1v71 it ended at 0.339 V and reached 1.523 V.
 
 ### Moving the compensation onto another ring
 
