@@ -51,12 +51,13 @@ The scan at tt read band 1 at vdd as 482 MHz. That point is a scan artifact, not
 
 The model bench measures the ring at -40 C and 95 C itself and ramps a trained part across the range. With attempt 2 it gives the following, run one corner at a time as `signoff sim signoff/hilock.toml model --corner tt_27C_1v80 --out build/sim/m2_tt` with the block measurements on the schematic.
 
-| Corner | Frequency ratio at -40 C, at 95 C | track_vctrl_min_v | track_vctrl_max_v |
+| Corner | Frequency at -40 C and at 95 C, against the corner's own temperature | track_vctrl_min_v | track_vctrl_max_v |
 |---|---|---|---|
 | tt_27C_1v80 | 0.9946, 0.9994 | 0.756 | 0.786 |
 | ss_95C_1v71 | 0.9915, 1.0000 | 0.894 | 0.951 |
+| ff_n40C_1v89 | 1.0000, 1.0168 | 0.867 | 0.944 |
 
-Both track rows are met. Before the change the ring ended at 0.210 V and reached 1.488 V at tt_27C_1v80, and at ss_95C_1v71 it ended at 0.339 V and reached 1.523 V.
+Both track rows are met. Before the change the ring ended at 0.210 V and reached 1.488 V at tt_27C_1v80, at ss_95C_1v71 it ended at 0.339 V and reached 1.523 V, and at ff_n40C_1v89 it reached 1.436 V.
 
 ### Moving the compensation onto another ring
 
