@@ -44,6 +44,8 @@ With rate asserted, M88 connects the 21 units of M89 in parallel with the refere
 
 ## Results
 
+The table was measured before the ring's temperature compensation. The figures of the ring as it is now are in the design note on the ring's temperature attempts.
+
 The vco bench on the schematic, with signoff/hilock.toml at the locked corners and signoff/hilock_crossed.toml at the crossed ones. The 625 MHz figures are for rate 0, and cover_1g0625_pct is the cover of the best band about 531.25 MHz with rate 1.
 
 | Corner | cover_pct | band_625 | vctrl_625_v | kvco_mhz_per_v | cover_1g0625_pct | band_531 | osc_all | start_ns | supply_kvco_ratio | temp_dev_pct | cpu_s |

@@ -26,4 +26,4 @@ Both parts of the starve current rise with temperature or hold still. The contro
 |---|---|
 | R1 as res_generic_nd (0.5 um by 50 and 70 um, about +0.14 %/C) in place of res_high_po | -9.3 and -9.2 % at -40 C, +5.2 and +5.3 % at 95 C, almost no change |
 
-A resistor cannot cancel 0.4 %/C. The next step is a current that falls when hot (a threshold across a resistor) in place of part of the fixed unit, sized so that the sum falls by about 0.1 %/C. It was not built.
+A resistor cannot cancel 0.4 %/C. The next step is a current that falls when hot (a threshold across a resistor) in place of part of the fixed unit, sized so that the sum falls by about 0.1 %/C. It was not built on the regulated ring. The lane's ring on vdd carries such a current now (design note on the ring's temperature attempts, attempt 2).
