@@ -243,12 +243,12 @@ The plan for a lane that holds on a real die was reviewed by reading and arithme
    * - N2
      - With 15 % bands the kept band can sit 7.5 % off its rate, leaving 4.65 % of span on one side, while +-4 % over temperature moves the ring 7.7 % between the ends. A part trained hot in a slow band reaches 1.35 V on cooling and loses lock.
      - hangs
-     - The eight bands leave more headroom. The ring's temperature coefficient is not cancelled yet: at the 27 C lock point's vctrl it moves 7.13 / 6.48 / 6.91 % over -40 to 95 C at tt / ss / ff, against the 3 % of ring_temperature. The item stands in the pending list (vco_temperature_compensation, and the rows ring_temperature, temperature_track_min and temperature_track_max where they are missed).
+     - The eight bands leave more headroom, and a threshold current (an lvt PMOS's source-gate voltage held across an n-diffusion resistor) replaces about 15 uA of the ring's fixed 50 uA unit, so the reference current falls when hot. At the 27 C lock point's vctrl the ring now moves 0.46 / 0.91 / 0.94 % over -40 to 95 C at tt / ss / ff, where it moved 7.13 / 6.48 / 6.91 %.
      - vco bench, ring_temperature at the locked corners. The model bench, temperature_track_min and temperature_track_max, which train at either end of the range and ramp to the other over 1 ms.
    * - N5
      - The proportional path holds a ring step at about dF / (Kvco K R), about 0.1 UI for 50 mV at a supply row of 0.1 of Kvco, and the first lane's ring moved 1.34 times more on a step than its static figure. The CMOS converters and detector on vdd add their own move.
      - blocks
-     - The ring's move is measured over the first 8 periods after a 50 mV step in 2 ns and held to 0.08 of Kvco. The model takes it and the clock paths' supply sensitivity (clk_supply) and prints the sampling point's move. The regulated ring that was built for the row moved 0.15 / 0.64 / 0.04 of Kvco but put Kvco at 183 / 100 / 228 MHz/V, outside the loop's range, and was not adopted. The ring on vdd moves 1.43 / 3.93 / 0.75 of Kvco, so both rows stand in the pending list.
+     - The ring's move is measured over the first 8 periods after a 50 mV step in 2 ns and held to 0.08 of Kvco. The model takes it and the clock paths' supply sensitivity (clk_supply) and prints the sampling point's move. The regulated ring that was built for the row moved 0.15 / 0.64 / 0.04 of Kvco but put Kvco at 183 / 100 / 228 MHz/V, outside the loop's range, and was not adopted. Two later attempts missed too (wider stage switches on vdd, and the stages on a rail near 1.5 V, where they lose speed and range at ss while the pass device has too little headroom). The ring on vdd with its temperature compensation moves 1.07 / 3.38 / 0.49 of Kvco, so both rows stand in the pending list.
      - vco bench, ring_supply_sensitivity at every locked and crossed corner. Model bench, supply_step_ui. ``make lane-supply-step`` on the transistor lane at ss, outside CI.
 
 Cases of a real die
@@ -278,8 +278,8 @@ The lane was run as a user would run it on a real die: with a supply step, from 
    * - E3
      - At fixed vctrl the ring runs from 580 to 657 MHz over -40 to 95 C at tt, so a part trained hot at ss needs vctrl above 1.35 V when cold.
      - hangs
-     - Not fixed (N2).
-     - ring_temperature, temperature_track_min and temperature_track_max.
+     - The threshold current in the ring's reference (N2).
+     - vco bench, ring_temperature: 0.46 / 0.91 / 0.94 % at tt / ss / ff. Model bench, temperature_track_min and temperature_track_max (vctrl between 0.756 and 0.951 V over both ramps at the three corners, model on this ring's block measurements).
    * - E4
      - The data pump's 2:1 ratio came from two bias outputs through separate mirrors, 6 % sigma of the ratio over 60 mismatch samples and 24 ps sigma of the lock point.
      - costs

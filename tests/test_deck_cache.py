@@ -51,6 +51,16 @@ def test_same_content_at_another_path_gives_the_same_key(tmp_path):
     assert first == second
 
 
+def test_comment_lines_of_an_include_do_not_change_the_key(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    first = part(tmp_path / "a", "1k")
+    second = part(tmp_path / "b", "1k")
+    first.write_text("* The cells of bench model\n" + first.read_text())
+    second.write_text("* The cells of bench lane\n" + second.read_text())
+    assert deckcache.deck_key(divider(first), "") == deckcache.deck_key(divider(second), "")
+
+
 def test_changed_include_gives_another_key(tmp_path):
     (tmp_path / "a").mkdir()
     (tmp_path / "b").mkdir()

@@ -37,6 +37,11 @@ def spiceinit_text(env):
     return path.read_text() if path.is_file() else ""
 
 
+def without_comments(data):
+    """A netlist's text without its comment lines, which signoff writes with the bench's name in them."""
+    return b"\n".join(line for line in data.splitlines() if not line.lstrip().startswith(b"*"))
+
+
 def deck_key(text, spiceinit):
     """A key that is equal for two decks exactly when they run the same circuit the same way: every file
     that the deck includes enters by its content, not its path."""
@@ -44,7 +49,7 @@ def deck_key(text, spiceinit):
         path = Path(match.group(2).strip("\"'"))
         if not path.is_file():
             raise DeckCacheError(f"the deck includes {path}, which is not a file")
-        return f"{match.group(1)}sha256:{digest(path.read_bytes())}{match.group(3)}"
+        return f"{match.group(1)}sha256:{digest(without_comments(path.read_bytes()))}{match.group(3)}"
 
     keyed = INCLUDE.sub(by_content, text)
     return digest("\n".join([FORMAT, spiceinit, keyed]).encode())
