@@ -33,7 +33,7 @@ def runs(tmp_path):
         folder.mkdir(parents=True)
     shutil.copy(CASES / "jitter" / "lane.log", lane / "command.log")
     shutil.copy(CASES / "jitter" / "model.log", model / "command.log")
-    shutil.copy(CASES / f"model_params_{CORNER}.txt", model / "params.txt")
+    shutil.copy(CASES / "jitter" / "params.txt", model / "params.txt")
     write_instants(model / "model_eye.csv")
     shutil.copy(CASES / "jitter" / "margin.log", margin / "command.log")
     return tmp_path

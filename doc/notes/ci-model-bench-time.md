@@ -10,7 +10,7 @@ The CI run of 3d437fe failed on its crossed corners instead: the vco and convert
 
 ## Fix
 
-- The background sign-offs run at normal priority with one core each, and the main one takes the other cores (`signoff run -j`), so the machine holds about one run a core.
+- The background sign-offs run at normal priority with one core each (`signoff run -j 1`), and the main one keeps every core, so the machine holds at most about one and a quarter runs a core while all three run. The main run shares its cores out among its planted faults, so it keeps all of them.
 - The lane bench measures the same blocks as the model bench at its corner. Both now go through a store of finished decks (python/hilock/deckcache.py), keyed by the deck's text with every included file taken by its content, so that a deck is run once and the other bench copies its log and data, or waits while it runs. Two model benches at tt_27C_1v80 started three minutes apart printed the same figures, and the second spent 0.59 CPU minutes against 17.9. A deck whose circuit, corner or settings differ in any byte runs again, and so does every deck in a planted fault's copy whose netlist the patch changes.
 - The clock and supply decks of the block measurements run on KLU (design note on KLU in CI).
 

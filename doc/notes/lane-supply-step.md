@@ -24,7 +24,7 @@ The run was `signoff sim` of the lane bench with `--supply-step --jobs 1 --settl
 | Figure | ss_95C_1v71 |
 |---|---|
 | Start from the model | band 5, vctrl 0.8292 V, code 17, ring 624.54 MHz |
-| Errors in the compared bits | 126 in 328 (64 before the step, 264 after it) |
+| Errors in the compared bits | 126 in 328, of which 64 come before the step and 264 after it |
 | lane_step_ui | 5.10 UI, still slipping at the end of the run |
 | Byte clock over the compared bits (median) | 8.204 UI, so the ring ran 2.5 % slow for most of them |
 | Model on the same block measurements | the ring moves -19.7 MHz, 3.32 UI through the proportional path, and the loop slips 852 UI |
