@@ -375,11 +375,11 @@ The extracted clock lines carry 33.6 fF (clkp) and 33.9 fF (clkn) of wiring each
 Oscillator
 ----------
 
-The ring is the first lane's four-stage current-starved ring on vdd, with eight bands, a rate bit and a start-up detector. The band reaches the ring only through the starve bias: legs of 104 units (base), 13 (band0), 26 (band1) and 52 (band2) against a 118-unit reference diode, so the starve current rises in equal steps of 13 units from 0.881 to 1.653 of the reference, and the bands step by 12.5 % at the bottom and 6.7 % at the top. The rate bit switches 21 more units into the reference, so every band runs at about 0.85 of its frequency and the ring holds 531.25 MHz for 1.0625 GBd. The logic drives band2..band0 and rate (the RATE register, reset to 1.25 GBd), and changes them only under preset. The specification asks for four bands. Eight are used, because four bands of 15 % cover a process spread of about 1.77 and the crossed corners need about 2.06 (design review, N1).
+The ring is the first lane's four-stage current-starved ring on vdd, with eight bands, a rate bit and a start-up detector. The band reaches the ring only through the starve bias: legs of 104 units (base), 13 (band0), 26 (band1) and 52 (band2) against a 118-unit reference diode, so the starve current rises in equal steps of 13 units from 0.881 to 1.653 of the reference, and the bands step by 12.5 % at the bottom and 6.7 % at the top. The rate bit switches 21 more units into the reference, so every band runs at about 0.85 of its frequency and the ring holds 531.25 MHz for 1.0625 GBd. A threshold current (an lvt PMOS's source-gate voltage held across an n-diffusion resistor) replaces about 15 uA of the fixed 50 uA unit in the ring's reference, so that the reference falls when hot and cancels most of the stages' own temperature coefficient. The logic drives band2..band0 and rate (the RATE register, reset to 1.25 GBd), and changes them only under preset. The specification asks for four bands. Eight are used, because four bands of 15 % cover a process spread of about 1.77 and the crossed corners need about 2.06 (design review, N1).
 
 The vco bench biases the ring from the bias block, loads it as the lane does (both delay lines' input stages, the Q converter and the wire loads) and sets no initial condition except the latched state that it tests. It finds the band with the widest cover about each rate's centre over vctrl 0.35 to 1.35 V, the lock point and Kvco there, the frequency move after a supply step, the start-up time and the frequency over temperature.
 
-.. list-table:: vco bench, schematic, runs of `signoff sim` on the ring as committed (signoff/hilock.toml at the locked corners, signoff/hilock_crossed.toml at the crossed ones), one a corner; CI runs the same bench at every corner
+.. list-table:: vco bench, schematic, CI fce0434 (signoff/hilock.toml at the locked corners, signoff/hilock_crossed.toml at the crossed ones)
    :header-rows: 1
 
    * - Corner
@@ -390,79 +390,100 @@ The vco bench biases the ring from the bias block, loads it as the lane does (bo
      - start_ns (ring_start, at most 100)
      - supply_kvco_ratio (ring_supply_sensitivity, at most 0.08)
      - temp_dev_pct (ring_temperature, at most 3 %)
-     - CPU (s)
+     - CPU (min)
    * - tt_27C_1v80
-     - 3, 0.761
-     - 146.1
-     - 9.10
-     - 8.70
-     - 12.21
-     - 1.43
-     - 7.13
-     - 213
+     - 3, 0.759
+     - 148.6
+     - 9.23
+     - 9.01
+     - 11.31
+     - 1.07
+     - 0.46
+     - 3.36
    * - ss_95C_1v71
-     - 5, 0.830
-     - 99.3
-     - 7.48
-     - 8.80
-     - 13.01
-     - 3.93
-     - 6.48
-     - 199
-   * - ff_n40C_1v89
-     - 1, 1.001
-     - 165.1
-     - 9.16
-     - 10.83
-     - 10.07
-     - 0.75
-     - 6.91
-     - 360
-   * - ss_n40C_1v71
-     - 7, 0.976
-     - 109.8
-     - 6.24
-     - 8.66
-     - 13.26
-     - 5.19
-     - 6.49
-     - 180
-   * - ff_95C_1v71
-     - 0, 0.960
-     - 127.7
-     - 7.57
-     - 10.89
-     - 9.65
-     - 1.18
-     - 7.61
-     - 118
-   * - ss_95C_1v71_rclow
-     - 2, 0.802
-     - 98.7
-     - 7.25
-     - 8.70
-     - 10.17
-     - 3.86
-     - 6.41
-     - 119
-   * - ff_n40C_1v89_rchigh
-     - 4, 0.963
-     - 165.3
-     - 10.25
-     - 12.11
-     - 16.84
+     - 5, 0.897
+     - 100.4
+     - 6.69
+     - 9.24
+     - 13.44
+     - 3.38
      - 0.91
-     - 7.24
-     - 208
+     - 3.02
+   * - ff_n40C_1v89
+     - 1, 0.935
+     - 165.8
+     - 10.99
+     - 12.77
+     - 10.63
+     - 0.49
+     - 0.94
+     - 5.20
+   * - ss_n40C_1v71
+     - 5, 0.948
+     - 96.9
+     - 5.99
+     - 7.54
+     - 12.38
+     - 5.32
+     - 0.90
+     - 2.62
+   * - ff_95C_1v71
+     - 1, 0.875
+     - 147.6
+     - 10.53
+     - 11.23
+     - 10.06
+     - 0.79
+     - 2.10
+     - 3.07
+   * - ss_95C_1v71_rclow
+     - 2, 0.870
+     - 101.6
+     - 7.19
+     - 7.83
+     - 10.69
+     - 3.23
+     - 1.13
+     - 2.91
+   * - ff_n40C_1v89_rchigh
+     - 4, 0.865
+     - 165.0
+     - 12.52
+     - 11.66
+     - 16.84
+     - 0.64
+     - 0.72
+     - 3.90
+
+The ring oscillates in every band at both rates at every corner (osc_all = 1). The lock-point Kvco at the slow corners (96.9 to 101.6 MHz/V) lies below the 105 MHz/V of the loop's design range, and the model's jitter rows at ss_95C_1v71 are met with it (Model). The vco bench at ff_n40C_1v89 took 5.2 CPU minutes in CI, just above its aim of 5.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-The ring's frequency move is measured as it acts in the lane: vdd steps down by 50 mV in 2 ns at the lock point with vctrl held by the loop filter, and the bench compares the first 8 periods after the step with the periods before it. The ring runs on vdd, so it moves by about 1.4 / 3.9 / 0.75 of Kvco at tt / ss / ff, against the 0.08 of the row, and the row stands in the pending list. A regulated ring on a rail from vbg was built and measured on its schematic (0.15 / 0.64 / 0.04 of Kvco), but it put the lock-point Kvco at 183 / 100 / 228 MHz/V and the model's jitter-transfer bandwidth at 3.82 MHz at tt, so it was not adopted (design note on the regulator not adopted).
+The ring's frequency move is measured as it acts in the lane: vdd steps down by 50 mV in 2 ns at the lock point with vctrl held by the loop filter, and the bench compares the first 8 periods after the step with the periods before it. The ring runs on vdd, so it moves by 1.07 / 3.38 / 0.49 of Kvco at tt / ss / ff (CI fce0434), against the 0.08 of the row, and the row stands in the pending list with its three attempts. A regulated ring on a rail from vbg was built and measured on its schematic (0.15 / 0.64 / 0.04 of Kvco), but it put the lock-point Kvco at 183 / 100 / 228 MHz/V and the model's jitter-transfer bandwidth at 3.82 MHz at tt, so it was not adopted (design note on the regulator not adopted). Wider stage switches on vdd gave 1.11 / 3.38 / 0.45 and lost 625 MHz at ss_n40C_1v71, and the stages on a rail near 1.5 V lost speed and control range at ss while the pass device had too little headroom (design note on the ring's supply attempts). Of the ring's move at ss, about 285 MHz/V comes through the stages and 67 through the control path, so the row needs a ring made for a rail of 1.2 to 1.3 V.
 
-The model takes the ring's move and the clock paths' supply sensitivity from its block measurements at each corner and prints supply_step_ui, the sampling point's largest move after a 50 mV step in 2 ns, down or up. With the ring on vdd the proportional path cannot hold the step (the estimate dF / (Kvco K R) is well above 1 UI at every corner), so the model's loop slips cycles after it: 538 / 852 / 250 UI at tt / ss / ff (model on the parameter sets in tests/cases, measured by `make model-params` on the final circuits). The row supply_step_ui (at most 0.1 UI) stands in the pending list. With the first lane's typical parameters and the ring held to 0.08 of Kvco, which its own row allows, the model gave 0.078 UI (design note on the model's supply step).
+The model takes the ring's move and the clock paths' supply sensitivity from its block measurements at each corner and prints supply_step_ui, the sampling point's largest move after a 50 mV step in 2 ns, down or up. With the ring on vdd the proportional path cannot hold the step (the estimate dF / (Kvco K R) is well above 1 UI at tt and ss), so the model's loop slips cycles after it: 383 / 769 / 7.4 UI at tt / ss / ff (model bench, CI fce0434). The row supply_step_ui (at most 0.1 UI) stands in the pending list. No loop gain that the jitter-transfer rows allow holds the step: a filter resistor twice as large still slips and puts the bandwidth at 6.8 MHz (design note on the model's supply step). With the first lane's typical parameters and the ring held to 0.08 of Kvco, which its own row allows, the model gave 0.078 UI.
 
-The transistor lane with the same step (`make lane-supply-step`, ss_95C_1v71, vdd down by 50 mV in 2 ns after the lane has settled) was run once on the first lane's ring: 0 errors in the 64 bits before the step and 117 in the 264 after it, with the sampling point 4.38 UI from its place at the end, so the lane lost lock, as the model predicts. Its run on the eight-band ring was started in this session and had not finished when the session ended.
+.. list-table:: Lane under a 50 mV supply step at ss_95C_1v71 (``make lane-supply-step``, schematic with the extracted decision pair)
+   :header-rows: 1
+
+   * - Ring
+     - Start
+     - Errors in 328 compared bits (64 before the step)
+     - lane_step_ui
+     - Model on the same block measurements
+   * - First lane's ring
+     - band 2, vctrl 0.735 V, code 17
+     - 117
+     - 4.38 UI, still slipping
+     - slips
+   * - Eight-band ring, before its temperature compensation
+     - band 5, vctrl 0.829 V, code 17
+     - 126
+     - 5.10 UI, still slipping
+     - ring -19.7 MHz, 3.32 UI through the proportional path, 852 UI slip
+
+The transistor lane loses lock on the step, as the model predicts. The compensation moved the ring's supply figure at ss only from 3.93 to 3.38 of Kvco, so the run was not repeated on the compensated ring (design note on the lane under a supply step).
 
 Start-up
 ~~~~~~~~
@@ -472,25 +493,27 @@ A ring of four pseudo-differential stages has a latched state with p = n at ever
 Temperature
 ~~~~~~~~~~~
 
-The ring's current carries no temperature coefficient of its own yet, so at the 27 C lock point's vctrl the ring moves by about 6.5 to 7.6 % over -40 to 95 C at every corner, against the 3 % of ring_temperature, and the row stands in the pending list. The model trains at one end of the range, ramps the temperature to the other end over 1 ms and prints the lowest and highest vctrl reached, which must stay inside 0.35 to 1.35 V (temperature_track_min and temperature_track_max). With the ring uncompensated the tracks leave the range (model on the same parameter sets, 1 ms ramps):
+The stages run faster when hot, and so did the control current. The threshold current in the reference falls by about 0.5 %/C (18.9 / 14.0 / 9.8 uA at -40 / 27 / 95 C at tt), so the reference current moves from 60.8 uA at -40 C to 56.4 uA at 95 C where it rose from 55.9 to 60.2 uA, with its 27 C sum, lock point and Kvco unchanged (design note on the ring's temperature attempts). At the 27 C lock point's vctrl the ring moves 0.46 / 0.91 / 0.94 % over -40 to 95 C at tt / ss / ff, and at most 2.10 % at the crossed corners (vco bench, CI fce0434), against the 3 % of ring_temperature. The threshold current follows the process (17.6 uA at ss, 10.7 uA at ff), which the band search absorbs.
 
-.. list-table:: Temperature ramp after training (model)
+The model trains at one end of the range, ramps the temperature to the other end over 1 ms and prints the lowest and highest vctrl reached, which must stay inside 0.35 to 1.35 V (temperature_track_min and temperature_track_max):
+
+.. list-table:: Temperature ramp after training (model bench, CI fce0434)
    :header-rows: 1
 
    * - Corner
-     - Trained cold, then warmed: lowest vctrl (V)
-     - Trained hot, then cooled: highest vctrl (V)
+     - Lowest vctrl over both ramps (V)
+     - Highest vctrl over both ramps (V)
    * - tt_27C_1v80
-     - 0.210
-     - 1.488
+     - 0.756
+     - 0.786
    * - ss_95C_1v71
-     - 0.339
-     - 1.523
+     - 0.894
+     - 0.951
    * - ff_n40C_1v89
-     - 0.563
-     - 1.436
+     - 0.867
+     - 0.944
 
-Both rows stand in the pending list until the ring carries its temperature coefficient.
+Before the compensation the tracks reached 0.210 V (tt, trained cold) and 1.523 V (ss, trained hot).
 
 Reference loop
 --------------
@@ -704,9 +727,9 @@ The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the ena
 Model
 -----
 
-The model's figures on the final circuits (eight-band ring, one-reference pump) come from the model (`make model`) run on the parameter sets that `make model-params` measured at each corner, the sets committed in tests/cases:
+The model's figures on the final circuits (eight-band ring with its temperature compensation, one-reference pump) come from the model bench in CI fce0434, which measured every block at each corner (the decision pair extracted) and ran the model on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
 
-.. list-table:: Model on the final circuits' parameter sets
+.. list-table:: Model bench, CI fce0434
    :header-rows: 1
 
    * - Corner
@@ -717,26 +740,26 @@ The model's figures on the final circuits (eight-band ring, one-reference pump) 
      - Lock (us)
      - Sampling margin (UI)
    * - tt_27C_1v80
-     - 3, 16, 0.763
-     - 2.73
+     - 3, 16, 0.759
+     - 2.79
      - 0.29
-     - 0.558
+     - 0.554
      - 108.3
      - 0.446
    * - ss_95C_1v71
-     - 5, 17, 0.829
-     - 2.20
-     - 0.26
-     - 0.516
-     - 115.2
-     - 0.424
+     - 5, 17, 0.896
+     - 2.19
+     - 0.28
+     - 0.526
+     - 117.7
+     - 0.429
    * - ff_n40C_1v89
-     - 1, 15, 1.002
-     - 2.74
-     - 0.37
-     - 0.620
-     - 103.9
-     - 0.470
+     - 1, 15, 0.937
+     - 2.81
+     - 0.35
+     - 0.613
+     - 103.7
+     - 0.468
 
 The rest of this section describes the model and gives the figures of the release before, on the first lane's ring with four bands, from the CI run of 18cec37.
 
@@ -815,9 +838,9 @@ The bench `model` runs the block measurements and then the model at each corner.
 Lane results
 ------------
 
-The transistor lane on the eight-band ring, from the clean-clone CI run of 3d9c9db (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in, 264 bits compared):
+The transistor lane on the eight-band ring with its temperature compensation, from the clean-clone CI run of fce0434 (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in, 264 bits compared):
 
-.. list-table:: Lane on the eight-band ring (CI 3d9c9db)
+.. list-table:: Lane on the compensated eight-band ring (CI fce0434)
    :header-rows: 1
 
    * - Corner
@@ -831,37 +854,37 @@ The transistor lane on the eight-band ring, from the clean-clone CI run of 3d9c9
      - Energy (pJ/bit)
      - CPU (min)
    * - tt_27C_1v80
-     - 3, 0.7626, 16
-     - -0.005 %
+     - 3, 0.7594, 16
+     - 0.000 %
      - 0 in 264
-     - 0.477 / 0.438
-     - 0.438 / 0.446 (2.0 %)
-     - -0.0104
-     - 28.42
-     - 23.28
-     - 51.7
+     - 0.475 / 0.439
+     - 0.439 / 0.446 (1.6 %)
+     - -0.0089
+     - 28.41
+     - 23.27
+     - 35.8
    * - ss_95C_1v71
-     - 5, 0.8292, 17
-     - -0.074 %
+     - 5, 0.8960, 17
+     - -0.079 %
      - 0 in 264
-     - 0.534 / 0.374
-     - 0.374 / 0.424 (13.2 %)
-     - -0.0320
-     - 28.76
+     - 0.541 / 0.370
+     - 0.370 / 0.429 (16.1 %)
+     - -0.0294
+     - 28.77
      - 18.69
-     - 47.2
+     - 34.4
    * - ff_n40C_1v89
-     - 1, 1.0024, 15
-     - +0.059 %
+     - 1, 0.9372, 15
+     - +0.072 %
      - 0 in 264
-     - 0.431 / 0.467
-     - 0.431 / 0.470 (9.1 %)
-     - -0.0039
+     - 0.428 / 0.471
+     - 0.428 / 0.468 (9.2 %)
+     - -0.0042
      - 28.17
-     - 29.59
-     - 58.3
+     - 29.57
+     - 40.7
 
-At ss the lane started with the data crossings 0.12 UI after the sampling instants and was still pulling in at the end of the 240 settling bits (0.405 UI at bit 240, 0.443 at bit 496), so its drift exceeds the 0.02 UI that counts as settled, and its late margin reads low against the model's. The CPU times were taken with the machine at a load of 20 to 30. The tables below are from the CI run of 18cec37, the release before, on the first lane's ring with four bands and the two-reference pump.
+The CPU column is the lane bench's own time. The block measurements at each corner ran once, shared with the model bench, so part of them is counted under the model. At ss the lane was still pulling in at the end of the 240 settling bits (drift -0.029 UI against the 0.02 UI that counts as settled), so its late margin reads low against the model's, and margin_agreement (16.1 %) is the closest of the three to its 20 % limit. The tables below are from the CI run of 18cec37, the release before, on the first lane's ring with four bands and the two-reference pump.
 
 The whole transistor lane carries PRBS7 at 1.25 GBd from the far end (400 mVppd into 100 ohm, 150 ps edges) through the 4 dB channel at every corner. The figures come from the lane and model benches in the clean-clone CI run of commit 18cec37 (2026-12-20), the lane with the extracted decision pair and every other block a schematic, and the start from the model. At each corner the bench measures the blocks, runs the C training on the model, and starts the transistor lane with C1 at the model's vctrl, the model's band and the model's code. The data is launched 2 ns after the start at every corner, the loop pulls in for 300 bits, and the next 264 bits are compared. A run of 264 bits proves no low error rate, and the simulated devices are noiseless.
 
@@ -1015,7 +1038,7 @@ The sense bench (benches/sense.py) uses the margin bench's circuit: the far-end 
 
 eye_mv is the vertical opening at FF1's input (the amplifier's output), read at every crossing of the latches' own clock over the compared bits: the lowest reading of a sent one less the highest reading of a sent zero, the worse of the two clock edges. offset_mv is the centre of that eye, and zero_margin_mv its distance from 0 V.
 
-.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (clean-clone CI run of 18cec37; a signoff sim run outside CI gave the same figures)
+.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (CI fce0434)
    :header-rows: 1
 
    * - Sample (seed)
@@ -1025,48 +1048,50 @@ eye_mv is the vertical opening at FF1's input (the amplifier's output), read at 
      - zero_margin_mv
    * - 1
      - 0
-     - 618.3
-     - +18.3
-     - 290.9
+     - 624.2
+     - -17.1
+     - 295.0
    * - 2
      - 0
-     - 585.5
-     - -2.4
-     - 290.4
+     - 563.8
+     - -4.2
+     - 277.7
    * - 3
      - 0
-     - 602.6
-     - +2.1
-     - 299.2
+     - 579.1
+     - -20.1
+     - 269.4
    * - 4
      - 0
-     - 518.7
-     - -89.9
-     - 169.5
+     - 600.1
+     - +4.0
+     - 296.1
    * - 5
      - 0
-     - 579.5
-     - +5.1
-     - 284.7
+     - 595.2
+     - -12.8
+     - 284.8
    * - 6
      - 0
-     - 633.7
-     - +1.7
-     - 315.2
+     - 631.9
+     - +25.0
+     - 290.9
    * - 7
      - 0
-     - 589.1
-     - -18.3
-     - 276.2
+     - 589.2
+     - -3.1
+     - 291.5
    * - 8
      - 0
-     - 598.1
-     - -23.1
-     - 275.9
+     - 604.9
+     - +4.0
+     - 298.4
 
-Without mismatch the eye is 603.2 mV tall with its centre at -0.2 mV (signoff sim outside CI). A sample takes 1.5 to 1.8 CPU minutes in CI and about 1 minute alone. CI runs the eight samples as the row sensitivity.
+The bias block and the decision pair's straps changed the kit's mismatch draws since the release before, so the samples differ from its table sample by sample.
 
-The lowest launched swing at which none of the eight samples errs is 35.9 mVppd (`make sense-scan`, 254 bits a sample, bisected between 5 and 60 mVppd in 5 steps, outside CI); at 34.2 mVppd sample 4 makes one error. The floor is set by the amplifier's offset: it is DC-coupled to the latches with no offset correction, so its input pair's mismatch moves the whole eye at the latch input, by up to -90 mV in sample 4 at 60 mVppd and -142 mV at 35.9 mVppd, until the eye's lower edge meets the latches' threshold. Eight samples say nothing about the tail of the offset's distribution. An offset loop around the amplifier would lower the floor.
+Without mismatch the eye is 603.2 mV tall with its centre at -0.2 mV (signoff sim outside CI). A sample took 1.9 to 2.2 CPU minutes in CI fce0434 (KLU). CI runs the eight samples as the row sensitivity.
+
+On the release before, with its mismatch draws, the lowest launched swing at which none of the eight samples erred was 35.9 mVppd (`make sense-scan`, 254 bits a sample, bisected between 5 and 60 mVppd in 5 steps, outside CI), and at 34.2 mVppd its sample 4 made one error. The scan was not repeated on this release. The floor is set by the amplifier's offset: it is DC-coupled to the latches with no offset correction, so its input pair's mismatch moves the whole eye at the latch input (by up to -90 mV in the earlier sample 4 at 60 mVppd and -142 mV at 35.9 mVppd, and by -20 to +25 mV in this release's samples), until the eye's lower edge meets the latches' threshold. Eight samples say nothing about the tail of the offset's distribution. An offset loop around the amplifier would lower the floor.
 
 Jitter budget
 -------------
@@ -1089,22 +1114,22 @@ The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends 
    * - Sinusoidal jitter, 0.2 UIpp at 10 MHz
      - times the loop's error transfer at 10 MHz, from the model's loop parameters at the corner
      - 0.221 (x1.107)
-     - 0.224 (x1.121)
+     - 0.215 (x1.076)
      - 0.216 (x1.078)
    * - Code off centre
      - twice the larger of the model's and the lane's offset of the sampling point from the eye's centre
      - 0.051 (lane, 20.4 ps)
-     - 0.113 (lane, 45.2 ps)
+     - 0.171 (lane, 68.4 ps)
      - 0.043 (lane, 17.2 ps)
    * - Detector ripple
      - the larger of the model's sampling instants' peak-to-peak at lock and the lane's drift
      - 0.005
-     - 0.003
+     - 0.029 (lane)
      - 0.017 (lane)
    * - Total
      -
      - 0.435
-     - 0.497
+     - 0.573
      - 0.432
    * - Clock phase margin
      - margin bench, extracted decision pair
@@ -1114,186 +1139,88 @@ The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends 
    * - Slack (UI)
      -
      - +0.497
-     - +0.434
+     - +0.358
      - +0.505
    * - Sinusoidal jitter that the margin takes at 10 MHz
      - the slack spent on sinusoidal jitter through the error transfer, plus the 0.2 UIpp
      - 0.649
-     - 0.587
+     - 0.533
      - 0.669
    * - Model's jtol_uipp
      - model bench
      - 0.621
-     - 0.498
+     - 0.526
      - 0.609
 
-The slow corner's column is what CI printed after the sign-off run of 18cec37, from that run's model, margin and lane benches. The other two columns come from `make jitter-budget` on the same run's model and lane benches and on the margin bench's runs at tt_27C_1v80 and ff_n40C_1v89 from the margin scan outside CI, since CI runs the margin bench at the slow corner only.
+The slow corner's column is what CI printed after the sign-off run of fce0434, from that run's model, margin and lane benches on the compensated eight-band ring. The other two columns are from the release before (first lane's ring, CI run of 18cec37 and the margin scan's runs at tt_27C_1v80 and ff_n40C_1v89 outside CI), since CI runs the margin bench at the slow corner only.
 
-The budget assumes that the loop's own random jitter is 0.005 UI rms, because the ring's model and ngspice's devices are noiseless and nothing here measures it. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.53 MHz of bandwidth and 0.25 dB of peaking at the slow corner, against the model's measured 2.60 MHz and 0.26 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
+The budget assumes that the loop's own random jitter is 0.005 UI rms, because the ring's model and ngspice's devices are noiseless and nothing here measures it. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.14 MHz of bandwidth and 0.27 dB of peaking at the slow corner, against the model's measured 2.19 MHz and 0.28 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
 
-The budget tolerates more sinusoidal jitter than the model estimates (0.587 against 0.498 UIpp at the slow corner). Most of the difference is the window. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's 0.005 UI rms, which the model leaves out, and the model's trials come to about 0.03 UIpp less than its own lines, which was not traced.
+The budget tolerates about as much sinusoidal jitter as the model estimates (0.533 against 0.526 UIpp at the slow corner), though the two are found differently. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's 0.005 UI rms, which the model leaves out, and the model's trials come to about 0.03 UIpp less than its own lines, which was not traced.
 
-The code line at the slow corner is larger than the plan's one step. The sequencer takes the middle code of the clean run, but the delay line's steps are not equal (at the slow corner 27.5 ps on average below code 17 and 21.7 ps above it), so the middle code sits about 40 ps late of the middle of the window in delay, and the lane samples 45 ps late there. At the typical and fast corners the clean run touches an end of the range, and the offset stays under 21 ps.
+The code line at the slow corner is larger than the plan's one step. In CI fce0434 the error-free codes ran from 4 to 31, the end of the line's range, so the trained code 17 is the middle of the clean part of the range rather than the centre of the eye, and the lane, still pulling in at the end of its 240 settling bits, sampled 68 ps late of its eye's centre (the model 31 ps). On the release before, the slow corner's window ended at code 30, and the unequal steps of the line (27.5 ps on average below code 17 and 21.7 ps above it) put the middle code about 40 ps late of the window's middle. At the typical and fast corners the offset stayed under 21 ps on the release before.
 
 
 CPU time
 --------
 
-The whole CI of this release was not timed: its clean-clone run of 3d9c9db shared the machine with other runs (a load of 20 to 30 on 8 cores) and had not finished when this release was written. The aim is at most 40 minutes of wall time and 250 CPU minutes. The figures of this release that were measured, each bench printing its own CPU time:
+The clean-clone CI run of fce0434 took 61 minutes of wall time on 8 cores and 327 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end), against the aim of 40 minutes and 250 CPU minutes. Build and tests took about 2 minutes, the main sign-off's benches 40 minutes (spec, 2381 s) and its planted faults 18 minutes (1109 s), while the crossed and drawn sign-offs ran beside it on one core each. Every ngspice run uses one thread.
 
-.. list-table::
+.. list-table:: Own CPU time of each bench run (min), CI fce0434
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Own CPU time
-     - Run
-   * - vco
-     - tt_27C_1v80 / ss_95C_1v71 / ff_n40C_1v89
-     - 213 / 199 / 360 s (aim 300 s)
-     - ring2 branch, schematic, one run a corner with a load of about 10
-   * - model (block measurements and the model)
-     - ss_95C_1v71
-     - 25.7 min, of which 25.5 block measurements
-     - CI 3d9c9db, load 20 to 30
-   * - sense
-     - tt_27C_1v80, each of 8 samples
-     - 3.45 to 3.64 min
-     - CI 3d9c9db
-   * - delay
-     - ss_95C_1v71 / ff_n40C_1v89
-     - 3.62 / 3.42 min
-     - CI 3d9c9db
-   * - cp (30 mismatch samples)
-     - tt_27C_1v80
-     - about 3.5 min
-     - cp branch, while building
-
-The block measurements grew from about 9 to about 25 CPU minutes under that load, mostly from the supply-step deck (the ring with every clock load, settled for 50 ns and timed over 32 periods either side of the step) and the eight bands. The lane now solves its decks with KLU (0.55 of Sparse's CPU time at tt under load, the same figures to the printed digit) and pulls in over 240 bits instead of 300 (design notes on KLU in CI and on the lane's settling). The tables below are from the CI run of 18cec37, the release before.
-
-Each bench's time at each corner in the clean-clone CI run of commit 18cec37 (2026-12-20). Every ngspice run uses one thread, and the benches of the three sign-off runs (hilock, the drawn decision pair and the crossed cases) share the 8 cores, so the wall times are longer than the CPU a bench needs alone. The lane, margin and sense benches print their own CPU time, and the model prints its block measurements' time.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Wall time in the CI run (min)
-     - Own CPU time (min)
-   * - delay
-     - ff_n40C_1v89
-     - 4.4
-     - not printed
-   * - delay
-     - ss_95C_1v71
-     - 4.6
-     - not printed
-   * - flow
-     - tt_27C_1v80
-     - 19.4
-     - not printed (two cores)
-   * - lane
-     - ff_n40C_1v89
-     - 48.8
-     - 35.8
-   * - lane
-     - ss_95C_1v71
-     - 43.2
-     - 29.7
-   * - lane
-     - tt_27C_1v80
-     - 44.9
-     - 31.2
-   * - logic
-     - tt_27C_1v80
-     - 0.3
-     - not printed
+     - CPU (min)
+   * - lane (with the block measurements it ran)
+     - tt / ss / ff
+     - 35.8 / 34.4 / 40.7
+   * - model (the block measurements it did not take from the lane, and the model)
+     - tt / ss / ff
+     - 0.67 / 0.25 / 1.42
    * - margin
-     - ss_95C_1v71
-     - 26.6
-     - 24.33
-   * - model
-     - ff_n40C_1v89
-     - 8.1
-     - 10.5 (block measurements; the model itself about 1 s)
-   * - model
-     - ss_95C_1v71
-     - 8.0
-     - 9.0 (block measurements; the model itself about 1 s)
-   * - model
-     - tt_27C_1v80
-     - 9.2
-     - 9.4 (block measurements; the model itself about 1 s)
+     - ss
+     - 36.8
+   * - flow (two cores)
+     - one run
+     - 32.7
    * - sense
-     - tt_27C_1v80, sample 1
-     - 6.2
-     - 1.80
-   * - sense
-     - tt_27C_1v80, sample 2
-     - 6.1
-     - 1.75
-   * - sense
-     - tt_27C_1v80, sample 3
-     - 6.2
-     - 1.73
-   * - sense
-     - tt_27C_1v80, sample 4
-     - 6.1
-     - 1.75
-   * - sense
-     - tt_27C_1v80, sample 5
-     - 6.2
-     - 1.81
-   * - sense
-     - tt_27C_1v80, sample 6
-     - 4.6
-     - 1.50
-   * - sense
-     - tt_27C_1v80, sample 7
-     - 4.5
-     - 1.46
-   * - sense
-     - tt_27C_1v80, sample 8
-     - 4.5
-     - 1.47
+     - tt, each of 8 samples
+     - 1.9 to 2.2 (16.4 in all)
+   * - cp
+     - tt, each of 30 samples
+     - 0.07 to 0.14 (about 3 in all)
+   * - delay
+     - ss / ff
+     - 2.93 / 3.22
    * - vco
-     - ff_n40C_1v89
-     - 34.0
-     - not printed
-   * - vco
-     - ss_95C_1v71
-     - 27.9
-     - not printed
-   * - vco
-     - tt_27C_1v80
-     - 26.0
-     - not printed
-   * - conv (signoff/hilock_crossed.toml)
-     - ss_n40C_1v71
-     - 5.3
-     - not printed
-   * - dec (signoff/hilock_crossed.toml)
-     - ff_95C_1v71
-     - 14.3
-     - not printed
-   * - dec (signoff/hilock_crossed.toml)
-     - ss_95C_1v71_rclow
-     - 14.1
-     - not printed
-   * - dec (signoff/hilock_dec.toml)
-     - ff_n40C_1v89
-     - 14.4
-     - not printed
-   * - dec (signoff/hilock_dec.toml)
-     - ss_95C_1v71
-     - 14.1
-     - not printed
-   * - dec (signoff/hilock_dec.toml)
-     - tt_27C_1v80
-     - 12.8
-     - not printed
+     - tt / ss / ff
+     - 3.36 / 3.02 / 5.20
+   * - logic
+     - one run
+     - 0.48
+   * - fault: filter resistor at half (model bench)
+     - tt / ss / ff
+     - 15.1 / 14.6 / 19.4
+   * - fault: start-up stack on vdd (vco bench)
+     - tt / ss / ff
+     - 3.01 / 2.69 / 4.55
+   * - fault: delay line plate on the code (delay bench)
+     - ff
+     - 2.14
+   * - fault: checker zero run (logic bench)
+     - one run
+     - 0.81
+   * - crossed corners: vco, dec, conv
+     - seven runs
+     - 25.8 in all
+   * - drawn decision pair: dec
+     - tt / ss / ff
+     - 5.54 / 7.59 / 5.88
 
-The planted faults rerun their rows after these: the filter slip reruns the model bench at three corners, the delay-line slip the delay bench at the fast corner, and the checker slip the logic bench.
+The lane and model benches at a corner now run their block measurements once between them: each deck's result is kept under a key made of its text and the content of every file it includes, and the second bench copies it or waits while the first runs it (design note on the model bench's time bound). This saved about 15 CPU minutes a corner. The clock and supply decks of the block measurements and the margin and sense benches' decks run on KLU (design note on KLU in CI). The background sign-offs, which ran niced and starved in the run before, now run at normal priority on one core each.
+
+The aim is not met. The floor is set by the lanes (34 to 41 CPU minutes each, one thread for the lane deck), the margin bench, the flow and the planted filter fault, which measures every block again at three corners because its patch changes the netlist that every large deck includes. A second rate adds three lanes and three model benches, so the next release must find more. Fewer settling bits at the corners where the lane starts within 0.05 % of its rate is the next step to weigh.
 
 Crossed corners
 ---------------
@@ -1330,11 +1257,11 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - 23.0, 648
      - 23.1, 646
      - 26.4, 741
-   * - vco (cover_pct), final circuits
-     - 5.9
-     - 2.6, missed
-     - 6.7
-     - 12.9
+   * - vco (cover_pct), the compensated eight-band ring, CI fce0434
+     - 5.99
+     - 10.53
+     - 7.19
+     - 12.52
    * - cml2cmos (delay ps, duty %, skew ps), final circuits
      - 313, 50.3, 4.7
      - 192, 50.3, 4.4
@@ -1393,7 +1320,7 @@ The channel is the project's own RLGC model, two uncoupled 50 ohm legs, each an 
 Open items
 ----------
 
-The pending list (signoff/pending), which CI prints before it signs off, holds the rows and parts of a real die that this release does not meet:
+The pending list (signoff/pending), which CI prints before it signs off, holds the rows and the part of a real die that this release does not meet:
 
 .. list-table::
    :header-rows: 1
@@ -1402,21 +1329,15 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - Best figure
      - Why
    * - ring_supply_sensitivity (locked and crossed corners)
-     - 0.75 of Kvco at ff_n40C_1v89, 1.42 at tt and 3.94 at ss, against 0.08 (vco bench)
-     - The ring runs on vdd. The regulated ring reached 0.15 / 0.64 / 0.04 of Kvco on its schematic, but put Kvco outside the loop's range, so it was not adopted (design notes on the regulated rail and on the regulator not adopted).
-   * - ring_temperature
-     - 6.48 % at ss against 3 % (vco bench)
-     - The temperature coefficient of the ring's current is not built (vco_temperature_compensation).
+     - 0.49 of Kvco at ff_n40C_1v89, 1.07 at tt and 3.38 at ss, against 0.08 (vco bench, CI fce0434)
+     - The ring runs on vdd. Three attempts missed: a regulated ring (0.15 / 0.64 / 0.04 of Kvco, but Kvco out of the loop's range), wider stage switches on vdd, and the stages on a rail near 1.5 V (design notes on the regulated rail, on the regulator not adopted and on the ring's supply attempts). The row needs a ring made for a 1.2 to 1.3 V rail.
    * - supply_step_ui
-     - the model's loop slips cycles at every corner
-     - It follows from the ring's supply move.
-   * - temperature_track_min, temperature_track_max
-     - 0.210 V and 1.523 V against 0.35 and 1.35 V
-     - They follow from the ring's temperature move.
-   * - vco_regulator, vco_temperature_compensation
+     - 7.4 UI at ff; the model's loop slips cycles at tt and ss (model bench, CI fce0434)
+     - It follows from the ring's supply move. No loop gain that the jitter-transfer rows allow holds the step (design note on the model's supply step).
+   * - vco_regulator
      - not built
      - As above.
 
-Every row of the specification holds on the figures of this release that were measured (see the README's results and their runs). The transistor lane on the eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 2.0 / 13.2 / 9.1 % at tt / ss / ff, and the margin bench 0.931 UI at ss (CI run of 3d9c9db). The jitter budget at ss, run by `make jitter-budget` on that CI run's folders once its lanes had finished, closes: 0.565 UI in all against the 0.931 UI clock phase margin, with 0.541 UIpp of 10 MHz jitter tolerated. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed: the eight-band ring covers 7.57 % there.
+Every row of the specification holds in CI fce0434 (see the README's results). The transistor lane on the compensated eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 1.6 / 16.1 / 9.2 % at tt / ss / ff, and the margin bench 0.931 UI at ss. The jitter budget at ss closes: 0.573 UI in all against the 0.931 UI clock phase margin, with 0.533 UIpp of 10 MHz jitter tolerated. The ring's temperature rows and the model's temperature tracks are met since the threshold current in the ring's reference.
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense and pump benches. The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench takes up to 6 CPU minutes a corner (360 s at ff_n40C_1v89), above its aim of 5.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense and pump benches (not in the ring's threshold current). The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.

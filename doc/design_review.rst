@@ -279,7 +279,7 @@ The lane was run as a user would run it on a real die: with a supply step, from 
      - At fixed vctrl the ring runs from 580 to 657 MHz over -40 to 95 C at tt, so a part trained hot at ss needs vctrl above 1.35 V when cold.
      - hangs
      - The threshold current in the ring's reference (N2).
-     - vco bench, ring_temperature: 0.46 / 0.91 / 0.94 % at tt / ss / ff. Model bench, temperature_track_min and temperature_track_max (vctrl between 0.756 and 0.951 V over both ramps at the three corners, model on this ring's block measurements).
+     - vco bench, ring_temperature: 0.46 / 0.91 / 0.94 % at tt / ss / ff. Model bench, temperature_track_min and temperature_track_max: vctrl between 0.756 and 0.951 V over both ramps at the three corners (CI fce0434).
    * - E4
      - The data pump's 2:1 ratio came from two bias outputs through separate mirrors, 6 % sigma of the ratio over 60 mismatch samples and 24 ps sigma of the lock point.
      - costs

@@ -19,55 +19,51 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 ## Results
 
-This release changes the ring (eight bands, a rate bit and a start-up detector), the data pump (a 2:1 mirror from one reference), the model (supply step, temperature ramp, jitter tolerance over four start phases), the logic (eight bands and a RATE register) and the decision pair's supply rails. No single clean-clone CI run of the final commit finished within the session that made it, so each figure below names the run it comes from:
-
-- *CI 3d9c9db*: the clean-clone `.ci/run` of commit 3d9c9db (tests, then `signoff run` of the three configurations), on a machine shared with other runs. Its vco bench stopped at every corner on a stale bias instance (fixed in 18f2833, design note on the vco bench and the bias block's ports), so its hilock sign-off cannot pass, and its other benches are quoted where they finished before the session ended. Every bench that it ran uses the same circuits as the final commit, which differs from it only in the vco bench's bias instance, a test and the documents.
-- *vco 18f2833*: `signoff sim` of the vco bench at each corner on a clean clone of 18f2833 (signoff/hilock.toml at the locked corners, signoff/hilock_crossed.toml at the crossed ones), and of the same bench with the planted start-up slip.
-- *model sets*: the real-number model (`make model`) on the parameter sets that `make model-params` measured on the final circuits (tests/cases/model_params_*.txt).
-- *logic*: `python3 benches/logic.py` on those sets, at 3d9c9db.
-- *flow*: the stock flow on the final logic (`flow/run.sh`), and *dec*: `signoff run signoff/hilock_dec.toml` on the strapped decision pair, both run while building.
+This release compensates the ring's temperature coefficient (a threshold current in its reference), shares the block measurements between the lane and model benches at each corner, runs the large clock-path and data-path decks on KLU, and gives each background sign-off of CI one core. Every figure below comes from the clean-clone CI run of fce0434 (*CI fce0434*: `.ci/run` with tests, then `signoff run` of the three configurations, 8 cores) unless another run is named. The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
 
 The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads. ngspice's devices are noiseless in transient, and a short run proves no low error rate.
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
-| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane, extracted decision pair, CI 3d9c9db | met |
-| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
-| latency | at most 64 UI, pad to word | 28.42 / 28.76 / 28.17 UI | lane plus RTL cycles, CI 3d9c9db | met |
-| margin_agreement | model within 20 % of transistors | 2.0 / 13.2 / 9.1 % (lane 0.438 / 0.374 / 0.431 UI, model 0.446 / 0.424 / 0.470 UI) | model against the lane, CI 3d9c9db | met |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.28 pJ/bit (29.10 mW) at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI 3d9c9db | met |
-| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI 3d9c9db | met |
-| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI 3d9c9db | met |
-| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI (775 / 775 / 781 ps) | decision bench on the extracted, strapped pair, dec | met |
-| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, CI 3d9c9db | met |
-| delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, CI 3d9c9db | met |
-| vco_band | at least 5 % | 9.10 / 7.49 / 9.16 % | vco bench, schematic, vco 18f2833 | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.73 / 2.20 / 2.74 MHz | model, model sets | met |
-| jtf_peaking | at most 0.5 dB | 0.29 / 0.26 / 0.37 dB | model, model sets | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.558 / 0.516 / 0.620 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model, model sets | met |
-| lock_time (stretch) | at most 200 us | 108.3 / 115.2 / 103.9 us (bands 3 / 5 / 1) | model, model sets, with the C training | met |
-| logic_failures | 0 | 0 failed cases (11 cases at each of three corners' sets) | logic | met |
-| reset_unknowns | 0 bits | 0 bits | Icarus reset test, logic | met |
-| route_violations | 0 | 0 (router, final DRC, antenna) | flow | met |
-| setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow, 5 % derate | met |
-| hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow, 5 % derate | met |
+| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, CI fce0434 | met |
+| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane, CI fce0434 | met |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane, CI fce0434 | met |
+| latency | at most 64 UI, pad to word | 28.41 / 28.77 / 28.17 UI | lane plus RTL cycles, CI fce0434 | met |
+| margin_agreement | model within 20 % of transistors | 1.6 / 16.1 / 9.2 % (lane 0.439 / 0.370 / 0.428 UI, model 0.446 / 0.429 / 0.468 UI) | model against the lane, CI fce0434 | met |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.27 pJ/bit (29.08 mW) at tt_27C_1v80 | lane, CI fce0434 | met |
+| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI fce0434 | met |
+| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI fce0434 | met |
+| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.984 / 0.984 UI (775 / 787.5 / 787.5 ps) | decision bench on the extracted, strapped pair, CI fce0434 | met |
+| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, CI fce0434 | met |
+| delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, CI fce0434 | met |
+| vco_band | at least 5 % | 9.23 / 6.69 / 10.99 % | vco bench, schematic, CI fce0434 | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.79 / 2.19 / 2.81 MHz | model bench, CI fce0434 | met |
+| jtf_peaking | at most 0.5 dB | 0.29 / 0.28 / 0.35 dB | model bench, CI fce0434 | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.554 / 0.526 / 0.613 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench, CI fce0434 | met |
+| lock_time (stretch) | at most 200 us | 108.3 / 117.7 / 103.7 us (bands 3 / 5 / 1) | model bench with the C training, CI fce0434 | met |
+| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench, CI fce0434 | met |
+| reset_unknowns | 0 bits | 0 bits | Icarus reset test, CI fce0434 | met |
+| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench, CI fce0434 | met |
+| setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow bench, 5 % derate, CI fce0434 | met |
+| hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow bench, 5 % derate, CI fce0434 | met |
 
 The project's own rows of a real die, each held in signoff/hilock.toml at the locked corners, and in signoff/hilock_crossed.toml at the crossed corners (ss_n40C_1v71, ff_95C_1v71, ss_95C_1v71_rclow, ff_n40C_1v89_rchigh) where named:
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked and crossed corner | vco bench, schematic, vco 18f2833 | met |
-| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 8.70 / 8.80 / 10.82 % (8.66 / 10.89 / 8.71 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 12.11 % at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, schematic, vco 18f2833 | met |
-| vco_band at the crossed corners | at least 5 % | 6.24 / 7.58 / 7.23 % at ss_n40C_1v71 / ff_95C_1v71 / ss_95C_1v71_rclow, and 10.25 % at ff_n40C_1v89_rchigh on the ring2 branch's run | vco bench, schematic, vco 18f2833 | met |
-| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 12.1 / 12.7 / 10.0 ns (14.7 / 9.6 / 10.1 ns at the same three crossed corners, 16.8 ns at ff_n40C_1v89_rchigh on the ring2 branch's run) | vco bench, schematic, vco 18f2833 | met |
-| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.42 / 3.94 / 0.75 of Kvco (Kvco 146 / 99 / 164 MHz/V) | vco bench, schematic, vco 18f2833 | missed, pending |
-| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 7.13 / 6.48 / 6.88 % | vco bench, schematic, vco 18f2833 | missed, pending |
-| pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, run while building | met |
-| supply_step_ui | at most 0.1 UI | the loop slips cycles at every corner (538 / 852 / 250 UI) | model, model sets | missed, pending |
-| temperature_track_min | vctrl at least 0.35 V | 0.210 / 0.339 / 0.563 V | model, model sets, 1 ms ramp | missed, pending |
-| temperature_track_max | vctrl at most 1.35 V | 1.488 / 1.523 / 1.436 V | model, model sets, 1 ms ramp | missed, pending |
+| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked and crossed corner | vco bench, schematic, CI fce0434 | met |
+| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 9.01 / 9.24 / 12.77 % (7.54 / 11.23 / 7.83 / 11.66 % at the four crossed corners) | vco bench, schematic, CI fce0434 | met |
+| vco_band at the crossed corners | at least 5 % | 5.99 / 10.53 / 7.19 / 12.52 % | vco bench, schematic, CI fce0434 | met |
+| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 11.3 / 13.4 / 10.6 ns (12.4 / 10.1 / 10.7 / 16.8 ns at the crossed corners) | vco bench, schematic, CI fce0434 | met |
+| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 0.46 / 0.91 / 0.94 % | vco bench, schematic, CI fce0434 | met |
+| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.07 / 3.38 / 0.49 of Kvco (Kvco 148.6 / 100.4 / 165.8 MHz/V); 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners | vco bench, schematic, CI fce0434 | missed after three attempts, pending |
+| pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, CI fce0434 | met |
+| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (383 / 769 UI) and moves 7.4 UI at ff | model bench, CI fce0434 | missed, pending |
+| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench, 1 ms ramp, CI fce0434 | met |
+| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.951 / 0.944 V | model bench, 1 ms ramp, CI fce0434 | met |
+
+On the lane step run the transistor lane lost lock on the 50 mV step at ss_95C_1v71 (126 errors in the 328 compared bits, the sampling point 5.10 UI away at the end), as the model predicts.
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
 
@@ -79,11 +75,11 @@ Errors against the bench clock's phase at the three corners, amplifier (schemati
 
 ![Clock phase margin scan](doc/img/margin_scan.png)
 
-`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners and ring_temperature (the ring runs on vdd with no temperature coefficient; a regulated ring was built and measured but not adopted, because it moved Kvco out of the loop's range), supply_step_ui, temperature_track_min and temperature_track_max (which follow from them), and the two parts not built, the ring's regulator and its temperature compensation. The crossed item of the release before (band 0 at ff, 95 C, 1.71 V with low R and C) is closed. The clean-clone `.ci/run` of 3d9c9db passed its build and 448 tests (logic cases 0 failed, reset test 0 unknown bits); its sign-off of hilock.toml had run the lanes at the three corners, the margin, sense, delay and model benches when the session ended, and it could not have passed, because its vco bench stopped on the stale bias instance that 18f2833 mends. The whole `.ci/run` of the final commit has not been run here, so its time against the aim of 40 minutes and 250 CPU minutes is not known; the design note on CI time gives the estimate.
+`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners (the ring runs on vdd; three attempts, a regulated ring, wider stage switches and a rail near 1.5 V, are in the design notes), supply_step_ui, which follows from it, and the part not built, the ring's regulator. CI fce0434 took 61 minutes of wall time and 327 CPU minutes (the sum of every bench's own printed CPU time), against the aim of 40 minutes and 250 CPU minutes, so the aim is not met; the datasheet's CPU table gives each bench. Its sign-offs ended SIGNOFF OPEN for hilock (28 rows, all met but the two pending ones, and 4 of 4 planted faults caught), SIGNOFF OPEN for the crossed corners (the pending supply row) and SIGNOFF PASS for the drawn decision pair, and the jitter budget closed at ss_95C_1v71 (0.573 UI against the 0.931 UI clock phase margin).
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, a checker slip caught by the logic bench, and a slip in the ring's start-up detector caught by ring_start at the vco bench). Beside the locked limits it holds the project's own rows for the ring (the 531.25 MHz band, start-up, supply sensitivity and temperature), the pump's ratio over mismatch, and the model's supply step and temperature ramp. It also runs the sense bench's eight mismatch samples, the pump's thirty and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits, and the ring's rows at the four crossed corners. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run ended with SIGNOFF PASS on all three configurations. `signoff run signoff/hilock.toml --release`, which adds the release bars (nothing may be open), was tried once, in the clean clone of that CI run after it ended: SIGNOFF PASS, 19 of 19 rows and 3 of 3 faults, every figure equal to the CI run's, in 50 minutes with the machine to itself.
+The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, a checker slip caught by the logic bench, and a slip in the ring's start-up detector caught by ring_start at the vco bench). Beside the locked limits it holds the project's own rows for the ring (the 531.25 MHz band, start-up, supply sensitivity and temperature), the pump's ratio over mismatch, and the model's supply step and temperature ramp. The lane and model benches at a corner measure the same blocks, so they share those runs through a store of finished decks in build/deck_cache, keyed by each deck's text and the content of every file it includes. It also runs the sense bench's eight mismatch samples, the pump's thirty and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits, and the ring's rows at the four crossed corners. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run (fce0434) ended with SIGNOFF OPEN on hilock.toml and hilock_crossed.toml, because the ring's supply row and the model's supply step stand in `signoff/pending`, and SIGNOFF PASS on hilock_dec.toml. This release is therefore not signed off. `signoff run signoff/hilock.toml --release`, which adds the release bars (nothing may be open), would fail on the same two rows and was not run.
 
 ## Running it
 
