@@ -13,7 +13,7 @@ PERIOD = 2 * UI
 SEED = 0x5A
 LAUNCH = 2e-9
 SETTLE_BITS = 20
-# KLU gave the same bits and window as Sparse in less CPU time (design note on the solver of the data-path decks)
+# KLU gave the same bits and window as Sparse in less CPU time (design note on KLU in CI)
 SOLVER = "klu"
 COMPARE_CYCLES = 127
 TAIL_BITS = 14

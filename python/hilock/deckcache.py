@@ -83,7 +83,6 @@ def take(entry, names, workdir, name):
 
 def store(entry, names, workdir, text, cpu):
     """Write a finished run under its key, whole or not at all."""
-    entry.parent.mkdir(parents=True, exist_ok=True)
     partial = Path(tempfile.mkdtemp(prefix=f".{entry.name}.", dir=entry.parent))
     for output in names:
         shutil.copyfile(workdir / output, partial / output)
@@ -105,8 +104,8 @@ def run_one(name, text, workdir, cache):
     cache.mkdir(parents=True, exist_ok=True)
     with open(cache / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        (workdir / f"{name}.sp").write_text(text)
         if stored(entry, names):
+            (workdir / f"{name}.sp").write_text(text)
             log_text, cpu = take(entry, names, workdir, name)
             return log_text, 0.0, cpu
         process = spicerun.start(text, workdir, name)

@@ -15,3 +15,6 @@ The CI run of 3d437fe failed on its crossed corners instead: the vco and convert
 - The clock and supply decks of the block measurements run on KLU (design note on KLU in CI).
 
 The bound stays at 30 minutes.
+## A miss in the store
+
+The first store keyed every included file by its whole content. signoff writes the bench's name into the first line of each run's cells netlist ("* The cells of bench model"), so the lane's and the model's decks never matched, and `make model-params` after a model bench ran every deck again. The key now drops an included file's comment lines, and a test holds two netlists that differ only in that line to the same key.
