@@ -497,7 +497,7 @@ The stages run faster when hot, and so did the control current. The threshold cu
 
 The model trains at one end of the range, ramps the temperature to the other end over 1 ms and prints the lowest and highest vctrl reached, which must stay inside 0.35 to 1.35 V (temperature_track_min and temperature_track_max):
 
-.. list-table:: Temperature ramp after training (model bench, CI fce0434)
+.. list-table:: Temperature ramp after training (model, on the model bench's block measurements in CI fce0434)
    :header-rows: 1
 
    * - Corner
@@ -729,7 +729,7 @@ Model
 
 The model's figures on the final circuits (eight-band ring with its temperature compensation, one-reference pump) come from the model bench in CI fce0434, which measured every block at each corner (the decision pair extracted) and ran the model on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
 
-.. list-table:: Model bench, CI fce0434
+.. list-table:: Model bench, CI fce0434 (model on block measurements of the schematic with the extracted pair)
    :header-rows: 1
 
    * - Corner
@@ -840,7 +840,7 @@ Lane results
 
 The transistor lane on the eight-band ring with its temperature compensation, from the clean-clone CI run of fce0434 (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in, 264 bits compared):
 
-.. list-table:: Lane on the compensated eight-band ring (CI fce0434)
+.. list-table:: Lane on the compensated eight-band ring (CI fce0434, decision pair extracted, other blocks schematic)
    :header-rows: 1
 
    * - Corner
@@ -1038,7 +1038,7 @@ The sense bench (benches/sense.py) uses the margin bench's circuit: the far-end 
 
 eye_mv is the vertical opening at FF1's input (the amplifier's output), read at every crossing of the latches' own clock over the compared bits: the lowest reading of a sent one less the highest reading of a sent zero, the worse of the two clock edges. offset_mv is the centre of that eye, and zero_margin_mv its distance from 0 V.
 
-.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (CI fce0434)
+.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (CI fce0434, amplifier schematic, decision pair extracted, kit mismatch)
    :header-rows: 1
 
    * - Sample (seed)

@@ -26,27 +26,27 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
-| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane, CI fce0434 | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane, CI fce0434 | met |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane, CI fce0434 | met |
-| latency | at most 64 UI, pad to word | 28.41 / 28.77 / 28.17 UI | lane plus RTL cycles, CI fce0434 | met |
-| margin_agreement | model within 20 % of transistors | 1.6 / 16.1 / 9.2 % (lane 0.439 / 0.370 / 0.428 UI, model 0.446 / 0.429 / 0.468 UI) | model against the lane, CI fce0434 | met |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.27 pJ/bit (29.08 mW) at tt_27C_1v80 | lane, CI fce0434 | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
+| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
+| latency | at most 64 UI, pad to word | 28.41 / 28.77 / 28.17 UI | lane (schematic, extracted pair) plus RTL cycles, CI fce0434 | met |
+| margin_agreement | model within 20 % of transistors | 1.6 / 16.1 / 9.2 % (lane 0.439 / 0.370 / 0.428 UI, model 0.446 / 0.429 / 0.468 UI) | model against the lane (schematic, extracted pair), CI fce0434 | met |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.27 pJ/bit (29.08 mW) at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
 | sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI fce0434 | met |
 | clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI fce0434 | met |
 | decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.984 / 0.984 UI (775 / 787.5 / 787.5 ps) | decision bench on the extracted, strapped pair, CI fce0434 | met |
-| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, CI fce0434 | met |
-| delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, CI fce0434 | met |
+| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, schematic, CI fce0434 | met |
+| delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, schematic, CI fce0434 | met |
 | vco_band | at least 5 % | 9.23 / 6.69 / 10.99 % | vco bench, schematic, CI fce0434 | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.79 / 2.19 / 2.81 MHz | model bench, CI fce0434 | met |
-| jtf_peaking | at most 0.5 dB | 0.29 / 0.28 / 0.35 dB | model bench, CI fce0434 | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.554 / 0.526 / 0.613 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench, CI fce0434 | met |
-| lock_time (stretch) | at most 200 us | 108.3 / 117.7 / 103.7 us (bands 3 / 5 / 1) | model bench with the C training, CI fce0434 | met |
-| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench, CI fce0434 | met |
-| reset_unknowns | 0 bits | 0 bits | Icarus reset test, CI fce0434 | met |
-| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench, CI fce0434 | met |
-| setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow bench, 5 % derate, CI fce0434 | met |
-| hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow bench, 5 % derate, CI fce0434 | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.79 / 2.19 / 2.81 MHz | model bench (model, block measurements on the schematic with the extracted pair), CI fce0434 | met |
+| jtf_peaking | at most 0.5 dB | 0.29 / 0.28 / 0.35 dB | model bench (model, block measurements on the schematic with the extracted pair), CI fce0434 | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.554 / 0.526 / 0.613 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench (model, block measurements on the schematic with the extracted pair), CI fce0434 | met |
+| lock_time (stretch) | at most 200 us | 108.3 / 117.7 / 103.7 us (bands 3 / 5 / 1) | model bench with the C training (model), CI fce0434 | met |
+| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench (RTL with the model), CI fce0434 | met |
+| reset_unknowns | 0 bits | 0 bits | Icarus reset test (RTL), CI fce0434 | met |
+| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench (routed layout of the logic), CI fce0434 | met |
+| setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow bench (routed layout with its extracted RC), 5 % derate, CI fce0434 | met |
+| hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow bench (routed layout with its extracted RC), 5 % derate, CI fce0434 | met |
 
 The project's own rows of a real die, each held in signoff/hilock.toml at the locked corners, and in signoff/hilock_crossed.toml at the crossed corners (ss_n40C_1v71, ff_95C_1v71, ss_95C_1v71_rclow, ff_n40C_1v89_rchigh) where named:
 
@@ -59,9 +59,9 @@ The project's own rows of a real die, each held in signoff/hilock.toml at the lo
 | ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 0.46 / 0.91 / 0.94 % | vco bench, schematic, CI fce0434 | met |
 | ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.07 / 3.38 / 0.49 of Kvco (Kvco 148.6 / 100.4 / 165.8 MHz/V); 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners | vco bench, schematic, CI fce0434 | missed after three attempts, pending |
 | pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, CI fce0434 | met |
-| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (383 / 769 UI) and moves 7.4 UI at ff | model bench, CI fce0434 | missed, pending |
-| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench, 1 ms ramp, CI fce0434 | met |
-| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.951 / 0.944 V | model bench, 1 ms ramp, CI fce0434 | met |
+| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (383 / 769 UI) and moves 7.4 UI at ff | model bench (model), CI fce0434 | missed, pending |
+| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench (model), 1 ms ramp, CI fce0434 | met |
+| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.951 / 0.944 V | model bench (model), 1 ms ramp, CI fce0434 | met |
 
 On the lane step run the transistor lane lost lock on the 50 mV step at ss_95C_1v71 (126 errors in the 328 compared bits, the sampling point 5.10 UI away at the end), as the model predicts.
 
