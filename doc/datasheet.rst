@@ -1164,7 +1164,7 @@ The code line at the slow corner is larger than the plan's one step. In CI fce04
 CPU time
 --------
 
-The clean-clone CI run of fce0434 took 61 minutes of wall time on 8 cores and 327 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end), against the aim of 40 minutes and 250 CPU minutes. Build and tests took about 2 minutes, the main sign-off's benches 40 minutes (spec, 2381 s) and its planted faults 18 minutes (1109 s), while the crossed and drawn sign-offs ran beside it on one core each. Every ngspice run uses one thread.
+The clean-clone CI run of fce0434 took 61 minutes of wall time on 8 cores and 327 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end), against the aim of 40 minutes and 250 CPU minutes. Build and tests took about 2 minutes, the main sign-off's benches 40 minutes (spec, 2381 s) and its planted faults 18 minutes (1109 s), while the crossed and drawn sign-offs ran beside it on one core each. Every ngspice run uses one thread. The clean-clone CI run of b57cbb3, which changed no circuit or bench, took 57 minutes and 311 CPU minutes with the same figures.
 
 .. list-table:: Own CPU time of each bench run (min), CI fce0434
    :header-rows: 1

@@ -19,7 +19,7 @@ hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP 
 
 ## Results
 
-This release compensates the ring's temperature coefficient (a threshold current in its reference), shares the block measurements between the lane and model benches at each corner, runs the large clock-path and data-path decks on KLU, and gives each background sign-off of CI one core. Every figure below comes from the clean-clone CI run of fce0434 (*CI fce0434*: `.ci/run` with tests, then `signoff run` of the three configurations, 8 cores) unless another run is named. The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
+This release compensates the ring's temperature coefficient (a threshold current in its reference), shares the block measurements between the lane and model benches at each corner, runs the large clock-path and data-path decks on KLU, and gives each background sign-off of CI one core. Every figure below comes from the clean-clone CI run of fce0434 (*CI fce0434*: `.ci/run` with tests, then `signoff run` of the three configurations, 8 cores) unless another run is named. A second clean-clone CI run, of b57cbb3 after the review's mends (no circuit or bench change), printed the same figures, with the same verdicts, in 57 minutes and 311 CPU minutes. The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
 
 The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads. ngspice's devices are noiseless in transient, and a short run proves no low error rate.
 
