@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from hilock import (compare, drift, eye, eyeplot, freq, latency, modelrun, netlist, power, prbs, replay, source, spicedata,
-                    spicerun, words)  # noqa: E402
+from hilock import (centring, compare, drift, eye, eyeplot, freq, latency, modelrun, netlist, params, power, prbs, replay,
+                    source, spicedata, spicerun, words)  # noqa: E402
 
 UI = 800e-12
 F_TARGET = 625e6
@@ -30,6 +30,7 @@ CLOCK_RUN = 64e-9
 CLOCK_SETTLE = 8e-9
 CLOCK_PERIODS = 32
 MODEL_LOCKED = 2
+CODES = 64
 # A 50 ps step ran the ring up to 0.4 % off the block measurements' 20 ps figure, more than the loop pulls in
 # over the settling bits, so the lane takes the same 20 ps step
 MAX_STEP = "20p"
@@ -101,7 +102,7 @@ def cells_netlist(netlist_path, behavioural, workdir):
 
 def lane_instance(band, code, vdd, step_at=None):
     """The lane and the drivers of its static controls, with vdd stepped down at step_at if given"""
-    th = " ".join(f"th{i}" for i in range(31))
+    th = " ".join(f"th{i}" for i in range(CODES - 1))
     byte = " ".join(f"byte{i}" for i in range(8))
     lines = [
         f"xlane padp padn vbg ref_clk rate band2 band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 rx_lane",
@@ -117,7 +118,7 @@ def lane_instance(band, code, vdd, step_at=None):
         "* static controls through the logic's output resistance",
     ]
     levels = {"rate": 0, "band2": (band >> 2) & 1, "band1": (band >> 1) & 1, "band0": band & 1, "preset": 0, "ref_en": 0, "data_en": 1}
-    levels.update({f"th{i}": int(i < code) for i in range(31)})
+    levels.update({f"th{i}": int(i < code) for i in range(CODES - 1)})
     for net, level in levels.items():
         lines.append(f"v{net} {net}_src 0 {vdd if level else 0}")
         lines.append(f"r{net} {net}_src {net} 200")
@@ -232,7 +233,7 @@ def model_start(name, vdd, header, netlist, workdir, jobs):
     found = modelrun.run_model(params_path, workdir)
     if int(found["status"]) != MODEL_LOCKED:
         raise SystemExit(f"lane: the training on the model ended in status {int(found['status'])}, not locked")
-    return int(found["band"]), found["vctrl_v"], int(found["code"]), found
+    return int(found["band"]), found["vctrl_v"], int(found["code"]), found, params_path
 
 
 def main():
@@ -244,6 +245,8 @@ def main():
     parser.add_argument("--code", type=int, default=None, help="with --band and --vctrl, skip the model (debugging)")
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None)
+    parser.add_argument("--params", default=None,
+                        help="with --code, the parameter set whose decision-line table gives the step at the code")
     parser.add_argument("--compare-bits", type=int, default=None,
                         help=f"bits compared after settling, default {COMPARE_BITS} ({STEP_COMPARE_BITS} with --supply-step)")
     parser.add_argument("--settle-bits", type=int, default=SETTLE_BITS, help="bits of pull-in before the compared bits")
@@ -274,13 +277,13 @@ def main():
     # Start from what the logic's training found on the model at this corner
     if args.band is None or args.vctrl is None or args.code is None:
         try:
-            band, vctrl, code, found = model_start(name, vdd, args.header, args.netlist, workdir, args.jobs)
+            band, vctrl, code, found, params_path = model_start(name, vdd, args.header, args.netlist, workdir, args.jobs)
         except (modelrun.ModelError, spicerun.SimulationError, ValueError) as error:
             raise SystemExit(f"lane: the model's start failed: {error}")
         model_margin = found["model_margin_ui"]
         log(f"model: band {band}, vctrl {vctrl:.4f} V, code {code}, sampling margin {model_margin:.3f} UI")
     else:
-        band, vctrl, code, model_margin = args.band, args.vctrl, args.code, None
+        band, vctrl, code, model_margin, params_path = args.band, args.vctrl, args.code, None, args.params
         log("start given on the command line, so no model runs and no margin is compared")
 
     # Time the ring at the start, with the data pump off
@@ -312,6 +315,19 @@ def main():
                           args.solver, step_at), workdir, "lane")
     received, captures, result, margin, capture_wait, byte_period = analyse(
         workdir / "lane.dat", vectors, bits, vdd, launch, args.settle_bits, args.compare_bits, step_at)
+
+    # Distance of the sampling point from the eye centre, in steps of the decision line at the code
+    if params_path is None:
+        log("no parameter set given, so the centre error has no delay table and is not printed")
+    else:
+        try:
+            table = params.read(params_path)["dly_dec"]
+            error = centring.centre_error_steps(margin.early, margin.late, table, code)
+        except (OSError, ValueError) as problem:
+            raise SystemExit(f"lane: the centre error cannot be found: {problem}")
+        step = centring.local_step(table, code)
+        log(f"code {code}: {step * 1e12:.1f} ps a step, margins {margin.early * 1e12:.1f} and {margin.late * 1e12:.1f} ps")
+        print(f"centre_error_steps = {error:.2f}")
 
     # Replay the lane's bytes through the logic's gearbox and checker
     byte_file = workdir / "lane_bytes.txt"

@@ -137,6 +137,65 @@ def test_delays_by_step():
     assert result[1] == pytest.approx(500e-12, abs=1e-12)
 
 
+def stepped_line(period, switches, load_taps, tap_base, tap_load, tail, count, rise_extra=0.0):
+    """Entry, taps and exit of a line whose loads switch in at the given instants; each edge is delayed at a
+    tap by the loads already in there when it passes."""
+    entry, taps, exit = [], [[] for _ in tap_base], []
+    for k in range(count):
+        for begin, extra in ((0.3e-9 + k * period, rise_extra), (0.3e-9 + (k + 0.5) * period, 0.0)):
+            entry.append(begin)
+            at = begin
+            for tap, base in enumerate(tap_base):
+                at += base + extra / len(tap_base)
+                at += sum(tap_load[tap] for load, switch in enumerate(switches)
+                          if load_taps[load] == tap and switch < at)
+                taps[tap].append(at)
+            exit.append(at + tail)
+    end = exit[-1] + period
+    return wave_through(entry, end=end), [wave_through(times, end=end) for times in taps], wave_through(exit, end=end)
+
+
+def test_delays_by_code_known():
+    print("two taps, 20 and 31 ps a load, 1.7 ns through the line before the loads: longer than a period")
+    period = 1.6e-9
+    switches = [10e-9, 12.4e-9, 14.8e-9, 17.2e-9]
+    load_taps = [0, 1, 0, 1]
+    (t_entry, v_entry), taps, (t_exit, v_exit) = stepped_line(period, switches, load_taps, [600e-12, 700e-12],
+                                                              [20e-12, 31e-12], 0.4e-9, 14, rise_extra=30e-12)
+    grid = np.arange(0, t_exit[-1], 1e-12)
+    result = measure.delays_by_code(grid, resample(t_entry, v_entry, grid), [resample(*tap, grid) for tap in taps],
+                                    resample(t_exit, v_exit, grid), list(zip(switches, load_taps)), 1e-9, 100e-12)
+    base = 600e-12 + 700e-12 + 0.4e-9 + 15e-12
+    expected = [base, base + 20e-12, base + 51e-12, base + 71e-12, base + 102e-12]
+    assert result == pytest.approx(expected, abs=0.5e-12)
+
+
+def test_delays_by_code_without_a_clean_edge_fails():
+    print("a code that lasts shorter than a period has no clean rising and falling edge")
+    period = 1.6e-9
+    switches = [10e-9, 10.5e-9]
+    load_taps = [0, 1]
+    (t_entry, v_entry), taps, (t_exit, v_exit) = stepped_line(period, switches, load_taps, [150e-12, 170e-12],
+                                                              [20e-12, 31e-12], 0.3e-9, 12)
+    grid = np.arange(0, t_exit[-1], 1e-12)
+    with pytest.raises(ValueError, match="code 1"):
+        measure.delays_by_code(grid, resample(t_entry, v_entry, grid), [resample(*tap, grid) for tap in taps],
+                               resample(t_exit, v_exit, grid), list(zip(switches, load_taps)), 1e-9, 100e-12)
+
+
+def test_delays_by_code_garbled_fails():
+    grid = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 625e6 * grid)
+    with pytest.raises(ValueError):
+        measure.delays_by_code(grid, wave, [wave], wave, [(5e-9, 1)], 0.0, 100e-12)
+    with pytest.raises(ValueError):
+        measure.delays_by_code(grid, wave, [wave], wave, [(5e-9, 0), (4e-9, 0)], 0.0, 100e-12)
+    with pytest.raises(ValueError):
+        measure.delays_by_code(grid, wave, [], wave, [], 0.0, 100e-12)
+    with pytest.raises(ValueError):
+        measure.delays_by_code(grid, wave[:-5], [wave], wave, [], 0.0, 100e-12)
+
+
 # Detector lock point
 
 def data_and_clock(clock_after_centre, bits=200):

@@ -13,7 +13,7 @@ from . import deckcache, measure, netlist, params, prbs, source, spicedata, spic
 ROOT = Path(__file__).resolve().parents[2]
 UI = 800e-12
 F_TARGET = 625e6
-CODES = 32
+CODES = 64
 COARSE_VCTRL = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 FINE_OFFSETS = [-0.025, 0.025]
 BANDS = params.BANDS
@@ -35,10 +35,15 @@ PD_OFFSETS = [-120e-12, 0.0, 120e-12]
 PD_SETTLE_BITS = 9
 # A 20 ps step moves the detector's zero by about 2 ps against 10 ps, at two thirds of the CPU
 PD_MAX_STEP = "20p"
+# Each code lasts long enough for one clean rising and one falling edge, with the guard on either side of
+# a switched load and one stage between adjacent loads
 CODE_STEP = 2.4e-9
-CODE_SETTLE = 0.8e-9
+CODE_GUARD = 0.2e-9
 CLOCK_START = 8e-9
-LOADED_CODE = 16
+# The longest line delay, at code 63 at the slow corner, with room
+CLOCK_TAIL = 3e-9
+LINE_TAPS = 9
+LOADED_CODE = 32
 LOADED_PERIODS = 32
 # The ring speeds up by about 0.1 % over the first 50 ns while vbn settles with the clock paths switching
 # (fast corner), which is more than the data loop pulls in over the lane's settling bits
@@ -261,32 +266,42 @@ def clock_deck(bench, band, vctrl):
     lines += band_select(band, vdd) + static("dc", 0, vdd)
     lines += ["* FF1's input held at a static one"] + cml_pair("data", "dp", "dn", 1, vdd)
     lines += ["* decision code steps up by one every step, from code 0"]
-    for index in range(31):
-        at = CLOCK_START + (index + 1) * CODE_STEP
+    for index in range(CODES - 1):
+        at = code_switch(index)
         lines += [f"vth{index} th{index}_src 0 pwl(0 0 {at - 20e-12:.6e} 0 {at + 20e-12:.6e} {vdd})",
                   f"rth{index} th{index}_src th{index} {LOGIC_R}"]
     lines += ["vhold hold 0 {:.6f}".format(vctrl), f"rhold hold vctrl {HOLD_R}",
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
-    stop = CLOCK_START + CODES * CODE_STEP + 2e-9
+    stop = CLOCK_START + CODES * CODE_STEP + CLOCK_TAIL
+    taps = [f"{line}_tap{tap}" for line in ("dec", "pd") for tap in range(1, LINE_TAPS + 1)]
     body = [f"tran 10p {stop:.6e} 0 {MAX_STEP}",
             "let ring = v(ip) - v(in)",
             "let latch = v(xdec.clkp) - v(xdec.clkn)",
-            "let pdclock = v(ckpd)",
+            "let pdclock = v(ckpd) - v(vdd) / 2",
             "let line = v(ckdp) - v(ckdn)",
-            "wrdata clock.dat ring latch pdclock line"]
+            *(f"let {line}_tap{tap} = v(x{name}.tap{tap}p) - v(x{name}.tap{tap}n)"
+              for line, name in (("dec", "dlydec"), ("pd", "dlypd")) for tap in range(1, LINE_TAPS + 1)),
+            "wrdata clock.dat ring latch pdclock line " + " ".join(taps)]
     return "\n".join(lines + control(body, SOLVER))
 
 
+def code_switch(index):
+    """When the clock deck switches in load index, the step from code index to index + 1."""
+    return CLOCK_START + (index + 1) * CODE_STEP
+
+
 def clock_results(bench):
-    data = bench.data("clock.dat", ["ring", "latch", "pdclock", "line"])
+    """Decision clock and line output against the ring at every code, and the detector's clock, each edge
+    followed through the lines' taps, since the longer codes delay by more than a ring period."""
+    taps = {line: [f"{line}_tap{tap}" for tap in range(1, LINE_TAPS + 1)] for line in ("dec", "pd")}
+    data = bench.data("clock.dat", ["ring", "latch", "pdclock", "line", *taps["dec"], *taps["pd"]])
     time, ring = data["ring"]
-    latch = data["latch"][1]
-    pdclock = data["pdclock"][1]
-    steps = CLOCK_START + CODE_STEP * np.arange(CODES + 1)
-    dly_dec = measure.delays_by_step(time, ring, latch, steps, CODE_SETTLE)
-    line = measure.delays_by_step(time, ring, data["line"][1], steps, CODE_SETTLE)
-    keep = time > CLOCK_START / 2
-    dly_pd = measure.edge_delay(time[keep], ring[keep], pdclock[keep], 0.0, bench.vdd / 2)
+    dec_taps = [data[name][1] for name in taps["dec"]]
+    switches = [(code_switch(index), index % LINE_TAPS) for index in range(CODES - 1)]
+    dly_dec = measure.delays_by_code(time, ring, dec_taps, data["latch"][1], switches, CLOCK_START, CODE_GUARD)
+    line = measure.delays_by_code(time, ring, dec_taps, data["line"][1], switches, CLOCK_START, CODE_GUARD)
+    dly_pd = measure.delays_by_code(time, ring, [data[name][1] for name in taps["pd"]], data["pdclock"][1], [],
+                                    CLOCK_START / 2, CODE_GUARD)[0]
     return dly_dec, dly_pd, line
 
 
@@ -315,7 +330,7 @@ def supply_deck(bench, band, vctrl):
               "vdatap dp_src vdd pulse(-0.4 0 1.3n 100p 100p 700p 1600p)",
               "vdatan dn_src vdd pulse(0 -0.4 1.3n 100p 100p 700p 1600p)",
               "rdatap dp_src dp 400", "rdatan dn_src dn 400"]
-    for index in range(31):
+    for index in range(CODES - 1):
         lines += static(f"th{index}", index < LOADED_CODE, vdd)
     lines += ["vhold hold 0 {:.6f}".format(vctrl), f"rhold hold vctrl {HOLD_R}",
               f".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0"]
@@ -917,10 +932,11 @@ def measure_all(bench):
         "pd_zero_ps": pd_zero * 1e12, "pd_gain_ua_per_ui": pd_gain * UI * 1e6,
         "lpf_r_kohm": lpf_r / 1e3, "lpf_c1_pf": lpf_c1 * 1e12, "lpf_c2_pf": lpf_c2 * 1e12, "vmid_v": vmid,
         "preset_r_kohm": preset_r / 1e3, "loop_delay_ns": loop_delay * 1e9,
-        "dly_dec_0_ps": dly_dec[0] * 1e12, "dly_dec_16_ps": dly_dec[16] * 1e12, "dly_dec_31_ps": dly_dec[31] * 1e12,
+        "dly_dec_0_ps": dly_dec[0] * 1e12, f"dly_dec_{LOADED_CODE}_ps": dly_dec[LOADED_CODE] * 1e12,
+        f"dly_dec_{CODES - 1}_ps": dly_dec[CODES - 1] * 1e12,
         "dly_pd_ps": dly_pd * 1e12, "data_pd_ps": data_pd * 1e12,
-        "line_16_after_pd_clock_ps": ((line[16] - dly_pd) % (1 / f_loaded)) * 1e12,
-        "sampling_after_crossing_ui": (data_pd + UI / 2 + pd_zero + dly_dec[16] - dly_pd) / UI,
+        f"line_{LOADED_CODE}_after_pd_clock_ps": ((line[LOADED_CODE] - dly_pd) % (1 / f_loaded)) * 1e12,
+        "sampling_after_crossing_ui": ((data_pd + UI / 2 + pd_zero + dly_dec[LOADED_CODE] - dly_pd) % UI) / UI,
         "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3,
         "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
         "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,

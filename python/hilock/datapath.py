@@ -17,7 +17,8 @@ SETTLE_BITS = 20
 SOLVER = "klu"
 COMPARE_CYCLES = 127
 TAIL_BITS = 14
-CODE = 16
+CODES = 64
+CODE = 32
 # The ring's nodes swing rail to rail and take about 210 ps from 20 % to 80 % of the
 # difference at the slow corner. A clipped sine of that shape has no corners for ngspice to
 # break its time step on.
@@ -64,7 +65,7 @@ def clock_source(phase, vdd):
 
 def circuit(vdd):
     """Bias, termination, amplifier, decision pair and their next stages, with the lane's wire loads"""
-    code = " ".join(["vdd"] * CODE + ["0"] * (31 - CODE))
+    code = " ".join(["vdd"] * CODE + ["0"] * (CODES - 1 - CODE))
     return "\n".join([
         "* supply and bias",
         f"vsupply vdd_src 0 {vdd}",

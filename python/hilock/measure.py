@@ -102,6 +102,64 @@ def delays_by_step(time, early, late, step_times, settle, early_level=0.0, late_
             for begin, end in zip(step_times[:-1], step_times[1:])]
 
 
+def delays_by_code(time, entry, taps, exit, switches, start, guard):
+    """Delay from entry to exit for each code of a thermometer line whose code steps up during the run.
+
+    taps are the line's loaded stage outputs in signal order, and switches gives, for each load in code
+    order, the instant at which it is switched in and the index of its tap. Each edge is followed from entry
+    through every tap to exit, so a delay longer than a clock period is timed whole. An edge counts for code
+    k only if loads 0 to k - 1 were in and the others out as it passed their taps, none within guard of its
+    switching, because a load switched while an edge is in flight changes that edge by part of a step.
+    Returns the mean of the rising and falling delays for codes 0 to len(switches).
+    """
+    time, entry = waveform(time, entry, "entry")
+    _, exit = waveform(time, exit, "exit")
+    taps = [waveform(time, tap, f"tap {index}")[1] for index, tap in enumerate(taps)]
+    if not taps:
+        raise ValueError("a line needs at least one tap")
+    switch_times = np.array([float(at) for at, _ in switches])
+    switch_taps = [int(tap) for _, tap in switches]
+    if any(not 0 <= tap < len(taps) for tap in switch_taps):
+        raise ValueError("a load sits on a tap that is not given")
+    if np.any(np.diff(switch_times) <= 0):
+        raise ValueError("the loads must be switched in order")
+    codes = len(switches) + 1
+    found = {direction: [[] for _ in range(codes)] for direction in ("rising", "falling")}
+    for direction in found:
+        tap_edges = [crossings(time, tap, 0.0, direction) for tap in taps]
+        exit_edges = crossings(time, exit, 0.0, direction)
+        for begin in crossings(time, entry, 0.0, direction):
+            if begin < start:
+                continue
+
+            # Follow the edge tap by tap
+            passed, at = [], begin
+            for edges in tap_edges + [exit_edges]:
+                following = np.searchsorted(edges, at, side="right")
+                if following == len(edges):
+                    break
+                at = edges[following]
+                passed.append(at)
+            if len(passed) < len(taps) + 1:
+                continue
+
+            # Keep an edge that saw exactly a thermometer code
+            seen = np.array([passed[tap] for tap in switch_taps]) - switch_times
+            if np.any(np.abs(seen) <= guard):
+                continue
+            loaded = seen > 0
+            code = int(np.sum(loaded))
+            if np.all(loaded[:code]):
+                found[direction][code].append(passed[-1] - begin)
+    delays = []
+    for code in range(codes):
+        for direction in found:
+            if not found[direction][code]:
+                raise ValueError(f"no clean {direction} edge at code {code}")
+        delays.append(float(np.mean([np.mean(found[direction][code]) for direction in found])))
+    return delays
+
+
 def window_mean(time, value, start, stop):
     """Time average of value over [start, stop], the ends interpolated."""
     time, value = waveform(time, value, "average")

@@ -4,6 +4,20 @@ The first cut of the delay line had four loaded stages with eight switched loads
 
 The steps shrink because each loaded stage's time constant grows toward the 800 ps half-period of the clock. The stage output then no longer settles before the next edge, and every added load buys less delay than the one before it.
 
-The line now has six loaded stages with 2.3 by 1 um capacitors, and the 31 loads are dealt round-robin over them, so no stage carries more than six. At the fast corner the range is 624 ps and every step lies between 17.2 and 21.5 ps. The largest step at the slow corner is 28.7 ps.
+The second cut had six loaded stages with 2.3 by 1 um capacitors, and its 31 loads were dealt round-robin over them, so no stage carried more than six. At the fast corner the range was 624 ps and every step lay between 17.2 and 21.5 ps. The largest step at the slow corner was 28.7 ps. That range is shorter than the eye, so the trained error-free window ran into code 31 at every corner.
 
-Note that the loads on the last loaded stage (codes 6, 12, 18, 24 and 30) still give steps about 1 ps shorter than their neighbours, because the larger output buffer is less sensitive to the slope of its input.
+## The 63-wire line
+
+The line now has nine loaded stages between its input stage and its output buffer, and its 63 loads (the same 2.3 by 1 um capacitors) are dealt round-robin over them, seven a stage. Three more stages rather than two keep the loads on each stage at seven, close to the six of the second cut, so the last loads still buy most of a step. The delay bench gave these figures (schematic, dec_pair extracted):
+
+| Corner | Code 0 delay | Monotonic range | Largest step | Smallest step | Swing at code 63 | Line current |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 609 ps | 1294 ps | 27.0 ps | 12.3 ps | 578 mVppd | 2.22 mA |
+| ss_95C_1v71 | 713 ps | 1370 ps | 30.7 ps | 11.3 ps | 465 mVppd | 2.18 mA |
+| ff_n40C_1v89 | 512 ps | 1182 ps | 22.8 ps | 13.8 ps | 615 mVppd | 2.25 mA |
+
+The steps still fall along the line, from about 21 ps to 15 ps at the fast corner and from 29 ps to 14 ps at the slow corner, because the stages' time constants grow toward the half-period as their loads come in. The middle code of an error-free window is therefore not the middle of its delay, so the code must be centred in delay from the measured table rather than in codes.
+
+Note that the load after each last-stage load (codes 10, 19, 28 and so on, on tap1) gives a step 2 to 4 ps longer than its neighbours, and the last-stage load before it one about as much shorter, in the stepped-code bench. Runs of each code on its own from the operating point did not show it (26.0 and 27.2 ps at codes 9 and 10 at the slow corner), so part of it is the line's response to a load switched between edges. The largest step at the slow corner (30.7 ps, code 10) is one of these.
+
+Each line draws 2.22 mA at the typical corner, 0.58 mA more than the second cut (1.64 mA), so the two lines add about 1.16 mA to the lane.
