@@ -82,7 +82,7 @@ def test_garbled_band_fails(tmp_path, word):
 @pytest.mark.parametrize("change, message", [
     (lambda v: v.pop("pd_gain"), "missing"),
     (lambda v: v.update(pd_slope=[1.0]), "unknown"),
-    (lambda v: v.update(dly_dec=v["dly_dec"][:31]), "32 wanted"),
+    (lambda v: v.update(dly_dec=v["dly_dec"][:63]), "64 wanted"),
     (lambda v: v.update(vco_vctrl=v["vco_vctrl"][:9]), "at least 10"),
     (lambda v: v.update(lpf_r=[float("nan")]), "finite"),
     (lambda v: v.update(lpf_c1=[-200e-12]), "positive"),

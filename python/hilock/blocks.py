@@ -944,5 +944,7 @@ def measure_all(bench):
     for b in range(BANDS):
         figures[f"f_b{b}_vmid_mhz"] = at_vmid[b] / 1e6
     figures["blocks_cpu_s"] = sum(bench.cpu.values())
+    if "clock" in bench.cpu:
+        figures["clock_deck_cpu_s"] = bench.cpu["clock"]
     figures["blocks_wall_s"] = clock.time() - started
     return values, figures, notes
