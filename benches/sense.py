@@ -16,9 +16,10 @@ from hilock import datapath, eye  # noqa: E402
 from hilock.datapath import COMPARE_CYCLES  # noqa: E402
 
 # Centre of the error-free clock window with 400 mVppd launched, margin bench at tt_27C_1v80
-# (signoff sim, window_centre_ps = 582.50 between edges at 210 and 955 ps). The lane trains
-# its code at the operating amplitude and the row allows no trim, so the phase stays here.
-PHASE = 582.5e-12
+# with the 63-wire line at code 32 (signoff sim, window_centre_ps = 775 between edges at 400 and
+# 1150 ps). The lane trains its code at the operating amplitude and the row allows no trim, so the
+# phase stays here.
+PHASE = 775e-12
 LAUNCH_MVPPD = 60.0
 LATCH_INPUT = ("v(dp)", "v(dn)")
 LATCH_CLOCK = ("v(xdec.clkp)", "v(xdec.clkn)")

@@ -7,3 +7,5 @@ The 50 ps step moves the early edge of the window by up to 5 ps. At the slow cor
 The decision line costs about 40 % of each run (19 CPU s without it). Most of its 148 transistors are in its 31 switched loads and their inverters. It stays in the bench because it gives the decision pair the clock swing, common mode and edges that it sees in the lane. With other simulations sharing the machine, a search took 13.4 CPU minutes at the slow corner (19 runs), 19.8 at the typical corner (27 runs) and 21.0 at the fast corner (16 runs). The fast corner needs about 5.3 Newton iterations a time point against 3.8 at the slow corner, so each run there takes about 75 CPU s. Every corner is therefore two to three times the figure in the architecture's CPU budget.
 
 The phases with errors span only 40 to 50 ps of the UI at every corner, about the spread of the data crossings at the latch input. The first scan of five phases 160 ps apart therefore found none at the slow corner, and the second one (80 ps) found none at the typical corner either. The bench halves the scan step up to three times (down to 20 ps) while every phase is error-free, and fails if the scan still finds no errored phase.
+
+With the 63-wire line at code 32, whose 285 transistors are nearly twice the 31-wire line's, the search at the typical corner took 27 runs and 64.7 CPU minutes (108 to 172 CPU s a run), on a machine that ran other simulations at a load of about ten. Its window ran from 400 to 1150 ps (0.9375 UI), 612 ps earlier in bench clock phase than with the 31-wire line at code 16, which is the difference of the two lines' delays at those codes in the delay bench (1359 against 747 ps). The sense bench's fixed phase moved with it, from 582.5 to 775 ps. The slow and fast corners were not run with the new line.
