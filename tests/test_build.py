@@ -107,3 +107,25 @@ def test_every_instance_matches_its_cell():
     mismatches = [f"{deck.relative_to(ROOT)}: {text}" for deck in decks
                   for text in port_mismatches(deck.read_text(), ports)]
     assert mismatches == []
+
+
+def test_generated_instances_match_their_cells():
+    print("the margin and sense benches' circuit and the lane bench's instance against the cells")
+    import importlib.util
+
+    from hilock import datapath
+
+    ports = {}
+    for cell in makefile_cells():
+        netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
+        assert netlist.is_file(), f"no netlist {netlist}: run make netlists first"
+        ports.update(subckt_ports(netlist.read_text()))
+    for level in sorted((ROOT / "spice").glob("*.spice")):
+        ports.update(subckt_ports(level.read_text()))
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+    lane = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lane)
+    decks = {"datapath": datapath.circuit(1.8), "lane": lane.lane_instance(3, 32, 1.8)}
+    mismatches = [f"{name}: {text}" for name, deck in decks.items() for text in port_mismatches(deck, ports)]
+    assert mismatches == []
+    assert "xdlydec" in decks["datapath"] and "rx_lane" in decks["lane"]

@@ -8,4 +8,4 @@ The decision line costs about 40 % of each run (19 CPU s without it). Most of it
 
 The phases with errors span only 40 to 50 ps of the UI at every corner, about the spread of the data crossings at the latch input. The first scan of five phases 160 ps apart therefore found none at the slow corner, and the second one (80 ps) found none at the typical corner either. The bench halves the scan step up to three times (down to 20 ps) while every phase is error-free, and fails if the scan still finds no errored phase.
 
-With the 63-wire line at code 32, whose 285 transistors are nearly twice the 31-wire line's, the search at the typical corner took 27 runs and 64.7 CPU minutes (108 to 172 CPU s a run), on a machine that ran other simulations at a load of about ten. Its window ran from 400 to 1150 ps (0.9375 UI), 612 ps earlier in bench clock phase than with the 31-wire line at code 16, which is the difference of the two lines' delays at those codes in the delay bench (1359 against 747 ps). The sense bench's fixed phase moved with it, from 582.5 to 775 ps. The slow and fast corners were not run with the new line.
+With the 63-wire line at code 32, whose 285 transistors are nearly twice the 31-wire line's, the search at the typical corner took 27 runs and 64.7 CPU minutes (108 to 172 CPU s a run), on a machine that ran other simulations at a load of about ten. Its window ran from 400 to 1150 ps (0.9375 UI), that is, the window of the 31-wire line at code 16 (210 to 955 ps) moved 612 ps earlier, modulo a UI. That is the difference of the two lines' delays at those codes in the delay bench (1359 against 747 ps). The sense bench's fixed phase moved with it, from 582.5 to 775 ps. The slow and fast corners were not run with the new line.
