@@ -124,19 +124,6 @@ def test_edge_delay_without_edges_fails():
         measure.edge_delay(grid, np.sin(2e9 * grid), np.ones_like(grid))
 
 
-def test_delays_by_step():
-    print("delay 300 ps for the first 10 ns, then 500 ps")
-    period = 1.6e-9
-    grid = np.arange(0, 22e-9, 1e-12)
-    early = resample(*clock(period, 0.2e-9, 14), grid)
-    late_a = resample(*clock(period, 0.5e-9, 14), grid)
-    late_b = resample(*clock(period, 0.7e-9, 14), grid)
-    late = np.where(grid < 10.2e-9, late_a, late_b)
-    result = measure.delays_by_step(grid, early, late, [0.0, 9.6e-9, 19.2e-9], 0.5e-9)
-    assert result[0] == pytest.approx(300e-12, abs=1e-12)
-    assert result[1] == pytest.approx(500e-12, abs=1e-12)
-
-
 def stepped_line(period, switches, load_taps, tap_base, tap_load, tail, count, rise_extra=0.0):
     """Entry, taps and exit of a line whose loads switch in at the given instants; each edge is delayed at a
     tap by the loads already in there when it passes."""

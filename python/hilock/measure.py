@@ -93,15 +93,6 @@ def edge_delay(time, early, late, early_level=0.0, late_level=0.0, start=None, s
     return float(np.mean(delays))
 
 
-def delays_by_step(time, early, late, step_times, settle, early_level=0.0, late_level=0.0):
-    """edge_delay for the early crossings in each interval [step_times[k] + settle, step_times[k + 1])."""
-    step_times = np.asarray(step_times, dtype=float)
-    if len(step_times) < 2 or np.any(np.diff(step_times) <= settle):
-        raise ValueError("steps must be ordered and longer than the settling time")
-    return [edge_delay(time, early, late, early_level, late_level, begin + settle, end)
-            for begin, end in zip(step_times[:-1], step_times[1:])]
-
-
 def delays_by_code(time, entry, taps, exit, switches, start, guard):
     """Delay from entry to exit for each code of a thermometer line whose code steps up during the run.
 
