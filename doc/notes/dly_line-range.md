@@ -20,4 +20,6 @@ The steps still fall along the line, from about 21 ps to 15 ps at the fast corne
 
 Note that the load after each last-stage load (codes 10, 19, 28 and so on, on tap1) gives a step 2 to 4 ps longer than its neighbours, and the last-stage load before it one about as much shorter, in the stepped-code bench. Runs of each code on its own from the operating point did not show it (26.0 and 27.2 ps at codes 9 and 10 at the slow corner), so part of it is the line's response to a load switched between edges. The largest step at the slow corner (30.7 ps, code 10) is one of these.
 
+At the crossed corner ss_n40C_1v71 the range was 1354 ps and the largest step 28.3 ps. The other crossed corners were not run.
+
 Each line draws 2.22 mA at the typical corner, 0.58 mA more than the second cut (1.64 mA), so the two lines add about 1.16 mA to the lane.
