@@ -30,3 +30,5 @@ The 63-wire line has three more stages and twice the loads, so the count was cho
 Both lines are the same cell, so one count more or less should move the centre by about one code at every corner (no other count was run). With 34 the centre lies within a code of the middle of the line at all three corners. The centre lies where the decision clock's delay equals the detector clock's less the amplifier's delay and the detector's zero, whatever the UI, so it stays at the same code at 1.0625 GBd. At least 534 ps of line remain on either side of it, more than half a UI of 1.0625 GBd (471 ps), so both edges of the eye fall inside the line at both rates.
 
 Note that the line is longer than a UI of 1.25 GBd, so it also reaches into the eyes one UI either side. The data crossings fall at codes 13.6 and 52.6 (tt), 15.5 and 53.6 (ss) and 10.9 and 53.5 (ff) by the same tables, so the run about the centre is the widest, and the shorter runs below and above it sample the neighbouring bits.
+
+One lane run checked the count at the typical corner, with the start set by hand (band 3, vctrl 0.7595 V, code 31) rather than by the training, and the clock-path deck's table of that corner in a parameter set for the centre error. It carried 264 bits of PRBS7 without error after 240 settling bits, with early and late sampling margins of 0.451 UI each (360.7 and 360.6 ps). With 20.3 ps a step at code 31, centre_error_steps was 0.00. The lane drew 31.2 mW (25.0 pJ/bit) and took 25.8 CPU minutes. No lane ran at the slow or fast corner.
