@@ -20,10 +20,17 @@ The steps still fall along the line, from about 21 ps to 15 ps at the fast corne
 
 Note that the load after each last-stage load (codes 10, 19, 28 and so on, on tap1) gives a step 2 to 4 ps longer than its neighbours, and the last-stage load before it one about as much shorter, in the stepped-code bench. Runs of each code on its own from the operating point did not show it (26.0 and 27.2 ps at codes 9 and 10 at the slow corner), so part of it is the line's response to a load switched between edges. The largest step at the slow corner (30.7 ps, code 10) is one of these.
 
-At the crossed corners ss_n40C_1v71 and ss_95C_1v71_rclow the range was 1354 and 1186 ps and the largest step 28.3 and 25.3 ps. The other crossed corners were not run.
+The crossed corners gave these (delay bench at each one):
+
+| Crossed corner | Monotonic range | Largest step | Swing at code 63 |
+|---|---|---|---|
+| ss_n40C_1v71 | 1354 ps | 28.3 ps | 791 mVppd |
+| ff_95C_1v71 | 1198 ps | 24.8 ps | 307 mVppd |
+| ss_95C_1v71_rclow | 1186 ps | 25.3 ps | 164 mVppd |
+| ff_n40C_1v89_rchigh | 1363 ps | 27.9 ps | 917 mVppd |
 
 ## Swing at the long codes
 
-The output swing falls as the loads come in, most likely because each loaded stage settles less within a half-period and its gain at 625 MHz drops. At code 63 it is 578 mVppd at the typical corner (836 at code 0), 465 at the slow corner, 615 at the fast corner and 791 at ss_n40C_1v71. At ss_95C_1v71_rclow, where the poly resistors are low and the devices slow, the stages' gain is lowest and the swing falls from 604 mVppd at code 0 to 464 at code 31 and 164 at code 63. That corner's decision latches would then see a weak clock at the top of the line, so a search there could find its late window edge early. This is not fixed. More tail current in the loaded stages would restore the gain, but a fifth unit in each would add about 0.45 mA a line, which takes both lines past their 2 mA budget. A fix could instead widen the input pairs or spread the loads over more stages, and every corner must then be run again.
+The output swing falls as the loads come in, most likely because each loaded stage settles less within a half-period and its gain at 625 MHz drops. At code 63 it is 578 mVppd at the typical corner (836 at code 0), 465 at the slow corner and 615 at the fast corner. It is lowest at the hot crossed corners with the supply at 1.71 V, 307 mVppd at ff_95C_1v71 and 164 at ss_95C_1v71_rclow. At ss_95C_1v71_rclow, where the poly resistors are low and the devices slow, the stages' gain is lowest and the swing falls from 604 mVppd at code 0 to 464 at code 31 and 164 at code 63. That corner's decision latches would then see a weak clock at the top of the line, so a search there could find its late window edge early. This is not fixed. More tail current in the loaded stages would restore the gain, but a fifth unit in each would add about 0.45 mA a line, which takes both lines past their 2 mA budget. A fix could instead widen the input pairs or spread the loads over more stages, and every corner must then be run again.
 
 Each line draws 2.22 mA at the typical corner, 0.58 mA more than the second cut (1.64 mA), so the two lines add about 1.16 mA to the lane.
