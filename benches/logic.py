@@ -18,15 +18,25 @@ MEASURED = ROOT / "tests" / "cases"
 LOCKED = 2
 NO_REF_EDGES = 3
 NO_ERROR_FREE = 5
+LOST_LOCK = 6
+LOST_SIGNAL = 7
 
 # Ring bands and the rate-0 ring frequency
 BANDS = 8
 TARGET_HZ = 625e6
 
 # Longest training of one attempt in words, from the sequencer's default time-outs, and in bits
-ATTEMPT_WORDS = 1024 + BANDS * (1024 + 64) + 2 * (10000 + 1024) + 256 + 32 * 128 + 1024
+CODES = 64
+ATTEMPT_WORDS = 1024 + BANDS * (1024 + 64) + 2 * (10000 + 1024) + 256 + 22 * 134 + 3 * CODES + 1024
 WORD_BITS = 16
 ATTEMPTS = 3
+
+# Words of the model's watch cases: locked before the event, most to a flag, and locked with the reference off by 100 ppm
+WATCH_BEFORE = 2048
+WATCH_LIMIT = 8192
+QUIET_WORDS = 100_000
+WATCH_BITS = ATTEMPT_WORDS * WORD_BITS + (WATCH_BEFORE + WATCH_LIMIT + 64) * WORD_BITS
+QUIET_BITS = ATTEMPT_WORDS * WORD_BITS + (QUIET_WORDS + 64) * WORD_BITS
 
 # Ring tables moved so that the band search ends at one end of the range
 # The lowest band already runs above 625 MHz at vmid, or the highest still runs below it. Each reaches
@@ -50,7 +60,18 @@ CASES = [
     ("no_error_free", "no_error_free", NO_ERROR_FREE, CORNERS, ATTEMPTS * ATTEMPT_WORDS * WORD_BITS, None),
     ("bus_unmapped", "bus_unmapped", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
     ("bus_readonly", "bus_readonly", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
+    ("discard_zero", "discard_zero", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
+    ("both_edges", "lock", LOCKED, CORNERS, ATTEMPT_WORDS * WORD_BITS, None),
+    ("dead_input", "dead_input", LOCKED, CORNERS, WATCH_BITS, None),
+    ("ref_stop", "ref_stop", LOCKED, CORNERS, WATCH_BITS, None),
+    ("ref_step", "ref_step", LOCKED, CORNERS, WATCH_BITS, None),
+    ("ppm_high", "ppm_high", LOCKED, CORNERS, QUIET_BITS, None),
+    ("ppm_low", "ppm_low", LOCKED, CORNERS, QUIET_BITS, None),
 ]
+
+# Cases whose flag after lock is timed, with the result they must end in, and those that must raise no flag
+WATCHED = {"dead_input": LOST_SIGNAL, "ref_stop": LOST_LOCK, "ref_step": LOST_LOCK}
+QUIET = ("ppm_high", "ppm_low")
 
 ENDED = re.compile(r"training ended (\w+) at ([0-9.]+) us, (\d+) model bits")
 TRAINED = re.compile(r"^train: band (\d+), code (\d+), window (\d+) to (\d+)", re.MULTILINE)
@@ -120,13 +141,37 @@ def end_band_set(source, corner, case, band, folder):
     return path
 
 
+def delays_of(path):
+    """Return the dly_dec table of a parameter set."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words and words[0] == "dly_dec":
+            return [float(word) for word in words[1:]]
+    raise ParameterError(f"{path} has no dly_dec table")
+
+
+def centre_in_delay(delays, first, last):
+    """Code of first to last whose delay lies nearest the middle of theirs, the lower one on a tie."""
+    if not 0 <= first <= last < len(delays):
+        raise ValueError(f"window {first} to {last} lies outside a table of {len(delays)} codes")
+    middle = (delays[first] + delays[last]) / 2
+    return min(range(first, last + 1), key=lambda code: (abs(delays[code] - middle), code))
+
+
+def loss_rows(watched, quiet):
+    """Largest words to a flag and the count of false flags, or None when any case gave no figure."""
+    if not watched or not quiet or None in watched or None in quiet:
+        return None
+    return max(watched), sum(quiet)
+
+
 def figure(text, name):
     values = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.MULTILINE)
     return int(values[-1]) if len(values) == 1 else None
 
 
 def run_case(case, params, corner, folder):
-    """Run one case of the model and return (passed, reason)."""
+    """Run one case of the model and return (passed, reason, figures of the watch)."""
     name, model_case, expected, _, bit_limit, expected_band = case
     if name in END_BANDS:
         params = end_band_set(params, corner, name, END_BANDS[name], folder)
@@ -137,34 +182,55 @@ def run_case(case, params, corner, folder):
     log.write_text(" ".join(command) + "\n" + text)
     if result.returncode != 0:
         tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        return False, f"the model exited {result.returncode}: {tail[0]}"
+        return False, f"the model exited {result.returncode}: {tail[0]}", {}
 
     status = figure(text, "status")
     case_pass = figure(text, "case_pass")
     ended = ENDED.findall(text)
     if status is None or case_pass is None or len(ended) != 1:
-        return False, "the model printed no single status, case_pass or training end"
+        return False, "the model printed no single status, case_pass or training end", {}
     _, time_us, bits = ended[0]
-    if status != expected:
-        return False, f"status {status}, expected {expected}"
-    if case_pass != 1:
-        return False, "the model's own check failed"
-    if int(bits) > bit_limit:
-        return False, f"ended after {bits} model bits, over the time-out of {bit_limit}"
 
-    # Check that a lock ends at the centre of the longest error-free run, in the expected band
+    # Take the watch's figure first, so that a failed case still reports it
+    figures = {}
+    if name in WATCHED:
+        figures["loss_words"] = figure(text, "loss_words")
+        if figures["loss_words"] is None:
+            return False, "the model printed no single loss_words", {}
+    if name in QUIET:
+        figures["false_flags"] = figure(text, "false_flags")
+        if figures["false_flags"] is None:
+            return False, "the model printed no single false_flags", {}
+    if status != expected:
+        return False, f"status {status}, expected {expected}", figures
+    if case_pass != 1:
+        return False, "the model's own check failed", figures
+    if name in WATCHED and figure(text, "loss_result") != WATCHED[name]:
+        return False, f"result {figure(text, 'loss_result')} after the event, expected {WATCHED[name]}", figures
+    if int(bits) > bit_limit:
+        return False, f"ended after {bits} model bits, over the time-out of {bit_limit}", figures
+
+    # Check that a lock ends at the centre in delay of the longest error-free window, in the expected band
     detail = ""
     if expected == LOCKED:
         trained = TRAINED.findall(text)
         if not trained:
-            return False, "the training reported no band, code and window"
+            return False, "the training reported no band, code and window", figures
         band, code, first, last = (int(value) for value in trained[-1])
-        if not first <= last or code != first + (last - first) // 2:
-            return False, f"code {code} is not the centre of the window {first} to {last}"
+        try:
+            centre = centre_in_delay(delays_of(params), first, last)
+        except ValueError as error:
+            return False, str(error), figures
+        if code != centre:
+            return False, f"code {code} is not the centre in delay {centre} of the window {first} to {last}", figures
         if expected_band is not None and band != expected_band:
-            return False, f"locked in band {band}, expected band {expected_band}"
+            return False, f"locked in band {band}, expected band {expected_band}", figures
+        if name == "both_edges" and not 0 < first <= last < CODES - 1:
+            return False, f"the window {first} to {last} reaches an end of the line", figures
         detail = f", band {band}, code {code} in {first} to {last}"
-    return True, f"status {status} after {float(time_us):.1f} us, {bits} bits{detail}"
+    for key, value in figures.items():
+        detail += f", {key.replace('_', ' ')} {value}"
+    return True, f"status {status} after {float(time_us):.1f} us, {bits} bits{detail}", figures
 
 
 def reset_test(folder):
@@ -211,15 +277,21 @@ def main():
         return 1
 
     # Run every case at its corners
+    loss_words = []
+    false_flags = []
     for case in CASES:
         name, _, _, corners, _, _ = case
         for corner in corners:
             try:
-                passed, reason = run_case(case, sets[corner], corner, folder)
+                passed, reason, figures = run_case(case, sets[corner], corner, folder)
             except ParameterError as error:
-                passed, reason = False, str(error)
+                passed, reason, figures = False, str(error), {}
             failures += 0 if passed else 1
             print(f"logic: {name} at {corner}: {'pass' if passed else 'FAIL'}, {reason}", flush=True)
+            if name in WATCHED:
+                loss_words.append(figures.get("loss_words"))
+            if name in QUIET:
+                false_flags.append(figures.get("false_flags"))
 
     unknown = reset_test(folder)
     print(f"failures = {failures}")
@@ -227,6 +299,14 @@ def main():
         print("logic: the reset test printed no count", file=sys.stderr)
         return 1
     print(f"reset_unknown_bits = {unknown}")
+
+    # Print the watch's rows only when every watch case gave its figure
+    rows = loss_rows(loss_words, false_flags)
+    if rows is None:
+        print("logic: a watch case gave no figure, so the loss rows have none", file=sys.stderr)
+    else:
+        print(f"loss_of_lock_words = {rows[0]}")
+        print(f"loss_of_lock_false_flags = {rows[1]}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60:.2f}")

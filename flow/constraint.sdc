@@ -32,6 +32,9 @@ set_output_delay -clock word_clk -min 0 $word_outputs
 # Reset is asserted at once and released through a synchroniser in each clock domain
 set_false_path -from [get_ports rst_n]
 
+# The signal detect is asynchronous and taken by a two-stage synchroniser on word_clk
+set_false_path -from [get_ports sig_det]
+
 # The word clock's reset synchroniser releases on byte_rst_n, a signal of the byte clock
 # Its removal check against the divided clock is replaced by a bound of one byte clock, since a late release
 # only delays the word domain by a word clock.

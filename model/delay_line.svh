@@ -1,7 +1,7 @@
 // Delay lines: decision clock at each code, detector clock at its fixed count
 
 class delay_line;
-  real decision[32];
+  real decision[params::CODES];
   real detector;
   real data;
 

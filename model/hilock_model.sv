@@ -31,12 +31,20 @@ module hilock_model;
   localparam int FREQS = 17;
   localparam real JTF_FREQ[FREQS] = '{0.1e6, 0.15e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.7e6, 1e6, 1.4e6, 2e6, 2.5e6,
                                       3e6, 4e6, 6e6, 10e6, 20e6, 30e6};
+  localparam real REF_HALF_PS = 3200;
+  // Watch cases: words locked before the event, most words to a flag, and the reference offsets
+  localparam int WATCH_BEFORE = 2048;
+  localparam int WATCH_LIMIT = 8192;
+  localparam int QUIET_WORDS = 100_000;
+  localparam real REF_STEP_PPM = 10_000;
+  localparam real REF_OFFSET_PPM = 100;
 
   // Logic and training bus
   logic        rst_n = 1'b1;
   logic        byte_clk = 1'b0;
   logic [7:0]  byte_in = 8'd0;
   logic        ref_clk = 1'b0;
+  logic        sig_det = 1'b0;
   logic [4:0]  bus_addr;
   logic [15:0] bus_wdata;
   logic        bus_write;
@@ -46,7 +54,7 @@ module hilock_model;
   logic [15:0] word;
   logic [2:0]  band;
   logic        rate;
-  logic [30:0] th;
+  logic [62:0] th;
   logic        preset;
   logic        ref_en;
   logic        data_en;
@@ -56,6 +64,7 @@ module hilock_model;
     .byte_clk  (byte_clk),
     .byte_in   (byte_in),
     .ref_clk   (ref_clk),
+    .sig_det   (sig_det),
     .bus_addr  (bus_addr),
     .bus_wdata (bus_wdata),
     .bus_write (bus_write),
@@ -93,6 +102,11 @@ module hilock_model;
   bit skip_jitter;
   bit frozen;
   bit have_reference = 1;
+  bit ref_running = 1;
+  real ref_half = REF_HALF_PS;
+  real launched;
+  real detected;
+  real detected_at;
   longint steps;
   longint step_limit;
   int trace_fd;
@@ -128,19 +142,29 @@ module hilock_model;
     was_locked = ctrl.state == STATE_LOCKED;
   end
 
-  // Reference clock, 156.25 MHz from 1 ns
+  // Reference clock, 156.25 MHz from 1 ns, until a case stops it or moves it
   initial begin
     ref_clk = 1'b0;
     #1;
     if (have_reference) begin
       #999;
-      forever begin
+      while (ref_running) begin
         ref_clk = 1'b1;
-        #3200;
+        #(ref_half);
         ref_clk = 1'b0;
-        #3200;
+        #(ref_half);
       end
     end
+  end
+
+  // Signal detect: the launched swing through a rectifier's time constant into a comparator with hysteresis
+  always @(posedge word_clk) begin
+    real now;
+    now = seconds();
+    detected += (launched - detected) * (1 - $exp(-(now - detected_at) / p.sd_time));
+    detected_at = now;
+    if (detected < p.sd_assert) sig_det = 1'b0;
+    else if (detected > p.sd_release) sig_det = 1'b1;
   end
 
   // Simulated time in seconds; $realtime is taken alone, because the simulator truncates it to the time unit inside an expression
@@ -149,9 +173,9 @@ module hilock_model;
     return picoseconds * 1e-12;
   endfunction
 
-  function automatic int code_of(logic [30:0] thermometer);
+  function automatic int code_of(logic [62:0] thermometer);
     int count = 0;
-    for (int i = 0; i < 31; i++) count += int'(thermometer[i]);
+    for (int i = 0; i < 63; i++) count += int'(thermometer[i]);
     return count;
   endfunction
 
@@ -159,7 +183,7 @@ module hilock_model;
   function automatic void take_controls();
     int code = code_of(th);
     // Check the logic from its first reset on, and never while reset is held
-    if (checking && rst_n && ((th + 31'd1) & th) != 0) $fatal(1, "model: th %b is not a thermometer code", th);
+    if (checking && rst_n && ((th + 63'd1) & th) != 0) $fatal(1, "model: th %b is not a thermometer code", th);
     if (checking && rst_n && code != l.code && (code > l.code + 1 || code < l.code - 1))
       $fatal(1, "model: the code jumped from %0d to %0d", l.code, code);
     if (checking && rst_n && int'(band) != l.band && !preset && !l.preset)
@@ -463,10 +487,78 @@ module hilock_model;
     print_figure("track_vctrl_end_v", l.lpf.vctrl);
   endfunction
 
+  // Move the reference to a new period, in the logic's clock and in the lane's phase detector alike
+  function automatic void move_reference(real ppm);
+    real period = 2 * REF_HALF_PS * 1e-12 / (1 + ppm * 1e-6);
+    ref_half = REF_HALF_PS / (1 + ppm * 1e-6);
+    l.ref_start += l.ref_count * (l.ref_period - period);
+    l.ref_period = period;
+  endfunction
+
+  function automatic bit flagged();
+    return ctrl.lost_lock || ctrl.lost_signal;
+  endfunction
+
+  // Lost signal or lock after the training: words from the event to the flag, or words without a false flag
+  task automatic watch_case(output bit pass, output string reason);
+    int status, words;
+    bit early;
+    bit want_signal = case_name == "dead_input";
+    int limit = (case_name == "ppm_high" || case_name == "ppm_low") ? QUIET_WORDS : WATCH_BEFORE;
+    step_limit = steps + longint'(limit + WATCH_LIMIT + 64) * 16;
+
+    // Stay locked for a while first, and count any flag there as false
+    for (words = 0; words < limit && !flagged(); words++) @(posedge word_clk);
+    early = flagged();
+    progress($sformatf("watched %0d words after the training, lost lock %0d, lost signal %0d", words, ctrl.lost_lock,
+                       ctrl.lost_signal));
+    if (limit == QUIET_WORDS) begin
+      bus.bus_read_word(int'(REG_STATUS), status);
+      $display("false_flags = %0d", int'(status[STATUS_LOST_LOCK]) + int'(status[STATUS_LOST_SIGNAL]));
+      pass = !early && !status[STATUS_LOST_LOCK] && !status[STATUS_LOST_SIGNAL];
+      reason = $sformatf("no flag in %0d words with the reference %.0f ppm from the data", QUIET_WORDS,
+                         case_name == "ppm_high" ? REF_OFFSET_PPM : -REF_OFFSET_PPM);
+      return;
+    end
+
+    // Make the event, then count words to the flag
+    case (case_name)
+      "dead_input": begin
+        launched = 0;
+        l.latches.stuck = 0;
+      end
+      "ref_stop": begin
+        ref_running = 0;
+        l.have_reference = 0;
+      end
+      default: move_reference(REF_STEP_PPM);
+    endcase
+    progress($sformatf("%s at %.2f us", case_name, seconds() * 1e6));
+    for (words = 0; words < WATCH_LIMIT && !flagged(); words++) @(posedge word_clk);
+    bus.bus_read_word(int'(REG_STATUS), status);
+    $display("loss_words = %0d", early ? WATCH_LIMIT : words);
+    $display("loss_result = %0d", status[STATUS_RESULT_LSB +: 3]);
+    pass = !early && words < WATCH_LIMIT && status[STATUS_LOST_SIGNAL] == want_signal
+           && status[STATUS_LOST_LOCK] == !want_signal
+           && status[STATUS_RESULT_LSB +: 3] == (want_signal ? RESULT_LOST_SIGNAL : RESULT_LOST_LOCK);
+    reason = $sformatf("%s flagged after %0d words, status %04h", case_name, words, status);
+    if (early) reason = {reason, ", and a flag came before the event"};
+  endtask
+
   // Bus accesses of the register cases, with their own expectations
   task automatic bus_case(output bit pass, output string reason);
     int value, status;
-    if (case_name == "bus_unmapped") begin
+    if (case_name == "discard_zero") begin
+      int earlier, later;
+      bus.bus_write_word(int'(REG_CONTROL), 1 << CONTROL_CLEAR_ERROR);
+      bus.bus_read_word(int'(REG_DISCARD), earlier);
+      bus.bus_write_word(int'(REG_DISCARD), 0);
+      bus.bus_read_word(int'(REG_DISCARD), later);
+      bus.bus_read_word(int'(REG_STATUS), status);
+      pass = earlier != 0 && later == earlier && status[STATUS_BUS_ERROR];
+      reason = $sformatf("discard %0d before and %0d after a write of 0, bus error flag %0d", earlier, later,
+                         status[STATUS_BUS_ERROR]);
+    end else if (case_name == "bus_unmapped") begin
       bus.bus_read_word(5'h1F, value);
       bus.bus_write_word(5'h1E, 16'hA5A5);
       bus.bus_read_word(int'(REG_STATUS), status);
@@ -511,6 +603,7 @@ module hilock_model;
     skip_jitter = $test$plusargs("skip_jitter");
     p = new;
     if (p.read(params_file) != 0) $fatal(1, "model: parameter file %s refused", params_file);
+    foreach (p.dly_dec[i]) bus.code_delay[i] = p.dly_dec[i];
     progress($sformatf("parameters of corner %s from %s", p.corner, params_file));
     if ($test$plusargs("check_params")) begin
       $display("params_ok = 1");
@@ -521,7 +614,10 @@ module hilock_model;
     // Build the lane and set up the case's stimulus
     l = new(p, 'h5A, longint'(seed));
     case (case_name)
-      "", "lock", "reset_in_search", "bus_unmapped", "bus_readonly": ;
+      "", "lock", "reset_in_search", "bus_unmapped", "bus_readonly", "discard_zero", "dead_input", "ref_stop",
+      "ref_step": ;
+      "ppm_high": move_reference(REF_OFFSET_PPM);
+      "ppm_low": move_reference(-REF_OFFSET_PPM);
       "no_ref": begin
         have_reference = 0;
         l.have_reference = 0;
@@ -535,6 +631,8 @@ module hilock_model;
     if (p.cp_ref_up == 0) progress("the reference pump is not measured, so the data pump's up current stands in for it");
     if (track != "") l.vco.ratio = l.vco.ratio_at(track == "cold" ? params::TEMP_COLD : params::TEMP_HOT);
     if (!l.build(failure)) $fatal(1, "model: %s", failure);
+    launched = l.data_source.swing;
+    detected = launched;
     progress($sformatf("FF1 input: %.1f mV peak, %0d transitions a period, %.1f ps from launch to crossing",
                        l.eye.swing * 1e3, l.data_source.transitions, l.eye.delay * 1e12));
     progress($sformatf("detector gain %.0f A/s measured, so the Error pulse widens %.3f times as fast as the clock moves",
@@ -581,6 +679,10 @@ module hilock_model;
         "dead_zeros", "dead_ones", "no_error_free": begin
           pass = result == int'(RESULT_NO_ERROR_FREE);
           reason = "no error-free code must be reported";
+        end
+        "dead_input", "ref_stop", "ref_step", "ppm_high", "ppm_low": begin
+          if (result == int'(RESULT_LOCKED)) watch_case(pass, reason);
+          else reason = "training must lock before the watch";
         end
         "top_band": begin
           string listed = "";

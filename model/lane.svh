@@ -21,7 +21,7 @@ class lane;
 
   // Controls from the logic
   int band = 1;
-  int code = 16;
+  int code = 32;
   bit preset = 1;
   bit ref_en;
   bit data_en;

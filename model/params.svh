@@ -2,6 +2,7 @@
 
 class params;
   localparam int BANDS = 8;
+  localparam int CODES = 64;
   localparam real TEMP_COLD = -40;
   localparam real TEMP_HOT = 95;
   string file;
@@ -39,6 +40,12 @@ class params;
   real chan_dt;
   real chan_pulse[$];
 
+  // Signal detect on the launched swing, Vppd, and its rectifier's time constant
+  // Interim values until the signal-detect cell is measured: asserted below sd_assert, released above sd_release.
+  real sd_assert = 10e-3;
+  real sd_release = 14e-3;
+  real sd_time = 20e-9;
+
   local real values[string][$];
   local bit timed[string][$];
   local int lines[string];
@@ -70,7 +77,7 @@ class params;
     counts["vmid"] = 1;
     counts["preset_r"] = 1;
     counts["loop_delay"] = 1;
-    counts["dly_dec"] = 32;
+    counts["dly_dec"] = CODES;
     counts["dly_pd"] = 1;
     counts["data_pd"] = 1;
     counts["la_gain"] = 1;

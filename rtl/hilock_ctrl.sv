@@ -6,6 +6,7 @@ module hilock_ctrl (
   input  logic        byte_clk,
   input  logic [7:0]  byte_in,
   input  logic        ref_clk,
+  input  logic        sig_det,
   input  logic [4:0]  bus_addr,
   input  logic [15:0] bus_wdata,
   input  logic        bus_write,
@@ -15,7 +16,7 @@ module hilock_ctrl (
   output logic [15:0] word,
   output logic [2:0]  band,
   output logic        rate,
-  output logic [30:0] th,
+  output logic [62:0] th,
   output logic        preset,
   output logic        ref_en,
   output logic        data_en
@@ -39,6 +40,16 @@ module hilock_ctrl (
   logic [15:0] lock_target;
   logic [15:0] lock_tolerance;
   logic        rate_select;
+  logic        watch_retrain;
+  logic [15:0] watch_window;
+  logic [15:0] watch_target;
+  logic [15:0] watch_offset;
+  logic        clear_loss;
+  logic        centre_write;
+  logic [5:0]  centre;
+
+  logic [1:0]  signal_sync;
+  logic        signal;
 
   logic        tick;
   logic        measure;
@@ -54,10 +65,13 @@ module hilock_ctrl (
   logic [3:0]  state;
   logic [2:0]  result;
   logic        edge_flag;
-  logic [4:0]  code;
-  logic [4:0]  window_first;
-  logic [4:0]  window_last;
-  logic [31:0] clean_map;
+  logic        lost_lock;
+  logic        lost_signal;
+  logic [5:0]  code;
+  logic [5:0]  target_code;
+  logic [5:0]  window_first;
+  logic [5:0]  window_last;
+  logic [63:0] clean_map;
   logic [15:0] freq_count;
 
   // Release each clock domain from reset on its own clock
@@ -85,6 +99,14 @@ module hilock_ctrl (
     .errors     (errors),
     .error_free (error_free)
   );
+
+  // Bring the signal detect into the word clock domain
+  always_ff @(posedge word_clk or negedge word_rst_n) begin
+    if (!word_rst_n) signal_sync <= 2'b00;
+    else             signal_sync <= {signal_sync[0], sig_det};
+  end
+
+  assign signal = signal_sync[1];
 
   // Frequency against the reference
   freq_det frequency (
@@ -122,12 +144,23 @@ module hilock_ctrl (
     .lock_target    (lock_target),
     .lock_tolerance (lock_tolerance),
     .rate_select    (rate_select),
+    .watch_retrain  (watch_retrain),
+    .watch_window   (watch_window),
+    .watch_target   (watch_target),
+    .watch_offset   (watch_offset),
+    .clear_loss     (clear_loss),
+    .centre_write   (centre_write),
+    .centre         (centre),
     .state          (state),
     .result         (result),
     .edge_flag      (edge_flag),
     .synced         (synced),
+    .lost_lock      (lost_lock),
+    .lost_signal    (lost_signal),
+    .signal         (signal),
     .band           (band),
     .code           (code),
+    .target_code    (target_code),
     .window_first   (window_first),
     .window_last    (window_last),
     .errors         (errors),
@@ -152,6 +185,14 @@ module hilock_ctrl (
     .lock_target    (lock_target),
     .lock_tolerance (lock_tolerance),
     .rate_select    (rate_select),
+    .watch_retrain  (watch_retrain),
+    .watch_window   (watch_window),
+    .watch_target   (watch_target),
+    .watch_offset   (watch_offset),
+    .clear_loss     (clear_loss),
+    .centre_write   (centre_write),
+    .centre         (centre),
+    .signal         (signal),
     .tick           (tick),
     .measured       (measured),
     .measured_count (measured_count),
@@ -169,7 +210,10 @@ module hilock_ctrl (
     .state          (state),
     .result         (result),
     .edge_flag      (edge_flag),
+    .lost_lock      (lost_lock),
+    .lost_signal    (lost_signal),
     .code           (code),
+    .target_code    (target_code),
     .window_first   (window_first),
     .window_last    (window_last),
     .clean_map      (clean_map),

@@ -27,6 +27,13 @@ package hilock_regs;
   localparam logic [4:0] REG_CLEAN_HIGH     = 5'h13;
   localparam logic [4:0] REG_FREQ_COUNT     = 5'h14;
   localparam logic [4:0] REG_RATE           = 5'h15;
+  localparam logic [4:0] REG_CLEAN_2        = 5'h16;
+  localparam logic [4:0] REG_CLEAN_3        = 5'h17;
+  localparam logic [4:0] REG_CENTRE         = 5'h18;
+  localparam logic [4:0] REG_WATCH          = 5'h19;
+  localparam logic [4:0] REG_WATCH_WINDOW   = 5'h1A;
+  localparam logic [4:0] REG_WATCH_TARGET   = 5'h1B;
+  localparam logic [4:0] REG_WATCH_OFFSET   = 5'h1C;
 
   // Reset values
   localparam logic [15:0] RESET_DWELL          = 16'd128;
@@ -42,20 +49,31 @@ package hilock_regs;
   localparam logic [15:0] RESET_LOCK_TARGET    = 16'd1000;
   localparam logic [15:0] RESET_LOCK_TOLERANCE = 16'd1;
   localparam logic [15:0] RESET_RATE           = 16'd0;
+  localparam logic [15:0] RESET_WATCH          = 16'd0;
+  localparam logic [15:0] RESET_WATCH_WINDOW   = 16'd64;
+  localparam logic [15:0] RESET_WATCH_TARGET   = 16'd512;
+  localparam logic [15:0] RESET_WATCH_OFFSET   = 16'd2;
 
   // Control bits
   localparam int CONTROL_START       = 0;
   localparam int CONTROL_CLEAR_ERROR = 1;
+  localparam int CONTROL_CLEAR_LOSS  = 2;
 
   // Rate bits
   localparam int RATE_SELECT = 0;
 
+  // Watch bits
+  localparam int WATCH_RETRAIN = 0;
+
   // Status fields
-  localparam int STATUS_STATE_LSB  = 0;
-  localparam int STATUS_RESULT_LSB = 4;
-  localparam int STATUS_EDGE       = 7;
-  localparam int STATUS_BUS_ERROR  = 8;
-  localparam int STATUS_SYNCED     = 9;
+  localparam int STATUS_STATE_LSB   = 0;
+  localparam int STATUS_RESULT_LSB  = 4;
+  localparam int STATUS_EDGE        = 7;
+  localparam int STATUS_BUS_ERROR   = 8;
+  localparam int STATUS_SYNCED      = 9;
+  localparam int STATUS_LOST_LOCK   = 10;
+  localparam int STATUS_LOST_SIGNAL = 11;
+  localparam int STATUS_SIGNAL      = 12;
 
   // Result codes
   localparam logic [2:0] RESULT_IDLE           = 3'd0;
@@ -64,6 +82,8 @@ package hilock_regs;
   localparam logic [2:0] RESULT_NO_REF_EDGES   = 3'd3;
   localparam logic [2:0] RESULT_NO_REF_LOCK    = 3'd4;
   localparam logic [2:0] RESULT_NO_ERROR_FREE  = 3'd5;
+  localparam logic [2:0] RESULT_LOST_LOCK      = 3'd6;
+  localparam logic [2:0] RESULT_LOST_SIGNAL    = 3'd7;
 
   // Sequencer states
   localparam logic [3:0] STATE_IDLE      = 4'd0;
@@ -79,9 +99,15 @@ package hilock_regs;
   localparam logic [3:0] STATE_LOCKED    = 4'd10;
   localparam logic [3:0] STATE_FAILED    = 4'd11;
   localparam logic [3:0] STATE_REPRESET  = 4'd12;
+  localparam logic [3:0] STATE_FINE_HIGH = 4'd13;
+  localparam logic [3:0] STATE_FINE_LOW  = 4'd14;
 
   // Fixed counts
-  localparam int CODE_RESET       = 16;
+  localparam int CODES            = 64;
+  localparam int CODE_RESET       = 32;
+  localparam int COARSE_STEP      = 4;
+  localparam int MIN_DISCARD      = 1;
+  localparam int MIN_WATCH_OFFSET = 2;
   localparam int SYNC_WORDS       = 4;
   localparam int SYNC_ALLOWANCE   = 32;
   localparam int BAND_STEP_WORDS  = 64;

@@ -29,18 +29,29 @@ module regs (
   output logic [15:0] lock_target,
   output logic [15:0] lock_tolerance,
   output logic        rate_select,
+  output logic        watch_retrain,
+  output logic [15:0] watch_window,
+  output logic [15:0] watch_target,
+  output logic [15:0] watch_offset,
+  output logic        clear_loss,
+  output logic        centre_write,
+  output logic [5:0]  centre,
 
   // Results
   input  logic [3:0]  state,
   input  logic [2:0]  result,
   input  logic        edge_flag,
   input  logic        synced,
+  input  logic        lost_lock,
+  input  logic        lost_signal,
+  input  logic        signal,
   input  logic [2:0]  band,
-  input  logic [4:0]  code,
-  input  logic [4:0]  window_first,
-  input  logic [4:0]  window_last,
+  input  logic [5:0]  code,
+  input  logic [5:0]  target_code,
+  input  logic [5:0]  window_first,
+  input  logic [5:0]  window_last,
   input  logic [15:0] errors,
-  input  logic [31:0] clean_map,
+  input  logic [63:0] clean_map,
   input  logic [15:0] freq_count
 );
 
@@ -50,11 +61,11 @@ module regs (
   logic        writable;
   logic        mapped;
   logic [15:0] read_value;
-  logic [15:0] clean_low;
-  logic [15:0] clean_high;
+  logic        centre_inside;
 
-  assign clean_low  = clean_map[15:0];
-  assign clean_high = clean_map[31:16];
+  // Take a new centre only inside the trained window, once locked
+  assign centre_inside = state == STATE_LOCKED && bus_wdata[15:6] == 10'd0
+                         && bus_wdata[5:0] >= window_first && bus_wdata[5:0] <= window_last;
 
   // Decode the address
   always_comb begin
@@ -64,7 +75,10 @@ module regs (
     case (bus_addr)
       REG_CONTROL:        read_value = 16'd0;
       REG_DWELL:          read_value = dwell;
-      REG_DISCARD:        read_value = discard;
+      REG_DISCARD: begin
+        writable   = bus_wdata >= 16'(MIN_DISCARD);
+        read_value = discard;
+      end
       REG_SETTLE:         read_value = settle;
       REG_PRESET_WORDS:   read_value = preset_words;
       REG_TIMEOUT_EDGES:  read_value = timeout_edges;
@@ -76,6 +90,17 @@ module regs (
       REG_LOCK_TARGET:    read_value = lock_target;
       REG_LOCK_TOLERANCE: read_value = lock_tolerance;
       REG_RATE:           read_value[RATE_SELECT] = rate_select;
+      REG_WATCH:          read_value[WATCH_RETRAIN] = watch_retrain;
+      REG_WATCH_WINDOW:   read_value = watch_window;
+      REG_WATCH_TARGET:   read_value = watch_target;
+      REG_WATCH_OFFSET: begin
+        writable   = bus_wdata >= 16'(MIN_WATCH_OFFSET);
+        read_value = watch_offset;
+      end
+      REG_CENTRE: begin
+        writable   = centre_inside;
+        read_value = {10'd0, target_code};
+      end
       REG_STATUS: begin
         writable   = 1'b0;
         read_value[STATUS_STATE_LSB +: 4]  = state;
@@ -83,6 +108,9 @@ module regs (
         read_value[STATUS_EDGE]            = edge_flag;
         read_value[STATUS_BUS_ERROR]       = bus_error;
         read_value[STATUS_SYNCED]          = synced;
+        read_value[STATUS_LOST_LOCK]       = lost_lock;
+        read_value[STATUS_LOST_SIGNAL]     = lost_signal;
+        read_value[STATUS_SIGNAL]          = signal;
       end
       REG_BAND: begin
         writable   = 1'b0;
@@ -90,11 +118,11 @@ module regs (
       end
       REG_CODE: begin
         writable   = 1'b0;
-        read_value = {11'd0, code};
+        read_value = {10'd0, code};
       end
       REG_WINDOW: begin
         writable   = 1'b0;
-        read_value = {3'd0, window_last, 3'd0, window_first};
+        read_value = {2'd0, window_last, 2'd0, window_first};
       end
       REG_ERRORS: begin
         writable   = 1'b0;
@@ -102,11 +130,19 @@ module regs (
       end
       REG_CLEAN_LOW: begin
         writable   = 1'b0;
-        read_value = clean_low;
+        read_value = clean_map[15:0];
       end
       REG_CLEAN_HIGH: begin
         writable   = 1'b0;
-        read_value = clean_high;
+        read_value = clean_map[31:16];
+      end
+      REG_CLEAN_2: begin
+        writable   = 1'b0;
+        read_value = clean_map[47:32];
+      end
+      REG_CLEAN_3: begin
+        writable   = 1'b0;
+        read_value = clean_map[63:48];
       end
       REG_FREQ_COUNT: begin
         writable   = 1'b0;
@@ -136,11 +172,23 @@ module regs (
       lock_target    <= RESET_LOCK_TARGET;
       lock_tolerance <= RESET_LOCK_TOLERANCE;
       rate_select    <= RESET_RATE[RATE_SELECT];
+      watch_retrain  <= RESET_WATCH[WATCH_RETRAIN];
+      watch_window   <= RESET_WATCH_WINDOW;
+      watch_target   <= RESET_WATCH_TARGET;
+      watch_offset   <= RESET_WATCH_OFFSET;
+      clear_loss     <= 1'b0;
+      centre_write   <= 1'b0;
+      centre         <= 6'd0;
     end else begin
-      start <= 1'b0;
+      start        <= 1'b0;
+      clear_loss   <= 1'b0;
+      centre_write <= 1'b0;
       if (bus_write && writable) begin
         case (bus_addr)
-          REG_CONTROL:        start          <= bus_wdata[CONTROL_START];
+          REG_CONTROL: begin
+            start      <= bus_wdata[CONTROL_START];
+            clear_loss <= bus_wdata[CONTROL_CLEAR_LOSS];
+          end
           REG_DWELL:          dwell          <= bus_wdata;
           REG_DISCARD:        discard        <= bus_wdata;
           REG_SETTLE:         settle         <= bus_wdata;
@@ -154,6 +202,14 @@ module regs (
           REG_LOCK_TARGET:    lock_target    <= bus_wdata;
           REG_LOCK_TOLERANCE: lock_tolerance <= bus_wdata;
           REG_RATE:           rate_select    <= bus_wdata[RATE_SELECT];
+          REG_WATCH:          watch_retrain  <= bus_wdata[WATCH_RETRAIN];
+          REG_WATCH_WINDOW:   watch_window   <= bus_wdata;
+          REG_WATCH_TARGET:   watch_target   <= bus_wdata;
+          REG_WATCH_OFFSET:   watch_offset   <= bus_wdata;
+          REG_CENTRE: begin
+            centre_write <= 1'b1;
+            centre       <= bus_wdata[5:0];
+          end
           default: ;
         endcase
       end

@@ -22,6 +22,16 @@ module seq (
   input  logic [15:0] lock_target,
   input  logic [15:0] lock_tolerance,
   input  logic        rate_select,
+  input  logic        watch_retrain,
+  input  logic [15:0] watch_window,
+  input  logic [15:0] watch_target,
+  input  logic [15:0] watch_offset,
+  input  logic        clear_loss,
+  input  logic        centre_write,
+  input  logic [5:0]  centre,
+
+  // Signal detect, synchronised to the word clock
+  input  logic        signal,
 
   // Frequency detector
   input  logic        tick,
@@ -38,7 +48,7 @@ module seq (
   // Analog controls
   output logic [2:0]  band,
   output logic        rate,
-  output logic [30:0] th,
+  output logic [62:0] th,
   output logic        preset,
   output logic        ref_en,
   output logic        data_en,
@@ -47,10 +57,13 @@ module seq (
   output logic [3:0]  state,
   output logic [2:0]  result,
   output logic        edge_flag,
-  output logic [4:0]  code,
-  output logic [4:0]  window_first,
-  output logic [4:0]  window_last,
-  output logic [31:0] clean_map,
+  output logic        lost_lock,
+  output logic        lost_signal,
+  output logic [5:0]  code,
+  output logic [5:0]  target_code,
+  output logic [5:0]  window_first,
+  output logic [5:0]  window_last,
+  output logic [63:0] clean_map,
   output logic [15:0] freq_count
 );
 
@@ -64,24 +77,28 @@ module seq (
   logic [2:0]  band_other;
   logic        have_other;
   logic        lock_good;
-  logic [4:0]  target_code;
-  logic [4:0]  run_first;
-  logic [5:0]  run_length;
-  logic [4:0]  best_first;
-  logic [5:0]  best_length;
+  logic [5:0]  run_first;
+  logic [4:0]  run_length;
+  logic [5:0]  best_first;
+  logic [4:0]  best_length;
+  logic [5:0]  fine_limit;
   logic        sync_in_time;
 
   logic        stepping;
   logic        step_up;
   logic        step_down;
+  logic        at_target;
+  logic        searching;
   logic        dwell_done;
   logic        code_clean;
-  logic [4:0]  next_run_first;
-  logic [5:0]  next_run_length;
+  logic [5:0]  next_run_first;
+  logic [4:0]  next_run_length;
   logic        next_is_best;
-  logic [4:0]  final_first;
-  logic [5:0]  final_length;
-  logic [4:0]  final_last;
+  logic [5:0]  final_first;
+  logic [4:0]  final_length;
+  logic [5:0]  final_last;
+  logic [5:0]  fine_first;
+  logic [5:0]  fine_last;
   logic        above;
   logic [15:0] lock_error;
   logic        counted;
@@ -89,30 +106,47 @@ module seq (
   logic        lower_nearer;
   logic        lock_near;
   logic        measuring;
+  logic [15:0] watch_error;
+  logic        watch_beyond;
+  logic        checked;
+  logic        beyond_once;
+  logic        lose_lock;
+  logic        lose_signal;
 
-  // Check the code at the end of each dwell
-  assign dwell_done = (wait_count + 16'd1) >= dwell;
+  // Check the code at the end of each dwell, once it has reached its target
+  assign at_target  = code == target_code;
+  assign searching  = (state == STATE_SCAN) || (state == STATE_FINE_HIGH) || (state == STATE_FINE_LOW);
+  assign dwell_done = at_target && (wait_count + 16'd1) >= dwell;
   assign code_clean = sync_in_time && synced && error_free;
 
-  // Extend the error-free run
+  // Extend the error-free run of coarse codes
   always_comb begin
-    next_run_first  = (run_length == 6'd0) ? code : run_first;
-    next_run_length = code_clean ? run_length + 6'd1 : 6'd0;
+    next_run_first  = (run_length == 5'd0) ? code : run_first;
+    next_run_length = code_clean ? run_length + 5'd1 : 5'd0;
     next_is_best    = code_clean && (next_run_length > best_length);
     final_first     = next_is_best ? next_run_first : best_first;
     final_length    = next_is_best ? next_run_length : best_length;
-    final_last      = 5'(6'(final_first) + final_length - 6'd1);
+    final_last      = final_first + (6'(final_length) - 6'd1) * 6'(COARSE_STEP);
   end
+
+  // Window edges with the fine code just checked
+  assign fine_first = (state == STATE_FINE_LOW && code_clean) ? code : window_first;
+  assign fine_last  = (state == STATE_FINE_HIGH && code_clean) ? code : window_last;
 
   // Compare the frequency counts
   assign above      = measured_count > band_target;
   assign lock_error = (measured_count > lock_target) ? measured_count - lock_target
                                                      : lock_target - measured_count;
-  assign measuring  = (state == STATE_BAND) || (state == STATE_REF_LOCK);
-  assign measure_window = (state == STATE_REF_LOCK) ? lock_window : band_window;
+  assign measuring  = (state == STATE_BAND) || (state == STATE_REF_LOCK) || (state == STATE_LOCKED);
+  assign measure_window = (state == STATE_REF_LOCK) ? lock_window
+                        : (state == STATE_LOCKED) ? watch_window : band_window;
+
+  // Watch for a lost signal or a reference that stopped or moved
+  assign lose_signal = !signal;
+  assign lose_lock   = edge_watch >= timeout_edges || (checked && watch_beyond && beyond_once);
 
   // Hold the checker until the discarded words have passed
-  assign resync = !((state == STATE_LOCKED) || (state == STATE_SCAN && wait_count >= discard));
+  assign resync = !((state == STATE_LOCKED) || (searching && at_target && wait_count >= discard));
 
   // Sequence
   always_ff @(posedge clk or negedge rst_n) begin
@@ -122,8 +156,8 @@ module seq (
       edge_flag      <= 1'b0;
       band           <= 3'd0;
       rate           <= 1'b0;
-      th             <= 31'(16'hFFFF);
-      code           <= 5'(CODE_RESET);
+      th             <= 63'((64'd1 << CODE_RESET) - 64'd1);
+      code           <= 6'(CODE_RESET);
       preset         <= 1'b1;
       ref_en         <= 1'b0;
       data_en        <= 1'b0;
@@ -136,15 +170,22 @@ module seq (
       band_other     <= 3'd0;
       have_other     <= 1'b0;
       lock_good      <= 1'b0;
-      target_code    <= 5'(CODE_RESET);
-      run_first      <= 5'd0;
-      run_length     <= 6'd0;
-      best_first     <= 5'd0;
-      best_length    <= 6'd0;
+      target_code    <= 6'(CODE_RESET);
+      run_first      <= 6'd0;
+      run_length     <= 5'd0;
+      best_first     <= 6'd0;
+      best_length    <= 5'd0;
+      fine_limit     <= 6'd0;
       sync_in_time   <= 1'b0;
-      window_first   <= 5'd0;
-      window_last    <= 5'd0;
-      clean_map      <= 32'd0;
+      window_first   <= 6'd0;
+      window_last    <= 6'd0;
+      clean_map      <= 64'd0;
+      lost_lock      <= 1'b0;
+      lost_signal    <= 1'b0;
+      watch_error    <= 16'd0;
+      watch_beyond   <= 1'b0;
+      checked        <= 1'b0;
+      beyond_once    <= 1'b0;
       freq_count     <= 16'd0;
       counted        <= 1'b0;
       count_above    <= 1'b0;
@@ -161,6 +202,17 @@ module seq (
       lower_nearer <= (measured_count - band_target) >= (band_target - previous_count);
       lock_near    <= lock_error <= lock_tolerance;
 
+      // Compare a watch count two words after it arrives, in two steps to keep the path short
+      checked      <= counted;
+      watch_error  <= (measured_count > watch_target) ? measured_count - watch_target
+                                                      : watch_target - measured_count;
+      watch_beyond <= watch_error > watch_offset;
+
+      if (clear_loss) begin
+        lost_lock   <= 1'b0;
+        lost_signal <= 1'b0;
+      end
+
       // Watch the reference edges and the phase time-out while measuring
       if (measuring) begin
         edge_watch  <= tick ? 16'd0 : (edge_watch == 16'hFFFF ? edge_watch : edge_watch + 16'd1);
@@ -170,14 +222,35 @@ module seq (
         phase_timer <= 16'd0;
       end
 
-      wait_count <= (wait_count == 16'hFFFF) ? wait_count : wait_count + 16'd1;
+      // Count the dwell only at the target code
+      if (searching && !at_target) wait_count <= 16'd0;
+      else wait_count <= (wait_count == 16'hFFFF) ? wait_count : wait_count + 16'd1;
 
       case (state)
-        STATE_IDLE, STATE_LOCKED, STATE_FAILED: begin
+        STATE_IDLE, STATE_FAILED: begin
           if (start) begin
             state       <= STATE_RETRY;
             result      <= RESULT_BUSY;
-            target_code <= 5'(CODE_RESET);
+            target_code <= 6'(CODE_RESET);
+          end
+        end
+
+        // Watch the signal and the frequency, and move to a new centre when told
+        STATE_LOCKED: begin
+          if (centre_write) target_code <= centre;
+          if (counted) measure <= 1'b1;
+          if (checked) beyond_once <= watch_beyond;
+          if (start || lose_signal || lose_lock) begin
+            lost_signal <= lost_signal || (!start && lose_signal);
+            lost_lock   <= lost_lock || (!start && !lose_signal && lose_lock);
+            if (start || watch_retrain) begin
+              state       <= STATE_RETRY;
+              result      <= RESULT_BUSY;
+              target_code <= 6'(CODE_RESET);
+            end else begin
+              state  <= STATE_FAILED;
+              result <= lose_signal ? RESULT_LOST_SIGNAL : RESULT_LOST_LOCK;
+            end
           end
         end
 
@@ -186,7 +259,7 @@ module seq (
           if (data_en || ref_en) begin
             data_en <= 1'b0;
             ref_en  <= 1'b0;
-          end else if (code == 5'(CODE_RESET)) begin
+          end else if (code == 6'(CODE_RESET)) begin
             state      <= STATE_PRESET;
             preset     <= 1'b1;
             wait_count <= 16'd0;
@@ -302,23 +375,25 @@ module seq (
           data_en     <= 1'b1;
           state       <= STATE_SETTLE;
           wait_count  <= 16'd0;
-          target_code <= 5'd0;
+          target_code <= 6'd0;
         end
 
-        // Let the data loop settle while the code walks to 0
+        // Let the data loop settle while the code walks to 0, and clear the last search
         STATE_SETTLE: begin
-          if (code == 5'd0 && wait_count + 16'd1 >= settle) begin
+          clean_map    <= 64'd0;
+          window_first <= 6'd0;
+          window_last  <= 6'd0;
+          if (code == 6'd0 && wait_count + 16'd1 >= settle) begin
             state       <= STATE_SCAN;
             wait_count  <= 16'd0;
-            clean_map   <= 32'd0;
-            run_first   <= 5'd0;
-            run_length  <= 6'd0;
-            best_first  <= 5'd0;
-            best_length <= 6'd0;
+            run_first   <= 6'd0;
+            run_length  <= 5'd0;
+            best_first  <= 6'd0;
+            best_length <= 5'd0;
           end
         end
 
-        // Dwell at every code and keep the longest error-free run
+        // Dwell at every coarse code and keep the longest error-free run of them
         // A code counts as errored unless the checker has synchronised within SYNC_ALLOWANCE words
         // of the discarded ones, so that a sync near the end of the dwell cannot pass it unchecked.
         STATE_SCAN: begin
@@ -331,26 +406,68 @@ module seq (
             best_first      <= final_first;
             best_length     <= final_length;
             wait_count      <= 16'd0;
-            if (code != 5'd31) begin
-              target_code <= code + 5'd1;
-            end else if (final_length == 6'd0) begin
+            if (code != 6'(CODES - COARSE_STEP)) begin
+              target_code <= code + 6'(COARSE_STEP);
+            end else if (final_length == 5'd0) begin
               state  <= STATE_FAILED;
               result <= RESULT_NO_ERROR_FREE;
             end else begin
-              state        <= STATE_CENTRE;
+              state        <= STATE_FINE_HIGH;
               window_first <= final_first;
               window_last  <= final_last;
-              edge_flag    <= (final_first == 5'd0) || (final_last == 5'd31);
-              target_code  <= 5'(final_first + 5'((final_length - 6'd1) >> 1));
+              target_code  <= final_last + 6'd1;
+              fine_limit   <= final_last + 6'(COARSE_STEP - 1);
             end
           end
         end
 
-        // Walk back to the centre of the run
+        // Step up from the last clean coarse code to the first errored one
+        STATE_FINE_HIGH: begin
+          if (wait_count == discard + 16'(SYNC_ALLOWANCE)) sync_in_time <= synced;
+          if (dwell_done) begin
+            sync_in_time    <= 1'b0;
+            clean_map[code] <= code_clean;
+            window_last     <= fine_last;
+            wait_count      <= 16'd0;
+            if (code_clean && code != fine_limit) begin
+              target_code <= code + 6'd1;
+            end else if (window_first != 6'd0) begin
+              state       <= STATE_FINE_LOW;
+              target_code <= window_first - 6'd1;
+              fine_limit  <= window_first - 6'(COARSE_STEP - 1);
+            end else begin
+              state       <= STATE_CENTRE;
+              edge_flag   <= 1'b1;
+              target_code <= fine_last >> 1;
+            end
+          end
+        end
+
+        // Step down from the first clean coarse code to the last errored one
+        STATE_FINE_LOW: begin
+          if (wait_count == discard + 16'(SYNC_ALLOWANCE)) sync_in_time <= synced;
+          if (dwell_done) begin
+            sync_in_time    <= 1'b0;
+            clean_map[code] <= code_clean;
+            window_first    <= fine_first;
+            wait_count      <= 16'd0;
+            if (code_clean && code != fine_limit) begin
+              target_code <= code - 6'd1;
+            end else begin
+              state       <= STATE_CENTRE;
+              edge_flag   <= (fine_first == 6'd0) || (window_last == 6'(CODES - 1));
+              target_code <= fine_first + ((window_last - fine_first) >> 1);
+            end
+          end
+        end
+
+        // Walk to the centre of the window in codes, where the training can move it on
         STATE_CENTRE: begin
           if (code == target_code) begin
-            state  <= STATE_LOCKED;
-            result <= RESULT_LOCKED;
+            state       <= STATE_LOCKED;
+            result      <= RESULT_LOCKED;
+            measure     <= 1'b1;
+            beyond_once <= 1'b0;
           end
         end
 
@@ -362,23 +479,23 @@ module seq (
 
       // Move the code one step a word toward its target
       if (step_up) begin
-        code <= code + 5'd1;
-        th   <= {th[29:0], 1'b1};
+        code <= code + 6'd1;
+        th   <= {th[61:0], 1'b1};
       end else if (step_down) begin
-        code <= code - 5'd1;
-        th   <= {1'b0, th[30:1]};
+        code <= code - 6'd1;
+        th   <= {1'b0, th[62:1]};
       end
     end
   end
 
   // Step only with the pumps settled for the state
   assign stepping  = (state == STATE_RETRY && !data_en && !ref_en) || state == STATE_SETTLE
-                     || state == STATE_SCAN || state == STATE_CENTRE;
+                     || searching || state == STATE_CENTRE || state == STATE_LOCKED;
   assign step_up   = stepping && code < target_code;
   assign step_down = stepping && code > target_code;
 
 `ifndef SYNTHESIS
-  logic [30:0] th_last;
+  logic [62:0] th_last;
   logic [2:0]  band_last;
   logic        rate_last;
   logic        preset_last;
@@ -388,7 +505,7 @@ module seq (
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       checking    <= 1'b0;
-      th_last     <= 31'd0;
+      th_last     <= 63'd0;
       band_last   <= 3'd0;
       rate_last   <= 1'b0;
       preset_last <= 1'b0;
@@ -398,7 +515,7 @@ module seq (
       band_last   <= band;
       rate_last   <= rate;
       preset_last <= preset;
-      if ({1'b0, th} != (32'd1 << code) - 32'd1) begin
+      if ({1'b0, th} != (64'd1 << code) - 64'd1) begin
         $fatal(1, "th %h is not the thermometer of code %0d", th, code);
       end
       if (checking && $countones(th ^ th_last) > 1) begin

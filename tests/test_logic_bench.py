@@ -96,3 +96,47 @@ def test_end_band_set_without_the_band_fails(tmp_path):
     source.write_text(SMALL_SET.replace("vco_freq_b7", "vco_freq_b3"))
     with pytest.raises(bench.ParameterError):
         bench.end_band_set(source, "tt_27C_1v80", "case", 7, tmp_path)
+
+
+# Delays 0, 10, 30, 60, 100 and 150 ps: the middle of codes 0 to 5 lies at 75 ps, 15 ps above code 3 and 25 ps
+# below code 4, so the centre in delay is code 3 where the centre in codes is code 2
+UNEQUAL = [0.0, 10e-12, 30e-12, 60e-12, 100e-12, 150e-12]
+
+
+def test_centre_in_delay_of_unequal_steps():
+    assert bench.centre_in_delay(UNEQUAL, 0, 5) == 3
+    assert bench.centre_in_delay(UNEQUAL, 2, 5) == 4
+    assert bench.centre_in_delay(UNEQUAL, 1, 1) == 1
+
+
+def test_centre_in_delay_takes_the_lower_code_on_a_tie():
+    assert bench.centre_in_delay([0.0, 1.0, 2.0, 3.0], 0, 3) == 1
+    assert bench.centre_in_delay([0.0, 1.0, 3.0, 4.0], 0, 3) == 1
+
+
+@pytest.mark.parametrize("first, last", [(3, 2), (-1, 2), (0, 6)])
+def test_centre_in_delay_refuses_a_window_outside_the_table(first, last):
+    with pytest.raises(ValueError):
+        bench.centre_in_delay(UNEQUAL, first, last)
+
+
+def test_delays_of_a_set_and_of_one_without_the_table(tmp_path):
+    delays = bench.delays_of(CASES / "model_params_valid.txt")
+    assert len(delays) == 64 and delays[1] == pytest.approx(459.5e-12)
+    path = tmp_path / "set.txt"
+    path.write_text("corner tt_27C_1v80\nvdd 1.8\n")
+    with pytest.raises(bench.ParameterError):
+        bench.delays_of(path)
+
+
+def test_loss_rows_take_the_largest_words_in_either_order():
+    assert bench.loss_rows([10, 943, 254], [0, 0]) == (943, 0)
+    assert bench.loss_rows([943, 10, 254], [0, 0]) == (943, 0)
+    assert bench.loss_rows([254, 10], [1, 0]) == (254, 1)
+    assert bench.loss_rows([254, 10], [0, 2]) == (254, 2)
+
+
+def test_loss_rows_without_a_figure_give_none():
+    assert bench.loss_rows([10, None], [0, 0]) is None
+    assert bench.loss_rows([10, 20], [None]) is None
+    assert bench.loss_rows([], [0]) is None

@@ -66,7 +66,7 @@ def test_repeated_key_is_refused(tmp_path):
 
 def test_wrong_count_is_refused(tmp_path):
     refused(edited(tmp_path, "lpf_r 8.2e3", "lpf_r 8.2e3 8.3e3"), "lpf_r takes 1 values, got 2")
-    refused(edited(tmp_path, "dly_dec 437.0e-12 ", "dly_dec "), "dly_dec takes 32 values, got 31")
+    refused(edited(tmp_path, "dly_dec 437.0e-12 ", "dly_dec "), "dly_dec takes 64 values, got 63")
 
 
 def test_table_length_must_match(tmp_path):

@@ -52,3 +52,20 @@ def test_changed_value_is_seen(tmp_path):
     path = tmp_path / "regs.svh"
     path.write_text(text)
     assert dict(read_svh(path)) != read_header(ROOT / "train" / "hilock_regs.h")
+
+
+def test_new_registers_follow_the_old_map():
+    rtl = dict(read_svh(ROOT / "rtl" / "hilock_regs.svh"))
+    addresses = [value for name, value in rtl.items() if name.startswith("REG_")]
+    print(f"{len(addresses)} addresses, the last {max(addresses):#x}")
+    assert len(set(addresses)) == len(addresses), "two registers share an address"
+    assert max(addresses) <= 0x1D, "0x1E and 0x1F stay unmapped for the bus error cases"
+    for name in ("REG_CLEAN_2", "REG_CLEAN_3", "REG_CENTRE", "REG_WATCH", "REG_WATCH_WINDOW", "REG_WATCH_TARGET",
+                 "REG_WATCH_OFFSET"):
+        assert rtl[name] > rtl["REG_RATE"], f"{name} must follow the first lane's map"
+    assert rtl["CODES"] == 64 and rtl["COARSE_STEP"] == 4
+    assert rtl["MIN_DISCARD"] == 1 and rtl["MIN_WATCH_OFFSET"] == 2
+    assert rtl["RESET_WATCH_TARGET"] == 8 * rtl["RESET_WATCH_WINDOW"], "the watch target is 8 words a reference tick"
+    status_bits = [rtl[name] for name in ("STATUS_EDGE", "STATUS_BUS_ERROR", "STATUS_SYNCED", "STATUS_LOST_LOCK",
+                                          "STATUS_LOST_SIGNAL", "STATUS_SIGNAL")]
+    assert len(set(status_bits)) == len(status_bits) and max(status_bits) < 16

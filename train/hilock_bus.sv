@@ -19,9 +19,14 @@ module hilock_bus (
   import "DPI-C" function void train_restart();
 
   export "DPI-C" function train_log;
+  export "DPI-C" function train_code_delay;
+
+  // Decision clock delay of each code, s, from the lane's characterisation; negative where none was given
+  real code_delay[64];
 
   // Idle the bus
   initial begin
+    foreach (code_delay[i]) code_delay[i] = -1.0;
     bus_addr  = 5'd0;
     bus_wdata = 16'd0;
     bus_write = 1'b0;
@@ -30,6 +35,11 @@ module hilock_bus (
 
   function void train_log(input string text);
     $display("train: %s", text);
+  endfunction
+
+  function real train_code_delay(input int code);
+    if (code < 0 || code > 63) return -1.0;
+    return code_delay[code];
   endfunction
 
   // Drive one write, sampled on the next rising edge

@@ -15,6 +15,9 @@ int bus_read(int addr);
 void wait_words(int count);
 void train_log(const char *text);
 
+/* Decision clock delay of a code in seconds, from the lane's characterisation; negative where none is held */
+double train_code_delay(int code);
+
 int hilock_train(void);
 
 /* Entry points for hilock_bus */

@@ -3,7 +3,7 @@
 import math
 
 BANDS = 8
-CODES = 32
+CODES = 64
 # A ring point that the block measurements did not time
 UNMEASURED = "-"
 

@@ -22,6 +22,7 @@ module tb_hilock;
   logic        byte_clk;
   logic [7:0]  byte_in;
   logic        ref_clk;
+  logic        sig_det;
   logic [4:0]  bus_addr;
   logic [15:0] bus_wdata;
   logic        bus_write;
@@ -31,7 +32,7 @@ module tb_hilock;
   logic [15:0] word;
   logic [2:0]  band;
   logic        rate;
-  logic [30:0] th;
+  logic [62:0] th;
   logic        preset;
   logic        ref_en;
   logic        data_en;
@@ -116,6 +117,30 @@ module tb_hilock;
     end
   end
 
+  // Delay of each code, unequal steps so that the centre in delay differs from the centre in codes
+  function automatic real code_delay(int code);
+    return 300e-12 + 14e-12 * code + 0.25e-12 * code * code;
+  endfunction
+
+  function automatic int delay_centre(int first, int last);
+    real middle = 0.5 * (code_delay(first) + code_delay(last));
+    int best = first;
+    for (int code = first + 1; code <= last; code++) begin
+      real gap = code_delay(code) - middle;
+      real best_gap = code_delay(best) - middle;
+      if ((gap < 0 ? -gap : gap) < (best_gap < 0 ? -best_gap : best_gap)) best = code;
+    end
+    return best;
+  endfunction
+
+  // Drop the signal detect some words after the lock
+  task automatic drop_signal();
+    wait (dut.state == 4'd10);
+    repeat (2000) @(posedge word_clk);
+    $display("tb: signal detect dropped");
+    sig_det = 1'b0;
+  endtask
+
   // Case settings
   function automatic string result_name(int result);
     case (result)
@@ -125,6 +150,8 @@ module tb_hilock;
       3: return "no_ref_edges";
       4: return "no_ref_lock";
       5: return "no_error_free_code";
+      6: return "lost_lock";
+      7: return "lost_signal";
       default: return "unknown";
     endcase
   endfunction
@@ -183,6 +210,22 @@ module tb_hilock;
     bus.bus_write_word(32'h02, 16'h0123);
     read_reg(32'h02, value);
     check(value == 16'h0123, "dwell reads back");
+    bus.bus_write_word(32'h00, 2);
+    bus.bus_write_word(32'h03, 0);
+    read_reg(32'h03, value);
+    read_reg(32'h01, status);
+    check(value == 8 && status[8], "discard of 0 is refused with the bus error");
+    bus.bus_write_word(32'h00, 2);
+    bus.bus_write_word(32'h1C, 1);
+    read_reg(32'h1C, value);
+    read_reg(32'h01, status);
+    check(value == 2 && status[8], "watch offset below 2 is refused with the bus error");
+    bus.bus_write_word(32'h00, 2);
+    bus.bus_write_word(32'h18, 20);
+    read_reg(32'h18, value);
+    read_reg(32'h01, status);
+    check(value == 32 && status[8], "centre before the lock is refused with the bus error");
+    bus.bus_write_word(32'h00, 2);
     read_reg(32'h15, value);
     check(value == 0, "rate resets to 0");
     bus.bus_write_word(32'h15, 1);
@@ -199,8 +242,9 @@ module tb_hilock;
 
     if (!$value$plusargs("case=%s", case_name)) case_name = "lock";
     band_mhz = '{470.0, 512.0, 558.0, 608.0, 663.0, 723.0, 788.0, 859.0};
-    clean_first   = 9;
-    clean_last    = 22;
+    clean_first   = 18;
+    clean_last    = 45;
+    sig_det       = 1'b1;
     expect_result = 2;
     expect_band   = 3;
     ref_running   = 1'b1;
@@ -219,8 +263,17 @@ module tb_hilock;
       "lock": ;
       "edge": begin
         clean_first = 0;
-        clean_last  = 11;
+        clean_last  = 23;
       end
+      "edge_top": begin
+        clean_first = 41;
+        clean_last  = 63;
+      end
+      "odd_window": begin
+        clean_first = 21;
+        clean_last  = 26;
+      end
+      "signal_lost": expect_result = 7;
       "top_band": begin
         band_mhz    = '{330.0, 360.0, 392.0, 427.0, 466.0, 508.0, 554.0, 640.0};
         expect_band = 7;
@@ -244,8 +297,8 @@ module tb_hilock;
         expect_result = 3;
       end
       "no_error_free": begin
-        clean_first   = 40;
-        clean_last    = 40;
+        clean_first   = 70;
+        clean_last    = 70;
         expect_result = 5;
       end
       "dead_zeros": begin
@@ -270,9 +323,10 @@ module tb_hilock;
     #1000;
     rst_n = 1'b0;
     #99000;
-    check(th == 31'h0000FFFF && preset && !ref_en && !data_en && band == 3'd0 && !rate, "outputs in reset");
+    check(th == 63'hFFFFFFFF && preset && !ref_en && !data_en && band == 3'd0 && !rate, "outputs in reset");
     rst_n = 1'b1;
 
+    foreach (bus.code_delay[i]) bus.code_delay[i] = code_delay(i);
     if (case_name == "bus") check_bus();
     if (case_name == "reset_in_search") begin
       fork
@@ -281,11 +335,18 @@ module tb_hilock;
     end
 
     bus.run(result);
+    if (case_name == "signal_lost") begin
+      drop_signal();
+      repeat (16) @(posedge word_clk);
+      read_reg(32'h01, status);
+      result = status[6:4];
+      check(status[11] && !status[10] && !status[12], "lost signal flagged alone");
+    end
     read_reg(32'h01, status);
     read_reg(32'h0E, value);
     read_reg(32'h10, window);
     $display("tb: result %0d (%s), band %0d, code %0d, window %0d to %0d, status %h, vctrl %.3f V, ring %.2f MHz",
-             result, result_name(result), value, code, window & 31, (window >> 8) & 31, status, vctrl,
+             result, result_name(result), value, code, window & 63, (window >> 8) & 63, status, vctrl,
              ring_mhz);
 
     check(result == expect_result, $sformatf("result %s", result_name(expect_result)));
@@ -294,16 +355,16 @@ module tb_hilock;
       int first;
       int last;
       first  = clean_first;
-      last   = clean_last > 31 ? 31 : clean_last;
-      centre = first + (last - first) / 2;
+      last   = clean_last > 63 ? 63 : clean_last;
+      centre = delay_centre(first, last);
       check(value == expect_band, $sformatf("band %0d", expect_band));
-      check(code == centre, $sformatf("code at the centre %0d", centre));
-      check((window & 31) == first && ((window >> 8) & 31) == last, "window");
-      check(status[7] == (first == 0 || last == 31), "edge flag");
+      check(code == centre, $sformatf("code at the centre in delay %0d", centre));
+      check((window & 63) == first && ((window >> 8) & 63) == last, "window");
+      check(status[7] == (first == 0 || last == 63), "edge flag");
       check(data_en && !ref_en && !preset, "data pump alone");
     end else begin
       check(!(ref_en && data_en), "never both pumps");
-      check(result == 5 ? data_en : (preset && !ref_en && !data_en), "pumps after the failure");
+      check(result == 5 || result == 7 ? data_en : (preset && !ref_en && !data_en), "pumps after the failure");
     end
     if (case_name == "reset_in_search") check(resets == 1, "reset pulsed once");
     if (case_name == "bus") check(rate == 1'b1, "rate taken in the preset state");
