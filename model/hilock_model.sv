@@ -277,6 +277,7 @@ module hilock_model;
       int'(RESULT_NO_REF_LOCK): return "no_ref_lock";
       int'(RESULT_NO_ERROR_FREE): return "no_error_free_code";
       -1: return "hung";
+      -2: return "not_centred";
       default: return "unknown";
     endcase
   endfunction

@@ -22,6 +22,7 @@ static const char *result_name(int result)
     case HILOCK_RESULT_LOST_LOCK: return "lost_lock";
     case HILOCK_RESULT_LOST_SIGNAL: return "lost_signal";
     case TRAIN_HUNG: return "hung";
+    case TRAIN_NOT_CENTRED: return "not_centred";
     default: return "unknown";
     }
 }
@@ -151,7 +152,7 @@ int hilock_train(void)
         train_log(text);
         if (result == HILOCK_RESULT_LOCKED) {
             if (centre() != 0)
-                return TRAIN_HUNG;
+                return TRAIN_NOT_CENTRED;
             report();
             return result;
         }

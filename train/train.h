@@ -8,6 +8,7 @@ extern "C" {
 
 /* Training outcome beyond the sequencer's result codes */
 #define TRAIN_HUNG (-1)
+#define TRAIN_NOT_CENTRED (-2)
 
 /* Bus access, served by hilock_bus through train_dpi.c */
 void bus_write(int addr, int data);
