@@ -3,7 +3,7 @@
 set -u
 program=${1:-build/logic_tb/tb_hilock}
 failed=0
-for name in lock edge edge_top odd_window signal_lost top_band other_band other_band_top bottom_band no_ref no_ref_lock no_error_free dead_zeros dead_ones reset_in_search bus; do
+for name in lock edge edge_top odd_window signal_lost retrain top_band other_band other_band_top bottom_band no_ref no_ref_lock no_error_free dead_zeros dead_ones reset_in_search bus; do
     if "$program" +case=$name > "build/logic_tb/$name.log" 2>&1 \
         && grep -q "^failures = 0$" "build/logic_tb/$name.log"; then
         echo "logic-test: $name pass ($(grep '^tb: result' "build/logic_tb/$name.log" | cut -c5-))"

@@ -274,6 +274,7 @@ module tb_hilock;
         clean_last  = 26;
       end
       "signal_lost": expect_result = 7;
+      "retrain": ;
       "top_band": begin
         band_mhz    = '{330.0, 360.0, 392.0, 427.0, 466.0, 508.0, 554.0, 640.0};
         expect_band = 7;
@@ -335,6 +336,28 @@ module tb_hilock;
     end
 
     bus.run(result);
+    // Retrain on its own after a lost signal, once the signal is back
+    if (case_name == "retrain") begin
+      bus.bus_write_word(32'h19, 1);
+      drop_signal();
+      wait (dut.state != 4'd10);
+      repeat (200) @(posedge word_clk);
+      sig_det = 1'b1;
+      $display("tb: signal detect back");
+      do begin
+        repeat (256) @(posedge word_clk);
+        read_reg(32'h01, status);
+      end while (status[6:4] == 1);
+      result = status[6:4];
+      check(status[11] && !status[10], "lost signal kept through the retrain");
+      if (result == 2) begin
+        int new_centre;
+        read_reg(32'h10, window);
+        new_centre = delay_centre(window & 63, (window >> 8) & 63);
+        bus.bus_write_word(32'h18, new_centre);
+        repeat (80) @(posedge word_clk);
+      end
+    end
     if (case_name == "signal_lost") begin
       drop_signal();
       repeat (16) @(posedge word_clk);
