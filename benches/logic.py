@@ -32,6 +32,8 @@ WORD_BITS = 16
 ATTEMPTS = 3
 
 # Words of the model's watch cases: locked before the event, most to a flag, and locked with the reference off by 100 ppm
+# The quiet cases run the whole lane at bit level, 1.6 million bits each, because the model steps about 200,000 bits
+# a CPU second and the six of them take under a CPU minute.
 WATCH_BEFORE = 2048
 WATCH_LIMIT = 8192
 QUIET_WORDS = 100_000
