@@ -101,6 +101,7 @@ package hilock_regs;
   localparam logic [3:0] STATE_REPRESET  = 4'd12;
   localparam logic [3:0] STATE_FINE_HIGH = 4'd13;
   localparam logic [3:0] STATE_FINE_LOW  = 4'd14;
+  localparam logic [3:0] STATE_EDGES     = 4'd15;
 
   // Fixed counts
   localparam int CODES            = 64;

@@ -61,11 +61,22 @@ module regs (
   logic        writable;
   logic        mapped;
   logic [15:0] read_value;
+  logic        refused;
+  logic        centre_pending;
+  logic        centre_wide;
+  logic [5:0]  centre_value;
   logic        centre_inside;
 
+  // Refuse values out of range by their own enables, so that the data stays off every other write path
+  assign refused = (bus_addr == REG_DISCARD && bus_wdata < 16'(MIN_DISCARD))
+                   || (bus_addr == REG_WATCH_OFFSET && bus_wdata < 16'(MIN_WATCH_OFFSET));
+
   // Take a new centre only inside the trained window, once locked
-  assign centre_inside = state == STATE_LOCKED && bus_wdata[15:6] == 10'd0
-                         && bus_wdata[5:0] >= window_first && bus_wdata[5:0] <= window_last;
+  // The write is held for a word and checked then, because the bus data has only half a word clock.
+  assign centre_inside = state == STATE_LOCKED && !centre_wide
+                         && centre_value >= window_first && centre_value <= window_last;
+  assign centre_write  = centre_pending && centre_inside;
+  assign centre        = centre_value;
 
   // Decode the address
   always_comb begin
@@ -75,10 +86,7 @@ module regs (
     case (bus_addr)
       REG_CONTROL:        read_value = 16'd0;
       REG_DWELL:          read_value = dwell;
-      REG_DISCARD: begin
-        writable   = bus_wdata >= 16'(MIN_DISCARD);
-        read_value = discard;
-      end
+      REG_DISCARD:        read_value = discard;
       REG_SETTLE:         read_value = settle;
       REG_PRESET_WORDS:   read_value = preset_words;
       REG_TIMEOUT_EDGES:  read_value = timeout_edges;
@@ -93,14 +101,8 @@ module regs (
       REG_WATCH:          read_value[WATCH_RETRAIN] = watch_retrain;
       REG_WATCH_WINDOW:   read_value = watch_window;
       REG_WATCH_TARGET:   read_value = watch_target;
-      REG_WATCH_OFFSET: begin
-        writable   = bus_wdata >= 16'(MIN_WATCH_OFFSET);
-        read_value = watch_offset;
-      end
-      REG_CENTRE: begin
-        writable   = centre_inside;
-        read_value = {10'd0, target_code};
-      end
+      REG_WATCH_OFFSET:   read_value = watch_offset;
+      REG_CENTRE:         read_value = {10'd0, target_code};
       REG_STATUS: begin
         writable   = 1'b0;
         read_value[STATUS_STATE_LSB +: 4]  = state;
@@ -177,12 +179,13 @@ module regs (
       watch_target   <= RESET_WATCH_TARGET;
       watch_offset   <= RESET_WATCH_OFFSET;
       clear_loss     <= 1'b0;
-      centre_write   <= 1'b0;
-      centre         <= 6'd0;
+      centre_pending <= 1'b0;
+      centre_wide    <= 1'b0;
+      centre_value   <= 6'd0;
     end else begin
-      start        <= 1'b0;
-      clear_loss   <= 1'b0;
-      centre_write <= 1'b0;
+      start          <= 1'b0;
+      clear_loss     <= 1'b0;
+      centre_pending <= 1'b0;
       if (bus_write && writable) begin
         case (bus_addr)
           REG_CONTROL: begin
@@ -190,7 +193,7 @@ module regs (
             clear_loss <= bus_wdata[CONTROL_CLEAR_LOSS];
           end
           REG_DWELL:          dwell          <= bus_wdata;
-          REG_DISCARD:        discard        <= bus_wdata;
+          REG_DISCARD:        if (bus_wdata >= 16'(MIN_DISCARD)) discard <= bus_wdata;
           REG_SETTLE:         settle         <= bus_wdata;
           REG_PRESET_WORDS:   preset_words   <= bus_wdata;
           REG_TIMEOUT_EDGES:  timeout_edges  <= bus_wdata;
@@ -205,10 +208,11 @@ module regs (
           REG_WATCH:          watch_retrain  <= bus_wdata[WATCH_RETRAIN];
           REG_WATCH_WINDOW:   watch_window   <= bus_wdata;
           REG_WATCH_TARGET:   watch_target   <= bus_wdata;
-          REG_WATCH_OFFSET:   watch_offset   <= bus_wdata;
+          REG_WATCH_OFFSET:   if (bus_wdata >= 16'(MIN_WATCH_OFFSET)) watch_offset <= bus_wdata;
           REG_CENTRE: begin
-            centre_write <= 1'b1;
-            centre       <= bus_wdata[5:0];
+            centre_pending <= 1'b1;
+            centre_wide    <= bus_wdata[15:6] != 10'd0;
+            centre_value   <= bus_wdata[5:0];
           end
           default: ;
         endcase
@@ -223,7 +227,7 @@ module regs (
       bus_error <= 1'b0;
     end else begin
       if (bus_read) bus_rdata <= read_value;
-      if ((bus_read && !mapped) || (bus_write && !writable)) begin
+      if ((bus_read && !mapped) || (bus_write && (!writable || refused)) || (centre_pending && !centre_inside)) begin
         bus_error <= 1'b1;
       end else if (bus_write && bus_addr == REG_CONTROL && bus_wdata[CONTROL_CLEAR_ERROR]) begin
         bus_error <= 1'b0;

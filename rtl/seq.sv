@@ -81,7 +81,9 @@ module seq (
   logic [4:0]  run_length;
   logic [5:0]  best_first;
   logic [4:0]  best_length;
+  logic [5:0]  best_last;
   logic [5:0]  fine_limit;
+  logic        centre_set;
   logic        sync_in_time;
 
   logic        stepping;
@@ -126,7 +128,7 @@ module seq (
     next_is_best    = code_clean && (next_run_length > best_length);
     final_first     = next_is_best ? next_run_first : best_first;
     final_length    = next_is_best ? next_run_length : best_length;
-    final_last      = final_first + (6'(final_length) - 6'd1) * 6'(COARSE_STEP);
+    final_last      = next_is_best ? code : best_last;
   end
 
   // Window edges with the fine code just checked
@@ -175,7 +177,9 @@ module seq (
       run_length     <= 5'd0;
       best_first     <= 6'd0;
       best_length    <= 5'd0;
+      best_last      <= 6'd0;
       fine_limit     <= 6'd0;
+      centre_set     <= 1'b0;
       sync_in_time   <= 1'b0;
       window_first   <= 6'd0;
       window_last    <= 6'd0;
@@ -390,6 +394,7 @@ module seq (
             run_length  <= 5'd0;
             best_first  <= 6'd0;
             best_length <= 5'd0;
+            best_last   <= 6'd0;
           end
         end
 
@@ -405,6 +410,7 @@ module seq (
             run_length      <= next_run_length;
             best_first      <= final_first;
             best_length     <= final_length;
+            best_last       <= final_last;
             wait_count      <= 16'd0;
             if (code != 6'(CODES - COARSE_STEP)) begin
               target_code <= code + 6'(COARSE_STEP);
@@ -412,13 +418,18 @@ module seq (
               state  <= STATE_FAILED;
               result <= RESULT_NO_ERROR_FREE;
             end else begin
-              state        <= STATE_FINE_HIGH;
+              state        <= STATE_EDGES;
               window_first <= final_first;
               window_last  <= final_last;
-              target_code  <= final_last + 6'd1;
-              fine_limit   <= final_last + 6'(COARSE_STEP - 1);
             end
           end
+        end
+
+        // Aim the fine search above the coarse window, a word later to keep the scan's path short
+        STATE_EDGES: begin
+          state       <= STATE_FINE_HIGH;
+          target_code <= window_last + 6'd1;
+          fine_limit  <= window_last + 6'(COARSE_STEP - 1);
         end
 
         // Step up from the last clean coarse code to the first errored one
@@ -436,9 +447,8 @@ module seq (
               target_code <= window_first - 6'd1;
               fine_limit  <= window_first - 6'(COARSE_STEP - 1);
             end else begin
-              state       <= STATE_CENTRE;
-              edge_flag   <= 1'b1;
-              target_code <= fine_last >> 1;
+              state      <= STATE_CENTRE;
+              centre_set <= 1'b0;
             end
           end
         end
@@ -454,16 +464,19 @@ module seq (
             if (code_clean && code != fine_limit) begin
               target_code <= code - 6'd1;
             end else begin
-              state       <= STATE_CENTRE;
-              edge_flag   <= (fine_first == 6'd0) || (window_last == 6'(CODES - 1));
-              target_code <= fine_first + ((window_last - fine_first) >> 1);
+              state      <= STATE_CENTRE;
+              centre_set <= 1'b0;
             end
           end
         end
 
         // Walk to the centre of the window in codes, where the training can move it on
         STATE_CENTRE: begin
-          if (code == target_code) begin
+          if (!centre_set) begin
+            centre_set  <= 1'b1;
+            edge_flag   <= (window_first == 6'd0) || (window_last == 6'(CODES - 1));
+            target_code <= window_first + ((window_last - window_first) >> 1);
+          end else if (code == target_code) begin
             state       <= STATE_LOCKED;
             result      <= RESULT_LOCKED;
             measure     <= 1'b1;
