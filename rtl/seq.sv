@@ -114,6 +114,9 @@ module seq (
   logic        beyond_once;
   logic        lose_lock;
   logic        lose_signal;
+  logic        edges_late;
+  logic        band_late;
+  logic        lock_late;
 
   // Check the code at the end of each dwell, once it has reached its target
   assign at_target  = code == target_code;
@@ -145,7 +148,7 @@ module seq (
 
   // Watch for a lost signal or a reference that stopped or moved
   assign lose_signal = !signal;
-  assign lose_lock   = edge_watch >= timeout_edges || (checked && watch_beyond && beyond_once);
+  assign lose_lock   = edges_late || (checked && watch_beyond && beyond_once);
 
   // Hold the checker until the discarded words have passed
   assign resync = !((state == STATE_LOCKED) || (searching && at_target && wait_count >= discard));
@@ -189,6 +192,9 @@ module seq (
       watch_error    <= 16'd0;
       watch_beyond   <= 1'b0;
       checked        <= 1'b0;
+      edges_late     <= 1'b0;
+      band_late      <= 1'b0;
+      lock_late      <= 1'b0;
       beyond_once    <= 1'b0;
       freq_count     <= 16'd0;
       counted        <= 1'b0;
@@ -216,6 +222,12 @@ module seq (
         lost_lock   <= 1'b0;
         lost_signal <= 1'b0;
       end
+
+      // Compare the time-outs a word ahead, to keep the counters' compares off the state's path
+      // Each measuring state is entered from one that holds both counters at zero, so a stale compare reads false.
+      edges_late <= edge_watch >= timeout_edges;
+      band_late  <= phase_timer >= timeout_band;
+      lock_late  <= phase_timer >= timeout_lock;
 
       // Watch the reference edges and the phase time-out while measuring
       if (measuring) begin
@@ -286,7 +298,7 @@ module seq (
 
         // Measure bands upward and stop at the first above 625 MHz
         STATE_BAND: begin
-          if (edge_watch >= timeout_edges || phase_timer >= timeout_band) begin
+          if (edges_late || band_late) begin
             state  <= STATE_FAILED;
             result <= RESULT_NO_REF_EDGES;
           end else if (counted) begin
@@ -331,12 +343,12 @@ module seq (
 
         // Lock to the reference within the tolerance for two windows
         STATE_REF_LOCK: begin
-          if (edge_watch >= timeout_edges) begin
+          if (edges_late) begin
             state  <= STATE_FAILED;
             result <= RESULT_NO_REF_EDGES;
             ref_en <= 1'b0;
             preset <= 1'b1;
-          end else if (phase_timer >= timeout_lock) begin
+          end else if (lock_late) begin
             state      <= have_other ? STATE_REPRESET : STATE_FAILED;
             result     <= have_other ? RESULT_BUSY : RESULT_NO_REF_LOCK;
             have_other <= 1'b0;
