@@ -8,12 +8,16 @@ extern "C" {
 
 /* Training outcome beyond the sequencer's result codes */
 #define TRAIN_HUNG (-1)
+#define TRAIN_NOT_CENTRED (-2)
 
 /* Bus access, served by hilock_bus through train_dpi.c */
 void bus_write(int addr, int data);
 int bus_read(int addr);
 void wait_words(int count);
 void train_log(const char *text);
+
+/* Decision clock delay of a code in seconds, from the lane's characterisation; negative where none is held */
+double train_code_delay(int code);
 
 int hilock_train(void);
 
