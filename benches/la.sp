@@ -52,28 +52,37 @@ let ila = -i(vsupplyla) * 1000
 let tail1 = v(xla.x1a.tail)
 let tail3 = v(xla.x3a.tail)
 let vcmop = v(vcm)
+let vpadop = (v(padp) - v(padn)) * 1000
+let voutop = (v(outp) - v(outn)) * 1000
+let vloopop = (v(xla.xoffset.lpp) - v(xla.xoffset.lpn)) * 1000
 echo "la_ma = $&ila"
 echo "tail1_vds_v = $&tail1"
 echo "tail3_vds_v = $&tail3"
 echo "vcm_v = $&vcmop"
+echo "pad_op_mv = $&vpadop"
+echo "out_offset_mv = $&voutop"
+echo "loop_op_mv = $&vloopop"
 
-* find the input offset from a slow differential sweep
-dc vsignal -0.04 0.04 0.0005
-let vpad = v(padp) - v(padn)
-let vout = v(outp) - v(outn)
-meas dc vcross find vpad when vout=0
-let offset = vcross * 1000
-echo "offset_mv = $&offset"
-
-* gain and bandwidth from pad to output
-ac dec 50 1meg 20g
+* gain, bandwidth and the offset loop's corner, pad to output
+* The loop holds the output's DC, so the gain is read at 10 MHz, well above its corner.
+ac dec 50 1k 20g
 let gain = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
-meas ac gainlow find gain at=1meg
-let gaincut = gainlow - 3
+meas ac gainmid find gain at=10meg
+meas ac gainlow find gain at=1k
+let gaincut = gainmid - 3
 meas ac fcut when gain=gaincut fall=1
+meas ac fhigh when gain=gaincut rise=1
 let bw = fcut / 1e9
-echo "gain_db = $&gainlow"
+let corner = fhigh / 1e3
+let dcdrop = gainmid - gainlow
+echo "gain_db = $&gainmid"
 echo "bw_ghz = $&bw"
+echo "offset_corner_khz = $&corner"
+echo "loop_dc_drop_db = $&dcdrop"
+
+* residual offset, the output's DC at the operating point referred to the pads by the mid-band gain
+let offset = op1.voutop / exp(gainmid * ln(10) / 20)
+echo "offset_mv = $&offset"
 
 * limited swing with a large 1.25 Gb/s input
 tran 5p 26n

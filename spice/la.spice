@@ -18,4 +18,15 @@ x3a mid2p mid2n outp outn vbn vdd vss la_stage
 x3b mid2p mid2n outp outn vbn vdd vss la_stage
 x3c mid2p mid2n outp outn vbn vdd vss la_stage
 
+* offset loop, a low-pass of the output steering current out of the first stage's loads
+xoffset outp outn mid1p mid1n vbn vss la_offset
+
+* estimated wire load: 80 um of met2 from the output stage to the offset loop beside the first stage
+cwireoutp outp vss 15f
+cwireoutn outn vss 15f
+
+* estimated wire load: 20 um of met2 from the loop's pair to the first stage's loads
+cwirefbp mid1p vss 3.6f
+cwirefbn mid1n vss 3.6f
+
 .ends la
