@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan
+.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan la-offset
 
 all: netlists channel rtl train model layout
 
@@ -147,6 +147,14 @@ SENSE_STEPS ?= 5
 sense-scan: netlists channel layout | venv
 	PYTHONPATH=python $(PYTHON) -m hilock.sensescan --config $(CONFIG) --out build/sense_scan --cores $(JOBS) \
 	  --low $(SENSE_LOW) --high 60 --steps $(SENSE_STEPS)
+
+# residual offset of the amplifier over mismatch samples of the la bench, for the model, outside CI
+LA_OFFSET_SAMPLES ?= 40
+
+la-offset: netlists | venv
+	rm -rf build/la_offset
+	signoff sim $(CONFIG) la --corner tt_27C_1v80 --samples $(LA_OFFSET_SAMPLES) -j $(JOBS) --out build/la_offset
+	PYTHONPATH=python $(PYTHON) -m hilock.laoffset build/la_offset/spec/la --corner tt_27C_1v80 -o model/la_offset.txt
 
 # CPU time of every bench run of the last signoff runs, or of the folders in CPU_RUNS
 CPU_RUNS ?= build/signoff/hilock build/signoff/hilock_crossed build/signoff/hilock_dec

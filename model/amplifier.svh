@@ -5,10 +5,13 @@ class amplifier;
   real gain;
   real limit;
   real tau;
+  real offset;
 
   function new(params p);
     gain = p.la_gain ** (1.0 / STAGES);
     limit = p.la_limit;
+    // The residual offset, 3 sigma of the dies, is added to the input
+    offset = p.la_offset;
     // Place each stage's pole so that the whole amplifier falls 3 dB at la_bw
     tau = 1.0 / (2.0 * 3.14159265358979 * p.la_bw / $sqrt(2.0 ** (1.0 / STAGES) - 1.0));
   endfunction
@@ -25,8 +28,8 @@ class amplifier;
     output_wave = {};
     for (int pass = 0; pass < 3; pass++) begin
       for (int i = 0; i < n; i++) begin
-        real x_old = (i == 0) ? input_wave[n - 1] : input_wave[i - 1];
-        real x_new = input_wave[i];
+        real x_old = ((i == 0) ? input_wave[n - 1] : input_wave[i - 1]) + offset;
+        real x_new = input_wave[i] + offset;
         for (int j = 0; j < STAGES; j++) begin
           real y_old = state[j];
           real drive = limit * $tanh(gain * 0.5 * (x_old + x_new) / limit);

@@ -17,6 +17,7 @@ def good_values():
         "lpf_r": [8.2e3], "lpf_c1": [200e-12], "lpf_c2": [0.55e-12], "vmid": [0.9], "preset_r": [38e3],
         "loop_delay": [3e-9], "dly_dec": [380e-12 + 22e-12 * k for k in range(32)], "dly_pd": [1.0e-9],
         "data_pd": [230e-12], "la_gain": [27.0], "la_bw": [0.66e9], "la_limit": [0.39],
+        "la_offset": [1.2e-3],
         "latch_offset": [-0.8e-3], "latch_aperture": [45e-12], "chan_dt": [25e-12],
         "chan_pulse": [0.0] * 40 + [0.1, 0.3, 0.39, 0.3, 0.1] + [0.01] * 20,
     }
@@ -99,6 +100,8 @@ def test_garbled_band_fails(tmp_path, word):
     (lambda v: v.pop("vco_temp_cold"), "missing keys"),
     (lambda v: v.update(vco_temp_hot=[0.0]), "vco_temp_hot must be positive"),
     (lambda v: v.update(temp=[125.0]), "outside -40 to 95 C"),
+    (lambda v: v.update(la_offset=[-1.2e-3]), "la_offset must not be negative"),
+    (lambda v: v.pop("la_offset"), "missing keys"),
 ])
 def test_bad_sets_fail(tmp_path, change, message):
     values = good_values()

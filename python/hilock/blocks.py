@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deckcache, measure, netlist, params, prbs, source, spicedata, spicerun
+from . import deckcache, laoffset, measure, netlist, params, prbs, source, spicedata, spicerun
 
 ROOT = Path(__file__).resolve().parents[2]
+# The amplifier's residual offset needs mismatch samples, which these runs do not draw (make la-offset)
+LA_OFFSET = ROOT / "model" / "la_offset.txt"
 UI = 800e-12
 F_TARGET = 625e6
 CODES = 32
@@ -878,6 +880,10 @@ def measure_all(bench):
     settled = time > 2e-9 + LA_SETTLE_BITS * UI
     la_limit = measure.peak(out[settled])
     data_pd = measure.edge_delay(time[settled], out[settled], data["dconv"][1][settled], 0.0, vdd / 2)
+    try:
+        la_offset = laoffset.read(LA_OFFSET)["la_offset_v"]
+    except (OSError, laoffset.OffsetError) as error:
+        raise spicerun.SimulationError(f"no residual offset of the amplifier: {error}") from None
 
     # Latch and channel
     latch_offset = spicerun.printed(logs["latch"], "latch_offset")
@@ -896,7 +902,7 @@ def measure_all(bench):
         "pd_zero": [pd_zero], "pd_gain": [pd_gain],
         "lpf_r": [lpf_r], "lpf_c1": [lpf_c1], "lpf_c2": [lpf_c2], "vmid": [vmid], "preset_r": [preset_r],
         "loop_delay": [loop_delay], "dly_dec": dly_dec, "dly_pd": [dly_pd], "data_pd": [data_pd],
-        "la_gain": [la_gain], "la_bw": [la_bw], "la_limit": [la_limit],
+        "la_gain": [la_gain], "la_bw": [la_bw], "la_limit": [la_limit], "la_offset": [la_offset],
         "latch_offset": [latch_offset], "latch_aperture": [latch_aperture],
         "chan_dt": [CHAN_DT], "chan_pulse": list(pulse),
     }
@@ -921,7 +927,7 @@ def measure_all(bench):
         "dly_pd_ps": dly_pd * 1e12, "data_pd_ps": data_pd * 1e12,
         "line_16_after_pd_clock_ps": ((line[16] - dly_pd) % (1 / f_loaded)) * 1e12,
         "sampling_after_crossing_ui": (data_pd + UI / 2 + pd_zero + dly_dec[16] - dly_pd) / UI,
-        "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3,
+        "la_gain": la_gain, "la_bw_ghz": la_bw / 1e9, "la_limit_mv": la_limit * 1e3, "la_offset_mv": la_offset * 1e3,
         "latch_offset_mv": latch_offset * 1e3, "latch_aperture_ps": latch_aperture * 1e12,
         "latch_sampling_ps": latch_sampling * 1e12, "latch_memory_mv": latch_memory * 1e3, "chan_peak_mv": float(np.max(pulse)) * 1e3,
     })

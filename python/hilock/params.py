@@ -37,6 +37,7 @@ KEYS = {
     "la_gain": 1,
     "la_bw": 1,
     "la_limit": 1,
+    "la_offset": 1,
     "latch_offset": 1,
     "latch_aperture": 1,
     "chan_dt": 1,
@@ -96,6 +97,8 @@ def check(values):
                 raise ValueError(f"{key} holds {item!r}, not a finite number")
         if key in POSITIVE and not all(item > 0 for item in items):
             raise ValueError(f"{key} must be positive, got {items}")
+    if not values["la_offset"][0] >= 0:
+        raise ValueError(f"la_offset must not be negative, got {values['la_offset']}")
     vctrl = values["vco_vctrl"]
     if any(b <= a for a, b in zip(vctrl, vctrl[1:])) or vctrl[0] != 0 or abs(vctrl[-1] - values["vdd"][0]) > 1e-9:
         raise ValueError("vco_vctrl must rise strictly from 0 V to vdd")

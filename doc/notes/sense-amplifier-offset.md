@@ -17,3 +17,7 @@ The swing scan (make sense-scan) bisects the launched swing for the lowest one a
 At 5 mVppd four samples failed while every eye at the latch input was 48 to 76 mV tall. In samples 4 and 8 the whole eye lay below 0 V, and both outputs stayed low (128 errors, the ones of 254 bits). The decision pair's own offset decides the last few millivolts. In sample 4 the pair made one error with the eye 15 mV clear of 0 V and none with 27 mV, so its offset (or the least input it resolves in time) lies between those there.
 
 The row holds at 60 mVppd, so nothing was changed. Over these 8 samples the lowest swing with no error in any sample is 35.9 mVppd (bisected between 5 and 60 mVppd in 5 steps, 254 bits a sample). It can be lowered only by reducing the amplifier's offset at the latch input. You can do that with offset cancellation around the amplifier (a low-pass feedback from its output to the first stage's input, with its corner well below the 9.8 MHz line spacing of PRBS7 at 1.25 GBd), or with larger first-stage input devices, which cost bandwidth (see the note on the amplifier's gain).
+
+## With the offset loop
+
+The figures above are those of the amplifier without offset correction. It now cancels its offset with a low-pass loop from its output to the first stage, and the residual at the latch input is 15.9 mV sigma. The sense bench at 20 mVppd launched (row sensitivity_floor, 16 samples) is error-free, with every eye at least 86 mV clear of 0 V (design note on the amplifier's offset loop). The swing scan has not been rerun with the loop.
