@@ -64,8 +64,8 @@ def deck(header, cells, with_la, bits, phase, vdd, ui, amplitude, name):
         "set num_threads=1",
         "set wr_vecnames",
         f"option {datapath.SOLVER}",
-        # The transient starts from the operating point with the source idle at 0 V, which holds the
-        # offset loop's capacitors where the loop settles, so no bits go to settling it.
+        # The transient starts from the operating point with the source idle at 0 V, where the offset
+        # loop holds the state that it settles to with no input, so no bits go to settling it.
         f"tran 10p {stop:.6e} 0 {datapath.MAX_STEP}",
         "rusage totiter traniter tranpoints",
         f"wrdata {name}.dat " + " ".join(OUTPUTS + PROBES),

@@ -55,7 +55,9 @@ def main():
         raise SystemExit(f"sense: launched swing {args.launch_mvppd} mVppd is not positive")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
 
-    # Launch into a matched line, so the source's open-circuit swing is twice the launched one
+    # Launch into a matched line, so the source's open-circuit swing is twice the launched one.
+    # The transient starts from the operating point with the source idle at 0 V, where the
+    # amplifier's offset loop holds the state that it settles to with no input, so no bits go to settling it.
     amplitude = 2 * args.launch_mvppd * 1e-3
     bench = datapath.Bench(Path(args.header).resolve(), cells, workdir, vdd, 1, amplitude=amplitude, label="sense")
     log(f"corner {corner}, mismatch seed {seed}, {args.launch_mvppd:g} mVppd launched, clock phase "

@@ -23,6 +23,8 @@ The amplifier was measured with the la bench (`signoff sim signoff/hilock.toml l
 
 The bandwidth falls by 4 %, mostly from the 15 fF of estimated wire load on each output toward the loop.
 
+The clock phase margin at ss_95C_1v71 (margin bench, extracted decision pair) is 0.9313 UI with the loop, the same as without it, and the error-free window moved from 100 to 845 ps to 110 to 855 ps.
+
 The droop bench (`signoff sim signoff/hilock.toml droop`) sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 and at 1.0625 GBd (the bench clock slowed to 531.25 MHz). It reads the latch input at the latches' own clock edges. The droop there is smaller than one pole's, because the amplifier is already compressing at 20 mVppd and the channel's slow tail still rises during a run.
 
 | Corner | Droop at 1.25 GBd (%) | Droop at 1.0625 GBd (%) | Level at the latch input (mV) | Errors |
