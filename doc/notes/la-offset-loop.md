@@ -23,9 +23,11 @@ The amplifier was measured with the la bench (`signoff sim signoff/hilock.toml l
 
 The bandwidth falls by 4 %, mostly from the 15 fF of estimated wire load on each output toward the loop.
 
+At the crossed corners (`signoff sim benches/crossed.toml la`) the corner lies between 45 kHz (ff_95C_1v71) and 83 kHz (ss_n40C_1v71), and the gain (22.8 to 34.4 dB), bandwidth (0.960 to 1.557 GHz) and swing rows are met.
+
 The clock phase margin at ss_95C_1v71 (margin bench, extracted decision pair) is 0.9313 UI with the loop, the same as without it, and the error-free window moved from 100 to 845 ps to 110 to 855 ps.
 
-The droop bench (`signoff sim signoff/hilock.toml droop`) sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 and at 1.0625 GBd (the bench clock slowed to 531.25 MHz). It reads the latch input at the latches' own clock edges. The droop there is smaller than one pole's, because the amplifier is already compressing at 20 mVppd and the channel's slow tail still rises during a run.
+The droop bench (`signoff sim signoff/hilock.toml droop`) sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 and at 1.0625 GBd (the bench clock slowed to 531.25 MHz). It reads the latch input at the latches' own clock edges. The droop there is smaller than one pole's. The amplifier already compresses at 20 mVppd, and at 8 mVppd, nearer its linear range, the droop grows but stays below one pole's. This suggests that the channel's slow tail still rises during a run, which was not checked on its own.
 
 | Corner | Droop at 1.25 GBd (%) | Droop at 1.0625 GBd (%) | Level at the latch input (mV) | Errors |
 |---|---|---|---|---|
@@ -41,3 +43,5 @@ The run of ones droops more than the run of zeros in every case (0.05 to 0.30 % 
 Over 40 mismatch samples at tt (`make la-offset`), the output's DC at the operating point, referred to the pads by the gain at 10 MHz, has a sigma of 0.585 mV, against 3.0 mV without the loop. At the latch input the sigma is 15.9 mV, against 77 mV. The model takes 3 sigma, 1.755 mV, as la_offset at every corner, from the file that make la-offset writes.
 
 With 20 mVppd launched, the 16 mismatch samples of the sensitivity floor gave no error in 254 bits each. Their eyes at the latch input were 240 to 284 mV tall with centres between -12.4 and +34.6 mV, so every eye was at least 86 mV clear of 0 V. Each sample took 2.0 to 2.4 CPU minutes.
+
+At the specification's 60 mVppd (row sensitivity, 8 samples) every sample was error-free, with eyes of 561 to 634 mV and centres between -4.8 and +7.7 mV, against 519 to 634 mV and -90 to +18 mV without the loop, in 2.0 to 2.2 CPU minutes a sample.
