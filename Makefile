@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
-CELLS := rx_term la_stage dec_pair ck_replica dly_line vco cml2cmos pd cp lpf deser bias pfd cp_ref div4
+CELLS := rx_term la_stage dec_pair ck_replica dly_line vco cml2cmos pd cp lpf deser bias pfd cp_ref div4 sigdet
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80

@@ -2,7 +2,7 @@ Lane bias currents, voltages and start-up
 
 * bias under test, supply ramps from zero in the transient
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-x1 vbg vbn ibup ibref vcm vmid vdd 0 bias
+x1 vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
 
 * bandgap output with its source resistance
 vbandgap bg 0 1.2

@@ -34,7 +34,7 @@ vm3 vc vc3 0
 * pump biased as in the lane, bandgap through its source resistance
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
 
 * up asserted first, the control block swaps it for down
 vupsel upsel 0 {vdd}

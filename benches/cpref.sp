@@ -7,9 +7,9 @@ vbandgap bg 0 1.2
 rbg1 bg vbg1 1k
 rbg2 bg vbg2 1k
 rbg3 bg vbg3 1k
-xbias1 vbg1 vbn1 ibup1 ibref1 vcm1 vmid1 vdd 0 bias
-xbias2 vbg2 vbn2 ibup2 ibref2 vcm2 vmid2 vdd 0 bias
-xbias3 vbg3 vbn3 ibup3 ibref3 vcm3 vmid3 vdd 0 bias
+xbias1 vbg1 vbn1 ibup1 ibref1 vcm1 vmid1 sd_ref1 vdd 0 bias
+xbias2 vbg2 vbn2 ibup2 ibref2 vcm2 vmid2 sd_ref2 vdd 0 bias
+xbias3 vbg3 vbn3 ibup3 ibref3 vcm3 vmid3 sd_ref3 vdd 0 bias
 
 * the data pump's diodes on each bias block, as in the lane
 xdata1 vss1 vss1 vss1 vdata1 ibup1 vdd 0 cp

@@ -9,7 +9,7 @@ vddl vddl 0 {vdd}
 * ring bias from the bias block
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibref vcm vmid vddl 0 bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vddl 0 bias
 
 * control voltage on a filter node, band through the logic's 200 ohm
 vcontrol scontrol 0 {control}

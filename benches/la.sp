@@ -9,7 +9,7 @@ vsupplyla vddla 0 {vdd}
 * bias from the bandgap voltage
 vbandgap bg 0 1.2
 rbandgap bg vbg 1k
-xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
 
 * pump references, as in the pump
 xpumpup ibup ibup vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1

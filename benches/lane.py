@@ -90,7 +90,7 @@ def cells_netlist(netlist_path, behavioural, workdir):
             raise SystemExit(f"lane: no behavioural stand-in for {sorted(missing)}")
         text = drop_subckts(text, names) + drop_subckts(stand_in, netlist.subckt_names(stand_in) - names)
     needed = {"rx_term", "la_stage", "dec_pair", "ck_replica", "dly_line", "vco", "cml2cmos", "pd", "cp", "lpf", "deser",
-              "bias", "pfd", "cp_ref", "div4"}
+              "bias", "pfd", "cp_ref", "div4", "sigdet"}
     absent = needed - netlist.subckt_names(text)
     if absent:
         raise SystemExit(f"lane: the netlist has no subcircuit for {sorted(absent)}")
@@ -104,7 +104,7 @@ def lane_instance(band, code, vdd, step_at=None):
     th = " ".join(f"th{i}" for i in range(31))
     byte = " ".join(f"byte{i}" for i in range(8))
     lines = [
-        f"xlane padp padn vbg ref_clk rate band2 band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 rx_lane",
+        f"xlane padp padn vbg ref_clk rate band2 band1 band0 {th} preset ref_en data_en {byte} byte_clk vdd 0 sig_det rx_lane",
         "* supply and reference",
         f"vsupply vdd_src 0 {supply(vdd, step_at)}",
         "rsupply vdd_src vdd 0.05",
@@ -122,7 +122,7 @@ def lane_instance(band, code, vdd, step_at=None):
         lines.append(f"v{net} {net}_src 0 {vdd if level else 0}")
         lines.append(f"r{net} {net}_src {net} 200")
     lines.append("* logic load on the byte outputs")
-    for net in [f"byte{i}" for i in range(8)] + ["byte_clk"]:
+    for net in [f"byte{i}" for i in range(8)] + ["byte_clk", "sig_det"]:
         lines.append(f"cl{net} {net} 0 5f")
     return "\n".join(lines)
 

@@ -11,7 +11,7 @@ vpre2 spre2 0 pwl(0 0 0.2u 0 0.2001u {vdd})
 rpre2 spre2 pre2 200
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibref vcm mid2 vdd 0 bias
+xbias vbg vbn ibup ibref vcm mid2 sd_ref vdd 0 bias
 x2 vc2 pre2 mid2 vdd 0 lpf
 .ic v(vc2)=0 v(x2.vz)=0
 

@@ -21,7 +21,7 @@ cwdn dn 0 10f
 * pump bias from the bias block, with the data pump's diodes on it
 vbandgap bg 0 1.2
 rbg bg vbg 1k
-xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
 xdata 0 0 0 vdata ibup vdd 0 cp
 vdata vdata 0 0.9
 

@@ -86,7 +86,7 @@ vref_clk ref_clk_src 0 pulse(0 {vdd} 0 100p 100p 3.1n 6.4n)
 rref_clk ref_clk_src ref_clk 200
 
 * clock path of the lane
-xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
 xvco vctrl band2 band1 band0 rate ip in qp qn vbn vbg vdd 0 vco
 xconvq qp qn qc qcb vdd 0 cml2cmos
 xdiv4 qc qcb fbclk vdd 0 div4

@@ -10,7 +10,7 @@ rbandgap bg vbg 1k
 cbandgap vbg 0 10p
 
 * bias block, with the pumps' reference diodes on its current outputs
-xbias vbg vbn ibup ibref vcm vmid vdd 0 bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
 xpumpup ibup ibup vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xpumpref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -11,6 +11,7 @@ C {iopin.sym} -200 -600 0 0 {name=p3 lab=ibup}
 C {iopin.sym} -200 -520 0 0 {name=p5 lab=ibref}
 C {opin.sym} -200 -480 0 0 {name=p6 lab=vcm}
 C {opin.sym} -200 -440 0 0 {name=p7 lab=vmid}
+C {iopin.sym} -200 -420 0 0 {name=p10 lab=sd_ref}
 C {iopin.sym} -200 -400 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 -360 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 -600 0 0 {name=R1 W=0.69 L=105.5 model=res_high_po spiceprefix=X mult=1}
@@ -128,6 +129,12 @@ C {lab_pin.sym} 1680 700 0 0 {name=l89 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1720 730 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 700 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {sinks 10 uA for the reference pump, same device as M12} 1740 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1000 0 0 {name=M21 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 970 0 1 {name=l114 sig_type=std_logic lab=sd_ref}
+C {lab_pin.sym} 1680 1000 0 0 {name=l115 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1720 1030 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1000 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {sinks 10 uA through the signal detect's threshold string, so its threshold is a poly ratio times vbg} 1740 980 0 0 0.2 0.2 {}
 T {vmid buffer} 2900 560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 800 0 0 {name=M16 W=4 L=1 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 770 0 1 {name=l92 sig_type=std_logic lab=va}

@@ -1,10 +1,10 @@
 * hilock receive lane
 
 .subckt rx_lane padp padn vbg ref_clk rate band2 band1 band0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ preset ref_en data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss
++ preset ref_en data_en byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 byte_clk vdd vss sig_det
 
 * bias and termination
-xbias vbg vbn ibup ibref vcm vmid vdd vss bias
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd vss bias
 xterm padp padn vcm vss rx_term
 
 * data path
@@ -34,6 +34,13 @@ xdiv4 qc qcb fbclk vdd vss div4
 
 * data loop
 xconvd dp dn dc dcb vdd vss cml2cmos
+
+* signal detect on the amplifier's output, threshold current from the bias
+xsd dp dn sd_ref sig_det vbn vdd vss sigdet
+* estimated wire load: sd_ref from the bias, 60 um of met2
+cwsd_ref sd_ref vss 10.8f
+* estimated wire load: sig_det to the logic, 200 um of met2
+cwsig_det sig_det vss 36f
 xpd dc ckpd ckpdb err ref vdd vss pd
 xcp err ref data_en vctrl ibup vdd vss cp
 xlpf vctrl preset vmid vdd vss lpf

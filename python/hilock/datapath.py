@@ -72,7 +72,7 @@ def circuit(vdd):
         "vbgsrc vbg_src 0 1.2",
         "rbg vbg_src vbg 1k",
         "cbg vbg 0 10p",
-        "xbias vbg vbn ibup ibref vcm vmid vdd 0 bias",
+        "xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias",
         "* reference diodes of the pumps on the bias outputs",
         "xpumpup ibup ibup vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 mult=1 m=1",
         "xpumpref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 mult=1 m=1",

@@ -1,7 +1,7 @@
 * hilock behavioural blocks
 * Stand-ins with the ports of the transistor cells, used only to test the lane bench machinery.
 
-.subckt bias vbg vbn ibup ibref vcm vmid vdd vss
+.subckt bias vbg vbn ibup ibref vcm vmid sd_ref vdd vss
 vvbn vbn vss 0.7
 iup ibup vss 10u
 iref ibref vss 10u
@@ -9,7 +9,14 @@ rup vdd ibup 100k
 rref vdd ibref 100k
 vvcm vcm vss 1.3
 vvmid vmid vss 0.9
+isd_ref sd_ref vss 10u
 .ends bias
+
+.subckt sigdet inp inn sd_ref sig_det vbn vdd vss
+rsd_ref vdd sd_ref 100k
+bsd o vss v = v(vdd)
+ro o sig_det 200
+.ends sigdet
 
 .subckt rx_term padp padn vcm vss
 rp padp vcm 50
