@@ -126,82 +126,86 @@ C {lab_pin.sym} 2080 -600 0 0 {name=l66 sig_type=std_logic lab=sdb}
 C {lab_pin.sym} 2120 -570 0 1 {name=l67 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 2120 -600 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {lower tap while a signal is present, no DC current so any size will do} 2140 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -600 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -630 0 0 {name=l69 sig_type=std_logic lab=vsel}
+C {lab_pin.sym} 2500 -570 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {about 200 fF, swamps the switches' charge injection, which would kick the reference against the flip} 2540 -620 0 0 0.2 0.2 {}
 T {Comparator} 100 200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=M8 W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l69 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 80 400 0 0 {name=l70 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 120 430 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 400 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 370 0 1 {name=l71 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 80 400 0 0 {name=l72 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 430 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 400 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {about 3 uA for the PMOS bias} 140 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=M9 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 370 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 400 0 0 {name=l74 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 520 430 0 1 {name=l75 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 520 400 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 370 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 400 0 0 {name=l76 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 520 430 0 1 {name=l77 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 520 400 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {diode of the PMOS bias} 540 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M10 W=2 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 400 0 0 {name=l78 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 920 430 0 1 {name=l79 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 920 400 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 370 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 400 0 0 {name=l80 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 920 430 0 1 {name=l81 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 920 400 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {tail, about 12 uA, so the comparator resolves a few mV in tens of ns} 940 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M11 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l81 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 880 600 0 0 {name=l82 sig_type=std_logic lab=rsf}
-C {lab_pin.sym} 920 630 0 1 {name=l83 sig_type=std_logic lab=o1a}
-C {lab_pin.sym} 920 600 0 1 {name=l84 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 920 570 0 1 {name=l83 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 880 600 0 0 {name=l84 sig_type=std_logic lab=rsf}
+C {lab_pin.sym} 920 630 0 1 {name=l85 sig_type=std_logic lab=o1a}
+C {lab_pin.sym} 920 600 0 1 {name=l86 sig_type=std_logic lab=ct}
 T {low-Vt pair, room for the tail with inputs near 0.4 V, 8 um2 for matching} 940 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 600 0 0 {name=M12 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l85 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 1280 600 0 0 {name=l86 sig_type=std_logic lab=rrf}
-C {lab_pin.sym} 1320 630 0 1 {name=l87 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1320 600 0 1 {name=l88 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 1320 570 0 1 {name=l87 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 1280 600 0 0 {name=l88 sig_type=std_logic lab=rrf}
+C {lab_pin.sym} 1320 630 0 1 {name=l89 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1320 600 0 1 {name=l90 sig_type=std_logic lab=ct}
 T {matches M11} 1340 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M13 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l89 sig_type=std_logic lab=o1a}
-C {lab_pin.sym} 880 800 0 0 {name=l90 sig_type=std_logic lab=o1a}
-C {lab_pin.sym} 920 830 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 800 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 770 0 1 {name=l91 sig_type=std_logic lab=o1a}
+C {lab_pin.sym} 880 800 0 0 {name=l92 sig_type=std_logic lab=o1a}
+C {lab_pin.sym} 920 830 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 800 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {mirror load, long for matching} 940 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M14 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l93 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1280 800 0 0 {name=l94 sig_type=std_logic lab=o1a}
-C {lab_pin.sym} 1320 830 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 800 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 770 0 1 {name=l95 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1280 800 0 0 {name=l96 sig_type=std_logic lab=o1a}
+C {lab_pin.sym} 1320 830 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 800 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {matches M13} 1340 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 800 0 0 {name=M15 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l97 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1680 800 0 0 {name=l98 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1720 830 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 800 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {same W/L and current as M13, so no systematic offset, small to keep o1 fast} 1740 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 800 0 0 {name=M15 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 770 0 1 {name=l99 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1680 800 0 0 {name=l100 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1720 830 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 800 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {same size and current as M13, so no systematic offset} 1740 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 600 0 0 {name=M16 W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 570 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 600 0 0 {name=l102 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1720 630 0 1 {name=l103 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1720 600 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 570 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 600 0 0 {name=l104 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1720 630 0 1 {name=l105 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1720 600 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {second stage load, about 6 uA} 1740 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l105 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2080 800 0 0 {name=l106 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2120 830 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 800 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 770 0 1 {name=l107 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2080 800 0 0 {name=l108 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2120 830 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 800 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {output inverter} 2140 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 600 0 0 {name=l110 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2120 630 0 1 {name=l111 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2120 600 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 570 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 600 0 0 {name=l112 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2120 630 0 1 {name=l113 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2120 600 0 1 {name=l114 sig_type=std_logic lab=vdd}
 T {drives the wire to the logic} 2140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 770 0 1 {name=l113 sig_type=std_logic lab=sdb}
-C {lab_pin.sym} 2480 800 0 0 {name=l114 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2520 830 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 800 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 770 0 1 {name=l115 sig_type=std_logic lab=sdb}
+C {lab_pin.sym} 2480 800 0 0 {name=l116 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2520 830 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 800 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {minimum inverter for the tap switches} 2540 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 600 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 570 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2480 600 0 0 {name=l118 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2520 630 0 1 {name=l119 sig_type=std_logic lab=sdb}
-C {lab_pin.sym} 2520 600 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 570 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 600 0 0 {name=l120 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2520 630 0 1 {name=l121 sig_type=std_logic lab=sdb}
+C {lab_pin.sym} 2520 600 0 1 {name=l122 sig_type=std_logic lab=vdd}
 T {twice M19} 2540 580 0 0 0.2 0.2 {}

@@ -1,0 +1,7 @@
+# Signal detect comparator slow near its trip point
+
+With a 6 uA first stage and a 2 um by 2 um second-stage input on o1, the comparator needed a few mV of overdrive for tens of ns before sig_det moved. On the sigdet bench at tt (16-bit steps) it flipped low only when the rectifier was 3.3 mV below the reference and high only 3 to 5 mV above it, so the stepped sweep read about 3 mVppd more hysteresis than the tap resistors give, with assert at 7 and release at 16 mVppd launched.
+
+A first fix doubled the tail to 12 uA and shrank the second-stage input to 1 um by 1 um. That device then no longer matched the 2 um by 2 um mirror diode in Vt, and the comparator gained a systematic offset of about 8 mV. Near the trip sig_det also paused at the threshold of the inverter that drives the lower tap's switch. The upper tap's switch turns off first, and its charge injection kicked vsel, and with it the reference, against the flip. sig_det was read at 0.96 V at the end of a step, which the measurement refuses.
+
+The second-stage input is back to 2 um by 2 um, the tail stays at 12 uA, and vsel carries 200 fF of MIM to swamp the switches' injection.
