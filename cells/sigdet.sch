@@ -16,7 +16,7 @@ T {AC-coupled rectifier} 100 -720 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -630 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 100 -570 0 0 {name=l2 sig_type=std_logic lab=gp}
-T {about 200 fF, large beside the gate so most of the signal passes} 140 -620 0 0 0.2 0.2 {}
+T {about 200 fF, large beside the gate so most of the signal passes; the cell loads each of dp and dn with about 20 fF at 625 MHz} 140 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -600 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -630 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 500 -570 0 0 {name=l4 sig_type=std_logic lab=gn}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l19 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 80 0 0 0 {name=l20 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {about 2.5 uA from the unit tail bias} 140 -20 0 0 0.2 0.2 {}
+T {about 3 uA from the unit tail bias} 140 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l23 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 500 30 0 0 {name=l24 sig_type=std_logic lab=vss}
@@ -67,7 +67,7 @@ C {sky130_fd_pr/res_high_po.sym} 1300 -600 0 0 {name=R4 W=0.69 L=145 model=res_h
 C {lab_pin.sym} 1300 -630 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 -570 0 0 {name=l31 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1280 -600 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {about 70 kohm at 10 uA, puts vg near vdd - 0.75 V} 1340 -620 0 0 0.2 0.2 {}
+T {about 70 kohm at 10 uA, puts vg near vdd - 0.8 V} 1340 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=R5 W=1.41 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -430 0 0 {name=l33 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1300 -370 0 0 {name=l34 sig_type=std_logic lab=vgh}
