@@ -185,27 +185,52 @@ C {lab_pin.sym} 1680 600 0 0 {name=l104 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1720 630 0 1 {name=l105 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1720 600 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {second stage load, about 6 uA} 1740 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l107 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2080 800 0 0 {name=l108 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2120 830 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 800 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {output inverter} 2140 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 600 0 0 {name=l112 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2120 630 0 1 {name=l113 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2120 600 0 1 {name=l114 sig_type=std_logic lab=vdd}
-T {drives the wire to the logic} 2140 580 0 0 0.2 0.2 {}
+T {Schmitt output, so sig_det snaps while o2 passes slowly through the trip} 2100 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l107 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 2080 1000 0 0 {name=l108 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2120 1030 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1000 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {lower half of the pull-down} 2140 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l111 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2080 800 0 0 {name=l112 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2120 830 0 1 {name=l113 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 2120 800 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {upper half of the pull-down} 2140 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 800 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 770 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 800 0 0 {name=l116 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2920 830 0 1 {name=l117 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 2920 800 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {feedback, sets the upper trip} 2940 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 400 0 0 {name=l120 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2120 430 0 1 {name=l121 sig_type=std_logic lab=np}
+C {lab_pin.sym} 2120 400 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {upper half of the pull-up, drives the wire to the logic} 2140 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 1 {name=l123 sig_type=std_logic lab=np}
+C {lab_pin.sym} 2080 600 0 0 {name=l124 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2120 630 0 1 {name=l125 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2120 600 0 1 {name=l126 sig_type=std_logic lab=vdd}
+T {lower half of the pull-up} 2140 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 600 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 570 0 1 {name=l127 sig_type=std_logic lab=np}
+C {lab_pin.sym} 2880 600 0 0 {name=l128 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2920 630 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 600 0 1 {name=l130 sig_type=std_logic lab=vdd}
+T {feedback, sets the lower trip} 2940 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 770 0 1 {name=l115 sig_type=std_logic lab=sdb}
-C {lab_pin.sym} 2480 800 0 0 {name=l116 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2520 830 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 800 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 770 0 1 {name=l131 sig_type=std_logic lab=sdb}
+C {lab_pin.sym} 2480 800 0 0 {name=l132 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2520 830 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 800 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {minimum inverter for the tap switches} 2540 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 600 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 570 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2480 600 0 0 {name=l120 sig_type=std_logic lab=sig_det}
-C {lab_pin.sym} 2520 630 0 1 {name=l121 sig_type=std_logic lab=sdb}
-C {lab_pin.sym} 2520 600 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 570 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 600 0 0 {name=l136 sig_type=std_logic lab=sig_det}
+C {lab_pin.sym} 2520 630 0 1 {name=l137 sig_type=std_logic lab=sdb}
+C {lab_pin.sym} 2520 600 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {twice M19} 2540 580 0 0 0.2 0.2 {}

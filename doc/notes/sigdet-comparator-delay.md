@@ -5,3 +5,5 @@ With a 6 uA first stage and a 2 um by 2 um second-stage input on o1, the compara
 A first fix doubled the tail to 12 uA and shrank the second-stage input to 1 um by 1 um. That device then no longer matched the 2 um by 2 um mirror diode in Vt, and the comparator gained a systematic offset of about 8 mV. Near the trip sig_det also paused at the threshold of the inverter that drives the lower tap's switch. The upper tap's switch turns off first, and its charge injection kicked vsel, and with it the reference, against the flip. sig_det was read at 0.96 V at the end of a step, which the measurement refuses.
 
 The second-stage input is back to 2 um by 2 um, the tail stays at 12 uA, and vsel carries 200 fF of MIM to swamp the switches' injection.
+
+In the first mismatch sample the comparator's offset was about -5 mV, and with the rectifier falling by about 0.15 mV a ns, o2 crossed the inverter's threshold over some 20 ns. sig_det read 1.15 V at the end of the 5 mVppd step, which the measurement refuses, and a slow edge like that into the logic's synchroniser is a hazard of its own. The output inverter is now a Schmitt trigger, so sig_det snaps rail to rail once o2 reaches either trip, and the tap switch then adds its step of the reference in the same direction.
