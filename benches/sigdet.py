@@ -26,8 +26,10 @@ FALL_FROM_MVPPD = 15.0
 FLOOR_MVPPD = 3.0
 RISE_TO_MVPPD = 22.0
 STEP_MVPPD = 1.0
-# Read sig_det this many bits before each step ends, clear of the next step's first edge
+# Read sig_det this many bits before each step ends, clear of the next step's first edge,
+# and follow an edge in progress there for up to one bit
 READ_BEFORE_BITS = 2
+SETTLE_BITS = 1
 # The amplifier's output sits about this far below vdd with no signal (la bench, tt)
 LA_DROP = 0.18
 LOAD_FREQUENCY = 625e6
@@ -168,7 +170,7 @@ def main():
         data = spicedata.read_wrdata(workdir / "sigdet.dat", PROBES)
         time, output = data["v(sig_det)"]
         ends = LAUNCH + (np.arange(1, len(swings) + 1) * STEP_BITS - READ_BEFORE_BITS) * UI
-        levels = sigdet.logic_levels(time, output, ends, vdd)
+        levels = sigdet.logic_levels(time, output, ends, vdd, settle=SETTLE_BITS * UI)
     except (OSError, ValueError) as error:
         raise SystemExit(f"sigdet: {error}")
     for swing, level, end in zip(swings, levels, ends):

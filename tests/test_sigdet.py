@@ -133,6 +133,26 @@ def test_half_supply_swing_is_not_a_high_level():
         sigdet.logic_levels(time, wave / 2, step_ends(3), VDD)
 
 
+def test_edge_in_progress_is_read_as_its_end():
+    time = np.array([0.0, 1.0, 1.2, 3.0]) * 1e-9
+    rising = np.array([0.0, 0.0, VDD, VDD])
+    falling = VDD - rising
+    print("reading both edges half way")
+    assert list(sigdet.logic_levels(time, rising, [1.1e-9], VDD, settle=0.3e-9)) == [1]
+    assert list(sigdet.logic_levels(time, falling, [1.1e-9], VDD, settle=0.3e-9)) == [0]
+    with pytest.raises(ValueError, match="no logic level"):
+        sigdet.logic_levels(time, rising, [1.1e-9], VDD)
+
+
+def test_output_resting_between_levels_fails_despite_settling():
+    time = np.array([0.0, 1.0, 1.1, 2.5, 2.6, 4.0]) * 1e-9
+    wave = np.array([0.0, 0.0, 0.9, 0.9, VDD, VDD])
+    with pytest.raises(ValueError, match="does not settle"):
+        sigdet.logic_levels(time, wave, [1.2e-9], VDD, settle=0.8e-9)
+    with pytest.raises(ValueError, match="negative"):
+        sigdet.logic_levels(time, wave, [0.5e-9], VDD, settle=-1e-12)
+
+
 @pytest.mark.parametrize("case", ["outside", "nan", "backward", "short"])
 def test_garbled_waveform_fails(case):
     time, wave = output_wave([1, 0, 1])

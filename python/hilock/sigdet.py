@@ -38,8 +38,12 @@ def stepped_legs(bits, swings, bits_per_step, common_mode=0.0, ui=source.UI, edg
     return positive, negative
 
 
-def logic_levels(time, wave, instants, vdd):
-    """Logic level of a CMOS output at each instant: 1 above 70 % of vdd, 0 below 30 %."""
+def logic_levels(time, wave, instants, vdd, settle=0.0):
+    """Logic level of a CMOS output at each instant: 1 above 70 % of vdd, 0 below 30 %.
+
+    An output that lies between the two at an instant gets the first level it reaches within
+    `settle` after it, so an edge in progress is read as its end. One that takes longer fails.
+    """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     instants = np.asarray(instants, dtype=float)
@@ -49,17 +53,28 @@ def logic_levels(time, wave, instants, vdd):
         raise ValueError("NaN or infinity in the waveform or the instants")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time is not increasing")
-    if len(instants) == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+    if not settle >= 0:
+        raise ValueError(f"settling time {settle} is negative")
+    if len(instants) == 0 or instants.min() < time[0] or instants.max() + settle > time[-1]:
         raise ValueError("an instant lies outside the waveform")
     if not vdd > 0:
         raise ValueError(f"supply {vdd} is not positive")
-    values = np.interp(instants, time, wave)
-    levels = np.where(values > 0.7 * vdd, 1, np.where(values < 0.3 * vdd, 0, -1))
-    undefined = np.nonzero(levels < 0)[0]
-    if len(undefined):
-        index = undefined[0]
-        raise ValueError(f"output at {values[index]:.3f} V is no logic level at {instants[index]:.4e} s")
-    return levels
+    high, low = 0.7 * vdd, 0.3 * vdd
+    levels = []
+    for instant in instants:
+        value = np.interp(instant, time, wave)
+        if value > high or value < low:
+            levels.append(int(value > high))
+            continue
+
+        # Follow an edge in progress to its end
+        span = (time > instant) & (time <= instant + settle)
+        settled = np.nonzero((wave[span] > high) | (wave[span] < low))[0]
+        if not len(settled):
+            raise ValueError(f"output at {value:.3f} V is no logic level at {instant:.4e} s "
+                             f"and does not settle within {settle:.3g} s")
+        levels.append(int(wave[span][settled[0]] > high))
+    return np.array(levels)
 
 
 def change_swing(swings, levels, before, after):
