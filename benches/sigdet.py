@@ -21,7 +21,7 @@ STEP_BITS = 16
 # Launched swings in mVppd. The first steps put sig_det high from the operating point, the
 # falling sweep then steps down to the floor, and the rising sweep climbs back from there.
 START_MVPPD = 30.0
-START_STEPS = 2
+START_STEPS = 4
 FALL_FROM_MVPPD = 15.0
 FLOOR_MVPPD = 3.0
 RISE_TO_MVPPD = 22.0
