@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan
+.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan ring-noise jitter-plots
 
 all: netlists channel rtl train model layout
 
@@ -240,3 +240,32 @@ flow-png:
 	@test -s $(FLOW_GDS) || (echo "flow-png: no $(FLOW_GDS), run make flow first" >&2; exit 1)
 	@mkdir -p doc/img
 	$(PYTHON_EXE) python/hilock/layout_png.py $(FLOW_GDS) doc/img/hilock_ctrl_layout.png 800
+
+# Ring phase noise from its devices at the three corners, into the model's noise file, outside CI.
+# Each corner is one ngspice run at a time; RING_NOISE_JOBS corners run side by side.
+RING_NOISE_CORNERS := tt_27C_1v80 ss_95C_1v71 ff_n40C_1v89
+RING_NOISE_JOBS ?= $(shell nproc)
+
+ring-noise: netlists model | venv
+	@mkdir -p build/ring_noise
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "ring_noise"\ncommand = "$(PYTHON) benches/ring_noise.py"\ncell = [%s]\nminutes = 120\n' \
+	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/ring_noise/hilock.toml
+	printf '%s\n' $(RING_NOISE_CORNERS) | xargs -P $(RING_NOISE_JOBS) -I CORNER sh -c \
+	  'echo "ring-noise: CORNER"; signoff sim build/ring_noise/hilock.toml ring_noise --corner CORNER --out build/ring_noise/CORNER \
+	  > build/ring_noise/CORNER.log 2>&1 || { tail -20 build/ring_noise/CORNER.log; exit 1; }'
+	PYTHONPATH=python $(PYTHON) -m hilock.phasenoise -o model/vco_noise.txt \
+	  --generator "benches/ring_noise.py through make ring-noise at commit $$(git rev-parse --short HEAD)" \
+	  $(foreach corner,$(RING_NOISE_CORNERS),build/ring_noise/$(corner)/spec/ring_noise/$(corner)/ring_noise.txt)
+
+# Jitter transfer and tolerance plots of the datasheet from model bench runs at the three corners, outside CI
+PLOT_CORNERS := tt_27C_1v80 ss_95C_1v71 ff_n40C_1v89
+PLOT_RUNS ?= build/model_runs
+
+jitter-plots: all | venv
+	@mkdir -p $(PLOT_RUNS) doc/img
+	for corner in $(PLOT_CORNERS); do \
+	  test -d $(PLOT_RUNS)/$$corner/spec/model/$$corner || \
+	    signoff sim $(CONFIG) model --corner $$corner --out $(PLOT_RUNS)/$$corner || exit 1; \
+	done
+	PYTHONPATH=python $(PYTHON) -m hilock.jitterplot --output doc/img \
+	  $(foreach corner,$(PLOT_CORNERS),$(PLOT_RUNS)/$(corner)/spec/model/$(corner))

@@ -28,6 +28,14 @@ module hilock_model;
   // Ramp over 1 ms, so that C1 follows a ring that moves 13 % across the range on well under 1 uA of net pump current
   localparam real TRACK_RAMP = 1e-3;
   localparam real TRACK_HOLD = 20e-6;
+  // Jitter generation: 800 us of record resolves 1.25 kHz, eight bins below the 10 kHz band edge
+  localparam longint GENERATION_SETTLE_BITS = 25_000;
+  localparam longint GENERATION_BITS = 1_000_000;
+  localparam int CURVE_FREQS = 7;
+  localparam real JTOL_CURVE_FREQ[CURVE_FREQS] = '{0.3e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6};
+  localparam real JTOL_CURVE_MAX_UIPP = 10;
+  localparam int JTOL_CURVE_STEPS = 14;
+  localparam real JTOL_MIN_WINDOW = 4e-6;
   localparam int FREQS = 17;
   localparam real JTF_FREQ[FREQS] = '{0.1e6, 0.15e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.7e6, 1e6, 1.4e6, 2e6, 2.5e6,
                                       3e6, 4e6, 6e6, 10e6, 20e6, 30e6};
@@ -86,6 +94,10 @@ module hilock_model;
   string params_file;
   string trace_file;
   string eye_file;
+  string generation_file;
+  string generation_quiet_file;
+  string jtf_curve_file;
+  string jtol_curve_file;
   string case_name = "";
   string track = "";
   real track_ramp = TRACK_RAMP;
@@ -329,42 +341,80 @@ module hilock_model;
     return 20.0 * $log10(amplitude / (0.5 * JTF_UIPP * UI));
   endfunction
 
-  // Estimated error rate with sinusoidal jitter of the given amplitude at 10 MHz and start phase, from the trained state
-  function automatic real error_rate(real uipp, real phase_degrees);
+  // Estimated error rate with sinusoidal jitter of the given amplitude, frequency and start phase, from the trained
+  // state, over 40 periods of the sinusoid or at least 4 us
+  function automatic real error_rate(real uipp, real phase_degrees, real freq = SJ_FREQ);
+    real window = 40 / freq;
+    if (freq < SJ_FREQ) window = 4 / freq > JTOL_MIN_WINDOW ? 4 / freq : JTOL_MIN_WINDOW;
     l = trained.snapshot();
     l.data_source.rj_ui_rms = RJ_UI_RMS;
     l.data_source.sj_uipp = uipp;
-    l.data_source.sj_freq = SJ_FREQ;
+    l.data_source.sj_freq = freq;
     l.data_source.sj_start = l.now();
     l.data_source.sj_phase = phase_degrees * 3.14159265358979 / 180;
     l.data_source.sj_ramp = SJ_RAMP;
     run_bits(SETTLE_BITS);
     l.ber.start(RJ_UI_RMS * UI, p.latch_aperture);
     l.record_errors = 1;
-    run_bits(longint'(40 / SJ_FREQ / UI));
+    run_bits(longint'(window / UI));
     l.record_errors = 0;
     l.data_source.sj_uipp = 0;
     return l.ber.rate();
   endfunction
 
   // Tolerance at one start phase by bisection on the estimated error rate
-  function automatic real tolerance(real phase_degrees);
-    real low = 0, high = JTOL_MAX_UIPP;
-    real rate = error_rate(0, phase_degrees);
-    progress($sformatf("start phase %.0f deg: estimated error rate %.3g with no sinusoidal jitter", phase_degrees, rate));
+  function automatic real tolerance(real phase_degrees, real freq = SJ_FREQ, real most = JTOL_MAX_UIPP,
+                                    int steps = JTOL_STEPS);
+    real low = 0, high = most;
+    string at = $sformatf("%.2f MHz, start phase %.0f deg", freq / 1e6, phase_degrees);
+    real rate = error_rate(0, phase_degrees, freq);
+    progress($sformatf("%s: estimated error rate %.3g with no sinusoidal jitter", at, rate));
     if (rate > BER_TARGET) return 0;
-    rate = error_rate(high, phase_degrees);
-    progress($sformatf("start phase %.0f deg: estimated error rate %.3g at %.3f UIpp", phase_degrees, rate, high));
+    rate = error_rate(high, phase_degrees, freq);
+    progress($sformatf("%s: estimated error rate %.3g at %.3f UIpp", at, rate, high));
     if (rate <= BER_TARGET) low = high;
-    for (int i = 0; i < JTOL_STEPS && low < high; i++) begin
+    for (int i = 0; i < steps && low < high; i++) begin
       real middle = 0.5 * (low + high);
-      rate = error_rate(middle, phase_degrees);
-      progress($sformatf("start phase %.0f deg: estimated error rate %.3g at %.4f UIpp", phase_degrees, rate, middle));
+      rate = error_rate(middle, phase_degrees, freq);
+      progress($sformatf("%s: estimated error rate %.3g at %.4f UIpp", at, rate, middle));
       if (rate <= BER_TARGET) low = middle; else high = middle;
     end
     return low;
   endfunction
 
+  // Recovered clock, one edge a ring period, locked on PRBS7 with no input jitter; the ring's phase noise on or off
+  function automatic void generation_record(string file, bit noise);
+    int fd;
+    l = trained.snapshot();
+    l.data_source.rj_ui_rms = 0;
+    l.data_source.sj_uipp = 0;
+    l.vco.noise_on = noise;
+    run_bits(GENERATION_SETTLE_BITS);
+    l.clock_edges = {};
+    l.record_clock = 1;
+    run_bits(GENERATION_BITS);
+    l.record_clock = 0;
+    l.vco.noise_on = 0;
+    fd = $fopen(file, "w");
+    if (fd == 0) $fatal(1, "model: cannot write %s", file);
+    $fdisplay(fd, "edge_s");
+    foreach (l.clock_edges[i]) $fdisplay(fd, "%.15e", l.clock_edges[i]);
+    $fclose(fd);
+    progress($sformatf("jitter generation: %0d clock edges over %.0f us, ring phase noise %s (%.4g s), written to %s",
+                       l.clock_edges.size(), GENERATION_BITS * UI * 1e6, noise ? "on" : "off", l.vco.diffusion, file));
+    l.clock_edges = {};
+  endfunction
+
+  function automatic void write_curve(string file, string header, real freq[], real value[]);
+    int fd = $fopen(file, "w");
+    if (fd == 0) $fatal(1, "model: cannot write %s", file);
+    $fdisplay(fd, "%s", header);
+    foreach (freq[i]) $fdisplay(fd, "%.6g,%.6g", freq[i] / 1e6, value[i]);
+    $fclose(fd);
+  endfunction
+
+  // The ring's phase noise stays off in the jitter transfer and tolerance runs, which hold the specification's
+  // source jitter alone, and is on only in the jitter generation run
   task automatic jitter_runs();
     real gain[FREQS];
     real peak = -100;
@@ -373,6 +423,7 @@ module hilock_model;
 
     // Jitter transfer with random jitter on the source
     trained = l.snapshot();
+    trained.vco.noise_on = 0;
     for (int i = 0; i < FREQS; i++) begin
       gain[i] = transfer(JTF_FREQ[i]);
       progress($sformatf("jitter transfer at %.2f MHz: %.3f dB", JTF_FREQ[i] / 1e6, gain[i]));
@@ -384,6 +435,7 @@ module hilock_model;
     print_figure("jtf_bw_mhz", bandwidth / 1e6);
     print_figure("jtf_peak_db", peak);
     print_figure("jtf_sj_uipp", JTF_UIPP);
+    if (jtf_curve_file != "") write_curve(jtf_curve_file, "freq_mhz,gain_db", JTF_FREQ, gain);
 
     // Tolerance at every start phase, the worst kept
     for (int k = 0; k < JTOL_PHASES; k++) begin
@@ -396,6 +448,27 @@ module hilock_model;
     print_figure("rj_ui_rms", RJ_UI_RMS);
     print_figure("ber_target", BER_TARGET);
     print_figure("sj_mhz", SJ_FREQ / 1e6);
+
+    // Tolerance curve, worst of the start phases at each frequency, 10 MHz taken from the row's search
+    if (jtol_curve_file != "") begin
+      real curve[CURVE_FREQS];
+      for (int i = 0; i < CURVE_FREQS; i++) begin
+        if (JTOL_CURVE_FREQ[i] == SJ_FREQ) curve[i] = worst;
+        else begin
+          curve[i] = JTOL_CURVE_MAX_UIPP;
+          for (int k = 0; k < JTOL_PHASES; k++) begin
+            real found = tolerance(360.0 * k / JTOL_PHASES, JTOL_CURVE_FREQ[i], JTOL_CURVE_MAX_UIPP, JTOL_CURVE_STEPS);
+            if (found < curve[i]) curve[i] = found;
+          end
+        end
+        progress($sformatf("jitter tolerance at %.2f MHz: %.4f UIpp", JTOL_CURVE_FREQ[i] / 1e6, curve[i]));
+      end
+      write_curve(jtol_curve_file, "freq_mhz,jtol_uipp", JTOL_CURVE_FREQ, curve);
+    end
+
+    // Jitter generation with and without the ring's phase noise
+    if (generation_file != "") generation_record(generation_file, 1);
+    if (generation_quiet_file != "") generation_record(generation_quiet_file, 0);
   endtask
 
   // Largest move of the sampling instants against the data after a vdd step from the trained state, in UI.
@@ -497,6 +570,10 @@ module hilock_model;
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE given");
     if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
     if (!$value$plusargs("eye=%s", eye_file)) eye_file = "";
+    if (!$value$plusargs("generation=%s", generation_file)) generation_file = "";
+    if (!$value$plusargs("generation_quiet=%s", generation_quiet_file)) generation_quiet_file = "";
+    if (!$value$plusargs("jtf_curve=%s", jtf_curve_file)) jtf_curve_file = "";
+    if (!$value$plusargs("jtol_curve=%s", jtol_curve_file)) jtol_curve_file = "";
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("track=%s", track)) track = "";

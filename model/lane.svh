@@ -138,11 +138,13 @@ class lane;
   local function void ring_step();
     real v = vctrl_at(ring_time + ui / 2 - p.loop_delay);
     real start_phase = vco.phase;
+    real advance;
     frequency = vco.ratio * vco.frequency(band, v) + p.vco_supply * supply_at(ring_time + ui / 2);
     if (!(frequency > 0)) $fatal(1, "model: ring frequency %g Hz at vctrl %.4f V in band %0d", frequency, v, band);
-    vco.phase += frequency * ui;
+    advance = vco.advance(frequency, ui);
+    vco.phase += advance;
     while (quarter / 4.0 <= vco.phase) begin
-      real t = ring_time + (quarter / 4.0 - start_phase) / frequency;
+      real t = ring_time + (quarter / 4.0 - start_phase) * ui / advance;
       ring_edge(t, int'(quarter % 4));
       quarter++;
     end

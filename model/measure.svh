@@ -42,8 +42,9 @@ class error_meter;
     longint k = longint'($floor((instant - l.eye.delay) / l.ui));
     real probability = 0;
     real early, late;
-    if (boundary_time(k + 1, l) <= instant) k++;
-    else if (boundary_time(k, l) > instant) k--;
+    // Walk to the bit that holds the instant, several UI away under low-frequency sinusoidal jitter
+    while (boundary_time(k + 1, l) <= instant) k++;
+    while (boundary_time(k, l) > instant) k--;
     early = instant - boundary_time(k, l) - aperture / 2;
     late = boundary_time(k + 1, l) - instant - aperture / 2;
     if (l.data_source.transition(k)) begin

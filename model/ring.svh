@@ -12,7 +12,15 @@ class ring;
   real ratio_cold;
   real ratio_hot;
 
+  // Phase noise: a seeded random walk of the phase with the measured diffusion constant (s^2 of jitter a
+  // second), off unless a run turns it on
+  real diffusion;
+  bit noise_on;
+  longint unsigned noise_seed = 1;
+  longint unsigned noise_draws;
+
   function new(params p);
+    diffusion = p.vco_noise;
     temp_corner = p.temp;
     ratio_cold = p.vco_temp_cold;
     ratio_hot = p.vco_temp_hot;
@@ -83,6 +91,17 @@ class ring;
     end
     if (params::TEMP_HOT - temp_corner < 1e-6) return 1;
     return 1 + (ratio_hot - 1) * (temp - temp_corner) / (params::TEMP_HOT - temp_corner);
+  endfunction
+
+  // Phase advance in cycles over dt at a frequency, with the random walk's step when the noise is on. The
+  // walk's variance in time grows by diffusion * dt, so in cycles it grows by f^2 * diffusion * dt.
+  function real advance(real frequency, real dt);
+    real u1, u2;
+    if (!noise_on) return frequency * dt;
+    u1 = source::uniform(noise_seed * 64'd2000003 + 2 * noise_draws);
+    u2 = source::uniform(noise_seed * 64'd2000003 + 2 * noise_draws + 1);
+    noise_draws++;
+    return frequency * dt + frequency * $sqrt(diffusion * dt) * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
   endfunction
 
   // Kvco by a central difference

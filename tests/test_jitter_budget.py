@@ -130,7 +130,7 @@ def test_ripple_refuses_a_missing_instant(tmp_path):
 
 def test_total_of_made_up_figures():
     print("made-up figures: 0.93 UI of margin, |1 - H| 1.08, the code 31 ps off centre, 16 ps of ripple")
-    assert budget.close("made_up", 0.93, 7.034, 1.08, -31e-12, 16e-12).code_ui == pytest.approx(0.0775)
+    assert budget.close("made_up", 0.93, 7.034, 1.08, -31e-12, 16e-12, loop_rms=0.005).code_ui == pytest.approx(0.0775)
     result = budget.close("made_up", 0.93, 7.034, 1.08, 31e-12, 16e-12, loop_rms=0.005)
     assert result.random_ui == pytest.approx(0.157285, abs=1e-5)
     assert result.sj_ui == pytest.approx(0.216, abs=1e-9)

@@ -11,7 +11,7 @@ def good_values():
     vctrl = [0.0, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.35, 1.8]
     values = {
         "corner": ["tt_27C_1v80"], "vdd": [1.8], "temp": [27.0], "vco_vctrl": vctrl,
-        "vco_kvco": [161e6], "vco_supply": [13e6], "vco_temp_cold": [0.975], "vco_temp_hot": [1.02],
+        "vco_kvco": [161e6], "vco_supply": [13e6], "vco_temp_cold": [0.975], "vco_temp_hot": [1.02], "vco_noise": [2e-16],
         "clk_supply": [-21e-12], "cp_data_up": [10e-6], "cp_data_dn": [5e-6],
         "cp_ref_up": [10e-6], "cp_ref_dn": [10e-6], "pd_zero": [12e-12], "pd_gain": [6.6e3],
         "lpf_r": [8.2e3], "lpf_c1": [200e-12], "lpf_c2": [0.55e-12], "vmid": [0.9], "preset_r": [38e3],
@@ -98,6 +98,8 @@ def test_garbled_band_fails(tmp_path, word):
     (lambda v: v.update(clk_supply=[float("inf")]), "clk_supply holds"),
     (lambda v: v.pop("vco_temp_cold"), "missing keys"),
     (lambda v: v.update(vco_temp_hot=[0.0]), "vco_temp_hot must be positive"),
+    (lambda v: v.pop("vco_noise"), "missing keys"),
+    (lambda v: v.update(vco_noise=[0.0]), "vco_noise must be positive"),
     (lambda v: v.update(temp=[125.0]), "outside -40 to 95 C"),
 ])
 def test_bad_sets_fail(tmp_path, change, message):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deckcache, measure, netlist, params, prbs, source, spicedata, spicerun
+from . import deckcache, measure, netlist, params, phasenoise, prbs, source, spicedata, spicerun
 
 ROOT = Path(__file__).resolve().parents[2]
 UI = 800e-12
@@ -720,6 +720,8 @@ def measure_all(bench):
     """Run every deck at the bench's corner; return (parameter values, figures, notes)."""
     started = clock.time()
     figures, notes = {}, []
+    # Read the ring's noise first, so that a corner without it stops before any deck runs
+    vco_noise = phasenoise.vco_noise(bench.corner)
     vdd = bench.vdd
     grid = COARSE_VCTRL + [vdd]
     near = [v for v in grid if abs(v - vdd / 2) <= VMID_SPAN]
@@ -891,6 +893,7 @@ def measure_all(bench):
         "corner": [bench.corner], "vdd": [vdd], "temp": [bench.temp], "vco_vctrl": vctrl,
         **{f"vco_freq_b{b}": table[b] for b in range(BANDS)},
         "vco_kvco": [kvco], "vco_supply": [supply], "vco_temp_cold": [ratio_cold], "vco_temp_hot": [ratio_hot],
+        "vco_noise": [vco_noise],
         "clk_supply": [clk_supply],
         "cp_data_up": [cp_up], "cp_data_dn": [cp_dn], "cp_ref_up": [ref_up], "cp_ref_dn": [ref_dn],
         "pd_zero": [pd_zero], "pd_gain": [pd_gain],
@@ -909,7 +912,7 @@ def measure_all(bench):
         "band_at_vmid": band, "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "supply_mhz_per_v": supply / 1e6,
         "supply_kvco_ratio": abs(supply) / kvco,
         "clk_supply_ps_per_v": clk_supply * 1e12,
-        "temp_cold_ratio": ratio_cold, "temp_hot_ratio": ratio_hot,
+        "temp_cold_ratio": ratio_cold, "temp_hot_ratio": ratio_hot, "vco_noise_s": vco_noise,
         "band_trained_cold": ends[0], "band_trained_hot": ends[1],
         "loaded_ring_error_pct": (scale - 1) * 100, "cp_data_up_ua": cp_up * 1e6, "cp_data_dn_ua": cp_dn * 1e6,
         "cp_data_ratio": cp_up / cp_dn,

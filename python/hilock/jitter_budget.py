@@ -22,16 +22,13 @@ DEFAULT_RUNS = "build/signoff/hilock"
 DEFAULT_CORNERS = ["ss_95C_1v71"]
 RESULT_LOCKED = 2
 
-# The ring model and ngspice's transient are both noiseless, so no run measures the loop's own random jitter
-LOOP_RJ_UI_RMS = 0.005
-
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 KVCO_LINE = re.compile(r"Kvco\s+(\S+)\s+MHz/V in band (\d+) at the settled vctrl")
 TRANSFER_LINE = re.compile(r"jitter transfer at\s+(\S+)\s+MHz:\s+(\S+)\s+dB")
 WINDOW_LINE = re.compile(r"train: band (\d+), code (\d+), window (\d+) to (\d+)")
 
 MODEL_FIGURES = ["status", "band", "code", "jtf_bw_mhz", "jtf_peak_db", "jtol_uipp", "rj_ui_rms", "ber_target",
-                 "sj_mhz", "model_margin_ui", "model_margin_early_ui", "model_margin_late_ui"]
+                 "sj_mhz", "model_margin_ui", "model_margin_early_ui", "model_margin_late_ui", "jitter_generation_mui"]
 MARGIN_FIGURES = ["cpm_ui", "errors_centre"]
 LANE_FIGURES = ["start_code", "errors", "bits", "margin_early_ui", "margin_late_ui", "drift_ui"]
 
@@ -206,7 +203,7 @@ class Budget:
     sources: dict = field(default_factory=dict)
 
 
-def close(corner, cpm_ui, q, loop_gain, offset_s, ripple_s, loop_rms=LOOP_RJ_UI_RMS):
+def close(corner, cpm_ui, q, loop_gain, offset_s, ripple_s, loop_rms):
     """Sum the lines against the clock phase margin, and find the sinusoidal jitter that the margin takes."""
     random_ui = random_pp(q, RJ_INPUT_UI_RMS, loop_rms)
     sj_ui = SJ_UIPP * loop_gain
@@ -254,6 +251,8 @@ def corner_budget(folders, corner, with_lane=False):
     for name, wanted in (("ber_target", BER), ("rj_ui_rms", RJ_INPUT_UI_RMS), ("sj_mhz", SJ_FREQ / 1e6)):
         if not math.isclose(model[name], wanted, rel_tol=1e-6):
             raise BudgetError(f"the model ran with {name} = {model[name]:g}, the budget is at {wanted:g}")
+    if not model["jitter_generation_mui"] > 0:
+        raise BudgetError(f"the model's jitter generation is {model['jitter_generation_mui']:g} mUI in {model_log}")
     if margin["errors_centre"] != 0:
         raise BudgetError(f"the margin bench saw {margin['errors_centre']:g} errors at the window's centre")
     lane = read_figures(lane_log, LANE_FIGURES) if lane_log else None
@@ -284,7 +283,8 @@ def corner_budget(folders, corner, with_lane=False):
     ripple = ripple_pp(instants)
     lane_drift = abs(lane["drift_ui"]) * UI if lane else None
     code = int(model["code"])
-    budget = close(corner, margin["cpm_ui"], q_factor(BER), loop_gain, charged, max(ripple, lane_drift or 0.0))
+    budget = close(corner, margin["cpm_ui"], q_factor(BER), loop_gain, charged, max(ripple, lane_drift or 0.0),
+                   model["jitter_generation_mui"] / 1e3)
     budget.model = model
     budget.details = dict(band=kvco_band, bandwidth=bandwidth, peak=peak, closed_db=closed_db,
                            measured_db=measured[nearest], largest_step=max(np.diff(values["dly_dec"])),
@@ -330,8 +330,8 @@ def table(budgets):
 
     row("", [b.corner for b in budgets])
     row(f"Q at BER {BER:g}", [f"{b.q:.3f}" for b in budgets])
-    row(f"random, 2 Q rss({RJ_INPUT_UI_RMS} input, {LOOP_RJ_UI_RMS} loop) UI rms", [f"{b.random_ui:.3f}" for b in budgets],
-        "UIpp")
+    row(f"random, 2 Q rss({RJ_INPUT_UI_RMS} input, loop) UI rms", [f"{b.random_ui:.3f}" for b in budgets], "UIpp")
+    row("  loop: the model's jitter_generation_mui", [f"{b.model['jitter_generation_mui']:.2f}" for b in budgets], "mUI rms")
     row(f"sinusoidal, {SJ_UIPP} UIpp at {SJ_FREQ / 1e6:g} MHz times |1 - H|", [f"{b.sj_ui:.3f}" for b in budgets], "UIpp")
     row("  |1 - H| at 10 MHz", [f"{b.loop_gain:.3f}" for b in budgets])
     row("code off the eye's centre, twice the offset", [f"{b.code_ui:.3f}" for b in budgets], "UIpp")
@@ -375,8 +375,9 @@ def table(budgets):
 
 ASSUMPTIONS = [
     f"Q is the Gaussian tail at BER {BER:g}, and the random line takes both tails (2 Q sigma).",
-    f"The loop's own random jitter is {LOOP_RJ_UI_RMS} UI rms, an allowance and not a measurement: the ring model "
-    "and ngspice's transient are both noiseless.",
+    "The loop's own random jitter is the model's jitter generation: the recovered clock's jitter from 10 kHz to "
+    "20 MHz, locked on PRBS7 with no input jitter, with the ring's phase noise from its devices' white noise. It "
+    "holds the loop's pattern ripple in that band too, and no flicker noise.",
     "The input random jitter reaches the sampler in full, because nearly all of its power lies far above the loop's "
     "bandwidth.",
     "H is the linear loop of the model's parameters (pd_gain, lpf_r, lpf_c1, lpf_c2, loop_delay) with the model's "

@@ -18,6 +18,7 @@ KEYS = {
     "vco_supply": 1,
     "vco_temp_cold": 1,
     "vco_temp_hot": 1,
+    "vco_noise": 1,
     "clk_supply": 1,
     "cp_data_up": 1,
     "cp_data_dn": 1,
@@ -43,7 +44,7 @@ KEYS = {
     "chan_pulse": (8,),
 }
 TABLES = {f"vco_freq_b{band}" for band in range(BANDS)}
-POSITIVE = {"vdd", "vco_kvco", "vco_temp_cold", "vco_temp_hot", "cp_data_up", "cp_data_dn", "lpf_r", "lpf_c1",
+POSITIVE = {"vdd", "vco_kvco", "vco_temp_cold", "vco_temp_hot", "vco_noise", "cp_data_up", "cp_data_dn", "lpf_r", "lpf_c1",
             "lpf_c2", "vmid", "preset_r", "loop_delay", "dly_pd", "data_pd", "la_gain", "la_bw", "la_limit",
             "latch_aperture", "chan_dt"}
 # A ring table may dip by this fraction from one point to the next, where the ring sits on its frequency floor
