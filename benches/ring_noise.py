@@ -16,8 +16,11 @@ from hilock import blocks, modelrun, phasenoise, spicedata, spicerun  # noqa: E4
 STAGE_OUTPUTS = ("s1p", "s1n")
 STAGE_INPUTS = ("s0p", "s0n")
 RING_NODES = [f"s{stage}{side}" for stage in range(4) for side in "pn"]
-# Hold each noise value 20 ps, which keeps the sources flat within 1 dB to about 6 GHz, ten times the ring
-HOLD = 20e-12
+# Hold each noise value 40 ps, which keeps the sources flat within 1 dB to about 6.5 GHz, ten times the ring.
+# Every change is a breakpoint, after which ngspice cuts its step tenfold, so a shorter hold costs CPU in
+# proportion. The hold must be a whole number of maximum steps: ngspice 45 stopped drawing new values after
+# the second with a 50 ps hold and a 20 ps step.
+HOLD = 40e-12
 MAX_STEP = "20p"
 # The ring speeds up by about 0.1 % while vbn settles over the first 50 ns, so timing starts after 100 ns
 SETTLE = 100e-9
@@ -25,7 +28,6 @@ PERIODS = 2000
 # Fit the accumulated jitter over at most 100 periods, a twentieth of the record
 FIT_PERIODS = 100
 NOISE_POINTS = "dec 10 1e6 2e10"
-SEEDS = {"tt_27C_1v80": 11, "ss_95C_1v71": 12, "ff_n40C_1v89": 13}
 
 
 def log(message):
@@ -109,19 +111,23 @@ def noise_deck(bench, band, vctrl, cells_text, balance_p, balance_n):
     return "\n".join(lines + blocks.control(body))
 
 
-def ring_deck(bench, band, vctrl, sigma, seed, stop, noisy=True):
-    """The running ring with a seeded white current source on each of its eight nodes."""
+def ring_deck(bench, band, vctrl, sigma, stop, noisy=True):
+    """The running ring with a white current source on each of its eight nodes, seeded by signoff's own seed
+    in the header."""
     lines = bench.head("running ring with seeded device noise on its nodes" if noisy else "running ring, noiseless")
     lines += ring_setup(bench, band, vctrl)
     if noisy:
-        lines += [f"* white noise of {sigma:.4e} A rms held {HOLD * 1e12:.0f} ps, sized from the stage's .noise run",
-                  f".options seed={seed}"]
+        lines += [f"* white noise of {sigma:.4e} A rms held {HOLD * 1e12:.0f} ps, sized from the stage's .noise run"]
         lines += [f"inoise_{node} 0 xvco.{node} dc 0 trrandom(2 {HOLD:.3e} 0 {sigma:.6e} 0)" for node in RING_NODES]
     lines += [f".ic v(xvco.s0p)={bench.vdd} v(xvco.s0n)=0"]
-    body = [f"tran 10p {stop:.4e} 0 {MAX_STEP}",
+    # Keep only the ring's outputs, because every node over 3 us of 4 ps steps would take gigabytes
+    body = ["save v(ip) v(in)" + (" @inoise_s1p[current]" if noisy else ""),
+            f"tran 10p {stop:.4e} 0 {MAX_STEP}",
             "let ring = v(ip) - v(in)",
             "wrdata ring.dat ring"]
-    return "\n".join(lines + blocks.control(body))
+    if noisy:
+        body += ["let source = @inoise_s1p[current]", "wrdata source.dat source"]
+    return "\n".join(lines + blocks.control(body, blocks.SOLVER))
 
 
 def main():
@@ -172,14 +178,24 @@ def main():
         sigma = phasenoise.held_sigma(density ** 2, HOLD)
         stop = SETTLE + (args.periods + 20) / guess
         if args.noiseless:
-            decks = {"ring_quiet": ring_deck(bench, band, vctrl, 0, 0, stop, noisy=False)}
+            decks = {"ring_quiet": ring_deck(bench, band, vctrl, 0, stop, noisy=False)}
         else:
-            decks = {"ring_noise": ring_deck(bench, band, vctrl, sigma, SEEDS.get(args.corner, 1), stop)}
+            decks = {"ring_noise": ring_deck(bench, band, vctrl, sigma, stop)}
         for name, text in decks.items():
             folder = bench.workdir / name
             folder.mkdir(exist_ok=True)
             _, run_cpu = spicerun.run_all({name: text}, folder, 1, log)
             cpu.update(run_cpu)
+
+        # Check that the sources drew a new value every hold at the size asked for
+        if not args.noiseless:
+            data = spicedata.read_wrdata(bench.workdir / "ring_noise" / "source.dat", ["source"])
+            values, rms = phasenoise.held_values(*data["source"], HOLD)
+            log(f"noise source on s1p: {values} values held {HOLD * 1e12:.0f} ps, {rms * 1e6:.4f} uA rms against "
+                f"{sigma * 1e6:.4f} uA asked")
+            if values < 0.9 * stop / HOLD or abs(rms / sigma - 1) > 0.05:
+                raise spicerun.SimulationError(f"the noise source drew {values} values of {rms * 1e6:.4f} uA rms, "
+                                               f"not {stop / HOLD:.0f} of {sigma * 1e6:.4f} uA")
 
         results = {}
         for name in decks:

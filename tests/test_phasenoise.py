@@ -216,3 +216,16 @@ def test_collect_writes_a_readable_file(tmp_path):
     assert phasenoise.read_records(output) == records
     with pytest.raises(ValueError):
         phasenoise.collect([first, first], output, "a test")
+
+
+def test_held_values_count_and_size():
+    print("a source held 40 ps with 1 uA rms over 4 ns: 100 values; one that stopped drawing after two: 2 values")
+    generator = np.random.default_rng(13)
+    drawn = 1e-6 * generator.standard_normal(100)
+    time = np.arange(0, 4e-9, 5e-12)
+    value = drawn[np.minimum((time / 40e-12).astype(int), 99)]
+    count, rms = phasenoise.held_values(time, value, 40e-12)
+    assert count == 100
+    assert rms == pytest.approx(np.sqrt(np.mean(drawn ** 2)), rel=1e-9)
+    stuck = np.where(time < 80e-12, value, value[8])
+    assert phasenoise.held_values(time, stuck, 40e-12)[0] == 2

@@ -82,6 +82,17 @@ def held_sigma(density, hold):
     return math.sqrt(density / (2 * hold))
 
 
+def held_values(time, value, hold):
+    """Count and rms of the values of a held random source, one taken in the middle of each hold."""
+    time, value = waveform(time, value, "noise source")
+    middles = np.arange(0.5 * hold, time[-1], hold)
+    if len(middles) < 2:
+        raise ValueError("the source's record is shorter than two holds")
+    picked = value[np.clip(np.searchsorted(time, middles), 0, len(time) - 1)]
+    changes = 1 + int(np.count_nonzero(np.diff(picked)))
+    return changes, float(np.sqrt(np.mean(picked ** 2)))
+
+
 def rising_edges(time, value, after=0.0, level=0.0):
     """Rising crossings of a waveform after a time."""
     time, value = waveform(time, value, "ring")
