@@ -154,6 +154,8 @@ def test_budget_of_a_run_folder(runs, capsys):
     assert result.details["step"] == pytest.approx(9.5120882e-10 - 9.2690279e-10, rel=1e-6)
     assert result.details["window_offset"][0] == pytest.approx(38.05e-12, abs=0.1e-12)
     assert result.ripple_ui == pytest.approx(0.02, rel=1e-3)
+    # The loop's line is the run's jitter_generation_mui of 5.29 mUI, where an allowance of 5 mUI stood before
+    assert result.random_ui == pytest.approx(2 * 7.0344 * math.hypot(0.01, 0.00529), rel=1e-4)
     assert result.total_ui == pytest.approx(result.random_ui + result.sj_ui + result.code_ui + result.ripple_ui)
     assert result.slack_ui == pytest.approx(0.9313 - result.total_ui)
     assert 1.0 < result.loop_gain < 1.3
@@ -161,6 +163,13 @@ def test_budget_of_a_run_folder(runs, capsys):
     assert str(runs / "spec" / "model" / CORNER / "command.log") in out
     assert str(runs / "spec" / "margin" / CORNER / "command.log") in out
     assert "budget_total_ui_ss_95C_1v71 = " in out
+
+
+def test_loop_jitter_moves_the_random_line(runs):
+    print("twice the jitter generation, 10.58 mUI, gives 2 Q rss(0.01, 0.01058) UI")
+    replace_line(runs / "spec" / "model" / CORNER / "command.log", "jitter_generation_mui", "jitter_generation_mui = 10.58")
+    result = budget.corner_budget([runs], CORNER)
+    assert result.random_ui == pytest.approx(2 * 7.0344 * math.hypot(0.01, 0.01058), rel=1e-4)
 
 
 def test_budget_that_does_not_close(runs, capsys):
@@ -171,7 +180,8 @@ def test_budget_that_does_not_close(runs, capsys):
 
 
 @pytest.mark.parametrize("start, text", [("jtol_uipp", "jtol_uipp = 0.49x"), ("code", "code = nan"),
-                                         ("status", "status = 5")])
+                                         ("status", "status = 5"),
+                                         ("jitter_generation_mui", "jitter_generation_mui = 0")])
 def test_garbled_model_log(runs, capsys, start, text):
     print(f"model log with {text!r} must fail")
     replace_line(runs / "spec" / "model" / CORNER / "command.log", start, text)
@@ -179,7 +189,8 @@ def test_garbled_model_log(runs, capsys, start, text):
     assert "jitter_budget:" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bench, start", [("model", "jtol_uipp"), ("model", "model: model: Kvco"),
+@pytest.mark.parametrize("bench, start", [("model", "jtol_uipp"), ("model", "jitter_generation_mui"),
+                                          ("model", "model: model: Kvco"),
                                           ("model", "model: model: jitter transfer at 10.00"),
                                           ("model", "model: train: band"),
                                           ("margin", "cpm_ui")])

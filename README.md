@@ -92,7 +92,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 
 `make lane` netlists the cells, draws the decision pair (`build/layout/dec_pair.gds`), builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. The results table gives its CPU time at each corner, block measurements and model included. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
 
-Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make cpu-table` prints the CPU time that every bench run of the last sign-off runs printed (`cpu_minutes`), with the totals, as CI does at its end. `make lane-supply-step` runs the transistor lane at ss_95C_1v71 with vdd stepped down by 50 mV in 2 ns after the lane has settled, and prints `errors`, `bits` and `lane_step_ui`, the sampling point's largest move after the step (30 to 40 CPU minutes, outside CI). `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`.
+Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make cpu-table` prints the CPU time that every bench run of the last sign-off runs printed (`cpu_minutes`), with the totals, as CI does at its end. `make lane-supply-step` runs the transistor lane at ss_95C_1v71 with vdd stepped down by 50 mV in 2 ns after the lane has settled, and prints `errors`, `bits` and `lane_step_ui`, the sampling point's largest move after the step (30 to 40 CPU minutes, outside CI). `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`. `make ring-noise` measures the ring's phase noise from its devices' noise at the three corners (one ngspice run a corner, `RING_NOISE_JOBS` corners side by side, about 23 CPU minutes a corner, outside CI) and writes model/vco_noise.txt, which the block measurements read. `make jitter-plots` runs the model bench at the three corners where build/model_runs holds no run yet and draws doc/img/jtf.png and doc/img/jtol.png from its curve files.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into `.venv` by `make venv`.
 
