@@ -835,6 +835,79 @@ These parameters were measured with the schematic decision pair, before it was d
 
 The bench `model` runs the block measurements and then the model at each corner. Jitter transfer comes from sinusoidal phase modulation of the source at 17 frequencies from 0.1 to 30 MHz, from the trained state. Jitter tolerance at 10 MHz is a statistical estimate: each trial runs 40 periods of the sinusoidal jitter from the trained state, the error rate is estimated from the sampling instants' distance to the data crossings with 0.01 UI rms of random jitter (Gaussian tails), and the printed figure is the largest amplitude whose estimate stays at or below 1e-12. It is an estimate from the model, not a count of errors, and the devices are noiseless.
 
+Ring phase noise and jitter generation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's transient devices are noiseless, so the ring's phase noise is measured in two steps by `make ring-noise` (benches/ring_noise.py, outside CI) and written to model/vco_noise.txt, which the block measurements read into the parameter key `vco_noise` at their corner. A corner missing from the file stops the block measurements.
+
+First, the model is trained on the corner's committed parameter set, which gives the band and the settled vctrl. The ring is then held there with its control path and Q converter as in the lane, its operating point with every stage at p = n is found, and stage 1 is driven at that point from the bench while the rest of the ring loads it. A `.noise` run and an `ac` run of its output give the output noise current (output noise voltage over output impedance), and the density at the ring's frequency is taken. It is flat within 10 % from 625 MHz to 6.25 GHz at every corner, while flicker noise raises it at 62.5 MHz by 10 % (tt) to 75 % (ff). That flicker noise is left out. Second, the running ring gets a held random current source of that density on each of its eight nodes (trrandom, a new value every 40 ps, seeded by signoff's seed), with vctrl held through 100 kohm, and 2,000 periods are timed after 100 ns of settling. The variance of the sum of n periods grows linearly with n for a random walk, and a line through the origin over n = 1 to 100 gives the diffusion constant in seconds (s^2 of jitter a second).
+
+.. list-table:: Ring phase noise from `make ring-noise` (schematic ring, white device noise, 2,000 periods)
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V)
+     - Stage output noise at 625 MHz
+     - vco_noise (diffusion constant)
+     - Period jitter, fit r2
+     - CPU
+   * - tt_27C_1v80
+     - 3, 0.7594
+     - 2.81 pA/sqrt(Hz)
+     - 4.22e-16 s
+     - 821 fs, 0.935
+     - 23.0 min
+   * - ss_95C_1v71
+     - 5, 0.8960
+     - 3.03 pA/sqrt(Hz)
+     - 3.98e-16 s
+     - 798 fs, 0.988
+     - 22.0 min
+   * - ff_n40C_1v89
+     - FF_BAND
+     - FF_DENSITY pA/sqrt(Hz)
+     - FF_D s
+     - FF_PJ fs, FF_R2
+     - FF_CPU min
+
+Only white device noise is modelled. The density at the balanced point is applied for the whole period, which overstates the noise of a stage away from its switching point. Flicker noise, supply noise and the noise of the bias are not included.
+
+The model adds the ring's phase noise as a seeded random walk of its phase, a Gaussian step of f sqrt(vco_noise x UI) cycles each UI. The walk is off in the training, the margin window, the supply steps, the jitter transfer and the jitter tolerance, which hold the specification's source jitter alone, so those figures are unchanged. jitter_generation_mui is the recovered clock's time error, one edge a ring period, integrated from 10 kHz to 20 MHz over 800 us (a Hann-windowed periodogram) after 20 us of settling, locked on PRBS7 with no input jitter. The same run with the walk off gives jitter_generation_quiet_mui, the loop's pattern ripple in that band. With the test parameter set and a walk of 4e-15 s, the model's figure agrees within 1 % with the linear loop's |1 - H|^2 integral of the walk's 1/f^2 density (tests/test_model_noise.py).
+
+.. list-table:: Jitter generation, 10 kHz to 20 MHz (Model, block measurements on schematics, model bench runs outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - jitter_generation_mui
+     - walk off
+     - jtf_bw_mhz, jtf_peak_db
+     - jtol_uipp
+     - model bench CPU
+   * - tt_27C_1v80
+     - TT_GEN
+     - TT_QUIET
+     - TT_JTF
+     - TT_JTOL
+     - TT_CPU min
+   * - ss_95C_1v71
+     - 5.29
+     - 0.40
+     - 2.19, 0.283
+     - 0.526
+     - 14.7 min
+   * - ff_n40C_1v89
+     - FF_GEN
+     - FF_QUIET
+     - FF_JTF
+     - FF_JTOL
+     - FF_CPU2 min
+
+.. image:: img/jtf.png
+
+.. image:: img/jtol.png
+
+The plots come from the model bench's curve files (jtf_curve.csv and jtol_curve.csv in each run folder) by `make jitter-plots`. The tolerance curve is the worst of four start phases at each frequency, each trial over 40 periods of the sinusoid at 10 MHz and above and over 4 periods or 4 us below, with the search capped at 10 UIpp. The 10 MHz point is the row's own search.
+
 Lane results
 ------------
 
@@ -1107,7 +1180,7 @@ The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends 
      - ss_95C_1v71
      - ff_n40C_1v89
    * - Random jitter
-     - 2 Q times the root sum square of 0.01 UI rms at the input and 0.005 UI rms of the loop
+     - 2 Q times the root sum square of 0.01 UI rms at the input and the loop's own jitter (0.005 UI rms in the columns below)
      - 0.157
      - 0.157
      - 0.157
@@ -1154,9 +1227,9 @@ The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends 
 
 The slow corner's column is what CI printed after the sign-off run of fce0434, from that run's model, margin and lane benches on the compensated eight-band ring. The other two columns are from the release before (first lane's ring, CI run of 18cec37 and the margin scan's runs at tt_27C_1v80 and ff_n40C_1v89 outside CI), since CI runs the margin bench at the slow corner only.
 
-The budget assumes that the loop's own random jitter is 0.005 UI rms, because the ring's model and ngspice's devices are noiseless and nothing here measures it. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.14 MHz of bandwidth and 0.27 dB of peaking at the slow corner, against the model's measured 2.19 MHz and 0.28 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
+The columns above charged the loop an allowance of 0.005 UI rms of random jitter, from before the ring's noise was measured. The budget now takes the model bench's jitter_generation_mui in its place (5.29 mUI at ss_95C_1v71, see the section on the ring's phase noise), which makes the random line 0.159 UIpp. On the test's frozen slow-corner runs the budget then totals 0.490 UI against the 0.931 UI margin, with 0.607 UIpp of 10 MHz jitter tolerated. The next CI run will refresh the columns. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.14 MHz of bandwidth and 0.27 dB of peaking at the slow corner, against the model's measured 2.19 MHz and 0.28 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
 
-The budget tolerates about as much sinusoidal jitter as the model estimates (0.533 against 0.526 UIpp at the slow corner), though the two are found differently. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's 0.005 UI rms, which the model leaves out, and the model's trials come to about 0.03 UIpp less than its own lines, which was not traced.
+The budget tolerates about as much sinusoidal jitter as the model estimates (0.533 against 0.526 UIpp at the slow corner), though the two are found differently. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's own random jitter, which the model's tolerance trials leave out, and the model's trials come to about 0.03 UIpp less than its own lines, which was not traced.
 
 The code line at the slow corner is larger than the plan's one step. In CI fce0434 the error-free codes ran from 4 to 31, the end of the line's range, so the trained code 17 is the middle of the clean part of the range rather than the centre of the eye, and the lane, still pulling in at the end of its 240 settling bits, sampled 68 ps late of its eye's centre (the model 31 ps). On the release before, the slow corner's window ended at code 30, and the unequal steps of the line (27.5 ps on average below code 17 and 21.7 ps above it) put the middle code about 40 ps late of the window's middle. At the typical and fast corners the offset stayed under 21 ps on the release before.
 
@@ -1340,4 +1413,4 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
 
 Every row of the specification holds in CI fce0434 (see the README's results). The transistor lane on the compensated eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 1.6 / 16.1 / 9.2 % at tt / ss / ff, and the margin bench 0.931 UI at ss. The jitter budget at ss closes: 0.573 UI in all against the 0.931 UI clock phase margin, with 0.533 UIpp of 10 MHz jitter tolerated. The ring's temperature rows and the model's temperature tracks are met since the threshold current in the ring's reference.
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless, and mismatch is drawn only in the sense and pump benches (not in the ring's threshold current). The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the sense and pump benches (not in the ring's threshold current). The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
