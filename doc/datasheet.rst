@@ -862,13 +862,15 @@ First, the model is trained on the corner's committed parameter set, which gives
      - 3.03 pA/sqrt(Hz)
      - 3.98e-16 s
      - 798 fs, 0.988
-     - 22.0 min
+     - 22.1 min
    * - ff_n40C_1v89
-     - FF_BAND
-     - FF_DENSITY pA/sqrt(Hz)
-     - FF_D s
-     - FF_PJ fs, FF_R2
-     - FF_CPU min
+     - 1, 0.9372
+     - 3.31 pA/sqrt(Hz)
+     - 7.35e-16 s
+     - 1084 fs, 0.967
+     - 23.1 min
+
+The fit's floor is the interpolation of the crossings between time points. Runs whose sources had stopped drawing (design note on the held noise source) read 28 fs at tt and 14 fs at ss through the same fit, so the floor adds about 0.1 % to the constant. Each corner's constant comes from one seed and 2,000 periods, so it carries a statistical spread estimated at about 20 % (the variance of a 100-period sum taken from 2,000 periods).
 
 Only white device noise is modelled. The density at the balanced point is applied for the whole period, which overstates the noise of a stage away from its switching point. Flicker noise, supply noise and the noise of the bias are not included.
 
@@ -884,11 +886,11 @@ The model adds the ring's phase noise as a seeded random walk of its phase, a Ga
      - jtol_uipp
      - model bench CPU
    * - tt_27C_1v80
-     - TT_GEN
-     - TT_QUIET
-     - TT_JTF
-     - TT_JTOL
-     - TT_CPU min
+     - 4.92
+     - 0.68
+     - 2.79, 0.292
+     - 0.554
+     - 13.0 min
    * - ss_95C_1v71
      - 5.29
      - 0.40
