@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -72,7 +73,8 @@ def plot(curves, kind, output, runs):
         axis.plot(*JTOL_POINT, "k^", markersize=7, label="specification, 0.2 UIpp at 10 MHz")
         axis.set_ylabel("tolerated sinusoidal jitter (UIpp)")
         title = "Jitter tolerance at an estimated BER of 1e-12 with 0.01 UI rms random jitter, worst of four start phases"
-    axis.set_title(f"{title}\nmodel bench (real-number model, block measurements on schematics), runs {runs}", fontsize=7)
+    axis.set_title(f"{title}\nmodel bench: real-number model on block measurements of schematics\nruns in {runs}, "
+                   f"a folder a corner", fontsize=7)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -89,7 +91,7 @@ def main(argv=None):
         corners = [corner_of(folder) for folder in args.folders]
         if len(set(corners)) != len(corners):
             raise ValueError(f"a corner is given twice: {corners}")
-        runs = ", ".join(str(Path(folder).parents[2]) for folder in args.folders)
+        runs = os.path.commonpath([str(Path(folder).parents[2]) for folder in args.folders])
         for kind, (name, header) in CURVES.items():
             curves = {corner: read_curve(Path(folder) / name, header) for corner, folder in zip(corners, args.folders)}
             output = Path(args.output) / f"{kind}.png"
