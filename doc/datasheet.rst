@@ -908,7 +908,7 @@ The model adds the ring's phase noise as a seeded random walk of its phase, a Ga
 
 .. image:: img/jtol.png
 
-The plots come from the model bench's curve files (jtf_curve.csv and jtol_curve.csv in each run folder) by `make jitter-plots`. The tolerance curve is the worst of four start phases at each frequency, each trial over 40 periods of the sinusoid at 10 MHz and above and over 4 periods or 4 us below, with the search capped at 10 UIpp. The 10 MHz point is the row's own search. Below 0.5 MHz the tolerance curves flatten near 3 UIpp instead of rising as the loop's gain does, which was not traced. The jitter-transfer and tolerance figures of these runs equal those before the ring's noise was added, because the walk is off in them. The tolerance curve and the two generation runs raise the model's own CPU time at tt from 4.7 to 33 seconds, against about 12 CPU minutes of block measurements in the same bench.
+The plots come from the model bench's curve files (jtf_curve.csv and jtol_curve.csv in each run folder) by `make jitter-plots`. The tolerance curve is the worst of four start phases at each frequency, each trial over 40 periods of the sinusoid at 10 MHz and above and over 4 periods or 4 us below, with the search capped at 10 UIpp. The 10 MHz point is the row's own search. Below 0.5 MHz the tolerance curves flatten near 3 UIpp instead of rising as the loop's gain does, which was not traced. At tt the jitter-transfer and tolerance figures equal those of a build of the model before the ring's noise was added, on the same parameter set, because the walk is off in them. The tolerance curve and the two generation runs raise the model's own CPU time at tt from 4.7 to 33 seconds, against about 12 CPU minutes of block measurements in the same bench.
 
 Lane results
 ------------
