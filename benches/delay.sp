@@ -10,9 +10,14 @@
 vvdd vdd 0 {vdd}
 vline vddline 0 {vdd}
 
-* bias the tails from one unit device
-ibias vdd vbn 50u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
+* bias from the bandgap voltage through the lane's bias block
+vbandgap bg 0 1.2
+rbandgap bg vbg 1k
+xbias vbg vbn ibup ibref vcm vmid sd_ref vdd 0 bias
+
+* pump references, as in the pumps
+xpumpup ibup ibup vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpumpref ibref ibref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * drive the 625 MHz clock from 400 ohm a side with 100 ps edges
 vclkp srcp 0 pulse({vdd-0.4} {vdd} 0 100p 100p 700p 1600p)

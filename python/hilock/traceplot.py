@@ -120,7 +120,7 @@ def write_trace_plot(path, trace, title=None):
         axes[2].plot(at, np.full(len(at), code), "x", color="tab:red", markersize=3)
     axes[2].set_ylabel("code")
     axes[2].set_xlabel("time (us)")
-    axes[2].set_ylim(-1, 32)
+    axes[2].set_ylim(-1, 64)
 
     for axis in axes:
         axis.grid(True, alpha=0.3)
