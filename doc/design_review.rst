@@ -305,3 +305,38 @@ The lane was run as a user would run it on a real die: with a supply step, from 
      - costs
      - A missing, garbled or misnamed set stops the logic bench with an error, and no figure is printed.
      - tests/test_logic_bench.py (a missing, a garbled and a misnamed set).
+
+Cases of the data path and the training
+---------------------------------------
+
+The amplifier, the delay line and the sequencer were read against the first lane's runs and against the plan review's N3. Each case has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The amplifier was DC-coupled to the latches with no offset correction: 3.0 mV sigma input-referred over 80 samples at tt, 77 mV sigma at the latch input, so the sensitivity floor was 35.9 mVppd over 8 samples and a die 4.2 sigma out fails the specification's 60 mVppd.
+     - costs
+     - An offset loop (la_offset): the output is low-passed by two 2 Mohm res_xhigh_po resistors and a 2.3 pF MIM capacitor, and an NMOS pair steers the first stage's loads. The closed loop's corner is 60 / 39 / 91 kHz at tt / ss / ff, and the residual offset 0.585 mV sigma input-referred over 40 samples (15.9 mV at the latch input).
+     - sense bench, sensitivity (8 samples at 60 mVppd) and sensitivity_floor (16 samples at 20 mVppd). droop bench, offset_droop and offset_droop_errors (runs of 31 equal bits at both rates). The planted slip tests/faults/la_offset_cap_small.patch (the loop's capacitor at a twentieth of its area), caught by offset_droop.
+   * - D2
+     - The delay line's range (698 / 769 / 608 ps at tt / ss / ff) was shorter than the eye, so the trained window ran into code 31 at every corner and the code was the centre of a clipped run, 45 ps late at ss.
+     - costs
+     - 63 wires in nine loaded stages, with the detector's line at a fixed 34 of 63, so that the eye centre falls near code 32. The sequencer searches every fourth code, steps past both ends of the longest clean run to find its edges, and the training centres the code in delay from the line's delay-per-code table.
+     - delay bench, delay_step, delay_range and delay_range_ui. The logic bench's search cases (both edges inside the line at each corner's parameters). The lane bench, trained_centre.
+   * - D3
+     - Once locked the logic watched nothing: with a dead input or a stopped reference after lock, STATUS still read locked. WINDOW was not cleared between searches, and DISCARD = 0 made every training fail.
+     - hangs
+     - A watch in the locked state: loss of lock when the count over a 64-tick window leaves its target by more than 2 counts (about 3,900 ppm) for two windows, or when no reference tick arrives within the edge time-out, and loss of signal from sig_det. Each sets a sticky STATUS bit, and WATCH selects an automatic retrain. WINDOW is cleared at each search start, and a DISCARD below 1 is refused with the bus error.
+     - logic bench, loss_of_lock_words and loss_of_lock_false_flags (a dead input, a stopped reference and a 1 % reference step after lock, and 100,000 words of PRBS7 at +100 and -100 ppm, at each corner's parameters). The planted slip tests/faults/watch_offset_scaled.patch, caught by loss_of_lock_words.
+   * - N3
+     - Counting transitions to flag a lost signal fails on a real die once the offset loop works: with no input the amplifier's noise and a small residual offset make many dies toggle, so they never flag a loss. ngspice's transients are noiseless, so no bench could see it.
+     - hangs
+     - An amplitude detector (sigdet): a capacitively coupled max-follower rectifier on the amplifier's output, a replica rectifier at a threshold from the bias block's 10 uA sink, and a comparator whose threshold switches between two taps of a poly string for hysteresis, with a Schmitt output.
+     - sigdet bench, signal_detect_assert, signal_detect_release and signal_detect_hysteresis at every corner and over 16 mismatch samples at tt. The mismatch rows stand in the pending list.
