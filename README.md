@@ -2,19 +2,22 @@
 
 hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane, delivered as IP for the retimer die on the electrical side of an optical module. It takes the data from the module's transimpedance amplifier over a short flex and trace, recovers a 625 MHz half-rate clock from it, and hands 16-bit words to the logic at 78.125 MHz. The data path and both clock loops are transistors on the SKY130 kit (1.8 V). The word-clock logic is synthesisable SystemVerilog, the training that drives it is C, and a real-number SystemVerilog model of every block runs both. The lane trains itself: the logic chooses the ring's band, locks it to the reference, hands over to the data loop and centres the decision clock's delay code, and the transistor lane starts from what the logic found on the model at the same corner.
 
+The amplifier (la) cancels its own offset with a slow loop around its three stages (la_offset), so the data path needs no trim. The decision clock passes a 63-wire delay line driven by th0 to th62, and the detector's clock passes the same line with 34 of its 63 loads fixed in, so the eye's centre falls near the middle of the decision line at every corner. The logic searches the code for both edges of the eye, and the training then centres the code in delay. A signal detect (sigdet) rectifies the amplifier's output and drives sig_det, and the logic watches it and the recovered frequency after lock for loss of signal and loss of lock.
+
 ```
  far end                 | hilock
  PRBS7, 50 ohm a leg     |
- --> channel (4 dB) ---> rx_term --> la --+--> dec_pair (FF1 -> FF2, two phases) --> cml2cmos x2 --> deser 1:8 --> byte0..7, byte_clk --> logic --> word[15:0]
-                         |                |        ^ decision clock                                     ^                                      78.125 MHz
-                         |                +--> cml2cmos --> pd --> cp (up 10 uA, down 5 uA) --> lpf (preset to vmid) --> vctrl
-                         |                                  ^ detector clock                                            ^   |
-                         |   vco I --> dly_line (th0..th30) --+--> dec_pair, cml2cmos --> deser                          |   |
-                         |   vco I --> dly_line (18 of 31) --> ck_replica --> cml2cmos --> pd                          |   |
-                         |   vco Q --> cml2cmos --> div4 --> pfd <-- ref_clk 156.25 MHz   --> cp_ref (ref_en) ----------+   |
-                         |   vco <---------------------------------------------------------------------------- vctrl, band
-                         |   vbg --> bias --> vbn, pump currents, vcm, vmid (buffered)
-                         |   logic: band, th0..th30, preset, ref_en, data_en; C training on the register bus
+ --> channel (4 dB) ---> rx_term --> la (la_offset loop) --+--> dec_pair (FF1 -> FF2, two phases) --> cml2cmos x2 --> deser 1:8 --> byte0..7, byte_clk --> logic --> word[15:0]
+                         |                                 |        ^ decision clock                                     ^                                      78.125 MHz
+                         |                                 +--> cml2cmos --> pd --> cp (up 10 uA, down 5 uA) --> lpf (preset to vmid) --> vctrl
+                         |                                 |                 ^ detector clock                                            ^   |
+                         |                                 +--> sigdet --> sig_det ---------------------------------------------> logic |   |
+                         |   vco I --> dly_line (th0..th62) --+--> dec_pair, cml2cmos --> deser                                         |   |
+                         |   vco I --> dly_line (34 of 63) --> ck_replica --> cml2cmos --> pd                                          |   |
+                         |   vco Q --> cml2cmos --> div4 --> pfd <-- ref_clk 156.25 MHz   --> cp_ref (ref_en) -------------------------+   |
+                         |   vco <------------------------------------------------------------------------------------------- vctrl, band
+                         |   vbg --> bias --> vbn, pump currents, vcm, vmid (buffered), sd_ref
+                         |   logic: band, th0..th62, preset, ref_en, data_en, loss watch; C training on the register bus
 ```
 
 ## Results
@@ -63,6 +66,25 @@ The project's own rows of a real die, each held in signoff/hilock.toml at the lo
 | temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench (model), 1 ms ramp, CI fce0434 | met |
 | temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.951 / 0.944 V | model bench (model), 1 ms ramp, CI fce0434 | met |
 
+Rows of the data path and the training, held in signoff/hilock.toml. Every cell marked *[branch]* is a figure of a branch run, one bench at one corner outside CI, and is replaced by the CI figure after the next CI run:
+
+| Row | Limit | Measured (tt / ss / ff unless one corner) | Source and run | Status |
+|---|---|---|---|---|
+| sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | *[branch]* 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 240 to 284 mV | sense_floor bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), branch run, outside CI | met |
+| offset_droop | at most 2 % over a run of 31 equal bits, both rates | *[branch]* 0.183 / 0.326 / 0.350 % at 1.25 GBd, 0.388 / 0.268 / 0.567 % at 1.0625 GBd | droop bench (schematic, dec_pair extracted), 20 mVppd launched, branch run, outside CI | met |
+| offset_droop_errors | 0 errors, both rates | *[branch]* 0 errors in 376 bits at each corner and rate | droop bench (schematic, dec_pair extracted), branch run, outside CI | met |
+| signal_detect_assert | at least 4 mVppd | *[branch]* 7 / 6 / 8 mVppd | sigdet bench (schematic, dec_pair extracted), branch run, outside CI | met |
+| signal_detect_release | at most 20 mVppd | *[branch]* 15 / 19 / 16 mVppd | sigdet bench (schematic, dec_pair extracted), branch run, outside CI | met |
+| signal_detect_hysteresis | at least 1 mVppd | *[branch]* 6 / 11 / 6 mVppd (lower bound) | sigdet bench (schematic, dec_pair extracted), branch run, outside CI | met |
+| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | *[branch]* 3 to 12 mVppd over samples 1 to 10 (3 in sample 3), samples 11 to 16 not run | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
+| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | *[branch]* 13 to 22 mVppd over samples 1 to 10, no release within the sweep to 22 mVppd in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
+| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | *[branch]* 6 to 9 mVppd in samples 1 to 10 that released, no figure in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
+| delay_range_ui | at least 1035 ps at ff | *[branch]* 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), branch run, outside CI | met |
+| trained_centre | at most 1 step | *[branch]* not measured with the training; 0.00 steps at tt_27C_1v80 with code 31 set by hand | lane bench (schematic, dec_pair extracted), one branch run at tt, outside CI | pending |
+| loss_of_lock_words | at most 2048 words | *[branch]* dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words | logic bench (RTL with the model) on the three measured parameter sets, branch run, outside CI | met |
+| loss_of_lock_false_flags | 0 flags | *[branch]* 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), branch run, outside CI | met |
+| jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | *[branch]* 4.92 / 5.29 / 6.33 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring), branch run, outside CI | met |
+
 On the lane step run the transistor lane lost lock on the 50 mV step at ss_95C_1v71 (126 errors in the 328 compared bits, the sampling point 5.10 UI away at the end), as the model predicts.
 
 ![Eye at FF1's input, typical corner](doc/img/eye_tt.png)
@@ -79,7 +101,7 @@ Errors against the bench clock's phase at the three corners, amplifier (schemati
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, a checker slip caught by the logic bench, and a slip in the ring's start-up detector caught by ring_start at the vco bench). Beside the locked limits it holds the project's own rows for the ring (the 531.25 MHz band, start-up, supply sensitivity and temperature), the pump's ratio over mismatch, and the model's supply step and temperature ramp. The lane and model benches at a corner measure the same blocks, so they share those runs through a store of finished decks in build/deck_cache, keyed by each deck's text and the content of every file it includes. It also runs the sense bench's eight mismatch samples, the pump's thirty and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits, and the ring's rows at the four crossed corners. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run (fce0434) ended with SIGNOFF OPEN on hilock.toml and hilock_crossed.toml, because the ring's supply row and the model's supply step stand in `signoff/pending`, and SIGNOFF PASS on hilock_dec.toml. This release is therefore not signed off. `signoff run signoff/hilock.toml --release`, which adds the release bars (nothing may be open), would fail on the same two rows and was not run.
+The project is judged by `signoff`, a sign-off command installed on the design machine, which the project needs and does not carry. `signoff run signoff/hilock.toml` builds nothing. It runs the benches named in `signoff/hilock.toml` at the typical, slow and fast corners, holds each figure to the specification's limits, which `signoff/hilock.limits.toml` holds as an exact copy of the locked limits, and plants the project's faults in copies of the project (a slip in the delay line caught by delay_range, a filter resistor at half its length caught by jtf_peaking at the model bench, a checker slip caught by the logic bench, a slip in the ring's start-up detector caught by ring_start at the vco bench, an offset-loop capacitor of a twentieth of its area caught by offset_droop, and a loss-of-lock offset scaled by eight caught by loss_of_lock_words). Beside the locked limits it holds the rows of the data path and the training above, and the project's own rows for the ring (the 531.25 MHz band, start-up, supply sensitivity and temperature), the pump's ratio over mismatch, and the model's supply step and temperature ramp. The lane and model benches at a corner measure the same blocks, so they share those runs through a store of finished decks in build/deck_cache, keyed by each deck's text and the content of every file it includes. It also runs the sense bench's eight mismatch samples, the pump's thirty and the logic's stock flow (`flow/run.sh`), whose bench times the routed block at the kit's slow and fast library corners. `signoff/hilock_dec.toml` signs off the drawn decision pair on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS, the capacitance extraction, the row decision_window at the three corners, and a planted layout slip (a via left out) that LVS must catch. `signoff/hilock_crossed.toml` holds the cases that the crossed corners found, each at its own corner, with the project's own limits, and the ring's rows at the four crossed corners. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The last CI run (fce0434) ended with SIGNOFF OPEN on hilock.toml and hilock_crossed.toml, because the ring's supply row and the model's supply step stand in `signoff/pending`, and SIGNOFF PASS on hilock_dec.toml. This release is therefore not signed off. `signoff run signoff/hilock.toml --release`, which adds the release bars (nothing may be open), would fail on the same two rows and was not run.
 
 ## Running it
 
@@ -92,7 +114,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 
 `make lane` netlists the cells, draws the decision pair (`build/layout/dec_pair.gds`), builds the channel, the logic, the training and the model (`build/model/hilock_model`) and the Python environment (`.venv`), and runs `signoff sim signoff/hilock.toml lane --corner tt_27C_1v80`. The bench measures the blocks at the corner, runs the training on the model, and then runs the transistor lane from the band, vctrl and code that the training found. It prints the model's figures, then `errors`, `bits`, `sampling_margin_ui`, `drift_ui`, `latency_ui`, `model_margin_ui`, `margin_error_pct`, `energy_pj_per_bit`, `replay_errors` and `cpu_minutes`, and the rows it holds. The results table gives its CPU time at each corner, block measurements and model included. Any other bench runs the same way (`make bench-delay CORNER=ss_95C_1v71`). `make signoff` runs the whole check, as CI does after the tests (`.ci/run`).
 
-Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make cpu-table` prints the CPU time that every bench run of the last sign-off runs printed (`cpu_minutes`), with the totals, as CI does at its end. `make lane-supply-step` runs the transistor lane at ss_95C_1v71 with vdd stepped down by 50 mV in 2 ns after the lane has settled, and prints `errors`, `bits` and `lane_step_ui`, the sampling point's largest move after the step (30 to 40 CPU minutes, outside CI). `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`. `make ring-noise` measures the ring's phase noise from its devices' noise at the three corners (one ngspice run a corner, `RING_NOISE_JOBS` corners side by side, about 23 CPU minutes a corner, outside CI) and writes model/vco_noise.txt, which the block measurements read. `make jitter-plots` runs the model bench at the three corners where build/model_runs holds no run yet and draws doc/img/jtf.png and doc/img/jtol.png from its curve files.
+Longer runs stay outside CI and are make targets: `make refloop-run` (the transistor clock path with the reference loop closed, from preset, about 30 CPU minutes), `make margin-scan` (the margin bench at the three corners and doc/img/margin_scan.png, about 20 CPU minutes a corner), `make crossed` (every block bench at the four crossed corners), and `make model-params` (the three corners' parameter sets for the logic bench, in tests/cases). `make sense-scan` (the lowest launched swing at which no mismatch sample of the sense bench errs, about 60 CPU minutes) and `make flow` (the logic through the stock flow into build/flow, about 20 minutes on two cores) also stay outside CI, though CI runs the sense and flow benches themselves. `make jitter-budget` prints the jitter budget from the last `signoff run`'s folders, as CI does. `make cpu-table` prints the CPU time that every bench run of the last sign-off runs printed (`cpu_minutes`), with the totals, as CI does at its end. `make lane-supply-step` runs the transistor lane at ss_95C_1v71 with vdd stepped down by 50 mV in 2 ns after the lane has settled, and prints `errors`, `bits` and `lane_step_ui`, the sampling point's largest move after the step (30 to 40 CPU minutes, outside CI). `make layout-png` and `make flow-png` draw doc/img/dec_pair_layout.png and doc/img/hilock_ctrl_layout.png from the GDS with the klayout module of `$PYTHON_EXE`. `make la-offset` runs the la bench over 40 mismatch samples at tt_27C_1v80 and writes model/la_offset.txt, three times the residual offset's sigma referred to the pads, which the model takes as la_offset (`LA_OFFSET_SAMPLES` sets the count, outside CI). `make ring-noise` measures the ring's phase noise from its devices' noise at the three corners (one ngspice run a corner, `RING_NOISE_JOBS` corners side by side, about 23 CPU minutes a corner, outside CI) and writes model/vco_noise.txt, which the block measurements read. `make jitter-plots` runs the model bench at the three corners where build/model_runs holds no run yet and draws doc/img/jtf.png and doc/img/jtol.png from its curve files.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into `.venv` by `make venv`.
 
