@@ -1,11 +1,11 @@
 hilock datasheet
 ================
 
-hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane for the retimer die of an optical module, built on the SKY130 kit at 1.8 V. It terminates the line in 100 ohm, amplifies the data in a three-stage CML limiting amplifier, and decides it at half rate in two phases of cascaded CML flip-flops. A four-stage ring oscillator at 625 MHz is held on the data by a half-rate Hogge detector, a charge pump and a passive loop filter. A switched-load delay line sets the decision clock's phase against the detector's clock, and the trained code centres it in the eye. A 1:8 static CMOS deserialiser delivers bytes at 156.25 MHz, which the logic pairs into 16-bit words at 78.125 MHz.
+hilock is a 1.25 GBd NRZ clock-and-data-recovery receiver lane for the retimer die of an optical module, built on the SKY130 kit at 1.8 V. It terminates the line in 100 ohm, amplifies the data in a three-stage CML limiting amplifier with an offset loop around it, and decides it at half rate in two phases of cascaded CML flip-flops. A four-stage ring oscillator at 625 MHz is held on the data by a half-rate Hogge detector, a charge pump and a passive loop filter. A 63-wire switched-load delay line sets the decision clock's phase against the detector's clock, and the trained code centres it in the eye. A signal detect on the amplifier's output drives sig_det, which the logic watches after lock together with the recovered frequency. A 1:8 static CMOS deserialiser delivers bytes at 156.25 MHz, which the logic pairs into 16-bit words at 78.125 MHz.
 
-The lane trains itself. A reference loop (three-state PFD, balanced pump and a divide-by-4 of the Q phase) pulls the ring onto four times the 156.25 MHz reference, the data loop then holds it on the data, and the word-clock logic searches the delay code for the centre of the error-free window. The logic is synthesisable SystemVerilog, and its training is written in C. A real-number SystemVerilog model of every block, with parameters measured on the transistors at the same corner, runs the real logic and the real training, and the transistor lane starts from the band, control voltage and code that they find on the model.
+The lane trains itself. A reference loop (three-state PFD, balanced pump and a divide-by-4 of the Q phase) pulls the ring onto four times the 156.25 MHz reference, the data loop then holds it on the data, and the word-clock logic searches the delay code for both edges of the error-free window, and the training centres the code in delay. The logic is synthesisable SystemVerilog, and its training is written in C. A real-number SystemVerilog model of every block, with parameters measured on the transistors at the same corner, runs the real logic and the real training, and the transistor lane starts from the band, control voltage and code that they find on the model.
 
-Every figure on this sheet names its source: the schematic (transistors with estimated wire loads), the model, or an extracted layout. The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only), so a figure of the lane, the margin bench, the amplifier or the delay line includes it. A figure marked *lane* comes from the lane bench, *model* from the model bench, and *block* from the block's own bench. The run that made each figure is named beside it.
+Every figure on this sheet names its source: the schematic (transistors with estimated wire loads), the model, the RTL, an extracted layout or the routed layout of the logic. The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only), so a figure of the lane, the margin bench, the amplifier or the delay line includes it. A figure marked *lane* comes from the lane bench, *model* from the model bench, and *block* from the block's own bench. The run that made each figure is named beside it. A branch run is one bench at one corner, run outside CI, and the next CI run replaces its figures.
 
 Operating conditions
 --------------------
@@ -52,9 +52,9 @@ Pins of rx_lane
    * - band2, band1, band0
      - in
      - ring band, CMOS, eight bands (0 lowest)
-   * - th0 to th30
+   * - th0 to th62
      - in
-     - decision-clock delay code, thermometer (code k sets th0 to th(k-1))
+     - decision-clock delay code, thermometer, 64 codes (code k sets th0 to th(k-1))
    * - preset
      - in
      - holds vctrl at vmid while high
@@ -70,6 +70,9 @@ Pins of rx_lane
    * - byte_clk
      - out
      - decision clock divided by 4 (156.25 MHz), free-running
+   * - sig_det
+     - out
+     - signal detect, CMOS, high while the amplifier's output carries a signal, with hysteresis, and asynchronous to the logic
    * - vdd, vss
      - supply
      -
@@ -83,10 +86,21 @@ The training in C sets the dwell and the time-outs, starts the sequencer, polls 
 
 1. Preset for 1024 words and take the rate from RATE, then measure the bands at vmid with freq_det (208 reference cycles a window). The search runs upward from band 0, the slowest of eight, stops at the first band above 625 MHz and keeps the nearer of the last two. Band 0 is kept if it already runs above 625 MHz, and band 7 if none does. The band and the rate change only while preset holds vctrl.
 2. Release preset and enable the reference pump, and wait until freq_det reads within 0.1 % of 625 MHz for two windows of 2,000 reference cycles. If that times out, preset again and try the other of the two bands once.
-3. Disable the reference pump, then enable the data pump, settle for 256 words, and step the thermometer code over all 32 values, one wire a step, with a dwell of 128 words and the first 8 discarded. The PRBS7 checker resynchronises at each code. A code counts as error-free only if the checker synchronised within 32 words and counted no error, and a word with seven consecutive zeros counts as errored and unsynchronised.
-4. Walk the code back one step at a time to the centre of the longest error-free run, and flag a run that touches code 0 or 31.
+3. Disable the reference pump, then enable the data pump and settle for 256 words while the code walks to 0. The WINDOW register and the clean map are cleared here, at the start of every search.
+4. Coarse search: dwell at every fourth code from 0 to 60 (DWELL words, the first DISCARD of them discarded) and keep the longest run of error-free codes. The PRBS7 checker resynchronises at each code. A code counts as error-free only if the checker synchronised within 32 words of the discarded ones and counted no error, and a word with seven consecutive zeros counts as errored and unsynchronised.
+5. Fine search: step up one code at a time from the run's last code, up to 3 codes past it, until a code errs (FINE_HIGH), then step down from the run's first code in the same way (FINE_LOW). WINDOW then holds both edges of the eye.
+6. Walk the code to the middle of the window in codes, flag a window that touches code 0 or 63, and enter the locked state.
 
-Every wait has a time-out and ends in its own result: no reference edges, no reference lock, or no error-free code. A retry disables the data pump and walks the code back to 16 one step at a time. An assertion in the sequencer stops a simulation if the code ever moves by more than one step, the band changes without preset, or both pumps are on together.
+The training then reads WINDOW and moves the code to the middle of the window in delay. It takes each code's delay from the delay-per-code table of the model's parameter file (train_code_delay, through DPI), picks the code whose delay lies nearest the middle of the first and last codes' delays, and writes it to CENTRE. The steps of the 63-wire line fall along the line, so the middle in codes lies off the middle in delay. Without a valid, rising table for the window the code stays at the middle in codes.
+
+Every wait has a time-out and ends in its own result: no reference edges, no reference lock, or no error-free code. A retry disables both pumps and walks the code back to 32, the middle of the line, one step at a time. An assertion in the sequencer stops a simulation if the code ever moves by more than one step, the band changes without preset, or both pumps are on together.
+
+Loss watch
+~~~~~~~~~~
+
+In the locked state the logic watches the signal and the recovered frequency. sig_det reaches the logic through a two-flop synchroniser, and SIGNAL (STATUS[12]) follows it. Loss of signal is declared when the synchronised sig_det falls. Loss of lock is declared when the word count over WATCH_WINDOW reference ticks differs from WATCH_TARGET by more than WATCH_OFFSET in two windows in a row, or when no reference tick arrives for TIMEOUT_EDGES words. With the reset values (64 ticks, 512 words, 2 counts) the offset is about 3,900 ppm, above the 2,000 ppm that the count's own error of one word allows.
+
+Each loss sets its sticky STATUS bit (LOST_SIGNAL or LOST_LOCK), which CONTROL bit 2 (CLEAR_LOSS) clears. If WATCH_RETRAIN is set, the sequencer then retrains from the retry state. Otherwise it stops in the failed state with result 7 (lost signal) or 6 (lost lock). Loss of signal takes precedence when both occur in the same word.
 
 .. list-table:: Registers (16 bits, bus on word_clk)
    :header-rows: 1
@@ -100,12 +114,12 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - CONTROL
      - W (reads 0)
      - 0
-     - bit 0 start (writing 1 starts or retries), bit 1 clears the bus error
+     - bit 0 start (writing 1 starts or retries), bit 1 clears the bus error, bit 2 CLEAR_LOSS clears LOST_LOCK and LOST_SIGNAL
    * - 0x01
      - STATUS
      - R
-     - 0x000
-     - [3:0] state, [6:4] result, [7] error-free run touches code 0 or 31, [8] sticky bus error, [9] checker synchronised
+     - 0x0000
+     - [3:0] state, [6:4] result, [7] error-free window touches code 0 or 63, [8] sticky bus error, [9] checker synchronised, [10] LOST_LOCK (sticky), [11] LOST_SIGNAL (sticky), [12] SIGNAL (synchronised sig_det, live)
    * - 0x02
      - DWELL
      - RW
@@ -115,7 +129,7 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - DISCARD
      - RW
      - 8
-     - words discarded at the start of each dwell
+     - words discarded at the start of each dwell, at least 1
    * - 0x04
      - SETTLE
      - RW
@@ -130,7 +144,7 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - TIMEOUT_EDGES
      - RW
      - 256
-     - longest gap between reference ticks while measuring, in words
+     - longest gap between reference ticks while measuring and while locked, in words
    * - 0x07
      - TIMEOUT_BAND
      - RW
@@ -174,13 +188,13 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
    * - 0x0F
      - CODE
      - R
-     - 16
-     - [4:0] current code
+     - 32
+     - [5:0] current code
    * - 0x10
      - WINDOW
      - R
      - 0
-     - [4:0] first and [12:8] last code of the longest error-free run
+     - [5:0] first and [13:8] last error-free code of the window, cleared at each search start
    * - 0x11
      - ERRORS
      - R
@@ -206,8 +220,43 @@ Every wait has a time-out and ends in its own result: no reference edges, no ref
      - RW
      - 0
      - bit 0 line rate (0 for 1.25 GBd, 1 for 1.0625 GBd), driven to the lane in the preset state
+   * - 0x16
+     - CLEAN_2
+     - R
+     - 0
+     - error-free map, codes 47 to 32
+   * - 0x17
+     - CLEAN_3
+     - R
+     - 0
+     - error-free map, codes 63 to 48
+   * - 0x18
+     - CENTRE
+     - RW
+     - 32
+     - [5:0] trained code. A write is accepted only in the locked state and inside WINDOW, and reads back the target code
+   * - 0x19
+     - WATCH
+     - RW
+     - 0
+     - bit 0 WATCH_RETRAIN (retrain after a loss instead of stopping)
+   * - 0x1A
+     - WATCH_WINDOW
+     - RW
+     - 64
+     - loss-of-lock window in reference ticks of 16 cycles
+   * - 0x1B
+     - WATCH_TARGET
+     - RW
+     - 512
+     - word count at 625 MHz in the watch window
+   * - 0x1C
+     - WATCH_OFFSET
+     - RW
+     - 2
+     - largest count error before a window counts as beyond, at least 2
 
-Addresses 0x16 to 0x1F are unmapped. A read of one returns 0 and sets the bus error, and a write to one, or to a read-only register, is ignored and sets it too.
+The clean map is cleared at each search start, and only the codes that the search visited (every fourth code and the fine steps) can read as error-free. A write of DISCARD below 1 or of WATCH_OFFSET below 2 is refused and sets the bus error. A CENTRE write outside WINDOW, with bits above [5:0] set, or outside the locked state is refused in the same way and leaves the code where it is. Addresses 0x1D to 0x1F are unmapped. A read of one returns 0 and sets the bus error, and a write to one, or to a read-only register, is ignored and sets it too.
 
 .. list-table:: Results (STATUS[6:4])
    :header-rows: 1
@@ -226,10 +275,40 @@ Addresses 0x16 to 0x1F are unmapped. A read of one returns 0 and sets the bus er
      - no reference lock
    * - 5
      - no error-free code
+   * - 6
+     - lost lock after training
+   * - 7
+     - lost signal after training
 
-The states (STATUS[3:0]) are 0 idle, 1 retry, 2 preset, 3 band measure, 4 band step, 5 reference lock, 6 hand-over, 7 settle, 8 code search, 9 centre, 10 locked, 11 failed and 12 preset again for the other band. The logic takes 1.5 byte clocks (12 UI) from a byte's capture to the word register, for the earlier byte.
+The states (STATUS[3:0]) are 0 idle, 1 retry, 2 preset, 3 band measure, 4 band step, 5 reference lock, 6 hand-over, 7 settle, 8 coarse search, 9 centre, 10 locked, 11 failed, 12 preset again for the other band, 13 fine search up (FINE_HIGH), 14 fine search down (FINE_LOW) and 15 aim of the fine search (EDGES). The logic takes 1.5 byte clocks (12 UI) from a byte's capture to the word register, for the earlier byte.
 
-Yosys (read_slang, then synth) maps the logic to 3,455 generic cells with 547 flip-flops, and Verilator lints it clean with -Wall (make rtl). The stock-flow run on the kit's cells, with its slack at the slow and fast corners, is given under Logic implementation.
+The logic bench runs the logic with the model on the three measured parameter sets of the 63-wire line (one run outside CI, 1.30 CPU minutes):
+
+.. list-table:: Logic bench on the measured parameter sets (RTL with the model)
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_95C_1v71
+     - ff_n40C_1v89
+   * - Window (codes), trained code, band
+     - 17 to 49, 32, 3
+     - 19 to 49, 32, 5
+     - 14 to 50, 31, 1
+   * - Lock time, both-edges case (us)
+     - 108.2
+     - 101.8
+     - 92.3
+   * - Stopped reference flagged after (words)
+     - 258
+     - 259
+     - 259
+   * - 1 % reference step flagged after (words)
+     - 1310
+     - 891
+     - 812
+
+A dead input was flagged as lost signal in 11 words. No loss was flagged in 100,000 words of PRBS7 with the reference 100 ppm above or below the data, at any set. The bench counted 0 failed cases and the reset test 0 unknown bits. Verilator lints the logic clean with -Wall (make rtl).
 
 Logic implementation
 --------------------
@@ -264,34 +343,32 @@ The logic (hilock_ctrl and its modules) goes through the kit's stock OpenROAD fl
      - false path
      - reset is asserted asynchronously and released through its synchroniser
 
-.. list-table:: Routed logic (flow bench in the clean-clone CI run of 18cec37; runs outside CI and make flow gave the same figures)
+.. list-table:: Routed logic of the 63-code logic with the loss watch (make flow, branch run 3, outside CI)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Cells, without fill, taps, decaps and antenna diodes
-     - 4,256
-   * - Cell area
-     - 41,694 um2
-   * - Die
-     - 316.1 um by 316.1 um, core utilisation about 45 %
+   * - Cells
+     - 5,566 (3,512 before the 63 code wires and the 64-bit clean map)
+   * - Core utilisation
+     - 35 %
    * - Setup slack, slow / fast corner
-     - 0.131 / 1.670 ns
+     - 0.0733 / 1.665 ns
    * - Hold slack, slow / fast corner
-     - 0.340 / 0.165 ns
-   * - Violations (router, final DRC, antenna)
-     - 0
-   * - Wall time, two cores
-     - 19.4 minutes in the CI run, 17.0 minutes alone
+     - 0.358 / 0.166 ns
+   * - Violations
+     - 0 from the router, 1 in the final DRC check (a 0.11 by 0.04 um li1 "NS Metal" sliver on one signal net), 0 antenna
+   * - Time, two cores
+     - 36.6 minutes, 61 CPU minutes
 
 .. image:: img/hilock_ctrl_layout.png
 
-The worst setup path ends in the checker's error count at the slow corner, and the worst hold path is at the fast corner. One RC extraction serves both corners, since the flow gives no minimum and maximum RC. The bus master's 0.95 ns is an assumption of the logic's user, not a measurement. The word_clk port has no output delay, because it is the clock of the bus master and the word's user and carries no data. The rows route_violations, setup_slack and hold_slack hold these figures in every CI run.
+The range checks of DISCARD, WATCH_OFFSET and CENTRE gate only their own registers, a CENTRE write is checked one word later from registers, and the three time-out compares are registered a word ahead of the state, because the bus data and the time-out compares did not fit in front of the write decode and the state (design note on the bus data compares). A run at 30 % utilisation met timing as well but left three such slivers. The row route_violations stands in the pending list with the single sliver. The picture above is of the release before. One RC extraction serves both corners, since the flow gives no minimum and maximum RC. The bus master's 0.95 ns is an assumption of the logic's user, not a measurement. The word_clk port has no output delay, because it is the clock of the bus master and the word's user and carries no data. The rows route_violations, setup_slack and hold_slack hold these figures in every CI run, and the next CI run will replace the branch run's figures.
 
 Blocks
 ------
 
-The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80`, each block loaded by its real next stage. They were run on the schematics before the decision pair was drawn, except dec_pair's own figures, which come from its extracted layout in the CI run of signoff/hilock_dec.toml. CI runs only the benches that carry a row of the specification (delay and vco) and the crossed cases; the others are run while designing.
+The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80`, each block loaded by its real next stage. They were run on the schematics before the decision pair was drawn, except dec_pair's own figures, which come from its extracted layout in the CI run of signoff/hilock_dec.toml. CI runs only the benches that carry a row (delay, vco, sense, sense_floor, droop, sigdet and the lane and model benches) and the crossed cases; the others are run while designing.
 
 .. list-table::
    :header-rows: 1
@@ -300,14 +377,20 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - Circuit
      - Figures at tt (block bench, schematic)
    * - bias
-     - NMOS-input OTA and low-Vt PMOS pass device force vbg across 24 kohm of res_high_po, with a start-up path. Mirrors give vbn, the pump currents (ibup, ibref), vcm (10 uA into 130 kohm) and vmid, which a single-stage buffer with a 100 uA tail drives.
-     - unit tail 49.8 uA, ibup 10.04 uA, ibref 10.04 uA (before ibdn was removed), vcm 1.296 V, vmid 0.903 V (divider 0.900 V), 265 uA own current, starts from 0 V
+     - NMOS-input OTA and low-Vt PMOS pass device force vbg across 24 kohm of res_high_po, with a start-up path. Mirrors give vbn, the pump currents (ibup, ibref), vcm (10 uA into 130 kohm), vmid, which a single-stage buffer with a 100 uA tail drives, and sd_ref, a 10 uA sink (M21) for the signal detect's threshold string.
+     - unit tail 49.8 uA, ibup 10.04 uA, ibref 10.04 uA (before ibdn was removed), vcm 1.296 V, vmid 0.903 V (divider 0.900 V), 265 uA own current, starts from 0 V. With sd_ref added, vbn, vcm and vmid read 0.95944, 1.2959 and 0.90256 V, unchanged.
    * - rx_term
      - 2 x 50 ohm of res_high_po (heads included) to vcm, 3.7 pF MIM on the tap
      - 100.1 ohm differential at 625 MHz
    * - la
-     - three stages of la_stage in parallel groups of 2, 2 and 3, low-Vt NMOS pairs, res_high_po loads, weak cross-coupled pairs
-     - 28.7 dB, 1.28 GHz, 763 mVppd limited swing, 3.55 mA, loaded by dec_pair and the detector's data converter
+     - three stages of la_stage in parallel groups of 2, 2 and 3, low-Vt NMOS pairs, res_high_po loads, weak cross-coupled pairs, and la_offset from the outputs back to the first stage's loads (see Offset loop)
+     - 28.67 dB, 1.215 GHz, 3.654 mA with the offset loop (28.70 dB, 1.270 GHz, 3.554 mA without it), closed-loop corner 60.3 kHz, loaded by dec_pair, the detector's data converter and sigdet
+   * - la_offset
+     - two 2 Mohm res_xhigh_po (W 0.35 um, L 270 um) and a 2.3 pF MIM (34 um by 34 um) low-pass the output pair, whose filtered difference drives an NMOS pair (W 20 um, L 0.5 um) on a 100 uA tail (two unit tails), its drains on the first stage's outputs
+     - la bench, see Offset loop
+   * - sigdet
+     - dp and dn through 200 fF MIM into an NMOS max-follower rectifier (4 um by 1 um), a replica rectifier switched between two taps of a poly string on sd_ref, a two-stage comparator and a Schmitt output (see Signal detect)
+     - sigdet bench, 39.9 uA, 20.5 fF on each of dp and dn
    * - dec_pair
      - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches with 14 um hold pairs, drawn (see Decision pair layout)
      - extracted layout: 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 780.7 ps (0.976 UI) at 0.1 Vppd, 4.47 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
@@ -315,8 +398,8 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - a copy of dec_pair's clock buffer with its decoupling, loaded by dummy gates equal to the latches' sixteen clock gates and by the drawn pair's extracted clock wiring as estimated loads (25 fF a side, 9.6 fF between the lines), in the detector's clock path
      - its clock edge lay within 1 ps of the schematic pair's at every corner, driven by the same delay line. It has not been compared edge for edge with the extracted pair.
    * - dly_line
-     - input buffer, six loaded CML stages and an output buffer, 31 NMOS capacitors switched from the far plate by th0 to th30
-     - steps 25.1 ps at most, range 703 ps, 358 ps at code 0, loaded by dec_pair and the deserialiser's clock converter
+     - input stage, nine loaded CML stages and an output buffer, 63 NMOS capacitors (2.3 um by 1 um, inverted) switched from the far plate by th0 to th62, seven a stage in round robin (see Delay line)
+     - largest step 27.0 ps, range 1294 ps, 609 ps at code 0, 2.22 mA, loaded by dec_pair and the deserialiser's clock converter
    * - vco
      - four current-starved pseudo-differential stages with half-strength starved latches and 3.4 fF of wire on each node, I from stage 0 and Q from stage 2, a native follower from vctrl into res_high_po and a low-Vt diode, one fixed unit so that the ring runs at 0 V, band legs of 104 + 13, 26 and 52 units against a 118-unit reference switched by band0 to band2, 21 more reference units switched by rate, a start-up detector on stage 0, CML output buffers
      - vco bench, biased by the bias block and loaded by both delay lines and the Q converter (see Oscillator): 625 MHz in band 3 at 0.761 V, Kvco 146 MHz/V there, cover_pct 9.10, cover_1g0625_pct 8.70, every band runs from 0 V to vdd at both rates
@@ -344,6 +427,135 @@ The block figures come from each block's own bench, run with `signoff sim signof
    * - div4
      - two-stage Johnson counter of the deserialiser's flip-flop, on both outputs of the Q converter
      - divides by 4 from 467 to 935 MHz in (band 0 at 0 V to band 3 at vdd), duty 49.7 to 49.9 %
+
+Offset loop
+-----------
+
+The amplifier is DC-coupled from the termination to the latches, so it cancels its own offset with a slow loop around all three stages (la_offset). Two 2 Mohm res_xhigh_po resistors and a 2.3 pF MIM capacitor across their far ends low-pass the output pair at about 17 kHz. The filtered difference drives an NMOS pair (W 20 um, L 0.5 um) on 100 uA, and its drains pull current out of the first stage's loads. The loop lowers the DC gain by 11.6 dB at tt, which lifts the high-pass corner to about 60 kHz, well below the 9.8 MHz line spacing of PRBS7 at 1.25 GBd. Each output carries 15 fF of estimated wire load toward the loop and each mid1 net 3.6 fF. The transient decks start from the operating point, where the capacitor already holds the settled state, so no bits are spent settling the loop.
+
+.. list-table:: Offset loop (la bench, ac sweep, schematic, branch runs outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Bandwidth (GHz)
+     - Current (mA)
+     - Closed-loop corner (kHz)
+     - One-pole droop at 1.25 / 1.0625 GBd
+   * - tt_27C_1v80
+     - 28.67
+     - 1.215
+     - 3.654
+     - 60.3
+     - 0.94 / 1.10 %
+   * - ss_95C_1v71
+     - 26.57
+     - 1.010
+     - 3.140
+     - 39.3
+     - 0.61 / 0.72 %
+   * - ff_n40C_1v89
+     - 30.02
+     - 1.553
+     - 4.351
+     - 90.9
+     - 1.41 / 1.65 %
+
+The closed-loop corner is where the gain from the pads falls 3 dB below its value at 10 MHz, and the one-pole droop is calculated from it over 31 bits. At the crossed corners the closed-loop corner lies between 45 kHz (ff_95C_1v71) and 83 kHz (ss_n40C_1v71). The bandwidth falls by 4 % at tt against the amplifier without the loop, mostly from the wire load toward the loop.
+
+Over 40 mismatch samples at tt (`make la-offset`, la bench, schematic) the residual offset is 0.585 mV sigma referred to the pads, against 3.0 mV over 80 samples without the loop, and 15.9 mV sigma at the latch input, against 77 mV. The model takes three sigma, 1.755 mV, as la_offset at every corner.
+
+The droop bench sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 GBd and at 1.0625 GBd, and reads the latch input at the latches' own clock edges. The row offset_droop allows 2 %, the worse of both runs at both rates.
+
+.. list-table:: Droop bench, 20 mVppd launched (schematic, dec_pair extracted, branch runs outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Droop at 1.25 GBd
+     - Droop at 1.0625 GBd
+     - Errors
+   * - tt_27C_1v80
+     - 0.183 %
+     - 0.388 %
+     - 0 in 376 bits
+   * - ss_95C_1v71
+     - 0.326 %
+     - 0.268 %
+     - 0 in 376 bits
+   * - ff_n40C_1v89
+     - 0.350 %
+     - 0.567 %
+     - 0 in 376 bits
+   * - tt_27C_1v80, 8 mVppd launched
+     - 0.255 %
+     - 0.518 %
+     - 0 in 376 bits
+
+The droop is smaller than one pole's, because the amplifier compresses at 20 mVppd, and at 8 mVppd it grows but stays below one pole's. The channel's slow tail may still rise during a run, which was not checked on its own. The planted fault la_offset_cap_small shrinks the capacitor to a twentieth of its area, and offset_droop then reads 8.34 % at ff_n40C_1v89. The margin bench at ss_95C_1v71 gives 0.9313 UI with the loop, as without it (31-wire line).
+
+Signal detect
+-------------
+
+sigdet rectifies the amplifier's output. dp and dn are coupled through 200 fF MIM into an NMOS max-follower pair (4 um by 1 um), biased from vg through 1 Mohm on a 3 uA tail, with a 512 fF hold capacitor and a 3 ns RC filter behind it. A replica rectifier sets the reference. Its gate switches between two taps of a poly string carrying sd_ref's 10 uA, 56.4 mV above vg while the signal is lost and 49.9 mV while it is present, which gives the hysteresis. A two-stage comparator (12 uA tail) and a Schmitt output drive sig_det rail to rail, and 200 fF on the tap select swamps the switches' charge injection. The detector draws 39.9 / 36.6 / 49.4 uA at tt / ss / ff and loads dp and dn with 20.5 fF each.
+
+The sigdet bench launches PRBS7 through the channel into the real front end, with the decision pair clocked through its delay line, because the pair's kickback on dp and dn is common mode and a max follower responds to it. It holds 30 mVppd for four steps, falls from 15 to 3 mVppd and rises to 22 mVppd in 1 mV steps of 16 bits, and reads sig_det two bits before each step ends. The assert figure is the swing below which sig_det stays low, the release figure the swing above which it stays high, and the hysteresis figure their difference less two steps, a lower bound.
+
+.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, branch runs outside CI, 4 to 5 CPU minutes a run)
+   :header-rows: 1
+
+   * - Corner
+     - Assert (at least 4 mVppd)
+     - Release (at most 20 mVppd)
+     - Hysteresis bound (at least 1 mVppd)
+   * - tt_27C_1v80
+     - 7
+     - 15
+     - 6
+   * - ss_95C_1v71
+     - 6
+     - 19
+     - 11
+   * - ff_n40C_1v89
+     - 8
+     - 16
+     - 6
+   * - tt_27C_1v80, mismatch samples 1 to 10
+     - 3 to 12
+     - 13 to 22, none within the sweep in sample 7
+     - 6 to 9, none in sample 7
+
+The release figure carries the comparator's delay. At ss_95C_1v71 the filtered rectifier crosses the upper tap's reference near 15 mVppd, but sig_det rises only at 19 mVppd (design note on the comparator's delay).
+
+Over mismatch the thresholds move together by up to 4 mVppd either way, so some samples assert below 4 mVppd or release above 20 mVppd, and the three mismatch rows stand in the pending list. The rectifier pair against its replica, the short segments of the threshold string and the comparator each add up to about 5 mV of offset, while near the thresholds the filtered rectifier gains only 1.5 to 2.5 mV for each mVppd launched. The rows need that offset held under about 2 mV sigma at the rectifier's output (design note on the signal detect's mismatch). Samples 11 to 16 were not run.
+
+Delay line
+----------
+
+The decision and detector clocks each pass a dly_line: an input stage, nine loaded CML stages and an output buffer, biased from the bias block's vbn. Its 63 loads are inverted NMOS capacitors of 2.3 um by 1 um, each switched from its far plate by an inverter (1 um by 0.15 um), dealt round-robin over the nine stages, seven a stage. The decision line takes th0 to th62, and the detector's line has 34 of its 63 loads fixed in. One line draws 2.22 mA at tt.
+
+.. list-table:: Delay bench (schematic, dec_pair extracted, branch runs outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Monotonic range, bias block (ideal tail bias)
+     - Largest step, bias block (ideal tail bias)
+     - Code 0 delay, ideal tail bias
+   * - tt_27C_1v80
+     - no run recorded (1294 ps)
+     - no run recorded (27.0 ps)
+     - 609 ps
+   * - ss_95C_1v71
+     - 1369 ps (1370 ps)
+     - 31.06 ps (30.7 ps)
+     - 713 ps
+   * - ff_n40C_1v89
+     - 1168 ps (1182 ps)
+     - 21.9 ps (22.8 ps)
+     - 512 ps
+
+The rows delay_range (480 ps) and delay_range_ui (1035 ps, 1.1 UI of 1.0625 GBd) are held at the fast corner, and delay_step (40 ps) at the slow corner. The steps fall along the line, from about 29 ps to 14 ps at the slow corner, because the stages' time constants grow toward the half-period as their loads come in, so the training centres the code in delay from the measured table rather than in codes. The output swing falls as the loads come in, to 465 mVppd at code 63 at ss_95C_1v71 and to 164 mVppd at the crossed corner ss_95C_1v71_rclow, where a search could find its late edge early. This is not fixed (design note on the delay line's range).
+
+With 34 loads on the detector's line the eye's centre falls at code 31.3 / 32.0 / 31.0 at tt / ss / ff, with at least 534 ps of line on either side, more than half a UI of 1.0625 GBd (block measurements' clock-path deck, schematic, design note on the detector line count). The line is longer than a UI of 1.25 GBd, so it also reaches the neighbouring eyes, and the run about the centre is the widest.
 
 Decision pair layout
 --------------------
@@ -721,6 +933,18 @@ Every net between the blocks is taken as met2, 0.3 um wide at 0.3 um spacing. Fr
      - ring nodes inside the vco
      - 20 (met1)
      - 3.4
+   * - outp, outn toward the offset loop, mid1p, mid1n
+     - inside la, to la_offset and back to the first stage
+     - estimated in the cell
+     - 15 and 3.6
+   * - sd_ref
+     - bias to sigdet
+     - 60
+     - 10.8
+   * - sig_det
+     - sigdet to the logic
+     - 200
+     - 36 (one line)
 
 The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the enables) carry no wire load, because their capacitance only slows their settling. The ring's loads slowed it by about 27 %, so its starve devices were widened 1.35 times to keep 625 MHz inside a band at every corner.
 
@@ -767,7 +991,7 @@ The model is real-number SystemVerilog, compiled with the RTL and the C training
 
 Its parameters are measured on the transistors at the same corner by the block measurements (python/hilock/blocks.py) and read at run time from a parameter file. The reader refuses a missing, unknown, repeated, miscounted or garbled key, and the model stops on a broken invariant: vctrl outside 0 V to vdd or not a number, a frequency table that does not rise with vctrl, a code that is not a thermometer or moves by more than one step, a band change without preset, or a closed eye.
 
-.. list-table:: Model parameters (block measurements, schematic, `make model-params`, the files tests/cases/model_params_CORNER.txt)
+.. list-table:: Model parameters of the release before, 31-wire line (block measurements, schematic, `make model-params`)
    :header-rows: 1
 
    * - Parameter
@@ -810,7 +1034,7 @@ Its parameters are measured on the transistors at the same corner by the block m
      - 3.99
      - 4.58
      - 3.04
-   * - decision clock path at code 0, 16, 31 (ps)
+   * - decision clock path at code 0, 16, 31 of the 31-wire line (ps)
      - 396, 782, 1094
      - 470, 912, 1239
      - 326, 649, 933
@@ -831,7 +1055,7 @@ Its parameters are measured on the transistors at the same corner by the block m
      - 421
      - 358
 
-These parameters were measured with the schematic decision pair, before it was drawn, and the logic bench reads them from tests/cases. The model bench in CI measures every parameter again at each corner with the extracted pair, and the model and lane tables below come from that run. The ring's table is scaled by a run of the ring with the lane's loads, timed over 32 periods after 50 ns with the decision code held, and coarse points within 10 mV of the fine points are left out; the snapshot above predates that change, which moved vctrl at 625 MHz to 0.7018 / 0.7357 / 0.7832 V. A table 5 mV off had started the fast corner's lane 0.138 % fast, and its proportional path then held the sampling point about 0.1 UI early (design note on the model's margin against the lane). The latch offset is zero because the circuits carry no mismatch. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
+These parameters were measured with the schematic decision pair, before it was drawn. The sets that the logic bench now reads from tests/cases (tests/cases/model_params_CORNER.txt) were measured again by `make model-params` on the 63-wire line with the offset loop and the signal detect. Their decision clock path is 654 / 1400 / 1937 ps at codes 0 / 32 / 63 at tt, 778 / 1608 / 2137 ps at ss and 537 / 1177 / 1702 ps at ff, and their la_offset is 1.755 mV at every corner. The model bench in CI measures every parameter again at each corner with the extracted pair, and the model and lane tables below come from that run. The ring's table is scaled by a run of the ring with the lane's loads, timed over 32 periods after 50 ns with the decision code held, and coarse points within 10 mV of the fine points are left out; the snapshot above predates that change, which moved vctrl at 625 MHz to 0.7018 / 0.7357 / 0.7832 V. A table 5 mV off had started the fast corner's lane 0.138 % fast, and its proportional path then held the sampling point about 0.1 UI early (design note on the model's margin against the lane). The latch offset in the table is zero because the circuits carry no mismatch. The model now adds la_offset, three sigma of the amplifier's residual offset over mismatch (see Offset loop), at the amplifier's input. Kvco at the slow corner (109 MHz/V) lies below the 130 to 190 MHz/V for which the loop was sized, and the loop delay (3 to 4.6 ns) is longer than the 1.5 ns of the plan's budget. The jitter-transfer rows are still met at every corner. The model attaches the preset path at vctrl, while the transistor filter presets C1 directly, so the model's preset settles more slowly than the transistors'.
 
 The bench `model` runs the block measurements and then the model at each corner. Jitter transfer comes from sinusoidal phase modulation of the source at 17 frequencies from 0.1 to 30 MHz, from the trained state. Jitter tolerance at 10 MHz is a statistical estimate: each trial runs 40 periods of the sinusoidal jitter from the trained state, the error rate is estimated from the sampling instants' distance to the data crossings with 0.01 UI rms of random jitter (Gaussian tails), and the printed figure is the largest amplitude whose estimate stays at or below 1e-12. It is an estimate from the model, not a count of errors, and the devices are noiseless.
 
@@ -874,7 +1098,7 @@ The fit's floor is the interpolation of the crossings between time points. Runs 
 
 Only white device noise is modelled. The density at the balanced point is applied for the whole period, which overstates the noise of a stage away from its switching point. Flicker noise, supply noise and the noise of the bias are not included.
 
-The model adds the ring's phase noise as a seeded random walk of its phase, a Gaussian step of f sqrt(vco_noise x UI) cycles each UI. The walk is off in the training, the margin window, the supply steps, the jitter transfer and the jitter tolerance, which hold the specification's source jitter alone, so those figures are unchanged. jitter_generation_mui is the recovered clock's time error, one edge a ring period, integrated from 10 kHz to 20 MHz over 800 us (a Hann-windowed periodogram) after 20 us of settling, locked on PRBS7 with no input jitter. The same run with the walk off gives jitter_generation_quiet_mui, the loop's pattern ripple in that band. With the test parameter set and a walk of 4e-15 s, the model's figure agrees within 1 % with the linear loop's |1 - H|^2 integral of the walk's 1/f^2 density (tests/test_model_noise.py).
+The model adds the ring's phase noise as a seeded random walk of its phase, a Gaussian step of f sqrt(vco_noise x UI) cycles each UI. The walk is off in the training, the margin window, the supply steps, the jitter transfer and the jitter tolerance, which hold the specification's source jitter alone, so those figures are unchanged. jitter_generation_mui is the recovered clock's time error, one edge a ring period, integrated from 10 kHz to 20 MHz over 800 us (a Hann-windowed periodogram) after 20 us of settling, locked on PRBS7 with no input jitter. The same run with the walk off gives jitter_generation_quiet_mui, the loop's pattern ripple in that band. With the test parameter set and a walk of 4e-15 s, the model's figure agrees within 1 % with the linear loop's ``|1 - H|^2`` integral of the walk's 1/f^2 density (tests/test_model_noise.py).
 
 .. list-table:: Jitter generation, 10 kHz to 20 MHz (Model, block measurements on schematics, model bench runs outside CI)
    :header-rows: 1
@@ -1051,7 +1275,7 @@ The model at each corner, with the training's result (model bench, the same run)
      - 0.459
      - 10.5
 
-The error-free window of codes touches code 31 at the typical and fast corners (and ends at code 30 at the slow corner), because the delay line's range (about 0.75 to 0.95 UI) is shorter than the model's eye at FF1's input. The trained code is then the middle of the clean part of the range, not the centre of the eye, and the status register flags the run.
+On that release the error-free window ran into the end of the 31-wire line. The 63-wire line holds both edges of the eye at every corner (windows 17 to 49, 19 to 49 and 14 to 50 in the logic bench on the measured sets), and the training centres the code in delay. No lane run with the training on the 63-wire line has been made, so trained_centre stands in the pending list. One lane run at tt_27C_1v80 with band 3, vctrl 0.7595 V and code 31 set by hand carried 264 bits without error after 240 settling bits, with early and late margins of 0.451 UI each and centre_error_steps 0.00 (schematic, dec_pair extracted, 25.8 CPU minutes, outside CI).
 
 .. image:: img/training_tt.png
 
@@ -1068,39 +1292,43 @@ Each eye is taken at FF1's input (the la's output) and folded on the crossings o
 Clock phase margin
 ------------------
 
-The margin bench (benches/margin.py) measures the clock phase margin of the amplifier and the extracted decision pair. The far-end source sends PRBS7 (400 mVppd from 50 ohm a side, 150 ps edges) through the channel and the termination into the three-stage amplifier, which drives the decision pair and the detector's data converter through the lane's wire loads. The bench clock reaches the decision pair through its real previous stage, the decision delay line at code 16, driven by a copy of the ring's I buffer, so its swing, common mode and edges are those of the lane. The bench sweeps the clock's phase against the data. At each phase it compares two PRBS7 periods (254 bits) on both half-rate outputs, after their converters, with the bit lag searched. A coarse scan finds the errored band, and both edges of the error-free window are bisected to 5 ps. cpm_ui is the width of that window in UI.
+The margin bench (benches/margin.py) measures the clock phase margin of the amplifier and the extracted decision pair. The far-end source sends PRBS7 (400 mVppd from 50 ohm a side, 150 ps edges) through the channel and the termination into the three-stage amplifier, which drives the decision pair and the detector's data converter through the lane's wire loads. The bench clock reaches the decision pair through its real previous stage, the decision delay line (code 32 of the 63-wire line), driven by a copy of the ring's I buffer, so its swing, common mode and edges are those of the lane. The bench sweeps the clock's phase against the data. At each phase it compares two PRBS7 periods (254 bits) on both half-rate outputs, after their converters, with the bit lag searched. A coarse scan finds the errored band, and both edges of the error-free window are bisected to 5 ps. cpm_ui is the width of that window in UI.
 
 .. list-table:: Clock phase margin, la (schematic) and dec_pair (extracted layout)
    :header-rows: 1
 
-   * - Corner
+   * - Corner, line
      - cpm_ui
      - Early / late edge (ps after the data bit boundary)
-     - Errors at the centre
      - Runs
      - CPU (min)
      - Run
-   * - tt_27C_1v80
-     - 0.9313
-     - 210 / 955
-     - 0
-     - 16
-     - 20.1
+   * - tt_27C_1v80, 63-wire line at code 32, with the offset loop
+     - 0.9375
+     - 400 / 1150
+     - 27
+     - 64.7
      - signoff sim, outside CI
-   * - ss_95C_1v71
+   * - ss_95C_1v71, 31-wire line at code 16, with the offset loop
+     - 0.9313
+     - 110 / 855
+     - not recorded
+     - not recorded
+     - signoff sim, outside CI
+   * - ss_95C_1v71, 31-wire line at code 16, no offset loop
      - 0.9313
      - 100 / 845
-     - 0
      - 19
      - 24.3
      - CI run of 18cec37 (row clock_phase_margin)
-   * - ff_n40C_1v89
+   * - ff_n40C_1v89, 31-wire line at code 16, no offset loop
      - 0.9375
      - 325 / 1075
-     - 0
      - 16
      - 26.2
      - signoff sim, outside CI
+
+The 63-wire line at code 32 moves the window 612 ps earlier, modulo a UI, against the 31-wire line at code 16, which is the difference of the two lines' delays at those codes. Its 285 transistors, nearly twice the 31-wire line's, raised the search at tt from 19.8 to 64.7 CPU minutes, with other simulations running on the machine. The slow and fast corners have not been run on the 63-wire line.
 
 The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. The errors fall in a band about 50 ps wide at every corner, about the spread of the data crossings at the latch input, so the latch's aperture adds little. The simulated devices are noiseless and carry no mismatch, so the window is wider than the 0.6 UI that the plan designs for against noise, mismatch and jitter. The jitter budget below spends it.
 
@@ -1109,131 +1337,90 @@ The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. 
 Sensitivity
 -----------
 
-The sense bench (benches/sense.py) uses the margin bench's circuit: the far-end source through the channel and the termination into the three-stage amplifier, the extracted decision pair with its converters and the lane's wire loads, the real bias block, and the bench clock through the decision delay line at code 16. It launches 60 mVppd (120 mVppd open circuit from 50 ohm a side) and holds the bench clock at 582.5 ps, the centre of the error-free window that the margin bench found at 400 mVppd and the typical corner (210 to 955 ps), because the lane trains its code at its operating swing and the row allows no trim. Each sample settles for 20 bits and then compares 254 bits, two PRBS7 periods, so that each decision phase sees every pattern position. The kit's mismatch (its tt_mm section) is drawn with a fixed seed for every sample, on every transistor of the deck, the extracted pair's included.
+The sense bench (benches/sense.py) uses the margin bench's circuit: the far-end source through the channel and the termination into the three-stage amplifier with its offset loop, the extracted decision pair with its converters and the lane's wire loads, the real bias block, and the bench clock through the decision delay line. The bench clock is held at 775 ps, the centre of the error-free window that the margin bench found at 400 mVppd and tt on the 63-wire line at code 32 (400 to 1150 ps), because the lane trains its code at its operating swing and the rows allow no trim. Each sample settles for 20 bits and then compares 254 bits, two PRBS7 periods, so that each decision phase sees every pattern position. The kit's mismatch (its tt_mm section) is drawn with a fixed seed for every sample, on every transistor of the deck, the extracted pair's included.
 
 eye_mv is the vertical opening at FF1's input (the amplifier's output), read at every crossing of the latches' own clock over the compared bits: the lowest reading of a sent one less the highest reading of a sent zero, the worse of the two clock edges. offset_mv is the centre of that eye, and zero_margin_mv its distance from 0 V.
 
-.. list-table:: Sense bench at tt_27C_1v80, 60 mVppd launched, 254 bits a sample (CI fce0434, amplifier schematic, decision pair extracted, kit mismatch)
+Two rows hold the sensitivity at tt_27C_1v80. The row sensitivity launches 60 mVppd (120 mVppd open circuit from 50 ohm a side) in 8 mismatch samples, and the row sensitivity_floor launches 20 mVppd in 16 samples (bench sense_floor). Both ask for no error.
+
+.. list-table:: Sense bench at tt_27C_1v80, 254 bits a sample (amplifier with its offset loop, schematic, decision pair extracted, kit mismatch, branch runs outside CI)
    :header-rows: 1
 
-   * - Sample (seed)
+   * - Launched
+     - Samples
      - Errors
      - eye_mv
      - offset_mv
-     - zero_margin_mv
-   * - 1
-     - 0
-     - 624.2
-     - -17.1
-     - 295.0
-   * - 2
-     - 0
-     - 563.8
-     - -4.2
-     - 277.7
-   * - 3
-     - 0
-     - 579.1
-     - -20.1
-     - 269.4
-   * - 4
-     - 0
-     - 600.1
-     - +4.0
-     - 296.1
-   * - 5
-     - 0
-     - 595.2
-     - -12.8
-     - 284.8
-   * - 6
-     - 0
-     - 631.9
-     - +25.0
-     - 290.9
-   * - 7
-     - 0
-     - 589.2
-     - -3.1
-     - 291.5
-   * - 8
-     - 0
-     - 604.9
-     - +4.0
-     - 298.4
+     - CPU a sample (min)
+   * - 60 mVppd (sensitivity)
+     - 8
+     - 0 in each
+     - 561 to 634
+     - -4.8 to +7.7
+     - 2.0 to 2.2
+   * - 20 mVppd (sensitivity_floor)
+     - 16
+     - 0 in each
+     - 240 to 284
+     - -12.4 to +34.6
+     - 2.0 to 2.4
 
-The bias block and the decision pair's straps changed the kit's mismatch draws since the release before, so the samples differ from its table sample by sample.
-
-Without mismatch the eye is 603.2 mV tall with its centre at -0.2 mV (signoff sim outside CI). A sample took 1.9 to 2.2 CPU minutes in CI fce0434 (KLU). CI runs the eight samples as the row sensitivity.
-
-On the release before, with its mismatch draws, the lowest launched swing at which none of the eight samples erred was 35.9 mVppd (`make sense-scan`, 254 bits a sample, bisected between 5 and 60 mVppd in 5 steps, outside CI), and at 34.2 mVppd its sample 4 made one error. The scan was not repeated on this release. The floor is set by the amplifier's offset: it is DC-coupled to the latches with no offset correction, so its input pair's mismatch moves the whole eye at the latch input (by up to -90 mV in the earlier sample 4 at 60 mVppd and -142 mV at 35.9 mVppd, and by -20 to +25 mV in this release's samples), until the eye's lower edge meets the latches' threshold. Eight samples say nothing about the tail of the offset's distribution. An offset loop around the amplifier would lower the floor.
+At 20 mVppd every eye stayed at least 86 mV clear of 0 V. Without the offset loop the eye's centre at 60 mVppd ranged from -90 to +18 mV over the same kind of samples, and the lowest launched swing at which none of eight samples erred was 35.9 mVppd (`make sense-scan`, outside CI), because the input pair's mismatch moved the whole eye at the latch input. The residual at the latch input is now 15.9 mV sigma (see Offset loop). The swing scan has not been rerun with the loop, and 16 samples say nothing about the tail of the offset's distribution.
 
 Jitter budget
 -------------
 
 The jitter budget (python/hilock/jitter_budget.py, `make jitter-budget`) spends the clock phase margin at a bit error ratio of 1e-12, where Q is 7.03 and a Gaussian's peak-to-peak is 2 Q sigma. It reads its inputs from the run folders of the model, margin and lane benches, names each log it read, and fails on a missing or garbled figure. CI runs it at the slow corner on the sign-off run's own folders, and it exits non-zero if the budget does not close.
 
-.. list-table:: Jitter budget at 1e-12, UIpp
+.. list-table:: Lines of the jitter budget at 1e-12, UIpp
    :header-rows: 1
 
    * - Line
      - How it is found
-     - tt_27C_1v80
-     - ss_95C_1v71
-     - ff_n40C_1v89
    * - Random jitter
-     - 2 Q times the root sum square of 0.01 UI rms at the input and the loop's own jitter (0.005 UI rms in the columns below)
-     - 0.157
-     - 0.157
-     - 0.157
+     - 2 Q times the root sum square of 0.01 UI rms at the input and the model bench's jitter_generation_mui, the recovered clock's own jitter with the ring's device noise (see Ring phase noise and jitter generation)
    * - Sinusoidal jitter, 0.2 UIpp at 10 MHz
      - times the loop's error transfer at 10 MHz, from the model's loop parameters at the corner
-     - 0.221 (x1.107)
-     - 0.215 (x1.076)
-     - 0.216 (x1.078)
    * - Code off centre
      - twice the larger of the model's and the lane's offset of the sampling point from the eye's centre
-     - 0.051 (lane, 20.4 ps)
-     - 0.171 (lane, 68.4 ps)
-     - 0.043 (lane, 17.2 ps)
    * - Detector ripple
      - the larger of the model's sampling instants' peak-to-peak at lock and the lane's drift
-     - 0.005
-     - 0.029 (lane)
-     - 0.017 (lane)
    * - Total
-     -
-     - 0.435
-     - 0.573
-     - 0.432
+     - the sum of the four lines
    * - Clock phase margin
      - margin bench, extracted decision pair
-     - 0.931
-     - 0.931
-     - 0.938
-   * - Slack (UI)
-     -
-     - +0.497
-     - +0.358
-     - +0.505
+   * - Slack
+     - the clock phase margin less the total
    * - Sinusoidal jitter that the margin takes at 10 MHz
      - the slack spent on sinusoidal jitter through the error transfer, plus the 0.2 UIpp
-     - 0.649
-     - 0.533
-     - 0.669
-   * - Model's jtol_uipp
-     - model bench
-     - 0.621
-     - 0.526
-     - 0.609
 
-The slow corner's column is what CI printed after the sign-off run of fce0434, from that run's model, margin and lane benches on the compensated eight-band ring. The other two columns are from the release before (first lane's ring, CI run of 18cec37 and the margin scan's runs at tt_27C_1v80 and ff_n40C_1v89 outside CI), since CI runs the margin bench at the slow corner only.
+.. list-table:: Jitter budget at ss_95C_1v71 on the frozen slow-corner runs of the budget's tests
+   :header-rows: 1
 
-The columns above charged the loop an allowance of 0.005 UI rms of random jitter, from before the ring's noise was measured. The budget now takes the model bench's jitter_generation_mui in its place (5.29 mUI at ss_95C_1v71, see the section on the ring's phase noise), which makes the random line 0.159 UIpp. On the test's frozen slow-corner runs the budget then totals 0.490 UI against the 0.931 UI margin, with 0.607 UIpp of 10 MHz jitter tolerated. The next CI run will refresh the columns. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl; it gives 2.14 MHz of bandwidth and 0.27 dB of peaking at the slow corner, against the model's measured 2.19 MHz and 0.28 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
+   * - Figure
+     - Value
+   * - jitter_generation_mui (model bench, branch run outside CI)
+     - 5.29 mUI rms
+   * - Random jitter
+     - 0.159 UIpp
+   * - Code off centre
+     - 0.094 UIpp (37.7 ps)
+   * - Detector ripple
+     - 0.020 UIpp
+   * - Total
+     - 0.490 UI
+   * - Clock phase margin
+     - 0.931 UI
+   * - Slack
+     - +0.441 UI
+   * - Sinusoidal jitter tolerated at 10 MHz
+     - 0.607 UIpp
 
-The budget tolerates about as much sinusoidal jitter as the model estimates (0.533 against 0.526 UIpp at the slow corner), though the two are found differently. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye (0.935 UI) and then subtracts the whole aperture (0.105 UI) again. The budget also charges the loop's own random jitter, which the model's tolerance trials leave out, and the model's trials come to about 0.03 UIpp less than its own lines, which was not traced.
+The frozen runs are the budget's test inputs at the slow corner (tests/cases/jitter), whose model log carries the 5.29 mUI of the branch run. CI runs the budget on the sign-off run's own folders, and its figures replace these after the next CI run. The loop is linear, and its error transfer comes from the model's R, C1, C2, pump current, detector gain, loop delay and the Kvco at the settled vctrl. On the parameter set of CI fce0434 it gave 2.14 MHz of bandwidth and 0.27 dB of peaking at the slow corner, against the model's measured 2.19 MHz and 0.28 dB. The clock phase margin already holds intersymbol interference, latch offset and aperture.
 
-The code line at the slow corner is larger than the plan's one step. In CI fce0434 the error-free codes ran from 4 to 31, the end of the line's range, so the trained code 17 is the middle of the clean part of the range rather than the centre of the eye, and the lane, still pulling in at the end of its 240 settling bits, sampled 68 ps late of its eye's centre (the model 31 ps). On the release before, the slow corner's window ended at code 30, and the unequal steps of the line (27.5 ps on average below code 17 and 21.7 ps above it) put the middle code about 40 ps late of the window's middle. At the typical and fast corners the offset stayed under 21 ps on the release before.
+The budget and the model's jtol_uipp are found differently. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye and then subtracts the whole aperture again. The budget also charges the loop's own random jitter, which the model's tolerance trials leave out.
+
+The code line depends on the trained code. On the 31-wire line the slow corner's window ran into the end of the line, and the code line was the largest of the four. The 63-wire line holds both edges of the eye at every corner and the training centres the code in delay, so the code line is expected near one step (row trained_centre). No lane with the training has run on the 63-wire line yet, so the budget has not been taken on it.
 
 
 CPU time
@@ -1327,11 +1514,11 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - 0, 0.98 UI (extracted pair)
      - 0, 0.98 UI (extracted pair)
      - 0, 0.97 UI (schematic pair)
-   * - delay (largest step, monotonic range, ps), loaded by the extracted decision pair
-     - 26.2, 738
-     - 23.0, 648
-     - 23.1, 646
-     - 26.4, 741
+   * - delay (largest step, monotonic range, ps), 63-wire line, loaded by the extracted decision pair
+     - 28.3, 1354
+     - 24.8, 1198
+     - 25.3, 1186
+     - 27.9, 1363
    * - vco (cover_pct), the compensated eight-band ring, CI fce0434
      - 5.99
      - 10.53
@@ -1383,7 +1570,7 @@ Two blocks stopped working there and were mended. The converter starved at the s
      - yes
      - yes
 
-The la and delay rows were rerun with the extracted decision pair as their load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (the CI run of 18cec37). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
+The la row was rerun with the extracted decision pair as its load and the delay row on the 63-wire line with the same load, and the vco, pd and div4 rows on the final circuits, one `signoff sim benches/crossed.toml BENCH --corner CORNER` run each outside CI. The dec row at the two hot corners comes from the extracted pair in the CI run of signoff/hilock_crossed.toml (the CI run of 18cec37). The dec row at the two other corners, and the term, cp and deser rows, come from the schematics before the last merges and were not rerun. With the offset loop the la bench at the four crossed corners gives 22.8 to 34.4 dB, 0.960 to 1.557 GHz and a closed-loop corner of 45 to 83 kHz (branch runs, schematic). The ring's band 0 at ff_95C_1v71 is the one crossed case still open. The vco cover at ss_n40C_1v71 is 5.9 % on the final circuits, against 9.2 % before the last merges, and still above the 5 % of vco_band.
 
 Channel
 -------
@@ -1404,7 +1591,7 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - Best figure
      - Why
    * - ring_supply_sensitivity (locked and crossed corners)
-     - 0.49 of Kvco at ff_n40C_1v89, 1.07 at tt and 3.38 at ss, against 0.08 (vco bench, CI fce0434)
+     - 0.49 of Kvco at ff_n40C_1v89, 1.07 at tt and 3.38 at ss, against 0.08 (vco bench, schematic, CI fce0434), and 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners
      - The ring runs on vdd. Three attempts missed: a regulated ring (0.15 / 0.64 / 0.04 of Kvco, but Kvco out of the loop's range), wider stage switches on vdd, and the stages on a rail near 1.5 V (design notes on the regulated rail, on the regulator not adopted and on the ring's supply attempts). The row needs a ring made for a 1.2 to 1.3 V rail.
    * - supply_step_ui
      - 7.4 UI at ff; the model's loop slips cycles at tt and ss (model bench, CI fce0434)
@@ -1412,7 +1599,22 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
    * - vco_regulator
      - not built
      - As above.
+   * - trained_centre
+     - not measured with the training, and 0.00 steps at tt_27C_1v80 with code 31 set by hand (lane bench, schematic, dec_pair extracted, one run outside CI)
+     - No lane has run from the training's code on the 63-wire line, and none at ss or ff (design note on the detector line count).
+   * - route_violations
+     - 0 from the router, 1 li1 "NS Metal" sliver (0.11 by 0.04 um) in the final DRC check at 35 % utilisation, 3 at 30 % (flow bench, routed layout, branch runs outside CI)
+     - Only the check of the final database finds the slivers (design note on the bus data compares).
+   * - signal_detect_assert_mismatch
+     - 3 to 12 mVppd over mismatch samples 1 to 10 of 16 at tt (3 in sample 3), against at least 4 (sigdet bench, schematic, branch runs outside CI)
+     - The rectifier pair, the threshold string and the comparator each add up to about 5 mV of offset against a rectifier slope of 1.5 to 2.5 mV a mVppd (design note on the signal detect's mismatch). Samples 11 to 16 were not run.
+   * - signal_detect_release_mismatch
+     - 13 to 22 mVppd over samples 1 to 10, and no release within the sweep to 22 mVppd in sample 7, against at most 20
+     - As above.
+   * - signal_detect_hysteresis_mismatch
+     - 6 to 9 mVppd in samples 1 to 10 that released, against at least 1, and no figure in sample 7
+     - Sample 7 does not release within the sweep.
 
-Every row of the specification holds in CI fce0434 (see the README's results). The transistor lane on the compensated eight-band ring gave 0 errors in 264 bits at every corner, with the margin agreement within 1.6 / 16.1 / 9.2 % at tt / ss / ff, and the margin bench 0.931 UI at ss. The jitter budget at ss closes: 0.573 UI in all against the 0.931 UI clock phase margin, with 0.533 UIpp of 10 MHz jitter tolerated. The ring's temperature rows and the model's temperature tracks are met since the threshold current in the ring's reference.
+Every locked row of the specification held in CI fce0434, on the release before (see the README's results). The rows of the data path and the training were run as branch runs, one bench at one corner outside CI, and the next CI run will hold them: sensitivity_floor, offset_droop, offset_droop_errors, the three signal-detect rows at the locked corners, delay_range_ui, loss_of_lock_words, loss_of_lock_false_flags and jitter_generation are met there.
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the sense and pump benches (not in the ring's threshold current). The sensitivity floor is set by the amplifier's offset, which nothing cancels. The setup slack of the logic at the slow library corner is 0.069 ns. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt, and no lane has run on it from the training. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.

@@ -123,14 +123,14 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 | Folder | Contents |
 |---|---|
 | cells | one xschem schematic for each leaf cell |
-| spice | the SPICE levels above the cells: `la` (three amplifier stages) and `rx_lane` (the lane, pads to byte) |
+| spice | the SPICE levels above the cells: `la` (three amplifier stages and the offset loop) and `rx_lane` (the lane, pads to byte) |
 | layout | the Magic script that draws the decision pair |
 | flow | the script, configuration and constraints that take the logic through the kit's stock OpenROAD flow |
 | channel | the channel's RLGC model and its generator |
 | rtl | the word-clock logic: gearbox, regs, prbs7_gen, prbs7_chk, freq_det, seq and hilock_ctrl |
 | train | the C training, its register header and the DPI bus module |
 | model | the real-number model of every block and of the channel, with its top level |
-| benches | the ngspice decks of the block benches, and the scripts of the lane, model, margin, sense, logic, flow and reference-loop benches |
+| benches | the ngspice decks of the block benches, and the scripts of the lane, model, margin, sense, droop, signal-detect, ring-noise, logic, flow and reference-loop benches |
 | python/hilock | PRBS7, the far-end source, the block measurements for the model, the measurements (bit compare, eye, sampling margin and eye opening, clock phase margin, drift, latency, frequency, lock time, the flow's reports), the jitter budget, and the plots |
 | tests | tests of the measurements, the model's parameter reader, the logic and the build; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
