@@ -368,7 +368,7 @@ The range checks of DISCARD, WATCH_OFFSET and CENTRE gate only their own registe
 Blocks
 ------
 
-The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80`, each block loaded by its real next stage. They were run on the schematics before the decision pair was drawn, except dec_pair's own figures, which come from its extracted layout in the CI run of signoff/hilock_dec.toml. CI runs only the benches that carry a row (delay, vco, sense, sense_floor, droop, sigdet and the lane and model benches) and the crossed cases; the others are run while designing.
+The block figures come from each block's own bench, run with `signoff sim signoff/hilock.toml BENCH --corner tt_27C_1v80`, each block loaded by its real next stage. They were run on the schematics before the decision pair was drawn, except dec_pair's own figures, which come from its extracted layout in the CI run of signoff/hilock_dec.toml, and those of la, la_offset, sigdet and dly_line, which come from branch runs with the extracted pair as their load. CI runs only the benches that carry a row (delay, vco, sense, sense_floor, droop, sigdet and the lane and model benches) and the crossed cases; the others are run while designing.
 
 .. list-table::
    :header-rows: 1
