@@ -28,7 +28,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.50
 
 # repeatable runs
 export OR_SEED = 1
