@@ -951,9 +951,9 @@ The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the ena
 Model
 -----
 
-The model's figures on the final circuits (eight-band ring with its temperature compensation, one-reference pump) come from the model bench in CI fce0434, which measured every block at each corner (the decision pair extracted) and ran the model on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
+The model's figures on the lane with the offset loop, the signal detect and the 63-wire delay line come from the model bench in the clean-clone CI run of df38bb7, which measured every block at each corner (the decision pair extracted) and ran the model with the C training on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
 
-.. list-table:: Model bench, CI fce0434 (model on block measurements of the schematic with the extracted pair)
+.. list-table:: Model bench, CI df38bb7 (model on block measurements of the schematic with the extracted pair)
    :header-rows: 1
 
    * - Corner
@@ -963,27 +963,33 @@ The model's figures on the final circuits (eight-band ring with its temperature 
      - jtol, worst of four start phases (UIpp)
      - Lock (us)
      - Sampling margin (UI)
+     - Jitter generation (mUI rms)
    * - tt_27C_1v80
-     - 3, 16, 0.759
-     - 2.79
-     - 0.29
-     - 0.554
-     - 108.3
-     - 0.446
-   * - ss_95C_1v71
-     - 5, 17, 0.896
-     - 2.19
+     - 3, 32, 0.760
+     - 2.84
      - 0.28
-     - 0.526
-     - 117.7
-     - 0.429
+     - 0.562
+     - 104.6
+     - 0.451
+     - 4.95
+   * - ss_95C_1v71
+     - 5, 32, 0.896
+     - 2.19
+     - 0.27
+     - 0.584
+     - 99.5
+     - 0.464
+     - 5.31
    * - ff_n40C_1v89
-     - 1, 15, 0.937
-     - 2.81
-     - 0.35
-     - 0.613
-     - 103.7
-     - 0.468
+     - 1, 31, 0.937
+     - 2.84
+     - 0.36
+     - 0.615
+     - 88.8
+     - 0.469
+     - 6.36
+
+The same runs print supply_step_ui 394 / 775 / 10.4 UI (pending, set by the ring's supply move) and vctrl between 0.756 and 0.952 V over both temperature ramps (temperature_track_min and temperature_track_max).
 
 The rest of this section describes the model and gives the figures of the release before, on the first lane's ring with four bands, from the CI run of 18cec37.
 

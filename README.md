@@ -22,7 +22,7 @@ The amplifier (la) cancels its own offset with a slow loop around its three stag
 
 ## Results
 
-This release compensates the ring's temperature coefficient (a threshold current in its reference), shares the block measurements between the lane and model benches at each corner, runs the large clock-path and data-path decks on KLU, and gives each background sign-off of CI one core. Every figure below comes from the clean-clone CI run of fce0434 (*CI fce0434*: `.ci/run` with tests, then `signoff run` of the three configurations, 8 cores) unless another run is named. A second clean-clone CI run, of b57cbb3 after the review's mends (no circuit or bench change), printed the same figures, with the same verdicts, in 57 minutes and 311 CPU minutes. The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
+This release adds an offset loop around the amplifier, an amplitude signal detect on its output, a 63-wire delay line whose training finds both edges of the eye and centres the code in delay, a loss-of-lock and loss-of-signal watch in the logic, and the ring's phase noise from its devices in the model. Figures marked *CI df38bb7* come from the clean-clone CI run of df38bb7 (`.ci/run` with tests, then `signoff run` of the three configurations, 8 cores), read from its run folders as each bench finished; figures marked *CI fce0434* are from the release before, on the same ring, and were not re-measured in a finished run of this release. The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
 
 The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads. ngspice's devices are noiseless in transient, and a short run proves no low error rate.
 
@@ -35,18 +35,18 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 | latency | at most 64 UI, pad to word | 28.41 / 28.77 / 28.17 UI | lane (schematic, extracted pair) plus RTL cycles, CI fce0434 | met |
 | margin_agreement | model within 20 % of transistors | 1.6 / 16.1 / 9.2 % (lane 0.439 / 0.370 / 0.428 UI, model 0.446 / 0.429 / 0.468 UI) | model against the lane (schematic, extracted pair), CI fce0434 | met |
 | energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.27 pJ/bit (29.08 mW) at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
-| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 564 to 632 mV | sense bench (la schematic, dec_pair extracted, kit mismatch), CI fce0434 | met |
+| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 549 to 629 mV (offset loop closed) | sense bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
 | clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI fce0434 | met |
 | decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.984 / 0.984 UI (775 / 787.5 / 787.5 ps) | decision bench on the extracted, strapped pair, CI fce0434 | met |
-| delay_step | at most 40 ps at ss | 28.6 ps at ss_95C_1v71 | delay bench, schematic, CI fce0434 | met |
-| delay_range | at least 480 ps at ff | 622.9 ps at ff_n40C_1v89 | delay bench, schematic, CI fce0434 | met |
-| vco_band | at least 5 % | 9.23 / 6.69 / 10.99 % | vco bench, schematic, CI fce0434 | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.79 / 2.19 / 2.81 MHz | model bench (model, block measurements on the schematic with the extracted pair), CI fce0434 | met |
-| jtf_peaking | at most 0.5 dB | 0.29 / 0.28 / 0.35 dB | model bench (model, block measurements on the schematic with the extracted pair), CI fce0434 | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.554 / 0.526 / 0.613 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench (model, block measurements on the schematic with the extracted pair), CI fce0434 | met |
-| lock_time (stretch) | at most 200 us | 108.3 / 117.7 / 103.7 us (bands 3 / 5 / 1) | model bench with the C training (model), CI fce0434 | met |
-| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench (RTL with the model), CI fce0434 | met |
-| reset_unknowns | 0 bits | 0 bits | Icarus reset test (RTL), CI fce0434 | met |
+| delay_step | at most 40 ps at ss | 31.06 ps at ss_95C_1v71 (63-wire line, range 1369 ps there) | delay bench biased from the bias block, schematic, CI df38bb7 | met |
+| delay_range | at least 480 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps) | delay bench biased from the bias block, schematic, CI df38bb7 | met |
+| vco_band | at least 5 % | 9.23 / 6.72 / 10.99 % | vco bench, schematic, CI df38bb7 | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.84 / 2.19 / 2.84 MHz | model bench (model, block measurements on the schematic with the extracted pair), CI df38bb7 | met |
+| jtf_peaking | at most 0.5 dB | 0.28 / 0.27 / 0.36 dB | model bench (model, block measurements on the schematic with the extracted pair), CI df38bb7 | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.562 / 0.584 / 0.615 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench (model, block measurements on the schematic with the extracted pair), CI df38bb7 | met |
+| lock_time (stretch) | at most 200 us | 104.6 / 99.5 / 88.8 us (coarse then fine search of the 63-wire line) | model bench with the C training (model), CI df38bb7 | met |
+| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench (RTL with the model), CI df38bb7 | met |
+| reset_unknowns | 0 bits | 0 bits | Icarus reset test (RTL), CI df38bb7 | met |
 | route_violations | 0 | 0 (router, final DRC, antenna) | flow bench (routed layout of the logic), CI fce0434 | met |
 | setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow bench (routed layout with its extracted RC), 5 % derate, CI fce0434 | met |
 | hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow bench (routed layout with its extracted RC), 5 % derate, CI fce0434 | met |
@@ -62,28 +62,28 @@ The project's own rows of a real die, each held in signoff/hilock.toml at the lo
 | ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 0.46 / 0.91 / 0.94 % | vco bench, schematic, CI fce0434 | met |
 | ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.07 / 3.38 / 0.49 of Kvco (Kvco 148.6 / 100.4 / 165.8 MHz/V); 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners | vco bench, schematic, CI fce0434 | missed after three attempts, pending |
 | pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, CI fce0434 | met |
-| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (383 / 769 UI) and moves 7.4 UI at ff | model bench (model), CI fce0434 | missed, pending |
-| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench (model), 1 ms ramp, CI fce0434 | met |
-| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.951 / 0.944 V | model bench (model), 1 ms ramp, CI fce0434 | met |
+| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (394 / 775 UI) and moves 10.4 UI at ff | model bench (model), CI df38bb7 | missed, pending |
+| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench (model), 1 ms ramp, CI df38bb7 | met |
+| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.952 / 0.944 V | model bench (model), 1 ms ramp, CI df38bb7 | met |
 
-Rows of the data path and the training, held in signoff/hilock.toml. Every cell marked *[branch]* is a figure of a branch run, one bench at one corner outside CI, and is replaced by the CI figure after the next CI run:
+Rows of the data path and the training, held in signoff/hilock.toml. A cell marked *[branch]* is a figure of a branch run, one bench at one corner outside CI, before the blocks were merged:
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source and run | Status |
 |---|---|---|---|---|
 | sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | *[branch]* 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 240 to 284 mV | sense_floor bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), branch run, outside CI | met |
 | offset_droop | at most 2 % over a run of 31 equal bits, both rates | *[branch]* 0.183 / 0.326 / 0.350 % at 1.25 GBd, 0.388 / 0.268 / 0.567 % at 1.0625 GBd | droop bench (schematic, dec_pair extracted), 20 mVppd launched, branch run, outside CI | met |
 | offset_droop_errors | 0 errors, both rates | *[branch]* 0 errors in 376 bits at each corner and rate | droop bench (schematic, dec_pair extracted), branch run, outside CI | met |
-| signal_detect_assert | at least 4 mVppd | *[branch]* 7 / 6 / 8 mVppd | sigdet bench (schematic, dec_pair extracted), branch run, outside CI | met |
-| signal_detect_release | at most 20 mVppd | *[branch]* 15 / 19 / 16 mVppd | sigdet bench (schematic, dec_pair extracted), branch run, outside CI | met |
-| signal_detect_hysteresis | at least 1 mVppd | *[branch]* 6 / 11 / 6 mVppd (lower bound) | sigdet bench (schematic, dec_pair extracted), branch run, outside CI | met |
+| signal_detect_assert | at least 4 mVppd | 7 / 6 / 9 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
+| signal_detect_release | at most 20 mVppd | 15 / 19 / 14 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
+| signal_detect_hysteresis | at least 1 mVppd | 6 / 11 / 3 mVppd (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
 | signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | *[branch]* 3 to 12 mVppd over samples 1 to 10 (3 in sample 3), samples 11 to 16 not run | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
 | signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | *[branch]* 13 to 22 mVppd over samples 1 to 10, no release within the sweep to 22 mVppd in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
 | signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | *[branch]* 6 to 9 mVppd in samples 1 to 10 that released, no figure in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
-| delay_range_ui | at least 1035 ps at ff | *[branch]* 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), branch run, outside CI | met |
-| trained_centre | at most 1 step | *[branch]* not measured with the training; 0.00 steps at tt_27C_1v80 with code 31 set by hand | lane bench (schematic, dec_pair extracted), one branch run at tt, outside CI | pending |
-| loss_of_lock_words | at most 2048 words | *[branch]* dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words | logic bench (RTL with the model) on the three measured parameter sets, branch run, outside CI | met |
-| loss_of_lock_false_flags | 0 flags | *[branch]* 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), branch run, outside CI | met |
-| jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | *[branch]* 4.92 / 5.29 / 6.33 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring), branch run, outside CI | met |
+| delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), CI df38bb7 | met |
+| trained_centre | at most 1 step | 1.09 steps at tt_27C_1v80 (code 32, margins 0.476 early and 0.423 late UI, 19.8 ps a step) | lane bench with the training on the model (schematic, dec_pair extracted), one run at tt outside CI (`signoff sim ... lane --corner tt_27C_1v80` on the merged lane) | missed, pending |
+| loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words) | logic bench (RTL with the model) on the three measured parameter sets, CI df38bb7 | met |
+| loss_of_lock_false_flags | 0 flags | 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), CI df38bb7 | met |
+| jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | 4.95 / 5.31 / 6.36 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring, white noise only), CI df38bb7 | met |
 
 On the lane step run the transistor lane lost lock on the 50 mV step at ss_95C_1v71 (126 errors in the 328 compared bits, the sampling point 5.10 UI away at the end), as the model predicts.
 
