@@ -28,13 +28,13 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
-| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
-| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
-| latency | at most 64 UI, pad to word | 28.41 / 28.77 / 28.17 UI | lane (schematic, extracted pair) plus RTL cycles, CI fce0434 | met |
-| margin_agreement | model within 20 % of transistors | 1.6 / 16.1 / 9.2 % (lane 0.439 / 0.370 / 0.428 UI, model 0.446 / 0.429 / 0.468 UI) | model against the lane (schematic, extracted pair), CI fce0434 | met |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 23.27 pJ/bit (29.08 mW) at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI fce0434 | met |
+| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
+| prbs_errors | 0 errors at every corner | 0 / 0 errors in 264 bits at tt / ss; ff not finished when this was written | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met at tt and ss |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 at tt / ss | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met at tt and ss |
+| latency | at most 64 UI, pad to word | 28.44 / 28.74 UI at tt / ss | lane (schematic, extracted pair) plus RTL cycles, CI df38bb7 | met at tt and ss |
+| margin_agreement | model within 20 % of transistors | 6.7 / 14.5 % at tt / ss (lane 0.423 / 0.406 UI, model 0.451 / 0.464 UI) | model against the lane (schematic, extracted pair), CI df38bb7 | met at tt and ss |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 25.21 pJ/bit at tt_27C_1v80 (23.27 on the release before; the 63-wire lines, the offset loop and the signal detect add about 2.4 mA) | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
 | sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 549 to 629 mV (offset loop closed) | sense bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
 | clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI fce0434 | met |
 | decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.984 / 0.984 UI (775 / 787.5 / 787.5 ps) | decision bench on the extracted, strapped pair, CI fce0434 | met |
@@ -80,7 +80,7 @@ Rows of the data path and the training, held in signoff/hilock.toml. A cell mark
 | signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | *[branch]* 13 to 22 mVppd over samples 1 to 10, no release within the sweep to 22 mVppd in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
 | signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | *[branch]* 6 to 9 mVppd in samples 1 to 10 that released, no figure in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
 | delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), CI df38bb7 | met |
-| trained_centre | at most 1 step | 1.09 steps at tt_27C_1v80 (code 32, margins 0.476 early and 0.423 late UI, 19.8 ps a step) | lane bench with the training on the model (schematic, dec_pair extracted), one run at tt outside CI (`signoff sim ... lane --corner tt_27C_1v80` on the merged lane) | missed, pending |
+| trained_centre | at most 1 step | 1.09 / 1.53 steps at tt / ss (codes 32 / 32; margins 0.476 / 0.423 UI early / late at tt, 0.488 / 0.406 UI at ss) | lane bench with the training on the model (schematic, dec_pair extracted), CI df38bb7 | missed, pending |
 | loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words) | logic bench (RTL with the model) on the three measured parameter sets, CI df38bb7 | met |
 | loss_of_lock_false_flags | 0 flags | 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), CI df38bb7 | met |
 | jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | 4.95 / 5.31 / 6.36 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring, white noise only), CI df38bb7 | met |
