@@ -76,9 +76,9 @@ Rows of the data path and the training, held in signoff/hilock.toml. A cell mark
 | signal_detect_assert | at least 4 mVppd | 7 / 6 / 9 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
 | signal_detect_release | at most 20 mVppd | 15 / 19 / 14 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
 | signal_detect_hysteresis | at least 1 mVppd | 6 / 11 / 3 mVppd (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
-| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | *[branch]* 3 to 12 mVppd over samples 1 to 10 (3 in sample 3), samples 11 to 16 not run | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
-| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | *[branch]* 13 to 22 mVppd over samples 1 to 10, no release within the sweep to 22 mVppd in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
-| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | *[branch]* 6 to 9 mVppd in samples 1 to 10 that released, no figure in sample 7 | sigdet bench, kit mismatch, branch run, outside CI | missed, pending |
+| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | 3 to 11 mVppd over the samples finished when this was written (1, 3 to 8, 10, 12); 3 in sample 12; samples 2 and 9 printed no thresholds | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
+| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | 13 to 21 mVppd over the same samples; 21 in sample 1 | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
+| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | 5 to 8 mVppd over the same samples; none from samples 2 and 9 | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
 | delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), CI df38bb7 | met |
 | trained_centre | at most 1 step | 1.09 / 1.53 steps at tt / ss (codes 32 / 32; margins 0.476 / 0.423 UI early / late at tt, 0.488 / 0.406 UI at ss) | lane bench with the training on the model (schematic, dec_pair extracted), CI df38bb7 | missed, pending |
 | loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words) | logic bench (RTL with the model) on the three measured parameter sets, CI df38bb7 | met |
