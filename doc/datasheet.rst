@@ -1143,6 +1143,8 @@ The plots come from the model bench's curve files (jtf_curve.csv and jtol_curve.
 Lane results
 ------------
 
+On this release, with the offset loop, the signal detect and the 63-wire lines, the lane bench of the CI run of df38bb7 (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code) gave 0 errors in 264 bits at tt_27C_1v80 and at ss_95C_1v71, with codes 32 and 32, early and late margins of 0.476 and 0.423 UI at tt and 0.488 and 0.406 UI at ss, margin agreement 6.7 and 14.5 %, latency 28.44 and 28.74 UI, trained_centre 1.09 and 1.53 steps (pending) and 25.21 pJ/bit at tt, in 51.4 and 48.3 CPU minutes under the load of CI. The fast corner's lane had not finished when this sheet was written. The table below is from the release before.
+
 The transistor lane on the eight-band ring with its temperature compensation, from the clean-clone CI run of fce0434 (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in, 264 bits compared):
 
 .. list-table:: Lane on the compensated eight-band ring (CI fce0434, decision pair extracted, other blocks schematic)
