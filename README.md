@@ -30,13 +30,13 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 |---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
 | prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 errors in 264 bits at tt / ss; ff not finished when this was written | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met at tt and ss |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 at tt / ss | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met at tt and ss |
-| latency | at most 64 UI, pad to word | 28.44 / 28.74 UI at tt / ss | lane (schematic, extracted pair) plus RTL cycles, CI df38bb7 | met at tt and ss |
-| margin_agreement | model within 20 % of transistors | 6.7 / 14.5 % at tt / ss (lane 0.423 / 0.406 UI, model 0.451 / 0.464 UI) | model against the lane (schematic, extracted pair), CI df38bb7 | met at tt and ss |
+| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
+| latency | at most 64 UI, pad to word | 28.44 / 28.74 / 28.22 UI | lane (schematic, extracted pair) plus RTL cycles, CI df38bb7 | met |
+| margin_agreement | model within 20 % of transistors | 6.7 / 14.5 / 10.1 % (lane 0.423 / 0.406 / 0.426 UI, model 0.451 / 0.464 / 0.469 UI) | model against the lane (schematic, extracted pair), CI df38bb7 | met |
 | energy_per_bit (stretch) | at most 90 pJ/bit at tt | 25.21 pJ/bit at tt_27C_1v80 (23.27 on the release before; the 63-wire lines, the offset loop and the signal detect add about 2.4 mA) | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
 | sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 549 to 629 mV (offset loop closed) | sense bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
-| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 | margin bench (la schematic, dec_pair extracted), CI fce0434 | met |
+| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 (73.8 CPU min) | margin bench (la with its offset loop, schematic, dec_pair extracted, 63-wire line), CI df38bb7 | met |
 | decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.984 / 0.984 UI (775 / 787.5 / 787.5 ps) | decision bench on the extracted, strapped pair, CI fce0434 | met |
 | delay_step | at most 40 ps at ss | 31.06 ps at ss_95C_1v71 (63-wire line, range 1369 ps there) | delay bench biased from the bias block, schematic, CI df38bb7 | met |
 | delay_range | at least 480 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps) | delay bench biased from the bias block, schematic, CI df38bb7 | met |
@@ -70,7 +70,7 @@ Rows of the data path and the training, held in signoff/hilock.toml. A cell mark
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source and run | Status |
 |---|---|---|---|---|
-| sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | *[branch]* 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 240 to 284 mV | sense_floor bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), branch run, outside CI | met |
+| sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 227 to 278 mV | sense_floor bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
 | offset_droop | at most 2 % over a run of 31 equal bits, both rates | *[branch]* 0.183 / 0.326 / 0.350 % at 1.25 GBd, 0.388 / 0.268 / 0.567 % at 1.0625 GBd | droop bench (schematic, dec_pair extracted), 20 mVppd launched, branch run, outside CI | met |
 | offset_droop_errors | 0 errors, both rates | *[branch]* 0 errors in 376 bits at each corner and rate | droop bench (schematic, dec_pair extracted), branch run, outside CI | met |
 | signal_detect_assert | at least 4 mVppd | 7 / 6 / 9 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
@@ -80,7 +80,7 @@ Rows of the data path and the training, held in signoff/hilock.toml. A cell mark
 | signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | 13 to 21 mVppd over the same samples; 21 in sample 1 | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
 | signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | 5 to 8 mVppd over the same samples; none from samples 2 and 9 | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
 | delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), CI df38bb7 | met |
-| trained_centre | at most 1 step | 1.09 / 1.53 steps at tt / ss (codes 32 / 32; margins 0.476 / 0.423 UI early / late at tt, 0.488 / 0.406 UI at ss) | lane bench with the training on the model (schematic, dec_pair extracted), CI df38bb7 | missed, pending |
+| trained_centre | at most 1 step | 1.09 / 1.53 / 0.69 steps (codes 32 / 32 / 31; early / late margins 0.476 / 0.423, 0.488 / 0.406 and 0.458 / 0.426 UI) | lane bench with the training on the model (schematic, dec_pair extracted), CI df38bb7 | missed at tt and ss, pending |
 | loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words) | logic bench (RTL with the model) on the three measured parameter sets, CI df38bb7 | met |
 | loss_of_lock_false_flags | 0 flags | 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), CI df38bb7 | met |
 | jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | 4.95 / 5.31 / 6.36 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring, white noise only), CI df38bb7 | met |
