@@ -71,8 +71,8 @@ Rows of the data path and the training, held in signoff/hilock.toml. A cell mark
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source and run | Status |
 |---|---|---|---|---|
 | sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 227 to 278 mV | sense_floor bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
-| offset_droop | at most 2 % over a run of 31 equal bits, both rates | *[branch]* 0.183 / 0.326 / 0.350 % at 1.25 GBd, 0.388 / 0.268 / 0.567 % at 1.0625 GBd | droop bench (schematic, dec_pair extracted), 20 mVppd launched, branch run, outside CI | met |
-| offset_droop_errors | 0 errors, both rates | *[branch]* 0 errors in 376 bits at each corner and rate | droop bench (schematic, dec_pair extracted), branch run, outside CI | met |
+| offset_droop | at most 2 % over a run of 31 equal bits, both rates | 0.17 / 0.09 / 75.95 % at 1.25 GBd and 0.37 / 0.25 / 42.06 % at 1.0625 GBd at tt / ss / ff; the ff reading with 0 errors points at the bench's level reading on the merged lane (design note on the droop at the fast corner) | droop bench (schematic, dec_pair extracted), 20 mVppd launched, CI df38bb7 | missed at ff, pending |
+| offset_droop_errors | 0 errors, both rates | 0 errors at each corner and rate | droop bench (schematic, dec_pair extracted), CI df38bb7 | met |
 | signal_detect_assert | at least 4 mVppd | 7 / 6 / 9 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
 | signal_detect_release | at most 20 mVppd | 15 / 19 / 14 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
 | signal_detect_hysteresis | at least 1 mVppd | 6 / 11 / 3 mVppd (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
