@@ -47,9 +47,9 @@ The decision pair is drawn, and every bench that uses it simulates its extracted
 | lock_time (stretch) | at most 200 us | 104.6 / 99.5 / 88.8 us (coarse then fine search of the 63-wire line) | model bench with the C training (model), CI df38bb7 | met |
 | logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench (RTL with the model), CI df38bb7 | met |
 | reset_unknowns | 0 bits | 0 bits | Icarus reset test (RTL), CI df38bb7 | met |
-| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench (routed layout of the logic), CI fce0434 | met |
-| setup_slack | at least 0 ns | 0.069 ns (slow library corner; 1.662 ns fast) | flow bench (routed layout with its extracted RC), 5 % derate, CI fce0434 | met |
-| hold_slack | at least 0 ns | 0.150 ns (fast library corner; 0.323 ns slow) | flow bench (routed layout with its extracted RC), 5 % derate, CI fce0434 | met |
+| route_violations | 0 | 0 (router, final DRC, antenna) with PLACE_DENSITY 0.50, one flow run outside CI; in CI df38bb7 the flow bench ran past its 45-minute time-out and gave no value | flow bench (routed layout of the logic), run outside CI | met outside CI, no CI figure |
+| setup_slack | at least 0 ns | 0.0276 ns (slow library corner; 1.669 ns fast), the same run outside CI; no value in CI df38bb7 | flow bench (routed layout with its extracted RC), 5 % derate, run outside CI | met outside CI, no CI figure |
+| hold_slack | at least 0 ns | 0.116 ns (fast library corner; 0.363 ns slow), the same run outside CI; no value in CI df38bb7 | flow bench (routed layout with its extracted RC), 5 % derate, run outside CI | met outside CI, no CI figure |
 
 The project's own rows of a real die, each held in signoff/hilock.toml at the locked corners, and in signoff/hilock_crossed.toml at the crossed corners (ss_n40C_1v71, ff_95C_1v71, ss_95C_1v71_rclow, ff_n40C_1v89_rchigh) where named:
 
