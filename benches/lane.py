@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -170,14 +171,18 @@ def run_ngspice(deck_text, workdir, name):
     deck.write_text(deck_text)
     log_path = workdir / f"{name}.log"
     log(f"running {name}")
-    before = spicerun.cpu_minutes()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                            env=spice_environment(workdir))
-    log_path.write_text(result.stdout + result.stderr)
-    log(f"ran {name} in {(spicerun.cpu_minutes() - before) * 60:.1f} CPU s")
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", result.stdout + result.stderr, re.M):
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
-        raise SystemExit(f"lane: ngspice failed in {name} (exit {result.returncode})\n{tail}")
+
+    # Wait on this child alone, so that a run beside it does not count in its CPU time
+    with open(log_path, "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=output, stderr=subprocess.STDOUT,
+                                 text=True, env=spice_environment(workdir))
+        _, status, used = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text()
+    log(f"ran {name} in {used.ru_utime + used.ru_stime:.1f} CPU s")
+    if child.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.M):
+        tail = "\n".join(text.splitlines()[-30:])
+        raise SystemExit(f"lane: ngspice failed in {name} (exit {child.returncode})\n{tail}")
     return log_path
 
 
@@ -286,13 +291,9 @@ def main():
         band, vctrl, code, model_margin, params_path = args.band, args.vctrl, args.code, None, args.params
         log("start given on the command line, so no model runs and no margin is compared")
 
-    # Time the ring at the start, with the data pump off
-    f_start, phase = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_start", args.solver)
-    print(f"start_vctrl_v = {vctrl:.4f}")
-    print(f"start_band = {band}")
-    print(f"start_code = {code}")
-    print(f"start_freq_mhz = {f_start / 1e6:.3f}")
-    print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.3f}")
+    # Time the ring at the start, with the data pump off, beside the lane's own run
+    starting = ThreadPoolExecutor(max_workers=1)
+    start_run = starting.submit(clock_run, header, cells, workdir, band, vctrl, code, vdd, "clock_start", args.solver)
 
     # Launch at a phase fixed by the bench, never aligned to the lane's clock
     launch = args.launch_delay
@@ -315,6 +316,13 @@ def main():
                           args.solver, step_at), workdir, "lane")
     received, captures, result, margin, capture_wait, byte_period = analyse(
         workdir / "lane.dat", vectors, bits, vdd, launch, args.settle_bits, args.compare_bits, step_at)
+    f_start, _ = start_run.result()
+    starting.shutdown()
+    print(f"start_vctrl_v = {vctrl:.4f}")
+    print(f"start_band = {band}")
+    print(f"start_code = {code}")
+    print(f"start_freq_mhz = {f_start / 1e6:.3f}")
+    print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.3f}")
 
     # Distance of the sampling point from the eye centre, in steps of the decision line at the code
     if params_path is None:

@@ -75,7 +75,7 @@ def deck(header, cells, with_la, bits, swings, vdd, tstop):
         f".include {cells}",
         *([f".include {ROOT / 'spice/la.spice'}"] if with_la else []),
         f".include {ROOT / 'channel/channel.spice'}",
-        datapath.circuit(vdd),
+        datapath.circuit(vdd, detect=False),
         "* signal detect on the amplifier's output, with the lane's wire loads",
         "xsd dp dn sd_ref sig_det vbn vddsd 0 sigdet",
         "* ammeter on the detector's own supply",

@@ -555,12 +555,12 @@ LA_PART = ["xbias", "xterm", "xla", "xdec", "xconvd", "xpd"]
 
 
 def la_deck(bench):
-    """Termination and amplifier with the decision pair and the detector's converter on its output, fed
-    through the channel, so that the converter sees the lane's edges."""
+    """Termination and amplifier with the decision pair, the detector's converter and the signal detect on
+    its output, fed through the channel, so that the converter sees the lane's edges."""
     vdd = bench.vdd
     bits = prbs.prbs7(LA_BITS, 0x5A)
     lines = bench.head("amplifier gain, bandwidth, limit and converter delay", channel=True)
-    lines += bench.lane_part(LA_PART)
+    lines += bench.lane_part(LA_PART, optional=["xsd"])
     lines += ["* decision and detector clocks held static"] + cml_pair("ckd", "ckdp", "ckdn", 1, vdd)
     lines += ["vckpd ckpd_src 0 0", f"rckpd ckpd_src ckpd {LOGIC_R}", f"vckpdb ckpdb_src 0 {vdd}",
               f"rckpdb ckpdb_src ckpdb {LOGIC_R}"]

@@ -25,7 +25,7 @@ CODE = 32
 RING_SHAPE = 1.5
 MAX_STEP = "50p"
 
-NEEDED = {"rx_term", "la_stage", "dec_pair", "dly_line", "cml2cmos", "bias"}
+NEEDED = {"rx_term", "la_stage", "dec_pair", "dly_line", "cml2cmos", "bias", "sigdet"}
 OUTPUTS = ("v(d0)", "v(d1)")
 PROBES = ("v(dp)", "v(dn)", "v(ckdp)", "v(ckdn)", "v(xdec.clkp)", "v(xdec.clkn)", "v(ip)", "v(in)")
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -63,9 +63,16 @@ def clock_source(phase, vdd):
     ])
 
 
-def circuit(vdd):
+def circuit(vdd, detect=True):
     """Bias, termination, amplifier, decision pair and their next stages, with the lane's wire loads"""
     code = " ".join(["vdd"] * CODE + ["0"] * (CODES - 1 - CODE))
+    # The signal detect bench places its own detector, on an ammeter
+    detector = ["* signal detect, the amplifier's third load",
+                "xsd dp dn sd_ref sig_det vbn vdd 0 sigdet",
+                "* estimated wire load: sd_ref from the bias, 60 um of met2",
+                "cwsd_ref sd_ref 0 10.8f",
+                "* estimated wire load: sig_det to the logic, 200 um of met2",
+                "cwsig_det sig_det 0 36f"] if detect else []
     return "\n".join([
         "* supply and bias",
         f"vsupply vdd_src 0 {vdd}",
@@ -87,6 +94,7 @@ def circuit(vdd):
         f"* decision clock through its delay line at code {CODE}",
         f"xdlydec ip in ckdp ckdn {code} vbn vdd 0 dly_line",
         "xconvck ckdp ckdn ckc ckcb vdd 0 cml2cmos",
+        *detector,
         "* estimated wire loads of the lane",
         "cwdp dp 0 30f",
         "cwdn dn 0 30f",

@@ -5,3 +5,27 @@ The training finds both edges of the error-free window on the model and centres 
 At tt_27C_1v80 (lane bench with the training on the model, outside CI) the training chose code 32 in the window 17 to 49, and the lane had 0 errors in 264 bits with margins of 0.476 UI early and 0.423 UI late. Half the difference is 21.2 ps, and the line's step at code 32 is 19.8 ps, so the code sits 1.09 steps from the centre, against the row's 1 step.
 
 The cause is the model's eye, not the search: the model's window edges sit about 21 ps off the transistor lane's, so the centre in delay on the model lands one step late of the lane's centre. The model's margin at the same corner is 0.451 UI against the lane's 0.423 UI (6.7 %), within the 20 % agreement row but wider than the step. The next attempts are the model's latch aperture and the converter delays taken at the trained code rather than at code 32, or one lane run at the trained code and one step either side at bring-up, which costs CPU time.
+
+## Second attempt: the signal detect on the amplifier in the block measurements
+
+The amplifier's block measurement (la deck) loaded its output with the decision pair and the detector's converter but not with the signal detect, whose 20.5 fF a side the lane carries. The la deck now takes the signal detect from the lane's netlist with its wire loads. At ss_95C_1v71 (lane bench outside CI, commit of the lead branch after 7d1146b) the training still chose code 32 in the window 19 to 49, the model's margin moved from 0.464 to 0.463 UI, and the lane gave 0 errors in 264 bits with margins of 0.488 early and 0.406 late UI, so centre_error_steps stayed 1.53. The load is right to carry, and the row is still missed.
+
+## What the lane's instants show
+
+Folding the lane's latch input on each of the two sampling phases (the rising and the falling crossings of the decision pair's clock) separates three terms.
+
+| Term | tt_27C_1v80 | ss_95C_1v71 |
+|---|---|---|
+| Model, instants after the data crossings (mean) | 417.0 ps | 404.9 ps |
+| Lane, instants after the data crossings (mean of both phases) | 422.9 ps | 434.3 ps |
+| Lane, offset from the eye centre, rising phase | +38.8 ps | +50.1 ps |
+| Lane, offset from the eye centre, falling phase | +4.3 ps | +15.8 ps |
+| Lane, high time of the sampling clock | 767.7 ps | not read |
+
+The two phases sit about 34 ps apart: the sampling clock's duty cycle is off by about 32 ps at the dec_pair's internal clock. That narrows the lane's eye against the model's by about the same amount, but it moves both edges of the window alike, so it is not the centre error.
+
+At tt the model and the lane place the mean instant within 6 ps of each other. The rest is the window's quantisation: from the model's own margins at code 32 (388 and 361 ps, aperture 72 ps), the model's failing edges lie at about 1048 and 1725 ps of delay, so its eye centre is at 1387 ps, nearer code 31 (1378.9 ps) than code 32 (1400.3 ps). The training sees only the last clean codes (17 at 1063.8 ps and 49 at 1724.7 ps), whose middle is 1394 ps, so it chooses 32. The early edge lost 16 ps to the step and the late edge less than 1 ps.
+
+At ss the lane's mean instant sits 29 ps later than the model's, which alone is 1.35 steps of 21.6 ps. The model places the instant from the data's delay to the detector, the detector's measured zero and the two lines' delays (data_pd + UI/2 + pd_zero + dly_dec[code] - dly_pd). Which of these differs from the lane at ss has not been traced. The lane's drift over its compared bits at ss is -0.0085 UI, so part of the 29 ps may be pull-in that had not ended.
+
+Next attempts: error counts at the first failing code on each side to place the window's edges within a step, and a trace of the four timing terms against the lane at ss.
