@@ -14,8 +14,9 @@ import numpy as np  # noqa: E402
 from hilock import compare, datapath, droop, eye, margin, netlist, prbs, source, spicedata, spicerun  # noqa: E402
 from hilock.datapath import LAUNCH, OUTPUTS, PROBES, SEED, SETTLE_BITS, TAIL_BITS  # noqa: E402
 
-# The sense bench's fixed phase at 1.25 GBd. A slower rate keeps the sampling instant at the
-# bit centre by moving it half the longer bit later.
+# Bench clock phase at 1.25 GBd, the sense bench's phase on the 31-wire line. It sets only the
+# decision pair's clock for the error count, because the droop is read at the latch input's own
+# eye centre. A slower rate moves it half the longer bit later.
 PHASE = 582.5e-12
 RATES = {"1g25": 800e-12, "1g0625": 1e-9 / 1.0625}
 RUN = 31
@@ -75,7 +76,7 @@ def deck(header, cells, with_la, bits, phase, vdd, ui, amplitude, name):
 
 
 def measure_rate(workdir, name, bits, runs, phase, ui, vdd):
-    """Errors over the compared bits and the droop of each run at the latches' sampling instants"""
+    """Errors over the compared bits and the droop of each run at the latch input's eye centre"""
     try:
         data = spicedata.read_wrdata(workdir / f"{name}.dat", OUTPUTS + PROBES)
     except (OSError, ValueError) as error:
@@ -93,13 +94,22 @@ def measure_rate(workdir, name, bits, runs, phase, ui, vdd):
     except ValueError as error:
         raise SystemExit(f"droop: {name}: {error}")
 
-    # Sample the latch input on the latches' own clock edges
+    # Read the latch input at its own eye centre
     latch = values[LATCH_INPUT[0]] - values[LATCH_INPUT[1]]
-    clock = values[LATCH_CLOCK[0]] - values[LATCH_CLOCK[1]]
     start = LAUNCH + phase + (SETTLE_BITS // 2) * period
-    instants = eye.crossings(time, clock, 0.0)
-    instants = instants[(instants >= start) & (instants < start + cycles * period)]
+    stop = start + cycles * period
+    try:
+        instants = droop.centre_instants(time, latch, ui, start, stop)
+    except ValueError as error:
+        raise SystemExit(f"droop: {name}: {error}")
     lag = eye.best_lag(np.interp(instants, time, latch), bits)
+    clock = eye.crossings(time, values[LATCH_CLOCK[0]] - values[LATCH_CLOCK[1]], 0.0)
+    clock = clock[(clock >= start) & (clock < stop)]
+    if len(clock) == 0:
+        raise SystemExit(f"droop: {name}: the latch clock never crosses in the compared bits")
+    offset = np.median(np.mod(clock - instants[0] + ui / 2, ui) - ui / 2)
+    log(f"{name}: latch input's eye centre {np.mod(instants[0] - LAUNCH, ui) * 1e12:.1f} ps into the UI from "
+        f"the launch, latch clock {offset * 1e12:+.1f} ps from it")
     measured = []
     for run in runs:
         first = run.start - lag

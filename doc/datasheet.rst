@@ -465,9 +465,9 @@ The closed-loop corner is where the gain from the pads falls 3 dB below its valu
 
 Over 40 mismatch samples at tt (`make la-offset`, la bench, schematic) the residual offset is 0.585 mV sigma referred to the pads, against 3.0 mV over 80 samples without the loop, and 15.9 mV sigma at the latch input, against 77 mV. The model takes three sigma, 1.755 mV, as la_offset at every corner.
 
-The droop bench sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 GBd and at 1.0625 GBd, and reads the latch input at the latches' own clock edges. The row offset_droop allows 2 %, the worse of both runs at both rates.
+The droop bench sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 GBd and at 1.0625 GBd. It reads the latch input once a UI at the centre of the latch input's own eye, which is found from its zero crossings folded on the UI, and counts errors with the decision pair clocked from the bench clock. The row offset_droop allows 2 %, the worse of both runs at both rates.
 
-.. list-table:: Droop bench, 20 mVppd launched (schematic, dec_pair extracted, branch runs outside CI)
+.. list-table:: Droop bench, 20 mVppd launched (schematic, dec_pair extracted, 63-wire line, branch runs outside CI)
    :header-rows: 1
 
    * - Corner
@@ -475,23 +475,23 @@ The droop bench sends PRBS7 with one inserted run of 31 ones and one of 31 zeros
      - Droop at 1.0625 GBd
      - Errors
    * - tt_27C_1v80
-     - 0.183 %
+     - 0.197 %
      - 0.388 %
      - 0 in 376 bits
    * - ss_95C_1v71
-     - 0.326 %
-     - 0.268 %
+     - 0.125 %
+     - 0.263 %
      - 0 in 376 bits
    * - ff_n40C_1v89
-     - 0.350 %
-     - 0.567 %
+     - 0.351 %
+     - 0.594 %
      - 0 in 376 bits
-   * - tt_27C_1v80, 8 mVppd launched
+   * - tt_27C_1v80, 8 mVppd launched, 31-wire line, read at the latch clock's edges
      - 0.255 %
      - 0.518 %
      - 0 in 376 bits
 
-The droop is smaller than one pole's, because the amplifier compresses at 20 mVppd, and at 8 mVppd it grows but stays below one pole's. The channel's slow tail may still rise during a run, which was not checked on its own. The planted fault la_offset_cap_small shrinks the capacitor to a twentieth of its area, and offset_droop then reads 8.34 % at ff_n40C_1v89. The margin bench at ss_95C_1v71 gives 0.9313 UI with the loop, as without it (31-wire line).
+The droop is smaller than one pole's, because the amplifier compresses at 20 mVppd, and at 8 mVppd it grows but stays below one pole's. The 8 mVppd run was made before the 63-wire line and before the eye-centre reading, and was not repeated. The channel's slow tail may still rise during a run, which was not checked on its own. The planted fault la_offset_cap_small shrinks the capacitor to a twentieth of its area, and offset_droop then reads 8.42 % at ff_n40C_1v89 and 5.37 % at tt_27C_1v80. The margin bench at ss_95C_1v71 gives 0.9313 UI with the loop, as without it (31-wire line).
 
 Signal detect
 -------------

@@ -97,3 +97,92 @@ def test_single_pole_figures():
     assert droop.single_pole_droop(100e3, 31 / 1.0625e9) == pytest.approx(0.0182, abs=2e-4)
     with pytest.raises(ValueError):
         droop.single_pole_droop(-1, 1e-9)
+
+
+def nrz(bits, rising, falling, ui=UI, edge=60e-12, level=0.2):
+    """Latch input of a bit stream whose rising and falling crossings sit at the given times into their UI"""
+    step = 5e-12
+    time = np.arange(0, (len(bits) + 1) * ui, step)
+    value = np.full(len(time), -level if bits[0] == 0 else level)
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        cross = index * ui + (rising if bits[index] else falling)
+        ramp = np.clip((time - cross) / edge + 0.5, 0, 1)
+        sign = 1.0 if bits[index] else -1.0
+        value = np.where(time >= cross - edge / 2, sign * level * (2 * ramp - 1), value)
+    return time, value
+
+
+BITS = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 1]
+
+
+def test_eye_centre_half_a_ui_after_the_crossings():
+    time, value = nrz(BITS, 100e-12, 100e-12)
+    centre = droop.eye_centre(time, value, UI, 0.0, len(BITS) * UI)
+    print(f"crossings 100 ps into the UI, eye centre {centre * 1e12:.1f} ps")
+    assert centre == pytest.approx(500e-12, abs=2e-12)
+
+
+def test_eye_centre_moves_with_the_start():
+    time, value = nrz(BITS, 100e-12, 100e-12)
+    centre = droop.eye_centre(time, value, UI, 250e-12, len(BITS) * UI)
+    assert centre == pytest.approx(250e-12, abs=2e-12)
+
+
+def test_eye_centre_takes_both_edges():
+    time, value = nrz(BITS, 100e-12, 160e-12)
+    centre = droop.eye_centre(time, value, UI, 0.0, len(BITS) * UI)
+    print(f"rising at 100 ps, falling at 160 ps, eye centre {centre * 1e12:.1f} ps")
+    assert centre == pytest.approx(530e-12, abs=2e-12)
+    time, value = nrz(BITS, 160e-12, 100e-12)
+    assert droop.eye_centre(time, value, UI, 0.0, len(BITS) * UI) == pytest.approx(530e-12, abs=2e-12)
+
+
+def test_eye_centre_across_the_fold():
+    time, value = nrz(BITS, 780e-12, 20e-12)
+    centre = droop.eye_centre(time, value, UI, 0.0, len(BITS) * UI)
+    print(f"crossings at -20 and +20 ps around the fold, eye centre {centre * 1e12:.1f} ps")
+    assert centre == pytest.approx(400e-12, abs=2e-12)
+
+
+def test_centre_instants_read_the_run_not_its_edges():
+    head, tail = [0, 1, 0, 1, 1, 0, 0, 1, 0], [0, 1, 1, 0, 1, 0, 0, 1, 0, 1]
+    bits = head + [1] * 31 + tail
+    time, value = nrz(bits, 100e-12, 100e-12)
+    tau = 1.6e-6
+    begin = len(head) * UI + 130e-12
+    value = value * np.exp(-np.clip(time - begin, 0, 31 * UI) / tau)
+    instants = droop.centre_instants(time, value, UI, 0.0, len(bits) * UI)
+    print(f"{len(instants)} instants from {instants[0] * 1e12:.1f} ps")
+    assert len(instants) == len(bits)
+    assert instants[0] == pytest.approx(500e-12, abs=2e-12)
+    assert np.allclose(np.diff(instants), UI)
+    run = Run(1, len(head), 31)
+    found = droop.run_droop(time, value, instants[run.start:run.start + run.length], run)
+    print(f"droop at the eye centre {found.fraction * 100:.4f} %")
+    assert found.fraction == pytest.approx(1 - np.exp(-30 * UI / tau), rel=1e-3)
+
+
+def test_eye_centre_rejects_bad_input():
+    time, value = nrz(BITS, 100e-12, 100e-12)
+    span = (0.0, len(BITS) * UI)
+    with pytest.raises(ValueError, match="crossings"):
+        droop.eye_centre(time, np.full(len(time), 0.1), UI, *span)
+    garbled = value.copy()
+    garbled[50] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        droop.eye_centre(time, garbled, UI, *span)
+    with pytest.raises(ValueError, match="ui"):
+        droop.eye_centre(time, value, -UI, *span)
+    with pytest.raises(ValueError, match="empty"):
+        droop.eye_centre(time, value, UI, span[1], span[0])
+    with pytest.raises(ValueError, match="outside"):
+        droop.eye_centre(time, value, UI, 0.0, 2 * len(BITS) * UI)
+
+
+def test_closed_eye_fails():
+    time = np.arange(0, 41 * UI, 5e-12)
+    value = np.sin(2 * np.pi * time / (1.37 * UI))
+    with pytest.raises(ValueError, match="no eye"):
+        droop.eye_centre(time, value, UI, 0.0, 40 * UI)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .eye import waveform
+from .eye import crossings, waveform
 
 
 @dataclass(frozen=True)
@@ -82,6 +82,40 @@ def run_droop(time, value, instants, run):
     if len(wrong):
         raise ValueError(f"bit {wrong[0]} of the run of {run.bit}s at {run.start} sits on the wrong side of zero")
     return Droop(run, float(levels.max()), float(levels[-1]))
+
+
+def eye_centre(time, value, ui, start, stop, least=8):
+    """Time of the eye's centre after start, in [0, ui), from value's own zero crossings between start and stop.
+
+    Every crossing, rising or falling, is folded on the UI from start, and the centre is the middle
+    of the widest gap between neighbouring folded crossings.
+    """
+    time, value = waveform(time, value, "latch input")
+    if not ui > 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    if not start < stop:
+        raise ValueError(f"empty span {start:.4g} to {stop:.4g} s")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"span {start:.4g} to {stop:.4g} s lies outside the waveform")
+    found = crossings(time, value, 0.0)
+    found = found[(found >= start) & (found < stop)]
+    if len(found) < least:
+        raise ValueError(f"{len(found)} zero crossings between {start:.4g} and {stop:.4g} s, need at least {least}")
+
+    # Find the widest gap between folded crossings, the last one wrapping to the first
+    folded = np.sort(np.mod(found - start, ui))
+    gaps = np.diff(np.concatenate((folded, [folded[0] + ui])))
+    widest = int(np.argmax(gaps))
+    if gaps[widest] < ui / 4:
+        raise ValueError(f"the crossings leave at most {gaps[widest] / ui:.3f} UI open, so there is no eye")
+    return float(np.mod(folded[widest] + gaps[widest] / 2, ui))
+
+
+def centre_instants(time, value, ui, start, stop):
+    """One instant a UI at the eye's centre (eye_centre) from start until stop."""
+    centre = eye_centre(time, value, ui, start, stop)
+    count = int(np.floor((stop - start - centre) / ui)) + 1
+    return start + centre + ui * np.arange(count)
 
 
 def worst_droop(droops):

@@ -27,7 +27,7 @@ At the crossed corners (`signoff sim benches/crossed.toml la`) the corner lies b
 
 The clock phase margin at ss_95C_1v71 (margin bench, extracted decision pair) is 0.9313 UI with the loop, the same as without it, and the error-free window moved from 100 to 845 ps to 110 to 855 ps.
 
-The droop bench (`signoff sim signoff/hilock.toml droop`) sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 and at 1.0625 GBd (the bench clock slowed to 531.25 MHz). It reads the latch input at the latches' own clock edges. The droop there is smaller than one pole's. The amplifier already compresses at 20 mVppd, and at 8 mVppd, nearer its linear range, the droop grows but stays below one pole's. This suggests that the channel's slow tail still rises during a run, which was not checked on its own.
+The droop bench (`signoff sim signoff/hilock.toml droop`) sends PRBS7 with one inserted run of 31 ones and one of 31 zeros through the channel at 20 mVppd launched, at 1.25 and at 1.0625 GBd (the bench clock slowed to 531.25 MHz). These figures were read at the latches' own clock edges on the 31-wire line. On the 63-wire line those edges fall on the data crossings at ff, so the bench now reads at the latch input's own eye centre (design note on the droop at the fast corner). The droop there is smaller than one pole's. The amplifier already compresses at 20 mVppd, and at 8 mVppd, nearer its linear range, the droop grows but stays below one pole's. This suggests that the channel's slow tail still rises during a run, which was not checked on its own.
 
 | Corner | Droop at 1.25 GBd (%) | Droop at 1.0625 GBd (%) | Level at the latch input (mV) | Errors |
 |---|---|---|---|---|
