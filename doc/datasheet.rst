@@ -486,12 +486,12 @@ The droop bench sends PRBS7 with one inserted run of 31 ones and one of 31 zeros
      - 0.351 %
      - 0.594 %
      - 0 in 376 bits
-   * - tt_27C_1v80, 8 mVppd launched, 31-wire line, read at the latch clock's edges
-     - 0.255 %
-     - 0.518 %
+   * - tt_27C_1v80, 8 mVppd launched
+     - 0.256 %
+     - 0.541 %
      - 0 in 376 bits
 
-The droop is smaller than one pole's, because the amplifier compresses at 20 mVppd, and at 8 mVppd it grows but stays below one pole's. The 8 mVppd run was made before the 63-wire line and before the eye-centre reading, and was not repeated. The channel's slow tail may still rise during a run, which was not checked on its own. The planted fault la_offset_cap_small shrinks the capacitor to a twentieth of its area, and offset_droop then reads 8.42 % at ff_n40C_1v89 and 5.37 % at tt_27C_1v80. The margin bench at ss_95C_1v71 gives 0.9313 UI with the loop, as without it (31-wire line).
+The droop is smaller than one pole's, because the amplifier compresses at 20 mVppd, and at 8 mVppd it grows but stays below one pole's. The 8 mVppd run called the bench script with `--launch-mvppd 8` on the netlist of the tt run. The channel's slow tail may still rise during a run, which was not checked on its own. The planted fault la_offset_cap_small shrinks the capacitor to a twentieth of its area, and offset_droop then reads 8.42 % at ff_n40C_1v89 and 5.37 % at tt_27C_1v80. The margin bench at ss_95C_1v71 gives 0.9313 UI with the loop, as without it (31-wire line).
 
 Signal detect
 -------------

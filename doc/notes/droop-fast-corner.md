@@ -24,6 +24,6 @@ Branch runs with the fix, one corner a run (`signoff sim signoff/hilock.toml dro
 | ss_95C_1v71 | 0.125 % | 0.263 % | 0 in 376 bits | 694.6 / 628.6 ps | 3.59 min |
 | ff_n40C_1v89 | 0.351 % | 0.594 % | 0 in 376 bits | 616.1 / 548.2 ps | 5.76 min |
 
-The eye centre is given in ps into the UI from the launch. The latch clock sat -243.6 / -366.3 ps (tt), -68.5 / -176.3 ps (ss) and +373.6 / +377.9 ps (ff) from it. These runs were made two at a time on a shared machine.
+The eye centre is given in ps into the UI from the launch. The latch clock sat -243.6 / -366.3 ps (tt), -68.5 / -176.3 ps (ss) and +373.6 / +377.9 ps (ff) from it. These runs were made two at a time on a shared machine. At 8 mVppd launched (the bench script with `--launch-mvppd 8` on the netlist of the tt run) the droop was 0.256 % and 0.541 % at tt_27C_1v80 with no errors.
 
 The planted slip la_offset_cap_small (the loop's capacitor at a twentieth of its area) was applied to a copy and run with the fix. It read 6.590 % and 8.424 % with one error at 1.25 GBd at ff_n40C_1v89, and 4.073 % and 5.375 % with no errors at tt_27C_1v80, so offset_droop still fails on it. It was not run at ss_95C_1v71.
