@@ -14,9 +14,10 @@ import numpy as np  # noqa: E402
 from hilock import datapath, eye, margin  # noqa: E402
 from hilock.datapath import COMPARE_CYCLES, LAUNCH, SETTLE_BITS, UI  # noqa: E402
 
-SCAN_STEPS = 5
-SCAN_REFINEMENTS = 3
 RESOLUTION = 5e-12
+# The errored phases end within about 5 ps of the latch input's outermost crossings at the slow corner
+GUARD = 10e-12
+MAX_PROBES = 48
 PARALLEL = 2
 
 
@@ -65,21 +66,28 @@ def main():
     bench = datapath.Bench(Path(args.header).resolve(), cells, workdir, vdd, max(1, min(args.parallel, PARALLEL)))
     log(f"corner {corner}, vdd {vdd} V, {2 * COMPARE_CYCLES} bits a phase after {SETTLE_BITS}, work in {workdir}")
 
-    # Scan one UI coarsely, finer while no phase fails
-    step = UI / SCAN_STEPS
+    # Predict the errored band from one run
     try:
-        points = bench.measure([index * step for index in range(SCAN_STEPS)])
-        for _ in range(SCAN_REFINEMENTS):
-            if not all(point.errors == 0 for point in points):
-                break
-            step /= 2
-            log(f"every phase is error-free, so the scan goes on at {step * 1e12:.0f} ps")
-            points += bench.measure([point.phase + step for point in points])
-        coarse = margin.coarse_window(points, UI)
-        log(f"coarse window {coarse.early * 1e12:.1f} to {coarse.late * 1e12:.1f} ps")
+        bench.measure([0.0])
+        time, data = bench.read(f"phase{bench.runs:02d}")
+        start, stop = bench.compared_span(0.0)
+        band = margin.predicted_band(time, data["v(dp)"] - data["v(dn)"], data["v(xdec.clkp)"] - data["v(xdec.clkn)"],
+                                     0.0, UI, start, stop)
+        reach = margin.bracket_reach(band, GUARD, RESOLUTION)
+        log(f"{band.crossings} latch input crossings put the errored band at {band.centre * 1e12:.1f} ps, "
+            f"{band.before * 1e12:.1f} ps before to {band.after * 1e12:.1f} ps after, so the brackets reach "
+            f"{reach * 1e12:.0f} ps")
+
+        # Bracket both edges by measurement, from a centre on the resolution's grid
+        middle = round(band.centre / RESOLUTION) * RESOLUTION
+        bracketed, _ = margin.bracket_edges(bench.measure, list(bench.points), middle, reach, UI, MAX_PROBES)
+        log(f"edges bracketed by {bracketed.early_bad * 1e12:.1f}/{bracketed.early * 1e12:.1f} and "
+            f"{bracketed.late * 1e12:.1f}/{bracketed.late_bad * 1e12:.1f} ps")
 
         # Bisect both edges
-        window, _ = margin.bisect_edges(bench.measure, coarse, RESOLUTION, margin.rounds_needed(step, RESOLUTION))
+        widest = max(bracketed.early - bracketed.early_bad, bracketed.late_bad - bracketed.late)
+        window, _ = margin.bisect_edges(bench.measure, bracketed, RESOLUTION, margin.rounds_needed(widest, RESOLUTION))
+        window = margin.shifted(window, UI)
     except margin.MarginError as error:
         margin.write_scan(workdir / f"margin_scan_{corner}.csv", bench.points)
         raise SystemExit(f"margin: {error}")

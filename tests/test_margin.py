@@ -6,6 +6,7 @@ import pytest
 from hilock import margin
 from hilock.margin import MarginError, Point, Window
 from hilock.prbs import prbs7
+from waves import wave_through
 
 UI = 800e-12
 STEP = UI / 10
@@ -38,12 +39,18 @@ def scan(function, start=0.0, steps=10):
             for index in range(steps)]
 
 
-def measure_window(early, late, **options):
+def band_centre(early, late):
+    return np.mod((late + early + UI) / 2, UI)
+
+
+def measure_window(early, late, centre=None, reach=40e-12, **options):
     function = errors_outside(early, late, **options)
-    coarse = margin.coarse_window(scan(function), UI)
     measure = measurer(function)
-    window, _ = margin.bisect_edges(measure, coarse, RESOLUTION, margin.rounds_needed(STEP, RESOLUTION))
-    return window, measure.calls
+    centre = band_centre(early, late) if centre is None else centre
+    bracketed, _ = margin.bracket_edges(measure, [], centre, reach, UI, 48)
+    widest = max(bracketed.early - bracketed.early_bad, bracketed.late_bad - bracketed.late)
+    window, _ = margin.bisect_edges(measure, bracketed, RESOLUTION, margin.rounds_needed(widest, RESOLUTION))
+    return margin.shifted(window, UI), measure.calls
 
 
 @pytest.mark.parametrize("early, late", [(137.3e-12, 611.9e-12), (52.1e-12, 404.4e-12), (395.6e-12, 747.2e-12)])
@@ -54,7 +61,6 @@ def test_bisection_finds_both_edges(early, late):
     assert late - RESOLUTION <= window.late <= late < window.late_bad
     assert window.width == pytest.approx(late - early, abs=2 * RESOLUTION)
     assert window.resolution <= RESOLUTION * (1 + 1e-9)
-    assert len(calls) == 4 and all(len(phases) == 2 for phases in calls)
 
 
 def test_window_wrapping_past_the_scan():
@@ -91,25 +97,9 @@ def test_swapped_edges_fail():
 
 def test_too_few_rounds_fail():
     function = errors_outside(137.3e-12, 611.9e-12)
-    coarse = margin.coarse_window(scan(function), UI)
+    bracketed, _ = margin.bracket_edges(measurer(function), [], band_centre(137.3e-12, 611.9e-12), 80e-12, UI, 48)
     with pytest.raises(MarginError):
-        margin.bisect_edges(measurer(function), coarse, RESOLUTION, 2)
-
-
-def test_scan_without_clean_or_errored_phase_fails():
-    with pytest.raises(MarginError, match="no error-free"):
-        margin.coarse_window(scan(lambda phase: 5), UI)
-    with pytest.raises(MarginError, match="every phase"):
-        margin.coarse_window(scan(lambda phase: 0), UI)
-
-
-def test_uneven_or_short_scan_fails():
-    points = scan(errors_outside(100e-12, 500e-12))
-    with pytest.raises(MarginError):
-        margin.coarse_window(points[:-1], UI)
-    moved = points[:3] + [Point(phase=points[3].phase + 7e-12, errors=0, bits=254, lag=0)] + points[4:]
-    with pytest.raises(MarginError):
-        margin.coarse_window(moved, UI)
+        margin.bisect_edges(measurer(function), bracketed, RESOLUTION, 2)
 
 
 def half_rate_outputs(bits, first_edge, delay, end, high=1.8):
@@ -177,10 +167,10 @@ def test_scan_file_round_trip_and_garbled_rows(tmp_path):
 
 def test_window_from_points_matches_the_bisection():
     function = errors_outside(520.4e-12, 1090.7e-12)
-    coarse = margin.coarse_window(scan(function), UI)
     measure = measurer(function)
-    window, measured = margin.bisect_edges(measure, coarse, RESOLUTION, 4)
-    assert margin.same_window(margin.window_from_points(scan(function) + measured, UI), window, UI)
+    bracketed, first = margin.bracket_edges(measure, scan(function), 300e-12, 40e-12, UI, 48)
+    window, measured = margin.bisect_edges(measure, bracketed, RESOLUTION, 3)
+    assert margin.same_window(margin.window_from_points(scan(function) + first + measured, UI), window, UI)
 
 
 def test_window_from_points_sees_an_errored_phase_inside():
@@ -217,3 +207,127 @@ def test_window_edge_one_period_past_its_measured_phase():
     assert margin.same_window(window, bisected, UI)
     assert not margin.same_window(window, Window(early=215e-12, late=960e-12, early_bad=205e-12,
                                                  late_bad=965e-12), UI)
+
+
+def sampled_wave(phase, offset, jitter, bits=SENT[:300], start=2e-9):
+    """Latch clock crossing every UI from start + phase, and a latch input whose crossings follow the
+    instants by offset plus jitter, taken in turn"""
+    instants = start + phase + UI * np.arange(len(bits))
+    clock_time, clock = wave_through(instants)
+    edges = [instants[index] + offset + jitter[count % len(jitter)]
+             for count, index in enumerate(np.nonzero(np.diff(bits))[0])]
+    data_time, data = wave_through(edges, end=clock_time[-1])
+    time = np.union1d(clock_time, data_time)
+    return time, np.interp(time, data_time, data), np.interp(time, clock_time, clock), instants
+
+
+@pytest.mark.parametrize("phase, offset, centre", [(120e-12, 300e-12, 420e-12), (700e-12, 300e-12, 200e-12),
+                                                   (40e-12, 795e-12, 35e-12)])
+def test_band_follows_the_crossings(phase, offset, centre):
+    time, data, clock, instants = sampled_wave(phase, offset, [-12e-12, 4e-12, 4e-12, 4e-12])
+    band = margin.predicted_band(time, data, clock, phase, UI, instants[10], instants[250])
+    print(f"phase {phase * 1e12:.0f} ps, crossings {offset * 1e12:.0f} ps on: band at {band.centre * 1e12:.2f} ps, "
+          f"{band.before * 1e12:.2f} before, {band.after * 1e12:.2f} after, {band.crossings} crossings")
+    assert band.centre == pytest.approx(centre, abs=0.5e-12)
+    assert band.before == pytest.approx(12e-12, abs=0.5e-12)
+    assert band.after == pytest.approx(4e-12, abs=0.5e-12)
+    assert 100 < band.crossings < 140
+
+
+def test_band_garbled_or_missing_input_fails():
+    time, data, clock, instants = sampled_wave(120e-12, 300e-12, [0.0])
+    span = (instants[10], instants[250])
+    broken = data.copy()
+    broken[len(broken) // 2] = np.nan
+    with pytest.raises(MarginError, match="NaN"):
+        margin.predicted_band(time, broken, clock, 0.0, UI, *span)
+    with pytest.raises(MarginError):
+        margin.predicted_band(time, data[:-5], clock, 0.0, UI, *span)
+    with pytest.raises(MarginError, match="crossings of the latch input"):
+        margin.predicted_band(time, np.ones_like(data), clock, 0.0, UI, *span)
+    with pytest.raises(MarginError, match="not"):
+        margin.predicted_band(time, data, clock, 0.0, UI / 2, *span)
+    with pytest.raises(MarginError):
+        margin.predicted_band(time, data, clock, 0.0, UI, span[1], span[0])
+    with pytest.raises(MarginError):
+        margin.predicted_band([], [], [], 0.0, UI, *span)
+
+
+def test_reach_is_a_power_of_two_of_the_resolution():
+    band = margin.Band(centre=80e-12, before=24.1e-12, after=12e-12, crossings=130)
+    assert margin.bracket_reach(band, 10e-12, RESOLUTION) == pytest.approx(40e-12)
+    swapped = margin.Band(centre=80e-12, before=12e-12, after=24.1e-12, crossings=130)
+    assert margin.bracket_reach(swapped, 10e-12, RESOLUTION) == pytest.approx(40e-12)
+    narrow = margin.Band(centre=80e-12, before=5e-12, after=3e-12, crossings=130)
+    assert margin.bracket_reach(narrow, 10e-12, RESOLUTION) == pytest.approx(20e-12)
+    assert margin.bracket_reach(narrow, 0.0, RESOLUTION) == pytest.approx(5e-12)
+
+
+def test_good_prediction_needs_three_phases_to_bracket():
+    function = errors_outside(109.3e-12, 854.1e-12)
+    measure = measurer(function)
+    window, measured = margin.bracket_edges(measure, [], 80e-12, 40e-12, UI, 48)
+    print(f"brackets {window.early_bad * 1e12:.0f}/{window.early * 1e12:.0f} and "
+          f"{window.late * 1e12:.0f}/{window.late_bad * 1e12:.0f} ps from {len(measured)} phases")
+    assert len(measured) == 3
+    assert (window.early_bad, window.early, window.late, window.late_bad) == pytest.approx(
+        (80e-12, 120e-12, 840e-12, 880e-12), abs=1e-16)
+
+
+def test_whole_search_at_most_ten_phases_with_a_good_prediction():
+    window, calls = measure_window(109.3e-12, 854.1e-12, centre=80e-12)
+    phases = sum(len(call) for call in calls)
+    print(f"window {window.early * 1e12:.1f} to {window.late * 1e12:.1f} ps in {phases} phases")
+    assert phases <= 9
+    assert window.early_bad < 109.3e-12 <= window.early <= 109.3e-12 + RESOLUTION
+    assert 854.1e-12 - RESOLUTION <= window.late <= 854.1e-12 < window.late_bad
+
+
+@pytest.mark.parametrize("centre", [300e-12, 520e-12, 75e-12, 5e-12])
+def test_prediction_off_the_band_is_widened_by_measurement(centre):
+    # Errors only from 854.1 to 909.3 ps, that is 54.1 to 109.3 ps
+    window, calls = measure_window(109.3e-12, 854.1e-12, centre=centre)
+    print(f"centre {centre * 1e12:.0f} ps: window {window.early * 1e12:.1f} to {window.late * 1e12:.1f} ps "
+          f"in {sum(len(call) for call in calls)} phases")
+    assert window.early == pytest.approx(109.3e-12, abs=RESOLUTION)
+    assert window.late == pytest.approx(854.1e-12, abs=RESOLUTION)
+    assert window.early_bad < 109.3e-12 <= window.early and window.late <= 854.1e-12 < window.late_bad
+
+
+def test_band_wider_than_predicted_is_narrowed_from_its_errored_end():
+    function = errors_outside(230.4e-12, 790.2e-12)
+    window, measured = margin.bracket_edges(measurer(function), [], 110e-12, 40e-12, UI, 48)
+    print(f"brackets {window.early_bad * 1e12:.0f}/{window.early * 1e12:.0f} and "
+          f"{window.late * 1e12:.0f}/{window.late_bad * 1e12:.0f} ps from {len(measured)} phases")
+    assert window.early_bad < 230.4e-12 <= window.early <= window.early_bad + 40e-12
+    assert window.late <= 790.2e-12 < window.late_bad <= window.late + 40e-12
+    assert 5 <= len(measured) <= 9
+
+
+def test_no_errored_or_no_clean_phase_fails():
+    with pytest.raises(MarginError, match="no bracket"):
+        margin.bracket_edges(measurer(lambda phase: 0), [], 80e-12, 40e-12, UI, 48)
+    with pytest.raises(MarginError, match="no bracket"):
+        margin.bracket_edges(measurer(lambda phase: 7), [], 80e-12, 40e-12, UI, 48)
+    with pytest.raises(MarginError, match="does not fit"):
+        margin.bracket_edges(measurer(lambda phase: 0), [], 80e-12, 400e-12, UI, 48)
+
+
+def test_bracketing_is_bounded_by_its_phase_count():
+    function = errors_outside(109.3e-12, 854.1e-12)
+    with pytest.raises(MarginError, match="no bracket"):
+        margin.bracket_edges(measurer(function), [], 420e-12, 10e-12, UI, 6)
+
+
+def test_wrong_count_of_results_fails():
+    with pytest.raises(MarginError, match="results"):
+        margin.bracket_edges(lambda phases: [Point(phase=0.0, errors=0, bits=254, lag=0)], [], 80e-12, 40e-12, UI,
+                             48)
+
+
+def test_shift_keeps_the_width_and_puts_the_early_edge_in_the_first_period():
+    window = margin.shifted(Window(early=909.3e-12, late=1654.1e-12, early_bad=904.3e-12, late_bad=1659.1e-12), UI)
+    assert (window.early, window.late, window.early_bad, window.late_bad) == pytest.approx(
+        (109.3e-12, 854.1e-12, 104.3e-12, 859.1e-12), abs=1e-16)
+    back = margin.shifted(Window(early=-90.7e-12, late=654.1e-12, early_bad=-95.7e-12, late_bad=659.1e-12), UI)
+    assert back.early == pytest.approx(709.3e-12, abs=1e-16)

@@ -1,13 +1,14 @@
 """Clock phase margin from a swept clock."""
 
 import csv
+import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import compare, prbs
-from .eye import crossings, waveform
+from .eye import crossing_angles, crossings, waveform
 
 
 class MarginError(ValueError):
@@ -20,6 +21,14 @@ class Point:
     errors: int
     bits: int
     lag: int
+
+
+@dataclass(frozen=True)
+class Band:
+    centre: float
+    before: float
+    after: float
+    crossings: int
 
 
 @dataclass(frozen=True)
@@ -109,50 +118,6 @@ def compare_phase(received, sent, phase):
     return Point(phase=phase, errors=result.errors, bits=result.bits, lag=result.lag)
 
 
-def coarse_window(points, period):
-    """Brackets of the longest error-free run of a uniform scan over one period.
-
-    The scan is taken as circular, so a run may wrap past its last phase into the first
-    one; phases then continue past the end of the scan.
-    """
-    points = sorted(points, key=lambda point: point.phase)
-    count = len(points)
-    if count < 3:
-        raise MarginError(f"{count} phases in the scan, need at least 3")
-    phases = np.array([point.phase for point in points])
-    step = phases[1] - phases[0]
-    if not step > 0 or not np.allclose(np.diff(phases), step, rtol=0, atol=step * 1e-6):
-        raise MarginError("the scan's phases are not evenly spaced")
-    if not math.isclose(count * step, period, rel_tol=1e-6):
-        raise MarginError(f"the scan covers {count * step:.4g} s, not one period of {period:.4g} s")
-    clean = [point.errors == 0 for point in points]
-    if not any(clean):
-        raise MarginError(f"no error-free phase in the scan (fewest errors {min(p.errors for p in points)})")
-    if all(clean):
-        raise MarginError(f"every phase of the scan is error-free, so the window is wider than "
-                          f"{(count - 1) * step:.4g} s and has no edge to bisect")
-
-    # Walk the circle from an errored phase and keep the longest clean run
-    first_bad = clean.index(False)
-    best_start, best_length, start, length = 0, 0, 0, 0
-    for index in range(first_bad + 1, first_bad + count + 1):
-        if clean[index % count]:
-            if length == 0:
-                start = index
-            length += 1
-            if length > best_length:
-                best_start, best_length = start, length
-        else:
-            length = 0
-
-    # Unwrap the run's phases past the end of the scan
-    early = phases[0] + best_start * step
-    if best_start >= count:
-        early -= period
-    late = early + (best_length - 1) * step
-    return check_window(Window(early=early, late=late, early_bad=early - step, late_bad=late + step))
-
-
 def bisect_edges(measure, window, resolution, max_rounds):
     """Bisect both edges of an error-free window until each bracket is at most resolution wide.
 
@@ -235,6 +200,111 @@ def rounds_needed(step, resolution):
     if not (step > 0 and resolution > 0):
         raise MarginError("step and resolution must be positive")
     return max(0, math.ceil(math.log2(step / resolution) - 1e-9))
+
+
+def predicted_band(time, latch, clock, phase, period, start, stop):
+    """Clock phases at which the latches sample the data's crossings, from one run at phase.
+
+    The latch input's crossings between start and stop are timed from the sampling instant
+    before each (every zero crossing of the latch clock) and averaged on the circle. A
+    phase later by that mean puts the instants on the crossings. before and after are how
+    far the earliest and latest crossings sit from the mean.
+    """
+    try:
+        time, latch = waveform(time, latch, "latch input")
+        _, clock = waveform(time, clock, "latch clock")
+    except ValueError as error:
+        raise MarginError(error) from None
+    if not period > 0 or not start < stop:
+        raise MarginError(f"period {period:.4g} s from {start:.4g} to {stop:.4g} s is no span")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MarginError(f"no samples between {start:.4g} and {stop:.4g} s")
+
+    # Reject a clock that does not sample once a period
+    instants = crossings(time[keep], clock[keep])
+    if len(instants) < 4:
+        raise MarginError(f"{len(instants)} sampling instants, need at least 4")
+    spacing = float(np.median(np.diff(instants)))
+    if abs(spacing / period - 1) > 0.2:
+        raise MarginError(f"sampling instants are {spacing:.4g} s apart, not {period:.4g} s")
+
+    # Fold the crossings on the sampling instants
+    edges, angle = crossing_angles(time[keep], latch[keep], time[keep], clock[keep], period)
+    if len(edges) < 8:
+        raise MarginError(f"{len(edges)} crossings of the latch input, need at least 8")
+    mean = float(np.angle(np.mean(np.exp(1j * angle))))
+    spread = np.angle(np.exp(1j * (angle - mean))) / (2 * np.pi) * period
+    centre = float(np.mod(phase + mean / (2 * np.pi) * period, period))
+    return Band(centre=centre, before=float(-spread.min()), after=float(spread.max()), crossings=len(edges))
+
+
+def bracket_reach(band, guard, resolution):
+    """Distance from the band's centre to a phase expected to be error-free on either side.
+
+    It is the resolution times a power of two, so that bisection ends on the resolution.
+    """
+    if not (guard >= 0 and resolution > 0):
+        raise MarginError("guard must not be negative and resolution must be positive")
+    needed = max(band.before, band.after) + guard
+    return resolution * 2 ** max(0, math.ceil(math.log2(max(needed, resolution) / resolution) - 1e-9))
+
+
+def bracket_edges(measure, points, centre, reach, period, max_probes):
+    """Brackets of both window edges no wider than reach, measured around an expected errored phase.
+
+    The first probes are centre and reach either side of it. While no phase has errors, the
+    probes move out from centre a half reach at a time on both sides, and while every phase
+    has errors, a whole reach at a time. A bracket wider than reach is then narrowed from its
+    errored end by reach, or halved when it is narrower than twice reach. points are phases
+    measured before, which count too. Returns the window and the points measured here.
+    """
+    if not (reach > 0 and period > 0 and 2 * reach < period):
+        raise MarginError(f"reach {reach:.4g} s does not fit twice in a period of {period:.4g} s")
+    centre = float(np.mod(centre, period))
+    measured = []
+    farther = {"errors": itertools.chain([reach / 2], itertools.count(1.5 * reach, reach / 2)),
+               "clean": itertools.count(2 * reach, reach)}
+
+    def run(phases):
+        results = list(measure(phases))
+        if len(results) != len(phases):
+            raise MarginError(f"{len(results)} results for {len(phases)} phases")
+        measured.extend(results)
+
+    run([centre, centre + reach, centre - reach + period])
+    while len(measured) <= max_probes:
+        known = list(points) + measured
+
+        # Look farther out for the kind of phase not seen yet
+        if all(point.errors == 0 for point in known) or all(point.errors for point in known):
+            offset = next(farther["errors" if known[0].errors == 0 else "clean"])
+            if offset >= period / 2:
+                break
+            run([centre + offset, centre - offset + period])
+            continue
+        window = window_from_points(known, period)
+        early_width = window.early - window.early_bad
+        late_width = window.late_bad - window.late
+        limit = reach * (1 + 1e-9)
+        if early_width <= limit and late_width <= limit:
+            return window, measured
+
+        # Narrow each wide bracket from its errored end
+        phases = []
+        if early_width > limit:
+            phases.append(window.early_bad + min(reach, early_width / 2))
+        if late_width > limit:
+            phases.append(window.late_bad - min(reach, late_width / 2))
+        run(phases)
+    raise MarginError(f"no bracket of {reach:.3g} s around both edges after {len(measured)} phases")
+
+
+def shifted(window, period):
+    """The same window moved by whole periods so that its early edge lies in [0, period)."""
+    shift = math.floor(window.early / period) * period
+    return Window(early=window.early - shift, late=window.late - shift, early_bad=window.early_bad - shift,
+                  late_bad=window.late_bad - shift)
 
 
 def write_scan(path, points):
