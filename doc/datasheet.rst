@@ -1631,4 +1631,4 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
 
 Every locked row of the specification held in CI fce0434, on the release before (see the README's results). The rows of the data path and the training were run as branch runs, one bench at one corner outside CI, and the next CI run will hold them: sensitivity_floor, offset_droop, offset_droop_errors, the three signal-detect rows at the locked corners, delay_range_ui, loss_of_lock_words, loss_of_lock_false_flags and jitter_generation are met there.
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt, and no lane has run on it from the training. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss, and no lane has run on it from the training. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
