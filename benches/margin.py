@@ -16,7 +16,8 @@ from hilock.datapath import COMPARE_CYCLES, LAUNCH, SETTLE_BITS, UI  # noqa: E40
 
 RESOLUTION = 5e-12
 # The errored phases end within about 5 ps of the latch input's outermost crossings at the slow corner
-GUARD = 10e-12
+BRACKET = 2 * RESOLUTION
+WIDEST = 8 * RESOLUTION
 MAX_PROBES = 48
 PARALLEL = 2
 
@@ -73,14 +74,14 @@ def main():
         start, stop = bench.compared_span(0.0)
         band = margin.predicted_band(time, data["v(dp)"] - data["v(dn)"], data["v(xdec.clkp)"] - data["v(xdec.clkn)"],
                                      0.0, UI, start, stop)
-        reach = margin.bracket_reach(band, GUARD, RESOLUTION)
-        log(f"{band.crossings} latch input crossings put the errored band at {band.centre * 1e12:.1f} ps, "
-            f"{band.before * 1e12:.1f} ps before to {band.after * 1e12:.1f} ps after, so the brackets reach "
-            f"{reach * 1e12:.0f} ps")
+        early = round((band.centre + band.after) / RESOLUTION) * RESOLUTION
+        late = round((band.centre - band.before) / RESOLUTION) * RESOLUTION
+        log(f"{band.crossings} latch input crossings put the errored band from {late * 1e12:.1f} to "
+            f"{early * 1e12:.1f} ps")
 
-        # Bracket both edges by measurement, from a centre on the resolution's grid
-        middle = round(band.centre / RESOLUTION) * RESOLUTION
-        bracketed, _ = margin.bracket_edges(bench.measure, list(bench.points), middle, reach, UI, MAX_PROBES)
+        # Bracket both edges by measurement, on the resolution's grid
+        bracketed, _ = margin.bracket_edges(bench.measure, list(bench.points), early, late, BRACKET, WIDEST, UI,
+                                            MAX_PROBES)
         log(f"edges bracketed by {bracketed.early_bad * 1e12:.1f}/{bracketed.early * 1e12:.1f} and "
             f"{bracketed.late * 1e12:.1f}/{bracketed.late_bad * 1e12:.1f} ps")
 

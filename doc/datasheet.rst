@@ -1300,7 +1300,7 @@ Each eye is taken at FF1's input (the la's output) and folded on the crossings o
 Clock phase margin
 ------------------
 
-The margin bench (benches/margin.py) measures the clock phase margin of the amplifier and the extracted decision pair. The far-end source sends PRBS7 (400 mVppd from 50 ohm a side, 150 ps edges) through the channel and the termination into the three-stage amplifier, which drives the decision pair and the detector's data converter through the lane's wire loads. The bench clock reaches the decision pair through its real previous stage, the decision delay line (code 32 of the 63-wire line), driven by a copy of the ring's I buffer, so its swing, common mode and edges are those of the lane. The bench sweeps the clock's phase against the data. At each phase it compares two PRBS7 periods (254 bits) on both half-rate outputs, after their converters, with the bit lag searched. The first run, at phase 0, also gives the latch input's crossings against the sampling instants of the pair's own clock. Folded on the UI, they predict the errored band, where the instants sit on the crossings. The bench then measures the band's centre and a phase either side of it, as far out as the crossings' spread plus 10 ps, rounded up to 5 ps times a power of two (40 ps at the slow corner). Where these do not bracket an edge, further phases are measured until they do, and both edges of the error-free window are bisected to 5 ps. The prediction only chooses the phases, and the window is set by the bit compares alone. cpm_ui is the width of that window in UI.
+The margin bench (benches/margin.py) measures the clock phase margin of the amplifier and the extracted decision pair. The far-end source sends PRBS7 (400 mVppd from 50 ohm a side, 150 ps edges) through the channel and the termination into the three-stage amplifier, which drives the decision pair and the detector's data converter through the lane's wire loads. The bench clock reaches the decision pair through its real previous stage, the decision delay line (code 32 of the 63-wire line), driven by a copy of the ring's I buffer, so its swing, common mode and edges are those of the lane. The bench sweeps the clock's phase against the data. At each phase it compares two PRBS7 periods (254 bits) on both half-rate outputs, after their converters, with the bit lag searched. The first run, at phase 0, also gives the latch input's crossings against the sampling instants of the pair's own clock. Folded on the UI, the earliest and latest crossings predict the ends of the errored band, and the bench measures 5 ps either side of each end, so that one bisection round closes each edge to 5 ps. Where these phases do not bracket an edge, further phases are measured until they do, and any bracket of up to 40 ps is bisected to 5 ps. The prediction only chooses the phases, and the window is set by the bit compares alone. cpm_ui is the width of that window in UI.
 
 .. list-table:: Clock phase margin, la (schematic) and dec_pair (extracted layout)
    :header-rows: 1
@@ -1318,10 +1318,10 @@ The margin bench (benches/margin.py) measures the clock phase margin of the ampl
      - 64.7
      - signoff sim, outside CI
    * - ss_95C_1v71, 63-wire line at code 32, with the offset loop
-     - 0.9313
+     - 0.9312
      - 220 / 965
-     - 11
-     - 27.4
+     - 8
+     - 19.7
      - signoff sim, branch run outside CI, with the predicted band
    * - ss_95C_1v71, 31-wire line at code 16, with the offset loop
      - 0.9313
@@ -1342,7 +1342,7 @@ The margin bench (benches/margin.py) measures the clock phase margin of the ampl
      - 26.2
      - signoff sim, outside CI
 
-The 63-wire line at code 32 moves the window 612 ps earlier, modulo a UI, against the 31-wire line at code 16, which is the difference of the two lines' delays at those codes. Its 285 transistors, nearly twice the 31-wire line's, raised the search at tt from 19.8 to 64.7 CPU minutes, with other simulations running on the machine. The fast corner has not been run on the 63-wire line. At the slow corner the uniform scan took 27 runs and 66.8 CPU minutes for the same window on a loaded machine, against 11 runs and 27.4 CPU minutes with the predicted band.
+The 63-wire line at code 32 moves the window 612 ps earlier, modulo a UI, against the 31-wire line at code 16, which is the difference of the two lines' delays at those codes. Its 285 transistors, nearly twice the 31-wire line's, raised the search at tt from 19.8 to 64.7 CPU minutes, with other simulations running on the machine. The fast corner has not been run on the 63-wire line. At the slow corner the uniform scan took 27 runs and 66.8 CPU minutes for the same window on a loaded machine, against 8 runs and 19.7 CPU minutes with the predicted band.
 
 The row clock_phase_margin (at least 0.45 UI) is held at the slow corner in CI. The errors fall in a band about 50 ps wide at every corner, about the spread of the data crossings at the latch input, so the latch's aperture adds little. The simulated devices are noiseless and carry no mismatch, so the window is wider than the 0.6 UI that the plan designs for against noise, mismatch and jitter. The jitter budget below spends it.
 

@@ -39,15 +39,12 @@ def scan(function, start=0.0, steps=10):
             for index in range(steps)]
 
 
-def band_centre(early, late):
-    return np.mod((late + early + UI) / 2, UI)
-
-
-def measure_window(early, late, centre=None, reach=40e-12, **options):
+def measure_window(early, late, predicted=None, **options):
+    """Window found from predicted edges, by default the true ones on the 5 ps grid"""
     function = errors_outside(early, late, **options)
     measure = measurer(function)
-    centre = band_centre(early, late) if centre is None else centre
-    bracketed, _ = margin.bracket_edges(measure, [], centre, reach, UI, 48)
+    predicted = predicted or (round(early / RESOLUTION) * RESOLUTION, round(late / RESOLUTION) * RESOLUTION)
+    bracketed, _ = margin.bracket_edges(measure, [], *predicted, 10e-12, 40e-12, UI, 48)
     widest = max(bracketed.early - bracketed.early_bad, bracketed.late_bad - bracketed.late)
     window, _ = margin.bisect_edges(measure, bracketed, RESOLUTION, margin.rounds_needed(widest, RESOLUTION))
     return margin.shifted(window, UI), measure.calls
@@ -97,9 +94,10 @@ def test_swapped_edges_fail():
 
 def test_too_few_rounds_fail():
     function = errors_outside(137.3e-12, 611.9e-12)
-    bracketed, _ = margin.bracket_edges(measurer(function), [], band_centre(137.3e-12, 611.9e-12), 80e-12, UI, 48)
+    bracketed, _ = margin.bracket_edges(measurer(function), [], 100e-12, 650e-12, 10e-12, 40e-12, UI, 48)
+    assert bracketed.resolution > RESOLUTION
     with pytest.raises(MarginError):
-        margin.bisect_edges(measurer(function), bracketed, RESOLUTION, 2)
+        margin.bisect_edges(measurer(function), bracketed, RESOLUTION, 0)
 
 
 def half_rate_outputs(bits, first_edge, delay, end, high=1.8):
@@ -168,7 +166,7 @@ def test_scan_file_round_trip_and_garbled_rows(tmp_path):
 def test_window_from_points_matches_the_bisection():
     function = errors_outside(520.4e-12, 1090.7e-12)
     measure = measurer(function)
-    bracketed, first = margin.bracket_edges(measure, scan(function), 300e-12, 40e-12, UI, 48)
+    bracketed, first = margin.bracket_edges(measure, scan(function), 500e-12, 350e-12, 10e-12, 40e-12, UI, 48)
     window, measured = margin.bisect_edges(measure, bracketed, RESOLUTION, 3)
     assert margin.same_window(margin.window_from_points(scan(function) + first + measured, UI), window, UI)
 
@@ -253,76 +251,75 @@ def test_band_garbled_or_missing_input_fails():
         margin.predicted_band([], [], [], 0.0, UI, *span)
 
 
-def test_reach_is_a_power_of_two_of_the_resolution():
-    band = margin.Band(centre=80e-12, before=24.1e-12, after=12e-12, crossings=130)
-    assert margin.bracket_reach(band, 10e-12, RESOLUTION) == pytest.approx(40e-12)
-    swapped = margin.Band(centre=80e-12, before=12e-12, after=24.1e-12, crossings=130)
-    assert margin.bracket_reach(swapped, 10e-12, RESOLUTION) == pytest.approx(40e-12)
-    narrow = margin.Band(centre=80e-12, before=5e-12, after=3e-12, crossings=130)
-    assert margin.bracket_reach(narrow, 10e-12, RESOLUTION) == pytest.approx(20e-12)
-    assert margin.bracket_reach(narrow, 0.0, RESOLUTION) == pytest.approx(5e-12)
-
-
-def test_good_prediction_needs_three_phases_to_bracket():
-    function = errors_outside(109.3e-12, 854.1e-12)
-    measure = measurer(function)
-    window, measured = margin.bracket_edges(measure, [], 80e-12, 40e-12, UI, 48)
+def test_good_prediction_needs_four_phases_to_bracket():
+    function = errors_outside(216.3e-12, 967.1e-12)
+    window, measured = margin.bracket_edges(measurer(function), [], 215e-12, 965e-12, 10e-12, 40e-12, UI, 48)
     print(f"brackets {window.early_bad * 1e12:.0f}/{window.early * 1e12:.0f} and "
           f"{window.late * 1e12:.0f}/{window.late_bad * 1e12:.0f} ps from {len(measured)} phases")
-    assert len(measured) == 3
+    assert len(measured) == 4
     assert (window.early_bad, window.early, window.late, window.late_bad) == pytest.approx(
-        (80e-12, 120e-12, 840e-12, 880e-12), abs=1e-16)
+        (210e-12, 220e-12, 960e-12, 970e-12), abs=1e-16)
 
 
-def test_whole_search_at_most_ten_phases_with_a_good_prediction():
-    window, calls = measure_window(109.3e-12, 854.1e-12, centre=80e-12)
+def test_whole_search_takes_six_phases_with_a_good_prediction():
+    window, calls = measure_window(216.3e-12, 967.1e-12)
     phases = sum(len(call) for call in calls)
     print(f"window {window.early * 1e12:.1f} to {window.late * 1e12:.1f} ps in {phases} phases")
-    assert phases <= 9
-    assert window.early_bad < 109.3e-12 <= window.early <= 109.3e-12 + RESOLUTION
-    assert 854.1e-12 - RESOLUTION <= window.late <= 854.1e-12 < window.late_bad
+    assert phases == 6
+    assert (window.early_bad, window.early, window.late, window.late_bad) == pytest.approx(
+        (215e-12, 220e-12, 965e-12, 970e-12), abs=1e-16)
 
 
-@pytest.mark.parametrize("centre", [300e-12, 520e-12, 75e-12, 5e-12])
-def test_prediction_off_the_band_is_widened_by_measurement(centre):
-    # Errors only from 854.1 to 909.3 ps, that is 54.1 to 109.3 ps
-    window, calls = measure_window(109.3e-12, 854.1e-12, centre=centre)
-    print(f"centre {centre * 1e12:.0f} ps: window {window.early * 1e12:.1f} to {window.late * 1e12:.1f} ps "
-          f"in {sum(len(call) for call in calls)} phases")
-    assert window.early == pytest.approx(109.3e-12, abs=RESOLUTION)
-    assert window.late == pytest.approx(854.1e-12, abs=RESOLUTION)
-    assert window.early_bad < 109.3e-12 <= window.early and window.late <= 854.1e-12 < window.late_bad
+@pytest.mark.parametrize("predicted", [(225e-12, 975e-12), (205e-12, 955e-12), (240e-12, 940e-12),
+                                       (200e-12, 990e-12), (500e-12, 300e-12), (195e-12, 990e-12)])
+def test_prediction_off_the_edges_is_widened_by_measurement(predicted):
+    # Errors only from 967.1 to 1016.3 ps, that is 167.1 to 216.3 ps
+    window, calls = measure_window(216.3e-12, 967.1e-12, predicted=predicted)
+    print(f"edges predicted at {predicted[0] * 1e12:.0f} and {predicted[1] * 1e12:.0f} ps: window "
+          f"{window.early * 1e12:.1f} to {window.late * 1e12:.1f} ps in {sum(len(call) for call in calls)} phases")
+    assert window.early_bad < 216.3e-12 <= window.early <= 216.3e-12 + RESOLUTION
+    assert 967.1e-12 - RESOLUTION <= window.late <= 967.1e-12 < window.late_bad
 
 
-def test_band_wider_than_predicted_is_narrowed_from_its_errored_end():
+def test_band_wider_than_predicted_is_narrowed_near_the_prediction():
     function = errors_outside(230.4e-12, 790.2e-12)
-    window, measured = margin.bracket_edges(measurer(function), [], 110e-12, 40e-12, UI, 48)
+    window, measured = margin.bracket_edges(measurer(function), [], 110e-12, 850e-12, 10e-12, 40e-12, UI, 48)
     print(f"brackets {window.early_bad * 1e12:.0f}/{window.early * 1e12:.0f} and "
           f"{window.late * 1e12:.0f}/{window.late_bad * 1e12:.0f} ps from {len(measured)} phases")
     assert window.early_bad < 230.4e-12 <= window.early <= window.early_bad + 40e-12
     assert window.late <= 790.2e-12 < window.late_bad <= window.late + 40e-12
-    assert 5 <= len(measured) <= 9
+    assert len(measured) <= 20
+
+
+@pytest.mark.parametrize("early_errors, late_errors", [(60, 1), (1, 60)])
+def test_prediction_with_unequal_edges_in_both_orders(early_errors, late_errors):
+    window, _ = measure_window(216.3e-12, 967.1e-12, predicted=(225e-12, 960e-12), early_errors=early_errors,
+                               late_errors=late_errors)
+    assert window.early == pytest.approx(216.3e-12, abs=RESOLUTION)
+    assert window.late == pytest.approx(967.1e-12, abs=RESOLUTION)
 
 
 def test_no_errored_or_no_clean_phase_fails():
     with pytest.raises(MarginError, match="no bracket"):
-        margin.bracket_edges(measurer(lambda phase: 0), [], 80e-12, 40e-12, UI, 48)
+        margin.bracket_edges(measurer(lambda phase: 0), [], 215e-12, 965e-12, 10e-12, 40e-12, UI, 48)
     with pytest.raises(MarginError, match="no bracket"):
-        margin.bracket_edges(measurer(lambda phase: 7), [], 80e-12, 40e-12, UI, 48)
-    with pytest.raises(MarginError, match="does not fit"):
-        margin.bracket_edges(measurer(lambda phase: 0), [], 80e-12, 400e-12, UI, 48)
+        margin.bracket_edges(measurer(lambda phase: 7), [], 215e-12, 965e-12, 10e-12, 40e-12, UI, 48)
+    with pytest.raises(MarginError, match="do not fit"):
+        margin.bracket_edges(measurer(lambda phase: 0), [], 215e-12, 965e-12, 10e-12, 400e-12, UI, 48)
+    with pytest.raises(MarginError, match="do not fit"):
+        margin.bracket_edges(measurer(lambda phase: 0), [], 215e-12, 965e-12, 50e-12, 40e-12, UI, 48)
 
 
 def test_bracketing_is_bounded_by_its_phase_count():
     function = errors_outside(109.3e-12, 854.1e-12)
     with pytest.raises(MarginError, match="no bracket"):
-        margin.bracket_edges(measurer(function), [], 420e-12, 10e-12, UI, 6)
+        margin.bracket_edges(measurer(function), [], 500e-12, 300e-12, 10e-12, 10e-12, UI, 6)
 
 
 def test_wrong_count_of_results_fails():
     with pytest.raises(MarginError, match="results"):
-        margin.bracket_edges(lambda phases: [Point(phase=0.0, errors=0, bits=254, lag=0)], [], 80e-12, 40e-12, UI,
-                             48)
+        margin.bracket_edges(lambda phases: [Point(phase=0.0, errors=0, bits=254, lag=0)], [], 215e-12, 965e-12,
+                             10e-12, 40e-12, UI, 48)
 
 
 def test_shift_keeps_the_width_and_puts_the_early_edge_in_the_first_period():

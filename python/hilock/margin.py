@@ -239,32 +239,27 @@ def predicted_band(time, latch, clock, phase, period, start, stop):
     return Band(centre=centre, before=float(-spread.min()), after=float(spread.max()), crossings=len(edges))
 
 
-def bracket_reach(band, guard, resolution):
-    """Distance from the band's centre to a phase expected to be error-free on either side.
+def bracket_edges(measure, points, early, late, width, limit, period, max_probes):
+    """Brackets of both window edges no wider than limit, measured around predicted edges.
 
-    It is the resolution times a power of two, so that bisection ends on the resolution.
+    early is the first error-free phase expected after the errored band and late the last one
+    before it. The first probes stand width/2 either side of each. While no phase has errors,
+    the probes move out from the band's middle 2 width at a time on both sides, and while
+    every phase has errors, they move out from the predicted edges width at a time. A bracket
+    wider than limit is then narrowed from whichever end lies nearer its predicted edge, by
+    width or by as far as that end lies past the edge. points are phases measured before,
+    which count too. Returns the window and the points measured here.
     """
-    if not (guard >= 0 and resolution > 0):
-        raise MarginError("guard must not be negative and resolution must be positive")
-    needed = max(band.before, band.after) + guard
-    return resolution * 2 ** max(0, math.ceil(math.log2(max(needed, resolution) / resolution) - 1e-9))
-
-
-def bracket_edges(measure, points, centre, reach, period, max_probes):
-    """Brackets of both window edges no wider than reach, measured around an expected errored phase.
-
-    The first probes are centre and reach either side of it. While no phase has errors, the
-    probes move out from centre a half reach at a time on both sides, and while every phase
-    has errors, a whole reach at a time. A bracket wider than reach is then narrowed from its
-    errored end by reach, or halved when it is narrower than twice reach. points are phases
-    measured before, which count too. Returns the window and the points measured here.
-    """
-    if not (reach > 0 and period > 0 and 2 * reach < period):
-        raise MarginError(f"reach {reach:.4g} s does not fit twice in a period of {period:.4g} s")
-    centre = float(np.mod(centre, period))
+    if not (0 < width <= limit and 4 * limit < period):
+        raise MarginError(f"brackets of {width:.4g} s to {limit:.4g} s do not fit in a period of {period:.4g} s")
+    early = float(np.mod(early, period))
+    late = early + float(np.mod(late - early, period))
+    middle = (late - period + early) / 2
     measured = []
-    farther = {"errors": itertools.chain([reach / 2], itertools.count(1.5 * reach, reach / 2)),
-               "clean": itertools.count(2 * reach, reach)}
+    farther = {"errors": itertools.chain([(0.0, [middle])], ((offset, [middle + offset, middle - offset + period])
+                                                              for offset in itertools.count(2 * width, 2 * width))),
+               "clean": ((offset, [early + width / 2 + offset, late - width / 2 - offset])
+                         for offset in itertools.count(width, width))}
 
     def run(phases):
         results = list(measure(phases))
@@ -272,32 +267,43 @@ def bracket_edges(measure, points, centre, reach, period, max_probes):
             raise MarginError(f"{len(results)} results for {len(phases)} phases")
         measured.extend(results)
 
-    run([centre, centre + reach, centre - reach + period])
+    def nearest(phase, around):
+        return phase + round((around - phase) / period) * period
+
+    def step_in(end, other, expected):
+        # Step by width, or by the distance that end already lies past the expected edge
+        direction = 1.0 if other > end else -1.0
+        step = min(max(width, (end - expected) * direction), abs(other - end) / 2)
+        return end + direction * step
+
+    run([early - width / 2, early + width / 2, late - width / 2, late + width / 2])
+    slack = 1 + 1e-9
     while len(measured) <= max_probes:
         known = list(points) + measured
 
         # Look farther out for the kind of phase not seen yet
         if all(point.errors == 0 for point in known) or all(point.errors for point in known):
-            offset = next(farther["errors" if known[0].errors == 0 else "clean"])
+            offset, phases = next(farther["errors" if known[0].errors == 0 else "clean"])
             if offset >= period / 2:
                 break
-            run([centre + offset, centre - offset + period])
+            run(phases)
             continue
         window = window_from_points(known, period)
         early_width = window.early - window.early_bad
         late_width = window.late_bad - window.late
-        limit = reach * (1 + 1e-9)
-        if early_width <= limit and late_width <= limit:
+        if early_width <= limit * slack and late_width <= limit * slack:
             return window, measured
 
-        # Narrow each wide bracket from its errored end
+        # Narrow each wide bracket from its end nearer the prediction
         phases = []
-        if early_width > limit:
-            phases.append(window.early_bad + min(reach, early_width / 2))
-        if late_width > limit:
-            phases.append(window.late_bad - min(reach, late_width / 2))
+        for wide, bad, good, predicted in ((early_width, window.early_bad, window.early, early),
+                                           (late_width, window.late_bad, window.late, late)):
+            if wide > limit * slack:
+                expected = nearest(predicted, (bad + good) / 2)
+                end, other = (bad, good) if abs(expected - bad) <= abs(good - expected) else (good, bad)
+                phases.append(step_in(end, other, expected))
         run(phases)
-    raise MarginError(f"no bracket of {reach:.3g} s around both edges after {len(measured)} phases")
+    raise MarginError(f"no bracket of {limit:.3g} s around both edges after {len(measured)} phases")
 
 
 def shifted(window, period):
