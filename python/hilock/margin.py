@@ -1,13 +1,14 @@
 """Clock phase margin from a swept clock."""
 
 import csv
+import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import compare, prbs
-from .eye import crossings, waveform
+from .eye import crossing_angles, crossings, waveform
 
 
 class MarginError(ValueError):
@@ -20,6 +21,14 @@ class Point:
     errors: int
     bits: int
     lag: int
+
+
+@dataclass(frozen=True)
+class Band:
+    centre: float
+    before: float
+    after: float
+    crossings: int
 
 
 @dataclass(frozen=True)
@@ -109,50 +118,6 @@ def compare_phase(received, sent, phase):
     return Point(phase=phase, errors=result.errors, bits=result.bits, lag=result.lag)
 
 
-def coarse_window(points, period):
-    """Brackets of the longest error-free run of a uniform scan over one period.
-
-    The scan is taken as circular, so a run may wrap past its last phase into the first
-    one; phases then continue past the end of the scan.
-    """
-    points = sorted(points, key=lambda point: point.phase)
-    count = len(points)
-    if count < 3:
-        raise MarginError(f"{count} phases in the scan, need at least 3")
-    phases = np.array([point.phase for point in points])
-    step = phases[1] - phases[0]
-    if not step > 0 or not np.allclose(np.diff(phases), step, rtol=0, atol=step * 1e-6):
-        raise MarginError("the scan's phases are not evenly spaced")
-    if not math.isclose(count * step, period, rel_tol=1e-6):
-        raise MarginError(f"the scan covers {count * step:.4g} s, not one period of {period:.4g} s")
-    clean = [point.errors == 0 for point in points]
-    if not any(clean):
-        raise MarginError(f"no error-free phase in the scan (fewest errors {min(p.errors for p in points)})")
-    if all(clean):
-        raise MarginError(f"every phase of the scan is error-free, so the window is wider than "
-                          f"{(count - 1) * step:.4g} s and has no edge to bisect")
-
-    # Walk the circle from an errored phase and keep the longest clean run
-    first_bad = clean.index(False)
-    best_start, best_length, start, length = 0, 0, 0, 0
-    for index in range(first_bad + 1, first_bad + count + 1):
-        if clean[index % count]:
-            if length == 0:
-                start = index
-            length += 1
-            if length > best_length:
-                best_start, best_length = start, length
-        else:
-            length = 0
-
-    # Unwrap the run's phases past the end of the scan
-    early = phases[0] + best_start * step
-    if best_start >= count:
-        early -= period
-    late = early + (best_length - 1) * step
-    return check_window(Window(early=early, late=late, early_bad=early - step, late_bad=late + step))
-
-
 def bisect_edges(measure, window, resolution, max_rounds):
     """Bisect both edges of an error-free window until each bracket is at most resolution wide.
 
@@ -235,6 +200,117 @@ def rounds_needed(step, resolution):
     if not (step > 0 and resolution > 0):
         raise MarginError("step and resolution must be positive")
     return max(0, math.ceil(math.log2(step / resolution) - 1e-9))
+
+
+def predicted_band(time, latch, clock, phase, period, start, stop):
+    """Clock phases at which the latches sample the data's crossings, from one run at phase.
+
+    The latch input's crossings between start and stop are timed from the sampling instant
+    before each (every zero crossing of the latch clock) and averaged on the circle. A
+    phase later by that mean puts the instants on the crossings. before and after are how
+    far the earliest and latest crossings sit from the mean.
+    """
+    try:
+        time, latch = waveform(time, latch, "latch input")
+        _, clock = waveform(time, clock, "latch clock")
+    except ValueError as error:
+        raise MarginError(error) from None
+    if not period > 0 or not start < stop:
+        raise MarginError(f"period {period:.4g} s from {start:.4g} to {stop:.4g} s is no span")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MarginError(f"no samples between {start:.4g} and {stop:.4g} s")
+
+    # Reject a clock that does not sample once a period
+    instants = crossings(time[keep], clock[keep])
+    if len(instants) < 4:
+        raise MarginError(f"{len(instants)} sampling instants, need at least 4")
+    spacing = float(np.median(np.diff(instants)))
+    if abs(spacing / period - 1) > 0.2:
+        raise MarginError(f"sampling instants are {spacing:.4g} s apart, not {period:.4g} s")
+
+    # Fold the crossings on the sampling instants
+    edges, angle = crossing_angles(time[keep], latch[keep], time[keep], clock[keep], period)
+    if len(edges) < 8:
+        raise MarginError(f"{len(edges)} crossings of the latch input, need at least 8")
+    mean = float(np.angle(np.mean(np.exp(1j * angle))))
+    spread = np.angle(np.exp(1j * (angle - mean))) / (2 * np.pi) * period
+    centre = float(np.mod(phase + mean / (2 * np.pi) * period, period))
+    return Band(centre=centre, before=float(-spread.min()), after=float(spread.max()), crossings=len(edges))
+
+
+def bracket_edges(measure, points, early, late, width, limit, period, max_probes):
+    """Brackets of both window edges no wider than limit, measured around predicted edges.
+
+    early is the first error-free phase expected after the errored band and late the last one
+    before it. The first probes stand width/2 either side of each. While no phase has errors,
+    the probes move out from the band's middle 2 width at a time on both sides, and while
+    every phase has errors, they move out from the predicted edges width at a time. A bracket
+    wider than limit is then narrowed from whichever end lies nearer its predicted edge, by
+    width or by as far as that end lies past the edge. points are phases measured before,
+    which count too. Returns the window and the points measured here.
+    """
+    if not (0 < width <= limit and 4 * limit < period):
+        raise MarginError(f"brackets of {width:.4g} s to {limit:.4g} s do not fit in a period of {period:.4g} s")
+    early = float(np.mod(early, period))
+    late = early + float(np.mod(late - early, period))
+    middle = (late - period + early) / 2
+    measured = []
+    farther = {"errors": itertools.chain([(0.0, [middle])], ((offset, [middle + offset, middle - offset + period])
+                                                              for offset in itertools.count(2 * width, 2 * width))),
+               "clean": ((offset, [early + width / 2 + offset, late - width / 2 - offset])
+                         for offset in itertools.count(width, width))}
+
+    def run(phases):
+        results = list(measure(phases))
+        if len(results) != len(phases):
+            raise MarginError(f"{len(results)} results for {len(phases)} phases")
+        measured.extend(results)
+
+    def nearest(phase, around):
+        return phase + round((around - phase) / period) * period
+
+    def step_in(end, other, expected):
+        # Step by width, or by the distance that end already lies past the expected edge
+        direction = 1.0 if other > end else -1.0
+        step = min(max(width, (end - expected) * direction), abs(other - end) / 2)
+        return end + direction * step
+
+    run([early - width / 2, early + width / 2, late - width / 2, late + width / 2])
+    slack = 1 + 1e-9
+    while len(measured) <= max_probes:
+        known = list(points) + measured
+
+        # Look farther out for the kind of phase not seen yet
+        if all(point.errors == 0 for point in known) or all(point.errors for point in known):
+            offset, phases = next(farther["errors" if known[0].errors == 0 else "clean"])
+            if offset >= period / 2:
+                break
+            run(phases)
+            continue
+        window = window_from_points(known, period)
+        early_width = window.early - window.early_bad
+        late_width = window.late_bad - window.late
+        if early_width <= limit * slack and late_width <= limit * slack:
+            return window, measured
+
+        # Narrow each wide bracket from its end nearer the prediction
+        phases = []
+        for wide, bad, good, predicted in ((early_width, window.early_bad, window.early, early),
+                                           (late_width, window.late_bad, window.late, late)):
+            if wide > limit * slack:
+                expected = nearest(predicted, (bad + good) / 2)
+                end, other = (bad, good) if abs(expected - bad) <= abs(good - expected) else (good, bad)
+                phases.append(step_in(end, other, expected))
+        run(phases)
+    raise MarginError(f"no bracket of {limit:.3g} s around both edges after {len(measured)} phases")
+
+
+def shifted(window, period):
+    """The same window moved by whole periods so that its early edge lies in [0, period)."""
+    shift = math.floor(window.early / period) * period
+    return Window(early=window.early - shift, late=window.late - shift, early_bad=window.early_bad - shift,
+                  late_bad=window.late_bad - shift)
 
 
 def write_scan(path, points):
