@@ -17,44 +17,59 @@ from hilock import datapath, netlist, prbs, sigdet, source, spicedata, spicerun 
 PHASE = 582.5e-12
 UI = datapath.UI
 LAUNCH = datapath.LAUNCH
-STEP_BITS = 16
-# Launched swings in mVppd. The first steps put sig_det high from the operating point, the
-# falling sweep then steps down to the floor, and the rising sweep climbs back from there.
-START_MVPPD = 30.0
-START_STEPS = 4
-FALL_FROM_MVPPD = 15.0
-FLOOR_MVPPD = 3.0
-RISE_TO_MVPPD = 22.0
+# Launched swings in mVppd. sig_det starts low from the operating point, so the rising sweep
+# comes first and the falling sweep follows from its top. Each sweep starts two or more steps
+# clear of every threshold met so far and ends one step past its row's limit, and a threshold
+# outside a sweep fails the bench.
+RISE_FROM_MVPPD = 11.0
+RISE_TO_MVPPD = 21.0
+FALL_FROM_MVPPD = 13.0
+FLOOR_MVPPD = 4.0
 STEP_MVPPD = 1.0
-# Read sig_det this many bits before each step ends, clear of the next step's first edge,
-# and follow an edge in progress there for up to one bit
-READ_BEFORE_BITS = 2
-SETTLE_BITS = 1
+# A swing reaches the amplifier's output 1.08 ns after it leaves the source (tt), so each swing
+# stands there 10.1 ns before the reading at the end of its step, as in the earlier steps of
+# 16 bits read 2 bits before their end
+STEP_BITS = 14
+READ_AFTER_BITS = 0
+# Half of the time points sat at the data path's 50 ps limit. At tt, a 100 ps limit and twice
+# ngspice's default truncation error tolerance took 0.69 of the Newton iterations a bit and
+# moved no step's rectifier reading by more than 0.15 mV. At the fast process the faster edges
+# made a 100 ps limit cost 1.6 times the iterations of a 50 ps one, so it keeps 50 ps there.
+MAX_STEP = {"ff": "50p"}
+DEFAULT_MAX_STEP = "100p"
+TRTOL = 14
 # The amplifier's output sits about this far below vdd with no signal (la bench, tt)
 LA_DROP = 0.18
 LOAD_FREQUENCY = 625e6
 NEEDED = datapath.NEEDED | {"sigdet"}
-PROBES = ("v(sig_det)", "v(xsd.rsf)", "v(xsd.rrf)", "v(dp)", "v(dn)", "v(sd_ref)")
+PROBES = ("v(sig_det)", "v(xsd.rsf)", "v(xsd.rrf)", "v(dp)", "v(dn)", "v(sd_ref)", "v(xsd.o2)")
 
 
 def log(message):
     print(f"sigdet: {message}", flush=True)
 
 
+def sweep(start, stop):
+    count = int(round(abs(stop - start) / STEP_MVPPD))
+    direction = 1 if stop > start else -1
+    return [start + direction * index * STEP_MVPPD for index in range(count + 1)]
+
+
 def sweeps():
-    """Swings of the falling and the rising sweep in mVppd; the floor step belongs to both"""
-    count = int(round((FALL_FROM_MVPPD - FLOOR_MVPPD) / STEP_MVPPD))
-    falling = [START_MVPPD] * START_STEPS + [FALL_FROM_MVPPD - index * STEP_MVPPD for index in range(count + 1)]
-    count = int(round((RISE_TO_MVPPD - FLOOR_MVPPD) / STEP_MVPPD))
-    rising = [FLOOR_MVPPD + index * STEP_MVPPD for index in range(count + 1)]
-    return falling, rising
+    """Swings of the rising and the falling sweep in mVppd"""
+    return sweep(RISE_FROM_MVPPD, RISE_TO_MVPPD), sweep(FALL_FROM_MVPPD, FLOOR_MVPPD)
 
 
 def far_end(bits, swings_mvppd):
-    """Far-end source, 50 ohm a leg and coupled AC, launching the stepped swing into the channel"""
+    """Far-end source, 50 ohm a leg and coupled AC, launching the stepped swing into the channel
+
+    Bits past the last step keep its swing.
+    """
+    per_bit = np.repeat(swings_mvppd, STEP_BITS)
+    per_bit = np.concatenate([per_bit, np.full(len(bits) - len(per_bit), swings_mvppd[-1])])
+
     # Launch into a matched line, so the open-circuit swing is twice the launched one
-    positive, negative = sigdet.stepped_legs(bits, [2e-3 * swing for swing in swings_mvppd], STEP_BITS,
-                                             ui=UI, start=LAUNCH)
+    positive, negative = sigdet.stepped_legs(bits, 2e-3 * per_bit, 1, ui=UI, start=LAUNCH)
     return "\n".join([
         f"* data source, PRBS7 in steps of {STEP_BITS} bits, swing stepped from {swings_mvppd[0]:g} mVppd launched",
         source.pwl_text("srcp", "farp", positive),
@@ -68,7 +83,7 @@ def far_end(bits, swings_mvppd):
     ])
 
 
-def deck(header, cells, with_la, bits, swings, vdd, tstop):
+def deck(header, cells, with_la, bits, swings, vdd, tstop, max_step):
     return "\n".join([
         "* hilock signal detect bench",
         f".include {header}",
@@ -88,11 +103,12 @@ def deck(header, cells, with_la, bits, swings, vdd, tstop):
         "set num_threads=1",
         "set wr_vecnames",
         f"option {datapath.SOLVER}",
+        f"option trtol={TRTOL}",
         "op",
         "let idd_ua = -i(vsupply) * 1e6",
         "let isd_ua = i(vsd) * 1e6",
         "print idd_ua isd_ua v(sd_ref) v(xsd.vg) v(xsd.vgp) v(xsd.rs) v(xsd.rr) v(vbn) v(vcm) v(vmid)",
-        f"tran 10p {tstop:.6e} 0 {datapath.MAX_STEP}",
+        f"tran 10p {tstop:.6e} 0 {max_step}",
         "rusage totiter traniter tranpoints",
         "wrdata sigdet.dat " + " ".join(PROBES),
         ".endc",
@@ -145,16 +161,22 @@ def main():
         raise SystemExit(f"sigdet: the netlist has no subcircuit for {sorted(absent)}")
 
     # Lay out the sweep
-    falling, rising = sweeps()
-    swings = falling + rising[1:]
-    bits = prbs.prbs7(len(swings) * STEP_BITS, datapath.SEED)
+    rising, falling = sweeps()
+    swings = rising + falling
+    ends = LAUNCH + (np.arange(1, len(swings) + 1) * STEP_BITS + READ_AFTER_BITS) * UI
+
+    # Run on past the last reading for as long as an edge may take, with the floor swing held
+    tail = READ_AFTER_BITS + int(np.ceil(sigdet.OUTPUT_SETTLE / UI - 1e-6))
+    bits = prbs.prbs7(len(swings) * STEP_BITS + tail, datapath.SEED)
     tstop = LAUNCH + len(bits) * UI
-    log(f"corner {corner}, mismatch seed {seed}, {len(swings)} steps of {STEP_BITS} bits, "
-        f"{FALL_FROM_MVPPD:g} to {FLOOR_MVPPD:g} to {RISE_TO_MVPPD:g} mVppd launched in {STEP_MVPPD:g} mV steps, "
+    max_step = MAX_STEP.get(os.environ.get("SIGNOFF_PROCESS", "tt"), DEFAULT_MAX_STEP)
+    log(f"corner {corner}, mismatch seed {seed}, {len(swings)} steps of {STEP_BITS} bits, step limit {max_step}, "
+        f"{RISE_FROM_MVPPD:g} up to {RISE_TO_MVPPD:g}, then {FALL_FROM_MVPPD:g} down to {FLOOR_MVPPD:g} mVppd "
+        f"launched in {STEP_MVPPD:g} mV steps, "
         f"work in {workdir}")
 
     # Run the front end
-    text = deck(Path(args.header).resolve(), cells, "la" not in names, bits, swings, vdd, tstop)
+    text = deck(Path(args.header).resolve(), cells, "la" not in names, bits, swings, vdd, tstop, max_step)
     try:
         decks = {"sigdet": text, "load": load_deck(Path(args.header).resolve(), cells, vdd)}
         logs, cpu = spicerun.run_all(decks, workdir, parallel=1, log=log)
@@ -169,8 +191,7 @@ def main():
     try:
         data = spicedata.read_wrdata(workdir / "sigdet.dat", PROBES)
         time, output = data["v(sig_det)"]
-        ends = LAUNCH + (np.arange(1, len(swings) + 1) * STEP_BITS - READ_BEFORE_BITS) * UI
-        levels = sigdet.logic_levels(time, output, ends, vdd, settle=SETTLE_BITS * UI)
+        levels = sigdet.logic_levels(time, output, ends, vdd, settle=sigdet.OUTPUT_SETTLE)
     except (OSError, ValueError) as error:
         raise SystemExit(f"sigdet: {error}")
     for swing, level, end in zip(swings, levels, ends):
@@ -179,19 +200,17 @@ def main():
         log(f"{swing:5.1f} mVppd launched: sig_det {level}, rectifier minus reference {filtered:6.2f} mV")
 
     # Thresholds of both sweeps
-    fall_levels = levels[:len(falling)]
-    rise_levels = levels[len(falling) - 1:]
     try:
-        loss, present, hysteresis = sigdet.thresholds(falling[START_STEPS - 1:], fall_levels[START_STEPS - 1:],
-                                                      rising, rise_levels, STEP_MVPPD)
+        loss, present, hysteresis = sigdet.thresholds(falling, levels[len(rising):], rising, levels[:len(rising)],
+                                                      STEP_MVPPD)
     except ValueError as error:
         raise SystemExit(f"sigdet: {error}")
 
     # Differential swing at the amplifier's output at the two thresholds
     dp, dn = data["v(dp)"][1], data["v(dn)"][1]
-    for name, swing in (("assert", loss), ("release", present)):
-        step = swings.index(swing)
-        span = (time >= ends[step] - (STEP_BITS - 8) * UI) & (time <= ends[step])
+    for name, swing, step in (("assert", loss, len(rising) + falling.index(loss)),
+                              ("release", present, rising.index(present))):
+        span = (time >= ends[step] - 8 * UI) & (time <= ends[step])
         difference = dp[span] - dn[span]
         log(f"{name} step {swing:g} mVppd: {1e3 * (difference.max() - difference.min()):.1f} mVppd at the "
             f"amplifier's output")

@@ -498,9 +498,9 @@ Signal detect
 
 sigdet rectifies the amplifier's output. dp and dn are coupled through 200 fF MIM into an NMOS max-follower pair (4 um by 1 um), biased from vg through 1 Mohm on a 3 uA tail, with a 512 fF hold capacitor and a 3 ns RC filter behind it. A replica rectifier sets the reference. Its gate switches between two taps of a poly string carrying sd_ref's 10 uA, 56.4 mV above vg while the signal is lost and 49.9 mV while it is present, which gives the hysteresis. A two-stage comparator (12 uA tail) and a Schmitt output drive sig_det rail to rail, and 200 fF on the tap select swamps the switches' charge injection. The detector draws 39.9 / 36.6 / 49.4 uA at tt / ss / ff and loads dp and dn with 20.5 fF each.
 
-The sigdet bench launches PRBS7 through the channel into the real front end, with the decision pair clocked through its delay line, because the pair's kickback on dp and dn is common mode and a max follower responds to it. It holds 30 mVppd for four steps, falls from 15 to 3 mVppd and rises to 22 mVppd in 1 mV steps of 16 bits, and reads sig_det two bits before each step ends. The assert figure is the swing below which sig_det stays low, the release figure the swing above which it stays high, and the hysteresis figure their difference less two steps, a lower bound.
+The sigdet bench launches PRBS7 through the channel into the real front end, with the decision pair clocked through its delay line, because the pair's kickback on dp and dn is common mode and a max follower responds to it. sig_det starts low from the operating point, so the bench first rises from 11 to 21 mVppd and then falls from 13 to 4 mVppd, in 1 mV steps of 14 bits. It reads sig_det at the end of each step, 10.1 ns after that step's swing reaches the amplifier's output, and follows an edge in progress there for up to 6.4 ns, because the output's edges take up to 3 ns where the comparator drifts slowly through its trip. The assert figure is the swing below which sig_det stays low, the release figure the swing above which it stays high, and the hysteresis figure their difference less two steps, a lower bound. A threshold outside its sweep fails the bench (design note on the sigdet bench's cost).
 
-.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, branch runs outside CI, 4 to 5 CPU minutes a run)
+.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, branch runs outside CI on a shared machine, 1.6 to 2.6 CPU minutes a run at tt and ss, 4.2 at ff)
    :header-rows: 1
 
    * - Corner
@@ -517,12 +517,12 @@ The sigdet bench launches PRBS7 through the channel into the real front end, wit
      - 11
    * - ff_n40C_1v89
      - 8
-     - 16
-     - 6
-   * - tt_27C_1v80, mismatch samples 1 to 10
-     - 3 to 12
-     - 13 to 22, none within the sweep in sample 7
-     - 6 to 9, none in sample 7
+     - 15
+     - 5
+   * - tt_27C_1v80, mismatch samples 1 to 4
+     - 5 to 11
+     - 15 to 21
+     - 6 to 8
 
 The release figure carries the comparator's delay. At ss_95C_1v71 the filtered rectifier crosses the upper tap's reference near 15 mVppd, but sig_det rises only at 19 mVppd (design note on the comparator's delay).
 

@@ -144,6 +144,32 @@ def test_edge_in_progress_is_read_as_its_end():
         sigdet.logic_levels(time, rising, [1.1e-9], VDD)
 
 
+# sig_det of mismatch sample 2 at tt every 0.8 ns from 380 ns, an edge of about 3 ns
+SLOW_TIME = np.arange(13) * 0.8e-9 + 380e-9
+SLOW_EDGE = np.array([0.011, 0.023, 0.048, 0.099, 0.213, 0.461, 0.923, 1.415, 1.711, 1.785, 1.797, 1.799, 1.799])
+SLOW_TIME = np.concatenate([[0.0], SLOW_TIME, [400e-9]])
+SLOW_EDGE = np.concatenate([[0.0], SLOW_EDGE, [VDD]])
+
+
+def test_slow_edge_is_followed_to_its_end():
+    print("reading a 3 ns edge at 384.4 ns, where it stands at about 0.69 V")
+    assert list(sigdet.logic_levels(SLOW_TIME, SLOW_EDGE, [384.4e-9], VDD, settle=sigdet.OUTPUT_SETTLE)) == [1]
+    assert list(sigdet.logic_levels(SLOW_TIME, VDD - SLOW_EDGE, [384.4e-9], VDD,
+                                    settle=sigdet.OUTPUT_SETTLE)) == [0]
+
+
+def test_slow_edge_fails_with_one_bit_to_settle():
+    with pytest.raises(ValueError, match="does not settle within 8e-10"):
+        sigdet.logic_levels(SLOW_TIME, SLOW_EDGE, [384.4e-9], VDD, settle=0.8e-9)
+
+
+def test_output_resting_past_the_settling_window_fails():
+    time = np.array([0.0, 1.0, 1.1, 9.0, 9.1, 12.0]) * 1e-9
+    wave = np.array([0.0, 0.0, 0.9, 0.9, VDD, VDD])
+    with pytest.raises(ValueError, match="does not settle"):
+        sigdet.logic_levels(time, wave, [1.2e-9], VDD, settle=sigdet.OUTPUT_SETTLE)
+
+
 def test_output_resting_between_levels_fails_despite_settling():
     time = np.array([0.0, 1.0, 1.1, 2.5, 2.6, 4.0]) * 1e-9
     wave = np.array([0.0, 0.0, 0.9, 0.9, VDD, VDD])

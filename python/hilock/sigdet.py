@@ -4,6 +4,11 @@ import numpy as np
 
 from . import source
 
+# sig_det's edges take up to about 3 ns from 10 to 90 % where the comparator drifts slowly
+# through its trip (sigdet bench, mismatch sample 2 at tt), so an edge in progress is followed
+# for about twice that
+OUTPUT_SETTLE = 6.4e-9
+
 
 def stepped_legs(bits, swings, bits_per_step, common_mode=0.0, ui=source.UI, edge=source.EDGE, start=1e-9):
     """Return the (time, voltage) corners of both legs for a swing that steps every bits_per_step bits.
@@ -92,9 +97,11 @@ def change_swing(swings, levels, before, after):
     if not np.all(np.isin(levels, (0, 1))):
         raise ValueError("levels must be 0 or 1")
     if levels[0] != before:
-        raise ValueError(f"the sweep starts with the output at {levels[0]}, not {before}")
+        raise ValueError(f"the sweep starts with the output at {levels[0]}, not {before}, so the threshold lies "
+                         f"ahead of its first step at {swings[0]:g}")
     if levels[-1] != after:
-        raise ValueError(f"the output never settles at {after} in the sweep")
+        raise ValueError(f"the output never settles at {after} in the sweep, so the threshold lies past "
+                         f"its last step at {swings[-1]:g}")
     last = np.nonzero(levels == before)[0][-1]
     return float(swings[last + 1])
 
