@@ -526,7 +526,7 @@ The sigdet bench launches PRBS7 through the channel into the real front end, wit
 
 The release figure carries the comparator's delay. At ss_95C_1v71 the filtered rectifier crosses the upper tap's reference near 15 mVppd, but sig_det rises only at 19 mVppd (design note on the comparator's delay).
 
-Over mismatch the thresholds move together by up to 4 mVppd either way, so some samples assert below 4 mVppd or release above 20 mVppd, and the three mismatch rows stand in the pending list. The rectifier pair against its replica, the short segments of the threshold string and the comparator each add up to about 5 mV of offset, while near the thresholds the filtered rectifier gains only 1.5 to 2.5 mV for each mVppd launched. The rows need that offset held under about 2 mV sigma at the rectifier's output (design note on the signal detect's mismatch). Samples 11 to 16 were not run.
+Over mismatch the thresholds move together by up to 4 mVppd either way, so some samples assert below 4 mVppd or release above 20 mVppd, and the three mismatch rows stand in the pending list. The rectifier pair against its replica, the short segments of the threshold string and the comparator each add up to about 5 mV of offset, while near the thresholds the filtered rectifier gains only 1.5 to 2.5 mV for each mVppd launched. The rows need that offset held under about 2 mV sigma at the rectifier's output (design note on the signal detect's mismatch). The table gives samples 1 to 4 on the current bench, and samples 5 to 16 were not run on it. Larger comparator devices, run over all 16 samples, spread the thresholds further (seven samples assert below 4 mVppd) and were not adopted.
 
 Delay line
 ----------
@@ -1614,14 +1614,14 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - 0 from the router, 1 li1 "NS Metal" sliver (0.11 by 0.04 um) in the final DRC check at 35 % utilisation, 3 at 30 % (flow bench, routed layout, branch runs outside CI)
      - Only the check of the final database finds the slivers (design note on the bus data compares).
    * - signal_detect_assert_mismatch
-     - 3 to 12 mVppd over mismatch samples 1 to 10 of 16 at tt (3 in sample 3), against at least 4 (sigdet bench, schematic, branch runs outside CI)
-     - The rectifier pair, the threshold string and the comparator each add up to about 5 mV of offset against a rectifier slope of 1.5 to 2.5 mV a mVppd (design note on the signal detect's mismatch). Samples 11 to 16 were not run.
+     - 3 to 11 mVppd over the samples of the CI run of df38bb7 that gave figures (3 in sample 12), against at least 4; 5 to 11 mVppd in samples 1 to 4 on the current bench (branch runs outside CI)
+     - The rectifier pair, the threshold string and the comparator each add up to about 5 mV of offset against a rectifier slope of 1.5 to 2.5 mV a mVppd (design note on the signal detect's mismatch).
    * - signal_detect_release_mismatch
-     - 13 to 22 mVppd over samples 1 to 10, and no release within the sweep to 22 mVppd in sample 7, against at most 20
+     - 13 to 21 mVppd over the same CI samples (21 in sample 1), against at most 20; 15 to 21 mVppd in samples 1 to 4 on the current bench
      - As above.
    * - signal_detect_hysteresis_mismatch
-     - 6 to 9 mVppd in samples 1 to 10 that released, against at least 1, and no figure in sample 7
-     - Sample 7 does not release within the sweep.
+     - 5 to 8 mVppd over the same CI samples, against at least 1, and none from samples 2, 9 and 11; 6 to 8 mVppd in samples 1 to 4 on the current bench
+     - The bench read sig_det in the middle of an edge in samples 2, 9 and 11, and now follows an edge for 6.4 ns (design note on the sigdet bench's cost).
 
 Every locked row of the specification held in CI fce0434, on the release before (see the README's results). The rows of the data path and the training were run as branch runs, one bench at one corner outside CI, and the next CI run will hold them: sensitivity_floor, offset_droop, offset_droop_errors, the three signal-detect rows at the locked corners, delay_range_ui, loss_of_lock_words, loss_of_lock_false_flags and jitter_generation are met there.
 
