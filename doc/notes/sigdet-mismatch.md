@@ -50,3 +50,25 @@ The second set enlarged only the comparator's mirror and second-stage input (M13
 | 16 | below 4 | 15 | none |
 
 Where the falling sweep gave no figure, the release was read from the bench's log of the rising sweep. Seven samples assert below 4 mVppd and one releases at 21 mVppd, so all three mismatch rows are missed. For comparison, the unchanged cell gives 11 / 21 / 8, 8 / 16 / 6, 5 / 15 / 8 and 9 / 17 / 6 mVppd in samples 1 to 4 on the same bench. The comparator's speed sets part of the stepped hysteresis, so its devices can only grow together with its bias current. The offset-free comparison named above is still the better route, and it was not tried.
+
+## The cell as built over all 16 samples on the shorter sweep
+
+Before the CI run that followed, the unchanged cell was run over all 16 samples at tt on the bench with the 14-bit sweep and the amplifier's other loads (`signoff sim signoff/hilock.toml sigdet --corner tt_27C_1v80 --samples 16`, about 2 CPU minutes a sample).
+
+| Sample at tt | Assert (mVppd) | Release (mVppd) | Hysteresis bound (mVppd) |
+|---|---|---|---|
+| 1 | 11 | 21 | 8 |
+| 2 | 8 | 16 | 6 |
+| 3 | 5 | 15 | 8 |
+| 4 | 9 | 17 | 6 |
+| 5 | 7 | 16 | 7 |
+| 6 | 7 | 15 | 6 |
+| 7 | 4 | 15 | 9 |
+| 8 | 9 | 19 | 8 |
+| 9, 11, 12, 16 | below 4 | no figure | no figure |
+| 10 | 4 | 14 | 8 |
+| 13 | 9 | 19 | 8 |
+| 14 | 8 | 19 | 9 |
+| 15 | 5 | 15 | 8 |
+
+The falling sweep ends at 4 mVppd, the row's own bound, so a sample that asserts below it stops the bench with no figure. Four samples assert below 4 mVppd and sample 1 releases at 21 mVppd, so the three mismatch rows stay missed after two attempts.
