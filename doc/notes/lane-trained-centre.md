@@ -28,4 +28,16 @@ At tt the model and the lane place the mean instant within 6 ps of each other. T
 
 At ss the lane's mean instant sits 29 ps later than the model's, which alone is 1.35 steps of 21.6 ps. The model places the instant from the data's delay to the detector, the detector's measured zero and the two lines' delays (data_pd + UI/2 + pd_zero + dly_dec[code] - dly_pd). Which of these differs from the lane at ss has not been traced. The lane's drift over its compared bits at ss is -0.0085 UI, so part of the 29 ps may be pull-in that had not ended.
 
-Next attempts: error counts at the first failing code on each side to place the window's edges within a step, and a trace of the four timing terms against the lane at ss.
+## Trace of the timing terms at ss
+
+A second lane run at ss_95C_1v71, outside CI and with the same start (band 5, code 32), wrote the detector's converted data (dc), its clock (ckpd) and the decision clock as well. Over the compared bits, each term of the model's placement against the lane:
+
+| Term | Model | Lane |
+|---|---|---|
+| Latch input crossing to the converted data's crossing (data_pd) | 289.9 ps | 290.5 ps (287.6 to 293.2) |
+| Converted data's crossing to the detector's clock edge (UI/2 + pd_zero) | 454.5 ps | 486.6 ps (425.7 to 538.5) |
+| Detector's clock edge to the sampling clock's crossing (dly_dec[32] - dly_pd, modulo one UI) | 460.5 ps | 457.7 ps |
+
+The data path and the two clock paths agree within 3 ps. The 29 ps lies in the detector's lock point: the transistor detector and pump settle with the detector's clock 32 ps later after the data's crossing than the model's measured zero puts it. The pd block measurement drives the detector's converter with clean 100 ps data edges from 400 ohm and a pulse clock into the replica, while in the lane the converter sees the amplifier's slower edges with their pattern spread and the replica sees the detector line's output. The lane's drift of -0.0085 UI over its compared bits means up to about 7 ps of the 32 may be pull-in that had not ended.
+
+Next attempts: the pd block measurement with the amplifier's output edges and the detector line's clock, so that pd_zero is the lock point the lane sees, and error counts at the first failing code on each side to place the window's edges within a step at tt.
