@@ -30,5 +30,19 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.50
 
+# Keep a free site on each side of every cell
+# Pin access then checks each cell on its own rather than every row of abutting cells, which took most of its time.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# routing
+# The floorplan step reads the layer adjustments, so they go in the flow's own routing script.
+export FASTROUTE_TCL = $(HILOCK_ROOT)/flow/fastroute.tcl
+
+# Reuse the access points that global routing stored
+# The router's first iteration found the same 2,928 violations with them as with its own pin access, which cost 4 CPU minutes.
+export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(HILOCK_ROOT)/flow/detail_route_pre.tcl
+
 # repeatable runs
 export OR_SEED = 1

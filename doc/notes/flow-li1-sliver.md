@@ -12,3 +12,5 @@ Four placements were tried, each a full run of the stock flow with timing met at
 | 6 | 35 | 0.50 | 0 | 0.0276 | 0.1158 |
 
 The sliver moves from net to net with the placement, so it is not a fault of one cell's pin. Run 6 (PLACE_DENSITY 0.50, one core) routed with no violation, no antenna and timing met, so it is the committed configuration. Its setup slack at the slow library corner (0.0276 ns) is the smallest of the four, so a later growth of the logic will need the placement chosen again, or a router setting that keeps pin access off li1 patches.
+
+The cell padding and the layer adjustments described in "Flow run time" have since changed the placement and the routes. The final DRC of that run (run 7 there) found no sliver.
