@@ -21,7 +21,7 @@ The first detailed routing iteration finished with 1,607 met1 shorts, 478 met1 s
 
 The floorplan step reads FASTROUTE_TCL and stores the adjustments in the database, so you must rerun the flow from the floorplan to see a change in flow/fastroute.tcl. A pass with `-no_pin_access` after the antenna repair had inserted four diodes stopped on an assertion in the router's pin access table, so only the first pass may skip pin access.
 
-flow/run.sh passes NUM_CORES (2 unless set) to every stage and to the timing sessions, and the bench leaves it at 2. Two threads cost CPU time: global routing took 7.1 CPU minutes on two threads against 5.4 on one thread for the same settings (runs 7 and 2). A one-thread run of the whole flow was not made.
+flow/run.sh passes NUM_CORES (2 unless set) to every stage and to the timing sessions, and the bench leaves it at 2. Two threads cost CPU time. With NUM_CORES=1 the same settings (run 9, `flow/run.sh` alone) gave exactly the same routes, violations and slacks in 25.7 minutes of wall time and about 26 CPU minutes (24.5 in the flow's stages), against 21.0 and 34.8 minutes on two threads.
 
 ## CPU time by stage
 
@@ -47,7 +47,9 @@ Each run started from the RTL with OR_SEED 1. Runs 4 to 6 reused the CTS databas
 | 5 | run 2 from CTS, met1 0.6, met2 0.3 | 3.5 / 0 | 1,687, 394, 317, 8, 0 | 12.7, then 4 antenna violations | the pass after the antenna repair without pin access stopped on an assertion |
 | 6 | run 2 from CTS, met1 0.8, met2 0.5 | 4.2 / 0 | 1,558 after the first iteration, in 4.9 minutes | - | stopped, more vias and new met3 to met5 violations, slower than run 5 |
 | 7 | the committed settings, flow bench, two threads | 1.9 (wall) / 0, then 4.1 after the antenna repair | 1,784, 486, 406, 26, 0, then 124, 70, 49, 0 | 21.0 | every row met, final DRC clean, 34.8 CPU minutes |
+| 8 | run 2 from CTS, met1 0.7, met2 0.3 | 2.9 / 0 | 1,595, 330 after the first two iterations, in 3.3 and 2.7 minutes | - | stopped there, about 1.6 minutes faster than run 5 over those iterations, timing and final DRC not checked |
+| 9 | the committed settings, NUM_CORES=1 | 4.8 min of global routing / 0, then 3.5 after the antenna repair | as run 7 | 16.7 (first pass 10.2, antenna pass 3.5 + 2.3) | as run 7, about 26 CPU minutes |
 
 ## What is left
 
-The first detailed routing pass still starts from about 1,800 violations, so its first three iterations take about 11 minutes, and the antenna pass adds 7 minutes with its own pin access. A layout that routes clean in its first iteration and needs no diode after detailed routing would remove most of both. Neither a middle layer adjustment (such as met1 0.7), a higher utilisation with padding, nor a one-thread run was tried.
+The first detailed routing pass still starts from about 1,800 violations, so its first three iterations take about 11 minutes, and the antenna pass adds 7 minutes with its own pin access. A layout that routes clean in its first iteration and needs no diode after detailed routing would remove most of both. A met1 adjustment of 0.7 (run 8) looks a little faster than 0.6 but was not taken through the whole flow. A higher utilisation with padding was not tried.
