@@ -46,3 +46,16 @@ Each lane corner then needs about 23 to 27 CPU minutes instead of 30 to 36, and 
 | Add `shell python3 $ROOT/benches/ngspice_cpu.py` before `.endc` in benches/vco.sp | vco | none, it prints the bench's CPU time |
 
 With all of these, CI comes to about 250 CPU minutes. The wall time is then set by the build and tests, a lane corner of about 25 minutes on a loaded machine, and the jitter budget, which together fit in 40 minutes once the filter slip no longer reruns the model bench at the end. Note that the flow bench's rows are the last of the locked limits, so the flow starts only once signoff's queue has reached it. With shorter lanes the queue reaches it sooner, but you should check its start time in the first CI run after these changes.
+
+## The 63-wire lane and the CI time-out
+
+With the offset loop, the signal detect and the 63-wire lines merged, CI no longer finished inside its 120 minutes. The clean-clone run of df38bb7 took 88 minutes here and about 526 printed CPU minutes, and on the CI machine the main sign-off's rows alone took 88 minutes, after which the margin bench passed its 60-minute bound and the run was stopped at 120. The largest parts of that run were the three lanes (51.4, 48.3 and 59.0 CPU minutes, block measurements included), the margin bench (73.8), the signal detect bench (19 runs of 5.4 to 8.9), the flow (about 60 on two cores, the last of the locked rows), the sense benches (24 runs of about 3) and the crossed and drawn sign-offs (about 70 with the drawn pair's DRC).
+
+| Change | Before | After | Design note |
+|---|---|---|---|
+| The margin bench predicts the errored band from the first phase's latch input and brackets both edges there | 27 phases, 66.8 CPU min at ss | 8 phases, 19.7 CPU min, the same 745 ps window | margin bench cost |
+| The signal detect bench sweeps 11 to 21 mVppd up, then 13 to 4 down, 14 bits a step, with no start-up steps | 37 steps of 16 bits, 5.75 CPU min at tt | 21 steps, 1.95 CPU min at tt, figures within 1 mVppd | sigdet bench cost |
+| The flow pads every cell by a site, raises the global router's met1 and met2 adjustments, and reuses the access points in the first routing pass | about 60 CPU min | 34.8 CPU min, 21 minutes on two threads | flow run time |
+| The lane times its ring with the pump off beside its own run rather than before it | 64 ns run before the lane, about 4 CPU min | the same CPU, about 4 minutes off each lane's wall time | none |
+
+The lanes are now the floor: a lane corner needs its block measurements (about 19 CPU minutes at ss, two at a time), the model and a 424 ns transient of about 24 CPU minutes, and nothing else in CI takes longer than one lane.
