@@ -951,9 +951,9 @@ The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the ena
 Model
 -----
 
-The model's figures on the lane with the offset loop, the signal detect and the 63-wire delay line come from the model bench in the clean-clone CI run of df38bb7, which measured every block at each corner (the decision pair extracted) and ran the model with the C training on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
+The model's figures on the lane with the offset loop, the signal detect and the 63-wire delay line come from the model bench in the clean-clone CI run of c5d051d, which measured every block at each corner (the decision pair extracted) and ran the model with the C training on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
 
-.. list-table:: Model bench, CI df38bb7 (model on block measurements of the schematic with the extracted pair)
+.. list-table:: Model bench, CI c5d051d (model on block measurements of the schematic with the extracted pair)
    :header-rows: 1
 
    * - Corner
@@ -965,20 +965,20 @@ The model's figures on the lane with the offset loop, the signal detect and the 
      - Sampling margin (UI)
      - Jitter generation (mUI rms)
    * - tt_27C_1v80
-     - 3, 32, 0.760
-     - 2.84
-     - 0.28
-     - 0.562
-     - 104.6
-     - 0.451
-     - 4.95
+     - 3, 31, 0.759
+     - 2.83
+     - 0.30
+     - 0.599
+     - 102.9
+     - 0.459
+     - 4.94
    * - ss_95C_1v71
      - 5, 32, 0.896
      - 2.19
      - 0.27
-     - 0.584
+     - 0.582
      - 99.5
-     - 0.464
+     - 0.463
      - 5.31
    * - ff_n40C_1v89
      - 1, 31, 0.937
@@ -986,10 +986,10 @@ The model's figures on the lane with the offset loop, the signal detect and the 
      - 0.36
      - 0.615
      - 88.8
-     - 0.469
+     - 0.470
      - 6.36
 
-The same runs print supply_step_ui 394 / 775 / 10.4 UI (pending, set by the ring's supply move) and vctrl between 0.756 and 0.952 V over both temperature ramps (temperature_track_min and temperature_track_max).
+The same runs print supply_step_ui 384 / 775 / 10.4 UI (pending, set by the ring's supply move) and vctrl between 0.756 and 0.952 V over both temperature ramps (temperature_track_min and temperature_track_max).
 
 The rest of this section describes the model and gives the figures of the release before, on the first lane's ring with four bands, from the CI run of 18cec37.
 
@@ -1143,7 +1143,49 @@ The plots come from the model bench's curve files (jtf_curve.csv and jtol_curve.
 Lane results
 ------------
 
-On this release, with the offset loop, the signal detect and the 63-wire lines, the lane bench of the CI run of df38bb7 (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code) gave 0 errors in 264 bits at tt_27C_1v80 and at ss_95C_1v71, with codes 32 and 32, early and late margins of 0.476 and 0.423 UI at tt and 0.488 and 0.406 UI at ss, margin agreement 6.7 and 14.5 %, latency 28.44 and 28.74 UI, trained_centre 1.09 and 1.53 steps (pending) and 25.21 pJ/bit at tt, in 51.4 and 48.3 CPU minutes under the load of CI. The fast corner's lane had not finished when this sheet was written. The table below is from the release before.
+On this release, with the offset loop, the signal detect and the 63-wire lines, the lane bench of the clean-clone CI run of c5d051d (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in) gave the figures below. The signal detect now loads the amplifier in the block measurements too, and the training at tt chose code 31 where it chose 32 before.
+
+.. list-table:: Lane, CI c5d051d (decision pair extracted, other blocks schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Band, code
+     - Errors in bits compared
+     - Early / late margin (UI)
+     - Model's margin (UI), agreement
+     - trained_centre (steps)
+     - Latency (UI)
+     - Power (mW), energy (pJ/bit)
+     - CPU (min)
+   * - tt_27C_1v80
+     - 3, 31
+     - 0 in 264
+     - 0.452 / 0.447
+     - 0.459, 2.6 %
+     - 0.08
+     - 28.42
+     - 31.5, 25.21
+     - 45.7
+   * - ss_95C_1v71
+     - 5, 32
+     - 0 in 264
+     - 0.488 / 0.406
+     - 0.463, 14.1 %
+     - 1.53 (pending)
+     - 28.74
+     - 25.3, 20.25
+     - 43.7
+   * - ff_n40C_1v89
+     - 1, 31
+     - 0 in 264
+     - 0.458 / 0.426
+     - 0.470, 10.2 %
+     - 0.69
+     - 28.22
+     - 40.0, 32.02
+     - 52.2
+
+The CPU time holds the block measurements that each lane ran at its corner. The table below is from the release before.
 
 The transistor lane on the eight-band ring with its temperature compensation, from the clean-clone CI run of fce0434 (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in, 264 bits compared):
 
@@ -1605,30 +1647,27 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - Best figure
      - Why
    * - ring_supply_sensitivity (locked and crossed corners)
-     - 0.49 of Kvco at ff_n40C_1v89, 1.07 at tt and 3.38 at ss, against 0.08 (vco bench, schematic, CI fce0434), and 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners
+     - 0.49 of Kvco at ff_n40C_1v89, 1.06 at tt and 3.43 at ss, against 0.08 (vco bench, schematic, CI c5d051d), and 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners (CI fce0434)
      - The ring runs on vdd. Three attempts missed: a regulated ring (0.15 / 0.64 / 0.04 of Kvco, but Kvco out of the loop's range), wider stage switches on vdd, and the stages on a rail near 1.5 V (design notes on the regulated rail, on the regulator not adopted and on the ring's supply attempts). The row needs a ring made for a 1.2 to 1.3 V rail.
    * - supply_step_ui
-     - 7.4 UI at ff; the model's loop slips cycles at tt and ss (model bench, CI fce0434)
+     - 10.4 UI at ff; the model's loop slips cycles at tt and ss (model bench, CI c5d051d)
      - It follows from the ring's supply move. No loop gain that the jitter-transfer rows allow holds the step (design note on the model's supply step).
    * - vco_regulator
      - not built
      - As above.
    * - trained_centre
-     - not measured with the training, and 0.00 steps at tt_27C_1v80 with code 31 set by hand (lane bench, schematic, dec_pair extracted, one run outside CI)
-     - No lane has run from the training's code on the 63-wire line, and none at ss or ff (design note on the detector line count).
-   * - route_violations
-     - 0 from the router, 1 li1 "NS Metal" sliver (0.11 by 0.04 um) in the final DRC check at 35 % utilisation, 3 at 30 % (flow bench, routed layout, branch runs outside CI)
-     - Only the check of the final database finds the slivers (design note on the bus data compares).
+     - 0.08 / 1.53 / 0.69 steps at tt / ss / ff, against at most 1 (lane bench with the training on the model, CI c5d051d)
+     - Missed at ss after two attempts. A trace of the timing terms at ss puts the lane's sampling instant 29 ps later than the model's, in the detector's lock point, while the data and clock paths agree within 3 ps (design note on the trained centre).
    * - signal_detect_assert_mismatch
-     - 3 to 11 mVppd over the samples of the CI run of df38bb7 that gave figures (3 in sample 12), against at least 4; 5 to 11 mVppd in samples 1 to 4 on the current bench (branch runs outside CI)
-     - The rectifier pair, the threshold string and the comparator each add up to about 5 mV of offset against a rectifier slope of 1.5 to 2.5 mV a mVppd (design note on the signal detect's mismatch).
+     - 4 to 11 mVppd in 12 of 16 samples at tt, and below 4 mVppd in samples 9, 11, 12 and 16, against at least 4 (sigdet bench, kit mismatch, CI c5d051d)
+     - Missed after two attempts. The rectifier pair, the threshold string and the comparator each add up to about 5 mV of offset against a rectifier slope of 1.5 to 2.5 mV a mVppd (design note on the signal detect's mismatch).
    * - signal_detect_release_mismatch
-     - 13 to 21 mVppd over the same CI samples (21 in sample 1), against at most 20; 15 to 21 mVppd in samples 1 to 4 on the current bench
+     - 14 to 21 mVppd in the same 12 samples (21 in sample 1), against at most 20
      - As above.
    * - signal_detect_hysteresis_mismatch
-     - 5 to 8 mVppd over the same CI samples, against at least 1, and none from samples 2, 9 and 11; 6 to 8 mVppd in samples 1 to 4 on the current bench
-     - The bench read sig_det in the middle of an edge in samples 2, 9 and 11, and now follows an edge for 6.4 ns (design note on the sigdet bench's cost).
+     - 6 to 9 mVppd in the same 12 samples, against at least 1, and no figure from the four samples that assert below the sweep
+     - As above.
 
-Every locked row of the specification held in CI fce0434, on the release before (see the README's results). The rows of the data path and the training were run as branch runs, one bench at one corner outside CI, and the next CI run will hold them: sensitivity_floor, offset_droop, offset_droop_errors, the three signal-detect rows at the locked corners, delay_range_ui, loss_of_lock_words, loss_of_lock_false_flags and jitter_generation are met there.
+Every other row of the specification and of the project's own configurations held in CI c5d051d (see the README's results).
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss, and no lane has run on it from the training. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss. The decision pair's internal clock has a duty-cycle error of about 32 ps at tt in the lane, so its two half-rate phases sample about 34 ps apart and the lane's eye is about that much narrower than the model's (design note on the trained centre); it is not corrected. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.

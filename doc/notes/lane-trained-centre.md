@@ -8,7 +8,7 @@ The cause is the model's eye, not the search: the model's window edges sit about
 
 ## Second attempt: the signal detect on the amplifier in the block measurements
 
-The amplifier's block measurement (la deck) loaded its output with the decision pair and the detector's converter but not with the signal detect, whose 20.5 fF a side the lane carries. The la deck now takes the signal detect from the lane's netlist with its wire loads. At ss_95C_1v71 (lane bench outside CI, commit of the lead branch after 7d1146b) the training still chose code 32 in the window 19 to 49, the model's margin moved from 0.464 to 0.463 UI, and the lane gave 0 errors in 264 bits with margins of 0.488 early and 0.406 late UI, so centre_error_steps stayed 1.53. The load is right to carry, and the row is still missed.
+The amplifier's block measurement (la deck) loaded its output with the decision pair and the detector's converter but not with the signal detect, whose 20.5 fF a side the lane carries. The la deck now takes the signal detect from the lane's netlist with its wire loads. At ss_95C_1v71 (lane bench outside CI, commit of the lead branch after 7d1146b) the training still chose code 32 in the window 19 to 49, the model's margin moved from 0.464 to 0.463 UI, and the lane gave 0 errors in 264 bits with margins of 0.488 early and 0.406 late UI, so centre_error_steps stayed 1.53. The load is right to carry, and the row is still missed. At tt, the CI run of c5d051d then trained code 31 in the window 17 to 48 (the model's late edge moved in by one code with the load), and the lane gave margins of 0.452 early and 0.447 late UI, 0.08 steps from the centre; ff stayed at code 31 and 0.69 steps. So the row is now missed at ss alone.
 
 ## What the lane's instants show
 
@@ -24,7 +24,7 @@ Folding the lane's latch input on each of the two sampling phases (the rising an
 
 The two phases sit about 34 ps apart: the sampling clock's duty cycle is off by about 32 ps at the dec_pair's internal clock. That narrows the lane's eye against the model's by about the same amount, but it moves both edges of the window alike, so it is not the centre error.
 
-At tt the model and the lane place the mean instant within 6 ps of each other. The rest is the window's quantisation: from the model's own margins at code 32 (388 and 361 ps, aperture 72 ps), the model's failing edges lie at about 1048 and 1725 ps of delay, so its eye centre is at 1387 ps, nearer code 31 (1378.9 ps) than code 32 (1400.3 ps). The training sees only the last clean codes (17 at 1063.8 ps and 49 at 1724.7 ps), whose middle is 1394 ps, so it chooses 32. The early edge lost 16 ps to the step and the late edge less than 1 ps.
+In the tt run of the first attempt (code 32), the model and the lane placed the mean instant within 6 ps of each other. The rest is the window's quantisation: from the model's own margins at code 32 (388 and 361 ps, aperture 72 ps), the model's failing edges lie at about 1048 and 1725 ps of delay, so its eye centre is at 1387 ps, nearer code 31 (1378.9 ps) than code 32 (1400.3 ps). The training sees only the last clean codes (17 at 1063.8 ps and 49 at 1724.7 ps), whose middle is 1394 ps, so it chose 32. The early edge lost 16 ps to the step and the late edge less than 1 ps. With the signal detect's load in the block measurements the late edge moved in by one code and the training chose 31, which shows how close to a code boundary the tt window lies.
 
 At ss the lane's mean instant sits 29 ps later than the model's, which alone is 1.35 steps of 21.6 ps. The model places the instant from the data's delay to the detector, the detector's measured zero and the two lines' delays (data_pd + UI/2 + pd_zero + dly_dec[code] - dly_pd). Which of these differs from the lane at ss has not been traced. The lane's drift over its compared bits at ss is -0.0085 UI, so part of the 29 ps may be pull-in that had not ended.
 
@@ -40,4 +40,4 @@ A second lane run at ss_95C_1v71, outside CI and with the same start (band 5, co
 
 The data path and the two clock paths agree within 3 ps. The 29 ps lies in the detector's lock point: the transistor detector and pump settle with the detector's clock 32 ps later after the data's crossing than the model's measured zero puts it. The pd block measurement drives the detector's converter with clean 100 ps data edges from 400 ohm and a pulse clock into the replica, while in the lane the converter sees the amplifier's slower edges with their pattern spread and the replica sees the detector line's output. The lane's drift of -0.0085 UI over its compared bits means up to about 7 ps of the 32 may be pull-in that had not ended.
 
-Next attempts: the pd block measurement with the amplifier's output edges and the detector line's clock, so that pd_zero is the lock point the lane sees, and error counts at the first failing code on each side to place the window's edges within a step at tt.
+Next attempts: the pd block measurement with the amplifier's output edges and the detector line's clock, so that pd_zero is the lock point the lane sees, and error counts at the first failing code on each side to place the window's edges within a step.
