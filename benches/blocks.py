@@ -19,7 +19,7 @@ def arguments(description):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=modelrun.JOBS, help="ngspice runs at once")
     parser.add_argument("--reuse", action="store_true", help="analyse the runs already in the work folder")
     return parser
 

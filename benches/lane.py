@@ -256,7 +256,7 @@ def main():
                         help=f"bits compared after settling, default {COMPARE_BITS} ({STEP_COMPARE_BITS} with --supply-step)")
     parser.add_argument("--settle-bits", type=int, default=SETTLE_BITS, help="bits of pull-in before the compared bits")
     parser.add_argument("--solver", choices=["klu", "sparse"], default=SOLVER)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in the block measurements")
+    parser.add_argument("--jobs", type=int, default=modelrun.JOBS, help="ngspice runs at once in the block measurements")
     parser.add_argument("--launch-delay", type=float, default=LAUNCH_DELAY,
                         help="far end's first bit in s, to move the start phase (debugging)")
     parser.add_argument("--supply-step", action="store_true",

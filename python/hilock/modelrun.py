@@ -1,5 +1,6 @@
 """Block measurements into the real-number model."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,6 +9,9 @@ from . import blocks, params
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build/model/hilock_model"
+# The block measurements' decks are independent, so run up to four at once on a machine with the cores for
+# them. A planted slip reruns them at each corner on one of signoff's workers, while others sit idle.
+JOBS = max(1, min(4, (os.cpu_count() or 2) // 2))
 REQUIRED = ["status", "band", "vctrl_v", "code", "lock_us", "model_margin_ui", "supply_step_ui", "jtf_bw_mhz",
             "jtf_peak_db", "jtol_uipp"]
 TRACK_REQUIRED = ["status", "band", "code", "track_vctrl_min_v", "track_vctrl_max_v", "track_vctrl_end_v"]
@@ -20,7 +24,7 @@ class ModelError(RuntimeError):
     pass
 
 
-def measure_blocks(generator, corner, vdd, header, netlist, workdir, jobs=2, reuse=False, output=None):
+def measure_blocks(generator, corner, vdd, header, netlist, workdir, jobs=JOBS, reuse=False, output=None):
     """Run the block decks at the corner and write the parameter file, its first line naming the
     generator; return its path and the figures."""
     bench = blocks.Bench(corner, vdd, header, netlist, workdir, jobs, reuse)

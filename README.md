@@ -22,68 +22,68 @@ The amplifier (la) cancels its own offset with a slow loop around its three stag
 
 ## Results
 
-This release adds an offset loop around the amplifier, an amplitude signal detect on its output, a 63-wire delay line whose training finds both edges of the eye and centres the code in delay, a loss-of-lock and loss-of-signal watch in the logic, and the ring's phase noise from its devices in the model. Figures marked *CI df38bb7* come from the clean-clone CI run of df38bb7 (`.ci/run` with tests, then `signoff run` of the three configurations, 8 cores), read from its run folders as each bench finished; figures marked *CI fce0434* are from the release before, on the same ring, and were not re-measured in a finished run of this release. The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
+This release adds an offset loop around the amplifier, an amplitude signal detect on its output, a 63-wire delay line whose training finds both edges of the eye and centres the code in delay, a loss-of-lock and loss-of-signal watch in the logic, and the ring's phase noise from its devices in the model. Figures marked *CI c5d051d* come from the clean-clone CI run of c5d051d (`.ci/run` with tests, then `signoff run` of the three configurations, 8 cores). The *lane step* run is `make lane-supply-step` at ss_95C_1v71, run once outside CI on the eight-band ring before its temperature compensation.
 
 The decision pair is drawn, and every bench that uses it simulates its extracted layout (capacitance only). Every other block is a schematic with estimated wire loads. ngspice's devices are noiseless in transient, and a short run proves no low error rate.
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source, run | Status |
 |---|---|---|---|---|
-| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
-| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
-| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
-| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
-| latency | at most 64 UI, pad to word | 28.44 / 28.74 / 28.22 UI | lane (schematic, extracted pair) plus RTL cycles, CI df38bb7 | met |
-| margin_agreement | model within 20 % of transistors | 6.7 / 14.5 / 10.1 % (lane 0.423 / 0.406 / 0.426 UI, model 0.451 / 0.464 / 0.469 UI) | model against the lane (schematic, extracted pair), CI df38bb7 | met |
-| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 25.21 pJ/bit at tt_27C_1v80 (23.27 on the release before; the 63-wire lines, the offset loop and the signal detect add about 2.4 mA) | lane (decision pair extracted, other blocks schematic), CI df38bb7 | met |
-| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 549 to 629 mV (offset loop closed) | sense bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
-| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 (73.8 CPU min) | margin bench (la with its offset loop, schematic, dec_pair extracted, 63-wire line), CI df38bb7 | met |
-| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.984 / 0.984 UI (775 / 787.5 / 787.5 ps) | decision bench on the extracted, strapped pair, CI fce0434 | met |
-| delay_step | at most 40 ps at ss | 31.06 ps at ss_95C_1v71 (63-wire line, range 1369 ps there) | delay bench biased from the bias block, schematic, CI df38bb7 | met |
-| delay_range | at least 480 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps) | delay bench biased from the bias block, schematic, CI df38bb7 | met |
-| vco_band | at least 5 % | 9.23 / 6.72 / 10.99 % | vco bench, schematic, CI df38bb7 | met |
-| jtf_bandwidth | 1 to 3 MHz | 2.84 / 2.19 / 2.84 MHz | model bench (model, block measurements on the schematic with the extracted pair), CI df38bb7 | met |
-| jtf_peaking | at most 0.5 dB | 0.28 / 0.27 / 0.36 dB | model bench (model, block measurements on the schematic with the extracted pair), CI df38bb7 | met |
-| jitter_tolerance | at least 0.2 UIpp | 0.562 / 0.584 / 0.615 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench (model, block measurements on the schematic with the extracted pair), CI df38bb7 | met |
-| lock_time (stretch) | at most 200 us | 104.6 / 99.5 / 88.8 us (coarse then fine search of the 63-wire line) | model bench with the C training (model), CI df38bb7 | met |
-| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench (RTL with the model), CI df38bb7 | met |
-| reset_unknowns | 0 bits | 0 bits | Icarus reset test (RTL), CI df38bb7 | met |
-| route_violations | 0 | 0 (router, final DRC, antenna) with PLACE_DENSITY 0.50, one flow run outside CI; in CI df38bb7 the flow bench ran past its 45-minute time-out and gave no value | flow bench (routed layout of the logic), run outside CI | met outside CI, no CI figure |
-| setup_slack | at least 0 ns | 0.0276 ns (slow library corner; 1.669 ns fast), the same run outside CI; no value in CI df38bb7 | flow bench (routed layout with its extracted RC), 5 % derate, run outside CI | met outside CI, no CI figure |
-| hold_slack | at least 0 ns | 0.116 ns (fast library corner; 0.363 ns slow), the same run outside CI; no value in CI df38bb7 | flow bench (routed layout with its extracted RC), 5 % derate, run outside CI | met outside CI, no CI figure |
+| prbs_errors_typical | 0 errors | 0 errors in 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI c5d051d | met |
+| prbs_bits_typical | at least 254 bits | 264 bits at tt_27C_1v80 | lane (decision pair extracted, other blocks schematic), CI c5d051d | met |
+| prbs_errors | 0 errors at every corner | 0 / 0 / 0 errors in 264 bits | lane (decision pair extracted, other blocks schematic), CI c5d051d | met |
+| prbs_bits | at least 254 bits at every corner | 264 / 264 / 264 | lane (decision pair extracted, other blocks schematic), CI c5d051d | met |
+| latency | at most 64 UI, pad to word | 28.42 / 28.74 / 28.22 UI | lane (schematic, extracted pair) plus RTL cycles, CI c5d051d | met |
+| margin_agreement | model within 20 % of transistors | 2.6 / 14.1 / 10.2 % (lane 0.447 / 0.406 / 0.426 UI, model 0.459 / 0.463 / 0.470 UI) | model against the lane (schematic, extracted pair), CI c5d051d | met |
+| energy_per_bit (stretch) | at most 90 pJ/bit at tt | 25.21 pJ/bit at tt_27C_1v80 (23.27 on the release before the 63-wire lines, the offset loop and the signal detect) | lane (decision pair extracted, other blocks schematic), CI c5d051d | met |
+| sensitivity | 0 errors at 60 mVppd launched, 8 mismatch samples | 0 errors in 254 bits in each of 8 samples at tt_27C_1v80, eye at the latch input 544 to 626 mV (offset loop closed, signal detect on the amplifier) | sense bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI c5d051d | met |
+| clock_phase_margin | at least 0.45 UI at ss | 0.931 UI at ss_95C_1v71 (window 225 to 970 ps, 8 phases, 20.5 CPU min) | margin bench (la with its offset loop, signal detect, schematic, dec_pair extracted, 63-wire line), CI c5d051d | met |
+| decision_window (signoff/hilock_dec.toml) | at least 0.8 UI at every corner | 0.969 / 0.969 / 0.977 UI | decision bench on the extracted, strapped pair, CI c5d051d | met |
+| delay_step | at most 40 ps at ss | 31.06 ps at ss_95C_1v71 (63-wire line) | delay bench biased from the bias block, schematic, CI c5d051d | met |
+| delay_range | at least 480 ps at ff | 1168 ps at ff_n40C_1v89 | delay bench biased from the bias block, schematic, CI c5d051d | met |
+| vco_band | at least 5 % | 9.23 / 6.72 / 10.99 % | vco bench, schematic, CI c5d051d | met |
+| jtf_bandwidth | 1 to 3 MHz | 2.83 / 2.19 / 2.84 MHz | model bench (model, block measurements on the schematic with the extracted pair), CI c5d051d | met |
+| jtf_peaking | at most 0.5 dB | 0.30 / 0.27 / 0.36 dB | model bench (model, block measurements on the schematic with the extracted pair), CI c5d051d | met |
+| jitter_tolerance | at least 0.2 UIpp | 0.599 / 0.582 / 0.615 UIpp, the worst of four start phases (estimate at 1e-12 with 0.01 UI rms random jitter) | model bench (model, block measurements on the schematic with the extracted pair), CI c5d051d | met |
+| lock_time (stretch) | at most 200 us | 102.9 / 99.5 / 88.8 us (coarse then fine search of the 63-wire line) | model bench with the C training (model), CI c5d051d | met |
+| logic_failures | 0 | 0 failed cases at each of three corners' sets | logic bench (RTL with the model), CI c5d051d | met |
+| reset_unknowns | 0 bits | 0 bits | Icarus reset test (RTL), CI c5d051d | met |
+| route_violations | 0 | 0 (router, final DRC, antenna) | flow bench (routed layout of the logic, cells padded by a site, 34.8 CPU min on two threads in a run outside CI), CI c5d051d | met |
+| setup_slack | at least 0 ns | 0.0679 ns (slow library corner) | flow bench (routed layout with its extracted RC), 5 % derate, CI c5d051d | met |
+| hold_slack | at least 0 ns | 0.1621 ns (fast library corner) | flow bench (routed layout with its extracted RC), 5 % derate, CI c5d051d | met |
 
 The project's own rows of a real die, each held in signoff/hilock.toml at the locked corners, and in signoff/hilock_crossed.toml at the crossed corners (ss_n40C_1v71, ff_95C_1v71, ss_95C_1v71_rclow, ff_n40C_1v89_rchigh) where named:
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked and crossed corner | vco bench, schematic, CI fce0434 | met |
-| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 9.01 / 9.24 / 12.77 % (7.54 / 11.23 / 7.83 / 11.66 % at the four crossed corners) | vco bench, schematic, CI fce0434 | met |
-| vco_band at the crossed corners | at least 5 % | 5.99 / 10.53 / 7.19 / 12.52 % | vco bench, schematic, CI fce0434 | met |
-| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 11.3 / 13.4 / 10.6 ns (12.4 / 10.1 / 10.7 / 16.8 ns at the crossed corners) | vco bench, schematic, CI fce0434 | met |
-| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 0.46 / 0.91 / 0.94 % | vco bench, schematic, CI fce0434 | met |
-| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.07 / 3.38 / 0.49 of Kvco (Kvco 148.6 / 100.4 / 165.8 MHz/V); 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners | vco bench, schematic, CI fce0434 | missed after three attempts, pending |
-| pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0110 (mean 1.984) | cp bench, schematic, 30 fixed-seed samples, CI fce0434 | met |
-| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (394 / 775 UI) and moves 10.4 UI at ff | model bench (model), CI df38bb7 | missed, pending |
-| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench (model), 1 ms ramp, CI df38bb7 | met |
-| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.952 / 0.944 V | model bench (model), 1 ms ramp, CI df38bb7 | met |
+| vco_running | the ring runs at vctrl 0 V and vdd in every band at both rates | 1 at every locked corner (CI c5d051d) and every crossed corner (CI c5d051d) | vco bench, schematic | met |
+| vco_band_1g0625 | at least 5 % about 531.25 MHz (rate 1) | 9.01 / 9.24 / 12.77 % (CI c5d051d; 7.54 / 11.23 / 7.83 / 11.66 % at the four crossed corners, CI c5d051d) | vco bench, schematic | met |
+| vco_band at the crossed corners | at least 5 % | 6.00 / 10.53 / 7.19 / 12.53 % | vco bench, schematic, CI c5d051d | met |
+| ring_start | at most 100 ns from the latched state and after a 1 us supply ramp | 11.3 / 13.4 / 10.6 ns (CI c5d051d; 12.3 / 10.9 / 10.7 / 16.8 ns at the crossed corners, CI c5d051d) | vco bench, schematic | met |
+| ring_temperature | within 3 % over -40 to 95 C at fixed vctrl | 0.46 / 0.94 / 1.01 % | vco bench, schematic, CI c5d051d | met |
+| ring_supply_sensitivity | at most 0.08 of Kvco over the first 8 periods after a 50 mV step in 2 ns | 1.06 / 3.43 / 0.49 of Kvco (CI c5d051d); 5.31 / 0.80 / 3.23 / 0.64 at the crossed corners (CI c5d051d) | vco bench, schematic | missed after three attempts, pending |
+| pump_ratio_sigma | sigma/mean at most 0.02 over 30 mismatch samples at tt | 0.0123 | cp bench, schematic, 30 fixed-seed samples, CI c5d051d | met |
+| supply_step_ui | at most 0.1 UI | the loop slips cycles at tt and ss (384 / 775 UI) and moves 10.4 UI at ff | model bench (model), CI c5d051d | missed, pending |
+| temperature_track_min | vctrl at least 0.35 V | 0.756 / 0.894 / 0.867 V | model bench (model), 1 ms ramp, CI c5d051d | met |
+| temperature_track_max | vctrl at most 1.35 V | 0.786 / 0.952 / 0.944 V | model bench (model), 1 ms ramp, CI c5d051d | met |
 
-Rows of the data path and the training, held in signoff/hilock.toml. A cell marked *[branch]* is a figure of a branch run, one bench at one corner outside CI, before the blocks were merged:
+Rows of the data path and the training, held in signoff/hilock.toml:
 
 | Row | Limit | Measured (tt / ss / ff unless one corner) | Source and run | Status |
 |---|---|---|---|---|
-| sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 227 to 278 mV | sense_floor bench (la with its offset loop, schematic, dec_pair extracted, kit mismatch), CI df38bb7 | met |
-| offset_droop | at most 2 % over a run of 31 equal bits, both rates | 0.197 / 0.125 / 0.351 % at 1.25 GBd and 0.388 / 0.263 / 0.594 % at 1.0625 GBd at tt / ss / ff, read at the latch input's own eye centre; CI df38bb7 read 75.95 % at ff at the latch clock's edges, which fall on the data crossings there (design note on the droop at the fast corner) | droop bench (schematic, dec_pair extracted), 20 mVppd launched, branch runs on the merged lane outside CI | met |
-| offset_droop_errors | 0 errors, both rates | 0 errors at each corner and rate | droop bench (schematic, dec_pair extracted), CI df38bb7 | met |
-| signal_detect_assert | at least 4 mVppd | 7 / 6 / 9 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
-| signal_detect_release | at most 20 mVppd | 15 / 19 / 14 mVppd | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
-| signal_detect_hysteresis | at least 1 mVppd | 6 / 11 / 3 mVppd (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted), CI df38bb7 | met |
-| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | 3 to 11 mVppd over the samples finished when this was written (1, 3 to 8, 10, 12); 3 in sample 12; samples 2 and 9 printed no thresholds | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
-| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | 13 to 21 mVppd over the same samples; 21 in sample 1 | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
-| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | 5 to 8 mVppd over the same samples; none from samples 2 and 9 | sigdet bench, kit mismatch, CI df38bb7 | missed, pending |
-| delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 (largest step 21.9 ps); 1369 ps and 31.06 ps at ss_95C_1v71 | delay bench biased from the bias block (schematic, dec_pair extracted), CI df38bb7 | met |
-| trained_centre | at most 1 step | 1.09 / 1.53 / 0.69 steps (codes 32 / 32 / 31; early / late margins 0.476 / 0.423, 0.488 / 0.406 and 0.458 / 0.426 UI) | lane bench with the training on the model (schematic, dec_pair extracted), CI df38bb7 | missed at tt and ss, pending |
-| loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input 11 words; stopped reference 258 / 259 / 259; 1 % reference step 1310 / 891 / 812 words) | logic bench (RTL with the model) on the three measured parameter sets, CI df38bb7 | met |
-| loss_of_lock_false_flags | 0 flags | 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), CI df38bb7 | met |
-| jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | 4.95 / 5.31 / 6.36 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring, white noise only), CI df38bb7 | met |
+| sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 221 to 275 mV | sense_floor bench (la with its offset loop, signal detect, schematic, dec_pair extracted, kit mismatch), CI c5d051d | met |
+| offset_droop | at most 2 % over a run of 31 equal bits, both rates | 0.203 / 0.142 / 0.335 % at 1.25 GBd and 0.386 / 0.263 / 0.594 % at 1.0625 GBd, read at the latch input's own eye centre (design note on the droop at the fast corner) | droop bench (schematic, dec_pair extracted), 20 mVppd launched, CI c5d051d | met |
+| offset_droop_errors | 0 errors, both rates | 0 errors in 376 bits at each corner | droop bench (schematic, dec_pair extracted), CI c5d051d | met |
+| signal_detect_assert | at least 4 mVppd | 7 / 6 / 8 mVppd | sigdet bench (schematic, dec_pair extracted), CI c5d051d | met |
+| signal_detect_release | at most 20 mVppd | 15 / 19 / 15 mVppd | sigdet bench (schematic, dec_pair extracted), CI c5d051d | met |
+| signal_detect_hysteresis | at least 1 mVppd | 6 / 11 / 5 mVppd (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted), CI c5d051d | met |
+| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | 4 to 11 mVppd in 12 samples; below the sweep's last step of 4 mVppd in samples 9, 11, 12 and 16, which give no figure | sigdet bench, kit mismatch, CI c5d051d | missed after two attempts, pending |
+| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | 14 to 21 mVppd in the same 12 samples; 21 in sample 1 | sigdet bench, kit mismatch, CI c5d051d | missed after two attempts, pending |
+| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | 6 to 9 mVppd in the same 12 samples; none from samples 9, 11, 12 and 16 | sigdet bench, kit mismatch, CI c5d051d | missed after two attempts, pending |
+| delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 | delay bench biased from the bias block (schematic), CI c5d051d | met |
+| trained_centre | at most 1 step | 0.08 / 1.53 / 0.69 steps (codes 31 / 32 / 31; early / late margins 0.452 / 0.447, 0.488 / 0.406 and 0.458 / 0.426 UI) | lane bench with the training on the model (schematic, dec_pair extracted), CI c5d051d | missed at ss after two attempts, pending |
+| loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input, stopped reference and 1 % reference step at each set) | logic bench (RTL with the model) on the three measured parameter sets, CI c5d051d | met |
+| loss_of_lock_false_flags | 0 flags | 0 flags in 100,000 words at +100 and at -100 ppm, each set | logic bench (RTL with the model), CI c5d051d | met |
+| jitter_generation | at most 10 mUI rms, 10 kHz to 20 MHz | 4.94 / 5.31 / 6.36 mUI | model bench (model, ring noise from `make ring-noise` on the schematic ring, white noise only), CI c5d051d | met |
 
 On the lane step run the transistor lane lost lock on the 50 mV step at ss_95C_1v71 (126 errors in the 328 compared bits, the sampling point 5.10 UI away at the end), as the model predicts.
 
