@@ -43,21 +43,21 @@ C {lab_pin.sym} 480 -200 0 0 {name=l16 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 520 -170 0 1 {name=l17 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 520 -200 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {matches M1} 540 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3 W=0.5 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3 W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l19 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 80 0 0 0 {name=l20 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {about 3 uA from the unit tail bias} 140 -20 0 0 0.2 0.2 {}
+T {about 3 uA from the unit tail bias, 5 um2 so the two tails match} 140 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l23 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 500 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {holds the peak between transitions} 540 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 -200 0 0 {name=R3 W=0.35 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 -200 0 0 {name=R3 W=0.35 L=2 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -230 0 0 {name=l25 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 900 -170 0 0 {name=l26 sig_type=std_logic lab=rsf}
 C {lab_pin.sym} 880 -200 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {filter with C4, about 3 ns, well inside a step of the bench} 940 -220 0 0 0.2 0.2 {}
+T {about 12 kohm, filters with C4 and the pair's gate in about 3.5 ns, well inside a step of the bench} 940 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l28 sig_type=std_logic lab=rsf}
 C {lab_pin.sym} 900 30 0 0 {name=l29 sig_type=std_logic lab=vss}
@@ -68,16 +68,16 @@ C {lab_pin.sym} 1300 -630 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 -570 0 0 {name=l31 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1280 -600 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {about 70 kohm at 10 uA, puts vg near vdd - 0.8 V} 1340 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=R5 W=1.41 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=R5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -430 0 0 {name=l33 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1300 -370 0 0 {name=l34 sig_type=std_logic lab=vgh}
 C {lab_pin.sym} 1280 -400 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {hysteresis segment, about 0.6 kohm, wide to keep its heads small} 1340 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -200 0 0 {name=R6 W=0.69 L=9.0 model=res_high_po spiceprefix=X mult=1}
+T {hysteresis segment, about 0.1 kohm, wide to keep its heads small} 1340 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -200 0 0 {name=R6 W=1.41 L=21.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -230 0 0 {name=l36 sig_type=std_logic lab=vgh}
 C {lab_pin.sym} 1300 -170 0 0 {name=l37 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1280 -200 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {about 4.8 kohm, vgh - vg sets the loss threshold} 1340 -220 0 0 0.2 0.2 {}
+T {about 5.3 kohm, vgh - vg sets the loss threshold, 30 um2 for matching} 1340 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=R7 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l39 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1300 30 0 0 {name=l40 sig_type=std_logic lab=sd_ref}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 2080 -200 0 0 {name=l47 sig_type=std_logic lab=sd_ref}
 C {lab_pin.sym} 2120 -170 0 1 {name=l48 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 2120 -200 0 1 {name=l49 sig_type=std_logic lab=vss}
 T {copies M2} 2140 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M6 W=0.5 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M6 W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l50 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 1680 0 0 0 {name=l51 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1720 30 0 1 {name=l52 sig_type=std_logic lab=vss}
@@ -105,7 +105,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=
 C {lab_pin.sym} 2100 -30 0 0 {name=l54 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 2100 30 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {matches C3} 2140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2500 -200 0 0 {name=R8 W=0.35 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2500 -200 0 0 {name=R8 W=0.35 L=2 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -230 0 0 {name=l56 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 2500 -170 0 0 {name=l57 sig_type=std_logic lab=rrf}
 C {lab_pin.sym} 2480 -200 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 880 400 0 0 {name=l80 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 920 430 0 1 {name=l81 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 920 400 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {tail, about 12 uA, so the comparator resolves a few mV in tens of ns} 940 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M11 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M11 W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l83 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 880 600 0 0 {name=l84 sig_type=std_logic lab=rsf}
 C {lab_pin.sym} 920 630 0 1 {name=l85 sig_type=std_logic lab=o1a}
 C {lab_pin.sym} 920 600 0 1 {name=l86 sig_type=std_logic lab=ct}
-T {low-Vt pair, room for the tail with inputs near 0.4 V, 8 um2 for matching} 940 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 600 0 0 {name=M12 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt pair, room for the tail with inputs near 0.4 V, 64 um2 because this device matches worst in the kit} 940 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 600 0 0 {name=M12 W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l87 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1280 600 0 0 {name=l88 sig_type=std_logic lab=rrf}
 C {lab_pin.sym} 1320 630 0 1 {name=l89 sig_type=std_logic lab=o1}

@@ -390,7 +390,7 @@ The block figures come from each block's own bench, run with `signoff sim signof
      - la bench, see Offset loop
    * - sigdet
      - dp and dn through 200 fF MIM into an NMOS max-follower rectifier (4 um by 1 um), a replica rectifier switched between two taps of a poly string on sd_ref, a two-stage comparator and a Schmitt output (see Signal detect)
-     - sigdet bench, 39.9 uA, 20.5 fF on each of dp and dn
+     - sigdet bench, 41.9 uA, 20.5 fF on each of dp and dn
    * - dec_pair
      - clock buffer 0.3 V below the data's common mode, and for each phase FF1 into FF2, eight CML latches with 14 um hold pairs, drawn (see Decision pair layout)
      - extracted layout: 0 errors over 254 bits at the window centre, error-free clock window 787.5 ps (0.98 UI) with clean 0.8 Vppd data from 400 ohm and 780.7 ps (0.976 UI) at 0.1 Vppd, 4.47 mA. The window holds no channel or amplifier ISI, so it is not the clock phase margin.
@@ -496,11 +496,11 @@ The droop is smaller than one pole's, because the amplifier compresses at 20 mVp
 Signal detect
 -------------
 
-sigdet rectifies the amplifier's output. dp and dn are coupled through 200 fF MIM into an NMOS max-follower pair (4 um by 1 um), biased from vg through 1 Mohm on a 3 uA tail, with a 512 fF hold capacitor and a 3 ns RC filter behind it. A replica rectifier sets the reference. Its gate switches between two taps of a poly string carrying sd_ref's 10 uA, 56.4 mV above vg while the signal is lost and 49.9 mV while it is present, which gives the hysteresis. A two-stage comparator (12 uA tail) and a Schmitt output drive sig_det rail to rail, and 200 fF on the tap select swamps the switches' charge injection. The detector draws 39.9 / 36.6 / 49.4 uA at tt / ss / ff and loads dp and dn with 20.5 fF each.
+sigdet rectifies the amplifier's output. dp and dn are coupled through 200 fF MIM into an NMOS max-follower pair (4 um by 1 um), biased from vg through 1 Mohm on a 3 uA tail, with a 512 fF hold capacitor and a 3.5 ns RC filter behind it. A replica rectifier sets the reference. Its gate switches between two taps of a poly string carrying sd_ref's 10 uA, 54.6 mV above vg while the signal is lost and about 53.6 mV while it is present. A two-stage comparator (12 uA tail, low-Vt input pair of 32 um by 2 um) and a Schmitt output drive sig_det rail to rail, and 200 fF on the tap select swamps the switches' charge injection. Most of the hysteresis comes from the rectifier, which discharges slowly after a fall in swing, and from the comparator, which needs a few mV of overdrive to flip within a step. The detector draws 41.9 / 38.2 / 49.5 uA at tt / ss / ff and loads dp and dn with 20.5 fF each.
 
 The sigdet bench launches PRBS7 through the channel into the real front end, with the decision pair clocked through its delay line, because the pair's kickback on dp and dn is common mode and a max follower responds to it. sig_det starts low from the operating point, so the bench first rises from 11 to 21 mVppd and then falls from 13 to 4 mVppd, in 1 mV steps of 14 bits. It reads sig_det at the end of each step, 10.1 ns after that step's swing reaches the amplifier's output, and follows an edge in progress there for up to 6.4 ns, because the output's edges take up to 3 ns where the comparator drifts slowly through its trip. The assert figure is the swing below which sig_det stays low, the release figure the swing above which it stays high, and the hysteresis figure their difference less two steps, a lower bound. A threshold outside its sweep fails the bench (design note on the sigdet bench's cost).
 
-.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, branch runs outside CI on a shared machine, 1.6 to 2.6 CPU minutes a run at tt and ss, 4.2 at ff)
+.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, branch runs outside CI on a shared machine, 1.4 to 2.7 CPU minutes a run at tt and ss, 3.5 at ff)
    :header-rows: 1
 
    * - Corner
@@ -508,25 +508,25 @@ The sigdet bench launches PRBS7 through the channel into the real front end, wit
      - Release (at most 20 mVppd)
      - Hysteresis bound (at least 1 mVppd)
    * - tt_27C_1v80
-     - 7
+     - 8
      - 15
-     - 6
+     - 5
    * - ss_95C_1v71
      - 6
      - 19
      - 11
    * - ff_n40C_1v89
-     - 8
+     - 9
      - 15
-     - 5
-   * - tt_27C_1v80, mismatch samples 1 to 4
-     - 5 to 11
-     - 15 to 21
-     - 6 to 8
+     - 4
+   * - tt_27C_1v80, mismatch samples 1 to 16 except 9
+     - 6 to 10
+     - 15 to 19
+     - 5 to 8
 
 The release figure carries the comparator's delay. At ss_95C_1v71 the filtered rectifier crosses the upper tap's reference near 15 mVppd, but sig_det rises only at 19 mVppd (design note on the comparator's delay).
 
-Over mismatch the thresholds move together by up to 4 mVppd either way, so some samples assert below 4 mVppd or release above 20 mVppd, and the three mismatch rows stand in the pending list. The rectifier pair against its replica, the short segments of the threshold string and the comparator each add up to about 5 mV of offset, while near the thresholds the filtered rectifier gains only 1.5 to 2.5 mV for each mVppd launched. The rows need that offset held under about 2 mV sigma at the rectifier's output (design note on the signal detect's mismatch). The table gives samples 1 to 4 on the current bench, and samples 5 to 16 were not run on it. Larger comparator devices, run over all 16 samples, spread the thresholds further (seven samples assert below 4 mVppd) and were not adopted.
+The comparator's input pair is low-Vt PMOS, which matches worst of the kit's devices (10.9 mV um), so it is 32 um by 2 um, and the string's taps were re-chosen so that the thresholds sit near the middle of the rows' window. Over the 16 mismatch samples at tt, 15 samples meet all three rows (see the table). Sample 9 asserts below 4 mVppd, because its rectifier and string read about 4.8 mV high and its comparator trips about 4 mV early, and the three mismatch rows stand in the pending list after three attempts. Near the thresholds the filtered rectifier gains only 1.2 to 3.5 mV for each mVppd launched, and the comparator needs 3 to 6.5 mV of overdrive to flip within a step (design note on the signal detect's mismatch).
 
 Delay line
 ----------
@@ -1620,14 +1620,14 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - 0 from the router, 1 li1 "NS Metal" sliver (0.11 by 0.04 um) in the final DRC check at 35 % utilisation, 3 at 30 % (flow bench, routed layout, branch runs outside CI)
      - Only the check of the final database finds the slivers (design note on the bus data compares).
    * - signal_detect_assert_mismatch
-     - 3 to 11 mVppd over the samples of the CI run of df38bb7 that gave figures (3 in sample 12), against at least 4; 5 to 11 mVppd in samples 1 to 4 on the current bench (branch runs outside CI)
-     - The rectifier pair, the threshold string and the comparator each add up to about 5 mV of offset against a rectifier slope of 1.5 to 2.5 mV a mVppd (design note on the signal detect's mismatch).
+     - 6 to 10 mVppd in 15 of the 16 samples at tt, and below 4 mVppd in sample 9, against at least 4 (sigdet bench, branch runs outside CI)
+     - Sample 9's rectifier and string read about 4.8 mV high and its comparator trips about 4 mV early, against a rectifier slope of 1.2 to 3.5 mV a mVppd (design note on the signal detect's mismatch).
    * - signal_detect_release_mismatch
-     - 13 to 21 mVppd over the same CI samples (21 in sample 1), against at most 20; 15 to 21 mVppd in samples 1 to 4 on the current bench
+     - 15 to 19 mVppd in the same 15 samples, against at most 20, and no figure from sample 9
      - As above.
    * - signal_detect_hysteresis_mismatch
-     - 5 to 8 mVppd over the same CI samples, against at least 1, and none from samples 2, 9 and 11; 6 to 8 mVppd in samples 1 to 4 on the current bench
-     - The bench read sig_det in the middle of an edge in samples 2, 9 and 11, and now follows an edge for 6.4 ns (design note on the sigdet bench's cost).
+     - 5 to 8 mVppd in the same 15 samples, against at least 1, and no figure from sample 9
+     - As above.
 
 Every locked row of the specification held in CI fce0434, on the release before (see the README's results). The rows of the data path and the training were run as branch runs, one bench at one corner outside CI, and the next CI run will hold them: sensitivity_floor, offset_droop, offset_droop_errors, the three signal-detect rows at the locked corners, delay_range_ui, loss_of_lock_words, loss_of_lock_false_flags and jitter_generation are met there.
 

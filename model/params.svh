@@ -44,8 +44,8 @@ class params;
 
   // Signal detect on the launched swing, Vppd, and its rectifier's time constant
   // Signal detect, launched swing: loss asserted below sd_assert, released above sd_release.
-  // The sigdet bench at tt_27C_1v80 (schematic, no mismatch) gave 7 and 15 mVppd; ss and ff lie within 1 and 4 mVppd of these.
-  real sd_assert = 7e-3;
+  // The sigdet bench at tt_27C_1v80 (schematic, no mismatch) gave 8 and 15 mVppd; ss and ff lie within 2 and 4 mVppd of these.
+  real sd_assert = 8e-3;
   real sd_release = 15e-3;
   real sd_time = 20e-9;
 
