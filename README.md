@@ -73,12 +73,12 @@ Rows of the data path and the training, held in signoff/hilock.toml:
 | sensitivity_floor | 0 errors at 20 mVppd launched, 16 mismatch samples at tt, no trim | 0 errors in 254 bits in each of 16 samples at tt_27C_1v80, eyes at the latch input 221 to 275 mV | sense_floor bench (la with its offset loop, signal detect, schematic, dec_pair extracted, kit mismatch), CI c5d051d | met |
 | offset_droop | at most 2 % over a run of 31 equal bits, both rates | 0.203 / 0.142 / 0.335 % at 1.25 GBd and 0.386 / 0.263 / 0.594 % at 1.0625 GBd, read at the latch input's own eye centre (design note on the droop at the fast corner) | droop bench (schematic, dec_pair extracted), 20 mVppd launched, CI c5d051d | met |
 | offset_droop_errors | 0 errors, both rates | 0 errors in 376 bits at each corner | droop bench (schematic, dec_pair extracted), CI c5d051d | met |
-| signal_detect_assert | at least 4 mVppd | 7 / 6 / 8 mVppd | sigdet bench (schematic, dec_pair extracted), CI c5d051d | met |
-| signal_detect_release | at most 20 mVppd | 15 / 19 / 15 mVppd | sigdet bench (schematic, dec_pair extracted), CI c5d051d | met |
-| signal_detect_hysteresis | at least 1 mVppd | 6 / 11 / 5 mVppd (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted), CI c5d051d | met |
-| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | 4 to 11 mVppd in 12 samples; below the sweep's last step of 4 mVppd in samples 9, 11, 12 and 16, which give no figure | sigdet bench, kit mismatch, CI c5d051d | missed after two attempts, pending |
-| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | 14 to 21 mVppd in the same 12 samples; 21 in sample 1 | sigdet bench, kit mismatch, CI c5d051d | missed after two attempts, pending |
-| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | 6 to 9 mVppd in the same 12 samples; none from samples 9, 11, 12 and 16 | sigdet bench, kit mismatch, CI c5d051d | missed after two attempts, pending |
+| signal_detect_assert | at least 4 mVppd | 8 / 6 / 9 mVppd on the cell of the third mismatch attempt (runs outside CI); 7 / 6 / 8 in CI c5d051d on the cell before it | sigdet bench (schematic, dec_pair extracted) | met |
+| signal_detect_release | at most 20 mVppd | 15 / 19 / 15 mVppd on both cells (runs outside CI, and CI c5d051d) | sigdet bench (schematic, dec_pair extracted) | met |
+| signal_detect_hysteresis | at least 1 mVppd | 5 / 11 / 4 mVppd on the cell of the third attempt; 6 / 11 / 5 in CI c5d051d (lower bound: release less assert less two 1 mV steps) | sigdet bench (schematic, dec_pair extracted) | met |
+| signal_detect_assert_mismatch | at least 4 mVppd in each of 16 mismatch samples at tt | 6 to 10 mVppd in 15 samples and below 4 in sample 9 on the cell of the third attempt (runs outside CI); in CI c5d051d, on the cell before it, 4 to 11 in 12 samples and below 4 in samples 9, 11, 12 and 16 | sigdet bench, kit mismatch | missed after three attempts, pending |
+| signal_detect_release_mismatch | at most 20 mVppd in each of 16 mismatch samples at tt | 15 to 19 mVppd in the same 15 samples (third attempt); 14 to 21 in CI c5d051d on the cell before it | sigdet bench, kit mismatch | missed after three attempts, pending |
+| signal_detect_hysteresis_mismatch | at least 1 mVppd in each of 16 mismatch samples at tt | 5 to 8 mVppd in the same 15 samples, none from sample 9 (third attempt); 6 to 9 in 12 samples in CI c5d051d | sigdet bench, kit mismatch | missed after three attempts, pending |
 | delay_range_ui | at least 1035 ps at ff | 1168 ps at ff_n40C_1v89 | delay bench biased from the bias block (schematic), CI c5d051d | met |
 | trained_centre | at most 1 step | 0.08 / 1.53 / 0.69 steps (codes 31 / 32 / 31; early / late margins 0.452 / 0.447, 0.488 / 0.406 and 0.458 / 0.426 UI) | lane bench with the training on the model (schematic, dec_pair extracted), CI c5d051d | missed at ss after two attempts, pending |
 | loss_of_lock_words | at most 2048 words | 1310 words, the worst case (dead input, stopped reference and 1 % reference step at each set) | logic bench (RTL with the model) on the three measured parameter sets, CI c5d051d | met |
