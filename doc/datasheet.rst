@@ -1482,9 +1482,9 @@ The code line depends on the trained code. On the 31-wire line the slow corner's
 CPU time
 --------
 
-The clean-clone CI run of fce0434 took 61 minutes of wall time on 8 cores and 327 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end), against the aim of 40 minutes and 250 CPU minutes. Build and tests took about 2 minutes, the main sign-off's benches 40 minutes (spec, 2381 s) and its planted faults 18 minutes (1109 s), while the crossed and drawn sign-offs ran beside it on one core each. Every ngspice run uses one thread. The clean-clone CI run of b57cbb3, which changed no circuit or bench, took 57 minutes and 311 CPU minutes with the same figures.
+The clean-clone CI run of c5d051d took 103 minutes of wall time on 8 cores and 474 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end; four runs printed none). The main sign-off's rows took 64 minutes (spec, 3832 s) and its six planted faults 36 minutes (2133 s), while the crossed and drawn sign-offs ran beside it on one core each. The release before (CI fce0434) took 61 minutes and 327 CPU minutes, and the first CI run of the 63-wire lane (df38bb7) ran past the 120 minutes that CI allows.
 
-.. list-table:: Own CPU time of each bench run (min), CI fce0434
+.. list-table:: Own CPU time of each bench run (min), CI c5d051d
    :header-rows: 1
 
    * - Bench
@@ -1492,53 +1492,62 @@ The clean-clone CI run of fce0434 took 61 minutes of wall time on 8 cores and 32
      - CPU (min)
    * - lane (with the block measurements it ran)
      - tt / ss / ff
-     - 35.8 / 34.4 / 40.7
+     - 45.7 / 43.7 / 52.2
    * - model (the block measurements it did not take from the lane, and the model)
      - tt / ss / ff
-     - 0.67 / 0.25 / 1.42
-   * - margin
+     - 0.71 / 0.71 / 1.61
+   * - margin (8 phases)
      - ss
-     - 36.8
-   * - flow (two cores)
+     - 20.5
+   * - flow (two threads)
      - one run
-     - 32.7
+     - 26.8
    * - sense
-     - tt, each of 8 samples
-     - 1.9 to 2.2 (16.4 in all)
-   * - cp
-     - tt, each of 30 samples
-     - 0.07 to 0.14 (about 3 in all)
+     - tt, 8 samples
+     - 24.9 in all
+   * - sense_floor
+     - tt, 16 samples
+     - 40.9 in all
+   * - sigdet
+     - tt / ss / ff, and 16 samples at tt
+     - 1.97 / 1.90 / 4.35, about 2 a sample
+   * - droop
+     - tt / ss / ff
+     - 3.32 / 3.19 / 5.10
    * - delay
      - ss / ff
-     - 2.93 / 3.22
+     - 6.51 / 6.74
    * - vco
      - tt / ss / ff
-     - 3.36 / 3.02 / 5.20
+     - 2.49 / 2.34 / 5.13
    * - logic
      - one run
-     - 0.48
+     - 1.25
    * - fault: filter resistor at half (model bench)
      - tt / ss / ff
-     - 15.1 / 14.6 / 19.4
+     - 19.8 / 23.5 / 21.7
+   * - fault: offset loop capacitor small (droop bench)
+     - tt / ss / ff
+     - 4.12 / 4.18 / 6.25
    * - fault: start-up stack on vdd (vco bench)
      - tt / ss / ff
-     - 3.01 / 2.69 / 4.55
+     - 3.05 / 2.62 / 4.25
    * - fault: delay line plate on the code (delay bench)
      - ff
-     - 2.14
-   * - fault: checker zero run (logic bench)
-     - one run
-     - 0.81
+     - 6.12
+   * - faults: checker zero run, watch offset scaled (logic bench)
+     - one run each
+     - 1.20 / 1.30
    * - crossed corners: vco, dec, conv
      - seven runs
-     - 25.8 in all
+     - 26.8 in all
    * - drawn decision pair: dec
      - tt / ss / ff
-     - 5.54 / 7.59 / 5.88
+     - 6.60 / 7.11 / 6.66
 
-The lane and model benches at a corner now run their block measurements once between them: each deck's result is kept under a key made of its text and the content of every file it includes, and the second bench copies it or waits while the first runs it (design note on the model bench's time bound). This saved about 15 CPU minutes a corner. The clock and supply decks of the block measurements and the margin and sense benches' decks run on KLU (design note on KLU in CI). The background sign-offs, which ran niced and starved in the run before, now run at normal priority on one core each.
+The margin bench now predicts the errored band from its first phase and brackets both edges there (8 phases against 27), the signal detect bench sweeps only the swings that can hold a threshold (21 steps of 14 bits against 37 of 16), the flow pads its cells and reuses the global router's access points, and the lane times its ring beside its own run (design notes on the margin bench's cost, the sigdet bench's cost, the flow's run time and CI time).
 
-The aim is not met. The floor is set by the lanes (34 to 41 CPU minutes each, one thread for the lane deck), the margin bench, the flow and the planted filter fault, which measures every block again at three corners because its patch changes the netlist that every large deck includes. A second rate adds three lanes and three model benches, so the next release must find more. Fewer settling bits at the corners where the lane starts within 0.05 % of its rate is the next step to weigh.
+The aim of 50 minutes and 300 CPU minutes is not met. The lanes set the floor of the rows (each needs its block measurements and a 424 ns transient, about 45 to 52 CPU minutes under CI's load), and the filter fault sets the faults' tail: signoff reruns its row at the three corners one after another, and at each the model bench measures every block again, because the ring, clock and supply decks hold the loop filter on vctrl. The block measurements now run up to four decks at once where the machine has the cores (half of them, at most four), which was not yet part of the CI run above; at the block measurements' longest deck (the supply step, about 6.3 CPU minutes) the filter fault's tail can shrink to about 9 minutes a corner.
 
 Crossed corners
 ---------------
@@ -1670,4 +1679,4 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
 
 Every other row of the specification and of the project's own configurations held in CI c5d051d (see the README's results).
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss. The decision pair's internal clock has a duty-cycle error of about 32 ps at tt in the lane, so its two half-rate phases sample about 34 ps apart and the lane's eye is about that much narrower than the model's (design note on the trained centre); it is not corrected. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.2 CPU minutes at ff_n40C_1v89 in CI, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss. The decision pair's internal clock has a duty-cycle error of about 32 ps at tt in the lane, so its two half-rate phases sample about 34 ps apart and the lane's eye is about that much narrower than the model's (design note on the trained centre); it is not corrected. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.13 CPU minutes at ff_n40C_1v89 in CI c5d051d, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.

@@ -97,7 +97,7 @@ Errors against the bench clock's phase at the three corners, amplifier (schemati
 
 ![Clock phase margin scan](doc/img/margin_scan.png)
 
-`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners (the ring runs on vdd; three attempts, a regulated ring, wider stage switches and a rail near 1.5 V, are in the design notes), supply_step_ui, which follows from it, and the part not built, the ring's regulator. CI fce0434 took 61 minutes of wall time and 327 CPU minutes (the sum of every bench's own printed CPU time), against the aim of 40 minutes and 250 CPU minutes, so the aim is not met; the datasheet's CPU table gives each bench. Its sign-offs ended SIGNOFF OPEN for hilock (28 rows, all met but the two pending ones, and 4 of 4 planted faults caught), SIGNOFF OPEN for the crossed corners (the pending supply row) and SIGNOFF PASS for the drawn decision pair, and the jitter budget closed at ss_95C_1v71 (0.573 UI against the 0.931 UI clock phase margin).
+`signoff/pending`, which CI prints before it signs off, holds what this release does not meet, each with its best figure and reason: ring_supply_sensitivity at the locked and crossed corners (the ring runs on vdd; three attempts are in the design notes), supply_step_ui, which follows from it, the part not built (the ring's regulator), trained_centre at ss (two attempts; the lane's sampling instant sits 29 ps later than the model's, in the detector's lock point), and the signal detect's three mismatch rows (three attempts; sample 9 still asserts below 4 mVppd). CI c5d051d took 103 minutes of wall time and 474 CPU minutes (the sum of every bench's own printed CPU time), against the aim of 50 minutes and 300 CPU minutes, so the aim is not met; the datasheet's CPU table gives each bench. Its sign-offs ended SIGNOFF OPEN for hilock (36 of 42 rows met, the six others all pending, and 6 of 6 planted faults caught), SIGNOFF OPEN for the crossed corners (the pending supply row) and SIGNOFF PASS for the drawn decision pair, and the jitter budget closed at ss_95C_1v71 (0.465 UI against the 0.931 UI clock phase margin). Since that run, the signal detect's cell has the third mismatch attempt's larger comparator pair and re-chosen taps (figures above from runs outside CI), and the block measurements run up to four decks at once where the cores allow.
 
 ## Sign-off
 
