@@ -40,4 +40,6 @@ A second lane run at ss_95C_1v71, outside CI and with the same start (band 5, co
 
 The data path and the two clock paths agree within 3 ps. The 29 ps lies in the detector's lock point: the transistor detector and pump settle with the detector's clock 32 ps later after the data's crossing than the model's measured zero puts it. The pd block measurement drives the detector's converter with clean 100 ps data edges from 400 ohm and a pulse clock into the replica, while in the lane the converter sees the amplifier's slower edges with their pattern spread and the replica sees the detector line's output. The lane's drift of -0.0085 UI over its compared bits means up to about 7 ps of the 32 may be pull-in that had not ended.
 
-Next attempts: the pd block measurement with the amplifier's output edges and the detector line's clock, so that pd_zero is the lock point the lane sees, and error counts at the first failing code on each side to place the window's edges within a step.
+In the CI run of c5d051d the amplifier's output at ss carried 757 mVppd about 1.52 V with rising edges of 100 ps from 20 to 80 %, close to the pd deck's 0.8 Vppd about vdd - 0.2 V with 100 ps ramps, so the data's edges alone are unlikely to hold the 32 ps. What differs more is the pattern spread of the lane's crossings (the pd deck's data has none), the replica's clock from the detector line instead of a pulse source, and the ripple that the data pump leaves on vctrl within each bit.
+
+Next attempts: the pd block measurement driven by the amplifier through the channel and clocked through the detector line, so that pd_zero is the lock point the lane sees, and error counts at the first failing code on each side to place the window's edges within a step.
