@@ -8,7 +8,7 @@ The cause is the model's eye, not the search: the model's window edges sit about
 
 ## Second attempt: the signal detect on the amplifier in the block measurements
 
-The amplifier's block measurement (la deck) loaded its output with the decision pair and the detector's converter but not with the signal detect, whose 20.5 fF a side the lane carries. The la deck now takes the signal detect from the lane's netlist with its wire loads. At ss_95C_1v71 (lane bench outside CI, commit of the lead branch after 7d1146b) the training still chose code 32 in the window 19 to 49, the model's margin moved from 0.464 to 0.463 UI, and the lane gave 0 errors in 264 bits with margins of 0.488 early and 0.406 late UI, so centre_error_steps stayed 1.53. The load is right to carry, and the row is still missed. At tt, the CI run of c5d051d then trained code 31 in the window 17 to 48 (the model's late edge moved in by one code with the load), and the lane gave margins of 0.452 early and 0.447 late UI, 0.08 steps from the centre; ff stayed at code 31 and 0.69 steps. So the row is now missed at ss alone.
+The amplifier's block measurement (la deck) loaded its output with the decision pair and the detector's converter but not with the signal detect, whose 20.5 fF a side the lane carries. The la deck now takes the signal detect from the lane's netlist with its wire loads. At ss_95C_1v71 (lane bench outside CI, on the commit after 7d1146b that added the load) the training still chose code 32 in the window 19 to 49, the model's margin moved from 0.464 to 0.463 UI, and the lane gave 0 errors in 264 bits with margins of 0.488 early and 0.406 late UI, so centre_error_steps stayed 1.53. The load is right to carry, and the row is still missed. At tt, the CI run of c5d051d then trained code 31 in the window 17 to 48 (the model's late edge moved in by one code with the load), and the lane gave margins of 0.452 early and 0.447 late UI, 0.08 steps from the centre; ff stayed at code 31 and 0.69 steps. So the row is now missed at ss alone.
 
 ## What the lane's instants show
 
