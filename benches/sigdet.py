@@ -30,7 +30,6 @@ STEP_MVPPD = 1.0
 # stands there 10.1 ns before the reading at the end of its step, as in the earlier steps of
 # 16 bits read 2 bits before their end
 STEP_BITS = 14
-READ_AFTER_BITS = 0
 # Half of the time points sat at the data path's 50 ps limit. At tt, a 100 ps limit and twice
 # ngspice's default truncation error tolerance took 0.69 of the Newton iterations a bit and
 # moved no step's rectifier reading by more than 0.15 mV. At the fast process the faster edges
@@ -163,10 +162,10 @@ def main():
     # Lay out the sweep
     rising, falling = sweeps()
     swings = rising + falling
-    ends = LAUNCH + (np.arange(1, len(swings) + 1) * STEP_BITS + READ_AFTER_BITS) * UI
+    ends = LAUNCH + np.arange(1, len(swings) + 1) * STEP_BITS * UI
 
     # Run on past the last reading for as long as an edge may take, with the floor swing held
-    tail = READ_AFTER_BITS + int(np.ceil(sigdet.OUTPUT_SETTLE / UI - 1e-6))
+    tail = int(np.ceil(sigdet.OUTPUT_SETTLE / UI - 1e-6))
     bits = prbs.prbs7(len(swings) * STEP_BITS + tail, datapath.SEED)
     tstop = LAUNCH + len(bits) * UI
     max_step = MAX_STEP.get(os.environ.get("SIGNOFF_PROCESS", "tt"), DEFAULT_MAX_STEP)
