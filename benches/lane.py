@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,8 +13,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from hilock import (centring, compare, drift, eye, eyeplot, freq, latency, modelrun, netlist, params, power, prbs, replay,
-                    source, spicedata, spicerun, words)  # noqa: E402
+from hilock import (blocks, centring, compare, drift, eye, eyeplot, freq, latency, modelrun, netlist, params, power, prbs,
+                    replay, source, spicedata, spicerun, words)  # noqa: E402
 
 UI = 800e-12
 F_TARGET = 625e6
@@ -28,8 +27,10 @@ TAIL_BITS = 24
 DRIFT_BLOCK_BITS = 64
 LAUNCH_DELAY = 2e-9
 CLOCK_RUN = 64e-9
-CLOCK_SETTLE = 8e-9
-CLOCK_PERIODS = 32
+# Kicked at the start, the ring at ss_95C_1v71 ran at 624.44 MHz over 8 to 64 ns and settled within 0.002 %
+# of 624.66 MHz from 32 ns on, so the start is timed over the 16 periods after 32 ns
+CLOCK_SETTLE = 32e-9
+CLOCK_PERIODS = 16
 MODEL_LOCKED = 2
 CODES = 64
 # A 50 ps step ran the ring up to 0.4 % off the block measurements' 20 ps figure, more than the loop pulls in
@@ -291,9 +292,21 @@ def main():
         band, vctrl, code, model_margin, params_path = args.band, args.vctrl, args.code, None, args.params
         log("start given on the command line, so no model runs and no margin is compared")
 
-    # Time the ring at the start, with the data pump off, beside the lane's own run
-    starting = ThreadPoolExecutor(max_workers=1)
-    start_run = starting.submit(clock_run, header, cells, workdir, band, vctrl, code, vdd, "clock_start", args.solver)
+    # Time the ring at the model's start with the data pump off, and start the filter's integrator where the ring
+    # runs at 625 MHz, as the reference loop leaves it on a die. From the model's vctrl, a ring 0.06 % slow left
+    # the loop's slow tail (the filter's zero, about 1.7 us) 30 ps off its lock point over the compared bits.
+    f_start, _ = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_start", args.solver)
+    lane_vctrl = vctrl
+    if params_path is None:
+        log("no parameter set given, so the lane starts at the given vctrl with no Kvco to correct it by")
+    else:
+        try:
+            kvco = params.read(params_path)["vco_kvco"][0]
+            lane_vctrl = freq.control_for(vctrl, f_start, F_TARGET, kvco, max(abs(x) for x in blocks.FINE_OFFSETS))
+        except (OSError, ValueError) as problem:
+            raise SystemExit(f"lane: no start for the filter: {problem}")
+        log(f"ring at {f_start / 1e6:.3f} MHz at {vctrl:.4f} V with the data pump off; the lane starts at "
+            f"{lane_vctrl:.4f} V ({(lane_vctrl - vctrl) * 1e3:+.2f} mV at {kvco / 1e6:.1f} MHz/V)")
 
     # Launch at a phase fixed by the bench, never aligned to the lane's clock
     launch = args.launch_delay
@@ -312,13 +325,12 @@ def main():
     vectors = ["v(byte_clk)", *(f"v(byte{i})" for i in range(8)),
                *(f"v({n})" for n in PROBE_DATA + PROBE_SAMPLING + PROBE_PADS), f"v({PROBE_VCTRL})", "i(vsupply)",
                *args.probe]
-    run_ngspice(lane_deck(header, cells, band, code, vctrl, vdd, bits, launch, True, tstop, vectors, "lane",
+    run_ngspice(lane_deck(header, cells, band, code, lane_vctrl, vdd, bits, launch, True, tstop, vectors, "lane",
                           args.solver, step_at), workdir, "lane")
     received, captures, result, margin, capture_wait, byte_period = analyse(
         workdir / "lane.dat", vectors, bits, vdd, launch, args.settle_bits, args.compare_bits, step_at)
-    f_start, _ = start_run.result()
-    starting.shutdown()
     print(f"start_vctrl_v = {vctrl:.4f}")
+    print(f"lane_start_vctrl_v = {lane_vctrl:.4f}")
     print(f"start_band = {band}")
     print(f"start_code = {code}")
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")

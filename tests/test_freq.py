@@ -56,3 +56,29 @@ def test_bad_input_fails():
         frequency(time, value, 0.0, periods=0)
     with pytest.raises(ValueError):
         frequency(time, np.zeros_like(value), 0.5)
+
+
+def test_control_for_a_slow_ring():
+    print("a ring 0.4 MHz slow at 100 MHz/V: vctrl up by 4 mV; a fast one: down by 4 mV")
+    from hilock.freq import control_for
+    assert control_for(0.9, 624.6e6, 625e6, 100e6, 0.025) == pytest.approx(0.904, abs=1e-9)
+    assert control_for(0.9, 625.4e6, 625e6, 100e6, 0.025) == pytest.approx(0.896, abs=1e-9)
+    print("twice the slope moves half as far")
+    assert control_for(0.9, 624.6e6, 625e6, 200e6, 0.025) == pytest.approx(0.902, abs=1e-9)
+
+
+def test_control_for_beyond_its_span_fails():
+    print("a 30 mV move on a slope measured over 25 mV fails")
+    from hilock.freq import control_for
+    with pytest.raises(ValueError, match="beyond"):
+        control_for(0.9, 622e6, 625e6, 100e6, 0.025)
+
+
+@pytest.mark.parametrize("args", [(0.9, float("nan"), 625e6, 100e6, 0.025), (0.9, 624e6, 625e6, -100e6, 0.025),
+                                  (0.9, 624e6, 625e6, 0.0, 0.025), (None, 624e6, 625e6, 100e6, 0.025),
+                                  (0.9, 624e6, 625e6, 100e6, True)])
+def test_control_for_garbled_input_fails(args):
+    print(f"control_for{args} must fail")
+    from hilock.freq import control_for
+    with pytest.raises(ValueError):
+        control_for(*args)
