@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/hilock.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan la-offset ring-noise jitter-plots
+.PHONY: all netlists channel venv test signoff lane bench-% lane-supply-step lane-settled refloop-run crossed margin-scan clean rtl train logic-test reset-test replay model model-params layout layout-png jitter-budget cpu-table flow flow-png sense-scan la-offset ring-noise jitter-plots
 
 all: netlists channel rtl train model layout
 
@@ -94,6 +94,17 @@ lane-supply-step: all
 	{ cat $(CONFIG); printf '\n[[bench]]\nname = "lane_step"\ncommand = "$(PYTHON) benches/lane.py --supply-step"\ncell = [%s]\nminutes = 150\n' \
 	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/lane_supply_step/hilock.toml
 	signoff sim build/lane_supply_step/hilock.toml lane_step --corner $(STEP_CORNER) --out build/lane_supply_step/$(STEP_CORNER)
+
+# transistor lane at the fast corner with 1000 settling bits in place of 240, so that the loop's slow pole (the
+# filter's zero) has decayed further before the compared bits, about 60 CPU minutes, outside CI
+SETTLED_CORNER ?= ff_n40C_1v89
+SETTLED_BITS ?= 1000
+
+lane-settled: all
+	@mkdir -p build/lane_settled
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "lane_settled"\ncommand = "$(PYTHON) benches/lane.py --settle-bits $(SETTLED_BITS)"\ncell = [%s]\nminutes = 240\n' \
+	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/lane_settled/hilock.toml
+	signoff sim build/lane_settled/hilock.toml lane_settled --corner $(SETTLED_CORNER) --out build/lane_settled/$(SETTLED_CORNER)
 
 # reference loop from preset release, transistor clock path at the typical corner, about 30 CPU minutes
 refloop-run: netlists model | venv

@@ -138,7 +138,7 @@ The Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI i
 
 ## How the lane bench works
 
-The lane bench (`benches/lane.py`) runs at each corner. It first measures the blocks at that corner (the ring against vctrl in every band with the lane's loads, the pumps, the detector, the filter, the delay lines and the paths between the detector's and the decision clocks, the amplifier, the latch and the channel's pulse response) and writes the model's parameter file. It then runs the model with the real logic and the C training, and takes the band, vctrl and code that the training ended with. One short clock-path run of the lane at that start, with the data pump off, times the ring (start_freq_error_pct).
+The lane bench (`benches/lane.py`) runs at each corner. It first measures the blocks at that corner (the ring against vctrl in every band with the lane's loads, the pumps, the detector, the filter, the delay lines and the paths between the detector's and the decision clocks, the amplifier, the latch and the channel's pulse response) and writes the model's parameter file. It then runs the model with the real logic and the C training, and takes the band, vctrl and code that the training ended with. One short run of the lane at that start, with the data pump off, times the ring after it has settled (start_freq_error_pct), and the lane starts its filter where the ring runs at 625 MHz, moved by that error over the model's Kvco (lane_start_vctrl_v), as the reference loop leaves it on a die; the loop still places its own phase.
 
 The whole transistor lane then starts with C1 at the model's vctrl, the band and the code set by the logic's drivers, and the data launched 2 ns after the start, a phase fixed by the bench and never aligned to the lane's clock. The loop pulls in for 240 bits (design note on lane settling), and the next 264 bits are decoded from byte0 to byte7 on byte_clk's falling edge and compared with those sent (byte0 is the earliest bit). The bench prints the bit errors and count, the sampling margin (the eye at FF1's input folded on the decision latches' clock, the smaller of the early and late distances), the drift of the sampling point between the first and the last 64 compared bits, the model's sampling margin and the difference in percent of the lane's, and the energy per bit from the supply current over the compared bits. The decoded bytes are replayed through the RTL gearbox and PRBS7 checker in Icarus, which must count no error, and the latency is the lane's pad-to-capture time of the worst byte plus the logic's byte clocks from capture to word.
 

@@ -43,3 +43,33 @@ The data path and the two clock paths agree within 3 ps. The 29 ps lies in the d
 In the CI run of c5d051d the amplifier's output at ss carried 757 mVppd about 1.52 V with rising edges of 100 ps from 20 to 80 %, close to the pd deck's 0.8 Vppd about vdd - 0.2 V with 100 ps ramps, so the data's edges alone are unlikely to hold the 32 ps. What differs more is the pattern spread of the lane's crossings (the pd deck's data has none), the replica's clock from the detector line instead of a pulse source, and the ripple that the data pump leaves on vctrl within each bit.
 
 Next attempts: the pd block measurement driven by the amplifier through the channel and clocked through the detector line, so that pd_zero is the lock point the lane sees, and error counts at the first failing code on each side to place the window's edges within a step.
+
+## Third attempt: the lane starts where its ring runs at 625 MHz
+
+The lane bench started the loop filter at the vctrl that the training left on the model. At ss_95C_1v71 the lane's ring, timed with the data pump off after it had settled (from 32 ns on), ran at 624.66 MHz there, 0.055 % slow: the model's ring table, scaled by the clock deck's loaded ring, puts 625 MHz 3.4 mV low of the lane's (the bench's start_freq_error_pct, timed from 8 ns on while the ring still settled from its kick, read -0.090 %). At tt it ran 0.024 % slow (624.850 MHz) and at ff 0.016 % fast (625.102 MHz).
+
+A ring that starts off frequency leaves the loop with a slow tail. With the filter's zero at R C1 = 9.70 kohm x 224 pF = 2.18 us and a loop bandwidth of 2.19 MHz at ss (1.65 us at tt, 1.22 us at ff), the phase error after a fractional frequency step e is about e / (2 pi f_bw), decaying with R C1: 0.055 % gives 40 ps, and about 32 ps remain over the compared bits, 240 to 504 bits in. The lane's sampling track showed it: the data crossings moved from 0.33 UI after sampling at bit 16 to 0.46 UI at bit 400, and vctrl was still falling by 13 mV/us between 300 and 400 ns. So the 29 ps that the trace put in the detector's lock point was the loop's tail, not the detector: over the same compared bits the detector's error pulses were high 29.5 % of the time against 26.8 % in the pd deck at its zero, with its reference pulses at 50.2 and 49.5 %, the net up current that carries C1 up to the lock point, not a different zero.
+
+A real die starts its data loop where the reference loop leaves it, with the ring at 4 x 156.25 MHz. The lane bench now times the ring at the model's vctrl with the data pump off first (from 32 ns on, 16 periods), moves vctrl by the frequency error over the model's Kvco (at most the 25 mV over which that Kvco is measured, else the bench fails), and starts C1 and vctrl there. The data is still launched at a fixed time, and the loop still places its own phase. It costs the clock run's time ahead of the lane, about 3 CPU minutes at ss, since the two no longer run side by side.
+
+Two lane runs at ss_95C_1v71 outside CI, with the start given by hand (band 5, code 32, the ss parameter set of the CI run of c5d051d's bench), on commit acd004c's bench:
+
+| Start vctrl | Ring, pump off, 8 to 64 ns | Errors in 264 bits | Margins early / late | Drift | centre_error_steps |
+|---|---|---|---|---|---|
+| 0.8963 V (the model's, CI c5d051d) | 624.44 MHz | 0 | 0.488 / 0.406 UI | -0.0085 UI | 1.53 |
+| 0.8998 V (corrected by 3.5 mV at 101.7 MHz/V) | 624.80 MHz | 0 | 0.437 / 0.454 UI | -0.0137 UI | 0.32 |
+| 0.8986 V (the lane's mean vctrl at 300 to 400 ns before) | 624.68 MHz | 0 | 0.457 / 0.437 UI | -0.0109 UI | 0.37 |
+
+The two started runs sit on either side of the centre, so the lane's own lock point lies between them, and the correction from the pump-off ring lands within 0.32 steps. The drift that remains over the compared bits is the phase step's own slow part (about 1 / (2 pi f_bw R C1) of the start's phase error), not a frequency error.
+
+With the start in the bench (commit after acd004c), the lane bench with the training on the model at each corner, outside CI and one corner at a time, gave:
+
+| Corner | Code | Ring, pump off, from 32 ns | Start move | Margins early / late | Drift | centre_error_steps | margin_agreement |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 31 | 624.850 MHz | +1.01 mV | 0.436 / 0.464 UI | -0.0015 UI | 0.52 | 5.2 % |
+| ss_95C_1v71 | 32 | 624.676 MHz | +3.18 mV | 0.443 / 0.449 UI | -0.0132 UI | 0.11 | 4.5 % |
+| ff_n40C_1v89 | 31 | 625.102 MHz | -0.61 mV | 0.476 / 0.418 UI | +0.0158 UI | 1.25 | 12.5 % |
+
+So ss and tt meet the row and ff, which read 0.69 steps from the model's start, now misses it. At ff the ring ran 0.016 % fast, so the old start's tail was small there and of the other sign, and it had been covering a second term of the bench's: the phase step at the start. The far end launches at a fixed 2 ns, so the data's crossings sat 0.84 UI after the sampling instants at bit 16 against about 0.50 at lock, a step of 0.34 UI. A type-II loop with its zero well below its bandwidth returns from a phase step fast, over about 1 / (2 pi f_bw), and then overshoots by about the step over (2 pi f_bw R C1), which decays with R C1 only: 0.34 / (2 pi x 2.84 MHz x 1.22 us) = 0.34 / 22 = 0.016 UI, 12 ps at ff, where a step at code 31 is 18.7 ps. At ss the step was 0.16 UI the other way, and the same term gives 0.16 / 30 = 0.0053 UI, which the ss track shows (0.508 UI at bit 400, 0.503 at the end).
+
+A lane at ff with the same start and the far end launched at 1.728 ns instead (a debugging option of the bench, so a step of about 0.04 UI; outside CI) read 0.458 early and 0.434 late UI, drift +0.0019 UI and centre_error_steps 0.53. The row is met there, so at ff the remaining miss lies in the bench's start phase, not in the training's code or in the model's placement. The bench cannot choose its launch from the lane's clock, so the compared bits would have to start several R C1 after the launch for any start phase to meet the row, which at 1.2 to 2.2 us is some thousands of bits, against the 240 that CI affords. `make lane-settled` runs the lane at ff with 1000 settling bits, outside CI. After three attempts the row stays pending at ff with its best figures.
