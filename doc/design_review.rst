@@ -340,3 +340,8 @@ The amplifier, the delay line and the sequencer were read against the first lane
      - hangs
      - An amplitude detector (sigdet): a capacitively coupled max-follower rectifier on the amplifier's output, a replica rectifier at a threshold from the bias block's 10 uA sink, and a comparator whose threshold switches between two taps of a poly string for hysteresis, with a Schmitt output.
      - sigdet bench, signal_detect_assert, signal_detect_release and signal_detect_hysteresis at every corner and over 16 mismatch samples at tt. The mismatch rows stand in the pending list.
+   * - D4
+     - The lane bench started the loop filter at the vctrl that the training left on the model. The model's ring table put 625 MHz 3.2 mV below the lane's at ss (the lane's ring ran 0.055 % slow there), and with the filter's zero at 2.18 us the loop still held about 30 ps of that over the compared bits, so trained_centre read 1.53 steps at ss from the bench's start, not from the training.
+     - costs
+     - The lane bench times the lane's ring at the model's vctrl with the data pump off (from 32 ns on, 16 periods), moves vctrl by the frequency error over the model's Kvco, at most 25 mV, and starts the filter there, as the reference loop leaves it on a die. The launch stays fixed and the loop places its own phase. ss went from 1.53 to 0.11 steps. At ff the lane still reads 1.25 steps (1.09 with 1000 settling bits), its sampling point about 22 ps from the model's; whether that is the start's tail or the model's placement at ff is not yet told apart, so the row stays pending at ff (design note on the trained centre).
+     - lane bench, trained_centre and margin_agreement at every corner; tests/test_freq.py (the move's sign and size, a move beyond its span, garbled inputs); `make lane-settled` (the lane at ff with 1000 settling bits, outside CI).
