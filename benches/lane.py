@@ -27,8 +27,8 @@ TAIL_BITS = 24
 DRIFT_BLOCK_BITS = 64
 LAUNCH_DELAY = 2e-9
 CLOCK_RUN = 64e-9
-# Kicked at the start, the ring at ss_95C_1v71 ran at 624.44 MHz over 8 to 64 ns and settled within 0.002 %
-# of 624.66 MHz from 32 ns on, so the start is timed over the 16 periods after 32 ns
+# Kicked at the start, the ring at ss_95C_1v71 ran at 624.44 MHz over 8 to 64 ns, and at 624.66 MHz within
+# 0.005 % over any span from 24 ns on, so the start is timed over the 16 periods after 32 ns
 CLOCK_SETTLE = 32e-9
 CLOCK_PERIODS = 16
 MODEL_LOCKED = 2
@@ -293,8 +293,9 @@ def main():
         log("start given on the command line, so no model runs and no margin is compared")
 
     # Time the ring at the model's start with the data pump off, and start the filter's integrator where the ring
-    # runs at 625 MHz, as the reference loop leaves it on a die. From the model's vctrl, a ring 0.06 % slow left
-    # the loop's slow tail (the filter's zero, about 1.7 us) 30 ps off its lock point over the compared bits.
+    # runs at 625 MHz, as the reference loop leaves it on a die. From the model's vctrl, a ring 0.055 % slow at
+    # ss_95C_1v71 left the loop's slow tail (the filter's zero, 2.2 us there) 30 ps off its lock point over the
+    # compared bits.
     f_start, _ = clock_run(header, cells, workdir, band, vctrl, code, vdd, "clock_start", args.solver)
     lane_vctrl = vctrl
     if params_path is None:

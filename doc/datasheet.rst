@@ -500,7 +500,7 @@ sigdet rectifies the amplifier's output. dp and dn are coupled through 200 fF MI
 
 The sigdet bench launches PRBS7 through the channel into the real front end, with the decision pair clocked through its delay line, because the pair's kickback on dp and dn is common mode and a max follower responds to it. sig_det starts low from the operating point, so the bench first rises from 11 to 21 mVppd and then falls from 13 to 4 mVppd, in 1 mV steps of 14 bits. It reads sig_det at the end of each step, 10.1 ns after that step's swing reaches the amplifier's output, and follows an edge in progress there for up to 6.4 ns, because the output's edges take up to 3 ns where the comparator drifts slowly through its trip. The assert figure is the swing below which sig_det stays low, the release figure the swing above which it stays high, and the hysteresis figure their difference less two steps, a lower bound. A threshold outside its sweep fails the bench (design note on the sigdet bench's cost).
 
-.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, branch runs outside CI on a shared machine, 1.4 to 2.7 CPU minutes a run at tt and ss, 3.5 at ff)
+.. list-table:: Signal detect thresholds, launched swing (sigdet bench, schematic, dec_pair extracted, CI 357a7ef, 1.6 to 1.8 CPU minutes a run at tt and ss, 4.0 at ff; the branch runs outside CI before it gave the same thresholds)
    :header-rows: 1
 
    * - Corner
@@ -951,9 +951,9 @@ The static nets (vbn, the bias currents, vcm, vmid, band, th, preset and the ena
 Model
 -----
 
-The model's figures on the lane with the offset loop, the signal detect and the 63-wire delay line come from the model bench in the clean-clone CI run of c5d051d, which measured every block at each corner (the decision pair extracted) and ran the model with the C training on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
+The model's figures on the lane with the offset loop, the signal detect and the 63-wire delay line come from the model bench in the clean-clone CI run of 357a7ef, which measured every block at each corner (the decision pair extracted) and ran the model with the C training on those parameters. The parameter sets committed in tests/cases for the logic bench were measured on the same circuits by `make model-params`.
 
-.. list-table:: Model bench, CI c5d051d (model on block measurements of the schematic with the extracted pair)
+.. list-table:: Model bench, CI 357a7ef (model on block measurements of the schematic with the extracted pair)
    :header-rows: 1
 
    * - Corner
@@ -1143,9 +1143,9 @@ The plots come from the model bench's curve files (jtf_curve.csv and jtol_curve.
 Lane results
 ------------
 
-On this release, with the offset loop, the signal detect and the 63-wire lines, the lane bench of the clean-clone CI run of c5d051d (extracted decision pair, every other block a schematic, started from the model's band, vctrl and code, 240 bits of pull-in) gave the figures below. The signal detect now loads the amplifier in the block measurements too, and the training at tt chose code 31 where it chose 32 before.
+On this release, with the offset loop, the signal detect and the 63-wire lines, the lane bench of the clean-clone CI run of 357a7ef (extracted decision pair, every other block a schematic, started from the model's band and code, with the filter where the lane's ring runs at 625 MHz, 240 bits of pull-in) gave the figures below. The start moved vctrl by +1.01 / +3.18 / -0.61 mV from the model's (the lane's ring ran 0.024 % slow, 0.052 % slow and 0.016 % fast there with the data pump off), and ss went from 1.53 steps off the eye's centre in CI c5d051d to 0.11 (design note on the trained centre).
 
-.. list-table:: Lane, CI c5d051d (decision pair extracted, other blocks schematic)
+.. list-table:: Lane, CI 357a7ef (decision pair extracted, other blocks schematic)
    :header-rows: 1
 
    * - Corner
@@ -1160,30 +1160,30 @@ On this release, with the offset loop, the signal detect and the 63-wire lines, 
    * - tt_27C_1v80
      - 3, 31
      - 0 in 264
-     - 0.452 / 0.447
-     - 0.459, 2.6 %
-     - 0.08
-     - 28.42
+     - 0.436 / 0.464
+     - 0.459, 5.2 %
+     - 0.52
+     - 28.40
      - 31.5, 25.21
-     - 45.7
+     - 43.5
    * - ss_95C_1v71
      - 5, 32
      - 0 in 264
-     - 0.488 / 0.406
-     - 0.463, 14.1 %
-     - 1.53 (pending)
-     - 28.74
+     - 0.443 / 0.449
+     - 0.463, 4.5 %
+     - 0.11
+     - 28.70
      - 25.3, 20.25
-     - 43.7
+     - 41.6
    * - ff_n40C_1v89
      - 1, 31
      - 0 in 264
-     - 0.458 / 0.426
-     - 0.470, 10.2 %
-     - 0.69
-     - 28.22
+     - 0.476 / 0.418
+     - 0.470, 12.5 %
+     - 1.25 (pending)
+     - 28.23
      - 40.0, 32.02
-     - 52.2
+     - 49.8
 
 The CPU time holds the block measurements that each lane ran at its corner. The table below is from the release before.
 
@@ -1325,7 +1325,7 @@ The model at each corner, with the training's result (model bench, the same run)
      - 0.459
      - 10.5
 
-On that release the error-free window ran into the end of the 31-wire line. The 63-wire line holds both edges of the eye at every corner (windows 17 to 49, 19 to 49 and 14 to 50 in the logic bench on the measured sets), and the training centres the code in delay. No lane run with the training on the 63-wire line has been made, so trained_centre stands in the pending list. One lane run at tt_27C_1v80 with band 3, vctrl 0.7595 V and code 31 set by hand carried 264 bits without error after 240 settling bits, with early and late margins of 0.451 UI each and centre_error_steps 0.00 (schematic, dec_pair extracted, 25.8 CPU minutes, outside CI).
+On that release the error-free window ran into the end of the 31-wire line. The 63-wire line holds both edges of the eye at every corner (windows 17 to 49, 19 to 49 and 14 to 50 in the logic bench on the measured sets), and the training centres the code in delay. In CI 357a7ef the lane bench with the training on the model put the trained code 0.52 / 0.11 / 1.25 steps from the lane's eye centre at tt / ss / ff (see Lane results), so trained_centre is met at tt and ss and stands in the pending list at ff. Before the training ran in the lane bench, one lane run at tt_27C_1v80 with band 3, vctrl 0.7595 V and code 31 set by hand carried 264 bits without error after 240 settling bits, with early and late margins of 0.451 UI each and centre_error_steps 0.00 (schematic, dec_pair extracted, 25.8 CPU minutes, outside CI).
 
 .. image:: img/training_tt.png
 
@@ -1476,78 +1476,81 @@ The frozen runs are the budget's test inputs at the slow corner (tests/cases/jit
 
 The budget and the model's jtol_uipp are found differently. The budget spends the transistor clock phase margin, which already holds the latch's aperture, while the model takes its own eye and then subtracts the whole aperture again. The budget also charges the loop's own random jitter, which the model's tolerance trials leave out.
 
-The code line depends on the trained code. On the 31-wire line the slow corner's window ran into the end of the line, and the code line was the largest of the four. The 63-wire line holds both edges of the eye at every corner and the training centres the code in delay, so the code line is expected near one step (row trained_centre). No lane with the training has run on the 63-wire line yet, so the budget has not been taken on it.
+The code line depends on the trained code. On the 31-wire line the slow corner's window ran into the end of the line, and the code line was the largest of the four. The 63-wire line holds both edges of the eye at every corner and the training centres the code in delay, so the code line is expected near one step (row trained_centre). In CI 357a7ef the budget at ss_95C_1v71 took the lane's offset (-2.4 ps, against the model's +2.2 ps), 0.006 UIpp for the code line, and closed with 0.394 UI against the 0.931 UI clock phase margin, a slack of 0.538 UI and 0.699 UIpp of sinusoidal jitter tolerated at 10 MHz.
 
 
 CPU time
 --------
 
-The clean-clone CI run of c5d051d took 103 minutes of wall time on 8 cores and 474 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end; four runs printed none). The main sign-off's rows took 64 minutes (spec, 3832 s) and its six planted faults 36 minutes (2133 s), while the crossed and drawn sign-offs ran beside it on one core each. The release before (CI fce0434) took 61 minutes and 327 CPU minutes, and the first CI run of the 63-wire lane (df38bb7) ran past the 120 minutes that CI allows.
+The clean-clone CI run of 357a7ef took 72.5 minutes of wall time on 8 cores and 443.8 CPU minutes, the sum of the CPU time that every bench run printed (`make cpu-table`, which CI runs at its end; one run, the signal detect's sample 9, printed none). The main sign-off's rows took 49 minutes (spec, 2932 s) and its six planted faults 21 minutes (1257 s), while the crossed and drawn sign-offs ran beside it on one core each. The run before it (CI c5d051d) took 103 minutes and 474 CPU minutes, and the first CI run of the 63-wire lane (df38bb7) ran past the 120 minutes that CI allows.
 
-.. list-table:: Own CPU time of each bench run (min), CI c5d051d
+.. list-table:: Own CPU time of each bench run (min), CI 357a7ef
    :header-rows: 1
 
    * - Bench
      - Corner
      - CPU (min)
-   * - lane (with the block measurements it ran)
+   * - lane (with the block measurements it ran, and the ring's start run ahead of the lane)
      - tt / ss / ff
-     - 45.7 / 43.7 / 52.2
+     - 43.5 / 41.6 / 49.8
    * - model (the block measurements it did not take from the lane, and the model)
      - tt / ss / ff
-     - 0.71 / 0.71 / 1.61
+     - 0.62 / 0.66 / 0.67
    * - margin (8 phases)
      - ss
-     - 20.5
+     - 19.2
    * - flow (two threads)
      - one run
-     - 26.8
+     - 28.7
    * - sense
      - tt, 8 samples
-     - 24.9 in all
+     - 21.5 in all
    * - sense_floor
      - tt, 16 samples
-     - 40.9 in all
+     - 45.0 in all
    * - sigdet
      - tt / ss / ff, and 16 samples at tt
-     - 1.97 / 1.90 / 4.35, about 2 a sample
+     - 1.75 / 1.61 / 4.04, and 28.3 over the 15 samples that printed a time
    * - droop
      - tt / ss / ff
-     - 3.32 / 3.19 / 5.10
+     - 3.56 / 3.51 / 4.61
    * - delay
      - ss / ff
-     - 6.51 / 6.74
+     - 5.39 / 5.95
    * - vco
      - tt / ss / ff
-     - 2.49 / 2.34 / 5.13
+     - 2.40 / 2.32 / 4.45
+   * - cp
+     - tt, 30 samples
+     - 2.45 in all
    * - logic
      - one run
-     - 1.25
+     - 1.35
    * - fault: filter resistor at half (model bench)
      - tt / ss / ff
-     - 19.8 / 23.5 / 21.7
+     - 16.7 / 16.8 / 19.1
    * - fault: offset loop capacitor small (droop bench)
      - tt / ss / ff
-     - 4.12 / 4.18 / 6.25
+     - 3.12 / 3.55 / 4.70
    * - fault: start-up stack on vdd (vco bench)
      - tt / ss / ff
-     - 3.05 / 2.62 / 4.25
+     - 2.34 / 2.37 / 4.01
    * - fault: delay line plate on the code (delay bench)
      - ff
-     - 6.12
+     - 4.73
    * - faults: checker zero run, watch offset scaled (logic bench)
      - one run each
-     - 1.20 / 1.30
+     - 1.06 / 1.16
    * - crossed corners: vco, dec, conv
      - seven runs
-     - 26.8 in all
+     - 24.2 in all
    * - drawn decision pair: dec
      - tt / ss / ff
-     - 6.60 / 7.11 / 6.66
+     - 5.34 / 6.08 / 5.66
 
-The margin bench now predicts the errored band from its first phase and brackets both edges there (8 phases against 27), the signal detect bench sweeps only the swings that can hold a threshold (21 steps of 14 bits against 37 of 16), the flow pads its cells and reuses the global router's access points, and the lane times its ring beside its own run (design notes on the margin bench's cost, the sigdet bench's cost, the flow's run time and CI time).
+The margin bench predicts the errored band from its first phase and brackets both edges there (8 phases against 27), the signal detect bench sweeps only the swings that can hold a threshold (21 steps of 14 bits against 37 of 16), the flow pads its cells and reuses the global router's access points (design notes on the margin bench's cost, the sigdet bench's cost, the flow's run time and CI time). The block measurements run up to four decks at once where the machine has the cores (half of them, at most four), which took the planted filter fault from 36 to 21 minutes between the two runs. The lane's ring is now timed ahead of the lane's own run instead of beside it, because the lane starts its filter from that timing; that adds about 3 minutes of wall time to each lane.
 
-The aim of 50 minutes and 300 CPU minutes is not met. The lanes set the floor of the rows (each needs its block measurements and a 424 ns transient, about 45 to 52 CPU minutes under CI's load), and the filter fault sets the faults' tail: signoff reruns its row at the three corners one after another, and at each the model bench measures every block again, because the ring, clock and supply decks hold the loop filter on vctrl. The block measurements now run up to four decks at once where the machine has the cores (half of them, at most four), which was not yet part of the CI run above; at the block measurements' longest deck (the supply step, about 6.3 CPU minutes) the filter fault's tail can shrink to about 9 minutes a corner.
+The aim of 50 minutes and 300 CPU minutes is not met. The lanes set the floor of the rows (each needs its block measurements, a 64 ns start run and a 424 ns transient, about 42 to 50 CPU minutes under CI's load), and the sense_floor bench's 16 samples take 45 CPU minutes.
 
 Crossed corners
 ---------------
@@ -1656,19 +1659,19 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - Best figure
      - Why
    * - ring_supply_sensitivity (locked and crossed corners)
-     - 0.49 of Kvco at ff_n40C_1v89, 1.06 at tt and 3.43 at ss, against 0.08 (vco bench, schematic, CI c5d051d), and 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners (CI fce0434)
+     - 0.49 of Kvco at ff_n40C_1v89, 1.06 at tt and 3.43 at ss, against 0.08 (vco bench, schematic, CI 357a7ef), and 5.32 / 0.79 / 3.23 / 0.64 at the crossed corners (CI fce0434)
      - The ring runs on vdd. Three attempts missed: a regulated ring (0.15 / 0.64 / 0.04 of Kvco, but Kvco out of the loop's range), wider stage switches on vdd, and the stages on a rail near 1.5 V (design notes on the regulated rail, on the regulator not adopted and on the ring's supply attempts). The row needs a ring made for a 1.2 to 1.3 V rail.
    * - supply_step_ui
-     - 10.4 UI at ff; the model's loop slips cycles at tt and ss (model bench, CI c5d051d)
+     - 10.4 UI at ff; the model's loop slips cycles at tt and ss (model bench, CI 357a7ef)
      - It follows from the ring's supply move. No loop gain that the jitter-transfer rows allow holds the step (design note on the model's supply step).
    * - vco_regulator
      - not built
      - As above.
    * - trained_centre
-     - 0.08 / 1.53 / 0.69 steps at tt / ss / ff, against at most 1 (lane bench with the training on the model, CI c5d051d)
-     - Missed at ss after two attempts. A trace of the timing terms at ss puts the lane's sampling instant 29 ps later than the model's, in the detector's lock point, while the data and clock paths agree within 3 ps (design note on the trained centre).
+     - 0.52 / 0.11 / 1.25 steps at tt / ss / ff, against at most 1 (lane bench with the training on the model, CI 357a7ef); 1.09 at ff with 1000 settling bits (lane bench outside CI)
+     - Missed at ff after three attempts. The third started the lane's filter where its ring runs at 625 MHz, which took ss from 1.53 to 0.11 steps: the 29 ps at ss was the loop's slow tail from a ring 0.055 % off at the start. At ff the lane's sampling point sits about 22 ps from the model's, and whether that is the start's tail or a placement error of the model at ff is not yet told apart (design note on the trained centre).
    * - signal_detect_assert_mismatch
-     - 6 to 10 mVppd in 15 of the 16 samples at tt, and below 4 mVppd in sample 9, against at least 4 (sigdet bench, kit mismatch, runs of the third attempt outside CI; CI c5d051d on the cell before it: 4 to 11 mVppd in 12 samples, below 4 in samples 9, 11, 12 and 16)
+     - 6 to 10 mVppd in 15 of the 16 samples at tt, and below the sweep's last step of 4 mVppd in sample 9, against at least 4 (sigdet bench, kit mismatch, CI 357a7ef; on the cell before the third attempt, CI c5d051d: 4 to 11 mVppd in 12 samples, below 4 in samples 9, 11, 12 and 16)
      - Missed after three attempts. Sample 9's rectifier and string read about 4.8 mV high and its comparator trips about 4 mV early, against a rectifier slope of 1.2 to 3.5 mV a mVppd (design note on the signal detect's mismatch).
    * - signal_detect_release_mismatch
      - 15 to 19 mVppd in the same 15 samples, against at most 20, and no figure from sample 9
@@ -1677,6 +1680,6 @@ The pending list (signoff/pending), which CI prints before it signs off, holds t
      - 5 to 8 mVppd in the same 15 samples, against at least 1, and no figure from sample 9
      - As above.
 
-Every other row of the specification and of the project's own configurations held in CI c5d051d (see the README's results).
+Every other row of the specification and of the project's own configurations held in CI 357a7ef (see the README's results).
 
-Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss. The decision pair's internal clock has a duty-cycle error of about 32 ps at tt in the lane, so its two half-rate phases sample about 34 ps apart and the lane's eye is about that much narrower than the model's (design note on the trained centre); it is not corrected. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 5.13 CPU minutes at ff_n40C_1v89 in CI c5d051d, just above its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.
+Known limits of what was simulated: the lane compares 264 bits a corner and the sense bench 254 bits a sample, the transient devices are noiseless (the ring's white device noise enters only the model's jitter generation, through the ring noise runs), and mismatch is drawn only in the la, sense, sense_floor, sigdet and pump benches (not in the ring's threshold current). The margin bench has run on the 63-wire line only at tt and ss. The decision pair's internal clock has a duty-cycle error of about 32 ps at tt in the lane, so its two half-rate phases sample about 34 ps apart and the lane's eye is about that much narrower than the model's (design note on the trained centre); it is not corrected. The delay line's swing at code 63 falls to 164 mVppd at ss_95C_1v71_rclow, which is not fixed. The vco bench took 4.45 CPU minutes at ff_n40C_1v89 in CI 357a7ef (5.13 in CI c5d051d), against its aim of 5. The lock-point Kvco at the slow corners (97 to 102 MHz/V) lies below the loop's design range of 105 to 190 MHz/V, though the jitter rows are met there.

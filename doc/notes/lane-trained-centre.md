@@ -70,6 +70,6 @@ With the start in the bench (commit after acd004c), the lane bench with the trai
 | ss_95C_1v71 | 32 | 624.676 MHz | +3.18 mV | 0.443 / 0.449 UI | -0.0132 UI | 0.11 | 4.5 % |
 | ff_n40C_1v89 | 31 | 625.102 MHz | -0.61 mV | 0.476 / 0.418 UI | +0.0158 UI | 1.25 | 12.5 % |
 
-So ss and tt meet the row and ff, which read 0.69 steps from the model's start, now misses it. Two terms of the bench's start were looked at first. At ff the ring ran 0.016 % fast, so the old start's tail was small there and of the other sign. And the far end launches at a fixed 2 ns, so the data's crossings sat 0.84 UI after the sampling instants at bit 16 against about 0.50 at lock, a step of 0.34 UI. A type-II loop with its zero well below its bandwidth returns from a phase step fast, over about 1 / (2 pi f_bw), and then overshoots by about the step over (2 pi f_bw R C1), which decays with R C1 only: 0.34 / (2 pi x 2.84 MHz x 1.22 us) = 0.34 / 22 = 0.016 UI, 12 ps at ff, where a step at code 31 is 18.7 ps. At ss the step was 0.16 UI the other way, and the same term gives 0.16 / 30 = 0.0053 UI, which the ss track shows (0.508 UI at bit 400, 0.503 at the end).
+The clean-clone CI run of 357a7ef gave the same figures at the three corners. So ss and tt meet the row and ff, which read 0.69 steps from the model's start, now misses it. Two terms of the bench's start were looked at first. At ff the ring ran 0.016 % fast, so the old start's tail was small there and of the other sign. And the far end launches at a fixed 2 ns, so the data's crossings sat 0.84 UI after the sampling instants at bit 16 against about 0.50 at lock, a step of 0.34 UI. A type-II loop with its zero well below its bandwidth returns from a phase step fast, over about 1 / (2 pi f_bw), and then overshoots by about the step over (2 pi f_bw R C1), which decays with R C1 only: 0.34 / (2 pi x 2.84 MHz x 1.22 us) = 0.34 / 22 = 0.016 UI, 12 ps at ff, where a step at code 31 is 18.7 ps. At ss the step was 0.16 UI the other way, and the same term gives 0.16 / 30 = 0.0053 UI, which the ss track shows (0.508 UI at bit 400, 0.503 at the end).
 
 Two more lanes at ff, outside CI, with the model's start given by hand (band 1, 0.9371 V, code 31) and so the same filter start, test that term. Launched at 1.728 ns instead of 2 ns (a debugging option of the bench; a step of about 0.04 UI), the lane read 0.458 early and 0.434 late UI and centre_error_steps 0.53, but its track was still falling at the end (0.491 UI at bit 400, 0.478 at bit 496). Launched at 2 ns with 1000 settling bits in place of 240 (`make lane-settled` runs the same case from the model's own start; this run took 58.2 CPU minutes), the lane had 0 errors in 264 bits with margins of 0.473 early and 0.422 late UI, drift -0.0027 UI and centre_error_steps 1.09, and its track, between 0.456 and 0.487 UI from bit 400 to bit 1232 with the pattern's ripple, rose by about 0.009 UI over those bits on a straight-line fit (its standard error about 0.005 UI). Its mean there, 0.470 UI, lies about 22 ps from the model's 0.497 UI (402.6 ps of sampling after the crossings). An exponential with ff's R C1 through that rise would end near 0.487 UI, 8 ps from the model's, so part of the miss may still be the tail of the start; a placement error of the model at ff, of the kind the trace at ss first suggested, would hold the rest. These runs do not tell the two apart. After three attempts the row stays pending at ff with its best figures; the next steps are a longer lane at ff and the trace of the timing terms at ff (the detector's converted data and clock probed in a lane run).
