@@ -86,13 +86,16 @@ bench-%: all
 
 lane: bench-lane
 
+# the main configuration with one more lane bench: name, the lane bench's options, its bound in minutes
+lane_config = { cat $(CONFIG); printf '\n[[bench]]\nname = "$(1)"\ncommand = "$(PYTHON) benches/lane.py $(2)"\ncell = [%s]\nminutes = $(3)\n' \
+	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; }
+
 # transistor lane at the slow corner with vdd stepped down by 50 mV after it has settled, 30 to 40 CPU minutes, outside CI
 STEP_CORNER ?= ss_95C_1v71
 
 lane-supply-step: all
 	@mkdir -p build/lane_supply_step
-	{ cat $(CONFIG); printf '\n[[bench]]\nname = "lane_step"\ncommand = "$(PYTHON) benches/lane.py --supply-step"\ncell = [%s]\nminutes = 150\n' \
-	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/lane_supply_step/hilock.toml
+	$(call lane_config,lane_step,--supply-step,150) > build/lane_supply_step/hilock.toml
 	signoff sim build/lane_supply_step/hilock.toml lane_step --corner $(STEP_CORNER) --out build/lane_supply_step/$(STEP_CORNER)
 
 # transistor lane at the fast corner with 1000 settling bits in place of 240, so that the loop's slow pole (the
@@ -102,8 +105,7 @@ SETTLED_BITS ?= 1000
 
 lane-settled: all
 	@mkdir -p build/lane_settled
-	{ cat $(CONFIG); printf '\n[[bench]]\nname = "lane_settled"\ncommand = "$(PYTHON) benches/lane.py --settle-bits $(SETTLED_BITS)"\ncell = [%s]\nminutes = 240\n' \
-	  "$$(printf '"%s", ' $(CELLS) | sed 's/, $$//')"; } > build/lane_settled/hilock.toml
+	$(call lane_config,lane_settled,--settle-bits $(SETTLED_BITS),240) > build/lane_settled/hilock.toml
 	signoff sim build/lane_settled/hilock.toml lane_settled --corner $(SETTLED_CORNER) --out build/lane_settled/$(SETTLED_CORNER)
 
 # reference loop from preset release, transistor clock path at the typical corner, about 30 CPU minutes
